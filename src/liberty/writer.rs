@@ -1,0 +1,5 @@
+use super::Group;
+
+pub fn write(_group: &Group) -> String {
+    unimplemented!()
+}

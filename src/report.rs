@@ -1,0 +1,7 @@
+use anyhow::Result;
+
+use crate::config::Config;
+
+pub fn stage(_config: &Config) -> Result<()> {
+    unimplemented!()
+}

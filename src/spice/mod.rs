@@ -1,0 +1,17 @@
+pub mod cache;
+pub mod log;
+pub mod runner;
+
+use std::collections::BTreeMap;
+
+/// measured values of one deck by measure name
+pub type Measures = BTreeMap<String, f64>;
+
+/// one deck to simulate; `retry` is the same deck with a smaller maximum time step
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub retry: String,
+    pub measures: Vec<String>,
+}
