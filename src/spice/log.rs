@@ -1,8 +1,326 @@
-use anyhow::Result;
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Result};
 
 use super::Measures;
 
+/// the last line of every deck's control section; a log without it is truncated
+pub const DONE: &str = "vubias-done";
+
 /// reads every expected measure from an ngspice log, failing on any convergence message
-pub fn parse(_log: &str, _expected: &[String]) -> Result<Measures> {
-    unimplemented!()
+pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
+    let mut problems = Vec::new();
+    let mut done = false;
+    let mut failures: BTreeMap<String, String> = BTreeMap::new();
+    let mut values: BTreeMap<String, Vec<&str>> = BTreeMap::new();
+
+    // ngspice redraws its progress line with carriage returns
+    for line in log.split(['\n', '\r']) {
+        let text = line.trim();
+        if text == DONE {
+            done = true;
+        } else if let Some(kind) = convergence(text) {
+            problems.push(format!("{kind} (\"{text}\")"));
+        } else if let Some((name, problem)) = failed_measure(text) {
+            let entry = failures.entry(name.to_lowercase()).or_default();
+            if entry.is_empty() || entry == "failed" {
+                *entry = problem;
+            }
+        } else if let Some((name, value)) = assignment(text) {
+            values.entry(name.to_lowercase()).or_default().push(value);
+        }
+    }
+    if !done {
+        problems.insert(0, format!("log is truncated (no {DONE} line)"));
+    }
+
+    // expected measures
+    let mut measures = Measures::new();
+    for name in expected {
+        let key = name.to_lowercase();
+        if let Some(problem) = failures.remove(&key) {
+            problems.push(format!("measure {name} failed: {problem}"));
+            continue;
+        }
+        let found = values.get(&key).map(Vec::as_slice).unwrap_or_default();
+        match found {
+            [] => problems.push(format!("measure {name} is missing")),
+            [text] => match text.parse::<f64>() {
+                Ok(value) if value.is_finite() => {
+                    measures.insert(name.clone(), value);
+                }
+                Ok(_) => problems.push(format!("measure {name} is not finite ({text})")),
+                Err(_) => problems.push(format!("measure {name} has a non-numeric value \"{text}\"")),
+            },
+            _ => problems.push(format!("measure {name} appears {} times", found.len())),
+        }
+    }
+
+    // a failed measure the caller did not ask for still means a faulty deck
+    for (name, problem) in failures {
+        problems.push(format!("measure {name} failed: {problem}"));
+    }
+
+    if !problems.is_empty() {
+        bail!("{}", problems.join("; "));
+    }
+    Ok(measures)
+}
+
+fn convergence(text: &str) -> Option<&'static str> {
+    let lower = text.to_lowercase();
+    let any = |patterns: &[&str]| patterns.iter().any(|pattern| lower.contains(pattern));
+    if any(&["singular matrix", "matrix is singular", "failed - singular"]) {
+        Some("singular matrix")
+    } else if any(&["timestep too small"]) {
+        Some("time step too small")
+    } else if any(&["gmin stepping failed", "gmin step failed"]) {
+        Some("gmin stepping failed")
+    } else if any(&["source stepping failed"]) {
+        Some("source stepping failed")
+    } else if any(&["simulation(s) aborted"]) {
+        Some("analysis aborted")
+    } else {
+        None
+    }
+}
+
+/// the measure name and the problem from ngspice's three wordings of a failed measure
+fn failed_measure(text: &str) -> Option<(String, String)> {
+    if let Some(rest) = text.strip_prefix("Error: measure ") {
+        let rest = rest.trim_start();
+        let (name, problem) = rest.split_once(char::is_whitespace).unwrap_or((rest, ""));
+        let problem = problem.trim().trim_start_matches(':').trim();
+        let problem = if problem.is_empty() { "failed" } else { problem };
+        return Some((name.to_string(), problem.to_string()));
+    }
+
+    if let Some(rest) = text.strip_prefix("measure '") {
+        let (name, tail) = rest.split_once('\'')?;
+        return (tail.trim() == "failed").then(|| (name.to_string(), "failed".to_string()));
+    }
+
+    if text.ends_with("failed!") {
+        let mut words = text.split_whitespace();
+        let command = words.next()?.trim_start_matches('.').to_lowercase();
+        if command == "meas" || command == "measure" {
+            let _analysis = words.next()?;
+            return words.next().map(|name| (name.to_string(), "failed".to_string()));
+        }
+    }
+    None
+}
+
+/// `name = value ...` with a single word before the equals sign
+fn assignment(text: &str) -> Option<(&str, &str)> {
+    let (name, rest) = text.split_once('=')?;
+    let name = name.trim();
+    if name.is_empty() || name.contains(char::is_whitespace) {
+        return None;
+    }
+    Some((name, rest.split_whitespace().next().unwrap_or("")))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // lines below are as ngspice-45 printed them for small R, C and behavioural-source decks
+    const GOOD: &str = "
+Note: No compatibility mode selected!
+
+
+Circuit: rc test
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+in                                           0
+out                                          0
+v1#branch                                    0
+
+
+No. of Data Rows : 3014
+d1                  =  7.354337e-12 targ=  1.012354e-09 trig=  1.005000e-09
+avg1                =  -5.999891e-06 from=  0.000000e+00 to=  3.000000e-09
+
+x = 1.500000e-03
+vubias-done
+Note: Simulation executed from .control section 
+";
+
+    const SINGULAR: &str = "Warning: singular matrix:  check node y";
+    const TIMESTEP: &str = "doAnalyses: TRAN:  Timestep too small; time = 1.0508e-09, timestep = 1.25e-24: trouble with node \"x\"";
+    const TIMESTEP_OP: &str = "Error: Transient op failed, timestep too small";
+    const DYNAMIC_GMIN: &str = "Warning: Dynamic gmin stepping failed";
+    const TRUE_GMIN: &str = "Warning: True gmin stepping failed";
+    const SOURCE: &str = "Warning: source stepping failed";
+    const ABORTED: &str = "tran simulation(s) aborted";
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn error(log: &str, expected: &[&str]) -> String {
+        format!("{:#}", parse(log, &names(expected)).unwrap_err())
+    }
+
+    fn with_line(line: &str) -> String {
+        GOOD.replace("No. of Data Rows", &format!("{line}\nNo. of Data Rows"))
+    }
+
+    #[test]
+    fn good_log() {
+        let measures = parse(GOOD, &names(&["d1", "avg1", "x"])).unwrap();
+        assert_eq!(measures["d1"], 7.354337e-12);
+        assert_eq!(measures["avg1"], -5.999891e-06);
+        assert_eq!(measures["x"], 1.5e-3);
+        assert_eq!(measures.len(), 3);
+    }
+
+    #[test]
+    fn upper_case_name_matches() {
+        let measures = parse(GOOD, &names(&["D1"])).unwrap();
+        assert_eq!(measures["D1"], 7.354337e-12);
+    }
+
+    #[test]
+    fn missing_measure() {
+        let message = error(GOOD, &["d1", "d9"]);
+        assert!(message.contains("measure d9 is missing"), "{message}");
+        assert!(!message.contains("d1"), "{message}");
+    }
+
+    #[test]
+    fn failed_measure_in_control() {
+        let log = with_line(
+            "Error: measure  d2  trig(TRIG) : out of interval\n \
+             meas tran d2 trig v(in) val=0.9 rise=2 targ v(out) val=0.9 rise=1 failed!",
+        );
+        let message = error(&log, &["d1", "d2"]);
+        assert_eq!(message, "measure d2 failed: trig(TRIG) : out of interval");
+    }
+
+    #[test]
+    fn failed_measure_in_netlist() {
+        let log = with_line(" .meas tran w when v(out)=5 failed!");
+        assert_eq!(error(&log, &["w"]), "measure w failed: failed");
+    }
+
+    #[test]
+    fn failed_measure_quoted() {
+        let log = with_line(
+            "\tmeasure 'd3'  failed\nError: measure  d3  :\n\tno such function as 'param=inf'\n \
+             meas tran d3 param=inf failed!",
+        );
+        assert_eq!(error(&log, &["d1", "d3"]), "measure d3 failed: failed");
+    }
+
+    #[test]
+    fn failed_measure_not_expected() {
+        let log = with_line(" meas tran d2 trig v(in) val=0.9 rise=2 targ v(out) val=0.9 rise=1 failed!");
+        assert_eq!(error(&log, &["d1"]), "measure d2 failed: failed");
+    }
+
+    #[test]
+    fn not_a_number() {
+        let log = with_line("b = -nan");
+        assert_eq!(error(&log, &["b"]), "measure b is not finite (-nan)");
+        let log = with_line("b = nan");
+        assert_eq!(error(&log, &["b"]), "measure b is not finite (nan)");
+    }
+
+    #[test]
+    fn infinite() {
+        let log = with_line("a = inf");
+        assert_eq!(error(&log, &["a"]), "measure a is not finite (inf)");
+        let log = with_line("big = 1e400");
+        assert_eq!(error(&log, &["big"]), "measure big is not finite (1e400)");
+    }
+
+    #[test]
+    fn non_numeric() {
+        let log = with_line("a = 1.0n");
+        assert_eq!(error(&log, &["a"]), "measure a has a non-numeric value \"1.0n\"");
+        let log = with_line("a =");
+        assert_eq!(error(&log, &["a"]), "measure a has a non-numeric value \"\"");
+    }
+
+    #[test]
+    fn repeated_measure() {
+        let log = with_line("d1                  =  7.354337e-12 targ=  1.012354e-09 trig=  1.005000e-09");
+        assert_eq!(error(&log, &["d1"]), "measure d1 appears 2 times");
+    }
+
+    #[test]
+    fn truncated_log() {
+        let log = GOOD.replace(DONE, "");
+        assert_eq!(error(&log, &["d1"]), "log is truncated (no vubias-done line)");
+        let cut = &GOOD[..GOOD.find("x = ").unwrap()];
+        let message = error(cut, &["d1", "x"]);
+        assert!(message.starts_with("log is truncated"), "{message}");
+        assert!(message.contains("measure x is missing"), "{message}");
+    }
+
+    #[test]
+    fn done_inside_a_line_is_not_done() {
+        let log = GOOD.replace("vubias-done", "echo vubias-done failed");
+        assert!(error(&log, &["d1"]).starts_with("log is truncated"));
+    }
+
+    #[test]
+    fn singular_matrix() {
+        let message = error(&with_line(SINGULAR), &["d1"]);
+        assert_eq!(message, format!("singular matrix (\"{SINGULAR}\")"));
+    }
+
+    #[test]
+    fn timestep_too_small() {
+        let message = error(&with_line(TIMESTEP), &["d1"]);
+        assert_eq!(message, format!("time step too small (\"{TIMESTEP}\")"));
+        let message = error(&with_line(TIMESTEP_OP), &["d1"]);
+        assert_eq!(message, format!("time step too small (\"{TIMESTEP_OP}\")"));
+    }
+
+    #[test]
+    fn gmin_stepping_failed() {
+        for line in [DYNAMIC_GMIN, TRUE_GMIN] {
+            let message = error(&with_line(line), &["d1"]);
+            assert_eq!(message, format!("gmin stepping failed (\"{line}\")"));
+        }
+    }
+
+    #[test]
+    fn source_stepping_failed() {
+        let message = error(&with_line(SOURCE), &["d1"]);
+        assert_eq!(message, format!("source stepping failed (\"{SOURCE}\")"));
+    }
+
+    #[test]
+    fn analysis_aborted() {
+        let message = error(&with_line(ABORTED), &["d1"]);
+        assert_eq!(message, format!("analysis aborted (\"{ABORTED}\")"));
+    }
+
+    #[test]
+    fn completed_stepping_passes() {
+        let log = with_line("Note: Starting true gmin stepping\nTrue gmin stepping completed\nSource stepping completed");
+        assert!(parse(&log, &names(&["d1"])).is_ok());
+    }
+
+    #[test]
+    fn progress_line_with_carriage_returns() {
+        let log = GOOD.replace(
+            "d1  ",
+            " Reference value :  4.21136e-14\r Reference value :  8.50346e-14\rd1  ",
+        );
+        let measures = parse(&log, &names(&["d1"])).unwrap();
+        assert_eq!(measures["d1"], 7.354337e-12);
+    }
 }

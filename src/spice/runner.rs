@@ -1,19 +1,396 @@
-use std::path::Path;
+use std::fs::{self, File};
+use std::io::ErrorKind;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
 
-use anyhow::Result;
+use anyhow::{anyhow, bail, Context, Result};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
 
-use super::{Job, Measures};
+use super::cache::Cache;
+use super::{log, Job, Measures};
 
-pub struct Runner {}
+const PROGRAM: &str = "ngspice";
+
+pub struct Runner {
+    pool: rayon::ThreadPool,
+    folders: Vec<PathBuf>,
+    cache: Cache,
+}
 
 impl Runner {
     /// `build` holds runs/ and cache/; `jobs` workers, each with its own run folder
-    pub fn new(_build: &Path, _jobs: usize) -> Result<Runner> {
-        unimplemented!()
+    pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        if jobs == 0 {
+            bail!("at least one ngspice worker is needed");
+        }
+        let version = version(PROGRAM)?;
+
+        // run folders
+        let mut folders = Vec::with_capacity(jobs);
+        for worker in 0..jobs {
+            let folder = build.join("runs").join(format!("w{worker}"));
+            fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+            let init = folder.join(".spiceinit");
+            fs::write(&init, "set num_threads=1\n").with_context(|| format!("cannot write {}", init.display()))?;
+            folders.push(folder);
+        }
+
+        let pool = rayon::ThreadPoolBuilder::new()
+            .num_threads(jobs)
+            .thread_name(|worker| format!("ngspice-w{worker}"))
+            .build()?;
+        let cache = Cache::new(&build.join("cache"), &version)?;
+        Ok(Runner { pool, folders, cache })
     }
 
     /// simulates every job, in order of the input, through the cache
-    pub fn run(&self, _jobs: &[Job], _label: &str) -> Result<Vec<Measures>> {
-        unimplemented!()
+    pub fn run(&self, jobs: &[Job], label: &str) -> Result<Vec<Measures>> {
+        let bar = ProgressBar::new(jobs.len() as u64).with_message(label.to_string());
+        bar.set_style(
+            ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "),
+        );
+
+        let results = self.pool.install(|| {
+            jobs.par_iter()
+                .map(|job| {
+                    let measures = self.job(job);
+                    bar.inc(1);
+                    measures
+                })
+                .collect::<Result<Vec<_>>>()
+        });
+        match &results {
+            Ok(_) => bar.finish(),
+            Err(_) => bar.abandon(),
+        }
+        results.with_context(|| format!("{label} failed"))
+    }
+
+    fn job(&self, job: &Job) -> Result<Measures> {
+        let worker = rayon::current_thread_index().context("ngspice job outside the worker pool")?;
+        let folder = &self.folders[worker];
+        let key = self.cache.key(&job.deck, folder).with_context(|| format!("job {}", job.name))?;
+        if let Some(measures) = self.cache.load(&key, &job.measures)? {
+            return Ok(measures);
+        }
+
+        let stem = file_name(&job.name);
+        let measures = match simulate(folder, &stem, &job.deck, &job.measures)? {
+            Ok(measures) => measures,
+            Err(first) => {
+                let retry = format!("{stem}-retry");
+                match simulate(folder, &retry, &job.retry, &job.measures)? {
+                    Ok(measures) => measures,
+                    Err(second) => bail!(
+                        "deck {} failed: {second:#} (first try {}: {first:#})",
+                        folder.join(format!("{retry}.sp")).display(),
+                        folder.join(format!("{stem}.sp")).display(),
+                    ),
+                }
+            }
+        };
+
+        self.cache.store(&key, &measures)?;
+        Ok(measures)
+    }
+}
+
+/// the outer error means ngspice could not be run at all; the inner one is a failed deck
+fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Result<Result<Measures>> {
+    let deck_path = folder.join(format!("{stem}.sp"));
+    let log_path = folder.join(format!("{stem}.log"));
+    fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
+    let log_file = File::create(&log_path).with_context(|| format!("cannot create {}", log_path.display()))?;
+
+    let status = Command::new(PROGRAM)
+        .arg("-b")
+        .arg(format!("{stem}.sp"))
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(log_file.try_clone()?)
+        .stderr(log_file)
+        .status()
+        .map_err(|error| spawn_error(PROGRAM, error))?;
+
+    let text = fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
+    if status.code().is_none() {
+        return Ok(Err(anyhow!("ngspice ended without an exit code ({status})")));
+    }
+    Ok(log::parse(&String::from_utf8_lossy(&text), expected))
+}
+
+/// the first line of `ngspice -v` naming the version
+fn version(program: &str) -> Result<String> {
+    let output = Command::new(program)
+        .arg("-v")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|error| spawn_error(program, error))?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    text.lines()
+        .find(|line| line.contains("ngspice-"))
+        .map(|line| line.trim().to_string())
+        .with_context(|| format!("{program} -v printed no line with ngspice-"))
+}
+
+fn spawn_error(program: &str, error: std::io::Error) -> anyhow::Error {
+    if error.kind() == ErrorKind::NotFound {
+        anyhow!("{program} was not found on PATH")
+    } else {
+        anyhow!("cannot start {program}: {error}")
+    }
+}
+
+/// letters, digits, '.', '-' and '_' of the job name, anything else as '_'
+fn file_name(name: &str) -> String {
+    let mut stem: String = name
+        .chars()
+        .map(|character| match character {
+            'a'..='z' | 'A'..='Z' | '0'..='9' | '.' | '-' | '_' => character,
+            _ => '_',
+        })
+        .collect();
+    // a leading dot would hide the file or climb out of the run folder
+    if stem.is_empty() || stem.starts_with('.') {
+        stem.insert(0, '_');
+    }
+    stem
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rc_deck(title: &str, resistance: &str, step: &str) -> String {
+        format!(
+            "{title}\n\
+             v1 in 0 pwl(0 0 1n 0 1.01n 1.8)\n\
+             r1 in out {resistance}\n\
+             c1 out 0 10f\n\
+             .control\n\
+             tran 1p 3n 0 {step}\n\
+             meas tran d1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\n\
+             echo vubias-done\n\
+             .endc\n\
+             .end\n"
+        )
+    }
+
+    fn rc_job(name: &str, resistance: &str) -> Job {
+        Job {
+            name: name.to_string(),
+            deck: rc_deck("rc delay", resistance, "1p"),
+            retry: rc_deck("rc delay", resistance, "0.5p"),
+            measures: vec!["d1".to_string()],
+        }
+    }
+
+    fn entries(build: &Path) -> Vec<PathBuf> {
+        let mut paths: Vec<_> = fs::read_dir(build.join("cache")).unwrap().map(|entry| entry.unwrap().path()).collect();
+        paths.sort();
+        paths
+    }
+
+    #[test]
+    fn file_names() {
+        assert_eq!(file_name("nand2_1 A->Y rise/0.05"), "nand2_1_A-_Y_rise_0.05");
+        assert_eq!(file_name("../x"), "_.._x");
+        assert_eq!(file_name(""), "_");
+    }
+
+    #[test]
+    fn missing_ngspice() {
+        let message = format!("{:#}", version("nokit-ngspice").unwrap_err());
+        assert_eq!(message, "nokit-ngspice was not found on PATH");
+    }
+
+    #[test]
+    fn version_line() {
+        assert!(version(PROGRAM).unwrap().contains("ngspice-"));
+    }
+
+    #[test]
+    fn workers_own_run_folders() {
+        let build = tempfile::tempdir().unwrap();
+        let _runner = Runner::new(build.path(), 2).unwrap();
+        for worker in ["w0", "w1"] {
+            let init = fs::read_to_string(build.path().join("runs").join(worker).join(".spiceinit")).unwrap();
+            assert_eq!(init, "set num_threads=1\n");
+        }
+        assert!(Runner::new(build.path(), 0).is_err());
+    }
+
+    #[test]
+    fn results_in_input_order() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 2).unwrap();
+
+        // the first job is the slowest, so it finishes last
+        let mut slow = rc_job("slow", "1k");
+        slow.deck = slow.deck.replace("tran 1p 3n 0 1p", "tran 100f 3n 0 100f");
+        let jobs = [slow, rc_job("fast a", "2k"), rc_job("fast b", "4k")];
+        let results = runner.run(&jobs, "order").unwrap();
+
+        let delays: Vec<f64> = results.iter().map(|measures| measures["d1"]).collect();
+        assert_eq!(delays.len(), 3);
+        assert!(delays[0] < delays[1] && delays[1] < delays[2], "{delays:?}");
+        // 50 % to 50 % delay of an RC driven by the 10 ps ramp
+        for (delay, resistance) in delays.iter().zip([1e3, 2e3, 4e3]) {
+            let (tau, ramp): (f64, f64) = (resistance * 10e-15, 10e-12);
+            let expected = tau * (2.0 * tau / ramp * ((ramp / tau).exp() - 1.0)).ln() - ramp / 2.0;
+            assert!((delay / expected - 1.0).abs() < 0.01, "{delay} against {expected}");
+        }
+        assert_eq!(entries(build.path()).len(), 3);
+
+        let slow_log = ["w0", "w1"].map(|worker| build.path().join("runs").join(worker).join("slow.log"));
+        let worker = slow_log.iter().position(|log| log.exists()).unwrap();
+        let other = build.path().join("runs").join(["w1", "w0"][worker]);
+        assert!(other.join("fast_a.log").exists() || other.join("fast_b.log").exists());
+    }
+
+    #[test]
+    fn cache_hit_skips_ngspice() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let jobs = [rc_job("rc", "1k")];
+        let first = runner.run(&jobs, "first").unwrap();
+
+        let log = build.path().join("runs/w0/rc.log");
+        fs::remove_file(&log).unwrap();
+        let second = runner.run(&jobs, "second").unwrap();
+        assert_eq!(first, second);
+        assert!(!log.exists());
+    }
+
+    #[test]
+    fn corrupt_entry_is_simulated_again() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let jobs = [rc_job("rc", "1k")];
+        let first = runner.run(&jobs, "first").unwrap();
+
+        let entry = entries(build.path()).pop().unwrap();
+        fs::write(&entry, "{\"measures\": {\"d1\": 2.6").unwrap();
+        let log = build.path().join("runs/w0/rc.log");
+        fs::remove_file(&log).unwrap();
+
+        let second = runner.run(&jobs, "second").unwrap();
+        assert_eq!(first, second);
+        assert!(log.exists());
+        let text = fs::read_to_string(&entry).unwrap();
+        assert!(serde_json::from_str::<serde_json::Value>(&text).is_ok(), "{text}");
+    }
+
+    #[test]
+    fn leftover_temporary_is_simulated_again() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let jobs = [rc_job("rc", "1k")];
+        let folder = build.path().join("runs/w0");
+
+        // a run killed between writing and renaming, with a wrong value to show it is not read
+        let key = runner.cache.key(&jobs[0].deck, &folder).unwrap();
+        let wrong = Measures::from([("d1".to_string(), 1.0)]);
+        let temporary = runner.cache.write_temporary(&key, &wrong).unwrap();
+
+        let results = runner.run(&jobs, "rc").unwrap();
+        assert!(results[0]["d1"] < 1e-9);
+        assert!(folder.join("rc.log").exists());
+        assert!(temporary.exists());
+        assert_eq!(runner.cache.load(&key, &jobs[0].measures).unwrap(), Some(results[0].clone()));
+    }
+
+    #[test]
+    fn retry_deck_is_used_once() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let mut job = rc_job("rc", "1k");
+        job.deck = job.deck.replace("rise=1 targ", "rise=2 targ");
+
+        let results = runner.run(&[job.clone()], "retry").unwrap();
+        assert!(results[0]["d1"] > 0.0);
+        let folder = build.path().join("runs/w0");
+        assert!(folder.join("rc.log").exists() && folder.join("rc-retry.log").exists());
+
+        // the entry is filed under the first deck
+        let key = runner.cache.key(&job.deck, &folder).unwrap();
+        assert_eq!(runner.cache.load(&key, &job.measures).unwrap(), Some(results[0].clone()));
+    }
+
+    #[test]
+    fn deck_failing_twice_stops_the_run() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 2).unwrap();
+        let mut bad = rc_job("bad one", "1k");
+        bad.deck = bad.deck.replace("rise=1 targ", "rise=2 targ");
+        bad.retry = bad.retry.replace("rise=1 targ", "rise=2 targ");
+
+        let error = runner.run(&[rc_job("good", "1k"), bad], "failing").unwrap_err();
+        let message = format!("{error:#}");
+        let path = build.path().join("runs").join(if message.contains("w0") { "w0" } else { "w1" });
+        let retry = path.join("bad_one-retry.sp");
+        assert!(message.contains(&format!("deck {} failed", retry.display())), "{message}");
+        assert!(message.contains("measure d1 failed: trig(TRIG) : out of interval"), "{message}");
+        assert!(retry.exists());
+        assert!(entries(build.path()).len() <= 1);
+    }
+
+    fn fails_with(deck: &str, expected: &str) {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let job = Job {
+            name: "deck".to_string(),
+            deck: deck.to_string(),
+            retry: deck.to_string(),
+            measures: vec!["d1".to_string()],
+        };
+        let message = format!("{:#}", runner.run(&[job], "convergence").unwrap_err());
+        assert!(message.contains(expected), "{message}");
+        assert!(entries(build.path()).is_empty());
+    }
+
+    #[test]
+    fn floating_node_fails() {
+        // d1 is measured, but node y floats
+        let deck = "floating node\n\
+                    v1 in 0 1\n\
+                    r1 in out 1k\n\
+                    c1 out x 10f\n\
+                    c2 x y 10f\n\
+                    .control\n\
+                    tran 1p 1n\n\
+                    meas tran d1 find v(out) at=0.5n\n\
+                    echo vubias-done\n\
+                    .endc\n\
+                    .end\n";
+        fails_with(deck, "singular matrix (\"Warning: singular matrix:  check node y\")");
+    }
+
+    #[test]
+    fn chattering_source_fails() {
+        // d1 is measured before the comparator starts to chatter
+        let deck = "chattering comparator\n\
+                    ven en 0 pwl(0 0 1n 0 1.1n 1)\n\
+                    b1 x 0 v = (v(out) > 0.5 && v(en) > 0.5) ? 0 : 1\n\
+                    r1 x out 1k\n\
+                    c1 out 0 1f\n\
+                    .control\n\
+                    tran 1p 3n\n\
+                    meas tran d1 find v(out) at=0.5n\n\
+                    echo vubias-done\n\
+                    .endc\n\
+                    .end\n";
+        fails_with(deck, "time step too small (\"doAnalyses: TRAN:  Timestep too small;");
+    }
+
+    #[test]
+    fn missing_include_stops_the_run() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let mut job = rc_job("rc", "1k");
+        job.deck = job.deck.replace("v1 in", ".include nokit.spice\nv1 in");
+        let message = format!("{:#}", runner.run(&[job], "include").unwrap_err());
+        assert!(message.contains("included file nokit.spice does not exist"), "{message}");
     }
 }
