@@ -1,23 +1,795 @@
-use anyhow::Result;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 use crate::config::Config;
+use crate::deck::{self, seconds};
+use crate::kit::{Kit, KitCell};
+use crate::logic::{Logic, Sense};
+use crate::netlist::Netlist;
+use crate::spice::runner::Runner;
+use crate::spice::{Job, Measures};
+use crate::table::Table;
 
-pub fn stage_kit(_config: &Config) -> Result<()> {
-    unimplemented!()
+pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+
+/// the four tables of one arc in one side state; times in ns
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SideTables {
+    pub when: String,
+    pub values: BTreeMap<String, bool>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
 }
 
-pub fn stage_extract(_config: &Config, _cell: &str, _check: bool) -> Result<()> {
-    unimplemented!()
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ArcTables {
+    pub pin: String,
+    pub sense: Sense,
+    pub side_states: Vec<SideTables>,
 }
 
-pub fn stage_logic(_config: &Config, _cell: &str) -> Result<()> {
-    unimplemented!()
+/// currents in A delivered by each source into the cell, power in nW
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct LeakageState {
+    pub state: usize,
+    pub when: String,
+    pub currents: BTreeMap<String, f64>,
+    pub power: f64,
 }
 
-pub fn stage_base(_config: &Config, _cell: &str, _jobs: usize) -> Result<()> {
-    unimplemented!()
+/// pin capacitance in pF from the charge of one input edge
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+    pub capacitance: f64,
 }
 
-pub fn run(_config: &Config, _jobs: usize) -> Result<()> {
-    unimplemented!()
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Base {
+    pub cell: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub arcs: Vec<ArcTables>,
+    pub leakage: Vec<LeakageState>,
+    pub pins: Vec<PinCapacitance>,
+    pub arc_decks: usize,
+}
+
+impl Base {
+    pub fn load(path: &Path) -> Result<Base> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    }
+}
+
+pub fn build_dir() -> PathBuf {
+    PathBuf::from("build")
+}
+
+pub fn netlist_path(cell: &str) -> PathBuf {
+    PathBuf::from("tests/cases").join(format!("{cell}.spice"))
+}
+
+pub fn logic_path(cell: &str) -> PathBuf {
+    build_dir().join("logic").join(format!("{cell}.json"))
+}
+
+pub fn base_path(cell: &str) -> PathBuf {
+    build_dir().join("base").join(format!("{cell}.json"))
+}
+
+pub fn kit_path() -> PathBuf {
+    build_dir().join("kit.json")
+}
+
+pub fn write_json<T: Serialize>(path: &Path, value: &T) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    let temporary = path.with_extension("json.tmp");
+    std::fs::write(&temporary, serde_json::to_string_pretty(value)?)?;
+    std::fs::rename(&temporary, path).with_context(|| format!("writing {}", path.display()))
+}
+
+fn read_json<T: for<'a> Deserialize<'a>>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {} (run the stage before)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+fn check_cell(config: &Config, cell: &str) -> Result<()> {
+    if !config.cells.iter().any(|name| name == cell) {
+        bail!("{cell} is not a cell of configuration {}", config.name);
+    }
+    Ok(())
+}
+
+pub fn stage_kit(config: &Config) -> Result<()> {
+    let kit = crate::kit::read(config)?;
+    write_json(&kit_path(), &kit)
+}
+
+pub fn stage_extract(config: &Config, cell: &str, check: bool) -> Result<()> {
+    check_cell(config, cell)?;
+    let root = config.pdk_root()?;
+    let out = netlist_path(cell);
+    if check {
+        crate::extract::check(&root, &config.kit.library, cell, &out)
+    } else {
+        crate::extract::extract(&root, &config.kit.library, cell, &out)
+    }
+}
+
+pub fn stage_logic(config: &Config, cell: &str) -> Result<()> {
+    check_cell(config, cell)?;
+    let kit: Kit = read_json(&kit_path())?;
+    let logic = logic_of(config, &kit, cell)?;
+    write_json(&logic_path(cell), &logic)
+}
+
+fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<Logic> {
+    let netlist = read_netlist(cell)?;
+    let cdl_path = kit.pdk_root.join(&config.kit.pdk).join("libs.ref").join(&config.kit.library).join("cdl").join(format!("{}.cdl", config.kit.library));
+    let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
+    let cdl = Netlist::parse_subcircuit(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
+    let kit_cell = kit_cell(kit, cell)?;
+    let function = kit_cell
+        .pins
+        .iter()
+        .find_map(|pin| (pin.direction == "output").then(|| pin.function.clone()).flatten())
+        .with_context(|| format!("{cell} has no output function in the kit Liberty"))?;
+    crate::logic::analyse(&netlist, &cdl, &function).with_context(|| format!("logic of {cell}"))
+}
+
+fn read_netlist(cell: &str) -> Result<Netlist> {
+    let path = netlist_path(cell);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run vubias extract {cell})", path.display()))?;
+    Netlist::parse(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+fn kit_cell<'a>(kit: &'a Kit, cell: &str) -> Result<&'a KitCell> {
+    kit.cells.get(cell).with_context(|| format!("{cell} is not in build/kit.json; run vubias kit"))
+}
+
+pub fn stage_base(config: &Config, cell: &str, jobs: usize) -> Result<()> {
+    check_cell(config, cell)?;
+    let kit: Kit = read_json(&kit_path())?;
+    let logic: Logic = read_json(&logic_path(cell))?;
+    let netlist = read_netlist(cell)?;
+    let runner = Runner::new(&build_dir(), jobs)?;
+    let base = characterise(config, &kit, &logic, &netlist, &runner)?;
+    write_json(&base_path(cell), &base)
+}
+
+pub fn run(config: &Config, jobs: usize) -> Result<()> {
+    stage_kit(config)?;
+    let kit: Kit = read_json(&kit_path())?;
+    let root = config.pdk_root()?;
+
+    // extraction and logic
+    for cell in &config.cells {
+        let path = netlist_path(cell);
+        if path.exists() {
+            crate::extract::check(&root, &config.kit.library, cell, &path).with_context(|| format!("re-extraction of {cell}"))?;
+        } else {
+            crate::extract::extract(&root, &config.kit.library, cell, &path)?;
+        }
+        let logic = logic_of(config, &kit, cell)?;
+        write_json(&logic_path(cell), &logic)?;
+    }
+
+    // base tables, every cell at once on one pool
+    let runner = Runner::new(&build_dir(), jobs)?;
+    let started = std::time::Instant::now();
+    let results: Vec<Result<Base>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = config
+            .cells
+            .iter()
+            .map(|cell| {
+                let (kit, runner) = (&kit, &runner);
+                scope.spawn(move || -> Result<Base> {
+                    let logic: Logic = read_json(&logic_path(cell))?;
+                    let netlist = read_netlist(cell)?;
+                    characterise(config, kit, &logic, &netlist, runner).with_context(|| format!("base of {cell}"))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
+    });
+    let mut failed = Vec::new();
+    for (cell, result) in config.cells.iter().zip(results) {
+        match result {
+            Ok(base) => write_json(&base_path(cell), &base)?,
+            Err(error) => failed.push(format!("{cell}: {error:#}")),
+        }
+    }
+    eprintln!(
+        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes",
+        config.cells.len(),
+        started.elapsed().as_secs_f64(),
+        runner.core_seconds() / 60.0
+    );
+    if !failed.is_empty() {
+        bail!("base stage failed:\n{}", failed.join("\n"));
+    }
+
+    crate::library::stage(config)?;
+    crate::report::stage(config)
+}
+
+/// one copy of the cell in an arc deck: arc, side state and the edge senses
+#[derive(Clone, Copy, Debug)]
+struct Probe {
+    arc: usize,
+    side: usize,
+}
+
+/// delay of output rise and fall, transitions of rise and fall (ns)
+type Point = [f64; 4];
+
+fn key(value: f64) -> u64 {
+    value.to_bits()
+}
+
+pub struct Characteriser<'a> {
+    config: &'a Config,
+    kit: &'a Kit,
+    logic: &'a Logic,
+    netlist: &'a Netlist,
+    runner: &'a Runner,
+    vdd: f64,
+    probes: Vec<Probe>,
+    last_load: f64,
+}
+
+pub fn characterise(config: &Config, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
+    let kit_cell = kit_cell(kit, &logic.cell)?;
+    let mut probes = Vec::new();
+    for (arc, tables) in logic.arcs.iter().enumerate() {
+        for side in 0..tables.side_states.len() {
+            probes.push(Probe { arc, side });
+        }
+    }
+    if probes.is_empty() {
+        bail!("{} has no arc", logic.cell);
+    }
+    let characteriser = Characteriser {
+        config,
+        kit,
+        logic,
+        netlist,
+        runner,
+        vdd: kit.header.nom_voltage,
+        probes,
+        last_load: *kit_cell.index_2.last().context("empty index_2")?,
+    };
+    characteriser.base(kit_cell)
+}
+
+impl Characteriser<'_> {
+    fn base(&self, kit_cell: &KitCell) -> Result<Base> {
+        let (index_1, index_2, store, arc_decks) = self.refine(&kit_cell.index_1, &kit_cell.index_2)?;
+        let arcs = self.tables(&index_1, &index_2, &store);
+        let leakage = self.leakage()?;
+        let pins = self.capacitance(&index_1, &index_2)?;
+        Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
+    }
+
+    fn header(&self) -> &crate::kit::Header {
+        &self.kit.header
+    }
+
+    fn kit_lines(&self) -> String {
+        self.kit.spice_lines.join("\n")
+    }
+
+    fn options(&self, gmin: Option<f64>) -> String {
+        match gmin {
+            Some(gmin) => format!("gmin={gmin:e}"),
+            None => "nopage".to_string(),
+        }
+    }
+
+    /// driver waveform of the library at one slew: (time from edge start in s, share of swing)
+    fn waveform(&self, slew: f64) -> Vec<(f64, f64)> {
+        let driver = &self.header().driver_waveform;
+        driver.index_2.iter().map(|&share| (driver.at(slew, share) * 1e-9, share)).collect()
+    }
+
+    fn ramp(&self, slew: f64) -> f64 {
+        self.waveform(slew).last().map(|point| point.0).unwrap_or(0.0)
+    }
+
+    fn max_step(&self, slew: f64, scale: f64) -> f64 {
+        let base = &self.config.base;
+        (self.ramp(slew) * base.step_share).max(base.min_step_ps * 1e-12) * scale
+    }
+
+    /// time after an input edge for the slowest copy to settle at its rail
+    fn settle(&self, slew: f64, load: f64) -> f64 {
+        0.5e-9 + 3.0 * self.ramp(slew) + 8e-9 * load / self.last_load
+    }
+
+    fn pwl(&self, slew: f64, start: f64, second: f64) -> String {
+        let mut points = vec![(0.0, 0.0)];
+        for (time, share) in self.waveform(slew) {
+            points.push((start + time, share * self.vdd));
+        }
+        for (time, share) in self.waveform(slew) {
+            points.push((second + time, (1.0 - share) * self.vdd));
+        }
+        let text: Vec<String> = points.iter().map(|(time, volts)| format!("{} {}", seconds(*time), volts)).collect();
+        format!("pwl({})", text.join(" "))
+    }
+
+    /// ports of one copy: the switching pin on its own source, other inputs on the rails
+    fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> String {
+        let nodes: Vec<String> = self
+            .netlist
+            .ports
+            .iter()
+            .map(|port| match port.as_str() {
+                "VPWR" | "VPB" => "vpwr".to_string(),
+                "VGND" | "VNB" => "vgnd".to_string(),
+                port if port == self.logic.output => output.to_string(),
+                port => inputs.get(port).cloned().unwrap_or_else(|| "vgnd".to_string()),
+            })
+            .collect();
+        format!("X{name} {} {}", nodes.join(" "), self.logic.cell)
+    }
+
+    fn side_inputs(&self, probe: Probe, switching: &str) -> BTreeMap<String, String> {
+        let side = &self.logic.arcs[probe.arc].side_states[probe.side];
+        let mut inputs: BTreeMap<String, String> = side
+            .values
+            .iter()
+            .map(|(pin, &high)| (pin.clone(), if high { "vpwr" } else { "vgnd" }.to_string()))
+            .collect();
+        inputs.insert(self.logic.arcs[probe.arc].pin.clone(), switching.to_string());
+        inputs
+    }
+
+    fn arc_deck(&self, slew: f64, loads: &[f64]) -> Result<Job> {
+        let largest = loads.iter().cloned().fold(0.0, f64::max);
+        let start = 0.1e-9;
+        let settle = self.settle(slew, largest);
+        let second = start + self.ramp(slew) + settle;
+        let stop = second + self.ramp(slew) + settle;
+        let header = self.header();
+        let vdd = self.vdd;
+        let input_rise = vdd * header.input_threshold_pct_rise / 100.0;
+        let input_fall = vdd * header.input_threshold_pct_fall / 100.0;
+        let output_rise = vdd * header.output_threshold_pct_rise / 100.0;
+        let output_fall = vdd * header.output_threshold_pct_fall / 100.0;
+        let rise_levels = (vdd * header.slew_lower_threshold_pct_rise / 100.0, vdd * header.slew_upper_threshold_pct_rise / 100.0);
+        let fall_levels = (vdd * header.slew_upper_threshold_pct_fall / 100.0, vdd * header.slew_lower_threshold_pct_fall / 100.0);
+
+        let mut copies = Vec::new();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        let mut copy = 0;
+        for &probe in &self.probes {
+            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+            for load in loads {
+                let input = format!("i{copy}");
+                let output = format!("o{copy}");
+                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output));
+                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
+                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+
+                // first edge: input rises; second edge: input falls, counted after its start
+                let (first, first_level, first_slew, last, last_level, last_slew) = if positive {
+                    ("rise", output_rise, rise_levels, "fall", output_fall, fall_levels)
+                } else {
+                    ("fall", output_fall, fall_levels, "rise", output_rise, rise_levels)
+                };
+                let td = seconds(second);
+                measures.push(format!("meas tran a{copy} trig v({input}) val={input_rise} rise=1 targ v({output}) val={first_level} {first}=1"));
+                measures.push(format!(
+                    "meas tran b{copy} trig v({output}) val={} {first}=1 targ v({output}) val={} {first}=1",
+                    first_slew.0, first_slew.1
+                ));
+                measures.push(format!("meas tran e{copy} find v({output}) at={td}"));
+                measures.push(format!(
+                    "meas tran c{copy} trig v({input}) val={input_fall} fall=1 td={td} targ v({output}) val={last_level} {last}=1 td={td}"
+                ));
+                measures.push(format!(
+                    "meas tran d{copy} trig v({output}) val={} {last}=1 td={td} targ v({output}) val={} {last}=1 td={td}",
+                    last_slew.0, last_slew.1
+                ));
+                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(stop)));
+                names.extend(["a", "b", "c", "d", "e", "f"].iter().map(|name| format!("{name}{copy}")));
+                copy += 1;
+            }
+        }
+
+        let render = |scale: f64| {
+            let step = self.max_step(slew, scale);
+            deck::render(
+                deck::ARC,
+                &[
+                    ("cell", self.logic.cell.clone()),
+                    ("slew", format!("{slew} ns")),
+                    ("kit", self.kit_lines()),
+                    ("temp", format!("{}", self.header().nom_temperature)),
+                    ("options", self.options(None)),
+                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
+                    ("vdd", format!("{vdd}")),
+                    ("copies", copies.join("\n")),
+                    ("step", seconds(step)),
+                    ("stop", seconds(stop)),
+                    ("max_step", seconds(step)),
+                    ("measures", measures.join("\n")),
+                ],
+            )
+        };
+        let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
+        Ok(Job {
+            name: format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_")),
+            deck: render(1.0)?,
+            retry: render(0.25)?,
+            measures: names,
+        })
+    }
+
+    /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
+    fn arc_points(&self, job: &Job, measures: &Measures, loads: &[f64]) -> Result<Vec<Vec<Point>>> {
+        let vdd = self.vdd;
+        let derate = self.header().slew_derate_from_library;
+        let scale = |value: f64| value * 1e9;
+        let mut points = Vec::new();
+        let mut copy = 0;
+        for &probe in &self.probes {
+            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+            let mut row = Vec::new();
+            for _ in loads {
+                let get = |name: &str| measures[&format!("{name}{copy}")];
+                let (first_rail, last_rail) = if positive { (vdd, 0.0) } else { (0.0, vdd) };
+                for (value, rail) in [(get("e"), first_rail), (get("f"), last_rail)] {
+                    if (value - rail).abs() > 0.01 * vdd {
+                        bail!("copy {copy} of {} did not settle at its rail ({value} V against {rail} V)", job.name);
+                    }
+                }
+                let (first_delay, first_slew) = (scale(get("a")), scale(get("b")) / derate);
+                let (last_delay, last_slew) = (scale(get("c")), scale(get("d")) / derate);
+                row.push(if positive {
+                    [first_delay, last_delay, first_slew, last_slew]
+                } else {
+                    [last_delay, first_delay, last_slew, first_slew]
+                });
+                copy += 1;
+            }
+            points.push(row);
+        }
+        Ok(points)
+    }
+
+    /// simulates every (slew, loads) row not yet in the store
+    fn simulate(&self, rows: &[(f64, Vec<f64>)], store: &mut BTreeMap<(u64, u64), Vec<Point>>, decks: &mut usize) -> Result<()> {
+        let mut wanted = Vec::new();
+        for (slew, loads) in rows {
+            let missing: Vec<f64> = loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
+            if !missing.is_empty() {
+                wanted.push((*slew, missing));
+            }
+        }
+        if wanted.is_empty() {
+            return Ok(());
+        }
+        let jobs: Vec<Job> = wanted.iter().map(|(slew, loads)| self.arc_deck(*slew, loads)).collect::<Result<_>>()?;
+        let results = self.runner.run(&jobs, &format!("{} arcs", self.logic.cell))?;
+        *decks += jobs.len();
+        for ((job, measures), (slew, loads)) in jobs.iter().zip(&results).zip(&wanted) {
+            let points = self.arc_points(job, measures, loads)?;
+            for (column, load) in loads.iter().enumerate() {
+                let at: Vec<Point> = points.iter().map(|row| row[column]).collect();
+                store.insert((key(*slew), key(*load)), at);
+            }
+        }
+        Ok(())
+    }
+
+    /// kit grids plus midpoints where ngspice departs from the interpolated table
+    #[allow(clippy::type_complexity)]
+    fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>, BTreeMap<(u64, u64), Vec<Point>>, usize)> {
+        let limit = self.config.base.max_index_points;
+        let tolerance = self.config.base.refine_pct / 100.0;
+        let mut slews = slews.to_vec();
+        let mut loads = loads.to_vec();
+        let mut store = BTreeMap::new();
+        let mut decks = 0;
+        let grid = |slews: &[f64], loads: &[f64]| -> Vec<(f64, Vec<f64>)> { slews.iter().map(|slew| (*slew, loads.to_vec())).collect() };
+        self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
+
+        loop {
+            let slew_middles = if slews.len() < limit { midpoints(&slews) } else { Vec::new() };
+            let load_middles = if loads.len() < limit { midpoints(&loads) } else { Vec::new() };
+            let mut rows = grid(&slew_middles, &loads);
+            rows.extend(grid(&slews, &load_middles));
+            self.simulate(&rows, &mut store, &mut decks)?;
+
+            // worst departure at each candidate
+            let slew_errors: Vec<(f64, f64)> = slew_middles
+                .iter()
+                .enumerate()
+                .map(|(interval, &middle)| {
+                    let error = loads
+                        .iter()
+                        .map(|&load| {
+                            let low = &store[&(key(slews[interval]), key(load))];
+                            let high = &store[&(key(slews[interval + 1]), key(load))];
+                            departure(&store[&(key(middle), key(load))], low, high)
+                        })
+                        .fold(0.0, f64::max);
+                    (error, middle)
+                })
+                .collect();
+            let load_errors: Vec<(f64, f64)> = load_middles
+                .iter()
+                .enumerate()
+                .map(|(interval, &middle)| {
+                    let error = slews
+                        .iter()
+                        .map(|&slew| {
+                            let low = &store[&(key(slew), key(loads[interval]))];
+                            let high = &store[&(key(slew), key(loads[interval + 1]))];
+                            departure(&store[&(key(slew), key(middle))], low, high)
+                        })
+                        .fold(0.0, f64::max);
+                    (error, middle)
+                })
+                .collect();
+
+            let added_slews = pick(slew_errors, tolerance, limit - slews.len().min(limit));
+            let added_loads = pick(load_errors, tolerance, limit - loads.len().min(limit));
+            if added_slews.is_empty() && added_loads.is_empty() {
+                break;
+            }
+            slews.extend(added_slews);
+            loads.extend(added_loads);
+            slews.sort_by(f64::total_cmp);
+            loads.sort_by(f64::total_cmp);
+            self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
+        }
+        Ok((slews, loads, store, decks))
+    }
+
+    fn tables(&self, slews: &[f64], loads: &[f64], store: &BTreeMap<(u64, u64), Vec<Point>>) -> Vec<ArcTables> {
+        let table = |probe: usize, quantity: usize| Table {
+            index_1: slews.to_vec(),
+            index_2: loads.to_vec(),
+            values: slews
+                .iter()
+                .map(|slew| loads.iter().map(|load| store[&(key(*slew), key(*load))][probe][quantity]).collect())
+                .collect(),
+        };
+        let mut arcs: Vec<ArcTables> = self
+            .logic
+            .arcs
+            .iter()
+            .map(|arc| ArcTables { pin: arc.pin.clone(), sense: arc.sense, side_states: Vec::new() })
+            .collect();
+        for (index, probe) in self.probes.iter().enumerate() {
+            let side = &self.logic.arcs[probe.arc].side_states[probe.side];
+            arcs[probe.arc].side_states.push(SideTables {
+                when: side.when.clone(),
+                values: side.values.clone(),
+                cell_rise: table(index, 0),
+                cell_fall: table(index, 1),
+                rise_transition: table(index, 2),
+                fall_transition: table(index, 3),
+            });
+        }
+        arcs
+    }
+
+    fn leakage(&self) -> Result<Vec<LeakageState>> {
+        let logic = self.logic;
+        let mut copies = Vec::new();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        let sources: Vec<String> = SUPPLIES.iter().map(|name| name.to_string()).chain(logic.inputs.iter().cloned()).collect();
+        for state in 0..logic.state_count() {
+            let mut nodes = Vec::new();
+            for port in &self.netlist.ports {
+                if *port == logic.output {
+                    nodes.push(format!("s{state}_out"));
+                } else {
+                    nodes.push(format!("s{state}_{}", port.to_lowercase()));
+                }
+            }
+            copies.push(format!("Xs{state} {} {}", nodes.join(" "), logic.cell));
+            for source in &sources {
+                let volts = self.source_volts(state, source)?;
+                let node = format!("s{state}_{}", source.to_lowercase());
+                copies.push(format!("V{node} {node} 0 {volts}"));
+                let name = format!("l{state}_{}", source.to_lowercase());
+                measures.push(format!("let {name} = -i(v{node})"));
+                measures.push(format!("print {name}"));
+                names.push(name);
+            }
+        }
+        let deck = deck::render(
+            deck::LEAKAGE,
+            &[
+                ("cell", logic.cell.clone()),
+                ("kit", self.kit_lines()),
+                ("temp", format!("{}", self.header().nom_temperature)),
+                ("options", self.options(Some(self.config.base.leakage_gmin))),
+                ("netlist", self.netlist.to_spice(&logic.cell)),
+                ("copies", copies.join("\n")),
+                ("measures", measures.join("\n")),
+            ],
+        )?;
+        // an operating point has no time step, so the retry repeats the same deck
+        let job = Job { name: format!("{}_leakage", logic.cell), deck: deck.clone(), retry: deck, measures: names };
+        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell))?;
+        let measured = &results[0];
+
+        let mut states = Vec::new();
+        for state in 0..logic.state_count() {
+            let mut currents = BTreeMap::new();
+            let mut power = 0.0;
+            for source in &sources {
+                let current = measured[&format!("l{state}_{}", source.to_lowercase())];
+                power += self.source_volts(state, source)? * current * 1e9;
+                currents.insert(source.clone(), current);
+            }
+            states.push(LeakageState { state, when: logic.when(state), currents, power });
+        }
+        Ok(states)
+    }
+
+    fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
+        Ok(match source {
+            "VPWR" | "VPB" => self.vdd,
+            "VGND" | "VNB" => 0.0,
+            input if self.logic.inputs.iter().any(|name| name == input) => {
+                if self.logic.value(state, input) {
+                    self.vdd
+                } else {
+                    0.0
+                }
+            }
+            other => bail!("{other} is neither a supply nor an input of {}", self.logic.cell),
+        })
+    }
+
+    /// charge over swing for each input, at the middle slew of the table and its smallest load
+    fn capacitance(&self, slews: &[f64], loads: &[f64]) -> Result<Vec<PinCapacitance>> {
+        let slew = slews[slews.len() / 2];
+        let load = loads[0];
+        let start = 0.1e-9;
+        let settle = self.settle(slew, load);
+        let second = start + self.ramp(slew) + settle;
+        let stop = second + self.ramp(slew) + settle;
+        let mut copies = Vec::new();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        for (copy, &probe) in self.probes.iter().enumerate() {
+            let input = format!("i{copy}");
+            let output = format!("o{copy}");
+            copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output));
+            copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
+            copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+            measures.push(format!("meas tran q{copy}r integ i(vi{copy}) from={} to={}", seconds(start), seconds(second)));
+            measures.push(format!("meas tran q{copy}f integ i(vi{copy}) from={} to={}", seconds(second), seconds(stop)));
+            names.push(format!("q{copy}r"));
+            names.push(format!("q{copy}f"));
+        }
+        let render = |scale: f64| {
+            let step = self.max_step(slew, scale);
+            deck::render(
+                deck::CAPACITANCE,
+                &[
+                    ("cell", self.logic.cell.clone()),
+                    ("slew", format!("{slew} ns")),
+                    ("kit", self.kit_lines()),
+                    ("temp", format!("{}", self.header().nom_temperature)),
+                    ("options", self.options(None)),
+                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
+                    ("vdd", format!("{}", self.vdd)),
+                    ("copies", copies.join("\n")),
+                    ("step", seconds(step)),
+                    ("stop", seconds(stop)),
+                    ("max_step", seconds(step)),
+                    ("measures", measures.join("\n")),
+                ],
+            )
+        };
+        let job = Job { name: format!("{}_capacitance", self.logic.cell), deck: render(1.0)?, retry: render(0.25)?, measures: names };
+        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} capacitance", self.logic.cell))?;
+        let measured = &results[0];
+
+        // the source delivers the rising edge's charge and takes back the falling edge's
+        let mut by_pin: BTreeMap<String, (Vec<f64>, Vec<f64>)> = BTreeMap::new();
+        for (copy, probe) in self.probes.iter().enumerate() {
+            let entry = by_pin.entry(self.logic.arcs[probe.arc].pin.clone()).or_default();
+            entry.0.push(-measured[&format!("q{copy}r")] / self.vdd * 1e12);
+            entry.1.push(measured[&format!("q{copy}f")] / self.vdd * 1e12);
+        }
+        let mut pins = Vec::new();
+        for input in &self.logic.inputs {
+            let (rises, falls) = by_pin.get(input).with_context(|| format!("input {input} of {} has no arc", self.logic.cell))?;
+            let rise = greatest(rises)?;
+            let fall = greatest(falls)?;
+            pins.push(PinCapacitance { pin: input.clone(), rise, fall, capacitance: (rise + fall) / 2.0 });
+        }
+        Ok(pins)
+    }
+}
+
+/// arithmetic midpoints of every interval of an index
+pub fn midpoints(index: &[f64]) -> Vec<f64> {
+    index.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0).collect()
+}
+
+/// largest relative departure of a midpoint from the line between its neighbours, over every quantity and probe
+pub fn departure(middle: &[Point], low: &[Point], high: &[Point]) -> f64 {
+    let mut worst: f64 = 0.0;
+    for ((middle, low), high) in middle.iter().zip(low).zip(high) {
+        for quantity in 0..4 {
+            let line = (low[quantity] + high[quantity]) / 2.0;
+            let error = (middle[quantity] - line).abs() / middle[quantity].abs();
+            worst = worst.max(if error.is_nan() { f64::INFINITY } else { error });
+        }
+    }
+    worst
+}
+
+/// candidates whose error exceeds the tolerance, worst first, at most `room`
+pub fn pick(mut errors: Vec<(f64, f64)>, tolerance: f64, room: usize) -> Vec<f64> {
+    errors.retain(|(error, _)| *error > tolerance);
+    errors.sort_by(|a, b| b.0.total_cmp(&a.0));
+    errors.into_iter().take(room).map(|(_, middle)| middle).collect()
+}
+
+pub fn greatest(values: &[f64]) -> Result<f64> {
+    values.iter().cloned().reduce(f64::max).context("no value to pick from")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_midpoint_just_past_the_tolerance_is_added() {
+        let low = vec![[1.0, 1.0, 1.0, 1.0]];
+        let high = vec![[3.0, 3.0, 3.0, 3.0]];
+        let inside = vec![[2.0 * 1.0199, 2.0, 2.0, 2.0]];
+        let outside = vec![[2.0, 2.0, 2.0 * 1.0205, 2.0]];
+        let errors = vec![(departure(&inside, &low, &high), 0.5), (departure(&outside, &low, &high), 1.5)];
+        assert_eq!(pick(errors, 0.02, 12), vec![1.5]);
+    }
+
+    #[test]
+    fn the_worst_candidates_are_taken_when_room_is_short() {
+        assert_eq!(pick(vec![(0.05, 1.0), (0.09, 2.0), (0.03, 3.0)], 0.02, 2), vec![2.0, 1.0]);
+        assert_eq!(pick(vec![(0.09, 2.0), (0.05, 1.0), (0.03, 3.0)], 0.02, 2), vec![2.0, 1.0]);
+        assert!(pick(vec![(0.09, 2.0)], 0.02, 0).is_empty());
+    }
+
+    #[test]
+    fn a_zero_value_at_a_midpoint_counts_as_a_departure() {
+        let point = vec![[0.0, 1.0, 1.0, 1.0]];
+        assert!(departure(&point, &[[-1.0, 1.0, 1.0, 1.0]], &[[1.0, 1.0, 1.0, 1.0]]).is_infinite());
+    }
+
+    #[test]
+    fn the_greatest_capacitance_is_taken_in_either_order() {
+        assert_eq!(greatest(&[0.0021, 0.0025]).unwrap(), 0.0025);
+        assert_eq!(greatest(&[0.0025, 0.0021]).unwrap(), 0.0025);
+        assert!(greatest(&[]).is_err());
+    }
+
+    #[test]
+    fn midpoints_halve_each_interval() {
+        assert_eq!(midpoints(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
+    }
 }

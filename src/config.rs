@@ -33,8 +33,9 @@ pub struct BaseConfig {
     pub refine_pct: f64,
     pub max_index_points: usize,
     pub leakage_gmin: f64,
-    /// time step ceiling of arc decks as a share of the input ramp
+    /// time step ceiling of arc decks as a share of the input ramp, never below min_step_ps
     pub step_share: f64,
+    pub min_step_ps: f64,
 }
 
 impl Config {

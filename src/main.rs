@@ -1,5 +1,6 @@
 mod base;
 mod config;
+mod deck;
 mod extract;
 mod kit;
 mod library;

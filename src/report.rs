@@ -1,7 +1,211 @@
-use anyhow::Result;
+use std::fmt::Write as _;
+use std::path::PathBuf;
+use std::process::Command;
 
+use anyhow::{Context, Result};
+
+use crate::base::{base_path, kit_path, Base};
 use crate::config::Config;
+use crate::kit::{Kit, KitTiming};
+use crate::library::{slowest, TABLE_KINDS};
+use crate::table::Table;
 
-pub fn stage(_config: &Config) -> Result<()> {
-    unimplemented!()
+/// relative errors of a table against the kit's at the kit's own grid points
+pub fn errors(ours: &Table, kit: &Table) -> Result<Vec<f64>> {
+    let mut errors = Vec::new();
+    for (row, slew) in kit.index_1.iter().enumerate() {
+        for (column, load) in kit.index_2.iter().enumerate() {
+            let reference = kit.values[row][column];
+            let value = grid_value(ours, *slew, *load).with_context(|| format!("no point at slew {slew} ns and load {load} pF"))?;
+            errors.push((value - reference).abs() / reference.abs());
+        }
+    }
+    Ok(errors)
+}
+
+fn grid_value(table: &Table, slew: f64, load: f64) -> Option<f64> {
+    let row = table.index_1.iter().position(|value| (value - slew).abs() <= 1e-9 * slew.abs())?;
+    let column = table.index_2.iter().position(|value| (value - load).abs() <= 1e-9 * load.abs())?;
+    Some(table.values[row][column])
+}
+
+pub fn median(values: &[f64]) -> f64 {
+    let mut sorted = values.to_vec();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    if sorted.is_empty() {
+        f64::NAN
+    } else if sorted.len() % 2 == 1 {
+        sorted[middle]
+    } else {
+        (sorted[middle - 1] + sorted[middle]) / 2.0
+    }
+}
+
+fn kit_table<'a>(timing: &'a KitTiming, kind: &str) -> Option<&'a Table> {
+    match kind {
+        "cell_rise" => timing.cell_rise.as_ref(),
+        "cell_fall" => timing.cell_fall.as_ref(),
+        "rise_transition" => timing.rise_transition.as_ref(),
+        "fall_transition" => timing.fall_transition.as_ref(),
+        _ => None,
+    }
+}
+
+pub fn run_name(config: &Config) -> String {
+    let commit = Command::new("git")
+        .args(["rev-parse", "--short=10", "HEAD"])
+        .output()
+        .ok()
+        .filter(|output| output.status.success())
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        .unwrap_or_else(|| "nocommit".to_string());
+    let dirty = Command::new("git")
+        .args(["status", "--porcelain", "--untracked-files=no"])
+        .output()
+        .map(|output| !output.stdout.is_empty())
+        .unwrap_or(false);
+    format!("{commit}{}-{}", if dirty { "-dirty" } else { "" }, config.name)
+}
+
+pub fn stage(config: &Config) -> Result<()> {
+    let kit = Kit::load(&kit_path())?;
+    let run = run_name(config);
+    let mut text = String::new();
+    writeln!(text, "# Base tables against the kit\n")?;
+    writeln!(
+        text,
+        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty at its own grid points, for the slowest side state written to the library. Leakage is compared, not gated.\n",
+        config.name, kit.header.nom_voltage, kit.header.nom_temperature
+    )?;
+
+    let mut all = Vec::new();
+    let mut summary = String::new();
+    let mut arcs_text = String::new();
+    let mut leakage_text = String::new();
+    writeln!(summary, "| cell | tables | median error | worst error |\n|---|---|---|---|")?;
+    writeln!(arcs_text, "| cell | pin | sense | table | median | worst |\n|---|---|---|---|---|---|")?;
+    writeln!(leakage_text, "| cell | state | ngspice (nW) | kit (nW) | ratio |\n|---|---|---|---|---|")?;
+    for cell in &config.cells {
+        let base = Base::load(&base_path(cell))?;
+        let kit_cell = kit.cells.get(cell).with_context(|| format!("{cell} is not in the kit reading"))?;
+        let mut cell_errors = Vec::new();
+        let mut tables = 0;
+        for arc in &base.arcs {
+            let written = slowest(arc)?;
+            let kit_timings: Vec<&KitTiming> = kit_cell.timing.iter().filter(|timing| timing.related_pin == arc.pin).collect();
+            for (kind, table) in TABLE_KINDS.iter().zip(&written) {
+                let mut errors_here = Vec::new();
+                for timing in &kit_timings {
+                    if let Some(reference) = kit_table(timing, kind) {
+                        errors_here.extend(errors(table, reference).with_context(|| format!("{cell} {} {kind}", arc.pin))?);
+                    }
+                }
+                if errors_here.is_empty() {
+                    writeln!(arcs_text, "| {cell} | {} | {} | {kind} | no kit table | |", arc.pin, arc.sense.liberty())?;
+                    continue;
+                }
+                tables += 1;
+                let worst = errors_here.iter().cloned().fold(0.0, f64::max);
+                writeln!(
+                    arcs_text,
+                    "| {} | {} | {} | {kind} | {:.2}% | {:.2}% |",
+                    short(cell),
+                    arc.pin,
+                    arc.sense.liberty(),
+                    100.0 * median(&errors_here),
+                    100.0 * worst
+                )?;
+                cell_errors.extend(errors_here);
+            }
+        }
+        writeln!(
+            summary,
+            "| {} | {tables} | {:.2}% | {:.2}% |",
+            short(cell),
+            100.0 * median(&cell_errors),
+            100.0 * cell_errors.iter().cloned().fold(0.0, f64::max)
+        )?;
+        all.extend(cell_errors);
+
+        for state in &base.leakage {
+            let kit_value = kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
+            match kit_value {
+                Some(value) => writeln!(
+                    leakage_text,
+                    "| {} | {} | {:.5} | {:.5} | {:.2} |",
+                    short(cell),
+                    state.when,
+                    state.power,
+                    value,
+                    state.power / value
+                )?,
+                None => writeln!(leakage_text, "| {} | {} | {:.5} | not in the kit | |", short(cell), state.when, state.power)?,
+            }
+        }
+    }
+    writeln!(text, "Median error of every delay and slew point: {:.2}%, worst {:.2}%.\n", 100.0 * median(&all), 100.0 * all.iter().cloned().fold(0.0, f64::max))?;
+    writeln!(text, "## Cells\n\n{summary}\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
+
+    let folder = PathBuf::from("reports").join(&run);
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("reference.md"), text)?;
+    eprintln!("report: {}", folder.join("reference.md").display());
+    Ok(())
+}
+
+fn short(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
+}
+
+/// when strings name the same state whatever the order of their literals
+pub fn same_state(a: &str, b: &str) -> bool {
+    let literals = |text: &str| {
+        let mut parts: Vec<String> = text.split('&').map(|part| part.trim().to_string()).collect();
+        parts.sort();
+        parts
+    };
+    literals(a) == literals(b)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(values: Vec<Vec<f64>>) -> Table {
+        Table { index_1: vec![0.01, 0.1, 1.0], index_2: vec![0.001, 0.01], values }
+    }
+
+    #[test]
+    fn errors_are_taken_at_the_kit_points_only() {
+        let ours = Table {
+            index_1: vec![0.01, 0.055, 0.1, 1.0],
+            index_2: vec![0.001, 0.01],
+            values: vec![vec![1.1, 2.0], vec![9.0, 9.0], vec![3.0, 4.0], vec![5.0, 6.6]],
+        };
+        let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        let errors = errors(&ours, &kit).unwrap();
+        assert_eq!(errors.len(), 6);
+        assert!((errors[0] - 0.1).abs() < 1e-12 && (errors[5] - 0.1).abs() < 1e-12);
+        assert_eq!(errors[1..5].iter().cloned().fold(0.0, f64::max), 0.0);
+    }
+
+    #[test]
+    fn a_kit_point_missing_from_our_table_fails() {
+        let ours = Table { index_1: vec![0.01, 1.0], index_2: vec![0.001, 0.01], values: vec![vec![1.0, 2.0], vec![5.0, 6.0]] };
+        let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        assert!(errors(&ours, &kit).is_err());
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[0.3, 0.1, 0.2]), 0.2);
+        assert_eq!(median(&[0.4, 0.1, 0.2, 0.3]), 0.25);
+    }
+
+    #[test]
+    fn states_match_in_any_order() {
+        assert!(same_state("A1&!A2&B1", "!A2&A1&B1"));
+        assert!(!same_state("A1&A2&B1", "A1&A2&!B1"));
+    }
 }

@@ -2,6 +2,8 @@ use std::fs::{self, File};
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicU64, Ordering};
+use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
@@ -16,6 +18,7 @@ pub struct Runner {
     pool: rayon::ThreadPool,
     folders: Vec<PathBuf>,
     cache: Cache,
+    busy: AtomicU64,
 }
 
 impl Runner {
@@ -41,7 +44,7 @@ impl Runner {
             .thread_name(|worker| format!("ngspice-w{worker}"))
             .build()?;
         let cache = Cache::new(&build.join("cache"), &version)?;
-        Ok(Runner { pool, folders, cache })
+        Ok(Runner { pool, folders, cache, busy: AtomicU64::new(0) })
     }
 
     /// simulates every job, in order of the input, through the cache
@@ -76,7 +79,21 @@ impl Runner {
         }
 
         let stem = file_name(&job.name);
-        let measures = match simulate(folder, &stem, &job.deck, &job.measures)? {
+        let started = Instant::now();
+        let outcome = self.attempts(folder, &stem, job);
+        self.busy.fetch_add(started.elapsed().as_micros() as u64, Ordering::Relaxed);
+        let measures = outcome?;
+        self.cache.store(&key, &measures)?;
+        Ok(measures)
+    }
+
+    /// seconds that ngspice processes have run so far, one core each
+    pub fn core_seconds(&self) -> f64 {
+        self.busy.load(Ordering::Relaxed) as f64 * 1e-6
+    }
+
+    fn attempts(&self, folder: &Path, stem: &str, job: &Job) -> Result<Measures> {
+        let measures = match simulate(folder, stem, &job.deck, &job.measures)? {
             Ok(measures) => measures,
             Err(first) => {
                 let retry = format!("{stem}-retry");
@@ -90,8 +107,6 @@ impl Runner {
                 }
             }
         };
-
-        self.cache.store(&key, &measures)?;
         Ok(measures)
     }
 }

@@ -1,0 +1,52 @@
+use anyhow::{bail, Result};
+
+pub const ARC: &str = include_str!("../templates/arc.sp");
+pub const LEAKAGE: &str = include_str!("../templates/leakage.sp");
+pub const CAPACITANCE: &str = include_str!("../templates/capacitance.sp");
+
+/// fills every {{key}} of a template; an unknown key or one left unfilled is an error
+pub fn render(template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut text = template.to_string();
+    for (key, value) in values {
+        let mark = format!("{{{{{key}}}}}");
+        if !text.contains(&mark) {
+            bail!("template has no field {key}");
+        }
+        text = text.replace(&mark, value);
+    }
+    if let Some(start) = text.find("{{") {
+        let end = text[start..].find("}}").map(|end| start + end + 2).unwrap_or(text.len());
+        bail!("template field {} left unfilled", &text[start..end]);
+    }
+    Ok(text)
+}
+
+/// seconds in SPICE notation, exact enough for picosecond edges
+pub fn seconds(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_field_is_filled() {
+        let text = render("a {{x}} b {{y}}", &[("x", "1".into()), ("y", "2".into())]).unwrap();
+        assert_eq!(text, "a 1 b 2");
+    }
+
+    #[test]
+    fn a_missing_or_unknown_field_fails() {
+        assert!(render("a {{x}} b {{y}}", &[("x", "1".into())]).is_err());
+        assert!(render("a {{x}}", &[("x", "1".into()), ("z", "2".into())]).is_err());
+    }
+
+    #[test]
+    fn templates_hold_the_done_marker() {
+        for template in [ARC, LEAKAGE, CAPACITANCE] {
+            assert!(template.contains("echo vubias-done"));
+            assert!(template.starts_with("* vubias"));
+        }
+    }
+}
