@@ -1,0 +1,424 @@
+Design review
+=============
+
+Every finding against the plan (*vubias architecture*) is either fixed in the
+plan and covered by a test or a run of this tree, or stands in
+``signoff/pending`` under its own key until the stage that covers it is built.
+A pending row names a missing part. It never stands for an accuracy miss, and
+it is removed when the part and its test are in.
+
+Findings of the plan's design review
+------------------------------------
+
+The fourteen findings are those of *Design review of the architecture*, with
+their severity as given there. The failing cases are the review's own, in
+short, at tt and 25 C, with leakage at gmin 1e-18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 18 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test now
+     - Later test, pending key
+   * - O1
+     - a21oi_1 state A1&A2&B1 draws 1.51 pA at VPB and 0.15 fA at VPWR, as
+       gate-induced drain leakage of the off B1 pfet. A model of VPWR to VGND
+       paths misses it.
+     - high
+     - Each supply and input is read on its own source, and leakage power is
+       the sum of V times I. Prediction uses in-cell response tables, one
+       device at a time over every legal length. The validation bound is 5%
+       or 0.01 pA.
+     - Base test of leakage against a single-copy deck, every supply read on
+       its own.
+     - The response tables of calibrate and the leakage validation gate of
+       verify, pending ``plan:review:O1``.
+   * - L3
+     - Same fault as O1, seen as missing body current. In A1&A2&!B1 the on B1
+       pfet passes a weak zero (0.40 V), and 28 nm on it alone lowers the
+       state by 26% where the plan predicted no change.
+     - medium
+     - As O1.
+     - As O1.
+     - As O1, pending ``plan:review:L3``.
+   * - B3
+     - Same fault as O1, seen in the figures. The plan's path model misses
+       a21oi_1 states by 13 to 34 points (every pfet at 28 nm moves A1&A2&!B1
+       by -59% in ngspice and -73% by the device Ioff table), and a 10 pA
+       floor passes every state, all of which lie below 1.5 pA.
+     - high
+     - As O1, with the bound tightened from the specification's 5% or 10 pA
+       to 5% or 0.01 pA.
+     - None.
+     - The leakage validation gate of verify, pending ``plan:review:B3``.
+   * - O2
+     - Comparator path from a[3] through xnor2_1, nand2_1, o221ai_1 (B1) and
+       a21oi_1 (B1) to lt. Every sensitising vector holds the fast side
+       states of the last two cells, so OpenSTA on worst-case tables reads
+       about 15% above the 502 ps of ngspice.
+     - high
+     - One timing group per side state with when and sdf_cond, and the static
+       inputs of the path check set by case analysis. The issue *Base
+       characterisation of the first cells* keeps one group per related pin,
+       holding the slowest side state at every point, until then.
+     - Side-state pick test of base, for the single group kept now.
+     - The path check of paths against ngspice (10%), pending
+       ``plan:review:O2`` and ``plan:liberty:state_timing``.
+   * - O3
+     - signoff's pattern ``build/netlists/{cell}.spice`` found no base
+       netlist, and variant netlists kept the extracted ``.subckt`` name, so
+       the logic check refused them and skipped the cell.
+     - high
+     - liberty writes ``build/netlists/NAME.spice`` for every written cell,
+       base cells included, with the ``.subckt`` renamed to NAME.
+     - Netlist-name test of liberty, and the signoff run in CI, which
+       simulates each base cell from that netlist.
+     - The name check of variant netlists in legality, pending
+       ``plan:review:O3``.
+   * - O4
+     - a21oi_1 B1 to Y fall at 1.5 ns and 0.5 fF is -49 ps. A 28 nm bias on
+       the B1 nfet gives -55 ps, which (D_b - D_0) / D_0 reads as 12.5%
+       overhead.
+     - medium
+     - Overhead counts only increases, over the reference max(D_0, D_0 at the
+       smallest slew and the same load).
+     - None.
+     - The overhead unit test of generate with a negative D_0, pending
+       ``plan:review:O4``.
+   * - L1
+     - At 1.0 ns and 1.15 fF the same bias moves 12.17 ps to 9.76 ps.
+       nfet_01v8 at W 0.65 um conducts 45% more at Vgs 0.6 V and 7% less at
+       1.8 V when 28 nm longer, so a model of on-resistance alone predicts
+       the wrong sign.
+     - high
+     - A second basis, Ivt(L), beside R(L). Validation always holds points in
+       the last slew interval at the two smallest loads.
+     - Lookup test of points off the grid in both axes and in the last
+       interval.
+     - The Ivt table of devices and the delay validation gate of verify at
+       those points, pending ``plan:review:L1``.
+   * - O5
+     - Ioff of nfet_01v8 at W 0.65 um rises from 123.2 fA to 124.5 fA over
+       the first two steps and reaches 99.8 fA only at 28 nm. One-step
+       biasability is negative for all three R_P nfets of a21oi_1, and
+       scaling then divides by a negative number.
+     - medium
+     - Biasability is the best ratio over the whole legal range. Devices with
+       no positive ratio are dropped before scaling, and a class with none
+       left is reported empty.
+     - None.
+     - The generate unit test of a class whose ratios are all negative,
+       pending ``plan:review:O5``.
+   * - L2
+     - In buf_1 the delay-dominant devices of the slowest state are the
+       leakage-dominant devices of the other state, so a rule judged arc by
+       arc keeps no step. clkinv_8 and nand2_1 behave alike, and
+       vubias_dominant.lib cannot map a design.
+     - high
+     - A dominant step is judged against the slowest rise and slowest fall of
+       CLB for the whole cell. Each class library is mapped together with the
+       base library, where base cells that have a variant in the class are
+       dont_use.
+     - None.
+     - The dominant-class test of generate on buf_1 and the mapping of each
+       class library in paths, pending ``plan:review:L2``.
+   * - L4
+     - A smaller validation set in CI could let CI write a variant that the
+       full run drops, and the written set would then depend on the core
+       count.
+     - medium
+     - The validation points are fixed and equal in CI and the full run. CI
+       runs fewer cells, never fewer points, and fails past 60 minutes.
+     - None. ``config/ci.toml`` differs from ``config/vubias.toml`` in its
+       name and cell list only.
+     - The seeded validation set of calibrate and verify, pending
+       ``plan:review:L4``.
+   * - L5
+     - Rounding away from the drawn length leaves every bias on the grid and
+       in its bin (28.6 nm becomes 30 nm, clamped to 28 nm), so legality
+       alone never fails.
+     - medium
+     - The fault names the snapping unit test. Legality recomputes each bias
+       from the recorded x and beta with its own arithmetic.
+     - Model-bin test of kit.
+     - The snapping unit test of generate and the recomputed snap in
+       legality, pending ``plan:review:L5`` and ``plan:fault:snap_away``.
+   * - B1
+     - a21oi_1 A1 to Y rise with the three pfets at 28 nm moves 13% to 18%
+       almost evenly over the table (15.1% at 10 ps and 0.5 fF). The RC share
+       at 0.5 fF is 0.03 to 0.17, so 9 of 20 points miss by up to 14.8%.
+     - high
+     - Sensitivity maps per table from one-device runs at two biases on a 3
+       by 3 sub-grid, two unknowns per point, summed over every device and
+       interpolated in ln s and ln c.
+     - None.
+     - The delay validation gate of verify, on vectors that bias two or more
+       devices, pending ``plan:review:B1``.
+   * - B4
+     - The response is not linear in bias (the fall at 1.5 ns and 0.5 fF
+       changes -7.8% at 10 nm and -5.1% at 28 nm), and devices outside the
+       dominant set move delays by 2% to 4%.
+     - medium
+     - Two calibration biases per device, and the sum runs over every device.
+     - None.
+     - As B1, pending ``plan:review:B4``. Case 1 below adds a side-state rule
+       to the same part.
+   * - B2
+     - The eight cells have 86 tables and 4,214 base points. Midpoint checks,
+       calibration, validation and overhead re-measures need about 122
+       core-minutes before refinement, retries, the build, paths and faults, which
+       is over 60 minutes on 2 cores.
+     - high
+     - CI runs the fixed sample a21oi_1, clkinv_8, nand2_1 and buf_1 with the
+       full grids and validation points, about 35 minutes on 2 cores by the
+       plan's budget.
+     - CI run of the sample through kit, extract, logic, base, liberty,
+       report and signoff.
+     - CI time with devices to paths included, against the 60-minute limit,
+       pending ``plan:review:B2``.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan, by reading only, found four cases. Cases 1 and 3
+were run in ngspice as described under *Simulations*. Cases 2 and 4 belong to
+parts that are not built, so each gives a rule for its part and stands on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 36 28 8
+
+   * - Case
+     - Held
+     - Simulated and figures
+     - Rule for the part
+     - Pending key
+   * - Case 1. Delay maps calibrated in the slowest side state give no
+       weight to a device that conducts only in another side state (a21oi_1,
+       B1 fall, Y rise).
+     - Yes, at under half the estimated 7%.
+     - The slowest side state measures A1=1, A2=0 (175.50 ps against 152.99
+       ps at 0.1 ns and 5 fF), so the device left without weight is the A1
+       pfet (MMPA0). At 0.178 um it moves the slowest side state by 0.00 ps
+       and side state A1=0, A2=1 by +3.00 ps (+1.96%), and by +37.77 ps
+       (+3.13%) at 74.17 fF. The map predicts no change, a miss over 2 ps and
+       under 5%.
+     - calibrate runs every side state of an arc whose set of conducting
+       devices differs, each with its own maps. For a21oi_1 B1 rise that is
+       all three side states.
+     - ``review2:case1``
+   * - Case 2. Leakage written for a variant is never compared with ngspice
+       at that variant's own bias vector.
+     - Not simulated, the part is not built.
+     - None.
+     - verify simulates every state of each chosen variant's own bias vector
+       and writes its leakage only within 5% or 0.01 pA of ngspice. A variant
+       that misses is left out and listed with its error.
+     - ``review2:case2``
+   * - Case 3. Adding logarithms of leakage multiplies the changes of
+       currents that flow in parallel.
+     - Yes. The miss is 1.4% with two devices biased, and 36.6% (0.0105 pA)
+       at A1&A2&!B1 with all six biased.
+     - State A1=1, A2=0, B1=0 (Y high) at 0.3608 pW. At 0.178 um the A2 nfet
+       (MMNA1) alone gives -9.70%, the B1 nfet (MMNB0) alone -11.69%, both
+       -21.37%. The product of single ratios predicts -20.25% (+1.42% against
+       ngspice), the sum of changes -21.39% (-0.02%).
+     - calibrate adds the changes of parallel leakage paths and multiplies
+       them only within one series stack, with the grouping taken from the
+       switch-level finder.
+     - ``review2:case3``
+   * - Case 4. The dominant variant's claim over CLB rests on the surrogate
+       alone.
+     - Not simulated, the part is not built.
+     - None.
+     - generate simulates CLB and the dominant variant at the same overhead
+       points and in every state. The variant is written only if ngspice
+       gives a slowest rise and a slowest fall at or below those of CLB and
+       a mean leakage below that of CLB. Otherwise its last kept step is
+       undone and the comparison repeated.
+     - ``review2:case4``
+
+Simulations
+-----------
+
+a21oi_1 was extracted from the kit layout into a scratch folder by Magic 8.3
+with ``sky130A.magicrc`` (``extract all``, ``ext2spice lvs``,
+``ext2spice cthresh 0``). The netlist holds six devices at L 0.150 um, the
+pfet_01v8_hvt at W 1.0 um and the nfet_01v8 at W 0.65 um, with C-only
+parasitics. Devices are named here after the kit CDL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+   * - MMPA0
+     - pfet
+     - A1
+     - VPWR and pndA
+   * - MMPA1
+     - pfet
+     - A2
+     - VPWR and pndA
+   * - MMPB0
+     - pfet
+     - B1
+     - pndA and Y
+   * - MMNA0
+     - nfet
+     - A1
+     - Y and sndA1
+   * - MMNA1
+     - nfet
+     - A2
+     - sndA1 and VGND
+   * - MMNB0
+     - nfet
+     - B1
+     - Y and VGND
+
+The decks ran in ngspice-45, one process at a time with ``num_threads=1``.
+Each copies the ``.param`` and ``.include`` lines of the tt section of
+``sky130.lib.spice`` as absolute paths and sets ``.temp 25``. A biased device
+has ``l=0.178``, the largest legal length on a 2 nm grid (28 nm).
+
+Case 1
+~~~~~~
+
+One transient deck holds 18 copies: three netlists (unbiased, MMPA1 biased,
+MMPA0 biased), three side states and two loads (5 fF and the kit's last index,
+74.17 fF). B1 falls as a linear ramp of 0.1667 ns from 0% to 100%, which is
+0.1 ns from 20% to 80%. Delay is taken from 50% of B1 to 50% of Y. The deck ran
+at a maximum step of 1 ps and of 0.2 ps, which agree within 0.013 ps, and the
+figures are those at 0.2 ps.
+
+.. list-table:: B1 fall to Y rise, 0.1 ns input slew
+   :header-rows: 1
+
+   * - Side state
+     - Load
+     - Unbiased
+     - MMPA1 (A2) at 0.178 um
+     - MMPA0 (A1) at 0.178 um
+   * - A1=1, A2=0
+     - 5 fF
+     - 175.50 ps
+     - +3.77 ps (+2.15%)
+     - +0.00 ps
+   * - A1=0, A2=1
+     - 5 fF
+     - 152.99 ps
+     - +0.00 ps
+     - +3.00 ps (+1.96%)
+   * - A1=0, A2=0
+     - 5 fF
+     - 127.21 ps
+     - +0.76 ps (+0.60%)
+     - +0.76 ps (+0.60%)
+   * - A1=1, A2=0
+     - 74.17 fF
+     - 1228.02 ps
+     - +38.53 ps (+3.14%)
+     - +0.00 ps
+   * - A1=0, A2=1
+     - 74.17 fF
+     - 1205.13 ps
+     - +0.00 ps
+     - +37.77 ps (+3.13%)
+   * - A1=0, A2=0
+     - 74.17 fF
+     - 896.08 ps
+     - +9.67 ps (+1.08%)
+     - +9.67 ps (+1.08%)
+
+An off pfet whose gate is held at VPWR leaves the delay unchanged to 0.01 ps.
+The slowest side state is A1=1, A2=0 at both loads, the reverse of the case's
+guess, so the case holds with the roles of the two pfets exchanged. For one
+biased device the miss takes up to 3.1 points of the 5% bound.
+
+Case 3
+~~~~~~
+
+One operating-point deck at ``.option gmin=1e-18`` holds 32 copies, every
+state of the unbiased cell and of the cell with MMNA1, MMNB0 or both biased.
+Each copy has its own VPWR, VPB, VGND, VNB and input sources, and leakage power
+is the sum of V times I over VPWR, VPB and the inputs. The same deck with
+``abstol=1e-17`` gave the same figures to four digits.
+
+.. list-table:: State A1=1, A2=0, B1=0
+   :header-rows: 1
+
+   * - Biased at 0.178 um
+     - Leakage
+     - Change
+   * - none
+     - 0.3608 pW
+     -
+   * - MMNA1
+     - 0.3258 pW
+     - -9.70%
+   * - MMNB0
+     - 0.3186 pW
+     - -11.69%
+   * - MMNA1 and MMNB0
+     - 0.2837 pW
+     - -21.37%
+   * - product of single ratios
+     - 0.2877 pW
+     - -20.25%
+   * - sum of single changes
+     - 0.2836 pW
+     - -21.39%
+
+In this state the current runs from VPWR through MMPA1 and MMPB0 to Y, and
+leaves through the off MMNB0 and through the stack of MMNA0 (on) and MMNA1
+(off) side by side, so the sum of changes follows ngspice and the product does
+not.
+
+A second deck of 64 copies biased each device alone and all six together.
+Where B1 is high the off MMPB0 carries the state alone, and every form agrees
+within 0.01 point. The states with parallel paths are below. A leakage error
+in pA is the power error over 1.8 V.
+
+.. list-table:: All six devices at 0.178 um, error against ngspice in parentheses
+   :header-rows: 1
+
+   * - State
+     - Unbiased
+     - ngspice
+     - Product of ratios
+     - Grouped (sum over parallel paths, product within a stack)
+   * - A1=0, A2=0, B1=0
+     - 0.2212 pW
+     - -19.16%
+     - -19.17% (0.0%)
+     - -19.19% (0.0%)
+   * - A1=0, A2=1, B1=0
+     - 0.4085 pW
+     - -20.63%
+     - -19.62% (+1.3%)
+     - -20.70% (-0.1%)
+   * - A1=1, A2=0, B1=0
+     - 0.3607 pW
+     - -22.09%
+     - -20.90% (+1.5%)
+     - -22.12% (0.0%)
+   * - A1=1, A2=1, B1=0
+     - 0.2178 pW
+     - -76.23%
+     - -67.54% (+36.6%, 0.0105 pA)
+     - -73.54% (+11.3%, 0.0032 pA)
+
+In A1&A2&!B1 the parallel pair MMPA0 and MMPA1 (-30.28% and -30.22% alone)
+lies in series with MMPB0 (-33.36% alone), which is on and passes a weak zero.
+The plain sum of all six changes gives -93.73% there (0.0212 pA below
+ngspice), so neither plain form serves. The grouped form misses by 11.3%,
+inside the 0.01 pA floor only, which is why case 2's measurement of every
+written state is kept beside it.
