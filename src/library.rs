@@ -1,8 +1,17 @@
-use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
 
-use crate::base::ArcTables;
+use anyhow::{bail, Context, Result};
+
+use crate::base::{base_path, build_dir, kit_path, logic_path, netlist_path, ArcTables, Base};
 use crate::config::Config;
+use crate::kit::{Kit, KitCell};
+use crate::liberty::{parser, writer, Group, Value};
+use crate::logic::Logic;
+use crate::netlist::Netlist;
 use crate::table::Table;
+
+pub const LIBRARY: &str = "vubias_base";
 
 pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
@@ -27,8 +36,245 @@ pub fn slowest(arc: &ArcTables) -> Result<[Table; 4]> {
     Ok(tables)
 }
 
-pub fn stage(_config: &Config) -> Result<()> {
-    unimplemented!()
+/// one characterised cell with what the writer needs beside its tables
+pub struct Written {
+    pub kit: KitCell,
+    pub base: Base,
+    pub logic: Logic,
+}
+
+fn word(text: &str) -> Value {
+    Value::Word(text.to_string())
+}
+
+fn template_name(table: &Table) -> String {
+    format!("vubias_del_{}_{}", table.index_1.len(), table.index_2.len())
+}
+
+fn table_group(kind: &str, table: &Table) -> Group {
+    let mut group = Group::new(kind, vec![Value::Str(template_name(table))]);
+    group.push_list("index_1", &table.index_1);
+    group.push_list("index_2", &table.index_2);
+    group.push_rows("values", &table.values);
+    group
+}
+
+pub fn mean_leakage(base: &Base) -> f64 {
+    base.leakage.iter().map(|state| state.power).sum::<f64>() / base.leakage.len() as f64
+}
+
+pub fn cell_group(cell: &Written) -> Result<Group> {
+    let (kit, base, logic) = (&cell.kit, &cell.base, &cell.logic);
+    let mut group = Group::new("cell", vec![Value::Str(kit.name.clone())]);
+    group.push_attr("area", kit.area);
+    if let Some(footprint) = &kit.footprint {
+        group.push_attr("cell_footprint", footprint.as_str());
+    }
+    group.push_attr("cell_leakage_power", mean_leakage(base));
+    for state in &base.leakage {
+        let leakage = group.push_group(Group::new("leakage_power", vec![]));
+        leakage.push_attr("value", state.power);
+        leakage.push_attr("when", state.when.as_str());
+    }
+    for pg in &kit.pg_pins {
+        let pin = group.push_group(Group::new("pg_pin", vec![Value::Str(pg.name.clone())]));
+        pin.push_attr("pg_type", word(&pg.pg_type));
+        if let Some(bias) = &pg.related_bias_pin {
+            pin.push_attr("related_bias_pin", bias.as_str());
+        }
+        pin.push_attr("voltage_name", pg.voltage_name.as_str());
+    }
+
+    let max_slew = *base.index_1.last().context("empty index_1")?;
+    let max_load = *base.index_2.last().context("empty index_2")?;
+    for kit_pin in &kit.pins {
+        let mut pin = Group::new("pin", vec![Value::Str(kit_pin.name.clone())]);
+        if let Some(input) = base.pins.iter().find(|pin| pin.pin == kit_pin.name) {
+            pin.push_attr("direction", word("input"));
+            pin.push_attr("capacitance", input.capacitance);
+            pin.push_attr("rise_capacitance", input.rise);
+            pin.push_attr("fall_capacitance", input.fall);
+            pin.push_attr("max_transition", max_slew);
+        } else if kit_pin.name == logic.output {
+            pin.push_attr("direction", word("output"));
+            pin.push_attr("function", logic.function.as_str());
+            pin.push_attr("max_capacitance", max_load);
+            let mut largest_transition = max_slew;
+            let mut timings = Vec::new();
+            for arc in &base.arcs {
+                let tables = slowest(arc)?;
+                largest_transition = tables[2..].iter().flat_map(|table| table.values.iter().flatten()).fold(largest_transition, |a, b| a.max(*b));
+                let mut timing = Group::new("timing", vec![]);
+                timing.push_attr("related_pin", arc.pin.as_str());
+                timing.push_attr("timing_sense", word(arc.sense.liberty()));
+                for (kind, table) in TABLE_KINDS.iter().zip(&tables) {
+                    timing.push_group(table_group(kind, table));
+                }
+                timings.push(timing);
+            }
+            pin.push_attr("max_transition", largest_transition);
+            for timing in timings {
+                pin.push_group(timing);
+            }
+        } else {
+            bail!("pin {} of {} is neither a characterised input nor the output", kit_pin.name, kit.name);
+        }
+        if let Some(power) = &kit_pin.related_power_pin {
+            pin.push_attr("related_power_pin", power.as_str());
+        }
+        if let Some(ground) = &kit_pin.related_ground_pin {
+            pin.push_attr("related_ground_pin", ground.as_str());
+        }
+        group.push_group(pin);
+    }
+    Ok(group)
+}
+
+pub fn library_group(kit: &Kit, cells: &[Written]) -> Result<Group> {
+    let mut library = Group::new("library", vec![Value::Str(LIBRARY.to_string())]);
+    library.items.extend(kit.header.items.iter().cloned());
+
+    // a template for every grid size in use; each table carries its own indices
+    let mut sizes = BTreeMap::new();
+    for cell in cells {
+        sizes.insert((cell.base.index_1.len(), cell.base.index_2.len()), ());
+    }
+    for (slews, loads) in sizes.keys() {
+        let mut template = Group::new("lu_table_template", vec![Value::Str(format!("vubias_del_{slews}_{loads}"))]);
+        template.push_attr("variable_1", word("input_net_transition"));
+        template.push_attr("variable_2", word("total_output_net_capacitance"));
+        template.push_list("index_1", &(1..=*slews).map(|n| n as f64).collect::<Vec<_>>());
+        template.push_list("index_2", &(1..=*loads).map(|n| n as f64).collect::<Vec<_>>());
+        library.push_group(template);
+    }
+    for cell in cells {
+        library.push_group(cell_group(cell)?);
+    }
+    Ok(library)
+}
+
+/// the written library read back must hold the stage results, state by state and point by point
+pub fn round_trip(text: &str, cells: &[Written]) -> Result<()> {
+    let library = parser::parse(text).context("reading the written library back")?;
+    for cell in cells {
+        let name = &cell.kit.name;
+        let group = library.group("cell", name).with_context(|| format!("{name} is missing from the written library"))?;
+
+        let mut written: BTreeMap<String, f64> = BTreeMap::new();
+        for leakage in group.groups("leakage_power") {
+            let when = leakage.text("when").with_context(|| format!("{name}: leakage_power without when"))?;
+            if written.insert(when.to_string(), leakage.number("value")?).is_some() {
+                bail!("{name}: state {when} written twice");
+            }
+        }
+        if written.len() != cell.base.leakage.len() {
+            bail!("{name}: {} leakage states written, {} characterised", written.len(), cell.base.leakage.len());
+        }
+        for state in &cell.base.leakage {
+            match written.get(&state.when) {
+                Some(value) if *value == state.power => {}
+                Some(value) => bail!("{name}: state {} reads back {value} nW, characterised {} nW", state.when, state.power),
+                None => bail!("{name}: state {} is missing", state.when),
+            }
+        }
+        if group.number("cell_leakage_power")? != mean_leakage(&cell.base) {
+            bail!("{name}: cell_leakage_power differs from the mean of its states");
+        }
+
+        for input in &cell.base.pins {
+            let pin = group.group("pin", &input.pin).with_context(|| format!("{name}: pin {} missing", input.pin))?;
+            for (attribute, value) in [("capacitance", input.capacitance), ("rise_capacitance", input.rise), ("fall_capacitance", input.fall)] {
+                if pin.number(attribute)? != value {
+                    bail!("{name}: {attribute} of {} reads back {}, characterised {value}", input.pin, pin.number(attribute)?);
+                }
+            }
+        }
+
+        let output = group.group("pin", &cell.logic.output).with_context(|| format!("{name}: output pin missing"))?;
+        let timings: Vec<&Group> = output.groups("timing").collect();
+        if timings.len() != cell.base.arcs.len() {
+            bail!("{name}: {} timing groups written, {} arcs characterised", timings.len(), cell.base.arcs.len());
+        }
+        for (arc, timing) in cell.base.arcs.iter().zip(timings) {
+            if timing.text("related_pin") != Some(arc.pin.as_str()) || timing.text("timing_sense") != Some(arc.sense.liberty()) {
+                bail!("{name}: timing group for {} {} is out of place", arc.pin, arc.sense.liberty());
+            }
+            for (kind, table) in TABLE_KINDS.iter().zip(slowest(arc)?) {
+                let written = timing.groups(kind).next().with_context(|| format!("{name}: {kind} of {} missing", arc.pin))?;
+                let read = Table { index_1: written.list("index_1")?, index_2: written.list("index_2")?, values: written.rows("values")? };
+                if read != table {
+                    bail!("{name}: {kind} of {} reads back other values", arc.pin);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+pub fn library_path() -> PathBuf {
+    build_dir().join("lib").join("tt").join(format!("{LIBRARY}.lib"))
+}
+
+pub fn netlists_dir() -> PathBuf {
+    build_dir().join("netlists")
+}
+
+/// the extracted netlist under the Liberty cell name, as signoff instantiates it
+pub fn write_netlist(folder: &Path, name: &str, netlist: &Netlist) -> Result<PathBuf> {
+    std::fs::create_dir_all(folder)?;
+    let path = folder.join(format!("{name}.spice"));
+    let text = format!("* {name}, extracted netlist written by vubias liberty\n{}", netlist.to_spice(name));
+    std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+    Ok(path)
+}
+
+/// the specification's limit on the median error against the kit's tables
+pub fn reference_limit() -> Result<f64> {
+    let path = Path::new("signoff/vubias.limits.toml");
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let limits: toml::Value = toml::from_str(&text)?;
+    limits
+        .get("limits")
+        .and_then(|limits| limits.get("reference_extracted_pct"))
+        .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|n| n as f64)))
+        .context("signoff/vubias.limits.toml has no [limits] reference_extracted_pct")
+}
+
+pub fn stage(config: &Config) -> Result<()> {
+    let kit = Kit::load(&kit_path())?;
+    let limit = reference_limit()?;
+    let mut cells = Vec::new();
+    let mut left_out = Vec::new();
+    for name in &config.cells {
+        let base = Base::load(&base_path(name))?;
+        let logic: Logic = serde_json::from_str(&std::fs::read_to_string(logic_path(name))?)?;
+        let kit_cell = kit.cells.get(name).with_context(|| format!("{name} is not in the kit reading"))?.clone();
+        let median = crate::report::cell_median(&base, &kit_cell)?;
+        if 100.0 * median > limit {
+            left_out.push(format!("{name}: kit median error {:.2}% over the specification's reference_extracted_pct {limit}%", 100.0 * median));
+            continue;
+        }
+        cells.push(Written { kit: kit_cell, base, logic });
+    }
+    if cells.is_empty() {
+        bail!("no cell passed its kit median:\n{}", left_out.join("\n"));
+    }
+
+    let text = writer::write(&library_group(&kit, &cells)?);
+    round_trip(&text, &cells)?;
+    let path = library_path();
+    std::fs::create_dir_all(path.parent().context("library folder")?)?;
+    std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
+
+    for cell in &cells {
+        let netlist = Netlist::parse(&std::fs::read_to_string(netlist_path(&cell.kit.name))?)?;
+        write_netlist(&netlists_dir(), &cell.kit.name, &netlist)?;
+    }
+    eprintln!("liberty: {} cells in {}", cells.len(), path.display());
+    for line in &left_out {
+        eprintln!("liberty: left out {line}");
+    }
+    Ok(())
 }
 
 #[cfg(test)]

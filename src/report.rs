@@ -2,11 +2,12 @@ use std::fmt::Write as _;
 use std::path::PathBuf;
 use std::process::Command;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::base::{base_path, kit_path, Base};
 use crate::config::Config;
-use crate::kit::{Kit, KitTiming};
+use crate::kit::{Kit, KitCell, KitTiming};
+use crate::logic::Sense;
 use crate::library::{slowest, TABLE_KINDS};
 use crate::table::Table;
 
@@ -52,6 +53,34 @@ fn kit_table<'a>(timing: &'a KitTiming, kind: &str) -> Option<&'a Table> {
     }
 }
 
+/// errors of every written table of a cell against the kit, by arc and table kind
+pub fn cell_errors(base: &Base, kit_cell: &KitCell) -> Result<Vec<(String, Sense, &'static str, Vec<f64>)>> {
+    let mut rows = Vec::new();
+    for arc in &base.arcs {
+        let written = slowest(arc)?;
+        let kit_timings: Vec<&KitTiming> = kit_cell.timing.iter().filter(|timing| timing.related_pin == arc.pin).collect();
+        for (kind, table) in TABLE_KINDS.iter().zip(&written) {
+            let mut errors_here = Vec::new();
+            for timing in &kit_timings {
+                if let Some(reference) = kit_table(timing, kind) {
+                    errors_here.extend(errors(table, reference).with_context(|| format!("{} {} {kind}", base.cell, arc.pin))?);
+                }
+            }
+            rows.push((arc.pin.clone(), arc.sense, *kind, errors_here));
+        }
+    }
+    Ok(rows)
+}
+
+/// median error of every delay and slew point of a cell against the kit
+pub fn cell_median(base: &Base, kit_cell: &KitCell) -> Result<f64> {
+    let all: Vec<f64> = cell_errors(base, kit_cell)?.into_iter().flat_map(|row| row.3).collect();
+    if all.is_empty() {
+        bail!("{} has no kit table to compare with", base.cell);
+    }
+    Ok(median(&all))
+}
+
 pub fn run_name(config: &Config) -> String {
     let commit = Command::new("git")
         .args(["rev-parse", "--short=10", "HEAD"])
@@ -89,44 +118,33 @@ pub fn stage(config: &Config) -> Result<()> {
     for cell in &config.cells {
         let base = Base::load(&base_path(cell))?;
         let kit_cell = kit.cells.get(cell).with_context(|| format!("{cell} is not in the kit reading"))?;
-        let mut cell_errors = Vec::new();
+        let mut all_cell = Vec::new();
         let mut tables = 0;
-        for arc in &base.arcs {
-            let written = slowest(arc)?;
-            let kit_timings: Vec<&KitTiming> = kit_cell.timing.iter().filter(|timing| timing.related_pin == arc.pin).collect();
-            for (kind, table) in TABLE_KINDS.iter().zip(&written) {
-                let mut errors_here = Vec::new();
-                for timing in &kit_timings {
-                    if let Some(reference) = kit_table(timing, kind) {
-                        errors_here.extend(errors(table, reference).with_context(|| format!("{cell} {} {kind}", arc.pin))?);
-                    }
-                }
-                if errors_here.is_empty() {
-                    writeln!(arcs_text, "| {cell} | {} | {} | {kind} | no kit table | |", arc.pin, arc.sense.liberty())?;
-                    continue;
-                }
-                tables += 1;
-                let worst = errors_here.iter().cloned().fold(0.0, f64::max);
-                writeln!(
-                    arcs_text,
-                    "| {} | {} | {} | {kind} | {:.2}% | {:.2}% |",
-                    short(cell),
-                    arc.pin,
-                    arc.sense.liberty(),
-                    100.0 * median(&errors_here),
-                    100.0 * worst
-                )?;
-                cell_errors.extend(errors_here);
+        for (pin, sense, kind, errors_here) in cell_errors(&base, kit_cell)? {
+            if errors_here.is_empty() {
+                writeln!(arcs_text, "| {} | {pin} | {} | {kind} | no kit table | |", short(cell), sense.liberty())?;
+                continue;
             }
+            tables += 1;
+            let worst = errors_here.iter().cloned().fold(0.0, f64::max);
+            writeln!(
+                arcs_text,
+                "| {} | {pin} | {} | {kind} | {:.2}% | {:.2}% |",
+                short(cell),
+                sense.liberty(),
+                100.0 * median(&errors_here),
+                100.0 * worst
+            )?;
+            all_cell.extend(errors_here);
         }
         writeln!(
             summary,
             "| {} | {tables} | {:.2}% | {:.2}% |",
             short(cell),
-            100.0 * median(&cell_errors),
-            100.0 * cell_errors.iter().cloned().fold(0.0, f64::max)
+            100.0 * median(&all_cell),
+            100.0 * all_cell.iter().cloned().fold(0.0, f64::max)
         )?;
-        all.extend(cell_errors);
+        all.extend(all_cell);
 
         for state in &base.leakage {
             let kit_value = kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
