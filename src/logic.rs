@@ -1,9 +1,15 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::netlist::{Netlist, Polarity};
+use crate::netlist::{Device, Netlist, Polarity};
+
+/// supply and bias ports, never signal pins
+pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+const POWER: &str = "VPWR";
+const GROUND: &str = "VGND";
+const MAX_INPUTS: usize = 12;
 
 /// fingers with equal type, gate and terminals, named after the CDL device they match
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -16,6 +22,8 @@ pub struct LogicalDevice {
     pub fingers: Vec<String>,
     pub w: f64,
     pub l: f64,
+    /// the CDL devices it stands for, sorted; `name` is the first
+    pub cdl_devices: Vec<String>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -33,7 +41,7 @@ impl Sense {
     }
 }
 
-/// values of the other inputs under which the pin toggles the output with one sense
+/// values of the other inputs under which the pin toggles the output with one sense; `when` is empty for a single-input cell
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct SideState {
     pub values: BTreeMap<String, bool>,
@@ -86,6 +94,1034 @@ impl Logic {
     }
 }
 
-pub fn analyse(_netlist: &Netlist, _cdl: &Netlist, _liberty_function: &str) -> Result<Logic> {
-    unimplemented!()
+/// switch-level function, arcs and logical devices of an extracted cell, checked against its kit CDL and kit Liberty function
+pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str) -> Result<Logic> {
+    let mut extracted_ports = netlist.ports.clone();
+    let mut kit_ports = cdl.ports.clone();
+    extracted_ports.sort();
+    kit_ports.sort();
+    if extracted_ports != kit_ports {
+        bail!(
+            "ports of the extracted {} ({}) differ from the kit CDL ({})",
+            cdl.name,
+            netlist.ports.join(" "),
+            cdl.ports.join(" ")
+        );
+    }
+    let output = output_port(netlist, cdl)?;
+    let inputs: Vec<String> = cdl
+        .ports
+        .iter()
+        .filter(|port| !SUPPLIES.contains(&port.as_str()) && **port != output)
+        .cloned()
+        .collect();
+    if inputs.len() > MAX_INPUTS {
+        bail!("{} has {} inputs; at most {MAX_INPUTS} are enumerated", cdl.name, inputs.len());
+    }
+
+    // switch level
+    let truth = (0..1usize << inputs.len())
+        .map(|state| evaluate(netlist, &inputs, &output, state))
+        .collect::<Result<Vec<bool>>>()?;
+
+    // kit function
+    let kit = Expression::parse(liberty_function).with_context(|| format!("the kit function of {}", cdl.name))?;
+    for (state, &value) in truth.iter().enumerate() {
+        let expected = kit
+            .evaluate_state(&inputs, state)
+            .with_context(|| format!("the kit function of {}", cdl.name))?;
+        if expected != value {
+            bail!(
+                "the kit function {output} = {liberty_function} gives {} at {} where the switch-level evaluation of {} gives {}",
+                expected as u8,
+                vector(&inputs, state),
+                cdl.name,
+                value as u8
+            );
+        }
+    }
+
+    let function = sum_of_products(&inputs, &truth);
+    let arcs = arcs(&inputs, &truth);
+    let devices = logical_devices(netlist, cdl)?;
+    Ok(Logic {
+        cell: cdl.name.clone(),
+        inputs,
+        output,
+        truth,
+        function,
+        arcs,
+        devices,
+    })
+}
+
+/// `A1=0 A2=1 B1=0`
+pub fn vector(inputs: &[String], state: usize) -> String {
+    inputs
+        .iter()
+        .enumerate()
+        .map(|(index, name)| format!("{name}={}", state >> index & 1))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// the one signal port driven by channels, cross-checked with *.PININFO where the CDL has it
+fn output_port(netlist: &Netlist, cdl: &Netlist) -> Result<String> {
+    let driven: BTreeSet<&String> = netlist
+        .devices
+        .iter()
+        .flat_map(|device| [&device.drain, &device.source])
+        .filter(|net| netlist.ports.contains(net) && !SUPPLIES.contains(&net.as_str()))
+        .collect();
+    let declared: Vec<&String> = cdl
+        .directions
+        .iter()
+        .filter(|(_, &direction)| direction == 'O')
+        .map(|(pin, _)| pin)
+        .collect();
+    match (declared.as_slice(), driven.len()) {
+        ([output], _) if driven.contains(output) => Ok((*output).clone()),
+        ([output], _) => bail!("{} declares output {output}, which no transistor drives", cdl.name),
+        ([], 1) => Ok(driven.into_iter().next().unwrap().clone()),
+        ([], count) => bail!(
+            "{} has {count} signal ports on transistor channels; the output cannot be told",
+            cdl.name
+        ),
+        (many, _) => bail!("{} declares {} outputs; one is supported", cdl.name, many.len()),
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Level {
+    Zero,
+    One,
+    Floating,
+    Conflict,
+}
+
+impl Level {
+    fn known(self) -> Option<bool> {
+        match self {
+            Level::Zero => Some(false),
+            Level::One => Some(true),
+            _ => None,
+        }
+    }
+}
+
+/// output value of one input vector; nodes settle over repeated passes so that later stages see their gates
+fn evaluate(netlist: &Netlist, inputs: &[String], output: &str, state: usize) -> Result<bool> {
+    let mut levels: BTreeMap<&str, Level> = BTreeMap::new();
+    let mut sources: BTreeMap<&str, bool> = BTreeMap::from([(POWER, true), (GROUND, false)]);
+    for (index, input) in inputs.iter().enumerate() {
+        sources.insert(input, state >> index & 1 == 1);
+    }
+    for device in &netlist.devices {
+        for net in [&device.drain, &device.gate, &device.source] {
+            if !sources.contains_key(net.as_str()) {
+                levels.insert(net, Level::Floating);
+            }
+        }
+    }
+    let level_of = |levels: &BTreeMap<&str, Level>, net: &str| -> Option<bool> {
+        match sources.get(net) {
+            Some(&value) => Some(value),
+            None => levels.get(net).and_then(|level| level.known()),
+        }
+    };
+
+    let mut settled = false;
+    for _ in 0..levels.len() + 2 {
+        let conducting: Vec<&Device> = netlist
+            .devices
+            .iter()
+            .filter(|device| level_of(&levels, &device.gate) == Some(device.polarity == Polarity::N))
+            .collect();
+        for device in &conducting {
+            if let (Some(&one), Some(&other)) = (sources.get(device.drain.as_str()), sources.get(device.source.as_str())) {
+                if one != other {
+                    bail!(
+                        "{} shorts {} to {} at {}",
+                        device.name,
+                        device.drain,
+                        device.source,
+                        vector(inputs, state)
+                    );
+                }
+            }
+        }
+        let high = reached(&conducting, &sources, true);
+        let low = reached(&conducting, &sources, false);
+        let next: BTreeMap<&str, Level> = levels
+            .keys()
+            .map(|&net| {
+                let level = match (high.contains(net), low.contains(net)) {
+                    (true, true) => Level::Conflict,
+                    (true, false) => Level::One,
+                    (false, true) => Level::Zero,
+                    (false, false) => Level::Floating,
+                };
+                (net, level)
+            })
+            .collect();
+        if next == levels {
+            settled = true;
+            break;
+        }
+        levels = next;
+    }
+    if !settled {
+        bail!("{} does not settle at {}", netlist.name, vector(inputs, state));
+    }
+
+    if let Some((net, _)) = levels.iter().find(|(_, &level)| level == Level::Conflict) {
+        bail!("{net} of {} is driven both ways at {}", netlist.name, vector(inputs, state));
+    }
+    if let Some(device) = netlist.devices.iter().find(|device| level_of(&levels, &device.gate).is_none()) {
+        bail!(
+            "gate {} of {} is left floating at {}",
+            device.gate,
+            device.name,
+            vector(inputs, state)
+        );
+    }
+    match levels.get(output).copied() {
+        Some(Level::One) => Ok(true),
+        Some(Level::Zero) => Ok(false),
+        _ => bail!(
+            "output {output} of {} is driven neither way at {}",
+            netlist.name,
+            vector(inputs, state)
+        ),
+    }
+}
+
+/// nets joined through conducting channels to a source of the given value; paths end at any source
+fn reached<'a>(conducting: &[&'a Device], sources: &BTreeMap<&str, bool>, value: bool) -> BTreeSet<&'a str> {
+    let mut found: BTreeSet<&str> = BTreeSet::new();
+    let mut frontier: Vec<&str> = sources.iter().filter(|(_, &level)| level == value).map(|(&net, _)| net).collect();
+    while let Some(net) = frontier.pop() {
+        for device in conducting {
+            let other = if device.drain == net {
+                device.source.as_str()
+            } else if device.source == net {
+                device.drain.as_str()
+            } else {
+                continue;
+            };
+            if !sources.contains_key(other) && found.insert(other) {
+                frontier.push(other);
+            }
+        }
+    }
+    found
+}
+
+/// a product term: `care` bits are inputs that appear, `value` their levels
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+struct Term {
+    care: usize,
+    value: usize,
+}
+
+impl Term {
+    fn covers(self, state: usize) -> bool {
+        state & self.care == self.value
+    }
+
+    /// negated literals sort ahead of plain ones, and absent inputs last, position by position
+    fn order(self, count: usize) -> Vec<u8> {
+        (0..count)
+            .map(|index| {
+                if self.care >> index & 1 == 0 {
+                    2
+                } else {
+                    (self.value >> index & 1) as u8
+                }
+            })
+            .collect()
+    }
+
+    fn text(self, inputs: &[String]) -> String {
+        let literals: Vec<String> = inputs
+            .iter()
+            .enumerate()
+            .filter(|(index, _)| self.care >> index & 1 == 1)
+            .map(|(index, name)| {
+                if self.value >> index & 1 == 1 {
+                    name.clone()
+                } else {
+                    format!("!{name}")
+                }
+            })
+            .collect();
+        format!("({})", literals.join("&"))
+    }
+}
+
+/// prime implicants by Quine-McCluskey, covered by the essential primes and then the widest remaining ones
+pub fn sum_of_products(inputs: &[String], truth: &[bool]) -> String {
+    let all = (1usize << inputs.len()) - 1;
+    let ones: Vec<usize> = (0..truth.len()).filter(|&state| truth[state]).collect();
+    if ones.is_empty() {
+        return "0".to_string();
+    }
+    if ones.len() == truth.len() {
+        return "1".to_string();
+    }
+
+    let mut primes: BTreeSet<Term> = BTreeSet::new();
+    let mut current: BTreeSet<Term> = ones.iter().map(|&state| Term { care: all, value: state }).collect();
+    while !current.is_empty() {
+        let mut next: BTreeSet<Term> = BTreeSet::new();
+        let mut merged: BTreeSet<Term> = BTreeSet::new();
+        let terms: Vec<Term> = current.iter().copied().collect();
+        for (index, &one) in terms.iter().enumerate() {
+            for &other in &terms[index + 1..] {
+                let difference = one.value ^ other.value;
+                if one.care == other.care && difference.count_ones() == 1 {
+                    next.insert(Term {
+                        care: one.care & !difference,
+                        value: one.value & !difference,
+                    });
+                    merged.insert(one);
+                    merged.insert(other);
+                }
+            }
+        }
+        primes.extend(current.difference(&merged).copied());
+        current = next;
+    }
+
+    let mut uncovered: BTreeSet<usize> = ones.into_iter().collect();
+    let mut chosen: Vec<Term> = Vec::new();
+    for &state in uncovered.clone().iter() {
+        let covering: Vec<Term> = primes.iter().copied().filter(|term| term.covers(state)).collect();
+        if covering.len() == 1 && !chosen.contains(&covering[0]) {
+            chosen.push(covering[0]);
+        }
+    }
+    uncovered.retain(|&state| !chosen.iter().any(|term| term.covers(state)));
+    while !uncovered.is_empty() {
+        let best = primes
+            .iter()
+            .copied()
+            .filter(|term| !chosen.contains(term))
+            .max_by_key(|term| {
+                (
+                    uncovered.iter().filter(|&&state| term.covers(state)).count(),
+                    std::cmp::Reverse(term.order(inputs.len())),
+                )
+            })
+            .unwrap();
+        chosen.push(best);
+        uncovered.retain(|&state| !best.covers(state));
+    }
+    chosen.sort_by_key(|term| term.order(inputs.len()));
+    chosen.iter().map(|term| term.text(inputs)).collect::<Vec<_>>().join(" | ")
+}
+
+/// one arc per pin and sense; side states run with the first port as the most significant digit
+fn arcs(inputs: &[String], truth: &[bool]) -> Vec<Arc> {
+    let mut arcs = Vec::new();
+    for (pin_index, pin) in inputs.iter().enumerate() {
+        let bit = 1 << pin_index;
+        let mut sides: Vec<usize> = (0..truth.len()).filter(|state| state & bit == 0).collect();
+        sides.sort_by_key(|&state| (0..inputs.len()).map(|index| state >> index & 1).collect::<Vec<_>>());
+        for sense in [Sense::PositiveUnate, Sense::NegativeUnate] {
+            let side_states: Vec<SideState> = sides
+                .iter()
+                .filter(|&&state| truth[state] != truth[state | bit] && (truth[state | bit] == (sense == Sense::PositiveUnate)))
+                .map(|&state| side_state(inputs, pin_index, state))
+                .collect();
+            if !side_states.is_empty() {
+                arcs.push(Arc {
+                    pin: pin.clone(),
+                    sense,
+                    side_states,
+                });
+            }
+        }
+    }
+    arcs
+}
+
+fn side_state(inputs: &[String], pin_index: usize, state: usize) -> SideState {
+    let mut values = BTreeMap::new();
+    let mut literals = Vec::new();
+    for (index, name) in inputs.iter().enumerate().filter(|(index, _)| *index != pin_index) {
+        let value = state >> index & 1 == 1;
+        values.insert(name.clone(), value);
+        literals.push(if value { name.clone() } else { format!("!{name}") });
+    }
+    SideState {
+        values,
+        when: literals.join("&"),
+    }
+}
+
+/// fingers with equal polarity, gate and channel nets
+#[derive(Clone, Debug)]
+struct Group {
+    polarity: Polarity,
+    gate: String,
+    terminals: [String; 2],
+    names: Vec<String>,
+    model: String,
+    /// the model with the kit prefix, equal for the extracted and CDL spelling
+    kind: String,
+    count: u32,
+    w: f64,
+    l: f64,
+}
+
+fn groups(netlist: &Netlist) -> Result<Vec<Group>> {
+    let mut groups: Vec<Group> = Vec::new();
+    for device in &netlist.devices {
+        let mut terminals = [device.drain.clone(), device.source.clone()];
+        terminals.sort();
+        match groups
+            .iter_mut()
+            .find(|group| group.polarity == device.polarity && group.gate == device.gate && group.terminals == terminals)
+        {
+            Some(group) => {
+                if group.model != device.model || group.l != device.l {
+                    bail!(
+                        "{} and {} share gate {} and channel nets but differ in model or length",
+                        group.names[0],
+                        device.name,
+                        device.gate
+                    );
+                }
+                group.names.push(device.name.clone());
+                group.count += device.multiplier;
+                group.w += device.total_width();
+            }
+            None => groups.push(Group {
+                polarity: device.polarity,
+                gate: device.gate.clone(),
+                terminals,
+                names: vec![device.name.clone()],
+                model: device.model.clone(),
+                kind: device.full_model(),
+                count: device.multiplier,
+                w: device.total_width(),
+                l: device.l,
+            }),
+        }
+    }
+    Ok(groups)
+}
+
+fn same_size(one: f64, other: f64) -> bool {
+    (one - other).abs() <= 1e-9 * one.abs().max(other.abs())
+}
+
+/// each extracted group takes the name of the CDL group it matches under one mapping of internal nets,
+/// found by trying assignments of extracted internal nets to CDL internal nets; a match needs equal
+/// model, gate, channel nets, length, finger count and total width
+fn logical_devices(netlist: &Netlist, cdl: &Netlist) -> Result<Vec<LogicalDevice>> {
+    let extracted = groups(netlist)?;
+    let kit = groups(cdl)?;
+    let internal = |groups: &[Group], ports: &[String]| -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for group in groups {
+            for net in [&group.gate, &group.terminals[0], &group.terminals[1]] {
+                if !ports.contains(net) && !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        nets
+    };
+    let extracted_internal = internal(&extracted, &netlist.ports);
+    let kit_internal = internal(&kit, &cdl.ports);
+
+    // every extracted group needs a CDL group of the same shape before internal names are tried
+    let shape = |group: &Group, ports: &[String]| {
+        let hide = |net: &String| if ports.contains(net) { net.clone() } else { "*".to_string() };
+        let mut terminals = [hide(&group.terminals[0]), hide(&group.terminals[1])];
+        terminals.sort();
+        (group.kind.clone(), hide(&group.gate), terminals)
+    };
+    for group in &extracted {
+        let fits = kit.iter().any(|other| {
+            shape(group, &netlist.ports) == shape(other, &cdl.ports)
+                && same_size(group.w, other.w)
+                && same_size(group.l, other.l)
+                && group.count == other.count
+        });
+        if !fits {
+            bail!(
+                "extracted {} ({} gate {} between {} and {}, {} fingers, w {} l {}) matches no device of the kit CDL {}",
+                group.names.join(" "),
+                group.kind,
+                group.gate,
+                group.terminals[0],
+                group.terminals[1],
+                group.count,
+                group.w,
+                group.l,
+                cdl.name
+            );
+        }
+    }
+    if extracted.len() != kit.len() || extracted_internal.len() != kit_internal.len() {
+        bail!(
+            "the extracted {} has {} logical devices on {} internal nets, the kit CDL {} on {}",
+            cdl.name,
+            extracted.len(),
+            extracted_internal.len(),
+            kit.len(),
+            kit_internal.len()
+        );
+    }
+
+    let mut mapping: BTreeMap<String, String> = netlist.ports.iter().map(|port| (port.clone(), port.clone())).collect();
+    let mut used = vec![false; kit_internal.len()];
+    if !assign(0, &extracted_internal, &kit_internal, &mut used, &mut mapping, &extracted, &kit) {
+        bail!(
+            "no mapping of the internal nets of the extracted {} onto the kit CDL matches every logical device",
+            cdl.name
+        );
+    }
+
+    let mut devices: Vec<(usize, LogicalDevice)> = Vec::new();
+    for group in &extracted {
+        let partner = matching(group, &mapping, &kit).expect("a complete mapping matches every group");
+        let mut cdl_devices = partner.names.clone();
+        cdl_devices.sort();
+        let position = cdl.devices.iter().position(|device| partner.names.contains(&device.name)).unwrap();
+        devices.push((
+            position,
+            LogicalDevice {
+                name: cdl_devices[0].clone(),
+                polarity: group.polarity,
+                model: group.model.clone(),
+                gate: group.gate.clone(),
+                terminals: group.terminals.clone(),
+                fingers: group.names.clone(),
+                w: group.w,
+                l: group.l,
+                cdl_devices,
+            },
+        ));
+    }
+    devices.sort_by_key(|(position, _)| *position);
+    Ok(devices.into_iter().map(|(_, device)| device).collect())
+}
+
+/// the CDL group an extracted group maps onto, when all its nets are mapped
+fn matching<'a>(group: &Group, mapping: &BTreeMap<String, String>, kit: &'a [Group]) -> Option<&'a Group> {
+    let gate = mapping.get(&group.gate)?;
+    let mut terminals = [mapping.get(&group.terminals[0])?.clone(), mapping.get(&group.terminals[1])?.clone()];
+    terminals.sort();
+    kit.iter().find(|other| {
+        other.kind == group.kind
+            && &other.gate == gate
+            && other.terminals == terminals
+            && same_size(other.w, group.w)
+            && same_size(other.l, group.l)
+            && other.count == group.count
+    })
+}
+
+fn assign(
+    index: usize,
+    extracted_internal: &[String],
+    kit_internal: &[String],
+    used: &mut [bool],
+    mapping: &mut BTreeMap<String, String>,
+    extracted: &[Group],
+    kit: &[Group],
+) -> bool {
+    let consistent = extracted.iter().all(|group| {
+        let mapped = [&group.gate, &group.terminals[0], &group.terminals[1]]
+            .iter()
+            .all(|net| mapping.contains_key(*net));
+        !mapped || matching(group, mapping, kit).is_some()
+    });
+    if !consistent {
+        return false;
+    }
+    if index == extracted_internal.len() {
+        return true;
+    }
+    for candidate in 0..kit_internal.len() {
+        if used[candidate] {
+            continue;
+        }
+        used[candidate] = true;
+        mapping.insert(extracted_internal[index].clone(), kit_internal[candidate].clone());
+        if assign(index + 1, extracted_internal, kit_internal, used, mapping, extracted, kit) {
+            return true;
+        }
+        mapping.remove(&extracted_internal[index]);
+        used[candidate] = false;
+    }
+    false
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Name(String),
+    Constant(bool),
+    Not,
+    Prime,
+    And,
+    Or,
+    Xor,
+    Open,
+    Close,
+}
+
+/// a Liberty function: `!` and postfix `'` bind first, then `^`, then `&`, `*` or a space, then `|` or `+`
+#[derive(Clone, Debug, PartialEq)]
+pub enum Expression {
+    Constant(bool),
+    Variable(String),
+    Not(Box<Expression>),
+    And(Box<Expression>, Box<Expression>),
+    Or(Box<Expression>, Box<Expression>),
+    Xor(Box<Expression>, Box<Expression>),
+}
+
+impl Expression {
+    pub fn parse(text: &str) -> Result<Expression> {
+        let tokens = tokens(text)?;
+        if tokens.is_empty() {
+            bail!("the function is empty");
+        }
+        let mut parser = Parser {
+            tokens: &tokens,
+            position: 0,
+            text,
+        };
+        let expression = parser.or()?;
+        if parser.position != tokens.len() {
+            bail!(
+                "function {text}: unexpected {:?} after a complete expression",
+                tokens[parser.position]
+            );
+        }
+        Ok(expression)
+    }
+
+    pub fn evaluate(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<bool> {
+        Ok(match self {
+            Expression::Constant(constant) => *constant,
+            Expression::Variable(name) => value(name).with_context(|| format!("the function names {name}, which is not an input"))?,
+            Expression::Not(inner) => !inner.evaluate(value)?,
+            Expression::And(left, right) => left.evaluate(value)? & right.evaluate(value)?,
+            Expression::Or(left, right) => left.evaluate(value)? | right.evaluate(value)?,
+            Expression::Xor(left, right) => left.evaluate(value)? ^ right.evaluate(value)?,
+        })
+    }
+
+    /// the value at a state whose bit i is inputs[i]
+    pub fn evaluate_state(&self, inputs: &[String], state: usize) -> Result<bool> {
+        self.evaluate(&|name| inputs.iter().position(|input| input == name).map(|index| state >> index & 1 == 1))
+    }
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let characters: Vec<char> = text.chars().collect();
+    let mut tokens = Vec::new();
+    let mut index = 0;
+    while index < characters.len() {
+        let character = characters[index];
+        let token = match character {
+            _ if character.is_whitespace() => {
+                index += 1;
+                continue;
+            }
+            '!' => Token::Not,
+            '\'' => Token::Prime,
+            '&' | '*' => Token::And,
+            '|' | '+' => Token::Or,
+            '^' => Token::Xor,
+            '(' => Token::Open,
+            ')' => Token::Close,
+            '0' => Token::Constant(false),
+            '1' => Token::Constant(true),
+            _ if character.is_ascii_alphabetic() || character == '_' => {
+                let start = index;
+                while index < characters.len() && (characters[index].is_ascii_alphanumeric() || characters[index] == '_') {
+                    index += 1;
+                }
+                tokens.push(Token::Name(characters[start..index].iter().collect()));
+                continue;
+            }
+            _ => bail!("function {text}: unexpected character {character:?} at {}", index + 1),
+        };
+        tokens.push(token);
+        index += 1;
+    }
+    Ok(tokens)
+}
+
+struct Parser<'a> {
+    tokens: &'a [Token],
+    position: usize,
+    text: &'a str,
+}
+
+impl Parser<'_> {
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.position)
+    }
+
+    fn or(&mut self) -> Result<Expression> {
+        let mut left = self.and()?;
+        while self.peek() == Some(&Token::Or) {
+            self.position += 1;
+            left = Expression::Or(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    /// a space between two operands is an and
+    fn and(&mut self) -> Result<Expression> {
+        let mut left = self.xor()?;
+        loop {
+            match self.peek() {
+                Some(Token::And) => self.position += 1,
+                Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open) => {}
+                _ => return Ok(left),
+            }
+            left = Expression::And(Box::new(left), Box::new(self.xor()?));
+        }
+    }
+
+    fn xor(&mut self) -> Result<Expression> {
+        let mut left = self.unary()?;
+        while self.peek() == Some(&Token::Xor) {
+            self.position += 1;
+            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
+        }
+        Ok(left)
+    }
+
+    fn unary(&mut self) -> Result<Expression> {
+        if self.peek() == Some(&Token::Not) {
+            self.position += 1;
+            return Ok(Expression::Not(Box::new(self.unary()?)));
+        }
+        let mut operand = self.primary()?;
+        while self.peek() == Some(&Token::Prime) {
+            self.position += 1;
+            operand = Expression::Not(Box::new(operand));
+        }
+        Ok(operand)
+    }
+
+    fn primary(&mut self) -> Result<Expression> {
+        let token = self.peek().cloned();
+        self.position += 1;
+        match token {
+            Some(Token::Name(name)) => Ok(Expression::Variable(name)),
+            Some(Token::Constant(value)) => Ok(Expression::Constant(value)),
+            Some(Token::Open) => {
+                let inner = self.or()?;
+                if self.peek() != Some(&Token::Close) {
+                    bail!("function {}: a parenthesis is not closed", self.text);
+                }
+                self.position += 1;
+                Ok(inner)
+            }
+            Some(other) => bail!("function {}: unexpected {other:?} where an operand belongs", self.text),
+            None => bail!("function {}: an operand is missing at the end", self.text),
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::{Path, PathBuf};
+
+    use super::*;
+
+    const LIBRARY: &str = "sky130_fd_sc_hd";
+
+    fn kit_folder() -> PathBuf {
+        Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT is set for the kit tests"))
+            .join(crate::extract::PDK)
+            .join("libs.ref")
+            .join(LIBRARY)
+    }
+
+    fn committed(cell: &str) -> Netlist {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/{cell}.spice"));
+        Netlist::parse(&std::fs::read_to_string(path).unwrap()).unwrap()
+    }
+
+    fn kit_cdl(cell: &str) -> Netlist {
+        Netlist::pick(
+            &std::fs::read_to_string(kit_folder().join(format!("cdl/{LIBRARY}.cdl"))).unwrap(),
+            cell,
+        )
+        .unwrap()
+    }
+
+    /// the function string of the cell's output pin in the kit tt Liberty
+    fn kit_function(cell: &str) -> String {
+        let config = crate::config::Config::read(None).unwrap();
+        let text = std::fs::read_to_string(kit_folder().join("lib").join(&config.kit.liberty)).unwrap();
+        let start = text.find(&format!("cell (\"{cell}\")")).expect("cell in the kit Liberty");
+        let rest = &text[start..];
+        let attribute = rest.find("function : \"").expect("a function attribute") + "function : \"".len();
+        rest[attribute..attribute + rest[attribute..].find('"').unwrap()].to_string()
+    }
+
+    fn inverter(extra: &str) -> Netlist {
+        Netlist::parse(&format!(
+            ".subckt inv A VGND VNB VPB VPWR Y\n*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O\nMN Y A VGND VNB nfet_01v8 w=0.65 l=0.15\nMP Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15\n{extra}.ends\n"
+        ))
+        .unwrap()
+    }
+
+    #[test]
+    fn a21oi_1() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let netlist = committed(cell);
+        assert_eq!(netlist.devices.len(), 6);
+        let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell)).unwrap();
+
+        assert_eq!(logic.inputs, ["A1", "A2", "B1"]);
+        assert_eq!(logic.output, "Y");
+        assert_eq!(logic.state_count(), 8);
+        assert_eq!(logic.truth, [true, true, true, false, false, false, false, false]);
+        assert_eq!(logic.function, "(!A1&!B1) | (!A2&!B1)");
+        let own = Expression::parse(&logic.function).unwrap();
+        for state in 0..logic.state_count() {
+            assert_eq!(own.evaluate_state(&logic.inputs, state).unwrap(), logic.truth[state]);
+        }
+
+        let summary: Vec<(&str, Sense, Vec<&str>)> = logic
+            .arcs
+            .iter()
+            .map(|arc| {
+                (
+                    arc.pin.as_str(),
+                    arc.sense,
+                    arc.side_states.iter().map(|side| side.when.as_str()).collect(),
+                )
+            })
+            .collect();
+        assert_eq!(
+            summary,
+            [
+                ("A1", Sense::NegativeUnate, vec!["A2&!B1"]),
+                ("A2", Sense::NegativeUnate, vec!["A1&!B1"]),
+                ("B1", Sense::NegativeUnate, vec!["!A1&!A2", "!A1&A2", "A1&!A2"]),
+            ]
+        );
+        assert_eq!(
+            logic.arcs[2].side_states[1].values,
+            BTreeMap::from([("A1".to_string(), false), ("A2".to_string(), true)])
+        );
+
+        let names: Vec<&str> = logic.devices.iter().map(|device| device.name.as_str()).collect();
+        assert_eq!(names, ["MMPA0", "MMPA1", "MMPB0", "MMNA0", "MMNA1", "MMNB0"]);
+        assert!(logic.devices.iter().all(|device| device.fingers.len() == 1 && device.l == 0.15));
+    }
+
+    #[test]
+    fn dropped_term_is_found() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1)").unwrap_err().to_string();
+        assert!(error.contains("gives 0 at A1=1 A2=0 B1=0") && error.contains("gives 1"), "{error}");
+        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1) | (!A2&!B1) | (A1&A2&B1)")
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("gives 1 at A1=1 A2=1 B1=1"), "{error}");
+        let error = format!("{:#}", analyse(&committed(cell), &kit_cdl(cell), "(!A1&!C1)").unwrap_err());
+        assert!(error.contains("C1, which is not an input"), "{error}");
+    }
+
+    #[test]
+    fn clkinv_8_fingers_merge() {
+        let cell = "sky130_fd_sc_hd__clkinv_8";
+        let logic = analyse(&committed(cell), &kit_cdl(cell), &kit_function(cell)).unwrap();
+        let shapes: Vec<(&str, usize, f64)> = logic
+            .devices
+            .iter()
+            .map(|device| (device.name.as_str(), device.fingers.len(), device.w))
+            .collect();
+        assert_eq!(shapes.len(), 2);
+        assert_eq!((shapes[0].0, shapes[0].1), ("MMIN0", 8));
+        assert!((shapes[0].2 - 3.36).abs() < 1e-9);
+        assert_eq!((shapes[1].0, shapes[1].1, shapes[1].2), ("MMIP0", 12, 12.0));
+    }
+
+    #[test]
+    fn every_configured_cell() {
+        let config = crate::config::Config::read(None).unwrap();
+        for cell in &config.cells {
+            let netlist = committed(cell);
+            let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell)).unwrap();
+            let sides: Vec<String> = logic
+                .arcs
+                .iter()
+                .map(|arc| {
+                    format!(
+                        "{} {} [{}]",
+                        arc.pin,
+                        arc.sense.liberty(),
+                        arc.side_states.iter().map(|side| side.when.clone()).collect::<Vec<_>>().join(", ")
+                    )
+                })
+                .collect();
+            eprintln!(
+                "{cell}: {} fingers, {} logical devices, {} arcs, {}; {} = {}",
+                netlist.devices.len(),
+                logic.devices.len(),
+                logic.arcs.len(),
+                sides.join("; "),
+                logic.output,
+                logic.function
+            );
+        }
+    }
+
+    #[test]
+    fn switch_level_faults() {
+        let good = inverter("");
+        let cdl = good.clone();
+        let logic = analyse(&good, &cdl, "!A").unwrap();
+        assert_eq!(logic.truth, [true, false]);
+        assert_eq!(logic.arcs[0].side_states[0].when, "");
+
+        let fight = inverter("MK Y VPWR VGND VNB nfet_01v8 w=0.42 l=0.15\n");
+        let error = analyse(&fight, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("Y of inv is driven both ways at A=0"), "{error}");
+
+        let mut open = good.clone();
+        open.devices.remove(1);
+        let error = analyse(&open, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("driven neither way at A=0"), "{error}");
+
+        let short = inverter("MK VPWR A VGND VNB nfet_01v8 w=0.42 l=0.15\n");
+        let error = analyse(&short, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("MK shorts VPWR to VGND at A=1"), "{error}");
+
+        let floating = inverter("MF Z Q VGND VNB nfet_01v8 w=0.42 l=0.15\n");
+        let error = analyse(&floating, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("gate Q of MF is left floating"), "{error}");
+    }
+
+    #[test]
+    fn unmatched_devices() {
+        let cdl = inverter("");
+        let mut wider = cdl.clone();
+        wider.devices[0].w = 0.65 * (1.0 + 1e-6);
+        let error = analyse(&wider, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("extracted MN") && error.contains("matches no device"), "{error}");
+        let error = analyse(&cdl, &wider, "!A").unwrap_err().to_string();
+        assert!(error.contains("extracted MN") && error.contains("matches no device"), "{error}");
+        let mut close = cdl.clone();
+        close.devices[0].w = 0.65 * (1.0 + 1e-10);
+        analyse(&close, &cdl, "!A").unwrap();
+
+        let mut standard = cdl.clone();
+        standard.devices[1].model = "sky130_fd_pr__pfet_01v8".to_string();
+        let error = analyse(&standard, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("extracted MP (sky130_fd_pr__pfet_01v8 gate A"), "{error}");
+
+        let extra = inverter("MX Y A VGND VNB nfet_01v8 w=0.65 l=0.15\n");
+        let error = analyse(&extra, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("matches no device"), "{error}");
+
+        let mut moved = cdl.clone();
+        moved.devices[0].gate = "Y".to_string();
+        moved.devices[0].drain = "A".to_string();
+        assert!(analyse(&moved, &cdl, "!A").is_err());
+    }
+
+    #[test]
+    fn ports_and_inputs() {
+        let cdl = inverter("");
+        let mut missing = cdl.clone();
+        missing.ports.retain(|port| port != "VPB");
+        let error = analyse(&missing, &cdl, "!A").unwrap_err().to_string();
+        assert!(error.contains("differ from the kit CDL"), "{error}");
+
+        let mut undeclared = cdl.clone();
+        undeclared.directions.clear();
+        assert_eq!(analyse(&cdl, &undeclared, "!A").unwrap().output, "Y");
+
+        let names: Vec<String> = (0..=MAX_INPUTS).map(|index| format!("I{index}")).collect();
+        let wide = Netlist::parse(&format!(
+            ".subckt wide {} VGND VNB VPB VPWR Y\nMN Y I0 VGND VNB nfet_01v8 w=0.65 l=0.15\nMP Y I0 VPWR VPB pfet_01v8_hvt w=1 l=0.15\n.ends\n",
+            names.join(" ")
+        ))
+        .unwrap();
+        let error = analyse(&wide, &wide, "!I0").unwrap_err().to_string();
+        assert!(error.contains("13 inputs"), "{error}");
+    }
+
+    #[test]
+    fn liberty_functions() {
+        let inputs: Vec<String> = ["A", "B", "C"].iter().map(|name| name.to_string()).collect();
+        let table = |text: &str| -> Vec<bool> {
+            let expression = Expression::parse(text).unwrap();
+            (0..8).map(|state| expression.evaluate_state(&inputs, state).unwrap()).collect()
+        };
+        let reference = |rule: fn(bool, bool, bool) -> bool| -> Vec<bool> {
+            (0..8).map(|state| rule(state & 1 == 1, state & 2 == 2, state & 4 == 4)).collect()
+        };
+
+        assert_eq!(table("!A"), reference(|a, _, _| !a));
+        assert_eq!(table("A'"), reference(|a, _, _| !a));
+        assert_eq!(table("(A&B)'"), reference(|a, b, _| !(a && b)));
+        assert_eq!(table("A&B"), reference(|a, b, _| a && b));
+        assert_eq!(table("A*B"), reference(|a, b, _| a && b));
+        assert_eq!(table("A B"), reference(|a, b, _| a && b));
+        assert_eq!(table("A|B"), reference(|a, b, _| a || b));
+        assert_eq!(table("A+B"), reference(|a, b, _| a || b));
+        assert_eq!(table("A^B"), reference(|a, b, _| a ^ b));
+        assert_eq!(table("1"), reference(|_, _, _| true));
+        assert_eq!(table("A&0"), reference(|_, _, _| false));
+        assert_eq!(table("A|B&C"), reference(|a, b, c| a || (b && c)));
+        assert_eq!(table("A&B^C"), reference(|a, b, c| a && (b ^ c)));
+        assert_eq!(table("(A|B)&C"), reference(|a, b, c| (a || b) && c));
+        assert_eq!(table("!A^B"), reference(|a, b, _| !a ^ b));
+        assert_eq!(table("A !B + C'"), reference(|a, b, c| (a && !b) || !c));
+
+        for (text, expected) in [
+            ("", "empty"),
+            ("(A&B", "not closed"),
+            ("A&", "missing at the end"),
+            ("A)", "unexpected Close"),
+            ("A % B", "unexpected character"),
+            ("A&|B", "unexpected Or"),
+        ] {
+            let error = Expression::parse(text).unwrap_err().to_string();
+            assert!(error.contains(expected), "{text}: {error}");
+        }
+    }
+
+    #[test]
+    fn written_functions() {
+        let inputs: Vec<String> = ["A", "B"].iter().map(|name| name.to_string()).collect();
+        assert_eq!(sum_of_products(&inputs, &[true, false, false, true]), "(!A&!B) | (A&B)");
+        assert_eq!(sum_of_products(&inputs, &[false; 4]), "0");
+        assert_eq!(sum_of_products(&inputs, &[true; 4]), "1");
+        assert_eq!(sum_of_products(&inputs, &[false, true, false, true]), "(A)");
+    }
+
+    #[test]
+    fn to_spice_keeps_every_element() {
+        let netlist = committed("sky130_fd_sc_hd__a21oi_1");
+        let text = netlist.to_spice("a21oi_deck");
+        assert!(text.starts_with(".subckt a21oi_deck A1 A2 B1 VGND VNB VPB VPWR Y\n"));
+        let again = Netlist::parse(&text).unwrap();
+        assert_eq!((again.devices.len(), again.capacitors.len()), (6, 40));
+        assert_eq!(again.devices, netlist.devices);
+        assert_eq!(again.capacitors, netlist.capacitors);
+        assert!(again
+            .devices
+            .iter()
+            .all(|device| device.model.starts_with(crate::netlist::MODEL_PREFIX)));
+    }
 }

@@ -1,10 +1,30 @@
-use anyhow::Result;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
+
+/// device models are written with this prefix; the kit CDL leaves it out
+pub const MODEL_PREFIX: &str = "sky130_fd_pr__";
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 pub enum Polarity {
     N,
     P,
+}
+
+impl Polarity {
+    /// the polarity named by a transistor model, with or without the kit prefix
+    pub fn of_model(model: &str) -> Option<Polarity> {
+        let base = model.strip_prefix(MODEL_PREFIX).unwrap_or(model).to_ascii_lowercase();
+        if base.starts_with("nfet") || base.starts_with("special_nfet") {
+            Some(Polarity::N)
+        } else if base.starts_with("pfet") || base.starts_with("special_pfet") {
+            Some(Polarity::P)
+        } else {
+            None
+        }
+    }
 }
 
 /// one extracted transistor finger; lengths in um, areas in um^2
@@ -19,10 +39,29 @@ pub struct Device {
     pub bulk: String,
     pub w: f64,
     pub l: f64,
+    /// zero when the netlist gives none, as the kit CDL
     pub ad: f64,
     pub as_: f64,
     pub pd: f64,
     pub ps: f64,
+    /// parallel copies, m times mult of a CDL line; 1 for every extracted finger
+    pub multiplier: u32,
+}
+
+impl Device {
+    /// the model name with the kit prefix, as ngspice and netgen know it
+    pub fn full_model(&self) -> String {
+        if self.model.starts_with(MODEL_PREFIX) {
+            self.model.clone()
+        } else {
+            format!("{MODEL_PREFIX}{}", self.model)
+        }
+    }
+
+    /// total width of the parallel copies
+    pub fn total_width(&self) -> f64 {
+        self.w * self.multiplier as f64
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -39,15 +78,441 @@ pub struct Netlist {
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
     pub capacitors: Vec<Capacitor>,
+    /// pin directions of a CDL *.PININFO line (I, O or B); empty when there is none
+    pub directions: BTreeMap<String, char>,
+}
+
+/// a statement with its continuation lines joined, numbered by its first line
+struct Statement {
+    line: usize,
+    text: String,
 }
 
 impl Netlist {
-    pub fn parse(_text: &str) -> Result<Netlist> {
-        unimplemented!()
+    /// the single subcircuit of a SPICE or CDL text
+    pub fn parse(text: &str) -> Result<Netlist> {
+        let statements = statements(text);
+        let starts: Vec<usize> = statements
+            .iter()
+            .enumerate()
+            .filter(|(_, statement)| is_card(&statement.text, ".subckt"))
+            .map(|(index, _)| index)
+            .collect();
+        match starts.len() {
+            0 => bail!("the netlist holds no .subckt"),
+            1 => {}
+            count => bail!("the netlist holds {count} subcircuits; pick one by name"),
+        }
+        for statement in statements[..starts[0]].iter() {
+            outside(statement)?;
+        }
+        let (netlist, end) = subcircuit(&statements, starts[0])?;
+        for statement in statements[end + 1..].iter() {
+            outside(statement)?;
+        }
+        Ok(netlist)
+    }
+
+    /// one subcircuit of a multi-cell file such as the kit CDL; other cells are not read
+    pub fn pick(text: &str, name: &str) -> Result<Netlist> {
+        let statements = statements(text);
+        let start = statements
+            .iter()
+            .position(|statement| {
+                is_card(&statement.text, ".subckt") && statement.text.split_whitespace().nth(1).is_some_and(|found| found == name)
+            })
+            .with_context(|| format!("no subcircuit {name} in the netlist"))?;
+        Ok(subcircuit(&statements, start)?.0)
     }
 
     /// the subcircuit text under another name, devices and capacitors unchanged
-    pub fn to_spice(&self, _name: &str) -> String {
-        unimplemented!()
+    pub fn to_spice(&self, name: &str) -> String {
+        let mut text = String::new();
+        writeln!(text, ".subckt {name} {}", self.ports.join(" ")).unwrap();
+        for device in &self.devices {
+            let instance = if device.name.starts_with(['X', 'x']) {
+                device.name.clone()
+            } else {
+                format!("X{}", device.name)
+            };
+            write!(
+                text,
+                "{instance} {} {} {} {} {} ad={} pd={} as={} ps={} w={} l={}",
+                device.drain,
+                device.gate,
+                device.source,
+                device.bulk,
+                device.full_model(),
+                number(device.ad),
+                number(device.pd),
+                number(device.as_),
+                number(device.ps),
+                number(device.w),
+                number(device.l),
+            )
+            .unwrap();
+            if device.multiplier != 1 {
+                write!(text, " m={}", device.multiplier).unwrap();
+            }
+            text.push('\n');
+        }
+        for capacitor in &self.capacitors {
+            writeln!(
+                text,
+                "{} {} {} {}f",
+                capacitor.name,
+                capacitor.a,
+                capacitor.b,
+                number(capacitor.farads * 1e15)
+            )
+            .unwrap();
+        }
+        text.push_str(".ends\n");
+        text
+    }
+
+    /// nets of the devices and capacitors that are not ports, in order of first use
+    pub fn internal_nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for device in &self.devices {
+            for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
+                if !self.ports.contains(net) && !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        nets
+    }
+}
+
+/// shortest decimal text after rounding away the last bits of a unit conversion
+pub fn number(value: f64) -> String {
+    let rounded: f64 = format!("{value:.12e}").parse().unwrap();
+    format!("{rounded}")
+}
+
+/// a SPICE number with an optional scale suffix (f, p, n, u, m, k, meg, g, t) and unit letters after it
+pub fn parse_number(text: &str) -> Result<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower
+        .char_indices()
+        .find(|&(index, character)| {
+            character.is_ascii_alphabetic()
+                && !(character == 'e' && lower[index + 1..].starts_with(|next: char| next.is_ascii_digit() || next == '-' || next == '+'))
+        })
+        .map(|(index, _)| index)
+        .unwrap_or(lower.len());
+    let (mantissa, suffix) = lower.split_at(split);
+    let exponent = if suffix.starts_with("meg") {
+        6
+    } else {
+        match suffix.chars().next() {
+            None => 0,
+            Some('f') => -15,
+            Some('p') => -12,
+            Some('n') => -9,
+            Some('u') => -6,
+            Some('m') => -3,
+            Some('k') => 3,
+            Some('g') => 9,
+            Some('t') => 12,
+            Some(_) => bail!("{text} has an unknown scale suffix"),
+        }
+    };
+
+    // the scale goes into the decimal exponent so that 0.0123f reads exactly as 0.0123e-15
+    let (digits, written) = match mantissa.split_once('e') {
+        Some((digits, written)) => (digits, written.parse::<i32>().with_context(|| format!("{text} is not a number"))?),
+        None => (mantissa, 0),
+    };
+    if digits.is_empty()
+        || !digits
+            .trim_start_matches(['-', '+'])
+            .chars()
+            .all(|character| character.is_ascii_digit() || character == '.')
+    {
+        bail!("{text} is not a number");
+    }
+    format!("{digits}e{}", written + exponent)
+        .parse()
+        .with_context(|| format!("{text} is not a number"))
+}
+
+fn is_card(text: &str, card: &str) -> bool {
+    text.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(card))
+}
+
+fn is_pininfo(text: &str) -> bool {
+    text.len() >= 10 && text[..10].eq_ignore_ascii_case("*.pininfo ")
+}
+
+/// joins continuation lines; comment lines are dropped except *.PININFO
+fn statements(text: &str) -> Vec<Statement> {
+    let mut statements: Vec<Statement> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        if line.is_empty() {
+            continue;
+        }
+        if let Some(rest) = line.strip_prefix('+') {
+            match statements.last_mut() {
+                Some(last) => {
+                    last.text.push(' ');
+                    last.text.push_str(rest.trim());
+                }
+                None => statements.push(Statement {
+                    line: index + 1,
+                    text: line.to_string(),
+                }),
+            }
+            continue;
+        }
+        if line.starts_with('*') && !is_pininfo(line) {
+            continue;
+        }
+        statements.push(Statement {
+            line: index + 1,
+            text: line.to_string(),
+        });
+    }
+    statements
+}
+
+fn outside(statement: &Statement) -> Result<()> {
+    if is_card(&statement.text, ".end") {
+        return Ok(());
+    }
+    bail!("line {}: {} stands outside a subcircuit", statement.line, statement.text)
+}
+
+/// the subcircuit opened at `start`, and the index of its .ends
+fn subcircuit(statements: &[Statement], start: usize) -> Result<(Netlist, usize)> {
+    let head = &statements[start];
+    let mut words = head.text.split_whitespace().skip(1);
+    let name = words
+        .next()
+        .with_context(|| format!("line {}: .subckt without a name", head.line))?
+        .to_string();
+    let mut ports = Vec::new();
+    for word in words {
+        if word.contains('=') {
+            bail!("line {}: subcircuit parameters are not supported ({word})", head.line);
+        }
+        ports.push(word.to_string());
+    }
+    let mut netlist = Netlist {
+        name,
+        ports,
+        devices: Vec::new(),
+        capacitors: Vec::new(),
+        directions: BTreeMap::new(),
+    };
+
+    for (index, statement) in statements.iter().enumerate().skip(start + 1) {
+        let context = || format!("line {}: {}", statement.line, statement.text);
+        if is_card(&statement.text, ".ends") {
+            if let Some(closing) = statement.text.split_whitespace().nth(1) {
+                if closing != netlist.name {
+                    bail!("line {}: .ends {closing} closes subcircuit {}", statement.line, netlist.name);
+                }
+            }
+            return Ok((netlist, index));
+        }
+        if is_pininfo(&statement.text) {
+            pininfo(&mut netlist, &statement.text).with_context(context)?;
+            continue;
+        }
+        let first = statement.text.chars().next().unwrap().to_ascii_uppercase();
+        match first {
+            'X' => netlist.devices.push(transistor(&statement.text, true).with_context(context)?),
+            'M' => netlist.devices.push(transistor(&statement.text, false).with_context(context)?),
+            'C' => netlist.capacitors.push(capacitor(&statement.text).with_context(context)?),
+            _ => bail!("line {}: unknown element {}", statement.line, statement.text),
+        }
+    }
+    bail!("line {}: subcircuit {} has no .ends", head.line, netlist.name)
+}
+
+fn pininfo(netlist: &mut Netlist, text: &str) -> Result<()> {
+    for entry in text.split_whitespace().skip(1) {
+        let (pin, direction) = entry
+            .split_once(':')
+            .with_context(|| format!("pin entry {entry} has no direction"))?;
+        let direction = match direction.to_ascii_uppercase().as_str() {
+            "I" => 'I',
+            "O" => 'O',
+            "B" => 'B',
+            other => bail!("pin {pin} has an unknown direction {other}"),
+        };
+        if !netlist.ports.iter().any(|port| port == pin) {
+            bail!("*.PININFO names {pin}, which is not a port of {}", netlist.name);
+        }
+        netlist.directions.insert(pin.to_string(), direction);
+    }
+    Ok(())
+}
+
+/// an X line calling a kit transistor or an M line of the CDL
+fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let positional = words.iter().take_while(|word| !word.contains('=')).count();
+    let parameters = &words[positional..];
+    if positional != 6 {
+        bail!("a transistor needs drain, gate, source, bulk and a model before its parameters");
+    }
+    let model = words[5];
+    let polarity = Polarity::of_model(model).with_context(|| format!("unknown element: {model} is not a transistor model"))?;
+
+    let mut values: BTreeMap<String, &str> = BTreeMap::new();
+    for parameter in parameters {
+        let (key, value) = parameter
+            .split_once('=')
+            .filter(|(key, value)| !key.is_empty() && !value.is_empty())
+            .with_context(|| format!("garbled parameter {parameter}"))?;
+        if values.insert(key.to_ascii_lowercase(), value).is_some() {
+            bail!("parameter {key} is given twice");
+        }
+    }
+    let read = |key: &str| -> Result<Option<f64>> { values.get(key).map(|value| parse_number(value)).transpose() };
+    let w = read("w")?.context("the transistor has no w")?;
+    let l = read("l")?.context("the transistor has no l")?;
+    if !(w > 0.0 && l > 0.0) {
+        bail!("w and l must be positive");
+    }
+    let areas = [read("ad")?, read("as")?, read("pd")?, read("ps")?];
+    if subcircuit_call && areas.iter().any(Option::is_none) {
+        bail!("an extracted transistor needs ad, as, pd and ps");
+    }
+    let [ad, as_, pd, ps] = areas.map(|value| value.unwrap_or(0.0));
+    let mut multiplier = 1.0;
+    for key in ["m", "mult"] {
+        if let Some(value) = read(key)? {
+            multiplier *= value;
+        }
+    }
+    if multiplier < 1.0 || multiplier.fract() != 0.0 {
+        bail!("the multiplier must be a positive whole number");
+    }
+
+    Ok(Device {
+        name: words[0].to_string(),
+        model: model.to_string(),
+        polarity,
+        drain: words[1].to_string(),
+        gate: words[2].to_string(),
+        source: words[3].to_string(),
+        bulk: words[4].to_string(),
+        w,
+        l,
+        ad,
+        as_,
+        pd,
+        ps,
+        multiplier: multiplier as u32,
+    })
+}
+
+fn capacitor(text: &str) -> Result<Capacitor> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    if words.len() != 4 {
+        bail!("a capacitor needs two nets and a value");
+    }
+    let farads = parse_number(words[3])?;
+    if farads < 0.0 {
+        bail!("negative capacitance");
+    }
+    Ok(Capacitor {
+        name: words[0].to_string(),
+        a: words[1].to_string(),
+        b: words[2].to_string(),
+        farads,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const EXTRACTED: &str = "* title\n\n.subckt cell A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.15\nX1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15\nC0 Y A 0.0123f\nC1 A VNB 0\n.ends\n";
+
+    #[test]
+    fn extracted_form() {
+        let netlist = Netlist::parse(EXTRACTED).unwrap();
+        assert_eq!(netlist.name, "cell");
+        assert_eq!(netlist.ports, ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);
+        assert_eq!(netlist.devices.len(), 2);
+        let pfet = &netlist.devices[1];
+        assert_eq!(
+            (pfet.polarity, pfet.model.as_str(), pfet.w, pfet.l, pfet.ad, pfet.ps),
+            (Polarity::P, "sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.135, 2.52)
+        );
+        assert_eq!(netlist.capacitors[0].farads, 0.0123e-15);
+        assert_eq!(netlist.capacitors[1].farads, 0.0);
+    }
+
+    #[test]
+    fn cdl_form() {
+        let text = "* library\n.SUBCKT one A Y VPWR VGND VPB VNB\n*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I\nMMN0 Y A VGND VNB nfet_01v8 m=8 w=0.42 l=0.15 mult=1\n+ sa=0.265 topography=normal\n.ENDS one\n.SUBCKT two A Y\nQ1 A Y Y bjt\n.ENDS two\n";
+        let netlist = Netlist::pick(text, "one").unwrap();
+        let device = &netlist.devices[0];
+        assert_eq!(
+            (device.polarity, device.model.as_str(), device.multiplier, device.ad),
+            (Polarity::N, "nfet_01v8", 8, 0.0)
+        );
+        assert_eq!(device.full_model(), "sky130_fd_pr__nfet_01v8");
+        assert!((device.total_width() - 3.36).abs() < 1e-12);
+        assert_eq!(netlist.directions["Y"], 'O');
+
+        assert!(Netlist::pick(text, "three")
+            .unwrap_err()
+            .to_string()
+            .contains("no subcircuit three"));
+        let error = format!("{:#}", Netlist::pick(text, "two").unwrap_err());
+        assert!(error.contains("line 8") && error.contains("unknown element"), "{error}");
+        assert!(Netlist::parse(text).unwrap_err().to_string().contains("2 subcircuits"));
+    }
+
+    #[test]
+    fn garbled_input() {
+        let cases = [
+            (EXTRACTED.replace("w=0.42", "w=0.4x2"), "line 4"),
+            (EXTRACTED.replace("w=0.42", "w="), "garbled parameter"),
+            (EXTRACTED.replace(" l=0.15\nX1", "\nX1"), "no l"),
+            (EXTRACTED.replace("0.0123f", "0.0123f 7"), "line 6"),
+            (
+                EXTRACTED.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_po"),
+                "not a transistor model",
+            ),
+            (EXTRACTED.replace("C1 A VNB 0", "R1 A VNB 10"), "unknown element"),
+            (EXTRACTED.replace(".ends\n", ""), "has no .ends"),
+            (EXTRACTED.replace("* title", "title without a star"), "outside a subcircuit"),
+            (EXTRACTED.replace("VPB VNB\nX0", "VPB VNB\n*.PININFO Q:O\nX0"), "not a port"),
+        ];
+        for (text, expected) in cases {
+            let error = format!("{:#}", Netlist::parse(&text).unwrap_err());
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
+    }
+
+    #[test]
+    fn numbers() {
+        assert_eq!(parse_number("0.0123f").unwrap(), 0.0123e-15);
+        assert_eq!(parse_number("1e+06u").unwrap(), 1.0);
+        assert_eq!(parse_number("2meg").unwrap(), 2e6);
+        assert_eq!(parse_number("1.5e-3").unwrap(), 1.5e-3);
+        assert!(parse_number("1.5q").is_err());
+        assert!(parse_number("f").is_err());
+        assert_eq!(number(0.0123e-15 * 1e15), "0.0123");
+    }
+
+    #[test]
+    fn spice_round_trip() {
+        let netlist = Netlist::parse(EXTRACTED).unwrap();
+        let text = netlist.to_spice("renamed");
+        assert!(text.starts_with(".subckt renamed A Y VPWR VGND VPB VNB\n"));
+        let again = Netlist::parse(&text).unwrap();
+        assert_eq!(again.name, "renamed");
+        assert_eq!(again.devices, netlist.devices);
+        assert_eq!(again.capacitors, netlist.capacitors);
     }
 }

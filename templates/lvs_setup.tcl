@@ -1,0 +1,4 @@
+source {@SETUP@}
+
+# parasitic capacitors have no schematic counterpart
+ignore class c
