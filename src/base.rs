@@ -137,7 +137,7 @@ fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<Logic> {
     let netlist = read_netlist(cell)?;
     let cdl_path = kit.pdk_root.join(&config.kit.pdk).join("libs.ref").join(&config.kit.library).join("cdl").join(format!("{}.cdl", config.kit.library));
     let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
-    let cdl = Netlist::parse_subcircuit(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
+    let cdl = Netlist::pick(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
     let kit_cell = kit_cell(kit, cell)?;
     let function = kit_cell
         .pins
@@ -360,7 +360,8 @@ impl Characteriser<'_> {
         let start = 0.1e-9;
         let settle = self.settle(slew, largest);
         let second = start + self.ramp(slew) + settle;
-        let stop = second + self.ramp(slew) + settle;
+        let end = second + self.ramp(slew) + settle;
+        let stop = end + 0.01 * settle;
         let header = self.header();
         let vdd = self.vdd;
         let input_rise = vdd * header.input_threshold_pct_rise / 100.0;
@@ -403,7 +404,7 @@ impl Characteriser<'_> {
                     "meas tran d{copy} trig v({output}) val={} {last}=1 td={td} targ v({output}) val={} {last}=1 td={td}",
                     last_slew.0, last_slew.1
                 ));
-                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(stop)));
+                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
                 names.extend(["a", "b", "c", "d", "e", "f"].iter().map(|name| format!("{name}{copy}")));
                 copy += 1;
             }
