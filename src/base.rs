@@ -250,33 +250,40 @@ pub struct Characteriser<'a> {
 
 pub fn characterise(config: &Config, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
     let kit_cell = kit_cell(kit, &logic.cell)?;
-    let mut probes = Vec::new();
-    for (arc, tables) in logic.arcs.iter().enumerate() {
-        for side in 0..tables.side_states.len() {
-            probes.push(Probe { arc, side });
+    Characteriser::new(config, kit, logic, netlist, runner)?.base(kit_cell)
+}
+
+impl<'a> Characteriser<'a> {
+    pub fn new(config: &'a Config, kit: &'a Kit, logic: &'a Logic, netlist: &'a Netlist, runner: &'a Runner) -> Result<Self> {
+        let kit_cell = kit_cell(kit, &logic.cell)?;
+        let mut probes = Vec::new();
+        for (arc, tables) in logic.arcs.iter().enumerate() {
+            for side in 0..tables.side_states.len() {
+                probes.push(Probe { arc, side });
+            }
         }
+        if probes.is_empty() {
+            bail!("{} has no arc", logic.cell);
+        }
+        Ok(Characteriser {
+            config,
+            kit,
+            logic,
+            netlist,
+            runner,
+            vdd: kit.header.nom_voltage,
+            probes,
+            last_load: *kit_cell.index_2.last().context("empty index_2")?,
+        })
     }
-    if probes.is_empty() {
-        bail!("{} has no arc", logic.cell);
-    }
-    let characteriser = Characteriser {
-        config,
-        kit,
-        logic,
-        netlist,
-        runner,
-        vdd: kit.header.nom_voltage,
-        probes,
-        last_load: *kit_cell.index_2.last().context("empty index_2")?,
-    };
-    characteriser.base(kit_cell)
 }
 
 impl Characteriser<'_> {
     fn base(&self, kit_cell: &KitCell) -> Result<Base> {
         let (index_1, index_2, store, arc_decks) = self.refine(&kit_cell.index_1, &kit_cell.index_2)?;
         let arcs = self.tables(&index_1, &index_2, &store);
-        let leakage = self.leakage()?;
+        let states: Vec<usize> = (0..self.logic.state_count()).collect();
+        let leakage = self.leakage(&states)?;
         let pins = self.capacitance(&index_1, &index_2)?;
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
     }
@@ -590,13 +597,13 @@ impl Characteriser<'_> {
         arcs
     }
 
-    fn leakage(&self) -> Result<Vec<LeakageState>> {
+    fn leakage(&self, states: &[usize]) -> Result<Vec<LeakageState>> {
         let logic = self.logic;
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
         let sources: Vec<String> = SUPPLIES.iter().map(|name| name.to_string()).chain(logic.inputs.iter().cloned()).collect();
-        for state in 0..logic.state_count() {
+        for &state in states {
             let mut nodes = Vec::new();
             for port in &self.netlist.ports {
                 if *port == logic.output {
@@ -629,12 +636,13 @@ impl Characteriser<'_> {
             ],
         )?;
         // an operating point has no time step, so the retry repeats the same deck
-        let job = Job { name: format!("{}_leakage", logic.cell), deck: deck.clone(), retry: deck, measures: names };
+        let states_text: Vec<String> = states.iter().map(|state| state.to_string()).collect();
+        let job = Job { name: format!("{}_leakage_{}", logic.cell, states_text.join("_")), deck: deck.clone(), retry: deck, measures: names };
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell))?;
         let measured = &results[0];
 
-        let mut states = Vec::new();
-        for state in 0..logic.state_count() {
+        let mut results = Vec::new();
+        for &state in states {
             let mut currents = BTreeMap::new();
             let mut power = 0.0;
             for source in &sources {
@@ -642,9 +650,9 @@ impl Characteriser<'_> {
                 power += self.source_volts(state, source)? * current * 1e9;
                 currents.insert(source.clone(), current);
             }
-            states.push(LeakageState { state, when: logic.when(state), currents, power });
+            results.push(LeakageState { state, when: logic.when(state), currents, power });
         }
-        Ok(states)
+        Ok(results)
     }
 
     fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
@@ -793,4 +801,96 @@ mod tests {
     fn midpoints_halve_each_interval() {
         assert_eq!(midpoints(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
     }
+
+    mod second_simulation {
+        use super::super::*;
+
+        const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
+
+        // oxide capacitance of the 1.8 V devices, epsrox 3.9 over toxe 4.148 nm of the tt models, in fF/um^2
+        const OXIDE: f64 = 3.9 * 8.854e-3 / 4.148e-3;
+
+        struct Fixture {
+            config: Config,
+            kit: Kit,
+            logic: Logic,
+            netlist: Netlist,
+            folder: tempfile::TempDir,
+        }
+
+        fn fixture() -> Fixture {
+            let config = Config::read(Some(Path::new("config/ci.toml"))).unwrap();
+            let kit = crate::kit::read(&config).unwrap();
+            let netlist = read_netlist(CELL).unwrap();
+            let logic = logic_of(&config, &kit, CELL).unwrap();
+            Fixture { config, kit, logic, netlist, folder: tempfile::tempdir().unwrap() }
+        }
+
+        #[test]
+        fn a_leakage_state_equals_its_single_copy_deck() {
+            let fixture = fixture();
+            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
+            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
+            let every = characteriser.leakage(&states).unwrap();
+            let single = characteriser.leakage(&[7]).unwrap();
+            assert_eq!(single[0].when, "A1&A2&B1");
+            let relative = (every[7].power - single[0].power).abs() / single[0].power;
+            assert!(relative < 1e-3, "{} nW against {} nW", every[7].power, single[0].power);
+            assert!(single[0].power > 0.0);
+        }
+
+        #[test]
+        fn a_delay_equals_its_single_copy_deck_at_a_smaller_step() {
+            let fixture = fixture();
+            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
+            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let slew = kit_cell.index_1[3];
+            let loads = [kit_cell.index_2[1], kit_cell.index_2[5]];
+            let job = characteriser.arc_deck(slew, &loads).unwrap();
+            let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
+            let every = characteriser.arc_points(&job, &measured[0], &loads).unwrap();
+
+            let mut fine = fixture.config.clone();
+            fine.base.step_share /= 4.0;
+            fine.base.min_step_ps /= 4.0;
+            let mut single = Characteriser::new(&fine, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let probe = characteriser.probes.iter().position(|probe| fixture.logic.arcs[probe.arc].pin == "B1").unwrap();
+            single.probes = vec![characteriser.probes[probe]];
+            let job = single.arc_deck(slew, &loads[1..]).unwrap();
+            let measured = runner.run(std::slice::from_ref(&job), "one copy").unwrap();
+            let alone = single.arc_points(&job, &measured[0], &loads[1..]).unwrap();
+
+            for quantity in 0..4 {
+                let (a, b) = (every[probe][1][quantity], alone[0][0][quantity]);
+                assert!((a - b).abs() <= 0.01 * b.abs(), "quantity {quantity}: {a} ns against {b} ns");
+            }
+            // the output rise of a21oi_1 through two series pfets is the slower edge
+            assert!(alone[0][0][0] > alone[0][0][1]);
+        }
+
+        #[test]
+        fn a_pin_capacitance_agrees_with_the_gate_area() {
+            let fixture = fixture();
+            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
+            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let pins = characteriser.capacitance(&kit_cell.index_1, &kit_cell.index_2).unwrap();
+            for pin in &pins {
+                let gate_area: f64 = fixture.netlist.devices.iter().filter(|device| device.gate == pin.pin).map(|device| device.w * device.l).sum();
+                let wiring: f64 = fixture
+                    .netlist
+                    .capacitors
+                    .iter()
+                    .filter(|capacitor| capacitor.a == pin.pin || capacitor.b == pin.pin)
+                    .map(|capacitor| capacitor.farads * 1e15)
+                    .sum();
+                let hand = (OXIDE * gate_area + wiring) * 1e-3;
+                let ratio = pin.capacitance / hand;
+                assert!((0.8..1.25).contains(&ratio), "{}: {} pF against {hand} pF by hand", pin.pin, pin.capacitance);
+            }
+        }
+    }
+
 }

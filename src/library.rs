@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use crate::base::{base_path, build_dir, kit_path, logic_path, netlist_path, ArcTables, Base};
 use crate::config::Config;
 use crate::kit::{Kit, KitCell};
-use crate::liberty::{parser, writer, Group, Value};
+use crate::liberty::{parser, writer, Group, Item, Value};
 use crate::logic::Logic;
 use crate::netlist::Netlist;
 use crate::table::Table;
@@ -130,9 +130,9 @@ pub fn cell_group(cell: &Written) -> Result<Group> {
     Ok(group)
 }
 
-pub fn library_group(kit: &Kit, cells: &[Written]) -> Result<Group> {
+pub fn library_group(header: &[Item], cells: &[Written]) -> Result<Group> {
     let mut library = Group::new("library", vec![Value::Str(LIBRARY.to_string())]);
-    library.items.extend(kit.header.items.iter().cloned());
+    library.items.extend(header.iter().cloned());
 
     // a template for every grid size in use; each table carries its own indices
     let mut sizes = BTreeMap::new();
@@ -260,7 +260,7 @@ pub fn stage(config: &Config) -> Result<()> {
         bail!("no cell passed its kit median:\n{}", left_out.join("\n"));
     }
 
-    let text = writer::write(&library_group(&kit, &cells)?);
+    let text = writer::write(&library_group(&kit.header.items, &cells)?);
     round_trip(&text, &cells)?;
     let path = library_path();
     std::fs::create_dir_all(path.parent().context("library folder")?)?;
@@ -268,7 +268,11 @@ pub fn stage(config: &Config) -> Result<()> {
 
     for cell in &cells {
         let netlist = Netlist::parse(&std::fs::read_to_string(netlist_path(&cell.kit.name))?)?;
-        write_netlist(&netlists_dir(), &cell.kit.name, &netlist)?;
+        let path = write_netlist(&netlists_dir(), &cell.kit.name, &netlist)?;
+        let written = Netlist::parse(&std::fs::read_to_string(&path)?)?;
+        if written.name != cell.kit.name {
+            bail!("{} holds .subckt {}, not {}", path.display(), written.name, cell.kit.name);
+        }
     }
     eprintln!("liberty: {} cells in {}", cells.len(), path.display());
     for line in &left_out {
@@ -318,4 +322,130 @@ mod tests {
         let arc = ArcTables { pin: "A".into(), sense: Sense::PositiveUnate, side_states: vec![] };
         assert!(slowest(&arc).is_err());
     }
+
+    mod writer_checks {
+        use super::super::*;
+        use crate::base::{LeakageState, PinCapacitance, SideTables};
+        use crate::kit::{KitPin, PgPin};
+        use crate::logic::{Arc, Sense, SideState};
+
+        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
+
+        fn table(base: f64) -> Table {
+            Table { index_1: vec![0.01, 1.5], index_2: vec![0.0005, 0.05], values: vec![vec![base, base * 3.0], vec![base * 2.0, base * 5.0]] }
+        }
+
+        fn pin(name: &str, direction: &str) -> KitPin {
+            KitPin {
+                name: name.into(),
+                direction: direction.into(),
+                capacitance: None,
+                rise_capacitance: None,
+                fall_capacitance: None,
+                max_transition: None,
+                max_capacitance: None,
+                function: None,
+                related_power_pin: Some("VPWR".into()),
+                related_ground_pin: Some("VGND".into()),
+            }
+        }
+
+        fn nand2() -> Written {
+            let side = |other: &str, offset: f64| SideTables {
+                when: other.into(),
+                values: [(other.to_string(), true)].into_iter().collect(),
+                cell_rise: table(0.02 + offset),
+                cell_fall: table(0.03 + offset),
+                rise_transition: table(0.04 + offset),
+                fall_transition: table(0.05 + offset),
+            };
+            let kit = KitCell {
+                name: CELL.into(),
+                area: 3.75,
+                footprint: Some("sky130_fd_sc_hd__nand2".into()),
+                index_1: vec![0.01, 1.5],
+                index_2: vec![0.0005, 0.05],
+                pg_pins: vec![PgPin { name: "VPWR".into(), pg_type: "primary_power".into(), voltage_name: "VPWR".into(), related_bias_pin: Some("VPB".into()) }],
+                pins: vec![pin("A", "input"), pin("B", "input"), pin("Y", "output")],
+                leakage: vec![],
+                cell_leakage_power: None,
+                timing: vec![],
+            };
+            let whens = ["!A&!B", "A&!B", "!A&B", "A&B"];
+            let base = Base {
+                cell: CELL.into(),
+                index_1: vec![0.01, 1.5],
+                index_2: vec![0.0005, 0.05],
+                arcs: vec![
+                    ArcTables { pin: "A".into(), sense: Sense::NegativeUnate, side_states: vec![side("B", 0.0)] },
+                    ArcTables { pin: "B".into(), sense: Sense::NegativeUnate, side_states: vec![side("A", 0.001)] },
+                ],
+                leakage: whens
+                    .iter()
+                    .enumerate()
+                    .map(|(state, when)| LeakageState { state, when: when.to_string(), currents: BTreeMap::new(), power: 0.0001 * (state as f64 + 1.0) })
+                    .collect(),
+                pins: vec![
+                    PinCapacitance { pin: "A".into(), rise: 0.0024, fall: 0.0023, capacitance: 0.00235 },
+                    PinCapacitance { pin: "B".into(), rise: 0.0025, fall: 0.0022, capacitance: 0.00235 },
+                ],
+                arc_decks: 0,
+            };
+            let arc = |pin: &str, other: &str| Arc {
+                pin: pin.into(),
+                sense: Sense::NegativeUnate,
+                side_states: vec![SideState { values: [(other.to_string(), true)].into_iter().collect(), when: other.into() }],
+            };
+            let logic = Logic {
+                cell: CELL.into(),
+                inputs: vec!["A".into(), "B".into()],
+                output: "Y".into(),
+                truth: vec![true, true, true, false],
+                function: "(!A) | (!B)".into(),
+                arcs: vec![arc("A", "B"), arc("B", "A")],
+                devices: vec![],
+            };
+            Written { kit, base, logic }
+        }
+
+        #[test]
+        fn the_written_library_reads_back_equal() {
+            let cells = vec![nand2()];
+            let text = writer::write(&library_group(&[], &cells).unwrap());
+            round_trip(&text, &cells).unwrap();
+            assert!(text.contains("vubias_del_2_2"));
+        }
+
+        #[test]
+        fn a_swapped_pair_of_when_states_is_found() {
+            let cells = vec![nand2()];
+            let text = writer::write(&library_group(&[], &cells).unwrap());
+            let swapped = text.replace("\"A&B\"", "\"SWAP\"").replace("\"!A&B\"", "\"A&B\"").replace("\"SWAP\"", "\"!A&B\"");
+            assert_ne!(swapped, text);
+            let error = round_trip(&swapped, &cells).unwrap_err().to_string();
+            assert!(error.contains("A&B"), "{error}");
+        }
+
+        #[test]
+        fn a_changed_table_value_is_found() {
+            let cells = vec![nand2()];
+            let text = writer::write(&library_group(&[], &cells).unwrap());
+            let changed = text.replacen("0.15", "0.16", 1);
+            assert_ne!(changed, text);
+            assert!(round_trip(&changed, &cells).is_err());
+        }
+
+        #[test]
+        fn a_netlist_is_written_under_its_cell_name() {
+            let folder = tempfile::tempdir().unwrap();
+            let text = std::fs::read_to_string(netlist_path("sky130_fd_sc_hd__a21oi_1")).unwrap();
+            let netlist = Netlist::parse(&text).unwrap();
+            let path = write_netlist(folder.path(), "sky130_fd_sc_hd__a21oi_1_A_P", &netlist).unwrap();
+            assert_eq!(path.file_name().unwrap(), "sky130_fd_sc_hd__a21oi_1_A_P.spice");
+            let written = Netlist::parse(&std::fs::read_to_string(&path).unwrap()).unwrap();
+            assert_eq!(written.name, "sky130_fd_sc_hd__a21oi_1_A_P");
+            assert_eq!(written.devices, netlist.devices);
+        }
+    }
+
 }
