@@ -1,0 +1,620 @@
+vubias reference manual
+=======================
+
+vubias characterises sky130_fd_sc_hd cells at the tt corner of the sky130A
+kit and writes Liberty for them. Each cell is extracted from the kit layout
+with Magic, compared with the kit CDL by netgen, and evaluated at switch
+level to find its function and timing arcs. Its delay, slew, leakage and pin
+capacitance come from the project's own ngspice runs on the extracted
+netlist, and no table value is taken from a shipped library. The kit Liberty
+supplies the header, the thresholds, the driver waveform and the starting
+index grids, and it is the reference the results are compared with. This
+release writes the unbiased base library. The gate-length-biased variants
+and their stages are listed in ``signoff/pending`` until they are built.
+
+Every stage is a subcommand of ``vubias`` and passes its results to the
+next through files under ``build/``. Paths are relative to the working
+folder, so every command is run from the project root.
+
+Stages and files
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 34 34
+
+   * - Stage
+     - Command
+     - Reads
+     - Writes
+   * - kit
+     - ``vubias kit``
+     - ``sky130.lib.spice`` and ``continuous/models_fet.spice`` of
+       ``libs.tech/combined``, the kit Liberty under
+       ``libs.ref/sky130_fd_sc_hd/lib``
+     - ``build/kit.json``
+   * - extract
+     - ``vubias extract CELL``
+     - the kit layout ``mag/CELL.mag``, the kit CDL, the Magic rc file and
+       the netgen setup of sky130A
+     - ``tests/cases/CELL.spice`` (committed)
+   * - extract check
+     - ``vubias extract CELL --check``
+     - the same as extract, and ``tests/cases/CELL.spice``
+     - nothing, and a difference is an error
+   * - logic
+     - ``vubias logic CELL``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``, the kit CDL
+     - ``build/logic/CELL.json``
+   * - base
+     - ``vubias base CELL``
+     - ``build/kit.json``, ``build/logic/CELL.json``,
+       ``tests/cases/CELL.spice``
+     - ``build/base/CELL.json``, decks and logs in ``build/runs/``,
+       measures in ``build/cache/``
+   * - liberty
+     - ``vubias liberty``
+     - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
+       ``tests/cases/*.spice``, ``signoff/vubias.limits.toml``
+     - ``build/lib/tt/vubias_base.lib``, ``build/netlists/CELL.spice``
+   * - report
+     - ``vubias report``
+     - ``build/kit.json``, ``build/base/*.json``
+     - ``reports/RUN/reference.md``
+   * - run
+     - ``vubias run``
+     - all of the above
+     - all of the above, for every configured cell
+
+``--config FILE`` selects a configuration and ``--jobs N`` sets the number
+of ngspice workers, which is the core count when it is left out. Without
+``--config`` the copy of ``config/vubias.toml`` compiled into the binary is
+used, so a change to that file takes effect after a rebuild.
+``config/ci.toml`` is the CI sample.
+
+The extract, logic and base stages refuse a cell that the configuration does not
+name. ``vubias run`` reads the kit, then for each cell extracts it when
+``tests/cases/CELL.spice`` is missing, or else runs the re-extraction check,
+and writes its logic. The base stage of every cell then runs at once on one
+pool of workers. A cell whose base stage fails does not keep the others from
+writing their results, but the run stops before the liberty stage with every
+failure listed. The run ends with the liberty and report stages, and it
+prints the wall time of the base stage and the ngspice core-minutes it used.
+
+Configuration
+-------------
+
+A configuration is a TOML file. Unknown keys are refused, ``cells`` must not
+be empty, and ``max_index_points`` must be at least 2. ``PDK_ROOT`` must be
+set and must hold the kit named by ``kit.pdk``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Key
+     - Meaning
+     - Value in ``vubias.toml`` and ``ci.toml``
+   * - ``name``
+     - Name of the configuration, the last part of the report folder name
+     - ``vubias`` and ``ci``
+   * - ``cells``
+     - Cells characterised, in the order they are written
+     - eight cells, and the four of the CI sample
+   * - ``kit.pdk``
+     - Process kit folder under ``$PDK_ROOT``
+     - ``sky130A``
+   * - ``kit.library``
+     - Standard-cell library of the kit
+     - ``sky130_fd_sc_hd``
+   * - ``kit.corner``
+     - Section of ``sky130.lib.spice`` copied into every deck
+     - ``tt``
+   * - ``kit.liberty``
+     - Kit Liberty read for the header, functions, grids and reference tables
+     - ``sky130_fd_sc_hd__tt_025C_1v80.lib``
+   * - ``kit.devices``
+     - Device types whose model bins are read, as named in
+       ``models_fet.spice``
+     - ``nfet_01v8``, ``pfet_01v8_hvt``
+   * - ``base.refine_pct``
+     - A midpoint is added to an index where ngspice departs from the
+       straight line between its neighbours by more than this (%)
+     - 2.0
+   * - ``base.max_index_points``
+     - Most points on either index of a cell's tables
+     - 12
+   * - ``base.leakage_gmin``
+     - ``gmin`` of the leakage deck (S)
+     - 1e-18
+   * - ``base.step_share``
+     - Ceiling of the transient time step as a share of the input ramp
+     - 0.01
+   * - ``base.min_step_ps``
+     - Floor of that ceiling (ps)
+     - 2.0
+
+The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
+clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
+nand2_1 and buf_1, all with the ``sky130_fd_sc_hd__`` prefix.
+
+Kit reading
+-----------
+
+Model lines
+~~~~~~~~~~~
+
+The decks do not call ``.lib sky130.lib.spice tt``. The kit stage copies the
+``tt`` section of ``sky130.lib.spice`` instead, keeping its ``.param`` lines
+and turning each ``.include`` into an absolute path, and every deck starts
+with these lines, because the ``.lib`` call is slow to load. With
+ngspice-45 on the project machine, an operating point of one nfet took 4.9 to
+6.4 s through the ``.lib`` call and 0.19 to 0.30 s through the copied lines,
+one ngspice at a time. Any other line inside the section, an included
+file that does not exist, or a section without ``.endl`` is an error.
+
+Model bins
+~~~~~~~~~~
+
+For each of ``kit.devices`` the stage finds the one subcircuit in
+``continuous/models_fet.spice`` named after the device (with or without the
+``sky130_fd_pr__`` prefix) and reads every ``.model`` inside it. A bin keeps
+its number, taken from the model name's suffix, and its ``lmin``, ``lmax``,
+``wmin`` and ``wmax`` in um. The conversion shifts the decimal exponent
+rather than multiplying, so ``1.5E-7`` becomes exactly 0.15. A bin holds a
+device when ``lmin <= l < lmax`` and ``wmin <= w < wmax``, with bounds equal
+within 1e-9 of their size counting as equal, and a size held by no bin or by
+two is an error. The bins are stored in ``build/kit.json`` for the variant
+stages, and no stage of this release looks one up.
+
+Liberty header
+~~~~~~~~~~~~~~
+
+The kit Liberty must give ``time_unit`` 1ns, ``voltage_unit`` 1V,
+``leakage_power_unit`` 1nW and ``capacitive_load_unit`` (1, pf), at least one
+``voltage_map`` and exactly one ``normalized_driver_waveform``. The stage
+keeps the nominal voltage and temperature, the input and output thresholds,
+the slew thresholds, ``slew_derate_from_library`` and the driver waveform for
+the decks. It also keeps the items that every written library copies:
+
+- the attributes ``technology``, ``delay_model``, the six unit attributes,
+  ``define``, ``voltage_map``, ``library_features``, ``in_place_swap_mode``,
+  the four input and output thresholds, the four slew thresholds,
+  ``slew_derate_from_library``, ``nom_process``, ``nom_voltage`` and
+  ``nom_temperature``
+- every ``default_*`` attribute except the ``default_wire_load*`` ones
+- the groups ``operating_conditions``, ``lu_table_template``,
+  ``power_lut_template`` and ``normalized_driver_waveform``.
+
+Kit cells
+~~~~~~~~~
+
+For each configured cell the stage reads its area, footprint, pg_pins, pins
+with their capacitances, limits, function and related supply pins, its
+``leakage_power`` states with ``when``, ``cell_leakage_power``, and the four
+delay and transition tables of every timing group. Indices missing from a
+table are taken from its template. A cell with a bus or bundle is refused.
+Every table of a cell must share the indices of its first ``cell_rise``,
+which become the cell's starting grid.
+
+Extraction
+----------
+
+Magic runs in batch (``-dnull -noconsole``) with the kit's
+``sky130A.magicrc``, with ``MAGTYPE=mag`` so that a subcell resolves to its
+full layout and never to the abstract view. The script loads
+``CELL.mag``, flattens it, and extracts it with no resistance and with
+capacitance, coupling included. ``ext2spice lvs`` is followed by
+``ext2spice cthresh 0`` so that every capacitor is written. Magic ends a
+failing script with exit status 0, so a line of its log that starts with
+``Error`` fails the extraction. Magic and netgen each have 300 s, with
+standard input closed so that a Tcl error ends the run instead of waiting at
+a prompt.
+
+The extracted netlist is then brought to the kit's form:
+
+- Each port of the kit CDL subcircuit must match exactly one layout port
+  without regard to case. The layout port is renamed to the kit spelling in
+  every element, the ports take the CDL order, and a layout port that the
+  CDL lacks is an error.
+- The subcircuit is named after the cell.
+- The number of fingers of each model must equal the sum of ``m`` times
+  ``mult`` in the CDL. netgen merges parallel fingers and would pass a
+  different count of equal total width, so this count is checked on its own.
+- Magic lists coupling capacitors in a different order on every run, so
+  each capacitor's two nets are put in order and the capacitors are sorted
+  by net pair and value and renumbered ``C0``, ``C1`` and on.
+
+The written text must read back as the netlist it was written from. netgen
+then compares it with the CDL subcircuit, with the kit's
+``sky130A_setup.tcl`` and ``ignore class c`` because the parasitic
+capacitors have no schematic counterpart. netgen exits with 0 whatever it
+finds, so the extraction passes only when the last ``Final result:`` line
+reads ``Circuits match uniquely.`` and no line reports a mismatch, a
+property error or a ``delta=``. When any step fails, the scratch folder with
+the tool logs is kept under the system temporary folder and named in the
+error.
+
+The netlists of the configured cells are committed in ``tests/cases/``. The
+first line of each is its title line, which names the generator and the
+Magic version::
+
+    * extracted by vubias extract from CELL.mag with Magic VERSION, capacitance only
+
+The re-extraction check extracts the cell again, through netgen, and
+compares the result with the committed file. The title line is compared
+first, so a different Magic version fails the check. Then come the
+subcircuit name and ports, and then every element in its written form, and
+the first difference is reported. ``vubias run`` applies this check to every
+committed netlist, and ``vubias extract CELL`` overwrites the committed file.
+
+Logic
+-----
+
+The logic stage reads the committed netlist, the cell's CDL subcircuit and
+the output function of the kit Liberty, and writes the cell's inputs,
+output, truth table, function, arcs and logical devices.
+
+Ports
+~~~~~
+
+The extracted and CDL ports must be the same set. VPWR, VGND, VPB and VNB
+are supplies. The output is the signal port that lies on a transistor
+channel. When the CDL has a ``*.PININFO`` line, its one output must be such a
+port, and otherwise exactly one such port must exist. The other signal ports
+are the inputs, in CDL port order, and a cell may have at most 12.
+
+Switch-level evaluation
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every input vector is evaluated on the extracted netlist. VPWR is 1, VGND is
+0, and each input is a source at its value. An nfet conducts with its gate at
+1 and a pfet with its gate at 0. A net reached through conducting channels
+from a 1 source is 1, one reached from a 0 source is 0, and the passes repeat
+until no level changes, so that a later stage sees the gates set by an
+earlier one. The evaluation fails when a conducting transistor joins two
+sources of unequal value, when a net is reached from both values, when a gate
+is left floating, when the levels do not settle, or when the output is driven
+neither way. Bulk terminals take no part.
+
+Function
+~~~~~~~~
+
+The kit function is parsed with the Liberty operators and precedence:
+``!`` and postfix ``'`` first, then ``^``, then ``&``, ``*`` or a space, then
+``|`` or ``+``. It must agree with the switch-level value at every vector,
+and a disagreement names the vector. The function written to the library is
+the switch-level one, a sum of products found by Quine-McCluskey, with the
+essential prime implicants taken first and then the widest remaining ones.
+
+Arcs, side states and senses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A side state of an input pin is a set of values of the other inputs under
+which a change of the pin changes the output. Where the output follows the
+pin the side state belongs to the pin's ``positive_unate`` arc, and where it
+opposes the pin to its ``negative_unate`` arc. A pin has one arc for each
+sense that occurs, so a binate pin (both inputs of xnor2_1, S of mux2i_1)
+has two. Side states are listed with the first input as the most
+significant digit, and each carries a ``when`` string of the other inputs in
+port order, such as ``A2&!B1``.
+
+Logical devices
+~~~~~~~~~~~~~~~
+
+Fingers of equal polarity, gate net and channel nets form one logical
+device, which keeps its finger names, total width and length. Fingers that
+share these nets but differ in model or length are an error. The CDL devices
+are grouped the same way. Each extracted group must match a CDL group of the
+same model, gate, channel nets, length, finger count and total width (equal
+within 1e-9 of their size) under one mapping of the internal nets, which is
+found by search. The logical device takes the name of the first, in sorted
+order, of the CDL devices it stands for, and lists all of them. A group
+without a partner, a different count of groups or internal nets, or no
+complete mapping is an error.
+
+Decks
+-----
+
+All decks are filled from the templates in ``templates/``. An unknown or
+unfilled field is an error. Each deck begins with a title line naming the
+deck kind and the cell, followed by the copied kit lines, ``.temp`` at the
+kit's nominal temperature and the committed netlist as a subcircuit. Every
+control section ends with ``echo vubias-done``. The supply is the kit's
+nominal voltage.
+
+Arc deck
+~~~~~~~~
+
+One arc deck is written for each input slew, and it holds every arc, every
+side state and every load not yet simulated at that slew as separate copies
+of the cell. In each copy VPWR and VPB are tied to the supply and VGND and
+VNB to ground, the switching pin has its own source, the side inputs are
+tied to the rail of their value, and the output drives its own load
+capacitor to ground.
+
+Both input edges are in the same deck. The input starts low, rises at
+0.1 ns, and falls at the start of the second edge, which follows the end of
+the first ramp by one settle window. Each edge follows the kit's
+``normalized_driver_waveform`` at that slew, interpolated in the slew, and
+the ramp is the waveform's time from 0 to the full swing. The settle window
+is::
+
+    settle = 0.5 ns + 3 * ramp + 8 ns * (largest load of the deck / largest kit load of the cell)
+
+The simulation ends one settle window after the second ramp, plus 1% of the
+window. The time step ceiling is ``step_share`` of the ramp, but never below
+``min_step_ps``. The retry deck is the same deck with a ceiling of a quarter
+of that value.
+
+Thresholds come from the kit Liberty, and each copy has six measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Measure
+     - Quantity
+     - Taken from
+   * - a
+     - Delay of the first output edge
+     - Input rising through ``input_threshold_pct_rise`` to the output
+       crossing the output threshold of its edge
+   * - b
+     - Transition of the first output edge
+     - Output crossing the two slew thresholds of its edge
+   * - e
+     - Output voltage before the second edge
+     - Output at the start of the second edge
+   * - c
+     - Delay of the second output edge
+     - Input falling through ``input_threshold_pct_fall`` to the output
+       crossing its threshold, both counted after the second edge starts
+   * - d
+     - Transition of the second output edge
+     - As b, after the second edge starts
+   * - f
+     - Output voltage at the end
+     - Output at the end of the second settle window
+
+For a ``positive_unate`` arc the first edge gives ``cell_rise`` and
+``rise_transition`` and the second ``cell_fall`` and ``fall_transition``,
+and for a ``negative_unate`` arc the other way round. Delays and transitions
+are stored in ns, and transitions are divided by
+``slew_derate_from_library``. Measures e and f must lie within 1% of the
+supply of the rail that the output edge moves to. A copy that has not
+settled fails the cell.
+
+Leakage deck
+~~~~~~~~~~~~
+
+One leakage deck holds a copy of the cell for every input state. Each
+supply and each input port of a copy is on its own node with its own source,
+so every current is read on its own, and the output is left open. The deck
+sets ``.option gmin`` to ``base.leakage_gmin`` and runs one operating point.
+The current of a source is taken as the current it delivers into the cell.
+The leakage power of a state is the sum over the sources of V times I, in
+nW, and the currents of every source are kept in ``build/base/CELL.json``.
+An operating point has no time step, so the retry repeats the same deck.
+
+Pin capacitance deck
+~~~~~~~~~~~~~~~~~~~~
+
+The pin capacitance deck holds one copy for each side state of each arc, at
+the middle slew of the refined table (entry ``n / 2`` of ``n``, counted from
+0) and its smallest load, with the same two edges, settle window and time
+step as the arc deck. The charge that the input source delivers is
+integrated from the start of the first edge to the start of the second for
+the rise, and from there to the end for the fall. The capacitance is charge
+over swing, in pF. ``rise_capacitance`` and ``fall_capacitance`` of a pin
+are each the greatest over all of its side states, of either sense, and
+``capacitance`` is their mean. This deck has no rail check.
+
+Runner
+------
+
+The runner simulates a list of decks on a pool of workers and returns their
+measures in the order of the list. Each worker has its own run folder,
+``build/runs/wN``, which holds a ``.spiceinit`` with ``set num_threads=1``
+so that each ngspice uses one core. A deck is written there as ``NAME.sp``
+and run as ``ngspice -b NAME.sp`` with its output in ``NAME.log``. In the
+name, any character other than a letter, a digit, ``.``, ``-`` or ``_``
+becomes ``_``. ngspice missing from PATH stops the stage.
+
+A log is read by these rules, with measure names matched without regard to
+case:
+
+- The log must hold the ``vubias-done`` line, or else it counts as
+  truncated.
+- A message of a singular matrix, a time step too small, failed gmin or
+  source stepping, or an aborted analysis fails the deck.
+- A failed measure in any of ngspice's three wordings fails the deck, even
+  one the caller did not ask for.
+- Every expected measure must appear exactly once with a finite number.
+- An ngspice process that ends without an exit code fails the deck.
+
+Its exit code is otherwise not judged, because the log decides. A failed
+deck is run once more as ``NAME-retry.sp`` from its retry text, and a second
+failure stops the stage with both deck paths and both errors.
+
+Measures are cached in ``build/cache/KEY.json``. The key is the SHA-256 of
+the deck text, the version line of ``ngspice -v`` and the contents of every
+file named on an ``.include`` or ``.lib`` line of the deck. Included files
+are read once per runner, so they must not change during a run. An entry is
+first written under a temporary name and then renamed, so a killed run
+leaves no partial entry. An entry that cannot be parsed or lacks a finite
+value for an expected measure is deleted and its deck simulated again. The
+result of a retry is filed under the key of the first deck, and a failed
+deck is never stored.
+
+Index refinement
+----------------
+
+A cell's tables start on the kit grid of that cell, and every arc deck of
+that grid is simulated. Each pass then simulates the midpoint of every
+interval of an index that has fewer than ``max_index_points`` points, at
+every point of the other index. The departure at a midpoint is the largest,
+over the points of the other index, every copy of the deck and the four
+quantities, of the distance between the ngspice value and the mean of its
+two neighbours, relative to the ngspice value. A zero or undefined value
+counts as an infinite departure. Midpoints whose departure exceeds
+``refine_pct`` are added, worst first, until the index holds
+``max_index_points``. Both indices may grow in one pass, after which the new
+crossings are simulated and the next pass looks at the new intervals.
+Refinement ends when a pass adds no point. Every kit point stays in the
+grid, and a point already simulated is never simulated again.
+
+Liberty
+-------
+
+The liberty stage writes ``build/lib/tt/vubias_base.lib``, library
+``vubias_base``. It holds the copied header items, then one
+``lu_table_template`` named ``vubias_del_N_M`` for every grid size in use
+(N slews by M loads, with variables ``input_net_transition`` and
+``total_output_net_capacitance`` and placeholder indices), then the cells in
+configuration order. Each table carries its own ``index_1`` and
+``index_2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - ``area``, ``cell_footprint``
+     - From the kit
+   * - ``leakage_power``
+     - One group per input state, with ``value`` and ``when`` (every input,
+       in port order)
+   * - ``cell_leakage_power``
+     - Mean of the ``leakage_power`` values
+   * - ``pg_pin``
+     - From the kit, with ``pg_type``, ``related_bias_pin`` and
+       ``voltage_name``
+   * - input ``pin``
+     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` from
+       the pin capacitance deck, ``max_transition`` the largest slew of the
+       grid
+   * - output ``pin``
+     - ``function`` from the logic stage, ``max_capacitance`` the largest
+       load of the grid, ``max_transition`` the larger of the largest slew
+       and the largest written transition
+   * - ``related_power_pin``, ``related_ground_pin``
+     - From the kit pin
+   * - ``timing``
+     - One group per related pin and sense, with ``related_pin``,
+       ``timing_sense``, ``cell_rise``, ``cell_fall``, ``rise_transition``
+       and ``fall_transition``
+
+Each timing group holds, at every grid point, the slowest of the arc's side
+states, so a table may take its values from several side states. The groups
+carry no ``when``. A kit pin that is neither a characterised input nor the
+output is an error.
+
+Before the file is written, its text is parsed back and compared with the
+stage results. Every state must appear once with the same value,
+``cell_leakage_power`` must equal the mean, the pin capacitances must be
+equal, and the timing groups must follow the arcs in order, related pin and
+sense, with tables equal point by point. Numbers are written in the shortest
+text that reads back as the same value, so the comparison is exact.
+
+For each written cell the stage also writes ``build/netlists/CELL.spice``,
+the committed netlist with its subcircuit named after the Liberty cell and a
+title line saying that ``vubias liberty`` wrote it. The sign-off simulates
+these netlists.
+
+A cell whose kit median error exceeds ``reference_extracted_pct`` of the
+specification is left out of the library and of ``build/netlists``. The
+limit is read from ``[limits]`` in ``signoff/vubias.limits.toml``, and the
+median is the one the reference report gives for the cell. Each left-out
+cell is named on the error output with its median and the limit. If every
+cell is left out the stage fails. The sign-off asks for a left-out cell to
+be listed in ``signoff/pending`` as ``vubias:liberty:CELL/tt/present``, and
+the stage does not write that row.
+
+Reference report
+----------------
+
+``vubias report`` writes ``reports/RUN/reference.md``. RUN is the short
+commit of ``HEAD``, then ``-dirty`` when tracked files differ from it, then
+the configuration name. Errors are relative to the kit's tt Liberty, taken
+at the kit's own grid points, for the slowest side state that the library
+holds. A kit point missing from the refined table is an error. The median
+of an even count is the mean of the two middle values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Content
+   * - Opening
+     - Run name, configuration, corner, voltage and temperature, and the
+       median and worst error of every delay and slew point
+   * - Cells
+     - Cell, number of tables compared, median error, worst error
+   * - Arcs
+     - Cell, pin, sense, table, median and worst error, or "no kit table"
+   * - Leakage per state
+     - Cell, state, ngspice and kit leakage in nW, and their ratio, or "not
+       in the kit"
+
+Leakage is compared and not gated. Kit states are matched whatever the order
+of their literals.
+
+CI and sign-off
+---------------
+
+CI runs ``.ci/run`` in a clean clone with an empty HOME. The script sets
+``RUSTUP_HOME``, ``PATH``, ``PDK_ROOT`` (``/opt/pdk`` unless set), ``HOME``
+and ``TMPDIR``, installs the Debian packages patch and rsync when they are
+missing, and hands over to ``tests/run``, which does the following:
+
+1. It fails at once when cargo, ngspice, magic, netgen or signoff is not on
+   PATH, or when ``$PDK_ROOT`` does not hold sky130A.
+2. ``cargo build --release --locked`` and ``cargo test --release
+   --locked``.
+3. ``vubias run --config config/ci.toml``, with its wall time.
+4. ``signoff run signoff/vubias.toml``, with its wall time and exit status.
+5. It prints ``signoff/pending`` and fails when a row whose key names an
+   accuracy check stands there (``NAME:arcs``, ``NAME:reference`` or
+   ``accuracy:``).
+6. It exits with the status of signoff.
+
+``signoff`` is the project's sign-off tool. It simulates the written
+library again on the netlists of ``build/netlists`` and compares it with the
+kit. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in ``signoff/pending`` with
+its reason. It exits with 0, so CI passes on it, and no release is made while
+the list holds a row.
+
+``signoff/vubias.toml`` is of kind ``models`` for kit ``sky130hd``, with
+corner tt at 1.8 V and 25 C, the libraries ``build/lib/tt/*.lib``, the
+cells of the CI sample and the netlist ``build/netlists/{cell}.spice``. Its
+limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Limit
+     - Meaning
+     - Value
+   * - ``reference_extracted_pct``
+     - Median error of delays and slews against the kit tables, extracted
+       netlists (%)
+     - 10
+   * - ``reference_plain_pct``
+     - The same for netlists without parasitics (%)
+     - 10
+   * - ``arc_error_pct``, ``arc_error_ps``
+     - A delay or slew table against ngspice at a grid point and between
+       points, whichever bound is looser
+     - 5%, 2 ps
+
+A row of ``signoff/pending`` is a key and its reason. The rows of this
+release name what is not built: the full-run cells outside the CI sample,
+the later stages and reports, the variant classes, the fault cases of the
+plan, state-dependent timing groups, and the findings and second-review
+cases of *Design review* whose tests belong to a later stage. A row names a
+missing part and never an accuracy miss.
