@@ -111,8 +111,7 @@ fn check_cell(config: &Config, cell: &str) -> Result<()> {
 }
 
 pub fn stage_kit(config: &Config) -> Result<()> {
-    let kit = crate::kit::read(config)?;
-    write_json(&kit_path(), &kit)
+    crate::kit::read(config)?.write(&kit_path())
 }
 
 pub fn stage_extract(config: &Config, cell: &str, check: bool) -> Result<()> {
@@ -144,7 +143,14 @@ fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<Logic> {
         .iter()
         .find_map(|pin| (pin.direction == "output").then(|| pin.function.clone()).flatten())
         .with_context(|| format!("{cell} has no output function in the kit Liberty"))?;
-    crate::logic::analyse(&netlist, &cdl, &function).with_context(|| format!("logic of {cell}"))
+    let logic = crate::logic::analyse(&netlist, &cdl, &function).with_context(|| format!("logic of {cell}"))?;
+
+    // every finger must sit inside one model bin of its device type
+    for device in &netlist.devices {
+        let kind = device.model.strip_prefix(crate::netlist::MODEL_PREFIX).unwrap_or(&device.model);
+        crate::kit::bin_of(&kit.bins, kind, device.l, device.w).with_context(|| format!("{cell} device {}", device.name))?;
+    }
+    Ok(logic)
 }
 
 fn read_netlist(cell: &str) -> Result<Netlist> {
@@ -448,7 +454,6 @@ impl Characteriser<'_> {
 
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
     fn arc_points(&self, job: &Job, measures: &Measures, loads: &[f64]) -> Result<Vec<Vec<Point>>> {
-        let vdd = self.vdd;
         let derate = self.header().slew_derate_from_library;
         let scale = |value: f64| value * 1e9;
         let mut points = Vec::new();
@@ -458,12 +463,7 @@ impl Characteriser<'_> {
             let mut row = Vec::new();
             for _ in loads {
                 let get = |name: &str| measures[&format!("{name}{copy}")];
-                let (first_rail, last_rail) = if positive { (vdd, 0.0) } else { (0.0, vdd) };
-                for (value, rail) in [(get("e"), first_rail), (get("f"), last_rail)] {
-                    if (value - rail).abs() > 0.01 * vdd {
-                        bail!("copy {copy} of {} did not settle at its rail ({value} V against {rail} V)", job.name);
-                    }
-                }
+                self.settled(&job.name, copy, probe, get("e"), get("f"))?;
                 let (first_delay, first_slew) = (scale(get("a")), scale(get("b")) / derate);
                 let (last_delay, last_slew) = (scale(get("c")), scale(get("d")) / derate);
                 row.push(if positive {
@@ -476,6 +476,18 @@ impl Characteriser<'_> {
             points.push(row);
         }
         Ok(points)
+    }
+
+    /// the output must rest within 1% of the supply of its rail before each input edge and at the end
+    fn settled(&self, deck: &str, copy: usize, probe: Probe, first: f64, last: f64) -> Result<()> {
+        let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+        let (first_rail, last_rail) = if positive { (self.vdd, 0.0) } else { (0.0, self.vdd) };
+        for (value, rail) in [(first, first_rail), (last, last_rail)] {
+            if !at_rail(value, rail, self.vdd) {
+                bail!("copy {copy} of {deck} did not settle at its rail ({value} V against {rail} V)");
+            }
+        }
+        Ok(())
     }
 
     /// simulates every (slew, loads) row not yet in the store
@@ -677,7 +689,8 @@ impl Characteriser<'_> {
         let start = 0.1e-9;
         let settle = self.settle(slew, load);
         let second = start + self.ramp(slew) + settle;
-        let stop = second + self.ramp(slew) + settle;
+        let end = second + self.ramp(slew) + settle;
+        let stop = end + 0.01 * settle;
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
@@ -688,9 +701,10 @@ impl Characteriser<'_> {
             copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
             copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
             measures.push(format!("meas tran q{copy}r integ i(vi{copy}) from={} to={}", seconds(start), seconds(second)));
-            measures.push(format!("meas tran q{copy}f integ i(vi{copy}) from={} to={}", seconds(second), seconds(stop)));
-            names.push(format!("q{copy}r"));
-            names.push(format!("q{copy}f"));
+            measures.push(format!("meas tran q{copy}f integ i(vi{copy}) from={} to={}", seconds(second), seconds(end)));
+            measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(second)));
+            measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
+            names.extend(["q{copy}r", "q{copy}f", "e{copy}", "f{copy}"].iter().map(|name| name.replace("{copy}", &copy.to_string())));
         }
         let render = |scale: f64| {
             let step = self.max_step(slew, scale);
@@ -719,6 +733,7 @@ impl Characteriser<'_> {
         // the source delivers the rising edge's charge and takes back the falling edge's
         let mut by_pin: BTreeMap<String, (Vec<f64>, Vec<f64>)> = BTreeMap::new();
         for (copy, probe) in self.probes.iter().enumerate() {
+            self.settled(&job.name, copy, *probe, measured[&format!("e{copy}")], measured[&format!("f{copy}")])?;
             let entry = by_pin.entry(self.logic.arcs[probe.arc].pin.clone()).or_default();
             entry.0.push(-measured[&format!("q{copy}r")] / self.vdd * 1e12);
             entry.1.push(measured[&format!("q{copy}f")] / self.vdd * 1e12);
@@ -732,6 +747,10 @@ impl Characteriser<'_> {
         }
         Ok(pins)
     }
+}
+
+pub fn at_rail(value: f64, rail: f64, vdd: f64) -> bool {
+    (value - rail).abs() <= 0.01 * vdd
 }
 
 /// arithmetic midpoints of every interval of an index
@@ -795,6 +814,14 @@ mod tests {
         assert_eq!(greatest(&[0.0021, 0.0025]).unwrap(), 0.0025);
         assert_eq!(greatest(&[0.0025, 0.0021]).unwrap(), 0.0025);
         assert!(greatest(&[]).is_err());
+    }
+
+    #[test]
+    fn an_output_just_off_its_rail_has_not_settled() {
+        assert!(at_rail(0.0179, 0.0, 1.8));
+        assert!(!at_rail(0.0181, 0.0, 1.8));
+        assert!(at_rail(1.8 - 0.0179, 1.8, 1.8));
+        assert!(!at_rail(1.8 - 0.0181, 1.8, 1.8));
     }
 
     #[test]

@@ -33,7 +33,7 @@ pub struct BaseConfig {
     pub refine_pct: f64,
     pub max_index_points: usize,
     pub leakage_gmin: f64,
-    /// time step ceiling of arc decks as a share of the input ramp, never below min_step_ps
+    /// time step ceiling of arc decks as a share of the input ramp, at least min_step_ps; a retry takes a quarter of it
     pub step_share: f64,
     pub min_step_ps: f64,
 }

@@ -240,27 +240,52 @@ pub fn reference_limit() -> Result<f64> {
         .context("signoff/vubias.limits.toml has no [limits] reference_extracted_pct")
 }
 
+/// cells kept so that the median error of every written point against the kit meets the limit;
+/// while it does not, the cell with the largest median of its own is left out
+pub fn select(cells: &[(String, Vec<f64>)], limit_pct: f64) -> (Vec<String>, Vec<String>) {
+    let mut kept: Vec<&(String, Vec<f64>)> = cells.iter().collect();
+    let mut left_out = Vec::new();
+    loop {
+        let all: Vec<f64> = kept.iter().flat_map(|cell| cell.1.iter().cloned()).collect();
+        let library = 100.0 * crate::report::median(&all);
+        if kept.is_empty() || library <= limit_pct {
+            break;
+        }
+        let worst = (0..kept.len()).max_by(|a, b| crate::report::median(&kept[*a].1).total_cmp(&crate::report::median(&kept[*b].1))).unwrap_or(0);
+        let cell = kept.remove(worst);
+        left_out.push(format!(
+            "{}: kit median error {:.2}% of its own, library {library:.2}% over the specification's reference_extracted_pct {limit_pct}%",
+            cell.0,
+            100.0 * crate::report::median(&cell.1)
+        ));
+    }
+    (kept.into_iter().map(|cell| cell.0.clone()).collect(), left_out)
+}
+
 pub fn stage(config: &Config) -> Result<()> {
     let kit = Kit::load(&kit_path())?;
     let limit = reference_limit()?;
-    let mut cells = Vec::new();
-    let mut left_out = Vec::new();
+    let mut characterised = Vec::new();
+    let mut errors = Vec::new();
     for name in &config.cells {
         let base = Base::load(&base_path(name))?;
         let logic: Logic = serde_json::from_str(&std::fs::read_to_string(logic_path(name))?)?;
         let kit_cell = kit.cells.get(name).with_context(|| format!("{name} is not in the kit reading"))?.clone();
-        let median = crate::report::cell_median(&base, &kit_cell)?;
-        if 100.0 * median > limit {
-            left_out.push(format!("{name}: kit median error {:.2}% over the specification's reference_extracted_pct {limit}%", 100.0 * median));
-            continue;
+        let cell_errors: Vec<f64> = crate::report::cell_errors(&base, &kit_cell)?.into_iter().flat_map(|row| row.3).collect();
+        if cell_errors.is_empty() {
+            bail!("{name} has no kit table to compare with");
         }
-        cells.push(Written { kit: kit_cell, base, logic });
+        errors.push((name.clone(), cell_errors));
+        characterised.push(Written { kit: kit_cell, base, logic });
     }
+    let (kept, left_out) = select(&errors, limit);
+    let cells: Vec<Written> = characterised.into_iter().filter(|cell| kept.contains(&cell.kit.name)).collect();
     if cells.is_empty() {
-        bail!("no cell passed its kit median:\n{}", left_out.join("\n"));
+        bail!("no cell could be written:\n{}", left_out.join("\n"));
     }
 
-    let text = writer::write(&library_group(&kit.header.items, &cells)?);
+    let comment = format!("/* written by vubias liberty from its own ngspice runs, run {} */\n", crate::report::run_name(config));
+    let text = comment + &writer::write(&library_group(&kit.header.items, &cells)?);
     round_trip(&text, &cells)?;
     let path = library_path();
     std::fs::create_dir_all(path.parent().context("library folder")?)?;
@@ -446,6 +471,27 @@ mod tests {
             assert_eq!(written.name, "sky130_fd_sc_hd__a21oi_1_A_P");
             assert_eq!(written.devices, netlist.devices);
         }
+    }
+
+
+    #[test]
+    fn the_worst_cell_is_left_out_until_the_median_meets_the_limit() {
+        let good = ("good".to_string(), vec![0.05, 0.06, 0.07]);
+        let bad = ("bad".to_string(), vec![0.30, 0.31, 0.32]);
+        for cells in [vec![good.clone(), bad.clone()], vec![bad.clone(), good.clone()]] {
+            let (kept, left_out) = select(&cells, 10.0);
+            assert_eq!(kept, vec!["good".to_string()]);
+            assert!(left_out[0].starts_with("bad:"), "{left_out:?}");
+        }
+    }
+
+    #[test]
+    fn a_library_just_inside_or_just_past_the_limit() {
+        let inside = vec![("a".to_string(), vec![0.0999, 0.1, 0.1001])];
+        assert_eq!(select(&inside, 10.0).0.len(), 1);
+        let past = vec![("a".to_string(), vec![0.1001, 0.1002, 0.1003])];
+        let (kept, left_out) = select(&past, 10.0);
+        assert!(kept.is_empty() && left_out.len() == 1);
     }
 
 }

@@ -170,19 +170,6 @@ impl Netlist {
         text.push_str(".ends\n");
         text
     }
-
-    /// nets of the devices and capacitors that are not ports, in order of first use
-    pub fn internal_nets(&self) -> Vec<String> {
-        let mut nets: Vec<String> = Vec::new();
-        for device in &self.devices {
-            for net in [&device.drain, &device.gate, &device.source, &device.bulk] {
-                if !self.ports.contains(net) && !nets.contains(net) {
-                    nets.push(net.clone());
-                }
-            }
-        }
-        nets
-    }
 }
 
 /// shortest decimal text after rounding away the last bits of a unit conversion

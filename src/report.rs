@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 use std::path::PathBuf;
 use std::process::Command;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 
 use crate::base::{base_path, kit_path, Base};
 use crate::config::Config;
@@ -11,23 +11,17 @@ use crate::logic::Sense;
 use crate::library::{slowest, TABLE_KINDS};
 use crate::table::Table;
 
-/// relative errors of a table against the kit's at the kit's own grid points
+/// relative errors of every point of a table against the kit's table interpolated there
 pub fn errors(ours: &Table, kit: &Table) -> Result<Vec<f64>> {
+    kit.check()?;
     let mut errors = Vec::new();
-    for (row, slew) in kit.index_1.iter().enumerate() {
-        for (column, load) in kit.index_2.iter().enumerate() {
-            let reference = kit.values[row][column];
-            let value = grid_value(ours, *slew, *load).with_context(|| format!("no point at slew {slew} ns and load {load} pF"))?;
-            errors.push((value - reference).abs() / reference.abs());
+    for (row, slew) in ours.index_1.iter().enumerate() {
+        for (column, load) in ours.index_2.iter().enumerate() {
+            let reference = kit.at(*slew, *load);
+            errors.push((ours.values[row][column] - reference).abs() / reference.abs());
         }
     }
     Ok(errors)
-}
-
-fn grid_value(table: &Table, slew: f64, load: f64) -> Option<f64> {
-    let row = table.index_1.iter().position(|value| (value - slew).abs() <= 1e-9 * slew.abs())?;
-    let column = table.index_2.iter().position(|value| (value - load).abs() <= 1e-9 * load.abs())?;
-    Some(table.values[row][column])
 }
 
 pub fn median(values: &[f64]) -> f64 {
@@ -58,7 +52,11 @@ pub fn cell_errors(base: &Base, kit_cell: &KitCell) -> Result<Vec<(String, Sense
     let mut rows = Vec::new();
     for arc in &base.arcs {
         let written = slowest(arc)?;
-        let kit_timings: Vec<&KitTiming> = kit_cell.timing.iter().filter(|timing| timing.related_pin == arc.pin).collect();
+        let kit_timings: Vec<&KitTiming> = kit_cell
+            .timing
+            .iter()
+            .filter(|timing| timing.related_pin == arc.pin && timing.timing_sense == arc.sense.liberty())
+            .collect();
         for (kind, table) in TABLE_KINDS.iter().zip(&written) {
             let mut errors_here = Vec::new();
             for timing in &kit_timings {
@@ -70,15 +68,6 @@ pub fn cell_errors(base: &Base, kit_cell: &KitCell) -> Result<Vec<(String, Sense
         }
     }
     Ok(rows)
-}
-
-/// median error of every delay and slew point of a cell against the kit
-pub fn cell_median(base: &Base, kit_cell: &KitCell) -> Result<f64> {
-    let all: Vec<f64> = cell_errors(base, kit_cell)?.into_iter().flat_map(|row| row.3).collect();
-    if all.is_empty() {
-        bail!("{} has no kit table to compare with", base.cell);
-    }
-    Ok(median(&all))
 }
 
 pub fn run_name(config: &Config) -> String {
@@ -104,7 +93,7 @@ pub fn stage(config: &Config) -> Result<()> {
     writeln!(text, "# Base tables against the kit\n")?;
     writeln!(
         text,
-        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty at its own grid points, for the slowest side state written to the library. Leakage is compared, not gated.\n",
+        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty at its own grid points, for the slowest side state written to the library, at every point of the written table against the kit's table interpolated there. Leakage is compared, not gated.\n",
         config.name, kit.header.nom_voltage, kit.header.nom_temperature
     )?;
 
@@ -195,23 +184,25 @@ mod tests {
     }
 
     #[test]
-    fn errors_are_taken_at_the_kit_points_only() {
+    fn errors_are_taken_at_every_written_point() {
         let ours = Table {
             index_1: vec![0.01, 0.055, 0.1, 1.0],
             index_2: vec![0.001, 0.01],
-            values: vec![vec![1.1, 2.0], vec![9.0, 9.0], vec![3.0, 4.0], vec![5.0, 6.6]],
+            values: vec![vec![1.1, 2.0], vec![2.2, 3.0], vec![3.0, 4.0], vec![5.0, 6.6]],
         };
         let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
         let errors = errors(&ours, &kit).unwrap();
-        assert_eq!(errors.len(), 6);
-        assert!((errors[0] - 0.1).abs() < 1e-12 && (errors[5] - 0.1).abs() < 1e-12);
-        assert_eq!(errors[1..5].iter().cloned().fold(0.0, f64::max), 0.0);
+        assert_eq!(errors.len(), 8);
+        assert!((errors[0] - 0.1).abs() < 1e-12 && (errors[7] - 0.1).abs() < 1e-12);
+        // the kit gives 2.0 and 3.0 halfway in slew
+        assert!((errors[2] - 0.1).abs() < 1e-12 && errors[3].abs() < 1e-12);
     }
 
     #[test]
-    fn a_kit_point_missing_from_our_table_fails() {
-        let ours = Table { index_1: vec![0.01, 1.0], index_2: vec![0.001, 0.01], values: vec![vec![1.0, 2.0], vec![5.0, 6.0]] };
-        let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+    fn a_garbled_kit_table_fails() {
+        let ours = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        let mut kit = ours.clone();
+        kit.values.pop();
         assert!(errors(&ours, &kit).is_err());
     }
 
