@@ -915,7 +915,7 @@ mod tests {
                     .sum();
                 let hand = (OXIDE * gate_area + wiring) * 1e-3;
                 let ratio = pin.capacitance / hand;
-                assert!((0.8..1.25).contains(&ratio), "{}: {} pF against {hand} pF by hand", pin.pin, pin.capacitance);
+                assert!((0.8..1.25).contains(&ratio), "{}: {} pF against {hand} pF from the gate area", pin.pin, pin.capacitance);
             }
         }
     }

@@ -536,7 +536,7 @@ mod tests {
     use super::*;
 
     fn pdk_root() -> PathBuf {
-        PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
+        PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder"))
     }
 
     fn models() -> PathBuf {

@@ -93,7 +93,7 @@ pub fn stage(config: &Config) -> Result<()> {
     writeln!(text, "# Base tables against the kit\n")?;
     writeln!(
         text,
-        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty at its own grid points, for the slowest side state written to the library, at every point of the written table against the kit's table interpolated there. Leakage is compared, not gated.\n",
+        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty, for the slowest side state written to the library, at every point of the written table against the kit's table interpolated there. Leakage is compared, not gated.\n",
         config.name, kit.header.nom_voltage, kit.header.nom_temperature
     )?;
 

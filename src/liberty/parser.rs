@@ -293,7 +293,7 @@ mod tests {
 
     #[test]
     fn kit_file_round_trip() {
-        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
         let path = format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{path}: {error}"));
         let start = std::time::Instant::now();
