@@ -408,7 +408,9 @@ integrated from the start of the first edge to the start of the second for
 the rise, and from there to the end for the fall. The capacitance is charge
 over swing, in pF. ``rise_capacitance`` and ``fall_capacitance`` of a pin
 are each the greatest over all of its side states, of either sense, and
-``capacitance`` is their mean. This deck has no rail check.
+``capacitance`` is their mean. The output of every copy must rest within 1%
+of the supply of its rail at the start of the second edge and at the end,
+as in the arc deck.
 
 Runner
 ------
@@ -523,24 +525,28 @@ the committed netlist with its subcircuit named after the Liberty cell and a
 title line saying that ``vubias liberty`` wrote it. The sign-off simulates
 these netlists.
 
-A cell whose kit median error exceeds ``reference_extracted_pct`` of the
-specification is left out of the library and of ``build/netlists``. The
-limit is read from ``[limits]`` in ``signoff/vubias.limits.toml``, and the
-median is the one the reference report gives for the cell. Each left-out
-cell is named on the error output with its median and the limit. If every
-cell is left out the stage fails. The sign-off asks for a left-out cell to
-be listed in ``signoff/pending`` as ``vubias:liberty:CELL/tt/present``, and
-the stage does not write that row.
+The written library must meet the specification's
+``reference_extracted_pct``, read from ``[limits]`` in
+``signoff/vubias.limits.toml``. The figure is the median relative error of
+every point of every written delay and slew table against the kit's table
+interpolated at that point, over all cells of the library, which is how the
+sign-off computes ``kit_median_error_tt_extracted_pct``. While the figure
+exceeds the limit, the cell with the largest median of its own is left out
+of the library and of ``build/netlists`` and named on the error output with
+both medians. If every cell is left out the stage fails. A left-out cell
+stands in ``signoff/pending`` as ``vubias:liberty:CELL/tt/present`` with its
+measured error.
 
 Reference report
 ----------------
 
 ``vubias report`` writes ``reports/RUN/reference.md``. RUN is the short
 commit of ``HEAD``, then ``-dirty`` when tracked files differ from it, then
-the configuration name. Errors are relative to the kit's tt Liberty, taken
-at the kit's own grid points, for the slowest side state that the library
-holds. A kit point missing from the refined table is an error. The median
-of an even count is the mean of the two middle values.
+the configuration name. Errors are relative to the kit's tt Liberty
+interpolated at every point of the written table, for the slowest side state
+that the library holds, and only the kit's timing groups of the same related
+pin and sense are compared. The median of an even count is the mean of the
+two middle values.
 
 .. list-table::
    :header-rows: 1
@@ -612,9 +618,15 @@ limits are the specification's.
        points, whichever bound is looser
      - 5%, 2 ps
 
+The sign-off also plants each ``[[fault]]`` of ``signoff/vubias.toml`` in a
+copy of the project. ``tests/faults/swapped_when.patch`` makes the writer put
+two leakage states of each cell under each other's ``when`` (for a21oi_1,
+A1&A2&!B1 and A1&A2&B1), and the round-trip tests of the liberty stage must
+fail on it with "reads back".
+
 A row of ``signoff/pending`` is a key and its reason. The rows of this
 release name what is not built: the full-run cells outside the CI sample,
-the later stages and reports, the variant classes, the fault cases of the
-plan, state-dependent timing groups, and the findings and second-review
+the later stages and reports, the variant classes, the three fault cases of
+the plan that need later stages, state-dependent timing groups, and the findings and second-review
 cases of *Design review* whose tests belong to a later stage. A row names a
 missing part and never an accuracy miss.
