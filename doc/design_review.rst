@@ -65,7 +65,7 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        inputs of the path check set by case analysis. The issue *Base
        characterisation of the first cells* keeps one group per related pin,
        holding the slowest side state at every point, until then.
-     - Side-state pick test of base, for the single group kept now.
+     - Side-state pick test of liberty, for the single group kept now.
      - The path check of paths against ngspice (10%), pending
        ``plan:review:O2`` and ``plan:liberty:state_timing``.
    * - O3

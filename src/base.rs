@@ -226,7 +226,7 @@ pub fn run(config: &Config, jobs: usize) -> Result<()> {
     }
 
     crate::library::stage(config)?;
-    crate::report::stage(config)
+    crate::report::stage(config, None)
 }
 
 /// one copy of the cell in an arc deck: arc, side state and the edge senses

@@ -46,8 +46,11 @@ enum Stage {
     Base { cell: String },
     /// write the Liberty files and netlists
     Liberty,
-    /// write reports/RUN
-    Report,
+    /// write reports/RUN; with --signoff, the figures of a finished sign-off run too
+    Report {
+        #[arg(long)]
+        signoff: Option<PathBuf>,
+    },
     /// every stage for every configured cell
     Run,
 }
@@ -62,7 +65,7 @@ fn main() -> Result<()> {
         Stage::Logic { cell } => base::stage_logic(&config, &cell),
         Stage::Base { cell } => base::stage_base(&config, &cell, jobs),
         Stage::Liberty => library::stage(&config),
-        Stage::Report => report::stage(&config),
+        Stage::Report { signoff } => report::stage(&config, signoff.as_deref()),
         Stage::Run => base::run(&config, jobs),
     }
 }

@@ -1,8 +1,8 @@
 use std::fmt::Write as _;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::base::{base_path, kit_path, Base};
 use crate::config::Config;
@@ -86,7 +86,7 @@ pub fn run_name(config: &Config) -> String {
     format!("{commit}{}-{}", if dirty { "-dirty" } else { "" }, config.name)
 }
 
-pub fn stage(config: &Config) -> Result<()> {
+pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
     let kit = Kit::load(&kit_path())?;
     let run = run_name(config);
     let mut text = String::new();
@@ -152,6 +152,9 @@ pub fn stage(config: &Config) -> Result<()> {
         }
     }
     writeln!(text, "Median error of every delay and slew point: {:.2}%, worst {:.2}%.\n", 100.0 * median(&all), 100.0 * all.iter().cloned().fold(0.0, f64::max))?;
+    if let Some(path) = signoff {
+        text.push_str(&signoff_section(path)?);
+    }
     writeln!(text, "## Cells\n\n{summary}\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
 
     let folder = PathBuf::from("reports").join(&run);
@@ -159,6 +162,55 @@ pub fn stage(config: &Config) -> Result<()> {
     std::fs::write(folder.join("reference.md"), text)?;
     eprintln!("report: {}", folder.join("reference.md").display());
     Ok(())
+}
+
+/// worst error of the sign-off's arcs items, relative and in ps, against the slowest side state it simulated
+pub fn worst_arc(items: &[serde_json::Value]) -> Result<(f64, f64, String)> {
+    let mut worst = (0.0, 0.0, String::new());
+    let mut compared = 0;
+    for item in items {
+        let Some(table) = item.get("table_ps") else { continue };
+        let table = table.as_f64().context("table_ps is not a number")?;
+        let ngspice = item
+            .get("ngspice_ps")
+            .and_then(|values| values.as_array())
+            .and_then(|values| values.iter().map(|value| value.as_f64()).collect::<Option<Vec<f64>>>())
+            .filter(|values| !values.is_empty())
+            .context("an arcs item has table_ps but no ngspice_ps")?;
+        let slowest = ngspice.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let error = (table - slowest).abs() / slowest.abs();
+        compared += 1;
+        if error > worst.0 {
+            let name = item.get("name").and_then(|name| name.as_str()).unwrap_or("").to_string();
+            worst = (error, (table - slowest).abs(), name);
+        }
+    }
+    if compared == 0 {
+        bail!("the sign-off report holds no arcs item with table and ngspice figures");
+    }
+    Ok(worst)
+}
+
+fn signoff_section(path: &Path) -> Result<String> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let report: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    let verdict = report.get("verdict").and_then(|value| value.as_str()).context("sign-off report without verdict")?;
+    let median = report
+        .pointer("/figures/kit_median_error_tt_extracted_pct")
+        .and_then(|value| value.as_f64())
+        .context("sign-off report without kit_median_error_tt_extracted_pct")?;
+    let items = report.pointer("/checks/arcs/items").and_then(|value| value.as_array()).context("sign-off report without arcs items")?;
+    let (error, picoseconds, name) = worst_arc(items)?;
+    let mut section = String::new();
+    writeln!(section, "## Sign-off\n")?;
+    writeln!(
+        section,
+        "signoff read {}: verdict {verdict}, kit median error {median:.2}%, {} arcs items, worst {:.2}% ({picoseconds:.2} ps) at {name}.\n",
+        path.display(),
+        items.len(),
+        100.0 * error
+    )?;
+    Ok(section)
 }
 
 fn short(cell: &str) -> &str {
@@ -210,6 +262,24 @@ mod tests {
     fn median_of_odd_and_even_counts() {
         assert_eq!(median(&[0.3, 0.1, 0.2]), 0.2);
         assert_eq!(median(&[0.4, 0.1, 0.2, 0.3]), 0.25);
+    }
+
+    #[test]
+    fn the_worst_arc_is_found_in_either_order() {
+        let small = serde_json::json!({"name": "small", "table_ps": 100.0, "ngspice_ps": [99.0, 100.5]});
+        let large = serde_json::json!({"name": "large", "table_ps": 50.0, "ngspice_ps": [48.0, 48.0]});
+        let note = serde_json::json!({"name": "leakage", "text": "no figures"});
+        for items in [vec![small.clone(), large.clone(), note.clone()], vec![note.clone(), large.clone(), small.clone()]] {
+            let (error, picoseconds, name) = worst_arc(&items).unwrap();
+            assert_eq!(name, "large");
+            assert!((error - 2.0 / 48.0).abs() < 1e-12 && (picoseconds - 2.0).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn a_sign_off_report_without_figures_fails() {
+        assert!(worst_arc(&[serde_json::json!({"name": "leakage"})]).is_err());
+        assert!(worst_arc(&[serde_json::json!({"name": "x", "table_ps": 1.0})]).is_err());
     }
 
     #[test]
