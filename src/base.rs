@@ -239,6 +239,14 @@ struct Probe {
 /// delay of output rise and fall, transitions of rise and fall (ns)
 type Point = [f64; 4];
 
+/// times of a transient deck in s: first edge, second edge, end of its settle window, end of the run
+struct Timeline {
+    start: f64,
+    second: f64,
+    end: f64,
+    stop: f64,
+}
+
 fn key(value: f64) -> u64 {
     value.to_bits()
 }
@@ -370,11 +378,7 @@ impl Characteriser<'_> {
 
     fn arc_deck(&self, slew: f64, loads: &[f64]) -> Result<Job> {
         let largest = loads.iter().cloned().fold(0.0, f64::max);
-        let start = 0.1e-9;
-        let settle = self.settle(slew, largest);
-        let second = start + self.ramp(slew) + settle;
-        let end = second + self.ramp(slew) + settle;
-        let stop = end + 0.01 * settle;
+        let Timeline { start, second, end, stop } = self.timeline(slew, largest);
         let header = self.header();
         let vdd = self.vdd;
         let input_rise = vdd * header.input_threshold_pct_rise / 100.0;
@@ -423,33 +427,9 @@ impl Characteriser<'_> {
             }
         }
 
-        let render = |scale: f64| {
-            let step = self.max_step(slew, scale);
-            deck::render(
-                deck::ARC,
-                &[
-                    ("cell", self.logic.cell.clone()),
-                    ("slew", format!("{slew} ns")),
-                    ("kit", self.kit_lines()),
-                    ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", self.options(None)),
-                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
-                    ("vdd", format!("{vdd}")),
-                    ("copies", copies.join("\n")),
-                    ("step", seconds(step)),
-                    ("stop", seconds(stop)),
-                    ("max_step", seconds(step)),
-                    ("measures", measures.join("\n")),
-                ],
-            )
-        };
         let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
-        Ok(Job {
-            name: format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_")),
-            deck: render(1.0)?,
-            retry: render(0.25)?,
-            measures: names,
-        })
+        let name = format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_"));
+        self.transient_job(deck::ARC, name, slew, stop, &copies, &measures, names)
     }
 
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
@@ -476,6 +456,41 @@ impl Characteriser<'_> {
             points.push(row);
         }
         Ok(points)
+    }
+
+    /// both input edges of a transient deck, each followed by the settle window of its largest load
+    fn timeline(&self, slew: f64, load: f64) -> Timeline {
+        let start = 0.1e-9;
+        let settle = self.settle(slew, load);
+        let second = start + self.ramp(slew) + settle;
+        let end = second + self.ramp(slew) + settle;
+        Timeline { start, second, end, stop: end + 0.01 * settle }
+    }
+
+    /// a transient deck and its retry at a quarter of the time step ceiling
+    #[allow(clippy::too_many_arguments)]
+    fn transient_job(&self, template: &str, name: String, slew: f64, stop: f64, copies: &[String], measures: &[String], names: Vec<String>) -> Result<Job> {
+        let render = |scale: f64| {
+            let step = self.max_step(slew, scale);
+            deck::render(
+                template,
+                &[
+                    ("cell", self.logic.cell.clone()),
+                    ("slew", format!("{slew} ns")),
+                    ("kit", self.kit_lines()),
+                    ("temp", format!("{}", self.header().nom_temperature)),
+                    ("options", self.options(None)),
+                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
+                    ("vdd", format!("{}", self.vdd)),
+                    ("copies", copies.join("\n")),
+                    ("step", seconds(step)),
+                    ("stop", seconds(stop)),
+                    ("max_step", seconds(step)),
+                    ("measures", measures.join("\n")),
+                ],
+            )
+        };
+        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names })
     }
 
     /// the output must rest within 1% of the supply of its rail before each input edge and at the end
@@ -686,11 +701,7 @@ impl Characteriser<'_> {
     fn capacitance(&self, slews: &[f64], loads: &[f64]) -> Result<Vec<PinCapacitance>> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
-        let start = 0.1e-9;
-        let settle = self.settle(slew, load);
-        let second = start + self.ramp(slew) + settle;
-        let end = second + self.ramp(slew) + settle;
-        let stop = end + 0.01 * settle;
+        let Timeline { start, second, end, stop } = self.timeline(slew, load);
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
@@ -706,27 +717,7 @@ impl Characteriser<'_> {
             measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
             names.extend(["q{copy}r", "q{copy}f", "e{copy}", "f{copy}"].iter().map(|name| name.replace("{copy}", &copy.to_string())));
         }
-        let render = |scale: f64| {
-            let step = self.max_step(slew, scale);
-            deck::render(
-                deck::CAPACITANCE,
-                &[
-                    ("cell", self.logic.cell.clone()),
-                    ("slew", format!("{slew} ns")),
-                    ("kit", self.kit_lines()),
-                    ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", self.options(None)),
-                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
-                    ("vdd", format!("{}", self.vdd)),
-                    ("copies", copies.join("\n")),
-                    ("step", seconds(step)),
-                    ("stop", seconds(stop)),
-                    ("max_step", seconds(step)),
-                    ("measures", measures.join("\n")),
-                ],
-            )
-        };
-        let job = Job { name: format!("{}_capacitance", self.logic.cell), deck: render(1.0)?, retry: render(0.25)?, measures: names };
+        let job = self.transient_job(deck::CAPACITANCE, format!("{}_capacitance", self.logic.cell), slew, stop, &copies, &measures, names)?;
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} capacitance", self.logic.cell))?;
         let measured = &results[0];
 
