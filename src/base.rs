@@ -858,6 +858,26 @@ mod tests {
             assert!(single[0].power > 0.0);
         }
 
+        // the sign-off takes leakage at gmin 1e-15, which adds about 4 fA to this 11 fA state; supply
+        // currents resolve to about 0.2 fA here, hence 2% between the configured gmin and a hundredth of it
+        #[test]
+        fn the_smallest_leakage_state_is_converged_in_gmin() {
+            let config = Config::read(Some(Path::new("config/vubias.toml"))).unwrap();
+            let kit = crate::kit::read(&config).unwrap();
+            let cell = "sky130_fd_sc_hd__nand3_2";
+            let netlist = read_netlist(cell).unwrap();
+            let logic = logic_of(&config, &kit, cell).unwrap();
+            let folder = tempfile::tempdir().unwrap();
+            let runner = Runner::new(folder.path(), 2).unwrap();
+            let mut lower = config.clone();
+            lower.base.leakage_gmin /= 100.0;
+            let configured = Characteriser::new(&config, &kit, &logic, &netlist, &runner).unwrap().leakage(&[0]).unwrap();
+            let converged = Characteriser::new(&lower, &kit, &logic, &netlist, &runner).unwrap().leakage(&[0]).unwrap();
+            assert_eq!(configured[0].when, "!A&!B&!C");
+            let relative = (configured[0].power - converged[0].power).abs() / converged[0].power;
+            assert!(relative < 0.02, "{} nW at gmin {:e}, {} nW at a hundredth of it", configured[0].power, config.base.leakage_gmin, converged[0].power);
+        }
+
         #[test]
         fn a_delay_equals_its_single_copy_deck_at_a_smaller_step() {
             let fixture = fixture();
