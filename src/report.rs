@@ -164,7 +164,7 @@ pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
     Ok(())
 }
 
-/// worst error of the sign-off's arcs items, relative and in ps, against the slowest side state it simulated
+/// worst error of the sign-off's arcs items, relative and in ps, against the side states it simulated
 pub fn worst_arc(items: &[serde_json::Value]) -> Result<(f64, f64, String)> {
     let mut worst = (0.0, 0.0, String::new());
     let mut compared = 0;
@@ -177,12 +177,15 @@ pub fn worst_arc(items: &[serde_json::Value]) -> Result<(f64, f64, String)> {
             .and_then(|values| values.iter().map(|value| value.as_f64()).collect::<Option<Vec<f64>>>())
             .filter(|values| !values.is_empty())
             .context("an arcs item has table_ps but no ngspice_ps")?;
+        let name = item.get("name").and_then(|name| name.as_str()).unwrap_or("").to_string();
         let slowest = ngspice.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-        let error = (table - slowest).abs() / slowest.abs();
+        let fastest = ngspice.iter().cloned().fold(f64::INFINITY, f64::min);
+        // a delay is held to the slowest side state, a slew to the span of the side states
+        let target = if name.contains("/slew/") { table.clamp(fastest, slowest) } else { slowest };
+        let error = (table - target).abs() / target.abs();
         compared += 1;
-        if error > worst.0 {
-            let name = item.get("name").and_then(|name| name.as_str()).unwrap_or("").to_string();
-            worst = (error, (table - slowest).abs(), name);
+        if error > worst.0 || compared == 1 {
+            worst = (error, (table - target).abs(), name);
         }
     }
     if compared == 0 {
@@ -274,6 +277,16 @@ mod tests {
             assert_eq!(name, "large");
             assert!((error - 2.0 / 48.0).abs() < 1e-12 && (picoseconds - 2.0).abs() < 1e-12);
         }
+    }
+
+    #[test]
+    fn a_slew_inside_the_span_of_its_side_states_has_no_error() {
+        let slew = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
+        let delay = serde_json::json!({"name": "c/tt/delay/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
+        assert_eq!(worst_arc(&[slew.clone()]).unwrap().0, 0.0);
+        assert!((worst_arc(&[delay]).unwrap().0 - 12.0 / 132.0).abs() < 1e-12);
+        let below = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 100.0, "ngspice_ps": [104.0, 132.0]});
+        assert!((worst_arc(&[below]).unwrap().0 - 4.0 / 104.0).abs() < 1e-12);
     }
 
     #[test]
