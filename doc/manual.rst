@@ -630,3 +630,41 @@ the later stages and reports, the variant classes, the three fault cases of
 the plan that need later stages, state-dependent timing groups, and the findings and second-review
 cases of *Design review* whose tests belong to a later stage. A row names a
 missing part and never an accuracy miss.
+
+Results
+-------
+
+A run is named by its commit and configuration, and its report is
+``reports/RUN/reference.md``. The kit median error is the sign-off's
+``kit_median_error_tt_extracted_pct``. The worst arcs error is the largest
+departure of a written table from the sign-off's fresh ngspice run over its
+arcs items, against the slowest side state for a delay and against the span
+of the side states for a slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 18 26 16
+
+   * - Run
+     - Cells
+     - Kit median error
+     - Worst arcs error
+     - Verdict
+   * - 7eb7ec5391-ci
+     - 4
+     - 7.04%
+     - 2.53% (1.09 ps), buf_1 A to X rise slew
+     - SIGNOFF PASS
+   * - 7eb7ec5391-vubias
+     - 8
+     - 5.23%
+     - 2.88% (1.15 ps), xnor2_1 A to Y fall slew, positive unate
+     - SIGNOFF OPEN, one ``tool:`` row
+
+In run 7eb7ec5391-vubias the kit median error of each cell is 5.47%
+(a21oi_1), 5.45% (nand3_2), 5.72% (mux2i_1), 5.38% (o221ai_1), 1.89%
+(xnor2_1), 10.30% (clkinv_8), 8.95% (nand2_1) and 11.31% (buf_1). The CI run
+of a clean clone of 73fa1caa7c took 132 s for the whole of ``tests/run``,
+with 8.2 ngspice core-minutes in the base stage on 8 workers. The base stage
+of the full run at 758b5111db took 1,553 s and 125.6 ngspice core-minutes on
+6 workers, with other work on the machine.
