@@ -174,11 +174,12 @@ pub fn stage_base(config: &Config, cell: &str, jobs: usize) -> Result<()> {
 }
 
 pub fn run(config: &Config, jobs: usize) -> Result<()> {
-    stage_kit(config)?;
-    let kit: Kit = read_json(&kit_path())?;
+    let kit = crate::kit::read(config)?;
+    kit.write(&kit_path())?;
     let root = config.pdk_root()?;
 
     // extraction and logic
+    let mut cells = Vec::new();
     for cell in &config.cells {
         let path = netlist_path(cell);
         if path.exists() {
@@ -188,22 +189,18 @@ pub fn run(config: &Config, jobs: usize) -> Result<()> {
         }
         let logic = logic_of(config, &kit, cell)?;
         write_json(&logic_path(cell), &logic)?;
+        cells.push((logic, read_netlist(cell)?));
     }
 
     // base tables, every cell at once on one pool
     let runner = Runner::new(&build_dir(), jobs)?;
     let started = std::time::Instant::now();
     let results: Vec<Result<Base>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = config
-            .cells
+        let handles: Vec<_> = cells
             .iter()
-            .map(|cell| {
+            .map(|(logic, netlist)| {
                 let (kit, runner) = (&kit, &runner);
-                scope.spawn(move || -> Result<Base> {
-                    let logic: Logic = read_json(&logic_path(cell))?;
-                    let netlist = read_netlist(cell)?;
-                    characterise(config, kit, &logic, &netlist, runner).with_context(|| format!("base of {cell}"))
-                })
+                scope.spawn(move || characterise(config, kit, logic, netlist, runner).with_context(|| format!("base of {}", logic.cell)))
             })
             .collect();
         handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
