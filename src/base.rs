@@ -276,6 +276,11 @@ impl<'a> Characteriser<'a> {
         if probes.is_empty() {
             bail!("{} has no arc", logic.cell);
         }
+        let driver = &kit.header.driver_waveform;
+        driver.check().context("normalized_driver_waveform of the kit Liberty")?;
+        if driver.index_2.first() != Some(&0.0) || driver.index_2.last() != Some(&1.0) {
+            bail!("the kit's normalized_driver_waveform must run from 0 to 1 of the swing");
+        }
         Ok(Characteriser {
             config,
             kit,
@@ -321,7 +326,7 @@ impl Characteriser<'_> {
     }
 
     fn ramp(&self, slew: f64) -> f64 {
-        self.waveform(slew).last().map(|point| point.0).unwrap_or(0.0)
+        self.header().driver_waveform.at(slew, 1.0) * 1e-9
     }
 
     fn max_step(&self, slew: f64, scale: f64) -> f64 {
