@@ -352,19 +352,17 @@ impl Characteriser<'_> {
     }
 
     /// ports of one copy: the switching pin on its own source, other inputs on the rails
-    fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> String {
-        let nodes: Vec<String> = self
-            .netlist
-            .ports
-            .iter()
-            .map(|port| match port.as_str() {
+    fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> Result<String> {
+        let mut nodes = Vec::new();
+        for port in &self.netlist.ports {
+            nodes.push(match port.as_str() {
                 "VPWR" | "VPB" => "vpwr".to_string(),
                 "VGND" | "VNB" => "vgnd".to_string(),
                 port if port == self.logic.output => output.to_string(),
-                port => inputs.get(port).cloned().unwrap_or_else(|| "vgnd".to_string()),
-            })
-            .collect();
-        format!("X{name} {} {}", nodes.join(" "), self.logic.cell)
+                port => inputs.get(port).cloned().with_context(|| format!("port {port} of {} has no source", self.logic.cell))?,
+            });
+        }
+        Ok(format!("X{name} {} {}", nodes.join(" "), self.logic.cell))
     }
 
     fn side_inputs(&self, probe: Probe, switching: &str) -> BTreeMap<String, String> {
@@ -399,7 +397,7 @@ impl Characteriser<'_> {
             for load in loads {
                 let input = format!("i{copy}");
                 let output = format!("o{copy}");
-                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output));
+                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
                 copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
                 copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
 
@@ -710,7 +708,7 @@ impl Characteriser<'_> {
         for (copy, &probe) in self.probes.iter().enumerate() {
             let input = format!("i{copy}");
             let output = format!("o{copy}");
-            copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output));
+            copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
             copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
             copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
             measures.push(format!("meas tran q{copy}r integ i(vi{copy}) from={} to={}", seconds(start), seconds(second)));

@@ -78,12 +78,12 @@ pub fn run_name(config: &Config) -> String {
         .filter(|output| output.status.success())
         .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
         .unwrap_or_else(|| "nocommit".to_string());
-    let dirty = Command::new("git")
-        .args(["status", "--porcelain", "--untracked-files=no"])
-        .output()
-        .map(|output| !output.stdout.is_empty())
-        .unwrap_or(false);
-    format!("{commit}{}-{}", if dirty { "-dirty" } else { "" }, config.name)
+    let state = match Command::new("git").args(["status", "--porcelain", "--untracked-files=no"]).output() {
+        Ok(output) if output.status.success() && output.stdout.is_empty() => "",
+        Ok(output) if output.status.success() => "-dirty",
+        _ => "-unknown",
+    };
+    format!("{commit}{state}-{}", config.name)
 }
 
 pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
