@@ -177,7 +177,9 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        full grids and validation points, about 35 minutes on 2 cores by the
        plan's budget.
      - CI run of the sample through kit, extract, logic, base, liberty,
-       report and signoff.
+       report and signoff. A clean clone of 73fa1caa7c with an empty HOME
+       took 132 s for the whole of ``tests/run``, of which the base stage
+       took 72 s and 8.2 ngspice core-minutes on 8 workers.
      - CI time with devices to paths included, against the 60-minute limit,
        pending ``plan:review:B2``.
 
