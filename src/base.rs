@@ -236,10 +236,9 @@ struct Probe {
 /// delay of output rise and fall, transitions of rise and fall (ns)
 type Point = [f64; 4];
 
-/// times of a transient deck in s: first edge, second edge, end of its settle window, end of the run
+/// times of a transient deck in s: the input edge, the end of its settle window, the end of the run
 struct Timeline {
     start: f64,
-    second: f64,
     end: f64,
     stop: f64,
 }
@@ -339,13 +338,12 @@ impl Characteriser<'_> {
         0.5e-9 + 3.0 * self.ramp(slew) + 8e-9 * load / self.last_load
     }
 
-    fn pwl(&self, slew: f64, start: f64, second: f64) -> String {
-        let mut points = vec![(0.0, 0.0)];
+    /// one input edge from its DC level, rising or falling
+    fn pwl(&self, slew: f64, start: f64, rising: bool) -> String {
+        let level = |share: f64| if rising { share * self.vdd } else { (1.0 - share) * self.vdd };
+        let mut points = vec![(0.0, level(0.0))];
         for (time, share) in self.waveform(slew) {
-            points.push((start + time, share * self.vdd));
-        }
-        for (time, share) in self.waveform(slew) {
-            points.push((second + time, (1.0 - share) * self.vdd));
+            points.push((start + time, level(share)));
         }
         let text: Vec<String> = points.iter().map(|(time, volts)| format!("{} {}", seconds(*time), volts)).collect();
         format!("pwl({})", text.join(" "))
@@ -378,16 +376,21 @@ impl Characteriser<'_> {
 
     fn arc_deck(&self, slew: f64, loads: &[f64]) -> Result<Job> {
         let largest = loads.iter().cloned().fold(0.0, f64::max);
-        let Timeline { start, second, end, stop } = self.timeline(slew, largest);
+        let Timeline { start, end, stop } = self.timeline(slew, largest);
         let header = self.header();
         let vdd = self.vdd;
-        let input_rise = vdd * header.input_threshold_pct_rise / 100.0;
-        let input_fall = vdd * header.input_threshold_pct_fall / 100.0;
-        let output_rise = vdd * header.output_threshold_pct_rise / 100.0;
-        let output_fall = vdd * header.output_threshold_pct_fall / 100.0;
-        let rise_levels = (vdd * header.slew_lower_threshold_pct_rise / 100.0, vdd * header.slew_upper_threshold_pct_rise / 100.0);
-        let fall_levels = (vdd * header.slew_upper_threshold_pct_fall / 100.0, vdd * header.slew_lower_threshold_pct_fall / 100.0);
+        let input_level = |rising: bool| vdd * if rising { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall } / 100.0;
+        let output_level = |rising: bool| vdd * if rising { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall } / 100.0;
+        let slew_levels = |rising: bool| {
+            if rising {
+                (vdd * header.slew_lower_threshold_pct_rise / 100.0, vdd * header.slew_upper_threshold_pct_rise / 100.0)
+            } else {
+                (vdd * header.slew_upper_threshold_pct_fall / 100.0, vdd * header.slew_lower_threshold_pct_fall / 100.0)
+            }
+        };
+        let edge = |rising: bool| if rising { "rise" } else { "fall" };
 
+        // every copy starts from its DC state and sees one input edge, so no node keeps charge of an earlier edge
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
@@ -395,35 +398,26 @@ impl Characteriser<'_> {
         for &probe in &self.probes {
             let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
             for load in loads {
-                let input = format!("i{copy}");
-                let output = format!("o{copy}");
-                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
-                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-
-                // first edge: input rises; second edge: input falls, counted after its start
-                let (first, first_level, first_slew, last, last_level, last_slew) = if positive {
-                    ("rise", output_rise, rise_levels, "fall", output_fall, fall_levels)
-                } else {
-                    ("fall", output_fall, fall_levels, "rise", output_rise, rise_levels)
-                };
-                let td = seconds(second);
-                measures.push(format!("meas tran a{copy} trig v({input}) val={input_rise} rise=1 targ v({output}) val={first_level} {first}=1"));
-                measures.push(format!(
-                    "meas tran b{copy} trig v({output}) val={} {first}=1 targ v({output}) val={} {first}=1",
-                    first_slew.0, first_slew.1
-                ));
-                measures.push(format!("meas tran e{copy} find v({output}) at={td}"));
-                measures.push(format!(
-                    "meas tran c{copy} trig v({input}) val={input_fall} fall=1 td={td} targ v({output}) val={last_level} {last}=1 td={td}"
-                ));
-                measures.push(format!(
-                    "meas tran d{copy} trig v({output}) val={} {last}=1 td={td} targ v({output}) val={} {last}=1 td={td}",
-                    last_slew.0, last_slew.1
-                ));
-                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-                names.extend(["a", "b", "c", "d", "e", "f"].iter().map(|name| format!("{name}{copy}")));
-                copy += 1;
+                for input_rises in [true, false] {
+                    let output_rises = input_rises == positive;
+                    let input = format!("i{copy}");
+                    let output = format!("o{copy}");
+                    copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
+                    copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
+                    copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+                    let (first, second) = slew_levels(output_rises);
+                    let (into, out) = (edge(input_rises), edge(output_rises));
+                    measures.push(format!(
+                        "meas tran a{copy} trig v({input}) val={} {into}=1 targ v({output}) val={} {out}=1",
+                        input_level(input_rises),
+                        output_level(output_rises)
+                    ));
+                    measures.push(format!("meas tran b{copy} trig v({output}) val={first} {out}=1 targ v({output}) val={second} {out}=1"));
+                    measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
+                    measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
+                    names.extend(["a", "b", "e", "f"].iter().map(|name| format!("{name}{copy}")));
+                    copy += 1;
+                }
             }
         }
 
@@ -435,36 +429,35 @@ impl Characteriser<'_> {
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
     fn arc_points(&self, job: &Job, measures: &Measures, loads: &[f64]) -> Result<Vec<Vec<Point>>> {
         let derate = self.header().slew_derate_from_library;
-        let scale = |value: f64| value * 1e9;
         let mut points = Vec::new();
         let mut copy = 0;
         for &probe in &self.probes {
             let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
             let mut row = Vec::new();
             for _ in loads {
-                let get = |name: &str| measures[&format!("{name}{copy}")];
-                self.settled(&job.name, copy, probe, get("e"), get("f"))?;
-                let (first_delay, first_slew) = (scale(get("a")), scale(get("b")) / derate);
-                let (last_delay, last_slew) = (scale(get("c")), scale(get("d")) / derate);
-                row.push(if positive {
-                    [first_delay, last_delay, first_slew, last_slew]
-                } else {
-                    [last_delay, first_delay, last_slew, first_slew]
-                });
-                copy += 1;
+                let mut point = [0.0; 4];
+                for input_rises in [true, false] {
+                    let get = |name: &str| measures[&format!("{name}{copy}")];
+                    let output_rises = input_rises == positive;
+                    self.settled(&job.name, copy, output_rises, get("e"), get("f"))?;
+                    let (delay, transition) = if output_rises { (0, 2) } else { (1, 3) };
+                    point[delay] = get("a") * 1e9;
+                    point[transition] = get("b") * 1e9 / derate;
+                    copy += 1;
+                }
+                row.push(point);
             }
             points.push(row);
         }
         Ok(points)
     }
 
-    /// both input edges of a transient deck, each followed by the settle window of its largest load
+    /// one input edge of a transient deck and the settle window of its largest load
     fn timeline(&self, slew: f64, load: f64) -> Timeline {
         let start = 0.1e-9;
         let settle = self.settle(slew, load);
-        let second = start + self.ramp(slew) + settle;
-        let end = second + self.ramp(slew) + settle;
-        Timeline { start, second, end, stop: end + 0.01 * settle }
+        let end = start + self.ramp(slew) + settle;
+        Timeline { start, end, stop: end + 0.01 * settle }
     }
 
     /// a transient deck and its retry at a quarter of the time step ceiling
@@ -493,13 +486,12 @@ impl Characteriser<'_> {
         Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names })
     }
 
-    /// the output must rest within 1% of the supply of its rail before each input edge and at the end
-    fn settled(&self, deck: &str, copy: usize, probe: Probe, first: f64, last: f64) -> Result<()> {
-        let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
-        let (first_rail, last_rail) = if positive { (self.vdd, 0.0) } else { (0.0, self.vdd) };
-        for (value, rail) in [(first, first_rail), (last, last_rail)] {
+    /// the output must rest within 1% of the supply at its rail before the edge and at the end
+    fn settled(&self, deck: &str, copy: usize, output_rises: bool, before: f64, after: f64) -> Result<()> {
+        let (first_rail, last_rail) = if output_rises { (0.0, self.vdd) } else { (self.vdd, 0.0) };
+        for (value, rail) in [(before, first_rail), (after, last_rail)] {
             if !at_rail(value, rail, self.vdd) {
-                bail!("copy {copy} of {deck} did not settle at its rail ({value} V against {rail} V)");
+                bail!("copy {copy} of {deck} did not rest at its rail ({value} V against {rail} V)");
             }
         }
         Ok(())
@@ -701,21 +693,24 @@ impl Characteriser<'_> {
     fn capacitance(&self, slews: &[f64], loads: &[f64]) -> Result<Vec<PinCapacitance>> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
-        let Timeline { start, second, end, stop } = self.timeline(slew, load);
+        let Timeline { start, end, stop } = self.timeline(slew, load);
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
-        for (copy, &probe) in self.probes.iter().enumerate() {
-            let input = format!("i{copy}");
-            let output = format!("o{copy}");
-            copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-            copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, second)));
-            copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-            measures.push(format!("meas tran q{copy}r integ i(vi{copy}) from={} to={}", seconds(start), seconds(second)));
-            measures.push(format!("meas tran q{copy}f integ i(vi{copy}) from={} to={}", seconds(second), seconds(end)));
-            measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(second)));
-            measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-            names.extend(["q{copy}r", "q{copy}f", "e{copy}", "f{copy}"].iter().map(|name| name.replace("{copy}", &copy.to_string())));
+        let mut copy = 0;
+        for &probe in &self.probes {
+            for input_rises in [true, false] {
+                let input = format!("i{copy}");
+                let output = format!("o{copy}");
+                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
+                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
+                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+                measures.push(format!("meas tran q{copy} integ i(vi{copy}) from={} to={}", seconds(start), seconds(end)));
+                measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
+                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
+                names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
+                copy += 1;
+            }
         }
         let job = self.transient_job(deck::CAPACITANCE, format!("{}_capacitance", self.logic.cell), slew, stop, &copies, &measures, names)?;
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} capacitance", self.logic.cell))?;
@@ -723,11 +718,20 @@ impl Characteriser<'_> {
 
         // the source delivers the rising edge's charge and takes back the falling edge's
         let mut by_pin: BTreeMap<String, (Vec<f64>, Vec<f64>)> = BTreeMap::new();
-        for (copy, probe) in self.probes.iter().enumerate() {
-            self.settled(&job.name, copy, *probe, measured[&format!("e{copy}")], measured[&format!("f{copy}")])?;
+        let mut copy = 0;
+        for probe in &self.probes {
+            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
             let entry = by_pin.entry(self.logic.arcs[probe.arc].pin.clone()).or_default();
-            entry.0.push(-measured[&format!("q{copy}r")] / self.vdd * 1e12);
-            entry.1.push(measured[&format!("q{copy}f")] / self.vdd * 1e12);
+            for input_rises in [true, false] {
+                let get = |name: &str| measured[&format!("{name}{copy}")];
+                self.settled(&job.name, copy, input_rises == positive, get("e"), get("f"))?;
+                if input_rises {
+                    entry.0.push(-get("q") / self.vdd * 1e12);
+                } else {
+                    entry.1.push(get("q") / self.vdd * 1e12);
+                }
+                copy += 1;
+            }
         }
         let mut pins = Vec::new();
         for input in &self.logic.inputs {
