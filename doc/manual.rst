@@ -333,21 +333,25 @@ VNB to ground, the switching pin has its own source, the side inputs are
 tied to the rail of their value, and the output drives its own load
 capacitor to ground.
 
-Both input edges are in the same deck. The input starts low, rises at
-0.1 ns, and falls at the start of the second edge, which follows the end of
-the first ramp by one settle window. Each edge follows the kit's
-``normalized_driver_waveform`` at that slew, interpolated in the slew, and
-the ramp is the waveform's time from 0 to the full swing. The settle window
-is::
+Every (arc, side state, load) has two copies, one for each input edge, and
+each copy starts from its own DC operating point with the input at the
+level before its edge. Measuring the second edge after the first would leave
+charge on internal nodes that no device drives: in mux2i_1 with A0 low and S
+high, the node between the A0 and S pfets rests at 0.74 V after an earlier
+edge and at 0.48 V from DC, and the rise slew of Y from A1 at 87.8 ps and
+1.86 fF reads 121.0 ps against 131.8 ps. The edge starts at 0.1 ns and
+follows the kit's ``normalized_driver_waveform`` at that slew, interpolated
+in the slew, and the ramp is the waveform's time from 0 to the full swing.
+The settle window is::
 
     settle = 0.5 ns + 3 * ramp + 8 ns * (largest load of the deck / largest kit load of the cell)
 
-The simulation ends one settle window after the second ramp, plus 1% of the
-window. The time step ceiling is ``step_share`` of the ramp, but never below
+The simulation ends one settle window after the ramp, plus 1% of the window.
+The time step ceiling is ``step_share`` of the ramp, but never below
 ``min_step_ps``. The retry deck is the same deck with a ceiling of a quarter
 of that value.
 
-Thresholds come from the kit Liberty, and each copy has six measures.
+Thresholds come from the kit Liberty, and each copy has four measures.
 
 .. list-table::
    :header-rows: 1
@@ -357,33 +361,27 @@ Thresholds come from the kit Liberty, and each copy has six measures.
      - Quantity
      - Taken from
    * - a
-     - Delay of the first output edge
-     - Input rising through ``input_threshold_pct_rise`` to the output
-       crossing the output threshold of its edge
+     - Delay of the output edge
+     - Input crossing its threshold of that edge
+       (``input_threshold_pct_rise`` or ``_fall``) to the output crossing
+       the output threshold of its edge
    * - b
-     - Transition of the first output edge
+     - Transition of the output edge
      - Output crossing the two slew thresholds of its edge
    * - e
-     - Output voltage before the second edge
-     - Output at the start of the second edge
-   * - c
-     - Delay of the second output edge
-     - Input falling through ``input_threshold_pct_fall`` to the output
-       crossing its threshold, both counted after the second edge starts
-   * - d
-     - Transition of the second output edge
-     - As b, after the second edge starts
+     - Output voltage before the edge
+     - Output at the start of the input edge
    * - f
      - Output voltage at the end
-     - Output at the end of the second settle window
+     - Output at the end of the settle window
 
-For a ``positive_unate`` arc the first edge gives ``cell_rise`` and
-``rise_transition`` and the second ``cell_fall`` and ``fall_transition``,
-and for a ``negative_unate`` arc the other way round. Delays and transitions
-are stored in ns, and transitions are divided by
-``slew_derate_from_library``. Measures e and f must lie within 1% of the
-supply of the rail that the output edge moves to. A copy that has not
-settled fails the cell.
+For a ``positive_unate`` arc the rising input gives ``cell_rise`` and
+``rise_transition`` and the falling input ``cell_fall`` and
+``fall_transition``, and for a ``negative_unate`` arc the other way round.
+Delays and transitions are stored in ns, and transitions are divided by
+``slew_derate_from_library``. Measure e must lie within 1% of the supply of
+the rail the output leaves and f of the rail it moves to. A copy that has
+not settled fails the cell.
 
 Leakage deck
 ~~~~~~~~~~~~
@@ -400,17 +398,15 @@ An operating point has no time step, so the retry repeats the same deck.
 Pin capacitance deck
 ~~~~~~~~~~~~~~~~~~~~
 
-The pin capacitance deck holds one copy for each side state of each arc, at
-the middle slew of the refined table (entry ``n / 2`` of ``n``, counted from
-0) and its smallest load, with the same two edges, settle window and time
-step as the arc deck. The charge that the input source delivers is
-integrated from the start of the first edge to the start of the second for
-the rise, and from there to the end for the fall. The capacitance is charge
-over swing, in pF. ``rise_capacitance`` and ``fall_capacitance`` of a pin
-are each the greatest over all of its side states, of either sense, and
-``capacitance`` is their mean. The output of every copy must rest within 1%
-of the supply of its rail at the start of the second edge and at the end,
-as in the arc deck.
+The pin capacitance deck holds two copies for each side state of each arc,
+one for each input edge, at the middle slew of the refined table (entry
+``n / 2`` of ``n``, counted from 0) and its smallest load, with the same DC
+start, settle window and time step as the arc deck. The charge that the
+input source delivers is integrated from the start of the edge to the end
+of the settle window. The capacitance is charge over swing, in pF.
+``rise_capacitance`` and ``fall_capacitance`` of a pin are each the greatest
+over all of its side states, of either sense, and ``capacitance`` is their
+mean. The output of every copy must rest at its rails as in the arc deck.
 
 Runner
 ------
