@@ -256,6 +256,8 @@ pub struct Characteriser<'a> {
     vdd: f64,
     probes: Vec<Probe>,
     last_load: f64,
+    /// the specification's arc_error_pct and arc_error_ps
+    arc_tolerance: (f64, f64),
 }
 
 pub fn characterise(config: &Config, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
@@ -289,6 +291,7 @@ impl<'a> Characteriser<'a> {
             vdd: kit.header.nom_voltage,
             probes,
             last_load: *kit_cell.index_2.last().context("empty index_2")?,
+            arc_tolerance: (crate::config::spec_limit("arc_error_pct")?, crate::config::spec_limit("arc_error_ps")?),
         })
     }
 }
@@ -299,7 +302,7 @@ impl Characteriser<'_> {
         let arcs = self.tables(&index_1, &index_2, &store);
         let states: Vec<usize> = (0..self.logic.state_count()).collect();
         let leakage = self.leakage(&states)?;
-        let pins = self.capacitance(&index_1, &index_2)?;
+        let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2)?;
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
     }
 
@@ -330,7 +333,7 @@ impl Characteriser<'_> {
 
     fn max_step(&self, slew: f64, scale: f64) -> f64 {
         let base = &self.config.base;
-        (self.ramp(slew) * base.step_share).max(base.min_step_ps * 1e-12) * scale
+        (self.ramp(slew) * base.step_share).clamp(base.min_step_ps * 1e-12, base.max_step_ps * 1e-12) * scale
     }
 
     /// time after an input edge for the slowest copy to settle at its rail
@@ -542,7 +545,7 @@ impl Characteriser<'_> {
             self.simulate(&rows, &mut store, &mut decks)?;
 
             // worst departure at each candidate
-            let slew_errors: Vec<(f64, f64)> = slew_middles
+            let slew_errors: Vec<((f64, f64), f64)> = slew_middles
                 .iter()
                 .enumerate()
                 .map(|(interval, &middle)| {
@@ -551,13 +554,13 @@ impl Characteriser<'_> {
                         .map(|&load| {
                             let low = &store[&(key(slews[interval]), key(load))];
                             let high = &store[&(key(slews[interval + 1]), key(load))];
-                            departure(&store[&(key(middle), key(load))], low, high)
+                            departure(&store[&(key(middle), key(load))], low, high, self.arc_tolerance)
                         })
-                        .fold(0.0, f64::max);
+                        .fold((0.0_f64, 0.0_f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
                     (error, middle)
                 })
                 .collect();
-            let load_errors: Vec<(f64, f64)> = load_middles
+            let load_errors: Vec<((f64, f64), f64)> = load_middles
                 .iter()
                 .enumerate()
                 .map(|(interval, &middle)| {
@@ -566,9 +569,9 @@ impl Characteriser<'_> {
                         .map(|&slew| {
                             let low = &store[&(key(slew), key(loads[interval]))];
                             let high = &store[&(key(slew), key(loads[interval + 1]))];
-                            departure(&store[&(key(slew), key(middle))], low, high)
+                            departure(&store[&(key(slew), key(middle))], low, high, self.arc_tolerance)
                         })
-                        .fold(0.0, f64::max);
+                        .fold((0.0_f64, 0.0_f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
                     (error, middle)
                 })
                 .collect();
@@ -689,7 +692,8 @@ impl Characteriser<'_> {
         })
     }
 
-    /// charge over swing for each input, at the middle slew of the table and its smallest load
+    /// charge over swing for each input, taken while the input ramp moves, at the middle slew of the
+    /// kit's table and its smallest load
     fn capacitance(&self, slews: &[f64], loads: &[f64]) -> Result<Vec<PinCapacitance>> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
@@ -705,7 +709,7 @@ impl Characteriser<'_> {
                 copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
                 copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
                 copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                measures.push(format!("meas tran q{copy} integ i(vi{copy}) from={} to={}", seconds(start), seconds(end)));
+                measures.push(format!("meas tran q{copy} integ i(vi{copy}) from={} to={}", seconds(start), seconds(start + self.ramp(slew))));
                 measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
                 measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
                 names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
@@ -753,23 +757,27 @@ pub fn midpoints(index: &[f64]) -> Vec<f64> {
     index.windows(2).map(|pair| (pair[0] + pair[1]) / 2.0).collect()
 }
 
-/// largest relative departure of a midpoint from the line between its neighbours, over every quantity and probe
-pub fn departure(middle: &[Point], low: &[Point], high: &[Point]) -> f64 {
-    let mut worst: f64 = 0.0;
+/// departure of a midpoint from the line between its neighbours, over every quantity and probe:
+/// the largest relative to the value, and the largest in units of the arc tolerance (pct of the value or ps)
+pub fn departure(middle: &[Point], low: &[Point], high: &[Point], tolerance: (f64, f64)) -> (f64, f64) {
+    let (mut relative, mut scaled): (f64, f64) = (0.0, 0.0);
     for ((middle, low), high) in middle.iter().zip(low).zip(high) {
         for quantity in 0..4 {
             let line = (low[quantity] + high[quantity]) / 2.0;
-            let error = (middle[quantity] - line).abs() / middle[quantity].abs();
-            worst = worst.max(if error.is_nan() { f64::INFINITY } else { error });
+            let error = (middle[quantity] - line).abs();
+            let share = error / middle[quantity].abs();
+            relative = relative.max(if share.is_nan() { f64::INFINITY } else { share });
+            scaled = scaled.max(error / (tolerance.0 / 100.0 * middle[quantity].abs()).max(tolerance.1 * 1e-3));
         }
     }
-    worst
+    (relative, scaled)
 }
 
-/// candidates whose error exceeds the tolerance, worst first, at most `room`
-pub fn pick(mut errors: Vec<(f64, f64)>, tolerance: f64, room: usize) -> Vec<f64> {
-    errors.retain(|(error, _)| *error > tolerance);
-    errors.sort_by(|a, b| b.0.total_cmp(&a.0));
+/// candidates whose relative departure exceeds the refinement tolerance, at most `room`,
+/// taken in order of their departure against the arc tolerance so that points near zero come last
+pub fn pick(mut errors: Vec<((f64, f64), f64)>, tolerance: f64, room: usize) -> Vec<f64> {
+    errors.retain(|((relative, _), _)| *relative > tolerance);
+    errors.sort_by(|a, b| b.0 .1.total_cmp(&a.0 .1));
     errors.into_iter().take(room).map(|(_, middle)| middle).collect()
 }
 
@@ -787,21 +795,27 @@ mod tests {
         let high = vec![[3.0, 3.0, 3.0, 3.0]];
         let inside = vec![[2.0 * 1.0199, 2.0, 2.0, 2.0]];
         let outside = vec![[2.0, 2.0, 2.0 * 1.0205, 2.0]];
-        let errors = vec![(departure(&inside, &low, &high), 0.5), (departure(&outside, &low, &high), 1.5)];
+        let tolerance = (5.0, 2.0);
+        let errors = vec![(departure(&inside, &low, &high, tolerance), 0.5), (departure(&outside, &low, &high, tolerance), 1.5)];
         assert_eq!(pick(errors, 0.02, 12), vec![1.5]);
     }
 
     #[test]
-    fn the_worst_candidates_are_taken_when_room_is_short() {
-        assert_eq!(pick(vec![(0.05, 1.0), (0.09, 2.0), (0.03, 3.0)], 0.02, 2), vec![2.0, 1.0]);
-        assert_eq!(pick(vec![(0.09, 2.0), (0.05, 1.0), (0.03, 3.0)], 0.02, 2), vec![2.0, 1.0]);
-        assert!(pick(vec![(0.09, 2.0)], 0.02, 0).is_empty());
+    fn candidates_are_ranked_by_the_arc_tolerance_in_either_order() {
+        // 20 ps on 400 ps outranks 0.034 ps on 0.405 ps, though the second is the larger share
+        let large = (departure(&[[0.42, 1.0, 1.0, 1.0]], &[[0.38, 1.0, 1.0, 1.0]], &[[0.42, 1.0, 1.0, 1.0]], (5.0, 2.0)), 1.0);
+        let small = (departure(&[[-0.000405, 1.0, 1.0, 1.0]], &[[-0.0008, 1.0, 1.0, 1.0]], &[[0.000058, 1.0, 1.0, 1.0]], (5.0, 2.0)), 2.0);
+        assert!(small.0 .0 > large.0 .0);
+        assert_eq!(pick(vec![large, small], 0.02, 1), vec![1.0]);
+        assert_eq!(pick(vec![small, large], 0.02, 1), vec![1.0]);
+        assert_eq!(pick(vec![small, large], 0.02, 2), vec![1.0, 2.0]);
+        assert!(pick(vec![large], 0.02, 0).is_empty());
     }
 
     #[test]
     fn a_zero_value_at_a_midpoint_counts_as_a_departure() {
         let point = vec![[0.0, 1.0, 1.0, 1.0]];
-        assert!(departure(&point, &[[-1.0, 1.0, 1.0, 1.0]], &[[1.0, 1.0, 1.0, 1.0]]).is_infinite());
+        assert!(departure(&point, &[[-1.0, 1.0, 1.0, 1.0]], &[[1.0, 1.0, 1.0, 1.0]], (5.0, 2.0)).0.is_infinite());
     }
 
     #[test]

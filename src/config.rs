@@ -33,9 +33,11 @@ pub struct BaseConfig {
     pub refine_pct: f64,
     pub max_index_points: usize,
     pub leakage_gmin: f64,
-    /// time step ceiling of arc decks as a share of the input ramp, at least min_step_ps; a retry takes a quarter of it
+    /// time step ceiling of transient decks as a share of the input ramp, held between min_step_ps and
+    /// max_step_ps; a retry takes a quarter of it
     pub step_share: f64,
     pub min_step_ps: f64,
+    pub max_step_ps: f64,
 }
 
 impl Config {
@@ -56,6 +58,9 @@ impl Config {
         if self.base.max_index_points < 2 {
             bail!("max_index_points must be at least 2");
         }
+        if !(self.base.min_step_ps > 0.0 && self.base.min_step_ps <= self.base.max_step_ps) {
+            bail!("min_step_ps must be positive and no larger than max_step_ps");
+        }
         Ok(())
     }
 
@@ -68,4 +73,16 @@ impl Config {
         }
         Ok(PathBuf::from(root))
     }
+}
+
+/// a figure of [limits] in the specification's locked part, signoff/vubias.limits.toml
+pub fn spec_limit(name: &str) -> Result<f64> {
+    let path = Path::new("signoff/vubias.limits.toml");
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let limits: toml::Value = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    limits
+        .get("limits")
+        .and_then(|limits| limits.get(name))
+        .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|number| number as f64)))
+        .with_context(|| format!("{} has no [limits] {name}", path.display()))
 }

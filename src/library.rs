@@ -228,50 +228,32 @@ pub fn write_netlist(folder: &Path, name: &str, netlist: &Netlist) -> Result<Pat
     Ok(path)
 }
 
-/// the specification's limit on the median error against the kit's tables
-pub fn reference_limit() -> Result<f64> {
-    let path = Path::new("signoff/vubias.limits.toml");
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let limits: toml::Value = toml::from_str(&text)?;
-    limits
-        .get("limits")
-        .and_then(|limits| limits.get("reference_extracted_pct"))
-        .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|n| n as f64)))
-        .context("signoff/vubias.limits.toml has no [limits] reference_extracted_pct")
-}
-
-/// cells kept so that the median error of every written point against the kit meets the limit;
-/// while it does not, the cell with the largest median of its own is left out
+/// cells whose own median error against the kit meets the limit; every other cell is left out and named
 pub fn select(cells: &[(String, Vec<f64>)], limit_pct: f64) -> (Vec<String>, Vec<String>) {
-    let mut kept: Vec<&(String, Vec<f64>)> = cells.iter().collect();
+    let mut kept = Vec::new();
     let mut left_out = Vec::new();
-    loop {
-        let all: Vec<f64> = kept.iter().flat_map(|cell| cell.1.iter().cloned()).collect();
-        let library = 100.0 * crate::report::median(&all);
-        if kept.is_empty() || library <= limit_pct {
-            break;
+    for (name, errors) in cells {
+        let median = 100.0 * crate::report::median(errors);
+        if median <= limit_pct {
+            kept.push(name.clone());
+        } else {
+            left_out.push(format!("{name}: kit median error {median:.2}% over the specification's reference_extracted_pct {limit_pct}%"));
         }
-        let worst = (0..kept.len()).max_by(|a, b| crate::report::median(&kept[*a].1).total_cmp(&crate::report::median(&kept[*b].1))).unwrap_or(0);
-        let cell = kept.remove(worst);
-        left_out.push(format!(
-            "{}: kit median error {:.2}% of its own, library {library:.2}% over the specification's reference_extracted_pct {limit_pct}%",
-            cell.0,
-            100.0 * crate::report::median(&cell.1)
-        ));
     }
-    (kept.into_iter().map(|cell| cell.0.clone()).collect(), left_out)
+    (kept, left_out)
 }
 
 pub fn stage(config: &Config) -> Result<()> {
     let kit = Kit::load(&kit_path())?;
-    let limit = reference_limit()?;
+    let limit = crate::config::spec_limit("reference_extracted_pct")?;
     let mut characterised = Vec::new();
     let mut errors = Vec::new();
     for name in &config.cells {
         let base = Base::load(&base_path(name))?;
         let logic: Logic = serde_json::from_str(&std::fs::read_to_string(logic_path(name))?)?;
         let kit_cell = kit.cells.get(name).with_context(|| format!("{name} is not in the kit reading"))?.clone();
-        let cell_errors: Vec<f64> = crate::report::cell_errors(&base, &kit_cell)?.into_iter().flat_map(|row| row.3).collect();
+        let cell_errors: Vec<f64> =
+            crate::report::cell_errors(&base, &kit_cell, crate::report::Points::Kit)?.into_iter().flat_map(|row| row.3).collect();
         if cell_errors.is_empty() {
             bail!("{name} has no kit table to compare with");
         }
@@ -473,25 +455,20 @@ mod tests {
         }
     }
 
-
     #[test]
-    fn the_worst_cell_is_left_out_until_the_median_meets_the_limit() {
+    fn a_cell_past_the_limit_is_left_out_whatever_its_neighbours() {
         let good = ("good".to_string(), vec![0.05, 0.06, 0.07]);
-        let bad = ("bad".to_string(), vec![0.30, 0.31, 0.32]);
+        let bad = ("bad".to_string(), vec![0.10, 0.101, 0.30]);
         for cells in [vec![good.clone(), bad.clone()], vec![bad.clone(), good.clone()]] {
             let (kept, left_out) = select(&cells, 10.0);
             assert_eq!(kept, vec!["good".to_string()]);
-            assert!(left_out[0].starts_with("bad:"), "{left_out:?}");
+            assert!(left_out[0].starts_with("bad: kit median error 10.10%"), "{left_out:?}");
         }
     }
 
     #[test]
-    fn a_library_just_inside_or_just_past_the_limit() {
-        let inside = vec![("a".to_string(), vec![0.0999, 0.1, 0.1001])];
-        assert_eq!(select(&inside, 10.0).0.len(), 1);
-        let past = vec![("a".to_string(), vec![0.1001, 0.1002, 0.1003])];
-        let (kept, left_out) = select(&past, 10.0);
-        assert!(kept.is_empty() && left_out.len() == 1);
+    fn a_cell_just_inside_the_limit_is_kept() {
+        assert_eq!(select(&[("a".to_string(), vec![0.0999, 0.1, 0.1001])], 10.0).0.len(), 1);
+        assert!(select(&[("a".to_string(), vec![0.1001, 0.1002, 0.1003])], 10.0).0.is_empty());
     }
-
 }

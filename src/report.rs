@@ -11,17 +11,45 @@ use crate::logic::Sense;
 use crate::library::{slowest, TABLE_KINDS};
 use crate::table::Table;
 
-/// relative errors of every point of a table against the kit's table interpolated there
-pub fn errors(ours: &Table, kit: &Table) -> Result<Vec<f64>> {
+/// where a written table is compared with the kit's
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Points {
+    /// the kit's own grid points, which the refined table keeps
+    Kit,
+    /// every written point against the kit's table interpolated there, as the sign-off takes it
+    Written,
+}
+
+/// relative errors of a table against the kit's
+pub fn errors(ours: &Table, kit: &Table, points: Points) -> Result<Vec<f64>> {
     kit.check()?;
     let mut errors = Vec::new();
-    for (row, slew) in ours.index_1.iter().enumerate() {
-        for (column, load) in ours.index_2.iter().enumerate() {
-            let reference = kit.at(*slew, *load);
-            errors.push((ours.values[row][column] - reference).abs() / reference.abs());
+    match points {
+        Points::Kit => {
+            for (row, slew) in kit.index_1.iter().enumerate() {
+                for (column, load) in kit.index_2.iter().enumerate() {
+                    let reference = kit.values[row][column];
+                    let value = grid_value(ours, *slew, *load).with_context(|| format!("no point at slew {slew} ns and load {load} pF"))?;
+                    errors.push((value - reference).abs() / reference.abs());
+                }
+            }
+        }
+        Points::Written => {
+            for (row, slew) in ours.index_1.iter().enumerate() {
+                for (column, load) in ours.index_2.iter().enumerate() {
+                    let reference = kit.at(*slew, *load);
+                    errors.push((ours.values[row][column] - reference).abs() / reference.abs());
+                }
+            }
         }
     }
     Ok(errors)
+}
+
+fn grid_value(table: &Table, slew: f64, load: f64) -> Option<f64> {
+    let row = table.index_1.iter().position(|value| (value - slew).abs() <= 1e-9 * slew.abs())?;
+    let column = table.index_2.iter().position(|value| (value - load).abs() <= 1e-9 * load.abs())?;
+    Some(table.values[row][column])
 }
 
 pub fn median(values: &[f64]) -> f64 {
@@ -48,7 +76,7 @@ fn kit_table<'a>(timing: &'a KitTiming, kind: &str) -> Option<&'a Table> {
 }
 
 /// errors of every written table of a cell against the kit, by arc and table kind
-pub fn cell_errors(base: &Base, kit_cell: &KitCell) -> Result<Vec<(String, Sense, &'static str, Vec<f64>)>> {
+pub fn cell_errors(base: &Base, kit_cell: &KitCell, points: Points) -> Result<Vec<(String, Sense, &'static str, Vec<f64>)>> {
     let mut rows = Vec::new();
     for arc in &base.arcs {
         let written = slowest(arc)?;
@@ -61,7 +89,7 @@ pub fn cell_errors(base: &Base, kit_cell: &KitCell) -> Result<Vec<(String, Sense
             let mut errors_here = Vec::new();
             for timing in &kit_timings {
                 if let Some(reference) = kit_table(timing, kind) {
-                    errors_here.extend(errors(table, reference).with_context(|| format!("{} {} {kind}", base.cell, arc.pin))?);
+                    errors_here.extend(errors(table, reference, points).with_context(|| format!("{} {} {kind}", base.cell, arc.pin))?);
                 }
             }
             rows.push((arc.pin.clone(), arc.sense, *kind, errors_here));
@@ -93,15 +121,16 @@ pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
     writeln!(text, "# Base tables against the kit\n")?;
     writeln!(
         text,
-        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty, for the slowest side state written to the library, at every point of the written table against the kit's table interpolated there. Leakage is compared, not gated.\n",
+        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.\n",
         config.name, kit.header.nom_voltage, kit.header.nom_temperature
     )?;
 
     let mut all = Vec::new();
+    let mut all_written = Vec::new();
     let mut summary = String::new();
     let mut arcs_text = String::new();
     let mut leakage_text = String::new();
-    writeln!(summary, "| cell | tables | median error | worst error |\n|---|---|---|---|")?;
+    writeln!(summary, "| cell | tables | median error | worst error | median at every written point |\n|---|---|---|---|---|")?;
     writeln!(arcs_text, "| cell | pin | sense | table | median | worst |\n|---|---|---|---|---|---|")?;
     writeln!(leakage_text, "| cell | state | ngspice (nW) | kit (nW) | ratio |\n|---|---|---|---|---|")?;
     for cell in &config.cells {
@@ -109,7 +138,8 @@ pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
         let kit_cell = kit.cells.get(cell).with_context(|| format!("{cell} is not in the kit reading"))?;
         let mut all_cell = Vec::new();
         let mut tables = 0;
-        for (pin, sense, kind, errors_here) in cell_errors(&base, kit_cell)? {
+        let everywhere: Vec<f64> = cell_errors(&base, kit_cell, Points::Written)?.into_iter().flat_map(|row| row.3).collect();
+        for (pin, sense, kind, errors_here) in cell_errors(&base, kit_cell, Points::Kit)? {
             if errors_here.is_empty() {
                 writeln!(arcs_text, "| {} | {pin} | {} | {kind} | no kit table | |", short(cell), sense.liberty())?;
                 continue;
@@ -128,12 +158,14 @@ pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
         }
         writeln!(
             summary,
-            "| {} | {tables} | {:.2}% | {:.2}% |",
+            "| {} | {tables} | {:.2}% | {:.2}% | {:.2}% |",
             short(cell),
             100.0 * median(&all_cell),
-            100.0 * all_cell.iter().cloned().fold(0.0, f64::max)
+            100.0 * all_cell.iter().cloned().fold(0.0, f64::max),
+            100.0 * median(&everywhere)
         )?;
         all.extend(all_cell);
+        all_written.extend(everywhere);
 
         for state in &base.leakage {
             let kit_value = kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
@@ -151,7 +183,13 @@ pub fn stage(config: &Config, signoff: Option<&Path>) -> Result<()> {
             }
         }
     }
-    writeln!(text, "Median error of every delay and slew point: {:.2}%, worst {:.2}%.\n", 100.0 * median(&all), 100.0 * all.iter().cloned().fold(0.0, f64::max))?;
+    writeln!(
+        text,
+        "Median error of every delay and slew point of the configured cells: {:.2}% at the kit's grid points (worst {:.2}%), {:.2}% at every written point.\n",
+        100.0 * median(&all),
+        100.0 * all.iter().cloned().fold(0.0, f64::max),
+        100.0 * median(&all_written)
+    )?;
     if let Some(path) = signoff {
         text.push_str(&signoff_section(path)?);
     }
@@ -238,15 +276,27 @@ mod tests {
         Table { index_1: vec![0.01, 0.1, 1.0], index_2: vec![0.001, 0.01], values }
     }
 
-    #[test]
-    fn errors_are_taken_at_every_written_point() {
-        let ours = Table {
+    fn refined() -> Table {
+        Table {
             index_1: vec![0.01, 0.055, 0.1, 1.0],
             index_2: vec![0.001, 0.01],
             values: vec![vec![1.1, 2.0], vec![2.2, 3.0], vec![3.0, 4.0], vec![5.0, 6.6]],
-        };
+        }
+    }
+
+    #[test]
+    fn errors_at_the_kit_points_only() {
         let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
-        let errors = errors(&ours, &kit).unwrap();
+        let errors = errors(&refined(), &kit, Points::Kit).unwrap();
+        assert_eq!(errors.len(), 6);
+        assert!((errors[0] - 0.1).abs() < 1e-12 && (errors[5] - 0.1).abs() < 1e-12);
+        assert_eq!(errors[1..5].iter().cloned().fold(0.0, f64::max), 0.0);
+    }
+
+    #[test]
+    fn errors_at_every_written_point() {
+        let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        let errors = errors(&refined(), &kit, Points::Written).unwrap();
         assert_eq!(errors.len(), 8);
         assert!((errors[0] - 0.1).abs() < 1e-12 && (errors[7] - 0.1).abs() < 1e-12);
         // the kit gives 2.0 and 3.0 halfway in slew
@@ -254,11 +304,18 @@ mod tests {
     }
 
     #[test]
+    fn a_kit_point_missing_from_our_table_fails() {
+        let ours = Table { index_1: vec![0.01, 1.0], index_2: vec![0.001, 0.01], values: vec![vec![1.0, 2.0], vec![5.0, 6.0]] };
+        let kit = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        assert!(errors(&ours, &kit, Points::Kit).is_err());
+    }
+
+    #[test]
     fn a_garbled_kit_table_fails() {
         let ours = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
         let mut kit = ours.clone();
         kit.values.pop();
-        assert!(errors(&ours, &kit).is_err());
+        assert!(errors(&ours, &kit, Points::Written).is_err());
     }
 
     #[test]
