@@ -926,6 +926,45 @@ mod tests {
             assert!(alone[0][0][0] > alone[0][0][1]);
         }
 
+        // at the slowest slew and smallest load the delay of B1 is near zero, where a coarse step errs most
+        #[test]
+        fn a_delay_near_zero_equals_its_single_copy_deck_at_a_smaller_step() {
+            let fixture = fixture();
+            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
+            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let slew = *kit_cell.index_1.last().unwrap();
+            let loads = [kit_cell.index_2[0], kit_cell.index_2[1]];
+            let job = characteriser.arc_deck(slew, &loads).unwrap();
+            let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
+            let every = characteriser.arc_points(&job, &measured[0], &loads).unwrap();
+
+            let mut fine = fixture.config.clone();
+            fine.base.step_share /= 4.0;
+            fine.base.min_step_ps /= 4.0;
+            fine.base.max_step_ps /= 4.0;
+            let mut single = Characteriser::new(&fine, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let probe = characteriser
+                .probes
+                .iter()
+                .position(|probe| {
+                    let arc = &fixture.logic.arcs[probe.arc];
+                    arc.pin == "B1" && arc.side_states[probe.side].when == "A1&!A2"
+                })
+                .unwrap();
+            single.probes = vec![characteriser.probes[probe]];
+            let job = single.arc_deck(slew, &loads[..1]).unwrap();
+            let measured = runner.run(std::slice::from_ref(&job), "one copy").unwrap();
+            let alone = single.arc_points(&job, &measured[0], &loads[..1]).unwrap();
+
+            for quantity in 0..4 {
+                let (a, b) = (every[probe][0][quantity], alone[0][0][quantity]);
+                assert!((a - b).abs() <= (0.01 * b.abs()).max(0.0005), "quantity {quantity}: {a} ns against {b} ns");
+            }
+            // B1 rising at 1.5 ns: the output falls through half supply before the input gets there
+            assert!(alone[0][0][1] < 0.0, "{}", alone[0][0][1]);
+        }
+
         #[test]
         fn a_pin_capacitance_agrees_with_the_gate_area() {
             let fixture = fixture();
