@@ -424,3 +424,110 @@ The plain sum of all six changes gives -93.73% there (0.0212 pA below
 ngspice), so neither plain form serves. The grouped form misses by 11.3%,
 inside the 0.01 pA floor only, which is why case 2's measurement of every
 written state is kept beside it.
+
+Review of the built base stages
+-------------------------------
+
+The base stages differ from the plan in nine places: one timing group per
+pin and sense, the arc deck layout and its time step, the index refinement,
+a pin capacitance deck of their own, the leakage deck, the rule for leaving a
+cell out, the sense match of the reference report, a second sign-off
+configuration for the full run, and the round-trip fault. One reviewer saw
+only the requirements, the plan and a list of these changes, and ran
+ngspice on the kit's schematic netlists of a21oi_1, nand2_1, clkinv_8 and
+buf_1. Its findings and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A cell was judged by the median of the whole library, so clkinv_8
+       (10.30%) and buf_1 (11.31%) were written because a21oi_1 and nand2_1
+       pulled the library to 7.04%, and a cell's fate depended on its
+       neighbours. Midpoints also entered the figure where the kit's own
+       table interpolates badly.
+     - high
+     - Each cell is judged on its own median at the kit's grid points
+       against the specification's 10%, and a cell that misses is left out
+       and listed with its error. buf_1 misses (10.14%) and stands in
+       ``signoff/pending``. The report gives the figure at every written
+       point beside it, as the sign-off takes it.
+     - Unit tests of the cell selection in both orders and just past the
+       limit; the CI run.
+   * - R2
+     - With a time step ceiling of 1% of the ramp, 25 ps at 1.5 ns, a21oi_1
+       B1 to Y fall with A1=1 and A2=0 at 0.5 fF read -46.1 ps against
+       -49.0 ps at a fine step, 2.9 ps off.
+     - high
+     - The ceiling is held at 5 ps at most (``max_step_ps``).
+     - Second simulation at that corner against a single-copy deck at a
+       quarter of the step, within 1% or 0.5 ps.
+   * - R3
+     - A second edge measured after the first starts with charge left on
+       undriven internal nodes: 1.2 to 1.8 ps on a21oi_1 A1 and A2 rise, and
+       in mux2i_1 with A0 low and S high the Y rise slew from A1 read
+       121.0 ps against 131.8 ps from DC.
+     - low (high for mux2i_1 slews)
+     - Every copy sees one edge from its own DC operating point.
+     - The second-simulation tests, and the full run's sign-off.
+   * - R4
+     - The B1 side states of a21oi_1 differ by 26% to 50% for Y rising, so a
+       path through B1 in its fast state reads up to twice slow without
+       ``when`` groups, and the paths check cannot pass as planned.
+     - medium
+     - None now, because the issue asks for one group per pin and sense.
+       Groups per side state come before the paths stage.
+     - Pending ``plan:liberty:state_timing``.
+   * - R5
+     - A midpoint was added on 2% of the value with no floor, and ranked by
+       that share, so five points near a zero crossing of a21oi_1 B1 fall at
+       1.5 ns (the last 0.034 ps on -0.405 ps) could fill the load index
+       ahead of a 20 ps departure on 400 ps.
+     - medium
+     - The 2% rule of the issue stays. Candidates are ranked by their
+       departure in units of the arc tolerance (5% or 2 ps), so points near
+       zero come last.
+     - Unit test of the ranking in both orders.
+   * - R6
+     - The fault ran a unit test on a made-up cell and looked for generic
+       words, so the stage's round trip on real results was never planted.
+     - medium
+     - The fault rebuilds and runs ``vubias liberty`` on the CI base results
+       and must print the cell and state. With states numbered from the
+       first pin as the lowest bit, it swaps A1&A2&!B1 and A1&A2&B1 of
+       a21oi_1, the pair the plan names.
+     - The sign-off's faults check in CI.
+   * - R7
+     - The CI and full-run sign-off configurations judge the same
+       ``build/lib/tt``, so whichever run came last is judged.
+     - low
+     - None. A library without a listed cell fails the sign-off's liberty
+       check, so a mismatch cannot pass unseen.
+     - The full run's sign-off.
+   * - R8
+     - Charge over the whole settle window makes rise and fall capacitance
+       equal by conservation, and tying the slew to the refined index changed
+       the deck whenever refinement did.
+     - low
+     - Charge is taken while the input ramp moves, at the kit's middle slew
+       and smallest load.
+     - Second simulation of pin capacitance against the gate area.
+   * - R9
+     - An operating point that fails is retried with the same deck, and with
+       tightened tolerances ngspice fell back to a transient operating point
+       that gave 0.2 uW per state after failed gmin and source stepping.
+     - low
+     - None. The stepping failures fail the deck, and the second failure
+       stops the stage with the deck's path, so no wrong value is written.
+     - Convergence tests of the log parser.
+
+The reviewer also found that the kit's tt Liberty gives a21oi_1 A1&A2&B1 as
+0.2865 pW and A1&A2&!B1 as 2.7093 pW, where ngspice gives 2.723 and
+0.278 pW, the same pair as the planned fault. The kit's leakage is therefore
+only compared in the reports and never used to catch that fault.
