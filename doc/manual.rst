@@ -133,6 +133,9 @@ set and must hold the kit named by ``kit.pdk``.
    * - ``base.min_step_ps``
      - Floor of that ceiling (ps)
      - 2.0
+   * - ``base.max_step_ps``
+     - Cap of that ceiling (ps)
+     - 5.0
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
@@ -347,8 +350,10 @@ The settle window is::
     settle = 0.5 ns + 3 * ramp + 8 ns * (largest load of the deck / largest kit load of the cell)
 
 The simulation ends one settle window after the ramp, plus 1% of the window.
-The time step ceiling is ``step_share`` of the ramp, but never below
-``min_step_ps``. The retry deck is the same deck with a ceiling of a quarter
+The time step ceiling is ``step_share`` of the ramp, held between
+``min_step_ps`` and ``max_step_ps``. At 1.5 ns a ceiling of 25 ps read
+a21oi_1 B1 to Y fall at 0.5 fF 2.9 ps away from a fine step, where the
+delay is near zero, hence the cap. The retry deck is the same deck with a ceiling of a quarter
 of that value.
 
 Thresholds come from the kit Liberty, and each copy has four measures.
@@ -399,14 +404,16 @@ Pin capacitance deck
 ~~~~~~~~~~~~~~~~~~~~
 
 The pin capacitance deck holds two copies for each side state of each arc,
-one for each input edge, at the middle slew of the refined table (entry
-``n / 2`` of ``n``, counted from 0) and its smallest load, with the same DC
-start, settle window and time step as the arc deck. The charge that the
-input source delivers is integrated from the start of the edge to the end
-of the settle window. The capacitance is charge over swing, in pF.
-``rise_capacitance`` and ``fall_capacitance`` of a pin are each the greatest
-over all of its side states, of either sense, and ``capacitance`` is their
-mean. The output of every copy must rest at its rails as in the arc deck.
+one for each input edge, at the middle slew of the kit's index of the cell
+(entry ``n / 2`` of ``n``, counted from 0) and its smallest load, with the
+same DC start, settle window and time step as the arc deck. The charge that
+the input source delivers is integrated while the input ramp moves, from 0
+to 100% of the swing. Taken over the whole settle window the two edges
+would give equal charge by conservation. The capacitance is charge over
+swing, in pF. ``rise_capacitance`` and ``fall_capacitance`` of a pin are
+each the greatest over all of its side states, of either sense, and
+``capacitance`` is their mean. The output of every copy must rest at its
+rails as in the arc deck.
 
 Runner
 ------
@@ -456,8 +463,11 @@ over the points of the other index, every copy of the deck and the four
 quantities, of the distance between the ngspice value and the mean of its
 two neighbours, relative to the ngspice value. A zero or undefined value
 counts as an infinite departure. Midpoints whose departure exceeds
-``refine_pct`` are added, worst first, until the index holds
-``max_index_points``. Both indices may grow in one pass, after which the new
+``refine_pct`` are added until the index holds ``max_index_points``. When
+there is less room than candidates, they are taken in order of their
+departure in units of the specification's arc tolerance
+(``arc_error_pct`` of the value or ``arc_error_ps``, whichever is larger),
+so that points near a zero crossing of a delay come last. Both indices may grow in one pass, after which the new
 crossings are simulated and the next pass looks at the new intervals.
 Refinement ends when a pass adds no point. Every kit point stays in the
 grid, and a point already simulated is never simulated again.
@@ -521,17 +531,15 @@ the committed netlist with its subcircuit named after the Liberty cell and a
 title line saying that ``vubias liberty`` wrote it. The sign-off simulates
 these netlists.
 
-The written library must meet the specification's
+Each cell is judged on its own against the specification's
 ``reference_extracted_pct``, read from ``[limits]`` in
-``signoff/vubias.limits.toml``. The figure is the median relative error of
-every point of every written delay and slew table against the kit's table
-interpolated at that point, over all cells of the library, which is how the
-sign-off computes ``kit_median_error_tt_extracted_pct``. While the figure
-exceeds the limit, the cell with the largest median of its own is left out
-of the library and of ``build/netlists`` and named on the error output with
-both medians. If every cell is left out the stage fails. A left-out cell
-stands in ``signoff/pending`` as ``vubias:liberty:CELL/tt/present`` with its
-measured error.
+``signoff/vubias.limits.toml``: the median relative error of its written
+delay and slew tables against the kit's tables at the kit's own grid points,
+which the refined tables keep. A cell over the limit is left out of the
+library and of ``build/netlists`` and named on the error output with its
+median. If every cell is left out the stage fails. A left-out cell stands in
+``signoff/pending`` as ``vubias:liberty:CELL/tt/present`` with its measured
+error, and the sign-off's liberty check is open on it until it passes.
 
 Reference report
 ----------------
@@ -539,9 +547,11 @@ Reference report
 ``vubias report`` writes ``reports/RUN/reference.md``. RUN is the short
 commit of ``HEAD``, then ``-dirty`` when tracked files differ from it, then
 the configuration name. Errors are relative to the kit's tt Liberty
-interpolated at every point of the written table, for the slowest side state
-that the library holds, and only the kit's timing groups of the same related
-pin and sense are compared. The median of an even count is the mean of the
+for the slowest side state that the library holds, and only the kit's timing
+groups of the same related pin and sense are compared. A cell's median is
+taken at the kit's grid points, and the report gives beside it the median at
+every written point against the kit's table interpolated there, which is how
+the sign-off takes its ``kit_median_error_tt_extracted_pct``. The median of an even count is the mean of the
 two middle values.
 
 .. list-table::
@@ -617,8 +627,9 @@ limits are the specification's.
 The sign-off also plants each ``[[fault]]`` of ``signoff/vubias.toml`` in a
 copy of the project. ``tests/faults/swapped_when.patch`` makes the writer put
 two leakage states of each cell under each other's ``when`` (for a21oi_1,
-A1&A2&!B1 and A1&A2&B1), and the round-trip tests of the liberty stage must
-fail on it with "reads back".
+A1&A2&!B1 and A1&A2&B1). The copy is rebuilt and ``vubias liberty`` runs on
+the CI sample's base results, whose round trip must stop with
+"sky130_fd_sc_hd__a21oi_1: state A1&A2&!B1 reads back".
 
 A row of ``signoff/pending`` is a key and its reason. The rows of this
 release name what is not built: the full-run cells outside the CI sample,
