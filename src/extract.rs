@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fs::File;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::time::{Duration, Instant, SystemTime, UNIX_EPOCH};
+use std::time::{SystemTime, UNIX_EPOCH};
 
 use anyhow::{bail, Context, Result};
 
@@ -13,7 +13,6 @@ pub const PDK: &str = "sky130A";
 
 const MAGIC_SCRIPT: &str = include_str!("../templates/extract.tcl");
 const LVS_SETUP: &str = include_str!("../templates/lvs_setup.tcl");
-const TOOL_TIMEOUT: Duration = Duration::from_secs(300);
 
 /// extracts one cell from the kit layout into `out`, checked by netgen against the kit CDL
 pub fn extract(pdk_root: &Path, library: &str, cell: &str, out: &Path) -> Result<()> {
@@ -191,7 +190,7 @@ fn locate(tool: &str) -> Result<PathBuf> {
         .with_context(|| format!("{tool} not found on PATH; extraction needs Magic 8.3 and netgen"))
 }
 
-/// runs a tool in `folder` with its output in NAME.log, failing on a bad exit or a hang
+/// runs a tool in `folder` with its output in NAME.log, failing on a bad exit
 fn run(mut command: Command, folder: &Path, name: &str) -> Result<()> {
     let log_path = folder.join(format!("{name}.log"));
     let log = File::create(&log_path)?;
@@ -203,18 +202,7 @@ fn run(mut command: Command, folder: &Path, name: &str) -> Result<()> {
         .stderr(log)
         .spawn()
         .with_context(|| format!("starting {name}"))?;
-    let start = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait()? {
-            break status;
-        }
-        if start.elapsed() > TOOL_TIMEOUT {
-            let _ = child.kill();
-            let _ = child.wait();
-            bail!("{name} did not finish within {} s", TOOL_TIMEOUT.as_secs());
-        }
-        std::thread::sleep(Duration::from_millis(20));
-    };
+    let status = child.wait().with_context(|| format!("waiting for {name}"))?;
     if !status.success() {
         bail!("{name} failed ({status}); see {}", log_path.display());
     }
