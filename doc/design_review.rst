@@ -177,9 +177,10 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        full grids and validation points, about 35 minutes on 2 cores by the
        plan's budget.
      - CI run of the sample through kit, extract, logic, base, liberty,
-       report and signoff. A clean clone of 73fa1caa7c with an empty HOME
-       took 132 s for the whole of ``tests/run``, of which the base stage
-       took 72 s and 8.2 ngspice core-minutes on 8 workers.
+       report and signoff. A clean clone of c496322c50 with an empty HOME
+       took 202 s for the whole of ``tests/run``, of which the base stage
+       took 138 s and 14.7 ngspice core-minutes on 8 workers. The full run's
+       base stage took 250.7 core-minutes, four times the plan's 58.
      - CI time with devices to paths included, against the 60-minute limit,
        pending ``plan:review:B2``.
 

@@ -642,36 +642,37 @@ Results
 -------
 
 A run is named by its commit and configuration, and its report is
-``reports/RUN/reference.md``. The kit median error is the sign-off's
-``kit_median_error_tt_extracted_pct``. The worst arcs error is the largest
-departure of a written table from the sign-off's fresh ngspice run over its
-arcs items, against the slowest side state for a delay and against the span
-of the side states for a slew.
+``reports/RUN/reference.md``. The kit median error of a library is the
+sign-off's ``kit_median_error_tt_extracted_pct``. The worst arcs error is
+the largest departure of a written table from the sign-off's fresh ngspice
+run over its arcs items, against the slowest side state for a delay and
+against the span of the side states for a slew.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 18 26 16
+   :widths: 26 12 14 30 18
 
    * - Run
-     - Cells
+     - Cells written
      - Kit median error
      - Worst arcs error
      - Verdict
-   * - 7eb7ec5391-ci
-     - 4
-     - 7.04%
-     - 2.53% (1.09 ps), buf_1 A to X rise slew
-     - SIGNOFF PASS
-   * - 7eb7ec5391-vubias
-     - 8
-     - 5.23%
-     - 2.88% (1.15 ps), xnor2_1 A to Y fall slew, positive unate
-     - SIGNOFF OPEN, one ``tool:`` row
+   * - c496322c50-ci
+     - 3 of 4
+     - 6.73%
+     - 1.32% (3.18 ps), nand2_1 B to Y rise slew between grid points
+     - SIGNOFF OPEN, buf_1 left out
+   * - c496322c50-vubias
+     - 7 of 8
+     - 5.29%
+     - 2.22% (14.32 ps), o221ai_1 C1 to Y fall delay
+     - SIGNOFF OPEN, buf_1 left out, one ``tool:`` row
 
-In run 7eb7ec5391-vubias the kit median error of each cell is 5.47%
-(a21oi_1), 5.45% (nand3_2), 5.72% (mux2i_1), 5.38% (o221ai_1), 1.89%
-(xnor2_1), 10.30% (clkinv_8), 8.95% (nand2_1) and 11.31% (buf_1). The CI run
-of a clean clone of 73fa1caa7c took 132 s for the whole of ``tests/run``,
-with 8.2 ngspice core-minutes in the base stage on 8 workers. The base stage
-of the full run at 758b5111db took 1,553 s and 125.6 ngspice core-minutes on
-6 workers, with other work on the machine.
+In run c496322c50-vubias the kit median error of each cell at the kit's grid
+points is 5.97% (a21oi_1), 5.28% (nand3_2), 6.25% (mux2i_1), 5.86%
+(o221ai_1), 1.82% (xnor2_1), 8.72% (clkinv_8), 8.95% (nand2_1) and 10.14%
+(buf_1), so buf_1 is left out. The CI run of a clean clone of c496322c50
+took 202 s for the whole of ``tests/run``, with 14.7 ngspice core-minutes in
+the base stage on 8 workers. The base stage of the full run at a25c2e8a26,
+whose decks equal those of c496322c50, took 2,293 s and 250.7 ngspice
+core-minutes on 8 workers.

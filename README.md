@@ -31,27 +31,28 @@ Each stage is a subcommand and reads only the files of the stages above it.
 
 ## Results
 
-Each figure names the run that made it. A run is the commit and the configuration, and its report is reports/RUN/reference.md. The kit median error is signoff's figure `kit_median_error_tt_extracted_pct`, the median relative error of every written delay and slew point against the kit's tt table interpolated there. The worst arcs error is the largest departure of a written table from signoff's fresh ngspice run over its arcs items.
+Each figure names the run that made it. A run is the commit and the configuration, and its report is reports/RUN/reference.md. The kit median error of the library is signoff's figure `kit_median_error_tt_extracted_pct`, the median relative error of every written delay and slew point against the kit's tt table interpolated there. The worst arcs error is the largest departure of a written table from signoff's fresh ngspice run over its arcs items, against the slowest side state for a delay and the span of the side states for a slew.
 
-| run | cells | kit median error | worst arcs error | signoff verdict |
+| run | cells written | kit median error | worst arcs error | signoff verdict |
 |---|---|---|---|---|
-| 7eb7ec5391-ci (config/ci.toml) | 4 | 7.04% | 2.53% (1.09 ps), buf_1 A to X rise slew | SIGNOFF PASS |
-| 7eb7ec5391-vubias (config/vubias.toml) | 8 | 5.23% | 2.88% (1.15 ps), xnor2_1 A to Y fall slew, positive unate | SIGNOFF OPEN, one `tool:` row |
+| c496322c50-ci (config/ci.toml) | 3 of 4 | 6.73% | 1.32% (3.18 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
+| c496322c50-vubias (config/vubias.toml) | 7 of 8 | 5.29% | 2.22% (14.32 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
 
-Kit median error of each cell in run 7eb7ec5391-vubias:
+A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run c496322c50-vubias:
 
 | cell | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
-| median error | 5.47% | 5.45% | 5.72% | 5.38% | 1.89% | 10.30% | 8.95% | 11.31% |
+| kit median error | 5.97% | 5.28% | 6.25% | 5.86% | 1.82% | 8.72% | 8.95% | 10.14% |
+| written | yes | yes | yes | yes | yes | yes | yes | no |
 
-The specification's limit, 10%, applies to the library as a whole, as signoff applies it, so clkinv_8 and buf_1 are written. Every arcs item of signoff, at a grid point and at a point between grid points of each table, agrees with its fresh ngspice run within 5% or 2 ps. The open row of the full run is signoff's leakage reference for nand3_2 in state !A&!B&!C, taken at gmin 1e-15, which adds about 4 fA to an 11 fA state (see signoff/pending).
+buf_1 misses by 0.14 points and stands in signoff/pending with that figure. Its tables agreed with signoff's fresh ngspice runs while it was written, so the miss lies between this kit's device models and the kit's shipped tables (its rise transition reads about 16% slower than the kit's). The open `tool:` row of the full run is signoff's leakage reference for nand3_2 in state !A&!B&!C, taken at gmin 1e-15, which adds about 4 fA to an 11 fA state.
 
 Leakage per state is compared with the kit in the reports and is not gated. Several states differ from the kit by large factors in both directions (a21oi_1 A1&A2&B1 leaks 2.70 pW here and 0.29 pW in the kit, A1&A2&!B1 0.22 pW here and 2.71 pW in the kit), while signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35, but for the open row.
 
 | cost | CI sample | full run |
 |---|---|---|
-| run | clean clone of 73fa1caa7c, empty HOME, `.ci/run` | 758b5111db, `vubias --jobs 6 run` |
-| wall time | 132 s for the whole of `tests/run` (base stage 72 s, signoff 14 s) | 1,553 s for the base stage |
-| ngspice core-minutes of the base stage | 8.2 on 8 workers | 125.6 on 6 workers |
+| run | clean clone of c496322c50, empty HOME, `.ci/run` | a25c2e8a26, `vubias --jobs 8 run`, decks equal to those of c496322c50 |
+| wall time | 202 s for the whole of `tests/run` (base stage 138 s, signoff 17 s) | 2,293 s for the base stage |
+| ngspice core-minutes of the base stage | 14.7 on 8 workers | 250.7 on 8 workers |
 
-The base stage is the only stage that runs ngspice. The full run shared the machine with other work, and its arc decks are the same as those of 7eb7ec5391, which took them from its cache.
+The base stage is the only stage that runs ngspice. The full run is four times the plan's budget of 58 core-minutes, most of it in o221ai_1, whose decks hold 504 copies (21 side states, two edges, 12 loads) and run 4 to 5 minutes each.
