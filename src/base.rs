@@ -896,48 +896,14 @@ mod tests {
             assert!(relative < 0.02, "{} nW at gmin {:e}, {} nW at a hundredth of it", configured[0].power, config.base.leakage_gmin, converged[0].power);
         }
 
-        #[test]
-        fn a_delay_equals_its_single_copy_deck_at_a_smaller_step() {
-            let fixture = fixture();
+        /// points of one probe at one load from the deck of every copy, and from a deck of that copy
+        /// alone at a quarter of the time step
+        fn every_and_alone(fixture: &Fixture, slew: f64, loads: &[f64], column: usize, pin: &str, when: Option<&str>) -> (Point, Point) {
             let runner = Runner::new(fixture.folder.path(), 2).unwrap();
             let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
-            let kit_cell = &fixture.kit.cells[CELL];
-            let slew = kit_cell.index_1[3];
-            let loads = [kit_cell.index_2[1], kit_cell.index_2[5]];
-            let job = characteriser.arc_deck(slew, &loads).unwrap();
+            let job = characteriser.arc_deck(slew, loads).unwrap();
             let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
-            let every = characteriser.arc_points(&job, &measured[0], &loads).unwrap();
-
-            let mut fine = fixture.config.clone();
-            fine.base.step_share /= 4.0;
-            fine.base.min_step_ps /= 4.0;
-            let mut single = Characteriser::new(&fine, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
-            let probe = characteriser.probes.iter().position(|probe| fixture.logic.arcs[probe.arc].pin == "B1").unwrap();
-            single.probes = vec![characteriser.probes[probe]];
-            let job = single.arc_deck(slew, &loads[1..]).unwrap();
-            let measured = runner.run(std::slice::from_ref(&job), "one copy").unwrap();
-            let alone = single.arc_points(&job, &measured[0], &loads[1..]).unwrap();
-
-            for quantity in 0..4 {
-                let (a, b) = (every[probe][1][quantity], alone[0][0][quantity]);
-                assert!((a - b).abs() <= 0.01 * b.abs(), "quantity {quantity}: {a} ns against {b} ns");
-            }
-            // the output rise of a21oi_1 through two series pfets is the slower edge
-            assert!(alone[0][0][0] > alone[0][0][1]);
-        }
-
-        // at the slowest slew and smallest load the delay of B1 is near zero, where a coarse step errs most
-        #[test]
-        fn a_delay_near_zero_equals_its_single_copy_deck_at_a_smaller_step() {
-            let fixture = fixture();
-            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
-            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
-            let kit_cell = &fixture.kit.cells[CELL];
-            let slew = *kit_cell.index_1.last().unwrap();
-            let loads = [kit_cell.index_2[0], kit_cell.index_2[1]];
-            let job = characteriser.arc_deck(slew, &loads).unwrap();
-            let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
-            let every = characteriser.arc_points(&job, &measured[0], &loads).unwrap();
+            let every = characteriser.arc_points(&job, &measured[0], loads).unwrap();
 
             let mut fine = fixture.config.clone();
             fine.base.step_share /= 4.0;
@@ -949,20 +915,42 @@ mod tests {
                 .iter()
                 .position(|probe| {
                     let arc = &fixture.logic.arcs[probe.arc];
-                    arc.pin == "B1" && arc.side_states[probe.side].when == "A1&!A2"
+                    arc.pin == pin && when.map_or(true, |when| arc.side_states[probe.side].when == when)
                 })
                 .unwrap();
             single.probes = vec![characteriser.probes[probe]];
-            let job = single.arc_deck(slew, &loads[..1]).unwrap();
+            let alone_loads = [loads[column]];
+            let job = single.arc_deck(slew, &alone_loads).unwrap();
             let measured = runner.run(std::slice::from_ref(&job), "one copy").unwrap();
-            let alone = single.arc_points(&job, &measured[0], &loads[..1]).unwrap();
+            let alone = single.arc_points(&job, &measured[0], &alone_loads).unwrap();
+            (every[probe][column], alone[0][0])
+        }
 
+        #[test]
+        fn a_delay_equals_its_single_copy_deck_at_a_smaller_step() {
+            let fixture = fixture();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let loads = [kit_cell.index_2[1], kit_cell.index_2[5]];
+            let (every, alone) = every_and_alone(&fixture, kit_cell.index_1[3], &loads, 1, "B1", None);
             for quantity in 0..4 {
-                let (a, b) = (every[probe][0][quantity], alone[0][0][quantity]);
-                assert!((a - b).abs() <= (0.01 * b.abs()).max(0.0005), "quantity {quantity}: {a} ns against {b} ns");
+                assert!((every[quantity] - alone[quantity]).abs() <= 0.01 * alone[quantity].abs(), "quantity {quantity}: {every:?} ns against {alone:?} ns");
+            }
+            // the output rise of a21oi_1 through two series pfets is the slower edge
+            assert!(alone[0] > alone[1]);
+        }
+
+        // at the slowest slew and smallest load the delay of B1 is near zero, where a coarse step errs most
+        #[test]
+        fn a_delay_near_zero_equals_its_single_copy_deck_at_a_smaller_step() {
+            let fixture = fixture();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let loads = [kit_cell.index_2[0], kit_cell.index_2[1]];
+            let (every, alone) = every_and_alone(&fixture, *kit_cell.index_1.last().unwrap(), &loads, 0, "B1", Some("A1&!A2"));
+            for quantity in 0..4 {
+                assert!((every[quantity] - alone[quantity]).abs() <= (0.01 * alone[quantity].abs()).max(0.0005), "quantity {quantity}: {every:?} ns against {alone:?} ns");
             }
             // B1 rising at 1.5 ns: the output falls through half supply before the input gets there
-            assert!(alone[0][0][1] < 0.0, "{}", alone[0][0][1]);
+            assert!(alone[1] < 0.0, "{}", alone[1]);
         }
 
         #[test]
