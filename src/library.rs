@@ -273,6 +273,10 @@ pub fn stage(config: &Config) -> Result<()> {
     std::fs::create_dir_all(path.parent().context("library folder")?)?;
     std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
 
+    // netlists of an earlier run go, so that a cell left out now leaves none behind
+    if netlists_dir().exists() {
+        std::fs::remove_dir_all(netlists_dir()).with_context(|| format!("clearing {}", netlists_dir().display()))?;
+    }
     for cell in &cells {
         let netlist = Netlist::parse(&std::fs::read_to_string(netlist_path(&cell.kit.name))?)?;
         let path = write_netlist(&netlists_dir(), &cell.kit.name, &netlist)?;
