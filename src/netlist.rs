@@ -366,6 +366,12 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
     if !(w > 0.0 && l > 0.0) {
         bail!("w and l must be positive");
     }
+    // an extracted device is written back with these parameters only, so another one would be lost
+    if subcircuit_call {
+        if let Some(key) = values.keys().find(|key| !["w", "l", "ad", "as", "pd", "ps", "m", "mult"].contains(&key.as_str())) {
+            bail!("parameter {key} of an extracted transistor is not carried into the decks");
+        }
+    }
     let areas = [read("ad")?, read("as")?, read("pd")?, read("ps")?];
     if subcircuit_call && areas.iter().any(Option::is_none) {
         bail!("an extracted transistor needs ad, as, pd and ps");
@@ -457,6 +463,14 @@ mod tests {
         let error = format!("{:#}", Netlist::pick(text, "two").unwrap_err());
         assert!(error.contains("line 8") && error.contains("unknown element"), "{error}");
         assert!(Netlist::parse(text).unwrap_err().to_string().contains("2 subcircuits"));
+    }
+
+    #[test]
+    fn an_extracted_parameter_that_would_be_lost_fails() {
+        let line = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15";
+        assert!(transistor(line, true).is_ok());
+        let error = transistor(&format!("{line} nf=2"), true).unwrap_err().to_string();
+        assert!(error.contains("nf"), "{error}");
     }
 
     #[test]
