@@ -9,7 +9,7 @@ vubias characterises transistor-level gate-length-biased variants of sky130_fd_s
 | main job: every stage for all eight cells, on the built-in configuration | `cargo run --release -- run` |
 | tests: unit tests, the CI sample through every stage, and the sign-off | `tests/run` |
 
-Both commands start from a fresh checkout. They need Rust (cargo), ngspice 45, Magic 8.3, netgen, the sky130A kit under `$PDK_ROOT` and the `signoff` command on PATH. `.ci/run` sets the paths of this machine and calls `tests/run`.
+The main job's library is judged by `signoff run signoff/vubias_full.toml`, and the tests judge the CI sample's by `signoff run signoff/vubias.toml`. Both commands start from a fresh checkout. They need Rust (cargo), ngspice 45, Magic 8.3, netgen, the sky130A kit under `$PDK_ROOT` and the `signoff` command on PATH. `.ci/run` sets the paths of this machine and calls `tests/run`.
 
 `signoff` is the project's sign-off and a tool the project needs. It simulates the written libraries again and compares them with the kit. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and no release is made while that list holds a row.
 
