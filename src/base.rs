@@ -128,11 +128,12 @@ pub fn stage_extract(config: &Config, cell: &str, check: bool) -> Result<()> {
 pub fn stage_logic(config: &Config, cell: &str) -> Result<()> {
     check_cell(config, cell)?;
     let kit: Kit = read_json(&kit_path())?;
-    let logic = logic_of(config, &kit, cell)?;
+    let (logic, _) = logic_of(config, &kit, cell)?;
     write_json(&logic_path(cell), &logic)
 }
 
-fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<Logic> {
+/// the logic of a cell and the committed netlist it was read from
+fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
     let netlist = read_netlist(cell)?;
     let cdl_path = kit.pdk_root.join(&config.kit.pdk).join("libs.ref").join(&config.kit.library).join("cdl").join(format!("{}.cdl", config.kit.library));
     let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
@@ -150,7 +151,7 @@ fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<Logic> {
         let kind = device.model.strip_prefix(crate::netlist::MODEL_PREFIX).unwrap_or(&device.model);
         crate::kit::bin_of(&kit.bins, kind, device.l, device.w).with_context(|| format!("{cell} device {}", device.name))?;
     }
-    Ok(logic)
+    Ok((logic, netlist))
 }
 
 fn read_netlist(cell: &str) -> Result<Netlist> {
@@ -187,9 +188,9 @@ pub fn run(config: &Config, jobs: usize) -> Result<()> {
         } else {
             crate::extract::extract(&root, &config.kit.library, cell, &path)?;
         }
-        let logic = logic_of(config, &kit, cell)?;
+        let (logic, netlist) = logic_of(config, &kit, cell)?;
         write_json(&logic_path(cell), &logic)?;
-        cells.push((logic, read_netlist(cell)?));
+        cells.push((logic, netlist));
     }
 
     // base tables, every cell at once on one pool
@@ -544,37 +545,26 @@ impl Characteriser<'_> {
             rows.extend(grid(&slews, &load_middles));
             self.simulate(&rows, &mut store, &mut decks)?;
 
-            // worst departure at each candidate
-            let slew_errors: Vec<((f64, f64), f64)> = slew_middles
-                .iter()
-                .enumerate()
-                .map(|(interval, &middle)| {
-                    let error = loads
-                        .iter()
-                        .map(|&load| {
-                            let low = &store[&(key(slews[interval]), key(load))];
-                            let high = &store[&(key(slews[interval + 1]), key(load))];
-                            departure(&store[&(key(middle), key(load))], low, high, self.arc_tolerance)
-                        })
-                        .fold((0.0_f64, 0.0_f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
-                    (error, middle)
-                })
-                .collect();
-            let load_errors: Vec<((f64, f64), f64)> = load_middles
-                .iter()
-                .enumerate()
-                .map(|(interval, &middle)| {
-                    let error = slews
-                        .iter()
-                        .map(|&slew| {
-                            let low = &store[&(key(slew), key(loads[interval]))];
-                            let high = &store[&(key(slew), key(loads[interval + 1]))];
-                            departure(&store[&(key(slew), key(middle))], low, high, self.arc_tolerance)
-                        })
-                        .fold((0.0_f64, 0.0_f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
-                    (error, middle)
-                })
-                .collect();
+            // worst departure at each candidate, over every point of the other index
+            let worst = |middles: &[f64], along: &[f64], across: &[f64], at: &dyn Fn(f64, f64) -> (u64, u64)| -> Vec<((f64, f64), f64)> {
+                middles
+                    .iter()
+                    .enumerate()
+                    .map(|(interval, &middle)| {
+                        let error = across
+                            .iter()
+                            .map(|&other| {
+                                let low = &store[&at(along[interval], other)];
+                                let high = &store[&at(along[interval + 1], other)];
+                                departure(&store[&at(middle, other)], low, high, self.arc_tolerance)
+                            })
+                            .fold((0.0_f64, 0.0_f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
+                        (error, middle)
+                    })
+                    .collect()
+            };
+            let slew_errors = worst(&slew_middles, &slews, &loads, &|slew, load| (key(slew), key(load)));
+            let load_errors = worst(&load_middles, &loads, &slews, &|load, slew| (key(slew), key(load)));
 
             let added_slews = pick(slew_errors, tolerance, limit - slews.len().min(limit));
             let added_loads = pick(load_errors, tolerance, limit - loads.len().min(limit));
@@ -857,8 +847,7 @@ mod tests {
         fn fixture() -> Fixture {
             let config = Config::read(Some(Path::new("config/ci.toml"))).unwrap();
             let kit = crate::kit::read(&config).unwrap();
-            let netlist = read_netlist(CELL).unwrap();
-            let logic = logic_of(&config, &kit, CELL).unwrap();
+            let (logic, netlist) = logic_of(&config, &kit, CELL).unwrap();
             Fixture { config, kit, logic, netlist, folder: tempfile::tempdir().unwrap() }
         }
 
@@ -883,8 +872,7 @@ mod tests {
             let config = Config::read(Some(Path::new("config/vubias.toml"))).unwrap();
             let kit = crate::kit::read(&config).unwrap();
             let cell = "sky130_fd_sc_hd__nand3_2";
-            let netlist = read_netlist(cell).unwrap();
-            let logic = logic_of(&config, &kit, cell).unwrap();
+            let (logic, netlist) = logic_of(&config, &kit, cell).unwrap();
             let folder = tempfile::tempdir().unwrap();
             let runner = Runner::new(folder.path(), 2).unwrap();
             let mut lower = config.clone();
