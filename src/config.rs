@@ -1,4 +1,5 @@
-use std::path::{Path, PathBuf};
+use std::collections::HashSet;
+use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -40,49 +41,330 @@ pub struct BaseConfig {
     pub max_step_ps: f64,
 }
 
+/// accepted span of one numeric key, both ends included
+struct Range {
+    key: &'static str,
+    low: f64,
+    high: f64,
+    unit: &'static str,
+    value: fn(&Config) -> f64,
+}
+
+const RANGES: &[Range] = &[
+    Range { key: "base.refine_pct", low: 0.1, high: 50.0, unit: "%", value: |config| config.base.refine_pct },
+    Range {
+        key: "base.max_index_points",
+        low: 2.0,
+        high: 32.0,
+        unit: "",
+        value: |config| config.base.max_index_points as f64,
+    },
+    Range { key: "base.leakage_gmin", low: 1e-24, high: 1e-12, unit: "S", value: |config| config.base.leakage_gmin },
+    Range { key: "base.step_share", low: 0.001, high: 0.1, unit: "", value: |config| config.base.step_share },
+    Range { key: "base.min_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.min_step_ps },
+    Range { key: "base.max_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.max_step_ps },
+];
+
+impl Range {
+    fn check(&self, config: &Config) -> Result<()> {
+        let value = (self.value)(config);
+
+        // a NaN is outside every range because it compares false with both ends
+        if !(self.low..=self.high).contains(&value) {
+            let unit = if self.unit.is_empty() { String::new() } else { format!(" ({})", self.unit) };
+            bail!(
+                "{} = {} is outside its range {} to {}{unit}",
+                self.key,
+                show(value),
+                show(self.low),
+                show(self.high)
+            );
+        }
+        Ok(())
+    }
+}
+
+/// plain decimals, with exponent form for very small or large magnitudes
+fn show(value: f64) -> String {
+    let magnitude = value.abs();
+    if value.is_finite() && value != 0.0 && !(1e-3..1e16).contains(&magnitude) {
+        format!("{value:e}")
+    } else {
+        format!("{value}")
+    }
+}
+
+/// the first entry that occurs more than once
+fn repeated(names: &[String]) -> Option<&str> {
+    let mut seen = HashSet::new();
+    names.iter().find(|name| !seen.insert(name.as_str())).map(String::as_str)
+}
+
 impl Config {
     pub fn read(path: Option<&Path>) -> Result<Config> {
-        let text = match path {
-            Some(path) => std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?,
-            None => DEFAULT.to_string(),
-        };
-        let config: Config = toml::from_str(&text).context("configuration")?;
+        match path {
+            Some(path) => {
+                let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+                Config::parse(&text).with_context(|| format!("configuration {}", path.display()))
+            }
+            None => Config::parse(DEFAULT).context("built-in configuration"),
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Config> {
+        let config: Config = toml::from_str(text)?;
         config.check()?;
         Ok(config)
     }
 
     fn check(&self) -> Result<()> {
+        // name, part of the report folder
+        if self.name.is_empty() {
+            bail!("name is empty");
+        }
+        if !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '-' || c == '_') {
+            bail!("name \"{}\" may hold only letters, digits, '-' and '_'", self.name);
+        }
+
+        // kit
+        let kit = &self.kit;
+        for (key, value) in [
+            ("kit.pdk", &kit.pdk),
+            ("kit.library", &kit.library),
+            ("kit.corner", &kit.corner),
+            ("kit.liberty", &kit.liberty),
+        ] {
+            if value.is_empty() {
+                bail!("{key} is empty");
+            }
+            if value.chars().any(|c| c == '/' || c.is_whitespace()) {
+                bail!("{key} \"{value}\" must not contain '/' or whitespace");
+            }
+        }
+        if kit.devices.is_empty() {
+            bail!("kit.devices must name at least one device");
+        }
+        if let Some(device) = repeated(&kit.devices) {
+            bail!("device {device} is listed twice in kit.devices");
+        }
+
+        // cells
         if self.cells.is_empty() {
-            bail!("the configuration names no cell");
+            bail!("cells must name at least one cell");
         }
-        if self.base.max_index_points < 2 {
-            bail!("max_index_points must be at least 2");
+        let prefix = format!("{}__", kit.library);
+        for cell in &self.cells {
+            if !cell.starts_with(&prefix) {
+                bail!("cell \"{cell}\" must start with {prefix} (kit.library followed by __)");
+            }
         }
-        if !(self.base.min_step_ps > 0.0 && self.base.min_step_ps <= self.base.max_step_ps) {
-            bail!("min_step_ps must be positive and no larger than max_step_ps");
+        if let Some(cell) = repeated(&self.cells) {
+            bail!("cell {cell} is listed twice");
+        }
+
+        // numbers
+        for range in RANGES {
+            range.check(self)?;
+        }
+        if self.base.max_step_ps < self.base.min_step_ps {
+            bail!(
+                "base.max_step_ps ({}) must be at least base.min_step_ps ({})",
+                show(self.base.max_step_ps),
+                show(self.base.min_step_ps)
+            );
         }
         Ok(())
     }
-
-    /// the kit's root folder, from $PDK_ROOT
-    pub fn pdk_root(&self) -> Result<PathBuf> {
-        let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
-        let kit = Path::new(&root).join(&self.kit.pdk);
-        if !kit.is_dir() {
-            bail!("process kit {} not found under {root}", self.kit.pdk);
-        }
-        Ok(PathBuf::from(root))
-    }
 }
 
-/// a figure of [limits] in the specification's locked part, signoff/vubias.limits.toml
-pub fn spec_limit(name: &str) -> Result<f64> {
-    let path = Path::new("signoff/vubias.limits.toml");
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let limits: toml::Value = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
-    limits
-        .get("limits")
-        .and_then(|limits| limits.get(name))
-        .and_then(|value| value.as_float().or_else(|| value.as_integer().map(|number| number as f64)))
-        .with_context(|| format!("{} has no [limits] {name}", path.display()))
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CI: &str = include_str!("../config/ci.toml");
+
+    /// `text` with every line that starts with `start` replaced by `line`
+    fn edit(text: &str, start: &str, line: &str) -> String {
+        assert!(text.lines().any(|old| old.trim_start().starts_with(start)), "no line starts with {start}");
+        let lines: Vec<&str> =
+            text.lines().map(|old| if old.trim_start().starts_with(start) { line } else { old }).collect();
+        lines.join("\n")
+    }
+
+    /// config/ci.toml with the given keys set
+    fn ci_with(settings: &[(&str, &str)]) -> Result<Config> {
+        let mut text = CI.to_string();
+        for (key, value) in settings {
+            text = edit(&text, &format!("{key} ="), &format!("{key} = {value}"));
+        }
+        Config::parse(&text)
+    }
+
+    fn refusal(result: Result<Config>) -> String {
+        match result {
+            Ok(_) => panic!("accepted"),
+            Err(error) => format!("{error:#}"),
+        }
+    }
+
+    #[test]
+    fn committed_configurations_pass() {
+        for path in ["config/vubias.toml", "config/ci.toml"] {
+            Config::read(Some(Path::new(path))).unwrap();
+        }
+        Config::read(None).unwrap();
+        Config::parse(CI).unwrap();
+    }
+
+    struct Case {
+        key: &'static str,
+        /// range as the refusal prints it
+        range: &'static str,
+        refused: &'static [&'static str],
+        accepted: &'static [&'static str],
+        /// other keys set at the same time, to keep min_step_ps no larger than max_step_ps
+        alongside: &'static [(&'static str, &'static str)],
+    }
+
+    #[test]
+    fn numeric_ranges() {
+        let cases = [
+            Case {
+                key: "refine_pct",
+                range: "0.1 to 50 (%)",
+                refused: &["0.0999", "50.01", "-5", "0", "nan", "inf", "-inf"],
+                accepted: &["0.1", "50"],
+                alongside: &[],
+            },
+            Case {
+                key: "max_index_points",
+                range: "2 to 32",
+                refused: &["1", "33", "1000000000000"],
+                accepted: &["2", "32"],
+                alongside: &[],
+            },
+            Case {
+                key: "leakage_gmin",
+                range: "1e-24 to 1e-12 (S)",
+                refused: &["0.99e-24", "1.01e-12", "0", "nan", "inf", "-inf"],
+                accepted: &["1e-24", "1e-12"],
+                alongside: &[],
+            },
+            Case {
+                key: "step_share",
+                range: "0.001 to 0.1",
+                refused: &["0.000999", "0.1001", "0", "nan", "inf"],
+                accepted: &["0.001", "0.1"],
+                alongside: &[],
+            },
+            Case {
+                key: "min_step_ps",
+                range: "0.1 to 100 (ps)",
+                refused: &["0.0999", "100.01", "nan", "inf"],
+                accepted: &["0.1", "100"],
+                alongside: &[("max_step_ps", "100.0")],
+            },
+            Case {
+                key: "max_step_ps",
+                range: "0.1 to 100 (ps)",
+                refused: &["0.0999", "100.01", "nan", "inf"],
+                accepted: &["0.1", "100"],
+                alongside: &[("min_step_ps", "0.1")],
+            },
+        ];
+        for Case { key, range, refused, accepted, alongside } in cases {
+            for value in refused {
+                let mut settings = alongside.to_vec();
+                settings.push((key, value));
+                let message = refusal(ci_with(&settings));
+                assert!(message.contains(&format!("base.{key} = ")), "{key} = {value}: {message}");
+                assert!(message.contains(&format!("is outside its range {range}")), "{key} = {value}: {message}");
+            }
+            for value in accepted {
+                let mut settings = alongside.to_vec();
+                settings.push((key, value));
+                if let Err(error) = ci_with(&settings) {
+                    panic!("{key} = {value} refused: {error:#}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn refusal_text() {
+        let message = refusal(ci_with(&[("refine_pct", "nan")]));
+        assert_eq!(message, "base.refine_pct = NaN is outside its range 0.1 to 50 (%)");
+        let message = refusal(ci_with(&[("leakage_gmin", "inf")]));
+        assert_eq!(message, "base.leakage_gmin = inf is outside its range 1e-24 to 1e-12 (S)");
+        let message = refusal(ci_with(&[("max_index_points", "1000000000000")]));
+        assert_eq!(message, "base.max_index_points = 1000000000000 is outside its range 2 to 32");
+    }
+
+    #[test]
+    fn index_points_not_an_integer() {
+        for value in ["nan", "inf", "-1", "12.5", "1e12"] {
+            assert!(ci_with(&[("max_index_points", value)]).is_err(), "max_index_points = {value}");
+        }
+    }
+
+    #[test]
+    fn step_order() {
+        let message = refusal(ci_with(&[("min_step_ps", "3"), ("max_step_ps", "2")]));
+        assert_eq!(message, "base.max_step_ps (2) must be at least base.min_step_ps (3)");
+        ci_with(&[("min_step_ps", "3"), ("max_step_ps", "3")]).unwrap();
+    }
+
+    #[test]
+    fn cell_listed_twice() {
+        let text = edit(CI, "\"sky130_fd_sc_hd__buf_1\"", "    \"sky130_fd_sc_hd__nand2_1\",");
+        let message = refusal(Config::parse(&text));
+        assert_eq!(message, "cell sky130_fd_sc_hd__nand2_1 is listed twice");
+    }
+
+    #[test]
+    fn cell_without_library_prefix() {
+        for cell in ["sky130_fd_sc_hs__buf_1", "buf_1", "sky130_fd_sc_hd_buf_1"] {
+            let text = edit(CI, "\"sky130_fd_sc_hd__buf_1\"", &format!("    \"{cell}\","));
+            let message = refusal(Config::parse(&text));
+            assert!(message.contains(cell) && message.contains("sky130_fd_sc_hd__"), "{message}");
+        }
+        let message = refusal(ci_with(&[("library", "\"sky130_fd_sc_hs\"")]));
+        assert!(message.contains("sky130_fd_sc_hs__"), "{message}");
+    }
+
+    #[test]
+    fn empty_cell_list() {
+        let text = edit(CI, "\"sky130_fd_sc_hd__", "");
+        let message = refusal(Config::parse(&text));
+        assert!(message.contains("cells"), "{message}");
+    }
+
+    #[test]
+    fn devices() {
+        let message = refusal(ci_with(&[("devices", r#"["nfet_01v8", "pfet_01v8_hvt", "nfet_01v8"]"#)]));
+        assert!(message.contains("nfet_01v8") && message.contains("twice"), "{message}");
+        let message = refusal(ci_with(&[("devices", "[]")]));
+        assert!(message.contains("kit.devices"), "{message}");
+    }
+
+    #[test]
+    fn names() {
+        for name in ["", "ci run", "ci/x", "../ci", "ci.1", "cï"] {
+            let message = refusal(ci_with(&[("name", &format!("\"{name}\""))]));
+            assert!(message.starts_with("name "), "{name}: {message}");
+        }
+        for name in ["ci-2", "Ci_b", "7"] {
+            ci_with(&[("name", &format!("\"{name}\""))]).unwrap();
+        }
+    }
+
+    #[test]
+    fn kit_names() {
+        for key in ["pdk", "library", "corner", "liberty"] {
+            for value in ["", "sky130A/x", "sky 130A", "tt\t"] {
+                let message = refusal(ci_with(&[(key, &format!("\"{value}\""))]));
+                assert!(message.starts_with(&format!("kit.{key} ")), "{key} = {value:?}: {message}");
+            }
+        }
+    }
 }

@@ -1,20 +1,17 @@
-mod base;
 mod config;
-mod deck;
-mod extract;
-mod kit;
-mod library;
 mod liberty;
-mod logic;
-mod netlist;
-mod report;
+mod pipeline;
+mod plumbing;
 mod spice;
-mod table;
+mod stages;
 
 use std::path::PathBuf;
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
+
+use crate::plumbing::Project;
+use crate::stages::{base, extract, kit, liberty as library, logic, report};
 
 #[derive(Parser)]
 #[command(name = "vubias", about = "characterisation of gate-length-biased sky130_fd_sc_hd cells")]
@@ -57,15 +54,19 @@ enum Stage {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
-    let config = config::Config::read(cli.config.as_deref())?;
+    let project = Project::here(config::Config::read(cli.config.as_deref())?)?;
     let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     match cli.stage {
-        Stage::Kit => base::stage_kit(&config),
-        Stage::Extract { cell, check } => base::stage_extract(&config, &cell, check),
-        Stage::Logic { cell } => base::stage_logic(&config, &cell),
-        Stage::Base { cell } => base::stage_base(&config, &cell, jobs),
-        Stage::Liberty => library::stage(&config),
-        Stage::Report { signoff } => report::stage(&config, signoff.as_deref()),
-        Stage::Run => base::run(&config, jobs),
+        Stage::Kit => kit::run(&project).map(|_| ()),
+        Stage::Extract { cell, check: true } => extract::check(&project, &cell),
+        Stage::Extract { cell, check: false } => extract::extract(&project, &cell),
+        Stage::Logic { cell } => {
+            let kit = kit::load(&project)?;
+            logic::run(&project, &kit, &cell).map(|_| ())
+        }
+        Stage::Base { cell } => base::command(&project, &cell, jobs),
+        Stage::Liberty => library::command(&project),
+        Stage::Report { signoff } => report::command(&project, signoff.as_deref()),
+        Stage::Run => pipeline::run(&project, jobs),
     }
 }

@@ -1,4 +1,4 @@
-* vubias arc deck, {{cell}} at input slew {{slew}}
+* vubias {{deck}}, {{cell}} at input slew {{slew}}
 {{kit}}
 .temp {{temp}}
 .option {{options}}

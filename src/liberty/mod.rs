@@ -1,4 +1,6 @@
+pub mod function;
 pub mod parser;
+pub mod table;
 pub mod writer;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -29,7 +31,7 @@ pub struct Group {
 impl Value {
     /// a quoted list such as index_1 takes, "0.01, 0.02"
     pub fn numbers(numbers: &[f64]) -> Value {
-        let text: Vec<String> = numbers.iter().map(|number| writer::number(*number)).collect();
+        let text: Vec<String> = numbers.iter().map(|value| number(*value)).collect();
         Value::Str(text.join(", "))
     }
 
@@ -61,6 +63,17 @@ impl Value {
                 })
                 .collect(),
         }
+    }
+}
+
+/// the shortest text that reads back as the same f64
+pub fn number(number: f64) -> String {
+    assert!(number.is_finite(), "a Liberty number must be finite, not {number}");
+    let size = number.abs();
+    if size == 0.0 || (1e-5..1e16).contains(&size) {
+        format!("{number}")
+    } else {
+        format!("{number:e}")
     }
 }
 

@@ -304,4 +304,25 @@ mod tests {
         assert_eq!(parse(&written).unwrap(), library);
         assert_eq!(write(&parse(&written).unwrap()), written);
     }
+
+    #[test]
+    fn built_library_reads_back() {
+        let mut library = Group::new("library", vec!["built".into()]);
+        library.push_complex("technology", vec!["cmos".into()]).push_attr("nom_voltage", 1.8);
+        let cell = library.push_group(Group::new("cell", vec!["inv".into()]));
+        cell.push_attr("area", 3.7536);
+        let pin = cell.push_group(Group::new("pin", vec!["Y".into()]));
+        pin.push_attr("direction", Value::Word("output".into()));
+        let timing = pin.push_group(Group::new("timing", Vec::new()));
+        let table = timing.push_group(Group::new("cell_rise", vec!["del_1_2_2".into()]));
+        table.push_list("index_1", &[0.01, 1.5]).push_rows("values", &[vec![0.1, 1e-7], vec![-0.3, 0.1 + 0.2]]);
+
+        let text = write(&library);
+        assert!(text.contains("        pin (\"Y\") {\n            direction : output;\n"), "{text}");
+        assert!(text.contains("values(\"0.1, 1e-7\", \\\n"), "{text}");
+        let read = parse(&text).unwrap();
+        assert_eq!(read, library);
+        let rows = read.group("cell", "inv").unwrap().group("pin", "Y").unwrap().groups("timing").next().unwrap();
+        assert_eq!(rows.group("cell_rise", "del_1_2_2").unwrap().rows("values").unwrap()[1], [-0.3, 0.1 + 0.2]);
+    }
 }

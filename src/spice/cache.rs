@@ -30,11 +30,7 @@ impl Cache {
     /// `version` is the ngspice version line that every key includes
     pub fn new(folder: &Path, version: &str) -> Result<Cache> {
         fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        Ok(Cache {
-            folder: folder.to_path_buf(),
-            version: version.to_string(),
-            files: Mutex::new(HashMap::new()),
-        })
+        Ok(Cache { folder: folder.to_path_buf(), version: version.to_string(), files: Mutex::new(HashMap::new()) })
     }
 
     /// hex SHA-256 over the deck, the ngspice version and every file the deck includes;
@@ -88,7 +84,8 @@ impl Cache {
     pub fn store(&self, key: &str, measures: &Measures) -> Result<()> {
         let temporary = self.write_temporary(key, measures)?;
         let path = self.path(key);
-        fs::rename(&temporary, &path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
+        fs::rename(&temporary, &path)
+            .with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
     }
 
     pub(super) fn write_temporary(&self, key: &str, measures: &Measures) -> Result<PathBuf> {

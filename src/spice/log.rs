@@ -156,7 +156,8 @@ Note: Simulation executed from .control section
 ";
 
     const SINGULAR: &str = "Warning: singular matrix:  check node y";
-    const TIMESTEP: &str = "doAnalyses: TRAN:  Timestep too small; time = 1.0508e-09, timestep = 1.25e-24: trouble with node \"x\"";
+    const TIMESTEP: &str =
+        "doAnalyses: TRAN:  Timestep too small; time = 1.0508e-09, timestep = 1.25e-24: trouble with node \"x\"";
     const TIMESTEP_OP: &str = "Error: Transient op failed, timestep too small";
     const DYNAMIC_GMIN: &str = "Warning: Dynamic gmin stepping failed";
     const TRUE_GMIN: &str = "Warning: True gmin stepping failed";
@@ -310,16 +311,14 @@ Note: Simulation executed from .control section
 
     #[test]
     fn completed_stepping_passes() {
-        let log = with_line("Note: Starting true gmin stepping\nTrue gmin stepping completed\nSource stepping completed");
+        let log =
+            with_line("Note: Starting true gmin stepping\nTrue gmin stepping completed\nSource stepping completed");
         assert!(parse(&log, &names(&["d1"])).is_ok());
     }
 
     #[test]
     fn progress_line_with_carriage_returns() {
-        let log = GOOD.replace(
-            "d1  ",
-            " Reference value :  4.21136e-14\r Reference value :  8.50346e-14\rd1  ",
-        );
+        let log = GOOD.replace("d1  ", " Reference value :  4.21136e-14\r Reference value :  8.50346e-14\rd1  ");
         let measures = parse(&log, &names(&["d1"])).unwrap();
         assert_eq!(measures["d1"], 7.354337e-12);
     }

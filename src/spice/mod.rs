@@ -1,5 +1,7 @@
 pub mod cache;
+pub mod deck;
 pub mod log;
+pub mod netlist;
 pub mod runner;
 
 use std::collections::BTreeMap;

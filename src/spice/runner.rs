@@ -50,9 +50,7 @@ impl Runner {
     /// simulates every job, in order of the input, through the cache
     pub fn run(&self, jobs: &[Job], label: &str) -> Result<Vec<Measures>> {
         let bar = ProgressBar::new(jobs.len() as u64).with_message(label.to_string());
-        bar.set_style(
-            ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "),
-        );
+        bar.set_style(ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "));
 
         let results = self.pool.install(|| {
             jobs.par_iter()
@@ -136,12 +134,9 @@ fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Resul
 }
 
 /// the first line of `ngspice -v` naming the version
-fn version(program: &str) -> Result<String> {
-    let output = Command::new(program)
-        .arg("-v")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|error| spawn_error(program, error))?;
+pub fn version(program: &str) -> Result<String> {
+    let output =
+        Command::new(program).arg("-v").stdin(Stdio::null()).output().map_err(|error| spawn_error(program, error))?;
     let text = String::from_utf8_lossy(&output.stdout);
     text.lines()
         .find(|line| line.contains("ngspice-"))

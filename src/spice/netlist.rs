@@ -119,7 +119,8 @@ impl Netlist {
         let start = statements
             .iter()
             .position(|statement| {
-                is_card(&statement.text, ".subckt") && statement.text.split_whitespace().nth(1).is_some_and(|found| found == name)
+                is_card(&statement.text, ".subckt")
+                    && statement.text.split_whitespace().nth(1).is_some_and(|found| found == name)
             })
             .with_context(|| format!("no subcircuit {name} in the netlist"))?;
         Ok(subcircuit(&statements, start)?.0)
@@ -130,11 +131,8 @@ impl Netlist {
         let mut text = String::new();
         writeln!(text, ".subckt {name} {}", self.ports.join(" ")).unwrap();
         for device in &self.devices {
-            let instance = if device.name.starts_with(['X', 'x']) {
-                device.name.clone()
-            } else {
-                format!("X{}", device.name)
-            };
+            let instance =
+                if device.name.starts_with(['X', 'x']) { device.name.clone() } else { format!("X{}", device.name) };
             write!(
                 text,
                 "{instance} {} {} {} {} {} ad={} pd={} as={} ps={} w={} l={}",
@@ -157,15 +155,8 @@ impl Netlist {
             text.push('\n');
         }
         for capacitor in &self.capacitors {
-            writeln!(
-                text,
-                "{} {} {} {}f",
-                capacitor.name,
-                capacitor.a,
-                capacitor.b,
-                number(capacitor.farads * 1e15)
-            )
-            .unwrap();
+            writeln!(text, "{} {} {} {}f", capacitor.name, capacitor.a, capacitor.b, number(capacitor.farads * 1e15))
+                .unwrap();
         }
         text.push_str(".ends\n");
         text
@@ -185,7 +176,8 @@ pub fn parse_number(text: &str) -> Result<f64> {
         .char_indices()
         .find(|&(index, character)| {
             character.is_ascii_alphabetic()
-                && !(character == 'e' && lower[index + 1..].starts_with(|next: char| next.is_ascii_digit() || next == '-' || next == '+'))
+                && !(character == 'e'
+                    && lower[index + 1..].starts_with(|next: char| next.is_ascii_digit() || next == '-' || next == '+'))
         })
         .map(|(index, _)| index)
         .unwrap_or(lower.len());
@@ -220,9 +212,7 @@ pub fn parse_number(text: &str) -> Result<f64> {
     {
         bail!("{text} is not a number");
     }
-    format!("{digits}e{}", written + exponent)
-        .parse()
-        .with_context(|| format!("{text} is not a number"))
+    format!("{digits}e{}", written + exponent).parse().with_context(|| format!("{text} is not a number"))
 }
 
 fn is_card(text: &str, card: &str) -> bool {
@@ -247,20 +237,14 @@ fn statements(text: &str) -> Vec<Statement> {
                     last.text.push(' ');
                     last.text.push_str(rest.trim());
                 }
-                None => statements.push(Statement {
-                    line: index + 1,
-                    text: line.to_string(),
-                }),
+                None => statements.push(Statement { line: index + 1, text: line.to_string() }),
             }
             continue;
         }
         if line.starts_with('*') && !is_pininfo(line) {
             continue;
         }
-        statements.push(Statement {
-            line: index + 1,
-            text: line.to_string(),
-        });
+        statements.push(Statement { line: index + 1, text: line.to_string() });
     }
     statements
 }
@@ -276,10 +260,7 @@ fn outside(statement: &Statement) -> Result<()> {
 fn subcircuit(statements: &[Statement], start: usize) -> Result<(Netlist, usize)> {
     let head = &statements[start];
     let mut words = head.text.split_whitespace().skip(1);
-    let name = words
-        .next()
-        .with_context(|| format!("line {}: .subckt without a name", head.line))?
-        .to_string();
+    let name = words.next().with_context(|| format!("line {}: .subckt without a name", head.line))?.to_string();
     let mut ports = Vec::new();
     for word in words {
         if word.contains('=') {
@@ -287,13 +268,7 @@ fn subcircuit(statements: &[Statement], start: usize) -> Result<(Netlist, usize)
         }
         ports.push(word.to_string());
     }
-    let mut netlist = Netlist {
-        name,
-        ports,
-        devices: Vec::new(),
-        capacitors: Vec::new(),
-        directions: BTreeMap::new(),
-    };
+    let mut netlist = Netlist { name, ports, devices: Vec::new(), capacitors: Vec::new(), directions: BTreeMap::new() };
 
     for (index, statement) in statements.iter().enumerate().skip(start + 1) {
         let context = || format!("line {}: {}", statement.line, statement.text);
@@ -322,9 +297,7 @@ fn subcircuit(statements: &[Statement], start: usize) -> Result<(Netlist, usize)
 
 fn pininfo(netlist: &mut Netlist, text: &str) -> Result<()> {
     for entry in text.split_whitespace().skip(1) {
-        let (pin, direction) = entry
-            .split_once(':')
-            .with_context(|| format!("pin entry {entry} has no direction"))?;
+        let (pin, direction) = entry.split_once(':').with_context(|| format!("pin entry {entry} has no direction"))?;
         let direction = match direction.to_ascii_uppercase().as_str() {
             "I" => 'I',
             "O" => 'O',
@@ -348,7 +321,8 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
         bail!("a transistor needs drain, gate, source, bulk and a model before its parameters");
     }
     let model = words[5];
-    let polarity = Polarity::of_model(model).with_context(|| format!("unknown element: {model} is not a transistor model"))?;
+    let polarity =
+        Polarity::of_model(model).with_context(|| format!("unknown element: {model} is not a transistor model"))?;
 
     let mut values: BTreeMap<String, &str> = BTreeMap::new();
     for parameter in parameters {
@@ -368,7 +342,9 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
     }
     // an extracted device is written back with these parameters only, so another one would be lost
     if subcircuit_call {
-        if let Some(key) = values.keys().find(|key| !["w", "l", "ad", "as", "pd", "ps", "m", "mult"].contains(&key.as_str())) {
+        if let Some(key) =
+            values.keys().find(|key| !["w", "l", "ad", "as", "pd", "ps", "m", "mult"].contains(&key.as_str()))
+        {
             bail!("parameter {key} of an extracted transistor is not carried into the decks");
         }
     }
@@ -414,12 +390,7 @@ fn capacitor(text: &str) -> Result<Capacitor> {
     if farads < 0.0 {
         bail!("negative capacitance");
     }
-    Ok(Capacitor {
-        name: words[0].to_string(),
-        a: words[1].to_string(),
-        b: words[2].to_string(),
-        farads,
-    })
+    Ok(Capacitor { name: words[0].to_string(), a: words[1].to_string(), b: words[2].to_string(), farads })
 }
 
 #[cfg(test)]
@@ -456,10 +427,7 @@ mod tests {
         assert!((device.total_width() - 3.36).abs() < 1e-12);
         assert_eq!(netlist.directions["Y"], 'O');
 
-        assert!(Netlist::pick(text, "three")
-            .unwrap_err()
-            .to_string()
-            .contains("no subcircuit three"));
+        assert!(Netlist::pick(text, "three").unwrap_err().to_string().contains("no subcircuit three"));
         let error = format!("{:#}", Netlist::pick(text, "two").unwrap_err());
         assert!(error.contains("line 8") && error.contains("unknown element"), "{error}");
         assert!(Netlist::parse(text).unwrap_err().to_string().contains("2 subcircuits"));
@@ -480,10 +448,7 @@ mod tests {
             (EXTRACTED.replace("w=0.42", "w="), "garbled parameter"),
             (EXTRACTED.replace(" l=0.15\nX1", "\nX1"), "no l"),
             (EXTRACTED.replace("0.0123f", "0.0123f 7"), "line 6"),
-            (
-                EXTRACTED.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_po"),
-                "not a transistor model",
-            ),
+            (EXTRACTED.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_po"), "not a transistor model"),
             (EXTRACTED.replace("C1 A VNB 0", "R1 A VNB 10"), "unknown element"),
             (EXTRACTED.replace(".ends\n", ""), "has no .ends"),
             (EXTRACTED.replace("* title", "title without a star"), "outside a subcircuit"),

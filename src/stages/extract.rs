@@ -6,28 +6,29 @@ use std::time::{SystemTime, UNIX_EPOCH};
 
 use anyhow::{bail, Context, Result};
 
-use crate::netlist::Netlist;
+use crate::plumbing::Project;
+use crate::spice::netlist::Netlist;
 
-/// the process kit under $PDK_ROOT that holds sky130_fd_sc_hd and its Magic and netgen setup
-pub const PDK: &str = "sky130A";
+const MAGIC_SCRIPT: &str = include_str!("../../templates/extract.tcl");
+const LVS_SETUP: &str = include_str!("../../templates/lvs_setup.tcl");
 
-const MAGIC_SCRIPT: &str = include_str!("../templates/extract.tcl");
-const LVS_SETUP: &str = include_str!("../templates/lvs_setup.tcl");
-
-/// extracts one cell from the kit layout into `out`, checked by netgen against the kit CDL
-pub fn extract(pdk_root: &Path, library: &str, cell: &str, out: &Path) -> Result<()> {
-    let text = extracted(pdk_root, library, cell)?;
-    if let Some(parent) = out.parent().filter(|parent| !parent.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).with_context(|| format!("creating {}", parent.display()))?;
-    }
-    std::fs::write(out, text).with_context(|| format!("writing {}", out.display()))
+/// extracts one cell from the kit layout into its committed netlist, checked by netgen against the kit CDL
+pub fn extract(project: &Project, cell: &str) -> Result<()> {
+    project.check_cell(cell)?;
+    let config = &project.config.kit;
+    let text = extracted(&project.pdk_root()?, &config.pdk, &config.library, cell)?;
+    project.write_text(&project.netlist_path(cell), &text)
 }
 
 /// extracts the cell afresh and compares it with the committed netlist
-pub fn check(pdk_root: &Path, library: &str, cell: &str, committed: &Path) -> Result<()> {
-    let old = std::fs::read_to_string(committed).with_context(|| format!("reading {}", committed.display()))?;
-    let fresh = extracted(pdk_root, library, cell)?;
-    compare(&old, &fresh).with_context(|| format!("{} differs from a fresh extraction of {cell}", committed.display()))
+pub fn check(project: &Project, cell: &str) -> Result<()> {
+    project.check_cell(cell)?;
+    let committed = project.netlist_path(cell);
+    let shown = project.shown(&committed);
+    let old = std::fs::read_to_string(&committed).with_context(|| format!("reading {shown}"))?;
+    let config = &project.config.kit;
+    let fresh = extracted(&project.pdk_root()?, &config.pdk, &config.library, cell)?;
+    compare(&old, &fresh).with_context(|| format!("{shown} differs from a fresh extraction of {cell}"))
 }
 
 /// the kit files one extraction reads
@@ -39,13 +40,13 @@ struct KitFiles {
 }
 
 impl KitFiles {
-    fn new(pdk_root: &Path, library: &str, cell: &str) -> Result<KitFiles> {
-        let kit = pdk_root.join(PDK);
+    fn new(pdk_root: &Path, pdk: &str, library: &str, cell: &str) -> Result<KitFiles> {
+        let kit = pdk_root.join(pdk);
         let files = KitFiles {
             layout: kit.join("libs.ref").join(library).join("mag").join(format!("{cell}.mag")),
             cdl: kit.join("libs.ref").join(library).join("cdl").join(format!("{library}.cdl")),
-            magicrc: kit.join("libs.tech/magic").join(format!("{PDK}.magicrc")),
-            netgen_setup: kit.join("libs.tech/netgen").join(format!("{PDK}_setup.tcl")),
+            magicrc: kit.join("libs.tech/magic").join(format!("{pdk}.magicrc")),
+            netgen_setup: kit.join("libs.tech/netgen").join(format!("{pdk}_setup.tcl")),
         };
         for path in [&files.layout, &files.cdl, &files.magicrc, &files.netgen_setup] {
             if !path.is_file() {
@@ -64,10 +65,7 @@ struct Scratch {
 
 impl Scratch {
     fn new(cell: &str) -> Result<Scratch> {
-        let stamp = SystemTime::now()
-            .duration_since(UNIX_EPOCH)
-            .map(|time| time.as_nanos())
-            .unwrap_or(0);
+        let stamp = SystemTime::now().duration_since(UNIX_EPOCH).map(|time| time.as_nanos()).unwrap_or(0);
         let path = std::env::temp_dir().join(format!("vubias-extract-{cell}-{}-{stamp}", std::process::id()));
         std::fs::create_dir(&path).with_context(|| format!("creating {}", path.display()))?;
         Ok(Scratch { path, keep: false })
@@ -83,12 +81,13 @@ impl Drop for Scratch {
 }
 
 /// the written netlist of a cell: Magic extraction, kit port order, netgen comparison
-fn extracted(pdk_root: &Path, library: &str, cell: &str) -> Result<String> {
+fn extracted(pdk_root: &Path, pdk: &str, library: &str, cell: &str) -> Result<String> {
     let magic = locate("magic")?;
     let netgen = locate("netgen")?;
-    let files = KitFiles::new(pdk_root, library, cell)?;
+    let files = KitFiles::new(pdk_root, pdk, library, cell)?;
     let cdl_text = std::fs::read_to_string(&files.cdl).with_context(|| format!("reading {}", files.cdl.display()))?;
-    let schematic = Netlist::pick(&cdl_text, cell).with_context(|| format!("reading {cell} from {}", files.cdl.display()))?;
+    let schematic =
+        Netlist::pick(&cdl_text, cell).with_context(|| format!("reading {cell} from {}", files.cdl.display()))?;
 
     let mut scratch = Scratch::new(cell)?;
     let result = extract_in(&scratch.path, pdk_root, &files, cell, &schematic, &magic, &netgen);
@@ -115,7 +114,8 @@ fn extract_in(
         .replace("@FLAT@", &flat)
         .replace("@OUTPUT@", &raw.display().to_string());
     run_magic(folder, magic, pdk_root, &files.magicrc, &script)?;
-    let raw_text = std::fs::read_to_string(&raw).with_context(|| format!("Magic wrote no netlist {}; see magic.log", raw.display()))?;
+    let raw_text = std::fs::read_to_string(&raw)
+        .with_context(|| format!("Magic wrote no netlist {}; see magic.log", raw.display()))?;
     let mut layout = Netlist::parse(&raw_text).context("reading Magic's netlist")?;
     if layout.devices.is_empty() {
         bail!("Magic extracted no transistor from {}", files.layout.display());
@@ -177,7 +177,8 @@ fn lvs(folder: &Path, netgen: &Path, setup: &Path, cell: &str, layout: &str, sch
         .arg("setup.tcl")
         .arg("lvs.out");
     run(command, folder, "netgen")?;
-    let report = std::fs::read_to_string(folder.join("lvs.out")).context("netgen wrote no comparison lvs.out; see netgen.log")?;
+    let report = std::fs::read_to_string(folder.join("lvs.out"))
+        .context("netgen wrote no comparison lvs.out; see netgen.log")?;
     netgen_verdict(&report).with_context(|| format!("netgen compared the extracted {cell} with the kit CDL"))
 }
 
@@ -210,17 +211,9 @@ fn run(mut command: Command, folder: &Path, name: &str) -> Result<()> {
 }
 
 fn magic_version(magic: &Path) -> Result<String> {
-    let output = Command::new(magic)
-        .arg("--version")
-        .stdin(Stdio::null())
-        .output()
-        .context("asking Magic for its version")?;
-    let version = String::from_utf8_lossy(&output.stdout)
-        .lines()
-        .next()
-        .unwrap_or("")
-        .trim()
-        .to_string();
+    let output =
+        Command::new(magic).arg("--version").stdin(Stdio::null()).output().context("asking Magic for its version")?;
+    let version = String::from_utf8_lossy(&output.stdout).lines().next().unwrap_or("").trim().to_string();
     if !output.status.success() || version.is_empty() || !version.starts_with(|first: char| first.is_ascii_digit()) {
         bail!("magic --version gave no version");
     }
@@ -231,19 +224,13 @@ fn magic_version(magic: &Path) -> Result<String> {
 fn order_ports(layout: &mut Netlist, schematic: &Netlist) -> Result<()> {
     let mut renames: BTreeMap<String, String> = BTreeMap::new();
     for port in &schematic.ports {
-        let found: Vec<&String> = layout
-            .ports
-            .iter()
-            .filter(|candidate| candidate.eq_ignore_ascii_case(port))
-            .collect();
+        let found: Vec<&String> =
+            layout.ports.iter().filter(|candidate| candidate.eq_ignore_ascii_case(port)).collect();
         match found.as_slice() {
             [single] => {
                 renames.insert((*single).clone(), port.clone());
             }
-            [] => bail!(
-                "the layout has no port {port} of the kit CDL (layout ports: {})",
-                layout.ports.join(" ")
-            ),
+            [] => bail!("the layout has no port {port} of the kit CDL (layout ports: {})", layout.ports.join(" ")),
             _ => bail!("the layout has several ports spelled {port}"),
         }
     }
@@ -277,11 +264,9 @@ fn sort_capacitors(layout: &mut Netlist) {
             std::mem::swap(&mut capacitor.a, &mut capacitor.b);
         }
     }
-    layout.capacitors.sort_by(|one, other| {
-        (&one.a, &one.b)
-            .cmp(&(&other.a, &other.b))
-            .then(one.farads.total_cmp(&other.farads))
-    });
+    layout
+        .capacitors
+        .sort_by(|one, other| (&one.a, &one.b).cmp(&(&other.a, &other.b)).then(one.farads.total_cmp(&other.farads)));
     for (index, capacitor) in layout.capacitors.iter_mut().enumerate() {
         capacitor.name = format!("C{index}");
     }
@@ -315,7 +300,10 @@ fn netgen_verdict(report: &str) -> Result<()> {
     let details: Vec<&str> = report
         .lines()
         .filter(|line| {
-            line.contains("**Mismatch**") || line.contains("delta=") || line.contains("Property errors") || line.contains("do not match")
+            line.contains("**Mismatch**")
+                || line.contains("delta=")
+                || line.contains("Property errors")
+                || line.contains("do not match")
         })
         .take(12)
         .collect();
@@ -334,13 +322,7 @@ fn compare(committed: &str, fresh: &str) -> Result<()> {
     let old = Netlist::parse(committed).context("reading the committed netlist")?;
     let new = Netlist::parse(fresh)?;
     if old.name != new.name || old.ports != new.ports {
-        bail!(
-            "subcircuit: committed {} {}, fresh {} {}",
-            old.name,
-            old.ports.join(" "),
-            new.name,
-            new.ports.join(" ")
-        );
+        bail!("subcircuit: committed {} {}, fresh {} {}", old.name, old.ports.join(" "), new.name, new.ports.join(" "));
     }
     let old_lines: Vec<String> = old.to_spice(&old.name).lines().map(str::to_string).collect();
     let new_lines: Vec<String> = new.to_spice(&new.name).lines().map(str::to_string).collect();
@@ -366,9 +348,9 @@ mod tests {
 
     #[test]
     fn committed_netlist_matches_fresh_extraction() {
-        let cell = "sky130_fd_sc_hd__nand2_1";
-        let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/{cell}.spice"));
-        check(&pdk_root(), "sky130_fd_sc_hd", cell, &committed).unwrap();
+        let (_folder, project) = crate::plumbing::testing::project(&["sky130_fd_sc_hd__nand2_1"]);
+        check(&project, "sky130_fd_sc_hd__nand2_1").unwrap();
+        assert!(check(&project, "sky130_fd_sc_hd__a21oi_1").is_err());
     }
 
     #[test]
@@ -377,18 +359,12 @@ mod tests {
         assert!(error.contains("vubias-missing-magic not found on PATH"), "{error}");
         let error = format!(
             "{:#}",
-            extract(
-                &pdk_root(),
-                "sky130_fd_sc_hd",
-                "sky130_fd_sc_hd__nokit_1",
-                Path::new("unused.spice")
-            )
-            .unwrap_err()
+            extracted(&pdk_root(), "sky130A", "sky130_fd_sc_hd", "sky130_fd_sc_hd__nokit_1").unwrap_err()
         );
         assert!(error.contains("sky130_fd_sc_hd__nokit_1.mag not found"), "{error}");
         let error = format!(
             "{:#}",
-            KitFiles::new(Path::new("/nonexistent"), "sky130_fd_sc_hd", "sky130_fd_sc_hd__nand2_1")
+            KitFiles::new(Path::new("/nonexistent"), "sky130A", "sky130_fd_sc_hd", "sky130_fd_sc_hd__nand2_1")
                 .err()
                 .unwrap()
         );
@@ -398,24 +374,24 @@ mod tests {
     #[test]
     fn netgen_finds_a_size_change() {
         let cell = "sky130_fd_sc_hd__nand2_1";
-        let files = KitFiles::new(&pdk_root(), "sky130_fd_sc_hd", cell).unwrap();
-        let layout = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/{cell}.spice"))).unwrap();
+        let files = KitFiles::new(&pdk_root(), "sky130A", "sky130_fd_sc_hd", cell).unwrap();
+        let layout =
+            std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/{cell}.spice")))
+                .unwrap();
         let mut schematic = Netlist::pick(&std::fs::read_to_string(&files.cdl).unwrap(), cell).unwrap();
         let netgen = locate("netgen").unwrap();
 
         let scratch = Scratch::new(cell).unwrap();
         lvs(&scratch.path, &netgen, &files.netgen_setup, cell, &layout, &schematic).unwrap();
         schematic.devices[0].w = 0.9;
-        let error = format!(
-            "{:#}",
-            lvs(&scratch.path, &netgen, &files.netgen_setup, cell, &layout, &schematic).unwrap_err()
-        );
+        let error =
+            format!("{:#}", lvs(&scratch.path, &netgen, &files.netgen_setup, cell, &layout, &schematic).unwrap_err());
         assert!(error.contains("Property errors") && error.contains("delta="), "{error}");
     }
 
     #[test]
     fn magic_script_error() {
-        let files = KitFiles::new(&pdk_root(), "sky130_fd_sc_hd", "sky130_fd_sc_hd__buf_1").unwrap();
+        let files = KitFiles::new(&pdk_root(), "sky130A", "sky130_fd_sc_hd", "sky130_fd_sc_hd__buf_1").unwrap();
         let scratch = Scratch::new("script").unwrap();
         let script = format!("load {{{}}}\nnosuchcommand\nquit -noprompt\n", files.layout.display());
         let error = run_magic(&scratch.path, &locate("magic").unwrap(), &pdk_root(), &files.magicrc, &script)
@@ -459,14 +435,19 @@ mod tests {
 
     #[test]
     fn ports_follow_the_kit() {
-        let mut layout = Netlist::parse(&LAYOUT.replace(" A Y VPWR", " a Y VPWR").replace("Y A VGND", "Y a VGND")).unwrap();
-        let schematic = Netlist::parse(".subckt x VGND VNB VPB VPWR A Y\nMM0 Y A VGND VNB nfet_01v8 w=0.42 l=0.15\n.ends\n").unwrap();
+        let mut layout =
+            Netlist::parse(&LAYOUT.replace(" A Y VPWR", " a Y VPWR").replace("Y A VGND", "Y a VGND")).unwrap();
+        let schematic =
+            Netlist::parse(".subckt x VGND VNB VPB VPWR A Y\nMM0 Y A VGND VNB nfet_01v8 w=0.42 l=0.15\n.ends\n")
+                .unwrap();
         order_ports(&mut layout, &schematic).unwrap();
         assert_eq!(layout.ports, schematic.ports);
         assert_eq!(layout.devices[0].gate, "A");
         compare_counts(&layout, &schematic).unwrap();
 
-        let short = Netlist::parse(".subckt x VGND VNB VPB VPWR A B Y\nMM0 Y A VGND VNB nfet_01v8 w=0.42 l=0.15 m=2\n.ends\n").unwrap();
+        let short =
+            Netlist::parse(".subckt x VGND VNB VPB VPWR A B Y\nMM0 Y A VGND VNB nfet_01v8 w=0.42 l=0.15 m=2\n.ends\n")
+                .unwrap();
         let error = order_ports(&mut layout.clone(), &short).unwrap_err().to_string();
         assert!(error.contains("no port B"), "{error}");
         let error = compare_counts(&layout, &short).unwrap_err().to_string();

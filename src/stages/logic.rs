@@ -1,15 +1,43 @@
 use std::collections::{BTreeMap, BTreeSet};
+use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::netlist::{Device, Netlist, Polarity};
+use crate::liberty::function::Expression;
+use crate::plumbing::{Input, Project};
+use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
+use crate::stages::kit::{bin_of, Kit, PgPin, PgType};
 
-/// supply and bias ports, never signal pins
-pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
-const POWER: &str = "VPWR";
-const GROUND: &str = "VGND";
 const MAX_INPUTS: usize = 12;
+
+/// the supply and bias ports of a cell by their pg_type; the switch-level evaluation drives power and ground
+struct Rails<'a> {
+    power: &'a str,
+    ground: &'a str,
+    ports: Vec<&'a str>,
+}
+
+impl<'a> Rails<'a> {
+    fn of(pg_pins: &'a [PgPin]) -> Result<Rails<'a>> {
+        let one = |pg_type: PgType| -> Result<&'a str> {
+            let pins: Vec<&PgPin> = pg_pins.iter().filter(|pin| pin.pg_type == pg_type).collect();
+            match pins.as_slice() {
+                [pin] => Ok(pin.name.as_str()),
+                _ => bail!("{} pg_pins of pg_type {}, where one is needed", pins.len(), pg_type.liberty()),
+            }
+        };
+        Ok(Rails {
+            power: one(PgType::PrimaryPower)?,
+            ground: one(PgType::PrimaryGround)?,
+            ports: pg_pins.iter().map(|pin| pin.name.as_str()).collect(),
+        })
+    }
+
+    fn contains(&self, port: &str) -> bool {
+        self.ports.contains(&port)
+    }
+}
 
 /// fingers with equal type, gate and terminals, named after the CDL device they match
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -82,20 +110,67 @@ impl Logic {
         self.inputs
             .iter()
             .enumerate()
-            .map(|(index, name)| {
-                if state >> index & 1 == 1 {
-                    name.clone()
-                } else {
-                    format!("!{name}")
-                }
-            })
+            .map(|(index, name)| if state >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
             .collect::<Vec<_>>()
             .join("&")
     }
 }
 
+fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
+    let config = &project.config.kit;
+    let library = kit.pdk_root.join(&config.pdk).join("libs.ref").join(&config.library);
+    library.join("cdl").join(format!("{}.cdl", config.library))
+}
+
+fn inputs(project: &Project, kit: &Kit, cell: &str) -> Vec<Input> {
+    vec![Input::File(project.kit_path()), Input::File(project.netlist_path(cell)), Input::File(cdl_path(project, kit))]
+}
+
+pub fn read_netlist(project: &Project, cell: &str) -> Result<Netlist> {
+    let path = project.netlist_path(cell);
+    let shown = project.shown(&path);
+    let text =
+        std::fs::read_to_string(&path).with_context(|| format!("reading {shown} (run `vubias extract {cell}`)"))?;
+    Netlist::parse(&text).with_context(|| format!("parsing {shown}"))
+}
+
+/// the logic of a cell from its committed netlist, written to build/logic, and the netlist it was read from
+pub fn run(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
+    project.check_cell(cell)?;
+    let stamp = project.stamp(&inputs(project, kit, cell))?;
+    let netlist = read_netlist(project, cell)?;
+    let cdl_path = cdl_path(project, kit);
+    let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
+    let cdl = Netlist::pick(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
+    let kit_cell = kit.cell(cell)?;
+    let function = kit_cell
+        .pins
+        .iter()
+        .find_map(|pin| (pin.direction == "output").then(|| pin.function.clone()).flatten())
+        .with_context(|| format!("{cell} has no output function in the kit Liberty"))?;
+    let logic = analyse(&netlist, &cdl, &function, &kit_cell.pg_pins).with_context(|| format!("logic of {cell}"))?;
+
+    // every finger must sit inside one model bin of its device type
+    for device in &netlist.devices {
+        let kind = device.model.strip_prefix(MODEL_PREFIX).unwrap_or(&device.model);
+        bin_of(&kit.bins, kind, device.l, device.w).with_context(|| format!("{cell} device {}", device.name))?;
+    }
+
+    project.write_result(&project.logic_path(cell), stamp, &logic)?;
+    Ok((logic, netlist))
+}
+
+/// build/logic/CELL.json, which must have been made from the present netlist and kit reading
+pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
+    project.check_cell(cell)?;
+    let rerun = format!("vubias logic {cell}");
+    let logic: Logic = project.read_result(&project.logic_path(cell), &inputs(project, kit, cell), &rerun)?;
+    Ok((logic, read_netlist(project, cell)?))
+}
+
 /// switch-level function, arcs and logical devices of an extracted cell, checked against its kit CDL and kit Liberty function
-pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str) -> Result<Logic> {
+pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str, pg_pins: &[PgPin]) -> Result<Logic> {
+    let rails = Rails::of(pg_pins).with_context(|| format!("supplies of {}", cdl.name))?;
     let mut extracted_ports = netlist.ports.clone();
     let mut kit_ports = cdl.ports.clone();
     extracted_ports.sort();
@@ -108,28 +183,23 @@ pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str) -> Resu
             cdl.ports.join(" ")
         );
     }
-    let output = output_port(netlist, cdl)?;
-    let inputs: Vec<String> = cdl
-        .ports
-        .iter()
-        .filter(|port| !SUPPLIES.contains(&port.as_str()) && **port != output)
-        .cloned()
-        .collect();
+    let output = output_port(netlist, cdl, &rails)?;
+    let inputs: Vec<String> =
+        cdl.ports.iter().filter(|port| !rails.contains(port) && **port != output).cloned().collect();
     if inputs.len() > MAX_INPUTS {
         bail!("{} has {} inputs; at most {MAX_INPUTS} are enumerated", cdl.name, inputs.len());
     }
 
     // switch level
     let truth = (0..1usize << inputs.len())
-        .map(|state| evaluate(netlist, &inputs, &output, state))
+        .map(|state| evaluate(netlist, &rails, &inputs, &output, state))
         .collect::<Result<Vec<bool>>>()?;
 
     // kit function
     let kit = Expression::parse(liberty_function).with_context(|| format!("the kit function of {}", cdl.name))?;
     for (state, &value) in truth.iter().enumerate() {
-        let expected = kit
-            .evaluate_state(&inputs, state)
-            .with_context(|| format!("the kit function of {}", cdl.name))?;
+        let expected =
+            kit.evaluate_state(&inputs, state).with_context(|| format!("the kit function of {}", cdl.name))?;
         if expected != value {
             bail!(
                 "the kit function {output} = {liberty_function} gives {} at {} where the switch-level evaluation of {} gives {}",
@@ -144,15 +214,7 @@ pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str) -> Resu
     let function = sum_of_products(&inputs, &truth);
     let arcs = arcs(&inputs, &truth);
     let devices = logical_devices(netlist, cdl)?;
-    Ok(Logic {
-        cell: cdl.name.clone(),
-        inputs,
-        output,
-        truth,
-        function,
-        arcs,
-        devices,
-    })
+    Ok(Logic { cell: cdl.name.clone(), inputs, output, truth, function, arcs, devices })
 }
 
 /// `A1=0 A2=1 B1=0`
@@ -166,27 +228,20 @@ pub fn vector(inputs: &[String], state: usize) -> String {
 }
 
 /// the one signal port driven by channels, cross-checked with *.PININFO where the CDL has it
-fn output_port(netlist: &Netlist, cdl: &Netlist) -> Result<String> {
+fn output_port(netlist: &Netlist, cdl: &Netlist, rails: &Rails) -> Result<String> {
     let driven: BTreeSet<&String> = netlist
         .devices
         .iter()
         .flat_map(|device| [&device.drain, &device.source])
-        .filter(|net| netlist.ports.contains(net) && !SUPPLIES.contains(&net.as_str()))
+        .filter(|net| netlist.ports.contains(net) && !rails.contains(net))
         .collect();
-    let declared: Vec<&String> = cdl
-        .directions
-        .iter()
-        .filter(|(_, &direction)| direction == 'O')
-        .map(|(pin, _)| pin)
-        .collect();
+    let declared: Vec<&String> =
+        cdl.directions.iter().filter(|(_, &direction)| direction == 'O').map(|(pin, _)| pin).collect();
     match (declared.as_slice(), driven.len()) {
         ([output], _) if driven.contains(output) => Ok((*output).clone()),
         ([output], _) => bail!("{} declares output {output}, which no transistor drives", cdl.name),
         ([], 1) => Ok(driven.into_iter().next().unwrap().clone()),
-        ([], count) => bail!(
-            "{} has {count} signal ports on transistor channels; the output cannot be told",
-            cdl.name
-        ),
+        ([], count) => bail!("{} has {count} signal ports on transistor channels; the output cannot be told", cdl.name),
         (many, _) => bail!("{} declares {} outputs; one is supported", cdl.name, many.len()),
     }
 }
@@ -210,9 +265,9 @@ impl Level {
 }
 
 /// output value of one input vector; nodes settle over repeated passes so that later stages see their gates
-fn evaluate(netlist: &Netlist, inputs: &[String], output: &str, state: usize) -> Result<bool> {
+fn evaluate(netlist: &Netlist, rails: &Rails, inputs: &[String], output: &str, state: usize) -> Result<bool> {
     let mut levels: BTreeMap<&str, Level> = BTreeMap::new();
-    let mut sources: BTreeMap<&str, bool> = BTreeMap::from([(POWER, true), (GROUND, false)]);
+    let mut sources: BTreeMap<&str, bool> = BTreeMap::from([(rails.power, true), (rails.ground, false)]);
     for (index, input) in inputs.iter().enumerate() {
         sources.insert(input, state >> index & 1 == 1);
     }
@@ -238,15 +293,11 @@ fn evaluate(netlist: &Netlist, inputs: &[String], output: &str, state: usize) ->
             .filter(|device| level_of(&levels, &device.gate) == Some(device.polarity == Polarity::N))
             .collect();
         for device in &conducting {
-            if let (Some(&one), Some(&other)) = (sources.get(device.drain.as_str()), sources.get(device.source.as_str())) {
+            if let (Some(&one), Some(&other)) =
+                (sources.get(device.drain.as_str()), sources.get(device.source.as_str()))
+            {
                 if one != other {
-                    bail!(
-                        "{} shorts {} to {} at {}",
-                        device.name,
-                        device.drain,
-                        device.source,
-                        vector(inputs, state)
-                    );
+                    bail!("{} shorts {} to {} at {}", device.name, device.drain, device.source, vector(inputs, state));
                 }
             }
         }
@@ -278,21 +329,12 @@ fn evaluate(netlist: &Netlist, inputs: &[String], output: &str, state: usize) ->
         bail!("{net} of {} is driven both ways at {}", netlist.name, vector(inputs, state));
     }
     if let Some(device) = netlist.devices.iter().find(|device| level_of(&levels, &device.gate).is_none()) {
-        bail!(
-            "gate {} of {} is left floating at {}",
-            device.gate,
-            device.name,
-            vector(inputs, state)
-        );
+        bail!("gate {} of {} is left floating at {}", device.gate, device.name, vector(inputs, state));
     }
     match levels.get(output).copied() {
         Some(Level::One) => Ok(true),
         Some(Level::Zero) => Ok(false),
-        _ => bail!(
-            "output {output} of {} is driven neither way at {}",
-            netlist.name,
-            vector(inputs, state)
-        ),
+        _ => bail!("output {output} of {} is driven neither way at {}", netlist.name, vector(inputs, state)),
     }
 }
 
@@ -331,15 +373,7 @@ impl Term {
 
     /// negated literals sort ahead of plain ones, and absent inputs last, position by position
     fn order(self, count: usize) -> Vec<u8> {
-        (0..count)
-            .map(|index| {
-                if self.care >> index & 1 == 0 {
-                    2
-                } else {
-                    (self.value >> index & 1) as u8
-                }
-            })
-            .collect()
+        (0..count).map(|index| if self.care >> index & 1 == 0 { 2 } else { (self.value >> index & 1) as u8 }).collect()
     }
 
     fn text(self, inputs: &[String]) -> String {
@@ -347,13 +381,7 @@ impl Term {
             .iter()
             .enumerate()
             .filter(|(index, _)| self.care >> index & 1 == 1)
-            .map(|(index, name)| {
-                if self.value >> index & 1 == 1 {
-                    name.clone()
-                } else {
-                    format!("!{name}")
-                }
-            })
+            .map(|(index, name)| if self.value >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
             .collect();
         format!("({})", literals.join("&"))
     }
@@ -380,10 +408,7 @@ pub fn sum_of_products(inputs: &[String], truth: &[bool]) -> String {
             for &other in &terms[index + 1..] {
                 let difference = one.value ^ other.value;
                 if one.care == other.care && difference.count_ones() == 1 {
-                    next.insert(Term {
-                        care: one.care & !difference,
-                        value: one.value & !difference,
-                    });
+                    next.insert(Term { care: one.care & !difference, value: one.value & !difference });
                     merged.insert(one);
                     merged.insert(other);
                 }
@@ -431,15 +456,13 @@ fn arcs(inputs: &[String], truth: &[bool]) -> Vec<Arc> {
         for sense in [Sense::PositiveUnate, Sense::NegativeUnate] {
             let side_states: Vec<SideState> = sides
                 .iter()
-                .filter(|&&state| truth[state] != truth[state | bit] && (truth[state | bit] == (sense == Sense::PositiveUnate)))
+                .filter(|&&state| {
+                    truth[state] != truth[state | bit] && (truth[state | bit] == (sense == Sense::PositiveUnate))
+                })
                 .map(|&state| side_state(inputs, pin_index, state))
                 .collect();
             if !side_states.is_empty() {
-                arcs.push(Arc {
-                    pin: pin.clone(),
-                    sense,
-                    side_states,
-                });
+                arcs.push(Arc { pin: pin.clone(), sense, side_states });
             }
         }
     }
@@ -454,10 +477,7 @@ fn side_state(inputs: &[String], pin_index: usize, state: usize) -> SideState {
         values.insert(name.clone(), value);
         literals.push(if value { name.clone() } else { format!("!{name}") });
     }
-    SideState {
-        values,
-        when: literals.join("&"),
-    }
+    SideState { values, when: literals.join("&") }
 }
 
 /// fingers with equal polarity, gate and channel nets
@@ -480,10 +500,9 @@ fn groups(netlist: &Netlist) -> Result<Vec<Group>> {
     for device in &netlist.devices {
         let mut terminals = [device.drain.clone(), device.source.clone()];
         terminals.sort();
-        match groups
-            .iter_mut()
-            .find(|group| group.polarity == device.polarity && group.gate == device.gate && group.terminals == terminals)
-        {
+        match groups.iter_mut().find(|group| {
+            group.polarity == device.polarity && group.gate == device.gate && group.terminals == terminals
+        }) {
             Some(group) => {
                 if group.model != device.model || group.l != device.l {
                     bail!(
@@ -636,9 +655,8 @@ fn assign(
     kit: &[Group],
 ) -> bool {
     let consistent = extracted.iter().all(|group| {
-        let mapped = [&group.gate, &group.terminals[0], &group.terminals[1]]
-            .iter()
-            .all(|net| mapping.contains_key(*net));
+        let mapped =
+            [&group.gate, &group.terminals[0], &group.terminals[1]].iter().all(|net| mapping.contains_key(*net));
         !mapped || matching(group, mapping, kit).is_some()
     });
     if !consistent {
@@ -662,179 +680,6 @@ fn assign(
     false
 }
 
-#[derive(Clone, Debug, PartialEq)]
-enum Token {
-    Name(String),
-    Constant(bool),
-    Not,
-    Prime,
-    And,
-    Or,
-    Xor,
-    Open,
-    Close,
-}
-
-/// a Liberty function: `!` and postfix `'` bind first, then `^`, then `&`, `*` or a space, then `|` or `+`
-#[derive(Clone, Debug, PartialEq)]
-pub enum Expression {
-    Constant(bool),
-    Variable(String),
-    Not(Box<Expression>),
-    And(Box<Expression>, Box<Expression>),
-    Or(Box<Expression>, Box<Expression>),
-    Xor(Box<Expression>, Box<Expression>),
-}
-
-impl Expression {
-    pub fn parse(text: &str) -> Result<Expression> {
-        let tokens = tokens(text)?;
-        if tokens.is_empty() {
-            bail!("the function is empty");
-        }
-        let mut parser = Parser {
-            tokens: &tokens,
-            position: 0,
-            text,
-        };
-        let expression = parser.or()?;
-        if parser.position != tokens.len() {
-            bail!(
-                "function {text}: unexpected {:?} after a complete expression",
-                tokens[parser.position]
-            );
-        }
-        Ok(expression)
-    }
-
-    pub fn evaluate(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<bool> {
-        Ok(match self {
-            Expression::Constant(constant) => *constant,
-            Expression::Variable(name) => value(name).with_context(|| format!("the function names {name}, which is not an input"))?,
-            Expression::Not(inner) => !inner.evaluate(value)?,
-            Expression::And(left, right) => left.evaluate(value)? & right.evaluate(value)?,
-            Expression::Or(left, right) => left.evaluate(value)? | right.evaluate(value)?,
-            Expression::Xor(left, right) => left.evaluate(value)? ^ right.evaluate(value)?,
-        })
-    }
-
-    /// the value at a state whose bit i is inputs[i]
-    pub fn evaluate_state(&self, inputs: &[String], state: usize) -> Result<bool> {
-        self.evaluate(&|name| inputs.iter().position(|input| input == name).map(|index| state >> index & 1 == 1))
-    }
-}
-
-fn tokens(text: &str) -> Result<Vec<Token>> {
-    let characters: Vec<char> = text.chars().collect();
-    let mut tokens = Vec::new();
-    let mut index = 0;
-    while index < characters.len() {
-        let character = characters[index];
-        let token = match character {
-            _ if character.is_whitespace() => {
-                index += 1;
-                continue;
-            }
-            '!' => Token::Not,
-            '\'' => Token::Prime,
-            '&' | '*' => Token::And,
-            '|' | '+' => Token::Or,
-            '^' => Token::Xor,
-            '(' => Token::Open,
-            ')' => Token::Close,
-            '0' => Token::Constant(false),
-            '1' => Token::Constant(true),
-            _ if character.is_ascii_alphabetic() || character == '_' => {
-                let start = index;
-                while index < characters.len() && (characters[index].is_ascii_alphanumeric() || characters[index] == '_') {
-                    index += 1;
-                }
-                tokens.push(Token::Name(characters[start..index].iter().collect()));
-                continue;
-            }
-            _ => bail!("function {text}: unexpected character {character:?} at {}", index + 1),
-        };
-        tokens.push(token);
-        index += 1;
-    }
-    Ok(tokens)
-}
-
-struct Parser<'a> {
-    tokens: &'a [Token],
-    position: usize,
-    text: &'a str,
-}
-
-impl Parser<'_> {
-    fn peek(&self) -> Option<&Token> {
-        self.tokens.get(self.position)
-    }
-
-    fn or(&mut self) -> Result<Expression> {
-        let mut left = self.and()?;
-        while self.peek() == Some(&Token::Or) {
-            self.position += 1;
-            left = Expression::Or(Box::new(left), Box::new(self.and()?));
-        }
-        Ok(left)
-    }
-
-    /// a space between two operands is an and
-    fn and(&mut self) -> Result<Expression> {
-        let mut left = self.xor()?;
-        loop {
-            match self.peek() {
-                Some(Token::And) => self.position += 1,
-                Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open) => {}
-                _ => return Ok(left),
-            }
-            left = Expression::And(Box::new(left), Box::new(self.xor()?));
-        }
-    }
-
-    fn xor(&mut self) -> Result<Expression> {
-        let mut left = self.unary()?;
-        while self.peek() == Some(&Token::Xor) {
-            self.position += 1;
-            left = Expression::Xor(Box::new(left), Box::new(self.unary()?));
-        }
-        Ok(left)
-    }
-
-    fn unary(&mut self) -> Result<Expression> {
-        if self.peek() == Some(&Token::Not) {
-            self.position += 1;
-            return Ok(Expression::Not(Box::new(self.unary()?)));
-        }
-        let mut operand = self.primary()?;
-        while self.peek() == Some(&Token::Prime) {
-            self.position += 1;
-            operand = Expression::Not(Box::new(operand));
-        }
-        Ok(operand)
-    }
-
-    fn primary(&mut self) -> Result<Expression> {
-        let token = self.peek().cloned();
-        self.position += 1;
-        match token {
-            Some(Token::Name(name)) => Ok(Expression::Variable(name)),
-            Some(Token::Constant(value)) => Ok(Expression::Constant(value)),
-            Some(Token::Open) => {
-                let inner = self.or()?;
-                if self.peek() != Some(&Token::Close) {
-                    bail!("function {}: a parenthesis is not closed", self.text);
-                }
-                self.position += 1;
-                Ok(inner)
-            }
-            Some(other) => bail!("function {}: unexpected {other:?} where an operand belongs", self.text),
-            None => bail!("function {}: an operand is missing at the end", self.text),
-        }
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use std::path::{Path, PathBuf};
@@ -845,7 +690,7 @@ mod tests {
 
     fn kit_folder() -> PathBuf {
         Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT is set for the kit tests"))
-            .join(crate::extract::PDK)
+            .join("sky130A")
             .join("libs.ref")
             .join(LIBRARY)
     }
@@ -856,11 +701,7 @@ mod tests {
     }
 
     fn kit_cdl(cell: &str) -> Netlist {
-        Netlist::pick(
-            &std::fs::read_to_string(kit_folder().join(format!("cdl/{LIBRARY}.cdl"))).unwrap(),
-            cell,
-        )
-        .unwrap()
+        Netlist::pick(&std::fs::read_to_string(kit_folder().join(format!("cdl/{LIBRARY}.cdl"))).unwrap(), cell).unwrap()
     }
 
     /// the function string of the cell's output pin in the kit tt Liberty
@@ -871,6 +712,18 @@ mod tests {
         let rest = &text[start..];
         let attribute = rest.find("function : \"").expect("a function attribute") + "function : \"".len();
         rest[attribute..attribute + rest[attribute..].find('"').unwrap()].to_string()
+    }
+
+    fn pg_pins() -> Vec<PgPin> {
+        [
+            ("VGND", PgType::PrimaryGround),
+            ("VNB", PgType::Pwell),
+            ("VPB", PgType::Nwell),
+            ("VPWR", PgType::PrimaryPower),
+        ]
+        .into_iter()
+        .map(|(name, pg_type)| PgPin { name: name.into(), pg_type, voltage_name: name.into(), related_bias_pin: None })
+        .collect()
     }
 
     fn inverter(extra: &str) -> Netlist {
@@ -885,7 +738,7 @@ mod tests {
         let cell = "sky130_fd_sc_hd__a21oi_1";
         let netlist = committed(cell);
         assert_eq!(netlist.devices.len(), 6);
-        let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell)).unwrap();
+        let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell), &pg_pins()).unwrap();
 
         assert_eq!(logic.inputs, ["A1", "A2", "B1"]);
         assert_eq!(logic.output, "Y");
@@ -900,13 +753,7 @@ mod tests {
         let summary: Vec<(&str, Sense, Vec<&str>)> = logic
             .arcs
             .iter()
-            .map(|arc| {
-                (
-                    arc.pin.as_str(),
-                    arc.sense,
-                    arc.side_states.iter().map(|side| side.when.as_str()).collect(),
-                )
-            })
+            .map(|arc| (arc.pin.as_str(), arc.sense, arc.side_states.iter().map(|side| side.when.as_str()).collect()))
             .collect();
         assert_eq!(
             summary,
@@ -929,25 +776,22 @@ mod tests {
     #[test]
     fn dropped_term_is_found() {
         let cell = "sky130_fd_sc_hd__a21oi_1";
-        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1)").unwrap_err().to_string();
+        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1)", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("gives 0 at A1=1 A2=0 B1=0") && error.contains("gives 1"), "{error}");
-        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1) | (!A2&!B1) | (A1&A2&B1)")
+        let error = analyse(&committed(cell), &kit_cdl(cell), "(!A1&!B1) | (!A2&!B1) | (A1&A2&B1)", &pg_pins())
             .unwrap_err()
             .to_string();
         assert!(error.contains("gives 1 at A1=1 A2=1 B1=1"), "{error}");
-        let error = format!("{:#}", analyse(&committed(cell), &kit_cdl(cell), "(!A1&!C1)").unwrap_err());
+        let error = format!("{:#}", analyse(&committed(cell), &kit_cdl(cell), "(!A1&!C1)", &pg_pins()).unwrap_err());
         assert!(error.contains("C1, which is not an input"), "{error}");
     }
 
     #[test]
     fn clkinv_8_fingers_merge() {
         let cell = "sky130_fd_sc_hd__clkinv_8";
-        let logic = analyse(&committed(cell), &kit_cdl(cell), &kit_function(cell)).unwrap();
-        let shapes: Vec<(&str, usize, f64)> = logic
-            .devices
-            .iter()
-            .map(|device| (device.name.as_str(), device.fingers.len(), device.w))
-            .collect();
+        let logic = analyse(&committed(cell), &kit_cdl(cell), &kit_function(cell), &pg_pins()).unwrap();
+        let shapes: Vec<(&str, usize, f64)> =
+            logic.devices.iter().map(|device| (device.name.as_str(), device.fingers.len(), device.w)).collect();
         assert_eq!(shapes.len(), 2);
         assert_eq!((shapes[0].0, shapes[0].1), ("MMIN0", 8));
         assert!((shapes[0].2 - 3.36).abs() < 1e-9);
@@ -959,7 +803,7 @@ mod tests {
         let config = crate::config::Config::read(None).unwrap();
         for cell in &config.cells {
             let netlist = committed(cell);
-            let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell)).unwrap();
+            let logic = analyse(&netlist, &kit_cdl(cell), &kit_function(cell), &pg_pins()).unwrap();
             let sides: Vec<String> = logic
                 .arcs
                 .iter()
@@ -988,25 +832,25 @@ mod tests {
     fn switch_level_faults() {
         let good = inverter("");
         let cdl = good.clone();
-        let logic = analyse(&good, &cdl, "!A").unwrap();
+        let logic = analyse(&good, &cdl, "!A", &pg_pins()).unwrap();
         assert_eq!(logic.truth, [true, false]);
         assert_eq!(logic.arcs[0].side_states[0].when, "");
 
         let fight = inverter("MK Y VPWR VGND VNB nfet_01v8 w=0.42 l=0.15\n");
-        let error = analyse(&fight, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&fight, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("Y of inv is driven both ways at A=0"), "{error}");
 
         let mut open = good.clone();
         open.devices.remove(1);
-        let error = analyse(&open, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&open, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("driven neither way at A=0"), "{error}");
 
         let short = inverter("MK VPWR A VGND VNB nfet_01v8 w=0.42 l=0.15\n");
-        let error = analyse(&short, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&short, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("MK shorts VPWR to VGND at A=1"), "{error}");
 
         let floating = inverter("MF Z Q VGND VNB nfet_01v8 w=0.42 l=0.15\n");
-        let error = analyse(&floating, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&floating, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("gate Q of MF is left floating"), "{error}");
     }
 
@@ -1015,27 +859,27 @@ mod tests {
         let cdl = inverter("");
         let mut wider = cdl.clone();
         wider.devices[0].w = 0.65 * (1.0 + 1e-6);
-        let error = analyse(&wider, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&wider, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("extracted MN") && error.contains("matches no device"), "{error}");
-        let error = analyse(&cdl, &wider, "!A").unwrap_err().to_string();
+        let error = analyse(&cdl, &wider, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("extracted MN") && error.contains("matches no device"), "{error}");
         let mut close = cdl.clone();
         close.devices[0].w = 0.65 * (1.0 + 1e-10);
-        analyse(&close, &cdl, "!A").unwrap();
+        analyse(&close, &cdl, "!A", &pg_pins()).unwrap();
 
         let mut standard = cdl.clone();
         standard.devices[1].model = "sky130_fd_pr__pfet_01v8".to_string();
-        let error = analyse(&standard, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&standard, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("extracted MP (sky130_fd_pr__pfet_01v8 gate A"), "{error}");
 
         let extra = inverter("MX Y A VGND VNB nfet_01v8 w=0.65 l=0.15\n");
-        let error = analyse(&extra, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&extra, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("matches no device"), "{error}");
 
         let mut moved = cdl.clone();
         moved.devices[0].gate = "Y".to_string();
         moved.devices[0].drain = "A".to_string();
-        assert!(analyse(&moved, &cdl, "!A").is_err());
+        assert!(analyse(&moved, &cdl, "!A", &pg_pins()).is_err());
     }
 
     #[test]
@@ -1043,12 +887,12 @@ mod tests {
         let cdl = inverter("");
         let mut missing = cdl.clone();
         missing.ports.retain(|port| port != "VPB");
-        let error = analyse(&missing, &cdl, "!A").unwrap_err().to_string();
+        let error = analyse(&missing, &cdl, "!A", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("differ from the kit CDL"), "{error}");
 
         let mut undeclared = cdl.clone();
         undeclared.directions.clear();
-        assert_eq!(analyse(&cdl, &undeclared, "!A").unwrap().output, "Y");
+        assert_eq!(analyse(&cdl, &undeclared, "!A", &pg_pins()).unwrap().output, "Y");
 
         let names: Vec<String> = (0..=MAX_INPUTS).map(|index| format!("I{index}")).collect();
         let wide = Netlist::parse(&format!(
@@ -1056,49 +900,8 @@ mod tests {
             names.join(" ")
         ))
         .unwrap();
-        let error = analyse(&wide, &wide, "!I0").unwrap_err().to_string();
+        let error = analyse(&wide, &wide, "!I0", &pg_pins()).unwrap_err().to_string();
         assert!(error.contains("13 inputs"), "{error}");
-    }
-
-    #[test]
-    fn liberty_functions() {
-        let inputs: Vec<String> = ["A", "B", "C"].iter().map(|name| name.to_string()).collect();
-        let table = |text: &str| -> Vec<bool> {
-            let expression = Expression::parse(text).unwrap();
-            (0..8).map(|state| expression.evaluate_state(&inputs, state).unwrap()).collect()
-        };
-        let reference = |rule: fn(bool, bool, bool) -> bool| -> Vec<bool> {
-            (0..8).map(|state| rule(state & 1 == 1, state & 2 == 2, state & 4 == 4)).collect()
-        };
-
-        assert_eq!(table("!A"), reference(|a, _, _| !a));
-        assert_eq!(table("A'"), reference(|a, _, _| !a));
-        assert_eq!(table("(A&B)'"), reference(|a, b, _| !(a && b)));
-        assert_eq!(table("A&B"), reference(|a, b, _| a && b));
-        assert_eq!(table("A*B"), reference(|a, b, _| a && b));
-        assert_eq!(table("A B"), reference(|a, b, _| a && b));
-        assert_eq!(table("A|B"), reference(|a, b, _| a || b));
-        assert_eq!(table("A+B"), reference(|a, b, _| a || b));
-        assert_eq!(table("A^B"), reference(|a, b, _| a ^ b));
-        assert_eq!(table("1"), reference(|_, _, _| true));
-        assert_eq!(table("A&0"), reference(|_, _, _| false));
-        assert_eq!(table("A|B&C"), reference(|a, b, c| a || (b && c)));
-        assert_eq!(table("A&B^C"), reference(|a, b, c| a && (b ^ c)));
-        assert_eq!(table("(A|B)&C"), reference(|a, b, c| (a || b) && c));
-        assert_eq!(table("!A^B"), reference(|a, b, _| !a ^ b));
-        assert_eq!(table("A !B + C'"), reference(|a, b, c| (a && !b) || !c));
-
-        for (text, expected) in [
-            ("", "empty"),
-            ("(A&B", "not closed"),
-            ("A&", "missing at the end"),
-            ("A)", "unexpected Close"),
-            ("A % B", "unexpected character"),
-            ("A&|B", "unexpected Or"),
-        ] {
-            let error = Expression::parse(text).unwrap_err().to_string();
-            assert!(error.contains(expected), "{text}: {error}");
-        }
     }
 
     #[test]
@@ -1119,9 +922,6 @@ mod tests {
         assert_eq!((again.devices.len(), again.capacitors.len()), (6, 40));
         assert_eq!(again.devices, netlist.devices);
         assert_eq!(again.capacitors, netlist.capacitors);
-        assert!(again
-            .devices
-            .iter()
-            .all(|device| device.model.starts_with(crate::netlist::MODEL_PREFIX)));
+        assert!(again.devices.iter().all(|device| device.model.starts_with(MODEL_PREFIX)));
     }
 }

@@ -1,29 +1,25 @@
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::config::Config;
-use crate::deck::{self, seconds};
-use crate::kit::{Kit, KitCell};
-use crate::logic::{Logic, Sense};
-use crate::netlist::Netlist;
+use crate::config::BaseConfig;
+use crate::liberty::table::{DelayTables, Measure, Table, TableKind};
+use crate::plumbing::{Input, Limits, Project};
+use crate::spice::deck::{self, seconds};
+use crate::spice::netlist::Netlist;
 use crate::spice::runner::Runner;
 use crate::spice::{Job, Measures};
-use crate::table::Table;
-
-pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+use crate::stages::kit::{Header, Kit, KitCell, PgPin, PgType};
+use crate::stages::logic::{self, Logic, Sense};
 
 /// the four tables of one arc in one side state; times in ns
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct SideTables {
     pub when: String,
     pub values: BTreeMap<String, bool>,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
+    #[serde(flatten)]
+    pub tables: DelayTables<Table>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -31,6 +27,30 @@ pub struct ArcTables {
     pub pin: String,
     pub sense: Sense,
     pub side_states: Vec<SideTables>,
+}
+
+impl ArcTables {
+    /// the slowest side state at every point, for each of the four tables
+    pub fn slowest(&self) -> Result<DelayTables<Table>> {
+        let Some(first) = self.side_states.first() else {
+            bail!("arc {} has no side state", self.pin);
+        };
+        let mut tables = first.tables.clone();
+        for side in &self.side_states[1..] {
+            for kind in TableKind::ALL {
+                let (table, other) = (tables.get_mut(kind), side.tables.get(kind));
+                if table.index_1 != other.index_1 || table.index_2 != other.index_2 {
+                    bail!("side states of arc {} have different grids", self.pin);
+                }
+                for (row, other_row) in table.values.iter_mut().zip(&other.values) {
+                    for (value, other_value) in row.iter_mut().zip(other_row) {
+                        *value = value.max(*other_value);
+                    }
+                }
+            }
+        }
+        Ok(tables)
+    }
 }
 
 /// currents in A delivered by each source into the cell, power in nW
@@ -63,168 +83,46 @@ pub struct Base {
 }
 
 impl Base {
-    pub fn load(path: &Path) -> Result<Base> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    pub fn mean_leakage(&self) -> f64 {
+        self.leakage.iter().map(|state| state.power).sum::<f64>() / self.leakage.len() as f64
     }
 }
 
-pub fn build_dir() -> PathBuf {
-    PathBuf::from("build")
+fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+    vec![
+        Input::File(project.kit_path()),
+        Input::File(project.netlist_path(cell)),
+        Input::File(project.logic_path(cell)),
+        Input::Config("base"),
+        Input::Limit("arc_error_pct"),
+        Input::Limit("arc_error_ps"),
+        Input::Ngspice,
+    ]
 }
 
-pub fn netlist_path(cell: &str) -> PathBuf {
-    PathBuf::from("tests/cases").join(format!("{cell}.spice"))
+/// the base tables of one cell, written to build/base
+pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
+    let stamp = project.stamp(&inputs(project, &logic.cell))?;
+    let base = characterise(&project.config.base, &project.limits, kit, logic, netlist, runner)?;
+    project.write_result(&project.base_path(&logic.cell), stamp, &base)?;
+    Ok(base)
 }
 
-pub fn logic_path(cell: &str) -> PathBuf {
-    build_dir().join("logic").join(format!("{cell}.json"))
+/// build/base/CELL.json, after the kit reading and the logic it was made from have been checked
+pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist, Base)> {
+    let (logic, netlist) = logic::load(project, kit, cell)?;
+    let base = project.read_result(&project.base_path(cell), &inputs(project, cell), &format!("vubias base {cell}"))?;
+    Ok((logic, netlist, base))
 }
 
-pub fn base_path(cell: &str) -> PathBuf {
-    build_dir().join("base").join(format!("{cell}.json"))
-}
-
-pub fn kit_path() -> PathBuf {
-    build_dir().join("kit.json")
-}
-
-pub fn write_json<T: Serialize>(path: &Path, value: &T) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    let temporary = path.with_extension("json.tmp");
-    std::fs::write(&temporary, serde_json::to_string_pretty(value)?)?;
-    std::fs::rename(&temporary, path).with_context(|| format!("writing {}", path.display()))
-}
-
-fn read_json<T: for<'a> Deserialize<'a>>(path: &Path) -> Result<T> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {} (run the stage before)", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
-}
-
-fn check_cell(config: &Config, cell: &str) -> Result<()> {
-    if !config.cells.iter().any(|name| name == cell) {
-        bail!("{cell} is not a cell of configuration {}", config.name);
-    }
+/// `vubias base CELL`
+pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
+    project.check_cell(cell)?;
+    let kit = crate::stages::kit::load(project)?;
+    let (logic, netlist) = logic::load(project, &kit, cell)?;
+    let runner = Runner::new(&project.build(), jobs)?;
+    run(project, &kit, &logic, &netlist, &runner)?;
     Ok(())
-}
-
-pub fn stage_kit(config: &Config) -> Result<()> {
-    crate::kit::read(config)?.write(&kit_path())
-}
-
-pub fn stage_extract(config: &Config, cell: &str, check: bool) -> Result<()> {
-    check_cell(config, cell)?;
-    let root = config.pdk_root()?;
-    let out = netlist_path(cell);
-    if check {
-        crate::extract::check(&root, &config.kit.library, cell, &out)
-    } else {
-        crate::extract::extract(&root, &config.kit.library, cell, &out)
-    }
-}
-
-pub fn stage_logic(config: &Config, cell: &str) -> Result<()> {
-    check_cell(config, cell)?;
-    let kit: Kit = read_json(&kit_path())?;
-    let (logic, _) = logic_of(config, &kit, cell)?;
-    write_json(&logic_path(cell), &logic)
-}
-
-/// the logic of a cell and the committed netlist it was read from
-fn logic_of(config: &Config, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
-    let netlist = read_netlist(cell)?;
-    let cdl_path = kit.pdk_root.join(&config.kit.pdk).join("libs.ref").join(&config.kit.library).join("cdl").join(format!("{}.cdl", config.kit.library));
-    let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
-    let cdl = Netlist::pick(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
-    let kit_cell = kit_cell(kit, cell)?;
-    let function = kit_cell
-        .pins
-        .iter()
-        .find_map(|pin| (pin.direction == "output").then(|| pin.function.clone()).flatten())
-        .with_context(|| format!("{cell} has no output function in the kit Liberty"))?;
-    let logic = crate::logic::analyse(&netlist, &cdl, &function).with_context(|| format!("logic of {cell}"))?;
-
-    // every finger must sit inside one model bin of its device type
-    for device in &netlist.devices {
-        let kind = device.model.strip_prefix(crate::netlist::MODEL_PREFIX).unwrap_or(&device.model);
-        crate::kit::bin_of(&kit.bins, kind, device.l, device.w).with_context(|| format!("{cell} device {}", device.name))?;
-    }
-    Ok((logic, netlist))
-}
-
-fn read_netlist(cell: &str) -> Result<Netlist> {
-    let path = netlist_path(cell);
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run vubias extract {cell})", path.display()))?;
-    Netlist::parse(&text).with_context(|| format!("parsing {}", path.display()))
-}
-
-fn kit_cell<'a>(kit: &'a Kit, cell: &str) -> Result<&'a KitCell> {
-    kit.cells.get(cell).with_context(|| format!("{cell} is not in build/kit.json; run vubias kit"))
-}
-
-pub fn stage_base(config: &Config, cell: &str, jobs: usize) -> Result<()> {
-    check_cell(config, cell)?;
-    let kit: Kit = read_json(&kit_path())?;
-    let logic: Logic = read_json(&logic_path(cell))?;
-    let netlist = read_netlist(cell)?;
-    let runner = Runner::new(&build_dir(), jobs)?;
-    let base = characterise(config, &kit, &logic, &netlist, &runner)?;
-    write_json(&base_path(cell), &base)
-}
-
-pub fn run(config: &Config, jobs: usize) -> Result<()> {
-    let kit = crate::kit::read(config)?;
-    kit.write(&kit_path())?;
-    let root = config.pdk_root()?;
-
-    // extraction and logic
-    let mut cells = Vec::new();
-    for cell in &config.cells {
-        let path = netlist_path(cell);
-        if path.exists() {
-            crate::extract::check(&root, &config.kit.library, cell, &path).with_context(|| format!("re-extraction of {cell}"))?;
-        } else {
-            crate::extract::extract(&root, &config.kit.library, cell, &path)?;
-        }
-        let (logic, netlist) = logic_of(config, &kit, cell)?;
-        write_json(&logic_path(cell), &logic)?;
-        cells.push((logic, netlist));
-    }
-
-    // base tables, every cell at once on one pool
-    let runner = Runner::new(&build_dir(), jobs)?;
-    let started = std::time::Instant::now();
-    let results: Vec<Result<Base>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = cells
-            .iter()
-            .map(|(logic, netlist)| {
-                let (kit, runner) = (&kit, &runner);
-                scope.spawn(move || characterise(config, kit, logic, netlist, runner).with_context(|| format!("base of {}", logic.cell)))
-            })
-            .collect();
-        handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
-    });
-    let mut failed = Vec::new();
-    for (cell, result) in config.cells.iter().zip(results) {
-        match result {
-            Ok(base) => write_json(&base_path(cell), &base)?,
-            Err(error) => failed.push(format!("{cell}: {error:#}")),
-        }
-    }
-    eprintln!(
-        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes",
-        config.cells.len(),
-        started.elapsed().as_secs_f64(),
-        runner.core_seconds() / 60.0
-    );
-    if !failed.is_empty() {
-        bail!("base stage failed:\n{}", failed.join("\n"));
-    }
-
-    crate::library::stage(config)?;
-    crate::report::stage(config, None)
 }
 
 /// one copy of the cell in an arc deck: arc, side state and the edge senses
@@ -234,7 +132,7 @@ struct Probe {
     side: usize,
 }
 
-/// delay of output rise and fall, transitions of rise and fall (ns)
+/// the four quantities of one copy at one point, ns, at TableKind::index
 type Point = [f64; 4];
 
 /// times of a transient deck in s: the input edge, the end of its settle window, the end of the run
@@ -248,27 +146,49 @@ fn key(value: f64) -> u64 {
     value.to_bits()
 }
 
+/// the tables a copy fills: its output edge follows the input for a positive unate arc
+fn kinds(sense: Sense, input_rises: bool) -> (TableKind, TableKind) {
+    let output_rises = input_rises == (sense == Sense::PositiveUnate);
+    (TableKind::of(output_rises, Measure::Delay), TableKind::of(output_rises, Measure::Transition))
+}
+
 pub struct Characteriser<'a> {
-    config: &'a Config,
+    settings: &'a BaseConfig,
     kit: &'a Kit,
     logic: &'a Logic,
     netlist: &'a Netlist,
     runner: &'a Runner,
     vdd: f64,
+    /// supply and bias pins, power first, as the leakage deck reads them
+    supplies: Vec<PgPin>,
     probes: Vec<Probe>,
     last_load: f64,
     /// the specification's arc_error_pct and arc_error_ps
     arc_tolerance: (f64, f64),
 }
 
-pub fn characterise(config: &Config, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
-    let kit_cell = kit_cell(kit, &logic.cell)?;
-    Characteriser::new(config, kit, logic, netlist, runner)?.base(kit_cell)
+pub fn characterise(
+    settings: &BaseConfig,
+    limits: &Limits,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    runner: &Runner,
+) -> Result<Base> {
+    let kit_cell = kit.cell(&logic.cell)?;
+    Characteriser::new(settings, limits, kit, logic, netlist, runner)?.base(kit_cell)
 }
 
 impl<'a> Characteriser<'a> {
-    pub fn new(config: &'a Config, kit: &'a Kit, logic: &'a Logic, netlist: &'a Netlist, runner: &'a Runner) -> Result<Self> {
-        let kit_cell = kit_cell(kit, &logic.cell)?;
+    pub fn new(
+        settings: &'a BaseConfig,
+        limits: &Limits,
+        kit: &'a Kit,
+        logic: &'a Logic,
+        netlist: &'a Netlist,
+        runner: &'a Runner,
+    ) -> Result<Self> {
+        let kit_cell = kit.cell(&logic.cell)?;
         let mut probes = Vec::new();
         for (arc, tables) in logic.arcs.iter().enumerate() {
             for side in 0..tables.side_states.len() {
@@ -283,16 +203,21 @@ impl<'a> Characteriser<'a> {
         if driver.index_2.first() != Some(&0.0) || driver.index_2.last() != Some(&1.0) {
             bail!("the kit's normalized_driver_waveform must run from 0 to 1 of the swing");
         }
+        let mut supplies = Vec::new();
+        for pg_type in [PgType::PrimaryPower, PgType::PrimaryGround, PgType::Nwell, PgType::Pwell] {
+            supplies.extend(kit_cell.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).cloned());
+        }
         Ok(Characteriser {
-            config,
+            settings,
             kit,
             logic,
             netlist,
             runner,
             vdd: kit.header.nom_voltage,
+            supplies,
             probes,
             last_load: *kit_cell.index_2.last().context("empty index_2")?,
-            arc_tolerance: (crate::config::spec_limit("arc_error_pct")?, crate::config::spec_limit("arc_error_ps")?),
+            arc_tolerance: (limits.arc_error_pct, limits.arc_error_ps),
         })
     }
 }
@@ -307,7 +232,7 @@ impl Characteriser<'_> {
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
     }
 
-    fn header(&self) -> &crate::kit::Header {
+    fn header(&self) -> &Header {
         &self.kit.header
     }
 
@@ -333,7 +258,7 @@ impl Characteriser<'_> {
     }
 
     fn max_step(&self, slew: f64, scale: f64) -> f64 {
-        let base = &self.config.base;
+        let base = self.settings;
         (self.ramp(slew) * base.step_share).clamp(base.min_step_ps * 1e-12, base.max_step_ps * 1e-12) * scale
     }
 
@@ -357,11 +282,15 @@ impl Characteriser<'_> {
     fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> Result<String> {
         let mut nodes = Vec::new();
         for port in &self.netlist.ports {
+            let supply = self.supplies.iter().find(|supply| supply.name == *port);
             nodes.push(match port.as_str() {
-                "VPWR" | "VPB" => "vpwr".to_string(),
-                "VGND" | "VNB" => "vgnd".to_string(),
+                _ if supply.is_some_and(|supply| supply.pg_type.at_supply()) => "vpwr".to_string(),
+                _ if supply.is_some() => "vgnd".to_string(),
                 port if port == self.logic.output => output.to_string(),
-                port => inputs.get(port).cloned().with_context(|| format!("port {port} of {} has no source", self.logic.cell))?,
+                port => inputs
+                    .get(port)
+                    .cloned()
+                    .with_context(|| format!("port {port} of {} has no source", self.logic.cell))?,
             });
         }
         Ok(format!("X{name} {} {}", nodes.join(" "), self.logic.cell))
@@ -381,16 +310,13 @@ impl Characteriser<'_> {
     fn arc_deck(&self, slew: f64, loads: &[f64]) -> Result<Job> {
         let largest = loads.iter().cloned().fold(0.0, f64::max);
         let Timeline { start, end, stop } = self.timeline(slew, largest);
-        let header = self.header();
+        let thresholds = &self.header().thresholds;
         let vdd = self.vdd;
-        let input_level = |rising: bool| vdd * if rising { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall } / 100.0;
-        let output_level = |rising: bool| vdd * if rising { header.output_threshold_pct_rise } else { header.output_threshold_pct_fall } / 100.0;
+        let input_level = |rising: bool| vdd * thresholds.input(rising) / 100.0;
+        let output_level = |rising: bool| vdd * thresholds.output(rising) / 100.0;
         let slew_levels = |rising: bool| {
-            if rising {
-                (vdd * header.slew_lower_threshold_pct_rise / 100.0, vdd * header.slew_upper_threshold_pct_rise / 100.0)
-            } else {
-                (vdd * header.slew_upper_threshold_pct_fall / 100.0, vdd * header.slew_lower_threshold_pct_fall / 100.0)
-            }
+            let (first, second) = thresholds.slew(rising);
+            (vdd * first / 100.0, vdd * second / 100.0)
         };
         let edge = |rising: bool| if rising { "rise" } else { "fall" };
 
@@ -416,7 +342,9 @@ impl Characteriser<'_> {
                         input_level(input_rises),
                         output_level(output_rises)
                     ));
-                    measures.push(format!("meas tran b{copy} trig v({output}) val={first} {out}=1 targ v({output}) val={second} {out}=1"));
+                    measures.push(format!(
+                        "meas tran b{copy} trig v({output}) val={first} {out}=1 targ v({output}) val={second} {out}=1"
+                    ));
                     measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
                     measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
                     names.extend(["a", "b", "e", "f"].iter().map(|name| format!("{name}{copy}")));
@@ -427,7 +355,7 @@ impl Characteriser<'_> {
 
         let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
         let name = format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_"));
-        self.transient_job(deck::ARC, name, slew, stop, &copies, &measures, names)
+        self.transient_job("arc deck", name, slew, stop, &copies, &measures, names)
     }
 
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
@@ -436,17 +364,16 @@ impl Characteriser<'_> {
         let mut points = Vec::new();
         let mut copy = 0;
         for &probe in &self.probes {
-            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+            let sense = self.logic.arcs[probe.arc].sense;
             let mut row = Vec::new();
             for _ in loads {
                 let mut point = [0.0; 4];
                 for input_rises in [true, false] {
                     let get = |name: &str| measures[&format!("{name}{copy}")];
-                    let output_rises = input_rises == positive;
-                    self.settled(&job.name, copy, output_rises, get("e"), get("f"))?;
-                    let (delay, transition) = if output_rises { (0, 2) } else { (1, 3) };
-                    point[delay] = get("a") * 1e9;
-                    point[transition] = get("b") * 1e9 / derate;
+                    let (delay, transition) = kinds(sense, input_rises);
+                    self.settled(&job.name, copy, delay.output_rises(), get("e"), get("f"))?;
+                    point[delay.index()] = get("a") * 1e9;
+                    point[transition.index()] = get("b") * 1e9 / derate;
                     copy += 1;
                 }
                 row.push(point);
@@ -466,12 +393,22 @@ impl Characteriser<'_> {
 
     /// a transient deck and its retry at a quarter of the time step ceiling
     #[allow(clippy::too_many_arguments)]
-    fn transient_job(&self, template: &str, name: String, slew: f64, stop: f64, copies: &[String], measures: &[String], names: Vec<String>) -> Result<Job> {
+    fn transient_job(
+        &self,
+        title: &str,
+        name: String,
+        slew: f64,
+        stop: f64,
+        copies: &[String],
+        measures: &[String],
+        names: Vec<String>,
+    ) -> Result<Job> {
         let render = |scale: f64| {
             let step = self.max_step(slew, scale);
             deck::render(
-                template,
+                deck::ARC,
                 &[
+                    ("deck", title.to_string()),
                     ("cell", self.logic.cell.clone()),
                     ("slew", format!("{slew} ns")),
                     ("kit", self.kit_lines()),
@@ -502,10 +439,16 @@ impl Characteriser<'_> {
     }
 
     /// simulates every (slew, loads) row not yet in the store
-    fn simulate(&self, rows: &[(f64, Vec<f64>)], store: &mut BTreeMap<(u64, u64), Vec<Point>>, decks: &mut usize) -> Result<()> {
+    fn simulate(
+        &self,
+        rows: &[(f64, Vec<f64>)],
+        store: &mut BTreeMap<(u64, u64), Vec<Point>>,
+        decks: &mut usize,
+    ) -> Result<()> {
         let mut wanted = Vec::new();
         for (slew, loads) in rows {
-            let missing: Vec<f64> = loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
+            let missing: Vec<f64> =
+                loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
             if !missing.is_empty() {
                 wanted.push((*slew, missing));
             }
@@ -528,14 +471,20 @@ impl Characteriser<'_> {
 
     /// kit grids plus midpoints where ngspice departs from the interpolated table
     #[allow(clippy::type_complexity)]
-    fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>, BTreeMap<(u64, u64), Vec<Point>>, usize)> {
-        let limit = self.config.base.max_index_points;
-        let tolerance = self.config.base.refine_pct / 100.0;
+    fn refine(
+        &self,
+        slews: &[f64],
+        loads: &[f64],
+    ) -> Result<(Vec<f64>, Vec<f64>, BTreeMap<(u64, u64), Vec<Point>>, usize)> {
+        let limit = self.settings.max_index_points;
+        let tolerance = self.settings.refine_pct / 100.0;
         let mut slews = slews.to_vec();
         let mut loads = loads.to_vec();
         let mut store = BTreeMap::new();
         let mut decks = 0;
-        let grid = |slews: &[f64], loads: &[f64]| -> Vec<(f64, Vec<f64>)> { slews.iter().map(|slew| (*slew, loads.to_vec())).collect() };
+        let grid = |slews: &[f64], loads: &[f64]| -> Vec<(f64, Vec<f64>)> {
+            slews.iter().map(|slew| (*slew, loads.to_vec())).collect()
+        };
         self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
 
         loop {
@@ -546,7 +495,11 @@ impl Characteriser<'_> {
             self.simulate(&rows, &mut store, &mut decks)?;
 
             // worst departure at each candidate, over every point of the other index
-            let worst = |middles: &[f64], along: &[f64], across: &[f64], at: &dyn Fn(f64, f64) -> (u64, u64)| -> Vec<((f64, f64), f64)> {
+            let worst = |middles: &[f64],
+                         along: &[f64],
+                         across: &[f64],
+                         at: &dyn Fn(f64, f64) -> (u64, u64)|
+             -> Vec<((f64, f64), f64)> {
                 middles
                     .iter()
                     .enumerate()
@@ -581,12 +534,12 @@ impl Characteriser<'_> {
     }
 
     fn tables(&self, slews: &[f64], loads: &[f64], store: &BTreeMap<(u64, u64), Vec<Point>>) -> Vec<ArcTables> {
-        let table = |probe: usize, quantity: usize| Table {
+        let table = |probe: usize, kind: TableKind| Table {
             index_1: slews.to_vec(),
             index_2: loads.to_vec(),
             values: slews
                 .iter()
-                .map(|slew| loads.iter().map(|load| store[&(key(*slew), key(*load))][probe][quantity]).collect())
+                .map(|slew| loads.iter().map(|load| store[&(key(*slew), key(*load))][probe][kind.index()]).collect())
                 .collect(),
         };
         let mut arcs: Vec<ArcTables> = self
@@ -600,10 +553,7 @@ impl Characteriser<'_> {
             arcs[probe.arc].side_states.push(SideTables {
                 when: side.when.clone(),
                 values: side.values.clone(),
-                cell_rise: table(index, 0),
-                cell_fall: table(index, 1),
-                rise_transition: table(index, 2),
-                fall_transition: table(index, 3),
+                tables: DelayTables::from_fn(|kind| table(index, kind)),
             });
         }
         arcs
@@ -614,7 +564,8 @@ impl Characteriser<'_> {
         let mut copies = Vec::new();
         let mut measures = Vec::new();
         let mut names = Vec::new();
-        let sources: Vec<String> = SUPPLIES.iter().map(|name| name.to_string()).chain(logic.inputs.iter().cloned()).collect();
+        let supplies = self.supplies.iter().map(|supply| supply.name.clone());
+        let sources: Vec<String> = supplies.chain(logic.inputs.iter().cloned()).collect();
         for &state in states {
             let mut nodes = Vec::new();
             for port in &self.netlist.ports {
@@ -641,7 +592,7 @@ impl Characteriser<'_> {
                 ("cell", logic.cell.clone()),
                 ("kit", self.kit_lines()),
                 ("temp", format!("{}", self.header().nom_temperature)),
-                ("options", self.options(Some(self.config.base.leakage_gmin))),
+                ("options", self.options(Some(self.settings.leakage_gmin))),
                 ("netlist", self.netlist.to_spice(&logic.cell)),
                 ("copies", copies.join("\n")),
                 ("measures", measures.join("\n")),
@@ -649,7 +600,12 @@ impl Characteriser<'_> {
         )?;
         // an operating point has no time step, so the retry repeats the same deck
         let states_text: Vec<String> = states.iter().map(|state| state.to_string()).collect();
-        let job = Job { name: format!("{}_leakage_{}", logic.cell, states_text.join("_")), deck: deck.clone(), retry: deck, measures: names };
+        let job = Job {
+            name: format!("{}_leakage_{}", logic.cell, states_text.join("_")),
+            deck: deck.clone(),
+            retry: deck,
+            measures: names,
+        };
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell))?;
         let measured = &results[0];
 
@@ -668,9 +624,13 @@ impl Characteriser<'_> {
     }
 
     fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
+        if let Some(supply) = self.supplies.iter().find(|supply| supply.name == source) {
+            let volts = self.header().voltages.get(&supply.voltage_name);
+            return volts
+                .copied()
+                .with_context(|| format!("no voltage_map gives {} of pg_pin {source}", supply.voltage_name));
+        }
         Ok(match source {
-            "VPWR" | "VPB" => self.vdd,
-            "VGND" | "VNB" => 0.0,
             input if self.logic.inputs.iter().any(|name| name == input) => {
                 if self.logic.value(state, input) {
                     self.vdd
@@ -699,14 +659,26 @@ impl Characteriser<'_> {
                 copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
                 copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
                 copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                measures.push(format!("meas tran q{copy} integ i(vi{copy}) from={} to={}", seconds(start), seconds(start + self.ramp(slew))));
+                measures.push(format!(
+                    "meas tran q{copy} integ i(vi{copy}) from={} to={}",
+                    seconds(start),
+                    seconds(start + self.ramp(slew))
+                ));
                 measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
                 measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
                 names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
                 copy += 1;
             }
         }
-        let job = self.transient_job(deck::CAPACITANCE, format!("{}_capacitance", self.logic.cell), slew, stop, &copies, &measures, names)?;
+        let job = self.transient_job(
+            "pin capacitance deck",
+            format!("{}_capacitance", self.logic.cell),
+            slew,
+            stop,
+            &copies,
+            &measures,
+            names,
+        )?;
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} capacitance", self.logic.cell))?;
         let measured = &results[0];
 
@@ -714,11 +686,11 @@ impl Characteriser<'_> {
         let mut by_pin: BTreeMap<String, (Vec<f64>, Vec<f64>)> = BTreeMap::new();
         let mut copy = 0;
         for probe in &self.probes {
-            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+            let sense = self.logic.arcs[probe.arc].sense;
             let entry = by_pin.entry(self.logic.arcs[probe.arc].pin.clone()).or_default();
             for input_rises in [true, false] {
                 let get = |name: &str| measured[&format!("{name}{copy}")];
-                self.settled(&job.name, copy, input_rises == positive, get("e"), get("f"))?;
+                self.settled(&job.name, copy, kinds(sense, input_rises).0.output_rises(), get("e"), get("f"))?;
                 if input_rises {
                     entry.0.push(-get("q") / self.vdd * 1e12);
                 } else {
@@ -729,7 +701,8 @@ impl Characteriser<'_> {
         }
         let mut pins = Vec::new();
         for input in &self.logic.inputs {
-            let (rises, falls) = by_pin.get(input).with_context(|| format!("input {input} of {} has no arc", self.logic.cell))?;
+            let (rises, falls) =
+                by_pin.get(input).with_context(|| format!("input {input} of {} has no arc", self.logic.cell))?;
             let rise = greatest(rises)?;
             let fall = greatest(falls)?;
             pins.push(PinCapacitance { pin: input.clone(), rise, fall, capacitance: (rise + fall) / 2.0 });
@@ -786,15 +759,25 @@ mod tests {
         let inside = vec![[2.0 * 1.0199, 2.0, 2.0, 2.0]];
         let outside = vec![[2.0, 2.0, 2.0 * 1.0205, 2.0]];
         let tolerance = (5.0, 2.0);
-        let errors = vec![(departure(&inside, &low, &high, tolerance), 0.5), (departure(&outside, &low, &high, tolerance), 1.5)];
+        let errors =
+            vec![(departure(&inside, &low, &high, tolerance), 0.5), (departure(&outside, &low, &high, tolerance), 1.5)];
         assert_eq!(pick(errors, 0.02, 12), vec![1.5]);
     }
 
     #[test]
     fn candidates_are_ranked_by_the_arc_tolerance_in_either_order() {
         // 20 ps on 400 ps outranks 0.034 ps on 0.405 ps, though the second is the larger share
-        let large = (departure(&[[0.42, 1.0, 1.0, 1.0]], &[[0.38, 1.0, 1.0, 1.0]], &[[0.42, 1.0, 1.0, 1.0]], (5.0, 2.0)), 1.0);
-        let small = (departure(&[[-0.000405, 1.0, 1.0, 1.0]], &[[-0.0008, 1.0, 1.0, 1.0]], &[[0.000058, 1.0, 1.0, 1.0]], (5.0, 2.0)), 2.0);
+        let large =
+            (departure(&[[0.42, 1.0, 1.0, 1.0]], &[[0.38, 1.0, 1.0, 1.0]], &[[0.42, 1.0, 1.0, 1.0]], (5.0, 2.0)), 1.0);
+        let small = (
+            departure(
+                &[[-0.000405, 1.0, 1.0, 1.0]],
+                &[[-0.0008, 1.0, 1.0, 1.0]],
+                &[[0.000058, 1.0, 1.0, 1.0]],
+                (5.0, 2.0),
+            ),
+            2.0,
+        );
         assert!(small.0 .0 > large.0 .0);
         assert_eq!(pick(vec![large, small], 0.02, 1), vec![1.0]);
         assert_eq!(pick(vec![small, large], 0.02, 1), vec![1.0]);
@@ -824,8 +807,97 @@ mod tests {
     }
 
     #[test]
+    fn an_edge_fills_the_tables_of_its_output_edge() {
+        use TableKind::*;
+        assert_eq!(kinds(Sense::NegativeUnate, true), (CellFall, FallTransition));
+        assert_eq!(kinds(Sense::NegativeUnate, false), (CellRise, RiseTransition));
+        assert_eq!(kinds(Sense::PositiveUnate, true), (CellRise, RiseTransition));
+        assert_eq!(kinds(Sense::PositiveUnate, false), (CellFall, FallTransition));
+    }
+
+    fn side(when: &str, scale: [f64; 2]) -> SideTables {
+        let table = |value: f64| Table {
+            index_1: vec![0.01, 1.0],
+            index_2: vec![0.001, 0.01],
+            values: vec![vec![value * scale[0], value], vec![value, value * scale[1]]],
+        };
+        SideTables {
+            when: when.into(),
+            values: BTreeMap::new(),
+            tables: DelayTables::from_fn(|kind| table(kind.index() as f64 + 1.0)),
+        }
+    }
+
+    #[test]
+    fn the_slowest_side_state_is_taken_at_each_point_in_either_order() {
+        let a = side("A", [1.5, 1.0]);
+        let b = side("B", [1.0, 1.25]);
+        for order in [vec![a.clone(), b.clone()], vec![b, a]] {
+            let arc = ArcTables { pin: "B1".into(), sense: Sense::NegativeUnate, side_states: order };
+            let tables = arc.slowest().unwrap();
+            assert_eq!(tables.cell_rise.values, vec![vec![1.5, 1.0], vec![1.0, 1.25]]);
+            assert_eq!(tables.fall_transition.values, vec![vec![6.0, 4.0], vec![4.0, 5.0]]);
+        }
+    }
+
+    #[test]
+    fn an_arc_without_side_states_fails() {
+        let arc = ArcTables { pin: "A".into(), sense: Sense::PositiveUnate, side_states: vec![] };
+        assert!(arc.slowest().is_err());
+    }
+
+    #[test]
     fn midpoints_halve_each_interval() {
         assert_eq!(midpoints(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
+    }
+
+    #[test]
+    fn a_base_result_of_another_netlist_section_or_limit_is_refused() {
+        let cell = "sky130_fd_sc_hd__nand2_1";
+        let (_folder, mut project) = crate::plumbing::testing::project(&[cell]);
+        let kit = crate::stages::kit::run(&project).unwrap();
+        logic::run(&project, &kit, cell).unwrap();
+        let base = Base {
+            cell: cell.into(),
+            index_1: vec![0.01, 1.5],
+            index_2: vec![0.0005, 0.05],
+            arcs: Vec::new(),
+            leakage: Vec::new(),
+            pins: Vec::new(),
+            arc_decks: 0,
+        };
+        project.write_result(&project.base_path(cell), project.stamp(&inputs(&project, cell)).unwrap(), &base).unwrap();
+        assert_eq!(load(&project, &kit, cell).unwrap().2, base);
+        let rerun = format!("; run `vubias base {cell}`");
+
+        // a configuration section, both ways
+        project.config.base.refine_pct = 2.5;
+        let error = load(&project, &kit, cell).unwrap_err().to_string();
+        assert!(
+            error.contains("base.refine_pct = 2.0 where the configuration now gives 2.5") && error.ends_with(&rerun),
+            "{error}"
+        );
+        project.config.base.refine_pct = 2.0;
+        load(&project, &kit, cell).unwrap();
+
+        // a limit of the specification
+        project.limits.arc_error_ps = 3.0;
+        let error = load(&project, &kit, cell).unwrap_err().to_string();
+        assert!(error.contains("limit arc_error_ps 2, which is now 3") && error.ends_with(&rerun), "{error}");
+        project.limits.arc_error_ps = 2.0;
+
+        // a netlist edited and its logic made again
+        let path = project.netlist_path(cell);
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, format!("{text}* edited\n")).unwrap();
+        let error = load(&project, &kit, cell).unwrap_err().to_string();
+        assert!(error.ends_with(&format!("run `vubias logic {cell}`")), "{error}");
+        logic::run(&project, &kit, cell).unwrap();
+        let error = load(&project, &kit, cell).unwrap_err().to_string();
+        assert!(
+            error.contains(&format!("made from another tests/cases/{cell}.spice")) && error.ends_with(&rerun),
+            "{error}"
+        );
     }
 
     mod second_simulation {
@@ -837,25 +909,40 @@ mod tests {
         const OXIDE: f64 = 3.9 * 8.854e-3 / 4.148e-3;
 
         struct Fixture {
-            config: Config,
+            project: Project,
             kit: Kit,
             logic: Logic,
             netlist: Netlist,
-            folder: tempfile::TempDir,
+            _folder: tempfile::TempDir,
+        }
+
+        impl Fixture {
+            fn characteriser<'a>(&'a self, settings: &'a BaseConfig, runner: &'a Runner) -> Characteriser<'a> {
+                Characteriser::new(settings, &self.project.limits, &self.kit, &self.logic, &self.netlist, runner)
+                    .unwrap()
+            }
+
+            fn runner(&self) -> Runner {
+                Runner::new(&self.project.build(), 2).unwrap()
+            }
+        }
+
+        fn fixture_of(cell: &str) -> Fixture {
+            let (folder, project) = crate::plumbing::testing::project(&[cell]);
+            let kit = crate::stages::kit::run(&project).unwrap();
+            let (logic, netlist) = logic::run(&project, &kit, cell).unwrap();
+            Fixture { project, kit, logic, netlist, _folder: folder }
         }
 
         fn fixture() -> Fixture {
-            let config = Config::read(Some(Path::new("config/ci.toml"))).unwrap();
-            let kit = crate::kit::read(&config).unwrap();
-            let (logic, netlist) = logic_of(&config, &kit, CELL).unwrap();
-            Fixture { config, kit, logic, netlist, folder: tempfile::tempdir().unwrap() }
+            fixture_of(CELL)
         }
 
         #[test]
         fn a_leakage_state_equals_its_single_copy_deck() {
             let fixture = fixture();
-            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
-            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let runner = fixture.runner();
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
             let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
             let every = characteriser.leakage(&states).unwrap();
             let single = characteriser.leakage(&[7]).unwrap();
@@ -869,35 +956,45 @@ mod tests {
         // currents resolve to about 0.2 fA here, hence 2% between the configured gmin and a hundredth of it
         #[test]
         fn the_smallest_leakage_state_is_converged_in_gmin() {
-            let config = Config::read(Some(Path::new("config/vubias.toml"))).unwrap();
-            let kit = crate::kit::read(&config).unwrap();
-            let cell = "sky130_fd_sc_hd__nand3_2";
-            let (logic, netlist) = logic_of(&config, &kit, cell).unwrap();
-            let folder = tempfile::tempdir().unwrap();
-            let runner = Runner::new(folder.path(), 2).unwrap();
-            let mut lower = config.clone();
-            lower.base.leakage_gmin /= 100.0;
-            let configured = Characteriser::new(&config, &kit, &logic, &netlist, &runner).unwrap().leakage(&[0]).unwrap();
-            let converged = Characteriser::new(&lower, &kit, &logic, &netlist, &runner).unwrap().leakage(&[0]).unwrap();
+            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
+            let runner = fixture.runner();
+            let settings = &fixture.project.config.base;
+            let mut lower = settings.clone();
+            lower.leakage_gmin /= 100.0;
+            let configured = fixture.characteriser(settings, &runner).leakage(&[0]).unwrap();
+            let converged = fixture.characteriser(&lower, &runner).leakage(&[0]).unwrap();
             assert_eq!(configured[0].when, "!A&!B&!C");
             let relative = (configured[0].power - converged[0].power).abs() / converged[0].power;
-            assert!(relative < 0.02, "{} nW at gmin {:e}, {} nW at a hundredth of it", configured[0].power, config.base.leakage_gmin, converged[0].power);
+            assert!(
+                relative < 0.02,
+                "{} nW at gmin {:e}, {} nW at a hundredth of it",
+                configured[0].power,
+                settings.leakage_gmin,
+                converged[0].power
+            );
         }
 
         /// points of one probe at one load from the deck of every copy, and from a deck of that copy
         /// alone at a quarter of the time step
-        fn every_and_alone(fixture: &Fixture, slew: f64, loads: &[f64], column: usize, pin: &str, when: Option<&str>) -> (Point, Point) {
-            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
-            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+        fn every_and_alone(
+            fixture: &Fixture,
+            slew: f64,
+            loads: &[f64],
+            column: usize,
+            pin: &str,
+            when: Option<&str>,
+        ) -> (Point, Point) {
+            let runner = fixture.runner();
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
             let job = characteriser.arc_deck(slew, loads).unwrap();
             let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
             let every = characteriser.arc_points(&job, &measured[0], loads).unwrap();
 
-            let mut fine = fixture.config.clone();
-            fine.base.step_share /= 4.0;
-            fine.base.min_step_ps /= 4.0;
-            fine.base.max_step_ps /= 4.0;
-            let mut single = Characteriser::new(&fine, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let mut fine = fixture.project.config.base.clone();
+            fine.step_share /= 4.0;
+            fine.min_step_ps /= 4.0;
+            fine.max_step_ps /= 4.0;
+            let mut single = fixture.characteriser(&fine, &runner);
             let probe = characteriser
                 .probes
                 .iter()
@@ -921,7 +1018,10 @@ mod tests {
             let loads = [kit_cell.index_2[1], kit_cell.index_2[5]];
             let (every, alone) = every_and_alone(&fixture, kit_cell.index_1[3], &loads, 1, "B1", None);
             for quantity in 0..4 {
-                assert!((every[quantity] - alone[quantity]).abs() <= 0.01 * alone[quantity].abs(), "quantity {quantity}: {every:?} ns against {alone:?} ns");
+                assert!(
+                    (every[quantity] - alone[quantity]).abs() <= 0.01 * alone[quantity].abs(),
+                    "quantity {quantity}: {every:?} ns against {alone:?} ns"
+                );
             }
             // the output rise of a21oi_1 through two series pfets is the slower edge
             assert!(alone[0] > alone[1]);
@@ -933,9 +1033,13 @@ mod tests {
             let fixture = fixture();
             let kit_cell = &fixture.kit.cells[CELL];
             let loads = [kit_cell.index_2[0], kit_cell.index_2[1]];
-            let (every, alone) = every_and_alone(&fixture, *kit_cell.index_1.last().unwrap(), &loads, 0, "B1", Some("A1&!A2"));
+            let (every, alone) =
+                every_and_alone(&fixture, *kit_cell.index_1.last().unwrap(), &loads, 0, "B1", Some("A1&!A2"));
             for quantity in 0..4 {
-                assert!((every[quantity] - alone[quantity]).abs() <= (0.01 * alone[quantity].abs()).max(0.0005), "quantity {quantity}: {every:?} ns against {alone:?} ns");
+                assert!(
+                    (every[quantity] - alone[quantity]).abs() <= (0.01 * alone[quantity].abs()).max(0.0005),
+                    "quantity {quantity}: {every:?} ns against {alone:?} ns"
+                );
             }
             // B1 rising at 1.5 ns: the output falls through half supply before the input gets there
             assert!(alone[1] < 0.0, "{}", alone[1]);
@@ -944,12 +1048,18 @@ mod tests {
         #[test]
         fn a_pin_capacitance_agrees_with_the_gate_area() {
             let fixture = fixture();
-            let runner = Runner::new(fixture.folder.path(), 2).unwrap();
-            let characteriser = Characteriser::new(&fixture.config, &fixture.kit, &fixture.logic, &fixture.netlist, &runner).unwrap();
+            let runner = fixture.runner();
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
             let kit_cell = &fixture.kit.cells[CELL];
             let pins = characteriser.capacitance(&kit_cell.index_1, &kit_cell.index_2).unwrap();
             for pin in &pins {
-                let gate_area: f64 = fixture.netlist.devices.iter().filter(|device| device.gate == pin.pin).map(|device| device.w * device.l).sum();
+                let gate_area: f64 = fixture
+                    .netlist
+                    .devices
+                    .iter()
+                    .filter(|device| device.gate == pin.pin)
+                    .map(|device| device.w * device.l)
+                    .sum();
                 let wiring: f64 = fixture
                     .netlist
                     .capacitors
@@ -959,9 +1069,13 @@ mod tests {
                     .sum();
                 let hand = (OXIDE * gate_area + wiring) * 1e-3;
                 let ratio = pin.capacitance / hand;
-                assert!((0.8..1.25).contains(&ratio), "{}: {} pF against {hand} pF from the gate area", pin.pin, pin.capacitance);
+                assert!(
+                    (0.8..1.25).contains(&ratio),
+                    "{}: {} pF against {hand} pF from the gate area",
+                    pin.pin,
+                    pin.capacitance
+                );
             }
         }
     }
-
 }

@@ -1,8 +1,8 @@
 use anyhow::{bail, Result};
 
-pub const ARC: &str = include_str!("../templates/arc.sp");
-pub const LEAKAGE: &str = include_str!("../templates/leakage.sp");
-pub const CAPACITANCE: &str = include_str!("../templates/capacitance.sp");
+/// a transient deck of input edges, for delay, slew and pin capacitance
+pub const ARC: &str = include_str!("../../templates/arc.sp");
+pub const LEAKAGE: &str = include_str!("../../templates/leakage.sp");
 
 /// fills every {{key}} of a template; an unknown key or one left unfilled is an error
 pub fn render(template: &str, values: &[(&str, String)]) -> Result<String> {
@@ -44,7 +44,7 @@ mod tests {
 
     #[test]
     fn templates_hold_the_done_marker() {
-        for template in [ARC, LEAKAGE, CAPACITANCE] {
+        for template in [ARC, LEAKAGE] {
             assert!(template.contains("echo vubias-done"));
             assert!(template.starts_with("* vubias"));
         }

@@ -4,9 +4,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::config::Config;
+use crate::liberty::table::{DelayTables, Table, TableKind};
 use crate::liberty::{parser, Group, Item, Value};
-use crate::table::Table;
+use crate::plumbing::{Input, Project};
 
 /// one model bin of a device type; lengths and widths in um
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -25,14 +25,7 @@ pub struct Header {
     pub library: String,
     pub nom_voltage: f64,
     pub nom_temperature: f64,
-    pub input_threshold_pct_rise: f64,
-    pub input_threshold_pct_fall: f64,
-    pub output_threshold_pct_rise: f64,
-    pub output_threshold_pct_fall: f64,
-    pub slew_lower_threshold_pct_rise: f64,
-    pub slew_upper_threshold_pct_rise: f64,
-    pub slew_lower_threshold_pct_fall: f64,
-    pub slew_upper_threshold_pct_fall: f64,
+    pub thresholds: Thresholds,
     pub slew_derate_from_library: f64,
     /// volts by voltage_map name
     pub voltages: BTreeMap<String, f64>,
@@ -41,10 +34,86 @@ pub struct Header {
     pub items: Vec<Item>,
 }
 
+/// measure levels of the library, in percent of the supply
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+}
+
+impl Thresholds {
+    pub fn input(&self, rising: bool) -> f64 {
+        if rising {
+            self.input_rise
+        } else {
+            self.input_fall
+        }
+    }
+
+    pub fn output(&self, rising: bool) -> f64 {
+        if rising {
+            self.output_rise
+        } else {
+            self.output_fall
+        }
+    }
+
+    /// the two slew levels in the order the edge crosses them
+    pub fn slew(&self, rising: bool) -> (f64, f64) {
+        if rising {
+            (self.slew_lower_rise, self.slew_upper_rise)
+        } else {
+            (self.slew_upper_fall, self.slew_lower_fall)
+        }
+    }
+}
+
+/// the pg_type values a cell of this library may carry
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum PgType {
+    PrimaryPower,
+    PrimaryGround,
+    Nwell,
+    Pwell,
+}
+
+impl PgType {
+    pub fn parse(text: &str) -> Result<PgType> {
+        Ok(match text {
+            "primary_power" => PgType::PrimaryPower,
+            "primary_ground" => PgType::PrimaryGround,
+            "nwell" => PgType::Nwell,
+            "pwell" => PgType::Pwell,
+            other => bail!("pg_type {other} is not read"),
+        })
+    }
+
+    pub fn liberty(self) -> &'static str {
+        match self {
+            PgType::PrimaryPower => "primary_power",
+            PgType::PrimaryGround => "primary_ground",
+            PgType::Nwell => "nwell",
+            PgType::Pwell => "pwell",
+        }
+    }
+
+    /// power and n-well sit at the supply, ground and p-well at 0 V
+    pub fn at_supply(self) -> bool {
+        matches!(self, PgType::PrimaryPower | PgType::Nwell)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PgPin {
     pub name: String,
-    pub pg_type: String,
+    pub pg_type: PgType,
     pub voltage_name: String,
     pub related_bias_pin: Option<String>,
 }
@@ -70,10 +139,8 @@ pub struct KitTiming {
     pub related_pin: String,
     pub timing_sense: String,
     pub when: Option<String>,
-    pub cell_rise: Option<Table>,
-    pub cell_fall: Option<Table>,
-    pub rise_transition: Option<Table>,
-    pub fall_transition: Option<Table>,
+    #[serde(flatten)]
+    pub tables: DelayTables<Option<Table>>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -103,18 +170,56 @@ pub struct Kit {
 }
 
 impl Kit {
-    pub fn load(path: &Path) -> Result<Kit> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    pub fn cell(&self, cell: &str) -> Result<&KitCell> {
+        self.cells.get(cell).with_context(|| format!("{cell} is not in build/kit.json; run `vubias kit`"))
     }
+}
 
-    pub fn write(&self, path: &Path) -> Result<()> {
-        if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+impl KitCell {
+    /// the pg_pin of one type, which a cell must have exactly once
+    pub fn pg_pin(&self, pg_type: PgType) -> Result<&PgPin> {
+        let pins: Vec<&PgPin> = self.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).collect();
+        match pins.as_slice() {
+            [pin] => Ok(pin),
+            _ => bail!("{} has {} pg_pins of pg_type {}", self.name, pins.len(), pg_type.liberty()),
         }
-        let text = serde_json::to_string_pretty(self)?;
-        std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
     }
+}
+
+/// the kit files the kit stage reads, under PDK_ROOT as it is set now
+fn kit_files(project: &Project) -> [PathBuf; 3] {
+    let config = &project.config.kit;
+    let kit = project.pdk_root_setting().join(&config.pdk);
+    let combined = kit.join("libs.tech/combined");
+    [
+        combined.join("sky130.lib.spice"),
+        combined.join("continuous/models_fet.spice"),
+        kit.join("libs.ref").join(&config.library).join("lib").join(&config.liberty),
+    ]
+}
+
+/// the configuration's kit section and PDK_ROOT come first, so that a message names them before a file
+fn inputs(project: &Project) -> Vec<Input> {
+    let mut inputs = vec![Input::Config("kit"), Input::PdkRoot];
+    inputs.extend(kit_files(project).into_iter().map(Input::File));
+    inputs
+}
+
+pub fn run(project: &Project) -> Result<Kit> {
+    project.pdk_root()?;
+    let stamp = project.stamp(&inputs(project))?;
+    let kit = read(project)?;
+    project.write_result(&project.kit_path(), stamp, &kit)?;
+    Ok(kit)
+}
+
+/// build/kit.json, which must have been made for the configuration's kit and cells and the present PDK_ROOT
+pub fn load(project: &Project) -> Result<Kit> {
+    let kit: Kit = project.read_result(&project.kit_path(), &inputs(project), "vubias kit")?;
+    for cell in &project.config.cells {
+        kit.cell(cell)?;
+    }
+    Ok(kit)
 }
 
 /// bounds equal within this share of their size count as equal
@@ -146,18 +251,28 @@ pub fn bin_of<'a>(bins: &'a [Bin], device: &str, l: f64, w: f64) -> Result<&'a B
 }
 
 /// reads the tt section, the model bins and the kit Liberty for the configured cells
-pub fn read(config: &Config) -> Result<Kit> {
-    let pdk_root = config.pdk_root()?;
-    let kit = pdk_root.join(&config.kit.pdk);
-    let combined = kit.join("libs.tech/combined");
-    let spice_lines = read_section(&combined.join("sky130.lib.spice"), &config.kit.corner)?;
-    let bins = read_bins(&combined.join("continuous/models_fet.spice"), &config.kit.devices)?;
+pub fn read(project: &Project) -> Result<Kit> {
+    let pdk_root = project.pdk_root()?;
+    let config = &project.config;
+    let [section, models, path] = kit_files(project);
+    let spice_lines = read_section(&section, &config.kit.corner)?;
+    let bins = read_bins(&models, &config.kit.devices)?;
 
-    let path = kit.join("libs.ref").join(&config.kit.library).join("lib").join(&config.kit.liberty);
     let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
     let library = parser::parse(&text).with_context(|| format!("parsing {}", path.display()))?;
     let header = read_header(&library).with_context(|| format!("library header of {}", path.display()))?;
+    let conditions = library.text("default_operating_conditions").unwrap_or_default();
+    if !conditions.starts_with(&format!("{}_", config.kit.corner)) {
+        bail!(
+            "{} holds operating conditions {conditions:?}, not those of corner {}",
+            path.display(),
+            config.kit.corner
+        );
+    }
     let cells = read_cells(&library, &config.cells).with_context(|| format!("reading {}", path.display()))?;
+    for cell in cells.values() {
+        check_supplies(cell, &header).with_context(|| format!("cell {} of {}", cell.name, path.display()))?;
+    }
 
     Ok(Kit { pdk_root, spice_lines, bins, header, cells })
 }
@@ -392,14 +507,16 @@ pub fn read_header(library: &Group) -> Result<Header> {
         library: library.name().to_string(),
         nom_voltage: library.number("nom_voltage")?,
         nom_temperature: library.number("nom_temperature")?,
-        input_threshold_pct_rise: library.number("input_threshold_pct_rise")?,
-        input_threshold_pct_fall: library.number("input_threshold_pct_fall")?,
-        output_threshold_pct_rise: library.number("output_threshold_pct_rise")?,
-        output_threshold_pct_fall: library.number("output_threshold_pct_fall")?,
-        slew_lower_threshold_pct_rise: library.number("slew_lower_threshold_pct_rise")?,
-        slew_upper_threshold_pct_rise: library.number("slew_upper_threshold_pct_rise")?,
-        slew_lower_threshold_pct_fall: library.number("slew_lower_threshold_pct_fall")?,
-        slew_upper_threshold_pct_fall: library.number("slew_upper_threshold_pct_fall")?,
+        thresholds: Thresholds {
+            input_rise: library.number("input_threshold_pct_rise")?,
+            input_fall: library.number("input_threshold_pct_fall")?,
+            output_rise: library.number("output_threshold_pct_rise")?,
+            output_fall: library.number("output_threshold_pct_fall")?,
+            slew_lower_rise: library.number("slew_lower_threshold_pct_rise")?,
+            slew_upper_rise: library.number("slew_upper_threshold_pct_rise")?,
+            slew_lower_fall: library.number("slew_lower_threshold_pct_fall")?,
+            slew_upper_fall: library.number("slew_upper_threshold_pct_fall")?,
+        },
         slew_derate_from_library: library.number("slew_derate_from_library")?,
         voltages,
         driver_waveform,
@@ -430,8 +547,6 @@ fn required<'a>(group: &'a Group, name: &str) -> Result<&'a str> {
     group.text(name).ok_or_else(|| anyhow!("{} has no {name}", group.label()))
 }
 
-const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
-
 /// the named cells of the kit Liberty
 pub fn read_cells(library: &Group, names: &[String]) -> Result<BTreeMap<String, KitCell>> {
     let mut cells = BTreeMap::new();
@@ -454,7 +569,7 @@ fn read_cell(library: &Group, cell: &Group) -> Result<KitCell> {
     for pin in cell.groups("pg_pin") {
         pg_pins.push(PgPin {
             name: pin.name().to_string(),
-            pg_type: required(pin, "pg_type")?.to_string(),
+            pg_type: PgType::parse(required(pin, "pg_type")?).with_context(|| pin.label())?,
             voltage_name: required(pin, "voltage_name")?.to_string(),
             related_bias_pin: pin.text("related_bias_pin").map(String::from),
         });
@@ -466,21 +581,19 @@ fn read_cell(library: &Group, cell: &Group) -> Result<KitCell> {
         let direction = required(pin, "direction")?.to_string();
         if direction == "output" || direction == "inout" {
             for arc in pin.groups("timing") {
-                let [cell_rise, cell_fall, rise_transition, fall_transition] = DELAY_TABLES.map(|kind| {
-                    arc.groups(kind)
-                        .next()
-                        .map(|table| table_of(library, table, ["input_net_transition", "total_output_net_capacitance"]))
-                        .transpose()
-                });
+                let mut tables = DelayTables::from_fn(|_| None);
+                for kind in TableKind::ALL {
+                    if let Some(table) = arc.groups(kind.name()).next() {
+                        let variables = ["input_net_transition", "total_output_net_capacitance"];
+                        *tables.get_mut(kind) = Some(table_of(library, table, variables)?);
+                    }
+                }
                 timing.push(KitTiming {
                     pin: pin.name().to_string(),
                     related_pin: required(arc, "related_pin")?.to_string(),
                     timing_sense: required(arc, "timing_sense")?.to_string(),
                     when: arc.text("when").map(String::from),
-                    cell_rise: cell_rise?,
-                    cell_fall: cell_fall?,
-                    rise_transition: rise_transition?,
-                    fall_transition: fall_transition?,
+                    tables,
                 });
             }
         }
@@ -504,13 +617,18 @@ fn read_cell(library: &Group, cell: &Group) -> Result<KitCell> {
     }
 
     // one index pair for the whole cell
-    let first = timing.iter().find_map(|arc| arc.cell_rise.as_ref()).ok_or_else(|| anyhow!("no cell_rise table"))?;
+    let first =
+        timing.iter().find_map(|arc| arc.tables.cell_rise.as_ref()).ok_or_else(|| anyhow!("no cell_rise table"))?;
     let (index_1, index_2) = (first.index_1.clone(), first.index_2.clone());
     for arc in &timing {
-        let tables = [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition];
-        for (kind, table) in DELAY_TABLES.iter().zip(tables) {
+        for (kind, table) in arc.tables.iter() {
             if table.as_ref().is_some_and(|table| table.index_1 != index_1 || table.index_2 != index_2) {
-                bail!("{kind} of pin {} from {} has other indices than the first cell_rise", arc.pin, arc.related_pin);
+                bail!(
+                    "{} of pin {} from {} has other indices than the first cell_rise",
+                    kind.name(),
+                    arc.pin,
+                    arc.related_pin
+                );
             }
         }
     }
@@ -527,6 +645,22 @@ fn read_cell(library: &Group, cell: &Group) -> Result<KitCell> {
         cell_leakage_power: cell.number_opt("cell_leakage_power")?,
         timing,
     })
+}
+
+/// every pg_pin's voltage_map must give the rail its pg_type puts it on, because the decks tie it there
+fn check_supplies(cell: &KitCell, header: &Header) -> Result<()> {
+    cell.pg_pin(PgType::PrimaryPower)?;
+    cell.pg_pin(PgType::PrimaryGround)?;
+    for pin in &cell.pg_pins {
+        let volts = header.voltages.get(&pin.voltage_name).with_context(|| {
+            format!("pg_pin {} names voltage {}, which no voltage_map gives", pin.name, pin.voltage_name)
+        })?;
+        let rail = if pin.pg_type.at_supply() { header.nom_voltage } else { 0.0 };
+        if *volts != rail {
+            bail!("pg_pin {} ({}) is at {volts} V, not at {rail} V", pin.name, pin.pg_type.liberty());
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -618,10 +752,69 @@ mod tests {
 
     #[test]
     fn unknown_kit_fails() {
-        let mut config = Config::read(None).unwrap();
-        config.kit.pdk = "nokit".to_string();
-        let error = format!("{:#}", read(&config).unwrap_err());
+        let (_folder, mut project) = crate::plumbing::testing::project(&["sky130_fd_sc_hd__nand2_1"]);
+        project.config.kit.pdk = "nokit".to_string();
+        let error = format!("{:#}", read(&project).unwrap_err());
         assert!(error.contains("nokit"), "{error}");
+        assert!(run(&project).is_err());
+        assert!(!project.kit_path().exists());
+    }
+
+    #[test]
+    fn a_reading_for_another_kit_or_pdk_root_is_refused() {
+        let (folder, mut project) = crate::plumbing::testing::project(&["sky130_fd_sc_hd__nand2_1"]);
+        run(&project).unwrap();
+        load(&project).unwrap();
+
+        for (key, value) in [("corner", "ss"), ("pdk", "nokit"), ("library", "sky130_fd_sc_hdll")] {
+            let mut other = project.config.clone();
+            match key {
+                "corner" => other.kit.corner = value.to_string(),
+                "pdk" => other.kit.pdk = value.to_string(),
+                _ => other.kit.library = value.to_string(),
+            }
+            let changed = Project::new(folder.path(), other, project.pdk_root().ok()).unwrap();
+            let error = load(&changed).unwrap_err().to_string();
+            assert!(error.contains(&format!("kit.{key} = \"")) && error.ends_with("run `vubias kit`"), "{error}");
+        }
+
+        let empty = tempfile::tempdir().unwrap();
+        let moved = Project::new(folder.path(), project.config.clone(), Some(empty.path().to_path_buf())).unwrap();
+        let error = load(&moved).unwrap_err().to_string();
+        assert!(error.contains("PDK_ROOT") && error.ends_with("run `vubias kit`"), "{error}");
+
+        // a cell the reading does not hold
+        project.config.cells.push("sky130_fd_sc_hd__a21oi_1".to_string());
+        let error = load(&project).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__a21oi_1 is not in build/kit.json; run `vubias kit`"), "{error}");
+    }
+
+    #[test]
+    fn a_supply_off_its_rail_fails() {
+        let mut cell = read_cells(kit_library(), &["sky130_fd_sc_hd__nand2_1".to_string()])
+            .unwrap()
+            .remove("sky130_fd_sc_hd__nand2_1")
+            .unwrap();
+        let header = read_header(kit_library()).unwrap();
+        check_supplies(&cell, &header).unwrap();
+        let rails: Vec<(String, PgType)> = cell.pg_pins.iter().map(|pin| (pin.name.clone(), pin.pg_type)).collect();
+        assert_eq!(
+            rails,
+            [
+                ("VGND".to_string(), PgType::PrimaryGround),
+                ("VNB".to_string(), PgType::Pwell),
+                ("VPB".to_string(), PgType::Nwell),
+                ("VPWR".to_string(), PgType::PrimaryPower)
+            ]
+        );
+
+        let well = cell.pg_pins.iter_mut().find(|pin| pin.name == "VPB").unwrap();
+        well.voltage_name = "VGND".to_string();
+        let error = check_supplies(&cell, &header).unwrap_err().to_string();
+        assert!(error.contains("VPB (nwell) is at 0 V, not at 1.8 V"), "{error}");
+        cell.pg_pins.retain(|pin| pin.name != "VPWR");
+        assert!(check_supplies(&cell, &header).unwrap_err().to_string().contains("0 pg_pins of pg_type primary_power"));
+        assert!(PgType::parse("deepnwell").is_err());
     }
 
     #[test]
@@ -651,10 +844,13 @@ mod tests {
         let header = read_header(kit_library()).unwrap();
         assert_eq!(header.library, "sky130_fd_sc_hd__tt_025C_1v80");
         assert_eq!((header.nom_voltage, header.nom_temperature), (1.8, 25.0));
-        assert_eq!((header.input_threshold_pct_rise, header.input_threshold_pct_fall), (50.0, 50.0));
-        assert_eq!((header.output_threshold_pct_rise, header.output_threshold_pct_fall), (50.0, 50.0));
-        assert_eq!((header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise), (20.0, 80.0));
-        assert_eq!((header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall), (20.0, 80.0));
+        let thresholds = &header.thresholds;
+        assert_eq!((thresholds.input_rise, thresholds.input_fall), (50.0, 50.0));
+        assert_eq!((thresholds.output_rise, thresholds.output_fall), (50.0, 50.0));
+        assert_eq!((thresholds.slew_lower_rise, thresholds.slew_upper_rise), (20.0, 80.0));
+        assert_eq!((thresholds.slew_lower_fall, thresholds.slew_upper_fall), (20.0, 80.0));
+        // a falling edge crosses the upper level first
+        assert_eq!((thresholds.slew(true), thresholds.slew(false)), ((20.0, 80.0), (80.0, 20.0)));
         assert_eq!(header.slew_derate_from_library, 1.0);
         assert_eq!(header.voltages["VPWR"], 1.8);
         assert_eq!(header.voltages["VGND"], 0.0);
@@ -730,8 +926,8 @@ mod tests {
         assert_eq!(related, ["A1", "A2", "B1"]);
         let arc = &cell.timing[0];
         assert_eq!(arc.timing_sense, "negative_unate");
-        assert_eq!(arc.cell_fall.as_ref().unwrap().values[0][0], 0.0292366);
-        assert_eq!(arc.rise_transition.as_ref().unwrap().values[6][6], 1.4510164);
+        assert_eq!(arc.tables.cell_fall.as_ref().unwrap().values[0][0], 0.0292366);
+        assert_eq!(arc.tables.rise_transition.as_ref().unwrap().values[6][6], 1.4510164);
     }
 
     #[test]
@@ -769,16 +965,14 @@ mod tests {
 
     #[test]
     fn whole_kit_and_its_json() {
-        let config = Config::read(None).unwrap();
-        let kit = read(&config).unwrap();
-        assert_eq!(kit.cells.len(), config.cells.len());
+        let cells = crate::config::Config::read(None).unwrap().cells;
+        let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+        let (_folder, project) = crate::plumbing::testing::project(&names);
+        let kit = run(&project).unwrap();
+        assert_eq!(kit.cells.len(), cells.len());
         assert!(kit.spice_lines.iter().any(|line| line.starts_with(".param")));
         let models = format!(".include \"{}\"", models().display());
         assert!(kit.spice_lines.contains(&models), "{:?}", kit.spice_lines);
-
-        let folder = tempfile::tempdir().unwrap();
-        let path = folder.path().join("build/kit.json");
-        kit.write(&path).unwrap();
-        assert_eq!(Kit::load(&path).unwrap(), kit);
+        assert_eq!(load(&project).unwrap(), kit);
     }
 }

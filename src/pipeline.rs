@@ -1,0 +1,58 @@
+use anyhow::{bail, Context, Result};
+
+use crate::plumbing::Project;
+use crate::spice::runner::Runner;
+use crate::stages::{base, extract, kit, liberty, logic, report};
+
+/// every stage for every configured cell, each result handed to the next stage in memory
+pub fn run(project: &Project, jobs: usize) -> Result<()> {
+    let kit = kit::run(project)?;
+
+    // extraction and logic
+    let mut cells = Vec::new();
+    for cell in &project.config.cells {
+        if project.netlist_path(cell).exists() {
+            extract::check(project, cell).with_context(|| format!("re-extraction of {cell}"))?;
+        } else {
+            extract::extract(project, cell)?;
+        }
+        cells.push(logic::run(project, &kit, cell)?);
+    }
+
+    // base tables, every cell at once on one pool
+    let runner = Runner::new(&project.build(), jobs)?;
+    let started = std::time::Instant::now();
+    let results: Vec<Result<base::Base>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = cells
+            .iter()
+            .map(|(logic, netlist)| {
+                let (kit, runner) = (&kit, &runner);
+                scope.spawn(move || {
+                    base::run(project, kit, logic, netlist, runner).with_context(|| format!("base of {}", logic.cell))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
+    });
+    eprintln!(
+        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes",
+        project.config.cells.len(),
+        started.elapsed().as_secs_f64(),
+        runner.core_seconds() / 60.0
+    );
+    let mut characterised = Vec::new();
+    let mut failed = Vec::new();
+    for ((logic, netlist), result) in cells.into_iter().zip(results) {
+        match result {
+            Ok(base) => characterised.push(liberty::Cell { kit: kit.cell(&logic.cell)?.clone(), logic, netlist, base }),
+            Err(error) => failed.push(format!("{error:#}")),
+        }
+    }
+    if !failed.is_empty() {
+        bail!("base stage failed:\n{}", failed.join("\n"));
+    }
+
+    liberty::run(project, &kit, &characterised)?;
+    let bases: Vec<base::Base> = characterised.into_iter().map(|cell| cell.base).collect();
+    report::run(project, &kit, &bases, None)
+}

@@ -1,0 +1,229 @@
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+
+use crate::plumbing::Project;
+use crate::stages::base::{self, Base};
+use crate::stages::kit::{self, Kit};
+use crate::stages::liberty::{cell_errors, median, Points};
+
+/// `vubias report`: the base results of every configured cell, each checked against its inputs
+pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
+    let kit = kit::load(project)?;
+    let mut bases = Vec::new();
+    for cell in &project.config.cells {
+        bases.push(base::load(project, &kit, cell)?.2);
+    }
+    run(project, &kit, &bases, signoff)
+}
+
+pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>) -> Result<()> {
+    let config = &project.config;
+    let run = project.run_name();
+    let mut text = String::new();
+    writeln!(text, "# Base tables against the kit\n")?;
+    writeln!(
+        text,
+        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.\n",
+        config.name, kit.header.nom_voltage, kit.header.nom_temperature
+    )?;
+
+    let mut all = Vec::new();
+    let mut all_written = Vec::new();
+    let mut summary = String::new();
+    let mut arcs_text = String::new();
+    let mut leakage_text = String::new();
+    writeln!(
+        summary,
+        "| cell | tables | median error | worst error | median at every written point |\n|---|---|---|---|---|"
+    )?;
+    writeln!(arcs_text, "| cell | pin | sense | table | median | worst |\n|---|---|---|---|---|---|")?;
+    writeln!(leakage_text, "| cell | state | ngspice (nW) | kit (nW) | ratio |\n|---|---|---|---|---|")?;
+    for base in bases {
+        let cell = &base.cell;
+        let kit_cell = kit.cell(cell)?;
+        let mut all_cell = Vec::new();
+        let mut tables = 0;
+        let everywhere: Vec<f64> =
+            cell_errors(base, kit_cell, Points::Written)?.into_iter().flat_map(|row| row.errors).collect();
+        for row in cell_errors(base, kit_cell, Points::Kit)? {
+            let (pin, sense, kind, errors_here) = (row.pin, row.sense, row.kind.name(), row.errors);
+            if errors_here.is_empty() {
+                writeln!(arcs_text, "| {} | {pin} | {} | {kind} | no kit table | |", short(cell), sense.liberty())?;
+                continue;
+            }
+            tables += 1;
+            let worst = errors_here.iter().cloned().fold(0.0, f64::max);
+            writeln!(
+                arcs_text,
+                "| {} | {pin} | {} | {kind} | {:.2}% | {:.2}% |",
+                short(cell),
+                sense.liberty(),
+                100.0 * median(&errors_here),
+                100.0 * worst
+            )?;
+            all_cell.extend(errors_here);
+        }
+        writeln!(
+            summary,
+            "| {} | {tables} | {:.2}% | {:.2}% | {:.2}% |",
+            short(cell),
+            100.0 * median(&all_cell),
+            100.0 * all_cell.iter().cloned().fold(0.0, f64::max),
+            100.0 * median(&everywhere)
+        )?;
+        all.extend(all_cell);
+        all_written.extend(everywhere);
+
+        for state in &base.leakage {
+            let kit_value =
+                kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
+            match kit_value {
+                Some(value) => writeln!(
+                    leakage_text,
+                    "| {} | {} | {:.5} | {:.5} | {:.2} |",
+                    short(cell),
+                    state.when,
+                    state.power,
+                    value,
+                    state.power / value
+                )?,
+                None => writeln!(
+                    leakage_text,
+                    "| {} | {} | {:.5} | not in the kit | |",
+                    short(cell),
+                    state.when,
+                    state.power
+                )?,
+            }
+        }
+    }
+    writeln!(
+        text,
+        "Median error of every delay and slew point of the configured cells: {:.2}% at the kit's grid points (worst {:.2}%), {:.2}% at every written point.\n",
+        100.0 * median(&all),
+        100.0 * all.iter().cloned().fold(0.0, f64::max),
+        100.0 * median(&all_written)
+    )?;
+    if let Some(path) = signoff {
+        text.push_str(&signoff_section(path)?);
+    }
+    writeln!(text, "## Cells\n\n{summary}\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
+
+    let path = project.report_dir(&run).join("reference.md");
+    project.write_text(&path, &text)?;
+    eprintln!("report: {}", project.shown(&path));
+    Ok(())
+}
+
+/// worst error of the sign-off's arcs items, relative and in ps, against the side states it simulated
+pub fn worst_arc(items: &[serde_json::Value]) -> Result<(f64, f64, String)> {
+    let mut worst = (0.0, 0.0, String::new());
+    let mut compared = 0;
+    for item in items {
+        let Some(table) = item.get("table_ps") else { continue };
+        let table = table.as_f64().context("table_ps is not a number")?;
+        let ngspice = item
+            .get("ngspice_ps")
+            .and_then(|values| values.as_array())
+            .and_then(|values| values.iter().map(|value| value.as_f64()).collect::<Option<Vec<f64>>>())
+            .filter(|values| !values.is_empty())
+            .context("an arcs item has table_ps but no ngspice_ps")?;
+        let name = item.get("name").and_then(|name| name.as_str()).unwrap_or("").to_string();
+        let slowest = ngspice.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        let fastest = ngspice.iter().cloned().fold(f64::INFINITY, f64::min);
+        // a delay is held to the slowest side state, a slew to the span of the side states
+        let target = if name.contains("/slew/") { table.clamp(fastest, slowest) } else { slowest };
+        let error = (table - target).abs() / target.abs();
+        compared += 1;
+        if error > worst.0 || compared == 1 {
+            worst = (error, (table - target).abs(), name);
+        }
+    }
+    if compared == 0 {
+        bail!("the sign-off report holds no arcs item with table and ngspice figures");
+    }
+    Ok(worst)
+}
+
+fn signoff_section(path: &Path) -> Result<String> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let report: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    let verdict = report.get("verdict").and_then(|value| value.as_str()).context("sign-off report without verdict")?;
+    let median = report
+        .pointer("/figures/kit_median_error_tt_extracted_pct")
+        .and_then(|value| value.as_f64())
+        .context("sign-off report without kit_median_error_tt_extracted_pct")?;
+    let items = report
+        .pointer("/checks/arcs/items")
+        .and_then(|value| value.as_array())
+        .context("sign-off report without arcs items")?;
+    let (error, picoseconds, name) = worst_arc(items)?;
+    let mut section = String::new();
+    writeln!(section, "## Sign-off\n")?;
+    writeln!(
+        section,
+        "signoff read {}: verdict {verdict}, kit median error {median:.2}%, {} arcs items, worst {:.2}% ({picoseconds:.2} ps) at {name}.\n",
+        path.display(),
+        items.len(),
+        100.0 * error
+    )?;
+    Ok(section)
+}
+
+fn short(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
+}
+
+/// when strings name the same state whatever the order of their literals
+pub fn same_state(a: &str, b: &str) -> bool {
+    let literals = |text: &str| {
+        let mut parts: Vec<String> = text.split('&').map(|part| part.trim().to_string()).collect();
+        parts.sort();
+        parts
+    };
+    literals(a) == literals(b)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_worst_arc_is_found_in_either_order() {
+        let small = serde_json::json!({"name": "small", "table_ps": 100.0, "ngspice_ps": [99.0, 100.5]});
+        let large = serde_json::json!({"name": "large", "table_ps": 50.0, "ngspice_ps": [48.0, 48.0]});
+        let note = serde_json::json!({"name": "leakage", "text": "no figures"});
+        for items in
+            [vec![small.clone(), large.clone(), note.clone()], vec![note.clone(), large.clone(), small.clone()]]
+        {
+            let (error, picoseconds, name) = worst_arc(&items).unwrap();
+            assert_eq!(name, "large");
+            assert!((error - 2.0 / 48.0).abs() < 1e-12 && (picoseconds - 2.0).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn a_slew_inside_the_span_of_its_side_states_has_no_error() {
+        let slew = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
+        let delay = serde_json::json!({"name": "c/tt/delay/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
+        assert_eq!(worst_arc(&[slew.clone()]).unwrap().0, 0.0);
+        assert!((worst_arc(&[delay]).unwrap().0 - 12.0 / 132.0).abs() < 1e-12);
+        let below = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 100.0, "ngspice_ps": [104.0, 132.0]});
+        assert!((worst_arc(&[below]).unwrap().0 - 4.0 / 104.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_sign_off_report_without_figures_fails() {
+        assert!(worst_arc(&[serde_json::json!({"name": "leakage"})]).is_err());
+        assert!(worst_arc(&[serde_json::json!({"name": "x", "table_ps": 1.0})]).is_err());
+    }
+
+    #[test]
+    fn states_match_in_any_order() {
+        assert!(same_state("A1&!A2&B1", "!A2&A1&B1"));
+        assert!(!same_state("A1&A2&B1", "A1&A2&!B1"));
+    }
+}
