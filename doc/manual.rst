@@ -13,8 +13,10 @@ release writes the unbiased base library. The gate-length-biased variants
 and their stages are listed in ``signoff/pending`` until they are built.
 
 Every stage is a subcommand of ``vubias`` and passes its results to the
-next through files under ``build/``. Paths are relative to the working
-folder, so every command is run from the project root.
+next through files under ``build/``. Each result records the inputs it was
+made from, and a stage that reads a result checks those inputs first. Paths
+are relative to the working folder, so every command is run from the
+project root.
 
 Stages and files
 ----------------
@@ -49,17 +51,19 @@ Stages and files
    * - base
      - ``vubias base CELL``
      - ``build/kit.json``, ``build/logic/CELL.json``,
-       ``tests/cases/CELL.spice``
+       ``tests/cases/CELL.spice``, ``signoff/vubias.limits.toml``
      - ``build/base/CELL.json``, decks and logs in ``build/runs/``,
        measures in ``build/cache/``
    * - liberty
      - ``vubias liberty``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
        ``tests/cases/*.spice``, ``signoff/vubias.limits.toml``
-     - ``build/lib/tt/vubias_base.lib``, ``build/netlists/CELL.spice``
+     - ``build/lib/CORNER/vubias_base.lib``, ``build/netlists/CELL.spice``,
+       ``build/liberty.json``
    * - report
-     - ``vubias report``
-     - ``build/kit.json``, ``build/base/*.json``
+     - ``vubias report [--signoff FILE]``
+     - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
+       ``tests/cases/*.spice``, and the sign-off report ``FILE`` when given
      - ``reports/RUN/reference.md``
    * - run
      - ``vubias run``
@@ -72,74 +76,182 @@ of ngspice workers, which is the core count when it is left out. Without
 used, so a change to that file takes effect after a rebuild.
 ``config/ci.toml`` is the CI sample.
 
-The extract, logic and base stages refuse a cell that the configuration does not
-name. ``vubias run`` reads the kit, then for each cell extracts it when
+The extract, logic and base stages refuse a cell that the configuration does
+not name. ``vubias run`` reads the kit, then for each cell extracts it when
 ``tests/cases/CELL.spice`` is missing, or else runs the re-extraction check,
-and writes its logic. The base stage of every cell then runs at once on one
-pool of workers. A cell whose base stage fails does not keep the others from
-writing their results, but the run stops before the liberty stage with every
-failure listed. The run ends with the liberty and report stages, and it
-prints the wall time of the base stage and the ngspice core-minutes it used.
+and writes its logic. The base stage of every cell then runs at once, and
+all cells share one ngspice runner with one pool of workers. A cell whose
+base stage fails does not keep the others from writing their results, but
+the run stops before the liberty stage with every failure listed. The run
+ends with the liberty and report stages, and it prints the wall time of the
+base stage and the ngspice core-minutes it used. Within ``vubias run`` every
+result is handed to the next stage in memory and is also written to
+``build/``. ``vubias liberty`` and ``vubias report`` run alone read the
+results back from ``build/`` with the checks of `Stage results`_.
 
 Configuration
 -------------
 
-A configuration is a TOML file. Unknown keys are refused, ``cells`` must not
-be empty, and ``max_index_points`` must be at least 2. ``PDK_ROOT`` must be
-set and must hold the kit named by ``kit.pdk``.
+A configuration is a TOML file. It is checked as it is read, before any
+stage runs. Unknown keys are refused, and so is a value that the table does
+not accept. A refusal names the key, and for a number its range. Both ends
+of a range are included, and a NaN or infinite number lies outside every
+range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 50 28
+   :widths: 18 38 24 20
 
    * - Key
      - Meaning
+     - Accepted
      - Value in ``vubias.toml`` and ``ci.toml``
    * - ``name``
      - Name of the configuration, the last part of the report folder name
+     - Not empty, ASCII letters, digits, ``-`` and ``_`` only
      - ``vubias`` and ``ci``
    * - ``cells``
      - Cells characterised, in the order they are written
+     - At least one, each once, each beginning with ``kit.library``
+       followed by ``__``
      - eight cells, and the four of the CI sample
    * - ``kit.pdk``
      - Process kit folder under ``$PDK_ROOT``
+     - Not empty, without ``/`` or white space
      - ``sky130A``
    * - ``kit.library``
      - Standard-cell library of the kit
+     - Not empty, without ``/`` or white space
      - ``sky130_fd_sc_hd``
    * - ``kit.corner``
-     - Section of ``sky130.lib.spice`` copied into every deck
+     - Section of ``sky130.lib.spice`` copied into every deck, and the
+       corner of the kit Liberty
+     - Not empty, without ``/`` or white space
      - ``tt``
    * - ``kit.liberty``
      - Kit Liberty read for the header, functions, grids and reference tables
+     - Not empty, without ``/`` or white space
      - ``sky130_fd_sc_hd__tt_025C_1v80.lib``
    * - ``kit.devices``
      - Device types whose model bins are read, as named in
        ``models_fet.spice``
+     - At least one, each once
      - ``nfet_01v8``, ``pfet_01v8_hvt``
    * - ``base.refine_pct``
      - A midpoint is added to an index where ngspice departs from the
        straight line between its neighbours by more than this (%)
+     - 0.1 to 50
      - 2.0
    * - ``base.max_index_points``
      - Most points on either index of a cell's tables
+     - 2 to 32, a whole number
      - 12
    * - ``base.leakage_gmin``
      - ``gmin`` of the leakage deck (S)
+     - 1e-24 to 1e-12
      - 1e-18
    * - ``base.step_share``
      - Ceiling of the transient time step as a share of the input ramp
+     - 0.001 to 0.1
      - 0.01
    * - ``base.min_step_ps``
      - Floor of that ceiling (ps)
+     - 0.1 to 100
      - 2.0
    * - ``base.max_step_ps``
      - Cap of that ceiling (ps)
+     - 0.1 to 100, and at least ``base.min_step_ps``
      - 5.0
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
 nand2_1 and buf_1, all with the ``sky130_fd_sc_hd__`` prefix.
+
+Stage results
+-------------
+
+Every JSON result under ``build/`` is written as
+``{"inputs": {...}, "result": {...}}``. ``inputs`` maps the name of each
+input to its value when the stage started. A file is named by its path,
+relative to the project root when it lies inside it, and given as
+``sha256:HEX`` of its contents. A configuration section is given as JSON
+text, a limit by the value of the specification's ``[limits]``,
+``PDK_ROOT`` as it is set, and ngspice by the version line of
+``ngspice -v``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - Result
+     - Inputs, in the order they are checked
+     - Made by
+   * - ``build/kit.json``
+     - configuration section ``kit``, ``PDK_ROOT``, ``sky130.lib.spice``,
+       ``continuous/models_fet.spice``, the kit Liberty
+     - ``vubias kit``
+   * - ``build/logic/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``, the kit CDL
+     - ``vubias logic CELL``
+   * - ``build/base/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``,
+       ``build/logic/CELL.json``, configuration section ``base``, limits
+       ``arc_error_pct`` and ``arc_error_ps``, ngspice
+     - ``vubias base CELL``
+   * - ``build/liberty.json``
+     - ``build/kit.json``, configuration ``cells``, limit
+       ``reference_extracted_pct``, and for each configured cell
+       ``tests/cases/CELL.spice``, ``build/logic/CELL.json`` and
+       ``build/base/CELL.json``
+     - ``vubias liberty``
+
+A stage that reads a result computes each of its inputs as it is now and
+compares it with the record. The first difference stops the stage with a
+message that names the result, the input and the command that makes the
+result again. A stage reads upstream first (``build/kit.json``, then the
+logic result, then the base result), so the message names the earliest
+stale stage. ``build/liberty.json`` records what the liberty stage wrote,
+and no stage reads it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Found
+     - Message
+   * - Result missing
+     - ``RESULT is missing; run `COMMAND```
+   * - Result that does not parse
+     - ``RESULT cannot be read as a result of this vubias; run `COMMAND```
+   * - File input changed
+     - ``RESULT was made from another FILE; run `COMMAND```
+   * - Configuration section changed
+     - ``RESULT was made for KEY = OLD where the configuration now gives
+       NEW; run `COMMAND```, with every changed key of the section
+   * - Cell list changed
+     - ``RESULT was made for another configuration cells (OLD); run
+       `COMMAND```
+   * - Limit, ``PDK_ROOT`` or ngspice changed
+     - ``RESULT was made with NAME OLD, which is now NEW; run `COMMAND```
+   * - Input not recorded
+     - ``RESULT does not record its input NAME; run `COMMAND```
+   * - Other inputs recorded
+     - ``RESULT records other inputs (NAMES) than this stage reads; run
+       `COMMAND```
+   * - Configured cell not in the kit reading
+     - ``CELL is not in build/kit.json; run `vubias kit```
+
+Two examples::
+
+    build/logic/sky130_fd_sc_hd__nand2_1.json was made from another tests/cases/sky130_fd_sc_hd__nand2_1.spice; run `vubias logic sky130_fd_sc_hd__nand2_1`
+    build/kit.json was made for kit.corner = "tt" where the configuration now gives "ss"; run `vubias kit`
+
+Every result, the library, the netlists under ``build/netlists``, the report
+and a committed netlist written by ``vubias extract`` are written under a
+temporary name beside the target and then renamed over it, so a failed or
+killed stage leaves the old file whole. JSON numbers are read back exactly
+(serde_json with ``float_roundtrip``), so a value read from ``build/`` or
+from the cache equals the value that was written.
 
 Kit reading
 -----------
@@ -148,13 +260,14 @@ Model lines
 ~~~~~~~~~~~
 
 The decks do not call ``.lib sky130.lib.spice tt``. The kit stage copies the
-``tt`` section of ``sky130.lib.spice`` instead, keeping its ``.param`` lines
-and turning each ``.include`` into an absolute path, and every deck starts
-with these lines, because the ``.lib`` call is slow to load. With
-ngspice-45 on the project machine, an operating point of one nfet took 4.9 to
-6.4 s through the ``.lib`` call and 0.19 to 0.30 s through the copied lines,
-one ngspice at a time. Any other line inside the section, an included
-file that does not exist, or a section without ``.endl`` is an error.
+section named by ``kit.corner`` from ``sky130.lib.spice`` instead, keeping
+its ``.param`` lines and turning each ``.include`` into an absolute path,
+and every deck starts with these lines, because the ``.lib`` call is slow to
+load. With ngspice-45 on the project machine, an operating point of one nfet
+took 4.9 to 6.4 s through the ``.lib`` call and 0.19 to 0.30 s through the
+copied lines, one ngspice at a time. Any other line inside the section, an
+included file that does not exist, or a section without ``.endl`` is an
+error.
 
 Model bins
 ~~~~~~~~~~
@@ -166,19 +279,22 @@ its number, taken from the model name's suffix, and its ``lmin``, ``lmax``,
 ``wmin`` and ``wmax`` in um. The conversion shifts the decimal exponent
 rather than multiplying, so ``1.5E-7`` becomes exactly 0.15. A bin holds a
 device when ``lmin <= l < lmax`` and ``wmin <= w < wmax``, with bounds equal
-within 1e-9 of their size counting as equal, and a size held by no bin or by
-two is an error. The bins are stored in ``build/kit.json`` for the variant
-stages, and no stage of this release looks one up.
+within 1e-9 of their size counting as equal. The bins are stored in
+``build/kit.json``, and the logic stage looks up the bin of every finger.
 
 Liberty header
 ~~~~~~~~~~~~~~
 
 The kit Liberty must give ``time_unit`` 1ns, ``voltage_unit`` 1V,
 ``leakage_power_unit`` 1nW and ``capacitive_load_unit`` (1, pf), at least one
-``voltage_map`` and exactly one ``normalized_driver_waveform``. The stage
-keeps the nominal voltage and temperature, the input and output thresholds,
-the slew thresholds, ``slew_derate_from_library`` and the driver waveform for
-the decks. It also keeps the items that every written library copies:
+``voltage_map`` and exactly one ``normalized_driver_waveform``. Its
+``default_operating_conditions`` must begin with ``kit.corner`` and an
+underscore (``tt_025C_1v80`` for ``tt``), so a Liberty of another corner
+than the copied models is refused. The stage keeps the nominal voltage and
+temperature, the eight input, output and slew thresholds,
+``slew_derate_from_library``, the ``voltage_map`` entries and the driver
+waveform for the decks. It also keeps the items that every written library
+copies:
 
 - the attributes ``technology``, ``delay_model``, the six unit attributes,
   ``define``, ``voltage_map``, ``library_features``, ``in_place_swap_mode``,
@@ -200,6 +316,42 @@ table are taken from its template. A cell with a bus or bundle is refused.
 Every table of a cell must share the indices of its first ``cell_rise``,
 which become the cell's starting grid.
 
+The supply pins are recognised by their ``pg_type`` and not by name. The
+``pg_type`` decides the rail each one is tied to in the decks and in the
+switch-level evaluation, and the ``voltage_map`` named by the pin's
+``voltage_name`` must put the pin on that rail. A ``pg_type`` outside the
+table is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 20 22
+
+   * - ``pg_type``
+     - Pins per cell
+     - Rail and ``voltage_map``
+     - Switch level
+     - Leakage deck source
+   * - ``primary_power``
+     - exactly one
+     - nominal voltage
+     - 1
+     - first
+   * - ``primary_ground``
+     - exactly one
+     - 0 V
+     - 0
+     - second
+   * - ``nwell``
+     - any
+     - nominal voltage
+     - no part
+     - third
+   * - ``pwell``
+     - any
+     - 0 V
+     - no part
+     - fourth
+
 Extraction
 ----------
 
@@ -210,9 +362,9 @@ full layout and never to the abstract view. The script loads
 capacitance, coupling included. ``ext2spice lvs`` is followed by
 ``ext2spice cthresh 0`` so that every capacitor is written. Magic ends a
 failing script with exit status 0, so a line of its log that starts with
-``Error`` fails the extraction. Magic and netgen each have 300 s, with
-standard input closed so that a Tcl error ends the run instead of waiting at
-a prompt.
+``Error`` fails the extraction. Magic and netgen run without a time limit
+and with standard input closed, so that a Tcl error ends the run instead of
+waiting at a prompt.
 
 The extracted netlist is then brought to the kit's form:
 
@@ -228,8 +380,11 @@ The extracted netlist is then brought to the kit's form:
   each capacitor's two nets are put in order and the capacitors are sorted
   by net pair and value and renumbered ``C0``, ``C1`` and on.
 
-The written text must read back as the netlist it was written from. netgen
-then compares it with the CDL subcircuit, with the kit's
+An extracted transistor must carry ``ad``, ``as``, ``pd`` and ``ps`` and
+may carry no parameter beyond these, ``w``, ``l``, ``m`` and ``mult``,
+because any other parameter would be lost when the netlist is written into
+the decks. The written text must read back as the netlist it was written
+from. netgen then compares it with the CDL subcircuit, with the kit's
 ``sky130A_setup.tcl`` and ``ignore class c`` because the parasitic
 capacitors have no schematic counterpart. netgen exits with 0 whatever it
 finds, so the extraction passes only when the last ``Final result:`` line
@@ -261,23 +416,25 @@ output, truth table, function, arcs and logical devices.
 Ports
 ~~~~~
 
-The extracted and CDL ports must be the same set. VPWR, VGND, VPB and VNB
-are supplies. The output is the signal port that lies on a transistor
-channel. When the CDL has a ``*.PININFO`` line, its one output must be such a
-port, and otherwise exactly one such port must exist. The other signal ports
-are the inputs, in CDL port order, and a cell may have at most 12.
+The extracted and CDL ports must be the same set. The pg_pins of the kit
+cell are the supplies. The output is the signal port that lies on a
+transistor channel. When the CDL has a ``*.PININFO`` line, its one output
+must be such a port, and otherwise exactly one such port must exist. The
+other signal ports are the inputs, in CDL port order, and a cell may have at
+most 12.
 
 Switch-level evaluation
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Every input vector is evaluated on the extracted netlist. VPWR is 1, VGND is
-0, and each input is a source at its value. An nfet conducts with its gate at
-1 and a pfet with its gate at 0. A net reached through conducting channels
-from a 1 source is 1, one reached from a 0 source is 0, and the passes repeat
-until no level changes, so that a later stage sees the gates set by an
-earlier one. The evaluation fails when a conducting transistor joins two
-sources of unequal value, when a net is reached from both values, when a gate
-is left floating, when the levels do not settle, or when the output is driven
+Every input vector is evaluated on the extracted netlist. The
+``primary_power`` pin is 1, the ``primary_ground`` pin is 0, and each input
+is a source at its value. An nfet conducts with its gate at 1 and a pfet
+with its gate at 0. A net reached through conducting channels from a 1
+source is 1, one reached from a 0 source is 0, and the passes repeat until
+no level changes, so that a later stage sees the gates set by an earlier
+one. The evaluation fails when a conducting transistor joins two sources of
+unequal value, when a net is reached from both values, when a gate is left
+floating, when the levels do not settle, or when the output is driven
 neither way. Bulk terminals take no part.
 
 Function
@@ -316,13 +473,21 @@ order, of the CDL devices it stands for, and lists all of them. A group
 without a partner, a different count of groups or internal nets, or no
 complete mapping is an error.
 
+Every finger of the committed netlist must also lie in exactly one model bin
+of its device type, which is its model without the ``sky130_fd_pr__``
+prefix. A finger whose device type is not among ``kit.devices``, or whose
+length and width are held by no bin or by two, fails the stage.
+
 Decks
 -----
 
 All decks are filled from the templates in ``templates/``. An unknown or
-unfilled field is an error. Each deck begins with a title line naming the
-deck kind and the cell, followed by the copied kit lines, ``.temp`` at the
-kit's nominal temperature and the committed netlist as a subcircuit. Every
+unfilled field is an error. The arc deck and the pin capacitance deck share
+``templates/arc.sp``, whose title line takes the deck kind (``arc deck`` or
+``pin capacitance deck``), the cell and the input slew. The leakage deck has
+``templates/leakage.sp``, whose title line names the deck kind and the cell.
+The title line is followed by the copied kit lines, ``.temp`` at the kit's
+nominal temperature and the committed netlist as a subcircuit. Every
 control section ends with ``echo vubias-done``. The supply is the kit's
 nominal voltage.
 
@@ -331,10 +496,10 @@ Arc deck
 
 One arc deck is written for each input slew, and it holds every arc, every
 side state and every load not yet simulated at that slew as separate copies
-of the cell. In each copy VPWR and VPB are tied to the supply and VGND and
-VNB to ground, the switching pin has its own source, the side inputs are
-tied to the rail of their value, and the output drives its own load
-capacitor to ground.
+of the cell. In each copy every pg_pin is tied to the rail of its
+``pg_type`` (see `Kit cells`_), the switching pin has its own source, the
+side inputs are tied to the rail of their value, and the output drives its
+own load capacitor to ground.
 
 Every (arc, side state, load) has two copies, one for each input edge, and
 each copy starts from its own DC operating point with the input at the
@@ -353,8 +518,8 @@ The simulation ends one settle window after the ramp, plus 1% of the window.
 The time step ceiling is ``step_share`` of the ramp, held between
 ``min_step_ps`` and ``max_step_ps``. At 1.5 ns a ceiling of 25 ps read
 a21oi_1 B1 to Y fall at 0.5 fF 2.9 ps away from a fine step, where the
-delay is near zero, hence the cap. The retry deck is the same deck with a ceiling of a quarter
-of that value.
+delay is near zero, hence the cap. The retry deck is the same deck with a
+ceiling of a quarter of that value.
 
 Thresholds come from the kit Liberty, and each copy has four measures.
 
@@ -372,7 +537,8 @@ Thresholds come from the kit Liberty, and each copy has four measures.
        the output threshold of its edge
    * - b
      - Transition of the output edge
-     - Output crossing the two slew thresholds of its edge
+     - Output crossing the two slew thresholds of its edge, the lower one
+       first on a rising edge and the upper one first on a falling edge
    * - e
      - Output voltage before the edge
      - Output at the start of the input edge
@@ -392,13 +558,16 @@ Leakage deck
 ~~~~~~~~~~~~
 
 One leakage deck holds a copy of the cell for every input state. Each
-supply and each input port of a copy is on its own node with its own source,
-so every current is read on its own, and the output is left open. The deck
-sets ``.option gmin`` to ``base.leakage_gmin`` and runs one operating point.
-The current of a source is taken as the current it delivers into the cell.
-The leakage power of a state is the sum over the sources of V times I, in
-nW, and the currents of every source are kept in ``build/base/CELL.json``.
-An operating point has no time step, so the retry repeats the same deck.
+pg_pin and each input port of a copy is on its own node with its own source,
+so every current is read on its own, and the output is left open. The
+pg_pin sources come first, in the order of `Kit cells`_, each at the voltage
+of its ``voltage_map``, and an input source is at the supply or at 0 V. The
+deck sets ``.option gmin`` to ``base.leakage_gmin`` and runs one operating
+point. The current of a source is taken as the current it delivers into the
+cell. The leakage power of a state is the sum over the sources of V times I,
+in nW, and the currents of every source are kept in
+``build/base/CELL.json``. An operating point has no time step, so the retry
+repeats the same deck.
 
 Pin capacitance deck
 ~~~~~~~~~~~~~~~~~~~~
@@ -467,18 +636,20 @@ counts as an infinite departure. Midpoints whose departure exceeds
 there is less room than candidates, they are taken in order of their
 departure in units of the specification's arc tolerance
 (``arc_error_pct`` of the value or ``arc_error_ps``, whichever is larger),
-so that points near a zero crossing of a delay come last. Both indices may grow in one pass, after which the new
-crossings are simulated and the next pass looks at the new intervals.
-Refinement ends when a pass adds no point. Every kit point stays in the
-grid, and a point already simulated is never simulated again.
+so that points near a zero crossing of a delay come last. Both indices may
+grow in one pass, after which the new crossings are simulated and the next
+pass looks at the new intervals. Refinement ends when a pass adds no point.
+Every kit point stays in the grid, and a point already simulated is never
+simulated again.
 
 Liberty
 -------
 
-The liberty stage writes ``build/lib/tt/vubias_base.lib``, library
-``vubias_base``. It holds the copied header items, then one
-``lu_table_template`` named ``vubias_del_N_M`` for every grid size in use
-(N slews by M loads, with variables ``input_net_transition`` and
+The liberty stage writes ``build/lib/CORNER/vubias_base.lib``
+(``build/lib/tt/`` at ``tt``), library ``vubias_base``. The file opens with
+a comment naming the run, and the library holds the copied header items,
+then one ``lu_table_template`` named ``vubias_del_N_M`` for every grid size
+in use (N slews by M loads, with variables ``input_net_transition`` and
 ``total_output_net_capacitance`` and placeholder indices), then the cells in
 configuration order. Each table carries its own ``index_1`` and
 ``index_2``.
@@ -519,27 +690,53 @@ states, so a table may take its values from several side states. The groups
 carry no ``when``. A kit pin that is neither a characterised input nor the
 output is an error.
 
-Before the file is written, its text is parsed back and compared with the
-stage results. Every state must appear once with the same value,
-``cell_leakage_power`` must equal the mean, the pin capacitances must be
-equal, and the timing groups must follow the arcs in order, related pin and
-sense, with tables equal point by point. Numbers are written in the shortest
-text that reads back as the same value, so the comparison is exact.
+Before the library is written, its text is parsed back and each written
+cell is compared with the stage results it was made from. Numbers are
+written in the shortest text that reads back as the same value, so the
+values must be equal and not merely close. The first difference stops the
+stage before the library or any netlist is written.
 
-For each written cell the stage also writes ``build/netlists/CELL.spice``,
-the committed netlist with its subcircuit named after the Liberty cell and a
-title line saying that ``vubias liberty`` wrote it. The sign-off simulates
-these netlists.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Read back
+     - Must hold
+   * - ``cell``
+     - One group for each written cell
+   * - ``leakage_power``
+     - One group per characterised state, no ``when`` twice, and the value
+       of each state under its own ``when``
+   * - ``cell_leakage_power``
+     - The mean of the characterised states
+   * - Input pins
+     - ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` as
+       characterised
+   * - Timing groups of the output
+     - One per arc, in the order of the arcs, each with the arc's
+       ``related_pin`` and ``timing_sense``
+   * - Tables of each timing group
+     - ``index_1``, ``index_2`` and ``values`` of the slowest side state
+
+For each written cell the stage also writes ``CELL.spice``, the committed
+netlist with its subcircuit named after the Liberty cell and a title line
+saying that ``vubias liberty`` wrote it. The sign-off simulates these
+netlists. They are written into ``build/netlists.new``, then the library is
+written, and only then does that folder replace ``build/netlists``, so a
+cell left out of the library leaves no netlist behind. The stage ends by
+writing ``build/liberty.json`` with the library name, its path, the written
+cells and the left-out cells with their reasons.
 
 Each cell is judged on its own against the specification's
 ``reference_extracted_pct``, read from ``[limits]`` in
 ``signoff/vubias.limits.toml``: the median relative error of its written
 delay and slew tables against the kit's tables at the kit's own grid points,
 which the refined tables keep. A cell over the limit is left out of the
-library and of ``build/netlists`` and named on the error output with its
-median. If every cell is left out the stage fails. A left-out cell stands in
-``signoff/pending`` as ``vubias:liberty:CELL/tt/present`` with its measured
-error, and the sign-off's liberty check is open on it until it passes.
+library and of ``build/netlists``, and it is named with its median on the
+error output and in ``build/liberty.json``. If every cell is left out the
+stage fails. A left-out cell stands in ``signoff/pending`` as
+``vubias:liberty:CELL/tt/present`` with its measured error, and the
+sign-off's liberty check is open on it until it passes.
 
 Reference report
 ----------------
@@ -551,8 +748,8 @@ for the slowest side state that the library holds, and only the kit's timing
 groups of the same related pin and sense are compared. A cell's median is
 taken at the kit's grid points, and the report gives beside it the median at
 every written point against the kit's table interpolated there, which is how
-the sign-off takes its ``kit_median_error_tt_extracted_pct``. The median of an even count is the mean of the
-two middle values.
+the sign-off takes its ``kit_median_error_tt_extracted_pct``. The median of
+an even count is the mean of the two middle values.
 
 .. list-table::
    :header-rows: 1
@@ -562,9 +759,15 @@ two middle values.
      - Content
    * - Opening
      - Run name, configuration, corner, voltage and temperature, and the
-       median and worst error of every delay and slew point
+       median and worst error of every delay and slew point at the kit's
+       grid points, with the median at every written point
+   * - Sign-off
+     - Only with ``--signoff FILE``, the ``report.json`` of a finished
+       sign-off run: its verdict, ``kit_median_error_tt_extracted_pct``,
+       the number of arcs items and the worst arcs error
    * - Cells
-     - Cell, number of tables compared, median error, worst error
+     - Cell, number of tables compared, median error, worst error, median
+       at every written point
    * - Arcs
      - Cell, pin, sense, table, median and worst error, or "no kit table"
    * - Leakage per state
@@ -574,13 +777,46 @@ two middle values.
 Leakage is compared and not gated. Kit states are matched whatever the order
 of their literals.
 
+Source layout
+-------------
+
+The stages come in the order kit, extract, logic, base, liberty, report. A
+stage module uses the result types of the stages above it and never calls a
+stage below it, and no module depends on itself through others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Module
+     - Contents
+   * - ``src/main.rs``
+     - Command line
+   * - ``src/config.rs``
+     - Configuration and its checks (``Config::check``, ``RANGES``)
+   * - ``src/plumbing.rs``
+     - Paths, writing under a temporary name, stamped results and the check
+       of their inputs, the cell check, the run name, and the
+       specification's limits, read once per command
+   * - ``src/pipeline.rs``
+     - ``vubias run``
+   * - ``src/stages/``
+     - One module per stage: ``kit``, ``extract``, ``logic``, ``base``,
+       ``liberty``, ``report``
+   * - ``src/spice/``
+     - Deck templates (``deck``), runner, log parser (``log``), cache,
+       netlists (``netlist``)
+   * - ``src/liberty/``
+     - Liberty values and groups (``mod``), ``parser``, ``writer``,
+       function expressions (``function``), lookup tables and the four
+       table kinds (``table``)
+
 CI and sign-off
 ---------------
 
 CI runs ``.ci/run`` in a clean clone with an empty HOME. The script sets
 ``RUSTUP_HOME``, ``PATH``, ``PDK_ROOT`` (``/opt/pdk`` unless set), ``HOME``
-and ``TMPDIR``, installs the Debian packages patch and rsync when they are
-missing, and hands over to ``tests/run``, which does the following:
+and ``TMPDIR`` and hands over to ``tests/run``, which does the following:
 
 1. It fails at once when cargo, ngspice, magic, netgen or signoff is not on
    PATH, or when ``$PDK_ROOT`` does not hold sky130A.
@@ -588,10 +824,15 @@ missing, and hands over to ``tests/run``, which does the following:
    --locked``.
 3. ``vubias run --config config/ci.toml``, with its wall time.
 4. ``signoff run signoff/vubias.toml``, with its wall time and exit status.
-5. It prints ``signoff/pending`` and fails when a row whose key names an
+   A last line other than SIGNOFF PASS or SIGNOFF OPEN counts as a failure.
+5. ``vubias --config config/ci.toml report --signoff
+   build/signoff/vubias/report.json``, which adds the sign-off's figures to
+   the run's report.
+6. It prints ``signoff/pending`` and fails when a row whose key names an
    accuracy check stands there (``NAME:arcs``, ``NAME:reference`` or
-   ``accuracy:``).
-6. It exits with the status of signoff.
+   ``accuracy:``), unless its reason begins with ``tool:``.
+7. It exits with the status of signoff, or with 1 when step 4 counted a
+   failure.
 
 ``signoff`` is the project's sign-off tool. It simulates the written
 library again on the netlists of ``build/netlists`` and compares it with the
@@ -603,7 +844,9 @@ the list holds a row.
 ``signoff/vubias.toml`` is of kind ``models`` for kit ``sky130hd``, with
 corner tt at 1.8 V and 25 C, the libraries ``build/lib/tt/*.lib``, the
 cells of the CI sample and the netlist ``build/netlists/{cell}.spice``. Its
-limits are the specification's.
+limits are the specification's. ``signoff/vubias_full.toml`` (name
+``vubias-full``) holds the same kit, corner and limits for the eight cells
+of the full configuration, and it plants no fault.
 
 .. list-table::
    :header-rows: 1
@@ -632,11 +875,12 @@ the CI sample's base results, whose round trip must stop with
 "sky130_fd_sc_hd__a21oi_1: state A1&A2&!B1 reads back".
 
 A row of ``signoff/pending`` is a key and its reason. The rows of this
-release name what is not built: the full-run cells outside the CI sample,
-the later stages and reports, the variant classes, the three fault cases of
-the plan that need later stages, state-dependent timing groups, and the findings and second-review
-cases of *Design review* whose tests belong to a later stage. A row names a
-missing part and never an accuracy miss.
+release name the cells left out of a library, one row on the sign-off tool
+itself (its reason begins with ``tool:``), the plan's budget for the full
+run, the later stages and reports, the variant classes, the three fault
+cases of the plan that need later stages, state-dependent timing groups, and
+the findings and second-review cases of *Design review* whose tests belong
+to a later stage.
 
 Results
 -------

@@ -774,6 +774,10 @@ mod tests {
                 _ => other.kit.library = value.to_string(),
             }
             let changed = Project::new(folder.path(), other, project.pdk_root().ok()).unwrap();
+            if key == "corner" {
+                let error = format!("{:#}", read(&changed).unwrap_err());
+                assert!(error.contains("operating conditions \"tt_025C_1v80\", not those of corner ss"), "{error}");
+            }
             let error = load(&changed).unwrap_err().to_string();
             assert!(error.contains(&format!("kit.{key} = \"")) && error.ends_with("run `vubias kit`"), "{error}");
         }

@@ -25,8 +25,8 @@ pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>)
     writeln!(text, "# Base tables against the kit\n")?;
     writeln!(
         text,
-        "Run {run}: `vubias run --config` with configuration {}, at tt, {} V, {} C. Errors are relative to the kit's tt Liberty, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.\n",
-        config.name, kit.header.nom_voltage, kit.header.nom_temperature
+        "Run {run}: configuration {}, corner {}, {} V, {} C. Errors are relative to the kit Liberty {}, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.\n",
+        config.name, config.kit.corner, kit.header.nom_voltage, kit.header.nom_temperature, config.kit.liberty
     )?;
 
     let mut all = Vec::new();

@@ -23,9 +23,11 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | extract | `vubias extract CELL [--check]` | tests/cases/CELL.spice (committed); `--check` compares a fresh extraction with it |
 | logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
-| liberty | `vubias liberty` | build/lib/tt/vubias_base.lib and build/netlists/CELL.spice |
+| liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
 | report | `vubias report` | reports/RUN/reference.md |
 | run | `vubias run` | all of the above for every configured cell |
+
+Every stage checks the results it reads against the inputs they were made from, and on a difference it stops and names the stage to rerun.
 
 `--config FILE` selects a configuration (config/ci.toml is the CI sample), and `--jobs N` the number of ngspice workers. The reference manual is in doc/.
 
