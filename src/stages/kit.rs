@@ -175,14 +175,12 @@ impl Kit {
     }
 }
 
-impl KitCell {
-    /// the pg_pin of one type, which a cell must have exactly once
-    pub fn pg_pin(&self, pg_type: PgType) -> Result<&PgPin> {
-        let pins: Vec<&PgPin> = self.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).collect();
-        match pins.as_slice() {
-            [pin] => Ok(pin),
-            _ => bail!("{} has {} pg_pins of pg_type {}", self.name, pins.len(), pg_type.liberty()),
-        }
+/// the pg_pin of one type, which a cell must have exactly once
+pub fn only_pg_pin(pins: &[PgPin], pg_type: PgType) -> Result<&PgPin> {
+    let found: Vec<&PgPin> = pins.iter().filter(|pin| pin.pg_type == pg_type).collect();
+    match found.as_slice() {
+        [pin] => Ok(pin),
+        _ => bail!("{} pg_pins of pg_type {}, where one is needed", found.len(), pg_type.liberty()),
     }
 }
 
@@ -649,8 +647,8 @@ fn read_cell(library: &Group, cell: &Group) -> Result<KitCell> {
 
 /// every pg_pin's voltage_map must give the rail its pg_type puts it on, because the decks tie it there
 fn check_supplies(cell: &KitCell, header: &Header) -> Result<()> {
-    cell.pg_pin(PgType::PrimaryPower)?;
-    cell.pg_pin(PgType::PrimaryGround)?;
+    only_pg_pin(&cell.pg_pins, PgType::PrimaryPower)?;
+    only_pg_pin(&cell.pg_pins, PgType::PrimaryGround)?;
     for pin in &cell.pg_pins {
         let volts = header.voltages.get(&pin.voltage_name).with_context(|| {
             format!("pg_pin {} names voltage {}, which no voltage_map gives", pin.name, pin.voltage_name)

@@ -7,7 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::liberty::function::Expression;
 use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
-use crate::stages::kit::{bin_of, Kit, PgPin, PgType};
+use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
 
 const MAX_INPUTS: usize = 12;
 
@@ -20,16 +20,9 @@ struct Rails<'a> {
 
 impl<'a> Rails<'a> {
     fn of(pg_pins: &'a [PgPin]) -> Result<Rails<'a>> {
-        let one = |pg_type: PgType| -> Result<&'a str> {
-            let pins: Vec<&PgPin> = pg_pins.iter().filter(|pin| pin.pg_type == pg_type).collect();
-            match pins.as_slice() {
-                [pin] => Ok(pin.name.as_str()),
-                _ => bail!("{} pg_pins of pg_type {}, where one is needed", pins.len(), pg_type.liberty()),
-            }
-        };
         Ok(Rails {
-            power: one(PgType::PrimaryPower)?,
-            ground: one(PgType::PrimaryGround)?,
+            power: only_pg_pin(pg_pins, PgType::PrimaryPower)?.name.as_str(),
+            ground: only_pg_pin(pg_pins, PgType::PrimaryGround)?.name.as_str(),
             ports: pg_pins.iter().map(|pin| pin.name.as_str()).collect(),
         })
     }
