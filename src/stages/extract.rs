@@ -31,6 +31,11 @@ pub fn check(project: &Project, cell: &str) -> Result<()> {
     compare(&old, &fresh).with_context(|| format!("{shown} differs from a fresh extraction of {cell}"))
 }
 
+/// the kit CDL of the cell library
+pub fn cdl_path(pdk_root: &Path, pdk: &str, library: &str) -> PathBuf {
+    pdk_root.join(pdk).join("libs.ref").join(library).join("cdl").join(format!("{library}.cdl"))
+}
+
 /// the kit files one extraction reads
 struct KitFiles {
     layout: PathBuf,
@@ -44,7 +49,7 @@ impl KitFiles {
         let kit = pdk_root.join(pdk);
         let files = KitFiles {
             layout: kit.join("libs.ref").join(library).join("mag").join(format!("{cell}.mag")),
-            cdl: kit.join("libs.ref").join(library).join("cdl").join(format!("{library}.cdl")),
+            cdl: cdl_path(pdk_root, pdk, library),
             magicrc: kit.join("libs.tech/magic").join(format!("{pdk}.magicrc")),
             netgen_setup: kit.join("libs.tech/netgen").join(format!("{pdk}_setup.tcl")),
         };

@@ -7,6 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::liberty::function::Expression;
 use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
+use crate::stages::extract;
 use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
 
 const MAX_INPUTS: usize = 12;
@@ -111,8 +112,7 @@ impl Logic {
 
 fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
     let config = &project.config.kit;
-    let library = kit.pdk_root.join(&config.pdk).join("libs.ref").join(&config.library);
-    library.join("cdl").join(format!("{}.cdl", config.library))
+    extract::cdl_path(&kit.pdk_root, &config.pdk, &config.library)
 }
 
 fn inputs(project: &Project, kit: &Kit, cell: &str) -> Vec<Input> {
