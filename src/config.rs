@@ -34,8 +34,12 @@ pub struct BaseConfig {
     pub refine_pct: f64,
     pub max_index_points: usize,
     pub leakage_gmin: f64,
-    /// time step ceiling of transient decks as a share of the input ramp, held between min_step_ps and
-    /// max_step_ps; a retry takes a quarter of it
+    /// arc decks of one slew split their loads into this many bands, each band's largest load at most
+    /// twice its smallest except in the first
+    pub load_bands: usize,
+    /// time step ceiling of transient decks as a share of the fastest output transition measured at no
+    /// larger slew and load, held between min_step_ps and max_step_ps; min_step_ps where nothing is
+    /// measured yet, and a retry takes a quarter of it
     pub step_share: f64,
     pub min_step_ps: f64,
     pub max_step_ps: f64,
@@ -60,6 +64,7 @@ const RANGES: &[Range] = &[
         value: |config| config.base.max_index_points as f64,
     },
     Range { key: "base.leakage_gmin", low: 1e-24, high: 1e-12, unit: "S", value: |config| config.base.leakage_gmin },
+    Range { key: "base.load_bands", low: 1.0, high: 8.0, unit: "", value: |config| config.base.load_bands as f64 },
     Range { key: "base.step_share", low: 0.001, high: 0.1, unit: "", value: |config| config.base.step_share },
     Range { key: "base.min_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.min_step_ps },
     Range { key: "base.max_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.max_step_ps },
@@ -250,6 +255,7 @@ mod tests {
                 accepted: &["1e-24", "1e-12"],
                 alongside: &[],
             },
+            Case { key: "load_bands", range: "1 to 8", refused: &["0", "9"], accepted: &["1", "8"], alongside: &[] },
             Case {
                 key: "step_share",
                 range: "0.001 to 0.1",

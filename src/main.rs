@@ -1,4 +1,5 @@
 mod config;
+mod cost;
 mod liberty;
 mod pipeline;
 mod plumbing;

@@ -21,7 +21,7 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
 
     // base tables, every cell at once on one pool
     let runner = Runner::new(&project.build(), jobs)?;
-    let started = std::time::Instant::now();
+    let phase = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs_f64();
     let results: Vec<Result<base::Base>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
@@ -34,12 +34,19 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
             .collect();
         handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
     });
+    let records = crate::cost::read_all(project)?;
+    let base_records: Vec<_> =
+        records.iter().filter(|record| record.stage == "base" && record.started >= phase).collect();
+    let core_seconds: f64 = base_records.iter().map(|record| record.ngspice.core_seconds).sum();
+    let span = base_records.iter().map(|record| record.ended()).fold(f64::NEG_INFINITY, f64::max)
+        - base_records.iter().map(|record| record.started).fold(f64::INFINITY, f64::min);
     eprintln!(
-        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes",
-        project.config.cells.len(),
-        started.elapsed().as_secs_f64(),
-        runner.core_seconds() / 60.0
+        "base: {} cells in {span:.0} s wall, {:.1} ngspice core-minutes on {} workers",
+        base_records.len(),
+        core_seconds / 60.0,
+        runner.workers()
     );
+
     let mut characterised = Vec::new();
     let mut failed = Vec::new();
     for ((logic, netlist), result) in cells.into_iter().zip(results) {

@@ -7,9 +7,9 @@ use std::sync::OnceLock;
 use anyhow::{bail, Context, Result};
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
-use sha2::{Digest, Sha256};
 
 use crate::config::Config;
+use crate::spice::include::{digest, Walker};
 
 /// the specification's locked part, copied from the lock
 pub const LIMITS_FILE: &str = "signoff/vubias.limits.toml";
@@ -72,6 +72,8 @@ pub enum Input {
     PdkRoot,
     /// the version line of the ngspice on PATH
     Ngspice,
+    /// every file that deck lines such as `.lib FILE SECTION` reach, nested includes too, by one digest
+    Models(Vec<String>),
 }
 
 /// the inputs of a result, name to digest or value
@@ -204,21 +206,35 @@ impl Project {
         config.get(name).cloned().with_context(|| format!("the configuration has no section {name}"))
     }
 
+    /// the name under which a result records an input
+    fn name(&self, input: &Input) -> String {
+        match input {
+            Input::File(path) => self.shown(path),
+            Input::Config(section) => format!("configuration {section}"),
+            Input::Limit(name) => format!("limit {name}"),
+            Input::PdkRoot => "PDK_ROOT".to_string(),
+            Input::Ngspice => "ngspice".to_string(),
+            Input::Models(_) => "model files".to_string(),
+        }
+    }
+
     /// the name of an input and its value now
     pub fn current(&self, input: &Input) -> Result<(String, String)> {
-        Ok(match input {
-            Input::File(path) => {
-                let bytes = std::fs::read(path).with_context(|| format!("reading {}", self.shown(path)))?;
-                (self.shown(path), digest(&bytes))
+        let value = match input {
+            Input::File(path) => digest(&std::fs::read(path).with_context(|| format!("reading {}", self.shown(path)))?),
+            Input::Config(section) => self.section(section)?.to_string(),
+            Input::Limit(name) => self.limits.value(name)?.to_string(),
+            Input::PdkRoot => self.pdk_root.as_ref().map_or("(not set)".to_string(), |root| root.display().to_string()),
+            Input::Ngspice => self.ngspice_version()?,
+            Input::Models(lines) => {
+                let deck = format!("model files\n{}\n", lines.join("\n"));
+                let files = Walker::default().files(&deck, &self.root)?;
+                let listing: String =
+                    files.iter().map(|(path, digest)| format!("{} {digest}\n", path.display())).collect();
+                digest(listing.as_bytes())
             }
-            Input::Config(section) => (format!("configuration {section}"), self.section(section)?.to_string()),
-            Input::Limit(name) => (format!("limit {name}"), self.limits.value(name)?.to_string()),
-            Input::PdkRoot => {
-                let root = self.pdk_root.as_ref().map(|root| root.display().to_string());
-                ("PDK_ROOT".to_string(), root.unwrap_or_else(|| "(not set)".to_string()))
-            }
-            Input::Ngspice => ("ngspice".to_string(), self.ngspice_version()?),
-        })
+        };
+        Ok((self.name(input), value))
     }
 
     pub fn stamp(&self, inputs: &[Input]) -> Result<Inputs> {
@@ -253,7 +269,9 @@ impl Project {
         let stamped: Stamped<T> = serde_json::from_str(&text)
             .with_context(|| format!("{shown} cannot be read as a result of this vubias; run `{rerun}`"))?;
         for input in inputs {
-            let (name, now) = self.current(input).with_context(|| format!("an input of {shown}"))?;
+            let (name, now) = self.current(input).with_context(|| {
+                format!("{shown} was made from {}, which cannot be read now; run `{rerun}`", self.name(input))
+            })?;
             match stamped.inputs.0.get(&name) {
                 Some(then) if *then == now => {}
                 Some(then) => bail!("{shown} was made {}; run `{rerun}`", difference(input, &name, then, &now)),
@@ -272,6 +290,7 @@ impl Project {
 fn difference(input: &Input, name: &str, then: &str, now: &str) -> String {
     match input {
         Input::File(_) => format!("from another {name}"),
+        Input::Models(_) => "from other model files".to_string(),
         Input::Config(section) => {
             let parse =
                 |text: &str| serde_json::from_str::<BTreeMap<String, serde_json::Value>>(text).unwrap_or_default();
@@ -301,12 +320,6 @@ fn difference(input: &Input, name: &str, then: &str, now: &str) -> String {
         }
         _ => format!("with {name} {then}, which is now {now}"),
     }
-}
-
-pub fn digest(bytes: &[u8]) -> String {
-    let hash = Sha256::digest(bytes);
-    let hex: String = hash.iter().map(|byte| format!("{byte:02x}")).collect();
-    format!("sha256:{hex}")
 }
 
 static TEMPORARY: AtomicU64 = AtomicU64::new(0);

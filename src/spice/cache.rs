@@ -1,21 +1,21 @@
-use std::collections::HashMap;
 use std::fs;
 use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
 use std::sync::Mutex;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 
+use super::include::Walker;
 use super::Measures;
 
 /// measures of simulated decks in build/cache, one HASH.json per deck
 pub struct Cache {
     folder: PathBuf,
     version: String,
-    files: Mutex<HashMap<PathBuf, String>>,
+    walker: Mutex<Walker>,
 }
 
 #[derive(Serialize, Deserialize)]
@@ -30,19 +30,22 @@ impl Cache {
     /// `version` is the ngspice version line that every key includes
     pub fn new(folder: &Path, version: &str) -> Result<Cache> {
         fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        Ok(Cache { folder: folder.to_path_buf(), version: version.to_string(), files: Mutex::new(HashMap::new()) })
+        Ok(Cache { folder: folder.to_path_buf(), version: version.to_string(), walker: Mutex::default() })
     }
 
-    /// hex SHA-256 over the deck, the ngspice version and every file the deck includes;
-    /// relative include paths are taken from `base`, the folder ngspice runs the deck in
+    /// hex SHA-256 over the deck, the ngspice version and the path and contents of every file ngspice reads for it;
+    /// relative include paths of the deck are taken from `base`, the folder ngspice runs the deck in
     pub fn key(&self, deck: &str, base: &Path) -> Result<String> {
+        let files = self.walker.lock().unwrap().files(deck, base)?;
         let mut hasher = Sha256::new();
         hasher.update(deck.as_bytes());
         hasher.update([0]);
         hasher.update(self.version.as_bytes());
-        for name in included_files(deck) {
+        for (path, digest) in files {
             hasher.update([0]);
-            hasher.update(self.file_hash(&base.join(&name), &name)?.as_bytes());
+            hasher.update(path.as_os_str().as_encoded_bytes());
+            hasher.update([0]);
+            hasher.update(digest.as_bytes());
         }
         Ok(hex(&hasher.finalize()))
     }
@@ -96,46 +99,6 @@ impl Cache {
         fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
         Ok(temporary)
     }
-
-    /// included files are hashed once per cache, so they must not change during a run
-    fn file_hash(&self, path: &Path, name: &str) -> Result<String> {
-        let mut files = self.files.lock().unwrap();
-        if let Some(hash) = files.get(path) {
-            return Ok(hash.clone());
-        }
-        let bytes = match fs::read(path) {
-            Ok(bytes) => bytes,
-            Err(error) if error.kind() == ErrorKind::NotFound => {
-                bail!("included file {name} does not exist (looked for {})", path.display())
-            }
-            Err(error) => return Err(error).with_context(|| format!("cannot read included file {}", path.display())),
-        };
-        let hash = hex(&Sha256::digest(&bytes));
-        files.insert(path.to_path_buf(), hash.clone());
-        Ok(hash)
-    }
-}
-
-/// file names of the deck's .include and .lib lines, as written
-pub fn included_files(deck: &str) -> Vec<String> {
-    // the first line of a deck is its title, whatever it holds
-    deck.lines()
-        .skip(1)
-        .filter_map(|line| {
-            let line = line.trim_start();
-            let (keyword, rest) = line.split_once(char::is_whitespace)?;
-            let keyword = keyword.to_lowercase();
-            if !keyword.starts_with(".inc") && keyword != ".lib" {
-                return None;
-            }
-            let rest = rest.trim();
-            let name = match rest.chars().next()? {
-                quote @ ('"' | '\'') => rest[1..].split(quote).next()?,
-                _ => rest.split_whitespace().next()?,
-            };
-            Some(name.to_string())
-        })
-        .collect()
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -152,12 +115,6 @@ mod tests {
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
-    }
-
-    #[test]
-    fn include_and_lib_lines() {
-        let deck = "* .include title.spice\n.include /a/b.spice\n.INC \"c d.spice\"\n.lib 'models.lib' tt\n  .lib e.lib ff\n* .include f\nr1 a b 1k\n";
-        assert_eq!(included_files(deck), ["/a/b.spice", "c d.spice", "models.lib", "e.lib"]);
     }
 
     #[test]
@@ -189,6 +146,32 @@ mod tests {
         let cache = Cache::new(&folder.path().join("cache"), "ngspice-45").unwrap();
         let message = format!("{:#}", cache.key("title\n.lib nokit.lib tt\n", folder.path()).unwrap_err());
         assert!(message.contains("included file nokit.lib does not exist"), "{message}");
+    }
+
+    #[test]
+    fn key_follows_nested_includes() {
+        let folder = tempfile::tempdir().unwrap();
+        let base = fs::canonicalize(folder.path()).unwrap();
+        fs::create_dir_all(base.join("corners/fake")).unwrap();
+        fs::write(base.join("corners/fake.spice"), ".include \"fake/nested.spice\"\n").unwrap();
+        let nested = base.join("corners/fake/nested.spice");
+        fs::write(&nested, ".param nested_factor=1\n").unwrap();
+        let deck = "title\n.include corners/fake.spice\n.end\n";
+
+        // a cache reads each file once, so every reading takes a fresh one
+        let key = |deck: &str| Cache::new(&base.join("cache"), "ngspice-45").unwrap().key(deck, &base);
+        let before = key(deck).unwrap();
+        fs::write(&nested, ".param nested_factor=1\n.param other_factor=2\n").unwrap();
+        assert_ne!(before, key(deck).unwrap());
+
+        fs::remove_file(&nested).unwrap();
+        let message = format!("{:#}", key(deck).unwrap_err());
+        let expected = format!(
+            "included file fake/nested.spice does not exist (looked for {}, included from {})",
+            nested.display(),
+            base.join("corners/fake.spice").display()
+        );
+        assert!(message.contains(&expected), "{message}");
     }
 
     #[test]

@@ -7,7 +7,7 @@ use super::Measures;
 /// the last line of every deck's control section; a log without it is truncated
 pub const DONE: &str = "vubias-done";
 
-/// reads every expected measure from an ngspice log, failing on any convergence message
+/// reads every expected measure from an ngspice log, failing on any error, warning or convergence message
 pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
     let mut problems = Vec::new();
     let mut done = false;
@@ -26,6 +26,8 @@ pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
             if entry.is_empty() || entry == "failed" {
                 *entry = problem;
             }
+        } else if let Some(kind) = fault(text) {
+            problems.push(format!("{kind} (\"{text}\")"));
         } else if let Some((name, value)) = assignment(text) {
             values.entry(name.to_lowercase()).or_default().push(value);
         }
@@ -80,9 +82,48 @@ fn convergence(text: &str) -> Option<&'static str> {
         Some("source stepping failed")
     } else if any(&["simulation(s) aborted"]) {
         Some("analysis aborted")
+    } else if any(&["solution failed"]) {
+        Some("solution failed")
+    } else if any(&["iteration limit reached"]) {
+        Some("iteration limit reached")
+    } else if any(&["too many iterations without convergence", "non-convergence"]) {
+        Some("no convergence")
     } else {
         None
     }
+}
+
+/// any other error or warning line from ngspice
+fn fault(text: &str) -> Option<String> {
+    let lower = text.to_ascii_lowercase();
+    let first = lower.split_whitespace().next()?;
+
+    // a bare first word can be a node or measure called error or warning
+    if !first.ends_with(':') && (assignment(text).is_some() || listing(text)) {
+        return None;
+    }
+
+    let include = "could not find include file";
+    let file = lower.find(include).map(|start| text[start + include.len()..].trim()).filter(|file| !file.is_empty());
+    if let Some(file) = file {
+        return Some(format!("ngspice could not find the include file {file}"));
+    }
+    if first.trim_end_matches(':') == "error" || lower.starts_with("error:") || lower.contains("fatal error") {
+        return Some("ngspice error".to_string());
+    }
+    if lower.starts_with("warning") {
+        return Some("ngspice warning".to_string());
+    }
+    None
+}
+
+/// a node or branch and its value, as in the initial solution table
+fn listing(text: &str) -> bool {
+    let mut words = text.split_whitespace();
+    let (Some(_), Some(value), None) = (words.next(), words.next(), words.next()) else {
+        return false;
+    };
+    value.parse::<f64>().is_ok()
 }
 
 /// the measure name and the problem from ngspice's three wordings of a failed measure
@@ -163,6 +204,15 @@ Note: Simulation executed from .control section
     const TRUE_GMIN: &str = "Warning: True gmin stepping failed";
     const SOURCE: &str = "Warning: source stepping failed";
     const ABORTED: &str = "tran simulation(s) aborted";
+    const BAD_OPTION: &str = "Error: bad type given for option gmin --";
+    const TRAN_SOLUTION: &str = "Transient solution failed";
+    const DC_SOLUTION: &str = "DC solution failed";
+    const ITERATION_LIMIT: &str = "doAnalyses: iteration limit reached";
+    const TOO_MANY_ITERATIONS: &str = "Too many iterations without convergence";
+    const FATAL: &str = "ERROR: fatal error in ngspice, exit(1)";
+    const NAN_NODE: &str = "Warning: non-convergence, node x is nan";
+    const NESTED_INCLUDE: &str = "Error: Could not find include file nokit_nested.spice";
+    const OTHER_WARNING: &str = "Warning: nokit_res: resistance too small, set to 1m";
 
     fn names(list: &[&str]) -> Vec<String> {
         list.iter().map(|name| name.to_string()).collect()
@@ -314,6 +364,97 @@ Note: Simulation executed from .control section
         let log =
             with_line("Note: Starting true gmin stepping\nTrue gmin stepping completed\nSource stepping completed");
         assert!(parse(&log, &names(&["d1"])).is_ok());
+    }
+
+    #[test]
+    fn bad_option_value() {
+        // ngspice goes on at the default gmin after this
+        let message = error(&with_line(BAD_OPTION), &["d1"]);
+        assert_eq!(message, format!("ngspice error (\"{BAD_OPTION}\")"));
+    }
+
+    #[test]
+    fn transient_solution_failed() {
+        let message = error(&with_line(TRAN_SOLUTION), &["d1"]);
+        assert_eq!(message, format!("solution failed (\"{TRAN_SOLUTION}\")"));
+    }
+
+    #[test]
+    fn dc_solution_failed() {
+        let message = error(&with_line(DC_SOLUTION), &["d1"]);
+        assert_eq!(message, format!("solution failed (\"{DC_SOLUTION}\")"));
+    }
+
+    #[test]
+    fn iteration_limit_reached() {
+        let message = error(&with_line(ITERATION_LIMIT), &["d1"]);
+        assert_eq!(message, format!("iteration limit reached (\"{ITERATION_LIMIT}\")"));
+    }
+
+    #[test]
+    fn too_many_iterations() {
+        let message = error(&with_line(TOO_MANY_ITERATIONS), &["d1"]);
+        assert_eq!(message, format!("no convergence (\"{TOO_MANY_ITERATIONS}\")"));
+    }
+
+    #[test]
+    fn fatal_error() {
+        let message = error(&with_line(FATAL), &["d1"]);
+        assert_eq!(message, format!("ngspice error (\"{FATAL}\")"));
+    }
+
+    #[test]
+    fn nan_node() {
+        let message = error(&with_line(NAN_NODE), &["d1"]);
+        assert_eq!(message, format!("no convergence (\"{NAN_NODE}\")"));
+    }
+
+    #[test]
+    fn missing_nested_include() {
+        let message = error(&with_line(NESTED_INCLUDE), &["d1"]);
+        let expected = format!("ngspice could not find the include file nokit_nested.spice (\"{NESTED_INCLUDE}\")");
+        assert_eq!(message, expected);
+    }
+
+    #[test]
+    fn missing_nested_include_with_context() {
+        let log = with_line(&format!("{NESTED_INCLUDE}\n    While reading ./sub.spice\n{FATAL}"));
+        let expected = format!(
+            "ngspice could not find the include file nokit_nested.spice (\"{NESTED_INCLUDE}\"); \
+             ngspice error (\"{FATAL}\")"
+        );
+        assert_eq!(error(&log, &["d1"]), expected);
+    }
+
+    #[test]
+    fn other_warning() {
+        let message = error(&with_line(OTHER_WARNING), &["d1"]);
+        assert_eq!(message, format!("ngspice warning (\"{OTHER_WARNING}\")"));
+    }
+
+    #[test]
+    fn problems_in_log_order() {
+        let log = GOOD.replace(DONE, &format!("{DC_SOLUTION}\n{BAD_OPTION}"));
+        let expected = format!(
+            "log is truncated (no {DONE} line); solution failed (\"{DC_SOLUTION}\"); \
+             ngspice error (\"{BAD_OPTION}\")"
+        );
+        assert_eq!(error(&log, &["d1"]), expected);
+    }
+
+    #[test]
+    fn good_log_has_no_fault() {
+        assert!(parse(GOOD, &[]).is_ok());
+    }
+
+    #[test]
+    fn error_as_a_name_passes() {
+        let log = GOOD
+            .replace("out                                          0", "error                                        0")
+            .replace("x = 1.500000e-03", "error = 1.500000e-03\nerror_rate = 2\nwarnings = 3");
+        let measures = parse(&log, &names(&["d1", "error", "error_rate", "warnings"])).unwrap();
+        assert_eq!(measures["error"], 1.5e-3);
+        assert_eq!(measures["error_rate"], 2.0);
     }
 
     #[test]

@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod deck;
+pub mod include;
 pub mod log;
 pub mod netlist;
 pub mod runner;
@@ -16,4 +17,6 @@ pub struct Job {
     pub deck: String,
     pub retry: String,
     pub measures: Vec<String>,
+    /// copies of the cell in the deck, for the cost figures
+    pub copies: usize,
 }

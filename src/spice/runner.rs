@@ -1,5 +1,6 @@
 use std::fs::{self, File};
 use std::io::ErrorKind;
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
@@ -8,6 +9,8 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
+
+use serde::{Deserialize, Serialize};
 
 use super::cache::Cache;
 use super::{log, Job, Measures};
@@ -18,7 +21,35 @@ pub struct Runner {
     pool: rayon::ThreadPool,
     folders: Vec<PathBuf>,
     cache: Cache,
-    busy: AtomicU64,
+}
+
+/// decks, copies and ngspice time of the jobs run for one caller
+#[derive(Default)]
+pub struct Tally {
+    decks: AtomicU64,
+    copies: AtomicU64,
+    cache_hits: AtomicU64,
+    micros: AtomicU64,
+}
+
+#[derive(Clone, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Cost {
+    pub decks: u64,
+    pub copies: u64,
+    pub cache_hits: u64,
+    /// seconds that ngspice processes ran, one core each; a deck served from the cache adds nothing
+    pub core_seconds: f64,
+}
+
+impl Tally {
+    pub fn cost(&self) -> Cost {
+        Cost {
+            decks: self.decks.load(Ordering::Relaxed),
+            copies: self.copies.load(Ordering::Relaxed),
+            cache_hits: self.cache_hits.load(Ordering::Relaxed),
+            core_seconds: self.micros.load(Ordering::Relaxed) as f64 * 1e-6,
+        }
+    }
 }
 
 impl Runner {
@@ -44,18 +75,22 @@ impl Runner {
             .thread_name(|worker| format!("ngspice-w{worker}"))
             .build()?;
         let cache = Cache::new(&build.join("cache"), &version)?;
-        Ok(Runner { pool, folders, cache, busy: AtomicU64::new(0) })
+        Ok(Runner { pool, folders, cache })
+    }
+
+    pub fn workers(&self) -> usize {
+        self.folders.len()
     }
 
     /// simulates every job, in order of the input, through the cache
-    pub fn run(&self, jobs: &[Job], label: &str) -> Result<Vec<Measures>> {
+    pub fn run(&self, jobs: &[Job], label: &str, tally: &Tally) -> Result<Vec<Measures>> {
         let bar = ProgressBar::new(jobs.len() as u64).with_message(label.to_string());
         bar.set_style(ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "));
 
         let results = self.pool.install(|| {
             jobs.par_iter()
                 .map(|job| {
-                    let measures = self.job(job);
+                    let measures = self.job(job, tally);
                     bar.inc(1);
                     measures
                 })
@@ -68,26 +103,24 @@ impl Runner {
         results.with_context(|| format!("{label} failed"))
     }
 
-    fn job(&self, job: &Job) -> Result<Measures> {
+    fn job(&self, job: &Job, tally: &Tally) -> Result<Measures> {
         let worker = rayon::current_thread_index().context("ngspice job outside the worker pool")?;
         let folder = &self.folders[worker];
+        tally.decks.fetch_add(1, Ordering::Relaxed);
+        tally.copies.fetch_add(job.copies as u64, Ordering::Relaxed);
         let key = self.cache.key(&job.deck, folder).with_context(|| format!("job {}", job.name))?;
         if let Some(measures) = self.cache.load(&key, &job.measures)? {
+            tally.cache_hits.fetch_add(1, Ordering::Relaxed);
             return Ok(measures);
         }
 
         let stem = file_name(&job.name);
         let started = Instant::now();
         let outcome = self.attempts(folder, &stem, job);
-        self.busy.fetch_add(started.elapsed().as_micros() as u64, Ordering::Relaxed);
+        tally.micros.fetch_add(started.elapsed().as_micros() as u64, Ordering::Relaxed);
         let measures = outcome?;
         self.cache.store(&key, &measures)?;
         Ok(measures)
-    }
-
-    /// seconds that ngspice processes have run so far, one core each
-    pub fn core_seconds(&self) -> f64 {
-        self.busy.load(Ordering::Relaxed) as f64 * 1e-6
     }
 
     fn attempts(&self, folder: &Path, stem: &str, job: &Job) -> Result<Measures> {
@@ -116,21 +149,43 @@ fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Resul
     fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
     let log_file = File::create(&log_path).with_context(|| format!("cannot create {}", log_path.display()))?;
 
-    let status = Command::new(PROGRAM)
+    let mut command = Command::new(PROGRAM);
+    command
         .arg("-b")
         .arg(format!("{stem}.sp"))
         .current_dir(folder)
         .stdin(Stdio::null())
         .stdout(log_file.try_clone()?)
-        .stderr(log_file)
-        .status()
-        .map_err(|error| spawn_error(PROGRAM, error))?;
+        .stderr(log_file);
+    let status = stopped_with_parent(&mut command).status().map_err(|error| spawn_error(PROGRAM, error))?;
 
     let text = fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
-    if status.code().is_none() {
-        return Ok(Err(anyhow!("ngspice ended without an exit code ({status})")));
+    let parsed = log::parse(&String::from_utf8_lossy(&text), expected);
+    Ok(match (status.code(), parsed) {
+        (Some(0), parsed) => parsed,
+        (Some(code), Ok(_)) => Err(anyhow!("ngspice exited with status {code}")),
+        (Some(code), Err(error)) => Err(anyhow!("ngspice exited with status {code}; {error:#}")),
+        (None, _) => Err(anyhow!("ngspice ended without an exit code ({status})")),
+    })
+}
+
+/// the child is killed when the thread that started it ends, so that no simulation outlives a run that
+/// is stopped by a signal, a panic or an error
+pub fn stopped_with_parent(command: &mut Command) -> &mut Command {
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: prctl, getppid and _exit are async-signal-safe, and nothing is allocated after the fork
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // the parent may have ended before the request took effect
+            if libc::getppid() != parent {
+                libc::_exit(1);
+            }
+            Ok(())
+        })
     }
-    Ok(log::parse(&String::from_utf8_lossy(&text), expected))
 }
 
 /// the first line of `ngspice -v` naming the version
@@ -193,6 +248,7 @@ mod tests {
             deck: rc_deck("rc delay", resistance, "1p"),
             retry: rc_deck("rc delay", resistance, "0.5p"),
             measures: vec!["d1".to_string()],
+            copies: 1,
         }
     }
 
@@ -240,7 +296,7 @@ mod tests {
         let mut slow = rc_job("slow", "1k");
         slow.deck = slow.deck.replace("tran 1p 3n 0 1p", "tran 100f 3n 0 100f");
         let jobs = [slow, rc_job("fast a", "2k"), rc_job("fast b", "4k")];
-        let results = runner.run(&jobs, "order").unwrap();
+        let results = runner.run(&jobs, "order", &Tally::default()).unwrap();
 
         let delays: Vec<f64> = results.iter().map(|measures| measures["d1"]).collect();
         assert_eq!(delays.len(), 3);
@@ -263,14 +319,21 @@ mod tests {
     fn cache_hit_skips_ngspice() {
         let build = tempfile::tempdir().unwrap();
         let runner = Runner::new(build.path(), 1).unwrap();
-        let jobs = [rc_job("rc", "1k")];
-        let first = runner.run(&jobs, "first").unwrap();
+        let mut jobs = [rc_job("rc", "1k")];
+        jobs[0].copies = 3;
+        let (simulated, served) = (Tally::default(), Tally::default());
+        let first = runner.run(&jobs, "first", &simulated).unwrap();
 
         let log = build.path().join("runs/w0/rc.log");
         fs::remove_file(&log).unwrap();
-        let second = runner.run(&jobs, "second").unwrap();
+        let second = runner.run(&jobs, "second", &served).unwrap();
         assert_eq!(first, second);
         assert!(!log.exists());
+
+        let (simulated, served) = (simulated.cost(), served.cost());
+        assert_eq!((simulated.decks, simulated.copies, simulated.cache_hits), (1, 3, 0));
+        assert!(simulated.core_seconds > 0.0);
+        assert_eq!(served, Cost { decks: 1, copies: 3, cache_hits: 1, core_seconds: 0.0 });
     }
 
     #[test]
@@ -278,14 +341,14 @@ mod tests {
         let build = tempfile::tempdir().unwrap();
         let runner = Runner::new(build.path(), 1).unwrap();
         let jobs = [rc_job("rc", "1k")];
-        let first = runner.run(&jobs, "first").unwrap();
+        let first = runner.run(&jobs, "first", &Tally::default()).unwrap();
 
         let entry = entries(build.path()).pop().unwrap();
         fs::write(&entry, "{\"measures\": {\"d1\": 2.6").unwrap();
         let log = build.path().join("runs/w0/rc.log");
         fs::remove_file(&log).unwrap();
 
-        let second = runner.run(&jobs, "second").unwrap();
+        let second = runner.run(&jobs, "second", &Tally::default()).unwrap();
         assert_eq!(first, second);
         assert!(log.exists());
         let text = fs::read_to_string(&entry).unwrap();
@@ -304,7 +367,7 @@ mod tests {
         let wrong = Measures::from([("d1".to_string(), 1.0)]);
         let temporary = runner.cache.write_temporary(&key, &wrong).unwrap();
 
-        let results = runner.run(&jobs, "rc").unwrap();
+        let results = runner.run(&jobs, "rc", &Tally::default()).unwrap();
         assert!(results[0]["d1"] < 1e-9);
         assert!(folder.join("rc.log").exists());
         assert!(temporary.exists());
@@ -318,7 +381,7 @@ mod tests {
         let mut job = rc_job("rc", "1k");
         job.deck = job.deck.replace("rise=1 targ", "rise=2 targ");
 
-        let results = runner.run(&[job.clone()], "retry").unwrap();
+        let results = runner.run(&[job.clone()], "retry", &Tally::default()).unwrap();
         assert!(results[0]["d1"] > 0.0);
         let folder = build.path().join("runs/w0");
         assert!(folder.join("rc.log").exists() && folder.join("rc-retry.log").exists());
@@ -336,7 +399,7 @@ mod tests {
         bad.deck = bad.deck.replace("rise=1 targ", "rise=2 targ");
         bad.retry = bad.retry.replace("rise=1 targ", "rise=2 targ");
 
-        let error = runner.run(&[rc_job("good", "1k"), bad], "failing").unwrap_err();
+        let error = runner.run(&[rc_job("good", "1k"), bad], "failing", &Tally::default()).unwrap_err();
         let message = format!("{error:#}");
         let path = build.path().join("runs").join(if message.contains("w0") { "w0" } else { "w1" });
         let retry = path.join("bad_one-retry.sp");
@@ -354,8 +417,9 @@ mod tests {
             deck: deck.to_string(),
             retry: deck.to_string(),
             measures: vec!["d1".to_string()],
+            copies: 1,
         };
-        let message = format!("{:#}", runner.run(&[job], "convergence").unwrap_err());
+        let message = format!("{:#}", runner.run(&[job], "convergence", &Tally::default()).unwrap_err());
         assert!(message.contains(expected), "{message}");
         assert!(entries(build.path()).is_empty());
     }
@@ -395,12 +459,28 @@ mod tests {
     }
 
     #[test]
+    fn a_clean_log_with_a_non_zero_exit_fails() {
+        let deck = "exit status\n\
+                    v1 in 0 1\n\
+                    r1 in 0 1k\n\
+                    .control\n\
+                    op\n\
+                    let d1 = v(in)\n\
+                    print d1\n\
+                    echo vubias-done\n\
+                    quit 3\n\
+                    .endc\n\
+                    .end\n";
+        fails_with(deck, "ngspice exited with status 3");
+    }
+
+    #[test]
     fn missing_include_stops_the_run() {
         let build = tempfile::tempdir().unwrap();
         let runner = Runner::new(build.path(), 1).unwrap();
         let mut job = rc_job("rc", "1k");
         job.deck = job.deck.replace("v1 in", ".include nokit.spice\nv1 in");
-        let message = format!("{:#}", runner.run(&[job], "include").unwrap_err());
+        let message = format!("{:#}", runner.run(&[job], "include", &Tally::default()).unwrap_err());
         assert!(message.contains("included file nokit.spice does not exist"), "{message}");
     }
 }

@@ -4,11 +4,12 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::config::BaseConfig;
+use crate::cost::{self, Clock};
 use crate::liberty::table::{DelayTables, Measure, Table, TableKind};
 use crate::plumbing::{Input, Limits, Project};
 use crate::spice::deck::{self, seconds};
 use crate::spice::netlist::Netlist;
-use crate::spice::runner::Runner;
+use crate::spice::runner::{Cost, Runner, Tally};
 use crate::spice::{Job, Measures};
 use crate::stages::kit::{Header, Kit, KitCell, PgPin, PgType};
 use crate::stages::logic::{self, Logic, Sense};
@@ -102,9 +103,12 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
 
 /// the base tables of one cell, written to build/base
 pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
+    let clock = Clock::start();
     let stamp = project.stamp(&inputs(project, &logic.cell))?;
-    let base = characterise(&project.config.base, &project.limits, kit, logic, netlist, runner)?;
+    let characteriser = Characteriser::new(&project.config.base, &project.limits, kit, logic, netlist, runner)?;
+    let base = characteriser.base(kit.cell(&logic.cell)?)?;
     project.write_result(&project.base_path(&logic.cell), stamp, &base)?;
+    cost::record(project, "base", Some(&logic.cell), clock, runner.workers(), characteriser.cost())?;
     Ok(base)
 }
 
@@ -134,6 +138,20 @@ struct Probe {
 
 /// the four quantities of one copy at one point, ns, at TableKind::index
 type Point = [f64; 4];
+
+/// measured points by (slew, load) bits
+type Store = BTreeMap<(u64, u64), Vec<Point>>;
+
+/// one arc deck: the loads of one band at one slew, and its time step ceiling in s
+#[derive(Clone, Debug)]
+struct Plan {
+    slew: f64,
+    loads: Vec<f64>,
+    step: f64,
+}
+
+/// a deck's step may exceed the one its own transitions call for by this factor before it is run again
+const STEP_SLACK: f64 = 1.1;
 
 /// times of a transient deck in s: the input edge, the end of its settle window, the end of the run
 struct Timeline {
@@ -165,18 +183,7 @@ pub struct Characteriser<'a> {
     last_load: f64,
     /// the specification's arc_error_pct and arc_error_ps
     arc_tolerance: (f64, f64),
-}
-
-pub fn characterise(
-    settings: &BaseConfig,
-    limits: &Limits,
-    kit: &Kit,
-    logic: &Logic,
-    netlist: &Netlist,
-    runner: &Runner,
-) -> Result<Base> {
-    let kit_cell = kit.cell(&logic.cell)?;
-    Characteriser::new(settings, limits, kit, logic, netlist, runner)?.base(kit_cell)
+    tally: Tally,
 }
 
 impl<'a> Characteriser<'a> {
@@ -218,6 +225,7 @@ impl<'a> Characteriser<'a> {
             probes,
             last_load: *kit_cell.index_2.last().context("empty index_2")?,
             arc_tolerance: (limits.arc_error_pct, limits.arc_error_ps),
+            tally: Tally::default(),
         })
     }
 }
@@ -228,7 +236,7 @@ impl Characteriser<'_> {
         let arcs = self.tables(&index_1, &index_2, &store);
         let states: Vec<usize> = (0..self.logic.state_count()).collect();
         let leakage = self.leakage(&states)?;
-        let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2)?;
+        let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store)?;
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
     }
 
@@ -257,9 +265,30 @@ impl Characteriser<'_> {
         self.header().driver_waveform.at(slew, 1.0) * 1e-9
     }
 
-    fn max_step(&self, slew: f64, scale: f64) -> f64 {
+    /// decks, copies and ngspice time of every deck run so far
+    pub fn cost(&self) -> Cost {
+        self.tally.cost()
+    }
+
+    /// time step ceiling in s for a deck whose fastest output transition is `transition` ns, as tabulated
+    fn max_step(&self, transition: Option<f64>) -> f64 {
         let base = self.settings;
-        (self.ramp(slew) * base.step_share).clamp(base.min_step_ps * 1e-12, base.max_step_ps * 1e-12) * scale
+        let (low, high) = (base.min_step_ps * 1e-12, base.max_step_ps * 1e-12);
+        match transition {
+            Some(transition) => {
+                (transition * self.header().slew_derate_from_library * 1e-9 * base.step_share).clamp(low, high)
+            }
+            None => low,
+        }
+    }
+
+    /// fastest output transition (ns) stored at the largest slew up to `slew` and its largest load up to `load`
+    fn transition_below(&self, store: &Store, slew: f64, load: f64) -> Option<f64> {
+        let below = |value: u64, limit: f64| f64::from_bits(value) <= limit;
+        let nearest_slew = store.keys().filter(|key| below(key.0, slew)).map(|key| key.0).max()?;
+        let nearest_load =
+            store.keys().filter(|key| key.0 == nearest_slew && below(key.1, load)).map(|key| key.1).max()?;
+        Some(fastest(&store[&(nearest_slew, nearest_load)]))
     }
 
     /// time after an input edge for the slowest copy to settle at its rail
@@ -307,7 +336,7 @@ impl Characteriser<'_> {
         inputs
     }
 
-    fn arc_deck(&self, slew: f64, loads: &[f64]) -> Result<Job> {
+    fn arc_deck(&self, slew: f64, loads: &[f64], step: f64) -> Result<Job> {
         let largest = loads.iter().cloned().fold(0.0, f64::max);
         let Timeline { start, end, stop } = self.timeline(slew, largest);
         let thresholds = &self.header().thresholds;
@@ -355,7 +384,7 @@ impl Characteriser<'_> {
 
         let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
         let name = format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_"));
-        self.transient_job("arc deck", name, slew, stop, &copies, &measures, names)
+        self.transient_job("arc deck", name, slew, (stop, step), &copies, &measures, names)
     }
 
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
@@ -391,20 +420,20 @@ impl Characteriser<'_> {
         Timeline { start, end, stop: end + 0.01 * settle }
     }
 
-    /// a transient deck and its retry at a quarter of the time step ceiling
+    /// a transient deck to `stop` at a time step ceiling of `step`, and its retry at a quarter of the ceiling
     #[allow(clippy::too_many_arguments)]
     fn transient_job(
         &self,
         title: &str,
         name: String,
         slew: f64,
-        stop: f64,
+        (stop, step): (f64, f64),
         copies: &[String],
         measures: &[String],
         names: Vec<String>,
     ) -> Result<Job> {
         let render = |scale: f64| {
-            let step = self.max_step(slew, scale);
+            let step = step * scale;
             deck::render(
                 deck::ARC,
                 &[
@@ -424,7 +453,8 @@ impl Characteriser<'_> {
                 ],
             )
         };
-        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names })
+        let copies = copies.iter().filter(|line| line.starts_with('X')).count();
+        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names, copies })
     }
 
     /// the output must rest within 1% of the supply at its rail before the edge and at the end
@@ -438,54 +468,89 @@ impl Characteriser<'_> {
         Ok(())
     }
 
-    /// simulates every (slew, loads) row not yet in the store
-    fn simulate(
-        &self,
-        rows: &[(f64, Vec<f64>)],
-        store: &mut BTreeMap<(u64, u64), Vec<Point>>,
-        decks: &mut usize,
-    ) -> Result<()> {
-        let mut wanted = Vec::new();
+    /// simulates every (slew, loads) row not yet in the store, each row split into decks by load band,
+    /// each deck at the step its nearest measured neighbour calls for
+    fn simulate(&self, rows: &[(f64, Vec<f64>)], store: &mut Store, decks: &mut usize) -> Result<()> {
+        let mut plans = Vec::new();
         for (slew, loads) in rows {
             let missing: Vec<f64> =
                 loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
-            if !missing.is_empty() {
-                wanted.push((*slew, missing));
+            for band in bands(&missing, self.last_load, self.settings.load_bands) {
+                let smallest = band.iter().cloned().fold(f64::INFINITY, f64::min);
+                let step = self.max_step(self.transition_below(store, *slew, smallest));
+                plans.push(Plan { slew: *slew, loads: band, step });
             }
         }
-        if wanted.is_empty() {
+        if plans.is_empty() {
             return Ok(());
         }
-        let jobs: Vec<Job> = wanted.iter().map(|(slew, loads)| self.arc_deck(*slew, loads)).collect::<Result<_>>()?;
-        let results = self.runner.run(&jobs, &format!("{} arcs", self.logic.cell))?;
-        *decks += jobs.len();
-        for ((job, measures), (slew, loads)) in jobs.iter().zip(&results).zip(&wanted) {
-            let points = self.arc_points(job, measures, loads)?;
-            for (column, load) in loads.iter().enumerate() {
+        let mut results = self.arc_decks(&plans, decks)?;
+
+        // a deck whose own copies switch faster than its step allows is run again at their step
+        let mut again = Vec::new();
+        for (index, (plan, points)) in plans.iter().zip(&results).enumerate() {
+            let needed = self.max_step(Some(fastest(points.iter().flatten())));
+            if plan.step > needed * STEP_SLACK {
+                again.push((index, Plan { step: needed, ..plan.clone() }));
+            }
+        }
+        if !again.is_empty() {
+            let replans: Vec<Plan> = again.iter().map(|(_, plan)| plan.clone()).collect();
+            for ((index, plan), points) in again.into_iter().zip(self.arc_decks(&replans, decks)?) {
+                let needed = self.max_step(Some(fastest(points.iter().flatten())));
+                if plan.step > needed * STEP_SLACK {
+                    bail!(
+                        "the arc deck of {} at slew {} ns and loads {:?} pF needs a step of {} s after a rerun at {} s",
+                        self.logic.cell,
+                        plan.slew,
+                        plan.loads,
+                        seconds(needed),
+                        seconds(plan.step)
+                    );
+                }
+                results[index] = points;
+            }
+        }
+
+        for (plan, points) in plans.iter().zip(results) {
+            for (column, load) in plan.loads.iter().enumerate() {
                 let at: Vec<Point> = points.iter().map(|row| row[column]).collect();
-                store.insert((key(*slew), key(*load)), at);
+                store.insert((key(plan.slew), key(*load)), at);
             }
         }
         Ok(())
     }
 
+    /// points of every planned deck, by probe and load
+    fn arc_decks(&self, plans: &[Plan], decks: &mut usize) -> Result<Vec<Vec<Vec<Point>>>> {
+        let jobs: Vec<Job> =
+            plans.iter().map(|plan| self.arc_deck(plan.slew, &plan.loads, plan.step)).collect::<Result<_>>()?;
+        let results = self.runner.run(&jobs, &format!("{} arcs", self.logic.cell), &self.tally)?;
+        *decks += jobs.len();
+        jobs.iter()
+            .zip(&results)
+            .zip(plans)
+            .map(|((job, measures), plan)| self.arc_points(job, measures, &plan.loads))
+            .collect()
+    }
+
     /// kit grids plus midpoints where ngspice departs from the interpolated table
     #[allow(clippy::type_complexity)]
-    fn refine(
-        &self,
-        slews: &[f64],
-        loads: &[f64],
-    ) -> Result<(Vec<f64>, Vec<f64>, BTreeMap<(u64, u64), Vec<Point>>, usize)> {
+    fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>, Store, usize)> {
         let limit = self.settings.max_index_points;
         let tolerance = self.settings.refine_pct / 100.0;
         let mut slews = slews.to_vec();
         let mut loads = loads.to_vec();
-        let mut store = BTreeMap::new();
+        let mut store = Store::new();
         let mut decks = 0;
         let grid = |slews: &[f64], loads: &[f64]| -> Vec<(f64, Vec<f64>)> {
             slews.iter().map(|slew| (*slew, loads.to_vec())).collect()
         };
-        self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
+
+        // the kit grid one slew at a time, so that each row takes its step from the row below
+        for slew in slews.clone() {
+            self.simulate(&grid(&[slew], &loads), &mut store, &mut decks)?;
+        }
 
         loop {
             let slew_middles = if slews.len() < limit { midpoints(&slews) } else { Vec::new() };
@@ -533,7 +598,7 @@ impl Characteriser<'_> {
         Ok((slews, loads, store, decks))
     }
 
-    fn tables(&self, slews: &[f64], loads: &[f64], store: &BTreeMap<(u64, u64), Vec<Point>>) -> Vec<ArcTables> {
+    fn tables(&self, slews: &[f64], loads: &[f64], store: &Store) -> Vec<ArcTables> {
         let table = |probe: usize, kind: TableKind| Table {
             index_1: slews.to_vec(),
             index_2: loads.to_vec(),
@@ -605,8 +670,9 @@ impl Characteriser<'_> {
             deck: deck.clone(),
             retry: deck,
             measures: names,
+            copies: states.len(),
         };
-        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell))?;
+        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell), &self.tally)?;
         let measured = &results[0];
 
         let mut results = Vec::new();
@@ -643,10 +709,11 @@ impl Characteriser<'_> {
     }
 
     /// charge over swing for each input, taken while the input ramp moves, at the middle slew of the
-    /// kit's table and its smallest load
-    fn capacitance(&self, slews: &[f64], loads: &[f64]) -> Result<Vec<PinCapacitance>> {
+    /// kit's table and its smallest load, at the step that the arc decks there took
+    fn capacitance(&self, slews: &[f64], loads: &[f64], store: &Store) -> Result<Vec<PinCapacitance>> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
+        let step = self.max_step(self.transition_below(store, slew, load));
         let Timeline { start, end, stop } = self.timeline(slew, load);
         let mut copies = Vec::new();
         let mut measures = Vec::new();
@@ -674,12 +741,13 @@ impl Characteriser<'_> {
             "pin capacitance deck",
             format!("{}_capacitance", self.logic.cell),
             slew,
-            stop,
+            (stop, step),
             &copies,
             &measures,
             names,
         )?;
-        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} capacitance", self.logic.cell))?;
+        let label = format!("{} capacitance", self.logic.cell);
+        let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
         let measured = &results[0];
 
         // the source delivers the rising edge's charge and takes back the falling edge's
@@ -709,6 +777,27 @@ impl Characteriser<'_> {
         }
         Ok(pins)
     }
+}
+
+/// band of every load, by the ratio to the cell's largest kit load: the first band ends at
+/// 1/2^(count-1) of it and each later band at twice the end of the one before
+pub fn band(load: f64, last_load: f64, count: usize) -> usize {
+    (0..count).find(|band| load <= last_load / f64::powi(2.0, (count - 1 - band) as i32)).unwrap_or(count - 1)
+}
+
+/// loads split by band, in order, leaving out empty bands
+pub fn bands(loads: &[f64], last_load: f64, count: usize) -> Vec<Vec<f64>> {
+    let mut split = vec![Vec::new(); count];
+    for &load in loads {
+        split[band(load, last_load, count)].push(load);
+    }
+    split.into_iter().filter(|band| !band.is_empty()).collect()
+}
+
+/// the fastest output transition (ns) of a set of points
+fn fastest<'a>(points: impl IntoIterator<Item = &'a Point>) -> f64 {
+    let transitions = [TableKind::RiseTransition.index(), TableKind::FallTransition.index()];
+    points.into_iter().flat_map(|point| transitions.map(|index| point[index])).fold(f64::INFINITY, f64::min)
 }
 
 pub fn at_rail(value: f64, rail: f64, vdd: f64) -> bool {
@@ -847,6 +936,19 @@ mod tests {
     }
 
     #[test]
+    fn a_load_just_past_a_band_edge_goes_into_the_next_band() {
+        let last = 0.08;
+        assert_eq!(band(0.005, last, 5), 0);
+        assert_eq!(band(0.005 * (1.0 + 1e-9), last, 5), 1);
+        assert_eq!(band(0.04, last, 5), 3);
+        assert_eq!(band(0.04 * (1.0 + 1e-9), last, 5), 4);
+        assert_eq!(band(0.08, last, 5), 4);
+        assert_eq!(band(0.0001, last, 1), 0);
+        let split = bands(&[0.0005, 0.005, 0.0051, 0.011, 0.03, 0.08], last, 5);
+        assert_eq!(split, vec![vec![0.0005, 0.005], vec![0.0051], vec![0.011], vec![0.03], vec![0.08]]);
+    }
+
+    #[test]
     fn midpoints_halve_each_interval() {
         assert_eq!(midpoints(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
     }
@@ -974,8 +1076,33 @@ mod tests {
             );
         }
 
-        /// points of one probe at one load from the deck of every copy, and from a deck of that copy
-        /// alone at a quarter of the time step
+        /// runs one arc deck and reads its points
+        fn points(
+            characteriser: &Characteriser,
+            runner: &Runner,
+            slew: f64,
+            loads: &[f64],
+            step: f64,
+        ) -> Vec<Vec<Point>> {
+            let job = characteriser.arc_deck(slew, loads, step).unwrap();
+            let measured = runner.run(std::slice::from_ref(&job), "deck", &Tally::default()).unwrap();
+            characteriser.arc_points(&job, &measured[0], loads).unwrap()
+        }
+
+        /// the probe of an arc pin, and of a side state where given
+        fn probe_of(fixture: &Fixture, characteriser: &Characteriser, pin: &str, when: Option<&str>) -> usize {
+            characteriser
+                .probes
+                .iter()
+                .position(|probe| {
+                    let arc = &fixture.logic.arcs[probe.arc];
+                    arc.pin == pin && when.is_none_or(|when| arc.side_states[probe.side].when == when)
+                })
+                .unwrap()
+        }
+
+        /// points of one probe at one load from a deck of every copy, at the step its own transitions call
+        /// for, and from a deck of that copy alone at a quarter of that step
         fn every_and_alone(
             fixture: &Fixture,
             slew: f64,
@@ -986,29 +1113,84 @@ mod tests {
         ) -> (Point, Point) {
             let runner = fixture.runner();
             let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let job = characteriser.arc_deck(slew, loads).unwrap();
-            let measured = runner.run(std::slice::from_ref(&job), "every copy").unwrap();
-            let every = characteriser.arc_points(&job, &measured[0], loads).unwrap();
+            let first = points(&characteriser, &runner, slew, loads, characteriser.max_step(None));
+            let step = characteriser.max_step(Some(fastest(first.iter().flatten())));
+            let every = points(&characteriser, &runner, slew, loads, step);
 
-            let mut fine = fixture.project.config.base.clone();
-            fine.step_share /= 4.0;
-            fine.min_step_ps /= 4.0;
-            fine.max_step_ps /= 4.0;
-            let mut single = fixture.characteriser(&fine, &runner);
-            let probe = characteriser
-                .probes
-                .iter()
-                .position(|probe| {
-                    let arc = &fixture.logic.arcs[probe.arc];
-                    arc.pin == pin && when.map_or(true, |when| arc.side_states[probe.side].when == when)
-                })
-                .unwrap();
+            let mut single = fixture.characteriser(&fixture.project.config.base, &runner);
+            let probe = probe_of(fixture, &characteriser, pin, when);
             single.probes = vec![characteriser.probes[probe]];
-            let alone_loads = [loads[column]];
-            let job = single.arc_deck(slew, &alone_loads).unwrap();
-            let measured = runner.run(std::slice::from_ref(&job), "one copy").unwrap();
-            let alone = single.arc_points(&job, &measured[0], &alone_loads).unwrap();
+            let alone = points(&single, &runner, slew, &[loads[column]], step / 4.0);
             (every[probe][column], alone[0][0])
+        }
+
+        // the former decks held every load of a slew, ran to the settle time of the largest and stepped at
+        // 1% of the input ramp, held between 2 and 5 ps
+        #[test]
+        fn banded_decks_agree_with_one_deck_per_slew() {
+            let fixture = fixture();
+            let runner = Runner::new(&fixture.project.build(), 8).unwrap();
+            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
+            characteriser.probes = vec![characteriser.probes[probe]];
+            let kit_cell = &fixture.kit.cells[CELL];
+            let (slews, loads) = (&kit_cell.index_1, &kit_cell.index_2);
+
+            let jobs: Vec<Job> = slews
+                .iter()
+                .map(|&slew| characteriser.arc_deck(slew, loads, (characteriser.ramp(slew) * 0.01).clamp(2e-12, 5e-12)))
+                .collect::<Result<_>>()
+                .unwrap();
+            let measured = runner.run(&jobs, "one deck per slew", &Tally::default()).unwrap();
+
+            let mut store = Store::new();
+            let mut decks = 0;
+            for &slew in slews {
+                characteriser.simulate(&[(slew, loads.clone())], &mut store, &mut decks).unwrap();
+            }
+            assert!(decks > slews.len(), "{decks} decks");
+
+            let mut worst = (0.0, String::new());
+            for ((job, measures), &slew) in jobs.iter().zip(&measured).zip(slews) {
+                let old = characteriser.arc_points(job, measures, loads).unwrap();
+                for (column, &load) in loads.iter().enumerate() {
+                    let new = store[&(key(slew), key(load))][0];
+                    for quantity in 0..4 {
+                        let (was, now) = (old[0][column][quantity], new[quantity]);
+                        let share = (now - was).abs() / (0.005 * was.abs()).max(0.0002);
+                        if share > worst.0 {
+                            worst = (
+                                share,
+                                format!("quantity {quantity} at {slew} ns, {load} pF: {now} ns against {was} ns"),
+                            );
+                        }
+                    }
+                }
+            }
+            eprintln!("largest difference, {:.2} of the tolerance: {}", worst.0, worst.1);
+            assert!(worst.0 <= 1.0, "{}", worst.1);
+        }
+
+        #[test]
+        fn decks_stop_at_the_settle_time_of_their_own_largest_load() {
+            let fixture = fixture();
+            let runner = fixture.runner();
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let kit_cell = &fixture.kit.cells[CELL];
+            let slew = kit_cell.index_1[2];
+            let split = bands(&kit_cell.index_2, characteriser.last_load, 5);
+            assert!(split.len() >= 3, "{split:?}");
+
+            let mut stops = Vec::new();
+            for loads in &split {
+                let job = characteriser.arc_deck(slew, loads, 2e-12).unwrap();
+                let tran = job.deck.lines().find(|line| line.starts_with("tran ")).unwrap();
+                let largest = loads.iter().cloned().fold(0.0, f64::max);
+                let stop = seconds(characteriser.timeline(slew, largest).stop);
+                assert_eq!(tran, format!("tran {} {stop} 0 {}", seconds(2e-12), seconds(2e-12)));
+                stops.push(characteriser.timeline(slew, largest).stop);
+            }
+            assert!(stops.windows(2).all(|pair| pair[0] < pair[1]), "{stops:?}");
         }
 
         #[test]
@@ -1051,7 +1233,10 @@ mod tests {
             let runner = fixture.runner();
             let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
             let kit_cell = &fixture.kit.cells[CELL];
-            let pins = characteriser.capacitance(&kit_cell.index_1, &kit_cell.index_2).unwrap();
+            let (slew, load) = (kit_cell.index_1[kit_cell.index_1.len() / 2], kit_cell.index_2[0]);
+            let mut store = Store::new();
+            characteriser.simulate(&[(slew, vec![load])], &mut store, &mut 0).unwrap();
+            let pins = characteriser.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store).unwrap();
             for pin in &pins {
                 let gate_area: f64 = fixture
                     .netlist

@@ -6,29 +6,35 @@ use std::time::{SystemTime, UNIX_EPOCH};
 
 use anyhow::{bail, Context, Result};
 
+use crate::cost::{self, Clock};
 use crate::plumbing::Project;
 use crate::spice::netlist::Netlist;
+use crate::spice::runner::{stopped_with_parent, Cost};
 
 const MAGIC_SCRIPT: &str = include_str!("../../templates/extract.tcl");
 const LVS_SETUP: &str = include_str!("../../templates/lvs_setup.tcl");
 
 /// extracts one cell from the kit layout into its committed netlist, checked by netgen against the kit CDL
 pub fn extract(project: &Project, cell: &str) -> Result<()> {
+    let clock = Clock::start();
     project.check_cell(cell)?;
     let config = &project.config.kit;
     let text = extracted(&project.pdk_root()?, &config.pdk, &config.library, cell)?;
-    project.write_text(&project.netlist_path(cell), &text)
+    project.write_text(&project.netlist_path(cell), &text)?;
+    cost::record(project, "extract", Some(cell), clock, 1, Cost::default())
 }
 
 /// extracts the cell afresh and compares it with the committed netlist
 pub fn check(project: &Project, cell: &str) -> Result<()> {
+    let clock = Clock::start();
     project.check_cell(cell)?;
     let committed = project.netlist_path(cell);
     let shown = project.shown(&committed);
     let old = std::fs::read_to_string(&committed).with_context(|| format!("reading {shown}"))?;
     let config = &project.config.kit;
     let fresh = extracted(&project.pdk_root()?, &config.pdk, &config.library, cell)?;
-    compare(&old, &fresh).with_context(|| format!("{shown} differs from a fresh extraction of {cell}"))
+    compare(&old, &fresh).with_context(|| format!("{shown} differs from a fresh extraction of {cell}"))?;
+    cost::record(project, "extract", Some(cell), clock, 1, Cost::default())
 }
 
 /// the kit CDL of the cell library
@@ -201,7 +207,7 @@ fn run(mut command: Command, folder: &Path, name: &str) -> Result<()> {
     let log_path = folder.join(format!("{name}.log"));
     let log = File::create(&log_path)?;
     // stdin is closed so that a Tcl error ends the batch run instead of waiting at a prompt
-    let mut child = command
+    let mut child = stopped_with_parent(&mut command)
         .current_dir(folder)
         .stdin(Stdio::null())
         .stdout(log.try_clone()?)

@@ -4,9 +4,11 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::cost::{self, Clock};
 use crate::liberty::table::{DelayTables, Table, TableKind};
 use crate::liberty::{parser, Group, Item, Value};
 use crate::plumbing::{Input, Project};
+use crate::spice::runner::Cost;
 
 /// one model bin of a device type; lengths and widths in um
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -196,18 +198,25 @@ fn kit_files(project: &Project) -> [PathBuf; 3] {
     ]
 }
 
-/// the configuration's kit section and PDK_ROOT come first, so that a message names them before a file
+/// the configuration's kit section and PDK_ROOT come first, so that a message names them before a file;
+/// the model files are walked from a .lib call of the corner's section, which reaches the same files as the
+/// copied lines, because reading the section here would fail on a missing kit before the setting is named
 fn inputs(project: &Project) -> Vec<Input> {
+    let files = kit_files(project);
+    let section = format!(".lib \"{}\" {}", files[0].display(), project.config.kit.corner);
     let mut inputs = vec![Input::Config("kit"), Input::PdkRoot];
-    inputs.extend(kit_files(project).into_iter().map(Input::File));
+    inputs.extend(files.into_iter().map(Input::File));
+    inputs.push(Input::Models(vec![section]));
     inputs
 }
 
 pub fn run(project: &Project) -> Result<Kit> {
+    let clock = Clock::start();
     project.pdk_root()?;
     let stamp = project.stamp(&inputs(project))?;
     let kit = read(project)?;
     project.write_result(&project.kit_path(), stamp, &kit)?;
+    cost::record(project, "kit", None, clock, 1, Cost::default())?;
     Ok(kit)
 }
 
@@ -839,6 +848,55 @@ mod tests {
         assert!(read_section(&path, "tt").unwrap_err().to_string().contains("no .endl"));
         std::fs::write(&path, ".lib tt\nr1 a b 1k\n.endl tt\n").unwrap();
         assert!(read_section(&path, "tt").unwrap_err().to_string().contains("unexpected line"));
+    }
+
+    /// a kit under a PDK_ROOT of its own, with the real model bins and Liberty and a tt section that includes
+    /// a file that includes another; gives the folder and the nested file
+    fn nested_kit(project: &Project) -> (tempfile::TempDir, PathBuf) {
+        let root = tempfile::tempdir().unwrap();
+        let config = &project.config.kit;
+        let combined = root.path().join(&config.pdk).join("libs.tech/combined");
+        std::fs::create_dir_all(combined.join("continuous")).unwrap();
+        std::fs::create_dir_all(combined.join("corners/fake")).unwrap();
+        std::fs::copy(models(), combined.join("continuous/models_fet.spice")).unwrap();
+        let library = root.path().join(&config.pdk).join("libs.ref").join(&config.library).join("lib");
+        std::fs::create_dir_all(&library).unwrap();
+        let liberty = pdk_root().join(&config.pdk).join("libs.ref").join(&config.library).join("lib");
+        std::fs::copy(liberty.join(&config.liberty), library.join(&config.liberty)).unwrap();
+
+        let section = ".lib tt\n.param corner_factor=1\n.include corners/fake.spice\n.endl tt\n";
+        std::fs::write(combined.join("sky130.lib.spice"), section).unwrap();
+        std::fs::write(combined.join("corners/fake.spice"), ".include \"fake/nested.spice\"\n").unwrap();
+        let nested = combined.join("corners/fake/nested.spice");
+        std::fs::write(&nested, ".param nested_factor=1\n").unwrap();
+        (root, nested)
+    }
+
+    #[test]
+    fn a_changed_or_missing_nested_model_file_is_refused() {
+        let (folder, project) = crate::plumbing::testing::project(&["sky130_fd_sc_hd__nand2_1"]);
+        let (root, nested) = nested_kit(&project);
+        let project = Project::new(folder.path(), project.config.clone(), Some(root.path().to_path_buf())).unwrap();
+        run(&project).unwrap();
+        let first = std::fs::read(project.kit_path()).unwrap();
+
+        // an edit two levels down
+        std::fs::write(&nested, ".param nested_factor=2\n").unwrap();
+        let error = load(&project).map(|_| ()).unwrap_err().to_string();
+        assert!(error.contains("made from other model files; run `vubias kit`"), "{error}");
+        run(&project).unwrap();
+        load(&project).unwrap();
+        let second = std::fs::read(project.kit_path()).unwrap();
+        assert_ne!(first, second, "kit.json records the same inputs");
+
+        // the nested file deleted
+        std::fs::remove_file(&nested).unwrap();
+        let error = format!("{:#}", load(&project).map(|_| ()).unwrap_err());
+        assert!(error.contains("run `vubias kit`") && error.contains("fake/nested.spice"), "{error}");
+        let error = format!("{:#}", run(&project).map(|_| ()).unwrap_err());
+        assert!(error.contains("included file fake/nested.spice does not exist"), "{error}");
+        assert!(error.contains("corners/fake.spice)"), "{error}");
+        assert_eq!(std::fs::read(project.kit_path()).unwrap(), second);
     }
 
     #[test]

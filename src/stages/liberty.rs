@@ -4,10 +4,12 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::cost::{self, Clock};
 use crate::liberty::table::{Measure, Table, TableKind};
 use crate::liberty::{parser, writer, Group, Item, Value};
 use crate::plumbing::{write_atomic, Input, Project};
 use crate::spice::netlist::Netlist;
+use crate::spice::runner::Cost;
 use crate::stages::base::{self, Base};
 use crate::stages::kit::{self, Kit, KitCell, KitTiming};
 use crate::stages::logic::{Logic, Sense};
@@ -345,6 +347,7 @@ fn inputs(project: &Project) -> Vec<Input> {
 
 /// writes the library of every cell that meets the reference limit, and its netlists
 pub fn run(project: &Project, kit: &Kit, cells: &[Cell]) -> Result<Library> {
+    let clock = Clock::start();
     let stamp = project.stamp(&inputs(project))?;
     let limit = project.limits.reference_extracted_pct;
     let mut medians = Vec::new();
@@ -386,6 +389,7 @@ pub fn run(project: &Project, kit: &Kit, cells: &[Cell]) -> Result<Library> {
 
     let library = Library { name: LIBRARY.to_string(), path: project.shown(&path), cells: kept, left_out };
     project.write_result(&project.liberty_path(), stamp, &library)?;
+    cost::record(project, "liberty", None, clock, 1, Cost::default())?;
     eprintln!("liberty: {} cells in {}", library.cells.len(), library.path);
     for line in &library.left_out {
         eprintln!("liberty: left out {line}");

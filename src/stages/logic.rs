@@ -4,9 +4,11 @@ use std::path::PathBuf;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::cost::{self, Clock};
 use crate::liberty::function::Expression;
 use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
+use crate::spice::runner::Cost;
 use crate::stages::extract;
 use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
 
@@ -129,6 +131,7 @@ pub fn read_netlist(project: &Project, cell: &str) -> Result<Netlist> {
 
 /// the logic of a cell from its committed netlist, written to build/logic, and the netlist it was read from
 pub fn run(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
+    let clock = Clock::start();
     project.check_cell(cell)?;
     let stamp = project.stamp(&inputs(project, kit, cell))?;
     let netlist = read_netlist(project, cell)?;
@@ -150,6 +153,7 @@ pub fn run(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)>
     }
 
     project.write_result(&project.logic_path(cell), stamp, &logic)?;
+    cost::record(project, "logic", Some(cell), clock, 1, Cost::default())?;
     Ok((logic, netlist))
 }
 

@@ -3,6 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
+use crate::cost::{self, StageCost};
 use crate::plumbing::Project;
 use crate::stages::base::{self, Base};
 use crate::stages::kit::{self, Kit};
@@ -114,7 +115,100 @@ pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>)
     let path = project.report_dir(&run).join("reference.md");
     project.write_text(&path, &text)?;
     eprintln!("report: {}", project.shown(&path));
+
+    let records = cost::read_all(project)?;
+    let path = project.report_dir(&run).join("cost.md");
+    project.write_text(&path, &cost_text(&run, &config.name, &config.cells, &records)?)?;
+    eprintln!("report: {}", project.shown(&path));
     Ok(())
+}
+
+/// stages in the order they run; extract, logic and base are recorded per cell
+const STAGES: [(&str, bool); 5] =
+    [("kit", false), ("extract", true), ("logic", true), ("base", true), ("liberty", false)];
+
+/// one row per stage from the last record of each stage and configured cell
+pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[StageCost]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(
+        text,
+        "# Cost
+"
+    )?;
+    writeln!(
+        text,
+        "Run {run}: the last record of every stage and cell of configuration {configuration} in build/cost. Core-minutes are the time ngspice processes ran, one core each, and a deck served from the cache adds none. Wall seconds run from the first start to the last end of the stage's records.
+"
+    )?;
+    writeln!(
+        text,
+        "| stage | decks | copies | cache hits | ngspice core-minutes | wall seconds | workers |\n|---|---|---|---|---|---|---|"
+    )?;
+    let mut missing = Vec::new();
+    for (stage, per_cell) in STAGES {
+        let wanted: Vec<Option<&str>> =
+            if per_cell { cells.iter().map(|cell| Some(cell.as_str())).collect() } else { vec![None] };
+        let mut found = Vec::new();
+        for cell in &wanted {
+            let record = records.iter().find(|record| {
+                record.stage == stage && record.cell.as_deref() == *cell && record.configuration == configuration
+            });
+            match record {
+                Some(record) => found.push(record),
+                None => missing.push(format!("{stage} {}", cell.unwrap_or("(all cells)"))),
+            }
+        }
+        if found.len() < wanted.len() {
+            writeln!(
+                text,
+                "| {stage} | not recorded for {} of {} | | | | | |",
+                wanted.len() - found.len(),
+                wanted.len()
+            )?;
+            continue;
+        }
+        let sum = |figure: fn(&StageCost) -> f64| found.iter().map(|record| figure(record)).sum::<f64>();
+        let first = found.iter().map(|record| record.started).fold(f64::INFINITY, f64::min);
+        let last = found.iter().map(|record| record.ended()).fold(f64::NEG_INFINITY, f64::max);
+        writeln!(
+            text,
+            "| {stage} | {} | {} | {} | {:.1} | {:.0} | {} |",
+            sum(|record| record.ngspice.decks as f64),
+            sum(|record| record.ngspice.copies as f64),
+            sum(|record| record.ngspice.cache_hits as f64),
+            sum(|record| record.ngspice.core_seconds) / 60.0,
+            last - first,
+            found.iter().map(|record| record.workers).max().unwrap_or(0)
+        )?;
+    }
+    if !missing.is_empty() {
+        writeln!(text, "\nNo record was found for: {}.", missing.join(", "))?;
+    }
+
+    writeln!(text, "\n## Base stage by cell\n")?;
+    writeln!(
+        text,
+        "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
+    )?;
+    for cell in cells {
+        let record = records.iter().find(|record| {
+            record.stage == "base" && record.cell.as_deref() == Some(cell) && record.configuration == configuration
+        });
+        match record {
+            Some(record) => writeln!(
+                text,
+                "| {} | {} | {} | {} | {:.1} | {:.0} |",
+                short(cell),
+                record.ngspice.decks,
+                record.ngspice.copies,
+                record.ngspice.cache_hits,
+                record.ngspice.core_seconds / 60.0,
+                record.wall_seconds
+            )?,
+            None => writeln!(text, "| {} | not recorded | | | | |", short(cell))?,
+        }
+    }
+    Ok(text)
 }
 
 /// worst error of the sign-off's arcs items, relative and in ps, against the side states it simulated
@@ -209,7 +303,7 @@ mod tests {
     fn a_slew_inside_the_span_of_its_side_states_has_no_error() {
         let slew = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
         let delay = serde_json::json!({"name": "c/tt/delay/A-Y/rise", "table_ps": 120.0, "ngspice_ps": [104.0, 132.0]});
-        assert_eq!(worst_arc(&[slew.clone()]).unwrap().0, 0.0);
+        assert_eq!(worst_arc(std::slice::from_ref(&slew)).unwrap().0, 0.0);
         assert!((worst_arc(&[delay]).unwrap().0 - 12.0 / 132.0).abs() < 1e-12);
         let below = serde_json::json!({"name": "c/tt/slew/A-Y/rise", "table_ps": 100.0, "ngspice_ps": [104.0, 132.0]});
         assert!((worst_arc(&[below]).unwrap().0 - 4.0 / 104.0).abs() < 1e-12);
@@ -219,6 +313,50 @@ mod tests {
     fn a_sign_off_report_without_figures_fails() {
         assert!(worst_arc(&[serde_json::json!({"name": "leakage"})]).is_err());
         assert!(worst_arc(&[serde_json::json!({"name": "x", "table_ps": 1.0})]).is_err());
+    }
+
+    fn record(stage: &str, cell: Option<&str>, started: f64, wall_seconds: f64, core_seconds: f64) -> StageCost {
+        StageCost {
+            stage: stage.into(),
+            cell: cell.map(str::to_string),
+            configuration: "ci".into(),
+            ngspice: crate::spice::runner::Cost { decks: 10, copies: 140, cache_hits: 2, core_seconds },
+            started,
+            wall_seconds,
+            workers: 8,
+        }
+    }
+
+    #[test]
+    fn a_stage_row_sums_its_cells_and_spans_their_times() {
+        let cells = vec!["sky130_fd_sc_hd__a21oi_1".to_string(), "sky130_fd_sc_hd__nand2_1".to_string()];
+        let mut records = vec![
+            record("kit", None, 1000.0, 2.0, 0.0),
+            record("liberty", None, 1300.0, 1.0, 0.0),
+            // the two cells overlap, as in one run: 1010 to 1130 s
+            record("base", Some(&cells[1]), 1040.0, 90.0, 300.0),
+            record("base", Some(&cells[0]), 1010.0, 100.0, 600.0),
+        ];
+        for stage in ["extract", "logic"] {
+            for cell in &cells {
+                records.push(record(stage, Some(cell), 1002.0, 1.0, 0.0));
+            }
+        }
+        let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
+        // 900 core-seconds by hand are 15 core-minutes
+        assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |"), "{text}");
+        assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |"), "{text}");
+        assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 10.0 | 100 |"), "{text}");
+        assert!(!text.contains("No record"), "{text}");
+
+        // a cell without a record, and one of another configuration, are named
+        records.retain(|record| !(record.stage == "base" && record.cell.as_deref() == Some(cells[0].as_str())));
+        records[0].configuration = "vubias".into();
+        let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
+        assert!(text.contains("| base | not recorded for 1 of 2 |"), "{text}");
+        assert!(text.contains("| kit | not recorded for 1 of 1 |"), "{text}");
+        assert!(text.contains("No record was found for: kit (all cells), base sky130_fd_sc_hd__a21oi_1."), "{text}");
+        assert!(text.contains("| a21oi_1 | not recorded |"), "{text}");
     }
 
     #[test]
