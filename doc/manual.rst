@@ -63,8 +63,9 @@ Stages and files
    * - report
      - ``vubias report [--signoff FILE]``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
-       ``tests/cases/*.spice``, and the sign-off report ``FILE`` when given
-     - ``reports/RUN/reference.md``
+       ``tests/cases/*.spice``, ``build/cost/*.json``, and the sign-off
+       report ``FILE`` when given
+     - ``reports/RUN/reference.md``, ``reports/RUN/cost.md``
    * - run
      - ``vubias run``
      - all of the above
@@ -150,18 +151,25 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
      - ``gmin`` of the leakage deck (S)
      - 1e-24 to 1e-12
      - 1e-18
+   * - ``base.load_bands``
+     - Bands into which the loads of one input slew are split, one arc
+       deck each
+     - 1 to 8, a whole number
+     - 5
    * - ``base.step_share``
-     - Ceiling of the transient time step as a share of the input ramp
+     - Ceiling of the transient time step as a share of the fastest output
+       transition nearby (see `Arc deck`_)
      - 0.001 to 0.1
-     - 0.01
+     - 0.03
    * - ``base.min_step_ps``
-     - Floor of that ceiling (ps)
+     - Floor of that ceiling, and the ceiling where no transition is known
+       yet (ps)
      - 0.1 to 100
      - 2.0
    * - ``base.max_step_ps``
      - Cap of that ceiling (ps)
      - 0.1 to 100, and at least ``base.min_step_ps``
-     - 5.0
+     - 10.0
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
@@ -177,7 +185,10 @@ relative to the project root when it lies inside it, and given as
 ``sha256:HEX`` of its contents. A configuration section is given as JSON
 text, a limit by the value of the specification's ``[limits]``,
 ``PDK_ROOT`` as it is set, and ngspice by the version line of
-``ngspice -v``.
+``ngspice -v``. The model files are given as one ``sha256:HEX`` over the
+path and digest of every file that the corner's section of
+``sky130.lib.spice`` reaches, nested includes too (119 files and 2.9 MB for
+tt).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +199,7 @@ text, a limit by the value of the specification's ``[limits]``,
      - Made by
    * - ``build/kit.json``
      - configuration section ``kit``, ``PDK_ROOT``, ``sky130.lib.spice``,
-       ``continuous/models_fet.spice``, the kit Liberty
+       ``continuous/models_fet.spice``, the kit Liberty, the model files
      - ``vubias kit``
    * - ``build/logic/CELL.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice``, the kit CDL
@@ -233,6 +244,11 @@ and no stage reads it.
        `COMMAND```
    * - Limit, ``PDK_ROOT`` or ngspice changed
      - ``RESULT was made with NAME OLD, which is now NEW; run `COMMAND```
+   * - A model file changed, at any depth
+     - ``RESULT was made from other model files; run `COMMAND```
+   * - An input that cannot be read now, such as a deleted file
+     - ``RESULT was made from NAME, which cannot be read now; run
+       `COMMAND```, with the cause below it
    * - Input not recorded
      - ``RESULT does not record its input NAME; run `COMMAND```
    * - Other inputs recorded
@@ -494,9 +510,9 @@ nominal voltage.
 Arc deck
 ~~~~~~~~
 
-One arc deck is written for each input slew, and it holds every arc, every
-side state and every load not yet simulated at that slew as separate copies
-of the cell. In each copy every pg_pin is tied to the rail of its
+The loads of one input slew are split into bands, and each band is one arc
+deck. A deck holds every arc and every side state at the loads of its band
+not yet simulated at that slew, as separate copies of the cell. In each copy every pg_pin is tied to the rail of its
 ``pg_type`` (see `Kit cells`_), the switching pin has its own source, the
 side inputs are tied to the rail of their value, and the output drives its
 own load capacitor to ground.
@@ -512,14 +528,47 @@ follows the kit's ``normalized_driver_waveform`` at that slew, interpolated
 in the slew, and the ramp is the waveform's time from 0 to the full swing.
 The settle window is::
 
-    settle = 0.5 ns + 3 * ramp + 8 ns * (largest load of the deck / largest kit load of the cell)
+    settle = 0.5 ns + 8 ns * (largest load of the deck / largest kit load of the cell)
 
 The simulation ends one settle window after the ramp, plus 1% of the window.
-The time step ceiling is ``step_share`` of the ramp, held between
-``min_step_ps`` and ``max_step_ps``. At 1.5 ns a ceiling of 25 ps read
-a21oi_1 B1 to Y fall at 0.5 fF 2.9 ps away from a fine step, where the
-delay is near zero, hence the cap. The retry deck is the same deck with a
+Once the ramp has ended the input rests at its rail, so only the output's
+own step response is left to settle, and the window does not grow with the
+slew. Every copy must still rest at its rail at the end.
+
+A load lies in band k (counted from 0) of ``load_bands`` when it is above
+the end of band k - 1 and at most ``last / 2^(load_bands - 1 - k)``, where
+``last`` is the cell's largest kit load. The five bands of the
+configurations end at 1/16, 1/8, 1/4, 1/2 and 1 of ``last``, so a load on
+an edge goes into the lower band and a load just past it into the next.
+Each deck therefore stops after the settle window of its own largest load,
+and small loads are not simulated for as long as the largest.
+
+The time step ceiling of a deck is ``step_share`` of the fastest output
+transition, as tabulated, at the nearest point already simulated below the
+deck. That point is at the largest simulated slew not above the deck's
+slew, and at that slew at the largest simulated load not above the deck's
+smallest load. The ceiling is held between ``min_step_ps`` and
+``max_step_ps``, and it is ``min_step_ps`` where no such point exists,
+which is the case for the first row of the kit grid. Output transitions grow
+with slew and load, so the neighbour's transition is normally no faster than
+the deck's own. Once a deck has run, the fastest transition of its own
+copies is checked. When it calls for a ceiling more than 10% below the one
+used, the deck is run again at that ceiling, and a deck that fails the check
+a second time stops the stage. The retry deck is the same deck with a
 ceiling of a quarter of that value.
+
+The ceiling follows the output because the input ramp is piecewise linear
+and is met exactly at its corners, while the measures read the output
+between time points. A ceiling of 1% of the ramp (25 ps at 1.5 ns) read
+a21oi_1 B1 to Y fall at 0.5 fF 2.9 ps away from a fine step, where the
+delay is near zero. The fastest output transition there is about 150 ps, so
+the ceiling is now about 4.5 ps.
+
+Against the former decks, which held every load of a slew, ran to the
+settle window of the largest load with three ramps more, and stepped at 1%
+of the ramp held between 2 and 5 ps, every point of the four a21oi_1 tables of B1 with
+A1&!A2 on the kit grid agrees within 0.28 of the tolerance of 0.5% or
+0.2 ps (test ``banded_decks_agree_with_one_deck_per_slew``).
 
 Thresholds come from the kit Liberty, and each copy has four measures.
 
@@ -575,7 +624,8 @@ Pin capacitance deck
 The pin capacitance deck holds two copies for each side state of each arc,
 one for each input edge, at the middle slew of the kit's index of the cell
 (entry ``n / 2`` of ``n``, counted from 0) and its smallest load, with the
-same DC start, settle window and time step as the arc deck. The charge that
+same DC start and settle window as the arc deck, and the time step ceiling
+of the arc deck at that slew and load. The charge that
 the input source delivers is integrated while the input ramp moves, from 0
 to 100% of the swing. Taken over the whole settle window the two edges
 would give equal charge by conservation. The capacitance is charge over
@@ -593,28 +643,50 @@ measures in the order of the list. Each worker has its own run folder,
 so that each ngspice uses one core. A deck is written there as ``NAME.sp``
 and run as ``ngspice -b NAME.sp`` with its output in ``NAME.log``. In the
 name, any character other than a letter, a digit, ``.``, ``-`` or ``_``
-becomes ``_``. ngspice missing from PATH stops the stage.
+becomes ``_``. ngspice missing from PATH stops the stage. Each ngspice is
+started with the Linux parent-death signal set to SIGKILL, so its simulation
+ends with the vubias that started it, whether that ends by an error, a panic
+or a kill by its process id alone. Magic and netgen are started the same
+way.
 
 A log is read by these rules, with measure names matched without regard to
 case:
 
 - The log must hold the ``vubias-done`` line, or else it counts as
   truncated.
-- A message of a singular matrix, a time step too small, failed gmin or
-  source stepping, or an aborted analysis fails the deck.
+- A message of no convergence fails the deck: a singular matrix, a time
+  step too small, failed gmin or source stepping, an aborted analysis, a
+  failed solution, an iteration limit reached, too many iterations without
+  convergence, or non-convergence of a node.
 - A failed measure in any of ngspice's three wordings fails the deck, even
   one the caller did not ask for.
+- Any other line whose first word is ``Error`` or that holds
+  ``fatal error`` fails the deck, and so does every line that begins with
+  ``Warning``. The decks' own logs hold no warning at all. ``Error: Could
+  not find include file NAME`` is reported as ngspice could not find the
+  include file NAME.
 - Every expected measure must appear exactly once with a finite number.
-- An ngspice process that ends without an exit code fails the deck.
+- A non-zero exit status, or none, fails the deck.
 
-Its exit code is otherwise not judged, because the log decides. A failed
-deck is run once more as ``NAME-retry.sp`` from its retry text, and a second
-failure stops the stage with both deck paths and both errors.
+The message names the problem and quotes the log line. It names at most
+three measure problems and counts the rest, so a deck that stopped early
+leads with its cause. For example
+``.option gmin=NaN`` makes ngspice print ``Error: bad type given for option
+gmin`` and go on at its default gmin, which gives leakage 2.2 to 190 times
+too high, and the deck now fails on that line. A failed deck is run once
+more as ``NAME-retry.sp`` from its retry text, and a second failure stops
+the stage with both deck paths and both errors.
 
 Measures are cached in ``build/cache/KEY.json``. The key is the SHA-256 of
-the deck text, the version line of ``ngspice -v`` and the contents of every
-file named on an ``.include`` or ``.lib`` line of the deck. Included files
-are read once per runner, so they must not change during a run. An entry is
+the deck text, the version line of ``ngspice -v``, and the path and
+contents of every file that ngspice reads for the deck. Those files are
+found by following every ``.include`` line and every ``.lib FILE SECTION``
+line, in the deck and in each file it reaches. A relative name is taken
+from the folder of the file that holds the line, and in a file entered by
+``.lib`` only the named section is followed. A file that does not exist at
+any depth stops the stage with its name, the path looked for and the file
+that includes it. Included files are read once per runner, so they must not
+change during a run. An entry is
 first written under a temporary name and then renamed, so a killed run
 leaves no partial entry. An entry that cannot be parsed or lacks a finite
 value for an expected measure is deleted and its deck simulated again. The
@@ -625,7 +697,8 @@ Index refinement
 ----------------
 
 A cell's tables start on the kit grid of that cell, and every arc deck of
-that grid is simulated. Each pass then simulates the midpoint of every
+that grid is simulated, one slew at a time from the smallest so that each
+row takes its time step ceiling from the row below. Each pass then simulates the midpoint of every
 interval of an index that has fewer than ``max_index_points`` points, at
 every point of the other index. The departure at a midpoint is the largest,
 over the points of the other index, every copy of the deck and the four
@@ -638,7 +711,8 @@ departure in units of the specification's arc tolerance
 (``arc_error_pct`` of the value or ``arc_error_ps``, whichever is larger),
 so that points near a zero crossing of a delay come last. Both indices may
 grow in one pass, after which the new crossings are simulated and the next
-pass looks at the new intervals. Refinement ends when a pass adds no point.
+pass looks at the new intervals. The decks of a pass run together, because
+every midpoint has a simulated point below it. Refinement ends when a pass adds no point.
 Every kit point stays in the grid, and a point already simulated is never
 simulated again.
 
@@ -777,6 +851,32 @@ an even count is the mean of the two middle values.
 Leakage is compared and not gated. Kit states are matched whatever the order
 of their literals.
 
+Cost report
+-----------
+
+The runner counts, for each caller, the decks it was given, their copies,
+the decks served from the cache, and the seconds that ngspice processes
+ran, one core each. A deck served from the cache adds no time. Every stage
+writes what it took to ``build/cost/STAGE.json``, or to
+``build/cost/STAGE-CELL.json`` for the stages run per cell (extract, logic
+and base). A record holds those counts, the configuration name, the start
+as Unix time, the wall seconds and the number of workers. Records are not
+stage results, so a rerun from the cache changes no input of a later stage.
+
+``vubias report`` writes ``reports/RUN/cost.md`` from the records of the
+configuration. It has one row per stage, in the order kit, extract, logic,
+base, liberty, with the decks, copies, cache hits and ngspice core-minutes
+summed over the configured cells, the wall seconds from the first start to
+the last end of the stage's records, and the most workers. A second table
+gives the base stage by cell. A stage or cell without a record of the
+configuration is shown as not recorded and named below the table, and a
+record that does not parse stops the report with its path.
+
+When stderr is not a terminal, as in CI, the base stage prints one line per
+cell as it ends, with the decks run, the cache hits, the ngspice
+core-seconds and the wall seconds, and ``vubias run`` prints the whole base
+stage after the last cell.
+
 Source layout
 -------------
 
@@ -800,12 +900,14 @@ stage below it, and no module depends on itself through others.
        specification's limits, read once per command
    * - ``src/pipeline.rs``
      - ``vubias run``
+   * - ``src/cost.rs``
+     - Cost records of the stages
    * - ``src/stages/``
      - One module per stage: ``kit``, ``extract``, ``logic``, ``base``,
        ``liberty``, ``report``
    * - ``src/spice/``
-     - Deck templates (``deck``), runner, log parser (``log``), cache,
-       netlists (``netlist``)
+     - Deck templates (``deck``), runner, log parser (``log``), cache, the
+       files a deck reads (``include``), netlists (``netlist``)
    * - ``src/liberty/``
      - Liberty values and groups (``mod``), ``parser``, ``writer``,
        function expressions (``function``), lookup tables and the four

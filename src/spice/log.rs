@@ -7,6 +7,9 @@ use super::Measures;
 /// the last line of every deck's control section; a log without it is truncated
 pub const DONE: &str = "vubias-done";
 
+/// measure problems named in a message before the rest are counted
+const MEASURES_LISTED: usize = 3;
+
 /// reads every expected measure from an ngspice log, failing on any error, warning or convergence message
 pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
     let mut problems = Vec::new();
@@ -38,29 +41,37 @@ pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
 
     // expected measures
     let mut measures = Measures::new();
+    let mut missing = Vec::new();
     for name in expected {
         let key = name.to_lowercase();
         if let Some(problem) = failures.remove(&key) {
-            problems.push(format!("measure {name} failed: {problem}"));
+            missing.push(format!("measure {name} failed: {problem}"));
             continue;
         }
         let found = values.get(&key).map(Vec::as_slice).unwrap_or_default();
         match found {
-            [] => problems.push(format!("measure {name} is missing")),
+            [] => missing.push(format!("measure {name} is missing")),
             [text] => match text.parse::<f64>() {
                 Ok(value) if value.is_finite() => {
                     measures.insert(name.clone(), value);
                 }
-                Ok(_) => problems.push(format!("measure {name} is not finite ({text})")),
-                Err(_) => problems.push(format!("measure {name} has a non-numeric value \"{text}\"")),
+                Ok(_) => missing.push(format!("measure {name} is not finite ({text})")),
+                Err(_) => missing.push(format!("measure {name} has a non-numeric value \"{text}\"")),
             },
-            _ => problems.push(format!("measure {name} appears {} times", found.len())),
+            _ => missing.push(format!("measure {name} appears {} times", found.len())),
         }
     }
 
     // a failed measure the caller did not ask for still means a faulty deck
     for (name, problem) in failures {
-        problems.push(format!("measure {name} failed: {problem}"));
+        missing.push(format!("measure {name} failed: {problem}"));
+    }
+
+    // a deck that stopped early misses every measure, so the count stands for the rest
+    let listed = missing.len().min(MEASURES_LISTED);
+    problems.extend(missing.drain(..listed));
+    if !missing.is_empty() {
+        problems.push(format!("{} more measures missing or failed", missing.len()));
     }
 
     if !problems.is_empty() {
@@ -414,6 +425,21 @@ Note: Simulation executed from .control section
         let message = error(&with_line(NESTED_INCLUDE), &["d1"]);
         let expected = format!("ngspice could not find the include file nokit_nested.spice (\"{NESTED_INCLUDE}\")");
         assert_eq!(message, expected);
+    }
+
+    #[test]
+    fn a_deck_stopped_early_names_its_cause_and_counts_the_measures() {
+        let log = format!("{NESTED_INCLUDE}\n    While reading ./sub.spice\n{FATAL}\n");
+        let expected: Vec<String> = (0..280).map(|copy| format!("a{copy}")).collect();
+        let message = format!("{:#}", parse(&log, &expected).unwrap_err());
+        assert!(
+            message.starts_with(
+                "log is truncated (no vubias-done line); ngspice could not find the include file nokit_nested.spice"
+            ),
+            "{message}"
+        );
+        assert!(message.ends_with("measure a2 is missing; 277 more measures missing or failed"), "{message}");
+        assert!(message.len() < 400, "{message}");
     }
 
     #[test]

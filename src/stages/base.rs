@@ -291,9 +291,10 @@ impl Characteriser<'_> {
         Some(fastest(&store[&(nearest_slew, nearest_load)]))
     }
 
-    /// time after an input edge for the slowest copy to settle at its rail
-    fn settle(&self, slew: f64, load: f64) -> f64 {
-        0.5e-9 + 3.0 * self.ramp(slew) + 8e-9 * load / self.last_load
+    /// time after the end of an input edge for the slowest copy to settle at its rail; the input is at its
+    /// rail by then, so only the output's own step response is left
+    fn settle(&self, load: f64) -> f64 {
+        0.5e-9 + 8e-9 * load / self.last_load
     }
 
     /// one input edge from its DC level, rising or falling
@@ -415,7 +416,7 @@ impl Characteriser<'_> {
     /// one input edge of a transient deck and the settle window of its largest load
     fn timeline(&self, slew: f64, load: f64) -> Timeline {
         let start = 0.1e-9;
-        let settle = self.settle(slew, load);
+        let settle = self.settle(load);
         let end = start + self.ramp(slew) + settle;
         Timeline { start, end, stop: end + 0.01 * settle }
     }
@@ -1124,8 +1125,25 @@ mod tests {
             (every[probe][column], alone[0][0])
         }
 
-        // the former decks held every load of a slew, ran to the settle time of the largest and stepped at
-        // 1% of the input ramp, held between 2 and 5 ps
+        /// the former deck of a slew: every load, a settle window of three ramps more, to that of the largest
+        /// load, and a step of 1% of the input ramp held between 2 and 5 ps
+        fn former(characteriser: &Characteriser, slew: f64, loads: &[f64]) -> Job {
+            let step = (characteriser.ramp(slew) * 0.01).clamp(2e-12, 5e-12);
+            let mut job = characteriser.arc_deck(slew, loads, step).unwrap();
+            let largest = loads.iter().cloned().fold(0.0, f64::max);
+            let now = characteriser.timeline(slew, largest);
+            let settle = characteriser.settle(largest) + 3.0 * characteriser.ramp(slew);
+            let end = now.start + characteriser.ramp(slew) + settle;
+            let stop = end + 0.01 * settle;
+            let tran = |stop: f64| format!("tran {} {} 0 {}", seconds(step), seconds(stop), seconds(step));
+            assert!(job.deck.contains(&tran(now.stop)));
+            job.deck = job
+                .deck
+                .replace(&tran(now.stop), &tran(stop))
+                .replace(&format!("at={}", seconds(now.end)), &format!("at={}", seconds(end)));
+            job
+        }
+
         #[test]
         fn banded_decks_agree_with_one_deck_per_slew() {
             let fixture = fixture();
@@ -1136,11 +1154,7 @@ mod tests {
             let kit_cell = &fixture.kit.cells[CELL];
             let (slews, loads) = (&kit_cell.index_1, &kit_cell.index_2);
 
-            let jobs: Vec<Job> = slews
-                .iter()
-                .map(|&slew| characteriser.arc_deck(slew, loads, (characteriser.ramp(slew) * 0.01).clamp(2e-12, 5e-12)))
-                .collect::<Result<_>>()
-                .unwrap();
+            let jobs: Vec<Job> = slews.iter().map(|&slew| former(&characteriser, slew, loads)).collect();
             let measured = runner.run(&jobs, "one deck per slew", &Tally::default()).unwrap();
 
             let mut store = Store::new();

@@ -24,7 +24,7 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
 | liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
-| report | `vubias report` | reports/RUN/reference.md |
+| report | `vubias report` | reports/RUN/reference.md, and reports/RUN/cost.md from the stages' records in build/cost |
 | run | `vubias run` | all of the above for every configured cell |
 
 Every stage checks the results it reads against the inputs they were made from, and on a difference it stops and names the stage to rerun.
