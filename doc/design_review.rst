@@ -532,3 +532,136 @@ The reviewer also found that the kit's tt Liberty gives a21oi_1 A1&A2&B1 as
 0.2865 pW and A1&A2&!B1 as 2.7093 pW, where ngspice gives 2.723 and
 0.278 pW, the same pair as the planned fault. The kit's leakage is therefore
 only compared in the reports and never used to catch that fault.
+
+Review of the runner and the deck layout
+----------------------------------------
+
+The runner, the cache and the arc decks were changed in five places: the log
+rules, the cache key over nested includes, the parent-death signal of every
+child, arc decks by load band with a time step ceiling from the output
+transition, and the cost records. One reviewer saw only the requirements,
+the plan and a list of these changes, and ran ngspice on the kit's
+schematic netlists of a21oi_1 and buf_1. Its findings and what was done are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - Without ``-o`` ngspice 45 writes its error lines to stderr, so a
+       runner that read stdout alone would pass ``.option gmin=NaN``.
+     - high
+     - None needed, because the runner sends both streams of ngspice into
+       the one log. Decks with ``gmin=NaN`` and with a misspelt option now
+       run through the runner in tests and fail on their error lines.
+     - Runner tests ``an_option_ngspice_refuses_fails_the_deck`` and
+       ``a_misspelt_option_fails_the_deck``.
+   * - T2
+     - ngspice 45 takes a relative include from its working folder before
+       the folder of the including file, so a file of that name beside the
+       deck would be read while the key hashed another.
+     - medium
+     - The walker tries the run folder first, as ngspice does. The runner
+       passes no ``SPICE_`` or ``NGSPICE_`` variable to ngspice, which
+       removes ``NGSPICE_INPUT_DIR``, ngspice's third place to look.
+     - Include test with the same relative name beside the deck.
+   * - T3
+     - ``SPICE_USERINIT_DIR`` could replace the run folder's
+       ``.spiceinit``, and neither the init text nor the ngspice program
+       was in the key.
+     - medium
+     - With a ``.spiceinit`` in the run folder, ngspice 45 reads that one
+       and ignores ``SPICE_USERINIT_DIR`` (checked here; it reads the other
+       only when the run folder holds none). The runner writes one into
+       every run folder, passes no ``SPICE_`` or ``NGSPICE_`` variable on,
+       and puts the init text in every key. The ngspice input now also holds
+       the path and digest of the program, because two builds of one
+       version print the same version line.
+     - Test ``ngspice_reads_the_init_file_of_its_run_folder_only``.
+   * - T4
+     - ``vubias collect`` would file logs made by another machine's ngspice
+       under a key built from the local version and files.
+     - medium
+     - None now, because collect is not built. Its logs must carry the
+       version and the init text of the ngspice that made them.
+     - Pending ``plan:stage:collect``.
+   * - T5
+     - The settle window kept three ramps, so decks at slow slews ran long
+       after the input had settled. At 1.5 ns the first band of a21oi_1
+       took 5.32 core-seconds, and 2.64 without that term, with equal
+       delays and transitions.
+     - medium
+     - The window leaves out the ramp. Every copy must still rest at its
+       rail at the end, or the stage fails.
+     - The equality test against the former decks, and the CI and full
+       runs.
+   * - T6
+     - Core-seconds are the wall time of each ngspice process, about 20%
+       above its user and system time on a loaded machine.
+     - medium
+     - None. The plan's and the issue's figures are taken the same way, so
+       old and new compare. The benchmarks ran one after the other with no
+       other work at normal priority, and builds and the reviewer's
+       simulations ran at ``nice 19`` during some of them. CPU time is not
+       recorded.
+     - The side-by-side benchmarks.
+   * - T7
+     - The ceiling follows transitions while the delay tolerance near zero
+       is a fixed 0.2 ps. Forced to 10 ps at 1.5 ns, a21oi_1 delays near
+       -48 ps and -20 ps moved by 0.42 and 0.33 ps.
+     - low
+     - None. On these cells the rule gives at most 4.5 ps wherever a delay
+       is below 150 ps.
+     - The equality test, which holds a21oi_1 B1 at 1.5 ns and 0.5 fF.
+   * - T8
+     - The parent-death signal follows the thread that spawns the child,
+       and a wrapper that forks would leave a grandchild running.
+     - medium
+     - None needed now. Each child is spawned and waited for in the same
+       thread, a pool worker that lives as long as the runner. ngspice is
+       started directly, and the magic and netgen scripts end in ``exec``.
+     - Test ``no_ngspice_outlives_a_killed_run``.
+   * - T9
+     - Messages in other cases and wordings: ``Timestep too small``,
+       ``*** Non-convergence during load ***``, ``warning, can't find
+       model``, ``ERROR: failed to parse .func``.
+     - low
+     - They were already matched without regard to case, and they are now
+       tests.
+     - Log test ``messages_in_other_cases_and_wordings_fail``.
+   * - T10
+     - A misspelt option (``.option gmn=1e-18``) is silent and leaves gmin
+       at 1e-12.
+     - low
+     - The leakage deck echoes ``$gmin`` after its operating point. A
+       misspelt option makes ngspice print ``Error: gmin: no such
+       variable.``, which fails the deck, and a value other than
+       ``leakage_gmin`` within 1e-6 of it stops the stage.
+     - Runner test ``a_misspelt_option_fails_the_deck`` and base test
+       ``a_gmin_read_back_just_off_the_setting_fails``.
+   * - T11
+     - The retry repeats a deck whose error is not a convergence failure.
+     - low
+     - None. It costs one more run of a failing deck before the stage stops.
+     - None.
+   * - T12
+     - The kit grid runs one slew at a time, so few decks of a cell are in
+       flight at once.
+     - low
+     - None. Seeding the ceiling from the kit Liberty's transitions would
+       make a base table depend on the shipped tables. ``vubias run`` runs
+       every cell at once on one pool.
+     - Wall seconds in ``cost.md``.
+   * - T13
+     - Only the base stage prints its line per cell.
+     - low
+     - None needed, because the base stage is the only stage that runs
+       ngspice. The line comes from the cost record, which every stage
+       writes.
+     - None.

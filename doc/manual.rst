@@ -612,8 +612,10 @@ so every current is read on its own, and the output is left open. The
 pg_pin sources come first, in the order of `Kit cells`_, each at the voltage
 of its ``voltage_map``, and an input source is at the supply or at 0 V. The
 deck sets ``.option gmin`` to ``base.leakage_gmin`` and runs one operating
-point. The current of a source is taken as the current it delivers into the
-cell. The leakage power of a state is the sum over the sources of V times I,
+point, after which it echoes ``$gmin``. The stage stops unless that value
+is ``leakage_gmin`` within 1e-6 of it, and a misspelt option leaves no such
+variable, whose error line fails the deck. The current of a source is taken
+as the current it delivers into the cell. The leakage power of a state is the sum over the sources of V times I,
 in nW, and the currents of every source are kept in
 ``build/base/CELL.json``. An operating point has no time step, so the retry
 repeats the same deck.
@@ -647,7 +649,9 @@ becomes ``_``. ngspice missing from PATH stops the stage. Each ngspice is
 started with the Linux parent-death signal set to SIGKILL, so its simulation
 ends with the vubias that started it, whether that ends by an error, a panic
 or a kill by its process id alone. Magic and netgen are started the same
-way.
+way. No environment variable whose name begins with ``SPICE_`` or
+``NGSPICE_`` is passed on to ngspice, and the ``.spiceinit`` of the run
+folder takes precedence over any other init file.
 
 A log is read by these rules, with measure names matched without regard to
 case:
@@ -678,12 +682,14 @@ more as ``NAME-retry.sp`` from its retry text, and a second failure stops
 the stage with both deck paths and both errors.
 
 Measures are cached in ``build/cache/KEY.json``. The key is the SHA-256 of
-the deck text, the version line of ``ngspice -v``, and the path and
-contents of every file that ngspice reads for the deck. Those files are
+the deck text, the version line of ``ngspice -v`` with the path and digest
+of the program, the text of the run folders' ``.spiceinit``, and the path
+and contents of every file that ngspice reads for the deck. Those files are
 found by following every ``.include`` line and every ``.lib FILE SECTION``
-line, in the deck and in each file it reaches. A relative name is taken
-from the folder of the file that holds the line, and in a file entered by
-``.lib`` only the named section is followed. A file that does not exist at
+line, in the deck and in each file it reaches. As in ngspice 45, a relative
+name is taken from the run folder when a file of that name is there, and
+otherwise from the folder of the file that holds the line. In a file entered
+by ``.lib`` only the named section is followed. A file that does not exist at
 any depth stops the stage with its name, the path looked for and the file
 that includes it. Included files are read once per runner, so they must not
 change during a run. An entry is

@@ -37,20 +37,26 @@ impl Walker {
         let mut files = BTreeMap::new();
         let mut visited = HashSet::new();
         for include in includes(body, None)? {
-            self.follow(&include, folder, None, &mut visited, &mut files)?;
+            self.follow(&include, folder, folder, None, &mut visited, &mut files)?;
         }
         Ok(files)
     }
 
+    /// `working` is the folder ngspice runs in and `folder` that of the file holding the line
+    #[allow(clippy::too_many_arguments)]
     fn follow(
         &mut self,
         include: &Include,
+        working: &Path,
         folder: &Path,
         parent: Option<&Path>,
         visited: &mut HashSet<(PathBuf, Option<String>)>,
         files: &mut BTreeMap<PathBuf, String>,
     ) -> Result<()> {
-        let reading = match self.readings.entry((folder.join(&include.name), include.section.clone())) {
+        // ngspice tries a relative name in its working folder before the folder of the including file
+        let in_working = working.join(&include.name);
+        let path = if in_working.exists() { in_working } else { folder.join(&include.name) };
+        let reading = match self.readings.entry((path, include.section.clone())) {
             Entry::Occupied(entry) => entry.into_mut(),
             Entry::Vacant(entry) => {
                 let reading = read(include, &entry.key().0, parent)?;
@@ -66,7 +72,7 @@ impl Walker {
         let next = reading.includes.clone();
         let folder = path.parent().unwrap_or(Path::new(""));
         for include in &next {
-            self.follow(include, folder, Some(&path), visited, files)?;
+            self.follow(include, working, folder, Some(&path), visited, files)?;
         }
         Ok(())
     }
@@ -178,7 +184,7 @@ mod tests {
                 ("models/top.spice", "* top\n.include corners/middle.spice\n"),
                 ("models/corners/middle.spice", ".INC \"deep/leaf.spice\"\n"),
                 ("models/corners/deep/leaf.spice", ".param leaf=1\n"),
-                ("run/corners/middle.spice", "* a decoy beside the deck\n"),
+                ("run/deck.log", ""),
             ],
         );
         let deck = "title\n.include ../models/top.spice\n.end\n";
@@ -196,6 +202,12 @@ mod tests {
         let after = Walker::default().files(deck, &root.join("run")).unwrap();
         let changed: Vec<&PathBuf> = before.keys().filter(|path| before[*path] != after[*path]).collect();
         assert_eq!(changed, [&root.join("models/corners/deep/leaf.spice")]);
+
+        // ngspice 45 takes a relative name from its working folder first, so a file of that name beside the
+        // deck is the one it reads
+        tree(&root, &[("run/corners/middle.spice", "* beside the deck\n")]);
+        let files = walk(deck, &root.join("run")).unwrap();
+        assert_eq!(files, [root.join("models/top.spice"), root.join("run/corners/middle.spice")]);
     }
 
     #[test]

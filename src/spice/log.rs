@@ -469,6 +469,19 @@ Note: Simulation executed from .control section
     }
 
     #[test]
+    fn messages_in_other_cases_and_wordings_fail() {
+        let cases = [
+            ("Timestep too small", "time step too small"),
+            ("*** Non-convergence during load ***", "no convergence"),
+            ("warning, can't find model", "ngspice warning"),
+            ("ERROR: failed to parse .func", "ngspice error"),
+        ];
+        for (line, kind) in cases {
+            assert_eq!(error(&with_line(line), &["d1"]), format!("{kind} (\"{line}\")"));
+        }
+    }
+
+    #[test]
     fn good_log_has_no_fault() {
         assert!(parse(GOOD, &[]).is_ok());
     }

@@ -17,6 +17,9 @@ use super::{log, Job, Measures};
 
 const PROGRAM: &str = "ngspice";
 
+/// the .spiceinit of every run folder, part of every cache key
+const SPICEINIT: &str = "set num_threads=1\n";
+
 pub struct Runner {
     pool: rayon::ThreadPool,
     folders: Vec<PathBuf>,
@@ -66,7 +69,7 @@ impl Runner {
             let folder = build.join("runs").join(format!("w{worker}"));
             fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
             let init = folder.join(".spiceinit");
-            fs::write(&init, "set num_threads=1\n").with_context(|| format!("cannot write {}", init.display()))?;
+            fs::write(&init, SPICEINIT).with_context(|| format!("cannot write {}", init.display()))?;
             folders.push(folder);
         }
 
@@ -74,7 +77,7 @@ impl Runner {
             .num_threads(jobs)
             .thread_name(|worker| format!("ngspice-w{worker}"))
             .build()?;
-        let cache = Cache::new(&build.join("cache"), &version)?;
+        let cache = Cache::new(&build.join("cache"), &format!("{version}\n{SPICEINIT}"))?;
         Ok(Runner { pool, folders, cache })
     }
 
@@ -157,6 +160,14 @@ fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Resul
         .stdin(Stdio::null())
         .stdout(log_file.try_clone()?)
         .stderr(log_file);
+
+    // ngspice takes settings such as its init and input folders from these, so none is passed on
+    for (name, _) in std::env::vars_os() {
+        let text = name.to_string_lossy();
+        if text.starts_with("SPICE_") || text.starts_with("NGSPICE_") {
+            command.env_remove(&name);
+        }
+    }
     let status = stopped_with_parent(&mut command).status().map_err(|error| spawn_error(PROGRAM, error))?;
 
     let text = fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
@@ -188,15 +199,23 @@ pub fn stopped_with_parent(command: &mut Command) -> &mut Command {
     }
 }
 
-/// the first line of `ngspice -v` naming the version
+/// the line of `ngspice -v` naming the version, with the path and digest of the program, since two
+/// builds of one version print the same line
 pub fn version(program: &str) -> Result<String> {
     let output =
         Command::new(program).arg("-v").stdin(Stdio::null()).output().map_err(|error| spawn_error(program, error))?;
     let text = String::from_utf8_lossy(&output.stdout);
-    text.lines()
+    let line = text
+        .lines()
         .find(|line| line.contains("ngspice-"))
         .map(|line| line.trim().to_string())
-        .with_context(|| format!("{program} -v printed no line with ngspice-"))
+        .with_context(|| format!("{program} -v printed no line with ngspice-"))?;
+    let path = std::env::split_paths(&std::env::var_os("PATH").unwrap_or_default())
+        .map(|folder| folder.join(program))
+        .find(|candidate| candidate.is_file())
+        .with_context(|| format!("{program} answered but is not a file on PATH"))?;
+    let bytes = fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    Ok(format!("{line} ({} {})", path.display(), super::include::digest(&bytes)))
 }
 
 fn spawn_error(program: &str, error: std::io::Error) -> anyhow::Error {
@@ -472,6 +491,38 @@ mod tests {
                     .endc\n\
                     .end\n";
         fails_with(deck, "ngspice exited with status 3");
+    }
+
+    /// an operating point deck with one option line and its gmin read back
+    fn option_deck(option: &str) -> String {
+        format!(
+            "option read back\n\
+             .option {option}\n\
+             v1 in 0 1\n\
+             r1 in 0 1k\n\
+             .control\n\
+             op\n\
+             echo \"d1 = $gmin\"\n\
+             echo vubias-done\n\
+             .endc\n\
+             .end\n"
+        )
+    }
+
+    #[test]
+    fn an_option_ngspice_refuses_fails_the_deck() {
+        // ngspice goes on at its default gmin after this line, with exit status 0
+        fails_with(&option_deck("gmin=NaN"), "ngspice error (\"Error: bad type given for option gmin --\")");
+    }
+
+    #[test]
+    fn a_misspelt_option_fails_the_deck() {
+        fails_with(&option_deck("gmn=1e-18"), "ngspice error (\"Error: gmin: no such variable.\")");
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let deck = option_deck("gmin=1e-18");
+        let job = Job { name: "deck".into(), deck: deck.clone(), retry: deck, measures: vec!["d1".into()], copies: 1 };
+        assert_eq!(runner.run(&[job], "option", &Tally::default()).unwrap()[0]["d1"], 1e-18);
     }
 
     #[test]

@@ -670,11 +670,13 @@ impl Characteriser<'_> {
             name: format!("{}_leakage_{}", logic.cell, states_text.join("_")),
             deck: deck.clone(),
             retry: deck,
-            measures: names,
+            measures: names.into_iter().chain([GMIN.to_string()]).collect(),
             copies: states.len(),
         };
         let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell), &self.tally)?;
         let measured = &results[0];
+        same_gmin(measured[GMIN], self.settings.leakage_gmin)
+            .with_context(|| format!("leakage deck of {}", logic.cell))?;
 
         let mut results = Vec::new();
         for &state in states {
@@ -799,6 +801,17 @@ pub fn bands(loads: &[f64], last_load: f64, count: usize) -> Vec<Vec<f64>> {
 fn fastest<'a>(points: impl IntoIterator<Item = &'a Point>) -> f64 {
     let transitions = [TableKind::RiseTransition.index(), TableKind::FallTransition.index()];
     points.into_iter().flat_map(|point| transitions.map(|index| point[index])).fold(f64::INFINITY, f64::min)
+}
+
+/// the option as ngspice read it back in the leakage deck
+const GMIN: &str = "vubias_gmin";
+
+/// an option that ngspice did not take as written would leave its default gmin of 1e-12 in place
+pub fn same_gmin(read: f64, set: f64) -> Result<()> {
+    if (read - set).abs() > 1e-6 * set.abs() {
+        bail!("ngspice ran at gmin {read:e} where {set:e} was set");
+    }
+    Ok(())
 }
 
 pub fn at_rail(value: f64, rail: f64, vdd: f64) -> bool {
@@ -934,6 +947,16 @@ mod tests {
     fn an_arc_without_side_states_fails() {
         let arc = ArcTables { pin: "A".into(), sense: Sense::PositiveUnate, side_states: vec![] };
         assert!(arc.slowest().is_err());
+    }
+
+    #[test]
+    fn a_gmin_read_back_just_off_the_setting_fails() {
+        same_gmin(1e-18, 1e-18).unwrap();
+        same_gmin(1e-18 * (1.0 + 0.9e-6), 1e-18).unwrap();
+        let message = same_gmin(1e-18 * (1.0 + 1.1e-6), 1e-18).unwrap_err().to_string();
+        assert!(message.starts_with("ngspice ran at gmin 1.0000011e-18 where 1e-18 was set"), "{message}");
+        assert!(same_gmin(1e-12, 1e-18).is_err());
+        assert!(same_gmin(1e-18, 1e-12).is_err());
     }
 
     #[test]

@@ -34,8 +34,8 @@ fn ended(pid: &str) -> bool {
     }
 }
 
-#[test]
-fn no_ngspice_outlives_a_killed_run() {
+/// a project of one cell in a folder of its own, with its kit reading and logic made
+fn project() -> tempfile::TempDir {
     let folder = tempfile::tempdir().unwrap();
     let root = folder.path();
     let here = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -55,6 +55,13 @@ fn no_ngspice_outlives_a_killed_run() {
         let output = vubias(root, stage).output().unwrap();
         assert!(output.status.success(), "{stage:?}: {}", String::from_utf8_lossy(&output.stderr));
     }
+    folder
+}
+
+#[test]
+fn no_ngspice_outlives_a_killed_run() {
+    let folder = project();
+    let root = folder.path();
 
     // base with two workers on the stand-in
     let bin = root.join("bin");
@@ -96,4 +103,43 @@ fn no_ngspice_outlives_a_killed_run() {
             panic!("ngspice {pid} outlived the vubias run that started it");
         }
     }
+}
+
+#[test]
+fn ngspice_reads_the_init_file_of_its_run_folder_only() {
+    let folder = project();
+    let root = folder.path();
+
+    // an init file that ngspice 45 reads where the run folder holds none, and that would show in every log
+    let other = root.join("other");
+    fs::create_dir_all(&other).unwrap();
+    fs::write(other.join(".spiceinit"), "echo other-init\nset num_threads=4\n").unwrap();
+    let mut run = vubias(root, &["--jobs", "2", "base", CELL])
+        .env("SPICE_USERINIT_DIR", &other)
+        .stdout(Stdio::null())
+        .stderr(Stdio::null())
+        .spawn()
+        .unwrap();
+
+    // the first finished deck decides
+    let mut finished = None;
+    for _ in 0..600 {
+        finished = fs::read_dir(root.join("build/runs"))
+            .into_iter()
+            .flatten()
+            .flat_map(|worker| fs::read_dir(worker.unwrap().path()).unwrap())
+            .map(|entry| entry.unwrap().path())
+            .filter(|path| path.extension().is_some_and(|extension| extension == "log"))
+            .map(|path| fs::read_to_string(path).unwrap())
+            .find(|log| log.contains("vubias-done"));
+        if finished.is_some() {
+            break;
+        }
+        sleep(Duration::from_millis(50));
+    }
+    Command::new("kill").arg(run.id().to_string()).status().unwrap();
+    run.wait().unwrap();
+
+    let log = finished.expect("no deck finished");
+    assert!(!log.contains("other-init"), "{log}");
 }
