@@ -1009,22 +1009,34 @@ against the span of the side states for a slew.
      - Kit median error
      - Worst arcs error
      - Verdict
-   * - c496322c50-ci
+   * - a28060e395-ci
      - 3 of 4
-     - 6.73%
-     - 1.32% (3.18 ps), nand2_1 B to Y rise slew between grid points
+     - 6.74%
+     - 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points
      - SIGNOFF OPEN, buf_1 left out
-   * - c496322c50-vubias
+   * - 362641620a-vubias
      - 7 of 8
      - 5.29%
-     - 2.22% (14.32 ps), o221ai_1 C1 to Y fall delay
+     - 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay
      - SIGNOFF OPEN, buf_1 left out, one ``tool:`` row
 
-In run c496322c50-vubias the kit median error of each cell at the kit's grid
+The arc decks of 362641620a equal those of a28060e395. In run
+362641620a-vubias the kit median error of each cell at the kit's grid
 points is 5.97% (a21oi_1), 5.28% (nand3_2), 6.25% (mux2i_1), 5.86%
-(o221ai_1), 1.82% (xnor2_1), 8.72% (clkinv_8), 8.95% (nand2_1) and 10.14%
-(buf_1), so buf_1 is left out. The CI run of a clean clone of c496322c50
-took 202 s for the whole of ``tests/run``, with 14.7 ngspice core-minutes in
-the base stage on 8 workers. The base stage of the full run at a25c2e8a26,
-whose decks equal those of c496322c50, took 2,293 s and 250.7 ngspice
-core-minutes on 8 workers.
+(o221ai_1), 1.81% (xnor2_1), 8.72% (clkinv_8), 8.95% (nand2_1) and 10.13%
+(buf_1), so buf_1 is left out.
+
+The base stage of the CI sample took 10.1 ngspice core-minutes and 88 s on
+8 workers from an empty cache (run a28060e395-ci), against 24.3 and 206 s
+for the decks of one deck per slew (e037623e35) in the same sitting. The
+full run took 117.0 core-minutes and 1,158 s (run 362641620a-vubias),
+against 398.5 and 3,744 s. ``reports/RUN/cost.md`` of both runs is
+committed. Against the former decks, the largest difference at a common
+point of a21oi_1 and o221ai_1 in the full run was 0.61 of the tolerance of
+0.5% or 0.2 ps (a21oi_1 A1 fall transition with A2&!B1 at 0.282 ns and
+0.5 fF, 0.185 ps), and every grid was the same. In xnor2_1, mux2i_1 and
+buf_1, 37 output transitions at slews of 0.28 to 1.08 ns and loads up to
+3.2 fF moved by more, up to 0.40 ps. There the former step of 5 ps was the
+coarse one: against a deck at 0.25 ps the new xnor2_1 deck at 0.47 ns and
+0.5 fF is within 0.084 ps at every copy, and buf_1's rise transition there
+reads 31.50 ps now, 31.86 ps before and 31.46 ps at 0.25 ps.

@@ -282,15 +282,6 @@ impl Characteriser<'_> {
         }
     }
 
-    /// fastest output transition (ns) stored at the largest slew up to `slew` and its largest load up to `load`
-    fn transition_below(&self, store: &Store, slew: f64, load: f64) -> Option<f64> {
-        let below = |value: u64, limit: f64| f64::from_bits(value) <= limit;
-        let nearest_slew = store.keys().filter(|key| below(key.0, slew)).map(|key| key.0).max()?;
-        let nearest_load =
-            store.keys().filter(|key| key.0 == nearest_slew && below(key.1, load)).map(|key| key.1).max()?;
-        Some(fastest(&store[&(nearest_slew, nearest_load)]))
-    }
-
     /// time after the end of an input edge for the slowest copy to settle at its rail; the input is at its
     /// rail by then, so only the output's own step response is left
     fn settle(&self, load: f64) -> f64 {
@@ -478,7 +469,7 @@ impl Characteriser<'_> {
                 loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
             for band in bands(&missing, self.last_load, self.settings.load_bands) {
                 let smallest = band.iter().cloned().fold(f64::INFINITY, f64::min);
-                let step = self.max_step(self.transition_below(store, *slew, smallest));
+                let step = self.max_step(transition_below(store, *slew, smallest));
                 plans.push(Plan { slew: *slew, loads: band, step });
             }
         }
@@ -491,7 +482,7 @@ impl Characteriser<'_> {
         let mut again = Vec::new();
         for (index, (plan, points)) in plans.iter().zip(&results).enumerate() {
             let needed = self.max_step(Some(fastest(points.iter().flatten())));
-            if plan.step > needed * STEP_SLACK {
+            if too_coarse(plan.step, needed) {
                 again.push((index, Plan { step: needed, ..plan.clone() }));
             }
         }
@@ -499,7 +490,7 @@ impl Characteriser<'_> {
             let replans: Vec<Plan> = again.iter().map(|(_, plan)| plan.clone()).collect();
             for ((index, plan), points) in again.into_iter().zip(self.arc_decks(&replans, decks)?) {
                 let needed = self.max_step(Some(fastest(points.iter().flatten())));
-                if plan.step > needed * STEP_SLACK {
+                if too_coarse(plan.step, needed) {
                     bail!(
                         "the arc deck of {} at slew {} ns and loads {:?} pF needs a step of {} s after a rerun at {} s",
                         self.logic.cell,
@@ -716,7 +707,7 @@ impl Characteriser<'_> {
     fn capacitance(&self, slews: &[f64], loads: &[f64], store: &Store) -> Result<Vec<PinCapacitance>> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
-        let step = self.max_step(self.transition_below(store, slew, load));
+        let step = self.max_step(transition_below(store, slew, load));
         let Timeline { start, end, stop } = self.timeline(slew, load);
         let mut copies = Vec::new();
         let mut measures = Vec::new();
@@ -795,6 +786,20 @@ pub fn bands(loads: &[f64], last_load: f64, count: usize) -> Vec<Vec<f64>> {
         split[band(load, last_load, count)].push(load);
     }
     split.into_iter().filter(|band| !band.is_empty()).collect()
+}
+
+/// fastest output transition (ns) stored at the largest slew up to `slew` and its largest load up to `load`
+fn transition_below(store: &Store, slew: f64, load: f64) -> Option<f64> {
+    // bits of positive numbers order as the numbers do
+    let below = |value: u64, limit: f64| f64::from_bits(value) <= limit;
+    let nearest_slew = store.keys().filter(|key| below(key.0, slew)).map(|key| key.0).max()?;
+    let nearest_load = store.keys().filter(|key| key.0 == nearest_slew && below(key.1, load)).map(|key| key.1).max()?;
+    Some(fastest(&store[&(nearest_slew, nearest_load)]))
+}
+
+/// a step above what the copies' own transitions call for, by more than the slack
+fn too_coarse(step: f64, needed: f64) -> bool {
+    step > needed * STEP_SLACK
 }
 
 /// the fastest output transition (ns) of a set of points
@@ -949,6 +954,50 @@ mod tests {
         assert!(arc.slowest().is_err());
     }
 
+    fn point(rise: f64, fall: f64) -> Point {
+        let mut point = [1.0; 4];
+        point[TableKind::RiseTransition.index()] = rise;
+        point[TableKind::FallTransition.index()] = fall;
+        point
+    }
+
+    #[test]
+    fn the_fastest_transition_is_found_in_either_order() {
+        assert_eq!(fastest(&[point(0.03, 0.05), point(0.04, 0.02)]), 0.02);
+        assert_eq!(fastest(&[point(0.04, 0.02), point(0.03, 0.05)]), 0.02);
+        assert_eq!(fastest(&[point(0.02, 0.05)]), 0.02);
+    }
+
+    #[test]
+    fn the_step_comes_from_the_nearest_point_below_in_both_indices() {
+        let entries = [
+            ((0.01, 0.001), 0.011),
+            ((0.01, 0.01), 0.012),
+            ((0.1, 0.001), 0.021),
+            ((0.1, 0.01), 0.022),
+            ((1.0, 0.001), 0.031),
+            ((1.0, 0.01), 0.032),
+        ];
+        for order in [entries.to_vec(), entries.iter().rev().cloned().collect()] {
+            let mut store = Store::new();
+            for ((slew, load), transition) in order {
+                store.insert((key(slew), key(load)), vec![point(transition, 1.0), point(1.0, 1.0)]);
+            }
+            assert_eq!(transition_below(&store, 0.5, 0.005), Some(0.021));
+            assert_eq!(transition_below(&store, 0.1, 0.01), Some(0.022));
+            assert_eq!(transition_below(&store, 1.5, 0.02), Some(0.032));
+            assert_eq!(transition_below(&store, 0.005, 0.01), None);
+            assert_eq!(transition_below(&store, 0.5, 0.0005), None);
+        }
+    }
+
+    #[test]
+    fn a_step_just_past_the_slack_is_too_coarse() {
+        assert!(!too_coarse(2.2e-12 * 0.999, 2e-12));
+        assert!(too_coarse(2.2e-12 * 1.001, 2e-12));
+        assert!(!too_coarse(1e-12, 2e-12));
+    }
+
     #[test]
     fn a_gmin_read_back_just_off_the_setting_fails() {
         same_gmin(1e-18, 1e-18).unwrap();
@@ -1028,6 +1077,7 @@ mod tests {
 
     mod second_simulation {
         use super::super::*;
+        use super::point;
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
@@ -1206,6 +1256,31 @@ mod tests {
             }
             eprintln!("largest difference, {:.2} of the tolerance: {}", worst.0, worst.1);
             assert!(worst.0 <= 1.0, "{}", worst.1);
+        }
+
+        // a neighbour that claims a 1 ns transition sets the cap, which the copies' own 10 to 70 ps edges refuse
+        #[test]
+        fn a_deck_coarser_than_its_own_transitions_is_run_again() {
+            let fixture = fixture();
+            let runner = fixture.runner();
+            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
+            characteriser.probes = vec![characteriser.probes[probe]];
+            let kit_cell = &fixture.kit.cells[CELL];
+            let (slews, load) = (&kit_cell.index_1, kit_cell.index_2[0]);
+
+            let mut store = Store::new();
+            store.insert((key(slews[0]), key(load)), vec![point(1.0, 1.0)]);
+            let mut decks = 0;
+            characteriser.simulate(&[(slews[1], vec![load])], &mut store, &mut decks).unwrap();
+            assert_eq!(decks, 2);
+
+            // the kept points are those of a deck at the step of their own transitions
+            let stored = store[&(key(slews[1]), key(load))][0];
+            let step = characteriser.max_step(Some(fastest([&stored])));
+            assert!(step < 5e-12, "{step}");
+            let direct = points(&characteriser, &runner, slews[1], &[load], step);
+            assert_eq!(direct[0][0], stored);
         }
 
         #[test]

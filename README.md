@@ -37,24 +37,26 @@ Each figure names the run that made it. A run is the commit and the configuratio
 
 | run | cells written | kit median error | worst arcs error | signoff verdict |
 |---|---|---|---|---|
-| c496322c50-ci (config/ci.toml) | 3 of 4 | 6.73% | 1.32% (3.18 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
-| c496322c50-vubias (config/vubias.toml) | 7 of 8 | 5.29% | 2.22% (14.32 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
+| a28060e395-ci (config/ci.toml) | 3 of 4 | 6.74% | 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
+| 362641620a-vubias (config/vubias.toml), arc decks equal to those of a28060e395 | 7 of 8 | 5.29% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
 
-A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run c496322c50-vubias:
+A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run 362641620a-vubias:
 
 | cell | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
-| kit median error | 5.97% | 5.28% | 6.25% | 5.86% | 1.82% | 8.72% | 8.95% | 10.14% |
+| kit median error | 5.97% | 5.28% | 6.25% | 5.86% | 1.81% | 8.72% | 8.95% | 10.13% |
 | written | yes | yes | yes | yes | yes | yes | yes | no |
 
-buf_1 misses by 0.14 points and stands in signoff/pending with that figure. Its tables agreed with signoff's fresh ngspice runs while it was written, so the miss lies between this kit's device models and the kit's shipped tables (its rise transition reads about 16% slower than the kit's). The open `tool:` row of the full run is signoff's leakage reference for nand3_2 in state !A&!B&!C, taken at gmin 1e-15, which adds about 4 fA to an 11 fA state.
+buf_1 misses by 0.13 points and stands in signoff/pending with that figure. Its tables agreed with signoff's fresh ngspice runs while it was written, so the miss lies between this kit's device models and the kit's shipped tables (its rise transition reads about 16% slower than the kit's). The open `tool:` row of the full run is signoff's leakage reference for nand3_2 in state !A&!B&!C, taken at gmin 1e-15, which adds about 4 fA to an 11 fA state.
 
 Leakage per state is compared with the kit in the reports and is not gated. Several states differ from the kit by large factors in both directions (a21oi_1 A1&A2&B1 leaks 2.70 pW here and 0.29 pW in the kit, A1&A2&!B1 0.22 pW here and 2.71 pW in the kit), while signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35, but for the open row.
 
-| cost | CI sample | full run |
-|---|---|---|
-| run | clean clone of c496322c50, empty HOME, `.ci/run` | a25c2e8a26, `vubias --jobs 8 run`, decks equal to those of c496322c50 |
-| wall time | 202 s for the whole of `tests/run` (base stage 138 s, signoff 17 s) | 2,293 s for the base stage |
-| ngspice core-minutes of the base stage | 14.7 on 8 workers | 250.7 on 8 workers |
+The base stage is the only stage that runs ngspice. Its cost was measured before and after the arc decks were split by load band, from an empty cache on 8 workers, with the old and the new binary run one after the other on this machine in one sitting. Core-minutes are the wall time of every ngspice process, one core each.
 
-The base stage is the only stage that runs ngspice. The full run is four times the plan's budget of 58 core-minutes, most of it in o221ai_1, whose decks hold 504 copies (21 side states, two edges, 12 loads) and run 4 to 5 minutes each.
+| base stage, 8 workers, empty cache | CI sample (config/ci.toml) | full run (config/vubias.toml) |
+|---|---|---|
+| before, e037623e35, one arc deck per slew | 24.3 core-minutes, 206 s wall | 398.5 core-minutes, 3,744 s wall |
+| after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
+| target of the deck change | 15 core-minutes | 125 core-minutes |
+
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. o221ai_1 takes 72.8 of the full run's 117.0 core-minutes, and the plan's budget of 58 for the whole base stage stands in signoff/pending.
