@@ -1031,7 +1031,8 @@ The base stage of the CI sample took 10.1 ngspice core-minutes and 88 s on
 for the decks of one deck per slew (e037623e35) in the same sitting. The
 full run took 117.0 core-minutes and 1,158 s (run 362641620a-vubias),
 against 398.5 and 3,744 s. ``reports/RUN/cost.md`` of both runs is
-committed. Against the former decks, the largest difference at a common
+committed. ``.ci/run`` on a clean clone of 8173b149f9 took 189 s for the
+whole of ``tests/run``, with 9.1 core-minutes in the base stage. Against the former decks, the largest difference at a common
 point of a21oi_1 and o221ai_1 in the full run was 0.61 of the tolerance of
 0.5% or 0.2 ps (a21oi_1 A1 fall transition with A2&!B1 at 0.282 ns and
 0.5 fF, 0.185 ps), and every grid was the same. In xnor2_1, mux2i_1 and

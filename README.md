@@ -59,4 +59,4 @@ The base stage is the only stage that runs ngspice. Its cost was measured before
 | after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
 | target of the deck change | 15 core-minutes | 125 core-minutes |
 
-reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. o221ai_1 takes 72.8 of the full run's 117.0 core-minutes, and the plan's budget of 58 for the whole base stage stands in signoff/pending.
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. `.ci/run` on a clean clone of 8173b149f9 with an empty HOME took 189 s for the whole of `tests/run`, with 9.1 ngspice core-minutes and 78 s in the base stage and 22 s in signoff. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. o221ai_1 takes 72.8 of the full run's 117.0 core-minutes, and the plan's budget of 58 for the whole base stage stands in signoff/pending.
