@@ -29,6 +29,30 @@ impl StageCost {
     }
 }
 
+/// the records of one stage taken together: counts summed, wall time from the first start to the last end
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub ngspice: Cost,
+    pub wall_seconds: f64,
+    pub workers: usize,
+}
+
+impl Summary {
+    pub fn of(records: &[&StageCost]) -> Summary {
+        let mut ngspice = Cost::default();
+        for record in records {
+            ngspice.decks += record.ngspice.decks;
+            ngspice.copies += record.ngspice.copies;
+            ngspice.cache_hits += record.ngspice.cache_hits;
+            ngspice.core_seconds += record.ngspice.core_seconds;
+        }
+        let first = records.iter().map(|record| record.started).fold(f64::INFINITY, f64::min);
+        let last = records.iter().map(|record| record.ended()).fold(f64::NEG_INFINITY, f64::max);
+        let wall_seconds = if records.is_empty() { 0.0 } else { last - first };
+        Summary { ngspice, wall_seconds, workers: records.iter().map(|record| record.workers).max().unwrap_or(0) }
+    }
+}
+
 /// the start of a stage, for its cost record
 pub struct Clock(SystemTime);
 

@@ -37,13 +37,12 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let records = crate::cost::read_all(project)?;
     let base_records: Vec<_> =
         records.iter().filter(|record| record.stage == "base" && record.started >= phase).collect();
-    let core_seconds: f64 = base_records.iter().map(|record| record.ngspice.core_seconds).sum();
-    let span = base_records.iter().map(|record| record.ended()).fold(f64::NEG_INFINITY, f64::max)
-        - base_records.iter().map(|record| record.started).fold(f64::INFINITY, f64::min);
+    let summary = crate::cost::Summary::of(&base_records);
     eprintln!(
-        "base: {} cells in {span:.0} s wall, {:.1} ngspice core-minutes on {} workers",
+        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes on {} workers",
         base_records.len(),
-        core_seconds / 60.0,
+        summary.wall_seconds,
+        summary.ngspice.core_seconds / 60.0,
         runner.workers()
     );
 

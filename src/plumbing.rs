@@ -2,7 +2,6 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicU64, Ordering};
-use std::sync::OnceLock;
 
 use anyhow::{bail, Context, Result};
 use serde::de::DeserializeOwned;
@@ -93,14 +92,13 @@ pub struct Project {
     pub config: Config,
     pub limits: Limits,
     pdk_root: Option<PathBuf>,
-    ngspice: OnceLock<std::result::Result<String, String>>,
 }
 
 impl Project {
     /// `root` holds build/, tests/cases/, reports/ and the limits file; `pdk_root` is $PDK_ROOT
     pub fn new(root: &Path, config: Config, pdk_root: Option<PathBuf>) -> Result<Project> {
         let limits = Limits::read(&root.join(LIMITS_FILE))?;
-        Ok(Project { root: root.to_path_buf(), config, limits, pdk_root, ngspice: OnceLock::new() })
+        Ok(Project { root: root.to_path_buf(), config, limits, pdk_root })
     }
 
     /// the project in the working folder, with PDK_ROOT from the environment
@@ -195,12 +193,6 @@ impl Project {
 
     // input digests
 
-    fn ngspice_version(&self) -> Result<String> {
-        let version =
-            self.ngspice.get_or_init(|| crate::spice::runner::version("ngspice").map_err(|error| format!("{error:#}")));
-        version.clone().map_err(anyhow::Error::msg)
-    }
-
     fn section(&self, name: &str) -> Result<serde_json::Value> {
         let config = serde_json::to_value(&self.config)?;
         config.get(name).cloned().with_context(|| format!("the configuration has no section {name}"))
@@ -225,7 +217,7 @@ impl Project {
             Input::Config(section) => self.section(section)?.to_string(),
             Input::Limit(name) => self.limits.value(name)?.to_string(),
             Input::PdkRoot => self.pdk_root.as_ref().map_or("(not set)".to_string(), |root| root.display().to_string()),
-            Input::Ngspice => self.ngspice_version()?,
+            Input::Ngspice => crate::spice::runner::version("ngspice")?,
             Input::Models(lines) => {
                 let deck = format!("model files\n{}\n", lines.join("\n"));
                 let files = Walker::default().files(&deck, &self.root)?;

@@ -1,9 +1,11 @@
+use std::collections::BTreeMap;
 use std::fs::{self, File};
 use std::io::ErrorKind;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicU64, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -200,8 +202,12 @@ pub fn stopped_with_parent(command: &mut Command) -> &mut Command {
 }
 
 /// the line of `ngspice -v` naming the version, with the path and digest of the program, since two
-/// builds of one version print the same line
+/// builds of one version print the same line; asked once per program and process
 pub fn version(program: &str) -> Result<String> {
+    static VERSIONS: Mutex<BTreeMap<String, String>> = Mutex::new(BTreeMap::new());
+    if let Some(version) = VERSIONS.lock().unwrap().get(program) {
+        return Ok(version.clone());
+    }
     let output =
         Command::new(program).arg("-v").stdin(Stdio::null()).output().map_err(|error| spawn_error(program, error))?;
     let text = String::from_utf8_lossy(&output.stdout);
@@ -210,12 +216,19 @@ pub fn version(program: &str) -> Result<String> {
         .find(|line| line.contains("ngspice-"))
         .map(|line| line.trim().to_string())
         .with_context(|| format!("{program} -v printed no line with ngspice-"))?;
-    let path = std::env::split_paths(&std::env::var_os("PATH").unwrap_or_default())
+    let path = locate(program)?;
+    let bytes = fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let version = format!("{line} ({} {})", path.display(), super::include::digest(&bytes));
+    VERSIONS.lock().unwrap().insert(program.to_string(), version.clone());
+    Ok(version)
+}
+
+/// the program's full path on PATH, or an error naming it
+pub fn locate(program: &str) -> Result<PathBuf> {
+    std::env::split_paths(&std::env::var_os("PATH").unwrap_or_default())
         .map(|folder| folder.join(program))
         .find(|candidate| candidate.is_file())
-        .with_context(|| format!("{program} answered but is not a file on PATH"))?;
-    let bytes = fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?;
-    Ok(format!("{line} ({} {})", path.display(), super::include::digest(&bytes)))
+        .with_context(|| format!("{program} not found on PATH"))
 }
 
 fn spawn_error(program: &str, error: std::io::Error) -> anyhow::Error {

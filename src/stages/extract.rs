@@ -9,7 +9,7 @@ use anyhow::{bail, Context, Result};
 use crate::cost::{self, Clock};
 use crate::plumbing::Project;
 use crate::spice::netlist::Netlist;
-use crate::spice::runner::{stopped_with_parent, Cost};
+use crate::spice::runner::{locate, stopped_with_parent, Cost};
 
 const MAGIC_SCRIPT: &str = include_str!("../../templates/extract.tcl");
 const LVS_SETUP: &str = include_str!("../../templates/lvs_setup.tcl");
@@ -93,8 +93,8 @@ impl Drop for Scratch {
 
 /// the written netlist of a cell: Magic extraction, kit port order, netgen comparison
 fn extracted(pdk_root: &Path, pdk: &str, library: &str, cell: &str) -> Result<String> {
-    let magic = locate("magic")?;
-    let netgen = locate("netgen")?;
+    let magic = locate("magic").context("extraction needs Magic 8.3 and netgen")?;
+    let netgen = locate("netgen").context("extraction needs Magic 8.3 and netgen")?;
     let files = KitFiles::new(pdk_root, pdk, library, cell)?;
     let cdl_text = std::fs::read_to_string(&files.cdl).with_context(|| format!("reading {}", files.cdl.display()))?;
     let schematic =
@@ -191,15 +191,6 @@ fn lvs(folder: &Path, netgen: &Path, setup: &Path, cell: &str, layout: &str, sch
     let report = std::fs::read_to_string(folder.join("lvs.out"))
         .context("netgen wrote no comparison lvs.out; see netgen.log")?;
     netgen_verdict(&report).with_context(|| format!("netgen compared the extracted {cell} with the kit CDL"))
-}
-
-/// the tool's full path, or an error naming it
-fn locate(tool: &str) -> Result<PathBuf> {
-    let path = std::env::var_os("PATH").unwrap_or_default();
-    std::env::split_paths(&path)
-        .map(|folder| folder.join(tool))
-        .find(|candidate| candidate.is_file())
-        .with_context(|| format!("{tool} not found on PATH; extraction needs Magic 8.3 and netgen"))
 }
 
 /// runs a tool in `folder` with its output in NAME.log, failing on a bad exit

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-use crate::cost::{self, StageCost};
+use crate::cost::{self, StageCost, Summary};
 use crate::plumbing::Project;
 use crate::stages::base::{self, Base};
 use crate::stages::kit::{self, Kit};
@@ -127,6 +127,18 @@ pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>)
 const STAGES: [(&str, bool); 5] =
     [("kit", false), ("extract", true), ("logic", true), ("base", true), ("liberty", false)];
 
+/// the record of one stage and cell, or of a stage run for every cell at once
+fn record_of<'a>(
+    records: &'a [StageCost],
+    configuration: &str,
+    stage: &str,
+    cell: Option<&str>,
+) -> Option<&'a StageCost> {
+    records
+        .iter()
+        .find(|record| record.stage == stage && record.cell.as_deref() == cell && record.configuration == configuration)
+}
+
 /// one row per stage from the last record of each stage and configured cell
 pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[StageCost]) -> Result<String> {
     let mut text = String::new();
@@ -150,10 +162,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
             if per_cell { cells.iter().map(|cell| Some(cell.as_str())).collect() } else { vec![None] };
         let mut found = Vec::new();
         for cell in &wanted {
-            let record = records.iter().find(|record| {
-                record.stage == stage && record.cell.as_deref() == *cell && record.configuration == configuration
-            });
-            match record {
+            match record_of(records, configuration, stage, *cell) {
                 Some(record) => found.push(record),
                 None => missing.push(format!("{stage} {}", cell.unwrap_or("(all cells)"))),
             }
@@ -167,18 +176,14 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
             )?;
             continue;
         }
-        let sum = |figure: fn(&StageCost) -> f64| found.iter().map(|record| figure(record)).sum::<f64>();
-        let first = found.iter().map(|record| record.started).fold(f64::INFINITY, f64::min);
-        let last = found.iter().map(|record| record.ended()).fold(f64::NEG_INFINITY, f64::max);
+        let Summary { ngspice, wall_seconds, workers } = Summary::of(&found);
         writeln!(
             text,
-            "| {stage} | {} | {} | {} | {:.1} | {:.0} | {} |",
-            sum(|record| record.ngspice.decks as f64),
-            sum(|record| record.ngspice.copies as f64),
-            sum(|record| record.ngspice.cache_hits as f64),
-            sum(|record| record.ngspice.core_seconds) / 60.0,
-            last - first,
-            found.iter().map(|record| record.workers).max().unwrap_or(0)
+            "| {stage} | {} | {} | {} | {:.1} | {wall_seconds:.0} | {workers} |",
+            ngspice.decks,
+            ngspice.copies,
+            ngspice.cache_hits,
+            ngspice.core_seconds / 60.0
         )?;
     }
     if !missing.is_empty() {
@@ -191,10 +196,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
         "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
     )?;
     for cell in cells {
-        let record = records.iter().find(|record| {
-            record.stage == "base" && record.cell.as_deref() == Some(cell) && record.configuration == configuration
-        });
-        match record {
+        match record_of(records, configuration, "base", Some(cell)) {
             Some(record) => writeln!(
                 text,
                 "| {} | {} | {} | {} | {:.1} | {:.0} |",
