@@ -13,6 +13,8 @@ pub struct Config {
     pub cells: Vec<String>,
     pub kit: KitConfig,
     pub base: BaseConfig,
+    pub devices: DevicesConfig,
+    pub calibrate: CalibrateConfig,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -45,6 +47,27 @@ pub struct BaseConfig {
     pub max_step_ps: f64,
 }
 
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DevicesConfig {
+    /// length grid of the device tables and the response tables; legal lengths are the drawn length plus
+    /// whole steps inside the drawn length's model bin
+    pub step_nm: f64,
+    /// R is the time to pull this load from the rail to half supply, over the load times ln 2
+    pub r_load_ff: f64,
+    /// gate voltage of the near-threshold current Ivt
+    pub vt_gate_volts: f64,
+    /// a quadratic fit in L is kept where its worst residual over the table is under this
+    pub fit_residual_pct: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CalibrateConfig {
+    /// a device is leakage-dominant in a state when its length sweep moves the state by more than this
+    pub dominant_pct: f64,
+}
+
 /// accepted span of one numeric key, both ends included
 struct Range {
     key: &'static str,
@@ -68,6 +91,29 @@ const RANGES: &[Range] = &[
     Range { key: "base.step_share", low: 0.001, high: 0.1, unit: "", value: |config| config.base.step_share },
     Range { key: "base.min_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.min_step_ps },
     Range { key: "base.max_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.max_step_ps },
+    Range { key: "devices.step_nm", low: 0.5, high: 50.0, unit: "nm", value: |config| config.devices.step_nm },
+    Range { key: "devices.r_load_ff", low: 1.0, high: 1000.0, unit: "fF", value: |config| config.devices.r_load_ff },
+    Range {
+        key: "devices.vt_gate_volts",
+        low: 0.1,
+        high: 1.8,
+        unit: "V",
+        value: |config| config.devices.vt_gate_volts,
+    },
+    Range {
+        key: "devices.fit_residual_pct",
+        low: 0.01,
+        high: 10.0,
+        unit: "%",
+        value: |config| config.devices.fit_residual_pct,
+    },
+    Range {
+        key: "calibrate.dominant_pct",
+        low: 0.01,
+        high: 50.0,
+        unit: "%",
+        value: |config| config.calibrate.dominant_pct,
+    },
 ];
 
 impl Range {
@@ -292,6 +338,28 @@ mod tests {
                 if let Err(error) = ci_with(&settings) {
                     panic!("{key} = {value} refused: {error:#}");
                 }
+            }
+        }
+    }
+
+    #[test]
+    fn device_and_calibration_ranges() {
+        let cases = [
+            ("devices.step_nm", "0.5 to 50 (nm)", ["0.499", "50.01"], ["0.5", "50"]),
+            ("devices.r_load_ff", "1 to 1000 (fF)", ["0.999", "1000.1"], ["1", "1000"]),
+            ("devices.vt_gate_volts", "0.1 to 1.8 (V)", ["0.0999", "1.801"], ["0.1", "1.8"]),
+            ("devices.fit_residual_pct", "0.01 to 10 (%)", ["0.00999", "10.01"], ["0.01", "10"]),
+            ("calibrate.dominant_pct", "0.01 to 50 (%)", ["0.00999", "50.01"], ["0.01", "50"]),
+        ];
+        for (key, range, refused, accepted) in cases {
+            let name = key.split('.').nth(1).unwrap();
+            for value in refused.iter().chain(&["nan", "inf", "-1"]) {
+                let message = refusal(ci_with(&[(name, value)]));
+                assert!(message.starts_with(&format!("{key} = ")), "{key} = {value}: {message}");
+                assert!(message.contains(&format!("is outside its range {range}")), "{key} = {value}: {message}");
+            }
+            for value in accepted {
+                ci_with(&[(name, value)]).unwrap_or_else(|error| panic!("{key} = {value} refused: {error:#}"));
             }
         }
     }

@@ -129,6 +129,14 @@ impl Project {
         self.build().join("base").join(format!("{cell}.json"))
     }
 
+    pub fn devices_path(&self) -> PathBuf {
+        self.build().join("devices.json")
+    }
+
+    pub fn surrogate_path(&self, cell: &str) -> PathBuf {
+        self.build().join("surrogate").join(format!("{cell}.json"))
+    }
+
     pub fn library_path(&self, library: &str) -> PathBuf {
         self.build().join("lib").join(&self.config.kit.corner).join(format!("{library}.lib"))
     }

@@ -257,6 +257,24 @@ pub fn bin_of<'a>(bins: &'a [Bin], device: &str, l: f64, w: f64) -> Result<&'a B
     }
 }
 
+/// the drawn length and every whole grid step above it that stays in the drawn length's bin, in um,
+/// rounded to the picometre so that a sum of steps cannot drift across lmax
+pub fn legal_lengths(bins: &[Bin], device: &str, l: f64, w: f64, step_nm: f64) -> Result<Vec<f64>> {
+    if !(step_nm.is_finite() && step_nm > 0.0) {
+        bail!("length step {step_nm} nm must be positive");
+    }
+    let bin = bin_of(bins, device, l, w)?;
+    let mut lengths = Vec::new();
+    for steps in 0u32.. {
+        let length = ((l + f64::from(steps) * step_nm * 1e-3) * 1e6).round() / 1e6;
+        if !bin.contains(length, w) {
+            break;
+        }
+        lengths.push(length);
+    }
+    Ok(lengths)
+}
+
 /// reads the tt section, the model bins and the kit Liberty for the configured cells
 pub fn read(project: &Project) -> Result<Kit> {
     let pdk_root = project.pdk_root()?;
@@ -730,6 +748,23 @@ mod tests {
         let next = bin_of(&bins, "nfet_01v8", 0.15 + 0.03, 1.0).unwrap();
         assert_eq!((next.lmin, next.lmax), (0.18, 0.25));
         assert!(bin_of(&bins, "pfet_01v8_hvt", 0.15, 1.0).is_ok());
+    }
+
+    #[test]
+    fn legal_lengths_stop_below_lmax() {
+        let bins = read_bins(&models(), &devices()).unwrap();
+        let lengths = legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, 2.0).unwrap();
+        assert_eq!(lengths.len(), 15);
+        assert_eq!((lengths[0], lengths[1], lengths[14]), (0.15, 0.152, 0.178));
+
+        // a step that lands exactly on lmax leaves it out, one just short of it keeps the last length
+        assert_eq!(legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, 10.0).unwrap(), vec![0.15, 0.16, 0.17]);
+        assert_eq!(legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, 14.999).unwrap().len(), 3);
+        assert_eq!(legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, 15.0).unwrap(), vec![0.15, 0.165]);
+
+        assert!(legal_lengths(&bins, "nokit_fet", 0.15, 0.65, 2.0).is_err());
+        assert!(legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, 0.0).is_err());
+        assert!(legal_lengths(&bins, "nfet_01v8", 0.15, 0.65, f64::NAN).is_err());
     }
 
     #[test]
