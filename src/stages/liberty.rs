@@ -565,6 +565,8 @@ mod tests {
                 function: "(!A) | (!B)".into(),
                 arcs: vec![arc("A", "B"), arc("B", "A")],
                 devices: vec![],
+                delay_dominant: vec![],
+                leakage: vec![],
             };
             let netlist =
                 Netlist::parse(&std::fs::read_to_string(format!("tests/cases/{CELL}.spice")).unwrap()).unwrap();

@@ -9,16 +9,20 @@ use crate::liberty::function::Expression;
 use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
 use crate::spice::runner::Cost;
+use crate::stages::dominant::{DelayDominant, Finder, StateLeakage};
 use crate::stages::extract;
 use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
 
 const MAX_INPUTS: usize = 12;
+const MAX_PATHS: usize = 10_000;
 
 /// the supply and bias ports of a cell by their pg_type; the switch-level evaluation drives power and ground
 struct Rails<'a> {
     power: &'a str,
     ground: &'a str,
     ports: Vec<&'a str>,
+    /// power and nwell at 1, ground and pwell at 0
+    levels: BTreeMap<String, bool>,
 }
 
 impl<'a> Rails<'a> {
@@ -27,6 +31,10 @@ impl<'a> Rails<'a> {
             power: only_pg_pin(pg_pins, PgType::PrimaryPower)?.name.as_str(),
             ground: only_pg_pin(pg_pins, PgType::PrimaryGround)?.name.as_str(),
             ports: pg_pins.iter().map(|pin| pin.name.as_str()).collect(),
+            levels: pg_pins
+                .iter()
+                .map(|pin| (pin.name.clone(), matches!(pin.pg_type, PgType::PrimaryPower | PgType::Nwell)))
+                .collect(),
         })
     }
 
@@ -89,6 +97,9 @@ pub struct Logic {
     pub function: String,
     pub arcs: Vec<Arc>,
     pub devices: Vec<LogicalDevice>,
+    pub delay_dominant: Vec<DelayDominant>,
+    /// one entry per state, in state order
+    pub leakage: Vec<StateLeakage>,
 }
 
 impl Logic {
@@ -101,15 +112,19 @@ impl Logic {
         state >> index & 1 == 1
     }
 
-    /// Liberty when string of a state, inputs in port order
     pub fn when(&self, state: usize) -> String {
-        self.inputs
-            .iter()
-            .enumerate()
-            .map(|(index, name)| if state >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
-            .collect::<Vec<_>>()
-            .join("&")
+        when(&self.inputs, state)
     }
+}
+
+/// Liberty when string of a state, inputs in port order
+pub fn when(inputs: &[String], state: usize) -> String {
+    inputs
+        .iter()
+        .enumerate()
+        .map(|(index, name)| if state >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
+        .collect::<Vec<_>>()
+        .join("&")
 }
 
 fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
@@ -188,9 +203,11 @@ pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str, pg_pins
     }
 
     // switch level
-    let truth = (0..1usize << inputs.len())
+    let (truth, settled): (Vec<bool>, Vec<Settled>) = (0..1usize << inputs.len())
         .map(|state| evaluate(netlist, &rails, &inputs, &output, state))
-        .collect::<Result<Vec<bool>>>()?;
+        .collect::<Result<Vec<_>>>()?
+        .into_iter()
+        .unzip();
 
     // kit function
     let kit = Expression::parse(liberty_function).with_context(|| format!("the kit function of {}", cdl.name))?;
@@ -211,7 +228,14 @@ pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str, pg_pins
     let function = sum_of_products(&inputs, &truth);
     let arcs = arcs(&inputs, &truth);
     let devices = logical_devices(netlist, cdl)?;
-    Ok(Logic { cell: cdl.name.clone(), inputs, output, truth, function, arcs, devices })
+
+    // dominant devices
+    let finder = Finder::new(netlist, &devices, &inputs, &output, &rails.levels, MAX_PATHS)
+        .with_context(|| format!("bodies of {}", cdl.name))?;
+    let delay_dominant =
+        finder.delay_dominant(&arcs, &settled).with_context(|| format!("delay-dominant devices of {}", cdl.name))?;
+    let leakage = finder.leakage(&settled).with_context(|| format!("leakage paths of {}", cdl.name))?;
+    Ok(Logic { cell: cdl.name.clone(), inputs, output, truth, function, arcs, devices, delay_dominant, leakage })
 }
 
 /// `A1=0 A2=1 B1=0`
@@ -261,8 +285,21 @@ impl Level {
     }
 }
 
-/// output value of one input vector; nodes settle over repeated passes so that later stages see their gates
-fn evaluate(netlist: &Netlist, rails: &Rails, inputs: &[String], output: &str, state: usize) -> Result<bool> {
+/// the nets of one input vector that settle at a level, the driven ports included
+pub(crate) struct Settled {
+    pub levels: BTreeMap<String, bool>,
+    /// power, ground and the inputs
+    pub sources: BTreeMap<String, bool>,
+}
+
+/// output value and net levels of one input vector; nodes settle over repeated passes so that later stages see their gates
+fn evaluate(
+    netlist: &Netlist,
+    rails: &Rails,
+    inputs: &[String],
+    output: &str,
+    state: usize,
+) -> Result<(bool, Settled)> {
     let mut levels: BTreeMap<&str, Level> = BTreeMap::new();
     let mut sources: BTreeMap<&str, bool> = BTreeMap::from([(rails.power, true), (rails.ground, false)]);
     for (index, input) in inputs.iter().enumerate() {
@@ -328,11 +365,15 @@ fn evaluate(netlist: &Netlist, rails: &Rails, inputs: &[String], output: &str, s
     if let Some(device) = netlist.devices.iter().find(|device| level_of(&levels, &device.gate).is_none()) {
         bail!("gate {} of {} is left floating at {}", device.gate, device.name, vector(inputs, state));
     }
-    match levels.get(output).copied() {
-        Some(Level::One) => Ok(true),
-        Some(Level::Zero) => Ok(false),
+    let value = match levels.get(output).copied() {
+        Some(Level::One) => true,
+        Some(Level::Zero) => false,
         _ => bail!("output {output} of {} is driven neither way at {}", netlist.name, vector(inputs, state)),
-    }
+    };
+    let sources: BTreeMap<String, bool> = sources.iter().map(|(&net, &level)| (net.to_string(), level)).collect();
+    let mut known = sources.clone();
+    known.extend(levels.iter().filter_map(|(&net, level)| level.known().map(|level| (net.to_string(), level))));
+    Ok((value, Settled { levels: known, sources }))
 }
 
 /// nets joined through conducting channels to a source of the given value; paths end at any source
@@ -682,6 +723,7 @@ mod tests {
     use std::path::{Path, PathBuf};
 
     use super::*;
+    use crate::stages::dominant::{Group, LeakPath, PathKind, StageDevices};
 
     const LIBRARY: &str = "sky130_fd_sc_hd";
 
@@ -920,5 +962,340 @@ mod tests {
         assert_eq!(again.devices, netlist.devices);
         assert_eq!(again.capacitors, netlist.capacitors);
         assert!(again.devices.iter().all(|device| device.model.starts_with(MODEL_PREFIX)));
+    }
+
+    fn library_cell(cell: &str) -> Logic {
+        let cell = format!("{LIBRARY}__{cell}");
+        analyse(&committed(&cell), &kit_cdl(&cell), &kit_function(&cell), &pg_pins()).unwrap()
+    }
+
+    fn leakage_at<'a>(logic: &'a Logic, when: &str) -> &'a StateLeakage {
+        logic.leakage.iter().find(|state| state.when == when).unwrap_or_else(|| panic!("no state {when}"))
+    }
+
+    fn channel_paths(state: &StateLeakage) -> Vec<&LeakPath> {
+        state.paths.iter().filter(|path| path.kind == PathKind::Channel).collect()
+    }
+
+    fn device(name: &str) -> Group {
+        Group::Device(name.to_string())
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn cell_of(body: &str) -> Netlist {
+        Netlist::parse(&format!(
+            ".subckt cell A VGND VNB VPB VPWR Y\n*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O\n{body}.ends\n"
+        ))
+        .unwrap()
+    }
+
+    #[test]
+    fn delay_dominant_of_a21oi_b1_rising() {
+        let logic = library_cell("a21oi_1");
+        let sides = [
+            ("A1&!A2", vec!["MMPA1", "MMPB0"]),
+            ("!A1&A2", vec!["MMPA0", "MMPB0"]),
+            ("!A1&!A2", vec!["MMPA0", "MMPA1", "MMPB0"]),
+        ];
+        for (when, cut_off) in sides {
+            let found: Vec<&DelayDominant> = logic
+                .delay_dominant
+                .iter()
+                .filter(|entry| entry.pin == "B1" && entry.when == when && !entry.output_rises)
+                .collect();
+            assert_eq!(found.len(), 1, "{when}");
+            assert_eq!(found[0].sense, Sense::NegativeUnate);
+            let expected = StageDevices {
+                node: "Y".into(),
+                rises: false,
+                conducting: names(&["MMNB0"]),
+                cut_off: names(&cut_off),
+            };
+            assert_eq!(found[0].stages, [expected], "{when}");
+        }
+        let sides: usize = logic.arcs.iter().map(|arc| arc.side_states.len()).sum();
+        assert_eq!(logic.delay_dominant.len(), 2 * sides);
+    }
+
+    #[test]
+    fn delay_dominant_of_an_internal_stage() {
+        let logic = library_cell("buf_1");
+        let stage = |node: &str, rises: bool, conducting: &str, cut_off: &str| StageDevices {
+            node: node.into(),
+            rises,
+            conducting: names(&[conducting]),
+            cut_off: names(&[cut_off]),
+        };
+        let edges: Vec<(bool, &[StageDevices])> =
+            logic.delay_dominant.iter().map(|entry| (entry.output_rises, entry.stages.as_slice())).collect();
+        assert_eq!(
+            edges,
+            [
+                (true, &[stage("a_27_47#", false, "MMIN1", "MMIP1"), stage("X", true, "MMIP2", "MMIN2")][..]),
+                (false, &[stage("a_27_47#", true, "MMIP1", "MMIN1"), stage("X", false, "MMIN2", "MMIP2")][..]),
+            ]
+        );
+    }
+
+    #[test]
+    fn leakage_of_a21oi_with_a1_high() {
+        let logic = library_cell("a21oi_1");
+        let state = leakage_at(&logic, "A1&!A2&!B1");
+        assert_eq!(
+            state.structure,
+            Group::Parallel(vec![device("MMNB0"), Group::Series(vec![device("MMNA0"), device("MMNA1")])])
+        );
+        assert_eq!(state.structure.to_string(), "(MMNB0 | (MMNA0 - MMNA1))");
+        assert_eq!(state.dominant, ["MMNA0", "MMNA1", "MMNB0"]);
+        assert_eq!(state.weak_nodes, [("a_199_47#".to_string(), true)]);
+        let weak: Vec<&LeakPath> = channel_paths(state).into_iter().filter(|path| path.weak).collect();
+        assert_eq!(weak.len(), 1);
+        assert_eq!((weak[0].high.as_str(), weak[0].low.as_str()), ("a_199_47#", "VGND"));
+        assert_eq!(weak[0].series, [["MMNA1"]]);
+        assert_eq!(weak[0].fed_by, ["MMNA0"]);
+    }
+
+    #[test]
+    fn leakage_of_a21oi_with_a1_and_a2_high() {
+        let logic = library_cell("a21oi_1");
+        let state = leakage_at(&logic, "A1&A2&!B1");
+        assert_eq!(
+            state.structure,
+            Group::Series(vec![device("MMPB0"), Group::Parallel(vec![device("MMPA0"), device("MMPA1")])])
+        );
+        assert_eq!(state.structure.to_string(), "(MMPB0 - (MMPA0 | MMPA1))");
+        assert_eq!(state.weak_nodes, [("a_113_297#".to_string(), false)]);
+        let channel = channel_paths(state);
+        assert_eq!(channel.len(), 1);
+        assert_eq!((channel[0].high.as_str(), channel[0].low.as_str()), ("VPWR", "a_113_297#"));
+        assert_eq!(channel[0].series, [["MMPA0", "MMPA1"]]);
+        assert_eq!(channel[0].fed_by, ["MMPB0"]);
+        assert!(channel[0].weak);
+    }
+
+    #[test]
+    fn leakage_of_a21oi_with_every_input_high() {
+        let logic = library_cell("a21oi_1");
+        let state = leakage_at(&logic, "A1&A2&B1");
+        let body = LeakPath {
+            kind: PathKind::Body,
+            high: "VPB".into(),
+            low: "Y".into(),
+            series: vec![names(&["MMPB0"])],
+            fed_by: vec![],
+            weak: false,
+        };
+        assert!(state.paths.contains(&body), "{:?}", state.paths);
+        assert!(state.dominant.contains(&"MMPB0".to_string()));
+        assert_eq!(state.structure.to_string(), "((MMPA0 | MMPA1) - MMPB0)");
+        assert!(state.weak_nodes.is_empty());
+    }
+
+    #[test]
+    fn two_off_devices_in_a_stack_are_one_path_of_two_bundles() {
+        let logic = library_cell("nand2_1");
+        let state = leakage_at(&logic, "!A&!B");
+        let channel = channel_paths(state);
+        assert_eq!(channel.len(), 1);
+        assert_eq!((channel[0].high.as_str(), channel[0].low.as_str()), ("Y", "VGND"));
+        assert_eq!(channel[0].series, [["MMN0"], ["MMN1"]]);
+        assert!(channel[0].fed_by.is_empty() && !channel[0].weak);
+        assert_eq!(state.structure.to_string(), "(MMN0 - MMN1)");
+    }
+
+    #[test]
+    fn two_off_devices_between_the_same_nets_are_one_bundle() {
+        let logic = library_cell("nand2_1");
+        let state = leakage_at(&logic, "A&B");
+        let channel = channel_paths(state);
+        assert_eq!(channel.len(), 1);
+        assert_eq!(channel[0].series, [["MMP0", "MMP1"]]);
+        assert_eq!(state.structure, Group::Parallel(vec![device("MMP0"), device("MMP1")]));
+    }
+
+    #[test]
+    fn a_device_in_two_paths_is_placed_once() {
+        let logic = library_cell("nand2_1");
+        let state = leakage_at(&logic, "A&B");
+        let kinds: Vec<(PathKind, &str)> =
+            state.paths.iter().map(|path| (path.kind, path.series[0][0].as_str())).collect();
+        assert_eq!(kinds, [(PathKind::Channel, "MMP0"), (PathKind::Body, "MMP0"), (PathKind::Body, "MMP1")]);
+        assert_eq!(state.structure.devices(), ["MMP0", "MMP1"]);
+        assert_eq!(state.dominant, ["MMP0", "MMP1"]);
+    }
+
+    #[test]
+    fn a_weak_node_fed_through_a_chain_of_two() {
+        let logic = library_cell("nand3_2");
+        let state = leakage_at(&logic, "A&B&!C");
+        assert_eq!(state.weak_nodes, [("a_277_47#".to_string(), true), ("a_27_47#".to_string(), true)]);
+        let channel = channel_paths(state);
+        assert_eq!(channel.len(), 1);
+        assert_eq!((channel[0].high.as_str(), channel[0].series.as_slice()), ("a_277_47#", &[names(&["MMN2"])][..]));
+        assert_eq!(channel[0].fed_by, ["MMN0", "MMN1"]);
+        assert_eq!(state.structure, Group::Series(vec![device("MMN0"), device("MMN1"), device("MMN2")]));
+    }
+
+    #[test]
+    fn a_stack_with_an_on_device_between_floating_nets() {
+        let logic = library_cell("nand3_2");
+        let state = leakage_at(&logic, "!A&B&!C");
+        assert!(state.weak_nodes.is_empty());
+        let channel = channel_paths(state);
+        assert_eq!(channel.len(), 1);
+        assert_eq!(channel[0].series, [["MMN0"], ["MMN1"], ["MMN2"]]);
+        assert_eq!(state.structure.to_string(), "(MMN0 - MMN1 - MMN2)");
+    }
+
+    #[test]
+    fn a_state_without_leakage_has_an_empty_structure() {
+        let gate = cell_of("MN A VPWR Y VNB nfet_01v8 w=0.65 l=0.15\nMP A VGND Y VPB pfet_01v8_hvt w=1 l=0.15\n");
+        let logic = analyse(&gate, &gate, "A", &pg_pins()).unwrap();
+        assert_eq!(logic.leakage.len(), 2);
+        for state in &logic.leakage {
+            assert_eq!(state.structure, Group::Parallel(vec![]));
+            assert_eq!(state.structure, Group::none());
+            assert_eq!(state.structure.to_string(), "()");
+            assert!(state.paths.is_empty() && state.dominant.is_empty() && state.weak_nodes.is_empty());
+        }
+    }
+
+    #[test]
+    fn group_order_does_not_follow_input_order() {
+        let stack = Group::series(vec![device("A"), device("B")]);
+        let one = Group::parallel(vec![stack.clone(), device("Z")]);
+        let other = Group::parallel(vec![device("Z"), stack.clone()]);
+        assert_eq!(one, other);
+        assert_eq!(one.to_string(), "(Z | (A - B))");
+        assert_eq!(Group::parallel(vec![device("N2"), device("N1")]).to_string(), "(N1 | N2)");
+        assert_eq!(Group::parallel(vec![device("N1"), device("N2")]).to_string(), "(N1 | N2)");
+        assert_eq!(Group::series(vec![device("N2"), device("N1")]).to_string(), "(N2 - N1)");
+        assert_eq!(Group::series(vec![device("N1")]), device("N1"));
+        assert_eq!(
+            Group::parallel(vec![Group::parallel(vec![device("N1"), device("N2")]), device("N3")]).devices(),
+            ["N1", "N2", "N3"]
+        );
+        assert_eq!(Group::parallel(vec![]), Group::none());
+    }
+
+    #[test]
+    fn dominant_devices_do_not_follow_netlist_order() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let logic = library_cell("a21oi_1");
+        let mut netlist = committed(cell);
+        netlist.devices.reverse();
+        let mut cdl = kit_cdl(cell);
+        cdl.devices.reverse();
+        let reversed = analyse(&netlist, &cdl, &kit_function(cell), &pg_pins()).unwrap();
+        assert_eq!(reversed.delay_dominant, logic.delay_dominant);
+        assert_eq!(reversed.leakage, logic.leakage);
+    }
+
+    #[test]
+    fn every_configured_cell_places_each_device_once() {
+        let config = crate::config::Config::read(None).unwrap();
+        for cell in &config.cells {
+            let logic = analyse(&committed(cell), &kit_cdl(cell), &kit_function(cell), &pg_pins()).unwrap();
+            assert_eq!(logic.leakage.len(), logic.state_count(), "{cell}");
+            for (index, state) in logic.leakage.iter().enumerate() {
+                assert_eq!((state.state, state.when.as_str()), (index, logic.when(index).as_str()), "{cell}");
+                let mut placed = state.structure.devices();
+                placed.sort();
+                assert_eq!(placed, state.dominant, "{cell} {}", state.when);
+                placed.dedup();
+                assert_eq!(placed, state.dominant, "{cell} {}", state.when);
+                assert_ne!(state.structure, Group::none(), "{cell} {}", state.when);
+            }
+            for entry in &logic.delay_dominant {
+                let last = entry.stages.last().unwrap();
+                assert_eq!((last.node.as_str(), last.rises), (logic.output.as_str(), entry.output_rises), "{cell}");
+                assert!(entry.stages.iter().all(|stage| !stage.conducting.is_empty() && !stage.cut_off.is_empty()));
+            }
+            let structures: Vec<String> =
+                logic.leakage.iter().map(|state| format!("{} {}", state.when, state.structure)).collect();
+            eprintln!("{cell}: {} states; {}", logic.state_count(), structures.join("; "));
+        }
+    }
+
+    #[test]
+    fn garbled_cells_still_fail() {
+        let cdl = inverter("");
+        let fight = inverter("MK Y VPWR VGND VNB nfet_01v8 w=0.42 l=0.15\n");
+        let error = analyse(&fight, &fight, "!A", &pg_pins()).unwrap_err().to_string();
+        assert!(error.contains("Y of inv is driven both ways at A=0"), "{error}");
+        let floating = inverter("MF Z Q VGND VNB nfet_01v8 w=0.42 l=0.15\n");
+        let error = analyse(&floating, &floating, "!A", &pg_pins()).unwrap_err().to_string();
+        assert!(error.contains("gate Q of MF is left floating"), "{error}");
+
+        // the finder checks its own states
+        let logic = analyse(&cdl, &cdl, "!A", &pg_pins()).unwrap();
+        let pins = pg_pins();
+        let rails = Rails::of(&pins).unwrap();
+        let finder = Finder::new(&cdl, &logic.devices, &logic.inputs, &logic.output, &rails.levels, MAX_PATHS).unwrap();
+        let rails_only: BTreeMap<String, bool> = BTreeMap::from([("VGND".into(), false), ("VPWR".into(), true)]);
+        let unsettled = Settled { levels: rails_only.clone(), sources: rails_only };
+        let error = finder.leakage(&[unsettled]).unwrap_err().to_string();
+        assert!(error.contains("gate A of MN is left floating at A=0"), "{error}");
+    }
+
+    #[test]
+    fn garbled_bodies() {
+        let wrong = cell_of("MN Y A VGND Y nfet_01v8 w=0.65 l=0.15\nMP Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15\n");
+        let error = format!("{:#}", analyse(&wrong, &wrong, "!A", &pg_pins()).unwrap_err());
+        assert!(error.contains("body Y of MN is not a supply or bias port"), "{error}");
+
+        let split = cell_of(
+            "MN1 Y A VGND VNB nfet_01v8 w=0.65 l=0.15\nMN2 Y A VGND VPB nfet_01v8 w=0.65 l=0.15\nMP Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15\n",
+        );
+        let error = format!("{:#}", analyse(&split, &split, "!A", &pg_pins()).unwrap_err());
+        assert!(error.contains("the fingers of MN1 sit on the bodies VNB and VPB"), "{error}");
+    }
+
+    #[test]
+    fn a_bridge_of_off_devices_fails() {
+        let bridge = cell_of(
+            "MP Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15\n\
+             MNA Y A n1 VNB nfet_01v8 w=0.65 l=0.15\n\
+             MNB Y A n2 VNB nfet_01v8 w=0.65 l=0.15\n\
+             MNC n1 A n2 VNB nfet_01v8 w=0.65 l=0.15\n\
+             MND n1 A VGND VNB nfet_01v8 w=0.65 l=0.15\n\
+             MNE n2 A VGND VNB nfet_01v8 w=0.65 l=0.15\n",
+        );
+        let error = format!("{:#}", analyse(&bridge, &bridge, "!A", &pg_pins()).unwrap_err());
+        assert!(error.contains("the leakage paths at A=0 do not reduce to series and parallel groups"), "{error}");
+
+        // without the bridge device the same network reduces
+        let ladder = cell_of(
+            "MP Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15\n\
+             MNA Y A n1 VNB nfet_01v8 w=0.65 l=0.15\n\
+             MNB Y A n2 VNB nfet_01v8 w=0.65 l=0.15\n\
+             MND n1 A VGND VNB nfet_01v8 w=0.65 l=0.15\n\
+             MNE n2 A VGND VNB nfet_01v8 w=0.65 l=0.15\n",
+        );
+        let logic = analyse(&ladder, &ladder, "!A", &pg_pins()).unwrap();
+        assert_eq!(logic.leakage[0].structure.to_string(), "((MNA - MND) | (MNB - MNE))");
+    }
+
+    #[test]
+    fn path_limit() {
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let netlist = committed(cell);
+        let logic = library_cell("a21oi_1");
+        let pins = pg_pins();
+        let rails = Rails::of(&pins).unwrap();
+        let settled: Vec<Settled> = (0..logic.state_count())
+            .map(|state| evaluate(&netlist, &rails, &logic.inputs, &logic.output, state).unwrap().1)
+            .collect();
+        let finder =
+            |limit| Finder::new(&netlist, &logic.devices, &logic.inputs, &logic.output, &rails.levels, limit).unwrap();
+
+        // two paths leave Y at A1=0 A2=0 B1=0, and no search finds more
+        assert_eq!(finder(2).leakage(&settled).unwrap(), logic.leakage);
+        assert_eq!(finder(1).delay_dominant(&logic.arcs, &settled).unwrap(), logic.delay_dominant);
+        let error = finder(1).leakage(&settled).unwrap_err().to_string();
+        assert!(error.contains("the leakage at A1=0 A2=0 B1=0 has more than 1 paths"), "{error}");
     }
 }

@@ -1,4 +1,5 @@
 pub mod base;
+pub mod dominant;
 pub mod extract;
 pub mod kit;
 pub mod liberty;
