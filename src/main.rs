@@ -1,5 +1,6 @@
 mod config;
 mod cost;
+mod fit;
 mod liberty;
 mod pipeline;
 mod plumbing;
@@ -12,7 +13,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use crate::plumbing::Project;
-use crate::stages::{base, extract, kit, liberty as library, logic, report};
+use crate::stages::{base, calibrate, devices, extract, kit, liberty as library, logic, report};
 
 #[derive(Parser)]
 #[command(name = "vubias", about = "characterisation of gate-length-biased sky130_fd_sc_hd cells")]
@@ -42,6 +43,10 @@ enum Stage {
     Logic { cell: String },
     /// ngspice tables, leakage and pin capacitance of an unbiased cell
     Base { cell: String },
+    /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
+    Calibrate { cell: String },
+    /// ngspice tables of every finger width of the kit devices at its legal lengths
+    Devices,
     /// write the Liberty files and netlists
     Liberty,
     /// write reports/RUN; with --signoff, the figures of a finished sign-off run too
@@ -66,6 +71,8 @@ fn main() -> Result<()> {
             logic::run(&project, &kit, &cell).map(|_| ())
         }
         Stage::Base { cell } => base::command(&project, &cell, jobs),
+        Stage::Calibrate { cell } => calibrate::command(&project, &cell, jobs),
+        Stage::Devices => devices::command(&project, jobs),
         Stage::Liberty => library::command(&project),
         Stage::Report { signoff } => report::command(&project, signoff.as_deref()),
         Stage::Run => pipeline::run(&project, jobs),

@@ -2,7 +2,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::plumbing::Project;
 use crate::spice::runner::Runner;
-use crate::stages::{base, extract, kit, liberty, logic, report};
+use crate::stages::{base, calibrate, devices, extract, kit, liberty, logic, report};
 
 /// every stage for every configured cell, each result handed to the next stage in memory
 pub fn run(project: &Project, jobs: usize) -> Result<()> {
@@ -19,46 +19,58 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         cells.push(logic::run(project, &kit, cell)?);
     }
 
-    // base tables, every cell at once on one pool
     let runner = Runner::new(&project.build(), jobs)?;
+    let devices = devices::run(project, &kit, &runner)?;
+
+    // base tables and then response tables, every cell at once on one pool
     let phase = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs_f64();
-    let results: Vec<Result<base::Base>> = std::thread::scope(|scope| {
+    let results: Vec<Result<(base::Base, calibrate::Surrogate)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
             .map(|(logic, netlist)| {
-                let (kit, runner) = (&kit, &runner);
+                let (kit, runner, devices) = (&kit, &runner, &devices);
                 scope.spawn(move || {
-                    base::run(project, kit, logic, netlist, runner).with_context(|| format!("base of {}", logic.cell))
+                    let base = base::run(project, kit, logic, netlist, runner)
+                        .with_context(|| format!("base of {}", logic.cell))?;
+                    let surrogate = calibrate::run(project, kit, logic, netlist, &base, devices, runner)
+                        .with_context(|| format!("calibrate of {}", logic.cell))?;
+                    Ok((base, surrogate))
                 })
             })
             .collect();
-        handles.into_iter().map(|handle| handle.join().expect("base thread")).collect()
+        handles.into_iter().map(|handle| handle.join().expect("cell thread")).collect()
     });
     let records = crate::cost::read_all(project)?;
-    let base_records: Vec<_> =
-        records.iter().filter(|record| record.stage == "base" && record.started >= phase).collect();
-    let summary = crate::cost::Summary::of(&base_records);
-    eprintln!(
-        "base: {} cells in {:.0} s wall, {:.1} ngspice core-minutes on {} workers",
-        base_records.len(),
-        summary.wall_seconds,
-        summary.ngspice.core_seconds / 60.0,
-        runner.workers()
-    );
+    for stage in ["base", "calibrate"] {
+        let phase_records: Vec<_> =
+            records.iter().filter(|record| record.stage == stage && record.started >= phase).collect();
+        let summary = crate::cost::Summary::of(&phase_records);
+        eprintln!(
+            "{stage}: {} cells in {:.0} s wall, {:.1} ngspice core-minutes on {} workers",
+            phase_records.len(),
+            summary.wall_seconds,
+            summary.ngspice.core_seconds / 60.0,
+            runner.workers()
+        );
+    }
 
     let mut characterised = Vec::new();
+    let mut surrogates = Vec::new();
     let mut failed = Vec::new();
     for ((logic, netlist), result) in cells.into_iter().zip(results) {
         match result {
-            Ok(base) => characterised.push(liberty::Cell { kit: kit.cell(&logic.cell)?.clone(), logic, netlist, base }),
+            Ok((base, surrogate)) => {
+                surrogates.push(surrogate);
+                characterised.push(liberty::Cell { kit: kit.cell(&logic.cell)?.clone(), logic, netlist, base });
+            }
             Err(error) => failed.push(format!("{error:#}")),
         }
     }
     if !failed.is_empty() {
-        bail!("base stage failed:\n{}", failed.join("\n"));
+        bail!("base or calibrate stage failed:\n{}", failed.join("\n"));
     }
 
     liberty::run(project, &kit, &characterised)?;
-    let bases: Vec<base::Base> = characterised.into_iter().map(|cell| cell.base).collect();
-    report::run(project, &kit, &bases, None)
+    let (logics, bases): (Vec<_>, Vec<_>) = characterised.into_iter().map(|cell| (cell.logic, cell.base)).unzip();
+    report::run(project, &kit, &report::Results { bases, logics, surrogates, devices }, None)
 }

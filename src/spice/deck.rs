@@ -4,6 +4,13 @@ use anyhow::{bail, Result};
 pub const ARC: &str = include_str!("../../templates/arc.sp");
 pub const LEAKAGE: &str = include_str!("../../templates/leakage.sp");
 
+/// device decks: an on device pulling its load, Ivt and Ion, charge over a swing, off currents, stacks
+pub const DEVICE_R: &str = include_str!("../../templates/device_r.sp");
+pub const DEVICE_VT: &str = include_str!("../../templates/device_vt.sp");
+pub const DEVICE_C: &str = include_str!("../../templates/device_c.sp");
+pub const DEVICE_IOFF: &str = include_str!("../../templates/device_ioff.sp");
+pub const DEVICE_STACK: &str = include_str!("../../templates/device_stack.sp");
+
 /// fills every {{key}} of a template; an unknown key or one left unfilled is an error
 pub fn render(template: &str, values: &[(&str, String)]) -> Result<String> {
     let mut text = template.to_string();
@@ -44,9 +51,16 @@ mod tests {
 
     #[test]
     fn templates_hold_the_done_marker() {
-        for template in [ARC, LEAKAGE] {
+        for template in [ARC, LEAKAGE, DEVICE_R, DEVICE_VT, DEVICE_C, DEVICE_IOFF, DEVICE_STACK] {
             assert!(template.contains("echo vubias-done"));
             assert!(template.starts_with("* vubias"));
+        }
+    }
+
+    #[test]
+    fn off_current_decks_read_their_gmin_back() {
+        for template in [LEAKAGE, DEVICE_IOFF, DEVICE_STACK] {
+            assert!(template.contains("echo \"vubias_gmin = $gmin\""));
         }
     }
 }

@@ -161,6 +161,23 @@ impl Netlist {
         text.push_str(".ends\n");
         text
     }
+
+    /// the subcircuit text under another name with the named fingers drawn at length `l` (um)
+    pub fn to_spice_with_length(&self, name: &str, fingers: &[String], l: f64) -> Result<String> {
+        if !(l.is_finite() && l > 0.0) {
+            bail!("length {l} um of {} must be positive", fingers.join(", "));
+        }
+        let mut changed = self.clone();
+        for finger in fingers {
+            let device = changed
+                .devices
+                .iter_mut()
+                .find(|device| device.name == *finger)
+                .with_context(|| format!("finger {finger} is not a device of {}", self.name))?;
+            device.l = l;
+        }
+        Ok(changed.to_spice(name))
+    }
 }
 
 /// shortest decimal text after rounding away the last bits of a unit conversion
@@ -469,6 +486,25 @@ mod tests {
         assert!(parse_number("1.5q").is_err());
         assert!(parse_number("f").is_err());
         assert_eq!(number(0.0123e-15 * 1e15), "0.0123");
+    }
+
+    #[test]
+    fn fingers_at_another_length_change_only_their_length_and_the_name() {
+        let netlist = Netlist::parse(EXTRACTED).unwrap();
+        let before = netlist.to_spice("cell");
+        let after = netlist.to_spice_with_length("cell__X0_L0p152", &["X0".into(), "X1".into()], 0.152).unwrap();
+        let (before, after): (Vec<&str>, Vec<&str>) = (before.lines().collect(), after.lines().collect());
+        assert_eq!(before.len(), after.len());
+        assert_eq!(after[0], ".subckt cell__X0_L0p152 A Y VPWR VGND VPB VNB");
+        for index in [1, 2] {
+            assert!(before[index].ends_with(" l=0.15"), "{}", before[index]);
+            assert_eq!(after[index], before[index].replace(" l=0.15", " l=0.152"));
+        }
+        assert_eq!(before[3..], after[3..]);
+
+        let error = netlist.to_spice_with_length("cell_L", &["X0".into(), "X7".into()], 0.152).unwrap_err();
+        assert_eq!(error.to_string(), "finger X7 is not a device of cell");
+        assert!(netlist.to_spice_with_length("cell_L", &["X0".into()], 0.0).is_err());
     }
 
     #[test]

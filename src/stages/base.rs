@@ -210,10 +210,6 @@ impl<'a> Characteriser<'a> {
         if driver.index_2.first() != Some(&0.0) || driver.index_2.last() != Some(&1.0) {
             bail!("the kit's normalized_driver_waveform must run from 0 to 1 of the swing");
         }
-        let mut supplies = Vec::new();
-        for pg_type in [PgType::PrimaryPower, PgType::PrimaryGround, PgType::Nwell, PgType::Pwell] {
-            supplies.extend(kit_cell.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).cloned());
-        }
         Ok(Characteriser {
             settings,
             kit,
@@ -221,7 +217,7 @@ impl<'a> Characteriser<'a> {
             netlist,
             runner,
             vdd: kit.header.nom_voltage,
-            supplies,
+            supplies: supplies(kit_cell),
             probes,
             last_load: *kit_cell.index_2.last().context("empty index_2")?,
             arc_tolerance: (limits.arc_error_pct, limits.arc_error_ps),
@@ -242,17 +238,6 @@ impl Characteriser<'_> {
 
     fn header(&self) -> &Header {
         &self.kit.header
-    }
-
-    fn kit_lines(&self) -> String {
-        self.kit.spice_lines.join("\n")
-    }
-
-    fn options(&self, gmin: Option<f64>) -> String {
-        match gmin {
-            Some(gmin) => format!("gmin={gmin:e}"),
-            None => "nopage".to_string(),
-        }
     }
 
     /// driver waveform of the library at one slew: (time from edge start in s, share of swing)
@@ -432,9 +417,9 @@ impl Characteriser<'_> {
                     ("deck", title.to_string()),
                     ("cell", self.logic.cell.clone()),
                     ("slew", format!("{slew} ns")),
-                    ("kit", self.kit_lines()),
+                    ("kit", kit_lines(self.kit)),
                     ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", self.options(None)),
+                    ("options", options(None)),
                     ("netlist", self.netlist.to_spice(&self.logic.cell)),
                     ("vdd", format!("{}", self.vdd)),
                     ("copies", copies.join("\n")),
@@ -617,89 +602,11 @@ impl Characteriser<'_> {
     }
 
     fn leakage(&self, states: &[usize]) -> Result<Vec<LeakageState>> {
-        let logic = self.logic;
-        let mut copies = Vec::new();
-        let mut measures = Vec::new();
-        let mut names = Vec::new();
-        let supplies = self.supplies.iter().map(|supply| supply.name.clone());
-        let sources: Vec<String> = supplies.chain(logic.inputs.iter().cloned()).collect();
-        for &state in states {
-            let mut nodes = Vec::new();
-            for port in &self.netlist.ports {
-                if *port == logic.output {
-                    nodes.push(format!("s{state}_out"));
-                } else {
-                    nodes.push(format!("s{state}_{}", port.to_lowercase()));
-                }
-            }
-            copies.push(format!("Xs{state} {} {}", nodes.join(" "), logic.cell));
-            for source in &sources {
-                let volts = self.source_volts(state, source)?;
-                let node = format!("s{state}_{}", source.to_lowercase());
-                copies.push(format!("V{node} {node} 0 {volts}"));
-                let name = format!("l{state}_{}", source.to_lowercase());
-                measures.push(format!("let {name} = -i(v{node})"));
-                measures.push(format!("print {name}"));
-                names.push(name);
-            }
-        }
-        let deck = deck::render(
-            deck::LEAKAGE,
-            &[
-                ("cell", logic.cell.clone()),
-                ("kit", self.kit_lines()),
-                ("temp", format!("{}", self.header().nom_temperature)),
-                ("options", self.options(Some(self.settings.leakage_gmin))),
-                ("netlist", self.netlist.to_spice(&logic.cell)),
-                ("copies", copies.join("\n")),
-                ("measures", measures.join("\n")),
-            ],
-        )?;
-        // an operating point has no time step, so the retry repeats the same deck
-        let states_text: Vec<String> = states.iter().map(|state| state.to_string()).collect();
-        let job = Job {
-            name: format!("{}_leakage_{}", logic.cell, states_text.join("_")),
-            deck: deck.clone(),
-            retry: deck,
-            measures: names.into_iter().chain([GMIN.to_string()]).collect(),
-            copies: states.len(),
-        };
-        let results = self.runner.run(std::slice::from_ref(&job), &format!("{} leakage", logic.cell), &self.tally)?;
-        let measured = &results[0];
-        same_gmin(measured[GMIN], self.settings.leakage_gmin)
-            .with_context(|| format!("leakage deck of {}", logic.cell))?;
-
-        let mut results = Vec::new();
-        for &state in states {
-            let mut currents = BTreeMap::new();
-            let mut power = 0.0;
-            for source in &sources {
-                let current = measured[&format!("l{state}_{}", source.to_lowercase())];
-                power += self.source_volts(state, source)? * current * 1e9;
-                currents.insert(source.clone(), current);
-            }
-            results.push(LeakageState { state, when: logic.when(state), currents, power });
-        }
-        Ok(results)
-    }
-
-    fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
-        if let Some(supply) = self.supplies.iter().find(|supply| supply.name == source) {
-            let volts = self.header().voltages.get(&supply.voltage_name);
-            return volts
-                .copied()
-                .with_context(|| format!("no voltage_map gives {} of pg_pin {source}", supply.voltage_name));
-        }
-        Ok(match source {
-            input if self.logic.inputs.iter().any(|name| name == input) => {
-                if self.logic.value(state, input) {
-                    self.vdd
-                } else {
-                    0.0
-                }
-            }
-            other => bail!("{other} is neither a supply nor an input of {}", self.logic.cell),
-        })
+        let deck = LeakageDeck::new(self.kit, self.logic, self.netlist, self.settings.leakage_gmin)?;
+        let (job, copies) = deck.states(states)?;
+        let label = format!("{} leakage", self.logic.cell);
+        let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
+        deck.read(&job, &results[0], &copies)
     }
 
     /// charge over swing for each input, taken while the input ramp moves, at the middle slew of the
@@ -771,6 +678,166 @@ impl Characteriser<'_> {
         }
         Ok(pins)
     }
+}
+
+fn kit_lines(kit: &Kit) -> String {
+    kit.spice_lines.join("\n")
+}
+
+fn options(gmin: Option<f64>) -> String {
+    match gmin {
+        Some(gmin) => format!("gmin={gmin:e}"),
+        None => "nopage".to_string(),
+    }
+}
+
+/// supply and bias pins, power first, as the leakage deck reads them
+fn supplies(kit_cell: &KitCell) -> Vec<PgPin> {
+    let mut supplies = Vec::new();
+    for pg_type in [PgType::PrimaryPower, PgType::PrimaryGround, PgType::Nwell, PgType::Pwell] {
+        supplies.extend(kit_cell.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).cloned());
+    }
+    supplies
+}
+
+/// one copy in a leakage deck: a subcircuit with its inputs at one state, and the key that names the
+/// copy's instance, nodes, sources and measures
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeakageCopy {
+    pub subcircuit: String,
+    pub state: usize,
+    pub key: String,
+}
+
+/// operating-point decks of a cell's subcircuits, every supply, bias and input of each copy on its own source
+pub struct LeakageDeck<'a> {
+    kit: &'a Kit,
+    logic: &'a Logic,
+    netlist: &'a Netlist,
+    gmin: f64,
+    supplies: Vec<PgPin>,
+}
+
+impl<'a> LeakageDeck<'a> {
+    pub fn new(kit: &'a Kit, logic: &'a Logic, netlist: &'a Netlist, gmin: f64) -> Result<Self> {
+        let supplies = supplies(kit.cell(&logic.cell)?);
+        Ok(LeakageDeck { kit, logic, netlist, gmin, supplies })
+    }
+
+    /// supplies and biases, then the inputs
+    fn sources(&self) -> Vec<String> {
+        let supplies = self.supplies.iter().map(|supply| supply.name.clone());
+        supplies.chain(self.logic.inputs.iter().cloned()).collect()
+    }
+
+    /// the cell's own subcircuit in each state, the deck of the base stage
+    pub fn states(&self, states: &[usize]) -> Result<(Job, Vec<LeakageCopy>)> {
+        let cell = &self.logic.cell;
+        let copies: Vec<LeakageCopy> = states
+            .iter()
+            .map(|&state| LeakageCopy { subcircuit: cell.clone(), state, key: state.to_string() })
+            .collect();
+        let states_text: Vec<String> = states.iter().map(|state| state.to_string()).collect();
+        let name = format!("{cell}_leakage_{}", states_text.join("_"));
+        let job = self.job(cell, name, &self.netlist.to_spice(cell), &copies)?;
+        Ok((job, copies))
+    }
+
+    /// a deck of `subcircuits`, which must hold every subcircuit that `copies` call, under the title
+    /// line `* vubias leakage deck, TITLE`
+    pub fn job(&self, title: &str, name: String, subcircuits: &str, copies: &[LeakageCopy]) -> Result<Job> {
+        let mut lines = Vec::new();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        let sources = self.sources();
+        for copy in copies {
+            let key = &copy.key;
+            let mut nodes = Vec::new();
+            for port in &self.netlist.ports {
+                if *port == self.logic.output {
+                    nodes.push(format!("s{key}_out"));
+                } else {
+                    nodes.push(format!("s{key}_{}", port.to_lowercase()));
+                }
+            }
+            lines.push(format!("Xs{key} {} {}", nodes.join(" "), copy.subcircuit));
+            for source in &sources {
+                let volts = self.source_volts(copy.state, source)?;
+                let node = format!("s{key}_{}", source.to_lowercase());
+                lines.push(format!("V{node} {node} 0 {volts}"));
+                let name = measure(key, source);
+                measures.push(format!("let {name} = -i(v{node})"));
+                measures.push(format!("print {name}"));
+                names.push(name);
+            }
+        }
+        let deck = deck::render(
+            deck::LEAKAGE,
+            &[
+                ("cell", title.to_string()),
+                ("kit", kit_lines(self.kit)),
+                ("temp", format!("{}", self.kit.header.nom_temperature)),
+                ("options", options(Some(self.gmin))),
+                ("netlist", subcircuits.to_string()),
+                ("copies", lines.join("\n")),
+                ("measures", measures.join("\n")),
+            ],
+        )?;
+
+        // an operating point has no time step, so the retry repeats the same deck
+        Ok(Job {
+            name,
+            deck: deck.clone(),
+            retry: deck,
+            measures: names.into_iter().chain([GMIN.to_string()]).collect(),
+            copies: copies.len(),
+        })
+    }
+
+    /// source currents and power of every copy, once the gmin that ngspice ran at has been checked
+    pub fn read(&self, job: &Job, measured: &Measures, copies: &[LeakageCopy]) -> Result<Vec<LeakageState>> {
+        let get = |name: &str| {
+            measured.get(name).copied().with_context(|| format!("leakage deck {} has no measure {name}", job.name))
+        };
+        same_gmin(get(GMIN)?, self.gmin).with_context(|| format!("leakage deck {}", job.name))?;
+
+        let mut results = Vec::new();
+        for copy in copies {
+            let mut currents = BTreeMap::new();
+            let mut power = 0.0;
+            for source in self.sources() {
+                let current = get(&measure(&copy.key, &source))?;
+                power += self.source_volts(copy.state, &source)? * current * 1e9;
+                currents.insert(source, current);
+            }
+            results.push(LeakageState { state: copy.state, when: self.logic.when(copy.state), currents, power });
+        }
+        Ok(results)
+    }
+
+    fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
+        if let Some(supply) = self.supplies.iter().find(|supply| supply.name == source) {
+            let volts = self.kit.header.voltages.get(&supply.voltage_name);
+            return volts
+                .copied()
+                .with_context(|| format!("no voltage_map gives {} of pg_pin {source}", supply.voltage_name));
+        }
+        Ok(match source {
+            input if self.logic.inputs.iter().any(|name| name == input) => {
+                if self.logic.value(state, input) {
+                    self.kit.header.nom_voltage
+                } else {
+                    0.0
+                }
+            }
+            other => bail!("{other} is neither a supply nor an input of {}", self.logic.cell),
+        })
+    }
+}
+
+/// the current that one source of one copy delivers into the cell
+fn measure(key: &str, source: &str) -> String {
+    format!("l{key}_{}", source.to_lowercase())
 }
 
 /// band of every load, by the ratio to the cell's largest kit load: the first band ends at
@@ -1112,6 +1179,27 @@ mod tests {
 
         fn fixture() -> Fixture {
             fixture_of(CELL)
+        }
+
+        #[test]
+        fn the_leakage_deck_renders_as_the_committed_text() {
+            let fixture = fixture();
+            let deck = LeakageDeck::new(
+                &fixture.kit,
+                &fixture.logic,
+                &fixture.netlist,
+                fixture.project.config.base.leakage_gmin,
+            )
+            .unwrap();
+            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
+            let (job, _) = deck.states(&states).unwrap();
+            let text = std::fs::read_to_string(format!("tests/cases/{CELL}.leakage.sp")).unwrap();
+            let (first, expected) = text.split_once('\n').unwrap();
+            assert!(first.starts_with("* generated by"), "{first}");
+            let expected = expected.replace("{PDK_ROOT}", &fixture.project.pdk_root().unwrap().display().to_string());
+            assert_eq!(job.deck, expected);
+            assert_eq!(job.retry, expected);
+            assert_eq!(job.name, format!("{CELL}_leakage_0_1_2_3_4_5_6_7"));
         }
 
         #[test]

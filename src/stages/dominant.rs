@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::spice::netlist::{Netlist, Polarity};
-use crate::stages::logic::{vector, when, Arc, LogicalDevice, Sense, Settled};
+use crate::stages::switch::{vector, when, Arc, LogicalDevice, Sense, Settled};
 
 /// devices that set one output edge of an arc under one side state
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]

@@ -12,6 +12,8 @@ use crate::spice::runner::Cost;
 use crate::stages::dominant::{DelayDominant, Finder, StateLeakage};
 use crate::stages::extract;
 use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
+use crate::stages::switch::Settled;
+pub use crate::stages::switch::{vector, when, Arc, LogicalDevice, Sense, SideState};
 
 const MAX_INPUTS: usize = 12;
 const MAX_PATHS: usize = 10_000;
@@ -43,50 +45,6 @@ impl<'a> Rails<'a> {
     }
 }
 
-/// fingers with equal type, gate and terminals, named after the CDL device they match
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct LogicalDevice {
-    pub name: String,
-    pub polarity: Polarity,
-    pub model: String,
-    pub gate: String,
-    pub terminals: [String; 2],
-    pub fingers: Vec<String>,
-    pub w: f64,
-    pub l: f64,
-    /// the CDL devices it stands for, sorted; `name` is the first
-    pub cdl_devices: Vec<String>,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Sense {
-    PositiveUnate,
-    NegativeUnate,
-}
-
-impl Sense {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            Sense::PositiveUnate => "positive_unate",
-            Sense::NegativeUnate => "negative_unate",
-        }
-    }
-}
-
-/// values of the other inputs under which the pin toggles the output with one sense; `when` is empty for a single-input cell
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct SideState {
-    pub values: BTreeMap<String, bool>,
-    pub when: String,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Arc {
-    pub pin: String,
-    pub sense: Sense,
-    pub side_states: Vec<SideState>,
-}
-
 /// a state is an input vector; bit i of its index is inputs[i]
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Logic {
@@ -115,16 +73,6 @@ impl Logic {
     pub fn when(&self, state: usize) -> String {
         when(&self.inputs, state)
     }
-}
-
-/// Liberty when string of a state, inputs in port order
-pub fn when(inputs: &[String], state: usize) -> String {
-    inputs
-        .iter()
-        .enumerate()
-        .map(|(index, name)| if state >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
-        .collect::<Vec<_>>()
-        .join("&")
 }
 
 fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
@@ -238,16 +186,6 @@ pub fn analyse(netlist: &Netlist, cdl: &Netlist, liberty_function: &str, pg_pins
     Ok(Logic { cell: cdl.name.clone(), inputs, output, truth, function, arcs, devices, delay_dominant, leakage })
 }
 
-/// `A1=0 A2=1 B1=0`
-pub fn vector(inputs: &[String], state: usize) -> String {
-    inputs
-        .iter()
-        .enumerate()
-        .map(|(index, name)| format!("{name}={}", state >> index & 1))
-        .collect::<Vec<_>>()
-        .join(" ")
-}
-
 /// the one signal port driven by channels, cross-checked with *.PININFO where the CDL has it
 fn output_port(netlist: &Netlist, cdl: &Netlist, rails: &Rails) -> Result<String> {
     let driven: BTreeSet<&String> = netlist
@@ -283,13 +221,6 @@ impl Level {
             _ => None,
         }
     }
-}
-
-/// the nets of one input vector that settle at a level, the driven ports included
-pub(crate) struct Settled {
-    pub levels: BTreeMap<String, bool>,
-    /// power, ground and the inputs
-    pub sources: BTreeMap<String, bool>,
 }
 
 /// output value and net levels of one input vector; nodes settle over repeated passes so that later stages see their gates

@@ -1,10 +1,14 @@
 pub mod base;
+pub mod calibrate;
+pub mod devices;
 pub mod dominant;
+pub mod estimate;
 pub mod extract;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod report;
+pub mod switch;
 
 #[cfg(test)]
 mod probes {
@@ -12,7 +16,7 @@ mod probes {
 
     use crate::plumbing::testing::project;
     use crate::plumbing::Project;
-    use crate::stages::{base, kit, liberty, logic, report};
+    use crate::stages::{base, calibrate, kit, liberty, logic, report};
 
     const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -21,6 +25,7 @@ mod probes {
         vec![
             ("logic", kit::load(project).and_then(|kit| logic::run(project, &kit, CELL).map(|_| ()))),
             ("base", base::command(project, CELL, 1)),
+            ("calibrate", calibrate::command(project, CELL, 1)),
             ("liberty", liberty::command(project)),
             ("report", report::command(project, None)),
         ]

@@ -6,22 +6,44 @@ use anyhow::{bail, Context, Result};
 use crate::cost::{self, StageCost, Summary};
 use crate::plumbing::Project;
 use crate::stages::base::{self, Base};
+use crate::stages::calibrate::{self, Surrogate};
+use crate::stages::devices::{self as device_tables, Devices};
 use crate::stages::kit::{self, Kit};
 use crate::stages::liberty::{cell_errors, median, Points};
+use crate::stages::logic::Logic;
 
-/// `vubias report`: the base results of every configured cell, each checked against its inputs
-pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
-    let kit = kit::load(project)?;
-    let mut bases = Vec::new();
-    for cell in &project.config.cells {
-        bases.push(base::load(project, &kit, cell)?.2);
-    }
-    run(project, &kit, &bases, signoff)
+mod devices;
+
+use devices::short;
+
+/// the stage results a report is made from, one entry per configured cell in each list
+pub struct Results {
+    pub bases: Vec<Base>,
+    pub logics: Vec<Logic>,
+    pub surrogates: Vec<Surrogate>,
+    pub devices: Devices,
 }
 
-pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>) -> Result<()> {
+/// `vubias report`: the results of every configured cell, each checked against its inputs
+pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
+    let kit = kit::load(project)?;
+    let (mut bases, mut logics, mut surrogates) = (Vec::new(), Vec::new(), Vec::new());
+    for cell in &project.config.cells {
+        let (logic, _, base) = base::load(project, &kit, cell)?;
+        bases.push(base);
+        logics.push(logic);
+    }
+    let devices = device_tables::load(project)?;
+    for cell in &project.config.cells {
+        surrogates.push(calibrate::load(project, &kit, cell)?);
+    }
+    run(project, &kit, &Results { bases, logics, surrogates, devices }, signoff)
+}
+
+pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Path>) -> Result<()> {
     let config = &project.config;
     let run = project.run_name();
+    let bases = &results.bases;
     let mut text = String::new();
     writeln!(text, "# Base tables against the kit\n")?;
     writeln!(
@@ -120,12 +142,45 @@ pub fn run(project: &Project, kit: &Kit, bases: &[Base], signoff: Option<&Path>)
     let path = project.report_dir(&run).join("cost.md");
     project.write_text(&path, &cost_text(&run, &config.name, &config.cells, &records)?)?;
     eprintln!("report: {}", project.shown(&path));
+
+    let path = project.report_dir(&run).join("devices.md");
+    project.write_text(&path, &devices::devices_text(&run, &config.name, &results.devices)?)?;
+    eprintln!("report: {}", project.shown(&path));
+
+    let cells: Vec<(&Logic, &Surrogate)> = results.logics.iter().zip(&results.surrogates).collect();
+    for (logic, surrogate) in &cells {
+        if logic.cell != surrogate.cell {
+            bail!("the report was handed the logic of {} beside the response tables of {}", logic.cell, surrogate.cell);
+        }
+    }
+    let (text, summaries) = devices::dominant_text(&run, &config.name, &cells)?;
+    let path = project.report_dir(&run).join("dominant.md");
+    project.write_text(&path, &text)?;
+    eprintln!("report: {}", project.shown(&path));
+    for summary in summaries {
+        eprintln!(
+            "report: {} predicted and measured leakage-dominant sets differ in {} of {} states; device-level estimate median error {:.2}%, worst {:.2}%",
+            summary.cell, summary.differing, summary.states, summary.median_error_pct, summary.worst_error_pct
+        );
+    }
+
+    let surrogates: Vec<&Surrogate> = results.surrogates.iter().collect();
+    let path = project.report_dir(&run).join("sensitivity.md");
+    project.write_text(&path, &devices::sensitivity_text(&run, &config.name, kit.header.nom_voltage, &surrogates)?)?;
+    eprintln!("report: {}", project.shown(&path));
     Ok(())
 }
 
-/// stages in the order they run; extract, logic and base are recorded per cell
-const STAGES: [(&str, bool); 5] =
-    [("kit", false), ("extract", true), ("logic", true), ("base", true), ("liberty", false)];
+/// stages in the order they run; extract, logic, base and calibrate are recorded per cell
+const STAGES: [(&str, bool); 7] = [
+    ("kit", false),
+    ("extract", true),
+    ("logic", true),
+    ("devices", false),
+    ("base", true),
+    ("calibrate", true),
+    ("liberty", false),
+];
 
 /// the record of one stage and cell, or of a stage run for every cell at once
 fn record_of<'a>(
@@ -269,10 +324,6 @@ fn signoff_section(path: &Path) -> Result<String> {
     Ok(section)
 }
 
-fn short(cell: &str) -> &str {
-    cell.rsplit("__").next().unwrap_or(cell)
-}
-
 /// when strings name the same state whatever the order of their literals
 pub fn same_state(a: &str, b: &str) -> bool {
     let literals = |text: &str| {
@@ -334,12 +385,13 @@ mod tests {
         let cells = vec!["sky130_fd_sc_hd__a21oi_1".to_string(), "sky130_fd_sc_hd__nand2_1".to_string()];
         let mut records = vec![
             record("kit", None, 1000.0, 2.0, 0.0),
+            record("devices", None, 1003.0, 5.0, 30.0),
             record("liberty", None, 1300.0, 1.0, 0.0),
             // the two cells overlap, as in one run: 1010 to 1130 s
             record("base", Some(&cells[1]), 1040.0, 90.0, 300.0),
             record("base", Some(&cells[0]), 1010.0, 100.0, 600.0),
         ];
-        for stage in ["extract", "logic"] {
+        for stage in ["extract", "logic", "calibrate"] {
             for cell in &cells {
                 records.push(record(stage, Some(cell), 1002.0, 1.0, 0.0));
             }

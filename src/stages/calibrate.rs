@@ -1,0 +1,600 @@
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::cost::{self, Clock};
+use crate::plumbing::{Input, Project};
+use crate::spice::netlist::{number, Netlist, MODEL_PREFIX};
+use crate::spice::runner::{Runner, Tally};
+use crate::spice::Job;
+use crate::stages::base::{self, Base, LeakageCopy, LeakageDeck};
+use crate::stages::devices::{self, Devices};
+use crate::stages::estimate::{self, StateEstimate};
+use crate::stages::kit::{self, Kit};
+use crate::stages::logic::{Logic, LogicalDevice};
+
+/// leakage of every state with one logical device at each of its legal lengths and the others drawn
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Response {
+    pub device: String,
+    pub model: String,
+    /// um, the drawn length first
+    pub lengths: Vec<f64>,
+    /// nW, by length and state
+    pub power: Vec<Vec<f64>>,
+    /// A delivered into the cell by each source, by length and state
+    pub currents: Vec<Vec<BTreeMap<String, f64>>>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StateMoves {
+    pub state: usize,
+    pub when: String,
+    /// nW with every device drawn, from the first device's response deck
+    pub drawn: f64,
+    /// nW, from the base stage
+    pub base: f64,
+    /// percent of `drawn` between the least and greatest power over the device's legal lengths
+    pub moves: BTreeMap<String, f64>,
+    /// nW change with the device one grid step above its drawn length
+    pub one_step: BTreeMap<String, f64>,
+    pub dominant: Vec<String>,
+}
+
+impl StateMoves {
+    /// the response decks' all-drawn power against the base stage's, relative to the base
+    pub fn base_difference(&self) -> f64 {
+        (self.drawn - self.base) / self.base
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Surrogate {
+    pub cell: String,
+    pub step_nm: f64,
+    pub responses: Vec<Response>,
+    pub states: Vec<StateMoves>,
+    /// the device-level estimate of every state beside the base stage's ngspice leakage
+    pub estimates: Vec<StateEstimate>,
+}
+
+fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+    vec![
+        Input::File(project.kit_path()),
+        Input::File(project.netlist_path(cell)),
+        Input::File(project.logic_path(cell)),
+        Input::File(project.base_path(cell)),
+        Input::File(project.devices_path()),
+        Input::Config("base"),
+        Input::Config("devices"),
+        Input::Config("calibrate"),
+        Input::Ngspice,
+    ]
+}
+
+/// expanding the kit's transistor subcircuits takes most of a leakage deck's time and grows faster than
+/// the transistor instances in it (about 19 s for 720 in one a21oi_1 deck against 3 s for 192), so the
+/// lengths of a device are spread over decks of up to about this many instances
+const DECK_TRANSISTORS: usize = 200;
+
+/// one response deck: a subcircuit of the cell for each of some legal lengths of one device, a copy of
+/// each in every state, lengths in order
+struct Sweep {
+    job: Job,
+    copies: Vec<LeakageCopy>,
+}
+
+/// subcircuit name of a cell with one device at one length, 0.152 um written as L0p152
+fn subcircuit(cell: &str, device: &str, length: f64) -> String {
+    format!("{cell}__{device}_L{}", number(length).replace('.', "p"))
+}
+
+/// legal lengths of a logical device, which its fingers must share
+fn lengths(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, device: &LogicalDevice) -> Result<Vec<f64>> {
+    let model = device.model.strip_prefix(MODEL_PREFIX).unwrap_or(&device.model);
+    if device.fingers.is_empty() {
+        bail!("logical device {} of {} has no finger", device.name, logic.cell);
+    }
+    let mut found: Option<Vec<f64>> = None;
+    for finger in &device.fingers {
+        let extracted = netlist.devices.iter().find(|extracted| extracted.name == *finger).with_context(|| {
+            format!("finger {finger} of logical device {} is not in the netlist of {}", device.name, logic.cell)
+        })?;
+        if extracted.l != device.l || extracted.model.strip_prefix(MODEL_PREFIX).unwrap_or(&extracted.model) != model {
+            bail!(
+                "finger {finger} of logical device {} is a {} of l={} um in the netlist, where the logic gives a {} of l={} um",
+                device.name,
+                extracted.model,
+                extracted.l,
+                device.model,
+                device.l
+            );
+        }
+        let legal = kit::legal_lengths(&kit.bins, model, device.l, extracted.w, project.config.devices.step_nm)
+            .with_context(|| format!("finger {finger} of logical device {} of {}", device.name, logic.cell))?;
+        match &found {
+            Some(lengths) if *lengths != legal => bail!(
+                "fingers of logical device {} of {} have different legal lengths ({lengths:?} and {legal:?} um)",
+                device.name,
+                logic.cell
+            ),
+            _ => found = Some(legal),
+        }
+    }
+    let lengths = found.unwrap_or_default();
+    if lengths.first() != Some(&device.l) {
+        bail!("the legal lengths {lengths:?} um of {} of {} do not start at its drawn length", device.name, logic.cell);
+    }
+    Ok(lengths)
+}
+
+/// the legal lengths of a device and the decks that hold them, in order
+fn sweeps(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    deck: &LeakageDeck,
+    device: &LogicalDevice,
+) -> Result<(Vec<f64>, Vec<Sweep>)> {
+    let lengths = lengths(project, kit, logic, netlist, device)?;
+    let per_deck = (DECK_TRANSISTORS / (logic.state_count() * netlist.devices.len()).max(1)).max(1);
+    let mut sweeps = Vec::new();
+    for (group, chunk) in lengths.chunks(per_deck).enumerate() {
+        let mut subcircuits = String::new();
+        let mut copies = Vec::new();
+        for (offset, &length) in chunk.iter().enumerate() {
+            let index = group * per_deck + offset;
+            let name = subcircuit(&logic.cell, &device.name, length);
+            subcircuits.push_str(
+                &netlist
+                    .to_spice_with_length(&name, &device.fingers, length)
+                    .with_context(|| format!("logical device {} of {}", device.name, logic.cell))?,
+            );
+            for state in 0..logic.state_count() {
+                copies.push(LeakageCopy { subcircuit: name.clone(), state, key: format!("{state}l{index}") });
+            }
+        }
+        let (first, last) = (chunk[0], chunk[chunk.len() - 1]);
+        let title = format!("{}, {} at {first} to {last} um", logic.cell, device.name);
+        let tag = |length: f64| number(length).replace('.', "p");
+        let name = format!("{}_response_{}_L{}_L{}", logic.cell, device.name, tag(first), tag(last));
+        let job = deck.job(&title, name, &subcircuits, &copies)?;
+        sweeps.push(Sweep { job, copies });
+    }
+    Ok((lengths, sweeps))
+}
+
+/// the response table of every logical device
+pub fn responses(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    runner: &Runner,
+    tally: &Tally,
+) -> Result<Vec<Response>> {
+    if logic.devices.is_empty() {
+        bail!("{} has no logical device", logic.cell);
+    }
+    for (index, device) in logic.devices.iter().enumerate() {
+        if logic.devices[..index].iter().any(|other| other.name == device.name) {
+            bail!("logical device {} of {} is listed twice", device.name, logic.cell);
+        }
+    }
+    let deck = LeakageDeck::new(kit, logic, netlist, project.config.base.leakage_gmin)?;
+    let plans: Vec<(Vec<f64>, Vec<Sweep>)> = logic
+        .devices
+        .iter()
+        .map(|device| sweeps(project, kit, logic, netlist, &deck, device))
+        .collect::<Result<_>>()?;
+    let jobs: Vec<Job> = plans.iter().flat_map(|(_, sweeps)| sweeps.iter().map(|sweep| sweep.job.clone())).collect();
+    let measured = runner.run(&jobs, &format!("{} leakage responses", logic.cell), tally)?;
+
+    let count = logic.state_count();
+    let mut measured = measured.iter();
+    let mut responses = Vec::new();
+    for (device, (lengths, sweeps)) in logic.devices.iter().zip(plans) {
+        let mut power = Vec::new();
+        let mut currents = Vec::new();
+        for sweep in &sweeps {
+            let measures = measured.next().context("the runner returned fewer results than decks")?;
+            let states = deck.read(&sweep.job, measures, &sweep.copies)?;
+            for row in states.chunks(count) {
+                power.push(row.iter().map(|state| state.power).collect());
+                currents.push(row.iter().map(|state| state.currents.clone()).collect());
+            }
+        }
+        responses.push(Response { device: device.name.clone(), model: device.model.clone(), lengths, power, currents });
+    }
+    Ok(responses)
+}
+
+/// devices whose move exceeds the threshold, the largest move first
+pub fn measured_dominant(moves: &BTreeMap<String, f64>, threshold_pct: f64) -> Vec<String> {
+    let mut over: Vec<(&String, f64)> =
+        moves.iter().filter(|(_, &value)| value > threshold_pct).map(|(device, &value)| (device, value)).collect();
+    over.sort_by(|a, b| b.1.total_cmp(&a.1).then_with(|| a.0.cmp(b.0)));
+    over.into_iter().map(|(device, _)| device.clone()).collect()
+}
+
+/// percent moves of one state over each device's legal lengths, and the nW change one step above drawn;
+/// a device with a single legal length has no step
+fn moves(responses: &[Response], state: usize, drawn: f64) -> (BTreeMap<String, f64>, BTreeMap<String, f64>) {
+    let mut moves = BTreeMap::new();
+    let mut one_step = BTreeMap::new();
+    for response in responses {
+        let column: Vec<f64> = response.power.iter().map(|row| row[state]).collect();
+        let least = column.iter().cloned().fold(f64::INFINITY, f64::min);
+        let greatest = column.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+        moves.insert(response.device.clone(), (greatest - least) / drawn * 100.0);
+        if let [at_drawn, next, ..] = column[..] {
+            one_step.insert(response.device.clone(), next - at_drawn);
+        }
+    }
+    (moves, one_step)
+}
+
+/// moves and measured dominant devices of every state, beside the base stage's leakage
+fn states(logic: &Logic, base: &Base, responses: &[Response], threshold_pct: f64) -> Result<Vec<StateMoves>> {
+    let cell = &logic.cell;
+    let first = responses.first().with_context(|| format!("{cell} has no response table"))?;
+    if base.cell != *cell {
+        bail!("the base result of {} was given for {cell}", base.cell);
+    }
+    let mut states = Vec::new();
+    for state in 0..logic.state_count() {
+        let when = logic.when(state);
+        let anchor = base
+            .leakage
+            .iter()
+            .find(|leakage| leakage.state == state)
+            .with_context(|| format!("the base result of {cell} has no leakage of state {when}"))?;
+        if anchor.when != when {
+            bail!("state {state} of {cell} is {when}, where the base result gives {}", anchor.when);
+        }
+        let drawn = first.power[0][state];
+        if !(drawn > 0.0 && anchor.power > 0.0) {
+            bail!("state {when} of {cell} draws {drawn} nW in the response decks and {} nW in base", anchor.power);
+        }
+
+        let (moves, one_step) = moves(responses, state, drawn);
+        let dominant = measured_dominant(&moves, threshold_pct);
+        states.push(StateMoves { state, when, drawn, base: anchor.power, moves, one_step, dominant });
+    }
+    Ok(states)
+}
+
+/// the largest relative difference of any device's all-drawn power from the first device's, over every state
+pub fn drawn_spread(responses: &[Response]) -> Result<f64> {
+    let first = responses.first().context("no response table to compare")?;
+    let mut spread: f64 = 0.0;
+    for response in responses {
+        for (value, reference) in response.power[0].iter().zip(&first.power[0]) {
+            spread = spread.max(((value - reference) / reference).abs());
+        }
+    }
+    Ok(spread)
+}
+
+/// the leakage response tables of one cell, written to build/surrogate
+pub fn run(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    base: &Base,
+    devices: &Devices,
+    runner: &Runner,
+) -> Result<Surrogate> {
+    let clock = Clock::start();
+    let cell = &logic.cell;
+    let stamp = project.stamp(&inputs(project, cell))?;
+    let tally = Tally::default();
+    let responses = responses(project, kit, logic, netlist, runner, &tally)?;
+    let states = states(logic, base, &responses, project.config.calibrate.dominant_pct)?;
+    let spread = drawn_spread(&responses)?;
+    let estimates = estimates(logic, netlist, base, devices, kit.header.nom_voltage)?;
+    let surrogate =
+        Surrogate { cell: cell.clone(), step_nm: project.config.devices.step_nm, responses, states, estimates };
+    project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
+    cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
+
+    let from_base = surrogate.states.iter().map(|state| state.base_difference().abs()).fold(0.0, f64::max);
+    eprintln!(
+        "calibrate {cell}: all-drawn leakage within {from_base:.1e} of base and {spread:.1e} between response decks"
+    );
+    Ok(surrogate)
+}
+
+/// the paper's estimate of every state over the paths that logic predicts
+fn estimates(logic: &Logic, netlist: &Netlist, base: &Base, devices: &Devices, vdd: f64) -> Result<Vec<StateEstimate>> {
+    logic
+        .leakage
+        .iter()
+        .map(|predicted| {
+            let measured = base
+                .leakage
+                .iter()
+                .find(|state| state.state == predicted.state)
+                .with_context(|| format!("base of {} has no state {}", logic.cell, predicted.when))?;
+            estimate::state(logic, netlist, devices, vdd, predicted, measured.power)
+                .with_context(|| format!("device-level estimate of {}", logic.cell))
+        })
+        .collect()
+}
+
+/// build/surrogate/CELL.json, after the base result it was made from has been checked
+pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Surrogate> {
+    base::load(project, kit, cell)?;
+    project.read_result(&project.surrogate_path(cell), &inputs(project, cell), &format!("vubias calibrate {cell}"))
+}
+
+/// `vubias calibrate CELL`
+pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
+    project.check_cell(cell)?;
+    let kit = kit::load(project)?;
+    let (logic, netlist, base) = base::load(project, &kit, cell)?;
+    let devices = devices::load(project)?;
+    let runner = Runner::new(&project.build(), jobs)?;
+    run(project, &kit, &logic, &netlist, &base, &devices, &runner)?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::netlist::Polarity;
+    use crate::stages::logic;
+
+    const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
+
+    fn moves_of(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(device, value)| (device.to_string(), *value)).collect()
+    }
+
+    #[test]
+    fn devices_just_over_the_threshold_are_dominant_in_either_order() {
+        assert_eq!(measured_dominant(&moves_of(&[("MMNA0", 3.0), ("MMPB0", 40.0)]), 1.0), ["MMPB0", "MMNA0"]);
+        assert_eq!(measured_dominant(&moves_of(&[("MMNA0", 40.0), ("MMPB0", 3.0)]), 1.0), ["MMNA0", "MMPB0"]);
+        assert_eq!(measured_dominant(&moves_of(&[("MMNA0", 0.999), ("MMPB0", 1.001)]), 1.0), ["MMPB0"]);
+        assert_eq!(measured_dominant(&moves_of(&[("MMNA0", 1.001), ("MMPB0", 0.999)]), 1.0), ["MMNA0"]);
+        assert!(measured_dominant(&moves_of(&[("MMNA0", 1.0)]), 1.0).is_empty());
+        assert!(measured_dominant(&BTreeMap::new(), 1.0).is_empty());
+    }
+
+    #[test]
+    fn a_length_names_its_subcircuit() {
+        assert_eq!(subcircuit(CELL, "MMN0", 0.152), "sky130_fd_sc_hd__a21oi_1__MMN0_L0p152");
+        assert_eq!(subcircuit(CELL, "MMN0", 0.15), "sky130_fd_sc_hd__a21oi_1__MMN0_L0p15");
+    }
+
+    fn inverter() -> Logic {
+        Logic {
+            cell: "sky130_fd_sc_hd__inv_1".into(),
+            inputs: vec!["A".into()],
+            output: "Y".into(),
+            truth: vec![true, false],
+            function: "!A".into(),
+            arcs: Vec::new(),
+            devices: Vec::new(),
+            delay_dominant: Vec::new(),
+            leakage: Vec::new(),
+        }
+    }
+
+    fn response(device: &str, power: Vec<Vec<f64>>) -> Response {
+        let lengths = (0..power.len()).map(|step| 0.15 + 0.002 * step as f64).collect();
+        let currents = power.iter().map(|row| row.iter().map(|_| BTreeMap::new()).collect()).collect();
+        Response { device: device.into(), model: "sky130_fd_pr__nfet_01v8".into(), lengths, power, currents }
+    }
+
+    fn base_of(cell: &str, leakage: &[(usize, &str, f64)]) -> Base {
+        Base {
+            cell: cell.into(),
+            index_1: Vec::new(),
+            index_2: Vec::new(),
+            arcs: Vec::new(),
+            leakage: leakage
+                .iter()
+                .map(|&(state, when, power)| base::LeakageState {
+                    state,
+                    when: when.into(),
+                    currents: BTreeMap::new(),
+                    power,
+                })
+                .collect(),
+            pins: Vec::new(),
+            arc_decks: 0,
+        }
+    }
+
+    #[test]
+    fn moves_span_the_legal_range_against_the_all_drawn_power() {
+        let logic = inverter();
+        let responses = [
+            response("MMN0", vec![vec![1.0, 2.0], vec![0.99, 1.9], vec![1.02, 1.5]]),
+            response("MMP0", vec![vec![1.0002, 2.0]]),
+        ];
+        let base = base_of(&logic.cell, &[(0, "!A", 1.001), (1, "A", 2.0)]);
+        let moved = states(&logic, &base, &responses, 1.0).unwrap();
+        let close = |value: f64, expected: f64| (value - expected).abs() < 1e-9;
+
+        let first = &moved[0];
+        assert_eq!((first.when.as_str(), first.drawn, first.base), ("!A", 1.0, 1.001));
+        assert!(close(first.moves["MMN0"], 3.0) && close(first.moves["MMP0"], 0.0), "{:?}", first.moves);
+        assert!(close(first.one_step["MMN0"], -0.01), "{:?}", first.one_step);
+        assert!(!first.one_step.contains_key("MMP0"));
+        assert_eq!(first.dominant, ["MMN0"]);
+        assert!(close(first.base_difference(), -0.001 / 1.001));
+        assert!(close(moved[1].moves["MMN0"], 25.0));
+        assert!(close(drawn_spread(&responses).unwrap(), 0.0002));
+        assert!(drawn_spread(&[]).is_err());
+
+        let cases = [
+            (base_of(&logic.cell, &[(0, "!A", 1.0)]), "has no leakage of state A"),
+            (base_of(&logic.cell, &[(0, "!A", 1.0), (1, "!A", 2.0)]), "where the base result gives !A"),
+            (base_of("sky130_fd_sc_hd__inv_2", &[(0, "!A", 1.0), (1, "A", 2.0)]), "given for sky130_fd_sc_hd__inv_1"),
+            (base_of(&logic.cell, &[(0, "!A", 0.0), (1, "A", 2.0)]), "draws 1 nW in the response decks and 0 nW"),
+        ];
+        for (base, expected) in cases {
+            let error = states(&logic, &base, &responses, 1.0).unwrap_err().to_string();
+            assert!(error.contains(expected), "{expected}: {error}");
+        }
+        assert!(states(&logic, &base, &[], 1.0).is_err());
+    }
+
+    struct Fixture {
+        project: Project,
+        kit: Kit,
+        logic: Logic,
+        netlist: Netlist,
+        _folder: tempfile::TempDir,
+    }
+
+    impl Fixture {
+        fn deck(&self) -> LeakageDeck<'_> {
+            LeakageDeck::new(&self.kit, &self.logic, &self.netlist, self.project.config.base.leakage_gmin).unwrap()
+        }
+
+        fn responses(&self, runner: &Runner) -> Vec<Response> {
+            responses(&self.project, &self.kit, &self.logic, &self.netlist, runner, &Tally::default()).unwrap()
+        }
+    }
+
+    fn fixture() -> Fixture {
+        let (folder, project) = crate::plumbing::testing::project(&[CELL]);
+        let kit = crate::stages::kit::run(&project).unwrap();
+        let (logic, netlist) = logic::run(&project, &kit, CELL).unwrap();
+        Fixture { project, kit, logic, netlist, _folder: folder }
+    }
+
+    /// the pfet whose gate is B1
+    fn b1_pfet(logic: &Logic) -> &LogicalDevice {
+        logic.devices.iter().find(|device| device.polarity == Polarity::P && device.gate == "B1").unwrap()
+    }
+
+    // in A1&A2&B1 the off B1 pfet leaks from its drain into VPB
+    #[test]
+    fn the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1() {
+        let fixture = fixture();
+        let runner = Runner::new(&fixture.project.build(), 3).unwrap();
+        let responses = fixture.responses(&runner);
+        assert_eq!(responses.len(), 6);
+        assert!(responses.iter().all(|response| response.lengths.len() == 15 && response.lengths[0] == 0.15));
+
+        let state = 7;
+        assert_eq!(fixture.logic.when(state), "A1&A2&B1");
+        let drawn = responses[0].power[0][state];
+        let (moves, _) = moves(&responses, state, drawn);
+        let dominant = measured_dominant(&moves, fixture.project.config.calibrate.dominant_pct);
+        let pfet = &b1_pfet(&fixture.logic).name;
+        assert!(dominant.contains(pfet), "{pfet} is not among {dominant:?}; moves {moves:?} % of {drawn} nW");
+    }
+
+    #[test]
+    fn a_response_entry_equals_its_single_copy_deck_and_the_base_deck() {
+        let fixture = fixture();
+        let runner = Runner::new(&fixture.project.build(), 3).unwrap();
+        let responses = fixture.responses(&runner);
+        let deck = fixture.deck();
+        let device = b1_pfet(&fixture.logic);
+        let response = responses.iter().find(|response| response.device == device.name).unwrap();
+        let (index, state) = (7, 7);
+
+        // one copy of that subcircuit in that state
+        let name = subcircuit(CELL, &device.name, response.lengths[index]);
+        let text = fixture.netlist.to_spice_with_length(&name, &device.fingers, response.lengths[index]).unwrap();
+        let copies = [LeakageCopy { subcircuit: name, state, key: state.to_string() }];
+        let job = deck.job(&format!("{CELL}, one copy"), format!("{CELL}_single"), &text, &copies).unwrap();
+        let measured = runner.run(std::slice::from_ref(&job), "single copy", &Tally::default()).unwrap();
+        let single = deck.read(&job, &measured[0], &copies).unwrap()[0].power;
+        let swept = response.power[index][state];
+        assert!((swept - single).abs() < 1e-3 * single, "{swept} nW in the response deck against {single} nW alone");
+
+        // the base stage's deck of every state
+        let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
+        let (job, copies) = deck.states(&states).unwrap();
+        let measured = runner.run(std::slice::from_ref(&job), "base leakage", &Tally::default()).unwrap();
+        let base = deck.read(&job, &measured[0], &copies).unwrap()[state].power;
+        let drawn = responses[0].power[0][state];
+        assert!((drawn - base).abs() < 1e-3 * base, "{drawn} nW all drawn against {base} nW in the base deck");
+    }
+
+    #[test]
+    fn a_response_deck_missing_a_measure_fails_naming_the_deck_and_the_measure() {
+        let fixture = fixture();
+        let runner = Runner::new(&fixture.project.build(), 1).unwrap();
+        let deck = fixture.deck();
+        let device = &fixture.logic.devices[0];
+        let (_, sweeps) =
+            sweeps(&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist, &deck, device).unwrap();
+        let mut job = sweeps[0].job.clone();
+        job.measures.push("l0l0_vpp".to_string());
+        let error =
+            format!("{:#}", runner.run(std::slice::from_ref(&job), "responses", &Tally::default()).unwrap_err());
+        assert!(error.contains(&job.name) && error.contains("measure l0l0_vpp is missing"), "{error}");
+    }
+
+    #[test]
+    fn a_logical_device_whose_finger_is_not_in_the_netlist_fails_naming_it() {
+        let fixture = fixture();
+        let runner = Runner::new(&fixture.project.build(), 1).unwrap();
+        let run = |logic: &Logic, netlist: &Netlist| {
+            let result = responses(&fixture.project, &fixture.kit, logic, netlist, &runner, &Tally::default());
+            format!("{:#}", result.unwrap_err())
+        };
+
+        let mut logic = fixture.logic.clone();
+        let name = logic.devices[2].name.clone();
+        logic.devices[2].fingers.push("X9".to_string());
+        let error = run(&logic, &fixture.netlist);
+        assert!(error.contains(&format!("finger X9 of logical device {name} is not in the netlist")), "{error}");
+
+        // a finger drawn at another length than its logical device
+        let mut netlist = fixture.netlist.clone();
+        let finger = fixture.logic.devices[2].fingers[0].clone();
+        netlist.devices.iter_mut().find(|device| device.name == finger).unwrap().l = 0.16;
+        let error = run(&fixture.logic, &netlist);
+        assert!(
+            error.contains(&format!("finger {finger} of logical device {name}")) && error.contains("l=0.16"),
+            "{error}"
+        );
+    }
+
+    // writes build/surrogate and build/cost of the project folder, for a run by hand:
+    // cargo test --release --bin vubias -- --ignored response_figures --nocapture
+    #[test]
+    #[ignore]
+    fn response_figures_of_the_configured_cells() {
+        let config = crate::config::Config::read(Some(std::path::Path::new("config/ci.toml"))).unwrap();
+        let project = Project::here(config).unwrap();
+        let kit = kit::load(&project).unwrap();
+        for cell in project.config.cells.clone() {
+            command(&project, &cell, 3).unwrap();
+            let surrogate = load(&project, &kit, &cell).unwrap();
+            let record = std::fs::read_to_string(project.build().join(format!("cost/calibrate-{cell}.json"))).unwrap();
+            println!("{cell}\n{record}");
+            println!("spread between response decks {:.2e}", drawn_spread(&surrogate.responses).unwrap());
+            let devices: Vec<&String> = surrogate.responses.iter().map(|response| &response.device).collect();
+            println!("state | drawn pW | base pW | difference | {devices:?} move % | one step fA | dominant");
+            let volts = kit.header.nom_voltage;
+            for state in &surrogate.states {
+                let moves: Vec<String> = devices.iter().map(|device| format!("{:.3}", state.moves[*device])).collect();
+                let steps: Vec<String> =
+                    devices.iter().map(|device| format!("{:.3}", state.one_step[*device] / volts * 1e6)).collect();
+                println!(
+                    "{} | {:.4} | {:.4} | {:.1e} | {} | {} | {:?}",
+                    state.when,
+                    state.drawn * 1e3,
+                    state.base * 1e3,
+                    state.base_difference(),
+                    moves.join(" "),
+                    steps.join(" "),
+                    state.dominant
+                );
+            }
+        }
+    }
+}

@@ -1,0 +1,276 @@
+use std::fmt::Write as _;
+
+use anyhow::Result;
+
+use crate::stages::calibrate::Surrogate;
+use crate::stages::devices::{non_monotonic, Devices, Fit};
+use crate::stages::liberty::median;
+use crate::stages::logic::Logic;
+
+fn fit_text(name: &str, fit: &Fit) -> String {
+    let [constant, linear, square] = fit.coefficients;
+    let use_text = if fit.kept { "fit" } else { "table, linear in L" };
+    format!(
+        "| {name} | {constant:.6e} | {linear:.6e} | {square:.6e} | {:.3}% | {use_text} |",
+        100.0 * fit.worst_residual
+    )
+}
+
+/// reports/RUN/devices.md: every table of build/devices.json with its fits
+pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Device tables\n")?;
+    writeln!(
+        text,
+        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid). R is the time to pull the load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and 1.8 V with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under the limit gives way to the table.\n",
+        devices.step_nm
+    )?;
+    for device in &devices.types {
+        for table in &device.widths {
+            writeln!(text, "## {} W {} um, drawn L {} um\n", device.model, table.w, table.drawn_l)?;
+            writeln!(
+                text,
+                "| L (um) | R (kohm) | Ivt (uA) | Ion (uA) | Cg (fF) | Ioff (fA) | channel (fA) | body (fA) |\n|---|---|---|---|---|---|---|---|"
+            )?;
+            for (index, length) in table.lengths.iter().enumerate() {
+                let off = &table.ioff[index];
+                writeln!(
+                    text,
+                    "| {length:.3} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} |",
+                    table.r[index] / 1e3,
+                    table.ivt[index] * 1e6,
+                    table.ion[index] * 1e6,
+                    table.cg[index] * 1e15,
+                    off.leak() * 1e15,
+                    off.channel() * 1e15,
+                    off.body() * 1e15
+                )?;
+            }
+            let last = table.lengths.len() - 1;
+            writeln!(
+                text,
+                "\nCj {:.4} fF. Stack factor S at (upper, lower) = (drawn, drawn) {:.4}, (drawn, last) {:.4}, (last, drawn) {:.4}, (last, last) {:.4}.\n",
+                table.cj * 1e15,
+                table.stack[0][0],
+                table.stack[0][last],
+                table.stack[last][0],
+                table.stack[last][last]
+            )?;
+            writeln!(
+                text,
+                "| fit | a0 | a1 | a2 | worst residual | used |\n|---|---|---|---|---|---|\n{}\n{}\n{}\n",
+                fit_text("ln Ioff", &table.fits.ioff),
+                fit_text("ln Ivt", &table.fits.ivt),
+                fit_text("R", &table.fits.r)
+            )?;
+        }
+    }
+    writeln!(text, "## Ioff not monotonic in L\n")?;
+    let rising = non_monotonic(devices);
+    if rising.is_empty() {
+        writeln!(text, "Ioff falls with L at every width.")?;
+    } else {
+        writeln!(text, "| device | W (um) | lengths where Ioff rises (um) |\n|---|---|---|")?;
+        for (model, w, lengths) in rising {
+            let lengths: Vec<String> = lengths.iter().map(|length| format!("{length:.3}")).collect();
+            writeln!(text, "| {model} | {w} | {} |", lengths.join(", "))?;
+        }
+    }
+    Ok(text)
+}
+
+/// a cell name without its library prefix
+pub fn short(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
+}
+
+/// the two lists hold the same devices, in any order
+pub fn same_set(one: &[String], other: &[String]) -> bool {
+    let mut one = one.to_vec();
+    let mut other = other.to_vec();
+    one.sort();
+    other.sort();
+    one == other
+}
+
+/// text for a Markdown table cell, whose column bar must be escaped
+fn cell_text(text: &str) -> String {
+    text.replace('|', "\\|")
+}
+
+/// figures of one cell for the closing summary of dominant.md
+pub struct DominantSummary {
+    pub cell: String,
+    pub states: usize,
+    pub differing: usize,
+    pub median_error_pct: f64,
+    pub worst_error_pct: f64,
+}
+
+/// reports/RUN/dominant.md: delay-dominant devices by arc, and per state the predicted and measured
+/// leakage-dominant devices with the device-level estimate beside ngspice
+pub fn dominant_text(
+    run: &str,
+    configuration: &str,
+    cells: &[(&Logic, &Surrogate)],
+) -> Result<(String, Vec<DominantSummary>)> {
+    let mut text = String::new();
+    let mut summaries = Vec::new();
+    writeln!(text, "# Dominant devices\n")?;
+    writeln!(
+        text,
+        "Run {run}: configuration {configuration}. Delay-dominant devices are found by switch level in logic, for every side state and output edge: the devices of the network that conducts after the edge and of the network it cuts off, stage by stage. Leakage-dominant devices are predicted by switch level in logic and measured in calibrate, where a device is dominant when its length sweep moves the state by more than the configured share. The device-level estimate is the paper's model over the predicted paths, from the Ioff and stack tables at Vds = VDD; it is reported, not gated, and it reads high where an internal node sits at a weak level.\n"
+    )?;
+    let mut body = String::new();
+    for (logic, surrogate) in cells {
+        let cell = short(&logic.cell);
+        writeln!(body, "## {cell}\n\n### Delay-dominant devices\n")?;
+        writeln!(
+            body,
+            "| pin | sense | side state | output | node | conducting | cut off |\n|---|---|---|---|---|---|---|"
+        )?;
+        for arc in &logic.delay_dominant {
+            for stage in &arc.stages {
+                writeln!(
+                    body,
+                    "| {} | {} | {} | {} | {} {} | {} | {} |",
+                    arc.pin,
+                    arc.sense.liberty(),
+                    if arc.when.is_empty() { "-" } else { &arc.when },
+                    if arc.output_rises { "rise" } else { "fall" },
+                    stage.node,
+                    if stage.rises { "rises" } else { "falls" },
+                    stage.conducting.join(" "),
+                    stage.cut_off.join(" ")
+                )?;
+            }
+        }
+
+        writeln!(body, "\n### Leakage-dominant devices and the device-level estimate\n")?;
+        writeln!(
+            body,
+            "| state | predicted structure | predicted | measured | estimate (nW) | ngspice (nW) | error | weak node |\n|---|---|---|---|---|---|---|---|"
+        )?;
+        let mut differing = 0;
+        let mut errors = Vec::new();
+        for predicted in &logic.leakage {
+            let measured = surrogate.states.iter().find(|state| state.state == predicted.state);
+            let estimate = surrogate.estimates.iter().find(|estimate| estimate.state == predicted.state);
+            let measured_text = match measured {
+                Some(measured) => {
+                    if !same_set(&measured.dominant, &predicted.dominant) {
+                        differing += 1;
+                    }
+                    measured.dominant.join(" ")
+                }
+                None => "not measured".to_string(),
+            };
+            let (estimate_text, ngspice_text, error_text) = match estimate {
+                Some(estimate) => {
+                    errors.push(estimate.error_pct.abs());
+                    (
+                        format!("{:.5}", estimate.estimate),
+                        format!("{:.5}", estimate.ngspice),
+                        format!("{:+.2}%", estimate.error_pct),
+                    )
+                }
+                None => ("not estimated".to_string(), String::new(), String::new()),
+            };
+            let weak: Vec<String> =
+                predicted.weak_nodes.iter().map(|(node, level)| format!("{node} weak {}", u8::from(*level))).collect();
+            writeln!(
+                body,
+                "| {} | {} | {} | {measured_text} | {estimate_text} | {ngspice_text} | {error_text} | {} |",
+                predicted.when,
+                cell_text(&predicted.structure.to_string()),
+                predicted.dominant.join(" "),
+                weak.join(", ")
+            )?;
+        }
+        let worst = errors.iter().cloned().fold(f64::NAN, f64::max);
+        writeln!(
+            body,
+            "\nPredicted and measured sets differ in {differing} of {} states. The estimate's error against ngspice has a median of {:.2}% and a worst of {:.2}%, both as magnitudes.\n",
+            logic.leakage.len(),
+            median(&errors),
+            worst
+        )?;
+        summaries.push(DominantSummary {
+            cell: logic.cell.clone(),
+            states: logic.leakage.len(),
+            differing,
+            median_error_pct: median(&errors),
+            worst_error_pct: worst,
+        });
+    }
+    writeln!(text, "| cell | states | predicted and measured sets differ | estimate median error | estimate worst error |\n|---|---|---|---|---|")?;
+    for summary in &summaries {
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.2}% | {:.2}% |",
+            short(&summary.cell),
+            summary.states,
+            summary.differing,
+            summary.median_error_pct,
+            summary.worst_error_pct
+        )?;
+    }
+    writeln!(text, "\n{body}")?;
+    Ok((text, summaries))
+}
+
+/// reports/RUN/sensitivity.md: the device-by-state matrix of the change for one grid step on each device alone
+pub fn sensitivity_text(run: &str, configuration: &str, vdd: f64, surrogates: &[&Surrogate]) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "# Leakage sensitivity of the unbiased cells\n")?;
+    writeln!(
+        text,
+        "Run {run}: configuration {configuration}. Each entry is the change of a state's leakage when one device alone is one grid step longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at {vdd} V in fA (the change of power over VDD).\n"
+    )?;
+    for surrogate in surrogates {
+        writeln!(text, "## {}\n", short(&surrogate.cell))?;
+        let devices: Vec<&str> = surrogate.responses.iter().map(|response| response.device.as_str()).collect();
+        writeln!(text, "| state | {} |", devices.join(" | "))?;
+        writeln!(text, "|---|{}", "---|".repeat(devices.len()))?;
+        for state in &surrogate.states {
+            let mut row = Vec::new();
+            for device in &devices {
+                match state.one_step.get(*device) {
+                    Some(change) => row.push(format!(
+                        "{:+.2}% ({:+.2} fA)",
+                        100.0 * change / state.drawn,
+                        change * 1e-9 / vdd * 1e15
+                    )),
+                    None => row.push("not measured".to_string()),
+                }
+            }
+            writeln!(text, "| {} | {} |", state.when, row.join(" | "))?;
+        }
+        writeln!(text)?;
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn sets_compare_in_any_order() {
+        let (one, other) = (names(&["MMPB0", "MMPA1", "MMPA0"]), names(&["MMPA0", "MMPA1", "MMPB0"]));
+        assert!(same_set(&one, &other) && same_set(&other, &one));
+        let shorter = names(&["MMPB0", "MMPA1"]);
+        assert!(!same_set(&one, &shorter) && !same_set(&shorter, &one));
+        let other_device = names(&["MMPB0", "MMPA1", "MMNA0"]);
+        assert!(!same_set(&one, &other_device) && !same_set(&other_device, &one));
+    }
+
+    #[test]
+    fn a_structure_keeps_its_bars_inside_a_table_cell() {
+        assert_eq!(cell_text("(MMNB0 | (MMNA0 - MMNA1))"), "(MMNB0 \\| (MMNA0 - MMNA1))");
+    }
+}

@@ -1,0 +1,13 @@
+* vubias device off-current deck, {{device}}
+{{kit}}
+.temp {{temp}}
+.option {{options}}
+
+{{copies}}
+.control
+op
+echo "vubias_gmin = $gmin"
+{{measures}}
+echo vubias-done
+.endc
+.end

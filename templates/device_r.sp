@@ -1,0 +1,12 @@
+* vubias device R deck, {{device}}
+{{kit}}
+.temp {{temp}}
+.option {{options}}
+
+{{copies}}
+.control
+tran {{step}} {{stop}} 0 {{max_step}}
+{{measures}}
+echo vubias-done
+.endc
+.end
