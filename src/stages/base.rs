@@ -1148,7 +1148,8 @@ mod tests {
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
-        // oxide capacitance of the 1.8 V devices, epsrox 3.9 over toxe 4.148 nm of the tt models, in fF/um^2
+        // oxide capacitance, epsrox 3.9 over the toxe 4.148 nm of the nfet_01v8 tt models, in fF/um^2; the
+        // pfet_01v8_hvt bins give 4.23 nm, about 2% less, which the window below holds
         const OXIDE: f64 = 3.9 * 8.854e-3 / 4.148e-3;
 
         struct Fixture {
@@ -1214,6 +1215,30 @@ mod tests {
             let relative = (every[7].power - single[0].power).abs() / single[0].power;
             assert!(relative < 1e-3, "{} nW against {} nW", every[7].power, single[0].power);
             assert!(single[0].power > 0.0);
+        }
+
+        // ngspice converges node voltages to reltol times their size, and the pfet nodes sit near 1.8 V above
+        // ground, so the leakage of every state must not move when reltol is tightened from 1e-3 to 1e-6
+        #[test]
+        fn every_leakage_state_is_converged_in_reltol() {
+            let fixture = fixture();
+            let runner = fixture.runner();
+            let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, 1e-18).unwrap();
+            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
+            let (job, copies) = deck.states(&states).unwrap();
+            let option = ".option gmin=1e-18\n";
+            assert!(job.deck.contains(option));
+            let mut tight = job.clone();
+            tight.name = format!("{}_reltol", job.name);
+            tight.deck = job.deck.replace(option, ".option gmin=1e-18 reltol=1e-6\n");
+            tight.retry = tight.deck.clone();
+            let measured = runner.run(&[job.clone(), tight.clone()], "reltol", &Tally::default()).unwrap();
+            let default = deck.read(&job, &measured[0], &copies).unwrap();
+            let converged = deck.read(&tight, &measured[1], &copies).unwrap();
+            for (one, other) in default.iter().zip(&converged) {
+                let relative = (one.power - other.power).abs() / other.power;
+                assert!(relative < 1e-3, "{}: {} nW at reltol 1e-3, {} nW at 1e-6", one.when, one.power, other.power);
+            }
         }
 
         // the sign-off takes leakage at gmin 1e-15, which adds about 4 fA to this 11 fA state; supply
