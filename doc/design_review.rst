@@ -34,16 +34,20 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        device at a time over every legal length. The validation bound is 5%
        or 0.01 pA.
      - Base test of leakage against a single-copy deck, every supply read on
-       its own.
-     - The response tables of calibrate and the leakage validation gate of
-       verify, pending ``plan:review:O1``.
+       its own. The response tables of calibrate measure every device alone
+       at every legal length. Calibrate tests
+       ``the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1`` and
+       ``a_response_entry_equals_its_single_copy_deck_and_the_base_deck``.
+     - The leakage surrogate and the leakage validation gate of verify,
+       pending ``plan:review:O1``.
    * - L3
      - Same fault as O1, seen as missing body current. In A1&A2&!B1 the on B1
        pfet passes a weak zero (0.40 V), and 28 nm on it alone lowers the
        state by 26% where the plan predicted no change.
      - medium
      - As O1.
-     - As O1.
+     - As O1. The weak zero and the body paths are in the predicted
+       structure, logic test ``leakage_of_a21oi_with_a1_and_a2_high``.
      - As O1, pending ``plan:review:L3``.
    * - B3
      - Same fault as O1, seen in the figures. The plan's path model misses
@@ -98,9 +102,12 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - A second basis, Ivt(L), beside R(L). Validation always holds points in
        the last slew interval at the two smallest loads.
      - Lookup test of points off the grid in both axes and in the last
-       interval.
-     - The Ivt table of devices and the delay validation gate of verify at
-       those points, pending ``plan:review:L1``.
+       interval. The Ivt and Ion tables of devices, devices test
+       ``nfet_ivt_shows_the_reverse_short_channel_effect``: at W 0.65 um
+       from 0.150 to 0.178 um Ivt rises by 45.1% and Ion falls by 7.2%, and
+       the same check fails on the table with these signs swapped.
+     - The delay surrogate's Ivt basis and the delay validation gate of
+       verify at those points, pending ``plan:review:L1``.
    * - O5
      - Ioff of nfet_01v8 at W 0.65 um rises from 123.2 fA to 124.5 fA over
        the first two steps and reaches 99.8 fA only at 28 nm. One-step
@@ -110,7 +117,13 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - Biasability is the best ratio over the whole legal range. Devices with
        no positive ratio are dropped before scaling, and a class with none
        left is reported empty.
-     - None.
+     - devices tests ``the_nfet_ioff_at_w_0_65_rises_over_the_first_two_steps``
+       and ``a_width_whose_ioff_rises_is_listed_with_its_lengths``, and the
+       list in ``devices.md``. With the extracted junction areas the finger
+       leaks 113.4, 114.4 and 114.8 fA at 0.150, 0.152 and 0.154 um and 90.0
+       fA at 0.178 um. The review's figures are those of the same finger
+       with ``ad``, ``as``, ``pd`` and ``ps`` left at zero. nfet_01v8 at W
+       0.52 um rises over its whole legal range (65.8 to 103.6 fA).
      - The generate unit test of a class whose ratios are all negative,
        pending ``plan:review:O5``.
    * - L2
@@ -661,7 +674,75 @@ below.
    * - T13
      - Only the base stage prints its line per cell.
      - low
-     - None needed, because the base stage is the only stage that runs
-       ngspice. The line comes from the cost record, which every stage
-       writes.
+     - Fixed by the cost record, which every stage writes and which prints
+       the line. The devices and calibrate stages, which also run ngspice,
+       print theirs from the same record.
      - None.
+
+Second round of the plan's review
+---------------------------------
+
+*Design review of the architecture*, section *Second round: the surrogate
+rules, the flow and the budgets*, gives four findings without a severity.
+The ids below are that section's, so R1 to R4 here differ from the rows of
+the built base stages above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 32 31
+
+   * - Id
+     - Failing case
+     - Fix or reason for none
+     - Test or run, pending key
+   * - R1
+     - In a21oi_1 A1&A2&!B1 the on B1 pfet holds the node of the two off A
+       pfets at 0.40 V. A path share taken from device tables at Vds = VDD
+       puts most of the state on their drain leakage, so the B1 pfet's -26%
+       alone is weighted as a path change of -2.6, and a pair predicted at
+       -18% measures about -31%.
+     - No path share is used. logic writes each state's series-parallel
+       structure, in which a conducting device that passes a weak level is
+       in series with the group it feeds, and calibrate measures every
+       device alone over its legal lengths relative to the whole state.
+     - logic tests ``leakage_of_a21oi_with_a1_high`` and
+       ``leakage_of_a21oi_with_a1_and_a2_high`` give the structures
+       ``(MMNB0 | (MMNA0 - MMNA1))`` and ``(MMPB0 - (MMPA0 | MMPA1))``. The
+       calibrate test ``the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1``
+       measures a set. The combination of the changes, the pairwise runs and
+       the leakage gate come with the leakage surrogate, pending
+       ``plan:review:R1``.
+   * - R2
+     - a21oi_1 B1 rise to Y fall conducts through the B1 nfet alone in every
+       side state, but the pfets it cuts off differ (A2 in 10, A1 in 01,
+       both in 00), so one shared map misses a vector that biases the A1
+       pfet by 2 to 4% in side state 01.
+     - logic gives, for every side state and output edge, the devices of
+       the network that conducts after the edge and of the network it cuts
+       off. Each side state gets its own maps in calibrate.
+     - logic test ``delay_dominant_of_a21oi_b1_rising`` gives the B1 nfet
+       conducting in all three side states and the cut-off pfets MMPA1 and
+       MMPB0, MMPA0 and MMPB0, and all three. The maps per side state come
+       with the delay surrogate,
+       pending ``plan:review:R2``.
+   * - R3
+     - The re-measure loop lowered x in verify, below generate, so
+       build/variants kept the old x and a rerun of generate restored it.
+     - The loop belongs to generate, and the variant file holds the final x
+       and both overheads. logic writes only the predicted leakage paths and
+       sets, and calibrate only the measured sets.
+     - build/logic holds only the predicted sets and structures, and
+       build/surrogate only the measured sets. The stage probe
+       ``a_logic_result_of_another_netlist_stops_the_later_stages`` covers
+       base, calibrate, liberty and report. The loop itself comes with
+       generate, pending
+       ``plan:review:R3``.
+   * - R4
+     - The CI sample has 18 tables, not 14, and calibration of every side
+       state needs about 1,600 CI points and 9,000 full-run points, priced
+       at a rate three to four times too low.
+     - The budget rows are priced from cost records. The devices stage and
+       the response tables are measured in the CI and full runs.
+     - ``cost.md`` of the CI and full runs gives rows for devices and
+       calibrate. The calibration of delay maps and the validation are not
+       priced yet, pending ``plan:review:R4``.

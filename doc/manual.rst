@@ -48,12 +48,22 @@ Stages and files
      - ``vubias logic CELL``
      - ``build/kit.json``, ``tests/cases/CELL.spice``, the kit CDL
      - ``build/logic/CELL.json``
+   * - devices
+     - ``vubias devices``
+     - ``build/kit.json``, ``tests/cases/*.spice`` of the configured cells
+     - ``build/devices.json``
    * - base
      - ``vubias base CELL``
      - ``build/kit.json``, ``build/logic/CELL.json``,
        ``tests/cases/CELL.spice``, ``signoff/vubias.limits.toml``
      - ``build/base/CELL.json``, decks and logs in ``build/runs/``,
        measures in ``build/cache/``
+   * - calibrate
+     - ``vubias calibrate CELL``
+     - ``build/kit.json``, ``build/logic/CELL.json``,
+       ``build/base/CELL.json``, ``build/devices.json``,
+       ``tests/cases/CELL.spice``
+     - ``build/surrogate/CELL.json``
    * - liberty
      - ``vubias liberty``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
@@ -63,9 +73,11 @@ Stages and files
    * - report
      - ``vubias report [--signoff FILE]``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
+       ``build/devices.json``, ``build/surrogate/*.json``,
        ``tests/cases/*.spice``, ``build/cost/*.json``, and the sign-off
        report ``FILE`` when given
-     - ``reports/RUN/reference.md``, ``reports/RUN/cost.md``
+     - ``reference.md``, ``cost.md``, ``devices.md``, ``dominant.md`` and
+       ``sensitivity.md`` in ``reports/RUN/``
    * - run
      - ``vubias run``
      - all of the above
@@ -80,12 +92,13 @@ used, so a change to that file takes effect after a rebuild.
 The extract, logic and base stages refuse a cell that the configuration does
 not name. ``vubias run`` reads the kit, then for each cell extracts it when
 ``tests/cases/CELL.spice`` is missing, or else runs the re-extraction check,
-and writes its logic. The base stage of every cell then runs at once, and
-all cells share one ngspice runner with one pool of workers. A cell whose
-base stage fails does not keep the others from writing their results, but
-the run stops before the liberty stage with every failure listed. The run
-ends with the liberty and report stages, and it prints the wall time of the
-base stage and the ngspice core-minutes it used. Within ``vubias run`` every
+and writes its logic. The devices stage runs next. Then every cell runs its
+base stage and, once that ends, its calibrate stage, all cells at once on
+one ngspice runner with one pool of workers. A cell whose base or calibrate
+stage fails does not keep the others from writing their results, but the
+run stops before the liberty stage with every failure listed. The run ends
+with the liberty and report stages, and it prints the wall time of the base
+and calibrate stages and the ngspice core-minutes each used. Within ``vubias run`` every
 result is handed to the next stage in memory and is also written to
 ``build/``. ``vubias liberty`` and ``vubias report`` run alone read the
 results back from ``build/`` with the checks of `Stage results`_.
@@ -170,6 +183,28 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
      - Cap of that ceiling (ps)
      - 0.1 to 100, and at least ``base.min_step_ps``
      - 10.0
+   * - ``devices.step_nm``
+     - Length grid of the device and response tables (nm)
+     - 0.5 to 50
+     - 2.0
+   * - ``devices.r_load_ff``
+     - Load that R is measured with (fF)
+     - 1 to 1000
+     - 20.0
+   * - ``devices.vt_gate_volts``
+     - Gate voltage of Ivt (V)
+     - 0.1 to 1.8
+     - 0.6
+   * - ``devices.fit_residual_pct``
+     - A quadratic fit in L is kept where its worst residual is under this
+       (%)
+     - 0.01 to 10
+     - 1.0
+   * - ``calibrate.dominant_pct``
+     - A device is leakage-dominant in a state whose leakage its length
+       sweep moves by more than this (%)
+     - 0.01 to 50
+     - 1.0
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
@@ -209,6 +244,16 @@ tt).
        ``build/logic/CELL.json``, configuration section ``base``, limits
        ``arc_error_pct`` and ``arc_error_ps``, ngspice
      - ``vubias base CELL``
+   * - ``build/devices.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice`` of every configured
+       cell, configuration sections ``devices`` and ``base``, ngspice
+     - ``vubias devices``
+   * - ``build/surrogate/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``,
+       ``build/logic/CELL.json``, ``build/base/CELL.json``,
+       ``build/devices.json``, configuration sections ``base``, ``devices``
+       and ``calibrate``, ngspice
+     - ``vubias calibrate CELL``
    * - ``build/liberty.json``
      - ``build/kit.json``, configuration ``cells``, limit
        ``reference_extracted_pct``, and for each configured cell
@@ -427,7 +472,8 @@ Logic
 
 The logic stage reads the committed netlist, the cell's CDL subcircuit and
 the output function of the kit Liberty, and writes the cell's inputs,
-output, truth table, function, arcs and logical devices.
+output, truth table, function, arcs, logical devices, delay-dominant devices
+and predicted leakage paths.
 
 Ports
 ~~~~~
@@ -451,7 +497,8 @@ no level changes, so that a later stage sees the gates set by an earlier
 one. The evaluation fails when a conducting transistor joins two sources of
 unequal value, when a net is reached from both values, when a gate is left
 floating, when the levels do not settle, or when the output is driven
-neither way. Bulk terminals take no part.
+neither way. Bulk terminals take no part in the evaluation, and only the
+leakage paths below read them.
 
 Function
 ~~~~~~~~
@@ -493,6 +540,58 @@ Every finger of the committed netlist must also lie in exactly one model bin
 of its device type, which is its model without the ``sky130_fd_pr__``
 prefix. A finger whose device type is not among ``kit.devices``, or whose
 length and width are held by no bin or by two, fails the stage.
+
+Delay-dominant devices
+~~~~~~~~~~~~~~~~~~~~~~
+
+For every side state of every arc and for both edges of the pin, the
+state before and after the edge is evaluated. Every net that drives a gate,
+and the output, is a stage, and each stage whose level changes is listed
+with two sets of logical devices. The conducting set holds the devices that
+conduct after the edge in the component that joins the node to the rail of
+its new level. The cut-off set holds the devices of the component that
+joined it to its old rail before the edge and are not in the conducting
+set, so a device that stays on but leaves the path is listed. In a21oi_1,
+B1 rising with A1=1 and A2=0 conducts through the B1 nfet and cuts off the
+B1 and A2 pfets, and with A1=0 and A2=0 it cuts off all three pfets.
+
+Predicted leakage paths
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every state is searched for the paths that can leak, by switch level:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Path
+     - Rule
+   * - channel
+     - A chain of off devices from a net at 1 to a net at 0 whose inner nets
+       are floating. Off devices between the same two nets form one bundle,
+       and a path is a series of bundles from its high end. A conducting
+       device whose two terminals both float is kept in the chain, as in a
+       stack with an on device in its middle (nand3_2 with only B high).
+   * - weak feed
+     - A net that reaches its level only through a conducting device of the
+       wrong type (an nfet passing a 1 or a pfet passing a 0) is at a weak
+       level. The device or chain of devices that passes it is in series
+       with the paths that end at that net.
+   * - body
+     - An off device with a channel terminal at the level opposite its body
+       (an nfet terminal at 1, a pfet terminal at 0) leaks from that
+       terminal into VNB or VPB.
+
+The paths are combined into the state's series-parallel structure, in which
+paths side by side are in parallel, bundles of one path are in series and a
+weak feed is in series with the group it feeds. Each logical device is
+placed once, so a body path of a device already placed adds nothing to the
+structure, while the list of paths keeps it. The predicted leakage-dominant
+devices of a state are the devices of its structure. A network that does
+not reduce to series and parallel groups stops the stage, as does a search
+past 10,000 paths. In a21oi_1 the structure of A1=1, A2=0, B1=0 is
+``(MMNB0 | (MMNA0 - MMNA1))``, with ``|`` for side by side and ``-`` for in
+series, and that of A1&A2&!B1 is ``(MMPB0 - (MMPA0 | MMPA1))``.
 
 Decks
 -----
@@ -636,6 +735,81 @@ each the greatest over all of its side states, of either sense, and
 ``capacitance`` is their mean. The output of every copy must rest at its
 rails as in the arc deck.
 
+Device decks
+~~~~~~~~~~~~
+
+The devices stage takes every finger width of ``kit.devices`` found in the
+configured cells' netlists, each at its drawn length and every legal length
+of that length's bin (the drawn length plus whole ``devices.step_nm`` steps
+below ``lmax``, 0.150 to 0.178 um at 2 nm). A copy is one finger with the
+``ad``, ``as``, ``pd`` and ``ps`` of the first extracted finger of that type
+and width, which ``build/devices.json`` names. Each width has one deck per
+table with a copy per length, and each type one junction deck with a copy
+per width. Ground is at the body's rail in every deck, so the pfet decks run
+between 0 and -1.8 V. Nodes near 1.8 V above ground only converge to
+``reltol`` times 1.8 V, which moved a pfet stack factor by 0.9% between
+``reltol`` 1e-3 and 1e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Table
+     - Analysis
+     - Measurement
+   * - R
+     - tran
+     - The finger, fully on, pulls a ``devices.r_load_ff`` load from the
+       opposite rail, set by ``.ic`` and checked at t = 0 within 1e-6 of
+       the supply, to half supply. R is that time over C ln 2. The deck
+       stops at C times 50 kOhm with 5,000 steps.
+   * - Ivt, Ion
+     - op
+     - Drain current at Vgs = ``devices.vt_gate_volts`` and at Vgs = VDD,
+       both with Vds = VDD.
+   * - Cg
+     - tran
+     - Gate charge over a full gate ramp over VDD, source and drain at
+       ground for the nfet and at the supply for the pfet.
+   * - Cj
+     - tran
+     - Drain charge over a full drain swing over VDD, gate off and source
+       at its rail, at the drawn length. It holds the gate-drain overlap.
+   * - Ioff
+     - op
+     - Vgs = 0 and Vds = VDD. The current of drain, gate, source and body
+       is each read on its own source, as delivered into the device.
+   * - S
+     - op
+     - Two off fingers of equal width in series between the rails, at every
+       pair of legal lengths. S is the channel current of the stack over
+       that of the upper finger alone at its length, in the same deck.
+
+The off-current and stack decks set ``gmin`` to ``base.leakage_gmin`` and
+echo it back, as the leakage deck does, and the others keep the default
+options. Ioff is the magnitude of the drain current, which is the channel
+current and the body current together. The channel current is the current
+at the rail-side source, which sits at its body's potential and so carries
+no body current. In a stack that is the lower source of an nfet pair and
+the upper source of a pfet pair, whose off drain would otherwise add about
+1.46 pA of body current to a channel current near 5 fA.
+
+Response decks
+~~~~~~~~~~~~~~
+
+A response deck is a leakage deck whose subcircuits are the cell with one
+logical device at one legal length and every other device drawn, each named
+``CELL__DEVICE_L0p152`` after its length, with one copy per state. Every
+finger of the device takes the new ``l=``, and widths, junction areas and
+extracted capacitances stay. A deck holds whole lengths of one device up to
+about 200 transistor instances, and the drawn length is in the device's
+first deck. Expanding the kit's transistor models takes most of an
+operating-point deck's time and grows faster than the instances in it
+(about 19 s for 720 instances of a21oi_1 in one deck, 3 s for 192), which
+is why decks are kept small. The base stage's leakage deck is built by the
+same code and its text is unchanged
+(``tests/cases/sky130_fd_sc_hd__a21oi_1.leakage.sp``).
+
 Runner
 ------
 
@@ -721,6 +895,48 @@ pass looks at the new intervals. The decks of a pass run together, because
 every midpoint has a simulated point below it. Refinement ends when a pass adds no point.
 Every kit point stays in the grid, and a point already simulated is never
 simulated again.
+
+Device tables
+-------------
+
+For each width, ln Ioff, ln Ivt and R are fitted as quadratics in L by
+least squares (nalgebra, in L centred and scaled, coefficients stored in
+um). A fit is kept when its worst residual over the table, taken on the
+quantity itself, is under ``devices.fit_residual_pct``. A lookup uses a
+kept fit, and otherwise the table, linear in L. Cg and the
+terminal currents of Ioff are always taken from the table, and S is
+bilinear in the two lengths. Between widths a lookup is linear in ln W. A
+width or length outside the measured range, a type without tables and
+fewer than three legal lengths are errors that name the value and the
+range.
+
+Response tables and leakage-dominant devices
+--------------------------------------------
+
+``vubias calibrate CELL`` reads the base result for each state's leakage
+P_0 and runs the response decks. For every logical device and state it
+keeps the leakage power at every legal length, with the current of each
+source. The move of a device in a state is the difference between its
+greatest and least power over the legal lengths, over the state's power
+with every device drawn, in percent. The measured leakage-dominant devices
+of a state are those whose move is over ``calibrate.dominant_pct``, largest
+first. The stage also records the power change for one grid step on each
+device, and the all-drawn power beside the base stage's, whose largest
+relative difference it prints (1.5e-4 for a21oi_1 and 3.6e-3 for nand2_1,
+whose smallest state leaks 17.5 fW). Neither figure is gated.
+
+Device-level estimate
+~~~~~~~~~~~~~~~~~~~~~
+
+The estimate of a state is the paper's model over the predicted paths, at
+VDD = ``nom_voltage``. A path of one bundle leaks the channel current of
+its devices, a stack the upper bundle's channel current times the stack
+factor of each pair going down (the first finger of a bundle standing for
+it), and a body path the body current of its device. Each path is taken at
+Vds = VDD, so a state with a weak internal node is expected to read high,
+and the report marks those states. The estimate ranks the devices by the
+power of the paths through them and is compared with the base stage's
+leakage. It is reported and not gated.
 
 Liberty
 -------
@@ -864,29 +1080,59 @@ The runner counts, for each caller, the decks it was given, their copies,
 the decks served from the cache, and the seconds that ngspice processes
 ran, one core each. A deck served from the cache adds no time. Every stage
 writes what it took to ``build/cost/STAGE.json``, or to
-``build/cost/STAGE-CELL.json`` for the stages run per cell (extract, logic
-and base). A record holds those counts, the configuration name, the start
+``build/cost/STAGE-CELL.json`` for the stages run per cell (extract, logic,
+base and calibrate). A record holds those counts, the configuration name, the start
 as Unix time, the wall seconds and the number of workers. Records are not
 stage results, so a rerun from the cache changes no input of a later stage.
 
 ``vubias report`` writes ``reports/RUN/cost.md`` from the records of the
 configuration. It has one row per stage, in the order kit, extract, logic,
-base, liberty, with the decks, copies, cache hits and ngspice core-minutes
+devices, base, calibrate, liberty, with the decks, copies, cache hits and ngspice core-minutes
 summed over the configured cells, the wall seconds from the first start to
 the last end of the stage's records, and the most workers. A second table
 gives the base stage by cell. A stage or cell without a record of the
 configuration is shown as not recorded and named below the table, and a
 record that does not parse stops the report with its path.
 
-When stderr is not a terminal, as in CI, the base stage prints one line per
-cell as it ends, with the decks run, the cache hits, the ngspice
-core-seconds and the wall seconds, and ``vubias run`` prints the whole base
-stage after the last cell.
+When stderr is not a terminal, as in CI, every stage that runs a deck
+prints one line as it ends (one per cell for base and calibrate), with the
+decks run, the cache hits, the ngspice core-seconds and the wall seconds,
+and ``vubias run`` prints the whole base and calibrate stages after the
+last cell.
+
+Device and dominance reports
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Report
+     - Content
+   * - ``devices.md``
+     - Every device table by type and width, with Cj, the stack factor at
+       the corners of its length grid, each fit's coefficients and worst
+       residual and whether it is kept, and every width whose Ioff rises
+       with L, with the lengths where it does
+   * - ``dominant.md``
+     - A summary per cell of the states whose predicted and measured
+       leakage-dominant sets differ and of the estimate's median and worst
+       error, then per cell the delay-dominant devices of every side state
+       and output edge, and per state the predicted structure, the
+       predicted and measured sets, the estimate beside ngspice and the
+       weak nodes
+   * - ``sensitivity.md``
+     - Per cell, the device-by-state matrix of the leakage change for one
+       grid step on each device alone, by ngspice, in percent and as the
+       supply current at VDD in fA
+
+Sets are compared as sets, in any order.
 
 Source layout
 -------------
 
-The stages come in the order kit, extract, logic, base, liberty, report. A
+The stages come in the order kit, extract, logic, devices, base,
+calibrate, liberty, report. A
 stage module uses the result types of the stages above it and never calls a
 stage below it, and no module depends on itself through others.
 
@@ -909,8 +1155,14 @@ stage below it, and no module depends on itself through others.
    * - ``src/cost.rs``
      - Cost records of the stages
    * - ``src/stages/``
-     - One module per stage: ``kit``, ``extract``, ``logic``, ``base``,
-       ``liberty``, ``report``
+     - One module per stage: ``kit``, ``extract``, ``logic``, ``devices``,
+       ``base``, ``calibrate``, ``liberty``, ``report`` (with
+       ``report/devices`` for the device and dominance reports), and the
+       modules they share: ``switch`` (switch-level types), ``dominant``
+       (the dominant-device finder of logic) and ``estimate`` (the
+       device-level estimate of calibrate)
+   * - ``src/fit.rs``
+     - Least-squares quadratics and the search of a place on a grid
    * - ``src/spice/``
      - Deck templates (``deck``), runner, log parser (``log``), cache, the
        files a deck reads (``include``), netlists (``netlist``)

@@ -1,6 +1,6 @@
 # vubias
 
-vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library. The surrogate, the variant generator and the path checks are listed in signoff/pending until they are built.
+vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables and the leakage response tables with the dominant devices they measure. The surrogate's combination of the tables, the delay sensitivity maps, the variant generator and the path checks are listed in signoff/pending until they are built.
 
 ## Commands
 
@@ -21,10 +21,12 @@ Each stage is a subcommand and reads only the files of the stages above it.
 |---|---|---|
 | kit | `vubias kit` | build/kit.json: tt model lines, model bins, Liberty header, index grids, kit tables for comparison |
 | extract | `vubias extract CELL [--check]` | tests/cases/CELL.spice (committed); `--check` compares a fresh extraction with it |
-| logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices |
+| logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices, delay-dominant devices of every side state, predicted leakage paths and leakage-dominant devices of every state |
+| devices | `vubias devices` | build/devices.json: R, Ivt, Ion, Cg, Cj, Ioff by terminal and stack factors of every finger width at its legal lengths, with quadratic fits in L |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
+| calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
 | liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
-| report | `vubias report` | reports/RUN/reference.md, and reports/RUN/cost.md from the stages' records in build/cost |
+| report | `vubias report` | reports/RUN/: reference.md, cost.md from the stages' records in build/cost, devices.md, dominant.md and sensitivity.md |
 | run | `vubias run` | all of the above for every configured cell |
 
 Every stage checks the results it reads against the inputs they were made from, and on a difference it stops and names the stage to rerun.
@@ -51,7 +53,7 @@ buf_1 misses by 0.13 points and stands in signoff/pending with that figure. Its 
 
 Leakage per state is compared with the kit in the reports and is not gated. Several states differ from the kit by large factors in both directions (a21oi_1 A1&A2&B1 leaks 2.70 pW here and 0.29 pW in the kit, A1&A2&!B1 0.22 pW here and 2.71 pW in the kit), while signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35, but for the open row.
 
-The base stage is the only stage that runs ngspice. Its cost was measured before and after the arc decks were split by load band, from an empty cache on 8 workers, with the old and the new binary run one after the other on this machine in one sitting. Core-minutes are the wall time of every ngspice process, one core each.
+The base stage's cost was measured before and after the arc decks were split by load band, from an empty cache on 8 workers, with the old and the new binary run one after the other on this machine in one sitting. Core-minutes are the wall time of every ngspice process, one core each.
 
 | base stage, 8 workers, empty cache | CI sample (config/ci.toml) | full run (config/vubias.toml) |
 |---|---|---|
