@@ -1145,20 +1145,13 @@ mod tests {
     mod second_simulation {
         use super::super::*;
         use super::point;
+        use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
         // oxide capacitance, epsrox 3.9 over the toxe 4.148 nm of the nfet_01v8 tt models, in fF/um^2; the
         // pfet_01v8_hvt bins give 4.23 nm, about 2% less, which the window below holds
         const OXIDE: f64 = 3.9 * 8.854e-3 / 4.148e-3;
-
-        struct Fixture {
-            project: Project,
-            kit: Kit,
-            logic: Logic,
-            netlist: Netlist,
-            _folder: tempfile::TempDir,
-        }
 
         impl Fixture {
             fn characteriser<'a>(&'a self, settings: &'a BaseConfig, runner: &'a Runner) -> Characteriser<'a> {
@@ -1169,13 +1162,6 @@ mod tests {
             fn runner(&self) -> Runner {
                 Runner::new(&self.project.build(), 2).unwrap()
             }
-        }
-
-        fn fixture_of(cell: &str) -> Fixture {
-            let (folder, project) = crate::plumbing::testing::project(&[cell]);
-            let kit = crate::stages::kit::run(&project).unwrap();
-            let (logic, netlist) = logic::run(&project, &kit, cell).unwrap();
-            Fixture { project, kit, logic, netlist, _folder: folder }
         }
 
         fn fixture() -> Fixture {

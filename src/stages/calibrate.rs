@@ -346,7 +346,6 @@ pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
 mod tests {
     use super::*;
     use crate::spice::netlist::Polarity;
-    use crate::stages::logic;
 
     const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
@@ -445,13 +444,7 @@ mod tests {
         assert!(states(&logic, &base, &[], 1.0).is_err());
     }
 
-    struct Fixture {
-        project: Project,
-        kit: Kit,
-        logic: Logic,
-        netlist: Netlist,
-        _folder: tempfile::TempDir,
-    }
+    use crate::stages::testing::Cell as Fixture;
 
     impl Fixture {
         fn deck(&self) -> LeakageDeck<'_> {
@@ -464,10 +457,7 @@ mod tests {
     }
 
     fn fixture() -> Fixture {
-        let (folder, project) = crate::plumbing::testing::project(&[CELL]);
-        let kit = crate::stages::kit::run(&project).unwrap();
-        let (logic, netlist) = logic::run(&project, &kit, CELL).unwrap();
-        Fixture { project, kit, logic, netlist, _folder: folder }
+        crate::stages::testing::cell(CELL)
     }
 
     /// the pfet whose gate is B1

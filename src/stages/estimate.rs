@@ -148,15 +148,13 @@ pub fn state(
 mod tests {
     use super::*;
     use crate::stages::devices::tests::made_devices;
-    use crate::stages::{kit, logic};
 
     const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
     const VDD: f64 = 1.8;
 
     fn fixture() -> (Logic, Netlist) {
-        let (_folder, project) = crate::plumbing::testing::project(&[CELL]);
-        let kit = kit::run(&project).unwrap();
-        logic::run(&project, &kit, CELL).unwrap()
+        let cell = crate::stages::testing::cell(CELL);
+        (cell.logic, cell.netlist)
     }
 
     fn state_of<'a>(logic: &'a Logic, when: &str) -> &'a StateLeakage {

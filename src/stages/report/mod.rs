@@ -245,24 +245,26 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
         writeln!(text, "\nNo record was found for: {}.", missing.join(", "))?;
     }
 
-    writeln!(text, "\n## Base stage by cell\n")?;
-    writeln!(
-        text,
-        "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
-    )?;
-    for cell in cells {
-        match record_of(records, configuration, "base", Some(cell)) {
-            Some(record) => writeln!(
-                text,
-                "| {} | {} | {} | {} | {:.1} | {:.0} |",
-                short(cell),
-                record.ngspice.decks,
-                record.ngspice.copies,
-                record.ngspice.cache_hits,
-                record.ngspice.core_seconds / 60.0,
-                record.wall_seconds
-            )?,
-            None => writeln!(text, "| {} | not recorded | | | | |", short(cell))?,
+    for (stage, title) in [("base", "Base"), ("calibrate", "Calibrate")] {
+        writeln!(text, "\n## {title} stage by cell\n")?;
+        writeln!(
+            text,
+            "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
+        )?;
+        for cell in cells {
+            match record_of(records, configuration, stage, Some(cell)) {
+                Some(record) => writeln!(
+                    text,
+                    "| {} | {} | {} | {} | {:.1} | {:.0} |",
+                    short(cell),
+                    record.ngspice.decks,
+                    record.ngspice.copies,
+                    record.ngspice.cache_hits,
+                    record.ngspice.core_seconds / 60.0,
+                    record.wall_seconds
+                )?,
+                None => writeln!(text, "| {} | not recorded | | | | |", short(cell))?,
+            }
         }
     }
     Ok(text)
@@ -401,6 +403,7 @@ mod tests {
         assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |"), "{text}");
         assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 10.0 | 100 |"), "{text}");
+        assert!(text.contains("## Calibrate stage by cell\n"), "{text}");
         assert!(!text.contains("No record"), "{text}");
 
         // a cell without a record, and one of another configuration, are named
