@@ -189,11 +189,12 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - CI runs the fixed sample a21oi_1, clkinv_8, nand2_1 and buf_1 with the
        full grids and validation points, about 35 minutes on 2 cores by the
        plan's budget.
-     - CI run of the sample through kit, extract, logic, base, liberty,
-       report and signoff. A clean clone of c496322c50 with an empty HOME
-       took 202 s for the whole of ``tests/run``, of which the base stage
-       took 138 s and 14.7 ngspice core-minutes on 8 workers. The full run's
-       base stage took 250.7 core-minutes, four times the plan's 58.
+     - CI run of the sample through kit, extract, logic, devices, base,
+       calibrate, liberty, report and signoff. A clean clone of bd336d94f1
+       with an empty HOME took 299 s for the whole of ``tests/run`` on 8
+       workers, with 1.0 ngspice core-minutes in devices, 10.0 in base and
+       1.4 in the response tables. The full run's base stage took 117.0
+       core-minutes (run 362641620a-vubias), twice the plan's 58.
      - CI time with devices to paths included, against the 60-minute limit,
        pending ``plan:review:B2``.
 

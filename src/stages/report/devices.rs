@@ -253,6 +253,8 @@ pub fn sensitivity_text(run: &str, configuration: &str, vdd: f64, surrogates: &[
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeMap;
+
     use super::*;
 
     fn names(list: &[&str]) -> Vec<String> {
@@ -267,6 +269,52 @@ mod tests {
         assert!(!same_set(&one, &shorter) && !same_set(&shorter, &one));
         let other_device = names(&["MMPB0", "MMPA1", "MMNA0"]);
         assert!(!same_set(&one, &other_device) && !same_set(&other_device, &one));
+    }
+
+    // one grid step lowers a 0.18 pW state by 1.8 fW: -1.00% of the state, and -1.00 fA at 1.8 V
+    #[test]
+    fn a_one_step_change_reads_in_percent_and_in_supply_current() {
+        use crate::stages::calibrate::StateMoves;
+        let state = StateMoves {
+            state: 3,
+            when: "A&B".into(),
+            drawn: 1.8e-4,
+            base: 1.8e-4,
+            moves: BTreeMap::new(),
+            one_step: BTreeMap::from([("MMP0".to_string(), -1.8e-6), ("MMN0".to_string(), 3.6e-6)]),
+            dominant: Vec::new(),
+        };
+        let surrogate = Surrogate {
+            cell: "sky130_fd_sc_hd__nand2_1".into(),
+            step_nm: 2.0,
+            responses: Vec::new(),
+            states: vec![state],
+            estimates: Vec::new(),
+        };
+        let text = sensitivity_text("run", "ci", 1.8, &[&surrogate]).unwrap();
+        assert!(text.contains("| A&B |"), "{text}");
+        let mut with_devices = surrogate.clone();
+        for device in ["MMN0", "MMP0"] {
+            with_devices.responses.push(crate::stages::calibrate::Response {
+                device: device.into(),
+                model: String::new(),
+                lengths: Vec::new(),
+                power: Vec::new(),
+                currents: Vec::new(),
+            });
+        }
+        let text = sensitivity_text("run", "ci", 1.8, &[&with_devices]).unwrap();
+        assert!(text.contains("| A&B | +2.00% (+2.00 fA) | -1.00% (-1.00 fA) |"), "{text}");
+    }
+
+    #[test]
+    fn a_device_table_row_reads_in_its_units() {
+        let devices = crate::stages::devices::tests::made_devices();
+        let text = devices_text("run", "ci", &devices).unwrap();
+
+        // the made table at W 0.42 um and 0.150 um: 4000 ohm, 1e-6 A, 4e-4 A, 0.8e-15 F, 1.2e-13 A
+        assert!(text.contains("| 0.150 | 4.0000 | 1.0000 | 400.00 | 0.8000 | 120.000 | 108.000 | 12.000 |"), "{text}");
+        assert!(text.contains("## Ioff not monotonic in L"), "{text}");
     }
 
     #[test]

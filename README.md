@@ -39,10 +39,10 @@ Each figure names the run that made it. A run is the commit and the configuratio
 
 | run | cells written | kit median error | worst arcs error | signoff verdict |
 |---|---|---|---|---|
-| a28060e395-ci (config/ci.toml) | 3 of 4 | 6.74% | 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
-| 362641620a-vubias (config/vubias.toml), arc decks equal to those of a28060e395 | 7 of 8 | 5.29% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
+| bd336d94f1-ci (config/ci.toml), `.ci/run` on a clean clone | 3 of 4 | 6.74% | 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
+| 63f1108e22-vubias (config/vubias.toml) | 7 of 8 | 5.29% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
 
-A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run 362641620a-vubias:
+These figures are unchanged from runs a28060e395-ci and 362641620a-vubias. A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run 63f1108e22-vubias:
 
 | cell | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
@@ -52,6 +52,23 @@ A cell is written only when its own kit median error, taken at the kit's own gri
 buf_1 misses by 0.13 points and stands in signoff/pending with that figure. Its tables agreed with signoff's fresh ngspice runs while it was written, so the miss lies between this kit's device models and the kit's shipped tables (its rise transition reads about 16% slower than the kit's). The open `tool:` row of the full run is signoff's leakage reference for nand3_2 in state !A&!B&!C, taken at gmin 1e-15, which adds about 4 fA to an 11 fA state.
 
 Leakage per state is compared with the kit in the reports and is not gated. Several states differ from the kit by large factors in both directions (a21oi_1 A1&A2&B1 leaks 2.70 pW here and 0.29 pW in the kit, A1&A2&!B1 0.22 pW here and 2.71 pW in the kit), while signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35, but for the open row.
+
+### Device tables and dominant devices
+
+reports/RUN/devices.md gives every device table and its fits, dominant.md the delay-dominant devices of every side state and the predicted beside the measured leakage-dominant devices of every state, and sensitivity.md the change of every state for one 2 nm step on each device alone. The device tables of both runs are equal, because the four cells of the CI sample hold the same five finger widths as the eight (nfet 0.42, 0.52 and 0.65 um, pfet 0.79 and 1.0 um). Every fit of R, ln Ivt and ln Ioff is kept but ln Ivt at nfet W 0.52 um (worst residual 1.09%) and ln Ioff at pfet W 1.0 um (2.51%). nfet_01v8 at W 0.65 um shows the reverse short-channel effect, Ivt rising by 45.1% from 0.150 to 0.178 um while Ion falls by 7.2%, and its Ioff rises over the first two steps (113.4 to 114.8 fA) before it falls to 90.0 fA. At W 0.52 um Ioff rises over the whole legal range.
+
+| run 63f1108e22-vubias | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
+|---|---|---|---|---|---|---|---|---|
+| states | 8 | 8 | 8 | 32 | 4 | 2 | 4 | 2 |
+| predicted and measured dominant sets differ | 3 | 3 | 7 | 16 | 3 | 0 | 0 | 0 |
+| device-level estimate, median error | 0.03% | 19.31% | 1.05% | 32.70% | 15.78% | 0.02% | 3.80% | 0.03% |
+| device-level estimate, worst error | 2382% | 90.0% | 85.1% | 174.7% | 85.1% | 0.03% | 30.0% | 0.03% |
+
+The predicted set holds every device of a state's switch-level structure, and the measured set the devices whose own length sweep moves the state by more than 1%. In 31 of the 32 states that differ the prediction holds a device of a stack or of a minor parallel path that moves the state by less than 1%. In two o221ai_1 states (!A1&!A2&!B1&!B2&!C1 and A1&A2&!B1&!B2&!C1) the measured set holds a device the prediction leaves out (MMPC0 at 1.2%, MMPA1 at 1.14%). The device-level estimate is the paper's model from the Ioff and stack tables at Vds = VDD. It is reported and not gated, and it reads high in every state with a weak internal node, most of all a21oi_1 A1&A2&!B1, where the tables put the full supply across the off A pfets that see 0.40 V.
+
+The devices stage took 1.0 ngspice core-minutes and the response tables 1.4 in the CI run (8 workers, empty cache), and 0.8 and 16.4 in the full run (7 workers, the base decks from the cache), of which o221ai_1 took 9.6 for 4,800 copies. `.ci/run` on a clean clone of bd336d94f1 with an empty HOME took 299 s for the whole of `tests/run`, 113 s of it in `vubias run` and 34 s in signoff.
+
+### Cost of the base stage
 
 The base stage's cost was measured before and after the arc decks were split by load band, from an empty cache on 8 workers, with the old and the new binary run one after the other on this machine in one sitting. Core-minutes are the wall time of every ngspice process, one core each.
 

@@ -1,8 +1,12 @@
 # Base tables against the kit
 
-Run 63f1108e22-ci: configuration ci, corner tt, 1.8 V, 25 C. Errors are relative to the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.
+Run bd336d94f1-ci: configuration ci, corner tt, 1.8 V, 25 C. Errors are relative to the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.
 
 Median error of every delay and slew point of the configured cells: 7.02% at the kit's grid points (worst 383.61%), 6.86% at every written point.
+
+## Sign-off
+
+signoff read build/signoff/vubias/report.json: verdict OPEN, kit median error 6.74%, 65 arcs items, worst 1.33% (3.21 ps) at sky130_fd_sc_hd__nand2_1/tt/slew/B-Y/rise/between.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # Device tables
 
-Run 63f1108e22-ci: build/devices.json of configuration ci, one finger of each drawn width at every legal length (2 nm grid). R is the time to pull the load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and 1.8 V with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under the limit gives way to the table.
+Run bd336d94f1-ci: build/devices.json of configuration ci, one finger of each drawn width at every legal length (2 nm grid). R is the time to pull the load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and 1.8 V with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under the limit gives way to the table.
 
 ## nfet_01v8 W 0.42 um, drawn L 0.15 um
 
