@@ -552,39 +552,4 @@ mod tests {
             "{error}"
         );
     }
-
-    // writes build/surrogate and build/cost of the project folder, for a run by hand:
-    // cargo test --release --bin vubias -- --ignored response_figures --nocapture
-    #[test]
-    #[ignore]
-    fn response_figures_of_the_configured_cells() {
-        let config = crate::config::Config::read(Some(std::path::Path::new("config/ci.toml"))).unwrap();
-        let project = Project::here(config).unwrap();
-        let kit = kit::load(&project).unwrap();
-        for cell in project.config.cells.clone() {
-            command(&project, &cell, 3).unwrap();
-            let surrogate = load(&project, &kit, &cell).unwrap();
-            let record = std::fs::read_to_string(project.build().join(format!("cost/calibrate-{cell}.json"))).unwrap();
-            println!("{cell}\n{record}");
-            println!("spread between response decks {:.2e}", drawn_spread(&surrogate.responses).unwrap());
-            let devices: Vec<&String> = surrogate.responses.iter().map(|response| &response.device).collect();
-            println!("state | drawn pW | base pW | difference | {devices:?} move % | one step fA | dominant");
-            let volts = kit.header.nom_voltage;
-            for state in &surrogate.states {
-                let moves: Vec<String> = devices.iter().map(|device| format!("{:.3}", state.moves[*device])).collect();
-                let steps: Vec<String> =
-                    devices.iter().map(|device| format!("{:.3}", state.one_step[*device] / volts * 1e6)).collect();
-                println!(
-                    "{} | {:.4} | {:.4} | {:.1e} | {} | {} | {:?}",
-                    state.when,
-                    state.drawn * 1e3,
-                    state.base * 1e3,
-                    state.base_difference(),
-                    moves.join(" "),
-                    steps.join(" "),
-                    state.dominant
-                );
-            }
-        }
-    }
 }
