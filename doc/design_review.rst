@@ -657,7 +657,7 @@ below.
        misspelt option makes ngspice print ``Error: gmin: no such
        variable.``, which fails the deck, and a value other than
        ``leakage_gmin`` within 1e-6 of it stops the stage.
-     - Runner test ``a_misspelt_option_fails_the_deck`` and base test
+     - Runner test ``a_misspelt_option_fails_the_deck`` and deck test
        ``a_gmin_read_back_just_off_the_setting_fails``.
    * - T11
      - The retry repeats a deck whose error is not a convergence failure.

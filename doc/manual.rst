@@ -803,7 +803,9 @@ logical device at one legal length and every other device drawn, each named
 finger of the device takes the new ``l=``, and widths, junction areas and
 extracted capacitances stay. A deck holds whole lengths of one device up to
 about 200 transistor instances, and the drawn length is in the device's
-first deck. Expanding the kit's transistor models takes most of an
+first deck. A deck that would hold the drawn length alone (one length a
+deck, as in o221ai_1) is the base stage's own leakage deck, which the cache
+serves. Expanding the kit's transistor models takes most of an
 operating-point deck's time and grows faster than the instances in it
 (about 19 s for 720 instances of a21oi_1 in one deck, 3 s for 192), which
 is why decks are kept small. The base stage's leakage deck is built by the
@@ -814,7 +816,9 @@ Runner
 ------
 
 The runner simulates a list of decks on a pool of workers and returns their
-measures in the order of the list. Each worker has its own run folder,
+measures in the order of the list. A deck that stands in the list more than
+once, with the same retry and measures, is simulated once and its measures
+are returned at each place. Each worker has its own run folder,
 ``build/runs/wN``, which holds a ``.spiceinit`` with ``set num_threads=1``
 so that each ngspice uses one core. A deck is written there as ``NAME.sp``
 and run as ``ngspice -b NAME.sp`` with its output in ``NAME.log``. In the
@@ -1076,7 +1080,8 @@ of their literals.
 Cost report
 -----------
 
-The runner counts, for each caller, the decks it was given, their copies,
+The runner counts, for each caller, the distinct decks it was given (a deck
+given twice in one call runs once and counts once), their copies,
 the decks served from the cache, and the seconds that ngspice processes
 ran, one core each. A deck served from the cache adds no time. Every stage
 writes what it took to ``build/cost/STAGE.json``, or to

@@ -11,6 +11,25 @@ pub const DEVICE_C: &str = include_str!("../../templates/device_c.sp");
 pub const DEVICE_IOFF: &str = include_str!("../../templates/device_ioff.sp");
 pub const DEVICE_STACK: &str = include_str!("../../templates/device_stack.sp");
 
+/// the name under which the leakage, off-current and stack decks echo the gmin ngspice ran at
+pub const GMIN: &str = "vubias_gmin";
+
+/// the option line: the defaults, or the gmin of an operating point at leakage levels
+pub fn options(gmin: Option<f64>) -> String {
+    match gmin {
+        Some(gmin) => format!("gmin={gmin:e}"),
+        None => "nopage".to_string(),
+    }
+}
+
+/// an option that ngspice did not take as written would leave its default gmin of 1e-12 in place
+pub fn same_gmin(read: f64, set: f64) -> Result<()> {
+    if (read - set).abs() > 1e-6 * set.abs() {
+        bail!("ngspice ran at gmin {read:e} where {set:e} was set");
+    }
+    Ok(())
+}
+
 /// fills every {{key}} of a template; an unknown key or one left unfilled is an error
 pub fn render(template: &str, values: &[(&str, String)]) -> Result<String> {
     let mut text = template.to_string();
@@ -47,6 +66,16 @@ mod tests {
     fn a_missing_or_unknown_field_fails() {
         assert!(render("a {{x}} b {{y}}", &[("x", "1".into())]).is_err());
         assert!(render("a {{x}}", &[("x", "1".into()), ("z", "2".into())]).is_err());
+    }
+
+    #[test]
+    fn a_gmin_read_back_just_off_the_setting_fails() {
+        same_gmin(1e-18, 1e-18).unwrap();
+        same_gmin(1e-18 * (1.0 + 0.9e-6), 1e-18).unwrap();
+        let message = same_gmin(1e-18 * (1.0 + 1.1e-6), 1e-18).unwrap_err().to_string();
+        assert!(message.starts_with("ngspice ran at gmin 1.0000011e-18 where 1e-18 was set"), "{message}");
+        assert!(same_gmin(1e-12, 1e-18).is_err());
+        assert!(same_gmin(1e-18, 1e-12).is_err());
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 use std::fs::{self, File};
 use std::io::ErrorKind;
 use std::os::unix::process::CommandExt;
@@ -89,11 +89,24 @@ impl Runner {
 
     /// simulates every job, in order of the input, through the cache
     pub fn run(&self, jobs: &[Job], label: &str, tally: &Tally) -> Result<Vec<Measures>> {
-        let bar = ProgressBar::new(jobs.len() as u64).with_message(label.to_string());
-        bar.set_style(ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "));
+        // a deck given twice in one batch runs once, since both would miss the cache at the same time
+        let mut unique: Vec<&Job> = Vec::new();
+        let mut first: HashMap<(&str, &str, &[String]), usize> = HashMap::new();
+        let places: Vec<usize> = jobs
+            .iter()
+            .map(|job| {
+                *first.entry((job.deck.as_str(), job.retry.as_str(), job.measures.as_slice())).or_insert_with(|| {
+                    unique.push(job);
+                    unique.len() - 1
+                })
+            })
+            .collect();
 
+        let bar = ProgressBar::new(unique.len() as u64).with_message(label.to_string());
+        bar.set_style(ProgressStyle::with_template("{msg} [{bar:40}] {pos}/{len} {elapsed}")?.progress_chars("=> "));
         let results = self.pool.install(|| {
-            jobs.par_iter()
+            unique
+                .par_iter()
                 .map(|job| {
                     let measures = self.job(job, tally);
                     bar.inc(1);
@@ -105,7 +118,8 @@ impl Runner {
             Ok(_) => bar.finish(),
             Err(_) => bar.abandon(),
         }
-        results.with_context(|| format!("{label} failed"))
+        let results = results.with_context(|| format!("{label} failed"))?;
+        Ok(places.into_iter().map(|place| results[place].clone()).collect())
     }
 
     fn job(&self, job: &Job, tally: &Tally) -> Result<Measures> {
@@ -345,6 +359,27 @@ mod tests {
         let worker = slow_log.iter().position(|log| log.exists()).unwrap();
         let other = build.path().join("runs").join(["w1", "w0"][worker]);
         assert!(other.join("fast_a.log").exists() || other.join("fast_b.log").exists());
+    }
+
+    #[test]
+    fn a_deck_given_twice_runs_once() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 2).unwrap();
+        let mut again = rc_job("rc again", "1k");
+        again.copies = 2;
+        let jobs = [rc_job("rc", "1k"), rc_job("other", "2k"), again];
+        let tally = Tally::default();
+        let results = runner.run(&jobs, "twice", &tally).unwrap();
+
+        assert_eq!(results.len(), 3);
+        assert_eq!(results[0], results[2]);
+        assert_ne!(results[0], results[1]);
+        let logs = |name: &str| {
+            ["w0", "w1"].iter().filter(|worker| build.path().join("runs").join(worker).join(name).exists()).count()
+        };
+        assert_eq!((logs("rc.log"), logs("rc_again.log"), logs("other.log")), (1, 0, 1));
+        let cost = tally.cost();
+        assert_eq!((cost.decks, cost.copies, cost.cache_hits), (2, 2, 0));
     }
 
     #[test]

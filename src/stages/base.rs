@@ -419,7 +419,7 @@ impl Characteriser<'_> {
                     ("slew", format!("{slew} ns")),
                     ("kit", kit_lines(self.kit)),
                     ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", options(None)),
+                    ("options", deck::options(None)),
                     ("netlist", self.netlist.to_spice(&self.logic.cell)),
                     ("vdd", format!("{}", self.vdd)),
                     ("copies", copies.join("\n")),
@@ -684,13 +684,6 @@ fn kit_lines(kit: &Kit) -> String {
     kit.spice_lines.join("\n")
 }
 
-fn options(gmin: Option<f64>) -> String {
-    match gmin {
-        Some(gmin) => format!("gmin={gmin:e}"),
-        None => "nopage".to_string(),
-    }
-}
-
 /// supply and bias pins, power first, as the leakage deck reads them
 fn supplies(kit_cell: &KitCell) -> Vec<PgPin> {
     let mut supplies = Vec::new();
@@ -777,7 +770,7 @@ impl<'a> LeakageDeck<'a> {
                 ("cell", title.to_string()),
                 ("kit", kit_lines(self.kit)),
                 ("temp", format!("{}", self.kit.header.nom_temperature)),
-                ("options", options(Some(self.gmin))),
+                ("options", deck::options(Some(self.gmin))),
                 ("netlist", subcircuits.to_string()),
                 ("copies", lines.join("\n")),
                 ("measures", measures.join("\n")),
@@ -789,7 +782,7 @@ impl<'a> LeakageDeck<'a> {
             name,
             deck: deck.clone(),
             retry: deck,
-            measures: names.into_iter().chain([GMIN.to_string()]).collect(),
+            measures: names.into_iter().chain([deck::GMIN.to_string()]).collect(),
             copies: copies.len(),
         })
     }
@@ -799,7 +792,7 @@ impl<'a> LeakageDeck<'a> {
         let get = |name: &str| {
             measured.get(name).copied().with_context(|| format!("leakage deck {} has no measure {name}", job.name))
         };
-        same_gmin(get(GMIN)?, self.gmin).with_context(|| format!("leakage deck {}", job.name))?;
+        deck::same_gmin(get(deck::GMIN)?, self.gmin).with_context(|| format!("leakage deck {}", job.name))?;
 
         let mut results = Vec::new();
         for copy in copies {
@@ -873,17 +866,6 @@ fn too_coarse(step: f64, needed: f64) -> bool {
 fn fastest<'a>(points: impl IntoIterator<Item = &'a Point>) -> f64 {
     let transitions = [TableKind::RiseTransition.index(), TableKind::FallTransition.index()];
     points.into_iter().flat_map(|point| transitions.map(|index| point[index])).fold(f64::INFINITY, f64::min)
-}
-
-/// the option as ngspice read it back in the leakage deck
-const GMIN: &str = "vubias_gmin";
-
-/// an option that ngspice did not take as written would leave its default gmin of 1e-12 in place
-pub fn same_gmin(read: f64, set: f64) -> Result<()> {
-    if (read - set).abs() > 1e-6 * set.abs() {
-        bail!("ngspice ran at gmin {read:e} where {set:e} was set");
-    }
-    Ok(())
 }
 
 pub fn at_rail(value: f64, rail: f64, vdd: f64) -> bool {
@@ -1063,16 +1045,6 @@ mod tests {
         assert!(!too_coarse(2.2e-12 * 0.999, 2e-12));
         assert!(too_coarse(2.2e-12 * 1.001, 2e-12));
         assert!(!too_coarse(1e-12, 2e-12));
-    }
-
-    #[test]
-    fn a_gmin_read_back_just_off_the_setting_fails() {
-        same_gmin(1e-18, 1e-18).unwrap();
-        same_gmin(1e-18 * (1.0 + 0.9e-6), 1e-18).unwrap();
-        let message = same_gmin(1e-18 * (1.0 + 1.1e-6), 1e-18).unwrap_err().to_string();
-        assert!(message.starts_with("ngspice ran at gmin 1.0000011e-18 where 1e-18 was set"), "{message}");
-        assert!(same_gmin(1e-12, 1e-18).is_err());
-        assert!(same_gmin(1e-18, 1e-12).is_err());
     }
 
     #[test]

@@ -85,9 +85,14 @@ struct Sweep {
     copies: Vec<LeakageCopy>,
 }
 
-/// subcircuit name of a cell with one device at one length, 0.152 um written as L0p152
+/// 0.152 um written as L0p152, for subcircuit and deck names
+fn length_tag(length: f64) -> String {
+    format!("L{}", number(length).replace('.', "p"))
+}
+
+/// subcircuit name of a cell with one device at one length
 fn subcircuit(cell: &str, device: &str, length: f64) -> String {
-    format!("{cell}__{device}_L{}", number(length).replace('.', "p"))
+    format!("{cell}__{device}_{}", length_tag(length))
 }
 
 /// legal lengths of a logical device, which its fingers must share
@@ -137,11 +142,19 @@ fn sweeps(
     netlist: &Netlist,
     deck: &LeakageDeck,
     device: &LogicalDevice,
+    transistors: usize,
 ) -> Result<(Vec<f64>, Vec<Sweep>)> {
     let lengths = lengths(project, kit, logic, netlist, device)?;
-    let per_deck = (DECK_TRANSISTORS / (logic.state_count() * netlist.devices.len()).max(1)).max(1);
+    let per_deck = (transistors / (logic.state_count() * netlist.devices.len()).max(1)).max(1);
     let mut sweeps = Vec::new();
+    let states: Vec<usize> = (0..logic.state_count()).collect();
     for (group, chunk) in lengths.chunks(per_deck).enumerate() {
+        // a deck of the drawn length alone is the base stage's own leakage deck, which the cache serves
+        if chunk == [device.l] {
+            let (job, copies) = deck.states(&states)?;
+            sweeps.push(Sweep { job, copies });
+            continue;
+        }
         let mut subcircuits = String::new();
         let mut copies = Vec::new();
         for (offset, &length) in chunk.iter().enumerate() {
@@ -152,14 +165,13 @@ fn sweeps(
                     .to_spice_with_length(&name, &device.fingers, length)
                     .with_context(|| format!("logical device {} of {}", device.name, logic.cell))?,
             );
-            for state in 0..logic.state_count() {
+            for &state in &states {
                 copies.push(LeakageCopy { subcircuit: name.clone(), state, key: format!("{state}l{index}") });
             }
         }
         let (first, last) = (chunk[0], chunk[chunk.len() - 1]);
         let title = format!("{}, {} at {first} to {last} um", logic.cell, device.name);
-        let tag = |length: f64| number(length).replace('.', "p");
-        let name = format!("{}_response_{}_L{}_L{}", logic.cell, device.name, tag(first), tag(last));
+        let name = format!("{}_response_{}_{}_{}", logic.cell, device.name, length_tag(first), length_tag(last));
         let job = deck.job(&title, name, &subcircuits, &copies)?;
         sweeps.push(Sweep { job, copies });
     }
@@ -187,7 +199,7 @@ pub fn responses(
     let plans: Vec<(Vec<f64>, Vec<Sweep>)> = logic
         .devices
         .iter()
-        .map(|device| sweeps(project, kit, logic, netlist, &deck, device))
+        .map(|device| sweeps(project, kit, logic, netlist, &deck, device, DECK_TRANSISTORS))
         .collect::<Result<_>>()?;
     let jobs: Vec<Job> = plans.iter().flat_map(|(_, sweeps)| sweeps.iter().map(|sweep| sweep.job.clone())).collect();
     let measured = runner.run(&jobs, &format!("{} leakage responses", logic.cell), tally)?;
@@ -519,12 +531,38 @@ mod tests {
         let deck = fixture.deck();
         let device = &fixture.logic.devices[0];
         let (_, sweeps) =
-            sweeps(&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist, &deck, device).unwrap();
+            sweeps(&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist, &deck, device, DECK_TRANSISTORS)
+                .unwrap();
         let mut job = sweeps[0].job.clone();
         job.measures.push("l0l0_vpp".to_string());
         let error =
             format!("{:#}", runner.run(std::slice::from_ref(&job), "responses", &Tally::default()).unwrap_err());
         assert!(error.contains(&job.name) && error.contains("measure l0l0_vpp is missing"), "{error}");
+    }
+
+    // with one length a deck, as o221ai_1 has, the drawn length alone is the base stage's deck, which the
+    // cache then serves; with more, the drawn length shares its deck with the next lengths
+    #[test]
+    fn a_deck_of_the_drawn_length_alone_is_the_base_deck() {
+        let fixture = fixture();
+        let deck = fixture.deck();
+        let (base, _) = deck.states(&(0..fixture.logic.state_count()).collect::<Vec<_>>()).unwrap();
+        let device = &fixture.logic.devices[0];
+        let sweep = |transistors| {
+            sweeps(&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist, &deck, device, transistors)
+                .unwrap()
+                .1
+        };
+
+        let single = sweep(1);
+        assert_eq!(single.len(), 15);
+        assert_eq!((&single[0].job.name, &single[0].job.deck), (&base.name, &base.deck));
+        assert!(single[1..].iter().all(|sweep| sweep.job.deck != base.deck));
+
+        let shared = sweep(DECK_TRANSISTORS);
+        assert_eq!(shared.len(), 4);
+        assert_ne!(shared[0].job.deck, base.deck);
+        assert_eq!(shared[0].copies.len(), 4 * fixture.logic.state_count());
     }
 
     #[test]

@@ -8,11 +8,11 @@ use crate::cost::{self, Clock};
 use crate::fit;
 use crate::plumbing::{Input, Project};
 use crate::spice::deck::{self, seconds};
-use crate::spice::netlist::{number, Netlist, Polarity, MODEL_PREFIX};
+use crate::spice::netlist::{number, Polarity, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::{Job, Measures};
-use crate::stages::base::same_gmin;
 use crate::stages::kit::{self, Kit};
+use crate::stages::logic;
 
 /// terminal currents in A of a device biased off across the supply, each delivered into the device by
 /// its own source
@@ -522,16 +522,14 @@ fn fingers(project: &Project) -> Result<Vec<Finger>> {
     let models = &project.config.kit.devices;
     let mut found: Vec<Finger> = Vec::new();
     for cell in &project.config.cells {
-        let path = project.netlist_path(cell);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", project.shown(&path)))?;
-        let netlist = Netlist::parse(&text).with_context(|| format!("parsing {}", project.shown(&path)))?;
+        let netlist = logic::read_netlist(project, cell)?;
         for device in &netlist.devices {
             let model = device.model.strip_prefix(MODEL_PREFIX).unwrap_or(&device.model);
             if !models.iter().any(|name| name == model) {
                 continue;
             }
             if !(device.w > 0.0 && device.l > 0.0) {
-                bail!("{} of {} has w = {} um, l = {} um", device.name, project.shown(&path), device.w, device.l);
+                bail!("{} of {cell} has w = {} um, l = {} um", device.name, device.w, device.l);
             }
             let seen =
                 found.iter().any(|finger| finger.model == model && finger.w == device.w && finger.drawn_l == device.l);
@@ -562,9 +560,6 @@ fn fingers(project: &Project) -> Result<Vec<Finger>> {
 }
 
 // decks
-
-/// the option as ngspice read it back in the off-current and stack decks
-const GMIN: &str = "vubias_gmin";
 
 /// the R decks run until a load would reach half supply through this resistance, at 5000 steps
 const R_CEILING: f64 = 50e3;
@@ -678,10 +673,10 @@ impl<'a> Bench<'a> {
     }
 
     fn render(&self, template: &str, fields: Vec<(&str, String)>, copies: &Copies, options: Options) -> Result<String> {
-        let options = match options {
-            Options::Default => "nopage".to_string(),
-            Options::Leakage => format!("gmin={:e}", self.gmin),
-        };
+        let options = deck::options(match options {
+            Options::Default => None,
+            Options::Leakage => Some(self.gmin),
+        });
         let mut values = vec![
             ("kit", self.kit.spice_lines.join("\n")),
             ("temp", format!("{}", self.kit.header.nom_temperature)),
@@ -722,7 +717,7 @@ impl<'a> Bench<'a> {
         options: Options,
     ) -> Result<Job> {
         if options != Options::Default {
-            copies.names.push(GMIN.to_string());
+            copies.names.push(deck::GMIN.to_string());
         }
         let deck = self.render(template, vec![("device", description)], &copies, options)?;
         Ok(Job { name, deck: deck.clone(), retry: deck, measures: copies.names, copies: count })
@@ -918,7 +913,7 @@ impl<'a> Bench<'a> {
     }
 
     fn ioff_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<OffCurrent>> {
-        same_gmin(measures[GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
+        deck::same_gmin(measures[deck::GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
         let sign = Bench::sign(finger.polarity);
         (0..count)
             .map(|copy| {
@@ -998,7 +993,7 @@ impl<'a> Bench<'a> {
     }
 
     fn stack_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<Vec<f64>>> {
-        same_gmin(measures[GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
+        deck::same_gmin(measures[deck::GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
 
         // the nfet's current leaves at its low source, the pfet's enters at its high one
         let sign = -Bench::sign(finger.polarity);

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::spice::netlist::{Netlist, Polarity};
-use crate::stages::switch::{vector, when, Arc, LogicalDevice, Sense, Settled};
+use crate::stages::switch::{reached, vector, when, Arc, LogicalDevice, Sense, Settled};
 
 /// devices that set one output edge of an arc under one side state
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -526,27 +526,19 @@ impl<'a> View<'a> {
 
     /// nets driven through conducting pfets to a 1 or conducting nfets to a 0, the sources included
     fn strong(&self) -> BTreeSet<String> {
+        let sources: BTreeMap<&str, bool> =
+            self.settled.sources.iter().map(|(net, &level)| (net.as_str(), level)).collect();
         let mut found: BTreeSet<String> = self.settled.sources.keys().cloned().collect();
         for (value, polarity) in [(true, Polarity::P), (false, Polarity::N)] {
-            let mut frontier: Vec<&str> =
-                self.settled.sources.iter().filter(|(_, &level)| level == value).map(|(net, _)| net.as_str()).collect();
-            while let Some(net) = frontier.pop() {
-                for (index, device) in self.finder.devices.iter().enumerate() {
-                    if !self.on[index] || device.polarity != polarity {
-                        continue;
-                    }
-                    let other = if device.terminals[0] == net {
-                        &device.terminals[1]
-                    } else if device.terminals[1] == net {
-                        &device.terminals[0]
-                    } else {
-                        continue;
-                    };
-                    if !self.settled.sources.contains_key(other) && found.insert(other.clone()) {
-                        frontier.push(other);
-                    }
-                }
-            }
+            let channels: Vec<[&str; 2]> = self
+                .finder
+                .devices
+                .iter()
+                .enumerate()
+                .filter(|&(index, device)| self.on[index] && device.polarity == polarity)
+                .map(|(_, device)| [device.terminals[0].as_str(), device.terminals[1].as_str()])
+                .collect();
+            found.extend(reached(&channels, &sources, value).into_iter().map(str::to_string));
         }
         found
     }

@@ -12,7 +12,7 @@ use crate::spice::runner::Cost;
 use crate::stages::dominant::{DelayDominant, Finder, StateLeakage};
 use crate::stages::extract;
 use crate::stages::kit::{bin_of, only_pg_pin, Kit, PgPin, PgType};
-use crate::stages::switch::Settled;
+use crate::stages::switch::{reached, Settled};
 pub use crate::stages::switch::{vector, when, Arc, LogicalDevice, Sense, SideState};
 
 const MAX_INPUTS: usize = 12;
@@ -266,8 +266,10 @@ fn evaluate(
                 }
             }
         }
-        let high = reached(&conducting, &sources, true);
-        let low = reached(&conducting, &sources, false);
+        let channels: Vec<[&str; 2]> =
+            conducting.iter().map(|device| [device.drain.as_str(), device.source.as_str()]).collect();
+        let high = reached(&channels, &sources, true);
+        let low = reached(&channels, &sources, false);
         let next: BTreeMap<&str, Level> = levels
             .keys()
             .map(|&net| {
@@ -305,27 +307,6 @@ fn evaluate(
     let mut known = sources.clone();
     known.extend(levels.iter().filter_map(|(&net, level)| level.known().map(|level| (net.to_string(), level))));
     Ok((value, Settled { levels: known, sources }))
-}
-
-/// nets joined through conducting channels to a source of the given value; paths end at any source
-fn reached<'a>(conducting: &[&'a Device], sources: &BTreeMap<&str, bool>, value: bool) -> BTreeSet<&'a str> {
-    let mut found: BTreeSet<&str> = BTreeSet::new();
-    let mut frontier: Vec<&str> = sources.iter().filter(|(_, &level)| level == value).map(|(&net, _)| net).collect();
-    while let Some(net) = frontier.pop() {
-        for device in conducting {
-            let other = if device.drain == net {
-                device.source.as_str()
-            } else if device.source == net {
-                device.drain.as_str()
-            } else {
-                continue;
-            };
-            if !sources.contains_key(other) && found.insert(other) {
-                frontier.push(other);
-            }
-        }
-    }
-    found
 }
 
 /// a product term: `care` bits are inputs that appear, `value` their levels

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use serde::{Deserialize, Serialize};
 
@@ -73,4 +73,26 @@ pub(crate) struct Settled {
     pub levels: BTreeMap<String, bool>,
     /// power, ground and the inputs
     pub sources: BTreeMap<String, bool>,
+}
+
+/// nets joined through conducting channels, each given by its two nets, to a source of the given value;
+/// paths end at any source
+pub fn reached<'a>(channels: &[[&'a str; 2]], sources: &BTreeMap<&'a str, bool>, value: bool) -> BTreeSet<&'a str> {
+    let mut found: BTreeSet<&str> = BTreeSet::new();
+    let mut frontier: Vec<&str> = sources.iter().filter(|(_, &level)| level == value).map(|(&net, _)| net).collect();
+    while let Some(net) = frontier.pop() {
+        for &[one, other] in channels {
+            let next = if one == net {
+                other
+            } else if other == net {
+                one
+            } else {
+                continue;
+            };
+            if !sources.contains_key(next) && found.insert(next) {
+                frontier.push(next);
+            }
+        }
+    }
+    found
 }

@@ -399,7 +399,7 @@ mod tests {
             }
         }
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
-        // 900 core-seconds by hand are 15 core-minutes
+        // 600 and 300 core-seconds make 15 core-minutes
         assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |"), "{text}");
         assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 10.0 | 100 |"), "{text}");
