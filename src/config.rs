@@ -12,6 +12,7 @@ pub struct Config {
     pub name: String,
     pub cells: Vec<String>,
     pub kit: KitConfig,
+    pub spice: SpiceConfig,
     pub base: BaseConfig,
     pub devices: DevicesConfig,
     pub calibrate: CalibrateConfig,
@@ -31,11 +32,18 @@ pub struct KitConfig {
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct SpiceConfig {
+    /// the gmin of every deck; the default of 1e-12 S sets the inner nodes of off stacks, and with them
+    /// both leakage and the delay of an edge that starts there
+    pub gmin: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct BaseConfig {
     /// a midpoint is added where ngspice differs from the interpolated table by more than this
     pub refine_pct: f64,
     pub max_index_points: usize,
-    pub leakage_gmin: f64,
     /// arc decks of one slew split their loads into this many bands, each band's largest load at most
     /// twice its smallest except in the first
     pub load_bands: usize,
@@ -78,6 +86,7 @@ struct Range {
 }
 
 const RANGES: &[Range] = &[
+    Range { key: "spice.gmin", low: 1e-24, high: 1e-12, unit: "S", value: |config| config.spice.gmin },
     Range { key: "base.refine_pct", low: 0.1, high: 50.0, unit: "%", value: |config| config.base.refine_pct },
     Range {
         key: "base.max_index_points",
@@ -86,7 +95,6 @@ const RANGES: &[Range] = &[
         unit: "",
         value: |config| config.base.max_index_points as f64,
     },
-    Range { key: "base.leakage_gmin", low: 1e-24, high: 1e-12, unit: "S", value: |config| config.base.leakage_gmin },
     Range { key: "base.load_bands", low: 1.0, high: 8.0, unit: "", value: |config| config.base.load_bands as f64 },
     Range { key: "base.step_share", low: 0.001, high: 0.1, unit: "", value: |config| config.base.step_share },
     Range { key: "base.min_step_ps", low: 0.1, high: 100.0, unit: "ps", value: |config| config.base.min_step_ps },
@@ -294,13 +302,6 @@ mod tests {
                 accepted: &["2", "32"],
                 alongside: &[],
             },
-            Case {
-                key: "leakage_gmin",
-                range: "1e-24 to 1e-12 (S)",
-                refused: &["0.99e-24", "1.01e-12", "0", "nan", "inf", "-inf"],
-                accepted: &["1e-24", "1e-12"],
-                alongside: &[],
-            },
             Case { key: "load_bands", range: "1 to 8", refused: &["0", "9"], accepted: &["1", "8"], alongside: &[] },
             Case {
                 key: "step_share",
@@ -343,8 +344,9 @@ mod tests {
     }
 
     #[test]
-    fn device_and_calibration_ranges() {
+    fn spice_device_and_calibration_ranges() {
         let cases = [
+            ("spice.gmin", "1e-24 to 1e-12 (S)", ["0.99e-24", "1.01e-12"], ["1e-24", "1e-12"]),
             ("devices.step_nm", "0.5 to 50 (nm)", ["0.499", "50.01"], ["0.5", "50"]),
             ("devices.r_load_ff", "1 to 1000 (fF)", ["0.999", "1000.1"], ["1", "1000"]),
             ("devices.vt_gate_volts", "0.1 to 1.8 (V)", ["0.0999", "1.801"], ["0.1", "1.8"]),
@@ -368,8 +370,8 @@ mod tests {
     fn refusal_text() {
         let message = refusal(ci_with(&[("refine_pct", "nan")]));
         assert_eq!(message, "base.refine_pct = NaN is outside its range 0.1 to 50 (%)");
-        let message = refusal(ci_with(&[("leakage_gmin", "inf")]));
-        assert_eq!(message, "base.leakage_gmin = inf is outside its range 1e-24 to 1e-12 (S)");
+        let message = refusal(ci_with(&[("gmin", "inf")]));
+        assert_eq!(message, "spice.gmin = inf is outside its range 1e-24 to 1e-12 (S)");
         let message = refusal(ci_with(&[("max_index_points", "1000000000000")]));
         assert_eq!(message, "base.max_index_points = 1000000000000 is outside its range 2 to 32");
     }

@@ -10,6 +10,7 @@ Vgnd vgnd 0 0
 {{copies}}
 .control
 tran {{step}} {{stop}} 0 {{max_step}}
+echo "vubias_gmin = $gmin"
 {{measures}}
 echo vubias-done
 .endc

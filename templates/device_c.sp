@@ -6,6 +6,7 @@
 {{copies}}
 .control
 tran {{step}} {{stop}} 0 {{max_step}}
+echo "vubias_gmin = $gmin"
 {{measures}}
 echo vubias-done
 .endc

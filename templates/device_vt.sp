@@ -6,6 +6,7 @@
 {{copies}}
 .control
 op
+echo "vubias_gmin = $gmin"
 {{measures}}
 echo vubias-done
 .endc

@@ -11,15 +11,13 @@ pub const DEVICE_C: &str = include_str!("../../templates/device_c.sp");
 pub const DEVICE_IOFF: &str = include_str!("../../templates/device_ioff.sp");
 pub const DEVICE_STACK: &str = include_str!("../../templates/device_stack.sp");
 
-/// the name under which the leakage, off-current and stack decks echo the gmin ngspice ran at
+/// the name under which every deck echoes the gmin ngspice ran at
 pub const GMIN: &str = "vubias_gmin";
 
-/// the option line: the defaults, or the gmin of an operating point at leakage levels
-pub fn options(gmin: Option<f64>) -> String {
-    match gmin {
-        Some(gmin) => format!("gmin={gmin:e}"),
-        None => "nopage".to_string(),
-    }
+/// The option line of every deck. An operating point starts with gmin stepping, because a first
+/// Newton attempt at gmin 3e-19 and below finds pivots under pivtol at the inner nodes of off stacks.
+pub fn options(gmin: f64) -> String {
+    format!("gmin={gmin:e} noopiter")
 }
 
 /// an option that ngspice did not take as written would leave its default gmin of 1e-12 in place
@@ -87,9 +85,11 @@ mod tests {
     }
 
     #[test]
-    fn off_current_decks_read_their_gmin_back() {
-        for template in [LEAKAGE, DEVICE_IOFF, DEVICE_STACK] {
+    fn every_deck_reads_its_gmin_back() {
+        for template in [ARC, LEAKAGE, DEVICE_R, DEVICE_VT, DEVICE_C, DEVICE_IOFF, DEVICE_STACK] {
+            assert!(template.contains(".option {{options}}\n"));
             assert!(template.contains("echo \"vubias_gmin = $gmin\""));
         }
+        assert_eq!(options(1e-18), "gmin=1e-18 noopiter");
     }
 }

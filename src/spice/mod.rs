@@ -19,4 +19,6 @@ pub struct Job {
     pub measures: Vec<String>,
     /// copies of the cell in the deck, for the cost figures
     pub copies: usize,
+    /// the gmin the deck sets, which its log must echo back
+    pub gmin: f64,
 }

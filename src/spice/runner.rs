@@ -15,6 +15,7 @@ use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
 use super::cache::Cache;
+use super::deck::{same_gmin, GMIN};
 use super::{log, Job, Measures};
 
 const PROGRAM: &str = "ngspice";
@@ -143,11 +144,11 @@ impl Runner {
     }
 
     fn attempts(&self, folder: &Path, stem: &str, job: &Job) -> Result<Measures> {
-        let measures = match simulate(folder, stem, &job.deck, &job.measures)? {
+        let measures = match run_at_gmin(folder, stem, &job.deck, job)? {
             Ok(measures) => measures,
             Err(first) => {
                 let retry = format!("{stem}-retry");
-                match simulate(folder, &retry, &job.retry, &job.measures)? {
+                match run_at_gmin(folder, &retry, &job.retry, job)? {
                     Ok(measures) => measures,
                     Err(second) => bail!(
                         "deck {} failed: {second:#} (first try {}: {first:#})",
@@ -159,6 +160,16 @@ impl Runner {
         };
         Ok(measures)
     }
+}
+
+/// a deck's measures, which fail with the deck where ngspice echoes another gmin than the job's
+fn run_at_gmin(folder: &Path, stem: &str, deck: &str, job: &Job) -> Result<Result<Measures>> {
+    let mut expected = job.measures.clone();
+    expected.push(GMIN.to_string());
+    Ok(simulate(folder, stem, deck, &expected)?.and_then(|measures| {
+        same_gmin(measures[GMIN], job.gmin)?;
+        Ok(measures)
+    }))
 }
 
 /// the outer error means ngspice could not be run at all; the inner one is a failed deck
@@ -276,11 +287,13 @@ mod tests {
     fn rc_deck(title: &str, resistance: &str, step: &str) -> String {
         format!(
             "{title}\n\
+             .option gmin=1e-18\n\
              v1 in 0 pwl(0 0 1n 0 1.01n 1.8)\n\
              r1 in out {resistance}\n\
              c1 out 0 10f\n\
              .control\n\
              tran 1p 3n 0 {step}\n\
+             echo \"vubias_gmin = $gmin\"\n\
              meas tran d1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1\n\
              echo vubias-done\n\
              .endc\n\
@@ -295,6 +308,7 @@ mod tests {
             retry: rc_deck("rc delay", resistance, "0.5p"),
             measures: vec!["d1".to_string()],
             copies: 1,
+            gmin: 1e-18,
         }
     }
 
@@ -485,6 +499,7 @@ mod tests {
             retry: deck.to_string(),
             measures: vec!["d1".to_string()],
             copies: 1,
+            gmin: 1e-18,
         };
         let message = format!("{:#}", runner.run(&[job], "convergence", &Tally::default()).unwrap_err());
         assert!(message.contains(expected), "{message}");
@@ -551,6 +566,7 @@ mod tests {
              .control\n\
              op\n\
              echo \"d1 = $gmin\"\n\
+             echo \"vubias_gmin = $gmin\"\n\
              echo vubias-done\n\
              .endc\n\
              .end\n"
@@ -569,8 +585,29 @@ mod tests {
         let build = tempfile::tempdir().unwrap();
         let runner = Runner::new(build.path(), 1).unwrap();
         let deck = option_deck("gmin=1e-18");
-        let job = Job { name: "deck".into(), deck: deck.clone(), retry: deck, measures: vec!["d1".into()], copies: 1 };
+        let job = Job {
+            name: "deck".into(),
+            deck: deck.clone(),
+            retry: deck,
+            measures: vec!["d1".into()],
+            copies: 1,
+            gmin: 1e-18,
+        };
         assert_eq!(runner.run(&[job], "option", &Tally::default()).unwrap()[0]["d1"], 1e-18);
+    }
+
+    #[test]
+    fn a_deck_at_another_gmin_than_its_job_fails_and_is_not_cached() {
+        fails_with(&option_deck("gmin=1e-15"), "ngspice ran at gmin 1e-15 where 1e-18 was set");
+        fails_with(&option_deck("reltol=1e-3"), "ngspice ran at gmin 1e-12 where 1e-18 was set");
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let mut job = rc_job("rc", "1k");
+        job.gmin = 1e-16;
+        assert!(runner.run(&[job.clone()], "gmin", &Tally::default()).is_err());
+        job.gmin = 1e-18;
+        runner.run(&[job], "gmin", &Tally::default()).unwrap();
+        assert_eq!(entries(build.path()).len(), 1);
     }
 
     #[test]

@@ -94,6 +94,7 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
         Input::File(project.kit_path()),
         Input::File(project.netlist_path(cell)),
         Input::File(project.logic_path(cell)),
+        Input::Config("spice"),
         Input::Config("base"),
         Input::Limit("arc_error_pct"),
         Input::Limit("arc_error_ps"),
@@ -105,7 +106,15 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
 pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
     let clock = Clock::start();
     let stamp = project.stamp(&inputs(project, &logic.cell))?;
-    let characteriser = Characteriser::new(&project.config.base, &project.limits, kit, logic, netlist, runner)?;
+    let characteriser = Characteriser::new(
+        &project.config.base,
+        project.config.spice.gmin,
+        &project.limits,
+        kit,
+        logic,
+        netlist,
+        runner,
+    )?;
     let base = characteriser.base(kit.cell(&logic.cell)?)?;
     project.write_result(&project.base_path(&logic.cell), stamp, &base)?;
     cost::record(project, "base", Some(&logic.cell), clock, runner.workers(), characteriser.cost())?;
@@ -172,6 +181,7 @@ fn kinds(sense: Sense, input_rises: bool) -> (TableKind, TableKind) {
 
 pub struct Characteriser<'a> {
     settings: &'a BaseConfig,
+    gmin: f64,
     kit: &'a Kit,
     logic: &'a Logic,
     netlist: &'a Netlist,
@@ -189,6 +199,7 @@ pub struct Characteriser<'a> {
 impl<'a> Characteriser<'a> {
     pub fn new(
         settings: &'a BaseConfig,
+        gmin: f64,
         limits: &Limits,
         kit: &'a Kit,
         logic: &'a Logic,
@@ -212,6 +223,7 @@ impl<'a> Characteriser<'a> {
         }
         Ok(Characteriser {
             settings,
+            gmin,
             kit,
             logic,
             netlist,
@@ -419,7 +431,7 @@ impl Characteriser<'_> {
                     ("slew", format!("{slew} ns")),
                     ("kit", kit_lines(self.kit)),
                     ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", deck::options(None)),
+                    ("options", deck::options(self.gmin)),
                     ("netlist", self.netlist.to_spice(&self.logic.cell)),
                     ("vdd", format!("{}", self.vdd)),
                     ("copies", copies.join("\n")),
@@ -431,7 +443,7 @@ impl Characteriser<'_> {
             )
         };
         let copies = copies.iter().filter(|line| line.starts_with('X')).count();
-        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names, copies })
+        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names, copies, gmin: self.gmin })
     }
 
     /// the output must rest within 1% of the supply at its rail before the edge and at the end
@@ -602,7 +614,7 @@ impl Characteriser<'_> {
     }
 
     fn leakage(&self, states: &[usize]) -> Result<Vec<LeakageState>> {
-        let deck = LeakageDeck::new(self.kit, self.logic, self.netlist, self.settings.leakage_gmin)?;
+        let deck = LeakageDeck::new(self.kit, self.logic, self.netlist, self.gmin)?;
         let (job, copies) = deck.states(states)?;
         let label = format!("{} leakage", self.logic.cell);
         let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
@@ -615,38 +627,7 @@ impl Characteriser<'_> {
         let slew = slews[slews.len() / 2];
         let load = loads[0];
         let step = self.max_step(transition_below(store, slew, load));
-        let Timeline { start, end, stop } = self.timeline(slew, load);
-        let mut copies = Vec::new();
-        let mut measures = Vec::new();
-        let mut names = Vec::new();
-        let mut copy = 0;
-        for &probe in &self.probes {
-            for input_rises in [true, false] {
-                let input = format!("i{copy}");
-                let output = format!("o{copy}");
-                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
-                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                measures.push(format!(
-                    "meas tran q{copy} integ i(vi{copy}) from={} to={}",
-                    seconds(start),
-                    seconds(start + self.ramp(slew))
-                ));
-                measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
-                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-                names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
-                copy += 1;
-            }
-        }
-        let job = self.transient_job(
-            "pin capacitance deck",
-            format!("{}_capacitance", self.logic.cell),
-            slew,
-            (stop, step),
-            &copies,
-            &measures,
-            names,
-        )?;
+        let job = self.capacitance_job(slew, load, step)?;
         let label = format!("{} capacitance", self.logic.cell);
         let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
         let measured = &results[0];
@@ -677,6 +658,42 @@ impl Characteriser<'_> {
             pins.push(PinCapacitance { pin: input.clone(), rise, fall, capacitance: (rise + fall) / 2.0 });
         }
         Ok(pins)
+    }
+
+    /// one input edge on every copy, its charge integrated over the ramp
+    fn capacitance_job(&self, slew: f64, load: f64, step: f64) -> Result<Job> {
+        let Timeline { start, end, stop } = self.timeline(slew, load);
+        let mut copies = Vec::new();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        let mut copy = 0;
+        for &probe in &self.probes {
+            for input_rises in [true, false] {
+                let input = format!("i{copy}");
+                let output = format!("o{copy}");
+                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
+                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
+                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+                measures.push(format!(
+                    "meas tran q{copy} integ i(vi{copy}) from={} to={}",
+                    seconds(start),
+                    seconds(start + self.ramp(slew))
+                ));
+                measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
+                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
+                names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
+                copy += 1;
+            }
+        }
+        self.transient_job(
+            "pin capacitance deck",
+            format!("{}_capacitance", self.logic.cell),
+            slew,
+            (stop, step),
+            &copies,
+            &measures,
+            names,
+        )
     }
 }
 
@@ -715,6 +732,17 @@ impl<'a> LeakageDeck<'a> {
     pub fn new(kit: &'a Kit, logic: &'a Logic, netlist: &'a Netlist, gmin: f64) -> Result<Self> {
         let supplies = supplies(kit.cell(&logic.cell)?);
         Ok(LeakageDeck { kit, logic, netlist, gmin, supplies })
+    }
+
+    /// the current drawn from the sources that deliver into the cell, by the copy that measure `name` is of
+    #[cfg(test)]
+    pub fn drawn(&self, copies: &[LeakageCopy], name: &str, measures: &Measures) -> f64 {
+        let names = |copy: &LeakageCopy| -> Vec<String> {
+            self.sources().iter().map(|source| measure(&copy.key, source)).collect()
+        };
+        let copy = copies.iter().find(|copy| names(copy).iter().any(|measure| measure == name));
+        let copy = copy.unwrap_or_else(|| panic!("{name} is no measure of a copy"));
+        names(copy).iter().map(|measure| measures[measure].max(0.0)).sum()
     }
 
     /// supplies and biases, then the inputs
@@ -770,7 +798,7 @@ impl<'a> LeakageDeck<'a> {
                 ("cell", title.to_string()),
                 ("kit", kit_lines(self.kit)),
                 ("temp", format!("{}", self.kit.header.nom_temperature)),
-                ("options", deck::options(Some(self.gmin))),
+                ("options", deck::options(self.gmin)),
                 ("netlist", subcircuits.to_string()),
                 ("copies", lines.join("\n")),
                 ("measures", measures.join("\n")),
@@ -778,21 +806,14 @@ impl<'a> LeakageDeck<'a> {
         )?;
 
         // an operating point has no time step, so the retry repeats the same deck
-        Ok(Job {
-            name,
-            deck: deck.clone(),
-            retry: deck,
-            measures: names.into_iter().chain([deck::GMIN.to_string()]).collect(),
-            copies: copies.len(),
-        })
+        Ok(Job { name, deck: deck.clone(), retry: deck, measures: names, copies: copies.len(), gmin: self.gmin })
     }
 
-    /// source currents and power of every copy, once the gmin that ngspice ran at has been checked
+    /// source currents and power of every copy
     pub fn read(&self, job: &Job, measured: &Measures, copies: &[LeakageCopy]) -> Result<Vec<LeakageState>> {
         let get = |name: &str| {
             measured.get(name).copied().with_context(|| format!("leakage deck {} has no measure {name}", job.name))
         };
-        deck::same_gmin(get(deck::GMIN)?, self.gmin).with_context(|| format!("leakage deck {}", job.name))?;
 
         let mut results = Vec::new();
         for copy in copies {
@@ -1117,7 +1138,7 @@ mod tests {
     mod second_simulation {
         use super::super::*;
         use super::point;
-        use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
+        use crate::stages::testing::{cell as fixture_of, gmin_move, Cell as Fixture, GMIN_MOVE};
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
@@ -1127,8 +1148,16 @@ mod tests {
 
         impl Fixture {
             fn characteriser<'a>(&'a self, settings: &'a BaseConfig, runner: &'a Runner) -> Characteriser<'a> {
-                Characteriser::new(settings, &self.project.limits, &self.kit, &self.logic, &self.netlist, runner)
-                    .unwrap()
+                Characteriser::new(
+                    settings,
+                    self.project.config.spice.gmin,
+                    &self.project.limits,
+                    &self.kit,
+                    &self.logic,
+                    &self.netlist,
+                    runner,
+                )
+                .unwrap()
             }
 
             fn runner(&self) -> Runner {
@@ -1143,13 +1172,9 @@ mod tests {
         #[test]
         fn the_leakage_deck_renders_as_the_committed_text() {
             let fixture = fixture();
-            let deck = LeakageDeck::new(
-                &fixture.kit,
-                &fixture.logic,
-                &fixture.netlist,
-                fixture.project.config.base.leakage_gmin,
-            )
-            .unwrap();
+            let deck =
+                LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, fixture.project.config.spice.gmin)
+                    .unwrap();
             let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
             let (job, _) = deck.states(&states).unwrap();
             let text = std::fs::read_to_string(format!("tests/cases/{CELL}.leakage.sp")).unwrap();
@@ -1184,11 +1209,11 @@ mod tests {
             let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, 1e-18).unwrap();
             let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
             let (job, copies) = deck.states(&states).unwrap();
-            let option = ".option gmin=1e-18\n";
+            let option = ".option gmin=1e-18 noopiter\n";
             assert!(job.deck.contains(option));
             let mut tight = job.clone();
             tight.name = format!("{}_reltol", job.name);
-            tight.deck = job.deck.replace(option, ".option gmin=1e-18 reltol=1e-6\n");
+            tight.deck = job.deck.replace(option, ".option gmin=1e-18 noopiter reltol=1e-6\n");
             tight.retry = tight.deck.clone();
             let measured = runner.run(&[job.clone(), tight.clone()], "reltol", &Tally::default()).unwrap();
             let default = deck.read(&job, &measured[0], &copies).unwrap();
@@ -1199,25 +1224,100 @@ mod tests {
             }
         }
 
-        // the sign-off takes leakage at gmin 1e-15, which adds about 4 fA to this 11 fA state; supply
-        // currents resolve to about 0.2 fA here, hence 2% between the configured gmin and a hundredth of it
+        /// settle voltages against the supply, every other measure against its own size
+        fn own_size_or_supply(vdd: f64) -> impl Fn(&str, &Measures) -> f64 {
+            move |name: &str, measures: &Measures| {
+                if name.starts_with('e') || name.starts_with('f') {
+                    vdd
+                } else {
+                    measures[name].abs()
+                }
+            }
+        }
+
+        // the edge of C with A and B high starts from the inner nodes of the nfet stack, which only
+        // subthreshold currents hold at DC; at the default gmin of 1e-12 its delay read 4.6% low here
+        #[test]
+        fn an_arc_deck_is_converged_in_gmin() {
+            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
+            let runner = fixture.runner();
+            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let kit_cell = &fixture.kit.cells["sky130_fd_sc_hd__nand3_2"];
+            let slew = *kit_cell.index_1.last().unwrap();
+            let loads = bands(&kit_cell.index_2, characteriser.last_load, 5).remove(0);
+            let (gmin, step, vdd) = (characteriser.gmin, characteriser.max_step(None), characteriser.vdd);
+            let (share, at) = gmin_move(
+                &runner,
+                gmin,
+                |gmin| {
+                    characteriser.gmin = gmin;
+                    characteriser.arc_deck(slew, &loads, step).unwrap()
+                },
+                own_size_or_supply(vdd),
+            );
+            assert!(share <= GMIN_MOVE, "{at}");
+        }
+
+        #[test]
+        fn a_pin_capacitance_deck_is_converged_in_gmin() {
+            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
+            let runner = fixture.runner();
+            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let kit_cell = &fixture.kit.cells["sky130_fd_sc_hd__nand3_2"];
+            let (slew, load) = (kit_cell.index_1[kit_cell.index_1.len() / 2], kit_cell.index_2[0]);
+            let (gmin, step, vdd) = (characteriser.gmin, characteriser.max_step(None), characteriser.vdd);
+            let (share, at) = gmin_move(
+                &runner,
+                gmin,
+                |gmin| {
+                    characteriser.gmin = gmin;
+                    characteriser.capacitance_job(slew, load, step).unwrap()
+                },
+                own_size_or_supply(vdd),
+            );
+            assert!(share <= GMIN_MOVE, "{at}");
+        }
+
+        // a source current is taken against the current that its copy draws in all, since the input sources
+        // and a body at its own source's potential carry nothing but round-off
+        #[test]
+        fn a_leakage_deck_is_converged_in_gmin() {
+            let fixture = fixture();
+            let runner = fixture.runner();
+            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
+            let gmin = fixture.project.config.spice.gmin;
+            let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, gmin).unwrap();
+            let copies = deck.states(&states).unwrap().1;
+            let (share, at) = gmin_move(
+                &runner,
+                gmin,
+                |gmin| {
+                    let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, gmin).unwrap();
+                    deck.states(&states).unwrap().0
+                },
+                |name, measures| deck.drawn(&copies, name, measures),
+            );
+            assert!(share <= GMIN_MOVE, "{at}");
+        }
+
+        // the sign-off takes leakage at gmin 1e-15, which adds about 4 fA to this 11 fA state; the VPWR
+        // current moves by about 0.02 fA with reltol or gmin alike, which is round-off, hence 2% here
         #[test]
         fn the_smallest_leakage_state_is_converged_in_gmin() {
             let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
             let runner = fixture.runner();
-            let settings = &fixture.project.config.base;
-            let mut lower = settings.clone();
-            lower.leakage_gmin /= 100.0;
-            let configured = fixture.characteriser(settings, &runner).leakage(&[0]).unwrap();
-            let converged = fixture.characteriser(&lower, &runner).leakage(&[0]).unwrap();
+            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let configured = characteriser.leakage(&[0]).unwrap();
+            characteriser.gmin /= 100.0;
+            let lower = characteriser.leakage(&[0]).unwrap();
             assert_eq!(configured[0].when, "!A&!B&!C");
-            let relative = (configured[0].power - converged[0].power).abs() / converged[0].power;
+            let relative = (configured[0].power - lower[0].power).abs() / lower[0].power;
             assert!(
                 relative < 0.02,
                 "{} nW at gmin {:e}, {} nW at a hundredth of it",
                 configured[0].power,
-                settings.leakage_gmin,
-                converged[0].power
+                fixture.project.config.spice.gmin,
+                lower[0].power
             );
         }
 

@@ -66,6 +66,7 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
         Input::File(project.logic_path(cell)),
         Input::File(project.base_path(cell)),
         Input::File(project.devices_path()),
+        Input::Config("spice"),
         Input::Config("base"),
         Input::Config("devices"),
         Input::Config("calibrate"),
@@ -195,7 +196,7 @@ pub fn responses(
             bail!("logical device {} of {} is listed twice", device.name, logic.cell);
         }
     }
-    let deck = LeakageDeck::new(kit, logic, netlist, project.config.base.leakage_gmin)?;
+    let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
     let plans: Vec<(Vec<f64>, Vec<Sweep>)> = logic
         .devices
         .iter()
@@ -456,11 +457,11 @@ mod tests {
         assert!(states(&logic, &base, &[], 1.0).is_err());
     }
 
-    use crate::stages::testing::Cell as Fixture;
+    use crate::stages::testing::{gmin_move, Cell as Fixture, GMIN_MOVE};
 
     impl Fixture {
         fn deck(&self) -> LeakageDeck<'_> {
-            LeakageDeck::new(&self.kit, &self.logic, &self.netlist, self.project.config.base.leakage_gmin).unwrap()
+            LeakageDeck::new(&self.kit, &self.logic, &self.netlist, self.project.config.spice.gmin).unwrap()
         }
 
         fn responses(&self, runner: &Runner) -> Vec<Response> {
@@ -522,6 +523,33 @@ mod tests {
         let base = deck.read(&job, &measured[0], &copies).unwrap()[state].power;
         let drawn = responses[0].power[0][state];
         assert!((drawn - base).abs() < 1e-3 * base, "{drawn} nW all drawn against {base} nW in the base deck");
+    }
+
+    // the B1 pfet passes a weak zero to the node of the off A pfets in A1&A2&!B1, where a shunt would tell
+    #[test]
+    fn a_response_deck_is_converged_in_gmin() {
+        let fixture = fixture();
+        let runner = Runner::new(&fixture.project.build(), 2).unwrap();
+        let device = b1_pfet(&fixture.logic);
+        let gmin = fixture.project.config.spice.gmin;
+        let sweep = |gmin: f64| {
+            let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, gmin).unwrap();
+            let (_, sweeps) = sweeps(
+                &fixture.project,
+                &fixture.kit,
+                &fixture.logic,
+                &fixture.netlist,
+                &deck,
+                device,
+                DECK_TRANSISTORS,
+            )
+            .unwrap();
+            sweeps.into_iter().last().unwrap()
+        };
+        let (deck, copies) = (fixture.deck(), sweep(gmin).copies);
+        let (share, at) =
+            gmin_move(&runner, gmin, |gmin| sweep(gmin).job, |name, measures| deck.drawn(&copies, name, measures));
+        assert!(share <= GMIN_MOVE, "{at}");
     }
 
     #[test]

@@ -109,7 +109,7 @@ pub struct Devices {
 fn inputs(project: &Project) -> Vec<Input> {
     let mut inputs = vec![Input::File(project.kit_path())];
     inputs.extend(project.config.cells.iter().map(|cell| Input::File(project.netlist_path(cell))));
-    inputs.extend([Input::Config("devices"), Input::Config("base"), Input::Ngspice]);
+    inputs.extend([Input::Config("devices"), Input::Config("spice"), Input::Ngspice]);
     inputs
 }
 
@@ -118,7 +118,7 @@ pub fn run(project: &Project, kit: &Kit, runner: &Runner) -> Result<Devices> {
     let clock = Clock::start();
     let stamp = project.stamp(&inputs(project))?;
     let settings = &project.config.devices;
-    let bench = Bench::new(kit, settings, project.config.base.leakage_gmin);
+    let bench = Bench::new(kit, settings, project.config.spice.gmin);
     let fingers = fingers(project)?;
 
     // legal lengths of every finger width, by type
@@ -572,13 +572,6 @@ const CHARGE_END: f64 = 200e-12;
 const CHARGE_STOP: f64 = 210e-12;
 const CHARGE_STEP: f64 = 0.1e-12;
 
-/// default options, or the leakage gmin read back
-#[derive(Clone, Copy, Debug, PartialEq)]
-enum Options {
-    Default,
-    Leakage,
-}
-
 /// The voltages of one polarity: the body and source rail, the gate when on, near threshold and off, and
 /// the other rail. Every deck has its ground at the body's rail, so a pfet's supply is at 0 V and its
 /// other rail at -VDD, because nodes near 0 V converge to vntol where nodes near 1.8 V converge only to
@@ -672,11 +665,8 @@ impl<'a> Bench<'a> {
         )
     }
 
-    fn render(&self, template: &str, fields: Vec<(&str, String)>, copies: &Copies, options: Options) -> Result<String> {
-        let options = deck::options(match options {
-            Options::Default => None,
-            Options::Leakage => Some(self.gmin),
-        });
+    fn render(&self, template: &str, fields: Vec<(&str, String)>, copies: &Copies) -> Result<String> {
+        let options = deck::options(self.gmin);
         let mut values = vec![
             ("kit", self.kit.spice_lines.join("\n")),
             ("temp", format!("{}", self.kit.header.nom_temperature)),
@@ -701,9 +691,16 @@ impl<'a> Bench<'a> {
         let render = |step: f64| {
             let mut fields = fields.clone();
             fields.extend([("step", seconds(step)), ("stop", seconds(stop)), ("max_step", seconds(step))]);
-            self.render(template, fields, &copies, Options::Default)
+            self.render(template, fields, &copies)
         };
-        Ok(Job { name, deck: render(step)?, retry: render(step / 4.0)?, measures: copies.names, copies: count })
+        Ok(Job {
+            name,
+            deck: render(step)?,
+            retry: render(step / 4.0)?,
+            measures: copies.names,
+            copies: count,
+            gmin: self.gmin,
+        })
     }
 
     /// an operating point deck; it has no time step, so the retry repeats it
@@ -712,15 +709,11 @@ impl<'a> Bench<'a> {
         template: &str,
         name: String,
         description: String,
-        mut copies: Copies,
+        copies: Copies,
         count: usize,
-        options: Options,
     ) -> Result<Job> {
-        if options != Options::Default {
-            copies.names.push(deck::GMIN.to_string());
-        }
-        let deck = self.render(template, vec![("device", description)], &copies, options)?;
-        Ok(Job { name, deck: deck.clone(), retry: deck, measures: copies.names, copies: count })
+        let deck = self.render(template, vec![("device", description)], &copies)?;
+        Ok(Job { name, deck: deck.clone(), retry: deck, measures: copies.names, copies: count, gmin: self.gmin })
     }
 
     fn load(&self) -> f64 {
@@ -790,7 +783,7 @@ impl<'a> Bench<'a> {
             }
         }
         let name = job_name("vt", finger, lengths);
-        self.operating_point(deck::DEVICE_VT, name, described(finger, lengths), copies, lengths.len(), Options::Default)
+        self.operating_point(deck::DEVICE_VT, name, described(finger, lengths), copies, lengths.len())
     }
 
     fn vt_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<(Vec<f64>, Vec<f64>)> {
@@ -902,18 +895,10 @@ impl<'a> Bench<'a> {
             }
         }
         let name = job_name("ioff", finger, lengths);
-        self.operating_point(
-            deck::DEVICE_IOFF,
-            name,
-            described(finger, lengths),
-            copies,
-            lengths.len(),
-            Options::Leakage,
-        )
+        self.operating_point(deck::DEVICE_IOFF, name, described(finger, lengths), copies, lengths.len())
     }
 
     fn ioff_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<OffCurrent>> {
-        deck::same_gmin(measures[deck::GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
         let sign = Bench::sign(finger.polarity);
         (0..count)
             .map(|copy| {
@@ -982,19 +967,10 @@ impl<'a> Bench<'a> {
             copies.current(&format!("a{upper_index}"), read);
         }
         let name = job_name("stack", finger, lengths);
-        self.operating_point(
-            deck::DEVICE_STACK,
-            name,
-            described(finger, lengths),
-            copies,
-            count * count,
-            Options::Leakage,
-        )
+        self.operating_point(deck::DEVICE_STACK, name, described(finger, lengths), copies, count * count)
     }
 
     fn stack_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<Vec<f64>>> {
-        deck::same_gmin(measures[deck::GMIN], self.gmin).with_context(|| format!("deck {deck}"))?;
-
         // the nfet's current leaves at its low source, the pfet's enters at its high one
         let sign = -Bench::sign(finger.polarity);
         let read = |name: String| -> Result<f64> {
@@ -1238,6 +1214,7 @@ pub(crate) mod tests {
     mod ngspice {
         use super::super::*;
         use crate::plumbing::testing;
+        use crate::stages::testing::{gmin_move, GMIN_MOVE};
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
@@ -1249,7 +1226,7 @@ pub(crate) mod tests {
 
         impl Fixture {
             fn bench(&self) -> Bench<'_> {
-                Bench::new(&self.kit, &self.project.config.devices, self.project.config.base.leakage_gmin)
+                Bench::new(&self.kit, &self.project.config.devices, self.project.config.spice.gmin)
             }
 
             fn runner(&self) -> Runner {
@@ -1330,9 +1307,9 @@ pub(crate) mod tests {
             let message = format!("{:#}", load(&changed.1).unwrap_err());
             assert!(message.contains("devices.r_load_ff = 20.0 where the configuration now gives 10.0"), "{message}");
             changed.1.config.devices.r_load_ff = 20.0;
-            changed.1.config.base.leakage_gmin = 1e-15;
+            changed.1.config.spice.gmin = 1e-15;
             let message = format!("{:#}", load(&changed.1).unwrap_err());
-            assert!(message.contains("base.leakage_gmin") && message.ends_with("run `vubias devices`"), "{message}");
+            assert!(message.contains("spice.gmin") && message.ends_with("run `vubias devices`"), "{message}");
         }
 
         #[test]
@@ -1429,7 +1406,7 @@ pub(crate) mod tests {
                  X1 d g s b sky130_fd_pr__{} w={} l={l} ad={} as={} pd={} ps={}\n\
                  Vd d 0 {drain}\nVg g 0 {gate}\nVs s 0 {source}\nVb b 0 {body}\n\
                  .control\nop\nprint -i(vd) -i(vg) -i(vs) -i(vb)\nlet id = -i(vd)\nlet ig = -i(vg)\n\
-                 let is = -i(vs)\nlet ib = -i(vb)\nprint id ig is ib\necho vubias-done\n.endc\n.end\n",
+                 let is = -i(vs)\nlet ib = -i(vb)\nprint id ig is ib\necho \"vubias_gmin = $gmin\"\necho vubias-done\n.endc\n.end\n",
                 fixture.kit.spice_lines.join("\n"),
                 finger.model,
                 finger.w,
@@ -1445,6 +1422,87 @@ pub(crate) mod tests {
                 retry: deck,
                 measures,
                 copies: 1,
+                gmin: 1e-18,
+            }
+        }
+
+        /// the largest move of any measure of the deck that `job` builds, over both types at their widest
+        /// finger, between the configured gmin and a hundredth of it
+        fn gmin_moves(fixture: &Fixture, job: impl Fn(&Bench, &Finger, &[f64]) -> Job, scale: Scale) -> (f64, String) {
+            let runner = fixture.runner();
+            let settings = &fixture.project.config.devices;
+            let vdd = fixture.kit.header.nom_voltage;
+            let mut worst = (0.0, String::new());
+            for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
+                let finger = fixture.finger(model, w);
+                let lengths = fixture.lengths(&finger);
+                let found = gmin_move(
+                    &runner,
+                    fixture.project.config.spice.gmin,
+                    |gmin| job(&Bench::new(&fixture.kit, settings, gmin), &finger, &lengths),
+                    |name, measures| scale.of(name, measures, vdd),
+                );
+                if found.0 >= worst.0 {
+                    worst = found;
+                }
+            }
+            worst
+        }
+
+        /// what a device deck's measure is taken against
+        #[derive(Clone, Copy)]
+        enum Scale {
+            /// its own size, or the supply for a voltage named v
+            Own,
+            /// the largest current of the four terminals of its copy, which the gate current is far below
+            Terminals,
+        }
+
+        impl Scale {
+            fn of(self, name: &str, measures: &Measures, vdd: f64) -> f64 {
+                match self {
+                    Scale::Own if name.starts_with('v') => vdd,
+                    Scale::Own => measures[name].abs(),
+                    Scale::Terminals => {
+                        let copy = name.trim_start_matches(|c: char| c.is_ascii_alphabetic());
+                        ["ld", "lg", "ls", "lb"]
+                            .iter()
+                            .map(|terminal| measures[&format!("{terminal}{copy}")].abs())
+                            .fold(0.0, f64::max)
+                    }
+                }
+            }
+        }
+
+        #[test]
+        fn every_device_deck_is_converged_in_gmin() {
+            let fixture = fixture();
+            let step = fixture.bench().r_step();
+            let cases: [(&str, Box<dyn Fn(&Bench, &Finger, &[f64]) -> Job>, Scale); 5] = [
+                ("r", Box::new(move |bench, finger, lengths| bench.r_job(finger, lengths, step).unwrap()), Scale::Own),
+                ("vt", Box::new(|bench, finger, lengths| bench.vt_job(finger, lengths).unwrap()), Scale::Own),
+                ("cg", Box::new(|bench, finger, lengths| bench.cg_job(finger, lengths).unwrap()), Scale::Own),
+                ("ioff", Box::new(|bench, finger, lengths| bench.ioff_job(finger, lengths).unwrap()), Scale::Terminals),
+                ("stack", Box::new(|bench, finger, lengths| bench.stack_job(finger, lengths).unwrap()), Scale::Own),
+            ];
+            for (deck, job, scale) in cases {
+                let (share, at) = gmin_moves(&fixture, job, scale);
+                assert!(share <= GMIN_MOVE, "{deck} deck: {at}");
+            }
+
+            // the junction deck holds every width of a type at once
+            let runner = fixture.runner();
+            let settings = &fixture.project.config.devices;
+            for model in ["nfet_01v8", "pfet_01v8_hvt"] {
+                let all = fingers(&fixture.project).unwrap();
+                let of_type: Vec<&Finger> = all.iter().filter(|finger| finger.model == model).collect();
+                let (share, at) = gmin_move(
+                    &runner,
+                    fixture.project.config.spice.gmin,
+                    |gmin| Bench::new(&fixture.kit, settings, gmin).cj_job(&of_type).unwrap(),
+                    |name, measures| measures[name].abs(),
+                );
+                assert!(share <= GMIN_MOVE, "cj deck: {at}");
             }
         }
 
@@ -1519,13 +1577,19 @@ pub(crate) mod tests {
                     "* vubias single stack\n{}\n.temp 25\n.option gmin=1e-18\n\n{}\n\
                      Vt t 0 {high}\nVz z 0 {low}\nVta ta 0 {high}\nVza za 0 {low}\n\
                      .control\nop\nlet stack = {stack_read}\nlet alone = {alone_read}\nprint stack alone\n\
-                     echo vubias-done\n.endc\n.end\n",
+                     echo \"vubias_gmin = $gmin\"\necho vubias-done\n.endc\n.end\n",
                     fixture.kit.spice_lines.join("\n"),
                     lines.join("\n")
                 );
                 let measures = vec!["stack".to_string(), "alone".to_string()];
-                let single =
-                    Job { name: format!("single_stack_{model}"), deck: deck.clone(), retry: deck, measures, copies: 1 };
+                let single = Job {
+                    name: format!("single_stack_{model}"),
+                    deck: deck.clone(),
+                    retry: deck,
+                    measures,
+                    copies: 1,
+                    gmin: 1e-18,
+                };
                 let measured = fixture.run(&single);
                 let hand = measured["stack"] / measured["alone"];
                 let table = stack[upper][lower];
