@@ -89,6 +89,17 @@ of ngspice workers, which is the core count when it is left out. Without
 used, so a change to that file takes effect after a rebuild.
 ``config/ci.toml`` is the CI sample.
 
+One vubias process at a time works on a build folder. Every command takes
+an flock(2) lock on ``build/vubias.lock`` before its stage starts and holds
+it until the process ends, and it writes its process id and command line
+into that file. A second command on the same folder stops with an error
+that names the running one, for example ``build/ is in use by vubias
+process 1234 (vubias --config config/ci.toml devices); one process runs per
+build folder``. The kernel releases the lock when the holder ends, however
+it ends, so a file left by a killed process does not block the next run.
+Two processes on one folder would run decks of the same names in the same
+run folders and could cache each other's measures.
+
 The extract, logic and base stages refuse a cell that the configuration does
 not name. ``vubias run`` reads the kit, then for each cell extracts it when
 ``tests/cases/CELL.spice`` is missing, or else runs the re-extraction check,
@@ -823,7 +834,11 @@ are returned at each place. Each worker has its own run folder,
 so that each ngspice uses one core. A deck is written there as ``NAME.sp``
 and run as ``ngspice -b NAME.sp`` with its output in ``NAME.log``. In the
 name, any character other than a letter, a digit, ``.``, ``-`` or ``_``
-becomes ``_``. ngspice missing from PATH stops the stage. Each ngspice is
+becomes ``_``. A name longer than 64 characters, such as that of a device
+deck that lists every length of a fine step, is cut to 64 and followed by
+``-`` and the first 16 hex digits of the SHA-256 of the whole job name, so
+every file name stays under the 255-byte limit and names that differ past
+the cut still differ. ngspice missing from PATH stops the stage. Each ngspice is
 started with the Linux parent-death signal set to SIGKILL, so its simulation
 ends with the vubias that started it, whether that ends by an error, a panic
 or a kill by its process id alone. Magic and netgen are started the same
@@ -836,6 +851,12 @@ case:
 
 - The log must hold the ``vubias-done`` line, or else it counts as
   truncated.
+- The deck is written with ``echo vubias-key KEY`` just before its
+  ``echo vubias-done`` line, where KEY is its cache key. A log that holds
+  ``vubias-done`` must hold exactly one ``vubias-key`` line, with that key.
+  A log of another key shows that the deck or its log was written over, and
+  it fails the deck. A deck without the ``echo vubias-done`` line fails
+  before ngspice is started.
 - A message of no convergence fails the deck: a singular matrix, a time
   step too small, failed gmin or source stepping, an aborted analysis, a
   failed solution, an iteration limit reached, too many iterations without
@@ -860,7 +881,7 @@ more as ``NAME-retry.sp`` from its retry text, and a second failure stops
 the stage with both deck paths and both errors.
 
 Measures are cached in ``build/cache/KEY.json``. The key is the SHA-256 of
-the deck text, the version line of ``ngspice -v`` with the path and digest
+the deck text without its key line, the version line of ``ngspice -v`` with the path and digest
 of the program, the text of the run folders' ``.spiceinit``, and the path
 and contents of every file that ngspice reads for the deck. Those files are
 found by following every ``.include`` line and every ``.lib FILE SECTION``

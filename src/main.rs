@@ -61,6 +61,7 @@ enum Stage {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     let project = Project::here(config::Config::read(cli.config.as_deref())?)?;
+    let _lock = project.lock()?;
     let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     match cli.stage {
         Stage::Kit => kit::run(&project).map(|_| ()),

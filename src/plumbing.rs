@@ -1,4 +1,7 @@
 use std::collections::BTreeMap;
+use std::fs::{File, OpenOptions};
+use std::io::{ErrorKind, Read, Write};
+use std::os::fd::AsRawFd;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicU64, Ordering};
@@ -12,6 +15,9 @@ use crate::spice::include::{digest, Walker};
 
 /// the specification's locked part, copied from the lock
 pub const LIMITS_FILE: &str = "signoff/vubias.limits.toml";
+
+/// the file in build/ whose lock a vubias process holds, with its process id and command line
+const LOCK_FILE: &str = "vubias.lock";
 
 /// the figures of the specification's [limits] that the stages use
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -56,6 +62,11 @@ impl Limits {
             other => bail!("{other} is not a limit that vubias reads"),
         })
     }
+}
+
+/// the lock on build/, released when dropped or when the process ends
+pub struct BuildLock {
+    _file: File,
 }
 
 /// one thing a stage result is made from
@@ -177,6 +188,48 @@ impl Project {
             bail!("{cell} is not a cell of configuration {}", self.config.name);
         }
         Ok(())
+    }
+
+    /// Takes build/ for this process until it ends, or names the vubias process that holds it. The kernel
+    /// releases the lock when the process ends by any means, so a lock file left by a killed process does not
+    /// block. The file is never removed, because a process could then lock a new file while another still
+    /// holds the removed one.
+    pub fn lock(&self) -> Result<BuildLock> {
+        let build = self.build();
+        std::fs::create_dir_all(&build).with_context(|| format!("creating {}", self.shown(&build)))?;
+        let path = build.join(LOCK_FILE);
+        let shown = self.shown(&path);
+        let mut file = OpenOptions::new()
+            .read(true)
+            .write(true)
+            .create(true)
+            .truncate(false)
+            .open(&path)
+            .with_context(|| format!("opening {shown}"))?;
+
+        // SAFETY: flock only reads the descriptor, which the file keeps open
+        if unsafe { libc::flock(file.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
+            let error = std::io::Error::last_os_error();
+            if error.kind() != ErrorKind::WouldBlock {
+                return Err(error).with_context(|| format!("locking {shown}"));
+            }
+            let mut holder = String::new();
+            let _ = file.read_to_string(&mut holder);
+            let holder = match holder.trim().split_once(' ') {
+                Some((pid, command)) => format!("vubias process {pid} ({command})"),
+                None => "another vubias process".to_string(),
+            };
+            bail!("{}/ is in use by {holder}; one process runs per build folder", self.shown(&build));
+        }
+
+        let mut arguments = std::env::args_os().map(|argument| argument.to_string_lossy().to_string());
+        let program = arguments.next().unwrap_or_default();
+        let program =
+            Path::new(&program).file_name().map_or(program.clone(), |name| name.to_string_lossy().to_string());
+        let command: Vec<String> = std::iter::once(program).chain(arguments).collect();
+        file.set_len(0).with_context(|| format!("writing {shown}"))?;
+        writeln!(file, "{} {}", std::process::id(), command.join(" ")).with_context(|| format!("writing {shown}"))?;
+        Ok(BuildLock { _file: file })
     }
 
     /// the commit, -dirty where tracked files differ from it, and the configuration name
@@ -482,6 +535,32 @@ mod tests {
         let bad: BTreeMap<(u8, u8), f64> = BTreeMap::from([((1, 2), 1.0)]);
         assert!(project.write_result(&path, Inputs::default(), &bad).is_err());
         assert_eq!(std::fs::read(&path).unwrap(), before);
+    }
+
+    #[test]
+    fn a_second_lock_on_build_is_refused_until_the_first_is_dropped() {
+        let (_folder, project) = project(&["sky130_fd_sc_hd__nand2_1"]);
+        let path = project.build().join(LOCK_FILE);
+
+        // a line left by a process that was killed
+        std::fs::create_dir_all(project.build()).unwrap();
+        std::fs::write(&path, "4194305 vubias devices\n").unwrap();
+        let first = project.lock().unwrap();
+        let line = std::fs::read_to_string(&path).unwrap();
+        assert!(line.starts_with(&format!("{} ", std::process::id())) && line.ends_with('\n'), "{line}");
+
+        let message = project.lock().err().unwrap().to_string();
+        let expected = format!("build/ is in use by vubias process {} (", std::process::id());
+        assert!(message.starts_with(&expected), "{message}");
+        assert!(message.ends_with("); one process runs per build folder"), "{message}");
+
+        // a holder that has not yet written its line
+        std::fs::write(&path, "").unwrap();
+        let message = project.lock().err().unwrap().to_string();
+        assert_eq!(message, "build/ is in use by another vubias process; one process runs per build folder");
+
+        drop(first);
+        project.lock().unwrap();
     }
 
     #[test]

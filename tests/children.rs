@@ -1,6 +1,6 @@
 use std::fs;
 use std::path::Path;
-use std::process::{Command, Stdio};
+use std::process::{Child, Command, Stdio};
 use std::thread::sleep;
 use std::time::Duration;
 
@@ -58,18 +58,15 @@ fn project() -> tempfile::TempDir {
     folder
 }
 
-#[test]
-fn no_ngspice_outlives_a_killed_run() {
-    let folder = project();
-    let root = folder.path();
-
-    // base with two workers on the stand-in
+/// `vubias --jobs 2 base CELL` on the stand-in ngspice, once both workers have started theirs, with the
+/// process ids of the two stand-ins
+fn waiting_base(root: &Path) -> (Child, Vec<String>) {
     let bin = root.join("bin");
     fs::create_dir_all(&bin).unwrap();
     let pids = root.join("pids");
     fake_ngspice(&bin, &pids);
     let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default());
-    let mut run = vubias(root, &["--jobs", "2", "base", CELL])
+    let run = vubias(root, &["--jobs", "2", "base", CELL])
         .env("PATH", path)
         .stdout(Stdio::null())
         .stderr(Stdio::null())
@@ -85,11 +82,12 @@ fn no_ngspice_outlives_a_killed_run() {
     }
     assert_eq!(started.len(), 2, "the stand-in ngspice was not started twice");
     assert!(started.iter().all(|pid| !ended(pid)));
+    (run, started)
+}
 
-    // killed by its process id alone, as a batch system or a user would
-    Command::new("kill").arg(run.id().to_string()).status().unwrap();
-    run.wait().unwrap();
-    for pid in &started {
+/// waits for every stand-in to end, and kills those left before failing
+fn all_ended(started: &[String]) {
+    for pid in started {
         let mut gone = false;
         for _ in 0..100 {
             gone = ended(pid);
@@ -99,10 +97,49 @@ fn no_ngspice_outlives_a_killed_run() {
             sleep(Duration::from_millis(50));
         }
         if !gone {
-            Command::new("kill").arg("-9").args(&started).status().unwrap();
+            Command::new("kill").arg("-9").args(started).status().unwrap();
             panic!("ngspice {pid} outlived the vubias run that started it");
         }
     }
+}
+
+#[test]
+fn no_ngspice_outlives_a_killed_run() {
+    let folder = project();
+    let root = folder.path();
+    let (mut run, started) = waiting_base(root);
+
+    // killed by its process id alone, as a batch system or a user would
+    Command::new("kill").arg(run.id().to_string()).status().unwrap();
+    run.wait().unwrap();
+    all_ended(&started);
+}
+
+#[test]
+fn a_second_process_on_one_build_folder_is_refused_until_the_first_dies() {
+    let folder = project();
+    let root = folder.path();
+    let (mut run, started) = waiting_base(root);
+
+    for stage in [&["logic", CELL][..], &["--jobs", "2", "base", CELL][..]] {
+        let output = vubias(root, stage).output().unwrap();
+        let message = String::from_utf8_lossy(&output.stderr);
+        let expected = format!("build/ is in use by vubias process {} (vubias --config ", run.id());
+        let refused = !output.status.success() && message.contains(&expected);
+        if !refused {
+            Command::new("kill").arg("-9").arg(run.id().to_string()).args(&started).status().unwrap();
+            run.wait().unwrap();
+            panic!("{stage:?} ran beside vubias {}: {message}", run.id());
+        }
+        assert!(message.contains(&format!("--jobs 2 base {CELL}); one process runs per build folder")), "{message}");
+    }
+
+    // the lock file is left behind, and the kernel releases the lock
+    Command::new("kill").arg("-9").arg(run.id().to_string()).status().unwrap();
+    run.wait().unwrap();
+    all_ended(&started);
+    let output = vubias(root, &["logic", CELL]).output().unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
 }
 
 #[test]

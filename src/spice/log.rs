@@ -1,19 +1,39 @@
 use std::collections::BTreeMap;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use super::Measures;
 
 /// the last line of every deck's control section; a log without it is truncated
 pub const DONE: &str = "vubias-done";
 
+/// the word before the cache key that the runner echoes just ahead of the done line
+pub const KEY: &str = "vubias-key";
+
 /// measure problems named in a message before the rest are counted
 const MEASURES_LISTED: usize = 3;
 
-/// reads every expected measure from an ngspice log, failing on any error, warning or convergence message
-pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
+/// the deck as written to its run folder, with an echo of its cache key just before the done line
+pub fn keyed(deck: &str, key: &str) -> Result<String> {
+    let done = format!("echo {DONE}");
+    let mut start = 0;
+    let mut place = None;
+    for line in deck.split_inclusive('\n') {
+        if line.trim() == done {
+            place = Some(start);
+        }
+        start += line.len();
+    }
+    let place = place.with_context(|| format!("the deck has no `{done}` line"))?;
+    Ok(format!("{}echo {KEY} {key}\n{}", &deck[..place], &deck[place..]))
+}
+
+/// reads every expected measure from an ngspice log of the deck with cache key `key`, failing on a log of
+/// another key and on any error, warning or convergence message
+pub fn parse(log: &str, key: &str, expected: &[String]) -> Result<Measures> {
     let mut problems = Vec::new();
     let mut done = false;
+    let mut keys = Vec::new();
     let mut failures: BTreeMap<String, String> = BTreeMap::new();
     let mut values: BTreeMap<String, Vec<&str>> = BTreeMap::new();
 
@@ -22,6 +42,8 @@ pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
         let text = line.trim();
         if text == DONE {
             done = true;
+        } else if let Some(found) = text.strip_prefix(KEY).filter(|rest| rest.starts_with(char::is_whitespace)) {
+            keys.push(found.trim());
         } else if let Some(kind) = convergence(text) {
             problems.push(format!("{kind} (\"{text}\")"));
         } else if let Some((name, problem)) = failed_measure(text) {
@@ -37,6 +59,15 @@ pub fn parse(log: &str, expected: &[String]) -> Result<Measures> {
     }
     if !done {
         problems.insert(0, format!("log is truncated (no {DONE} line)"));
+    }
+
+    // another process may have written over the deck or its log
+    match keys.as_slice() {
+        [found] if *found == key => {}
+        [] if !done => {}
+        [] => problems.insert(0, format!("log holds no {KEY} line")),
+        [found] => problems.insert(0, format!("log is of another deck ({KEY} {found} where {key} was written)")),
+        found => problems.insert(0, format!("log holds {} {KEY} lines ({})", found.len(), found.join(", "))),
     }
 
     // expected measures
@@ -203,9 +234,12 @@ d1                  =  7.354337e-12 targ=  1.012354e-09 trig=  1.005000e-09
 avg1                =  -5.999891e-06 from=  0.000000e+00 to=  3.000000e-09
 
 x = 1.500000e-03
+vubias-key 5f3a9c
 vubias-done
 Note: Simulation executed from .control section 
 ";
+
+    const KEY: &str = "5f3a9c";
 
     const SINGULAR: &str = "Warning: singular matrix:  check node y";
     const TIMESTEP: &str =
@@ -230,7 +264,7 @@ Note: Simulation executed from .control section
     }
 
     fn error(log: &str, expected: &[&str]) -> String {
-        format!("{:#}", parse(log, &names(expected)).unwrap_err())
+        format!("{:#}", parse(log, KEY, &names(expected)).unwrap_err())
     }
 
     fn with_line(line: &str) -> String {
@@ -239,7 +273,7 @@ Note: Simulation executed from .control section
 
     #[test]
     fn good_log() {
-        let measures = parse(GOOD, &names(&["d1", "avg1", "x"])).unwrap();
+        let measures = parse(GOOD, KEY, &names(&["d1", "avg1", "x"])).unwrap();
         assert_eq!(measures["d1"], 7.354337e-12);
         assert_eq!(measures["avg1"], -5.999891e-06);
         assert_eq!(measures["x"], 1.5e-3);
@@ -248,7 +282,7 @@ Note: Simulation executed from .control section
 
     #[test]
     fn upper_case_name_matches() {
-        let measures = parse(GOOD, &names(&["D1"])).unwrap();
+        let measures = parse(GOOD, KEY, &names(&["D1"])).unwrap();
         assert_eq!(measures["D1"], 7.354337e-12);
     }
 
@@ -331,6 +365,36 @@ Note: Simulation executed from .control section
     }
 
     #[test]
+    fn a_log_of_another_key_fails() {
+        let log = GOOD.replace("vubias-key 5f3a9c", "vubias-key 5f3a9d");
+        assert_eq!(error(&log, &["d1"]), "log is of another deck (vubias-key 5f3a9d where 5f3a9c was written)");
+        let log = GOOD.replace("vubias-key 5f3a9c", "vubias-key 5f3a9c0");
+        assert!(error(&log, &["d1"]).starts_with("log is of another deck"));
+    }
+
+    #[test]
+    fn a_log_without_its_key_or_with_two_fails() {
+        let log = GOOD.replace("vubias-key 5f3a9c\n", "");
+        assert_eq!(error(&log, &["d1"]), "log holds no vubias-key line");
+        let log = GOOD.replace("vubias-key 5f3a9c", "vubias-key");
+        assert_eq!(error(&log, &["d1"]), "log holds no vubias-key line");
+        let log = GOOD.replace("vubias-key 5f3a9c", "vubias-key 5f3a9c\nvubias-key 7e0b11");
+        assert_eq!(error(&log, &["d1"]), "log holds 2 vubias-key lines (5f3a9c, 7e0b11)");
+        let log = GOOD.replace("vubias-key 5f3a9c", "vubias-key 5f3a9c\nvubias-key 5f3a9c");
+        assert_eq!(error(&log, &["d1"]), "log holds 2 vubias-key lines (5f3a9c, 5f3a9c)");
+    }
+
+    #[test]
+    fn the_key_is_echoed_just_before_the_done_line() {
+        let deck = "title\n.control\nop\necho vubias-done failed\n  echo vubias-done\n.endc\n.end\n";
+        let expected =
+            "title\n.control\nop\necho vubias-done failed\necho vubias-key 5f3a9c\n  echo vubias-done\n.endc\n.end\n";
+        assert_eq!(keyed(deck, KEY).unwrap(), expected);
+        let message = format!("{:#}", keyed("title\n.control\nop\necho vubias-done failed\n.endc\n", KEY).unwrap_err());
+        assert_eq!(message, "the deck has no `echo vubias-done` line");
+    }
+
+    #[test]
     fn done_inside_a_line_is_not_done() {
         let log = GOOD.replace("vubias-done", "echo vubias-done failed");
         assert!(error(&log, &["d1"]).starts_with("log is truncated"));
@@ -374,7 +438,7 @@ Note: Simulation executed from .control section
     fn completed_stepping_passes() {
         let log =
             with_line("Note: Starting true gmin stepping\nTrue gmin stepping completed\nSource stepping completed");
-        assert!(parse(&log, &names(&["d1"])).is_ok());
+        assert!(parse(&log, KEY, &names(&["d1"])).is_ok());
     }
 
     #[test]
@@ -431,7 +495,7 @@ Note: Simulation executed from .control section
     fn a_deck_stopped_early_names_its_cause_and_counts_the_measures() {
         let log = format!("{NESTED_INCLUDE}\n    While reading ./sub.spice\n{FATAL}\n");
         let expected: Vec<String> = (0..280).map(|copy| format!("a{copy}")).collect();
-        let message = format!("{:#}", parse(&log, &expected).unwrap_err());
+        let message = format!("{:#}", parse(&log, KEY, &expected).unwrap_err());
         assert!(
             message.starts_with(
                 "log is truncated (no vubias-done line); ngspice could not find the include file nokit_nested.spice"
@@ -483,7 +547,7 @@ Note: Simulation executed from .control section
 
     #[test]
     fn good_log_has_no_fault() {
-        assert!(parse(GOOD, &[]).is_ok());
+        assert!(parse(GOOD, KEY, &[]).is_ok());
     }
 
     #[test]
@@ -491,7 +555,7 @@ Note: Simulation executed from .control section
         let log = GOOD
             .replace("out                                          0", "error                                        0")
             .replace("x = 1.500000e-03", "error = 1.500000e-03\nerror_rate = 2\nwarnings = 3");
-        let measures = parse(&log, &names(&["d1", "error", "error_rate", "warnings"])).unwrap();
+        let measures = parse(&log, KEY, &names(&["d1", "error", "error_rate", "warnings"])).unwrap();
         assert_eq!(measures["error"], 1.5e-3);
         assert_eq!(measures["error_rate"], 2.0);
     }
@@ -499,7 +563,7 @@ Note: Simulation executed from .control section
     #[test]
     fn progress_line_with_carriage_returns() {
         let log = GOOD.replace("d1  ", " Reference value :  4.21136e-14\r Reference value :  8.50346e-14\rd1  ");
-        let measures = parse(&log, &names(&["d1"])).unwrap();
+        let measures = parse(&log, KEY, &names(&["d1"])).unwrap();
         assert_eq!(measures["d1"], 7.354337e-12);
     }
 }

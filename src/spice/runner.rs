@@ -13,8 +13,9 @@ use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 
 use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
 
-use super::cache::Cache;
+use super::cache::{hex, Cache};
 use super::{log, Job, Measures};
 
 const PROGRAM: &str = "ngspice";
@@ -135,19 +136,19 @@ impl Runner {
 
         let stem = file_name(&job.name);
         let started = Instant::now();
-        let outcome = self.attempts(folder, &stem, job);
+        let outcome = self.attempts(folder, &stem, &key, job);
         tally.micros.fetch_add(started.elapsed().as_micros() as u64, Ordering::Relaxed);
         let measures = outcome?;
         self.cache.store(&key, &measures)?;
         Ok(measures)
     }
 
-    fn attempts(&self, folder: &Path, stem: &str, job: &Job) -> Result<Measures> {
-        let measures = match simulate(folder, stem, &job.deck, &job.measures)? {
+    fn attempts(&self, folder: &Path, stem: &str, key: &str, job: &Job) -> Result<Measures> {
+        let measures = match simulate(folder, stem, key, &job.deck, &job.measures)? {
             Ok(measures) => measures,
             Err(first) => {
                 let retry = format!("{stem}-retry");
-                match simulate(folder, &retry, &job.retry, &job.measures)? {
+                match simulate(folder, &retry, key, &job.retry, &job.measures)? {
                     Ok(measures) => measures,
                     Err(second) => bail!(
                         "deck {} failed: {second:#} (first try {}: {first:#})",
@@ -161,11 +162,16 @@ impl Runner {
     }
 }
 
-/// the outer error means ngspice could not be run at all; the inner one is a failed deck
-fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Result<Result<Measures>> {
+/// the outer error means ngspice could not be run at all; the inner one is a failed deck. The deck is
+/// written with its cache key echoed, and the log must give that key back.
+fn simulate(folder: &Path, stem: &str, key: &str, deck: &str, expected: &[String]) -> Result<Result<Measures>> {
     let deck_path = folder.join(format!("{stem}.sp"));
     let log_path = folder.join(format!("{stem}.log"));
-    fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
+    let text = match log::keyed(deck, key) {
+        Ok(text) => text,
+        Err(error) => return Ok(Err(error)),
+    };
+    fs::write(&deck_path, text).with_context(|| format!("cannot write {}", deck_path.display()))?;
     let log_file = File::create(&log_path).with_context(|| format!("cannot create {}", log_path.display()))?;
 
     let mut command = Command::new(PROGRAM);
@@ -187,7 +193,7 @@ fn simulate(folder: &Path, stem: &str, deck: &str, expected: &[String]) -> Resul
     let status = stopped_with_parent(&mut command).status().map_err(|error| spawn_error(PROGRAM, error))?;
 
     let text = fs::read(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
-    let parsed = log::parse(&String::from_utf8_lossy(&text), expected);
+    let parsed = log::parse(&String::from_utf8_lossy(&text), key, expected);
     Ok(match (status.code(), parsed) {
         (Some(0), parsed) => parsed,
         (Some(code), Ok(_)) => Err(anyhow!("ngspice exited with status {code}")),
@@ -253,8 +259,12 @@ fn spawn_error(program: &str, error: std::io::Error) -> anyhow::Error {
     }
 }
 
-/// letters, digits, '.', '-' and '_' of the job name, anything else as '_'
-fn file_name(name: &str) -> String {
+/// characters of a file stem kept from a longer job name, ahead of the digest of the whole name
+const STEM_PREFIX: usize = 64;
+
+/// letters, digits, '.', '-' and '_' of the job name, anything else as '_'; a longer name is cut and
+/// followed by a digest of the whole name, since a sweep's lengths can pass the 255-byte file name limit
+pub(crate) fn file_name(name: &str) -> String {
     let mut stem: String = name
         .chars()
         .map(|character| match character {
@@ -265,6 +275,10 @@ fn file_name(name: &str) -> String {
     // a leading dot would hide the file or climb out of the run folder
     if stem.is_empty() || stem.starts_with('.') {
         stem.insert(0, '_');
+    }
+    if stem.len() > STEM_PREFIX {
+        let digest = hex(&Sha256::digest(name.as_bytes()));
+        stem = format!("{}-{}", &stem[..STEM_PREFIX], &digest[..16]);
     }
     stem
 }
@@ -309,6 +323,67 @@ mod tests {
         assert_eq!(file_name("nand2_1 A->Y rise/0.05"), "nand2_1_A-_Y_rise_0.05");
         assert_eq!(file_name("../x"), "_.._x");
         assert_eq!(file_name(""), "_");
+    }
+
+    #[test]
+    fn a_long_name_is_cut_and_keeps_a_digest_of_the_whole() {
+        let limit = "x".repeat(STEM_PREFIX);
+        assert_eq!(file_name(&limit), limit);
+        let past = "x".repeat(STEM_PREFIX + 1);
+        let stem = file_name(&past);
+        assert!(stem.starts_with(&format!("{limit}-")) && stem.len() == STEM_PREFIX + 17, "{stem}");
+
+        // names that differ only past the cut, or only in a character the stem replaces
+        let lengths: Vec<String> = (0..60).map(|step| format!("{:.4}", 0.15 + step as f64 * 7e-4)).collect();
+        let name = format!("devices_r_nfet_01v8_w0.65_l{}", lengths.join("_"));
+        assert!(name.len() > 255);
+        let stems = [&name, &format!("{name}1"), &format!("{name}/"), &format!("{name}_")].map(|name| file_name(name));
+        for (place, stem) in stems.iter().enumerate() {
+            assert!(format!("{stem}-retry.log").len() <= 255, "{stem}");
+            assert!(stem.starts_with("devices_r_nfet_01v8_w0.65_l0.1500_"), "{stem}");
+            assert!(stems[place + 1..].iter().all(|other| other != stem), "{stems:?}");
+        }
+    }
+
+    #[test]
+    fn a_job_of_a_long_name_runs() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let name = format!("rc {}", "x".repeat(397));
+        let results = runner.run(&[rc_job(&name, "1k")], "long", &Tally::default()).unwrap();
+        assert!(results[0]["d1"] > 0.0);
+        assert!(build.path().join("runs/w0").join(format!("{}.log", file_name(&name))).exists());
+    }
+
+    #[test]
+    fn the_log_carries_the_key_of_its_deck() {
+        let build = tempfile::tempdir().unwrap();
+        let runner = Runner::new(build.path(), 1).unwrap();
+        let job = rc_job("rc", "1k");
+        let results = runner.run(std::slice::from_ref(&job), "key", &Tally::default()).unwrap();
+
+        // the key is taken over the deck as given, without its key line
+        let folder = build.path().join("runs/w0");
+        let key = runner.cache.key(&job.deck, &folder).unwrap();
+        let log = fs::read_to_string(folder.join("rc.log")).unwrap();
+        assert!(log.lines().any(|line| line.trim() == format!("vubias-key {key}")), "{log}");
+        let deck = fs::read_to_string(folder.join("rc.sp")).unwrap();
+        assert_eq!(deck, job.deck.replace("echo vubias-done", &format!("echo vubias-key {key}\necho vubias-done")));
+        assert_eq!(runner.cache.load(&key, &job.measures).unwrap(), Some(results[0].clone()));
+        assert_eq!(entries(build.path()).len(), 1);
+    }
+
+    #[test]
+    fn a_log_of_another_key_fails_and_is_not_cached() {
+        let deck =
+            rc_deck("rc delay", "1k", "1p").replace("echo vubias-done", "echo vubias-key 0123\necho vubias-done");
+        fails_with(&deck, "log holds 2 vubias-key lines (0123, ");
+    }
+
+    #[test]
+    fn a_deck_without_its_done_line_fails() {
+        let deck = rc_deck("rc delay", "1k", "1p").replace("echo vubias-done\n", "");
+        fails_with(&deck, "the deck has no `echo vubias-done` line");
     }
 
     #[test]

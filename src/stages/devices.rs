@@ -1293,6 +1293,32 @@ pub(crate) mod tests {
         }
 
         #[test]
+        fn deck_file_names_stay_short_at_fine_steps() {
+            let mut fixture = fixture();
+            for step_nm in [0.7, 0.5] {
+                fixture.project.config.devices.step_nm = step_nm;
+                let bench = fixture.bench();
+                let mut longest = 0;
+                for finger in fingers(&fixture.project).unwrap() {
+                    let lengths = fixture.lengths(&finger);
+                    let jobs = [
+                        bench.r_job(&finger, &lengths, bench.r_step()).unwrap(),
+                        bench.vt_job(&finger, &lengths).unwrap(),
+                        bench.cg_job(&finger, &lengths).unwrap(),
+                        bench.ioff_job(&finger, &lengths).unwrap(),
+                        bench.stack_job(&finger, &lengths).unwrap(),
+                    ];
+                    for job in jobs {
+                        longest = longest.max(job.name.len());
+                        let stem = crate::spice::runner::file_name(&job.name);
+                        assert!(format!("{stem}-retry.log").len() <= 255, "{stem}");
+                    }
+                }
+                assert!(longest > 255, "{step_nm} nm gives names of {longest} bytes at most");
+            }
+        }
+
+        #[test]
         fn a_device_type_outside_the_kit_bins_fails_and_writes_nothing() {
             let fixture = fixture();
             let mut project = testing::project(&[CELL]);
