@@ -1086,18 +1086,24 @@ the decks served from the cache, and the seconds that ngspice processes
 ran, one core each. A deck served from the cache adds no time. Every stage
 writes what it took to ``build/cost/STAGE.json``, or to
 ``build/cost/STAGE-CELL.json`` for the stages run per cell (extract, logic,
-base and calibrate). A record holds those counts, the configuration name, the start
-as Unix time, the wall seconds and the number of workers. Records are not
-stage results, so a rerun from the cache changes no input of a later stage.
+base and calibrate). A record holds those counts, the configuration name, the
+run, the start as Unix time, the wall seconds and the number of workers. The
+run is the vubias process that wrote the record, given by the nanosecond it
+started and its pid, so ``vubias run`` makes one run and each stage command
+its own. A record replaces the last one of its stage and cell, and files of
+an earlier run stay where a later run did not reach. Records are not stage
+results, so a rerun from the cache changes no input of a later stage.
 
 ``vubias report`` writes ``reports/RUN/cost.md`` from the records of the
-configuration. It has one row per stage, in the order kit, extract, logic,
-devices, base, calibrate, liberty, with the decks, copies, cache hits and ngspice core-minutes
-summed over the configured cells, the wall seconds from the first start to
-the last end of the stage's records, and the most workers. A second table
-gives the base stage by cell. A stage or cell without a record of the
-configuration is shown as not recorded and named below the table, and a
-record that does not parse stops the report with its path.
+newest run of the configuration, the one that started last, and names that
+run and its start in UTC. Records of earlier runs are counted but never
+summed. It has one row per stage, in the order kit, extract, logic, devices,
+base, calibrate, liberty, with the decks, copies, cache hits and ngspice
+core-minutes summed over the configured cells, the wall seconds from the
+first start to the last end of the stage's records, the most workers, and
+the cells that have no record in the run. Two more tables give the base and
+calibrate stages by cell. A record that does not parse, or that lacks a
+field such as the run of an older vubias, stops the report with its path.
 
 When stderr is not a terminal, as in CI, every stage that runs a deck
 prints one line as it ends (one per cell for base and calibrate), with the
@@ -1132,6 +1138,14 @@ Device and dominance reports
        supply current at VDD in fA
 
 Sets are compared as sets, in any order.
+
+``build/devices.json`` records the ``devices`` section of the configuration,
+VDD and the gmin of the off-current and stack decks that its tables were
+measured with, and ``build/surrogate/CELL.json`` records the grid step,
+``calibrate.dominant_pct`` and VDD of its response tables. The reports take
+these figures from the results. ``dominant.md`` and ``sensitivity.md`` give
+them once for all cells, so response tables that differ in one of them stop
+the report with both cells named.
 
 Source layout
 -------------

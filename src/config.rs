@@ -47,7 +47,7 @@ pub struct BaseConfig {
     pub max_step_ps: f64,
 }
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DevicesConfig {
     /// length grid of the device tables and the response tables; legal lengths are the drawn length plus
@@ -136,7 +136,7 @@ impl Range {
 }
 
 /// plain decimals, with exponent form for very small or large magnitudes
-fn show(value: f64) -> String {
+pub fn show(value: f64) -> String {
     let magnitude = value.abs();
     if value.is_finite() && value != 0.0 && !(1e-3..1e16).contains(&magnitude) {
         format!("{value:e}")

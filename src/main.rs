@@ -60,6 +60,8 @@ enum Stage {
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
+    // fixed here, so that the run starts with the process
+    cost::Run::this();
     let project = Project::here(config::Config::read(cli.config.as_deref())?)?;
     let jobs = cli.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
     match cli.stage {

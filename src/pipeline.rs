@@ -1,5 +1,6 @@
 use anyhow::{bail, Context, Result};
 
+use crate::cost::{self, Run};
 use crate::plumbing::Project;
 use crate::spice::runner::Runner;
 use crate::stages::{base, calibrate, devices, extract, kit, liberty, logic, report};
@@ -23,7 +24,6 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let devices = devices::run(project, &kit, &runner)?;
 
     // base tables and then response tables, every cell at once on one pool
-    let phase = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_secs_f64();
     let results: Vec<Result<(base::Base, calibrate::Surrogate)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
@@ -40,14 +40,14 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
             .collect();
         handles.into_iter().map(|handle| handle.join().expect("cell thread")).collect()
     });
-    let records = crate::cost::read_all(project)?;
+    let records = cost::read_all(project)?;
     for stage in ["base", "calibrate"] {
-        let phase_records: Vec<_> =
-            records.iter().filter(|record| record.stage == stage && record.started >= phase).collect();
-        let summary = crate::cost::Summary::of(&phase_records);
+        let this_run: Vec<_> =
+            records.iter().filter(|record| record.stage == stage && record.run == Run::this()).collect();
+        let summary = cost::Summary::of(&this_run);
         eprintln!(
             "{stage}: {} cells in {:.0} s wall, {:.1} ngspice core-minutes on {} workers",
-            phase_records.len(),
+            this_run.len(),
             summary.wall_seconds,
             summary.ngspice.core_seconds / 60.0,
             runner.workers()

@@ -53,6 +53,10 @@ impl StateMoves {
 pub struct Surrogate {
     pub cell: String,
     pub step_nm: f64,
+    /// share of a state's leakage over which a device's move makes it dominant, in percent
+    pub dominant_pct: f64,
+    /// supply of the response decks and of the estimate in V
+    pub vdd: f64,
     pub responses: Vec<Response>,
     pub states: Vec<StateMoves>,
     /// the device-level estimate of every state beside the base stage's ngspice leakage
@@ -308,8 +312,15 @@ pub fn run(
     let states = states(logic, base, &responses, project.config.calibrate.dominant_pct)?;
     let spread = drawn_spread(&responses)?;
     let estimates = estimates(logic, netlist, base, devices, kit.header.nom_voltage)?;
-    let surrogate =
-        Surrogate { cell: cell.clone(), step_nm: project.config.devices.step_nm, responses, states, estimates };
+    let surrogate = Surrogate {
+        cell: cell.clone(),
+        step_nm: project.config.devices.step_nm,
+        dominant_pct: project.config.calibrate.dominant_pct,
+        vdd: kit.header.nom_voltage,
+        responses,
+        states,
+        estimates,
+    };
     project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
     cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
 
@@ -373,6 +384,27 @@ mod tests {
         assert_eq!(measured_dominant(&moves_of(&[("MMNA0", 1.001), ("MMPB0", 0.999)]), 1.0), ["MMNA0"]);
         assert!(measured_dominant(&moves_of(&[("MMNA0", 1.0)]), 1.0).is_empty());
         assert!(measured_dominant(&BTreeMap::new(), 1.0).is_empty());
+    }
+
+    #[test]
+    fn response_tables_without_their_settings_do_not_read() {
+        let surrogate = Surrogate {
+            cell: CELL.into(),
+            step_nm: 2.0,
+            dominant_pct: 1.0,
+            vdd: 1.8,
+            responses: Vec::new(),
+            states: Vec::new(),
+            estimates: Vec::new(),
+        };
+        let value = serde_json::to_value(&surrogate).unwrap();
+        assert_eq!(serde_json::from_value::<Surrogate>(value.clone()).unwrap(), surrogate);
+        for field in ["dominant_pct", "vdd"] {
+            let mut old = value.clone();
+            old.as_object_mut().unwrap().remove(field);
+            let message = serde_json::from_value::<Surrogate>(old).unwrap_err().to_string();
+            assert!(message.contains(&format!("missing field `{field}`")), "{message}");
+        }
     }
 
     #[test]

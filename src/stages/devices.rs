@@ -102,7 +102,12 @@ pub struct DeviceType {
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Devices {
-    pub step_nm: f64,
+    /// the devices section of the configuration the tables were measured with
+    pub settings: DevicesConfig,
+    /// supply and on gate voltage of every deck in V
+    pub vdd: f64,
+    /// gmin of the off-current and stack decks in S
+    pub gmin: f64,
     pub types: Vec<DeviceType>,
 }
 
@@ -189,7 +194,12 @@ pub fn run(project: &Project, kit: &Kit, runner: &Runner) -> Result<Devices> {
         }
         types.push(DeviceType { model: plan.model.to_string(), polarity: polarity(plan.model)?, widths: tables });
     }
-    let devices = Devices { step_nm: settings.step_nm, types };
+    let devices = Devices {
+        settings: settings.clone(),
+        vdd: kit.header.nom_voltage,
+        gmin: project.config.base.leakage_gmin,
+        types,
+    };
     devices.check()?;
 
     project.write_result(&project.devices_path(), stamp, &devices)?;
@@ -308,6 +318,11 @@ impl Devices {
 
     /// every width's tables hold one entry per length, lengths and widths ascend, and every value is finite
     fn check(&self) -> Result<()> {
+        let DevicesConfig { step_nm, r_load_ff, vt_gate_volts, fit_residual_pct } = self.settings;
+        let conditions = [step_nm, r_load_ff, vt_gate_volts, fit_residual_pct, self.vdd, self.gmin];
+        if !conditions.into_iter().all(|value| value.is_finite() && positive(value)) {
+            bail!("the settings of the device tables hold a value that is not a positive number");
+        }
         for device in &self.types {
             let mut previous: Option<(f64, f64)> = None;
             for tables in &device.widths {
@@ -1044,7 +1059,9 @@ pub(crate) mod tests {
 
     pub(crate) fn made_devices() -> Devices {
         Devices {
-            step_nm: 2.0,
+            settings: DevicesConfig { step_nm: 2.0, r_load_ff: 20.0, vt_gate_volts: 0.6, fit_residual_pct: 1.0 },
+            vdd: 1.8,
+            gmin: 1e-18,
             types: vec![DeviceType {
                 model: "nfet_01v8".into(),
                 polarity: Polarity::N,
@@ -1233,6 +1250,25 @@ pub(crate) mod tests {
         std::fs::write(project.devices_path(), "{\"inputs\": {}, \"result\": {\"step_nm\": 2.0, \"types\": [").unwrap();
         let message = format!("{:#}", load(&project).unwrap_err());
         assert!(message.contains("build/devices.json cannot be read"), "{message}");
+
+        // tables of an older vubias, which did not record their settings
+        let mut result = serde_json::to_value(made_devices()).unwrap();
+        result.as_object_mut().unwrap().remove("settings");
+        let stamped = serde_json::json!({ "inputs": {}, "result": result });
+        std::fs::write(project.devices_path(), stamped.to_string()).unwrap();
+        let message = format!("{:#}", load(&project).unwrap_err());
+        assert!(message.contains("build/devices.json cannot be read") && message.contains("`settings`"), "{message}");
+    }
+
+    #[test]
+    fn tables_with_a_setting_that_is_not_a_positive_number_fail_the_check() {
+        let mut devices = made_devices();
+        devices.check().unwrap();
+        devices.settings.vt_gate_volts = f64::NAN;
+        assert!(devices.check().is_err());
+        devices.settings.vt_gate_volts = 0.6;
+        devices.gmin = 0.0;
+        assert!(devices.check().is_err());
     }
 
     mod ngspice {
@@ -1601,8 +1637,8 @@ pub(crate) mod tests {
             tables.lengths = lengths.clone();
             tables.ioff = ioff;
             let devices = Devices {
-                step_nm: 2.0,
                 types: vec![DeviceType { model: "nfet_01v8".into(), polarity: Polarity::N, widths: vec![tables] }],
+                ..super::made_devices()
             };
             let found = non_monotonic(&devices);
             eprintln!("Ioff {leaks:?}\nrises {found:?}");

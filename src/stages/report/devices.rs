@@ -1,7 +1,8 @@
 use std::fmt::Write as _;
 
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 
+use crate::config::show;
 use crate::stages::calibrate::Surrogate;
 use crate::stages::devices::{non_monotonic, Devices, Fit};
 use crate::stages::liberty::median;
@@ -20,10 +21,16 @@ fn fit_text(name: &str, fit: &Fit) -> String {
 pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Device tables\n")?;
+    let settings = &devices.settings;
     writeln!(
         text,
-        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid). R is the time to pull the load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and 1.8 V with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under the limit gives way to the table.\n",
-        devices.step_nm
+        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid), with VDD = {} V. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. The Ioff and S decks run at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
+        show(settings.step_nm),
+        show(devices.vdd),
+        show(settings.r_load_ff),
+        show(settings.vt_gate_volts),
+        show(devices.gmin),
+        show(settings.fit_residual_pct)
     )?;
     for device in &devices.types {
         for table in &device.widths {
@@ -79,6 +86,24 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
     Ok(text)
 }
 
+/// A setting that every cell's response tables were made with. Cells made with different settings
+/// cannot share one report, so they fail naming both.
+fn shared(surrogates: &[&Surrogate], name: &str, value: impl Fn(&Surrogate) -> f64) -> Result<f64> {
+    let first = surrogates.first().context("no response tables to report")?;
+    for surrogate in surrogates {
+        if value(surrogate) != value(first) {
+            bail!(
+                "the response tables of {} were made with {name} = {} and those of {} with {}",
+                first.cell,
+                show(value(first)),
+                surrogate.cell,
+                show(value(surrogate))
+            );
+        }
+    }
+    Ok(value(first))
+}
+
 /// a cell name without its library prefix
 pub fn short(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
@@ -114,12 +139,17 @@ pub fn dominant_text(
     configuration: &str,
     cells: &[(&Logic, &Surrogate)],
 ) -> Result<(String, Vec<DominantSummary>)> {
+    let surrogates: Vec<&Surrogate> = cells.iter().map(|(_, surrogate)| *surrogate).collect();
+    let dominant_pct = shared(&surrogates, "calibrate.dominant_pct", |surrogate| surrogate.dominant_pct)?;
+    let vdd = shared(&surrogates, "VDD", |surrogate| surrogate.vdd)?;
     let mut text = String::new();
     let mut summaries = Vec::new();
     writeln!(text, "# Dominant devices\n")?;
     writeln!(
         text,
-        "Run {run}: configuration {configuration}. Delay-dominant devices are found by switch level in logic, for every side state and output edge: the devices of the network that conducts after the edge and of the network it cuts off, stage by stage. Leakage-dominant devices are predicted by switch level in logic and measured in calibrate, where a device is dominant when its length sweep moves the state by more than the configured share. The device-level estimate is the paper's model over the predicted paths, from the Ioff and stack tables at Vds = VDD; it is reported, not gated, and it reads high where an internal node sits at a weak level.\n"
+        "Run {run}: configuration {configuration}. Delay-dominant devices are found by switch level in logic, for every side state and output edge: the devices of the network that conducts after the edge and of the network it cuts off, stage by stage. Leakage-dominant devices are predicted by switch level in logic and measured in calibrate, where a device is dominant when its length sweep moves the state by more than {}%. The device-level estimate is the paper's model over the predicted paths, from the Ioff and stack tables at Vds = VDD = {} V; it is reported, not gated, and it reads high where an internal node sits at a weak level.\n",
+        show(dominant_pct),
+        show(vdd)
     )?;
     let mut body = String::new();
     for (logic, surrogate) in cells {
@@ -220,12 +250,16 @@ pub fn dominant_text(
 }
 
 /// reports/RUN/sensitivity.md: the device-by-state matrix of the change for one grid step on each device alone
-pub fn sensitivity_text(run: &str, configuration: &str, vdd: f64, surrogates: &[&Surrogate]) -> Result<String> {
+pub fn sensitivity_text(run: &str, configuration: &str, surrogates: &[&Surrogate]) -> Result<String> {
+    let step_nm = shared(surrogates, "devices.step_nm", |surrogate| surrogate.step_nm)?;
+    let vdd = shared(surrogates, "VDD", |surrogate| surrogate.vdd)?;
     let mut text = String::new();
     writeln!(text, "# Leakage sensitivity of the unbiased cells\n")?;
     writeln!(
         text,
-        "Run {run}: configuration {configuration}. Each entry is the change of a state's leakage when one device alone is one grid step longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at {vdd} V in fA (the change of power over VDD).\n"
+        "Run {run}: configuration {configuration}. Each entry is the change of a state's leakage when one device alone is one grid step ({} nm) longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at {} V in fA (the change of power over VDD).\n",
+        show(step_nm),
+        show(vdd)
     )?;
     for surrogate in surrogates {
         writeln!(text, "## {}\n", short(&surrogate.cell))?;
@@ -287,11 +321,13 @@ mod tests {
         let surrogate = Surrogate {
             cell: "sky130_fd_sc_hd__nand2_1".into(),
             step_nm: 2.0,
+            dominant_pct: 1.0,
+            vdd: 1.8,
             responses: Vec::new(),
             states: vec![state],
             estimates: Vec::new(),
         };
-        let text = sensitivity_text("run", "ci", 1.8, &[&surrogate]).unwrap();
+        let text = sensitivity_text("run", "ci", &[&surrogate]).unwrap();
         assert!(text.contains("| A&B |"), "{text}");
         let mut with_devices = surrogate.clone();
         for device in ["MMN0", "MMP0"] {
@@ -303,8 +339,84 @@ mod tests {
                 currents: Vec::new(),
             });
         }
-        let text = sensitivity_text("run", "ci", 1.8, &[&with_devices]).unwrap();
+        let text = sensitivity_text("run", "ci", &[&with_devices]).unwrap();
         assert!(text.contains("| A&B | +2.00% (+2.00 fA) | -1.00% (-1.00 fA) |"), "{text}");
+    }
+
+    #[test]
+    fn the_device_report_states_the_settings_its_tables_were_measured_with() {
+        let mut devices = crate::stages::devices::tests::made_devices();
+        let text = devices_text("run", "ci", &devices).unwrap();
+        assert!(text.contains("at Vgs = 0.6 V and VDD") && text.contains("pull a 20 fF load"), "{text}");
+        assert!(text.contains("(2 nm grid), with VDD = 1.8 V") && text.contains("gmin = 1e-18 S"), "{text}");
+        assert!(text.contains("not under 1% gives way"), "{text}");
+
+        devices.settings.vt_gate_volts = 0.7;
+        devices.settings.r_load_ff = 10.0;
+        devices.settings.step_nm = 5.0;
+        devices.settings.fit_residual_pct = 2.5;
+        devices.vdd = 1.2;
+        devices.gmin = 1e-15;
+        let text = devices_text("run", "ci", &devices).unwrap();
+        assert!(text.contains("at Vgs = 0.7 V and VDD") && !text.contains("0.6 V"), "{text}");
+        assert!(text.contains("pull a 10 fF load") && !text.contains("a 20 fF"), "{text}");
+        assert!(text.contains("(5 nm grid), with VDD = 1.2 V") && !text.contains("1.8 V"), "{text}");
+        assert!(text.contains("gmin = 1e-15 S") && text.contains("not under 2.5% gives way"), "{text}");
+    }
+
+    fn bare_surrogate(cell: &str, step_nm: f64, dominant_pct: f64, vdd: f64) -> Surrogate {
+        Surrogate {
+            cell: cell.into(),
+            step_nm,
+            dominant_pct,
+            vdd,
+            responses: Vec::new(),
+            states: Vec::new(),
+            estimates: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn dominance_and_sensitivity_state_the_settings_of_their_response_tables() {
+        let logic = |cell: &str| Logic {
+            cell: cell.into(),
+            inputs: Vec::new(),
+            output: "Y".into(),
+            truth: Vec::new(),
+            function: String::new(),
+            arcs: Vec::new(),
+            devices: Vec::new(),
+            delay_dominant: Vec::new(),
+            leakage: Vec::new(),
+        };
+        let (nand2, a21oi) = (logic("sky130_fd_sc_hd__nand2_1"), logic("sky130_fd_sc_hd__a21oi_1"));
+        let one = bare_surrogate(&nand2.cell, 5.0, 2.5, 1.2);
+        let other = bare_surrogate(&a21oi.cell, 5.0, 2.5, 1.2);
+        let (text, _) = dominant_text("run", "ci", &[(&nand2, &one), (&a21oi, &other)]).unwrap();
+        assert!(text.contains("by more than 2.5%.") && text.contains("Vds = VDD = 1.2 V"), "{text}");
+        assert!(!text.contains("1.8") && !text.contains("configured share"), "{text}");
+        let text = sensitivity_text("run", "ci", &[&one, &other]).unwrap();
+        assert!(text.contains("one grid step (5 nm) longer") && text.contains("at 1.2 V in fA"), "{text}");
+        assert!(!text.contains("1.8") && !text.contains("2 nm"), "{text}");
+
+        // tables made with other settings share no report, in either order
+        let mut threshold = other.clone();
+        threshold.dominant_pct = 1.0;
+        for cells in [[(&nand2, &one), (&a21oi, &threshold)], [(&a21oi, &threshold), (&nand2, &one)]] {
+            let message = format!("{:#}", dominant_text("run", "ci", &cells).map(|_| ()).unwrap_err());
+            assert!(message.contains("calibrate.dominant_pct = "), "{message}");
+            assert!(message.contains("nand2_1") && message.contains("a21oi_1"), "{message}");
+        }
+        let mut step = other.clone();
+        step.step_nm = 2.0;
+        for surrogates in [[&one, &step], [&step, &one]] {
+            let message = format!("{:#}", sensitivity_text("run", "ci", &surrogates).unwrap_err());
+            assert!(message.contains("devices.step_nm = ") && message.contains("nand2_1"), "{message}");
+        }
+        let mut supply = other.clone();
+        supply.vdd = 1.8;
+        let message = format!("{:#}", sensitivity_text("run", "ci", &[&one, &supply]).unwrap_err());
+        assert!(message.contains("VDD = 1.2") && message.contains("a21oi_1 with 1.8"), "{message}");
     }
 
     #[test]

@@ -166,7 +166,7 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
 
     let surrogates: Vec<&Surrogate> = results.surrogates.iter().collect();
     let path = project.report_dir(&run).join("sensitivity.md");
-    project.write_text(&path, &devices::sensitivity_text(&run, &config.name, kit.header.nom_voltage, &surrogates)?)?;
+    project.write_text(&path, &devices::sensitivity_text(&run, &config.name, &surrogates)?)?;
     eprintln!("report: {}", project.shown(&path));
     Ok(())
 }
@@ -183,66 +183,66 @@ const STAGES: [(&str, bool); 7] = [
 ];
 
 /// the record of one stage and cell, or of a stage run for every cell at once
-fn record_of<'a>(
-    records: &'a [StageCost],
-    configuration: &str,
-    stage: &str,
-    cell: Option<&str>,
-) -> Option<&'a StageCost> {
-    records
-        .iter()
-        .find(|record| record.stage == stage && record.cell.as_deref() == cell && record.configuration == configuration)
+fn record_of<'a>(records: &[&'a StageCost], stage: &str, cell: Option<&str>) -> Option<&'a StageCost> {
+    records.iter().copied().find(|record| record.stage == stage && record.cell.as_deref() == cell)
 }
 
-/// one row per stage from the last record of each stage and configured cell
+/// One row per stage from the records of the newest run of the configuration. Records of earlier runs
+/// are left out, so a stage or cell the newest run did not reach shows as without a record.
 pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[StageCost]) -> Result<String> {
+    let ours: Vec<&StageCost> = records.iter().filter(|record| record.configuration == configuration).collect();
+    let newest = ours.iter().map(|record| record.run).max();
+    let this_run: Vec<&StageCost> = ours.iter().copied().filter(|record| Some(record.run) == newest).collect();
+
     let mut text = String::new();
+    writeln!(text, "# Cost\n")?;
+    match newest {
+        Some(newest) => {
+            write!(
+                text,
+                "Run {run}: the records in build/cost of vubias run {newest}, the newest run of configuration {configuration}, which started {}.",
+                newest.started_utc()
+            )?;
+            let earlier = ours.len() - this_run.len();
+            if earlier > 0 {
+                write!(text, " The {earlier} records of earlier runs there are left out.")?;
+            }
+        }
+        None => write!(text, "Run {run}: build/cost holds no record of configuration {configuration}.")?,
+    }
     writeln!(
         text,
-        "# Cost
-"
+        " Core-minutes are the time ngspice processes ran, one core each, and a deck served from the cache adds none. Wall seconds run from the first start to the last end of the stage's records.\n"
     )?;
     writeln!(
         text,
-        "Run {run}: the last record of every stage and cell of configuration {configuration} in build/cost. Core-minutes are the time ngspice processes ran, one core each, and a deck served from the cache adds none. Wall seconds run from the first start to the last end of the stage's records.
-"
+        "| stage | decks | copies | cache hits | ngspice core-minutes | wall seconds | workers | no record in this run |\n|---|---|---|---|---|---|---|---|"
     )?;
-    writeln!(
-        text,
-        "| stage | decks | copies | cache hits | ngspice core-minutes | wall seconds | workers |\n|---|---|---|---|---|---|---|"
-    )?;
-    let mut missing = Vec::new();
     for (stage, per_cell) in STAGES {
         let wanted: Vec<Option<&str>> =
             if per_cell { cells.iter().map(|cell| Some(cell.as_str())).collect() } else { vec![None] };
         let mut found = Vec::new();
+        let mut missing = Vec::new();
         for cell in &wanted {
-            match record_of(records, configuration, stage, *cell) {
+            match record_of(&this_run, stage, *cell) {
                 Some(record) => found.push(record),
-                None => missing.push(format!("{stage} {}", cell.unwrap_or("(all cells)"))),
+                None => missing.extend(cell.map(short)),
             }
         }
-        if found.len() < wanted.len() {
-            writeln!(
-                text,
-                "| {stage} | not recorded for {} of {} | | | | | |",
-                wanted.len() - found.len(),
-                wanted.len()
-            )?;
+        if found.is_empty() {
+            writeln!(text, "| {stage} | | | | | | | {} |", if per_cell { "every cell" } else { "the stage" })?;
             continue;
         }
         let Summary { ngspice, wall_seconds, workers } = Summary::of(&found);
         writeln!(
             text,
-            "| {stage} | {} | {} | {} | {:.1} | {wall_seconds:.0} | {workers} |",
+            "| {stage} | {} | {} | {} | {:.1} | {wall_seconds:.0} | {workers} | {} |",
             ngspice.decks,
             ngspice.copies,
             ngspice.cache_hits,
-            ngspice.core_seconds / 60.0
+            ngspice.core_seconds / 60.0,
+            missing.join(", ")
         )?;
-    }
-    if !missing.is_empty() {
-        writeln!(text, "\nNo record was found for: {}.", missing.join(", "))?;
     }
 
     for (stage, title) in [("base", "Base"), ("calibrate", "Calibrate")] {
@@ -252,7 +252,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
             "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
         )?;
         for cell in cells {
-            match record_of(records, configuration, stage, Some(cell)) {
+            match record_of(&this_run, stage, Some(cell)) {
                 Some(record) => writeln!(
                     text,
                     "| {} | {} | {} | {} | {:.1} | {:.0} |",
@@ -263,7 +263,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
                     record.ngspice.core_seconds / 60.0,
                     record.wall_seconds
                 )?,
-                None => writeln!(text, "| {} | not recorded | | | | |", short(cell))?,
+                None => writeln!(text, "| {} | no record in this run | | | | |", short(cell))?,
             }
         }
     }
@@ -339,6 +339,7 @@ pub fn same_state(a: &str, b: &str) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cost::Run;
 
     #[test]
     fn the_worst_arc_is_found_in_either_order() {
@@ -370,11 +371,15 @@ mod tests {
         assert!(worst_arc(&[serde_json::json!({"name": "x", "table_ps": 1.0})]).is_err());
     }
 
+    const FIRST: Run = Run { started_ns: 1_000_000_000_000, pid: 4242 };
+    const SECOND: Run = Run { started_ns: 5_000_000_000_000, pid: 4343 };
+
     fn record(stage: &str, cell: Option<&str>, started: f64, wall_seconds: f64, core_seconds: f64) -> StageCost {
         StageCost {
             stage: stage.into(),
             cell: cell.map(str::to_string),
             configuration: "ci".into(),
+            run: FIRST,
             ngspice: crate::spice::runner::Cost { decks: 10, copies: 140, cache_hits: 2, core_seconds },
             started,
             wall_seconds,
@@ -400,20 +405,108 @@ mod tests {
         }
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
         // 600 and 300 core-seconds make 15 core-minutes
-        assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |"), "{text}");
-        assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |"), "{text}");
+        assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |  |"), "{text}");
+        assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |  |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 10.0 | 100 |"), "{text}");
         assert!(text.contains("## Calibrate stage by cell\n"), "{text}");
-        assert!(!text.contains("No record"), "{text}");
+        // the column heading alone
+        assert_eq!(text.matches("no record").count(), 1, "{text}");
+        assert!(!text.contains("earlier runs"), "{text}");
 
         // a cell without a record, and one of another configuration, are named
         records.retain(|record| !(record.stage == "base" && record.cell.as_deref() == Some(cells[0].as_str())));
         records[0].configuration = "vubias".into();
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
-        assert!(text.contains("| base | not recorded for 1 of 2 |"), "{text}");
-        assert!(text.contains("| kit | not recorded for 1 of 1 |"), "{text}");
-        assert!(text.contains("No record was found for: kit (all cells), base sky130_fd_sc_hd__a21oi_1."), "{text}");
-        assert!(text.contains("| a21oi_1 | not recorded |"), "{text}");
+        assert!(text.contains("| base | 10 | 140 | 2 | 5.0 | 90 | 8 | a21oi_1 |"), "{text}");
+        assert!(text.contains("| kit | | | | | | | the stage |"), "{text}");
+        assert!(text.contains("| a21oi_1 | no record in this run |"), "{text}");
+    }
+
+    // run 1 wrote every stage and cell; run 2 was killed after calibrating a21oi_1 alone, so build/cost
+    // holds its files beside run 1's calibrate files of the other cells and run 1's liberty file
+    #[test]
+    fn a_run_killed_in_calibrate_is_reported_alone() {
+        let cells: Vec<String> =
+            ["a21oi_1", "nand2_1", "buf_1"].iter().map(|cell| format!("sky130_fd_sc_hd__{cell}")).collect();
+        let (_folder, project) =
+            crate::plumbing::testing::project(&cells.iter().map(String::as_str).collect::<Vec<_>>());
+        let old = |stage: &str, cell: Option<&str>| StageCost {
+            ngspice: crate::spice::runner::Cost { decks: 999, copies: 9999, cache_hits: 99, core_seconds: 7777.0 },
+            ..record(stage, cell, 1000.0, 259.0, 7777.0)
+        };
+        for (stage, per_cell) in STAGES {
+            if per_cell {
+                for cell in &cells {
+                    cost::write(&project, &old(stage, Some(cell))).unwrap();
+                }
+            } else {
+                cost::write(&project, &old(stage, None)).unwrap();
+            }
+        }
+
+        let new = |stage: &str, cell: Option<&str>, started: f64, wall_seconds: f64, core_seconds: f64| StageCost {
+            run: SECOND,
+            ..record(stage, cell, started, wall_seconds, core_seconds)
+        };
+        let mut second = vec![new("kit", None, 5000.0, 1.0, 0.0), new("devices", None, 5003.0, 5.0, 30.0)];
+        for cell in &cells {
+            second.push(new("extract", Some(cell), 5001.0, 1.0, 0.0));
+            second.push(new("logic", Some(cell), 5002.0, 1.0, 0.0));
+        }
+        second.push(new("base", Some(&cells[0]), 5010.0, 100.0, 600.0));
+        second.push(new("base", Some(&cells[1]), 5040.0, 90.0, 300.0));
+        second.push(new("base", Some(&cells[2]), 5020.0, 30.0, 60.0));
+        second.push(new("calibrate", Some(&cells[0]), 5130.0, 9.0, 60.0));
+        for record in &second {
+            cost::write(&project, record).unwrap();
+        }
+
+        let records = cost::read_all(&project).unwrap();
+        assert_eq!(records.len(), second.len() + 3);
+        let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
+        assert!(
+            text.contains(
+                "records in build/cost of vubias run 5000000000000-4343, the newest run of configuration ci, which started 1970-01-01 01:23:20.000 UTC. The 3 records of earlier runs there are left out."
+            ),
+            "{text}"
+        );
+
+        // base sums 600, 300 and 60 core-seconds and spans 5010 to 5130 s
+        assert!(text.contains("| base | 30 | 420 | 6 | 16.0 | 120 | 8 |  |"), "{text}");
+        assert!(text.contains("| devices | 10 | 140 | 2 | 0.5 | 5 | 8 |  |"), "{text}");
+        assert!(text.contains("| calibrate | 10 | 140 | 2 | 1.0 | 9 | 8 | nand2_1, buf_1 |"), "{text}");
+        assert!(text.contains("| liberty | | | | | | | the stage |"), "{text}");
+        assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 1.0 | 9 |\n| nand2_1 | no record in this run |"), "{text}");
+        for figure in ["999", "129.6", "259", "4242"] {
+            assert!(!text.contains(figure), "{figure} of run 1 in\n{text}");
+        }
+    }
+
+    #[test]
+    fn the_newest_run_is_taken_whichever_started_first_and_in_either_order() {
+        let cells = vec!["sky130_fd_sc_hd__nand2_1".to_string()];
+        let kit = |run: Run, decks: u64| StageCost {
+            run,
+            ngspice: crate::spice::runner::Cost { decks, copies: 0, cache_hits: 0, core_seconds: 0.0 },
+            ..record("kit", None, run.started_ns as f64 / 1e9, 1.0, 0.0)
+        };
+        for (first, second, newer_decks) in [(FIRST, SECOND, 2), (SECOND, FIRST, 1)] {
+            let records = vec![kit(first, 1), kit(second, 2)];
+            for order in [records.clone(), records.iter().rev().cloned().collect()] {
+                let text = cost_text("abc-ci", "ci", &cells, &order).unwrap();
+                assert!(text.contains(&format!("| kit | {newer_decks} | 0 | 0 | 0.0 | 1 | 8 |  |")), "{text}");
+                assert!(text.contains(&format!("vubias run {SECOND},")), "{text}");
+            }
+        }
+
+        // a newer run of another configuration is not this one's
+        let mut other = kit(Run { started_ns: 9_000_000_000_000, pid: 1 }, 3);
+        other.configuration = "vubias".into();
+        let text = cost_text("abc-ci", "ci", &cells, &[kit(FIRST, 1), other]).unwrap();
+        assert!(text.contains("| kit | 1 | 0 | 0 | 0.0 | 1 | 8 |  |"), "{text}");
+        let text = cost_text("abc-vubias", "vubias", &cells, &[kit(FIRST, 1)]).unwrap();
+        assert!(text.contains("build/cost holds no record of configuration vubias"), "{text}");
+        assert!(text.contains("| kit | | | | | | | the stage |"), "{text}");
     }
 
     #[test]
