@@ -106,7 +106,7 @@ pub struct Devices {
     pub settings: DevicesConfig,
     /// supply and on gate voltage of every deck in V
     pub vdd: f64,
-    /// gmin of the off-current and stack decks in S
+    /// gmin of every deck in S
     pub gmin: f64,
     pub types: Vec<DeviceType>,
 }
@@ -194,12 +194,8 @@ pub fn run(project: &Project, kit: &Kit, runner: &Runner) -> Result<Devices> {
         }
         types.push(DeviceType { model: plan.model.to_string(), polarity: polarity(plan.model)?, widths: tables });
     }
-    let devices = Devices {
-        settings: settings.clone(),
-        vdd: kit.header.nom_voltage,
-        gmin: project.config.base.leakage_gmin,
-        types,
-    };
+    let devices =
+        Devices { settings: settings.clone(), vdd: kit.header.nom_voltage, gmin: project.config.spice.gmin, types };
     devices.check()?;
 
     project.write_result(&project.devices_path(), stamp, &devices)?;

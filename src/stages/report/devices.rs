@@ -24,7 +24,7 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
     let settings = &devices.settings;
     writeln!(
         text,
-        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid), with VDD = {} V. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. The Ioff and S decks run at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
+        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid), with VDD = {} V. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. Every deck runs at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
         show(settings.step_nm),
         show(devices.vdd),
         show(settings.r_load_ff),
