@@ -72,6 +72,17 @@ pub struct PinCapacitance {
     pub capacitance: f64,
 }
 
+/// a midpoint of an index that had reached its point cap and still departed from the table by more than
+/// the refinement threshold
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Capped {
+    /// index_1 (input slew, ns) or index_2 (load, pF)
+    pub index: String,
+    pub midpoint: f64,
+    /// worst departure over every point of the other index and every quantity, percent of the value
+    pub departure_pct: f64,
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Base {
     pub cell: String,
@@ -81,6 +92,8 @@ pub struct Base {
     pub leakage: Vec<LeakageState>,
     pub pins: Vec<PinCapacitance>,
     pub arc_decks: usize,
+    /// departures left when an index reached base.max_index_points, the largest first
+    pub capped: Vec<Capped>,
 }
 
 impl Base {
@@ -150,6 +163,15 @@ type Point = [f64; 4];
 
 /// measured points by (slew, load) bits
 type Store = BTreeMap<(u64, u64), Vec<Point>>;
+
+/// the refined grids, every point measured on them and at their midpoints, and what the cap left
+struct Refined {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    store: Store,
+    decks: usize,
+    capped: Vec<Capped>,
+}
 
 /// one arc deck: the loads of one band at one slew, and its time step ceiling in s
 #[derive(Clone, Debug)]
@@ -240,12 +262,19 @@ impl<'a> Characteriser<'a> {
 
 impl Characteriser<'_> {
     fn base(&self, kit_cell: &KitCell) -> Result<Base> {
-        let (index_1, index_2, store, arc_decks) = self.refine(&kit_cell.index_1, &kit_cell.index_2)?;
+        let Refined { slews: index_1, loads: index_2, store, decks: arc_decks, capped } =
+            self.refine(&kit_cell.index_1, &kit_cell.index_2)?;
         let arcs = self.tables(&index_1, &index_2, &store);
         let states: Vec<usize> = (0..self.logic.state_count()).collect();
         let leakage = self.leakage(&states)?;
         let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store)?;
-        Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks })
+        for capped in &capped {
+            eprintln!(
+                "base {}: {} is at its cap of {} points, and its midpoint {} departs by {:.2}%",
+                self.logic.cell, capped.index, self.settings.max_index_points, capped.midpoint, capped.departure_pct
+            );
+        }
+        Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks, capped })
     }
 
     fn header(&self) -> &Header {
@@ -523,9 +552,9 @@ impl Characteriser<'_> {
             .collect()
     }
 
-    /// kit grids plus midpoints where ngspice departs from the interpolated table
-    #[allow(clippy::type_complexity)]
-    fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>, Store, usize)> {
+    /// kit grids plus midpoints where ngspice departs from the interpolated table; the midpoints of an index
+    /// at its cap are still simulated, so that a departure left there is known
+    fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<Refined> {
         let limit = self.settings.max_index_points;
         let tolerance = self.settings.refine_pct / 100.0;
         let mut slews = slews.to_vec();
@@ -542,8 +571,8 @@ impl Characteriser<'_> {
         }
 
         loop {
-            let slew_middles = if slews.len() < limit { midpoints(&slews) } else { Vec::new() };
-            let load_middles = if loads.len() < limit { midpoints(&loads) } else { Vec::new() };
+            let slew_middles = midpoints(&slews);
+            let load_middles = midpoints(&loads);
             let mut rows = grid(&slew_middles, &loads);
             rows.extend(grid(&slews, &load_middles));
             self.simulate(&rows, &mut store, &mut decks)?;
@@ -573,10 +602,13 @@ impl Characteriser<'_> {
             let slew_errors = worst(&slew_middles, &slews, &loads, &|slew, load| (key(slew), key(load)));
             let load_errors = worst(&load_middles, &loads, &slews, &|load, slew| (key(slew), key(load)));
 
-            let added_slews = pick(slew_errors, tolerance, limit - slews.len().min(limit));
-            let added_loads = pick(load_errors, tolerance, limit - loads.len().min(limit));
+            let added_slews = pick(slew_errors.clone(), tolerance, limit - slews.len().min(limit));
+            let added_loads = pick(load_errors.clone(), tolerance, limit - loads.len().min(limit));
             if added_slews.is_empty() && added_loads.is_empty() {
-                break;
+                let mut capped = left_over("index_1", slew_errors, tolerance);
+                capped.extend(left_over("index_2", load_errors, tolerance));
+                capped.sort_by(|a, b| b.departure_pct.total_cmp(&a.departure_pct));
+                return Ok(Refined { slews, loads, store, decks, capped });
             }
             slews.extend(added_slews);
             loads.extend(added_loads);
@@ -584,7 +616,6 @@ impl Characteriser<'_> {
             loads.sort_by(f64::total_cmp);
             self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
         }
-        Ok((slews, loads, store, decks))
     }
 
     fn tables(&self, slews: &[f64], loads: &[f64], store: &Store) -> Vec<ArcTables> {
@@ -922,6 +953,15 @@ pub fn pick(mut errors: Vec<((f64, f64), f64)>, tolerance: f64, room: usize) -> 
     errors.into_iter().take(room).map(|(_, middle)| middle).collect()
 }
 
+/// candidates still past the refinement tolerance once nothing more can be added, which only a full index leaves
+pub fn left_over(index: &str, errors: Vec<((f64, f64), f64)>, tolerance: f64) -> Vec<Capped> {
+    errors
+        .into_iter()
+        .filter(|((relative, _), _)| *relative > tolerance)
+        .map(|((relative, _), midpoint)| Capped { index: index.to_string(), midpoint, departure_pct: 100.0 * relative })
+        .collect()
+}
+
 pub fn greatest(values: &[f64]) -> Result<f64> {
     values.iter().cloned().reduce(f64::max).context("no value to pick from")
 }
@@ -961,6 +1001,16 @@ mod tests {
         assert_eq!(pick(vec![small, large], 0.02, 1), vec![1.0]);
         assert_eq!(pick(vec![small, large], 0.02, 2), vec![1.0, 2.0]);
         assert!(pick(vec![large], 0.02, 0).is_empty());
+    }
+
+    #[test]
+    fn a_departure_just_past_the_threshold_is_left_at_the_cap() {
+        let errors = vec![((0.0199, 0.4), 0.5), ((0.0201, 0.4), 1.5)];
+        let left = left_over("index_1", errors, 0.02);
+        assert_eq!(left.len(), 1);
+        assert_eq!((left[0].index.as_str(), left[0].midpoint), ("index_1", 1.5));
+        assert!((left[0].departure_pct - 2.01).abs() < 1e-9);
+        assert!(left_over("index_2", vec![], 0.02).is_empty());
     }
 
     #[test]
@@ -1100,6 +1150,7 @@ mod tests {
             leakage: Vec::new(),
             pins: Vec::new(),
             arc_decks: 0,
+            capped: Vec::new(),
         };
         project.write_result(&project.base_path(cell), project.stamp(&inputs(&project, cell)).unwrap(), &base).unwrap();
         assert_eq!(load(&project, &kit, cell).unwrap().2, base);
@@ -1319,6 +1370,69 @@ mod tests {
                 fixture.project.config.spice.gmin,
                 lower[0].power
             );
+        }
+
+        // with the cap at the kit's own grid nothing can be added, so every departing midpoint is left
+        #[test]
+        fn a_full_index_names_its_departing_midpoints() {
+            let fixture = fixture();
+            let runner = fixture.runner();
+            let kit_cell = &fixture.kit.cells[CELL];
+            let mut settings = fixture.project.config.base.clone();
+            settings.max_index_points = kit_cell.index_1.len().max(kit_cell.index_2.len());
+            let mut characteriser = fixture.characteriser(&settings, &runner);
+            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
+            characteriser.probes = vec![characteriser.probes[probe]];
+            let refined = characteriser.refine(&kit_cell.index_1, &kit_cell.index_2).unwrap();
+            assert_eq!((&refined.slews, &refined.loads), (&kit_cell.index_1, &kit_cell.index_2));
+            assert!(!refined.capped.is_empty());
+            let (slew_middles, load_middles) = (midpoints(&kit_cell.index_1), midpoints(&kit_cell.index_2));
+            for left in &refined.capped {
+                let middles = if left.index == "index_1" { &slew_middles } else { &load_middles };
+                assert!(middles.contains(&left.midpoint), "{left:?}");
+                assert!(left.departure_pct > settings.refine_pct, "{left:?}");
+            }
+            assert!(refined.capped.windows(2).all(|pair| pair[0].departure_pct >= pair[1].departure_pct));
+        }
+
+        // C falling with A and B high at 1369 ps and 0.82 fF, in the last slew interval, read 83.02 ps in a
+        // table at the default gmin and 88.49 ps in ngspice; the second point lies in the last interval of
+        // both indices
+        #[test]
+        fn points_between_the_grid_agree_with_single_copy_decks() {
+            const NAND3: &str = "sky130_fd_sc_hd__nand3_2";
+            let fixture = fixture_of(NAND3);
+            let runner = Runner::new(&fixture.project.build(), 4).unwrap();
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let kit_cell = &fixture.kit.cells[NAND3];
+            let refined = characteriser.refine(&kit_cell.index_1, &kit_cell.index_2).unwrap();
+            assert!(refined.capped.is_empty(), "{:?}", refined.capped);
+            let arcs = characteriser.tables(&refined.slews, &refined.loads, &refined.store);
+            let (slews, loads) = (&refined.slews, &refined.loads);
+            let last = |index: &[f64]| (index[index.len() - 2] + index[index.len() - 1]) / 2.0;
+            let (pct, ps) = characteriser.arc_tolerance;
+
+            for (slew, load) in [(1.369, 0.00082), (last(slews), last(loads))] {
+                for (index, &probe) in characteriser.probes.iter().enumerate() {
+                    let arc = &fixture.logic.arcs[probe.arc];
+                    let tables = &arcs[probe.arc].side_states[probe.side].tables;
+                    let mut single = fixture.characteriser(&fixture.project.config.base, &runner);
+                    single.probes = vec![probe];
+                    let alone = points(&single, &runner, slew, &[load], characteriser.max_step(None) / 4.0)[0][0];
+                    for kind in TableKind::ALL {
+                        let (table, spice) = (tables.get(kind).at(slew, load), alone[kind.index()]);
+                        let bound = (pct / 100.0 * spice.abs()).max(ps * 1e-3);
+                        assert!(
+                            (table - spice).abs() <= bound,
+                            "{} of {} in side state {} at {slew} ns and {load} pF: {table} ns in the table, {spice} ns \
+                             alone (probe {index})",
+                            kind.name(),
+                            arc.pin,
+                            arc.side_states[probe.side].when
+                        );
+                    }
+                }
+            }
         }
 
         /// runs one arc deck and reads its points

@@ -451,6 +451,7 @@ mod tests {
                 .collect(),
             pins: Vec::new(),
             arc_decks: 0,
+            capped: Vec::new(),
         }
     }
 

@@ -548,6 +548,7 @@ mod tests {
                     PinCapacitance { pin: "B".into(), rise: 0.0025, fall: 0.0022, capacitance: 0.00235 },
                 ],
                 arc_decks: 0,
+                capped: Vec::new(),
             };
             let arc = |pin: &str, other: &str| Arc {
                 pin: pin.into(),

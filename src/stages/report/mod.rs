@@ -132,7 +132,9 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     if let Some(path) = signoff {
         text.push_str(&signoff_section(path)?);
     }
-    writeln!(text, "## Cells\n\n{summary}\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
+    writeln!(text, "## Cells\n\n{summary}")?;
+    text.push_str(&refinement_text(bases, config.base.max_index_points, config.base.refine_pct)?);
+    writeln!(text, "\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
 
     let path = project.report_dir(&run).join("reference.md");
     project.write_text(&path, &text)?;
@@ -169,6 +171,33 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     project.write_text(&path, &devices::sensitivity_text(&run, &config.name, &surrogates)?)?;
     eprintln!("report: {}", project.shown(&path));
     Ok(())
+}
+
+/// the grid each cell's tables were refined to, and every midpoint that still departed once an index was full
+pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64) -> Result<String> {
+    let mut text = String::new();
+    writeln!(text, "## Refinement\n")?;
+    writeln!(
+        text,
+        "A midpoint is added to an index where ngspice departs from the interpolated table by more than {threshold_pct}%, up to {cap} points per index. A table is listed below the grid where an index reached that cap while one of its midpoints still departed.\n"
+    )?;
+    writeln!(text, "| cell | index_1 points | index_2 points |\n|---|---|---|")?;
+    for base in bases {
+        writeln!(text, "| {} | {} | {} |", short(&base.cell), base.index_1.len(), base.index_2.len())?;
+    }
+    let capped: Vec<_> = bases.iter().flat_map(|base| base.capped.iter().map(move |left| (&base.cell, left))).collect();
+    if capped.is_empty() {
+        writeln!(text, "\nEvery table finished under the cap.")?;
+        return Ok(text);
+    }
+    writeln!(text, "\n| cell | index | midpoint | departure |\n|---|---|---|---|")?;
+    for (cell, left) in capped {
+        if !left.departure_pct.is_finite() {
+            bail!("{cell}: the departure at {} {} is not a number", left.index, left.midpoint);
+        }
+        writeln!(text, "| {} | {} | {} | {:.2}% |", short(cell), left.index, left.midpoint, left.departure_pct)?;
+    }
+    Ok(text)
 }
 
 /// stages in the order they run; extract, logic, base and calibrate are recorded per cell
