@@ -286,6 +286,16 @@ impl Project {
     }
 }
 
+/// the one entry of a stage result that `matches` picks; `what` names the entry for the message
+pub fn exactly_one<'a, T>(items: &'a [T], matches: impl Fn(&T) -> bool, what: impl Fn() -> String) -> Result<&'a T> {
+    let found: Vec<&T> = items.iter().filter(|item| matches(item)).collect();
+    match found[..] {
+        [one] => Ok(one),
+        [] => bail!("{} is missing", what()),
+        _ => bail!("{} is given {} times", what(), found.len()),
+    }
+}
+
 /// how a recorded input differs from the present one, for a message
 fn difference(input: &Input, name: &str, then: &str, now: &str) -> String {
     match input {
@@ -389,6 +399,17 @@ mod tests {
         assert!(Limits::parse("[limits]\nreference_extracted_pct = -1\narc_error_pct = 5\narc_error_ps = 2\n").is_err());
         let missing = format!("{:#}", Limits::read(Path::new("/nonexistent/limits.toml")).unwrap_err());
         assert!(missing.contains("/nonexistent/limits.toml"), "{missing}");
+    }
+
+    #[test]
+    fn an_entry_found_once_is_picked_and_a_missing_or_repeated_one_is_named() {
+        let items = [3, 1, 3];
+        assert_eq!(exactly_one(&items, |&item| item == 1, || "entry 1".to_string()).unwrap(), &1);
+        let repeated = exactly_one(&items, |&item| item == 3, || "entry 3".to_string()).unwrap_err();
+        assert_eq!(repeated.to_string(), "entry 3 is given 2 times");
+        let missing = exactly_one(&items, |&item| item == 2, || "entry 2".to_string()).unwrap_err();
+        assert_eq!(missing.to_string(), "entry 2 is missing");
+        assert!(exactly_one(&[] as &[u8], |_| true, || "entry".to_string()).is_err());
     }
 
     #[test]

@@ -6,7 +6,7 @@ use serde::{Deserialize, Serialize};
 use crate::config::BaseConfig;
 use crate::cost::{self, Clock};
 use crate::liberty::table::{DelayTables, Measure, Table, TableKind};
-use crate::plumbing::{Input, Limits, Project};
+use crate::plumbing::{exactly_one, Input, Limits, Project};
 use crate::spice::deck::{self, seconds};
 use crate::spice::netlist::Netlist;
 use crate::spice::runner::{Cost, Runner, Tally};
@@ -84,12 +84,138 @@ pub struct Base {
 }
 
 impl Base {
-    pub fn mean_leakage(&self) -> f64 {
-        self.leakage.iter().map(|state| state.power).sum::<f64>() / self.leakage.len() as f64
+    /// nW over every state
+    pub fn mean_leakage(&self) -> Result<f64> {
+        if self.leakage.is_empty() {
+            bail!("the base result of {} has no leakage state", self.cell);
+        }
+        Ok(self.leakage.iter().map(|state| state.power).sum::<f64>() / self.leakage.len() as f64)
+    }
+
+    /// every state, arc, side state and input of the logic exactly once, each table on the result's grid
+    pub fn check(&self, logic: &Logic) -> Result<()> {
+        let cell = &logic.cell;
+        if self.cell != *cell {
+            bail!("the base result of {} was given for {cell}", self.cell);
+        }
+        let of = format!("in the base result of {cell}");
+        for (name, index) in [("index_1", &self.index_1), ("index_2", &self.index_2)] {
+            let increasing = index.windows(2).all(|pair| pair[0] < pair[1]);
+            if index.len() < 2 || !increasing || !index.iter().all(|value| value.is_finite()) {
+                bail!("{name} {of} is not an increasing list of two or more points: {index:?}");
+            }
+        }
+
+        // leakage
+        let count = logic.state_count();
+        for state in 0..count {
+            let when = logic.when(state);
+            let leakage = exactly_one(
+                &self.leakage,
+                |leakage| leakage.state == state,
+                || format!("the leakage of state {when} {of}"),
+            )?;
+            if leakage.when != when {
+                bail!("state {state} of {cell} is {when}, where its base result gives {}", leakage.when);
+            }
+            if !(leakage.power.is_finite() && leakage.power > 0.0) {
+                bail!("the leakage of state {when} {of} is {} nW", leakage.power);
+            }
+            if let Some((source, current)) = leakage.currents.iter().find(|(_, current)| !current.is_finite()) {
+                bail!("the current of {source} in state {when} {of} is {current} A");
+            }
+        }
+        if let Some(extra) = self.leakage.iter().find(|leakage| leakage.state >= count) {
+            bail!("the leakage of state {} ({}) {of} is past the {count} states of its logic", extra.state, extra.when);
+        }
+
+        // arcs and side states
+        for arc in &logic.arcs {
+            let name = format!("arc {} {}", arc.pin, arc.sense.liberty());
+            let tables = exactly_one(
+                &self.arcs,
+                |tables| tables.pin == arc.pin && tables.sense == arc.sense,
+                || format!("{name} {of}"),
+            )?;
+            for side in &arc.side_states {
+                let found = exactly_one(
+                    &tables.side_states,
+                    |found| found.when == side.when,
+                    || format!("side state {} of {name} {of}", side.when),
+                )?;
+                if found.values != side.values {
+                    bail!("side state {} of {name} {of} holds other input values than its logic", side.when);
+                }
+                for (kind, table) in found.tables.iter() {
+                    self.check_table(table)
+                        .with_context(|| format!("{} of side state {} of {name} {of}", kind.name(), side.when))?;
+                }
+            }
+            if let Some(extra) =
+                tables.side_states.iter().find(|found| !arc.side_states.iter().any(|side| side.when == found.when))
+            {
+                bail!("{name} {of} has a side state {} that its logic does not have", extra.when);
+            }
+        }
+        if let Some(extra) = self
+            .arcs
+            .iter()
+            .find(|tables| !logic.arcs.iter().any(|arc| arc.pin == tables.pin && arc.sense == tables.sense))
+        {
+            bail!(
+                "the base result of {cell} has an arc {} {} that its logic does not have",
+                extra.pin,
+                extra.sense.liberty()
+            );
+        }
+
+        // pin capacitance
+        for input in &logic.inputs {
+            let pin =
+                exactly_one(&self.pins, |pin| pin.pin == *input, || format!("the capacitance of input {input} {of}"))?;
+            if ![pin.rise, pin.fall, pin.capacitance].iter().all(|value| value.is_finite() && *value > 0.0) {
+                bail!(
+                    "the capacitance of input {input} {of} is {} pF rising and {} pF falling, {} pF written",
+                    pin.rise,
+                    pin.fall,
+                    pin.capacitance
+                );
+            }
+        }
+        if let Some(extra) = self.pins.iter().find(|pin| !logic.inputs.contains(&pin.pin)) {
+            bail!("the base result of {cell} gives a capacitance of {}, which is not an input", extra.pin);
+        }
+        Ok(())
+    }
+
+    /// one table on the result's own grid, every value finite
+    fn check_table(&self, table: &Table) -> Result<()> {
+        if table.index_1 != self.index_1 || table.index_2 != self.index_2 {
+            bail!(
+                "its grid is {} by {} points, not the {} by {} of the result",
+                table.index_1.len(),
+                table.index_2.len(),
+                self.index_1.len(),
+                self.index_2.len()
+            );
+        }
+        let rows = table.values.len();
+        let columns: Vec<usize> = table.values.iter().map(Vec::len).collect();
+        if rows != self.index_1.len() || columns.iter().any(|&length| length != self.index_2.len()) {
+            bail!(
+                "it holds {rows} rows of {columns:?} values on a {} by {} grid",
+                self.index_1.len(),
+                self.index_2.len()
+            );
+        }
+        if let Some(value) = table.values.iter().flatten().find(|value| !value.is_finite()) {
+            bail!("it holds the value {value}");
+        }
+        Ok(())
     }
 }
 
-fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
         Input::File(project.kit_path()),
         Input::File(project.netlist_path(cell)),
@@ -107,6 +233,7 @@ pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runne
     let stamp = project.stamp(&inputs(project, &logic.cell))?;
     let characteriser = Characteriser::new(&project.config.base, &project.limits, kit, logic, netlist, runner)?;
     let base = characteriser.base(kit.cell(&logic.cell)?)?;
+    base.check(logic)?;
     project.write_result(&project.base_path(&logic.cell), stamp, &base)?;
     cost::record(project, "base", Some(&logic.cell), clock, runner.workers(), characteriser.cost())?;
     Ok(base)
@@ -115,7 +242,11 @@ pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runne
 /// build/base/CELL.json, after the kit reading and the logic it was made from have been checked
 pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist, Base)> {
     let (logic, netlist) = logic::load(project, kit, cell)?;
-    let base = project.read_result(&project.base_path(cell), &inputs(project, cell), &format!("vubias base {cell}"))?;
+    let path = project.base_path(cell);
+    let rerun = format!("vubias base {cell}");
+    let base: Base = project.read_result(&path, &inputs(project, cell), &rerun)?;
+    base.check(&logic)
+        .with_context(|| format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))?;
     Ok((logic, netlist, base))
 }
 
@@ -906,6 +1037,75 @@ pub fn greatest(values: &[f64]) -> Result<f64> {
 }
 
 #[cfg(test)]
+pub mod testing {
+    use super::*;
+
+    /// a whole result on the kit's grid: the kit's own tables, each side state of an arc 0.1% slower than
+    /// the one before, and leakage and capacitance figures that differ by state and pin
+    pub fn whole(kit: &Kit, logic: &Logic) -> Base {
+        let kit_cell = kit.cell(&logic.cell).unwrap();
+        let arcs = logic
+            .arcs
+            .iter()
+            .map(|arc| {
+                let timing = kit_cell
+                    .timing
+                    .iter()
+                    .find(|timing| timing.related_pin == arc.pin && timing.timing_sense == arc.sense.liberty())
+                    .expect("a kit timing group of the arc");
+                let side_states = arc
+                    .side_states
+                    .iter()
+                    .enumerate()
+                    .map(|(index, side)| {
+                        let scale = 1.0 + 0.001 * (index + 1) as f64;
+                        let tables = DelayTables::from_fn(|kind| {
+                            let mut table = timing.tables.get(kind).clone().expect("a kit table of the arc");
+                            table.values.iter_mut().flatten().for_each(|value| *value *= scale);
+                            table
+                        });
+                        SideTables { when: side.when.clone(), values: side.values.clone(), tables }
+                    })
+                    .collect();
+                ArcTables { pin: arc.pin.clone(), sense: arc.sense, side_states }
+            })
+            .collect();
+        let leakage = (0..logic.state_count())
+            .map(|state| LeakageState {
+                state,
+                when: logic.when(state),
+                currents: BTreeMap::from([("VPWR".to_string(), 1e-12 * (state + 1) as f64)]),
+                power: 1.8e-3 * (state + 1) as f64,
+            })
+            .collect();
+        let pins = logic
+            .inputs
+            .iter()
+            .enumerate()
+            .map(|(index, pin)| {
+                let (rise, fall) = (0.0024 + 0.0001 * index as f64, 0.0022 + 0.0001 * index as f64);
+                PinCapacitance { pin: pin.clone(), rise, fall, capacitance: (rise + fall) / 2.0 }
+            })
+            .collect();
+        Base {
+            cell: logic.cell.clone(),
+            index_1: kit_cell.index_1.clone(),
+            index_2: kit_cell.index_2.clone(),
+            arcs,
+            leakage,
+            pins,
+            arc_decks: 0,
+        }
+    }
+
+    /// writes a result under the stamp of the present inputs, as the base stage does
+    pub fn write(project: &Project, base: &Base) {
+        let stamp = project.stamp(&inputs(project, &base.cell)).unwrap();
+        project.write_result(&project.base_path(&base.cell), stamp, base).unwrap();
+    }
+}
+
+#[cfg(test)]
 mod tests {
     use super::*;
 
@@ -1070,17 +1270,9 @@ mod tests {
         let cell = "sky130_fd_sc_hd__nand2_1";
         let (_folder, mut project) = crate::plumbing::testing::project(&[cell]);
         let kit = crate::stages::kit::run(&project).unwrap();
-        logic::run(&project, &kit, cell).unwrap();
-        let base = Base {
-            cell: cell.into(),
-            index_1: vec![0.01, 1.5],
-            index_2: vec![0.0005, 0.05],
-            arcs: Vec::new(),
-            leakage: Vec::new(),
-            pins: Vec::new(),
-            arc_decks: 0,
-        };
-        project.write_result(&project.base_path(cell), project.stamp(&inputs(&project, cell)).unwrap(), &base).unwrap();
+        let (logic, _) = logic::run(&project, &kit, cell).unwrap();
+        let base = testing::whole(&kit, &logic);
+        testing::write(&project, &base);
         assert_eq!(load(&project, &kit, cell).unwrap().2, base);
         let rerun = format!("; run `vubias base {cell}`");
 
@@ -1112,6 +1304,238 @@ mod tests {
             error.contains(&format!("made from another tests/cases/{cell}.spice")) && error.ends_with(&rerun),
             "{error}"
         );
+    }
+
+    mod whole_results {
+        use super::super::*;
+        use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
+
+        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
+
+        fn fixture() -> Fixture {
+            fixture_of(CELL)
+        }
+
+        fn refusal(base: &Base, logic: &Logic) -> String {
+            format!("{:#}", base.check(logic).expect_err("a damaged result passes its check"))
+        }
+
+        fn side<'a>(base: &'a mut Base, pin: &str) -> &'a mut SideTables {
+            let arc = base.arcs.iter_mut().find(|arc| arc.pin == pin).unwrap();
+            &mut arc.side_states[0]
+        }
+
+        #[test]
+        fn a_whole_result_passes_its_check() {
+            let fixture = fixture();
+            let base = testing::whole(&fixture.kit, &fixture.logic);
+            assert_eq!((base.leakage.len(), base.arcs.len(), base.pins.len()), (4, 2, 2));
+            let values: Vec<f64> = base
+                .arcs
+                .iter()
+                .flat_map(|arc| &arc.side_states)
+                .flat_map(|side| side.tables.iter().flat_map(|(_, table)| table.values.concat()))
+                .collect();
+            let mut distinct = values.clone();
+            distinct.sort_by(f64::total_cmp);
+            distinct.dedup();
+            assert!(distinct.len() * 10 > values.len() * 9, "{} distinct of {}", distinct.len(), values.len());
+            base.check(&fixture.logic).unwrap();
+            assert!((base.mean_leakage().unwrap() - 4.5e-3).abs() < 1e-12);
+        }
+
+        #[test]
+        fn a_missing_or_repeated_leakage_state_is_refused() {
+            let fixture = fixture();
+            let whole = testing::whole(&fixture.kit, &fixture.logic);
+            let of = format!("in the base result of {CELL}");
+
+            let mut base = whole.clone();
+            base.leakage.retain(|state| state.when != "A&B");
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the leakage of state A&B {of} is missing")), "{error}");
+
+            let mut base = whole.clone();
+            base.leakage.push(whole.leakage[0].clone());
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the leakage of state !A&!B {of} is given 2 times")), "{error}");
+
+            let mut base = whole.clone();
+            base.leakage[2].when = "A&B".into();
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("state 2 of {CELL} is !A&B, where its base result gives A&B")), "{error}");
+
+            let mut base = whole.clone();
+            let mut extra = whole.leakage[3].clone();
+            extra.state = 4;
+            base.leakage.push(extra);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("the leakage of state 4 (A&B)") && error.contains("past the 4 states"), "{error}");
+
+            for power in [0.0, -1e-3, f64::NAN, f64::INFINITY] {
+                let mut base = whole.clone();
+                base.leakage[1].power = power;
+                let error = refusal(&base, &fixture.logic);
+                assert!(error.contains(&format!("the leakage of state A&!B {of} is {power} nW")), "{error}");
+            }
+
+            let mut base = whole.clone();
+            base.leakage[1].currents.insert("VPB".into(), f64::NAN);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("the current of VPB in state A&!B"), "{error}");
+
+            let mut base = whole.clone();
+            base.leakage.clear();
+            assert!(refusal(&base, &fixture.logic).contains("the leakage of state !A&!B"));
+            let error = base.mean_leakage().unwrap_err().to_string();
+            assert!(error.contains(&format!("the base result of {CELL} has no leakage state")), "{error}");
+        }
+
+        #[test]
+        fn a_missing_repeated_or_extra_arc_or_side_state_is_refused() {
+            let fixture = fixture();
+            let whole = testing::whole(&fixture.kit, &fixture.logic);
+            let of = format!("in the base result of {CELL}");
+
+            let mut base = whole.clone();
+            base.arcs.retain(|arc| arc.pin != "B");
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("arc B negative_unate {of} is missing")), "{error}");
+
+            let mut base = whole.clone();
+            base.arcs.push(whole.arcs[0].clone());
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("arc A negative_unate {of} is given 2 times")), "{error}");
+
+            let mut base = whole.clone();
+            let mut extra = whole.arcs[0].clone();
+            extra.sense = Sense::PositiveUnate;
+            base.arcs.push(extra);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("an arc A positive_unate that its logic does not have"), "{error}");
+
+            let mut base = whole.clone();
+            base.arcs[1].side_states.clear();
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("side state A of arc B negative_unate {of} is missing")), "{error}");
+
+            let mut base = whole.clone();
+            let repeated = base.arcs[1].side_states[0].clone();
+            base.arcs[1].side_states.push(repeated);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("side state A of arc B negative_unate {of} is given 2 times")), "{error}");
+
+            let mut base = whole.clone();
+            let mut extra = base.arcs[1].side_states[0].clone();
+            extra.when = "!A".into();
+            extra.values.insert("A".into(), false);
+            base.arcs[1].side_states.push(extra);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("has a side state !A that its logic does not have"), "{error}");
+
+            let mut base = whole.clone();
+            side(&mut base, "B").values.insert("A".into(), false);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("other input values than its logic"), "{error}");
+        }
+
+        #[test]
+        fn a_table_off_the_grid_or_not_finite_is_refused() {
+            let fixture = fixture();
+            let whole = testing::whole(&fixture.kit, &fixture.logic);
+            let (rows, columns) = (whole.index_1.len(), whole.index_2.len());
+            let name = format!("of side state B of arc A negative_unate in the base result of {CELL}");
+
+            let mut base = whole.clone();
+            side(&mut base, "A").tables.cell_fall.values.pop();
+            let error = refusal(&base, &fixture.logic);
+            assert!(
+                error.contains(&format!("cell_fall {name}")) && error.contains(&format!("holds {} rows", rows - 1))
+            );
+
+            let mut base = whole.clone();
+            side(&mut base, "A").tables.rise_transition.values[1].push(0.5);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("rise_transition {name}")) && error.contains(&format!("{}", columns + 1)));
+
+            let mut base = whole.clone();
+            let table = &mut side(&mut base, "A").tables.cell_rise;
+            table.index_1.pop();
+            table.values.pop();
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("cell_rise {name}: its grid is {} by {columns}", rows - 1)), "{error}");
+
+            for value in [f64::NAN, f64::NEG_INFINITY] {
+                let mut base = whole.clone();
+                side(&mut base, "A").tables.fall_transition.values[0][0] = value;
+                let error = refusal(&base, &fixture.logic);
+                assert!(error.contains(&format!("fall_transition {name}: it holds the value {value}")), "{error}");
+            }
+
+            // the grid of the result itself
+            let mut base = whole.clone();
+            base.index_2.truncate(1);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("index_2 in the base result") && error.contains("two or more points"), "{error}");
+            let mut base = whole.clone();
+            base.index_1.swap(0, 1);
+            assert!(refusal(&base, &fixture.logic).contains("index_1 in the base result"));
+        }
+
+        #[test]
+        fn a_missing_repeated_or_extra_pin_capacitance_is_refused() {
+            let fixture = fixture();
+            let whole = testing::whole(&fixture.kit, &fixture.logic);
+            let of = format!("in the base result of {CELL}");
+
+            let mut base = whole.clone();
+            base.pins.retain(|pin| pin.pin != "B");
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the capacitance of input B {of} is missing")), "{error}");
+
+            let mut base = whole.clone();
+            base.pins.push(whole.pins[0].clone());
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the capacitance of input A {of} is given 2 times")), "{error}");
+
+            let mut base = whole.clone();
+            let mut extra = whole.pins[0].clone();
+            extra.pin = "Y".into();
+            base.pins.push(extra);
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains("a capacitance of Y, which is not an input"), "{error}");
+
+            let mut base = whole.clone();
+            base.pins[1].fall = 0.0;
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the capacitance of input B {of} is ")), "{error}");
+            assert!(error.contains(" pF rising and 0 pF falling"), "{error}");
+        }
+
+        #[test]
+        fn a_result_of_another_cell_is_refused() {
+            let fixture = fixture();
+            let mut base = testing::whole(&fixture.kit, &fixture.logic);
+            base.cell = "sky130_fd_sc_hd__nand2_2".into();
+            let error = refusal(&base, &fixture.logic);
+            assert!(error.contains(&format!("the base result of sky130_fd_sc_hd__nand2_2 was given for {CELL}")));
+        }
+
+        #[test]
+        fn a_stamped_result_missing_a_state_is_refused_on_loading() {
+            let fixture = fixture();
+            let mut base = testing::whole(&fixture.kit, &fixture.logic);
+            testing::write(&fixture.project, &base);
+            load(&fixture.project, &fixture.kit, CELL).unwrap();
+
+            base.leakage.remove(3);
+            testing::write(&fixture.project, &base);
+            let error = format!("{:#}", load(&fixture.project, &fixture.kit, CELL).unwrap_err());
+            let expected = format!(
+                "build/base/{CELL}.json does not match the logic of {CELL}; run `vubias base {CELL}`: the leakage of state A&B in the base result of {CELL} is missing"
+            );
+            assert_eq!(error, expected);
+        }
     }
 
     mod second_simulation {

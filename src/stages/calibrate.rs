@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cost::{self, Clock};
-use crate::plumbing::{Input, Project};
+use crate::plumbing::{exactly_one, Input, Project};
 use crate::spice::netlist::{number, Netlist, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::Job;
@@ -59,7 +59,128 @@ pub struct Surrogate {
     pub estimates: Vec<StateEstimate>,
 }
 
-fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+impl Surrogate {
+    /// a response of every logical device and the moves and estimate of every state, each exactly once
+    pub fn check(&self, logic: &Logic) -> Result<()> {
+        let cell = &logic.cell;
+        if self.cell != *cell {
+            bail!("the response tables of {} were given for {cell}", self.cell);
+        }
+        if logic.devices.is_empty() {
+            bail!("{cell} has no logical device");
+        }
+        let of = format!("in the response tables of {cell}");
+        let count = logic.state_count();
+
+        // responses
+        let mut stepped = Vec::new();
+        for device in &logic.devices {
+            let name = format!("the response of {} {of}", device.name);
+            let response = exactly_one(&self.responses, |response| response.device == device.name, || name.clone())?;
+            if response.lengths.first() != Some(&device.l) {
+                bail!("{name} does not start at the drawn length {} um", device.l);
+            }
+            let lengths = response.lengths.len();
+            if response.power.len() != lengths || response.currents.len() != lengths {
+                bail!(
+                    "{name} holds {} power and {} current rows for {lengths} lengths",
+                    response.power.len(),
+                    response.currents.len()
+                );
+            }
+            for ((length, power), currents) in response.lengths.iter().zip(&response.power).zip(&response.currents) {
+                if power.len() != count || currents.len() != count {
+                    bail!("{name} at {length} um holds {} of the {count} states", power.len().min(currents.len()));
+                }
+                if let Some((state, value)) =
+                    power.iter().enumerate().find(|(_, value)| !(value.is_finite() && **value > 0.0))
+                {
+                    bail!("{name} at {length} um gives {value} nW in state {}", logic.when(state));
+                }
+            }
+            if lengths > 1 {
+                stepped.push(device.name.as_str());
+            }
+        }
+        let devices: Vec<&str> = logic.devices.iter().map(|device| device.name.as_str()).collect();
+        if let Some(extra) = self.responses.iter().find(|response| !devices.contains(&response.device.as_str())) {
+            bail!("the response tables of {cell} hold {}, which is not a logical device", extra.device);
+        }
+
+        // moves and estimates
+        for state in 0..count {
+            let when = logic.when(state);
+            let moves = exactly_one(
+                &self.states,
+                |moves| moves.state == state,
+                || format!("the moves row of state {when} {of}"),
+            )?;
+            if moves.when != when {
+                bail!("state {state} of {cell} is {when}, where its response tables give {}", moves.when);
+            }
+            if !(moves.drawn.is_finite() && moves.drawn > 0.0 && moves.base.is_finite() && moves.base > 0.0) {
+                bail!("state {when} {of} draws {} nW all drawn and {} nW in base", moves.drawn, moves.base);
+            }
+            for device in &devices {
+                match moves.moves.get(*device) {
+                    Some(value) if value.is_finite() => {}
+                    Some(value) => bail!("the move of {device} in state {when} {of} is {value}%"),
+                    None => bail!("the move of {device} in state {when} {of} is missing"),
+                }
+                match (moves.one_step.get(*device), stepped.contains(device)) {
+                    (Some(change), true) if change.is_finite() => {}
+                    (None, false) => {}
+                    (Some(change), true) => {
+                        bail!("the one-step change of {device} in state {when} {of} is {change} nW")
+                    }
+                    (None, true) => bail!("the one-step change of {device} in state {when} {of} is missing"),
+                    (Some(_), false) => {
+                        bail!("state {when} {of} gives a one-step change of {device}, which has one legal length")
+                    }
+                }
+            }
+            let named = moves.moves.keys().chain(moves.one_step.keys()).chain(&moves.dominant);
+            if let Some(extra) = named.into_iter().find(|name| !devices.contains(&name.as_str())) {
+                bail!("state {when} {of} names {extra}, which is not a logical device");
+            }
+
+            let estimate = exactly_one(
+                &self.estimates,
+                |estimate| estimate.state == state,
+                || format!("the estimate of state {when} {of}"),
+            )?;
+            if estimate.when != when {
+                bail!("state {state} of {cell} is {when}, where its estimate gives {}", estimate.when);
+            }
+            let figures = [estimate.estimate, estimate.ngspice, estimate.error_pct];
+            if !(figures.iter().all(|value| value.is_finite()) && estimate.ngspice > 0.0) {
+                bail!(
+                    "the estimate of state {when} {of} is {} nW against {} nW by ngspice, an error of {}%",
+                    estimate.estimate,
+                    estimate.ngspice,
+                    estimate.error_pct
+                );
+            }
+        }
+        if let Some(extra) = self.states.iter().find(|moves| moves.state >= count) {
+            bail!(
+                "the moves row of state {} ({}) {of} is past the {count} states of its logic",
+                extra.state,
+                extra.when
+            );
+        }
+        if let Some(extra) = self.estimates.iter().find(|estimate| estimate.state >= count) {
+            bail!(
+                "the estimate of state {} ({}) {of} is past the {count} states of its logic",
+                extra.state,
+                extra.when
+            );
+        }
+        Ok(())
+    }
+}
+
+pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
         Input::File(project.kit_path()),
         Input::File(project.netlist_path(cell)),
@@ -310,6 +431,7 @@ pub fn run(
     let estimates = estimates(logic, netlist, base, devices, kit.header.nom_voltage)?;
     let surrogate =
         Surrogate { cell: cell.clone(), step_nm: project.config.devices.step_nm, responses, states, estimates };
+    surrogate.check(logic)?;
     project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
     cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
 
@@ -337,10 +459,17 @@ fn estimates(logic: &Logic, netlist: &Netlist, base: &Base, devices: &Devices, v
         .collect()
 }
 
-/// build/surrogate/CELL.json, after the base result it was made from has been checked
+/// build/surrogate/CELL.json, after the base result it was made from has been checked, and checked against
+/// the cell's logic
 pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Surrogate> {
-    base::load(project, kit, cell)?;
-    project.read_result(&project.surrogate_path(cell), &inputs(project, cell), &format!("vubias calibrate {cell}"))
+    let (logic, _, _) = base::load(project, kit, cell)?;
+    let path = project.surrogate_path(cell);
+    let rerun = format!("vubias calibrate {cell}");
+    let surrogate: Surrogate = project.read_result(&path, &inputs(project, cell), &rerun)?;
+    surrogate
+        .check(&logic)
+        .with_context(|| format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))?;
+    Ok(surrogate)
 }
 
 /// `vubias calibrate CELL`
@@ -352,6 +481,63 @@ pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
     let runner = Runner::new(&project.build(), jobs)?;
     run(project, &kit, &logic, &netlist, &base, &devices, &runner)?;
     Ok(())
+}
+
+#[cfg(test)]
+pub mod testing {
+    use super::*;
+
+    /// whole response tables beside a base result: the first logical device has one legal length and the
+    /// others three, and every power differs by device, length and state
+    pub fn whole(logic: &Logic, base: &Base) -> Surrogate {
+        let count = logic.state_count();
+        let measured = |state: usize| base.leakage.iter().find(|leakage| leakage.state == state).unwrap().power;
+        let responses: Vec<Response> = logic
+            .devices
+            .iter()
+            .enumerate()
+            .map(|(index, device)| {
+                let steps = if index == 0 { 1 } else { 3 };
+                let lengths: Vec<f64> = (0..steps).map(|step| device.l + 0.002 * step as f64).collect();
+                let power: Vec<Vec<f64>> = (0..steps)
+                    .map(|step| {
+                        let scale = 1.0 - 0.01 * (step * (index + 1)) as f64;
+                        (0..count).map(|state| measured(state) * scale).collect()
+                    })
+                    .collect();
+                let currents = power
+                    .iter()
+                    .map(|row| {
+                        row.iter().map(|power| BTreeMap::from([("VPWR".to_string(), power * 1e-9 / 1.8)])).collect()
+                    })
+                    .collect();
+                Response { device: device.name.clone(), model: device.model.clone(), lengths, power, currents }
+            })
+            .collect();
+        let states = states(logic, base, &responses, 1.0).unwrap();
+        let estimates = (0..count)
+            .map(|state| {
+                let error_pct = 5.0 * (state + 1) as f64;
+                StateEstimate {
+                    state,
+                    when: logic.when(state),
+                    estimate: measured(state) * (1.0 + error_pct / 100.0),
+                    ngspice: measured(state),
+                    error_pct,
+                    weak: false,
+                    ranking: Vec::new(),
+                }
+            })
+            .collect();
+        Surrogate { cell: logic.cell.clone(), step_nm: 2.0, responses, states, estimates }
+    }
+
+    /// writes the tables under the stamp of the present inputs, as the calibrate stage does; the base
+    /// result and the device tables must be written first
+    pub fn write(project: &Project, surrogate: &Surrogate) {
+        let stamp = project.stamp(&inputs(project, &surrogate.cell)).unwrap();
+        project.write_result(&project.surrogate_path(&surrogate.cell), stamp, surrogate).unwrap();
+    }
 }
 
 #[cfg(test)]
@@ -454,6 +640,151 @@ mod tests {
             assert!(error.contains(expected), "{expected}: {error}");
         }
         assert!(states(&logic, &base, &[], 1.0).is_err());
+    }
+
+    mod whole_results {
+        use super::super::*;
+        use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
+
+        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
+
+        fn whole(fixture: &Fixture) -> Surrogate {
+            testing::whole(&fixture.logic, &base::testing::whole(&fixture.kit, &fixture.logic))
+        }
+
+        fn refusal(surrogate: &Surrogate, logic: &Logic) -> String {
+            format!("{:#}", surrogate.check(logic).expect_err("damaged response tables pass their check"))
+        }
+
+        #[test]
+        fn whole_response_tables_pass_their_check() {
+            let fixture = fixture_of(CELL);
+            let surrogate = whole(&fixture);
+            assert_eq!((surrogate.responses.len(), surrogate.states.len(), surrogate.estimates.len()), (4, 4, 4));
+            assert_eq!(surrogate.responses[0].lengths.len(), 1);
+            assert!(surrogate.states.iter().all(|state| state.one_step.len() == 3 && state.moves.len() == 4));
+            surrogate.check(&fixture.logic).unwrap();
+        }
+
+        #[test]
+        fn a_missing_estimate_state_or_response_is_refused() {
+            let fixture = fixture_of(CELL);
+            let logic = &fixture.logic;
+            let whole = whole(&fixture);
+            let of = format!("in the response tables of {CELL}");
+            let (first, last) = (&logic.devices[0].name, &logic.devices[3].name);
+
+            let mut surrogate = whole.clone();
+            surrogate.estimates.retain(|estimate| estimate.when != "A&!B");
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the estimate of state A&!B {of} is missing")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.states.clear();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the moves row of state !A&!B {of} is missing")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.states.push(whole.states[2].clone());
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the moves row of state !A&B {of} is given 2 times")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses.retain(|response| response.device != *last);
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the response of {last} {of} is missing")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses[1].power[2].pop();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("holds 3 of the 4 states")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses[2].currents.pop();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("holds 3 power and 2 current rows for 3 lengths"), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses[2].power[1][3] = f64::NAN;
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("gives NaN nW in state A&B"), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses[3].lengths[0] += 0.002;
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("does not start at the drawn length"), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.responses.push(Response { device: "MMX9".into(), ..whole.responses[1].clone() });
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("hold MMX9, which is not a logical device"), "{error}");
+        }
+
+        #[test]
+        fn a_state_that_does_not_name_every_device_is_refused() {
+            let fixture = fixture_of(CELL);
+            let logic = &fixture.logic;
+            let whole = whole(&fixture);
+            let of = format!("in the response tables of {CELL}");
+            let (single, stepped) = (logic.devices[0].name.clone(), logic.devices[1].name.clone());
+
+            let mut surrogate = whole.clone();
+            surrogate.states[1].moves.remove(&single);
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the move of {single} in state A&!B {of} is missing")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.states[1].one_step.remove(&stepped);
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("the one-step change of {stepped} in state A&!B {of} is missing")));
+
+            let mut surrogate = whole.clone();
+            surrogate.states[1].one_step.insert(single.clone(), 1e-4);
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("one-step change of {single}, which has one legal length")), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.states[1].dominant.push("MMX9".into());
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("names MMX9, which is not a logical device"), "{error}");
+
+            for drawn in [0.0, f64::NAN] {
+                let mut surrogate = whole.clone();
+                surrogate.states[3].drawn = drawn;
+                let error = refusal(&surrogate, logic);
+                assert!(error.contains(&format!("state A&B {of} draws {drawn} nW all drawn")), "{error}");
+            }
+
+            let mut surrogate = whole.clone();
+            surrogate.estimates[0].error_pct = f64::INFINITY;
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("an error of inf%"), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.estimates[0].when = "A&B".into();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("state 0 of sky130_fd_sc_hd__nand2_1 is !A&!B, where its estimate gives A&B"));
+        }
+
+        #[test]
+        fn stamped_response_tables_missing_an_estimate_are_refused_on_loading() {
+            let fixture = fixture_of(CELL);
+            let project = &fixture.project;
+            let base = base::testing::whole(&fixture.kit, &fixture.logic);
+            base::testing::write(project, &base);
+            crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
+            let mut surrogate = testing::whole(&fixture.logic, &base);
+            testing::write(project, &surrogate);
+            assert_eq!(load(project, &fixture.kit, CELL).unwrap(), surrogate);
+
+            surrogate.estimates.remove(1);
+            testing::write(project, &surrogate);
+            let error = format!("{:#}", load(project, &fixture.kit, CELL).unwrap_err());
+            let expected = format!(
+                "build/surrogate/{CELL}.json does not match the logic of {CELL}; run `vubias calibrate {CELL}`: the estimate of state A&!B in the response tables of {CELL} is missing"
+            );
+            assert_eq!(error, expected);
+        }
     }
 
     use crate::stages::testing::Cell as Fixture;

@@ -1042,6 +1042,11 @@ pub(crate) mod tests {
         }
     }
 
+    /// writes the tables under the stamp of the present inputs, as the devices stage does
+    pub(crate) fn write(project: &Project, devices: &Devices) {
+        project.write_result(&project.devices_path(), project.stamp(&inputs(project)).unwrap(), devices).unwrap();
+    }
+
     pub(crate) fn made_devices() -> Devices {
         Devices {
             step_nm: 2.0,

@@ -53,20 +53,28 @@ pub fn errors(ours: &Table, kit: &Table, points: Points) -> Result<Vec<f64>> {
                     let reference = kit.values[row][column];
                     let value = grid_value(ours, *slew, *load)
                         .with_context(|| format!("no point at slew {slew} ns and load {load} pF"))?;
-                    errors.push((value - reference).abs() / reference.abs());
+                    errors.push(relative(value, reference, *slew, *load)?);
                 }
             }
         }
         Points::Written => {
             for (row, slew) in ours.index_1.iter().enumerate() {
                 for (column, load) in ours.index_2.iter().enumerate() {
-                    let reference = kit.at(*slew, *load);
-                    errors.push((ours.values[row][column] - reference).abs() / reference.abs());
+                    errors.push(relative(ours.values[row][column], kit.at(*slew, *load), *slew, *load)?);
                 }
             }
         }
     }
     Ok(errors)
+}
+
+/// the error of one point relative to the kit's value there, which must be finite and not zero
+fn relative(value: f64, reference: f64, slew: f64, load: f64) -> Result<f64> {
+    let error = (value - reference).abs() / reference.abs();
+    if !error.is_finite() {
+        bail!("{value} against the kit's {reference} at slew {slew} ns and load {load} pF has no relative error");
+    }
+    Ok(error)
 }
 
 fn grid_value(table: &Table, slew: f64, load: f64) -> Option<f64> {
@@ -75,17 +83,18 @@ fn grid_value(table: &Table, slew: f64, load: f64) -> Option<f64> {
     Some(table.values[row][column])
 }
 
-pub fn median(values: &[f64]) -> f64 {
+/// median of a list of finite values; an empty list has none
+pub fn median(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("a median cannot be taken of no value");
+    }
+    if let Some(value) = values.iter().find(|value| !value.is_finite()) {
+        bail!("a median cannot be taken over the value {value}");
+    }
     let mut sorted = values.to_vec();
     sorted.sort_by(f64::total_cmp);
     let middle = sorted.len() / 2;
-    if sorted.is_empty() {
-        f64::NAN
-    } else if sorted.len() % 2 == 1 {
-        sorted[middle]
-    } else {
-        (sorted[middle - 1] + sorted[middle]) / 2.0
-    }
+    Ok(if sorted.len() % 2 == 1 { sorted[middle] } else { (sorted[middle - 1] + sorted[middle]) / 2.0 })
 }
 
 /// errors of one written table kind of one arc against the kit's timing groups of the same pin and sense
@@ -144,7 +153,7 @@ pub fn cell_group(cell: &Cell) -> Result<Group> {
     if let Some(footprint) = &kit.footprint {
         group.push_attr("cell_footprint", footprint.as_str());
     }
-    group.push_attr("cell_leakage_power", base.mean_leakage());
+    group.push_attr("cell_leakage_power", base.mean_leakage()?);
     for state in &base.leakage {
         let leakage = group.push_group(Group::new("leakage_power", vec![]));
         leakage.push_attr("value", state.power);
@@ -256,7 +265,7 @@ pub fn round_trip(text: &str, cells: &[&Cell]) -> Result<()> {
                 None => bail!("{name}: state {} is missing", state.when),
             }
         }
-        if group.number("cell_leakage_power")? != cell.base.mean_leakage() {
+        if group.number("cell_leakage_power")? != cell.base.mean_leakage()? {
             bail!("{name}: cell_leakage_power differs from the mean of its states");
         }
 
@@ -318,11 +327,11 @@ pub fn write_netlist(folder: &Path, name: &str, netlist: &Netlist) -> Result<()>
 }
 
 /// cells whose own median error against the kit meets the limit; every other cell is left out and named
-pub fn select(cells: &[(String, Vec<f64>)], limit_pct: f64) -> (Vec<String>, Vec<String>) {
+pub fn select(cells: &[(String, Vec<f64>)], limit_pct: f64) -> Result<(Vec<String>, Vec<String>)> {
     let mut kept = Vec::new();
     let mut left_out = Vec::new();
     for (name, errors) in cells {
-        let median = 100.0 * median(errors);
+        let median = 100.0 * median(errors).with_context(|| format!("kit errors of {name}"))?;
         if median <= limit_pct {
             kept.push(name.clone());
         } else {
@@ -331,7 +340,7 @@ pub fn select(cells: &[(String, Vec<f64>)], limit_pct: f64) -> (Vec<String>, Vec
             ));
         }
     }
-    (kept, left_out)
+    Ok((kept, left_out))
 }
 
 fn inputs(project: &Project) -> Vec<Input> {
@@ -352,6 +361,10 @@ pub fn run(project: &Project, kit: &Kit, cells: &[Cell]) -> Result<Library> {
     let limit = project.limits.reference_extracted_pct;
     let mut medians = Vec::new();
     for cell in cells {
+        if cell.kit.name != cell.logic.cell {
+            bail!("the kit cell {} was handed with the logic of {}", cell.kit.name, cell.logic.cell);
+        }
+        cell.base.check(&cell.logic)?;
         let errors: Vec<f64> =
             cell_errors(&cell.base, &cell.kit, Points::Kit)?.into_iter().flat_map(|row| row.errors).collect();
         if errors.is_empty() {
@@ -359,7 +372,7 @@ pub fn run(project: &Project, kit: &Kit, cells: &[Cell]) -> Result<Library> {
         }
         medians.push((cell.kit.name.clone(), errors));
     }
-    let (kept, left_out) = select(&medians, limit);
+    let (kept, left_out) = select(&medians, limit)?;
     let written: Vec<&Cell> = cells.iter().filter(|cell| kept.contains(&cell.kit.name)).collect();
     if written.is_empty() {
         bail!("no cell could be written:\n{}", left_out.join("\n"));
@@ -465,8 +478,9 @@ mod tests {
 
     #[test]
     fn median_of_odd_and_even_counts() {
-        assert_eq!(median(&[0.3, 0.1, 0.2]), 0.2);
-        assert_eq!(median(&[0.4, 0.1, 0.2, 0.3]), 0.25);
+        assert_eq!(median(&[0.3, 0.1, 0.2]).unwrap(), 0.2);
+        assert_eq!(median(&[0.4, 0.1, 0.2, 0.3]).unwrap(), 0.25);
+        assert_eq!(median(&[0.5]).unwrap(), 0.5);
     }
 
     mod writer_checks {
@@ -617,12 +631,85 @@ mod tests {
         }
     }
 
+    mod whole_results {
+        use super::super::*;
+        use crate::stages::base::testing::{whole, write};
+
+        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
+
+        #[test]
+        fn a_damaged_base_result_writes_no_library_and_keeps_the_last() {
+            let fixture = crate::stages::testing::cell(CELL);
+            let project = &fixture.project;
+            let base = whole(&fixture.kit, &fixture.logic);
+            write(project, &base);
+            command(project).unwrap();
+            let written = |path: &Path| std::fs::read(path).unwrap();
+            let outputs = [
+                project.library_path(LIBRARY),
+                project.liberty_path(),
+                project.netlists_dir().join(format!("{CELL}.spice")),
+            ];
+            let before: Vec<Vec<u8>> = outputs.iter().map(|path| written(path)).collect();
+            let text = String::from_utf8(before[0].clone()).unwrap();
+            assert_eq!(text.matches("leakage_power ()").count(), 4, "{text}");
+
+            let mut without_state = base.clone();
+            without_state.leakage.retain(|state| state.when != "A&!B");
+            let mut without_arc = base.clone();
+            without_arc.arcs.retain(|arc| arc.pin != "A");
+            let cases = [
+                (without_state, "the leakage of state A&!B in the base result of"),
+                (without_arc, "arc A negative_unate in the base result of"),
+            ];
+            for (damaged, expected) in cases {
+                write(project, &damaged);
+                let error = format!("{:#}", command(project).unwrap_err());
+                assert!(error.contains(expected) && error.contains("is missing"), "{error}");
+                let after: Vec<Vec<u8>> = outputs.iter().map(|path| written(path)).collect();
+                assert!(after == before, "{expected}: a written file was replaced");
+
+                // the same cell handed in memory, as `vubias run` does
+                let cell = Cell {
+                    kit: fixture.kit.cell(CELL).unwrap().clone(),
+                    logic: fixture.logic.clone(),
+                    netlist: fixture.netlist.clone(),
+                    base: damaged,
+                };
+                let error = format!("{:#}", run(project, &fixture.kit, &[cell]).unwrap_err());
+                assert!(error.contains(expected), "{error}");
+                assert!(outputs.iter().map(|path| written(path)).eq(before.iter().cloned()));
+            }
+        }
+    }
+
+    #[test]
+    fn a_median_of_no_value_or_past_the_finite_values_fails() {
+        assert!(median(&[]).unwrap_err().to_string().contains("no value"));
+        for value in [f64::NAN, f64::INFINITY] {
+            let error = median(&[0.1, value, 0.2]).unwrap_err().to_string();
+            assert!(error.contains(&format!("the value {value}")), "{error}");
+        }
+        let error = select(&[("a".to_string(), Vec::new())], 10.0).unwrap_err();
+        assert!(format!("{error:#}").contains("kit errors of a"), "{error:#}");
+    }
+
+    #[test]
+    fn a_kit_value_of_zero_has_no_relative_error() {
+        let ours = table(vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![5.0, 6.0]]);
+        let kit = table(vec![vec![1.0, 2.0], vec![0.0, 4.0], vec![5.0, 6.0]]);
+        for points in [Points::Kit, Points::Written] {
+            let error = errors(&ours, &kit, points).unwrap_err().to_string();
+            assert!(error.contains("at slew 0.1 ns and load 0.001 pF"), "{error}");
+        }
+    }
+
     #[test]
     fn a_cell_past_the_limit_is_left_out_whatever_its_neighbours() {
         let good = ("good".to_string(), vec![0.05, 0.06, 0.07]);
         let bad = ("bad".to_string(), vec![0.10, 0.101, 0.30]);
         for cells in [vec![good.clone(), bad.clone()], vec![bad.clone(), good.clone()]] {
-            let (kept, left_out) = select(&cells, 10.0);
+            let (kept, left_out) = select(&cells, 10.0).unwrap();
             assert_eq!(kept, vec!["good".to_string()]);
             assert!(left_out[0].starts_with("bad: kit median error 10.10%"), "{left_out:?}");
         }
@@ -630,7 +717,7 @@ mod tests {
 
     #[test]
     fn a_cell_just_inside_the_limit_is_kept() {
-        assert_eq!(select(&[("a".to_string(), vec![0.0999, 0.1, 0.1001])], 10.0).0.len(), 1);
-        assert!(select(&[("a".to_string(), vec![0.1001, 0.1002, 0.1003])], 10.0).0.is_empty());
+        assert_eq!(select(&[("a".to_string(), vec![0.0999, 0.1, 0.1001])], 10.0).unwrap().0.len(), 1);
+        assert!(select(&[("a".to_string(), vec![0.1001, 0.1002, 0.1003])], 10.0).unwrap().0.is_empty());
     }
 }

@@ -1,6 +1,6 @@
 use std::fmt::Write as _;
 
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 
 use crate::stages::calibrate::Surrogate;
 use crate::stages::devices::{non_monotonic, Devices, Fit};
@@ -187,19 +187,18 @@ pub fn dominant_text(
                 weak.join(", ")
             )?;
         }
-        let worst = errors.iter().cloned().fold(f64::NAN, f64::max);
+        let middle = median(&errors).with_context(|| format!("the device-level estimates of {}", logic.cell))?;
+        let worst = errors.iter().cloned().fold(0.0, f64::max);
         writeln!(
             body,
-            "\nPredicted and measured sets differ in {differing} of {} states. The estimate's error against ngspice has a median of {:.2}% and a worst of {:.2}%, both as magnitudes.\n",
-            logic.leakage.len(),
-            median(&errors),
-            worst
+            "\nPredicted and measured sets differ in {differing} of {} states. The estimate's error against ngspice has a median of {middle:.2}% and a worst of {worst:.2}%, both as magnitudes.\n",
+            logic.leakage.len()
         )?;
         summaries.push(DominantSummary {
             cell: logic.cell.clone(),
             states: logic.leakage.len(),
             differing,
-            median_error_pct: median(&errors),
+            median_error_pct: middle,
             worst_error_pct: worst,
         });
     }
@@ -221,6 +220,9 @@ pub fn dominant_text(
 
 /// reports/RUN/sensitivity.md: the device-by-state matrix of the change for one grid step on each device alone
 pub fn sensitivity_text(run: &str, configuration: &str, vdd: f64, surrogates: &[&Surrogate]) -> Result<String> {
+    if !(vdd.is_finite() && vdd > 0.0) {
+        bail!("a supply of {vdd} V gives no supply current");
+    }
     let mut text = String::new();
     writeln!(text, "# Leakage sensitivity of the unbiased cells\n")?;
     writeln!(
@@ -228,14 +230,27 @@ pub fn sensitivity_text(run: &str, configuration: &str, vdd: f64, surrogates: &[
         "Run {run}: configuration {configuration}. Each entry is the change of a state's leakage when one device alone is one grid step longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at {vdd} V in fA (the change of power over VDD).\n"
     )?;
     for surrogate in surrogates {
+        if surrogate.states.is_empty() {
+            bail!("the response tables of {} hold no state", surrogate.cell);
+        }
         writeln!(text, "## {}\n", short(&surrogate.cell))?;
         let devices: Vec<&str> = surrogate.responses.iter().map(|response| response.device.as_str()).collect();
         writeln!(text, "| state | {} |", devices.join(" | "))?;
         writeln!(text, "|---|{}", "---|".repeat(devices.len()))?;
         for state in &surrogate.states {
+            if !(state.drawn.is_finite() && state.drawn > 0.0) {
+                bail!("state {} of {} draws {} nW all drawn", state.when, surrogate.cell, state.drawn);
+            }
             let mut row = Vec::new();
             for device in &devices {
                 match state.one_step.get(*device) {
+                    Some(change) if !change.is_finite() => {
+                        bail!(
+                            "the one-step change of {device} in state {} of {} is {change} nW",
+                            state.when,
+                            surrogate.cell
+                        )
+                    }
                     Some(change) => row.push(format!(
                         "{:+.2}% ({:+.2} fA)",
                         100.0 * change / state.drawn,
@@ -305,6 +320,44 @@ mod tests {
         }
         let text = sensitivity_text("run", "ci", 1.8, &[&with_devices]).unwrap();
         assert!(text.contains("| A&B | +2.00% (+2.00 fA) | -1.00% (-1.00 fA) |"), "{text}");
+    }
+
+    #[test]
+    fn a_cell_without_estimates_or_states_prints_no_nan() {
+        use crate::stages::{base, calibrate, testing};
+        let fixture = testing::cell("sky130_fd_sc_hd__nand2_1");
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        let whole = calibrate::testing::whole(&fixture.logic, &base);
+        let (text, _) = dominant_text("run", "ci", &[(&fixture.logic, &whole)]).unwrap();
+        assert!(text.contains("| nand2_1 | 4 | "), "{text}");
+        let text = sensitivity_text("run", "ci", 1.8, &[&whole]).unwrap();
+        assert!(!text.contains("NaN") && !text.contains("inf"), "{text}");
+
+        let mut without_estimates = whole.clone();
+        without_estimates.estimates.clear();
+        let Err(error) = dominant_text("run", "ci", &[(&fixture.logic, &without_estimates)]) else {
+            panic!("a cell without estimates is reported");
+        };
+        let error = format!("{error:#}");
+        assert!(error.contains("the device-level estimates of sky130_fd_sc_hd__nand2_1"), "{error}");
+
+        let mut without_states = whole.clone();
+        without_states.states.clear();
+        let error = sensitivity_text("run", "ci", 1.8, &[&without_states]).unwrap_err().to_string();
+        assert!(error.contains("the response tables of sky130_fd_sc_hd__nand2_1 hold no state"), "{error}");
+
+        let mut drawn_zero = whole.clone();
+        drawn_zero.states[2].drawn = 0.0;
+        let error = sensitivity_text("run", "ci", 1.8, &[&drawn_zero]).unwrap_err().to_string();
+        assert!(error.contains("state !A&B of sky130_fd_sc_hd__nand2_1 draws 0 nW"), "{error}");
+
+        let mut step_not_finite = whole.clone();
+        let device = step_not_finite.responses[1].device.clone();
+        step_not_finite.states[0].one_step.insert(device.clone(), f64::NAN);
+        let error = sensitivity_text("run", "ci", 1.8, &[&step_not_finite]).unwrap_err().to_string();
+        assert!(error.contains(&format!("the one-step change of {device} in state !A&!B")), "{error}");
+
+        assert!(sensitivity_text("run", "ci", 0.0, &[&whole]).is_err());
     }
 
     #[test]

@@ -83,7 +83,7 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
                 "| {} | {pin} | {} | {kind} | {:.2}% | {:.2}% |",
                 short(cell),
                 sense.liberty(),
-                100.0 * median(&errors_here),
+                100.0 * median(&errors_here).with_context(|| format!("{cell} {pin} {kind} against the kit"))?,
                 100.0 * worst
             )?;
             all_cell.extend(errors_here);
@@ -92,9 +92,9 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
             summary,
             "| {} | {tables} | {:.2}% | {:.2}% | {:.2}% |",
             short(cell),
-            100.0 * median(&all_cell),
+            100.0 * median(&all_cell).with_context(|| format!("{cell} has no kit table to compare with"))?,
             100.0 * all_cell.iter().cloned().fold(0.0, f64::max),
-            100.0 * median(&everywhere)
+            100.0 * median(&everywhere).with_context(|| format!("{cell} at every written point"))?
         )?;
         all.extend(all_cell);
         all_written.extend(everywhere);
@@ -102,6 +102,9 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
         for state in &base.leakage {
             let kit_value =
                 kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
+            if let Some(value) = kit_value.filter(|value| !(value.is_finite() && *value > 0.0)) {
+                bail!("the kit Liberty gives state {} of {cell} a leakage of {value} nW", state.when);
+            }
             match kit_value {
                 Some(value) => writeln!(
                     leakage_text,
@@ -125,9 +128,9 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     writeln!(
         text,
         "Median error of every delay and slew point of the configured cells: {:.2}% at the kit's grid points (worst {:.2}%), {:.2}% at every written point.\n",
-        100.0 * median(&all),
+        100.0 * median(&all).context("the configured cells against the kit")?,
         100.0 * all.iter().cloned().fold(0.0, f64::max),
-        100.0 * median(&all_written)
+        100.0 * median(&all_written).context("the configured cells at every written point")?
     )?;
     if let Some(path) = signoff {
         text.push_str(&signoff_section(path)?);
@@ -289,6 +292,9 @@ pub fn worst_arc(items: &[serde_json::Value]) -> Result<(f64, f64, String)> {
         // a delay is held to the slowest side state, a slew to the span of the side states
         let target = if name.contains("/slew/") { table.clamp(fastest, slowest) } else { slowest };
         let error = (table - target).abs() / target.abs();
+        if !error.is_finite() {
+            bail!("the arcs item {name} gives {table} ps against {target} ps, which have no relative error");
+        }
         compared += 1;
         if error > worst.0 || compared == 1 {
             worst = (error, (table - target).abs(), name);
@@ -414,6 +420,63 @@ mod tests {
         assert!(text.contains("| kit | not recorded for 1 of 1 |"), "{text}");
         assert!(text.contains("No record was found for: kit (all cells), base sky130_fd_sc_hd__a21oi_1."), "{text}");
         assert!(text.contains("| a21oi_1 | not recorded |"), "{text}");
+    }
+
+    #[test]
+    fn damaged_response_tables_stop_the_report() {
+        let cell = "sky130_fd_sc_hd__nand2_1";
+        let fixture = crate::stages::testing::cell(cell);
+        let project = &fixture.project;
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        base::testing::write(project, &base);
+        device_tables::tests::write(project, &device_tables::tests::made_devices());
+        let whole = calibrate::testing::whole(&fixture.logic, &base);
+
+        let mut without_estimate = whole.clone();
+        without_estimate.estimates.retain(|estimate| estimate.when != "!A&B");
+        let mut without_states = whole.clone();
+        without_states.states.clear();
+        let mut without_response = whole.clone();
+        let device = without_response.responses.remove(2).device;
+        let cases = [
+            (without_estimate, "the estimate of state !A&B".to_string()),
+            (without_states, "the moves row of state !A&!B".to_string()),
+            (without_response, format!("the response of {device}")),
+        ];
+        for (damaged, expected) in cases {
+            calibrate::testing::write(project, &damaged);
+            let error = format!("{:#}", command(project, None).unwrap_err());
+            assert!(error.contains(&format!("{expected} in the response tables of {cell} is missing")), "{error}");
+            assert!(!project.report_dir(&project.run_name()).exists());
+        }
+    }
+
+    #[test]
+    fn a_kit_leakage_of_zero_has_no_ratio() {
+        let cell = "sky130_fd_sc_hd__nand2_1";
+        let fixture = crate::stages::testing::cell(cell);
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        let surrogate = calibrate::testing::whole(&fixture.logic, &base);
+        let results = Results {
+            bases: vec![base],
+            logics: vec![fixture.logic.clone()],
+            surrogates: vec![surrogate],
+            devices: device_tables::tests::made_devices(),
+        };
+        let mut kit = fixture.kit.clone();
+        let leakage = &mut kit.cells.get_mut(cell).unwrap().leakage;
+        let state = leakage[1].0.clone();
+        leakage[1].1 = 0.0;
+        let error = run(&fixture.project, &kit, &results, None).unwrap_err().to_string();
+        assert!(error.contains(&format!("the kit Liberty gives state {state} of {cell} a leakage of 0 nW")), "{error}");
+        assert!(!fixture.project.report_dir(&fixture.project.run_name()).exists());
+    }
+
+    #[test]
+    fn a_signoff_figure_of_zero_has_no_relative_error() {
+        let item = serde_json::json!({"name": "c/tt/delay/A-Y/rise", "table_ps": 1.0, "ngspice_ps": [0.0, 0.0]});
+        let error = worst_arc(&[item]).unwrap_err().to_string();
+        assert!(error.contains("c/tt/delay/A-Y/rise gives 1 ps against 0 ps"), "{error}");
     }
 
     #[test]
