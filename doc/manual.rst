@@ -269,6 +269,16 @@ logic result, then the base result), so the message names the earliest
 stale stage. ``build/liberty.json`` records what the liberty stage wrote,
 and no stage reads it.
 
+The base and calibrate results are also checked against the logic of their
+cell, because a result with a damaged body still carries a good record. A
+base result must hold every state, arc, side state and input of the logic
+exactly once, every table on the result's own grid with finite values, and
+a positive leakage for every state. A calibrate result must hold a response
+table for every logical device, and the moves and the device-level estimate
+of every state. Each of the two stages checks its own result before writing
+it, every stage that reads one from ``build/`` checks it again, and the
+liberty stage also checks the cells that ``vubias run`` hands it.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -301,6 +311,11 @@ and no stage reads it.
        `COMMAND```
    * - Configured cell not in the kit reading
      - ``CELL is not in build/kit.json; run `vubias kit```
+   * - Base or calibrate result without an item of the logic, or with one
+       twice
+     - ``RESULT does not match the logic of CELL; run `COMMAND```, with the
+       item below it, for example ``the leakage of state A&B in the base
+       result of CELL is missing``
 
 Two examples::
 
@@ -1049,7 +1064,10 @@ groups of the same related pin and sense are compared. A cell's median is
 taken at the kit's grid points, and the report gives beside it the median at
 every written point against the kit's table interpolated there, which is how
 the sign-off takes its ``kit_median_error_tt_extracted_pct``. The median of
-an even count is the mean of the two middle values.
+an even count is the mean of the two middle values. A median of no value, a
+value that is not finite, or a kit figure of zero that an error or ratio
+would divide by stops the report with the cell and item, so no report
+prints NaN or infinity.
 
 .. list-table::
    :header-rows: 1

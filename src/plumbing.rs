@@ -287,7 +287,7 @@ impl Project {
 }
 
 /// the one entry of a stage result that `matches` picks; `what` names the entry for the message
-pub fn exactly_one<'a, T>(items: &'a [T], matches: impl Fn(&T) -> bool, what: impl Fn() -> String) -> Result<&'a T> {
+pub fn exactly_one<T>(items: &[T], matches: impl Fn(&T) -> bool, what: impl Fn() -> String) -> Result<&T> {
     let found: Vec<&T> = items.iter().filter(|item| matches(item)).collect();
     match found[..] {
         [one] => Ok(one),

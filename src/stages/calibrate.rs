@@ -672,7 +672,7 @@ mod tests {
             let logic = &fixture.logic;
             let whole = whole(&fixture);
             let of = format!("in the response tables of {CELL}");
-            let (first, last) = (&logic.devices[0].name, &logic.devices[3].name);
+            let last = &logic.devices[3].name;
 
             let mut surrogate = whole.clone();
             surrogate.estimates.retain(|estimate| estimate.when != "A&!B");
@@ -697,7 +697,7 @@ mod tests {
             let mut surrogate = whole.clone();
             surrogate.responses[1].power[2].pop();
             let error = refusal(&surrogate, logic);
-            assert!(error.contains(&format!("holds 3 of the 4 states")), "{error}");
+            assert!(error.contains("holds 3 of the 4 states"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses[2].currents.pop();

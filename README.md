@@ -29,7 +29,7 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | report | `vubias report` | reports/RUN/: reference.md, cost.md from the stages' records in build/cost, devices.md, dominant.md and sensitivity.md |
 | run | `vubias run` | all of the above for every configured cell |
 
-Every stage checks the results it reads against the inputs they were made from, and on a difference it stops and names the stage to rerun.
+Every stage checks the results it reads against the inputs they were made from, and the base and calibrate results also against the logic of their cell. On a difference it stops and names the stage to rerun.
 
 `--config FILE` selects a configuration (config/ci.toml is the CI sample), and `--jobs N` the number of ngspice workers. The reference manual is in doc/.
 
