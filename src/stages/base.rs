@@ -215,7 +215,7 @@ impl Base {
     }
 }
 
-pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
         Input::File(project.kit_path()),
         Input::File(project.netlist_path(cell)),

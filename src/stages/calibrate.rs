@@ -180,7 +180,7 @@ impl Surrogate {
     }
 }
 
-pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
         Input::File(project.kit_path()),
         Input::File(project.netlist_path(cell)),
