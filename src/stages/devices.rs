@@ -1029,6 +1029,11 @@ pub(crate) mod tests {
         }
     }
 
+    /// writes the tables under the stamp of the present inputs, as the devices stage does
+    pub(crate) fn write(project: &Project, devices: &Devices) {
+        project.write_result(&project.devices_path(), project.stamp(&inputs(project)).unwrap(), devices).unwrap();
+    }
+
     pub(crate) fn made_devices() -> Devices {
         Devices {
             settings: DevicesConfig { step_nm: 2.0, r_load_ff: 20.0, vt_gate_volts: 0.6, fit_residual_pct: 1.0 },
