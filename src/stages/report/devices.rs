@@ -379,45 +379,31 @@ mod tests {
         assert!(text.contains("gmin = 1e-15 S") && text.contains("not under 2.5% gives way"), "{text}");
     }
 
-    fn bare_surrogate(cell: &str, step_nm: f64, dominant_pct: f64, vdd: f64) -> Surrogate {
-        Surrogate {
-            cell: cell.into(),
-            step_nm,
-            dominant_pct,
-            vdd,
-            responses: Vec::new(),
-            states: Vec::new(),
-            estimates: Vec::new(),
-        }
+    /// whole response tables of a cell, taken with the given settings
+    fn made_with(fixture: &crate::stages::testing::Cell, step_nm: f64, dominant_pct: f64, vdd: f64) -> Surrogate {
+        use crate::stages::{base, calibrate};
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        Surrogate { step_nm, dominant_pct, vdd, ..calibrate::testing::whole(&fixture.logic, &base) }
     }
 
     #[test]
     fn dominance_and_sensitivity_state_the_settings_of_their_response_tables() {
-        let logic = |cell: &str| Logic {
-            cell: cell.into(),
-            inputs: Vec::new(),
-            output: "Y".into(),
-            truth: Vec::new(),
-            function: String::new(),
-            arcs: Vec::new(),
-            devices: Vec::new(),
-            delay_dominant: Vec::new(),
-            leakage: Vec::new(),
-        };
-        let (nand2, a21oi) = (logic("sky130_fd_sc_hd__nand2_1"), logic("sky130_fd_sc_hd__a21oi_1"));
-        let one = bare_surrogate(&nand2.cell, 5.0, 2.5, 1.2);
-        let other = bare_surrogate(&a21oi.cell, 5.0, 2.5, 1.2);
-        let (text, _) = dominant_text("run", "ci", &[(&nand2, &one), (&a21oi, &other)]).unwrap();
+        use crate::stages::testing::cell;
+        let (first, second) = (cell("sky130_fd_sc_hd__nand2_1"), cell("sky130_fd_sc_hd__a21oi_1"));
+        let (nand2, a21oi) = (&first.logic, &second.logic);
+        let one = made_with(&first, 5.0, 2.5, 1.2);
+        let other = made_with(&second, 5.0, 2.5, 1.2);
+        let (text, _) = dominant_text("run", "ci", &[(nand2, &one), (a21oi, &other)]).unwrap();
         assert!(text.contains("by more than 2.5%.") && text.contains("Vds = VDD = 1.2 V"), "{text}");
-        assert!(!text.contains("1.8") && !text.contains("configured share"), "{text}");
+        assert!(!text.contains("VDD = 1.8") && !text.contains("configured share"), "{text}");
         let text = sensitivity_text("run", "ci", &[&one, &other]).unwrap();
         assert!(text.contains("one grid step (5 nm) longer") && text.contains("at 1.2 V in fA"), "{text}");
-        assert!(!text.contains("1.8") && !text.contains("2 nm"), "{text}");
+        assert!(!text.contains("at 1.8 V") && !text.contains("(2 nm)"), "{text}");
 
         // tables made with other settings share no report, in either order
         let mut threshold = other.clone();
         threshold.dominant_pct = 1.0;
-        for cells in [[(&nand2, &one), (&a21oi, &threshold)], [(&a21oi, &threshold), (&nand2, &one)]] {
+        for cells in [[(nand2, &one), (a21oi, &threshold)], [(a21oi, &threshold), (nand2, &one)]] {
             let message = format!("{:#}", dominant_text("run", "ci", &cells).map(|_| ()).unwrap_err());
             assert!(message.contains("calibrate.dominant_pct = "), "{message}");
             assert!(message.contains("nand2_1") && message.contains("a21oi_1"), "{message}");
