@@ -266,6 +266,28 @@ mod tests {
         }
     }
 
+    /// the gmin that a sign-off configuration hands to every ngspice run of the sign-off
+    fn signoff_gmin(text: &str) -> Option<f64> {
+        let file: toml::Value = toml::from_str(text).ok()?;
+        let options = file.get("spice")?.get("options")?.as_str()?;
+        options.split_whitespace().find_map(|option| option.strip_prefix("gmin=")?.parse().ok())
+    }
+
+    #[test]
+    fn the_sign_off_simulates_at_the_configured_gmin() {
+        for (signoff, config) in
+            [("signoff/vubias.toml", "config/ci.toml"), ("signoff/vubias_full.toml", "config/vubias.toml")]
+        {
+            let text = std::fs::read_to_string(signoff).unwrap();
+            let config = Config::read(Some(Path::new(config))).unwrap();
+            assert_eq!(signoff_gmin(&text), Some(config.spice.gmin), "{signoff}");
+        }
+        assert_eq!(signoff_gmin("[spice]\noptions = \"reltol=1e-4 gmin=1e-15\"\n"), Some(1e-15));
+        assert_eq!(signoff_gmin("[spice]\noptions = \"reltol=1e-4\"\n"), None);
+        assert_eq!(signoff_gmin("[library]\ncells = []\n"), None);
+        assert_eq!(signoff_gmin("[spice\n"), None);
+    }
+
     #[test]
     fn committed_configurations_pass() {
         for path in ["config/vubias.toml", "config/ci.toml"] {
