@@ -653,12 +653,13 @@ below.
      - A misspelt option (``.option gmn=1e-18``) is silent and leaves gmin
        at 1e-12.
      - low
-     - The leakage deck echoes ``$gmin`` after its operating point. A
-       misspelt option makes ngspice print ``Error: gmin: no such
-       variable.``, which fails the deck, and a value other than
-       ``leakage_gmin`` within 1e-6 of it stops the stage.
-     - Runner test ``a_misspelt_option_fails_the_deck`` and deck test
-       ``a_gmin_read_back_just_off_the_setting_fails``.
+     - Every deck echoes ``$gmin`` after its analysis. A misspelt option
+       makes ngspice print ``Error: gmin: no such variable.``, which fails
+       the deck, and the runner fails a deck whose value is not
+       ``spice.gmin`` within 1e-6 of it.
+     - Runner tests ``a_misspelt_option_fails_the_deck`` and
+       ``a_deck_at_another_gmin_than_its_job_fails_and_is_not_cached``, deck
+       test ``a_gmin_read_back_just_off_the_setting_fails``.
    * - T11
      - The retry repeats a deck whose error is not a convergence failure.
      - low

@@ -167,14 +167,14 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
        straight line between its neighbours by more than this (%)
      - 0.1 to 50
      - 2.0
+   * - ``spice.gmin``
+     - ``gmin`` of every deck (S), and of the sign-off's simulations
+     - 1e-24 to 1e-12
+     - 1e-18
    * - ``base.max_index_points``
      - Most points on either index of a cell's tables
      - 2 to 32, a whole number
-     - 12
-   * - ``base.leakage_gmin``
-     - ``gmin`` of the leakage deck (S)
-     - 1e-24 to 1e-12
-     - 1e-18
+     - 20
    * - ``base.load_bands``
      - Bands into which the loads of one input slew are split, one arc
        deck each
@@ -252,18 +252,18 @@ tt).
      - ``vubias logic CELL``
    * - ``build/base/CELL.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice``,
-       ``build/logic/CELL.json``, configuration section ``base``, limits
-       ``arc_error_pct`` and ``arc_error_ps``, ngspice
+       ``build/logic/CELL.json``, configuration sections ``spice`` and
+       ``base``, limits ``arc_error_pct`` and ``arc_error_ps``, ngspice
      - ``vubias base CELL``
    * - ``build/devices.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice`` of every configured
-       cell, configuration sections ``devices`` and ``base``, ngspice
+       cell, configuration sections ``devices`` and ``spice``, ngspice
      - ``vubias devices``
    * - ``build/surrogate/CELL.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice``,
        ``build/logic/CELL.json``, ``build/base/CELL.json``,
-       ``build/devices.json``, configuration sections ``base``, ``devices``
-       and ``calibrate``, ngspice
+       ``build/devices.json``, configuration sections ``spice``, ``base``,
+       ``devices`` and ``calibrate``, ngspice
      - ``vubias calibrate CELL``
    * - ``build/liberty.json``
      - ``build/kit.json``, configuration ``cells``, limit
@@ -628,9 +628,65 @@ unfilled field is an error. The arc deck and the pin capacitance deck share
 ``pin capacitance deck``), the cell and the input slew. The leakage deck has
 ``templates/leakage.sp``, whose title line names the deck kind and the cell.
 The title line is followed by the copied kit lines, ``.temp`` at the kit's
-nominal temperature and the committed netlist as a subcircuit. Every
-control section ends with ``echo vubias-done``. The supply is the kit's
-nominal voltage.
+nominal temperature, the option line and the committed netlist as a
+subcircuit. Every control section ends with ``echo vubias-done``. The
+supply is the kit's nominal voltage.
+
+Every deck, device decks included, has the option line
+``.option gmin=GMIN noopiter`` with ``spice.gmin`` (1e-18 S), and echoes
+``$gmin`` back after its analysis. The runner fails a deck whose log gives
+another value (within 1e-6 of it), and a misspelt option leaves no such
+variable, whose error line fails the deck as well. At ngspice's default
+gmin of 1e-12 S the shunt sets the inner node of a stack that only
+subthreshold currents hold at DC: nand3_2 C to Y fall with A and B high
+read 89.52 ps at 1075 ps and 0.5 fF, against 93.85 ps at every gmin from
+1e-16 down, and the shunts added 3 to 11 pW to a21oi_1 states of 0.22 to
+2.7 pW. ``noopiter`` starts every operating point with gmin stepping.
+Below about 3e-19 S a first plain Newton attempt found pivots under
+``pivtol`` at the inner drain nodes of off nfets in 7 of the 24 a21oi_1
+response decks, and the deck then failed on the singular matrix message.
+With gmin stepping first, those decks ran without it, and at 1e-18 S every
+source current lay within 0.09% of its copy's total of the plain run.
+
+Each deck kind has a test that runs one deck at ``spice.gmin`` and at a
+hundredth of it and allows no measure to move by more than 0.1%:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Deck
+     - Test, deck
+     - Scale of a measure
+   * - arc
+     - ``an_arc_deck_is_converged_in_gmin``, nand3_2 at 1.5 ns and the
+       loads of the first band
+     - its own size; the settle voltages against the supply
+   * - pin capacitance
+     - ``a_pin_capacitance_deck_is_converged_in_gmin``, nand3_2
+     - as the arc deck
+   * - leakage
+     - ``a_leakage_deck_is_converged_in_gmin``, a21oi_1, every state
+     - the current drawn by its copy from the sources that deliver into it
+   * - response
+     - ``a_response_deck_is_converged_in_gmin``, a21oi_1, the last deck of
+       the B1 pfet (0.174 to 0.178 um)
+     - as the leakage deck
+   * - R, Ivt and Ion, Cg, Cj, Ioff, S
+     - ``every_device_deck_is_converged_in_gmin``, nfet W 0.65 um and pfet
+       W 1.0 um at every legal length
+     - its own size; Ioff terminals against the largest terminal current
+       of the copy; the R deck's start voltage against the supply
+
+A source current is taken against its copy's total because the input
+sources and a body at its own source's potential carry round-off alone
+(multiples of 2^-56 A). The largest moves seen were 2.1e-6 (arc), 6.9e-5
+(leakage), 1.3e-4 (response) and 6.1e-5 (device decks). The smallest state
+of the full run, nand3_2 !A&!B&!C at 10.8 fA, is not resolved to 0.1%: its
+VPWR current moves by about 0.02 fA (0.2%) between runs that differ in
+``gmin`` or in ``reltol`` alike, which is round-off in that current, and
+its own test (``the_smallest_leakage_state_is_converged_in_gmin``) holds
+it to 2%.
 
 Arc deck
 ~~~~~~~~
@@ -736,10 +792,7 @@ pg_pin and each input port of a copy is on its own node with its own source,
 so every current is read on its own, and the output is left open. The
 pg_pin sources come first, in the order of `Kit cells`_, each at the voltage
 of its ``voltage_map``, and an input source is at the supply or at 0 V. The
-deck sets ``.option gmin`` to ``base.leakage_gmin`` and runs one operating
-point, after which it echoes ``$gmin``. The stage stops unless that value
-is ``leakage_gmin`` within 1e-6 of it, and a misspelt option leaves no such
-variable, whose error line fails the deck. The current of a source is taken
+deck runs one operating point. The current of a source is taken
 as the current it delivers into the cell. The leakage power of a state is the sum over the sources of V times I,
 in nW, and the currents of every source are kept in
 ``build/base/CELL.json``. An operating point has no time step, so the retry
@@ -811,9 +864,7 @@ between 0 and -1.8 V. Nodes near 1.8 V above ground only converge to
        pair of legal lengths. S is the channel current of the stack over
        that of the upper finger alone at its length, in the same deck.
 
-The off-current and stack decks set ``gmin`` to ``base.leakage_gmin`` and
-echo it back, as the leakage deck does, and the others keep the default
-options. Ioff is the magnitude of the drain current, which is the channel
+Ioff is the magnitude of the drain current, which is the channel
 current and the body current together. The channel current is the current
 at the rail-side source, which sits at its body's potential and so carries
 no body current. In a stack that is the lower source of an nfet pair and
@@ -935,6 +986,21 @@ pass looks at the new intervals. The decks of a pass run together, because
 every midpoint has a simulated point below it. Refinement ends when a pass adds no point.
 Every kit point stays in the grid, and a point already simulated is never
 simulated again.
+
+The midpoints of an index that holds ``max_index_points`` are still
+simulated and checked in every pass. When refinement ends, every midpoint
+whose departure still exceeds ``refine_pct`` is kept in the base result
+(``capped``, with its index and departure), printed by the stage, and
+listed in the Refinement section of reference.md. The cap of 20 points is
+set so that every table of the full run finishes under it. At the former
+cap of 12 the slew index of mux2i_1, nand2_1, nand3_2 and xnor2_1 was full
+while the last slew interval, 1.075 to 1.5 ns, had no midpoint, and
+nand3_2 C to Y fall at 1369 ps and 0.82 fF read 83.02 ps in the table
+against 88.49 ps in ngspice. Test
+``points_between_the_grid_agree_with_single_copy_decks`` refines nand3_2 and
+compares every table of every side state with a single-copy deck at that
+point and at the middle of the last interval of both indices, within the
+specification's arc tolerance.
 
 Device tables
 -------------
