@@ -970,17 +970,19 @@ Index refinement
 A cell's tables start on the kit grid of that cell, and every arc deck of
 that grid is simulated, one slew at a time from the smallest so that each
 row takes its time step ceiling from the row below. Each pass then simulates the midpoint of every
-interval of an index that has fewer than ``max_index_points`` points, at
-every point of the other index. The departure at a midpoint is the largest,
-over the points of the other index, every copy of the deck and the four
-quantities, of the distance between the ngspice value and the mean of its
-two neighbours, relative to the ngspice value. A zero or undefined value
-counts as an infinite departure. Midpoints whose departure exceeds
-``refine_pct`` are added until the index holds ``max_index_points``. When
-there is less room than candidates, they are taken in order of their
-departure in units of the specification's arc tolerance
-(``arc_error_pct`` of the value or ``arc_error_ps``, whichever is larger),
-so that points near a zero crossing of a delay come last. Both indices may
+interval of both indices, at every point of the other index. The departure
+at a midpoint is the largest, over the points of the other index, every
+copy of the deck and the four quantities, of the distance between the
+ngspice value and the mean of its two neighbours, in units of the
+specification's arc tolerance (``arc_error_pct`` of the value or
+``arc_error_ps``, whichever is larger). Midpoints whose departure exceeds
+``refine_pct / arc_error_pct`` of that tolerance are added until the index
+holds ``max_index_points``, the largest departures first. With the
+configured 2% against 5% or 2 ps, a midpoint departs past 2% of its value
+or 0.8 ps, whichever is larger. A threshold relative to the value alone
+never settles at the zero crossing of a delay: a21oi_1 B1 to Y fall passes
+through zero at slow slews and small loads, and at a cap of 20 its load
+index filled up at 0.5 to 0.6 fF with a midpoint still 32% off. Both indices may
 grow in one pass, after which the new crossings are simulated and the next
 pass looks at the new intervals. The decks of a pass run together, because
 every midpoint has a simulated point below it. Refinement ends when a pass adds no point.
@@ -989,9 +991,10 @@ simulated again.
 
 The midpoints of an index that holds ``max_index_points`` are still
 simulated and checked in every pass. When refinement ends, every midpoint
-whose departure still exceeds ``refine_pct`` is kept in the base result
-(``capped``, with its index and departure), printed by the stage, and
-listed in the Refinement section of reference.md. The cap of 20 points is
+whose departure still exceeds the threshold is kept in the base result
+(``capped``, with its index, its departure relative to the value and in
+units of the arc tolerance), printed by the stage, and listed in the
+Refinement section of reference.md. The cap of 20 points is
 set so that every table of the full run finishes under it. At the former
 cap of 12 the slew index of mux2i_1, nand2_1, nand3_2 and xnor2_1 was full
 while the last slew interval, 1.075 to 1.5 ns, had no midpoint, and

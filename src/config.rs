@@ -41,7 +41,8 @@ pub struct SpiceConfig {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct BaseConfig {
-    /// a midpoint is added where ngspice differs from the interpolated table by more than this
+    /// a midpoint is added where ngspice differs from the interpolated table by more than this share of the
+    /// value, or the same share of the arc tolerance's picoseconds where that is larger
     pub refine_pct: f64,
     pub max_index_points: usize,
     /// arc decks of one slew split their loads into this many bands, each band's largest load at most

@@ -81,6 +81,8 @@ pub struct Capped {
     pub midpoint: f64,
     /// worst departure over every point of the other index and every quantity, percent of the value
     pub departure_pct: f64,
+    /// the same worst in units of the specification's arc tolerance
+    pub arc_share: f64,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -121,7 +123,8 @@ impl Base {
         for left in &self.capped {
             if !(["index_1", "index_2"].contains(&left.index.as_str())
                 && left.midpoint.is_finite()
-                && left.departure_pct.is_finite())
+                && !left.departure_pct.is_nan()
+                && left.arc_share.is_finite())
             {
                 bail!("a departure left at the cap {of} is not a midpoint of an index: {left:?}");
             }
@@ -409,8 +412,13 @@ impl Characteriser<'_> {
         let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store)?;
         for capped in &capped {
             eprintln!(
-                "base {}: {} is at its cap of {} points, and its midpoint {} departs by {:.2}%",
-                self.logic.cell, capped.index, self.settings.max_index_points, capped.midpoint, capped.departure_pct
+                "base {}: {} is at its cap of {} points, and its midpoint {} departs by {:.2}% ({:.2} of the arc tolerance)",
+                self.logic.cell,
+                capped.index,
+                self.settings.max_index_points,
+                capped.midpoint,
+                capped.departure_pct,
+                capped.arc_share
             );
         }
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks, capped })
@@ -695,7 +703,7 @@ impl Characteriser<'_> {
     /// at its cap are still simulated, so that a departure left there is known
     fn refine(&self, slews: &[f64], loads: &[f64]) -> Result<Refined> {
         let limit = self.settings.max_index_points;
-        let tolerance = self.settings.refine_pct / 100.0;
+        let share = self.settings.refine_pct / self.arc_tolerance.0;
         let mut slews = slews.to_vec();
         let mut loads = loads.to_vec();
         let mut store = Store::new();
@@ -741,12 +749,12 @@ impl Characteriser<'_> {
             let slew_errors = worst(&slew_middles, &slews, &loads, &|slew, load| (key(slew), key(load)));
             let load_errors = worst(&load_middles, &loads, &slews, &|load, slew| (key(slew), key(load)));
 
-            let added_slews = pick(slew_errors.clone(), tolerance, limit - slews.len().min(limit));
-            let added_loads = pick(load_errors.clone(), tolerance, limit - loads.len().min(limit));
+            let added_slews = pick(slew_errors.clone(), share, limit - slews.len().min(limit));
+            let added_loads = pick(load_errors.clone(), share, limit - loads.len().min(limit));
             if added_slews.is_empty() && added_loads.is_empty() {
-                let mut capped = left_over("index_1", slew_errors, tolerance);
-                capped.extend(left_over("index_2", load_errors, tolerance));
-                capped.sort_by(|a, b| b.departure_pct.total_cmp(&a.departure_pct));
+                let mut capped = left_over("index_1", slew_errors, share);
+                capped.extend(left_over("index_2", load_errors, share));
+                capped.sort_by(|a, b| b.arc_share.total_cmp(&a.arc_share));
                 return Ok(Refined { slews, loads, store, decks, capped });
             }
             slews.extend(added_slews);
@@ -1084,20 +1092,26 @@ pub fn departure(middle: &[Point], low: &[Point], high: &[Point], tolerance: (f6
     (relative, scaled)
 }
 
-/// candidates whose relative departure exceeds the refinement tolerance, at most `room`,
-/// taken in order of their departure against the arc tolerance so that points near zero come last
-pub fn pick(mut errors: Vec<((f64, f64), f64)>, tolerance: f64, room: usize) -> Vec<f64> {
-    errors.retain(|((relative, _), _)| *relative > tolerance);
+/// Candidates whose departure exceeds `share` of the arc tolerance, at most `room`, the largest first.
+/// With `share` at refine_pct over arc_error_pct, a departure counts past refine_pct of the value or the
+/// same share of arc_error_ps, so that a delay near its zero crossing does not draw points without end.
+pub fn pick(mut errors: Vec<((f64, f64), f64)>, share: f64, room: usize) -> Vec<f64> {
+    errors.retain(|((_, scaled), _)| *scaled > share);
     errors.sort_by(|a, b| b.0 .1.total_cmp(&a.0 .1));
     errors.into_iter().take(room).map(|(_, middle)| middle).collect()
 }
 
 /// candidates still past the refinement tolerance once nothing more can be added, which only a full index leaves
-pub fn left_over(index: &str, errors: Vec<((f64, f64), f64)>, tolerance: f64) -> Vec<Capped> {
+pub fn left_over(index: &str, errors: Vec<((f64, f64), f64)>, share: f64) -> Vec<Capped> {
     errors
         .into_iter()
-        .filter(|((relative, _), _)| *relative > tolerance)
-        .map(|((relative, _), midpoint)| Capped { index: index.to_string(), midpoint, departure_pct: 100.0 * relative })
+        .filter(|((_, scaled), _)| *scaled > share)
+        .map(|((relative, scaled), midpoint)| Capped {
+            index: index.to_string(),
+            midpoint,
+            departure_pct: 100.0 * relative,
+            arc_share: scaled,
+        })
         .collect()
 }
 
@@ -1188,44 +1202,55 @@ mod tests {
         let tolerance = (5.0, 2.0);
         let errors =
             vec![(departure(&inside, &low, &high, tolerance), 0.5), (departure(&outside, &low, &high, tolerance), 1.5)];
-        assert_eq!(pick(errors, 0.02, 12), vec![1.5]);
+        assert_eq!(pick(errors, 0.4, 12), vec![1.5]);
+    }
+
+    // 2% of 5% or 2 ps is 0.8 ps, which a delay near zero must miss its line by before a point is added
+    #[test]
+    fn a_midpoint_near_zero_is_added_just_past_its_share_of_the_picosecond_floor() {
+        let (low, high) = (vec![[-0.002, 1.0, 1.0, 1.0]], vec![[0.002, 1.0, 1.0, 1.0]]);
+        let inside = vec![[0.00079, 1.0, 1.0, 1.0]];
+        let outside = vec![[-0.00081, 1.0, 1.0, 1.0]];
+        let errors = vec![
+            (departure(&inside, &low, &high, (5.0, 2.0)), 0.5),
+            (departure(&outside, &low, &high, (5.0, 2.0)), 1.5),
+        ];
+        assert!(errors.iter().all(|((relative, _), _)| *relative >= 1.0));
+        assert_eq!(pick(errors, 0.4, 12), vec![1.5]);
     }
 
     #[test]
     fn candidates_are_ranked_by_the_arc_tolerance_in_either_order() {
-        // 20 ps on 400 ps outranks 0.034 ps on 0.405 ps, though the second is the larger share
+        // 20 ps on 420 ps outranks 0.9 ps on -0.4 ps, though the second is the larger share of its value
         let large =
             (departure(&[[0.42, 1.0, 1.0, 1.0]], &[[0.38, 1.0, 1.0, 1.0]], &[[0.42, 1.0, 1.0, 1.0]], (5.0, 2.0)), 1.0);
         let small = (
-            departure(
-                &[[-0.000405, 1.0, 1.0, 1.0]],
-                &[[-0.0008, 1.0, 1.0, 1.0]],
-                &[[0.000058, 1.0, 1.0, 1.0]],
-                (5.0, 2.0),
-            ),
+            departure(&[[-0.0004, 1.0, 1.0, 1.0]], &[[-0.003, 1.0, 1.0, 1.0]], &[[0.0004, 1.0, 1.0, 1.0]], (5.0, 2.0)),
             2.0,
         );
-        assert!(small.0 .0 > large.0 .0);
-        assert_eq!(pick(vec![large, small], 0.02, 1), vec![1.0]);
-        assert_eq!(pick(vec![small, large], 0.02, 1), vec![1.0]);
-        assert_eq!(pick(vec![small, large], 0.02, 2), vec![1.0, 2.0]);
-        assert!(pick(vec![large], 0.02, 0).is_empty());
+        assert!(small.0 .0 > large.0 .0 && small.0 .1 > 0.4);
+        assert_eq!(pick(vec![large, small], 0.4, 1), vec![1.0]);
+        assert_eq!(pick(vec![small, large], 0.4, 1), vec![1.0]);
+        assert_eq!(pick(vec![small, large], 0.4, 2), vec![1.0, 2.0]);
+        assert!(pick(vec![large], 0.4, 0).is_empty());
     }
 
     #[test]
     fn a_departure_just_past_the_threshold_is_left_at_the_cap() {
-        let errors = vec![((0.0199, 0.4), 0.5), ((0.0201, 0.4), 1.5)];
-        let left = left_over("index_1", errors, 0.02);
+        let errors = vec![((0.0199, 0.399), 0.5), ((0.0201, 0.401), 1.5)];
+        let left = left_over("index_1", errors, 0.4);
         assert_eq!(left.len(), 1);
         assert_eq!((left[0].index.as_str(), left[0].midpoint), ("index_1", 1.5));
-        assert!((left[0].departure_pct - 2.01).abs() < 1e-9);
-        assert!(left_over("index_2", vec![], 0.02).is_empty());
+        assert!((left[0].departure_pct - 2.01).abs() < 1e-9 && left[0].arc_share == 0.401);
+        assert!(left_over("index_2", vec![], 0.4).is_empty());
     }
 
     #[test]
-    fn a_zero_value_at_a_midpoint_counts_as_a_departure() {
+    fn a_zero_value_at_a_midpoint_departs_by_its_distance_from_the_line() {
         let point = vec![[0.0, 1.0, 1.0, 1.0]];
-        assert!(departure(&point, &[[-1.0, 1.0, 1.0, 1.0]], &[[1.0, 1.0, 1.0, 1.0]], (5.0, 2.0)).0.is_infinite());
+        let (relative, scaled) = departure(&point, &[[-0.0009, 1.0, 1.0, 1.0]], &[[0.0027, 1.0, 1.0, 1.0]], (5.0, 2.0));
+        assert!(relative.is_infinite());
+        assert!((scaled - 0.45).abs() < 1e-9, "{scaled}");
     }
 
     #[test]
@@ -1409,12 +1434,13 @@ mod tests {
         fn a_departure_left_at_the_cap_must_name_an_index_and_a_figure() {
             let fixture = fixture();
             let mut base = testing::whole(&fixture.kit, &fixture.logic);
-            base.capped = vec![Capped { index: "index_1".into(), midpoint: 1.2877, departure_pct: 2.4 }];
+            base.capped =
+                vec![Capped { index: "index_1".into(), midpoint: 1.2877, departure_pct: 2.4, arc_share: 0.48 }];
             base.check(&fixture.logic).unwrap();
             base.capped[0].index = "index_3".into();
             assert!(refusal(&base, &fixture.logic).contains("is not a midpoint of an index"));
             base.capped[0].index = "index_2".into();
-            base.capped[0].departure_pct = f64::NAN;
+            base.capped[0].arc_share = f64::NAN;
             assert!(refusal(&base, &fixture.logic).contains("is not a midpoint of an index"));
         }
 
@@ -1835,9 +1861,9 @@ mod tests {
             for left in &refined.capped {
                 let middles = if left.index == "index_1" { &slew_middles } else { &load_middles };
                 assert!(middles.contains(&left.midpoint), "{left:?}");
-                assert!(left.departure_pct > settings.refine_pct, "{left:?}");
+                assert!(left.arc_share > settings.refine_pct / fixture.project.limits.arc_error_pct, "{left:?}");
             }
-            assert!(refined.capped.windows(2).all(|pair| pair[0].departure_pct >= pair[1].departure_pct));
+            assert!(refined.capped.windows(2).all(|pair| pair[0].arc_share >= pair[1].arc_share));
         }
 
         // C falling with A and B high at 1369 ps and 0.82 fF, in the last slew interval, read 83.02 ps in a

@@ -4,7 +4,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use crate::cost::{self, StageCost, Summary};
-use crate::plumbing::Project;
+use crate::plumbing::{Limits, Project};
 use crate::stages::base::{self, Base};
 use crate::stages::calibrate::{self, Surrogate};
 use crate::stages::devices::{self as device_tables, Devices};
@@ -136,7 +136,7 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
         text.push_str(&signoff_section(path)?);
     }
     writeln!(text, "## Cells\n\n{summary}")?;
-    text.push_str(&refinement_text(bases, config.base.max_index_points, config.base.refine_pct)?);
+    text.push_str(&refinement_text(bases, config.base.max_index_points, config.base.refine_pct, &project.limits)?);
     writeln!(text, "\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
 
     let path = project.report_dir(&run).join("reference.md");
@@ -177,12 +177,13 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
 }
 
 /// the grid each cell's tables were refined to, and every midpoint that still departed once an index was full
-pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64) -> Result<String> {
+pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64, limits: &Limits) -> Result<String> {
+    let floor_ps = threshold_pct / limits.arc_error_pct * limits.arc_error_ps;
     let mut text = String::new();
     writeln!(text, "## Refinement\n")?;
     writeln!(
         text,
-        "A midpoint is added to an index where ngspice departs from the interpolated table by more than {threshold_pct}%, up to {cap} points per index. A table is listed below the grid where an index reached that cap while one of its midpoints still departed.\n"
+        "A midpoint is added to an index where ngspice departs from the interpolated table by more than {threshold_pct}% of the value or {floor_ps} ps, whichever is larger, up to {cap} points per index. A table is listed below the grid where an index reached that cap while one of its midpoints still departed.\n"
     )?;
     writeln!(text, "| cell | index_1 points | index_2 points |\n|---|---|---|")?;
     for base in bases {
@@ -193,12 +194,20 @@ pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64) -> Result
         writeln!(text, "\nEvery table finished under the cap.")?;
         return Ok(text);
     }
-    writeln!(text, "\n| cell | index | midpoint | departure |\n|---|---|---|---|")?;
+    writeln!(text, "\n| cell | index | midpoint | departure | share of the arc tolerance |\n|---|---|---|---|---|")?;
     for (cell, left) in capped {
-        if !left.departure_pct.is_finite() {
+        if !left.arc_share.is_finite() {
             bail!("{cell}: the departure at {} {} is not a number", left.index, left.midpoint);
         }
-        writeln!(text, "| {} | {} | {} | {:.2}% |", short(cell), left.index, left.midpoint, left.departure_pct)?;
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.2}% | {:.2} |",
+            short(cell),
+            left.index,
+            left.midpoint,
+            left.departure_pct,
+            left.arc_share
+        )?;
     }
     Ok(text)
 }
@@ -599,6 +608,31 @@ mod tests {
         let item = serde_json::json!({"name": "c/tt/delay/A-Y/rise", "table_ps": 1.0, "ngspice_ps": [0.0, 0.0]});
         let error = worst_arc(&[item]).unwrap_err().to_string();
         assert!(error.contains("c/tt/delay/A-Y/rise gives 1 ps against 0 ps"), "{error}");
+    }
+
+    #[test]
+    fn the_refinement_section_names_every_departure_left_at_the_cap() {
+        let fixture = crate::stages::testing::cell("sky130_fd_sc_hd__nand2_1");
+        let mut base = crate::stages::base::testing::whole(&fixture.kit, &fixture.logic);
+        let limits = &fixture.project.limits;
+        let text = refinement_text(std::slice::from_ref(&base), 20, 2.0, limits).unwrap();
+        assert!(
+            text.contains("by more than 2% of the value or 0.8 ps, whichever is larger, up to 20 points"),
+            "{text}"
+        );
+        assert!(text.contains("| nand2_1 | 7 | 7 |") && text.contains("Every table finished under the cap."), "{text}");
+
+        base.capped = vec![crate::stages::base::Capped {
+            index: "index_1".into(),
+            midpoint: 1.28771,
+            departure_pct: 3.25,
+            arc_share: 0.65,
+        }];
+        let text = refinement_text(std::slice::from_ref(&base), 20, 2.0, limits).unwrap();
+        assert!(text.contains("| nand2_1 | index_1 | 1.28771 | 3.25% | 0.65 |"), "{text}");
+        assert!(!text.contains("Every table finished"), "{text}");
+        base.capped[0].arc_share = f64::NAN;
+        assert!(refinement_text(&[base], 20, 2.0, limits).is_err());
     }
 
     #[test]
