@@ -1362,8 +1362,7 @@ the CI sample's base results, whose round trip must stop with
 "sky130_fd_sc_hd__a21oi_1: state A1&A2&!B1 reads back".
 
 A row of ``signoff/pending`` is a key and its reason. The rows of this
-release name the cells left out of a library, one row on the sign-off tool
-itself (its reason begins with ``tool:``), the plan's budget for the full
+release name the cells left out of a library, the plan's budget for the full
 run, the later stages and reports, the variant classes, the three fault
 cases of the plan that need later stages, state-dependent timing groups, and
 the findings and second-review cases of *Design review* whose tests belong
@@ -1388,30 +1387,30 @@ against the span of the side states for a slew.
      - Kit median error
      - Worst arcs error
      - Verdict
-   * - a28060e395-ci
+   * - bbb7043df4-ci
      - 3 of 4
-     - 6.74%
-     - 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points
+     - 6.75%
+     - 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points
      - SIGNOFF OPEN, buf_1 left out
-   * - 362641620a-vubias
+   * - 9d4b638fd1-vubias
      - 7 of 8
-     - 5.29%
+     - 5.22%
      - 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay
-     - SIGNOFF OPEN, buf_1 left out, one ``tool:`` row
+     - SIGNOFF OPEN, buf_1 left out
 
-The arc decks of 362641620a equal those of a28060e395. In run
-362641620a-vubias the kit median error of each cell at the kit's grid
-points is 5.97% (a21oi_1), 5.28% (nand3_2), 6.25% (mux2i_1), 5.86%
-(o221ai_1), 1.81% (xnor2_1), 8.72% (clkinv_8), 8.95% (nand2_1) and 10.13%
-(buf_1), so buf_1 is left out.
+Both runs have every deck at gmin 1e-18 S. The runs before that change,
+bd336d94f1-ci and 63f1108e22-vubias, gave 6.74% and 5.29% kit median error
+and 1.33% and 2.22% worst arcs error. In run 9d4b638fd1-vubias the kit
+median error of each cell at the kit's grid points is 6.11% (a21oi_1),
+5.23% (nand3_2), 6.20% (mux2i_1), 5.78% (o221ai_1), 1.79% (xnor2_1), 8.72%
+(clkinv_8), 8.95% (nand2_1) and 10.13% (buf_1), so buf_1 is left out.
 
-The base stage of the CI sample took 10.1 ngspice core-minutes and 88 s on
-8 workers from an empty cache (run a28060e395-ci), against 24.3 and 206 s
-for the decks of one deck per slew (e037623e35) in the same sitting. The
-full run took 117.0 core-minutes and 1,158 s (run 362641620a-vubias),
-against 398.5 and 3,744 s. ``reports/RUN/cost.md`` of both runs is
-committed. ``.ci/run`` on a clean clone of 8173b149f9 took 189 s for the
-whole of ``tests/run``, with 9.1 core-minutes in the base stage. Against the former decks, the largest difference at a common
+The base stage of the full run took 198.0 ngspice core-minutes and 1,879 s
+on 8 workers from an empty cache (run 9d4b638fd1-vubias), o221ai_1 118.3 of
+them. The arc decks by load band had brought it from 398.5 core-minutes and
+3,744 s to 117.0 and 1,158 s (runs e037623e35 and 362641620a-vubias, one
+sitting), with the former refinement threshold and cap. Against the
+decks of one slew, the largest difference at a common
 point of a21oi_1 and o221ai_1 in the full run was 0.61 of the tolerance of
 0.5% or 0.2 ps (a21oi_1 A1 fall transition with A2&!B1 at 0.282 ns and
 0.5 fF, 0.185 ps), and every grid was the same. In xnor2_1, mux2i_1 and
