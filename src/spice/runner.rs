@@ -169,9 +169,7 @@ fn run_at_gmin(folder: &Path, stem: &str, key: &str, deck: &str, job: &Job) -> R
     expected.push(GMIN.to_string());
     Ok(simulate(folder, stem, key, deck, &expected)?.and_then(|mut measures| {
         same_gmin(measures[GMIN], job.gmin)?;
-        if !job.measures.iter().any(|name| name == GMIN) {
-            measures.remove(GMIN);
-        }
+        measures.remove(GMIN);
         Ok(measures)
     }))
 }
