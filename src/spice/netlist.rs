@@ -46,6 +46,18 @@ pub struct Device {
     pub ps: f64,
     /// parallel copies, m times mult of a CDL line; 1 for every extracted finger
     pub multiplier: u32,
+    /// length-of-diffusion geometry; none where the netlist gives no sa and sb
+    #[serde(default)]
+    pub stress: Option<Stress>,
+}
+
+/// BSIM4 length-of-diffusion geometry of one finger in um: sa and sb from either gate edge to the edge
+/// of the active area, and sd to the next gate where the active area holds one
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Stress {
+    pub sa: f64,
+    pub sb: f64,
+    pub sd: Option<f64>,
 }
 
 impl Device {
@@ -149,6 +161,12 @@ impl Netlist {
                 number(device.l),
             )
             .unwrap();
+            if let Some(stress) = device.stress {
+                write!(text, " sa={} sb={}", number(stress.sa), number(stress.sb)).unwrap();
+                if let Some(sd) = stress.sd {
+                    write!(text, " sd={}", number(sd)).unwrap();
+                }
+            }
             if device.multiplier != 1 {
                 write!(text, " m={}", device.multiplier).unwrap();
             }
@@ -162,21 +180,42 @@ impl Netlist {
         text
     }
 
-    /// the subcircuit text under another name with the named fingers drawn at length `l` (um)
-    pub fn to_spice_with_length(&self, name: &str, fingers: &[String], l: f64) -> Result<String> {
-        if !(l.is_finite() && l > 0.0) {
-            bail!("length {l} um of {} must be positive", fingers.join(", "));
-        }
+    /// The netlist with each named finger longer by its bias dL (um). The active area and the gate centre
+    /// stay where they are drawn, so sa and sb each lose dL/2, and the diffusion on either side loses
+    /// W dL/2 of area and dL of perimeter, taken from the terminal that the extraction gave it.
+    pub fn biased(&self, biases: &[(String, f64)]) -> Result<Netlist> {
         let mut changed = self.clone();
-        for finger in fingers {
+        for (finger, bias) in biases {
             let device = changed
                 .devices
                 .iter_mut()
                 .find(|device| device.name == *finger)
                 .with_context(|| format!("finger {finger} is not a device of {}", self.name))?;
-            device.l = l;
+            if !(bias.is_finite() && *bias >= 0.0) {
+                bail!("bias {bias} um of {finger} must be a length of zero or more");
+            }
+            let half = bias / 2.0;
+            device.l += bias;
+            let mut left = Vec::new();
+            if let Some(stress) = device.stress.as_mut() {
+                left.push(("sa", &mut stress.sa, half));
+                left.push(("sb", &mut stress.sb, half));
+            }
+            left.extend([
+                ("ad", &mut device.ad, device.w * half),
+                ("as", &mut device.as_, device.w * half),
+                ("pd", &mut device.pd, *bias),
+                ("ps", &mut device.ps, *bias),
+            ]);
+            for (key, value, cut) in left {
+                let reduced = *value - cut;
+                if reduced <= 0.0 {
+                    bail!("a bias of {bias} um leaves {finger} of {} with {key} = {} um", self.name, number(reduced));
+                }
+                *value = reduced;
+            }
         }
-        Ok(changed.to_spice(name))
+        Ok(changed)
     }
 }
 
@@ -359,8 +398,9 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
     }
     // an extracted device is written back with these parameters only, so another one would be lost
     if subcircuit_call {
-        if let Some(key) =
-            values.keys().find(|key| !["w", "l", "ad", "as", "pd", "ps", "m", "mult"].contains(&key.as_str()))
+        if let Some(key) = values
+            .keys()
+            .find(|key| !["w", "l", "ad", "as", "pd", "ps", "sa", "sb", "sd", "m", "mult"].contains(&key.as_str()))
         {
             bail!("parameter {key} of an extracted transistor is not carried into the decks");
         }
@@ -379,6 +419,16 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
     if multiplier < 1.0 || multiplier.fract() != 0.0 {
         bail!("the multiplier must be a positive whole number");
     }
+    let stress = match (read("sa")?, read("sb")?, read("sd")?) {
+        (None, None, None) => None,
+        (Some(sa), Some(sb), sd) => {
+            if !(sa > 0.0 && sb > 0.0 && sd.is_none_or(|sd| sd > 0.0)) {
+                bail!("sa, sb and sd must be positive");
+            }
+            Some(Stress { sa, sb, sd })
+        }
+        _ => bail!("a transistor with one of sa, sb and sd needs both sa and sb"),
+    };
 
     Ok(Device {
         name: words[0].to_string(),
@@ -395,6 +445,7 @@ fn transistor(text: &str, subcircuit_call: bool) -> Result<Device> {
         pd,
         ps,
         multiplier: multiplier as u32,
+        stress,
     })
 }
 
@@ -433,7 +484,7 @@ mod tests {
 
     #[test]
     fn cdl_form() {
-        let text = "* library\n.SUBCKT one A Y VPWR VGND VPB VNB\n*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I\nMMN0 Y A VGND VNB nfet_01v8 m=8 w=0.42 l=0.15 mult=1\n+ sa=0.265 topography=normal\n.ENDS one\n.SUBCKT two A Y\nQ1 A Y Y bjt\n.ENDS two\n";
+        let text = "* library\n.SUBCKT one A Y VPWR VGND VPB VNB\n*.PININFO A:I Y:O VPWR:I VGND:I VPB:I VNB:I\nMMN0 Y A VGND VNB nfet_01v8 m=8 w=0.42 l=0.15 mult=1\n+ sa=0.265 sb=0.265 sd=0.28 topography=normal\n.ENDS one\n.SUBCKT two A Y\nQ1 A Y Y bjt\n.ENDS two\n";
         let netlist = Netlist::pick(text, "one").unwrap();
         let device = &netlist.devices[0];
         assert_eq!(
@@ -441,6 +492,7 @@ mod tests {
             (Polarity::N, "nfet_01v8", 8, 0.0)
         );
         assert_eq!(device.full_model(), "sky130_fd_pr__nfet_01v8");
+        assert_eq!(device.stress, Some(Stress { sa: 0.265, sb: 0.265, sd: Some(0.28) }));
         assert!((device.total_width() - 3.36).abs() < 1e-12);
         assert_eq!(netlist.directions["Y"], 'O');
 
@@ -488,23 +540,64 @@ mod tests {
         assert_eq!(number(0.0123e-15 * 1e15), "0.0123");
     }
 
-    #[test]
-    fn fingers_at_another_length_change_only_their_length_and_the_name() {
-        let netlist = Netlist::parse(EXTRACTED).unwrap();
-        let before = netlist.to_spice("cell");
-        let after = netlist.to_spice_with_length("cell__X0_L0p152", &["X0".into(), "X1".into()], 0.152).unwrap();
-        let (before, after): (Vec<&str>, Vec<&str>) = (before.lines().collect(), after.lines().collect());
-        assert_eq!(before.len(), after.len());
-        assert_eq!(after[0], ".subckt cell__X0_L0p152 A Y VPWR VGND VPB VNB");
-        for index in [1, 2] {
-            assert!(before[index].ends_with(" l=0.15"), "{}", before[index]);
-            assert_eq!(after[index], before[index].replace(" l=0.15", " l=0.152"));
-        }
-        assert_eq!(before[3..], after[3..]);
+    const STRESSED: &str = "* title\n\n.subckt cell A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.15 sa=0.265 sb=0.54 sd=0.28\nX1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15 sa=0.27 sb=0.265\n.ends\n";
 
-        let error = netlist.to_spice_with_length("cell_L", &["X0".into(), "X7".into()], 0.152).unwrap_err();
+    #[test]
+    fn a_bias_keeps_the_gate_centre_and_the_active_area() {
+        let netlist = Netlist::parse(STRESSED).unwrap();
+        let biased = netlist.biased(&[("X0".to_string(), 0.028)]).unwrap();
+        let (before, after) = (&netlist.devices[0], &biased.devices[0]);
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
+        assert!(close(after.l, 0.178));
+        let (drawn, moved) = (before.stress.unwrap(), after.stress.unwrap());
+        assert!(close(moved.sa, 0.251) && close(moved.sb, 0.526), "{moved:?}");
+        assert!(close(moved.sa + after.l / 2.0, drawn.sa + before.l / 2.0));
+        assert!(close(moved.sb + after.l / 2.0, drawn.sb + before.l / 2.0));
+        assert_eq!(moved.sd, drawn.sd);
+
+        // W dL/2 of area and dL of perimeter off each side
+        assert!(close(after.ad, 0.0588 - 0.42 * 0.014) && close(after.as_, 0.1113 - 0.42 * 0.014));
+        assert!(close(after.pd, 0.7 - 0.028) && close(after.ps, 1.37 - 0.028));
+        assert_eq!(biased.devices[1], netlist.devices[1]);
+        assert_eq!(biased.capacitors, netlist.capacitors);
+
+        // the written form carries the moved geometry
+        let line = biased.to_spice("cell").lines().nth(1).unwrap().to_string();
+        assert!(line.ends_with("w=0.42 l=0.178 sa=0.251 sb=0.526 sd=0.28"), "{line}");
+
+        // a netlist without geometry moves its areas only
+        let plain = Netlist::parse(EXTRACTED).unwrap().biased(&[("X1".to_string(), 0.002)]).unwrap();
+        assert!(plain.devices[1].stress.is_none() && close(plain.devices[1].ad, 0.135 - 0.001));
+    }
+
+    #[test]
+    fn a_bias_past_the_geometry_or_of_no_finger_fails() {
+        let netlist = Netlist::parse(STRESSED).unwrap();
+
+        // sa 0.265 um of X0 goes at a bias of 0.53 um, the 0.135 um^2 drain of X1 at 0.27 um
+        let error = format!("{:#}", netlist.biased(&[("X0".to_string(), 0.53)]).unwrap_err());
+        assert!(error.contains("X0") && error.contains("sa = 0"), "{error}");
+        let error = format!("{:#}", netlist.biased(&[("X1".to_string(), 0.3)]).unwrap_err());
+        assert!(error.contains("X1") && error.contains("ad = -0.015"), "{error}");
+        assert!(netlist.biased(&[("X1".to_string(), 0.268)]).is_ok());
+
+        let error = netlist.biased(&[("X7".to_string(), 0.002)]).unwrap_err();
         assert_eq!(error.to_string(), "finger X7 is not a device of cell");
-        assert!(netlist.to_spice_with_length("cell_L", &["X0".into()], 0.0).is_err());
+        for bias in [-0.002, f64::NAN] {
+            assert!(netlist.biased(&[("X0".to_string(), bias)]).is_err(), "{bias}");
+        }
+    }
+
+    #[test]
+    fn geometry_reads_back_and_must_be_whole() {
+        let netlist = Netlist::parse(STRESSED).unwrap();
+        assert_eq!(netlist.devices[0].stress, Some(Stress { sa: 0.265, sb: 0.54, sd: Some(0.28) }));
+        assert_eq!(netlist.devices[1].stress, Some(Stress { sa: 0.27, sb: 0.265, sd: None }));
+        assert_eq!(Netlist::parse(&netlist.to_spice("cell")).unwrap().devices, netlist.devices);
+        for (from, to) in [(" sb=0.54", ""), (" sa=0.27", ""), (" sa=0.265", " sa=0"), (" sd=0.28", " sd=-1")] {
+            let text = STRESSED.replacen(from, to, 1);
+            assert!(Netlist::parse(&text).is_err(), "{from} to {to}");
+        }
     }
 
     #[test]

@@ -286,11 +286,9 @@ fn sweeps(
         for (offset, &length) in chunk.iter().enumerate() {
             let index = group * per_deck + offset;
             let name = subcircuit(&logic.cell, &device.name, length);
-            subcircuits.push_str(
-                &netlist
-                    .to_spice_with_length(&name, &device.fingers, length)
-                    .with_context(|| format!("logical device {} of {}", device.name, logic.cell))?,
-            );
+            let biased = at_length(netlist, device, length)
+                .with_context(|| format!("logical device {} of {}", device.name, logic.cell))?;
+            subcircuits.push_str(&biased.to_spice(&name));
             for &state in &states {
                 copies.push(LeakageCopy { subcircuit: name.clone(), state, key: format!("{state}l{index}") });
             }
@@ -302,6 +300,12 @@ fn sweeps(
         sweeps.push(Sweep { job, copies });
     }
     Ok((lengths, sweeps))
+}
+
+/// the netlist with every finger of a logical device at length `l` (um)
+fn at_length(netlist: &Netlist, device: &LogicalDevice, l: f64) -> Result<Netlist> {
+    let biases: Vec<(String, f64)> = device.fingers.iter().map(|finger| (finger.clone(), l - device.l)).collect();
+    netlist.biased(&biases)
 }
 
 /// the response table of every logical device
@@ -872,7 +876,7 @@ mod tests {
 
         // one copy of that subcircuit in that state
         let name = subcircuit(CELL, &device.name, response.lengths[index]);
-        let text = fixture.netlist.to_spice_with_length(&name, &device.fingers, response.lengths[index]).unwrap();
+        let text = at_length(&fixture.netlist, device, response.lengths[index]).unwrap().to_spice(&name);
         let copies = [LeakageCopy { subcircuit: name, state, key: state.to_string() }];
         let job = deck.job(&format!("{CELL}, one copy"), format!("{CELL}_single"), &text, &copies).unwrap();
         let measured = runner.run(std::slice::from_ref(&job), "single copy", &Tally::default()).unwrap();

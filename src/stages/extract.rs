@@ -174,10 +174,10 @@ fn run_magic(folder: &Path, magic: &Path, pdk_root: &Path, magicrc: &Path, scrip
 /// netgen comparison of the written layout netlist with the kit CDL subcircuit
 fn lvs(folder: &Path, netgen: &Path, setup: &Path, cell: &str, layout: &str, schematic: &Netlist) -> Result<()> {
     std::fs::write(folder.join("layout.spice"), layout)?;
-    std::fs::write(
-        folder.join("schematic.spice"),
-        format!("* kit CDL subcircuit {cell}\n\n{}", schematic.to_spice(cell)),
-    )?;
+    // the CDL's uniform sa, sb and sd are left out, as Magic writes none
+    let mut plain = schematic.clone();
+    plain.devices.iter_mut().for_each(|device| device.stress = None);
+    std::fs::write(folder.join("schematic.spice"), format!("* kit CDL subcircuit {cell}\n\n{}", plain.to_spice(cell)))?;
     std::fs::write(folder.join("setup.tcl"), LVS_SETUP.replace("@SETUP@", &setup.display().to_string()))?;
     let mut command = Command::new(netgen);
     command
