@@ -74,6 +74,61 @@ impl Device {
     pub fn total_width(&self) -> f64 {
         self.w * self.multiplier as f64
     }
+
+    /// The finger longer by a bias dL (um). The active area and the gate centre stay where they are
+    /// drawn, so sa and sb each lose dL/2, and the diffusion on either side loses W dL/2 of area and dL
+    /// of perimeter, taken from the terminal that the extraction gave it.
+    pub fn biased(&self, bias: f64) -> Result<Device> {
+        if !(bias.is_finite() && bias >= 0.0) {
+            bail!("bias {bias} um must be a length of zero or more");
+        }
+        let mut device = self.clone();
+        let half = bias / 2.0;
+        device.l += bias;
+        let mut left = Vec::new();
+        if let Some(stress) = device.stress.as_mut() {
+            left.push(("sa", &mut stress.sa, half));
+            left.push(("sb", &mut stress.sb, half));
+        }
+        left.extend([
+            ("ad", &mut device.ad, device.w * half),
+            ("as", &mut device.as_, device.w * half),
+            ("pd", &mut device.pd, bias),
+            ("ps", &mut device.ps, bias),
+        ]);
+        for (key, value, cut) in left {
+            let reduced = *value - cut;
+            if reduced <= 0.0 {
+                bail!("a bias of {bias} um leaves {key} = {} um", number(reduced));
+            }
+            *value = reduced;
+        }
+        Ok(device)
+    }
+
+    /// the instance line of this finger as a subcircuit call on other nodes (drain, gate, source, body)
+    pub fn line(&self, instance: &str, [drain, gate, source, body]: [&str; 4]) -> String {
+        let mut text = format!(
+            "{instance} {drain} {gate} {source} {body} {} ad={} pd={} as={} ps={} w={} l={}",
+            self.full_model(),
+            number(self.ad),
+            number(self.pd),
+            number(self.as_),
+            number(self.ps),
+            number(self.w),
+            number(self.l),
+        );
+        if let Some(stress) = self.stress {
+            write!(text, " sa={} sb={}", number(stress.sa), number(stress.sb)).unwrap();
+            if let Some(sd) = stress.sd {
+                write!(text, " sd={}", number(sd)).unwrap();
+            }
+        }
+        if self.multiplier != 1 {
+            write!(text, " m={}", self.multiplier).unwrap();
+        }
+        text
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -145,32 +200,8 @@ impl Netlist {
         for device in &self.devices {
             let instance =
                 if device.name.starts_with(['X', 'x']) { device.name.clone() } else { format!("X{}", device.name) };
-            write!(
-                text,
-                "{instance} {} {} {} {} {} ad={} pd={} as={} ps={} w={} l={}",
-                device.drain,
-                device.gate,
-                device.source,
-                device.bulk,
-                device.full_model(),
-                number(device.ad),
-                number(device.pd),
-                number(device.as_),
-                number(device.ps),
-                number(device.w),
-                number(device.l),
-            )
-            .unwrap();
-            if let Some(stress) = device.stress {
-                write!(text, " sa={} sb={}", number(stress.sa), number(stress.sb)).unwrap();
-                if let Some(sd) = stress.sd {
-                    write!(text, " sd={}", number(sd)).unwrap();
-                }
-            }
-            if device.multiplier != 1 {
-                write!(text, " m={}", device.multiplier).unwrap();
-            }
-            text.push('\n');
+            let nodes = [device.drain.as_str(), &device.gate, &device.source, &device.bulk];
+            writeln!(text, "{}", device.line(&instance, nodes)).unwrap();
         }
         for capacitor in &self.capacitors {
             writeln!(text, "{} {} {} {}f", capacitor.name, capacitor.a, capacitor.b, number(capacitor.farads * 1e15))
@@ -180,9 +211,7 @@ impl Netlist {
         text
     }
 
-    /// The netlist with each named finger longer by its bias dL (um). The active area and the gate centre
-    /// stay where they are drawn, so sa and sb each lose dL/2, and the diffusion on either side loses
-    /// W dL/2 of area and dL of perimeter, taken from the terminal that the extraction gave it.
+    /// the netlist with each named finger longer by its bias dL (um), as `Device::biased` moves it
     pub fn biased(&self, biases: &[(String, f64)]) -> Result<Netlist> {
         let mut changed = self.clone();
         for (finger, bias) in biases {
@@ -191,29 +220,7 @@ impl Netlist {
                 .iter_mut()
                 .find(|device| device.name == *finger)
                 .with_context(|| format!("finger {finger} is not a device of {}", self.name))?;
-            if !(bias.is_finite() && *bias >= 0.0) {
-                bail!("bias {bias} um of {finger} must be a length of zero or more");
-            }
-            let half = bias / 2.0;
-            device.l += bias;
-            let mut left = Vec::new();
-            if let Some(stress) = device.stress.as_mut() {
-                left.push(("sa", &mut stress.sa, half));
-                left.push(("sb", &mut stress.sb, half));
-            }
-            left.extend([
-                ("ad", &mut device.ad, device.w * half),
-                ("as", &mut device.as_, device.w * half),
-                ("pd", &mut device.pd, *bias),
-                ("ps", &mut device.ps, *bias),
-            ]);
-            for (key, value, cut) in left {
-                let reduced = *value - cut;
-                if reduced <= 0.0 {
-                    bail!("a bias of {bias} um leaves {finger} of {} with {key} = {} um", self.name, number(reduced));
-                }
-                *value = reduced;
-            }
+            *device = device.biased(*bias).with_context(|| format!("{finger} of {}", self.name))?;
         }
         Ok(changed)
     }
