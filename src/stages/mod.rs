@@ -4,6 +4,7 @@ pub mod devices;
 pub mod dominant;
 pub mod estimate;
 pub mod extract;
+pub mod geometry;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
