@@ -187,7 +187,7 @@ pub fn only_pg_pin(pins: &[PgPin], pg_type: PgType) -> Result<&PgPin> {
 }
 
 /// the kit files the kit stage reads, under PDK_ROOT as it is set now
-fn kit_files(project: &Project) -> [PathBuf; 3] {
+pub(crate) fn kit_files(project: &Project) -> [PathBuf; 3] {
     let config = &project.config.kit;
     let kit = project.pdk_root_setting().join(&config.pdk);
     let combined = kit.join("libs.tech/combined");
@@ -359,6 +359,16 @@ pub fn read_bins(path: &Path, devices: &[String]) -> Result<Vec<Bin>> {
 }
 
 fn device_bins(text: &str, device: &str) -> Result<Vec<Bin>> {
+    let mut bins: Vec<Bin> = model_cards(text, device)?.into_iter().map(|(bin, _)| bin).collect();
+    bins.sort_by_key(|bin| bin.index);
+    if let Some(pair) = bins.windows(2).find(|pair| pair[0].index == pair[1].index) {
+        bail!("two models of {device} have bin number {}", pair[0].index);
+    }
+    Ok(bins)
+}
+
+/// every .model statement in the subcircuit of a device type, continuation lines joined, with its bin
+pub(crate) fn model_cards(text: &str, device: &str) -> Result<Vec<(Bin, String)>> {
     let lines: Vec<&str> = text.lines().map(str::trim).collect();
     let suffix = format!("__{device}");
     let is_device = |name: &str| name == device || name.ends_with(&suffix);
@@ -380,7 +390,7 @@ fn device_bins(text: &str, device: &str) -> Result<Vec<Bin>> {
         .ok_or_else(|| anyhow!("the subcircuit of {device} has no .ends"))?;
 
     // .model statements with their continuation lines
-    let mut bins = Vec::new();
+    let mut cards = Vec::new();
     let mut index = start + 1;
     while index < end {
         let line = lines[index];
@@ -397,34 +407,34 @@ fn device_bins(text: &str, device: &str) -> Result<Vec<Bin>> {
             }
             index += 1;
         }
-        bins.push(model_bin(&statement, device)?);
+        cards.push((model_bin(&statement, device)?, statement));
     }
 
-    if bins.is_empty() {
+    if cards.is_empty() {
         bail!("the subcircuit of {device} holds no .model");
     }
-    bins.sort_by_key(|bin| bin.index);
-    if let Some(pair) = bins.windows(2).find(|pair| pair[0].index == pair[1].index) {
-        bail!("two models of {device} have bin number {}", pair[0].index);
-    }
-    Ok(bins)
+    Ok(cards)
+}
+
+/// the value of one parameter of a .model statement as written, its name in any case
+pub(crate) fn model_value(statement: &str, key: &str) -> Option<String> {
+    let spaced = statement.replace('=', " = ");
+    let words: Vec<&str> = spaced.split_whitespace().collect();
+    words
+        .windows(3)
+        .find(|window| window[0].eq_ignore_ascii_case(key) && window[1] == "=")
+        .map(|window| window[2].to_string())
 }
 
 fn model_bin(statement: &str, device: &str) -> Result<Bin> {
-    let spaced = statement.replace('=', " = ");
-    let words: Vec<&str> = spaced.split_whitespace().collect();
-    let name = words.get(1).copied().unwrap_or("");
+    let name = statement.split_whitespace().nth(1).unwrap_or("");
     let index = name
         .rsplit_once('.')
         .and_then(|(_, index)| index.parse::<u32>().ok())
         .ok_or_else(|| anyhow!("model {name:?} has no bin number"))?;
     let parameter = |key: &str| -> Result<f64> {
-        let position = words
-            .windows(3)
-            .position(|window| window[0].eq_ignore_ascii_case(key) && window[1] == "=")
-            .ok_or_else(|| anyhow!("model {name} has no {key}"))?;
-        let text = words[position + 2];
-        micrometres(text).ok_or_else(|| anyhow!("{key} of model {name} is not a length: {text}"))
+        let text = model_value(statement, key).ok_or_else(|| anyhow!("model {name} has no {key}"))?;
+        micrometres(&text).ok_or_else(|| anyhow!("{key} of model {name} is not a length: {text}"))
     };
     Ok(Bin {
         device: device.to_string(),
