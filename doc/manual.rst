@@ -50,7 +50,8 @@ Stages and files
      - ``build/logic/CELL.json``
    * - devices
      - ``vubias devices``
-     - ``build/kit.json``, ``tests/cases/*.spice`` of the configured cells
+     - ``build/kit.json``, ``tests/cases/*.spice`` and
+       ``build/logic/*.json`` of the configured cells
      - ``build/devices.json``
    * - base
      - ``vubias base CELL``
@@ -256,8 +257,9 @@ tt).
        ``base``, limits ``arc_error_pct`` and ``arc_error_ps``, ngspice
      - ``vubias base CELL``
    * - ``build/devices.json``
-     - ``build/kit.json``, ``tests/cases/CELL.spice`` of every configured
-       cell, configuration sections ``devices`` and ``spice``, ngspice
+     - ``build/kit.json``, ``tests/cases/CELL.spice`` and
+       ``build/logic/CELL.json`` of every configured cell, configuration
+       sections ``devices`` and ``spice``, ngspice
      - ``vubias devices``
    * - ``build/surrogate/CELL.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice``,
@@ -817,14 +819,22 @@ rails as in the arc deck.
 Device decks
 ~~~~~~~~~~~~
 
-The devices stage takes every finger width of ``kit.devices`` found in the
-configured cells' netlists, each at its drawn length and every legal length
-of that length's bin (the drawn length plus whole ``devices.step_nm`` steps
-below ``lmax``, 0.150 to 0.178 um at 2 nm). A copy is one finger with the
-``ad``, ``as``, ``pd`` and ``ps`` of the first extracted finger of that type
-and width, which ``build/devices.json`` names. Each width has one deck per
-table with a copy per length, and each type one junction deck with a copy
-per width. Ground is at the body's rail in every deck, so the pfet decks run
+The devices stage reads every finger of ``kit.devices`` in the configured
+cells' netlists and keys it by its geometry: type, width, drawn length, and
+``sa`` and ``sb`` with the smaller first. BSIM4's length-of-diffusion terms
+are symmetric in the two, so a finger and its mirror image share a
+geometry. ``sd`` is not part of the key, since the models read it only for
+``nf`` above 1, and a finger whose netlist gives no ``sa`` and ``sb`` has a
+geometry without them. Each geometry is measured at its drawn length and
+every legal length of that length's bin (the drawn length plus whole
+``devices.step_nm`` steps below ``lmax``, 0.150 to 0.178 um at 2 nm). Every
+copy is the first finger of that geometry in the order of the configured
+cells and their devices, biased to the copy's length by the one bias
+function, so its ``sa``, ``sb``, junction areas and perimeters move with the
+length. ``build/devices.json`` and ``devices.md`` list every geometry with
+the cells and fingers that hold it. Each geometry has one deck per table
+with a copy per length, each type one junction deck with a copy per
+geometry, and each stacked pair one stack deck. Ground is at the body's rail in every deck, so the pfet decks run
 between 0 and -1.8 V. Nodes near 1.8 V above ground only converge to
 ``reltol`` times 1.8 V, which moved a pfet stack factor by 0.9% between
 ``reltol`` 1e-3 and 1e-4.
@@ -860,9 +870,10 @@ between 0 and -1.8 V. Nodes near 1.8 V above ground only converge to
        is each read on its own source, as delivered into the device.
    * - S
      - op
-     - Two off fingers of equal width in series between the rails, at every
-       pair of legal lengths. S is the channel current of the stack over
-       that of the upper finger alone at its length, in the same deck.
+     - The upper geometry's finger over the lower geometry's finger, both
+       off in series between the rails, at every pair of their legal
+       lengths. S is the channel current of the stack over that of the
+       upper finger alone at its length, in the same deck.
 
 Ioff is the magnitude of the drain current, which is the channel
 current and the body current together. The channel current is the current
@@ -870,6 +881,19 @@ at the rail-side source, which sits at its body's potential and so carries
 no body current. In a stack that is the lower source of an nfet pair and
 the upper source of a pfet pair, whose off drain would otherwise add about
 1.46 pA of body current to a channel current near 5 fA.
+
+The stacked pairs are the pairs of bundles next to each other in a channel
+leak path of any state of a configured cell, each bundle taken at the first
+finger of its first device, as the device-level estimate takes it. A pair of
+an nfet and a pfet stops the stage, and none of the eight cells has one.
+
+A geometry's copies take the junction areas of its first finger, so a
+geometry that two cells hold with different areas is measured with those of
+the cell configured first. a21oi_1 and nand2_1 share both stacked
+geometries of the committed netlists. Measured on the first finger of each,
+at the drawn length, the nfet channel current was the same and its S
+differed by 0.5% (0.0773 and 0.0769), while the pfet S differed by 9%
+(0.0999 with a21oi_1's X3, 0.0913 with nand2_1's X0).
 
 Response decks
 ~~~~~~~~~~~~~~
@@ -1008,16 +1032,17 @@ specification's arc tolerance.
 Device tables
 -------------
 
-For each width, ln Ioff, ln Ivt and R are fitted as quadratics in L by
+For each geometry, ln Ioff, ln Ivt and R are fitted as quadratics in L by
 least squares (nalgebra, in L centred and scaled, coefficients stored in
 um). A fit is kept when its worst residual over the table, taken on the
-quantity itself, is under ``devices.fit_residual_pct``. A lookup uses a
-kept fit, and otherwise the table, linear in L. Cg and the
-terminal currents of Ioff are always taken from the table, and S is
-bilinear in the two lengths. Between widths a lookup is linear in ln W. A
-width or length outside the measured range, a type without tables and
-fewer than three legal lengths are errors that name the value and the
-range.
+quantity itself, is under ``devices.fit_residual_pct``, and ``devices.md``
+gives every fit with its use. The device-level estimate looks up each
+finger by its own geometry. It reads the terminal currents of Ioff from the
+table, linear in L, and S of the pair's geometries, bilinear in the two
+lengths. There is no interpolation between widths or geometries. A geometry
+or stacked pair that was not measured, a length outside the measured range,
+a type without tables and fewer than three legal lengths are errors that
+name the geometry, the value and the range.
 
 Response tables and leakage-dominant devices
 --------------------------------------------

@@ -45,7 +45,7 @@ enum Stage {
     Base { cell: String },
     /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
     Calibrate { cell: String },
-    /// ngspice tables of every finger width of the kit devices at its legal lengths
+    /// ngspice tables of every finger geometry and stacked pair of the configured cells
     Devices,
     /// write the Liberty files and netlists
     Liberty,

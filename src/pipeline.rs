@@ -21,7 +21,7 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     }
 
     let runner = Runner::new(&project.build(), jobs)?;
-    let devices = devices::run(project, &kit, &runner)?;
+    let devices = devices::run(project, &kit, &cells, &runner)?;
 
     // base tables and then response tables, every cell at once on one pool
     let results: Vec<Result<(base::Base, calibrate::Surrogate)>> = std::thread::scope(|scope| {

@@ -1,4 +1,6 @@
+use std::cmp::Ordering;
 use std::f64::consts::LN_2;
+use std::fmt;
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -8,11 +10,12 @@ use crate::cost::{self, Clock};
 use crate::fit;
 use crate::plumbing::{Input, Project};
 use crate::spice::deck::{self, seconds};
-use crate::spice::netlist::{number, Polarity, MODEL_PREFIX};
+use crate::spice::netlist::{number, Device, Netlist, Polarity, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::{Job, Measures};
+use crate::stages::dominant::PathKind;
 use crate::stages::kit::{self, Kit};
-use crate::stages::logic;
+use crate::stages::logic::{self, Logic};
 
 /// terminal currents in A of a device biased off across the supply, each delivered into the device by
 /// its own source
@@ -43,16 +46,73 @@ impl OffCurrent {
     }
 }
 
-/// the extracted finger whose diffusion every copy of a width takes; areas in um^2, perimeters in um
+/// The key of a device table, in um. BSIM4's length-of-diffusion terms are symmetric in sa and sb, so a
+/// finger and its mirror image are one device, and the key holds the two with the smaller first. sd is
+/// left out because the models read it only for nf above 1.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Junction {
+pub struct Geometry {
+    /// the kit's short name, such as nfet_01v8
+    pub model: String,
+    pub w: f64,
+    pub drawn_l: f64,
+    /// sa and sb, the smaller first; none where the netlist gives neither
+    pub stress: Option<[f64; 2]>,
+}
+
+impl Geometry {
+    /// the key of a finger as drawn
+    pub fn of(finger: &Device) -> Geometry {
+        Geometry {
+            model: finger.model.strip_prefix(MODEL_PREFIX).unwrap_or(&finger.model).to_string(),
+            w: finger.w,
+            drawn_l: finger.l,
+            stress: finger.stress.map(|stress| [stress.sa.min(stress.sb), stress.sa.max(stress.sb)]),
+        }
+    }
+
+    /// order within a device type: drawn length, width, then sa and sb, a finger without them first
+    fn rank(&self) -> (f64, f64, f64, f64) {
+        let [near, far] = self.stress.unwrap_or([0.0, 0.0]);
+        (self.drawn_l, self.w, near, far)
+    }
+
+    /// the geometry in deck names
+    fn tag(&self) -> String {
+        match self.stress {
+            Some([near, far]) => format!("{}_w{}_lod{near}_{far}", self.model, self.w),
+            None => format!("{}_w{}", self.model, self.w),
+        }
+    }
+}
+
+impl fmt::Display for Geometry {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        write!(formatter, "{} W {} um L {} um", self.model, self.w, self.drawn_l)?;
+        match self.stress {
+            Some([near, far]) => write!(formatter, ", sa and sb {near} and {far} um"),
+            None => write!(formatter, " without sa and sb"),
+        }
+    }
+}
+
+/// what one configured cell holds of a table: fingers of a geometry, or (upper, lower) finger pairs of a
+/// stack
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Holder<T> {
     pub cell: String,
-    pub instance: String,
-    pub ad: f64,
-    #[serde(rename = "as")]
-    pub as_: f64,
-    pub pd: f64,
-    pub ps: f64,
+    pub fingers: Vec<T>,
+}
+
+/// adds an entry for `cell`, which is the last cell listed or a new one
+fn hold<T: PartialEq>(holders: &mut Vec<Holder<T>>, cell: &str, finger: T) {
+    match holders.last_mut() {
+        Some(last) if last.cell == cell => {
+            if !last.fingers.contains(&finger) {
+                last.fingers.push(finger);
+            }
+        }
+        _ => holders.push(Holder { cell: cell.to_string(), fingers: vec![finger] }),
+    }
 }
 
 /// a quadratic in L (um), of the value for R and of its natural logarithm for Ivt and Ioff
@@ -71,13 +131,11 @@ pub struct Fits {
     pub ioff: Fit,
 }
 
-/// Tables of one finger width at its legal lengths. Lengths and widths are in um, R in ohm, currents in
-/// A and capacitances in F. Ivt and Ion are drain current magnitudes, and `stack` holds S by
-/// [upper length index][lower length index].
+/// Tables of one geometry at its legal lengths. Lengths and widths are in um, R in ohm, currents in A
+/// and capacitances in F. Ivt and Ion are drain current magnitudes.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct WidthTables {
-    pub w: f64,
-    pub drawn_l: f64,
+pub struct GeometryTables {
+    pub geometry: Geometry,
     pub lengths: Vec<f64>,
     pub r: Vec<f64>,
     pub ivt: Vec<f64>,
@@ -86,9 +144,25 @@ pub struct WidthTables {
     /// drain capacitance at the drawn length with the gate off, which holds the gate-drain overlap too
     pub cj: f64,
     pub ioff: Vec<OffCurrent>,
-    pub stack: Vec<Vec<f64>>,
     pub fits: Fits,
-    pub junction: Junction,
+    /// the extracted finger, as drawn, whose diffusion and stress every copy takes: the first finger of
+    /// the first holder
+    pub finger: Device,
+    /// every configured cell with fingers of this geometry, in order of configuration
+    pub holders: Vec<Holder<String>>,
+}
+
+/// S of one geometry stacked over another: the channel current of the two off fingers in series over
+/// that of the upper finger alone, by [upper length index][lower length index]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StackTables {
+    pub upper: Geometry,
+    pub lower: Geometry,
+    pub upper_lengths: Vec<f64>,
+    pub lower_lengths: Vec<f64>,
+    pub factors: Vec<Vec<f64>>,
+    /// every configured cell whose leak paths stack the pair, with the fingers that stand for it
+    pub holders: Vec<Holder<[String; 2]>>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -96,8 +170,8 @@ pub struct DeviceType {
     /// the kit's short name, such as nfet_01v8
     pub model: String,
     pub polarity: Polarity,
-    /// by drawn length, then width
-    pub widths: Vec<WidthTables>,
+    /// by drawn length, width, and sa and sb
+    pub geometries: Vec<GeometryTables>,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -109,93 +183,46 @@ pub struct Devices {
     /// gmin of every deck in S
     pub gmin: f64,
     pub types: Vec<DeviceType>,
+    /// by upper and then lower geometry
+    pub stacks: Vec<StackTables>,
 }
 
 fn inputs(project: &Project) -> Vec<Input> {
     let mut inputs = vec![Input::File(project.kit_path())];
-    inputs.extend(project.config.cells.iter().map(|cell| Input::File(project.netlist_path(cell))));
+    for cell in &project.config.cells {
+        inputs.extend([Input::File(project.netlist_path(cell)), Input::File(project.logic_path(cell))]);
+    }
     inputs.extend([Input::Config("devices"), Input::Config("spice"), Input::Ngspice]);
     inputs
 }
 
-/// the device tables of every configured device type, written to build/devices.json
-pub fn run(project: &Project, kit: &Kit, runner: &Runner) -> Result<Devices> {
+/// the device tables of every geometry of the configured cells and of every pair their leak paths stack,
+/// written to build/devices.json; `cells` holds the logic and netlist of every configured cell in order
+pub fn run(project: &Project, kit: &Kit, cells: &[(Logic, Netlist)], runner: &Runner) -> Result<Devices> {
     let clock = Clock::start();
+    let handed: Vec<&str> = cells.iter().map(|(logic, _)| logic.cell.as_str()).collect();
+    if handed != project.config.cells {
+        bail!(
+            "the devices stage was handed cells {handed:?}, where the configuration names {:?}",
+            project.config.cells
+        );
+    }
     let stamp = project.stamp(&inputs(project))?;
     let settings = &project.config.devices;
+    let plan = plan(kit, settings, &project.config.kit.devices, cells)?;
+
     let bench = Bench::new(kit, settings, project.config.spice.gmin);
-    let fingers = fingers(project)?;
-
-    // legal lengths of every finger width, by type
-    let mut plans: Vec<Plan> = Vec::new();
-    for model in &project.config.kit.devices {
-        if !kit.bins.iter().any(|bin| bin.device == *model) {
-            let mut known: Vec<&str> = kit.bins.iter().map(|bin| bin.device.as_str()).collect();
-            known.dedup();
-            bail!("{model} is not a device type of the kit's model bins ({})", known.join(", "));
-        }
-        let mut widths = Vec::new();
-        for finger in fingers.iter().filter(|finger| finger.model == *model) {
-            let lengths = kit::legal_lengths(&kit.bins, model, finger.drawn_l, finger.w, settings.step_nm)
-                .with_context(|| format!("legal lengths of {model} at W {} um", finger.w))?;
-            if lengths.len() < 3 {
-                bail!(
-                    "{model} at W {} um has {} legal lengths at a step of {} nm; a quadratic fit in L needs three",
-                    finger.w,
-                    lengths.len(),
-                    settings.step_nm
-                );
-            }
-            widths.push((finger, lengths));
-        }
-        if widths.is_empty() {
-            bail!("no configured cell holds a {MODEL_PREFIX}{model} finger");
-        }
-        plans.push(Plan { model, widths });
-    }
-
-    // a junction deck a type, then five decks a width
-    let mut jobs = Vec::new();
-    for plan in &plans {
-        jobs.push(bench.cj_job(&plan.fingers())?);
-        for (finger, lengths) in &plan.widths {
-            jobs.push(bench.r_job(finger, lengths, bench.r_step())?);
-            jobs.push(bench.vt_job(finger, lengths)?);
-            jobs.push(bench.cg_job(finger, lengths)?);
-            jobs.push(bench.ioff_job(finger, lengths)?);
-            jobs.push(bench.stack_job(finger, lengths)?);
-        }
-    }
+    let jobs = bench.jobs(&plan)?;
     let tally = Tally::default();
     let results = runner.run(&jobs, "devices", &tally)?;
-
-    // tables and fits, reading the decks in the same order
-    let mut decks = jobs.iter().map(|job| job.name.as_str()).zip(&results);
-    let mut next = || decks.next().context("a device deck without a result");
-    let mut types = Vec::new();
-    for plan in &plans {
-        let (deck, measures) = next()?;
-        let junctions = bench.cj_read(deck, &plan.fingers(), measures)?;
-        let mut tables = Vec::new();
-        for ((finger, lengths), cj) in plan.widths.iter().zip(junctions) {
-            let count = lengths.len();
-            let (deck, measures) = next()?;
-            let r = bench.r_read(finger, deck, count, measures)?;
-            let (deck, measures) = next()?;
-            let vt = bench.vt_read(finger, deck, count, measures)?;
-            let (deck, measures) = next()?;
-            let cg = bench.cg_read(finger, deck, count, measures)?;
-            let (deck, measures) = next()?;
-            let ioff = bench.ioff_read(finger, deck, count, measures)?;
-            let (deck, measures) = next()?;
-            let stack = bench.stack_read(finger, deck, count, measures)?;
-            let limit = settings.fit_residual_pct;
-            tables.push(WidthTables::new(finger, lengths.clone(), r, vt, cg, cj, ioff, stack, limit)?);
-        }
-        types.push(DeviceType { model: plan.model.to_string(), polarity: polarity(plan.model)?, widths: tables });
-    }
-    let devices =
-        Devices { settings: settings.clone(), vdd: kit.header.nom_voltage, gmin: project.config.spice.gmin, types };
+    let (types, stacks) = bench.tables(plan, &jobs, &results)?;
+    let devices = Devices {
+        settings: settings.clone(),
+        vdd: kit.header.nom_voltage,
+        gmin: project.config.spice.gmin,
+        types,
+        stacks,
+    };
     devices.check()?;
 
     project.write_result(&project.devices_path(), stamp, &devices)?;
@@ -203,7 +230,7 @@ pub fn run(project: &Project, kit: &Kit, runner: &Runner) -> Result<Devices> {
     Ok(devices)
 }
 
-/// build/devices.json, made from the present kit reading, netlists, settings and ngspice
+/// build/devices.json, made from the present kit reading, netlists, logic, settings and ngspice
 pub fn load(project: &Project) -> Result<Devices> {
     let devices: Devices = project.read_result(&project.devices_path(), &inputs(project), "vubias devices")?;
     devices.check().with_context(|| format!("{}; run `vubias devices`", project.shown(&project.devices_path())))?;
@@ -213,27 +240,54 @@ pub fn load(project: &Project) -> Result<Devices> {
 /// `vubias devices`
 pub fn command(project: &Project, jobs: usize) -> Result<()> {
     let kit = kit::load(project)?;
+    let cells = project.config.cells.iter().map(|cell| logic::load(project, &kit, cell)).collect::<Result<Vec<_>>>()?;
     let runner = Runner::new(&project.build(), jobs)?;
-    run(project, &kit, &runner)?;
+    run(project, &kit, &cells, &runner)?;
     Ok(())
 }
 
-/// widths whose Ioff rises with L somewhere, each with every length whose Ioff is above that of the
+/// geometries whose Ioff rises with L somewhere, each with every length whose Ioff is above that of the
 /// length before it
-pub fn non_monotonic(devices: &Devices) -> Vec<(String, f64, Vec<f64>)> {
+pub fn non_monotonic(devices: &Devices) -> Vec<(Geometry, Vec<f64>)> {
     let mut found = Vec::new();
-    for device in &devices.types {
-        for tables in &device.widths {
-            let rises: Vec<f64> = (1..tables.lengths.len())
-                .filter(|&index| tables.ioff[index].leak() > tables.ioff[index - 1].leak())
-                .map(|index| tables.lengths[index])
-                .collect();
-            if !rises.is_empty() {
-                found.push((device.model.clone(), tables.w, rises));
-            }
+    for tables in devices.types.iter().flat_map(|device| &device.geometries) {
+        let rises: Vec<f64> = (1..tables.lengths.len())
+            .filter(|&index| tables.ioff[index].leak() > tables.ioff[index - 1].leak())
+            .map(|index| tables.lengths[index])
+            .collect();
+        if !rises.is_empty() {
+            found.push((tables.geometry.clone(), rises));
         }
     }
     found
+}
+
+/// the netlist fingers of a logical device of a cell
+pub fn fingers_of<'a>(logic: &Logic, netlist: &'a Netlist, name: &str) -> Result<Vec<&'a Device>> {
+    let device = logic
+        .devices
+        .iter()
+        .find(|device| device.name == name)
+        .with_context(|| format!("{} has no logical device {name}", logic.cell))?;
+    device
+        .fingers
+        .iter()
+        .map(|finger| {
+            netlist
+                .devices
+                .iter()
+                .find(|extracted| extracted.name == *finger)
+                .with_context(|| format!("finger {finger} of {name} is not in the netlist of {}", logic.cell))
+        })
+        .collect()
+}
+
+/// the finger that stands for a bundle of parallel devices in the stack table: the first finger of its
+/// first device
+pub fn stack_finger<'a>(logic: &Logic, netlist: &'a Netlist, bundle: &[String]) -> Result<&'a Device> {
+    let name = bundle.first().with_context(|| format!("a leak path of {} holds an empty bundle", logic.cell))?;
+    let fingers = fingers_of(logic, netlist, name)?;
+    fingers.first().copied().with_context(|| format!("{name} of {} has no finger", logic.cell))
 }
 
 /// greater than zero, which a NaN is not
@@ -245,74 +299,83 @@ fn polarity(model: &str) -> Result<Polarity> {
     Polarity::of_model(model).with_context(|| format!("{model} names neither an nfet nor a pfet"))
 }
 
+fn outside(lengths: &[f64], l: f64, geometry: &Geometry) -> String {
+    match (lengths.first(), lengths.last()) {
+        (Some(first), Some(last)) => {
+            format!("L {l} um is outside the measured lengths {first} to {last} um of {geometry}")
+        }
+        _ => format!("{geometry} has no measured length"),
+    }
+}
+
 // lookups
 
 impl Devices {
-    /// R in ohm; `model` is the kit's short name (nfet_01v8), and a sky130_fd_pr__ prefix is taken off
-    pub fn r(&self, model: &str, w: f64, l: f64) -> Result<f64> {
-        let device = self.device(model)?;
-        device.across(w, l, |tables| tables.value(&device.model, &tables.fits.r, Scale::Linear, &tables.r, l))
-    }
-
-    /// Ivt in A, named as for `r`
-    pub fn ivt(&self, model: &str, w: f64, l: f64) -> Result<f64> {
-        let device = self.device(model)?;
-        device.across(w, l, |tables| tables.value(&device.model, &tables.fits.ivt, Scale::Log, &tables.ivt, l))
-    }
-
-    /// the drain leakage of `OffCurrent::leak` in A, named as for `r`
-    pub fn ioff(&self, model: &str, w: f64, l: f64) -> Result<f64> {
-        let device = self.device(model)?;
-        device.across(w, l, |tables| {
-            let leaks: Vec<f64> = tables.ioff.iter().map(OffCurrent::leak).collect();
-            tables.value(&device.model, &tables.fits.ioff, Scale::Log, &leaks, l)
-        })
-    }
-
-    /// every terminal current, each linear in L between the table's lengths, named as for `r`
-    pub fn off_current(&self, model: &str, w: f64, l: f64) -> Result<OffCurrent> {
-        let device = self.device(model)?;
+    /// every terminal current of a drawn finger at length l (um), linear in L between the lengths of its
+    /// own geometry
+    pub fn off_current(&self, finger: &Device, l: f64) -> Result<OffCurrent> {
+        let tables = self.tables(finger)?;
+        let place = fit::locate(&tables.lengths, l).with_context(|| outside(&tables.lengths, l, &tables.geometry))?;
         let terminal = |pick: fn(&OffCurrent) -> f64| {
-            device.across(w, l, |tables| {
-                let values: Vec<f64> = tables.ioff.iter().map(pick).collect();
-                tables.table(&device.model, &values, l)
-            })
+            let values: Vec<f64> = tables.ioff.iter().map(pick).collect();
+            fit::blend(&values, place)
         };
         Ok(OffCurrent {
-            drain: terminal(|current| current.drain)?,
-            gate: terminal(|current| current.gate)?,
-            source: terminal(|current| current.source)?,
-            body: terminal(|current| current.body)?,
+            drain: terminal(|current| current.drain),
+            gate: terminal(|current| current.gate),
+            source: terminal(|current| current.source),
+            body: terminal(|current| current.body),
         })
     }
 
-    /// S of two stacked off devices, bilinear in their lengths, named as for `r`
-    pub fn stack(&self, model: &str, w: f64, l_upper: f64, l_lower: f64) -> Result<f64> {
-        let device = self.device(model)?;
-        device.across(w, l_upper, |tables| {
-            let upper = tables.place(&device.model, l_upper)?;
-            let lower = tables.place(&device.model, l_lower)?;
-            let row = |index: usize| fit::blend(&tables.stack[index], lower);
-            let rows: Vec<f64> = (0..tables.lengths.len()).map(row).collect();
-            Ok(fit::blend(&rows, upper))
-        })
+    /// S of the upper drawn finger's geometry stacked over the lower's, bilinear in their lengths (um)
+    pub fn stack(&self, upper: &Device, lower: &Device, l_upper: f64, l_lower: f64) -> Result<f64> {
+        let (over, under) = (Geometry::of(upper), Geometry::of(lower));
+        let stack =
+            self.stacks.iter().find(|stack| stack.upper == over && stack.lower == under).with_context(|| {
+                format!(
+                    "the stack tables hold no {over} over {under}, the geometries of {} over {}",
+                    upper.name, lower.name
+                )
+            })?;
+        let row = fit::locate(&stack.upper_lengths, l_upper)
+            .with_context(|| outside(&stack.upper_lengths, l_upper, &over))?;
+        let column = fit::locate(&stack.lower_lengths, l_lower)
+            .with_context(|| outside(&stack.lower_lengths, l_lower, &under))?;
+        let rows: Vec<f64> = stack.factors.iter().map(|factors| fit::blend(factors, column)).collect();
+        Ok(fit::blend(&rows, row))
     }
 
-    /// Cg in F, linear in L between the table's lengths, named as for `r`
-    pub fn cg(&self, model: &str, w: f64, l: f64) -> Result<f64> {
-        let device = self.device(model)?;
-        device.across(w, l, |tables| tables.table(&device.model, &tables.cg, l))
+    /// the tables of a drawn finger's own geometry
+    fn tables(&self, finger: &Device) -> Result<&GeometryTables> {
+        let key = Geometry::of(finger);
+        let device = self.device(&key.model)?;
+        device
+            .geometries
+            .iter()
+            .find(|tables| tables.geometry == key)
+            .with_context(|| format!("the device tables hold no {key}, the geometry of {}", finger.name))
+    }
+
+    fn geometry(&self, key: &Geometry) -> Result<&GeometryTables> {
+        let device = self.device(&key.model)?;
+        device
+            .geometries
+            .iter()
+            .find(|tables| tables.geometry == *key)
+            .with_context(|| format!("the device tables hold no {key}"))
     }
 
     fn device(&self, model: &str) -> Result<&DeviceType> {
-        let short = model.strip_prefix(MODEL_PREFIX).unwrap_or(model);
-        self.types.iter().find(|device| device.model == short).with_context(|| {
+        self.types.iter().find(|device| device.model == model).with_context(|| {
             let known: Vec<&str> = self.types.iter().map(|device| device.model.as_str()).collect();
             format!("{model} is not a device type of the device tables ({})", known.join(", "))
         })
     }
 
-    /// every width's tables hold one entry per length, lengths and widths ascend, and every value is finite
+    /// every geometry's tables hold one entry per length, lengths ascend, geometries are in order and
+    /// held by a cell, every stack is of two measured geometries at their lengths, and every value is
+    /// finite
     fn check(&self) -> Result<()> {
         let DevicesConfig { step_nm, r_load_ff, vt_gate_volts, fit_residual_pct } = self.settings;
         let conditions = [step_nm, r_load_ff, vt_gate_volts, fit_residual_pct, self.vdd, self.gmin];
@@ -320,9 +383,12 @@ impl Devices {
             bail!("the settings of the device tables hold a value that is not a positive number");
         }
         for device in &self.types {
-            let mut previous: Option<(f64, f64)> = None;
-            for tables in &device.widths {
-                let name = format!("{} at W {} um", device.model, tables.w);
+            let mut previous: Option<&Geometry> = None;
+            for tables in &device.geometries {
+                let geometry = &tables.geometry;
+                if geometry.model != device.model {
+                    bail!("{geometry} is listed under {}", device.model);
+                }
                 let count = tables.lengths.len();
                 let columns = [
                     ("R", tables.r.len()),
@@ -330,47 +396,64 @@ impl Devices {
                     ("Ion", tables.ion.len()),
                     ("Cg", tables.cg.len()),
                     ("Ioff", tables.ioff.len()),
-                    ("S", tables.stack.len()),
                 ];
                 for (quantity, found) in columns {
                     if found != count {
-                        bail!("{name} holds {found} {quantity} entries for {count} lengths");
+                        bail!("{geometry} holds {found} {quantity} entries for {count} lengths");
                     }
                 }
-                if let Some(row) = tables.stack.iter().find(|row| row.len() != count) {
-                    bail!("{name} holds a row of {} S entries for {count} lengths", row.len());
-                }
                 if count == 0 || tables.lengths.windows(2).any(|pair| pair[0] >= pair[1]) {
-                    bail!("{name} has lengths {:?}, which do not ascend", tables.lengths);
+                    bail!("{geometry} has lengths {:?}, which do not ascend", tables.lengths);
                 }
-                if (tables.lengths[0] - tables.drawn_l).abs() > 1e-9 {
-                    bail!(
-                        "{name} has lengths from {} um, not from its drawn length {} um",
-                        tables.lengths[0],
-                        tables.drawn_l
-                    );
+                if (tables.lengths[0] - geometry.drawn_l).abs() > 1e-9 {
+                    bail!("{geometry} has lengths from {} um, not from its drawn length", tables.lengths[0]);
                 }
-                if let Some((drawn_l, w)) = previous {
-                    if (tables.drawn_l, tables.w) <= (drawn_l, w) {
+                if let Some(previous) = previous {
+                    if geometry.rank() <= previous.rank() {
                         bail!(
-                            "{} widths are not in order of drawn length and width at W {} um",
-                            device.model,
-                            tables.w
+                            "{} geometries are not in order of drawn length, width, and sa and sb at {geometry}",
+                            device.model
                         );
                     }
                 }
-                previous = Some((tables.drawn_l, tables.w));
+                previous = Some(geometry);
+                if tables.holders.iter().all(|holder| holder.fingers.is_empty()) {
+                    bail!("{geometry} is held by no finger of a configured cell");
+                }
                 let currents = tables.ioff.iter().flat_map(|off| [off.drain, off.gate, off.source, off.body]);
                 let mut values = tables.r.iter().chain(&tables.ivt).chain(&tables.ion).chain(&tables.cg).cloned();
+                let sides = geometry.stress.unwrap_or([1.0, 1.0]);
                 if !(values.all(f64::is_finite)
                     && currents.clone().all(f64::is_finite)
-                    && tables.stack.iter().flatten().all(|value| value.is_finite())
-                    && tables.w.is_finite()
-                    && tables.w > 0.0
+                    && sides.iter().all(|side| side.is_finite() && positive(*side))
+                    && geometry.w.is_finite()
+                    && positive(geometry.w)
                     && tables.cj.is_finite())
                 {
-                    bail!("{name} holds a value that is not finite");
+                    bail!("{geometry} holds a value that is not finite");
                 }
+            }
+        }
+        for (index, stack) in self.stacks.iter().enumerate() {
+            let name = format!("the stack of {} over {}", stack.upper, stack.lower);
+            if self.stacks[..index].iter().any(|other| other.upper == stack.upper && other.lower == stack.lower) {
+                bail!("{name} is listed twice");
+            }
+            for (geometry, lengths) in [(&stack.upper, &stack.upper_lengths), (&stack.lower, &stack.lower_lengths)] {
+                let tables = self.geometry(geometry).with_context(|| name.clone())?;
+                if tables.lengths != *lengths {
+                    bail!("{name} has lengths {lengths:?} for {geometry}, whose tables have {:?}", tables.lengths);
+                }
+            }
+            let (rows, columns) = (stack.upper_lengths.len(), stack.lower_lengths.len());
+            if stack.factors.len() != rows || stack.factors.iter().any(|row| row.len() != columns) {
+                bail!("{name} does not hold {rows} rows of {columns} S entries");
+            }
+            if !stack.factors.iter().flatten().all(|value| value.is_finite()) {
+                bail!("{name} holds a value that is not finite");
+            }
+            if stack.holders.iter().all(|holder| holder.fingers.is_empty()) {
+                bail!("{name} is stacked by no configured cell");
             }
         }
         Ok(())
@@ -411,29 +494,26 @@ impl Fit {
     }
 }
 
-impl WidthTables {
-    #[allow(clippy::too_many_arguments)]
+impl GeometryTables {
     fn new(
-        finger: &Finger,
-        lengths: Vec<f64>,
+        plan: GeometryPlan,
         r: Vec<f64>,
         (ivt, ion): (Vec<f64>, Vec<f64>),
         cg: Vec<f64>,
         cj: f64,
         ioff: Vec<OffCurrent>,
-        stack: Vec<Vec<f64>>,
         limit_pct: f64,
-    ) -> Result<WidthTables> {
+    ) -> Result<GeometryTables> {
+        let GeometryPlan { finger, lengths, holders } = plan;
         let leaks: Vec<f64> = ioff.iter().map(OffCurrent::leak).collect();
-        let name = format!("{} at W {} um", finger.model, finger.w);
+        let name = &finger.geometry;
         let fits = Fits {
             r: Fit::of(&lengths, &r, Scale::Linear, limit_pct).with_context(|| format!("R fit of {name}"))?,
             ivt: Fit::of(&lengths, &ivt, Scale::Log, limit_pct).with_context(|| format!("Ivt fit of {name}"))?,
             ioff: Fit::of(&lengths, &leaks, Scale::Log, limit_pct).with_context(|| format!("Ioff fit of {name}"))?,
         };
-        Ok(WidthTables {
-            w: finger.w,
-            drawn_l: finger.drawn_l,
+        Ok(GeometryTables {
+            geometry: finger.geometry,
             lengths,
             r,
             ivt,
@@ -441,133 +521,170 @@ impl WidthTables {
             cg,
             cj,
             ioff,
-            stack,
             fits,
-            junction: finger.junction.clone(),
+            finger: finger.device,
+            holders,
         })
     }
-
-    fn place(&self, model: &str, l: f64) -> Result<(usize, f64)> {
-        fit::locate(&self.lengths, l).with_context(|| {
-            format!(
-                "L {l} um is outside the measured lengths {} to {} um of {model} at W {} um",
-                self.lengths[0],
-                self.lengths[self.lengths.len() - 1],
-                self.w
-            )
-        })
-    }
-
-    fn table(&self, model: &str, values: &[f64], l: f64) -> Result<f64> {
-        Ok(fit::blend(values, self.place(model, l)?))
-    }
-
-    /// the fit where it is kept, the table otherwise
-    fn value(&self, model: &str, fit: &Fit, scale: Scale, values: &[f64], l: f64) -> Result<f64> {
-        let place = self.place(model, l)?;
-        Ok(if fit.kept { fit.at(l, scale) } else { fit::blend(values, place) })
-    }
 }
 
-impl DeviceType {
-    /// a quantity at width w, linear in ln W between the measured widths of l's drawn length, which is
-    /// the largest drawn length not above l
-    fn across(&self, w: f64, l: f64, value: impl Fn(&WidthTables) -> Result<f64>) -> Result<f64> {
-        let drawn = self
-            .widths
-            .iter()
-            .map(|tables| tables.drawn_l)
-            .filter(|&drawn| drawn <= l * (1.0 + 1e-9))
-            .reduce(f64::max)
-            .with_context(|| {
-                let shortest = self.widths.iter().map(|tables| tables.drawn_l).fold(f64::INFINITY, f64::min);
-                format!("L {l} um is below the drawn length {shortest} um of every {} width", self.model)
-            })?;
-        let row: Vec<&WidthTables> = self.widths.iter().filter(|tables| tables.drawn_l == drawn).collect();
-        let logs: Vec<f64> = row.iter().map(|tables| tables.w.ln()).collect();
-        let place = fit::locate(&logs, w.ln()).with_context(|| {
-            format!(
-                "W {w} um is outside the measured widths {} to {} um of {} at drawn L {drawn} um",
-                row[0].w,
-                row[row.len() - 1].w,
-                self.model
-            )
-        })?;
-        let (index, fraction) = place;
-        let low = value(row[index])?;
-        if fraction == 0.0 {
-            return Ok(low);
-        }
-        let high = value(row[index + 1])?;
-        Ok(low + fraction * (high - low))
-    }
-}
+// geometries and stacked pairs of the configured cells
 
-// netlist fingers
-
-/// the widths of one device type and their legal lengths
-struct Plan<'a> {
-    model: &'a str,
-    widths: Vec<(&'a Finger, Vec<f64>)>,
-}
-
-impl Plan<'_> {
-    fn fingers(&self) -> Vec<&Finger> {
-        self.widths.iter().map(|(finger, _)| *finger).collect()
-    }
-}
-
-/// one finger width of a device type, with its drawn length and the extracted geometry its copies take
+/// a geometry's representative: the first extracted finger that holds it, as drawn
 #[derive(Clone, Debug)]
 struct Finger {
-    model: String,
-    polarity: Polarity,
-    w: f64,
-    drawn_l: f64,
-    junction: Junction,
+    geometry: Geometry,
+    device: Device,
 }
 
-/// the first finger of every (type, width, drawn length) of the configured cells, in order of cells
-/// and devices, sorted by type, drawn length and width
-fn fingers(project: &Project) -> Result<Vec<Finger>> {
-    let models = &project.config.kit.devices;
-    let mut found: Vec<Finger> = Vec::new();
-    for cell in &project.config.cells {
-        let netlist = logic::read_netlist(project, cell)?;
-        for device in &netlist.devices {
-            let model = device.model.strip_prefix(MODEL_PREFIX).unwrap_or(&device.model);
-            if !models.iter().any(|name| name == model) {
-                continue;
-            }
-            if !(device.w > 0.0 && device.l > 0.0) {
-                bail!("{} of {cell} has w = {} um, l = {} um", device.name, device.w, device.l);
-            }
-            let seen =
-                found.iter().any(|finger| finger.model == model && finger.w == device.w && finger.drawn_l == device.l);
-            if seen {
-                continue;
-            }
-            found.push(Finger {
-                model: model.to_string(),
-                polarity: polarity(model)?,
-                w: device.w,
-                drawn_l: device.l,
-                junction: Junction {
-                    cell: cell.clone(),
-                    instance: device.name.clone(),
-                    ad: device.ad,
-                    as_: device.as_,
-                    pd: device.pd,
-                    ps: device.ps,
-                },
-            });
+struct GeometryPlan {
+    finger: Finger,
+    lengths: Vec<f64>,
+    holders: Vec<Holder<String>>,
+}
+
+struct TypePlan {
+    model: String,
+    polarity: Polarity,
+    geometries: Vec<GeometryPlan>,
+}
+
+impl TypePlan {
+    fn fingers(&self) -> Vec<&Finger> {
+        self.geometries.iter().map(|geometry| &geometry.finger).collect()
+    }
+}
+
+struct StackPlan {
+    upper: Finger,
+    upper_lengths: Vec<f64>,
+    lower: Finger,
+    lower_lengths: Vec<f64>,
+    holders: Vec<Holder<[String; 2]>>,
+}
+
+/// every geometry to measure by type, and every pair to stack
+struct Plan {
+    types: Vec<TypePlan>,
+    stacks: Vec<StackPlan>,
+}
+
+impl Plan {
+    fn geometry(&self, key: &Geometry) -> Option<&GeometryPlan> {
+        self.types.iter().flat_map(|device| &device.geometries).find(|geometry| geometry.finger.geometry == *key)
+    }
+}
+
+/// The geometries of every finger of `cells` whose type is among `models`, each with its legal lengths,
+/// and every pair of geometries that a channel leak path of the cells stacks. A geometry's decks take its
+/// first finger in order of cells and devices.
+fn plan(kit: &Kit, settings: &DevicesConfig, models: &[String], cells: &[(Logic, Netlist)]) -> Result<Plan> {
+    for model in models {
+        if !kit.bins.iter().any(|bin| bin.device == *model) {
+            let mut known: Vec<&str> = kit.bins.iter().map(|bin| bin.device.as_str()).collect();
+            known.dedup();
+            bail!("{model} is not a device type of the kit's model bins ({})", known.join(", "));
         }
     }
-    let rank = |finger: &Finger| models.iter().position(|name| *name == finger.model);
-    found.sort_by(|a, b| {
-        (rank(a), a.drawn_l, a.w).partial_cmp(&(rank(b), b.drawn_l, b.w)).unwrap_or(std::cmp::Ordering::Equal)
-    });
-    Ok(found)
+
+    // fingers by geometry
+    let mut found: Vec<(Finger, Vec<Holder<String>>)> = Vec::new();
+    for (logic, netlist) in cells {
+        for device in &netlist.devices {
+            let geometry = Geometry::of(device);
+            if !models.contains(&geometry.model) {
+                continue;
+            }
+            match found.iter_mut().find(|(finger, _)| finger.geometry == geometry) {
+                Some((_, holders)) => hold(holders, &logic.cell, device.name.clone()),
+                None => {
+                    let holders = vec![Holder { cell: logic.cell.clone(), fingers: vec![device.name.clone()] }];
+                    found.push((Finger { geometry, device: device.clone() }, holders));
+                }
+            }
+        }
+    }
+
+    // legal lengths, by type
+    let mut types = Vec::new();
+    for model in models {
+        let mut geometries = Vec::new();
+        for (finger, holders) in found.iter().filter(|(finger, _)| finger.geometry.model == *model) {
+            let geometry = &finger.geometry;
+            let lengths = kit::legal_lengths(&kit.bins, model, geometry.drawn_l, geometry.w, settings.step_nm)
+                .with_context(|| format!("legal lengths of {geometry}"))?;
+            if lengths.len() < 3 {
+                bail!(
+                    "{geometry} has {} legal lengths at a step of {} nm; a quadratic fit in L needs three",
+                    lengths.len(),
+                    settings.step_nm
+                );
+            }
+            geometries.push(GeometryPlan { finger: finger.clone(), lengths, holders: holders.clone() });
+        }
+        if geometries.is_empty() {
+            bail!("no configured cell holds a {MODEL_PREFIX}{model} finger");
+        }
+        geometries.sort_by(|one, other| {
+            one.finger.geometry.rank().partial_cmp(&other.finger.geometry.rank()).unwrap_or(Ordering::Equal)
+        });
+        types.push(TypePlan { model: model.clone(), polarity: polarity(model)?, geometries });
+    }
+    let mut plan = Plan { types, stacks: Vec::new() };
+
+    // pairs of bundles next to each other in a channel path
+    for (logic, netlist) in cells {
+        let cell = &logic.cell;
+        for state in &logic.leakage {
+            for path in state.paths.iter().filter(|path| path.kind == PathKind::Channel) {
+                for pair in path.series.windows(2) {
+                    let upper = stack_finger(logic, netlist, &pair[0])?;
+                    let lower = stack_finger(logic, netlist, &pair[1])?;
+                    let fingers = [upper.name.clone(), lower.name.clone()];
+                    let (over, under) = (Geometry::of(upper), Geometry::of(lower));
+                    let listed = plan
+                        .stacks
+                        .iter_mut()
+                        .find(|stack| stack.upper.geometry == over && stack.lower.geometry == under);
+                    if let Some(stack) = listed {
+                        hold(&mut stack.holders, cell, fingers);
+                        continue;
+                    }
+                    let measured = |geometry: &Geometry, finger: &Device| {
+                        plan.geometry(geometry).with_context(|| {
+                            format!(
+                                "{} of {cell} is stacked in state {}, and {geometry} is not measured",
+                                finger.name, state.when
+                            )
+                        })
+                    };
+                    let (top, bottom) = (measured(&over, upper)?, measured(&under, lower)?);
+                    if upper.polarity != lower.polarity {
+                        bail!(
+                            "state {} of {cell} stacks {} over {}, which the stack deck cannot hold because they differ in polarity",
+                            state.when,
+                            upper.name,
+                            lower.name
+                        );
+                    }
+                    let stack = StackPlan {
+                        upper: top.finger.clone(),
+                        upper_lengths: top.lengths.clone(),
+                        lower: bottom.finger.clone(),
+                        lower_lengths: bottom.lengths.clone(),
+                        holders: vec![Holder { cell: cell.clone(), fingers: vec![fingers] }],
+                    };
+                    plan.stacks.push(stack);
+                }
+            }
+        }
+    }
+    let rank = |stack: &StackPlan| {
+        let model = models.iter().position(|model| *model == stack.upper.geometry.model);
+        (model, stack.upper.geometry.rank(), stack.lower.geometry.rank())
+    };
+    plan.stacks.sort_by(|one, other| rank(one).partial_cmp(&rank(other)).unwrap_or(Ordering::Equal));
+    Ok(plan)
 }
 
 // decks
@@ -632,14 +749,18 @@ impl Copies {
 
 fn described(finger: &Finger, lengths: &[f64]) -> String {
     match lengths {
-        [only] => format!("{} W {} um, L {only} um", finger.model, finger.w),
-        _ => format!("{} W {} um, L {} to {} um", finger.model, finger.w, lengths[0], lengths[lengths.len() - 1]),
+        [only] => format!("{}, at L {only} um", finger.geometry),
+        _ => format!("{}, at L {} to {} um", finger.geometry, lengths[0], lengths[lengths.len() - 1]),
     }
 }
 
-fn job_name(table: &str, finger: &Finger, lengths: &[f64]) -> String {
+fn joined(lengths: &[f64]) -> String {
     let lengths: Vec<String> = lengths.iter().map(|l| l.to_string()).collect();
-    format!("devices_{table}_{}_w{}_l{}", finger.model, finger.w, lengths.join("_"))
+    lengths.join("_")
+}
+
+fn job_name(table: &str, finger: &Finger, lengths: &[f64]) -> String {
+    format!("devices_{table}_{}_l{}", finger.geometry.tag(), joined(lengths))
 }
 
 impl<'a> Bench<'a> {
@@ -661,19 +782,12 @@ impl<'a> Bench<'a> {
         }
     }
 
-    /// one finger at length l, with the extracted diffusion of its width
-    fn instance(&self, name: &str, finger: &Finger, [drain, gate, source, body]: [&str; 4], l: f64) -> String {
-        let junction = &finger.junction;
-        format!(
-            "X{name} {drain} {gate} {source} {body} {MODEL_PREFIX}{} w={} l={} ad={} as={} pd={} ps={}",
-            finger.model,
-            number(finger.w),
-            number(l),
-            number(junction.ad),
-            number(junction.as_),
-            number(junction.pd),
-            number(junction.ps)
-        )
+    /// the geometry's finger at length l, its sa, sb, areas and perimeters moved as a bias moves them
+    fn instance(&self, name: &str, finger: &Finger, nodes: [&str; 4], l: f64) -> Result<String> {
+        // rounded to the picometre, as the legal lengths are, so the drawn length is a bias of exactly 0
+        let bias = ((l - finger.device.l) * 1e6).round() / 1e6;
+        let biased = finger.device.biased(bias).with_context(|| format!("{} at L {l} um", finger.geometry))?;
+        Ok(biased.line(&format!("X{name}"), nodes))
     }
 
     fn render(&self, template: &str, fields: Vec<(&str, String)>, copies: &Copies) -> Result<String> {
@@ -737,15 +851,15 @@ impl<'a> Bench<'a> {
 
     /// each copy holds its load at the far rail through the operating point and lets go at time 0
     fn r_job(&self, finger: &Finger, lengths: &[f64], step: f64) -> Result<Job> {
-        let levels = self.levels(finger.polarity);
-        let edge = match finger.polarity {
+        let levels = self.levels(finger.device.polarity);
+        let edge = match finger.device.polarity {
             Polarity::N => "fall",
             Polarity::P => "rise",
         };
         let mut copies = Copies::default();
         for (copy, &l) in lengths.iter().enumerate() {
             let [output, gate, source, body] = ["o", "g", "s", "b"].map(|node| format!("{node}{copy}"));
-            copies.lines.push(self.instance(&format!("r{copy}"), finger, [&output, &gate, &source, &body], l));
+            copies.lines.push(self.instance(&format!("r{copy}"), finger, [&output, &gate, &source, &body], l)?);
             copies.source(&gate, levels.on);
             copies.source(&source, levels.rail);
             copies.source(&body, levels.rail);
@@ -761,7 +875,7 @@ impl<'a> Bench<'a> {
     }
 
     fn r_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<f64>> {
-        let far = self.levels(finger.polarity).far;
+        let far = self.levels(finger.device.polarity).far;
         (0..count)
             .map(|copy| {
                 let start = measures[&format!("v{copy}")];
@@ -779,13 +893,13 @@ impl<'a> Bench<'a> {
 
     /// Ivt at the configured gate voltage and Ion at the supply, both at Vds = VDD
     fn vt_job(&self, finger: &Finger, lengths: &[f64]) -> Result<Job> {
-        let levels = self.levels(finger.polarity);
+        let levels = self.levels(finger.device.polarity);
         let mut copies = Copies::default();
         for (copy, &l) in lengths.iter().enumerate() {
             for (kind, gate_volts) in [("vt", levels.near), ("on", levels.on)] {
                 let nodes = ["d", "g", "s", "b"].map(|node| format!("{node}{kind}{copy}"));
                 let [drain, gate, source, body] = &nodes;
-                copies.lines.push(self.instance(&format!("{kind}{copy}"), finger, [drain, gate, source, body], l));
+                copies.lines.push(self.instance(&format!("{kind}{copy}"), finger, [drain, gate, source, body], l)?);
                 copies.source(drain, levels.far);
                 copies.source(gate, gate_volts);
                 copies.source(source, levels.rail);
@@ -798,7 +912,7 @@ impl<'a> Bench<'a> {
     }
 
     fn vt_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<(Vec<f64>, Vec<f64>)> {
-        let sign = Bench::sign(finger.polarity);
+        let sign = Bench::sign(finger.device.polarity);
         let mut tables = (Vec::new(), Vec::new());
         for copy in 0..count {
             for (kind, table) in [("vt", &mut tables.0), ("on", &mut tables.1)] {
@@ -840,11 +954,11 @@ impl<'a> Bench<'a> {
 
     /// the gate swings from off to on with drain and source on the body's rail
     fn cg_job(&self, finger: &Finger, lengths: &[f64]) -> Result<Job> {
-        let levels = self.levels(finger.polarity);
+        let levels = self.levels(finger.device.polarity);
         let mut copies = Copies::default();
         for (copy, &l) in lengths.iter().enumerate() {
             let [drain, gate, source, body] = ["d", "g", "s", "b"].map(|node| format!("{node}{copy}"));
-            copies.lines.push(self.instance(&format!("g{copy}"), finger, [&drain, &gate, &source, &body], l));
+            copies.lines.push(self.instance(&format!("g{copy}"), finger, [&drain, &gate, &source, &body], l)?);
             copies.source(&drain, levels.rail);
             copies.source(&gate, Bench::ramp(levels.off, levels.on));
             copies.source(&source, levels.rail);
@@ -857,49 +971,50 @@ impl<'a> Bench<'a> {
     }
 
     fn cg_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<f64>> {
-        let levels = self.levels(finger.polarity);
+        let levels = self.levels(finger.device.polarity);
         Bench::capacitances(deck, count, measures, levels.on - levels.off)
     }
 
-    /// every width of one type at its drawn length: the drain swings from the body's rail to the other
+    /// every geometry of one type at its drawn length: the drain swings from the body's rail to the other
     /// with the gate off
     fn cj_job(&self, fingers: &[&Finger]) -> Result<Job> {
-        let first = fingers.first().context("no width to take a drain capacitance of")?;
-        let levels = self.levels(first.polarity);
+        let first = fingers.first().context("no geometry to take a drain capacitance of")?;
+        let levels = self.levels(first.device.polarity);
         let mut copies = Copies::default();
         for (copy, finger) in fingers.iter().enumerate() {
             let [drain, gate, source, body] = ["d", "g", "s", "b"].map(|node| format!("{node}{copy}"));
             let nodes = [drain.as_str(), &gate, &source, &body];
-            copies.lines.push(self.instance(&format!("j{copy}"), finger, nodes, finger.drawn_l));
+            copies.lines.push(self.instance(&format!("j{copy}"), finger, nodes, finger.geometry.drawn_l)?);
             copies.source(&drain, Bench::ramp(levels.rail, levels.far));
             copies.source(&gate, levels.off);
             copies.source(&source, levels.rail);
             copies.source(&body, levels.rail);
             Bench::charge(&mut copies, copy, &drain);
         }
-        let widths: Vec<String> = fingers.iter().map(|finger| format!("{}", finger.w)).collect();
+        let geometries: Vec<String> = fingers.iter().map(|finger| finger.geometry.to_string()).collect();
+        let tags: Vec<String> = fingers.iter().map(|finger| finger.geometry.tag()).collect();
         let fields = vec![
             ("quantity", "drain junction capacitance".to_string()),
-            ("device", format!("{} W {} um at the drawn length", first.model, widths.join(", "))),
+            ("device", format!("{}, at the drawn length", geometries.join("; "))),
         ];
-        let name = format!("devices_cj_{}_w{}", first.model, widths.join("_"));
+        let name = format!("devices_cj_{}", tags.join("_"));
         self.transient(deck::DEVICE_C, name, fields, copies, fingers.len(), (CHARGE_STEP, CHARGE_STOP))
     }
 
     fn cj_read(&self, deck: &str, fingers: &[&Finger], measures: &Measures) -> Result<Vec<f64>> {
-        let first = fingers.first().context("no width to read a drain capacitance of")?;
-        let levels = self.levels(first.polarity);
+        let first = fingers.first().context("no geometry to read a drain capacitance of")?;
+        let levels = self.levels(first.device.polarity);
         Bench::capacitances(deck, fingers.len(), measures, levels.far - levels.rail)
     }
 
     /// Vgs = 0 and |Vds| = VDD, each terminal on its own source
     fn ioff_job(&self, finger: &Finger, lengths: &[f64]) -> Result<Job> {
-        let levels = self.levels(finger.polarity);
+        let levels = self.levels(finger.device.polarity);
         let mut copies = Copies::default();
         for (copy, &l) in lengths.iter().enumerate() {
             let nodes = ["d", "g", "s", "b"].map(|node| format!("{node}{copy}"));
             let [drain, gate, source, body] = &nodes;
-            copies.lines.push(self.instance(&format!("o{copy}"), finger, [drain, gate, source, body], l));
+            copies.lines.push(self.instance(&format!("o{copy}"), finger, [drain, gate, source, body], l)?);
             for (node, volts) in nodes.iter().zip([levels.far, levels.off, levels.rail, levels.rail]) {
                 copies.source(node, volts);
                 copies.current(&format!("l{node}"), node);
@@ -910,7 +1025,7 @@ impl<'a> Bench<'a> {
     }
 
     fn ioff_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<OffCurrent>> {
-        let sign = Bench::sign(finger.polarity);
+        let sign = Bench::sign(finger.device.polarity);
         (0..count)
             .map(|copy| {
                 let current = |terminal: &str| measures[&format!("l{terminal}{copy}")];
@@ -924,26 +1039,31 @@ impl<'a> Bench<'a> {
             .collect()
     }
 
-    /// Every pair of lengths as an off stack between the rails, and the upper device on its own at each
-    /// length. The current is read at the one source of the stack on a rail (nfet lower, pfet upper),
-    /// which is at its body's potential and carries channel current only. The pfet's lower drain is not
-    /// used because its drain-to-body current is about 1.5 pA at W 0.79 um, some 260 times the channel
-    /// current, so a ratio taken there stays near 1.
-    fn stack_job(&self, finger: &Finger, lengths: &[f64]) -> Result<Job> {
-        let levels = self.levels(finger.polarity);
-        let (high, low) = match finger.polarity {
+    /// Every pair of lengths as an off stack between the rails, the upper geometry's finger over the
+    /// lower's, and the upper finger on its own at each of its lengths. The current is read at the one
+    /// source of the stack on a rail (nfet lower, pfet upper), which is at its body's potential and
+    /// carries channel current only. The pfet's lower drain is not used because its drain-to-body current
+    /// is about 1.5 pA at W 0.79 um, some 260 times the channel current, so a ratio taken there stays
+    /// near 1.
+    fn stack_job(&self, (upper, uppers): (&Finger, &[f64]), (lower, lowers): (&Finger, &[f64])) -> Result<Job> {
+        let polarity = upper.device.polarity;
+        if lower.device.polarity != polarity {
+            bail!("{} and {} differ in polarity and cannot be stacked", upper.geometry, lower.geometry);
+        }
+        let levels = self.levels(polarity);
+        let (high, low) = match polarity {
             Polarity::N => (levels.far, levels.rail),
             Polarity::P => (levels.rail, levels.far),
         };
         let mut copies = Copies::default();
-        let count = lengths.len();
-        for (upper_index, &upper) in lengths.iter().enumerate() {
-            for (lower_index, &lower) in lengths.iter().enumerate() {
+        let count = lowers.len();
+        for (upper_index, &upper_l) in uppers.iter().enumerate() {
+            for (lower_index, &lower_l) in lowers.iter().enumerate() {
                 let copy = upper_index * count + lower_index;
                 let [top, middle, bottom] = ["t", "m", "z"].map(|node| format!("{node}{copy}"));
                 let [upper_gate, lower_gate, upper_body, lower_body] =
                     ["gu", "gl", "bu", "bl"].map(|node| format!("{node}{copy}"));
-                let (upper_nodes, lower_nodes, read) = match finger.polarity {
+                let (upper_nodes, lower_nodes, read) = match polarity {
                     Polarity::N => (
                         [&top, &upper_gate, &middle, &upper_body],
                         [&middle, &lower_gate, &bottom, &lower_body],
@@ -953,8 +1073,18 @@ impl<'a> Bench<'a> {
                         ([&middle, &upper_gate, &top, &upper_body], [&bottom, &lower_gate, &middle, &lower_body], &top)
                     }
                 };
-                copies.lines.push(self.instance(&format!("u{copy}"), finger, upper_nodes.map(String::as_str), upper));
-                copies.lines.push(self.instance(&format!("w{copy}"), finger, lower_nodes.map(String::as_str), lower));
+                copies.lines.push(self.instance(
+                    &format!("u{copy}"),
+                    upper,
+                    upper_nodes.map(String::as_str),
+                    upper_l,
+                )?);
+                copies.lines.push(self.instance(
+                    &format!("w{copy}"),
+                    lower,
+                    lower_nodes.map(String::as_str),
+                    lower_l,
+                )?);
                 copies.source(&top, high);
                 copies.source(&bottom, low);
                 copies.source(&upper_gate, levels.off);
@@ -966,66 +1096,170 @@ impl<'a> Bench<'a> {
 
             // the upper device alone
             let [top, bottom, gate, body] = ["ta", "za", "ga", "ba"].map(|node| format!("{node}{upper_index}"));
-            let (nodes, read) = match finger.polarity {
+            let (nodes, read) = match polarity {
                 Polarity::N => ([&top, &gate, &bottom, &body], &bottom),
                 Polarity::P => ([&bottom, &gate, &top, &body], &top),
             };
-            copies.lines.push(self.instance(&format!("a{upper_index}"), finger, nodes.map(String::as_str), upper));
+            copies.lines.push(self.instance(&format!("a{upper_index}"), upper, nodes.map(String::as_str), upper_l)?);
             copies.source(&top, high);
             copies.source(&bottom, low);
             copies.source(&gate, levels.off);
             copies.source(&body, levels.rail);
             copies.current(&format!("a{upper_index}"), read);
         }
-        let name = job_name("stack", finger, lengths);
-        self.operating_point(deck::DEVICE_STACK, name, described(finger, lengths), copies, count * count)
+        let name = format!(
+            "devices_stack_{}_over_{}_l{}_l{}",
+            upper.geometry.tag(),
+            lower.geometry.tag(),
+            joined(uppers),
+            joined(lowers)
+        );
+        let description = format!("{} over {}", described(upper, uppers), described(lower, lowers));
+        self.operating_point(deck::DEVICE_STACK, name, description, copies, uppers.len() * count)
     }
 
-    fn stack_read(&self, finger: &Finger, deck: &str, count: usize, measures: &Measures) -> Result<Vec<Vec<f64>>> {
+    /// S by [upper length index][lower length index] from a stack deck of `uppers` by `lowers` lengths
+    fn stack_read(
+        &self,
+        upper: &Finger,
+        deck: &str,
+        (uppers, lowers): (usize, usize),
+        measures: &Measures,
+    ) -> Result<Vec<Vec<f64>>> {
         // the nfet's current leaves at its low source, the pfet's enters at its high one
-        let sign = -Bench::sign(finger.polarity);
+        let sign = -Bench::sign(upper.device.polarity);
         let read = |name: String| -> Result<f64> {
             let current = measures[&name];
             if !positive(current * sign) {
-                bail!("{name} of {deck} is {current} A, the wrong way round for an off {} stack", finger.model);
+                bail!("{name} of {deck} is {current} A, the wrong way round for an off {} stack", upper.geometry.model);
             }
             Ok(current.abs())
         };
-        (0..count)
-            .map(|upper| {
-                let alone = read(format!("a{upper}"))?;
-                (0..count).map(|lower| Ok(read(format!("n{}", upper * count + lower))? / alone)).collect()
+        (0..uppers)
+            .map(|index| {
+                let alone = read(format!("a{index}"))?;
+                (0..lowers).map(|lower| Ok(read(format!("n{}", index * lowers + lower))? / alone)).collect()
             })
             .collect()
     }
-}
 
+    /// a junction deck a type, then four decks a geometry, then a stack deck a pair
+    fn jobs(&self, plan: &Plan) -> Result<Vec<Job>> {
+        let mut jobs = Vec::new();
+        for device in &plan.types {
+            jobs.push(self.cj_job(&device.fingers())?);
+            for geometry in &device.geometries {
+                let (finger, lengths) = (&geometry.finger, geometry.lengths.as_slice());
+                jobs.push(self.r_job(finger, lengths, self.r_step())?);
+                jobs.push(self.vt_job(finger, lengths)?);
+                jobs.push(self.cg_job(finger, lengths)?);
+                jobs.push(self.ioff_job(finger, lengths)?);
+            }
+        }
+        for stack in &plan.stacks {
+            jobs.push(self.stack_job((&stack.upper, &stack.upper_lengths), (&stack.lower, &stack.lower_lengths))?);
+        }
+        Ok(jobs)
+    }
+
+    /// the tables and fits from the measures of the decks that `jobs` made of the same plan
+    fn tables(&self, plan: Plan, jobs: &[Job], results: &[Measures]) -> Result<(Vec<DeviceType>, Vec<StackTables>)> {
+        let mut decks = jobs.iter().map(|job| job.name.as_str()).zip(results);
+        let mut next = || decks.next().context("a device deck without a result");
+        let limit = self.settings.fit_residual_pct;
+        let mut types = Vec::new();
+        for device in plan.types {
+            let (deck, measures) = next()?;
+            let junctions = self.cj_read(deck, &device.fingers(), measures)?;
+            let mut geometries = Vec::new();
+            for (geometry, cj) in device.geometries.into_iter().zip(junctions) {
+                let (finger, count) = (&geometry.finger, geometry.lengths.len());
+                let (deck, measures) = next()?;
+                let r = self.r_read(finger, deck, count, measures)?;
+                let (deck, measures) = next()?;
+                let vt = self.vt_read(finger, deck, count, measures)?;
+                let (deck, measures) = next()?;
+                let cg = self.cg_read(finger, deck, count, measures)?;
+                let (deck, measures) = next()?;
+                let ioff = self.ioff_read(finger, deck, count, measures)?;
+                geometries.push(GeometryTables::new(geometry, r, vt, cg, cj, ioff, limit)?);
+            }
+            types.push(DeviceType { model: device.model, polarity: device.polarity, geometries });
+        }
+        let mut stacks = Vec::new();
+        for stack in plan.stacks {
+            let (deck, measures) = next()?;
+            let shape = (stack.upper_lengths.len(), stack.lower_lengths.len());
+            let factors = self.stack_read(&stack.upper, deck, shape, measures)?;
+            stacks.push(StackTables {
+                upper: stack.upper.geometry,
+                lower: stack.lower.geometry,
+                upper_lengths: stack.upper_lengths,
+                lower_lengths: stack.lower_lengths,
+                factors,
+                holders: stack.holders,
+            });
+        }
+        Ok((types, stacks))
+    }
+}
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
+    use crate::spice::netlist::Stress;
 
-    /// a made width table whose entries differ at every corner, its fits not kept
-    fn made(w: f64, scale: f64) -> WidthTables {
-        let lengths = vec![0.15, 0.152, 0.154];
+    const LENGTHS_MADE: [f64; 3] = [0.15, 0.152, 0.154];
+    const STACK_MADE: [[f64; 3]; 3] = [[0.08, 0.07, 0.065], [0.09, 0.078, 0.071], [0.1, 0.083, 0.074]];
+
+    /// an nfet finger X0 at the drawn length of the made tables
+    fn made_finger(w: f64, stress: Option<Stress>) -> Device {
+        Device {
+            name: "X0".into(),
+            model: format!("{MODEL_PREFIX}nfet_01v8"),
+            polarity: Polarity::N,
+            drain: "d".into(),
+            gate: "g".into(),
+            source: "s".into(),
+            bulk: "b".into(),
+            w,
+            l: 0.15,
+            ad: 0.1,
+            as_: 0.1,
+            pd: 1.0,
+            ps: 1.0,
+            multiplier: 1,
+            stress,
+        }
+    }
+
+    /// made tables of a finger's geometry whose entries differ at every length, its fits not kept
+    fn made(finger: Device, cell: &str, scale: f64) -> GeometryTables {
         let fit = Fit { coefficients: [0.0; 3], worst_residual: 0.02, kept: false };
         let off = |value: f64| OffCurrent { drain: value, gate: -1e-18, source: -0.9 * value, body: -0.1 * value };
-        WidthTables {
-            w,
-            drawn_l: 0.15,
-            lengths: lengths.clone(),
+        GeometryTables {
+            geometry: Geometry::of(&finger),
+            lengths: LENGTHS_MADE.to_vec(),
             r: vec![4000.0 * scale, 4100.0 * scale, 4300.0 * scale],
             ivt: vec![1e-6 * scale, 1.1e-6 * scale, 1.15e-6 * scale],
             ion: vec![4e-4 * scale, 3.9e-4 * scale, 3.7e-4 * scale],
             cg: vec![0.8e-15 * scale, 0.81e-15 * scale, 0.83e-15 * scale],
             cj: 0.36e-15 * scale,
             ioff: vec![off(1.2e-13 * scale), off(1.1e-13 * scale), off(0.95e-13 * scale)],
-            stack: vec![
-                vec![0.08 * scale, 0.07 * scale, 0.065 * scale],
-                vec![0.09 * scale, 0.078 * scale, 0.071 * scale],
-                vec![0.1 * scale, 0.083 * scale, 0.074 * scale],
-            ],
             fits: Fits { r: fit.clone(), ivt: fit.clone(), ioff: fit },
-            junction: Junction { cell: "made".into(), instance: "X0".into(), ad: 0.1, as_: 0.1, pd: 1.0, ps: 1.0 },
+            holders: vec![Holder { cell: cell.into(), fingers: vec![finger.name.clone()] }],
+            finger,
+        }
+    }
+
+    /// made S of one finger's geometry over another's, every corner different
+    fn made_stack(upper: &Device, lower: &Device, cell: &str, scale: f64) -> StackTables {
+        StackTables {
+            upper: Geometry::of(upper),
+            lower: Geometry::of(lower),
+            upper_lengths: LENGTHS_MADE.to_vec(),
+            lower_lengths: LENGTHS_MADE.to_vec(),
+            factors: STACK_MADE.iter().map(|row| row.iter().map(|value| value * scale).collect()).collect(),
+            holders: vec![Holder { cell: cell.into(), fingers: vec![[upper.name.clone(), lower.name.clone()]] }],
         }
     }
 
@@ -1034,16 +1268,32 @@ pub(crate) mod tests {
         project.write_result(&project.devices_path(), project.stamp(&inputs(project)).unwrap(), devices).unwrap();
     }
 
+    /// Made nfet tables: W 0.42 and 0.52 um without sa and sb at scales 1 and 1.3, with S of the first
+    /// over the second at scale 1.2, and every nfet geometry of the committed a21oi_1 at scale 1.7, with
+    /// S of each of them over each at 1.7. No pfet.
     pub(crate) fn made_devices() -> Devices {
+        let text = std::fs::read_to_string("tests/cases/sky130_fd_sc_hd__a21oi_1.spice").unwrap();
+        let netlist = Netlist::parse(&text).unwrap();
+        let mut nfets: Vec<Device> = Vec::new();
+        for device in netlist.devices.iter().filter(|device| device.polarity == Polarity::N) {
+            if !nfets.iter().any(|nfet| Geometry::of(nfet) == Geometry::of(device)) {
+                nfets.push(device.clone());
+            }
+        }
+        let (narrow, wide) = (made_finger(0.42, None), made_finger(0.52, None));
+        let mut geometries = vec![made(narrow.clone(), "made", 1.0), made(wide.clone(), "made", 1.3)];
+        geometries.extend(nfets.iter().map(|nfet| made(nfet.clone(), &netlist.name, 1.7)));
+        geometries.sort_by(|one, other| one.geometry.rank().partial_cmp(&other.geometry.rank()).unwrap());
+        let mut stacks = vec![made_stack(&narrow, &wide, "made", 1.2)];
+        for upper in &nfets {
+            stacks.extend(nfets.iter().map(|lower| made_stack(upper, lower, &netlist.name, 1.7)));
+        }
         Devices {
             settings: DevicesConfig { step_nm: 2.0, r_load_ff: 20.0, vt_gate_volts: 0.6, fit_residual_pct: 1.0 },
             vdd: 1.8,
             gmin: 1e-18,
-            types: vec![DeviceType {
-                model: "nfet_01v8".into(),
-                polarity: Polarity::N,
-                widths: vec![made(0.42, 1.0), made(0.52, 1.3), made(0.65, 1.7)],
-            }],
+            types: vec![DeviceType { model: "nfet_01v8".into(), polarity: Polarity::N, geometries }],
+            stacks,
         }
     }
 
@@ -1089,104 +1339,136 @@ pub(crate) mod tests {
         assert!(Fit::of(&LENGTHS[..2], &[1.0, 2.0], Scale::Linear, 1.0).is_err());
     }
 
-    #[test]
-    fn a_kept_fit_is_used_off_the_grid_and_the_table_where_it_is_not() {
-        let mut devices = made_devices();
-        let tables = &mut devices.types[0].widths[2];
-        let quadratic = [9000.0, -50000.0, 100000.0];
-        tables.r = tables.lengths.iter().map(|&l| fit::evaluate(&quadratic, l)).collect();
-        tables.fits.r = Fit::of(&tables.lengths, &tables.r, Scale::Linear, 1.0).unwrap();
-        assert!(tables.fits.r.kept && tables.fits.r.worst_residual < 1e-9);
-        let ivt = tables.ivt.clone();
-        tables.fits.ivt = Fit { coefficients: [(2e-6f64).ln(), 0.0, 0.0], worst_residual: 0.001, kept: true };
-
-        // fit, off the grid and in the last interval
-        for l in [0.1511, 0.1537] {
-            assert!(close(devices.r("nfet_01v8", 0.65, l).unwrap(), fit::evaluate(&quadratic, l)));
-            assert!(close(devices.ivt("nfet_01v8", 0.65, l).unwrap(), 2e-6));
-        }
-
-        // table, linear in L
-        devices.types[0].widths[2].fits.ivt.kept = false;
-        let expected = ivt[1] + 0.75 * (ivt[2] - ivt[1]);
-        assert!(close(devices.ivt("nfet_01v8", 0.65, 0.1535).unwrap(), expected));
-        let leak = 1.7 * (1.2e-13 + 0.25 * (1.1e-13 - 1.2e-13));
-        assert!(close(devices.ioff("nfet_01v8", 0.65, 0.1505).unwrap(), leak));
-        assert_eq!(devices.cg("nfet_01v8", 0.65, 0.152).unwrap(), 0.81e-15 * 1.7);
+    /// a made value at l, linear between the made lengths
+    fn along(values: [f64; 3], l: f64) -> f64 {
+        fit::blend(&values, fit::locate(&LENGTHS_MADE, l).unwrap())
     }
 
     #[test]
-    fn a_width_or_length_outside_the_tables_fails_naming_it() {
+    fn a_lookup_off_the_measured_lengths_is_linear_in_l_and_bilinear_for_a_stack() {
         let devices = made_devices();
-        let message = devices.r("nfet_01v8", 0.7, 0.15).unwrap_err().to_string();
-        assert_eq!(message, "W 0.7 um is outside the measured widths 0.42 to 0.65 um of nfet_01v8 at drawn L 0.15 um");
-        let message = devices.r("nfet_01v8", 0.41, 0.15).unwrap_err().to_string();
-        assert!(message.starts_with("W 0.41 um is outside"), "{message}");
-        let message = devices.r("nfet_01v8", 0.6, 0.155).unwrap_err().to_string();
-        assert_eq!(message, "L 0.155 um is outside the measured lengths 0.15 to 0.154 um of nfet_01v8 at W 0.52 um");
-        let message = devices.cg("nfet_01v8", 0.6, 0.149).unwrap_err().to_string();
-        assert!(message.contains("L 0.149 um is below the drawn length 0.15 um"), "{message}");
-        assert!(devices.stack("nfet_01v8", 0.65, 0.15, 0.156).is_err());
-        assert!(devices.stack("nfet_01v8", 0.65, 0.156, 0.15).is_err());
-        assert!(devices.off_current("nfet_01v8", 0.3, 0.15).is_err());
-        assert!(devices.r("nfet_01v8", -0.5, 0.15).is_err());
-    }
+        let (narrow, wide) = (made_finger(0.42, None), made_finger(0.52, None));
 
-    #[test]
-    fn widths_interpolate_linearly_in_ln_w_between_and_in_the_last_interval() {
-        let devices = made_devices();
-        let (l, lower, upper) = (0.1505, 0.151, 0.1533);
-        let along = |values: [f64; 3], l: f64| {
-            let place = fit::locate(&[0.15, 0.152, 0.154], l).unwrap();
-            fit::blend(&values, place)
-        };
-        for (w, low, high, scales) in [(0.47f64, 0.42f64, 0.52f64, (1.0, 1.3)), (0.6, 0.52, 0.65, (1.3, 1.7))] {
-            let share = (w / low).ln() / (high / low).ln();
-            let mix = |value: f64| value * (scales.0 + share * (scales.1 - scales.0));
-            assert!(close(devices.r("nfet_01v8", w, l).unwrap(), mix(along([4000.0, 4100.0, 4300.0], l))));
-            assert!(close(
-                devices.cg("nfet_01v8", w, 0.153).unwrap(),
-                mix(along([0.8e-15, 0.81e-15, 0.83e-15], 0.153))
-            ));
-            let off = devices.off_current("nfet_01v8", w, l).unwrap();
-            let drain = mix(along([1.2e-13, 1.1e-13, 0.95e-13], l));
+        // in the first and in the last interval, each terminal of the finger's own geometry
+        for l in [0.1505, 0.1533] {
+            let off = devices.off_current(&wide, l).unwrap();
+            let drain = 1.3 * along([1.2e-13, 1.1e-13, 0.95e-13], l);
             assert!(close(off.drain, drain) && close(off.source, -0.9 * drain) && close(off.body, -0.1 * drain));
             assert!(close(off.gate, -1e-18));
-
-            // bilinear in the two lengths, every corner different
-            let rows = [[0.08, 0.07, 0.065], [0.09, 0.078, 0.071], [0.1, 0.083, 0.074]];
-            let at_lower: Vec<f64> = rows.iter().map(|row| along(*row, lower)).collect();
-            let expected = mix(along([at_lower[0], at_lower[1], at_lower[2]], upper));
-            assert!(close(devices.stack("nfet_01v8", w, upper, lower).unwrap(), expected));
+            let other = devices.off_current(&narrow, l).unwrap();
+            assert!(close(other.drain, drain / 1.3), "{other:?}");
         }
 
-        // on a measured width the table itself
-        assert_eq!(devices.r("nfet_01v8", 0.52, 0.152).unwrap(), 4100.0 * 1.3);
+        // on a measured length, the table itself
+        assert_eq!(devices.off_current(&wide, 0.152).unwrap().drain, 1.1e-13 * 1.3);
+
+        // bilinear in the two lengths, the upper length along the rows
+        let at = |upper: f64, lower: f64| {
+            let columns: Vec<f64> = STACK_MADE.iter().map(|row| along(*row, lower)).collect();
+            1.2 * along([columns[0], columns[1], columns[2]], upper)
+        };
+        let (short, long) = (0.151, 0.1533);
+        let one = devices.stack(&narrow, &wide, long, short).unwrap();
+        let other = devices.stack(&narrow, &wide, short, long).unwrap();
+        assert!(close(one, at(long, short)) && close(other, at(short, long)), "{one} and {other}");
+        assert!(!close(one, other));
+        assert_eq!(devices.stack(&narrow, &wide, 0.152, 0.154).unwrap(), 1.2 * 0.071);
+
+        // the pair in the other order is not measured
+        let message = devices.stack(&wide, &narrow, short, short).unwrap_err().to_string();
+        assert!(message.starts_with("the stack tables hold no nfet_01v8 W 0.52 um L 0.15 um"), "{message}");
+    }
+
+    #[test]
+    fn an_unmeasured_geometry_or_length_fails_naming_it() {
+        let devices = made_devices();
+        let message = devices.off_current(&made_finger(0.7, None), 0.15).unwrap_err().to_string();
+        assert_eq!(
+            message,
+            "the device tables hold no nfet_01v8 W 0.7 um L 0.15 um without sa and sb, the geometry of X0"
+        );
+        let stressed = made_finger(0.52, Some(Stress { sa: 0.5, sb: 0.3, sd: None }));
+        let message = devices.off_current(&stressed, 0.15).unwrap_err().to_string();
+        assert!(message.contains("nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.3 and 0.5 um"), "{message}");
+        let longer = Device { l: 0.16, ..made_finger(0.52, None) };
+        assert!(devices.off_current(&longer, 0.16).is_err());
+        let message = devices.stack(&made_finger(0.42, None), &stressed, 0.15, 0.15).unwrap_err().to_string();
+        assert!(message.contains("over nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.3 and 0.5 um"), "{message}");
+
+        // lengths just past either end
+        let wide = made_finger(0.52, None);
+        let message = devices.off_current(&wide, 0.1541).unwrap_err().to_string();
+        assert_eq!(
+            message,
+            "L 0.1541 um is outside the measured lengths 0.15 to 0.154 um of nfet_01v8 W 0.52 um L 0.15 um without sa and sb"
+        );
+        assert!(devices.off_current(&wide, 0.1499).is_err());
+        let narrow = made_finger(0.42, None);
+        for (upper, lower) in [(0.15, 0.1541), (0.1541, 0.15), (0.1499, 0.15), (0.15, 0.1499)] {
+            assert!(devices.stack(&narrow, &wide, upper, lower).is_err(), "{upper} over {lower}");
+        }
+
+        let pfet = Device { model: format!("{MODEL_PREFIX}pfet_01v8_hvt"), polarity: Polarity::P, ..wide };
+        let message = devices.off_current(&pfet, 0.15).unwrap_err().to_string();
+        assert_eq!(message, "pfet_01v8_hvt is not a device type of the device tables (nfet_01v8)");
+    }
+
+    #[test]
+    fn a_mirrored_finger_finds_the_same_table() {
+        let mut devices = made_devices();
+        let drawn = made_finger(0.52, Some(Stress { sa: 0.71, sb: 0.265, sd: Some(0.28) }));
+        let tables = &mut devices.types[0].geometries;
+        tables.push(made(drawn.clone(), "made", 2.0));
+        tables.sort_by(|one, other| one.geometry.rank().partial_cmp(&other.geometry.rank()).unwrap());
+        devices.stacks.push(made_stack(&drawn, &drawn, "made", 2.0));
+        devices.check().unwrap();
+
+        let mirrored =
+            Device { name: "X1".into(), stress: Some(Stress { sa: 0.265, sb: 0.71, sd: None }), ..drawn.clone() };
+        assert_eq!(Geometry::of(&mirrored), Geometry::of(&drawn));
+        assert_eq!(Geometry::of(&drawn).stress, Some([0.265, 0.71]));
+        let l = 0.1531;
+        let own = devices.off_current(&drawn, l).unwrap();
+        assert_eq!(devices.off_current(&mirrored, l).unwrap(), own);
+        assert!(close(own.drain, 2.0 * along([1.2e-13, 1.1e-13, 0.95e-13], l)), "{own:?}");
+        assert_eq!(
+            devices.stack(&mirrored, &drawn, l, 0.151).unwrap(),
+            devices.stack(&drawn, &mirrored, l, 0.151).unwrap()
+        );
+
+        // without sa and sb, or with another sb, it is another geometry
+        let plain = made_finger(0.52, None);
+        assert_eq!(devices.off_current(&plain, l).unwrap().drain, own.drain / 2.0 * 1.3);
+        let other = Device { stress: Some(Stress { sa: 0.265, sb: 0.72, sd: Some(0.28) }), ..drawn };
+        assert!(devices.off_current(&other, l).is_err());
     }
 
     #[test]
     fn the_kit_name_with_or_without_prefix_is_taken_and_another_fails() {
         let devices = made_devices();
-        let short = devices.r("nfet_01v8", 0.5, 0.151).unwrap();
-        assert_eq!(devices.r("sky130_fd_pr__nfet_01v8", 0.5, 0.151).unwrap(), short);
-        let message = devices.r("nokit_fet", 0.5, 0.151).unwrap_err().to_string();
+        let prefixed = made_finger(0.52, None);
+        let short = Device { model: "nfet_01v8".into(), ..prefixed.clone() };
+        assert_eq!(devices.off_current(&short, 0.151).unwrap(), devices.off_current(&prefixed, 0.151).unwrap());
+        let unknown = Device { model: "nokit_fet".into(), ..prefixed };
+        let message = devices.off_current(&unknown, 0.151).unwrap_err().to_string();
         assert_eq!(message, "nokit_fet is not a device type of the device tables (nfet_01v8)");
     }
 
     #[test]
-    fn a_width_whose_ioff_rises_is_listed_with_its_lengths() {
+    fn a_geometry_whose_ioff_rises_is_listed_with_its_lengths() {
         let mut devices = made_devices();
-        let tables = &mut devices.types[0].widths[1];
+        let tables = &mut devices.types[0].geometries[1];
         tables.lengths.push(0.156);
         for (off, value) in tables.ioff.iter_mut().zip([1.232e-13, 1.245e-13, 1.24e-13]) {
             off.drain = value;
         }
         tables.ioff.push(OffCurrent { drain: 1.25e-13, gate: 0.0, source: -1.2e-13, body: -0.05e-13 });
-        assert_eq!(non_monotonic(&devices), vec![("nfet_01v8".to_string(), 0.52, vec![0.152, 0.156])]);
+        let geometry = Geometry::of(&made_finger(0.52, None));
+        assert_eq!(non_monotonic(&devices), vec![(geometry, vec![0.152, 0.156])]);
 
         // a pfet drain current is negative, and its magnitude is what counts
         let mut pfet = made_devices();
-        for off in &mut pfet.types[0].widths[0].ioff {
+        for off in &mut pfet.types[0].geometries[0].ioff {
             off.drain = -off.drain;
         }
         assert!(non_monotonic(&pfet).is_empty());
@@ -1196,18 +1478,41 @@ pub(crate) mod tests {
     fn inconsistent_tables_fail_the_check() {
         made_devices().check().unwrap();
         let mut short = made_devices();
-        short.types[0].widths[1].ivt.pop();
+        short.types[0].geometries[1].ivt.pop();
         let message = short.check().unwrap_err().to_string();
-        assert_eq!(message, "nfet_01v8 at W 0.52 um holds 2 Ivt entries for 3 lengths");
-        let mut ragged = made_devices();
-        ragged.types[0].widths[2].stack[1].push(0.1);
-        assert!(ragged.check().is_err());
+        assert_eq!(message, "nfet_01v8 W 0.52 um L 0.15 um without sa and sb holds 2 Ivt entries for 3 lengths");
         let mut unordered = made_devices();
-        unordered.types[0].widths.swap(0, 1);
+        unordered.types[0].geometries.swap(0, 1);
         assert!(unordered.check().is_err());
+        let mut twice = made_devices();
+        let copy = twice.types[0].geometries[1].clone();
+        twice.types[0].geometries.insert(1, copy);
+        assert!(twice.check().is_err());
         let mut infinite = made_devices();
-        infinite.types[0].widths[0].ioff[1].body = f64::INFINITY;
+        infinite.types[0].geometries[0].ioff[1].body = f64::INFINITY;
         assert!(infinite.check().is_err());
+        let mut unheld = made_devices();
+        unheld.types[0].geometries[0].holders.clear();
+        assert!(unheld.check().unwrap_err().to_string().contains("held by no finger"));
+
+        // stacks
+        let mut ragged = made_devices();
+        ragged.stacks[0].factors[1].push(0.1);
+        assert!(ragged.check().is_err());
+        let mut unmeasured = made_devices();
+        unmeasured.stacks[0].lower.w = 0.6;
+        let message = format!("{:#}", unmeasured.check().unwrap_err());
+        assert!(message.contains("the device tables hold no nfet_01v8 W 0.6 um"), "{message}");
+        let mut shifted = made_devices();
+        shifted.stacks[0].upper_lengths[2] = 0.156;
+        assert!(shifted.check().unwrap_err().to_string().contains("whose tables have"));
+        let mut repeated = made_devices();
+        let copy = repeated.stacks[0].clone();
+        repeated.stacks.push(copy);
+        assert!(repeated.check().unwrap_err().to_string().contains("listed twice"));
+        let mut unstacked = made_devices();
+        unstacked.stacks[0].holders.clear();
+        assert!(unstacked.check().is_err());
     }
 
     #[test]
@@ -1228,13 +1533,25 @@ pub(crate) mod tests {
         let message = format!("{:#}", load(&project).unwrap_err());
         assert!(message.contains("build/devices.json cannot be read"), "{message}");
 
-        // tables of an older vubias, which did not record their settings
-        let mut result = serde_json::to_value(made_devices()).unwrap();
-        result.as_object_mut().unwrap().remove("settings");
-        let stamped = serde_json::json!({ "inputs": {}, "result": result });
-        std::fs::write(project.devices_path(), stamped.to_string()).unwrap();
-        let message = format!("{:#}", load(&project).unwrap_err());
-        assert!(message.contains("build/devices.json cannot be read") && message.contains("`settings`"), "{message}");
+        // tables of an older vubias, which did not record their settings or keyed them by width
+        for (key, older) in [
+            ("settings", None),
+            ("stacks", None),
+            ("types", Some(serde_json::json!([{ "model": "nfet_01v8", "polarity": "N", "widths": [] }]))),
+        ] {
+            let mut result = serde_json::to_value(made_devices()).unwrap();
+            match older {
+                None => {
+                    result.as_object_mut().unwrap().remove(key);
+                }
+                Some(value) => result[key] = value,
+            }
+            let stamped = serde_json::json!({ "inputs": {}, "result": result });
+            std::fs::write(project.devices_path(), stamped.to_string()).unwrap();
+            let message = format!("{:#}", load(&project).unwrap_err());
+            let missing = if key == "types" { "`geometries`".to_string() } else { format!("`{key}`") };
+            assert!(message.contains("build/devices.json cannot be read") && message.contains(&missing), "{message}");
+        }
     }
 
     #[test]
@@ -1258,6 +1575,7 @@ pub(crate) mod tests {
         struct Fixture {
             project: Project,
             kit: Kit,
+            cells: Vec<(Logic, Netlist)>,
             _folder: tempfile::TempDir,
         }
 
@@ -1270,17 +1588,20 @@ pub(crate) mod tests {
                 Runner::new(&self.project.build(), 2).unwrap()
             }
 
-            fn finger(&self, model: &str, w: f64) -> Finger {
-                fingers(&self.project)
-                    .unwrap()
-                    .into_iter()
-                    .find(|finger| finger.model == model && finger.w == w)
-                    .unwrap()
+            fn plan(&self) -> Plan {
+                plan(&self.kit, &self.project.config.devices, &self.project.config.kit.devices, &self.cells).unwrap()
             }
 
-            fn lengths(&self, finger: &Finger) -> Vec<f64> {
-                let step = self.project.config.devices.step_nm;
-                kit::legal_lengths(&self.kit.bins, &finger.model, finger.drawn_l, finger.w, step).unwrap()
+            /// the first geometry of a type and width, and its legal lengths
+            fn finger(&self, model: &str, w: f64) -> (Finger, Vec<f64>) {
+                let plan = self.plan();
+                let found = plan
+                    .types
+                    .into_iter()
+                    .flat_map(|device| device.geometries)
+                    .find(|geometry| geometry.finger.geometry.model == model && geometry.finger.geometry.w == w)
+                    .unwrap();
+                (found.finger, found.lengths)
             }
 
             fn run(&self, job: &Job) -> Measures {
@@ -1288,22 +1609,135 @@ pub(crate) mod tests {
             }
         }
 
-        fn fixture() -> Fixture {
-            let (folder, project) = testing::project(&[CELL]);
+        /// a project of the configured cells, with the kit reading and every cell's logic
+        fn fixture_of(cells: &[&str]) -> Fixture {
+            let (folder, project) = testing::project(cells);
             let kit = kit::run(&project).unwrap();
-            Fixture { project, kit, _folder: folder }
+            let cells = cells.iter().map(|cell| logic::run(&project, &kit, cell).unwrap()).collect();
+            Fixture { project, kit, cells, _folder: folder }
+        }
+
+        fn fixture() -> Fixture {
+            fixture_of(&[CELL])
         }
 
         #[test]
-        fn fingers_take_the_first_extracted_geometry_of_each_width() {
+        fn every_finger_is_held_by_its_own_geometry_and_the_first_stands_for_it() {
             let fixture = fixture();
-            let found = fingers(&fixture.project).unwrap();
-            let widths: Vec<(&str, f64, f64)> =
-                found.iter().map(|finger| (finger.model.as_str(), finger.w, finger.drawn_l)).collect();
-            assert_eq!(widths, vec![("nfet_01v8", 0.65, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]);
-            let junction = &found[0].junction;
-            assert_eq!((junction.instance.as_str(), junction.ad, junction.as_), ("X0", 0.09588, 0.091));
-            assert_eq!((junction.pd, junction.ps), (0.945, 0.93));
+            let plan = fixture.plan();
+            let netlist = &fixture.cells[0].1;
+            let geometries: Vec<&GeometryPlan> = plan.types.iter().flat_map(|device| &device.geometries).collect();
+            for geometry in &geometries {
+                eprintln!("{} held by {:?}", geometry.finger.geometry, geometry.holders);
+            }
+            for device in &netlist.devices {
+                let holding: Vec<&&GeometryPlan> = geometries
+                    .iter()
+                    .filter(|geometry| geometry.holders.iter().any(|holder| holder.fingers.contains(&device.name)))
+                    .collect();
+                assert_eq!(holding.len(), 1, "{}", device.name);
+                assert_eq!(holding[0].finger.geometry, Geometry::of(device));
+            }
+            for (index, geometry) in geometries.iter().enumerate() {
+                assert!(geometries[..index].iter().all(|other| other.finger.geometry != geometry.finger.geometry));
+                let first = &geometry.holders[0].fingers[0];
+                assert_eq!(geometry.finger.device.name, *first);
+                assert_eq!(geometry.lengths.len(), 15);
+            }
+
+            // the nfets come first, and X0 is the first nfet of the netlist
+            let finger = &geometries[0].finger.device;
+            assert_eq!((finger.name.as_str(), finger.ad, finger.as_), ("X0", 0.09588, 0.091));
+            assert_eq!((finger.pd, finger.ps), (0.945, 0.93));
+        }
+
+        // the leak paths of a21oi_1 stack the A1 nfet over the A2 nfet, and the parallel A pfets over the
+        // B1 pfet, where the A1 pfet, first in its bundle, stands for the two
+        #[test]
+        fn the_stack_pairs_of_a21oi_1_are_the_pairs_its_leak_paths_stack() {
+            let fixture = fixture();
+            let (logic, netlist) = &fixture.cells[0];
+            let plan = fixture.plan();
+            let mut pairs: Vec<[String; 2]> = Vec::new();
+            for stack in &plan.stacks {
+                eprintln!("{} over {}: {:?}", stack.upper.geometry, stack.lower.geometry, stack.holders);
+                assert_eq!(stack.holders.len(), 1);
+                assert_eq!(stack.holders[0].cell, CELL);
+                for [upper, lower] in &stack.holders[0].fingers {
+                    let finger = |name: &str| netlist.devices.iter().find(|device| device.name == name).unwrap();
+                    assert_eq!(stack.upper.geometry, Geometry::of(finger(upper)));
+                    assert_eq!(stack.lower.geometry, Geometry::of(finger(lower)));
+                    pairs.push([upper.clone(), lower.clone()]);
+                }
+            }
+            pairs.sort();
+            let names = |pair: &[String; 2]| {
+                pair.clone().map(|finger| {
+                    let device = logic.devices.iter().find(|device| device.fingers.contains(&finger)).unwrap();
+                    format!("{finger} {}", device.name)
+                })
+            };
+            let named: Vec<[String; 2]> = pairs.iter().map(names).collect();
+            assert_eq!(
+                named,
+                vec![
+                    ["X0 MMNA0".to_string(), "X5 MMNA1".to_string()],
+                    ["X3 MMPA0".to_string(), "X4 MMPB0".to_string()]
+                ]
+            );
+        }
+
+        #[test]
+        fn a_stack_of_two_polarities_an_unmeasured_type_or_an_empty_bundle_fails_naming_it() {
+            let fixture = fixture();
+            let settings = &fixture.project.config.devices;
+            let models = &fixture.project.config.kit.devices;
+            let (logic, netlist) = fixture.cells[0].clone();
+            let state = logic.leakage.iter().position(|state| state.when == "A1&A2&B1").unwrap();
+            let path = logic.leakage[state].paths.iter().position(|path| path.series.len() == 2).unwrap();
+            assert_eq!(logic.leakage[state].paths[path].series[1], ["MMPB0"]);
+
+            let mut mixed = logic.clone();
+            mixed.leakage[state].paths[path].series[1] = vec!["MMNB0".to_string()];
+            let message = plan(&fixture.kit, settings, models, &[(mixed, netlist.clone())]).err().unwrap().to_string();
+            assert_eq!(
+                message,
+                format!("state A1&A2&B1 of {CELL} stacks X3 over X2, which the stack deck cannot hold because they differ in polarity")
+            );
+
+            let nfets = vec!["nfet_01v8".to_string()];
+            let message = format!("{:#}", plan(&fixture.kit, settings, &nfets, &fixture.cells).err().unwrap());
+            assert!(message.starts_with(&format!("X3 of {CELL} is stacked in state A1&A2&B1")), "{message}");
+            assert!(message.contains("pfet_01v8_hvt W 1 um L 0.15 um"), "{message}");
+
+            let mut empty = logic;
+            empty.leakage[state].paths[path].series[1].clear();
+            let message = plan(&fixture.kit, settings, models, &[(empty, netlist)]).err().unwrap().to_string();
+            assert_eq!(message, format!("a leak path of {CELL} holds an empty bundle"));
+        }
+
+        #[test]
+        fn the_decks_of_a_cell_do_not_depend_on_the_other_configured_cells() {
+            let alone = fixture();
+            let together =
+                fixture_of(&[CELL, "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]);
+            let own = alone.bench().jobs(&alone.plan()).unwrap();
+            let all = together.bench().jobs(&together.plan()).unwrap();
+            assert!(all.len() > own.len(), "{} decks alone, {} with the other cells", own.len(), all.len());
+
+            // the junction deck holds every geometry of its type, and no estimate reads it; a21oi_1 is the first
+            // cell, as in the CI configuration, so its own fingers stand for the geometries it shares
+            let mut compared = 0;
+            for job in own.iter().filter(|job| !job.name.starts_with("devices_cj_")) {
+                let Some(same) = all.iter().find(|other| other.name == job.name) else {
+                    panic!("{} is not among the decks of the four cells", job.name);
+                };
+                assert_eq!((&same.deck, &same.retry, &same.measures), (&job.deck, &job.retry, &job.measures));
+                compared += 1;
+            }
+            let plan = alone.plan();
+            let geometries: usize = plan.types.iter().map(|device| device.geometries.len()).sum();
+            assert_eq!(compared, 4 * geometries + plan.stacks.len());
         }
 
         #[test]
@@ -1311,60 +1745,70 @@ pub(crate) mod tests {
             let mut fixture = fixture();
             for step_nm in [0.7, 0.5] {
                 fixture.project.config.devices.step_nm = step_nm;
-                let bench = fixture.bench();
+                let jobs = fixture.bench().jobs(&fixture.plan()).unwrap();
                 let mut longest = 0;
-                for finger in fingers(&fixture.project).unwrap() {
-                    let lengths = fixture.lengths(&finger);
-                    let jobs = [
-                        bench.r_job(&finger, &lengths, bench.r_step()).unwrap(),
-                        bench.vt_job(&finger, &lengths).unwrap(),
-                        bench.cg_job(&finger, &lengths).unwrap(),
-                        bench.ioff_job(&finger, &lengths).unwrap(),
-                        bench.stack_job(&finger, &lengths).unwrap(),
-                    ];
-                    for job in jobs {
-                        longest = longest.max(job.name.len());
-                        let stem = crate::spice::runner::file_name(&job.name);
-                        assert!(format!("{stem}-retry.log").len() <= 255, "{stem}");
-                    }
+                for job in jobs {
+                    longest = longest.max(job.name.len());
+                    let stem = crate::spice::runner::file_name(&job.name);
+                    assert!(format!("{stem}-retry.log").len() <= 255, "{stem}");
                 }
                 assert!(longest > 255, "{step_nm} nm gives names of {longest} bytes at most");
             }
         }
 
         #[test]
-        fn a_device_type_outside_the_kit_bins_fails_and_writes_nothing() {
+        fn a_device_type_outside_the_kit_bins_or_cells_other_than_configured_fail_and_write_nothing() {
             let fixture = fixture();
-            let mut project = testing::project(&[CELL]);
-            project.1.config.kit.devices.push("nokit_fet".to_string());
-            std::fs::create_dir_all(project.1.build()).unwrap();
-            std::fs::copy(fixture.project.kit_path(), project.1.kit_path()).unwrap();
-            let runner = Runner::new(&project.1.build(), 1).unwrap();
-            let message = format!("{:#}", run(&project.1, &fixture.kit, &runner).unwrap_err());
+            let runner = Runner::new(&fixture.project.build(), 1).unwrap();
+            let message = format!("{:#}", run(&fixture.project, &fixture.kit, &[], &runner).unwrap_err());
+            assert_eq!(
+                message,
+                format!("the devices stage was handed cells [], where the configuration names [\"{CELL}\"]")
+            );
+
+            let (_folder, mut project) = testing::project(&[CELL]);
+            project.config.kit.devices.push("nokit_fet".to_string());
+            std::fs::create_dir_all(project.build()).unwrap();
+            std::fs::copy(fixture.project.kit_path(), project.kit_path()).unwrap();
+            let cells = vec![logic::run(&project, &fixture.kit, CELL).unwrap()];
+            let message = format!("{:#}", run(&project, &fixture.kit, &cells, &runner).unwrap_err());
             assert_eq!(message, "nokit_fet is not a device type of the kit's model bins (nfet_01v8, pfet_01v8_hvt)");
-            assert!(!project.1.devices_path().exists());
+            assert!(!project.devices_path().exists() && !fixture.project.devices_path().exists());
         }
 
         #[test]
-        fn a_run_reads_back_and_a_changed_setting_is_refused() {
+        fn a_run_reads_back_and_a_changed_setting_or_logic_is_refused() {
             let fixture = fixture();
             let runner = fixture.runner();
-            let devices = run(&fixture.project, &fixture.kit, &runner).unwrap();
+            let devices = run(&fixture.project, &fixture.kit, &fixture.cells, &runner).unwrap();
             assert_eq!(load(&fixture.project).unwrap(), devices);
-            let models: Vec<(&str, Vec<f64>)> = devices
-                .types
-                .iter()
-                .map(|device| (device.model.as_str(), device.widths.iter().map(|tables| tables.w).collect()))
-                .collect();
-            assert_eq!(models, vec![("nfet_01v8", vec![0.65]), ("pfet_01v8_hvt", vec![1.0])]);
+            let netlist = &fixture.cells[0].1;
+            let mut keys: Vec<Geometry> = Vec::new();
+            for device in &netlist.devices {
+                if !keys.contains(&Geometry::of(device)) {
+                    keys.push(Geometry::of(device));
+                }
+            }
+            let measured: Vec<&Geometry> =
+                devices.types.iter().flat_map(|device| &device.geometries).map(|tables| &tables.geometry).collect();
+            assert_eq!(measured.len(), keys.len());
+            assert!(keys.iter().all(|key| measured.contains(&key)));
+
+            // a junction deck a type, four decks a geometry and a stack deck a pair
             let record = crate::cost::read_all(&fixture.project).unwrap();
             let record = record.iter().find(|record| record.stage == "devices").unwrap();
-            assert_eq!((record.ngspice.decks, record.ngspice.copies), (12, 2 * (4 * 15 + 15 * 15) + 2));
+            let (geometries, pairs) = (keys.len(), devices.stacks.len());
+            let decks = 2 + 4 * geometries + pairs;
+            let copies = geometries * (4 * 15 + 1) + pairs * (15 * 15);
+            assert_eq!((record.ngspice.decks, record.ngspice.copies), (decks as u64, copies as u64));
 
             let mut changed = testing::project(&[CELL]);
             std::fs::create_dir_all(changed.1.build()).unwrap();
-            std::fs::copy(fixture.project.kit_path(), changed.1.kit_path()).unwrap();
-            std::fs::copy(fixture.project.devices_path(), changed.1.devices_path()).unwrap();
+            for path in [fixture.project.kit_path(), fixture.project.devices_path(), fixture.project.logic_path(CELL)] {
+                let to = changed.1.root.join(path.strip_prefix(&fixture.project.root).unwrap());
+                std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+                std::fs::copy(&path, to).unwrap();
+            }
             load(&changed.1).unwrap();
             changed.1.config.devices.r_load_ff = 10.0;
             let message = format!("{:#}", load(&changed.1).unwrap_err());
@@ -1373,6 +1817,14 @@ pub(crate) mod tests {
             changed.1.config.spice.gmin = 1e-15;
             let message = format!("{:#}", load(&changed.1).unwrap_err());
             assert!(message.contains("spice.gmin") && message.ends_with("run `vubias devices`"), "{message}");
+            changed.1.config.spice.gmin = fixture.project.config.spice.gmin;
+            let logic = changed.1.logic_path(CELL);
+            std::fs::write(&logic, std::fs::read_to_string(&logic).unwrap().replace("MMNA0", "MMNA9")).unwrap();
+            let message = format!("{:#}", load(&changed.1).unwrap_err());
+            assert!(message.contains(&format!("build/logic/{CELL}.json")), "{message}");
+            std::fs::remove_file(&logic).unwrap();
+            let message = format!("{:#}", load(&changed.1).unwrap_err());
+            assert!(message.contains(&format!("build/logic/{CELL}.json")), "{message}");
         }
 
         #[test]
@@ -1380,8 +1832,7 @@ pub(crate) mod tests {
             let fixture = fixture();
             let bench = fixture.bench();
             for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
-                let finger = fixture.finger(model, w);
-                let lengths = fixture.lengths(&finger);
+                let (finger, lengths) = fixture.finger(model, w);
                 let job = bench.r_job(&finger, &lengths, bench.r_step()).unwrap();
                 let every = bench.r_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
                 let point = 7;
@@ -1435,8 +1886,7 @@ pub(crate) mod tests {
             let fixture = fixture();
             let bench = fixture.bench();
             for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
-                let finger = fixture.finger(model, w);
-                let lengths = fixture.lengths(&finger);
+                let (finger, lengths) = fixture.finger(model, w);
                 let job = bench.cg_job(&finger, &lengths).unwrap();
                 let cg = bench.cg_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
                 let bin = kit::bin_of(&fixture.kit.bins, model, lengths[0], w).unwrap();
@@ -1456,31 +1906,30 @@ pub(crate) mod tests {
             }
         }
 
+        /// the instance line of a geometry's finger at length l, as the bias function writes it
+        fn at_length(finger: &Finger, name: &str, nodes: [&str; 4], l: f64) -> String {
+            let bias = ((l - finger.device.l) * 1e6).round() / 1e6;
+            finger.device.biased(bias).unwrap().line(name, nodes)
+        }
+
         /// a hand deck of one device biased off, each terminal's current printed
         fn off_deck(fixture: &Fixture, finger: &Finger, l: f64) -> Job {
             let vdd = fixture.kit.header.nom_voltage;
-            let (drain, gate, source, body) = match finger.polarity {
+            let (drain, gate, source, body) = match finger.device.polarity {
                 Polarity::N => (vdd, 0.0, 0.0, 0.0),
                 Polarity::P => (0.0, vdd, vdd, vdd),
             };
-            let junction = &finger.junction;
             let deck = format!(
-                "* vubias single off device\n{}\n.temp 25\n.option gmin=1e-18\n\n\
-                 X1 d g s b sky130_fd_pr__{} w={} l={l} ad={} as={} pd={} ps={}\n\
+                "* vubias single off device\n{}\n.temp 25\n.option gmin=1e-18\n\n{}\n\
                  Vd d 0 {drain}\nVg g 0 {gate}\nVs s 0 {source}\nVb b 0 {body}\n\
                  .control\nop\nprint -i(vd) -i(vg) -i(vs) -i(vb)\nlet id = -i(vd)\nlet ig = -i(vg)\n\
                  let is = -i(vs)\nlet ib = -i(vb)\nprint id ig is ib\necho \"vubias_gmin = $gmin\"\necho vubias-done\n.endc\n.end\n",
                 fixture.kit.spice_lines.join("\n"),
-                finger.model,
-                finger.w,
-                junction.ad,
-                junction.as_,
-                junction.pd,
-                junction.ps
+                at_length(finger, "X1", ["d", "g", "s", "b"], l)
             );
             let measures = ["id", "ig", "is", "ib"].map(String::from).to_vec();
             Job {
-                name: format!("single_off_{}_{l}", finger.model),
+                name: format!("single_off_{}_{l}", finger.geometry.tag()),
                 deck: deck.clone(),
                 retry: deck,
                 measures,
@@ -1497,8 +1946,7 @@ pub(crate) mod tests {
             let vdd = fixture.kit.header.nom_voltage;
             let mut worst = (0.0, String::new());
             for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
-                let finger = fixture.finger(model, w);
-                let lengths = fixture.lengths(&finger);
+                let (finger, lengths) = fixture.finger(model, w);
                 let found = gmin_move(
                     &runner,
                     fixture.project.config.spice.gmin,
@@ -1546,23 +1994,25 @@ pub(crate) mod tests {
                 ("vt", Box::new(|bench, finger, lengths| bench.vt_job(finger, lengths).unwrap()), Scale::Own),
                 ("cg", Box::new(|bench, finger, lengths| bench.cg_job(finger, lengths).unwrap()), Scale::Own),
                 ("ioff", Box::new(|bench, finger, lengths| bench.ioff_job(finger, lengths).unwrap()), Scale::Terminals),
-                ("stack", Box::new(|bench, finger, lengths| bench.stack_job(finger, lengths).unwrap()), Scale::Own),
+                (
+                    "stack",
+                    Box::new(|bench, finger, lengths| bench.stack_job((finger, lengths), (finger, lengths)).unwrap()),
+                    Scale::Own,
+                ),
             ];
             for (deck, job, scale) in cases {
                 let (share, at) = gmin_moves(&fixture, job, scale);
                 assert!(share <= GMIN_MOVE, "{deck} deck: {at}");
             }
 
-            // the junction deck holds every width of a type at once
+            // the junction deck holds every geometry of a type at once
             let runner = fixture.runner();
             let settings = &fixture.project.config.devices;
-            for model in ["nfet_01v8", "pfet_01v8_hvt"] {
-                let all = fingers(&fixture.project).unwrap();
-                let of_type: Vec<&Finger> = all.iter().filter(|finger| finger.model == model).collect();
+            for device in fixture.plan().types {
                 let (share, at) = gmin_move(
                     &runner,
                     fixture.project.config.spice.gmin,
-                    |gmin| Bench::new(&fixture.kit, settings, gmin).cj_job(&of_type).unwrap(),
+                    |gmin| Bench::new(&fixture.kit, settings, gmin).cj_job(&device.fingers()).unwrap(),
                     |name, measures| measures[name].abs(),
                 );
                 assert!(share <= GMIN_MOVE, "cj deck: {at}");
@@ -1574,8 +2024,7 @@ pub(crate) mod tests {
             let fixture = fixture();
             let bench = fixture.bench();
             for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
-                let finger = fixture.finger(model, w);
-                let lengths = fixture.lengths(&finger);
+                let (finger, lengths) = fixture.finger(model, w);
                 let job = bench.ioff_job(&finger, &lengths).unwrap();
                 let every = bench.ioff_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
                 let point = 3;
@@ -1596,28 +2045,24 @@ pub(crate) mod tests {
             let fixture = fixture();
             let bench = fixture.bench();
             let vdd = fixture.kit.header.nom_voltage;
-            for (model, w) in [("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)] {
-                let finger = fixture.finger(model, w);
-                let lengths = fixture.lengths(&finger);
-                let job = bench.stack_job(&finger, &lengths).unwrap();
-                let stack = bench.stack_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
+            for stack in fixture.plan().stacks {
+                let (upper_finger, lower_finger) = (&stack.upper, &stack.lower);
+                let (uppers, lowers) = (&stack.upper_lengths, &stack.lower_lengths);
+                let job = bench.stack_job((upper_finger, uppers), (lower_finger, lowers)).unwrap();
+                let shape = (uppers.len(), lowers.len());
+                let factors = bench.stack_read(upper_finger, &job.name, shape, &fixture.run(&job)).unwrap();
                 let (upper, lower) = (2, 11);
 
                 // the two devices on their own, read at the same source, and the upper one alone
-                let device = |name: &str, nodes: &str, l: f64| {
-                    let j = &finger.junction;
-                    format!(
-                        "{name} {nodes} sky130_fd_pr__{} w={} l={l} ad={} as={} pd={} ps={}",
-                        finger.model, finger.w, j.ad, j.as_, j.pd, j.ps
-                    )
-                };
+                let (l_upper, l_lower) = (uppers[upper], lowers[lower]);
+                let device = |finger: &Finger, name: &str, nodes: [&str; 4], l: f64| at_length(finger, name, nodes, l);
                 // ground at the body's rail, gates and bodies on it
-                let (lines, high, low, stack_read, alone_read) = match finger.polarity {
+                let (lines, high, low, stack_read, alone_read) = match upper_finger.device.polarity {
                     Polarity::N => (
                         [
-                            device("Xu", "t 0 m 0", lengths[upper]),
-                            device("Xl", "m 0 z 0", lengths[lower]),
-                            device("Xa", "ta 0 za 0", lengths[upper]),
+                            device(upper_finger, "Xu", ["t", "0", "m", "0"], l_upper),
+                            device(lower_finger, "Xl", ["m", "0", "z", "0"], l_lower),
+                            device(upper_finger, "Xa", ["ta", "0", "za", "0"], l_upper),
                         ],
                         vdd,
                         0.0,
@@ -1626,9 +2071,9 @@ pub(crate) mod tests {
                     ),
                     Polarity::P => (
                         [
-                            device("Xu", "m 0 t 0", lengths[upper]),
-                            device("Xl", "z 0 m 0", lengths[lower]),
-                            device("Xa", "za 0 ta 0", lengths[upper]),
+                            device(upper_finger, "Xu", ["m", "0", "t", "0"], l_upper),
+                            device(lower_finger, "Xl", ["z", "0", "m", "0"], l_lower),
+                            device(upper_finger, "Xa", ["za", "0", "ta", "0"], l_upper),
                         ],
                         0.0,
                         -vdd,
@@ -1646,7 +2091,7 @@ pub(crate) mod tests {
                 );
                 let measures = vec!["stack".to_string(), "alone".to_string()];
                 let single = Job {
-                    name: format!("single_stack_{model}"),
+                    name: format!("single_stack_{}_over_{}", upper_finger.geometry.tag(), lower_finger.geometry.tag()),
                     deck: deck.clone(),
                     retry: deck,
                     measures,
@@ -1655,18 +2100,17 @@ pub(crate) mod tests {
                 };
                 let measured = fixture.run(&single);
                 let hand = measured["stack"] / measured["alone"];
-                let table = stack[upper][lower];
-                eprintln!(
-                    "{model} W {w} um, {} over {} um: S {table}, single deck {hand}",
-                    lengths[upper], lengths[lower]
-                );
-                assert!((table - hand).abs() <= 1e-3 * hand, "{model}: {table} against {hand}");
+                let table = factors[upper][lower];
+                let pair =
+                    format!("{} at {l_upper} um over {} at {l_lower} um", upper_finger.geometry, lower_finger.geometry);
+                eprintln!("{pair}: S {table}, single deck {hand}");
+                assert!((table - hand).abs() <= 1e-3 * hand, "{pair}: {table} against {hand}");
                 assert!(table > 0.0 && table < 1.0, "{table}");
             }
         }
 
         /// Ivt rises from the drawn length to the last legal length while Ion falls
-        fn reverse_short_channel(tables: &WidthTables) -> Result<()> {
+        fn reverse_short_channel(tables: &GeometryTables) -> Result<()> {
             let last = tables.lengths.len() - 1;
             if !positive(tables.ivt[last] - tables.ivt[0]) {
                 bail!("Ivt goes from {} A to {} A", tables.ivt[0], tables.ivt[last]);
@@ -1681,22 +2125,20 @@ pub(crate) mod tests {
         fn nfet_ivt_shows_the_reverse_short_channel_effect() {
             let fixture = fixture();
             let bench = fixture.bench();
-            let finger = fixture.finger("nfet_01v8", 0.65);
-            let lengths = fixture.lengths(&finger);
+            let (finger, lengths) = fixture.finger("nfet_01v8", 0.65);
             let job = bench.vt_job(&finger, &lengths).unwrap();
             let (ivt, ion) = bench.vt_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
             let count = lengths.len();
             let flat = |value: f64| vec![value; count];
             let off = vec![OffCurrent { drain: 1e-13, gate: 0.0, source: -1e-13, body: 0.0 }; count];
-            let tables = WidthTables::new(
-                &finger,
-                lengths.clone(),
+            let holders = vec![Holder { cell: CELL.to_string(), fingers: vec![finger.device.name.clone()] }];
+            let tables = GeometryTables::new(
+                GeometryPlan { finger, lengths, holders },
                 (0..count).map(|index| 4000.0 + index as f64).collect(),
                 (ivt, ion),
                 flat(1e-15),
                 1e-15,
                 off,
-                vec![flat(0.1); count],
                 1.0,
             )
             .unwrap();
@@ -1719,16 +2161,15 @@ pub(crate) mod tests {
         fn the_nfet_ioff_at_w_0_65_rises_over_the_first_two_steps() {
             let fixture = fixture();
             let bench = fixture.bench();
-            let finger = fixture.finger("nfet_01v8", 0.65);
-            let lengths = fixture.lengths(&finger);
+            let (finger, lengths) = fixture.finger("nfet_01v8", 0.65);
             let job = bench.ioff_job(&finger, &lengths).unwrap();
             let ioff = bench.ioff_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
             let leaks: Vec<f64> = ioff.iter().map(OffCurrent::leak).collect();
-            let mut tables = super::made(0.65, 1.0);
+            let mut tables = super::made(finger.device.clone(), CELL, 1.0);
             tables.lengths = lengths.clone();
             tables.ioff = ioff;
             let devices = Devices {
-                types: vec![DeviceType { model: "nfet_01v8".into(), polarity: Polarity::N, widths: vec![tables] }],
+                types: vec![DeviceType { model: "nfet_01v8".into(), polarity: Polarity::N, geometries: vec![tables] }],
                 ..super::made_devices()
             };
             let found = non_monotonic(&devices);
@@ -1736,7 +2177,7 @@ pub(crate) mod tests {
 
             // ngspice 45 on the tt models gave 113.4, 114.4 and 114.8 fA over the first three lengths, then
             // a fall to 90.0 fA at 0.178 um
-            assert_eq!(found, vec![("nfet_01v8".to_string(), 0.65, vec![0.152, 0.154])]);
+            assert_eq!(found, vec![(finger.geometry, vec![0.152, 0.154])]);
         }
     }
 }

@@ -3,10 +3,10 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::spice::netlist::{Netlist, MODEL_PREFIX};
-use crate::stages::devices::Devices;
+use crate::spice::netlist::Netlist;
+use crate::stages::devices::{self, Devices, OffCurrent};
 use crate::stages::dominant::{LeakPath, PathKind, StateLeakage};
-use crate::stages::logic::{Logic, LogicalDevice};
+use crate::stages::logic::Logic;
 
 /// the paper's leakage model of one state beside ngspice; powers in nW
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -22,30 +22,6 @@ pub struct StateEstimate {
     pub ranking: Vec<(String, f64)>,
 }
 
-/// one finger of a logical device as the device tables know it
-struct Finger {
-    model: String,
-    w: f64,
-    l: f64,
-}
-
-/// the fingers of a logical device at their drawn sizes, short model names
-fn fingers(device: &LogicalDevice, netlist: &Netlist) -> Result<Vec<Finger>> {
-    device
-        .fingers
-        .iter()
-        .map(|name| {
-            let finger = netlist
-                .devices
-                .iter()
-                .find(|finger| finger.name == *name)
-                .with_context(|| format!("finger {name} of {} is not in the netlist", device.name))?;
-            let model = finger.model.strip_prefix(MODEL_PREFIX).unwrap_or(&finger.model).to_string();
-            Ok(Finger { model, w: finger.w, l: finger.l })
-        })
-        .collect()
-}
-
 struct Lookup<'a> {
     logic: &'a Logic,
     netlist: &'a Netlist,
@@ -53,37 +29,23 @@ struct Lookup<'a> {
 }
 
 impl Lookup<'_> {
-    fn device(&self, name: &str) -> Result<&LogicalDevice> {
-        self.logic
-            .devices
-            .iter()
-            .find(|device| device.name == name)
-            .with_context(|| format!("{} has no logical device {name}", self.logic.cell))
+    /// every terminal current in A of a device's fingers, each off at Vds = VDD at its drawn length
+    fn off_currents(&self, name: &str) -> Result<Vec<OffCurrent>> {
+        let fingers = devices::fingers_of(self.logic, self.netlist, name)?;
+        fingers.into_iter().map(|finger| self.devices.off_current(finger, finger.l)).collect()
     }
 
-    /// channel current in A of a bundle of parallel off devices at Vds = VDD
+    /// channel current in A of a bundle of parallel off devices
     fn channel(&self, bundle: &[String]) -> Result<f64> {
         let mut current = 0.0;
         for name in bundle {
-            for finger in fingers(self.device(name)?, self.netlist)? {
-                current += self.devices.off_current(&finger.model, finger.w, finger.l)?.channel();
-            }
+            current += self.off_currents(name)?.iter().map(OffCurrent::channel).sum::<f64>();
         }
         Ok(current)
     }
 
     fn body(&self, name: &str) -> Result<f64> {
-        let mut current = 0.0;
-        for finger in fingers(self.device(name)?, self.netlist)? {
-            current += self.devices.off_current(&finger.model, finger.w, finger.l)?.body();
-        }
-        Ok(current)
-    }
-
-    /// the first finger of a bundle stands for it in the stack table
-    fn first(&self, bundle: &[String]) -> Result<Finger> {
-        let name = bundle.first().context("empty bundle in a leak path")?;
-        fingers(self.device(name)?, self.netlist)?.into_iter().next().with_context(|| format!("{name} has no finger"))
+        Ok(self.off_currents(name)?.iter().map(OffCurrent::body).sum())
     }
 
     /// current in A of one predicted path: a single bundle leaks its channel current, a stack the upper
@@ -100,8 +62,9 @@ impl Lookup<'_> {
                 };
                 let mut current = self.channel(upper)?;
                 for pair in path.series.windows(2) {
-                    let (upper, lower) = (self.first(&pair[0])?, self.first(&pair[1])?);
-                    current *= self.devices.stack(&upper.model, upper.w, upper.l, lower.l)?;
+                    let upper = devices::stack_finger(self.logic, self.netlist, &pair[0])?;
+                    let lower = devices::stack_finger(self.logic, self.netlist, &pair[1])?;
+                    current *= self.devices.stack(upper, lower, upper.l, lower.l)?;
                 }
                 Ok(current)
             }
@@ -148,6 +111,7 @@ pub fn state(
 mod tests {
     use super::*;
     use crate::stages::devices::tests::made_devices;
+    use crate::stages::devices::Geometry;
 
     const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
     const VDD: f64 = 1.8;
@@ -201,6 +165,19 @@ mod tests {
         assert!(format!("{error:#}").contains("pfet_01v8_hvt"), "{error:#}");
 
         let state = state_of(&logic, "!A1&!A2&!B1");
+
+        // the A1 nfet over the A2 nfet, without its stack table or without the A2 nfet's geometry
+        let (a1, a2) = (&netlist.devices[0], &netlist.devices[5]);
+        assert_eq!((a1.gate.as_str(), a2.gate.as_str()), ("A1", "A2"));
+        let mut unstacked = devices.clone();
+        unstacked.stacks.retain(|stack| !(stack.upper == Geometry::of(a1) && stack.lower == Geometry::of(a2)));
+        let error = super::state(&logic, &netlist, &unstacked, VDD, state, 1e-3).unwrap_err();
+        assert!(format!("{error:#}").contains("the stack tables hold no nfet_01v8 W 0.65 um"), "{error:#}");
+        let mut unmeasured = devices.clone();
+        unmeasured.types[0].geometries.retain(|tables| tables.geometry != Geometry::of(a2));
+        let error = super::state(&logic, &netlist, &unmeasured, VDD, state, 1e-3).unwrap_err();
+        assert!(format!("{error:#}").contains("the device tables hold no nfet_01v8 W 0.65 um"), "{error:#}");
+
         for reference in [0.0, -1.0, f64::NAN] {
             assert!(super::state(&logic, &netlist, &devices, VDD, state, reference).is_err(), "{reference}");
         }

@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::config::show;
 use crate::stages::calibrate::Surrogate;
-use crate::stages::devices::{non_monotonic, Devices, Fit};
+use crate::stages::devices::{non_monotonic, Devices, Fit, Geometry, GeometryTables, Holder};
 use crate::stages::liberty::median;
 use crate::stages::logic::Logic;
 
@@ -17,14 +17,35 @@ fn fit_text(name: &str, fit: &Fit) -> String {
     )
 }
 
-/// reports/RUN/devices.md: every table of build/devices.json with its fits
+/// sa and sb of a geometry for a table cell
+fn sides(geometry: &Geometry) -> String {
+    match geometry.stress {
+        Some([near, far]) => format!("{near}, {far}"),
+        None => "none".to_string(),
+    }
+}
+
+/// cells by short name, each with its fingers
+fn held<T>(holders: &[Holder<T>], finger: impl Fn(&T) -> String) -> String {
+    let cells: Vec<String> = holders
+        .iter()
+        .map(|holder| {
+            let fingers: Vec<String> = holder.fingers.iter().map(&finger).collect();
+            format!("{} {}", short(&holder.cell), fingers.join(", "))
+        })
+        .collect();
+    cells.join("; ")
+}
+
+/// reports/RUN/devices.md: every geometry and stacked pair with the cells that hold it, and every table
+/// of build/devices.json with its fits
 pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "# Device tables\n")?;
     let settings = &devices.settings;
     writeln!(
         text,
-        "Run {run}: build/devices.json of configuration {configuration}, one finger of each drawn width at every legal length ({} nm grid), with VDD = {} V. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. Every deck runs at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
+        "Run {run}: build/devices.json of configuration {configuration}. A geometry is a device type, width, drawn length and the pair sa and sb of a finger, where a finger and its mirror image are one geometry. Each geometry of the configured netlists is measured on one extracted finger at every legal length ({} nm grid), with VDD = {} V, its sa, sb, junction areas and perimeters moved with the length as a bias moves them. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. S is the channel current of two off fingers in series over that of the upper one alone, for every pair of geometries next to each other in a channel leak path of a configured cell. Every deck runs at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
         show(settings.step_nm),
         show(devices.vdd),
         show(settings.r_load_ff),
@@ -32,55 +53,88 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
         show(devices.gmin),
         show(settings.fit_residual_pct)
     )?;
-    for device in &devices.types {
-        for table in &device.widths {
-            writeln!(text, "## {} W {} um, drawn L {} um\n", device.model, table.w, table.drawn_l)?;
+
+    writeln!(text, "## Geometries\n")?;
+    writeln!(text, "| type | W (um) | drawn L (um) | sa and sb (um) | cells and fingers |\n|---|---|---|---|---|")?;
+    let all: Vec<&GeometryTables> = devices.types.iter().flat_map(|device| &device.geometries).collect();
+    for tables in &all {
+        let geometry = &tables.geometry;
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {} |",
+            geometry.model,
+            geometry.w,
+            geometry.drawn_l,
+            sides(geometry),
+            held(&tables.holders, String::clone)
+        )?;
+    }
+    writeln!(text, "\n{} geometries. Each is measured on the first finger listed.\n", all.len())?;
+
+    writeln!(text, "## Stacked pairs\n")?;
+    if devices.stacks.is_empty() {
+        writeln!(text, "No channel leak path of the configured cells holds two devices in series.\n")?;
+    } else {
+        writeln!(
+            text,
+            "| upper | lower | cells and fingers, upper over lower | S (drawn, drawn) | S (drawn, last) | S (last, drawn) | S (last, last) |\n|---|---|---|---|---|---|---|"
+        )?;
+        for stack in &devices.stacks {
+            let factors = &stack.factors;
+            let (first, last) = (&factors[0], &factors[factors.len() - 1]);
             writeln!(
                 text,
-                "| L (um) | R (kohm) | Ivt (uA) | Ion (uA) | Cg (fF) | Ioff (fA) | channel (fA) | body (fA) |\n|---|---|---|---|---|---|---|---|"
-            )?;
-            for (index, length) in table.lengths.iter().enumerate() {
-                let off = &table.ioff[index];
-                writeln!(
-                    text,
-                    "| {length:.3} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} |",
-                    table.r[index] / 1e3,
-                    table.ivt[index] * 1e6,
-                    table.ion[index] * 1e6,
-                    table.cg[index] * 1e15,
-                    off.leak() * 1e15,
-                    off.channel() * 1e15,
-                    off.body() * 1e15
-                )?;
-            }
-            let last = table.lengths.len() - 1;
-            writeln!(
-                text,
-                "\nCj {:.4} fF. Stack factor S at (upper, lower) = (drawn, drawn) {:.4}, (drawn, last) {:.4}, (last, drawn) {:.4}, (last, last) {:.4}.\n",
-                table.cj * 1e15,
-                table.stack[0][0],
-                table.stack[0][last],
-                table.stack[last][0],
-                table.stack[last][last]
-            )?;
-            writeln!(
-                text,
-                "| fit | a0 | a1 | a2 | worst residual | used |\n|---|---|---|---|---|---|\n{}\n{}\n{}\n",
-                fit_text("ln Ioff", &table.fits.ioff),
-                fit_text("ln Ivt", &table.fits.ivt),
-                fit_text("R", &table.fits.r)
+                "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.4} |",
+                stack.upper,
+                stack.lower,
+                held(&stack.holders, |[upper, lower]| format!("{upper} over {lower}")),
+                first[0],
+                first[first.len() - 1],
+                last[0],
+                last[last.len() - 1]
             )?;
         }
+        writeln!(text, "\n{} pairs.\n", devices.stacks.len())?;
+    }
+
+    for table in all {
+        writeln!(text, "## {}\n", table.geometry)?;
+        writeln!(
+            text,
+            "| L (um) | R (kohm) | Ivt (uA) | Ion (uA) | Cg (fF) | Ioff (fA) | channel (fA) | body (fA) |\n|---|---|---|---|---|---|---|---|"
+        )?;
+        for (index, length) in table.lengths.iter().enumerate() {
+            let off = &table.ioff[index];
+            writeln!(
+                text,
+                "| {length:.3} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} |",
+                table.r[index] / 1e3,
+                table.ivt[index] * 1e6,
+                table.ion[index] * 1e6,
+                table.cg[index] * 1e15,
+                off.leak() * 1e15,
+                off.channel() * 1e15,
+                off.body() * 1e15
+            )?;
+        }
+        writeln!(text, "\nCj {:.4} fF.\n", table.cj * 1e15)?;
+        writeln!(
+            text,
+            "| fit | a0 | a1 | a2 | worst residual | used |\n|---|---|---|---|---|---|\n{}\n{}\n{}\n",
+            fit_text("ln Ioff", &table.fits.ioff),
+            fit_text("ln Ivt", &table.fits.ivt),
+            fit_text("R", &table.fits.r)
+        )?;
     }
     writeln!(text, "## Ioff not monotonic in L\n")?;
     let rising = non_monotonic(devices);
     if rising.is_empty() {
-        writeln!(text, "Ioff falls with L at every width.")?;
+        writeln!(text, "Ioff falls with L in every geometry.")?;
     } else {
-        writeln!(text, "| device | W (um) | lengths where Ioff rises (um) |\n|---|---|---|")?;
-        for (model, w, lengths) in rising {
+        writeln!(text, "| geometry | lengths where Ioff rises (um) |\n|---|---|")?;
+        for (geometry, lengths) in rising {
             let lengths: Vec<String> = lengths.iter().map(|length| format!("{length:.3}")).collect();
-            writeln!(text, "| {model} | {w} | {} |", lengths.join(", "))?;
+            writeln!(text, "| {geometry} | {} |", lengths.join(", "))?;
         }
     }
     Ok(text)
@@ -468,6 +522,35 @@ mod tests {
         // the made table at W 0.42 um and 0.150 um: 4000 ohm, 1e-6 A, 4e-4 A, 0.8e-15 F, 1.2e-13 A
         assert!(text.contains("| 0.150 | 4.0000 | 1.0000 | 400.00 | 0.8000 | 120.000 | 108.000 | 12.000 |"), "{text}");
         assert!(text.contains("## Ioff not monotonic in L"), "{text}");
+    }
+
+    #[test]
+    fn the_device_report_lists_every_geometry_and_stacked_pair_with_their_cells() {
+        let mut devices = crate::stages::devices::tests::made_devices();
+        let tables = &mut devices.types[0].geometries[1];
+        tables.geometry.stress = Some([0.265, 0.71]);
+        tables
+            .holders
+            .push(Holder { cell: "sky130_fd_sc_hd__nand2_1".into(), fingers: vec!["X1".into(), "X2".into()] });
+        devices.stacks.truncate(2);
+        devices.stacks[0].lower.stress = Some([0.265, 0.71]);
+        devices.stacks[1].holders[0].fingers.push(["X2".into(), "X0".into()]);
+        let text = devices_text("run", "ci", &devices).unwrap();
+        assert!(text.contains("| nfet_01v8 | 0.42 | 0.15 | none | made X0 |"), "{text}");
+        assert!(text.contains("| nfet_01v8 | 0.52 | 0.15 | 0.265, 0.71 | made X0; nand2_1 X1, X2 |"), "{text}");
+        assert!(text.contains("| nfet_01v8 | 0.65 | 0.15 | none | a21oi_1 X0 |"), "{text}");
+        assert!(text.contains("\n3 geometries."), "{text}");
+        assert!(text.contains("## nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um\n"), "{text}");
+
+        // the made S at scale 1.2: 0.08, 0.065, 0.1 and 0.074 at the corners
+        let made = "| nfet_01v8 W 0.42 um L 0.15 um without sa and sb | nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um | made X0 over X0 | 0.0960 | 0.0780 | 0.1200 | 0.0888 |";
+        assert!(text.contains(made), "{text}");
+        assert!(text.contains("| a21oi_1 X0 over X0, X2 over X0 |"), "{text}");
+        assert!(text.contains("\n2 pairs."), "{text}");
+
+        devices.stacks.clear();
+        let text = devices_text("run", "ci", &devices).unwrap();
+        assert!(text.contains("No channel leak path of the configured cells holds two devices in series."), "{text}");
     }
 
     #[test]
