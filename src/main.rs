@@ -1,5 +1,6 @@
 mod config;
 mod cost;
+mod decks;
 mod fit;
 mod liberty;
 mod pipeline;

@@ -1,76 +1,16 @@
-use std::collections::BTreeMap;
-
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::config::BaseConfig;
 use crate::cost::{self, Clock};
-use crate::liberty::table::{DelayTables, Measure, Table, TableKind};
+use crate::decks::arc::{key, ArcBench, ArcTables, PinCapacitance, Point, Store};
+use crate::decks::leakage::{LeakageDeck, LeakageState};
+use crate::liberty::table::Table;
 use crate::plumbing::{exactly_one, Input, Limits, Project};
-use crate::spice::deck::{self, seconds};
 use crate::spice::netlist::Netlist;
-use crate::spice::runner::{Cost, Runner, Tally};
-use crate::spice::{Job, Measures};
-use crate::stages::kit::{Header, Kit, KitCell, PgPin, PgType};
-use crate::stages::logic::{self, Logic, Sense};
-
-/// the four tables of one arc in one side state; times in ns
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct SideTables {
-    pub when: String,
-    pub values: BTreeMap<String, bool>,
-    #[serde(flatten)]
-    pub tables: DelayTables<Table>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct ArcTables {
-    pub pin: String,
-    pub sense: Sense,
-    pub side_states: Vec<SideTables>,
-}
-
-impl ArcTables {
-    /// the slowest side state at every point, for each of the four tables
-    pub fn slowest(&self) -> Result<DelayTables<Table>> {
-        let Some(first) = self.side_states.first() else {
-            bail!("arc {} has no side state", self.pin);
-        };
-        let mut tables = first.tables.clone();
-        for side in &self.side_states[1..] {
-            for kind in TableKind::ALL {
-                let (table, other) = (tables.get_mut(kind), side.tables.get(kind));
-                if table.index_1 != other.index_1 || table.index_2 != other.index_2 {
-                    bail!("side states of arc {} have different grids", self.pin);
-                }
-                for (row, other_row) in table.values.iter_mut().zip(&other.values) {
-                    for (value, other_value) in row.iter_mut().zip(other_row) {
-                        *value = value.max(*other_value);
-                    }
-                }
-            }
-        }
-        Ok(tables)
-    }
-}
-
-/// currents in A delivered by each source into the cell, power in nW
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct LeakageState {
-    pub state: usize,
-    pub when: String,
-    pub currents: BTreeMap<String, f64>,
-    pub power: f64,
-}
-
-/// pin capacitance in pF from the charge of one input edge
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct PinCapacitance {
-    pub pin: String,
-    pub rise: f64,
-    pub fall: f64,
-    pub capacitance: f64,
-}
+use crate::spice::runner::{Runner, Tally};
+use crate::stages::kit::{Kit, KitCell};
+use crate::stages::logic::{self, Logic};
 
 /// a midpoint of an index that had reached its point cap and still departed from the table by more than
 /// the refinement threshold
@@ -256,19 +196,14 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
 pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runner: &Runner) -> Result<Base> {
     let clock = Clock::start();
     let stamp = project.stamp(&inputs(project, &logic.cell))?;
-    let characteriser = Characteriser::new(
-        &project.config.base,
-        project.config.spice.gmin,
-        &project.limits,
-        kit,
-        logic,
-        netlist,
-        runner,
-    )?;
+    let tally = Tally::default();
+    let config = &project.config;
+    let characteriser =
+        Characteriser::new(&config.base, config.spice.gmin, &project.limits, kit, logic, netlist, runner, &tally)?;
     let base = characteriser.base(kit.cell(&logic.cell)?)?;
     base.check(logic)?;
     project.write_result(&project.base_path(&logic.cell), stamp, &base)?;
-    cost::record(project, "base", Some(&logic.cell), clock, runner.workers(), characteriser.cost())?;
+    cost::record(project, "base", Some(&logic.cell), clock, runner.workers(), tally.cost())?;
     Ok(base)
 }
 
@@ -293,19 +228,6 @@ pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
     Ok(())
 }
 
-/// one copy of the cell in an arc deck: arc, side state and the edge senses
-#[derive(Clone, Copy, Debug)]
-struct Probe {
-    arc: usize,
-    side: usize,
-}
-
-/// the four quantities of one copy at one point, ns, at TableKind::index
-type Point = [f64; 4];
-
-/// measured points by (slew, load) bits
-type Store = BTreeMap<(u64, u64), Vec<Point>>;
-
 /// the refined grids, every point measured on them and at their midpoints, and what the cap left
 struct Refined {
     slews: Vec<f64>,
@@ -315,53 +237,21 @@ struct Refined {
     capped: Vec<Capped>,
 }
 
-/// one arc deck: the loads of one band at one slew, and its time step ceiling in s
-#[derive(Clone, Debug)]
-struct Plan {
-    slew: f64,
-    loads: Vec<f64>,
-    step: f64,
-}
-
-/// a deck's step may exceed the one its own transitions call for by this factor before it is run again
-const STEP_SLACK: f64 = 1.1;
-
-/// times of a transient deck in s: the input edge, the end of its settle window, the end of the run
-struct Timeline {
-    start: f64,
-    end: f64,
-    stop: f64,
-}
-
-fn key(value: f64) -> u64 {
-    value.to_bits()
-}
-
-/// the tables a copy fills: its output edge follows the input for a positive unate arc
-fn kinds(sense: Sense, input_rises: bool) -> (TableKind, TableKind) {
-    let output_rises = input_rises == (sense == Sense::PositiveUnate);
-    (TableKind::of(output_rises, Measure::Delay), TableKind::of(output_rises, Measure::Transition))
-}
-
-pub struct Characteriser<'a> {
+/// the kit grid on the shared benches, refined where ngspice departs from the table
+struct Characteriser<'a> {
     settings: &'a BaseConfig,
-    gmin: f64,
-    kit: &'a Kit,
     logic: &'a Logic,
-    netlist: &'a Netlist,
+    bench: ArcBench<'a>,
+    leakage: LeakageDeck<'a>,
     runner: &'a Runner,
-    vdd: f64,
-    /// supply and bias pins, power first, as the leakage deck reads them
-    supplies: Vec<PgPin>,
-    probes: Vec<Probe>,
-    last_load: f64,
+    tally: &'a Tally,
     /// the specification's arc_error_pct and arc_error_ps
     arc_tolerance: (f64, f64),
-    tally: Tally,
 }
 
 impl<'a> Characteriser<'a> {
-    pub fn new(
+    #[allow(clippy::too_many_arguments)]
+    fn new(
         settings: &'a BaseConfig,
         gmin: f64,
         limits: &Limits,
@@ -369,47 +259,26 @@ impl<'a> Characteriser<'a> {
         logic: &'a Logic,
         netlist: &'a Netlist,
         runner: &'a Runner,
+        tally: &'a Tally,
     ) -> Result<Self> {
-        let kit_cell = kit.cell(&logic.cell)?;
-        let mut probes = Vec::new();
-        for (arc, tables) in logic.arcs.iter().enumerate() {
-            for side in 0..tables.side_states.len() {
-                probes.push(Probe { arc, side });
-            }
-        }
-        if probes.is_empty() {
-            bail!("{} has no arc", logic.cell);
-        }
-        let driver = &kit.header.driver_waveform;
-        driver.check().context("normalized_driver_waveform of the kit Liberty")?;
-        if driver.index_2.first() != Some(&0.0) || driver.index_2.last() != Some(&1.0) {
-            bail!("the kit's normalized_driver_waveform must run from 0 to 1 of the swing");
-        }
         Ok(Characteriser {
             settings,
-            gmin,
-            kit,
             logic,
-            netlist,
+            bench: ArcBench::new(settings, gmin, kit, logic, netlist, runner, tally)?,
+            leakage: LeakageDeck::new(kit, logic, netlist, gmin)?,
             runner,
-            vdd: kit.header.nom_voltage,
-            supplies: supplies(kit_cell),
-            probes,
-            last_load: *kit_cell.index_2.last().context("empty index_2")?,
+            tally,
             arc_tolerance: (limits.arc_error_pct, limits.arc_error_ps),
-            tally: Tally::default(),
         })
     }
-}
 
-impl Characteriser<'_> {
     fn base(&self, kit_cell: &KitCell) -> Result<Base> {
         let Refined { slews: index_1, loads: index_2, store, decks: arc_decks, capped } =
             self.refine(&kit_cell.index_1, &kit_cell.index_2)?;
-        let arcs = self.tables(&index_1, &index_2, &store);
+        let arcs = self.bench.tables(&index_1, &index_2, &store);
         let states: Vec<usize> = (0..self.logic.state_count()).collect();
-        let leakage = self.leakage(&states)?;
-        let pins = self.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store)?;
+        let leakage = self.leakage.run(&states, self.runner, self.tally)?;
+        let pins = self.bench.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store)?;
         for capped in &capped {
             eprintln!(
                 "base {}: {} is at its cap of {} points, and its midpoint {} departs by {:.2}% ({:.2} of the arc tolerance)",
@@ -422,281 +291,6 @@ impl Characteriser<'_> {
             );
         }
         Ok(Base { cell: self.logic.cell.clone(), index_1, index_2, arcs, leakage, pins, arc_decks, capped })
-    }
-
-    fn header(&self) -> &Header {
-        &self.kit.header
-    }
-
-    /// driver waveform of the library at one slew: (time from edge start in s, share of swing)
-    fn waveform(&self, slew: f64) -> Vec<(f64, f64)> {
-        let driver = &self.header().driver_waveform;
-        driver.index_2.iter().map(|&share| (driver.at(slew, share) * 1e-9, share)).collect()
-    }
-
-    fn ramp(&self, slew: f64) -> f64 {
-        self.header().driver_waveform.at(slew, 1.0) * 1e-9
-    }
-
-    /// decks, copies and ngspice time of every deck run so far
-    pub fn cost(&self) -> Cost {
-        self.tally.cost()
-    }
-
-    /// time step ceiling in s for a deck whose fastest output transition is `transition` ns, as tabulated
-    fn max_step(&self, transition: Option<f64>) -> f64 {
-        let base = self.settings;
-        let (low, high) = (base.min_step_ps * 1e-12, base.max_step_ps * 1e-12);
-        match transition {
-            Some(transition) => {
-                (transition * self.header().slew_derate_from_library * 1e-9 * base.step_share).clamp(low, high)
-            }
-            None => low,
-        }
-    }
-
-    /// time after the end of an input edge for the slowest copy to settle at its rail; the input is at its
-    /// rail by then, so only the output's own step response is left
-    fn settle(&self, load: f64) -> f64 {
-        0.5e-9 + 8e-9 * load / self.last_load
-    }
-
-    /// one input edge from its DC level, rising or falling
-    fn pwl(&self, slew: f64, start: f64, rising: bool) -> String {
-        let level = |share: f64| if rising { share * self.vdd } else { (1.0 - share) * self.vdd };
-        let mut points = vec![(0.0, level(0.0))];
-        for (time, share) in self.waveform(slew) {
-            points.push((start + time, level(share)));
-        }
-        let text: Vec<String> = points.iter().map(|(time, volts)| format!("{} {}", seconds(*time), volts)).collect();
-        format!("pwl({})", text.join(" "))
-    }
-
-    /// ports of one copy: the switching pin on its own source, other inputs on the rails
-    fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> Result<String> {
-        let mut nodes = Vec::new();
-        for port in &self.netlist.ports {
-            let supply = self.supplies.iter().find(|supply| supply.name == *port);
-            nodes.push(match port.as_str() {
-                _ if supply.is_some_and(|supply| supply.pg_type.at_supply()) => "vpwr".to_string(),
-                _ if supply.is_some() => "vgnd".to_string(),
-                port if port == self.logic.output => output.to_string(),
-                port => inputs
-                    .get(port)
-                    .cloned()
-                    .with_context(|| format!("port {port} of {} has no source", self.logic.cell))?,
-            });
-        }
-        Ok(format!("X{name} {} {}", nodes.join(" "), self.logic.cell))
-    }
-
-    fn side_inputs(&self, probe: Probe, switching: &str) -> BTreeMap<String, String> {
-        let side = &self.logic.arcs[probe.arc].side_states[probe.side];
-        let mut inputs: BTreeMap<String, String> = side
-            .values
-            .iter()
-            .map(|(pin, &high)| (pin.clone(), if high { "vpwr" } else { "vgnd" }.to_string()))
-            .collect();
-        inputs.insert(self.logic.arcs[probe.arc].pin.clone(), switching.to_string());
-        inputs
-    }
-
-    fn arc_deck(&self, slew: f64, loads: &[f64], step: f64) -> Result<Job> {
-        let largest = loads.iter().cloned().fold(0.0, f64::max);
-        let Timeline { start, end, stop } = self.timeline(slew, largest);
-        let thresholds = &self.header().thresholds;
-        let vdd = self.vdd;
-        let input_level = |rising: bool| vdd * thresholds.input(rising) / 100.0;
-        let output_level = |rising: bool| vdd * thresholds.output(rising) / 100.0;
-        let slew_levels = |rising: bool| {
-            let (first, second) = thresholds.slew(rising);
-            (vdd * first / 100.0, vdd * second / 100.0)
-        };
-        let edge = |rising: bool| if rising { "rise" } else { "fall" };
-
-        // every copy starts from its DC state and sees one input edge, so no node keeps charge of an earlier edge
-        let mut copies = Vec::new();
-        let mut measures = Vec::new();
-        let mut names = Vec::new();
-        let mut copy = 0;
-        for &probe in &self.probes {
-            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
-            for load in loads {
-                for input_rises in [true, false] {
-                    let output_rises = input_rises == positive;
-                    let input = format!("i{copy}");
-                    let output = format!("o{copy}");
-                    copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-                    copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
-                    copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                    let (first, second) = slew_levels(output_rises);
-                    let (into, out) = (edge(input_rises), edge(output_rises));
-                    measures.push(format!(
-                        "meas tran a{copy} trig v({input}) val={} {into}=1 targ v({output}) val={} {out}=1",
-                        input_level(input_rises),
-                        output_level(output_rises)
-                    ));
-                    measures.push(format!(
-                        "meas tran b{copy} trig v({output}) val={first} {out}=1 targ v({output}) val={second} {out}=1"
-                    ));
-                    measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
-                    measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-                    names.extend(["a", "b", "e", "f"].iter().map(|name| format!("{name}{copy}")));
-                    copy += 1;
-                }
-            }
-        }
-
-        let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
-        let name = format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_"));
-        self.transient_job("arc deck", name, slew, (stop, step), &copies, &measures, names)
-    }
-
-    /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
-    fn arc_points(&self, job: &Job, measures: &Measures, loads: &[f64]) -> Result<Vec<Vec<Point>>> {
-        let derate = self.header().slew_derate_from_library;
-        let mut points = Vec::new();
-        let mut copy = 0;
-        for &probe in &self.probes {
-            let sense = self.logic.arcs[probe.arc].sense;
-            let mut row = Vec::new();
-            for _ in loads {
-                let mut point = [0.0; 4];
-                for input_rises in [true, false] {
-                    let get = |name: &str| measures[&format!("{name}{copy}")];
-                    let (delay, transition) = kinds(sense, input_rises);
-                    self.settled(&job.name, copy, delay.output_rises(), get("e"), get("f"))?;
-                    point[delay.index()] = get("a") * 1e9;
-                    point[transition.index()] = get("b") * 1e9 / derate;
-                    copy += 1;
-                }
-                row.push(point);
-            }
-            points.push(row);
-        }
-        Ok(points)
-    }
-
-    /// one input edge of a transient deck and the settle window of its largest load
-    fn timeline(&self, slew: f64, load: f64) -> Timeline {
-        let start = 0.1e-9;
-        let settle = self.settle(load);
-        let end = start + self.ramp(slew) + settle;
-        Timeline { start, end, stop: end + 0.01 * settle }
-    }
-
-    /// a transient deck to `stop` at a time step ceiling of `step`, and its retry at a quarter of the ceiling
-    #[allow(clippy::too_many_arguments)]
-    fn transient_job(
-        &self,
-        title: &str,
-        name: String,
-        slew: f64,
-        (stop, step): (f64, f64),
-        copies: &[String],
-        measures: &[String],
-        names: Vec<String>,
-    ) -> Result<Job> {
-        let render = |scale: f64| {
-            let step = step * scale;
-            deck::render(
-                deck::ARC,
-                &[
-                    ("deck", title.to_string()),
-                    ("cell", self.logic.cell.clone()),
-                    ("slew", format!("{slew} ns")),
-                    ("kit", kit_lines(self.kit)),
-                    ("temp", format!("{}", self.header().nom_temperature)),
-                    ("options", deck::options(self.gmin)),
-                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
-                    ("vdd", format!("{}", self.vdd)),
-                    ("copies", copies.join("\n")),
-                    ("step", seconds(step)),
-                    ("stop", seconds(stop)),
-                    ("max_step", seconds(step)),
-                    ("measures", measures.join("\n")),
-                ],
-            )
-        };
-        let copies = copies.iter().filter(|line| line.starts_with('X')).count();
-        Ok(Job { name, deck: render(1.0)?, retry: render(0.25)?, measures: names, copies, gmin: self.gmin })
-    }
-
-    /// the output must rest within 1% of the supply at its rail before the edge and at the end
-    fn settled(&self, deck: &str, copy: usize, output_rises: bool, before: f64, after: f64) -> Result<()> {
-        let (first_rail, last_rail) = if output_rises { (0.0, self.vdd) } else { (self.vdd, 0.0) };
-        for (value, rail) in [(before, first_rail), (after, last_rail)] {
-            if !at_rail(value, rail, self.vdd) {
-                bail!("copy {copy} of {deck} did not rest at its rail ({value} V against {rail} V)");
-            }
-        }
-        Ok(())
-    }
-
-    /// simulates every (slew, loads) row not yet in the store, each row split into decks by load band,
-    /// each deck at the step its nearest measured neighbour calls for
-    fn simulate(&self, rows: &[(f64, Vec<f64>)], store: &mut Store, decks: &mut usize) -> Result<()> {
-        let mut plans = Vec::new();
-        for (slew, loads) in rows {
-            let missing: Vec<f64> =
-                loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
-            for band in bands(&missing, self.last_load, self.settings.load_bands) {
-                let smallest = band.iter().cloned().fold(f64::INFINITY, f64::min);
-                let step = self.max_step(transition_below(store, *slew, smallest));
-                plans.push(Plan { slew: *slew, loads: band, step });
-            }
-        }
-        if plans.is_empty() {
-            return Ok(());
-        }
-        let mut results = self.arc_decks(&plans, decks)?;
-
-        // a deck whose own copies switch faster than its step allows is run again at their step
-        let mut again = Vec::new();
-        for (index, (plan, points)) in plans.iter().zip(&results).enumerate() {
-            let needed = self.max_step(Some(fastest(points.iter().flatten())));
-            if too_coarse(plan.step, needed) {
-                again.push((index, Plan { step: needed, ..plan.clone() }));
-            }
-        }
-        if !again.is_empty() {
-            let replans: Vec<Plan> = again.iter().map(|(_, plan)| plan.clone()).collect();
-            for ((index, plan), points) in again.into_iter().zip(self.arc_decks(&replans, decks)?) {
-                let needed = self.max_step(Some(fastest(points.iter().flatten())));
-                if too_coarse(plan.step, needed) {
-                    bail!(
-                        "the arc deck of {} at slew {} ns and loads {:?} pF needs a step of {} s after a rerun at {} s",
-                        self.logic.cell,
-                        plan.slew,
-                        plan.loads,
-                        seconds(needed),
-                        seconds(plan.step)
-                    );
-                }
-                results[index] = points;
-            }
-        }
-
-        for (plan, points) in plans.iter().zip(results) {
-            for (column, load) in plan.loads.iter().enumerate() {
-                let at: Vec<Point> = points.iter().map(|row| row[column]).collect();
-                store.insert((key(plan.slew), key(*load)), at);
-            }
-        }
-        Ok(())
-    }
-
-    /// points of every planned deck, by probe and load
-    fn arc_decks(&self, plans: &[Plan], decks: &mut usize) -> Result<Vec<Vec<Vec<Point>>>> {
-        let jobs: Vec<Job> =
-            plans.iter().map(|plan| self.arc_deck(plan.slew, &plan.loads, plan.step)).collect::<Result<_>>()?;
-        let results = self.runner.run(&jobs, &format!("{} arcs", self.logic.cell), &self.tally)?;
-        *decks += jobs.len();
-        jobs.iter()
-            .zip(&results)
-            .zip(plans)
-            .map(|((job, measures), plan)| self.arc_points(job, measures, &plan.loads))
-            .collect()
     }
 
     /// kit grids plus midpoints where ngspice departs from the interpolated table; the midpoints of an index
@@ -712,17 +306,14 @@ impl Characteriser<'_> {
             slews.iter().map(|slew| (*slew, loads.to_vec())).collect()
         };
 
-        // the kit grid one slew at a time, so that each row takes its step from the row below
-        for slew in slews.clone() {
-            self.simulate(&grid(&[slew], &loads), &mut store, &mut decks)?;
-        }
+        self.bench.grid(&slews, &loads, &mut store, &mut decks)?;
 
         loop {
             let slew_middles = midpoints(&slews);
             let load_middles = midpoints(&loads);
             let mut rows = grid(&slew_middles, &loads);
             rows.extend(grid(&slews, &load_middles));
-            self.simulate(&rows, &mut store, &mut decks)?;
+            self.bench.simulate(&rows, &mut store, &mut decks)?;
 
             // worst departure at each candidate, over every point of the other index
             let worst = |middles: &[f64],
@@ -761,314 +352,9 @@ impl Characteriser<'_> {
             loads.extend(added_loads);
             slews.sort_by(f64::total_cmp);
             loads.sort_by(f64::total_cmp);
-            self.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
+            self.bench.simulate(&grid(&slews, &loads), &mut store, &mut decks)?;
         }
     }
-
-    fn tables(&self, slews: &[f64], loads: &[f64], store: &Store) -> Vec<ArcTables> {
-        let table = |probe: usize, kind: TableKind| Table {
-            index_1: slews.to_vec(),
-            index_2: loads.to_vec(),
-            values: slews
-                .iter()
-                .map(|slew| loads.iter().map(|load| store[&(key(*slew), key(*load))][probe][kind.index()]).collect())
-                .collect(),
-        };
-        let mut arcs: Vec<ArcTables> = self
-            .logic
-            .arcs
-            .iter()
-            .map(|arc| ArcTables { pin: arc.pin.clone(), sense: arc.sense, side_states: Vec::new() })
-            .collect();
-        for (index, probe) in self.probes.iter().enumerate() {
-            let side = &self.logic.arcs[probe.arc].side_states[probe.side];
-            arcs[probe.arc].side_states.push(SideTables {
-                when: side.when.clone(),
-                values: side.values.clone(),
-                tables: DelayTables::from_fn(|kind| table(index, kind)),
-            });
-        }
-        arcs
-    }
-
-    fn leakage(&self, states: &[usize]) -> Result<Vec<LeakageState>> {
-        let deck = LeakageDeck::new(self.kit, self.logic, self.netlist, self.gmin)?;
-        let (job, copies) = deck.states(states)?;
-        let label = format!("{} leakage", self.logic.cell);
-        let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
-        deck.read(&job, &results[0], &copies)
-    }
-
-    /// charge over swing for each input, taken while the input ramp moves, at the middle slew of the
-    /// kit's table and its smallest load, at the step that the arc decks there took
-    fn capacitance(&self, slews: &[f64], loads: &[f64], store: &Store) -> Result<Vec<PinCapacitance>> {
-        let slew = slews[slews.len() / 2];
-        let load = loads[0];
-        let step = self.max_step(transition_below(store, slew, load));
-        let job = self.capacitance_job(slew, load, step)?;
-        let label = format!("{} capacitance", self.logic.cell);
-        let results = self.runner.run(std::slice::from_ref(&job), &label, &self.tally)?;
-        let measured = &results[0];
-
-        // the source delivers the rising edge's charge and takes back the falling edge's
-        let mut by_pin: BTreeMap<String, (Vec<f64>, Vec<f64>)> = BTreeMap::new();
-        let mut copy = 0;
-        for probe in &self.probes {
-            let sense = self.logic.arcs[probe.arc].sense;
-            let entry = by_pin.entry(self.logic.arcs[probe.arc].pin.clone()).or_default();
-            for input_rises in [true, false] {
-                let get = |name: &str| measured[&format!("{name}{copy}")];
-                self.settled(&job.name, copy, kinds(sense, input_rises).0.output_rises(), get("e"), get("f"))?;
-                if input_rises {
-                    entry.0.push(-get("q") / self.vdd * 1e12);
-                } else {
-                    entry.1.push(get("q") / self.vdd * 1e12);
-                }
-                copy += 1;
-            }
-        }
-        let mut pins = Vec::new();
-        for input in &self.logic.inputs {
-            let (rises, falls) =
-                by_pin.get(input).with_context(|| format!("input {input} of {} has no arc", self.logic.cell))?;
-            let rise = greatest(rises)?;
-            let fall = greatest(falls)?;
-            pins.push(PinCapacitance { pin: input.clone(), rise, fall, capacitance: (rise + fall) / 2.0 });
-        }
-        Ok(pins)
-    }
-
-    /// one input edge on every copy, its charge integrated over the ramp
-    fn capacitance_job(&self, slew: f64, load: f64, step: f64) -> Result<Job> {
-        let Timeline { start, end, stop } = self.timeline(slew, load);
-        let mut copies = Vec::new();
-        let mut measures = Vec::new();
-        let mut names = Vec::new();
-        let mut copy = 0;
-        for &probe in &self.probes {
-            for input_rises in [true, false] {
-                let input = format!("i{copy}");
-                let output = format!("o{copy}");
-                copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-                copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
-                copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                measures.push(format!(
-                    "meas tran q{copy} integ i(vi{copy}) from={} to={}",
-                    seconds(start),
-                    seconds(start + self.ramp(slew))
-                ));
-                measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
-                measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-                names.extend(["q", "e", "f"].iter().map(|name| format!("{name}{copy}")));
-                copy += 1;
-            }
-        }
-        self.transient_job(
-            "pin capacitance deck",
-            format!("{}_capacitance", self.logic.cell),
-            slew,
-            (stop, step),
-            &copies,
-            &measures,
-            names,
-        )
-    }
-}
-
-fn kit_lines(kit: &Kit) -> String {
-    kit.spice_lines.join("\n")
-}
-
-/// supply and bias pins, power first, as the leakage deck reads them
-fn supplies(kit_cell: &KitCell) -> Vec<PgPin> {
-    let mut supplies = Vec::new();
-    for pg_type in [PgType::PrimaryPower, PgType::PrimaryGround, PgType::Nwell, PgType::Pwell] {
-        supplies.extend(kit_cell.pg_pins.iter().filter(|pin| pin.pg_type == pg_type).cloned());
-    }
-    supplies
-}
-
-/// one copy in a leakage deck: a subcircuit with its inputs at one state, and the key that names the
-/// copy's instance, nodes, sources and measures
-#[derive(Clone, Debug, PartialEq)]
-pub struct LeakageCopy {
-    pub subcircuit: String,
-    pub state: usize,
-    pub key: String,
-}
-
-/// operating-point decks of a cell's subcircuits, every supply, bias and input of each copy on its own source
-pub struct LeakageDeck<'a> {
-    kit: &'a Kit,
-    logic: &'a Logic,
-    netlist: &'a Netlist,
-    gmin: f64,
-    supplies: Vec<PgPin>,
-}
-
-impl<'a> LeakageDeck<'a> {
-    pub fn new(kit: &'a Kit, logic: &'a Logic, netlist: &'a Netlist, gmin: f64) -> Result<Self> {
-        let supplies = supplies(kit.cell(&logic.cell)?);
-        Ok(LeakageDeck { kit, logic, netlist, gmin, supplies })
-    }
-
-    /// the current drawn from the sources that deliver into the cell, by the copy that measure `name` is of
-    #[cfg(test)]
-    pub fn drawn(&self, copies: &[LeakageCopy], name: &str, measures: &Measures) -> f64 {
-        let names = |copy: &LeakageCopy| -> Vec<String> {
-            self.sources().iter().map(|source| measure(&copy.key, source)).collect()
-        };
-        let copy = copies.iter().find(|copy| names(copy).iter().any(|measure| measure == name));
-        let copy = copy.unwrap_or_else(|| panic!("{name} is no measure of a copy"));
-        names(copy).iter().map(|measure| measures[measure].max(0.0)).sum()
-    }
-
-    /// supplies and biases, then the inputs
-    fn sources(&self) -> Vec<String> {
-        let supplies = self.supplies.iter().map(|supply| supply.name.clone());
-        supplies.chain(self.logic.inputs.iter().cloned()).collect()
-    }
-
-    /// the cell's own subcircuit in each state, the deck of the base stage
-    pub fn states(&self, states: &[usize]) -> Result<(Job, Vec<LeakageCopy>)> {
-        let cell = &self.logic.cell;
-        let copies: Vec<LeakageCopy> = states
-            .iter()
-            .map(|&state| LeakageCopy { subcircuit: cell.clone(), state, key: state.to_string() })
-            .collect();
-        let states_text: Vec<String> = states.iter().map(|state| state.to_string()).collect();
-        let name = format!("{cell}_leakage_{}", states_text.join("_"));
-        let job = self.job(cell, name, &self.netlist.to_spice(cell), &copies)?;
-        Ok((job, copies))
-    }
-
-    /// a deck of `subcircuits`, which must hold every subcircuit that `copies` call, under the title
-    /// line `* vubias leakage deck, TITLE`
-    pub fn job(&self, title: &str, name: String, subcircuits: &str, copies: &[LeakageCopy]) -> Result<Job> {
-        let mut lines = Vec::new();
-        let mut measures = Vec::new();
-        let mut names = Vec::new();
-        let sources = self.sources();
-        for copy in copies {
-            let key = &copy.key;
-            let mut nodes = Vec::new();
-            for port in &self.netlist.ports {
-                if *port == self.logic.output {
-                    nodes.push(format!("s{key}_out"));
-                } else {
-                    nodes.push(format!("s{key}_{}", port.to_lowercase()));
-                }
-            }
-            lines.push(format!("Xs{key} {} {}", nodes.join(" "), copy.subcircuit));
-            for source in &sources {
-                let volts = self.source_volts(copy.state, source)?;
-                let node = format!("s{key}_{}", source.to_lowercase());
-                lines.push(format!("V{node} {node} 0 {volts}"));
-                let name = measure(key, source);
-                measures.push(format!("let {name} = -i(v{node})"));
-                measures.push(format!("print {name}"));
-                names.push(name);
-            }
-        }
-        let deck = deck::render(
-            deck::LEAKAGE,
-            &[
-                ("cell", title.to_string()),
-                ("kit", kit_lines(self.kit)),
-                ("temp", format!("{}", self.kit.header.nom_temperature)),
-                ("options", deck::options(self.gmin)),
-                ("netlist", subcircuits.to_string()),
-                ("copies", lines.join("\n")),
-                ("measures", measures.join("\n")),
-            ],
-        )?;
-
-        // an operating point has no time step, so the retry repeats the same deck
-        Ok(Job { name, deck: deck.clone(), retry: deck, measures: names, copies: copies.len(), gmin: self.gmin })
-    }
-
-    /// source currents and power of every copy
-    pub fn read(&self, job: &Job, measured: &Measures, copies: &[LeakageCopy]) -> Result<Vec<LeakageState>> {
-        let get = |name: &str| {
-            measured.get(name).copied().with_context(|| format!("leakage deck {} has no measure {name}", job.name))
-        };
-
-        let mut results = Vec::new();
-        for copy in copies {
-            let mut currents = BTreeMap::new();
-            let mut power = 0.0;
-            for source in self.sources() {
-                let current = get(&measure(&copy.key, &source))?;
-                power += self.source_volts(copy.state, &source)? * current * 1e9;
-                currents.insert(source, current);
-            }
-            results.push(LeakageState { state: copy.state, when: self.logic.when(copy.state), currents, power });
-        }
-        Ok(results)
-    }
-
-    fn source_volts(&self, state: usize, source: &str) -> Result<f64> {
-        if let Some(supply) = self.supplies.iter().find(|supply| supply.name == source) {
-            let volts = self.kit.header.voltages.get(&supply.voltage_name);
-            return volts
-                .copied()
-                .with_context(|| format!("no voltage_map gives {} of pg_pin {source}", supply.voltage_name));
-        }
-        Ok(match source {
-            input if self.logic.inputs.iter().any(|name| name == input) => {
-                if self.logic.value(state, input) {
-                    self.kit.header.nom_voltage
-                } else {
-                    0.0
-                }
-            }
-            other => bail!("{other} is neither a supply nor an input of {}", self.logic.cell),
-        })
-    }
-}
-
-/// the current that one source of one copy delivers into the cell
-fn measure(key: &str, source: &str) -> String {
-    format!("l{key}_{}", source.to_lowercase())
-}
-
-/// band of every load, by the ratio to the cell's largest kit load: the first band ends at
-/// 1/2^(count-1) of it and each later band at twice the end of the one before
-pub fn band(load: f64, last_load: f64, count: usize) -> usize {
-    (0..count).find(|band| load <= last_load / f64::powi(2.0, (count - 1 - band) as i32)).unwrap_or(count - 1)
-}
-
-/// loads split by band, in order, leaving out empty bands
-pub fn bands(loads: &[f64], last_load: f64, count: usize) -> Vec<Vec<f64>> {
-    let mut split = vec![Vec::new(); count];
-    for &load in loads {
-        split[band(load, last_load, count)].push(load);
-    }
-    split.into_iter().filter(|band| !band.is_empty()).collect()
-}
-
-/// fastest output transition (ns) stored at the largest slew up to `slew` and its largest load up to `load`
-fn transition_below(store: &Store, slew: f64, load: f64) -> Option<f64> {
-    // bits of positive numbers order as the numbers do
-    let below = |value: u64, limit: f64| f64::from_bits(value) <= limit;
-    let nearest_slew = store.keys().filter(|key| below(key.0, slew)).map(|key| key.0).max()?;
-    let nearest_load = store.keys().filter(|key| key.0 == nearest_slew && below(key.1, load)).map(|key| key.1).max()?;
-    Some(fastest(&store[&(nearest_slew, nearest_load)]))
-}
-
-/// a step above what the copies' own transitions call for, by more than the slack
-fn too_coarse(step: f64, needed: f64) -> bool {
-    step > needed * STEP_SLACK
-}
-
-/// the fastest output transition (ns) of a set of points
-fn fastest<'a>(points: impl IntoIterator<Item = &'a Point>) -> f64 {
-    let transitions = [TableKind::RiseTransition.index(), TableKind::FallTransition.index()];
-    points.into_iter().flat_map(|point| transitions.map(|index| point[index])).fold(f64::INFINITY, f64::min)
-}
-
-pub fn at_rail(value: f64, rail: f64, vdd: f64) -> bool {
-    (value - rail).abs() <= 0.01 * vdd
 }
 
 /// arithmetic midpoints of every interval of an index
@@ -1115,13 +401,13 @@ pub fn left_over(index: &str, errors: Vec<((f64, f64), f64)>, share: f64) -> Vec
         .collect()
 }
 
-pub fn greatest(values: &[f64]) -> Result<f64> {
-    values.iter().cloned().reduce(f64::max).context("no value to pick from")
-}
-
 #[cfg(test)]
 pub mod testing {
+    use std::collections::BTreeMap;
+
     use super::*;
+    use crate::decks::arc::SideTables;
+    use crate::liberty::table::DelayTables;
 
     /// a whole result on the kit's grid: the kit's own tables, each side state of an arc 0.1% slower than
     /// the one before, and leakage and capacitance figures that differ by state and pin
@@ -1254,118 +540,6 @@ mod tests {
     }
 
     #[test]
-    fn the_greatest_capacitance_is_taken_in_either_order() {
-        assert_eq!(greatest(&[0.0021, 0.0025]).unwrap(), 0.0025);
-        assert_eq!(greatest(&[0.0025, 0.0021]).unwrap(), 0.0025);
-        assert!(greatest(&[]).is_err());
-    }
-
-    #[test]
-    fn an_output_just_off_its_rail_has_not_settled() {
-        assert!(at_rail(0.0179, 0.0, 1.8));
-        assert!(!at_rail(0.0181, 0.0, 1.8));
-        assert!(at_rail(1.8 - 0.0179, 1.8, 1.8));
-        assert!(!at_rail(1.8 - 0.0181, 1.8, 1.8));
-    }
-
-    #[test]
-    fn an_edge_fills_the_tables_of_its_output_edge() {
-        use TableKind::*;
-        assert_eq!(kinds(Sense::NegativeUnate, true), (CellFall, FallTransition));
-        assert_eq!(kinds(Sense::NegativeUnate, false), (CellRise, RiseTransition));
-        assert_eq!(kinds(Sense::PositiveUnate, true), (CellRise, RiseTransition));
-        assert_eq!(kinds(Sense::PositiveUnate, false), (CellFall, FallTransition));
-    }
-
-    fn side(when: &str, scale: [f64; 2]) -> SideTables {
-        let table = |value: f64| Table {
-            index_1: vec![0.01, 1.0],
-            index_2: vec![0.001, 0.01],
-            values: vec![vec![value * scale[0], value], vec![value, value * scale[1]]],
-        };
-        SideTables {
-            when: when.into(),
-            values: BTreeMap::new(),
-            tables: DelayTables::from_fn(|kind| table(kind.index() as f64 + 1.0)),
-        }
-    }
-
-    #[test]
-    fn the_slowest_side_state_is_taken_at_each_point_in_either_order() {
-        let a = side("A", [1.5, 1.0]);
-        let b = side("B", [1.0, 1.25]);
-        for order in [vec![a.clone(), b.clone()], vec![b, a]] {
-            let arc = ArcTables { pin: "B1".into(), sense: Sense::NegativeUnate, side_states: order };
-            let tables = arc.slowest().unwrap();
-            assert_eq!(tables.cell_rise.values, vec![vec![1.5, 1.0], vec![1.0, 1.25]]);
-            assert_eq!(tables.fall_transition.values, vec![vec![6.0, 4.0], vec![4.0, 5.0]]);
-        }
-    }
-
-    #[test]
-    fn an_arc_without_side_states_fails() {
-        let arc = ArcTables { pin: "A".into(), sense: Sense::PositiveUnate, side_states: vec![] };
-        assert!(arc.slowest().is_err());
-    }
-
-    fn point(rise: f64, fall: f64) -> Point {
-        let mut point = [1.0; 4];
-        point[TableKind::RiseTransition.index()] = rise;
-        point[TableKind::FallTransition.index()] = fall;
-        point
-    }
-
-    #[test]
-    fn the_fastest_transition_is_found_in_either_order() {
-        assert_eq!(fastest(&[point(0.03, 0.05), point(0.04, 0.02)]), 0.02);
-        assert_eq!(fastest(&[point(0.04, 0.02), point(0.03, 0.05)]), 0.02);
-        assert_eq!(fastest(&[point(0.02, 0.05)]), 0.02);
-    }
-
-    #[test]
-    fn the_step_comes_from_the_nearest_point_below_in_both_indices() {
-        let entries = [
-            ((0.01, 0.001), 0.011),
-            ((0.01, 0.01), 0.012),
-            ((0.1, 0.001), 0.021),
-            ((0.1, 0.01), 0.022),
-            ((1.0, 0.001), 0.031),
-            ((1.0, 0.01), 0.032),
-        ];
-        for order in [entries.to_vec(), entries.iter().rev().cloned().collect()] {
-            let mut store = Store::new();
-            for ((slew, load), transition) in order {
-                store.insert((key(slew), key(load)), vec![point(transition, 1.0), point(1.0, 1.0)]);
-            }
-            assert_eq!(transition_below(&store, 0.5, 0.005), Some(0.021));
-            assert_eq!(transition_below(&store, 0.1, 0.01), Some(0.022));
-            assert_eq!(transition_below(&store, 1.5, 0.02), Some(0.032));
-            assert_eq!(transition_below(&store, 0.005, 0.01), None);
-            assert_eq!(transition_below(&store, 0.5, 0.0005), None);
-        }
-    }
-
-    #[test]
-    fn a_step_just_past_the_slack_is_too_coarse() {
-        assert!(!too_coarse(2.2e-12 * 0.999, 2e-12));
-        assert!(too_coarse(2.2e-12 * 1.001, 2e-12));
-        assert!(!too_coarse(1e-12, 2e-12));
-    }
-
-    #[test]
-    fn a_load_just_past_a_band_edge_goes_into_the_next_band() {
-        let last = 0.08;
-        assert_eq!(band(0.005, last, 5), 0);
-        assert_eq!(band(0.005 * (1.0 + 1e-9), last, 5), 1);
-        assert_eq!(band(0.04, last, 5), 3);
-        assert_eq!(band(0.04 * (1.0 + 1e-9), last, 5), 4);
-        assert_eq!(band(0.08, last, 5), 4);
-        assert_eq!(band(0.0001, last, 1), 0);
-        let split = bands(&[0.0005, 0.005, 0.0051, 0.011, 0.03, 0.08], last, 5);
-        assert_eq!(split, vec![vec![0.0005, 0.005], vec![0.0051], vec![0.011], vec![0.03], vec![0.08]]);
-    }
-
-    #[test]
     fn midpoints_halve_each_interval() {
         assert_eq!(midpoints(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
     }
@@ -1413,6 +587,8 @@ mod tests {
 
     mod whole_results {
         use super::super::*;
+        use crate::decks::arc::SideTables;
+        use crate::stages::logic::Sense;
         use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
 
         const CELL: &str = "sky130_fd_sc_hd__nand2_1";
@@ -1659,201 +835,36 @@ mod tests {
 
     mod second_simulation {
         use super::super::*;
-        use super::point;
-        use crate::stages::testing::{cell as fixture_of, gmin_move, Cell as Fixture, GMIN_MOVE};
+        use crate::decks::arc::testing::{bench, points, probe_of};
+        use crate::liberty::table::TableKind;
+        use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
 
         const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
-        // oxide capacitance, epsrox 3.9 over the toxe 4.148 nm of the nfet_01v8 tt models, in fF/um^2; the
-        // pfet_01v8_hvt bins give 4.23 nm, about 2% less, which the window below holds
-        const OXIDE: f64 = 3.9 * 8.854e-3 / 4.148e-3;
-
         impl Fixture {
-            fn characteriser<'a>(&'a self, settings: &'a BaseConfig, runner: &'a Runner) -> Characteriser<'a> {
-                Characteriser::new(
-                    settings,
-                    self.project.config.spice.gmin,
-                    &self.project.limits,
-                    &self.kit,
-                    &self.logic,
-                    &self.netlist,
-                    runner,
-                )
-                .unwrap()
+            fn characteriser<'a>(
+                &'a self,
+                settings: &'a BaseConfig,
+                runner: &'a Runner,
+                tally: &'a Tally,
+            ) -> Characteriser<'a> {
+                let gmin = self.project.config.spice.gmin;
+                let (kit, logic, netlist) = (&self.kit, &self.logic, &self.netlist);
+                Characteriser::new(settings, gmin, &self.project.limits, kit, logic, netlist, runner, tally).unwrap()
             }
-
-            fn runner(&self) -> Runner {
-                Runner::new(&self.project.build(), 2).unwrap()
-            }
-        }
-
-        fn fixture() -> Fixture {
-            fixture_of(CELL)
-        }
-
-        #[test]
-        fn the_leakage_deck_renders_as_the_committed_text() {
-            let fixture = fixture();
-            let deck =
-                LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, fixture.project.config.spice.gmin)
-                    .unwrap();
-            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
-            let (job, _) = deck.states(&states).unwrap();
-            let text = std::fs::read_to_string(format!("tests/cases/{CELL}.leakage.sp")).unwrap();
-            let (first, expected) = text.split_once('\n').unwrap();
-            assert!(first.starts_with("* generated by"), "{first}");
-            let expected = expected.replace("{PDK_ROOT}", &fixture.project.pdk_root().unwrap().display().to_string());
-            assert_eq!(job.deck, expected);
-            assert_eq!(job.retry, expected);
-            assert_eq!(job.name, format!("{CELL}_leakage_0_1_2_3_4_5_6_7"));
-        }
-
-        #[test]
-        fn a_leakage_state_equals_its_single_copy_deck() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
-            let every = characteriser.leakage(&states).unwrap();
-            let single = characteriser.leakage(&[7]).unwrap();
-            assert_eq!(single[0].when, "A1&A2&B1");
-            let relative = (every[7].power - single[0].power).abs() / single[0].power;
-            assert!(relative < 1e-3, "{} nW against {} nW", every[7].power, single[0].power);
-            assert!(single[0].power > 0.0);
-        }
-
-        // ngspice converges node voltages to reltol times their size, and the pfet nodes sit near 1.8 V above
-        // ground, so the leakage of every state must not move when reltol is tightened from 1e-3 to 1e-6
-        #[test]
-        fn every_leakage_state_is_converged_in_reltol() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, 1e-18).unwrap();
-            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
-            let (job, copies) = deck.states(&states).unwrap();
-            let option = ".option gmin=1e-18 noopiter\n";
-            assert!(job.deck.contains(option));
-            let mut tight = job.clone();
-            tight.name = format!("{}_reltol", job.name);
-            tight.deck = job.deck.replace(option, ".option gmin=1e-18 noopiter reltol=1e-6\n");
-            tight.retry = tight.deck.clone();
-            let measured = runner.run(&[job.clone(), tight.clone()], "reltol", &Tally::default()).unwrap();
-            let default = deck.read(&job, &measured[0], &copies).unwrap();
-            let converged = deck.read(&tight, &measured[1], &copies).unwrap();
-            for (one, other) in default.iter().zip(&converged) {
-                let relative = (one.power - other.power).abs() / other.power;
-                assert!(relative < 1e-3, "{}: {} nW at reltol 1e-3, {} nW at 1e-6", one.when, one.power, other.power);
-            }
-        }
-
-        /// settle voltages against the supply, every other measure against its own size
-        fn own_size_or_supply(vdd: f64) -> impl Fn(&str, &Measures) -> f64 {
-            move |name: &str, measures: &Measures| {
-                if name.starts_with('e') || name.starts_with('f') {
-                    vdd
-                } else {
-                    measures[name].abs()
-                }
-            }
-        }
-
-        // the edge of C with A and B high starts from the inner nodes of the nfet stack, which only
-        // subthreshold currents hold at DC; at the default gmin of 1e-12 its delay read 4.6% low here
-        #[test]
-        fn an_arc_deck_is_converged_in_gmin() {
-            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
-            let runner = fixture.runner();
-            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let kit_cell = &fixture.kit.cells["sky130_fd_sc_hd__nand3_2"];
-            let slew = *kit_cell.index_1.last().unwrap();
-            let loads = bands(&kit_cell.index_2, characteriser.last_load, 5).remove(0);
-            let (gmin, step, vdd) = (characteriser.gmin, characteriser.max_step(None), characteriser.vdd);
-            let (share, at) = gmin_move(
-                &runner,
-                gmin,
-                |gmin| {
-                    characteriser.gmin = gmin;
-                    characteriser.arc_deck(slew, &loads, step).unwrap()
-                },
-                own_size_or_supply(vdd),
-            );
-            assert!(share <= GMIN_MOVE, "{at}");
-        }
-
-        #[test]
-        fn a_pin_capacitance_deck_is_converged_in_gmin() {
-            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
-            let runner = fixture.runner();
-            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let kit_cell = &fixture.kit.cells["sky130_fd_sc_hd__nand3_2"];
-            let (slew, load) = (kit_cell.index_1[kit_cell.index_1.len() / 2], kit_cell.index_2[0]);
-            let (gmin, step, vdd) = (characteriser.gmin, characteriser.max_step(None), characteriser.vdd);
-            let (share, at) = gmin_move(
-                &runner,
-                gmin,
-                |gmin| {
-                    characteriser.gmin = gmin;
-                    characteriser.capacitance_job(slew, load, step).unwrap()
-                },
-                own_size_or_supply(vdd),
-            );
-            assert!(share <= GMIN_MOVE, "{at}");
-        }
-
-        // a source current is taken against the current that its copy draws in all, since the input sources
-        // and a body at its own source's potential carry nothing but round-off
-        #[test]
-        fn a_leakage_deck_is_converged_in_gmin() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let states: Vec<usize> = (0..fixture.logic.state_count()).collect();
-            let gmin = fixture.project.config.spice.gmin;
-            let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, gmin).unwrap();
-            let copies = deck.states(&states).unwrap().1;
-            let (share, at) = gmin_move(
-                &runner,
-                gmin,
-                |gmin| {
-                    let deck = LeakageDeck::new(&fixture.kit, &fixture.logic, &fixture.netlist, gmin).unwrap();
-                    deck.states(&states).unwrap().0
-                },
-                |name, measures| deck.drawn(&copies, name, measures),
-            );
-            assert!(share <= GMIN_MOVE, "{at}");
-        }
-
-        // the sign-off takes leakage at gmin 1e-15, which adds about 4 fA to this 11 fA state; the VPWR
-        // current moves by about 0.02 fA with reltol or gmin alike, which is round-off, hence 2% here
-        #[test]
-        fn the_smallest_leakage_state_is_converged_in_gmin() {
-            let fixture = fixture_of("sky130_fd_sc_hd__nand3_2");
-            let runner = fixture.runner();
-            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let configured = characteriser.leakage(&[0]).unwrap();
-            characteriser.gmin /= 100.0;
-            let lower = characteriser.leakage(&[0]).unwrap();
-            assert_eq!(configured[0].when, "!A&!B&!C");
-            let relative = (configured[0].power - lower[0].power).abs() / lower[0].power;
-            assert!(
-                relative < 0.02,
-                "{} nW at gmin {:e}, {} nW at a hundredth of it",
-                configured[0].power,
-                fixture.project.config.spice.gmin,
-                lower[0].power
-            );
         }
 
         // with the cap at the kit's own grid nothing can be added, so every departing midpoint is left
         #[test]
         fn a_full_index_names_its_departing_midpoints() {
-            let fixture = fixture();
-            let runner = fixture.runner();
+            let fixture = fixture_of(CELL);
+            let (runner, tally) = (fixture.runner(), Tally::default());
             let kit_cell = &fixture.kit.cells[CELL];
             let mut settings = fixture.project.config.base.clone();
             settings.max_index_points = kit_cell.index_1.len().max(kit_cell.index_2.len());
-            let mut characteriser = fixture.characteriser(&settings, &runner);
-            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
-            characteriser.probes = vec![characteriser.probes[probe]];
+            let mut characteriser = fixture.characteriser(&settings, &runner, &tally);
+            let probe = probe_of(&fixture.logic, &characteriser.bench, "B1", Some("A1&!A2"));
+            characteriser.bench = bench(&fixture, &runner, &tally).keeping(&[probe]);
             let refined = characteriser.refine(&kit_cell.index_1, &kit_cell.index_2).unwrap();
             assert_eq!((&refined.slews, &refined.loads), (&kit_cell.index_1, &kit_cell.index_2));
             assert!(!refined.capped.is_empty());
@@ -1873,23 +884,23 @@ mod tests {
         fn points_between_the_grid_agree_with_single_copy_decks() {
             const NAND3: &str = "sky130_fd_sc_hd__nand3_2";
             let fixture = fixture_of(NAND3);
-            let runner = Runner::new(&fixture.project.build(), 4).unwrap();
-            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
+            let (runner, tally) = (Runner::new(&fixture.project.build(), 4).unwrap(), Tally::default());
+            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner, &tally);
             let kit_cell = &fixture.kit.cells[NAND3];
             let refined = characteriser.refine(&kit_cell.index_1, &kit_cell.index_2).unwrap();
             assert!(refined.capped.is_empty(), "{:?}", refined.capped);
-            let arcs = characteriser.tables(&refined.slews, &refined.loads, &refined.store);
+            let arcs = characteriser.bench.tables(&refined.slews, &refined.loads, &refined.store);
             let (slews, loads) = (&refined.slews, &refined.loads);
             let last = |index: &[f64]| (index[index.len() - 2] + index[index.len() - 1]) / 2.0;
             let (pct, ps) = characteriser.arc_tolerance;
+            let step = characteriser.bench.max_step(None) / 4.0;
 
             for (slew, load) in [(1.369, 0.00082), (last(slews), last(loads))] {
-                for (index, &probe) in characteriser.probes.iter().enumerate() {
+                for (index, &probe) in characteriser.bench.probes().iter().enumerate() {
                     let arc = &fixture.logic.arcs[probe.arc];
                     let tables = &arcs[probe.arc].side_states[probe.side].tables;
-                    let mut single = fixture.characteriser(&fixture.project.config.base, &runner);
-                    single.probes = vec![probe];
-                    let alone = points(&single, &runner, slew, &[load], characteriser.max_step(None) / 4.0)[0][0];
+                    let single = bench(&fixture, &runner, &tally).keeping(&[probe]);
+                    let alone = points(&single, slew, &[load], step)[0][0];
                     for kind in TableKind::ALL {
                         let (table, spice) = (tables.get(kind).at(slew, load), alone[kind.index()]);
                         let bound = (pct / 100.0 * spice.abs()).max(ps * 1e-3);
@@ -1903,231 +914,6 @@ mod tests {
                         );
                     }
                 }
-            }
-        }
-
-        /// runs one arc deck and reads its points
-        fn points(
-            characteriser: &Characteriser,
-            runner: &Runner,
-            slew: f64,
-            loads: &[f64],
-            step: f64,
-        ) -> Vec<Vec<Point>> {
-            let job = characteriser.arc_deck(slew, loads, step).unwrap();
-            let measured = runner.run(std::slice::from_ref(&job), "deck", &Tally::default()).unwrap();
-            characteriser.arc_points(&job, &measured[0], loads).unwrap()
-        }
-
-        /// the probe of an arc pin, and of a side state where given
-        fn probe_of(fixture: &Fixture, characteriser: &Characteriser, pin: &str, when: Option<&str>) -> usize {
-            characteriser
-                .probes
-                .iter()
-                .position(|probe| {
-                    let arc = &fixture.logic.arcs[probe.arc];
-                    arc.pin == pin && when.is_none_or(|when| arc.side_states[probe.side].when == when)
-                })
-                .unwrap()
-        }
-
-        /// points of one probe at one load from a deck of every copy, at the step its own transitions call
-        /// for, and from a deck of that copy alone at a quarter of that step
-        fn every_and_alone(
-            fixture: &Fixture,
-            slew: f64,
-            loads: &[f64],
-            column: usize,
-            pin: &str,
-            when: Option<&str>,
-        ) -> (Point, Point) {
-            let runner = fixture.runner();
-            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let first = points(&characteriser, &runner, slew, loads, characteriser.max_step(None));
-            let step = characteriser.max_step(Some(fastest(first.iter().flatten())));
-            let every = points(&characteriser, &runner, slew, loads, step);
-
-            let mut single = fixture.characteriser(&fixture.project.config.base, &runner);
-            let probe = probe_of(fixture, &characteriser, pin, when);
-            single.probes = vec![characteriser.probes[probe]];
-            let alone = points(&single, &runner, slew, &[loads[column]], step / 4.0);
-            (every[probe][column], alone[0][0])
-        }
-
-        /// the former deck of a slew: every load, a settle window of three ramps more, to that of the largest
-        /// load, and a step of 1% of the input ramp held between 2 and 5 ps
-        fn former(characteriser: &Characteriser, slew: f64, loads: &[f64]) -> Job {
-            let step = (characteriser.ramp(slew) * 0.01).clamp(2e-12, 5e-12);
-            let mut job = characteriser.arc_deck(slew, loads, step).unwrap();
-            let largest = loads.iter().cloned().fold(0.0, f64::max);
-            let now = characteriser.timeline(slew, largest);
-            let settle = characteriser.settle(largest) + 3.0 * characteriser.ramp(slew);
-            let end = now.start + characteriser.ramp(slew) + settle;
-            let stop = end + 0.01 * settle;
-            let tran = |stop: f64| format!("tran {} {} 0 {}", seconds(step), seconds(stop), seconds(step));
-            assert!(job.deck.contains(&tran(now.stop)));
-            job.deck = job
-                .deck
-                .replace(&tran(now.stop), &tran(stop))
-                .replace(&format!("at={}", seconds(now.end)), &format!("at={}", seconds(end)));
-            job
-        }
-
-        #[test]
-        fn banded_decks_agree_with_one_deck_per_slew() {
-            let fixture = fixture();
-            let runner = Runner::new(&fixture.project.build(), 8).unwrap();
-            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
-            characteriser.probes = vec![characteriser.probes[probe]];
-            let kit_cell = &fixture.kit.cells[CELL];
-            let (slews, loads) = (&kit_cell.index_1, &kit_cell.index_2);
-
-            let jobs: Vec<Job> = slews.iter().map(|&slew| former(&characteriser, slew, loads)).collect();
-            let measured = runner.run(&jobs, "one deck per slew", &Tally::default()).unwrap();
-
-            let mut store = Store::new();
-            let mut decks = 0;
-            for &slew in slews {
-                characteriser.simulate(&[(slew, loads.clone())], &mut store, &mut decks).unwrap();
-            }
-            assert!(decks > slews.len(), "{decks} decks");
-
-            let mut worst = (0.0, String::new());
-            for ((job, measures), &slew) in jobs.iter().zip(&measured).zip(slews) {
-                let old = characteriser.arc_points(job, measures, loads).unwrap();
-                for (column, &load) in loads.iter().enumerate() {
-                    let new = store[&(key(slew), key(load))][0];
-                    for quantity in 0..4 {
-                        let (was, now) = (old[0][column][quantity], new[quantity]);
-                        let share = (now - was).abs() / (0.005 * was.abs()).max(0.0002);
-                        if share > worst.0 {
-                            worst = (
-                                share,
-                                format!("quantity {quantity} at {slew} ns, {load} pF: {now} ns against {was} ns"),
-                            );
-                        }
-                    }
-                }
-            }
-            eprintln!("largest difference, {:.2} of the tolerance: {}", worst.0, worst.1);
-            assert!(worst.0 <= 1.0, "{}", worst.1);
-        }
-
-        // a neighbour that claims a 1 ns transition sets the cap, which the copies' own 10 to 70 ps edges refuse
-        #[test]
-        fn a_deck_coarser_than_its_own_transitions_is_run_again() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let mut characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let probe = probe_of(&fixture, &characteriser, "B1", Some("A1&!A2"));
-            characteriser.probes = vec![characteriser.probes[probe]];
-            let kit_cell = &fixture.kit.cells[CELL];
-            let (slews, load) = (&kit_cell.index_1, kit_cell.index_2[0]);
-
-            let mut store = Store::new();
-            store.insert((key(slews[0]), key(load)), vec![point(1.0, 1.0)]);
-            let mut decks = 0;
-            characteriser.simulate(&[(slews[1], vec![load])], &mut store, &mut decks).unwrap();
-            assert_eq!(decks, 2);
-
-            // the kept points are those of a deck at the step of their own transitions
-            let stored = store[&(key(slews[1]), key(load))][0];
-            let step = characteriser.max_step(Some(fastest([&stored])));
-            assert!(step < 5e-12, "{step}");
-            let direct = points(&characteriser, &runner, slews[1], &[load], step);
-            assert_eq!(direct[0][0], stored);
-        }
-
-        #[test]
-        fn decks_stop_at_the_settle_time_of_their_own_largest_load() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let kit_cell = &fixture.kit.cells[CELL];
-            let slew = kit_cell.index_1[2];
-            let split = bands(&kit_cell.index_2, characteriser.last_load, 5);
-            assert!(split.len() >= 3, "{split:?}");
-
-            let mut stops = Vec::new();
-            for loads in &split {
-                let job = characteriser.arc_deck(slew, loads, 2e-12).unwrap();
-                let tran = job.deck.lines().find(|line| line.starts_with("tran ")).unwrap();
-                let largest = loads.iter().cloned().fold(0.0, f64::max);
-                let stop = seconds(characteriser.timeline(slew, largest).stop);
-                assert_eq!(tran, format!("tran {} {stop} 0 {}", seconds(2e-12), seconds(2e-12)));
-                stops.push(characteriser.timeline(slew, largest).stop);
-            }
-            assert!(stops.windows(2).all(|pair| pair[0] < pair[1]), "{stops:?}");
-        }
-
-        #[test]
-        fn a_delay_equals_its_single_copy_deck_at_a_smaller_step() {
-            let fixture = fixture();
-            let kit_cell = &fixture.kit.cells[CELL];
-            let loads = [kit_cell.index_2[1], kit_cell.index_2[5]];
-            let (every, alone) = every_and_alone(&fixture, kit_cell.index_1[3], &loads, 1, "B1", None);
-            for quantity in 0..4 {
-                assert!(
-                    (every[quantity] - alone[quantity]).abs() <= 0.01 * alone[quantity].abs(),
-                    "quantity {quantity}: {every:?} ns against {alone:?} ns"
-                );
-            }
-            // the output rise of a21oi_1 through two series pfets is the slower edge
-            assert!(alone[0] > alone[1]);
-        }
-
-        // at the slowest slew and smallest load the delay of B1 is near zero, where a coarse step errs most
-        #[test]
-        fn a_delay_near_zero_equals_its_single_copy_deck_at_a_smaller_step() {
-            let fixture = fixture();
-            let kit_cell = &fixture.kit.cells[CELL];
-            let loads = [kit_cell.index_2[0], kit_cell.index_2[1]];
-            let (every, alone) =
-                every_and_alone(&fixture, *kit_cell.index_1.last().unwrap(), &loads, 0, "B1", Some("A1&!A2"));
-            for quantity in 0..4 {
-                assert!(
-                    (every[quantity] - alone[quantity]).abs() <= (0.01 * alone[quantity].abs()).max(0.0005),
-                    "quantity {quantity}: {every:?} ns against {alone:?} ns"
-                );
-            }
-            // B1 rising at 1.5 ns: the output falls through half supply before the input gets there
-            assert!(alone[1] < 0.0, "{}", alone[1]);
-        }
-
-        #[test]
-        fn a_pin_capacitance_agrees_with_the_gate_area() {
-            let fixture = fixture();
-            let runner = fixture.runner();
-            let characteriser = fixture.characteriser(&fixture.project.config.base, &runner);
-            let kit_cell = &fixture.kit.cells[CELL];
-            let (slew, load) = (kit_cell.index_1[kit_cell.index_1.len() / 2], kit_cell.index_2[0]);
-            let mut store = Store::new();
-            characteriser.simulate(&[(slew, vec![load])], &mut store, &mut 0).unwrap();
-            let pins = characteriser.capacitance(&kit_cell.index_1, &kit_cell.index_2, &store).unwrap();
-            for pin in &pins {
-                let gate_area: f64 = fixture
-                    .netlist
-                    .devices
-                    .iter()
-                    .filter(|device| device.gate == pin.pin)
-                    .map(|device| device.w * device.l)
-                    .sum();
-                let wiring: f64 = fixture
-                    .netlist
-                    .capacitors
-                    .iter()
-                    .filter(|capacitor| capacitor.a == pin.pin || capacitor.b == pin.pin)
-                    .map(|capacitor| capacitor.farads * 1e15)
-                    .sum();
-                let hand = (OXIDE * gate_area + wiring) * 1e-3;
-                let ratio = pin.capacitance / hand;
-                assert!(
-                    (0.8..1.25).contains(&ratio),
-                    "{}: {} pF against {hand} pF from the gate area",
-                    pin.pin,
-                    pin.capacitance
-                );
             }
         }
     }

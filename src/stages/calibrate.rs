@@ -4,11 +4,12 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cost::{self, Clock};
+use crate::decks::leakage::{LeakageCopy, LeakageDeck};
 use crate::plumbing::{exactly_one, Input, Project};
 use crate::spice::netlist::{number, Netlist, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::Job;
-use crate::stages::base::{self, Base, LeakageCopy, LeakageDeck};
+use crate::stages::base::{self, Base};
 use crate::stages::devices::{self, Devices};
 use crate::stages::estimate::{self, StateEstimate};
 use crate::stages::kit::{self, Kit};
@@ -632,7 +633,7 @@ mod tests {
             arcs: Vec::new(),
             leakage: leakage
                 .iter()
-                .map(|&(state, when, power)| base::LeakageState {
+                .map(|&(state, when, power)| crate::decks::leakage::LeakageState {
                     state,
                     when: when.into(),
                     currents: BTreeMap::new(),

@@ -485,8 +485,9 @@ mod tests {
 
     mod writer_checks {
         use super::super::*;
+        use crate::decks::arc::{ArcTables, PinCapacitance, SideTables};
+        use crate::decks::leakage::LeakageState;
         use crate::liberty::table::DelayTables;
-        use crate::stages::base::{ArcTables, LeakageState, PinCapacitance, SideTables};
         use crate::stages::kit::{KitPin, PgPin, PgType};
         use crate::stages::logic::{Arc, SideState};
 

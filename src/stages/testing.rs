@@ -14,6 +14,13 @@ pub struct Cell {
     _folder: tempfile::TempDir,
 }
 
+impl Cell {
+    /// two ngspice workers in the project's own build folder
+    pub fn runner(&self) -> Runner {
+        Runner::new(&self.project.build(), 2).unwrap()
+    }
+}
+
 pub fn cell(name: &str) -> Cell {
     let (folder, project) = crate::plumbing::testing::project(&[name]);
     let kit = kit::run(&project).unwrap();
