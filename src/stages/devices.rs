@@ -10,7 +10,7 @@ use crate::cost::{self, Clock};
 use crate::fit;
 use crate::plumbing::{Input, Project};
 use crate::spice::deck::{self, seconds};
-use crate::spice::netlist::{number, Device, Netlist, Polarity, MODEL_PREFIX};
+use crate::spice::netlist::{number, Device, Netlist, Polarity, Stress, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::{Job, Measures};
 use crate::stages::dominant::PathKind;
@@ -46,9 +46,12 @@ impl OffCurrent {
     }
 }
 
-/// The key of a device table, in um. BSIM4's length-of-diffusion terms are symmetric in sa and sb, so a
-/// finger and its mirror image are one device, and the key holds the two with the smaller first. sd is
-/// left out because the models read it only for nf above 1.
+/// The key of a device table, in um. The junction is part of it because the drain and source areas and
+/// perimeters move the off and stack currents of fingers that share everything else (a pfet S by 9%), so
+/// every finger is measured with its own diffusion. BSIM4's length-of-diffusion terms are symmetric in sa
+/// and sb, so a finger and its mirror image with the same junction are one device, and the key holds the
+/// two with the smaller first. ad and as are never exchanged, because the off decks put the drain at the
+/// far rail. sd is left out because the models read it only for nf above 1.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Geometry {
     /// the kit's short name, such as nfet_01v8
@@ -57,6 +60,16 @@ pub struct Geometry {
     pub drawn_l: f64,
     /// sa and sb, the smaller first; none where the netlist gives neither
     pub stress: Option<[f64; 2]>,
+    pub junction: Junction,
+}
+
+/// drain and source junction areas (um^2) and perimeters (um) of a finger, as the netlist gives them
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Junction {
+    pub ad: f64,
+    pub as_: f64,
+    pub pd: f64,
+    pub ps: f64,
 }
 
 impl Geometry {
@@ -67,20 +80,25 @@ impl Geometry {
             w: finger.w,
             drawn_l: finger.l,
             stress: finger.stress.map(|stress| [stress.sa.min(stress.sb), stress.sa.max(stress.sb)]),
+            junction: Junction { ad: finger.ad, as_: finger.as_, pd: finger.pd, ps: finger.ps },
         }
     }
 
-    /// order within a device type: drawn length, width, then sa and sb, a finger without them first
-    fn rank(&self) -> (f64, f64, f64, f64) {
+    /// order within a device type: drawn length, width, sa and sb with a finger without them first, then
+    /// the junction
+    fn rank(&self) -> [f64; 8] {
         let [near, far] = self.stress.unwrap_or([0.0, 0.0]);
-        (self.drawn_l, self.w, near, far)
+        let Junction { ad, as_, pd, ps } = self.junction;
+        [self.drawn_l, self.w, near, far, ad, as_, pd, ps]
     }
 
     /// the geometry in deck names
     fn tag(&self) -> String {
+        let Junction { ad, as_, pd, ps } = self.junction;
+        let junction = format!("j{ad}_{as_}_{pd}_{ps}");
         match self.stress {
-            Some([near, far]) => format!("{}_w{}_lod{near}_{far}", self.model, self.w),
-            None => format!("{}_w{}", self.model, self.w),
+            Some([near, far]) => format!("{}_w{}_lod{near}_{far}_{junction}", self.model, self.w),
+            None => format!("{}_w{}_{junction}", self.model, self.w),
         }
     }
 }
@@ -89,9 +107,11 @@ impl fmt::Display for Geometry {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         write!(formatter, "{} W {} um L {} um", self.model, self.w, self.drawn_l)?;
         match self.stress {
-            Some([near, far]) => write!(formatter, ", sa and sb {near} and {far} um"),
-            None => write!(formatter, " without sa and sb"),
+            Some([near, far]) => write!(formatter, ", sa and sb {near} and {far} um")?,
+            None => write!(formatter, " without sa and sb")?,
         }
+        let Junction { ad, as_, pd, ps } = self.junction;
+        write!(formatter, ", ad and as {ad} and {as_} um^2, pd and ps {pd} and {ps} um")
     }
 }
 
@@ -145,8 +165,8 @@ pub struct GeometryTables {
     pub cj: f64,
     pub ioff: Vec<OffCurrent>,
     pub fits: Fits,
-    /// the extracted finger, as drawn, whose diffusion and stress every copy takes: the first finger of
-    /// the first holder
+    /// the finger every copy takes: the first finger of the first holder, with the key's sa and sb (the
+    /// smaller as sa) and no sd
     pub finger: Device,
     /// every configured cell with fingers of this geometry, in order of configuration
     pub holders: Vec<Holder<String>>,
@@ -423,9 +443,10 @@ impl Devices {
                 let currents = tables.ioff.iter().flat_map(|off| [off.drain, off.gate, off.source, off.body]);
                 let mut values = tables.r.iter().chain(&tables.ivt).chain(&tables.ion).chain(&tables.cg).cloned();
                 let sides = geometry.stress.unwrap_or([1.0, 1.0]);
+                let Junction { ad, as_, pd, ps } = geometry.junction;
                 if !(values.all(f64::is_finite)
                     && currents.clone().all(f64::is_finite)
-                    && sides.iter().all(|side| side.is_finite() && positive(*side))
+                    && sides.iter().chain(&[ad, as_, pd, ps]).all(|side| side.is_finite() && positive(*side))
                     && geometry.w.is_finite()
                     && positive(geometry.w)
                     && tables.cj.is_finite())
@@ -530,11 +551,22 @@ impl GeometryTables {
 
 // geometries and stacked pairs of the configured cells
 
-/// a geometry's representative: the first extracted finger that holds it, as drawn
+/// a geometry's representative in the decks
 #[derive(Clone, Debug)]
 struct Finger {
     geometry: Geometry,
     device: Device,
+}
+
+impl Finger {
+    /// A finger with the key's sa and sb, the smaller as sa, and without sd. A mirror image or another sd
+    /// leaks the same, and the decks then follow from the key whichever cell holds the finger first.
+    fn of(device: &Device) -> Finger {
+        let geometry = Geometry::of(device);
+        let mut device = device.clone();
+        device.stress = geometry.stress.map(|[sa, sb]| Stress { sa, sb, sd: None });
+        Finger { geometry, device }
+    }
 }
 
 struct GeometryPlan {
@@ -547,12 +579,6 @@ struct TypePlan {
     model: String,
     polarity: Polarity,
     geometries: Vec<GeometryPlan>,
-}
-
-impl TypePlan {
-    fn fingers(&self) -> Vec<&Finger> {
-        self.geometries.iter().map(|geometry| &geometry.finger).collect()
-    }
 }
 
 struct StackPlan {
@@ -577,7 +603,8 @@ impl Plan {
 
 /// The geometries of every finger of `cells` whose type is among `models`, each with its legal lengths,
 /// and every pair of geometries that a channel leak path of the cells stacks. A geometry's decks take its
-/// first finger in order of cells and devices.
+/// first finger in order of cells and devices, which differs from the others in name, nodes, sd and the
+/// order of sa and sb only.
 fn plan(kit: &Kit, settings: &DevicesConfig, models: &[String], cells: &[(Logic, Netlist)]) -> Result<Plan> {
     for model in models {
         if !kit.bins.iter().any(|bin| bin.device == *model) {
@@ -595,11 +622,19 @@ fn plan(kit: &Kit, settings: &DevicesConfig, models: &[String], cells: &[(Logic,
             if !models.contains(&geometry.model) {
                 continue;
             }
+            if device.multiplier != 1 {
+                bail!(
+                    "{} of {} has m = {}, and the device tables are of single fingers",
+                    device.name,
+                    logic.cell,
+                    device.multiplier
+                );
+            }
             match found.iter_mut().find(|(finger, _)| finger.geometry == geometry) {
                 Some((_, holders)) => hold(holders, &logic.cell, device.name.clone()),
                 None => {
                     let holders = vec![Holder { cell: logic.cell.clone(), fingers: vec![device.name.clone()] }];
-                    found.push((Finger { geometry, device: device.clone() }, holders));
+                    found.push((Finger::of(device), holders));
                 }
             }
         }
@@ -975,36 +1010,28 @@ impl<'a> Bench<'a> {
         Bench::capacitances(deck, count, measures, levels.on - levels.off)
     }
 
-    /// every geometry of one type at its drawn length: the drain swings from the body's rail to the other
-    /// with the gate off
-    fn cj_job(&self, fingers: &[&Finger]) -> Result<Job> {
-        let first = fingers.first().context("no geometry to take a drain capacitance of")?;
-        let levels = self.levels(first.device.polarity);
+    /// the drain swings from the body's rail to the other at the drawn length with the gate off
+    fn cj_job(&self, finger: &Finger) -> Result<Job> {
+        let levels = self.levels(finger.device.polarity);
         let mut copies = Copies::default();
-        for (copy, finger) in fingers.iter().enumerate() {
-            let [drain, gate, source, body] = ["d", "g", "s", "b"].map(|node| format!("{node}{copy}"));
-            let nodes = [drain.as_str(), &gate, &source, &body];
-            copies.lines.push(self.instance(&format!("j{copy}"), finger, nodes, finger.geometry.drawn_l)?);
-            copies.source(&drain, Bench::ramp(levels.rail, levels.far));
-            copies.source(&gate, levels.off);
-            copies.source(&source, levels.rail);
-            copies.source(&body, levels.rail);
-            Bench::charge(&mut copies, copy, &drain);
-        }
-        let geometries: Vec<String> = fingers.iter().map(|finger| finger.geometry.to_string()).collect();
-        let tags: Vec<String> = fingers.iter().map(|finger| finger.geometry.tag()).collect();
+        let [drain, gate, source, body] = ["d", "g", "s", "b"];
+        copies.lines.push(self.instance("j", finger, [drain, gate, source, body], finger.geometry.drawn_l)?);
+        copies.source(drain, Bench::ramp(levels.rail, levels.far));
+        copies.source(gate, levels.off);
+        copies.source(source, levels.rail);
+        copies.source(body, levels.rail);
+        Bench::charge(&mut copies, 0, drain);
         let fields = vec![
             ("quantity", "drain junction capacitance".to_string()),
-            ("device", format!("{}, at the drawn length", geometries.join("; "))),
+            ("device", format!("{}, at the drawn length", finger.geometry)),
         ];
-        let name = format!("devices_cj_{}", tags.join("_"));
-        self.transient(deck::DEVICE_C, name, fields, copies, fingers.len(), (CHARGE_STEP, CHARGE_STOP))
+        let name = format!("devices_cj_{}", finger.geometry.tag());
+        self.transient(deck::DEVICE_C, name, fields, copies, 1, (CHARGE_STEP, CHARGE_STOP))
     }
 
-    fn cj_read(&self, deck: &str, fingers: &[&Finger], measures: &Measures) -> Result<Vec<f64>> {
-        let first = fingers.first().context("no geometry to read a drain capacitance of")?;
-        let levels = self.levels(first.device.polarity);
-        Bench::capacitances(deck, fingers.len(), measures, levels.far - levels.rail)
+    fn cj_read(&self, finger: &Finger, deck: &str, measures: &Measures) -> Result<f64> {
+        let levels = self.levels(finger.device.polarity);
+        Ok(Bench::capacitances(deck, 1, measures, levels.far - levels.rail)?[0])
     }
 
     /// Vgs = 0 and |Vds| = VDD, each terminal on its own source
@@ -1143,18 +1170,16 @@ impl<'a> Bench<'a> {
             .collect()
     }
 
-    /// a junction deck a type, then four decks a geometry, then a stack deck a pair
+    /// five decks a geometry, then a stack deck a pair
     fn jobs(&self, plan: &Plan) -> Result<Vec<Job>> {
         let mut jobs = Vec::new();
-        for device in &plan.types {
-            jobs.push(self.cj_job(&device.fingers())?);
-            for geometry in &device.geometries {
-                let (finger, lengths) = (&geometry.finger, geometry.lengths.as_slice());
-                jobs.push(self.r_job(finger, lengths, self.r_step())?);
-                jobs.push(self.vt_job(finger, lengths)?);
-                jobs.push(self.cg_job(finger, lengths)?);
-                jobs.push(self.ioff_job(finger, lengths)?);
-            }
+        for geometry in plan.types.iter().flat_map(|device| &device.geometries) {
+            let (finger, lengths) = (&geometry.finger, geometry.lengths.as_slice());
+            jobs.push(self.r_job(finger, lengths, self.r_step())?);
+            jobs.push(self.vt_job(finger, lengths)?);
+            jobs.push(self.cg_job(finger, lengths)?);
+            jobs.push(self.cj_job(finger)?);
+            jobs.push(self.ioff_job(finger, lengths)?);
         }
         for stack in &plan.stacks {
             jobs.push(self.stack_job((&stack.upper, &stack.upper_lengths), (&stack.lower, &stack.lower_lengths))?);
@@ -1169,10 +1194,8 @@ impl<'a> Bench<'a> {
         let limit = self.settings.fit_residual_pct;
         let mut types = Vec::new();
         for device in plan.types {
-            let (deck, measures) = next()?;
-            let junctions = self.cj_read(deck, &device.fingers(), measures)?;
             let mut geometries = Vec::new();
-            for (geometry, cj) in device.geometries.into_iter().zip(junctions) {
+            for geometry in device.geometries {
                 let (finger, count) = (&geometry.finger, geometry.lengths.len());
                 let (deck, measures) = next()?;
                 let r = self.r_read(finger, deck, count, measures)?;
@@ -1180,6 +1203,8 @@ impl<'a> Bench<'a> {
                 let vt = self.vt_read(finger, deck, count, measures)?;
                 let (deck, measures) = next()?;
                 let cg = self.cg_read(finger, deck, count, measures)?;
+                let (deck, measures) = next()?;
+                let cj = self.cj_read(finger, deck, measures)?;
                 let (deck, measures) = next()?;
                 let ioff = self.ioff_read(finger, deck, count, measures)?;
                 geometries.push(GeometryTables::new(geometry, r, vt, cg, cj, ioff, limit)?);
@@ -1206,7 +1231,6 @@ impl<'a> Bench<'a> {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::spice::netlist::Stress;
 
     const LENGTHS_MADE: [f64; 3] = [0.15, 0.152, 0.154];
     const STACK_MADE: [[f64; 3]; 3] = [[0.08, 0.07, 0.065], [0.09, 0.078, 0.071], [0.1, 0.083, 0.074]];
@@ -1385,7 +1409,8 @@ pub(crate) mod tests {
         let message = devices.off_current(&made_finger(0.7, None), 0.15).unwrap_err().to_string();
         assert_eq!(
             message,
-            "the device tables hold no nfet_01v8 W 0.7 um L 0.15 um without sa and sb, the geometry of X0"
+            "the device tables hold no nfet_01v8 W 0.7 um L 0.15 um without sa and sb, ad and as 0.1 and 0.1 um^2, \
+             pd and ps 1 and 1 um, the geometry of X0"
         );
         let stressed = made_finger(0.52, Some(Stress { sa: 0.5, sb: 0.3, sd: None }));
         let message = devices.off_current(&stressed, 0.15).unwrap_err().to_string();
@@ -1400,7 +1425,8 @@ pub(crate) mod tests {
         let message = devices.off_current(&wide, 0.1541).unwrap_err().to_string();
         assert_eq!(
             message,
-            "L 0.1541 um is outside the measured lengths 0.15 to 0.154 um of nfet_01v8 W 0.52 um L 0.15 um without sa and sb"
+            "L 0.1541 um is outside the measured lengths 0.15 to 0.154 um of nfet_01v8 W 0.52 um L 0.15 um without sa \
+             and sb, ad and as 0.1 and 0.1 um^2, pd and ps 1 and 1 um"
         );
         assert!(devices.off_current(&wide, 0.1499).is_err());
         let narrow = made_finger(0.42, None);
@@ -1414,15 +1440,17 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn a_mirrored_finger_finds_the_same_table() {
+    fn a_mirrored_finger_finds_the_same_table_and_one_of_another_junction_fails() {
         let mut devices = made_devices();
-        let drawn = made_finger(0.52, Some(Stress { sa: 0.71, sb: 0.265, sd: Some(0.28) }));
+        let stress = Some(Stress { sa: 0.71, sb: 0.265, sd: Some(0.28) });
+        let drawn = Device { ad: 0.12, pd: 1.1, ..made_finger(0.52, stress) };
         let tables = &mut devices.types[0].geometries;
         tables.push(made(drawn.clone(), "made", 2.0));
         tables.sort_by(|one, other| one.geometry.rank().partial_cmp(&other.geometry.rank()).unwrap());
         devices.stacks.push(made_stack(&drawn, &drawn, "made", 2.0));
         devices.check().unwrap();
 
+        // sa and sb exchanged, the junction as drawn
         let mirrored =
             Device { name: "X1".into(), stress: Some(Stress { sa: 0.265, sb: 0.71, sd: None }), ..drawn.clone() };
         assert_eq!(Geometry::of(&mirrored), Geometry::of(&drawn));
@@ -1438,9 +1466,30 @@ pub(crate) mod tests {
 
         // without sa and sb, or with another sb, it is another geometry
         let plain = made_finger(0.52, None);
-        assert_eq!(devices.off_current(&plain, l).unwrap().drain, own.drain / 2.0 * 1.3);
-        let other = Device { stress: Some(Stress { sa: 0.265, sb: 0.72, sd: Some(0.28) }), ..drawn };
+        assert_eq!(devices.off_current(&plain, l).unwrap().drain, 1.3 * along([1.2e-13, 1.1e-13, 0.95e-13], l));
+        let other = Device { stress: Some(Stress { sa: 0.265, sb: 0.72, sd: Some(0.28) }), ..drawn.clone() };
         assert!(devices.off_current(&other, l).is_err());
+
+        // drain and source exchanged, or one area or perimeter moved, is another key and is not measured
+        let exchanged = Device { ad: drawn.as_, as_: drawn.ad, pd: drawn.ps, ps: drawn.pd, ..mirrored.clone() };
+        let message = devices.off_current(&exchanged, l).unwrap_err().to_string();
+        assert_eq!(
+            message,
+            "the device tables hold no nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um, ad and as 0.1 and \
+             0.12 um^2, pd and ps 1 and 1.1 um, the geometry of X1"
+        );
+        let moved = [
+            Device { ad: 0.1201, ..drawn.clone() },
+            Device { as_: 0.0999, ..drawn.clone() },
+            Device { pd: 1.1001, ..drawn.clone() },
+            Device { ps: 0.9999, ..drawn.clone() },
+        ];
+        for finger in &moved {
+            assert!(devices.off_current(finger, l).is_err(), "{finger:?}");
+        }
+        let message = devices.stack(&drawn, &exchanged, l, l).unwrap_err().to_string();
+        assert!(message.contains("over nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um, ad and as 0.1"));
+        assert!(message.ends_with("the geometries of X0 over X1"), "{message}");
     }
 
     #[test]
@@ -1480,7 +1529,11 @@ pub(crate) mod tests {
         let mut short = made_devices();
         short.types[0].geometries[1].ivt.pop();
         let message = short.check().unwrap_err().to_string();
-        assert_eq!(message, "nfet_01v8 W 0.52 um L 0.15 um without sa and sb holds 2 Ivt entries for 3 lengths");
+        assert_eq!(
+            message,
+            "nfet_01v8 W 0.52 um L 0.15 um without sa and sb, ad and as 0.1 and 0.1 um^2, pd and ps 1 and 1 um holds 2 \
+             Ivt entries for 3 lengths"
+        );
         let mut unordered = made_devices();
         unordered.types[0].geometries.swap(0, 1);
         assert!(unordered.check().is_err());
@@ -1491,6 +1544,19 @@ pub(crate) mod tests {
         let mut infinite = made_devices();
         infinite.types[0].geometries[0].ioff[1].body = f64::INFINITY;
         assert!(infinite.check().is_err());
+        let mut bare = made_devices();
+        bare.types[0].geometries[0].geometry.junction.pd = 0.0;
+        assert!(bare.check().is_err());
+
+        // geometries that differ in the junction only are in order of it
+        let mut junctions = made_devices();
+        let mut smaller = junctions.types[0].geometries[0].clone();
+        smaller.geometry.junction.as_ = 0.09;
+        junctions.types[0].geometries.insert(1, smaller);
+        assert!(junctions.check().unwrap_err().to_string().contains("not in order"));
+        junctions.types[0].geometries.swap(0, 1);
+        junctions.check().unwrap();
+
         let mut unheld = made_devices();
         unheld.types[0].geometries[0].holders.clear();
         assert!(unheld.check().unwrap_err().to_string().contains("held by no finger"));
@@ -1552,6 +1618,14 @@ pub(crate) mod tests {
             let missing = if key == "types" { "`geometries`".to_string() } else { format!("`{key}`") };
             assert!(message.contains("build/devices.json cannot be read") && message.contains(&missing), "{message}");
         }
+
+        // geometries keyed before the junction was part of the key
+        let mut result = serde_json::to_value(made_devices()).unwrap();
+        result["types"][0]["geometries"][0]["geometry"].as_object_mut().unwrap().remove("junction");
+        let stamped = serde_json::json!({ "inputs": {}, "result": result });
+        std::fs::write(project.devices_path(), stamped.to_string()).unwrap();
+        let message = format!("{:#}", load(&project).unwrap_err());
+        assert!(message.contains("build/devices.json cannot be read") && message.contains("`junction`"), "{message}");
     }
 
     #[test]
@@ -1622,7 +1696,7 @@ pub(crate) mod tests {
         }
 
         #[test]
-        fn every_finger_is_held_by_its_own_geometry_and_the_first_stands_for_it() {
+        fn every_finger_is_held_by_its_own_geometry_and_measured_with_its_own_junction() {
             let fixture = fixture();
             let plan = fixture.plan();
             let netlist = &fixture.cells[0].1;
@@ -1637,6 +1711,17 @@ pub(crate) mod tests {
                     .collect();
                 assert_eq!(holding.len(), 1, "{}", device.name);
                 assert_eq!(holding[0].finger.geometry, Geometry::of(device));
+
+                // the deck finger differs from the drawn one in sd and the order of sa and sb at most
+                let finger = &holding[0].finger.device;
+                assert_eq!(
+                    (finger.ad, finger.as_, finger.pd, finger.ps),
+                    (device.ad, device.as_, device.pd, device.ps)
+                );
+                assert_eq!((finger.w, finger.l, finger.multiplier), (device.w, device.l, 1));
+                let sides = finger.stress.map(|stress| (stress.sa, stress.sb, stress.sd));
+                let drawn = device.stress.map(|stress| (stress.sa.min(stress.sb), stress.sa.max(stress.sb), None));
+                assert_eq!(sides, drawn, "{}", device.name);
             }
             for (index, geometry) in geometries.iter().enumerate() {
                 assert!(geometries[..index].iter().all(|other| other.finger.geometry != geometry.finger.geometry));
@@ -1645,10 +1730,9 @@ pub(crate) mod tests {
                 assert_eq!(geometry.lengths.len(), 15);
             }
 
-            // the nfets come first, and X0 is the first nfet of the netlist
-            let finger = &geometries[0].finger.device;
-            assert_eq!((finger.name.as_str(), finger.ad, finger.as_), ("X0", 0.09588, 0.091));
-            assert_eq!((finger.pd, finger.ps), (0.945, 0.93));
+            // every finger of a21oi_1 has a junction of its own
+            assert_eq!(geometries.len(), netlist.devices.len());
+            assert!(geometries.iter().take(3).all(|geometry| geometry.finger.device.polarity == Polarity::N));
         }
 
         // the leak paths of a21oi_1 stack the A1 nfet over the A2 nfet, and the parallel A pfets over the
@@ -1716,28 +1800,126 @@ pub(crate) mod tests {
             assert_eq!(message, format!("a leak path of {CELL} holds an empty bundle"));
         }
 
-        #[test]
-        fn the_decks_of_a_cell_do_not_depend_on_the_other_configured_cells() {
-            let alone = fixture();
-            let together =
-                fixture_of(&[CELL, "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"]);
+        /// every deck of `alone` is among those of `together`, under its own name and with the same text
+        fn same_decks(alone: &Fixture, together: &Fixture) {
             let own = alone.bench().jobs(&alone.plan()).unwrap();
             let all = together.bench().jobs(&together.plan()).unwrap();
             assert!(all.len() > own.len(), "{} decks alone, {} with the other cells", own.len(), all.len());
-
-            // the junction deck holds every geometry of its type, and no estimate reads it; a21oi_1 is the first
-            // cell, as in the CI configuration, so its own fingers stand for the geometries it shares
-            let mut compared = 0;
-            for job in own.iter().filter(|job| !job.name.starts_with("devices_cj_")) {
+            for job in &own {
                 let Some(same) = all.iter().find(|other| other.name == job.name) else {
-                    panic!("{} is not among the decks of the four cells", job.name);
+                    panic!("{} is not among the decks of the configured cells", job.name);
                 };
                 assert_eq!((&same.deck, &same.retry, &same.measures), (&job.deck, &job.retry, &job.measures));
-                compared += 1;
             }
             let plan = alone.plan();
             let geometries: usize = plan.types.iter().map(|device| device.geometries.len()).sum();
-            assert_eq!(compared, 4 * geometries + plan.stacks.len());
+            assert_eq!(own.len(), 5 * geometries + plan.stacks.len());
+        }
+
+        #[test]
+        fn a_finger_of_more_than_one_copy_fails_naming_it() {
+            let fixture = fixture();
+            let settings = &fixture.project.config.devices;
+            let models = &fixture.project.config.kit.devices;
+            let (logic, mut netlist) = fixture.cells[0].clone();
+            netlist.devices[4].multiplier = 2;
+            let message = plan(&fixture.kit, settings, models, &[(logic, netlist)]).err().unwrap().to_string();
+            assert_eq!(message, format!("X4 of {CELL} has m = 2, and the device tables are of single fingers"));
+        }
+
+        #[test]
+        fn the_decks_of_a_cell_do_not_depend_on_the_other_configured_cells() {
+            let alone = fixture();
+            let nand2 = "sky130_fd_sc_hd__nand2_1";
+
+            // a21oi_1 last, after the other cells of the CI sample
+            let together = fixture_of(&[nand2, "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__buf_1", CELL]);
+            same_decks(&alone, &together);
+
+            // nand2_1 first with fingers that share all but the junction with a21oi_1's A1 fingers, and one
+            // that is a21oi_1's A1 nfet mirrored with another sd
+            let mut shared = fixture_of(&[nand2, CELL]);
+            let own = shared.cells[1].1.devices.clone();
+            let (a1_nfet, a1_pfet) = (&own[0], &own[3]);
+            assert_eq!((a1_nfet.gate.as_str(), a1_pfet.gate.as_str()), ("A1", "A1"));
+            let stress = Some(a1_nfet.stress.unwrap_or(Stress { sa: 0.71, sb: 0.265, sd: Some(0.28) }));
+            let mirror = stress.map(|stress| Stress { sa: stress.sb, sb: stress.sa, sd: Some(0.5) });
+            let nand2_fingers = &mut shared.cells[0].1.devices;
+            nand2_fingers[1] = Device { name: "X1".into(), stress: mirror, ..a1_nfet.clone() };
+            nand2_fingers[2].stress = stress;
+            nand2_fingers[0].stress = a1_pfet.stress.or(stress);
+            let mut alone = fixture();
+            alone.cells[0].1.devices[0].stress = stress;
+            alone.cells[0].1.devices[3].stress = nand2_fingers[0].stress;
+            shared.cells[1].1.devices = alone.cells[0].1.devices.clone();
+
+            let plan = shared.plan();
+            let held = |finger: &Device| plan.geometry(&Geometry::of(finger)).unwrap().holders.clone();
+            let a21oi = alone.cells[0].1.devices.clone();
+            let holders = held(&a21oi[0]);
+            assert_eq!(
+                (holders[0].cell.as_str(), holders[0].fingers.as_slice()),
+                (nand2, ["X1".to_string()].as_slice())
+            );
+            for (nand2_finger, a21oi_finger) in
+                [(&shared.cells[0].1.devices[2], &a21oi[0]), (&shared.cells[0].1.devices[0], &a21oi[3])]
+            {
+                let (one, other) = (Geometry::of(nand2_finger), Geometry::of(a21oi_finger));
+                assert_ne!(one, other);
+                assert_eq!(Geometry { junction: other.junction, ..one }, other);
+                let holders = held(a21oi_finger);
+                let listed =
+                    |holder: &Holder<String>| holder.cell == nand2 && holder.fingers.contains(&nand2_finger.name);
+                assert!(!holders.iter().any(listed), "{holders:?}");
+            }
+            same_decks(&alone, &shared);
+        }
+
+        // the models take sa and sb through 1 / (sa + L/2) + 1 / (sb + L/2), and sd only for nf above 1
+        #[test]
+        fn a_finger_leaks_alike_mirrored_or_with_sd_and_not_with_another_junction() {
+            let fixture = fixture();
+            let bench = fixture.bench();
+            let (finger, lengths) = fixture.finger("nfet_01v8", 0.65);
+            let ends = [lengths[0], lengths[lengths.len() - 1]];
+            let drawn = Stress { sa: 0.265, sb: 0.71, sd: None };
+            let variants = [drawn, Stress { sa: 0.71, sb: 0.265, sd: None }, Stress { sd: Some(0.28), ..drawn }];
+            let mut measured = Vec::new();
+            for stress in variants {
+                let device = Device { stress: Some(stress), ..finger.device.clone() };
+                let job = bench.ioff_job(&Finger { geometry: finger.geometry.clone(), device }, &ends).unwrap();
+                measured.push((stress, fixture.run(&job), job.measures));
+            }
+            let (_, first, names) = &measured[0];
+            for (stress, measures, _) in &measured[1..] {
+                for name in names {
+                    let (one, other) = (first[name], measures[name]);
+                    assert!(
+                        (one - other).abs() <= 1e-9 * one.abs().max(1e-18),
+                        "{stress:?} {name}: {other} A against {one} A"
+                    );
+                }
+            }
+
+            // the A1 pfet of a21oi_1 over its B1 pfet, and the same with nand2_1's A pfet junction
+            let plan = fixture.plan();
+            let stack = plan.stacks.iter().find(|stack| stack.upper.device.polarity == Polarity::P).unwrap();
+            let text = std::fs::read_to_string("tests/cases/sky130_fd_sc_hd__nand2_1.spice").unwrap();
+            let nand2 = Netlist::parse(&text).unwrap();
+            let other = nand2.devices.iter().find(|device| device.name == "X0").unwrap();
+            assert_eq!((other.gate.as_str(), other.polarity, other.w), ("A", Polarity::P, stack.upper.device.w));
+            let device =
+                Device { ad: other.ad, as_: other.as_, pd: other.pd, ps: other.ps, ..stack.upper.device.clone() };
+            let moved = Finger { geometry: Geometry::of(&device), device };
+            let drawn_l = [stack.upper_lengths[0]];
+            let lower = (&stack.lower, &stack.lower_lengths[..1]);
+            let factor = |upper: &Finger| {
+                let job = bench.stack_job((upper, &drawn_l), lower).unwrap();
+                bench.stack_read(upper, &job.name, (1, 1), &fixture.run(&job)).unwrap()[0][0]
+            };
+            let (own, theirs) = (factor(&stack.upper), factor(&moved));
+            eprintln!("S {own} with {}, {theirs} with {}", stack.upper.geometry, moved.geometry);
+            assert!((own - theirs).abs() > 0.02 * own, "{own} against {theirs}");
         }
 
         #[test]
@@ -1794,11 +1976,11 @@ pub(crate) mod tests {
             assert_eq!(measured.len(), keys.len());
             assert!(keys.iter().all(|key| measured.contains(&key)));
 
-            // a junction deck a type, four decks a geometry and a stack deck a pair
+            // five decks a geometry and a stack deck a pair
             let record = crate::cost::read_all(&fixture.project).unwrap();
             let record = record.iter().find(|record| record.stage == "devices").unwrap();
             let (geometries, pairs) = (keys.len(), devices.stacks.len());
-            let decks = 2 + 4 * geometries + pairs;
+            let decks = 5 * geometries + pairs;
             let copies = geometries * (4 * 15 + 1) + pairs * (15 * 15);
             assert_eq!((record.ngspice.decks, record.ngspice.copies), (decks as u64, copies as u64));
 
@@ -1989,10 +2171,11 @@ pub(crate) mod tests {
         fn every_device_deck_is_converged_in_gmin() {
             let fixture = fixture();
             let step = fixture.bench().r_step();
-            let cases: [(&str, Box<dyn Fn(&Bench, &Finger, &[f64]) -> Job>, Scale); 5] = [
+            let cases: [(&str, Box<dyn Fn(&Bench, &Finger, &[f64]) -> Job>, Scale); 6] = [
                 ("r", Box::new(move |bench, finger, lengths| bench.r_job(finger, lengths, step).unwrap()), Scale::Own),
                 ("vt", Box::new(|bench, finger, lengths| bench.vt_job(finger, lengths).unwrap()), Scale::Own),
                 ("cg", Box::new(|bench, finger, lengths| bench.cg_job(finger, lengths).unwrap()), Scale::Own),
+                ("cj", Box::new(|bench, finger, _| bench.cj_job(finger).unwrap()), Scale::Own),
                 ("ioff", Box::new(|bench, finger, lengths| bench.ioff_job(finger, lengths).unwrap()), Scale::Terminals),
                 (
                     "stack",
@@ -2003,19 +2186,6 @@ pub(crate) mod tests {
             for (deck, job, scale) in cases {
                 let (share, at) = gmin_moves(&fixture, job, scale);
                 assert!(share <= GMIN_MOVE, "{deck} deck: {at}");
-            }
-
-            // the junction deck holds every geometry of a type at once
-            let runner = fixture.runner();
-            let settings = &fixture.project.config.devices;
-            for device in fixture.plan().types {
-                let (share, at) = gmin_move(
-                    &runner,
-                    fixture.project.config.spice.gmin,
-                    |gmin| Bench::new(&fixture.kit, settings, gmin).cj_job(&device.fingers()).unwrap(),
-                    |name, measures| measures[name].abs(),
-                );
-                assert!(share <= GMIN_MOVE, "cj deck: {at}");
             }
         }
 

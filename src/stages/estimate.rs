@@ -166,7 +166,7 @@ mod tests {
 
         let state = state_of(&logic, "!A1&!A2&!B1");
 
-        // the A1 nfet over the A2 nfet, without its stack table or without the A2 nfet's geometry
+        // the A1 nfet over the A2 nfet, without its stack table or without the A1 nfet's geometry
         let (a1, a2) = (&netlist.devices[0], &netlist.devices[5]);
         assert_eq!((a1.gate.as_str(), a2.gate.as_str()), ("A1", "A2"));
         let mut unstacked = devices.clone();
@@ -174,9 +174,16 @@ mod tests {
         let error = super::state(&logic, &netlist, &unstacked, VDD, state, 1e-3).unwrap_err();
         assert!(format!("{error:#}").contains("the stack tables hold no nfet_01v8 W 0.65 um"), "{error:#}");
         let mut unmeasured = devices.clone();
-        unmeasured.types[0].geometries.retain(|tables| tables.geometry != Geometry::of(a2));
+        unmeasured.types[0].geometries.retain(|tables| tables.geometry != Geometry::of(a1));
         let error = super::state(&logic, &netlist, &unmeasured, VDD, state, 1e-3).unwrap_err();
         assert!(format!("{error:#}").contains("the device tables hold no nfet_01v8 W 0.65 um"), "{error:#}");
+        assert!(format!("{error:#}").contains("the geometry of X0"), "{error:#}");
+
+        // the stack reads the upper finger's table and the pair's S, not the lower finger's table
+        let mut lower = devices.clone();
+        lower.types[0].geometries.retain(|tables| tables.geometry != Geometry::of(a2));
+        let whole = super::state(&logic, &netlist, &devices, VDD, state, 1e-3).unwrap();
+        assert_eq!(super::state(&logic, &netlist, &lower, VDD, state, 1e-3).unwrap(), whole);
 
         for reference in [0.0, -1.0, f64::NAN] {
             assert!(super::state(&logic, &netlist, &devices, VDD, state, reference).is_err(), "{reference}");

@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::config::show;
 use crate::stages::calibrate::Surrogate;
-use crate::stages::devices::{non_monotonic, Devices, Fit, Geometry, GeometryTables, Holder};
+use crate::stages::devices::{non_monotonic, Devices, Fit, Geometry, GeometryTables, Holder, Junction};
 use crate::stages::liberty::median;
 use crate::stages::logic::Logic;
 
@@ -45,7 +45,7 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
     let settings = &devices.settings;
     writeln!(
         text,
-        "Run {run}: build/devices.json of configuration {configuration}. A geometry is a device type, width, drawn length and the pair sa and sb of a finger, where a finger and its mirror image are one geometry. Each geometry of the configured netlists is measured on one extracted finger at every legal length ({} nm grid), with VDD = {} V, its sa, sb, junction areas and perimeters moved with the length as a bias moves them. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. S is the channel current of two off fingers in series over that of the upper one alone, for every pair of geometries next to each other in a channel leak path of a configured cell. Every deck runs at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
+        "Run {run}: build/devices.json of configuration {configuration}. A geometry is a device type, width, drawn length, the pair sa and sb, and the drain and source junction areas and perimeters of a finger, where a finger and its mirror image with the same junction are one geometry. Each geometry of the configured netlists is measured on its own diffusion at every legal length ({} nm grid), with VDD = {} V, its sa, sb, junction areas and perimeters moved with the length as a bias moves them. R is the time to pull a {} fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = {} V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. S is the channel current of two off fingers in series over that of the upper one alone, for every pair of geometries next to each other in a channel leak path of a configured cell. Every deck runs at gmin = {} S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under {}% gives way to the table.\n",
         show(settings.step_nm),
         show(devices.vdd),
         show(settings.r_load_ff),
@@ -55,13 +55,17 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
     )?;
 
     writeln!(text, "## Geometries\n")?;
-    writeln!(text, "| type | W (um) | drawn L (um) | sa and sb (um) | cells and fingers |\n|---|---|---|---|---|")?;
+    writeln!(
+        text,
+        "| type | W (um) | drawn L (um) | sa and sb (um) | ad and as (um^2) | pd and ps (um) | cells and fingers |\n|---|---|---|---|---|---|---|"
+    )?;
     let all: Vec<&GeometryTables> = devices.types.iter().flat_map(|device| &device.geometries).collect();
     for tables in &all {
         let geometry = &tables.geometry;
+        let Junction { ad, as_, pd, ps } = geometry.junction;
         writeln!(
             text,
-            "| {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {ad}, {as_} | {pd}, {ps} | {} |",
             geometry.model,
             geometry.w,
             geometry.drawn_l,
@@ -69,7 +73,7 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
             held(&tables.holders, String::clone)
         )?;
     }
-    writeln!(text, "\n{} geometries. Each is measured on the first finger listed.\n", all.len())?;
+    writeln!(text, "\n{} geometries.\n", all.len())?;
 
     writeln!(text, "## Stacked pairs\n")?;
     if devices.stacks.is_empty() {
@@ -536,14 +540,21 @@ mod tests {
         devices.stacks[0].lower.stress = Some([0.265, 0.71]);
         devices.stacks[1].holders[0].fingers.push(["X2".into(), "X0".into()]);
         let text = devices_text("run", "ci", &devices).unwrap();
-        assert!(text.contains("| nfet_01v8 | 0.42 | 0.15 | none | made X0 |"), "{text}");
-        assert!(text.contains("| nfet_01v8 | 0.52 | 0.15 | 0.265, 0.71 | made X0; nand2_1 X1, X2 |"), "{text}");
-        assert!(text.contains("| nfet_01v8 | 0.65 | 0.15 | none | a21oi_1 X0 |"), "{text}");
-        assert!(text.contains("\n3 geometries."), "{text}");
-        assert!(text.contains("## nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um\n"), "{text}");
+        assert!(text.contains("| nfet_01v8 | 0.42 | 0.15 | none | 0.1, 0.1 | 1, 1 | made X0 |"), "{text}");
+        let shared = "| nfet_01v8 | 0.52 | 0.15 | 0.265, 0.71 | 0.1, 0.1 | 1, 1 | made X0; nand2_1 X1, X2 |";
+        assert!(text.contains(shared), "{text}");
+
+        // the three nfets of a21oi_1 differ in their junction
+        assert!(text.contains(" | 0.65 | 0.15 | "), "{text}");
+        assert!(text.contains(" | 0.09588, 0.091 | 0.945, 0.93 | a21oi_1 X0 |"), "{text}");
+        assert!(text.contains(" | 0.091, 0.17225 | 0.93, 1.83 | a21oi_1 X2 |"), "{text}");
+        assert!(text.contains(" | 0.17225, 0.09588 | 1.83, 0.945 | a21oi_1 X5 |"), "{text}");
+        assert!(text.contains("\n5 geometries."), "{text}");
+        let heading = "## nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um, ad and as 0.1 and 0.1 um^2, pd and ps 1 and 1 um\n";
+        assert!(text.contains(heading), "{text}");
 
         // the made S at scale 1.2: 0.08, 0.065, 0.1 and 0.074 at the corners
-        let made = "| nfet_01v8 W 0.42 um L 0.15 um without sa and sb | nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um | made X0 over X0 | 0.0960 | 0.0780 | 0.1200 | 0.0888 |";
+        let made = "| nfet_01v8 W 0.42 um L 0.15 um without sa and sb, ad and as 0.1 and 0.1 um^2, pd and ps 1 and 1 um | nfet_01v8 W 0.52 um L 0.15 um, sa and sb 0.265 and 0.71 um, ad and as 0.1 and 0.1 um^2, pd and ps 1 and 1 um | made X0 over X0 | 0.0960 | 0.0780 | 0.1200 | 0.0888 |";
         assert!(text.contains(made), "{text}");
         assert!(text.contains("| a21oi_1 X0 over X0, X2 over X0 |"), "{text}");
         assert!(text.contains("\n2 pairs."), "{text}");
