@@ -468,23 +468,44 @@ The extracted netlist is then brought to the kit's form:
   by net pair and value and renumbered ``C0``, ``C1`` and on.
 
 An extracted transistor must carry ``ad``, ``as``, ``pd`` and ``ps`` and
-may carry no parameter beyond these, ``w``, ``l``, ``m`` and ``mult``,
-because any other parameter would be lost when the netlist is written into
-the decks. The written text must read back as the netlist it was written
-from. netgen then compares it with the CDL subcircuit, with the kit's
+may carry no parameter beyond these, ``w``, ``l``, ``sa``, ``sb``, ``sd``,
+``m`` and ``mult``, because any other parameter would be lost when the
+netlist is written into the decks. netgen then compares the netlist as Magic
+wrote it, before any geometry is added, with the CDL subcircuit, whose
+uniform ``sa``, ``sb`` and ``sd`` are taken out. It runs with the kit's
 ``sky130A_setup.tcl`` and ``ignore class c`` because the parasitic
 capacitors have no schematic counterpart. netgen exits with 0 whatever it
 finds, so the extraction passes only when the last ``Final result:`` line
 reads ``Circuits match uniquely.`` and no line reports a mismatch, a
-property error or a ``delta=``. When any step fails, the scratch folder with
-the tool logs is kept under the system temporary folder and named in the
-error.
+property error or a ``delta=``.
+
+Each finger then takes ``sa``, ``sb`` and ``sd`` of its own gate in the
+``.mag`` view. ext2spice writes its transistors without positions, so every
+finger is matched to a ``device`` record of the ``.ext`` file that Magic
+leaves beside the netlist. Only ``msubckt`` records of a transistor model
+with exactly two diffusion terminals are read. ext2spice writes the second
+terminal as drain and the first as source, and the ``parameters`` line of
+every model must map the first terminal's area and perimeter to ``as`` and
+``ps`` and the second's to ``ad`` and ``pd``. The port renames above are
+applied to the record's nets, and a finger and a record match when model,
+drain, gate, source and body nets, ``w``, ``l`` and both terminals' areas
+and perimeters agree on the layout grid. Fingers that agree in all of these
+are in parallel, and any matching among them gives the same circuit. The
+record's position box must lie in exactly one gate of the ``.mag`` view,
+and that gate's length and width must equal the record's ``l`` and ``w`` to
+half a layout unit. The extraction stops, naming the line or the finger,
+at a garbled or missing ``.ext`` file, an unknown device kind, a finger
+with no record, a record matched twice or to no finger, an ``.ext`` device
+at no gate, two records in one gate, or a gate of another size. The
+written text must read back as the netlist it was written from. When any
+step fails, the scratch folder with the tool logs is kept under the system
+temporary folder and named in the error.
 
 The netlists of the configured cells are committed in ``tests/cases/``. The
 first line of each is its title line, which names the generator and the
 Magic version::
 
-    * extracted by vubias extract from CELL.mag with Magic VERSION, capacitance only
+    * extracted by vubias extract from CELL.mag with Magic VERSION, capacitance only, sa, sb and sd from the layout
 
 The re-extraction check extracts the cell again, through netgen, and
 compares the result with the committed file. The title line is compared
