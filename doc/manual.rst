@@ -493,7 +493,9 @@ and perimeters agree on the layout grid. Fingers that agree in all of these
 are in parallel, and any matching among them gives the same circuit. The
 record's position box must lie in exactly one gate of the ``.mag`` view,
 and that gate's length and width must equal the record's ``l`` and ``w`` to
-half a layout unit. The extraction stops, naming the line or the finger,
+half a layout unit. The finger's ``sa``, ``sb`` and ``sd`` are rounded to
+0.01 nm, so that the width-weighted figures of an irregular active area
+read back as written. The extraction stops, naming the line or the finger,
 at a garbled or missing ``.ext`` file, an unknown device kind, a finger
 with no record, a record matched twice or to no finger, an ``.ext`` device
 at no gate, two records in one gate, or a gate of another size. The

@@ -8,7 +8,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::cost::{self, Clock};
 use crate::plumbing::Project;
-use crate::spice::netlist::{number, Device, Netlist, Polarity};
+use crate::spice::netlist::{number, Device, Netlist, Polarity, Stress};
 use crate::spice::runner::{locate, stopped_with_parent, Cost};
 use crate::stages::geometry::{self, Gate};
 
@@ -594,9 +594,16 @@ fn place(netlist: &mut Netlist, records: &[DeviceRecord], gates: &[Gate], unit: 
                 number(w)
             );
         }
-        device.stress = Some(gate.stress);
+        device.stress = Some(rounded(gate.stress));
     }
     Ok(())
+}
+
+/// sa, sb and sd to 0.01 nm, so that the width-weighted figures of an irregular active area are written
+/// and read back as the same numbers
+fn rounded(stress: Stress) -> Stress {
+    let round = |value: f64| (value * 1e5).round() / 1e5;
+    Stress { sa: round(stress.sa), sb: round(stress.sb), sd: stress.sd.map(round) }
 }
 
 /// netgen exits with 0 whatever it found, so its final result and property lines decide
@@ -649,7 +656,6 @@ fn compare(committed: &str, fresh: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::spice::netlist::Stress;
 
     const LAYOUT: &str = "* extracted by vubias extract from x.mag with Magic 8.3.629, capacitance only\n\n.subckt x A Y VPWR VGND VPB VNB\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15\nC0 Y A 0.01f\n.ends\n";
 
@@ -871,10 +877,15 @@ device msubckt sky130_fd_pr__pfet_01v8_hvt 83 297 84 298 l=30 w=200 \"VPB\" \"B1
             }
         }
 
-        // the A1 nfet in particular
+        // the A1 nfet in particular, and a width-weighted figure of the B1 nfet rounded to 0.01 nm
+        let mut gates = gates_only(&keyed);
+        gates[0].stress.sb = 0.2540804464078121;
         let mut cell = netlist(&A21OI_DEVICES);
-        place(&mut cell, &records, &gates_only(&keyed), UNIT).unwrap();
-        let line = cell.to_spice("cell").lines().nth(1).unwrap().to_string();
+        place(&mut cell, &records, &gates, UNIT).unwrap();
+        let text = cell.to_spice("cell");
+        assert_eq!(Netlist::parse(&text).unwrap(), cell);
+        assert!(text.contains("X2 Y B1 VGND VNB") && text.contains("sa=0.25 sb=0.25408 sd=0.34"), "{text}");
+        let line = text.lines().nth(1).unwrap().to_string();
         assert!(line.starts_with("X0 a_199_47# A1 Y VNB") && line.ends_with("sa=0.695 sb=0.71 sd=0.34"), "{line}");
     }
 
