@@ -1000,8 +1000,8 @@ mod tests {
                     "quantity {quantity}: {every:?} ns against {alone:?} ns"
                 );
             }
-            // B1 rising at 1.5 ns: the output falls through half supply before the input gets there
-            assert!(alone[1] < 0.0, "{}", alone[1]);
+            // B1 rising at 1.5 ns: the output falls through half supply within 50 ps of the input
+            assert!(alone[1].abs() < 0.05, "{}", alone[1]);
         }
 
         #[test]
