@@ -58,6 +58,11 @@ Stages and files
        ``tests/cases/CELL.spice``, ``signoff/vubias.limits.toml``
      - ``build/base/CELL.json``, decks and logs in ``build/runs/``,
        measures in ``build/cache/``
+   * - forms
+     - ``vubias forms CELL``
+     - ``build/kit.json``, ``build/logic/CELL.json``,
+       ``tests/cases/CELL.spice``, the kit CDL
+     - ``build/forms/CELL.json``
    * - calibrate
      - ``vubias calibrate CELL``
      - ``build/kit.json``, ``build/logic/CELL.json``,
@@ -74,7 +79,8 @@ Stages and files
      - ``vubias report [--signoff FILE]``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
        ``build/devices.json``, ``build/surrogate/*.json``,
-       ``tests/cases/*.spice``, ``build/cost/*.json``, and the sign-off
+       ``build/forms/*.json``, ``tests/cases/*.spice``,
+       ``build/cost/*.json``, and the sign-off
        report ``FILE`` when given
      - ``reference.md``, ``cost.md``, ``devices.md``, ``dominant.md`` and
        ``sensitivity.md`` in ``reports/RUN/``
@@ -255,6 +261,11 @@ tt).
        ``build/logic/CELL.json``, configuration sections ``spice`` and
        ``base``, limits ``arc_error_pct`` and ``arc_error_ps``, ngspice
      - ``vubias base CELL``
+   * - ``build/forms/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``,
+       ``build/logic/CELL.json``, the kit CDL, configuration sections
+       ``spice`` and ``base``, ngspice
+     - ``vubias forms CELL``
    * - ``build/devices.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice`` of every configured
        cell, configuration sections ``devices`` and ``spice``, ngspice
@@ -280,13 +291,15 @@ logic result, then the base result), so the message names the earliest
 stale stage. ``build/liberty.json`` records what the liberty stage wrote,
 and no stage reads it.
 
-The base and calibrate results are also checked against the logic of their
-cell, because a result with a damaged body still carries a good record. A
-base result must hold every state, arc, side state and input of the logic
-exactly once, every table on the result's own grid with finite values, and
-a positive leakage for every state. A calibrate result must hold a response
+The base, forms and calibrate results are also checked against the logic
+of their cell, because a result with a damaged body still carries a good
+record. A base result must hold every state, arc, side state and input of
+the logic exactly once, every table on the result's own grid with finite
+values, and a positive leakage for every state. A forms result must hold
+the none and cdl forms once each, and each of them every state, arc and
+side state as a base result does. A calibrate result must hold a response
 table for every logical device, and the moves and the device-level estimate
-of every state. Each of the two stages checks its own result before writing
+of every state. Each of these stages checks its own result before writing
 it, every stage that reads one from ``build/`` checks it again, and the
 liberty stage also checks the cells that ``vubias run`` hands it.
 
@@ -322,8 +335,8 @@ liberty stage also checks the cells that ``vubias run`` hands it.
        `COMMAND```
    * - Configured cell not in the kit reading
      - ``CELL is not in build/kit.json; run `vubias kit```
-   * - Base or calibrate result without an item of the logic, or with one
-       twice
+   * - Base, forms or calibrate result without an item of the logic, or
+       with one twice
      - ``RESULT does not match the logic of CELL; run `COMMAND```, with the
        item below it, for example ``the leakage of state A&B in the base
        result of CELL is missing``
@@ -623,7 +636,9 @@ Decks
 -----
 
 All decks are filled from the templates in ``templates/``. An unknown or
-unfilled field is an error. The arc deck and the pin capacitance deck share
+unfilled field is an error. The arc, pin capacitance and leakage decks are
+built and read in ``src/decks/``, which the base, forms and calibrate
+stages share. The arc deck and the pin capacitance deck share
 ``templates/arc.sp``, whose title line takes the deck kind (``arc deck`` or
 ``pin capacitance deck``), the cell and the input slew. The leakage deck has
 ``templates/leakage.sp``, whose title line names the deck kind and the cell.
@@ -1005,6 +1020,40 @@ compares every table of every side state with a single-copy deck at that
 point and at the middle of the last interval of both indices, within the
 specification's arc tolerance.
 
+Netlist forms
+-------------
+
+The forms stage simulates two further forms of each extracted netlist, so
+that the kit comparison can be given with and without stress geometry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Form
+     - Netlist
+   * - none
+     - every finger without ``sa``, ``sb`` and ``sd``
+   * - cdl
+     - every finger with the ``sa``, ``sb`` and ``sd`` of the kit CDL device
+       that its logical device is named after, read from the cell's CDL
+       subcircuit as the logic stage reads it
+   * - layout
+     - the committed netlist as extracted, which is the project's model;
+       its figures are the base result, so it is not simulated again
+
+A finger in no logical device, a logical device whose name is no device of
+the CDL subcircuit, and a CDL device without ``sa`` and ``sb`` each stop
+the stage with the finger or device named. Each of the none and cdl forms
+runs the arc decks of the kit's own grid, with the load bands and time step
+ceilings of the base stage and every side state, and the leakage deck of
+every state. Nothing is refined. A failed deck fails the stage, as in base.
+Where the committed netlist carries no ``sa`` and ``sb``, the none form
+equals it, and the cache serves its decks from the base stage's kit-grid
+decks. The stage runs after base in the cell's thread of
+``vubias run``, on the same ngspice workers, and records its cost as
+``forms``.
+
 Device tables
 -------------
 
@@ -1181,9 +1230,23 @@ prints NaN or infinity.
    * - Leakage per state
      - Cell, state, ngspice and kit leakage in nW, and their ratio, or "not
        in the kit"
+   * - Netlist forms
+     - The kit median of each cell in the none, cdl and layout forms, the
+       kit audit of each cell, and per cell every state's kit leakage and
+       each form's leakage with its ratio to the kit
 
 Leakage is compared and not gated. Kit states are matched whatever the order
-of their literals.
+of their literals. The kit median of a form is taken as a cell's median
+above, at the kit's grid points over the slowest side state.
+
+The kit audit looks for states whose kit values appear written under each
+other's ``when``. States i and j with kit leakage k and ours o (the layout
+form) are named as a pair when |ln(o_i/k_j)| < |ln(o_i/k_i)| - ln 3 and
+|ln(o_j/k_i)| < |ln(o_j/k_j)| - ln 3, that is when exchanging the kit values
+brings both ratios nearer 1 by more than a factor of 3. A cell without such
+a pair is listed with "no pair". A state that the kit does not give, or a
+value that is not a positive number, stops the report with the state
+named.
 
 Cost report
 -----------
@@ -1258,7 +1321,7 @@ the report with both cells named.
 Source layout
 -------------
 
-The stages come in the order kit, extract, logic, devices, base,
+The stages come in the order kit, extract, logic, devices, base, forms,
 calibrate, liberty, report. A
 stage module uses the result types of the stages above it and never calls a
 stage below it, and no module depends on itself through others.
@@ -1283,11 +1346,15 @@ stage below it, and no module depends on itself through others.
      - Cost records of the stages
    * - ``src/stages/``
      - One module per stage: ``kit``, ``extract``, ``logic``, ``devices``,
-       ``base``, ``calibrate``, ``liberty``, ``report`` (with
+       ``base``, ``forms``, ``calibrate``, ``liberty``, ``report`` (with
        ``report/devices`` for the device and dominance reports), and the
        modules they share: ``switch`` (switch-level types), ``dominant``
        (the dominant-device finder of logic) and ``estimate`` (the
        device-level estimate of calibrate)
+   * - ``src/decks/``
+     - The benches that more than one stage builds: the arc and pin
+       capacitance decks with their load bands and time steps (``arc``)
+       and the leakage deck (``leakage``)
    * - ``src/fit.rs``
      - Least-squares quadratics and the search of a place on a grid
    * - ``src/spice/``

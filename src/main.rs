@@ -14,7 +14,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use crate::plumbing::Project;
-use crate::stages::{base, calibrate, devices, extract, kit, liberty as library, logic, report};
+use crate::stages::{base, calibrate, devices, extract, forms, kit, liberty as library, logic, report};
 
 #[derive(Parser)]
 #[command(name = "vubias", about = "characterisation of gate-length-biased sky130_fd_sc_hd cells")]
@@ -44,6 +44,8 @@ enum Stage {
     Logic { cell: String },
     /// ngspice tables, leakage and pin capacitance of an unbiased cell
     Base { cell: String },
+    /// kit-grid tables and leakage of a cell's netlist without stress geometry and with the kit CDL's
+    Forms { cell: String },
     /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
     Calibrate { cell: String },
     /// ngspice tables of every finger width of the kit devices at its legal lengths
@@ -75,6 +77,7 @@ fn main() -> Result<()> {
             logic::run(&project, &kit, &cell).map(|_| ())
         }
         Stage::Base { cell } => base::command(&project, &cell, jobs),
+        Stage::Forms { cell } => forms::command(&project, &cell, jobs),
         Stage::Calibrate { cell } => calibrate::command(&project, &cell, jobs),
         Stage::Devices => devices::command(&project, jobs),
         Stage::Liberty => library::command(&project),

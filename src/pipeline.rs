@@ -3,7 +3,7 @@ use anyhow::{bail, Context, Result};
 use crate::cost::{self, Run};
 use crate::plumbing::Project;
 use crate::spice::runner::Runner;
-use crate::stages::{base, calibrate, devices, extract, kit, liberty, logic, report};
+use crate::stages::{base, calibrate, devices, extract, forms, kit, liberty, logic, report};
 
 /// every stage for every configured cell, each result handed to the next stage in memory
 pub fn run(project: &Project, jobs: usize) -> Result<()> {
@@ -23,8 +23,8 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let runner = Runner::new(&project.build(), jobs)?;
     let devices = devices::run(project, &kit, &runner)?;
 
-    // base tables and then response tables, every cell at once on one pool
-    let results: Vec<Result<(base::Base, calibrate::Surrogate)>> = std::thread::scope(|scope| {
+    // base tables, the netlist forms and then response tables, every cell at once on one pool
+    let results: Vec<Result<(base::Base, forms::Forms, calibrate::Surrogate)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
             .map(|(logic, netlist)| {
@@ -32,16 +32,18 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
                 scope.spawn(move || {
                     let base = base::run(project, kit, logic, netlist, runner)
                         .with_context(|| format!("base of {}", logic.cell))?;
+                    let forms = forms::run(project, kit, logic, netlist, runner)
+                        .with_context(|| format!("forms of {}", logic.cell))?;
                     let surrogate = calibrate::run(project, kit, logic, netlist, &base, devices, runner)
                         .with_context(|| format!("calibrate of {}", logic.cell))?;
-                    Ok((base, surrogate))
+                    Ok((base, forms, surrogate))
                 })
             })
             .collect();
         handles.into_iter().map(|handle| handle.join().expect("cell thread")).collect()
     });
     let records = cost::read_all(project)?;
-    for stage in ["base", "calibrate"] {
+    for stage in ["base", "forms", "calibrate"] {
         let this_run: Vec<_> =
             records.iter().filter(|record| record.stage == stage && record.run == Run::this()).collect();
         let summary = cost::Summary::of(&this_run);
@@ -56,21 +58,23 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
 
     let mut characterised = Vec::new();
     let mut surrogates = Vec::new();
+    let mut forms = Vec::new();
     let mut failed = Vec::new();
     for ((logic, netlist), result) in cells.into_iter().zip(results) {
         match result {
-            Ok((base, surrogate)) => {
+            Ok((base, cell_forms, surrogate)) => {
                 surrogates.push(surrogate);
+                forms.push(cell_forms);
                 characterised.push(liberty::Cell { kit: kit.cell(&logic.cell)?.clone(), logic, netlist, base });
             }
             Err(error) => failed.push(format!("{error:#}")),
         }
     }
     if !failed.is_empty() {
-        bail!("base or calibrate stage failed:\n{}", failed.join("\n"));
+        bail!("base, forms or calibrate stage failed:\n{}", failed.join("\n"));
     }
 
     liberty::run(project, &kit, &characterised)?;
     let (logics, bases): (Vec<_>, Vec<_>) = characterised.into_iter().map(|cell| (cell.logic, cell.base)).unzip();
-    report::run(project, &kit, &report::Results { bases, logics, surrogates, devices }, None)
+    report::run(project, &kit, &report::Results { bases, logics, surrogates, forms, devices }, None)
 }

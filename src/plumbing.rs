@@ -140,6 +140,10 @@ impl Project {
         self.build().join("base").join(format!("{cell}.json"))
     }
 
+    pub fn forms_path(&self, cell: &str) -> PathBuf {
+        self.build().join("forms").join(format!("{cell}.json"))
+    }
+
     pub fn devices_path(&self) -> PathBuf {
         self.build().join("devices.json")
     }

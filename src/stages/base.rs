@@ -54,12 +54,7 @@ impl Base {
             bail!("the base result of {} was given for {cell}", self.cell);
         }
         let of = format!("in the base result of {cell}");
-        for (name, index) in [("index_1", &self.index_1), ("index_2", &self.index_2)] {
-            let increasing = index.windows(2).all(|pair| pair[0] < pair[1]);
-            if index.len() < 2 || !increasing || !index.iter().all(|value| value.is_finite()) {
-                bail!("{name} {of} is not an increasing list of two or more points: {index:?}");
-            }
-        }
+        check_grid(&self.index_1, &self.index_2, &of)?;
         for left in &self.capped {
             if !(["index_1", "index_2"].contains(&left.index.as_str())
                 && left.midpoint.is_finite()
@@ -69,69 +64,8 @@ impl Base {
                 bail!("a departure left at the cap {of} is not a midpoint of an index: {left:?}");
             }
         }
-
-        // leakage
-        let count = logic.state_count();
-        for state in 0..count {
-            let when = logic.when(state);
-            let leakage = exactly_one(
-                &self.leakage,
-                |leakage| leakage.state == state,
-                || format!("the leakage of state {when} {of}"),
-            )?;
-            if leakage.when != when {
-                bail!("state {state} of {cell} is {when}, where its base result gives {}", leakage.when);
-            }
-            if !(leakage.power.is_finite() && leakage.power > 0.0) {
-                bail!("the leakage of state {when} {of} is {} nW", leakage.power);
-            }
-            if let Some((source, current)) = leakage.currents.iter().find(|(_, current)| !current.is_finite()) {
-                bail!("the current of {source} in state {when} {of} is {current} A");
-            }
-        }
-        if let Some(extra) = self.leakage.iter().find(|leakage| leakage.state >= count) {
-            bail!("the leakage of state {} ({}) {of} is past the {count} states of its logic", extra.state, extra.when);
-        }
-
-        // arcs and side states
-        for arc in &logic.arcs {
-            let name = format!("arc {} {}", arc.pin, arc.sense.liberty());
-            let tables = exactly_one(
-                &self.arcs,
-                |tables| tables.pin == arc.pin && tables.sense == arc.sense,
-                || format!("{name} {of}"),
-            )?;
-            for side in &arc.side_states {
-                let found = exactly_one(
-                    &tables.side_states,
-                    |found| found.when == side.when,
-                    || format!("side state {} of {name} {of}", side.when),
-                )?;
-                if found.values != side.values {
-                    bail!("side state {} of {name} {of} holds other input values than its logic", side.when);
-                }
-                for (kind, table) in found.tables.iter() {
-                    self.check_table(table)
-                        .with_context(|| format!("{} of side state {} of {name} {of}", kind.name(), side.when))?;
-                }
-            }
-            if let Some(extra) =
-                tables.side_states.iter().find(|found| !arc.side_states.iter().any(|side| side.when == found.when))
-            {
-                bail!("{name} {of} has a side state {} that its logic does not have", extra.when);
-            }
-        }
-        if let Some(extra) = self
-            .arcs
-            .iter()
-            .find(|tables| !logic.arcs.iter().any(|arc| arc.pin == tables.pin && arc.sense == tables.sense))
-        {
-            bail!(
-                "the base result of {cell} has an arc {} {} that its logic does not have",
-                extra.pin,
-                extra.sense.liberty()
-            );
-        }
+        check_leakage(&self.leakage, logic, "base result")?;
+        check_arcs(&self.arcs, logic, (&self.index_1, &self.index_2), "base result")?;
 
         // pin capacitance
         for input in &logic.inputs {
@@ -151,32 +85,101 @@ impl Base {
         }
         Ok(())
     }
+}
 
-    /// one table on the result's own grid, every value finite
-    fn check_table(&self, table: &Table) -> Result<()> {
-        if table.index_1 != self.index_1 || table.index_2 != self.index_2 {
-            bail!(
-                "its grid is {} by {} points, not the {} by {} of the result",
-                table.index_1.len(),
-                table.index_2.len(),
-                self.index_1.len(),
-                self.index_2.len()
-            );
+/// both indices increasing, finite and two points or more
+pub fn check_grid(index_1: &[f64], index_2: &[f64], of: &str) -> Result<()> {
+    for (name, index) in [("index_1", index_1), ("index_2", index_2)] {
+        let increasing = index.windows(2).all(|pair| pair[0] < pair[1]);
+        if index.len() < 2 || !increasing || !index.iter().all(|value| value.is_finite()) {
+            bail!("{name} {of} is not an increasing list of two or more points: {index:?}");
         }
-        let rows = table.values.len();
-        let columns: Vec<usize> = table.values.iter().map(Vec::len).collect();
-        if rows != self.index_1.len() || columns.iter().any(|&length| length != self.index_2.len()) {
-            bail!(
-                "it holds {rows} rows of {columns:?} values on a {} by {} grid",
-                self.index_1.len(),
-                self.index_2.len()
-            );
-        }
-        if let Some(value) = table.values.iter().flatten().find(|value| !value.is_finite()) {
-            bail!("it holds the value {value}");
-        }
-        Ok(())
     }
+    Ok(())
+}
+
+/// every state of the logic exactly once, at a positive power and finite currents; `kind` names the result
+/// in messages, as "the {kind} of CELL"
+pub fn check_leakage(leakage: &[LeakageState], logic: &Logic, kind: &str) -> Result<()> {
+    let cell = &logic.cell;
+    let of = format!("in the {kind} of {cell}");
+    let count = logic.state_count();
+    for state in 0..count {
+        let when = logic.when(state);
+        let found =
+            exactly_one(leakage, |leakage| leakage.state == state, || format!("the leakage of state {when} {of}"))?;
+        if found.when != when {
+            bail!("state {state} of {cell} is {when}, where its {kind} gives {}", found.when);
+        }
+        if !(found.power.is_finite() && found.power > 0.0) {
+            bail!("the leakage of state {when} {of} is {} nW", found.power);
+        }
+        if let Some((source, current)) = found.currents.iter().find(|(_, current)| !current.is_finite()) {
+            bail!("the current of {source} in state {when} {of} is {current} A");
+        }
+    }
+    if let Some(extra) = leakage.iter().find(|leakage| leakage.state >= count) {
+        bail!("the leakage of state {} ({}) {of} is past the {count} states of its logic", extra.state, extra.when);
+    }
+    Ok(())
+}
+
+/// every arc and side state of the logic exactly once, each table on `grid` with finite values
+pub fn check_arcs(arcs: &[ArcTables], logic: &Logic, grid: (&[f64], &[f64]), kind: &str) -> Result<()> {
+    let cell = &logic.cell;
+    let of = format!("in the {kind} of {cell}");
+    for arc in &logic.arcs {
+        let name = format!("arc {} {}", arc.pin, arc.sense.liberty());
+        let tables =
+            exactly_one(arcs, |tables| tables.pin == arc.pin && tables.sense == arc.sense, || format!("{name} {of}"))?;
+        for side in &arc.side_states {
+            let found = exactly_one(
+                &tables.side_states,
+                |found| found.when == side.when,
+                || format!("side state {} of {name} {of}", side.when),
+            )?;
+            if found.values != side.values {
+                bail!("side state {} of {name} {of} holds other input values than its logic", side.when);
+            }
+            for (table_kind, table) in found.tables.iter() {
+                check_table(table, grid)
+                    .with_context(|| format!("{} of side state {} of {name} {of}", table_kind.name(), side.when))?;
+            }
+        }
+        if let Some(extra) =
+            tables.side_states.iter().find(|found| !arc.side_states.iter().any(|side| side.when == found.when))
+        {
+            bail!("{name} {of} has a side state {} that its logic does not have", extra.when);
+        }
+    }
+    if let Some(extra) =
+        arcs.iter().find(|tables| !logic.arcs.iter().any(|arc| arc.pin == tables.pin && arc.sense == tables.sense))
+    {
+        bail!("the {kind} of {cell} has an arc {} {} that its logic does not have", extra.pin, extra.sense.liberty());
+    }
+    Ok(())
+}
+
+/// one table on the result's own grid, every value finite
+fn check_table(table: &Table, (index_1, index_2): (&[f64], &[f64])) -> Result<()> {
+    if table.index_1 != index_1 || table.index_2 != index_2 {
+        bail!(
+            "its grid is {} by {} points, not the {} by {} of the result",
+            table.index_1.len(),
+            table.index_2.len(),
+            index_1.len(),
+            index_2.len()
+        );
+    }
+    let rows = table.values.len();
+    let columns: Vec<usize> = table.values.iter().map(Vec::len).collect();
+    if rows != index_1.len() || columns.iter().any(|&length| length != index_2.len()) {
+        bail!("it holds {rows} rows of {columns:?} values on a {} by {} grid", index_1.len(), index_2.len());
+    }
+    if let Some(value) = table.values.iter().flatten().find(|value| !value.is_finite()) {
+        bail!("it holds the value {value}");
+    }
+    Ok(())
 }
 
 fn inputs(project: &Project, cell: &str) -> Vec<Input> {

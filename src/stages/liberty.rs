@@ -5,6 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cost::{self, Clock};
+use crate::decks::arc::ArcTables;
 use crate::liberty::table::{Measure, Table, TableKind};
 use crate::liberty::{parser, writer, Group, Item, Value};
 use crate::plumbing::{write_atomic, Input, Project};
@@ -105,10 +106,10 @@ pub struct TableErrors {
     pub errors: Vec<f64>,
 }
 
-/// errors of every written table of a cell against the kit
-pub fn cell_errors(base: &Base, kit_cell: &KitCell, points: Points) -> Result<Vec<TableErrors>> {
+/// errors of every table of a cell, in the slowest side state of each arc, against the kit
+pub fn cell_errors(cell: &str, arcs: &[ArcTables], kit_cell: &KitCell, points: Points) -> Result<Vec<TableErrors>> {
     let mut rows = Vec::new();
-    for arc in &base.arcs {
+    for arc in arcs {
         let written = arc.slowest()?;
         let kit_timings: Vec<&KitTiming> = kit_cell
             .timing
@@ -120,7 +121,7 @@ pub fn cell_errors(base: &Base, kit_cell: &KitCell, points: Points) -> Result<Ve
             for timing in &kit_timings {
                 if let Some(reference) = timing.tables.get(kind) {
                     let found = errors(table, reference, points)
-                        .with_context(|| format!("{} {} {}", base.cell, arc.pin, kind.name()))?;
+                        .with_context(|| format!("{cell} {} {}", arc.pin, kind.name()))?;
                     errors_here.extend(found);
                 }
             }
@@ -128,6 +129,13 @@ pub fn cell_errors(base: &Base, kit_cell: &KitCell, points: Points) -> Result<Ve
         }
     }
     Ok(rows)
+}
+
+/// the median error in percent of a cell's tables at the kit's own grid points, as a cell is judged
+pub fn kit_median_pct(cell: &str, arcs: &[ArcTables], kit_cell: &KitCell) -> Result<f64> {
+    let errors: Vec<f64> =
+        cell_errors(cell, arcs, kit_cell, Points::Kit)?.into_iter().flat_map(|row| row.errors).collect();
+    Ok(100.0 * median(&errors).with_context(|| format!("{cell} has no kit table to compare with"))?)
 }
 
 fn word(text: &str) -> Value {
@@ -365,8 +373,10 @@ pub fn run(project: &Project, kit: &Kit, cells: &[Cell]) -> Result<Library> {
             bail!("the kit cell {} was handed with the logic of {}", cell.kit.name, cell.logic.cell);
         }
         cell.base.check(&cell.logic)?;
-        let errors: Vec<f64> =
-            cell_errors(&cell.base, &cell.kit, Points::Kit)?.into_iter().flat_map(|row| row.errors).collect();
+        let errors: Vec<f64> = cell_errors(&cell.base.cell, &cell.base.arcs, &cell.kit, Points::Kit)?
+            .into_iter()
+            .flat_map(|row| row.errors)
+            .collect();
         if errors.is_empty() {
             bail!("{} has no kit table to compare with", cell.kit.name);
         }

@@ -75,7 +75,7 @@ impl Logic {
     }
 }
 
-fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
+pub fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
     let config = &project.config.kit;
     extract::cdl_path(&kit.pdk_root, &config.pdk, &config.library)
 }
@@ -92,15 +92,20 @@ pub fn read_netlist(project: &Project, cell: &str) -> Result<Netlist> {
     Netlist::parse(&text).with_context(|| format!("parsing {shown}"))
 }
 
+/// the cell's subcircuit of the kit CDL
+pub fn read_cdl(project: &Project, kit: &Kit, cell: &str) -> Result<Netlist> {
+    let path = cdl_path(project, kit);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    Netlist::pick(&text, cell).with_context(|| format!("{cell} in {}", path.display()))
+}
+
 /// the logic of a cell from its committed netlist, written to build/logic, and the netlist it was read from
 pub fn run(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)> {
     let clock = Clock::start();
     project.check_cell(cell)?;
     let stamp = project.stamp(&inputs(project, kit, cell))?;
     let netlist = read_netlist(project, cell)?;
-    let cdl_path = cdl_path(project, kit);
-    let cdl_text = std::fs::read_to_string(&cdl_path).with_context(|| format!("reading {}", cdl_path.display()))?;
-    let cdl = Netlist::pick(&cdl_text, cell).with_context(|| format!("{cell} in {}", cdl_path.display()))?;
+    let cdl = read_cdl(project, kit, cell)?;
     let kit_cell = kit.cell(cell)?;
     let function = kit_cell
         .pins

@@ -4,6 +4,7 @@ pub mod devices;
 pub mod dominant;
 pub mod estimate;
 pub mod extract;
+pub mod forms;
 pub mod geometry;
 pub mod kit;
 pub mod liberty;
@@ -19,7 +20,7 @@ mod probes {
 
     use crate::plumbing::testing::project;
     use crate::plumbing::Project;
-    use crate::stages::{base, calibrate, kit, liberty, logic, report};
+    use crate::stages::{base, calibrate, forms, kit, liberty, logic, report};
 
     const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -28,6 +29,7 @@ mod probes {
         vec![
             ("logic", kit::load(project).and_then(|kit| logic::run(project, &kit, CELL).map(|_| ()))),
             ("base", base::command(project, CELL, 1)),
+            ("forms", forms::command(project, CELL, 1)),
             ("calibrate", calibrate::command(project, CELL, 1)),
             ("liberty", liberty::command(project)),
             ("report", report::command(project, None)),

@@ -8,8 +8,9 @@ use crate::plumbing::{Limits, Project};
 use crate::stages::base::{self, Base};
 use crate::stages::calibrate::{self, Surrogate};
 use crate::stages::devices::{self as device_tables, Devices};
-use crate::stages::kit::{self, Kit};
-use crate::stages::liberty::{cell_errors, median, Points};
+use crate::stages::forms::{self, Form, Forms};
+use crate::stages::kit::{self, Kit, KitCell};
+use crate::stages::liberty::{cell_errors, kit_median_pct, median, Points};
 use crate::stages::logic::Logic;
 
 mod devices;
@@ -21,13 +22,14 @@ pub struct Results {
     pub bases: Vec<Base>,
     pub logics: Vec<Logic>,
     pub surrogates: Vec<Surrogate>,
+    pub forms: Vec<Forms>,
     pub devices: Devices,
 }
 
 /// `vubias report`: the results of every configured cell, each checked against its inputs
 pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
     let kit = kit::load(project)?;
-    let (mut bases, mut logics, mut surrogates) = (Vec::new(), Vec::new(), Vec::new());
+    let (mut bases, mut logics, mut surrogates, mut cell_forms) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     for cell in &project.config.cells {
         let (logic, _, base) = base::load(project, &kit, cell)?;
         bases.push(base);
@@ -37,7 +39,10 @@ pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
     for cell in &project.config.cells {
         surrogates.push(calibrate::load(project, &kit, cell)?);
     }
-    run(project, &kit, &Results { bases, logics, surrogates, devices }, signoff)
+    for cell in &project.config.cells {
+        cell_forms.push(forms::load(project, &kit, cell)?);
+    }
+    run(project, &kit, &Results { bases, logics, surrogates, forms: cell_forms, devices }, signoff)
 }
 
 pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Path>) -> Result<()> {
@@ -69,8 +74,8 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
         let mut all_cell = Vec::new();
         let mut tables = 0;
         let everywhere: Vec<f64> =
-            cell_errors(base, kit_cell, Points::Written)?.into_iter().flat_map(|row| row.errors).collect();
-        for row in cell_errors(base, kit_cell, Points::Kit)? {
+            cell_errors(cell, &base.arcs, kit_cell, Points::Written)?.into_iter().flat_map(|row| row.errors).collect();
+        for row in cell_errors(cell, &base.arcs, kit_cell, Points::Kit)? {
             let (pin, sense, kind, errors_here) = (row.pin, row.sense, row.kind.name(), row.errors);
             if errors_here.is_empty() {
                 writeln!(arcs_text, "| {} | {pin} | {} | {kind} | no kit table | |", short(cell), sense.liberty())?;
@@ -100,12 +105,7 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
         all_written.extend(everywhere);
 
         for state in &base.leakage {
-            let kit_value =
-                kit_cell.leakage.iter().find(|(when, _)| same_state(when, &state.when)).map(|(_, value)| *value);
-            if let Some(value) = kit_value.filter(|value| !(value.is_finite() && *value > 0.0)) {
-                bail!("the kit Liberty gives state {} of {cell} a leakage of {value} nW", state.when);
-            }
-            match kit_value {
+            match kit_leakage(kit_cell, &state.when)? {
                 Some(value) => writeln!(
                     leakage_text,
                     "| {} | {} | {:.5} | {:.5} | {:.2} |",
@@ -138,6 +138,7 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     writeln!(text, "## Cells\n\n{summary}")?;
     text.push_str(&refinement_text(bases, config.base.max_index_points, config.base.refine_pct, &project.limits)?);
     writeln!(text, "\n## Arcs\n\n{arcs_text}\n## Leakage per state\n\n{leakage_text}")?;
+    text.push_str(&forms_text(kit, bases, &results.forms)?);
 
     let path = project.report_dir(&run).join("reference.md");
     project.write_text(&path, &text)?;
@@ -212,13 +213,14 @@ pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64, limits: &
     Ok(text)
 }
 
-/// stages in the order they run; extract, logic, base and calibrate are recorded per cell
-const STAGES: [(&str, bool); 7] = [
+/// stages in the order they run; extract, logic, base, forms and calibrate are recorded per cell
+const STAGES: [(&str, bool); 8] = [
     ("kit", false),
     ("extract", true),
     ("logic", true),
     ("devices", false),
     ("base", true),
+    ("forms", true),
     ("calibrate", true),
     ("liberty", false),
 ];
@@ -370,6 +372,142 @@ fn signoff_section(path: &Path) -> Result<String> {
     Ok(section)
 }
 
+/// the kit Liberty's leakage of a state in nW, where it gives one, which must be a positive number
+fn kit_leakage(kit_cell: &KitCell, when: &str) -> Result<Option<f64>> {
+    let value = kit_cell.leakage.iter().find(|(kit_when, _)| same_state(kit_when, when)).map(|(_, value)| *value);
+    if let Some(value) = value.filter(|value| !(value.is_finite() && *value > 0.0)) {
+        bail!("the kit Liberty gives state {when} of {} a leakage of {value} nW", kit_cell.name);
+    }
+    Ok(value)
+}
+
+/// one state's leakage in nW, ours beside the kit's
+pub struct Compared<'a> {
+    pub when: &'a str,
+    pub kit: Option<f64>,
+    pub ours: f64,
+}
+
+/// every pair of states, as indices into `states`, whose kit values match ours better exchanged than as written
+pub fn exchanged(states: &[Compared]) -> Result<Vec<(usize, usize)>> {
+    let mut kits = Vec::new();
+    for state in states {
+        let kit = state.kit.with_context(|| format!("state {} has no kit leakage to audit", state.when))?;
+        if !(kit.is_finite() && kit > 0.0) {
+            bail!("the kit gives state {} a leakage of {kit} nW", state.when);
+        }
+        if !(state.ours.is_finite() && state.ours > 0.0) {
+            bail!("state {} leaks {} nW here, which cannot be audited", state.when, state.ours);
+        }
+        kits.push(kit);
+    }
+    let distance = |ours: f64, kit: f64| (ours / kit).ln().abs();
+
+    // i and j are exchanged where |ln(o_i/k_j)| < |ln(o_i/k_i)| - ln 3 and |ln(o_j/k_i)| < |ln(o_j/k_j)| - ln 3,
+    // that is where both ratios come nearer 1 by more than a factor of 3
+    let mut pairs = Vec::new();
+    for (i, one) in states.iter().enumerate() {
+        for (j, other) in states.iter().enumerate().skip(i + 1) {
+            let one_moves = distance(one.ours, kits[j]) < distance(one.ours, kits[i]) - 3f64.ln();
+            let other_moves = distance(other.ours, kits[i]) < distance(other.ours, kits[j]) - 3f64.ln();
+            if one_moves && other_moves {
+                pairs.push((i, j));
+            }
+        }
+    }
+    Ok(pairs)
+}
+
+/// The kit median of the none, cdl and layout forms, every state's leakage in each against the kit, and the
+/// kit audit of the layout form. The layout form's figures are the base results.
+pub fn forms_text(kit: &Kit, bases: &[Base], forms: &[Forms]) -> Result<String> {
+    if bases.len() != forms.len() {
+        bail!("the report was handed {} base results and {} forms results", bases.len(), forms.len());
+    }
+    let mut medians = String::new();
+    let mut audit = String::new();
+    let mut states = String::new();
+    writeln!(medians, "| cell | none | cdl | layout |\n|---|---|---|---|")?;
+    writeln!(audit, "| cell | pairs of states |\n|---|---|")?;
+    for (base, cell_forms) in bases.iter().zip(forms) {
+        let cell = &base.cell;
+        if cell_forms.cell != *cell {
+            bail!("the report was handed the base result of {cell} beside the forms result of {}", cell_forms.cell);
+        }
+        let kit_cell = kit.cell(cell)?;
+        let (none, cdl) = (cell_forms.form(Form::None)?, cell_forms.form(Form::Cdl)?);
+
+        // kit medians
+        let median_of = |form: Form, arcs| {
+            kit_median_pct(cell, arcs, kit_cell).with_context(|| format!("the {} form of {cell}", form.name()))
+        };
+        writeln!(
+            medians,
+            "| {} | {:.2}% | {:.2}% | {:.2}% |",
+            short(cell),
+            median_of(Form::None, &none.arcs)?,
+            median_of(Form::Cdl, &cdl.arcs)?,
+            median_of(Form::Layout, &base.arcs)?
+        )?;
+
+        // every state in every form
+        writeln!(states, "\n#### {}\n", short(cell))?;
+        writeln!(
+            states,
+            "| state | kit (nW) | none (nW) | ratio | cdl (nW) | ratio | layout (nW) | ratio |\n|---|---|---|---|---|---|---|---|"
+        )?;
+        let mut compared = Vec::new();
+        for layout in &base.leakage {
+            let when = &layout.when;
+            let kit_value = kit_leakage(kit_cell, when)?
+                .with_context(|| format!("the kit has no leakage of state {when} of {cell}"))?;
+            write!(states, "| {when} | {kit_value:.5} |")?;
+            for figures in [none, cdl] {
+                let power = figures
+                    .leakage
+                    .iter()
+                    .find(|state| state.state == layout.state)
+                    .with_context(|| format!("the {} form of {cell} has no state {when}", figures.form.name()))?
+                    .power;
+                write!(states, " {power:.5} | {:.2} |", power / kit_value)?;
+            }
+            writeln!(states, " {:.5} | {:.2} |", layout.power, layout.power / kit_value)?;
+            compared.push(Compared { when, kit: Some(kit_value), ours: layout.power });
+        }
+
+        // kit audit
+        let pairs = exchanged(&compared).with_context(|| format!("the kit audit of {cell}"))?;
+        let named: Vec<String> = pairs
+            .iter()
+            .map(|&(i, j)| {
+                let show = |state: &Compared| {
+                    let kit = state.kit.map_or(String::new(), |kit| format!("{kit:.5}"));
+                    format!("{} (kit {kit}, ours {:.5})", state.when, state.ours)
+                };
+                format!("{} and {}", show(&compared[i]), show(&compared[j]))
+            })
+            .collect();
+        let found = if named.is_empty() { "no pair".to_string() } else { named.join("; ") };
+        writeln!(audit, "| {} | {found} |", short(cell))?;
+    }
+
+    let mut text = String::new();
+    writeln!(text, "\n## Netlist forms\n")?;
+    writeln!(
+        text,
+        "Three forms of the same extraction are compared with the kit. The none form gives no finger sa, sb or sd. The cdl form gives every finger the sa, sb and sd of the kit CDL device that its logical device is named after. The layout form is the committed netlist as extracted, and its figures are the base results above. The none and cdl forms are simulated at the kit's grid points alone, with every side state, and each kit median is taken there over the slowest side state, as a cell is judged above. The layout form is the project's model whatever these figures say.\n"
+    )?;
+    writeln!(text, "The kit median error of each form:\n\n{medians}")?;
+    writeln!(text, "### Kit audit\n")?;
+    writeln!(
+        text,
+        "A pair of states of the layout form is named where the kit's values match ours better exchanged than as written, that is where the ratios of ours to the kit of both states come nearer 1 by more than a factor of 3. Leakage is in nW.\n\n{audit}"
+    )?;
+    writeln!(text, "### Leakage per state and form\n\nEach ratio is that form's leakage over the kit's.")?;
+    text.push_str(&states);
+    Ok(text)
+}
+
 /// when strings name the same state whatever the order of their literals
 pub fn same_state(a: &str, b: &str) -> bool {
     let literals = |text: &str| {
@@ -500,6 +638,9 @@ mod tests {
         second.push(new("base", Some(&cells[0]), 5010.0, 100.0, 600.0));
         second.push(new("base", Some(&cells[1]), 5040.0, 90.0, 300.0));
         second.push(new("base", Some(&cells[2]), 5020.0, 30.0, 60.0));
+        second.push(new("forms", Some(&cells[0]), 5110.0, 15.0, 120.0));
+        second.push(new("forms", Some(&cells[1]), 5130.0, 10.0, 60.0));
+        second.push(new("forms", Some(&cells[2]), 5050.0, 5.0, 30.0));
         second.push(new("calibrate", Some(&cells[0]), 5130.0, 9.0, 60.0));
         for record in &second {
             cost::write(&project, record).unwrap();
@@ -518,6 +659,8 @@ mod tests {
         // base sums 600, 300 and 60 core-seconds and spans 5010 to 5130 s
         assert!(text.contains("| base | 30 | 420 | 6 | 16.0 | 120 | 8 |  |"), "{text}");
         assert!(text.contains("| devices | 10 | 140 | 2 | 0.5 | 5 | 8 |  |"), "{text}");
+        // forms sums 120, 60 and 30 core-seconds and spans 5050 to 5140 s
+        assert!(text.contains("| forms | 30 | 420 | 6 | 3.5 | 90 | 8 |  |"), "{text}");
         assert!(text.contains("| calibrate | 10 | 140 | 2 | 1.0 | 9 | 8 | nand2_1, buf_1 |"), "{text}");
         assert!(text.contains("| liberty | | | | | | | the stage |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 1.0 | 9 |\n| nand2_1 | no record in this run |"), "{text}");
@@ -589,6 +732,7 @@ mod tests {
         let base = base::testing::whole(&fixture.kit, &fixture.logic);
         let surrogate = calibrate::testing::whole(&fixture.logic, &base);
         let results = Results {
+            forms: vec![forms::testing::whole(&base)],
             bases: vec![base],
             logics: vec![fixture.logic.clone()],
             surrogates: vec![surrogate],
@@ -633,6 +777,141 @@ mod tests {
         assert!(!text.contains("Every table finished"), "{text}");
         base.capped[0].arc_share = f64::NAN;
         assert!(refinement_text(&[base], 20, 2.0, limits).is_err());
+    }
+
+    fn compared(figures: &[(&'static str, f64, f64)]) -> Vec<Compared<'static>> {
+        figures.iter().map(|&(when, kit, ours)| Compared { when, kit: Some(kit), ours }).collect()
+    }
+
+    /// the pairs found, by state, in the order given and reversed
+    fn found_both_ways(figures: &[(&'static str, f64, f64)]) -> Vec<Vec<(&'static str, &'static str)>> {
+        let mut reversed = figures.to_vec();
+        reversed.reverse();
+        [figures.to_vec(), reversed]
+            .iter()
+            .map(|order| {
+                let states = compared(order);
+                let mut pairs: Vec<(&str, &str)> = exchanged(&states)
+                    .unwrap()
+                    .into_iter()
+                    .map(|(i, j)| {
+                        let (one, other) = (states[i].when, states[j].when);
+                        if one < other {
+                            (one, other)
+                        } else {
+                            (other, one)
+                        }
+                    })
+                    .collect();
+                pairs.sort();
+                pairs
+            })
+            .collect()
+    }
+
+    // a21oi_1 in the full run, in nW: A1&A2&B1 leaks 2.70 pW against the kit's 0.29, A1&A2&!B1 0.22 against 2.71
+    #[test]
+    fn a_pair_of_exchanged_states_is_named_in_either_order() {
+        let figures = [
+            ("!A1&!A2&!B1", 0.00034, 0.00022),
+            ("A1&A2&!B1", 0.00271, 0.00022),
+            ("!A1&!A2&B1", 0.00287, 0.00271),
+            ("A1&A2&B1", 0.00029, 0.00270),
+        ];
+        for pairs in found_both_ways(&figures) {
+            assert_eq!(pairs, vec![("A1&A2&!B1", "A1&A2&B1")]);
+        }
+    }
+
+    #[test]
+    fn a_pair_off_by_a_factor_of_two_in_the_same_direction_is_not_named() {
+        for pairs in found_both_ways(&[("A", 0.001, 0.002), ("B", 0.01, 0.02)]) {
+            assert!(pairs.is_empty(), "{pairs:?}");
+        }
+        for pairs in found_both_ways(&[("A", 0.001, 0.0005), ("B", 0.01, 0.005)]) {
+            assert!(pairs.is_empty(), "{pairs:?}");
+        }
+    }
+
+    // with the values exchanged exactly, the kit's two values must lie more than a factor of 3 apart; one state
+    // that moves alone does not make a pair
+    #[test]
+    fn a_pair_just_past_a_factor_of_three_is_named_and_one_just_inside_is_not() {
+        let past = 3.0 * 1.001;
+        for pairs in found_both_ways(&[("A", 0.001, 0.001 * past), ("B", 0.001 * past, 0.001)]) {
+            assert_eq!(pairs, vec![("A", "B")]);
+        }
+        let inside = 3.0 * 0.999;
+        for pairs in found_both_ways(&[("A", 0.001, 0.001 * inside), ("B", 0.001 * inside, 0.001)]) {
+            assert!(pairs.is_empty(), "{pairs:?}");
+        }
+        for pairs in found_both_ways(&[("A", 0.001, 0.01), ("B", 0.01, 0.01)]) {
+            assert!(pairs.is_empty(), "{pairs:?}");
+        }
+    }
+
+    #[test]
+    fn a_missing_or_unusable_value_stops_the_audit_naming_the_state() {
+        let figures = [("A&B", 0.001, 0.002), ("!A&B", 0.003, 0.001)];
+        let mut missing = compared(&figures);
+        missing[1].kit = None;
+        assert_eq!(exchanged(&missing).unwrap_err().to_string(), "state !A&B has no kit leakage to audit");
+        for value in [0.0, -1e-3, f64::NAN] {
+            let mut states = compared(&figures);
+            states[1].kit = Some(value);
+            let error = exchanged(&states).unwrap_err().to_string();
+            assert_eq!(error, format!("the kit gives state !A&B a leakage of {value} nW"));
+            let mut states = compared(&figures);
+            states[0].ours = value;
+            let error = exchanged(&states).unwrap_err().to_string();
+            assert_eq!(error, format!("state A&B leaks {value} nW here, which cannot be audited"));
+        }
+    }
+
+    #[test]
+    fn the_forms_section_gives_the_median_and_every_state_of_each_form() {
+        let cell = "sky130_fd_sc_hd__nand2_1";
+        let fixture = crate::stages::testing::cell(cell);
+        let kit_cell = &fixture.kit.cells[cell];
+        let kit_value = |when: &str| kit_leakage(kit_cell, when).unwrap().unwrap();
+        let mut base = base::testing::whole(&fixture.kit, &fixture.logic);
+        let forms = forms::testing::whole(&base);
+
+        // every written table 0.1% slower than the kit's, the none form's 1% slower again and the cdl form's 2%
+        let text = forms_text(&fixture.kit, std::slice::from_ref(&base), std::slice::from_ref(&forms)).unwrap();
+        assert!(text.contains("| cell | none | cdl | layout |\n|---|---|---|---|\n| nand2_1 | 1.10% | 2.10% | 0.10% |"));
+        let (kit, power) = (kit_value("A&!B"), 0.0036);
+        let row = format!(
+            "| A&!B | {kit:.5} | {:.5} | {:.2} | {:.5} | {:.2} | {power:.5} | {:.2} |",
+            2.0 * power,
+            2.0 * power / kit,
+            3.0 * power,
+            3.0 * power / kit,
+            power / kit
+        );
+        assert!(text.contains(&row), "{row} in\n{text}");
+        assert_eq!(text.matches("\n| A&!B |").count(), 1, "{text}");
+        assert!(text.contains("| nand2_1 | no pair |"), "{text}");
+        assert!(text.contains("The layout form is the project's model whatever these figures say."));
+
+        // the kit's values, those of the off and the on state written under each other's when
+        let (off, on) = (kit_value("!A&!B"), kit_value("A&B"));
+        base.leakage[0].power = on;
+        base.leakage[1].power = kit_value("A&!B");
+        base.leakage[2].power = kit_value("!A&B");
+        base.leakage[3].power = off;
+        let text = forms_text(&fixture.kit, std::slice::from_ref(&base), std::slice::from_ref(&forms)).unwrap();
+        let pair = format!("| nand2_1 | !A&!B (kit {off:.5}, ours {on:.5}) and A&B (kit {on:.5}, ours {off:.5}) |");
+        assert!(text.contains(&pair), "{pair} in\n{text}");
+
+        // a forms result of another cell or without a form
+        let mut other = forms.clone();
+        other.cell = "sky130_fd_sc_hd__nand2_2".into();
+        assert!(forms_text(&fixture.kit, std::slice::from_ref(&base), &[other]).is_err());
+        let mut without = forms.clone();
+        without.forms.retain(|figures| figures.form != Form::None);
+        let error = format!("{:#}", forms_text(&fixture.kit, std::slice::from_ref(&base), &[without]).unwrap_err());
+        assert!(error.contains("the none form in the forms result of sky130_fd_sc_hd__nand2_1 is missing"), "{error}");
     }
 
     #[test]

@@ -24,12 +24,13 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices, delay-dominant devices of every side state, predicted leakage paths and leakage-dominant devices of every state |
 | devices | `vubias devices` | build/devices.json: R, Ivt, Ion, Cg, Cj, Ioff by terminal and stack factors of every finger width at its legal lengths, with quadratic fits in L |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
+| forms | `vubias forms CELL` | build/forms/CELL.json: the kit-grid tables in every side state and the leakage of every state, of the netlist without sa, sb and sd and of the netlist with the kit CDL's |
 | calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
 | liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
-| report | `vubias report` | reports/RUN/: reference.md with the refined grids, cost.md from the newest run's records in build/cost, devices.md, dominant.md and sensitivity.md |
+| report | `vubias report` | reports/RUN/: reference.md with the refined grids and the three netlist forms against the kit, cost.md from the newest run's records in build/cost, devices.md, dominant.md and sensitivity.md |
 | run | `vubias run` | all of the above for every configured cell |
 
-Every stage checks the results it reads against the inputs they were made from, and the base and calibrate results also against the logic of their cell. On a difference it stops and names the stage to rerun. One vubias process runs per build folder, and a second is refused with the process id and command line of the one that holds it. Every deck runs at the gmin of `[spice] gmin` in the configuration, and the sign-off's `[spice] options` carry the same value.
+Every stage checks the results it reads against the inputs they were made from, and the base, forms and calibrate results also against the logic of their cell. On a difference it stops and names the stage to rerun. One vubias process runs per build folder, and a second is refused with the process id and command line of the one that holds it. Every deck runs at the gmin of `[spice] gmin` in the configuration, and the sign-off's `[spice] options` carry the same value.
 
 `--config FILE` selects a configuration (config/ci.toml is the CI sample), and `--jobs N` the number of ngspice workers. The reference manual is in doc/.
 
