@@ -766,7 +766,7 @@ mod tests {
         }
 
         // SHA-256 of the texts that the base stage rendered before its benches moved here, with the kit
-        // folder written as {PDK_ROOT}
+        // folder written as {PDK_ROOT}; the layout's sa, sb and sd came after and are cut from each line
         #[test]
         fn the_arc_and_capacitance_decks_render_as_before() {
             let fixture = fixture();
@@ -774,11 +774,15 @@ mod tests {
             let bench = bench(&fixture, &runner, &tally);
             let kit_cell = &fixture.kit.cells[CELL];
             let root = fixture.project.pdk_root().unwrap().display().to_string();
-            let digest = |text: &str| crate::spice::include::digest(text.replace(&root, "{PDK_ROOT}").as_bytes());
+            let digest = |text: &str| {
+                let lines: Vec<&str> = text.split('\n').map(|line| line.split(" sa=").next().unwrap()).collect();
+                crate::spice::include::digest(lines.join("\n").replace(&root, "{PDK_ROOT}").as_bytes())
+            };
 
             let loads = bands(&kit_cell.index_2, bench.last_load, 5).remove(1);
             let job = bench.arc_deck(kit_cell.index_1[2], &loads, 2e-12).unwrap();
             assert_eq!(job.name, format!("{CELL}_arc_0.0531329_0.00608965"));
+            assert_eq!(job.deck.matches(" sa=").count(), fixture.netlist.devices.len());
             assert_eq!(digest(&job.deck), "sha256:25434c081066ac95a5afe6db1a84c930ea56ab1201ea07e87fd1de49d19fb3f0");
             assert_eq!(digest(&job.retry), "sha256:d0693c788682fcdb0b8205d1477c42bf8a6dcd02fe8a61fa840996485250fcb0");
 
