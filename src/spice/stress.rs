@@ -162,7 +162,7 @@ fn compare(measures: &Measures, card: &Card, device: &Device, plain: &str, copy:
     let hand = card.shift(device.w, device.l, stress).unwrap();
     let current = measures[&format!("id_{copy}")] / measures[&format!("id_{plain}")] - 1.0;
     eprintln!(
-        "{copy}: W {} um, L {} um, sa {} um, sb {} um: vth shift {:.4} mV from ngspice, {:.4} mV by hand, Ivt {:+.2}%",
+        "{copy}: W {} um, L {} um, sa {} um, sb {} um: vth shift {:.4} mV from ngspice, {:.4} mV from the BSIM4 formula, Ivt {:+.2}%",
         device.w,
         device.l,
         stress.sa,
