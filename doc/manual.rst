@@ -858,24 +858,33 @@ Device decks
 ~~~~~~~~~~~~
 
 The devices stage reads every finger of ``kit.devices`` in the configured
-cells' netlists and keys it by its geometry: type, width, drawn length, and
-``sa`` and ``sb`` with the smaller first. BSIM4's length-of-diffusion terms
-are symmetric in the two, so a finger and its mirror image share a
-geometry. ``sd`` is not part of the key, since the models read it only for
-``nf`` above 1, and a finger whose netlist gives no ``sa`` and ``sb`` has a
-geometry without them. Each geometry is measured at its drawn length and
-every legal length of that length's bin (the drawn length plus whole
-``devices.step_nm`` steps below ``lmax``, 0.150 to 0.178 um at 2 nm). Every
-copy is the first finger of that geometry in the order of the configured
-cells and their devices, biased to the copy's length by the one bias
-function, so its ``sa``, ``sb``, junction areas and perimeters move with the
-length. ``build/devices.json`` and ``devices.md`` list every geometry with
-the cells and fingers that hold it. Each geometry has one deck per table
-with a copy per length, each type one junction deck with a copy per
-geometry, and each stacked pair one stack deck. Ground is at the body's rail in every deck, so the pfet decks run
-between 0 and -1.8 V. Nodes near 1.8 V above ground only converge to
-``reltol`` times 1.8 V, which moved a pfet stack factor by 0.9% between
-``reltol`` 1e-3 and 1e-4.
+cells' netlists and keys it by its geometry: type, width, drawn length,
+``sa`` and ``sb`` with the smaller first, and the junction (``ad``, ``as``,
+``pd`` and ``ps`` as the netlist gives them). The junction is in the key
+because fingers that share everything else leak differently through their
+diffusion, so every finger is measured with its own. BSIM4's
+length-of-diffusion terms are symmetric in ``sa`` and ``sb``, so a finger and
+its mirror image with the same junction share a geometry. The drain and
+source junctions are never exchanged, because the off decks put the drain at
+the far rail. ``sd`` is not part of the key, since the models read it only
+for ``nf`` above 1, and a finger whose netlist gives no ``sa`` and ``sb``
+has a geometry without them. The CI sample holds 31 geometries and the eight
+cells 69, against 22 and 57 with the junction left out. Each geometry is
+measured at its drawn length and every legal length of that length's bin
+(the drawn length plus whole ``devices.step_nm`` steps below ``lmax``, 0.150
+to 0.178 um at 2 nm). Every copy is the geometry's finger with the key's
+``sa`` and ``sb``, the smaller as ``sa``, and no ``sd``, biased to the copy's
+length by the one bias function, so its ``sa``, ``sb``, junction areas and
+perimeters move with the length. The decks of a geometry therefore follow
+from its key alone and do not depend on which other cells are configured. A
+finger with ``m`` other than 1 stops the stage. ``build/devices.json`` and
+``devices.md`` list every geometry with the cells and fingers that hold it.
+Each geometry has one deck per table with a copy per length, one junction
+deck at its drawn length, and each stacked pair one stack deck. Ground is
+at the body's rail in every deck, so the pfet decks run between 0 and
+-1.8 V. Nodes near 1.8 V above ground only converge to ``reltol`` times
+1.8 V, which moved a pfet stack factor by 0.9% between ``reltol`` 1e-3 and
+1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -925,13 +934,11 @@ leak path of any state of a configured cell, each bundle taken at the first
 finger of its first device, as the device-level estimate takes it. A pair of
 an nfet and a pfet stops the stage, and none of the eight cells has one.
 
-A geometry's copies take the junction areas of its first finger, so a
-geometry that two cells hold with different areas is measured with those of
-the cell configured first. a21oi_1 and nand2_1 share both stacked
-geometries of the committed netlists. Measured on the first finger of each,
-at the drawn length, the nfet channel current was the same and its S
-differed by 0.5% (0.0773 and 0.0769), while the pfet S differed by 9%
-(0.0999 with a21oi_1's X3, 0.0913 with nand2_1's X0).
+The junction moves the stack factor of fingers that share everything else.
+At the drawn length, a21oi_1's A1 pfet (X3) over its B1 pfet gives S 0.1068
+with its own junction and 0.1035 with that of nand2_1's A pfet (X0), both at
+X3's ``sa`` and ``sb``. Without ``sa`` and ``sb`` the two gave 0.0999 and
+0.0913, and the A nfets of the two cells gave 0.0773 and 0.0769.
 
 Response decks
 ~~~~~~~~~~~~~~

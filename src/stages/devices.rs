@@ -47,7 +47,7 @@ impl OffCurrent {
 }
 
 /// The key of a device table, in um. The junction is part of it because the drain and source areas and
-/// perimeters move the off and stack currents of fingers that share everything else (a pfet S by 9%), so
+/// perimeters move the off and stack currents of fingers that share everything else (a pfet S by 3%), so
 /// every finger is measured with its own diffusion. BSIM4's length-of-diffusion terms are symmetric in sa
 /// and sb, so a finger and its mirror image with the same junction are one device, and the key holds the
 /// two with the smaller first. ad and as are never exchanged, because the off decks put the drain at the
@@ -1816,6 +1816,35 @@ pub(crate) mod tests {
             assert_eq!(own.len(), 5 * geometries + plan.stacks.len());
         }
 
+        /// the keys of the cells of a configuration file, and the keys with the junction left out
+        fn key_counts(path: &str) -> (usize, usize) {
+            let config = crate::config::Config::read(Some(std::path::Path::new(path))).unwrap();
+            let cells: Vec<&str> = config.cells.iter().map(String::as_str).collect();
+            let plan = fixture_of(&cells).plan();
+            let keys: Vec<&Geometry> = plan
+                .types
+                .iter()
+                .flat_map(|device| &device.geometries)
+                .map(|geometry| &geometry.finger.geometry)
+                .collect();
+            let mut bare: Vec<Geometry> = Vec::new();
+            for key in &keys {
+                let stripped =
+                    Geometry { junction: Junction { ad: 0.0, as_: 0.0, pd: 0.0, ps: 0.0 }, ..(*key).clone() };
+                if !bare.contains(&stripped) {
+                    bare.push(stripped);
+                }
+            }
+            eprintln!("{path}: {} keys, {} without the junction", keys.len(), bare.len());
+            (keys.len(), bare.len())
+        }
+
+        #[test]
+        fn the_ci_sample_holds_31_keys_and_the_eight_cells_69() {
+            assert_eq!(key_counts("config/ci.toml"), (31, 22));
+            assert_eq!(key_counts("config/vubias.toml"), (69, 57));
+        }
+
         #[test]
         fn a_finger_of_more_than_one_copy_fails_naming_it() {
             let fixture = fixture();
@@ -1839,23 +1868,18 @@ pub(crate) mod tests {
             // nand2_1 first with fingers that share all but the junction with a21oi_1's A1 fingers, and one
             // that is a21oi_1's A1 nfet mirrored with another sd
             let mut shared = fixture_of(&[nand2, CELL]);
-            let own = shared.cells[1].1.devices.clone();
-            let (a1_nfet, a1_pfet) = (&own[0], &own[3]);
+            let a21oi = alone.cells[0].1.devices.clone();
+            let (a1_nfet, a1_pfet) = (&a21oi[0], &a21oi[3]);
             assert_eq!((a1_nfet.gate.as_str(), a1_pfet.gate.as_str()), ("A1", "A1"));
-            let stress = Some(a1_nfet.stress.unwrap_or(Stress { sa: 0.71, sb: 0.265, sd: Some(0.28) }));
-            let mirror = stress.map(|stress| Stress { sa: stress.sb, sb: stress.sa, sd: Some(0.5) });
+            let mirror = a1_nfet.stress.map(|stress| Stress { sa: stress.sb, sb: stress.sa, sd: Some(0.5) });
+            assert!(mirror.is_some_and(|stress| stress.sa != stress.sb), "{mirror:?}");
             let nand2_fingers = &mut shared.cells[0].1.devices;
             nand2_fingers[1] = Device { name: "X1".into(), stress: mirror, ..a1_nfet.clone() };
-            nand2_fingers[2].stress = stress;
-            nand2_fingers[0].stress = a1_pfet.stress.or(stress);
-            let mut alone = fixture();
-            alone.cells[0].1.devices[0].stress = stress;
-            alone.cells[0].1.devices[3].stress = nand2_fingers[0].stress;
-            shared.cells[1].1.devices = alone.cells[0].1.devices.clone();
+            nand2_fingers[2].stress = a1_nfet.stress;
+            nand2_fingers[0].stress = a1_pfet.stress;
 
             let plan = shared.plan();
             let held = |finger: &Device| plan.geometry(&Geometry::of(finger)).unwrap().holders.clone();
-            let a21oi = alone.cells[0].1.devices.clone();
             let holders = held(&a21oi[0]);
             assert_eq!(
                 (holders[0].cell.as_str(), holders[0].fingers.as_slice()),
@@ -1873,6 +1897,17 @@ pub(crate) mod tests {
                 assert!(!holders.iter().any(listed), "{holders:?}");
             }
             same_decks(&alone, &shared);
+
+            // mux2i_1 comes first and holds both nfet geometries of nand2_1, junction and all
+            let nand2_alone = fixture_of(&[nand2]);
+            let after_mux = fixture_of(&["sky130_fd_sc_hd__mux2i_1", nand2]);
+            let plan = after_mux.plan();
+            let nfets = nand2_alone.cells[0].1.devices.iter().filter(|device| device.polarity == Polarity::N);
+            for finger in nfets {
+                let holders = &plan.geometry(&Geometry::of(finger)).unwrap().holders;
+                assert_eq!(holders[0].cell, "sky130_fd_sc_hd__mux2i_1", "{}: {holders:?}", finger.name);
+            }
+            same_decks(&nand2_alone, &after_mux);
         }
 
         // the models take sa and sb through 1 / (sa + L/2) + 1 / (sb + L/2), and sd only for nf above 1

@@ -22,7 +22,7 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | kit | `vubias kit` | build/kit.json: tt model lines, model bins, Liberty header, index grids, kit tables for comparison |
 | extract | `vubias extract CELL [--check]` | tests/cases/CELL.spice (committed); `--check` compares a fresh extraction with it |
 | logic | `vubias logic CELL` | build/logic/CELL.json: function, arcs, side states, logical devices, delay-dominant devices of every side state, predicted leakage paths and leakage-dominant devices of every state |
-| devices | `vubias devices` | build/devices.json: R, Ivt, Ion, Cg, Cj and Ioff by terminal of every finger geometry (type, W, drawn L, sa and sb) at its legal lengths, with quadratic fits in L, and stack factors of every pair of geometries that a leak path stacks |
+| devices | `vubias devices` | build/devices.json: R, Ivt, Ion, Cg, Cj and Ioff by terminal of every finger geometry (type, W, drawn L, sa and sb, and the junction ad, as, pd and ps) at its legal lengths, with quadratic fits in L, and stack factors of every pair of geometries that a leak path stacks |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
 | forms | `vubias forms CELL` | build/forms/CELL.json: the kit-grid tables in every side state and the leakage of every state, of the netlist without sa, sb and sd and of the netlist with the kit CDL's |
 | calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
