@@ -748,3 +748,68 @@ the built base stages above.
      - ``cost.md`` of the CI and full runs gives rows for devices and
        calibrate. The calibration of delay maps and the validation are not
        priced yet, pending ``plan:review:R4``.
+
+Third round of the plan's review
+--------------------------------
+
+*Design review of the architecture*, section *Third round: stress geometry
+from the layout*, gives four findings without a severity, all fixed in the
+plan. The ids below are that section's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 32 31
+
+   * - Id
+     - Failing case
+     - Fix or reason for none
+     - Test or run, pending key
+   * - S1
+     - The plan quoted single-finger changes at the CDL's uniform
+       sa = sb = 0.265 um as the layout's. The layout's values run from
+       0.25 to 4.9 um, and the CDL's would take clkinv_8 to about 11.6%.
+     - The extraction measures sa, sb and sd of every finger from the .mag
+       that Magic extracts, and the committed netlists carry them. The kit
+       comparison is given for three forms of each netlist (no geometry,
+       the CDL's values, the layout's), and the layout's form is the
+       project's model.
+     - geometry tests ``the_kit_layouts_give_one_gate_per_extracted_device``
+       (74 geometries, 57 with mirrored pairs merged) and
+       ``the_stacked_a_nfets_of_a21oi_1_sit_at_their_drawn_geometry``;
+       extract test ``a21oi_1_fingers_carry_their_layout_geometry``; the
+       stress test ``the_threshold_shift_of_sa_and_sb_agrees_with_the_bsim4_formula``
+       (a21oi_1's A2 nfet, +19.974 mV from the formula against +19.970 mV
+       in ngspice). The three forms of every cell stand in reference.md of
+       runs @CIRUN@ and @FULLRUN@.
+   * - S2
+     - With the active area and the gate centre fixed, a 28 nm bias shortens
+       the diffusion between clkinv_8 fingers from 0.28 to 0.252 um. Keeping
+       ad, as, pd and ps makes clkinv_8 at 0.178 um about 0.9% slow, and no
+       check would see it.
+     - One function (``Device::biased``, with ``Netlist::biased`` over it)
+       makes every biased finger. It lengthens l by dL, shortens sa and sb by
+       dL/2 each, and takes W dL/2 of area and dL of perimeter off each
+       terminal. A bias that leaves any of them at zero or below is an
+       error. Calibrate's response decks and the device decks at every
+       legal length use it.
+     - netlist tests ``a_bias_keeps_the_gate_centre_and_the_active_area``
+       and ``a_bias_past_the_geometry_or_of_no_finger_fails``. The variant
+       netlists that will use the same function come with generate,
+       pending ``plan:fault:bias_on_width``.
+   * - S3
+     - The contact-to-gate spacing of all eight cells is the licon.11
+       minimum of 0.050 um, and o221ai_1's poly overhang sits at the poly.7
+       minimum, so a drawn variant breaks a rule in every cell.
+     - The bias is a netlist-level model and no stage writes a layout.
+     - None needed, since no layout is written.
+   * - S4
+     - The eight cells hold 74 distinct (type, W, sa, sb) geometries against
+       5 (type, W) pairs, and a21oi_1's A1 and A2 nfets stack fingers of
+       different geometry. Tables keyed by width cannot hold them.
+     - The device tables are keyed by the finger's geometry, with its
+       junction areas, read from the configured netlists, and the stack
+       table by the pairs of geometries that the cells' leak paths stack.
+       A finger is measured on its own key, so a cell's tables do not
+       depend on the other configured cells.
+     - devices tests @DEVTESTS@. devices.md of runs @CIRUN@ and @FULLRUN@
+       lists every key with the cells and fingers that hold it.

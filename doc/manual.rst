@@ -494,6 +494,28 @@ finds, so the extraction passes only when the last ``Final result:`` line
 reads ``Circuits match uniquely.`` and no line reports a mismatch, a
 property error or a ``delta=``.
 
+The stress geometry is measured on the same ``.mag`` view that Magic
+extracts. The layout unit is 0.01 um scaled by the file's ``magscale`` line
+(0.005 um for the kit cells). A gate is a connected region of a transistor
+layer (``scnmos``, ``scpmoshvt``), and its active area is the diffusion and
+diffusion contact of its polarity together with every channel of that
+polarity. The channel length runs between the two opposite sides at which
+active area abuts the gate. Along the length, ``sa`` and ``sb`` follow the
+active area from each gate edge to its end, ``sa`` on the side of lower
+coordinate (left for the vertical poly of these cells) and ``sb`` on the
+other. The length-of-diffusion terms of BSIM4 are symmetric in ``sa`` and
+``sb``, so this choice of side does not change a simulation. Where the
+distance varies across the width, the finger takes BSIM4's equivalent for
+an irregular active area, the ``s`` for which 1/(s + L/2) equals the mean
+of 1/(s(y) + L/2) over the width. ``sd`` is the smallest spacing to another
+gate in the same active area on either side, and is left out where there
+is none. A gate with active area on one side of its length only, on no two
+opposite sides, or over part of its width only, a gate that is not a
+rectangle, and a layout with a subcell stop the extraction, named by layer
+and position. Over the eight cells ``sa`` and ``sb`` run from 0.254 to
+4.885 um, in 74 distinct (type, W, sa, sb) geometries, 57 with mirrored
+pairs merged.
+
 Each finger then takes ``sa``, ``sb`` and ``sd`` of its own gate in the
 ``.mag`` view. ext2spice writes its transistors without positions, so every
 finger is matched to a ``device`` record of the ``.ext`` file that Magic
@@ -1102,11 +1124,10 @@ the stage with the finger or device named. Each of the none and cdl forms
 runs the arc decks of the kit's own grid, with the load bands and time step
 ceilings of the base stage and every side state, and the leakage deck of
 every state. Nothing is refined. A failed deck fails the stage, as in base.
-Where the committed netlist carries no ``sa`` and ``sb``, the none form
-equals it, and the cache serves its decks from the base stage's kit-grid
-decks. The stage runs after base in the cell's thread of
-``vubias run``, on the same ngspice workers, and records its cost as
-``forms``.
+The grid runs one slew at a time, because each deck's time step is taken
+from the transitions at the slew below, so the two forms run side by side,
+and in ``vubias run`` the stage runs beside the cell's base and calibrate
+stages on the same ngspice workers. Its cost is recorded as ``forms``.
 
 Device tables
 -------------

@@ -23,20 +23,25 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let runner = Runner::new(&project.build(), jobs)?;
     let devices = devices::run(project, &kit, &cells, &runner)?;
 
-    // base tables, the netlist forms and then response tables, every cell at once on one pool
+    // base tables and then response tables beside the netlist forms, every cell at once on one pool
     let results: Vec<Result<(base::Base, forms::Forms, calibrate::Surrogate)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
             .map(|(logic, netlist)| {
                 let (kit, runner, devices) = (&kit, &runner, &devices);
                 scope.spawn(move || {
-                    let base = base::run(project, kit, logic, netlist, runner)
-                        .with_context(|| format!("base of {}", logic.cell))?;
-                    let forms = forms::run(project, kit, logic, netlist, runner)
-                        .with_context(|| format!("forms of {}", logic.cell))?;
-                    let surrogate = calibrate::run(project, kit, logic, netlist, &base, devices, runner)
-                        .with_context(|| format!("calibrate of {}", logic.cell))?;
-                    Ok((base, forms, surrogate))
+                    std::thread::scope(|cell_scope| {
+                        let forms = cell_scope.spawn(|| {
+                            forms::run(project, kit, logic, netlist, runner)
+                                .with_context(|| format!("forms of {}", logic.cell))
+                        });
+                        let base = base::run(project, kit, logic, netlist, runner)
+                            .with_context(|| format!("base of {}", logic.cell))?;
+                        let surrogate = calibrate::run(project, kit, logic, netlist, &base, devices, runner)
+                            .with_context(|| format!("calibrate of {}", logic.cell))?;
+                        let forms = forms.join().expect("forms thread")?;
+                        Ok((base, forms, surrogate))
+                    })
                 })
             })
             .collect();

@@ -151,13 +151,24 @@ pub fn run(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist, runne
     let cdl = logic::read_cdl(project, kit, cell)?;
     let kit_cell = kit.cell(cell)?;
     let tally = Tally::default();
-    let mut forms = Vec::new();
-    for form in Form::SIMULATED {
-        let name = || format!("the {} form of {cell}", form.name());
-        let formed = form.netlist(netlist, logic, &cdl).with_context(name)?;
-        let (arcs, leakage) = figures(project, kit, logic, &formed, runner, &tally).with_context(name)?;
-        forms.push(FormFigures { form, arcs, leakage });
-    }
+
+    // the grid runs slew by slew, so the two forms go side by side to keep the pool full
+    let results: Vec<Result<FormFigures>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = Form::SIMULATED
+            .into_iter()
+            .map(|form| {
+                let (cdl, tally) = (&cdl, &tally);
+                scope.spawn(move || {
+                    let name = || format!("the {} form of {cell}", form.name());
+                    let formed = form.netlist(netlist, logic, cdl).with_context(name)?;
+                    let (arcs, leakage) = figures(project, kit, logic, &formed, runner, tally).with_context(name)?;
+                    Ok(FormFigures { form, arcs, leakage })
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().expect("form thread")).collect()
+    });
+    let forms = results.into_iter().collect::<Result<Vec<_>>>()?;
     let result =
         Forms { cell: cell.clone(), index_1: kit_cell.index_1.clone(), index_2: kit_cell.index_2.clone(), forms };
     result.check(logic)?;
