@@ -36,59 +36,56 @@ Every stage checks the results it reads against the inputs they were made from, 
 
 ## Results
 
-Each figure names the run that made it. A run is the commit and the configuration, and its report is reports/RUN/reference.md. The kit median error of the library is signoff's figure `kit_median_error_tt_extracted_pct`, the median relative error of every written delay and slew point against the kit's tt table interpolated there. The worst arcs error is the largest departure of a written table from signoff's fresh ngspice run over its arcs items, against the slowest side state for a delay and the span of the side states for a slew.
+Each figure names the run that made it. A run is the commit and the configuration, and its report is reports/RUN/reference.md. The kit median error of the library is signoff's figure `kit_median_error_tt_extracted_pct`, the median relative error of every written delay and slew point against the kit's tt table interpolated there. The worst arcs error is the largest departure of a written table from signoff's fresh ngspice run over its arcs items, against the slowest side state for a delay and the span of the side states for a slew. Every deck runs at gmin 1e-18 S, as does every simulation of the sign-off.
 
-Every deck now runs at the configured gmin of 1e-18 S (`[spice] gmin`), and so does every simulation of the sign-off (`[spice] options`). Before, the arc, pin capacitance and device R, Ivt and Cg decks ran at ngspice's default of 1e-12 S, whose shunt sets the inner node of an off stack and with it the delay of an edge that starts there.
+Every finger of the committed netlists now carries the sa, sb and sd of its own gate in the kit layout, which the BSIM4 length-of-diffusion model of nfet_01v8 and pfet_01v8_hvt reads. Before, no finger gave them, so every device sat at the model's reference stress.
 
-| run | decks | cells written | kit median error | worst arcs error | signoff verdict |
+| run | netlists | cells written | kit median error | worst arcs error | signoff verdict |
 |---|---|---|---|---|---|
-| bd336d94f1-ci (config/ci.toml), `.ci/run` on a clean clone | default gmin | 3 of 4 | 6.74% | 1.33% (3.21 ps), nand2_1 B to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
-| bbb7043df4-ci, `.ci/run` on a clean clone | gmin 1e-18 | 3 of 4 | 6.75% | 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
-| 63f1108e22-vubias (config/vubias.toml) | default gmin | 7 of 8 | 5.29% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out and one `tool:` row |
-| 9d4b638fd1-vubias (config/vubias.toml) | gmin 1e-18 | 7 of 8 | 5.22% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out |
+| bbb7043df4-ci (config/ci.toml), `.ci/run` on a clean clone | no sa, sb or sd | 3 of 4 | 6.75% | 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
+| @CI@, `.ci/run` on a clean clone | the layout's sa, sb and sd | 4 of 4 | @CIMEDIAN@ | @CIWORST@ | @CIVERDICT@ |
+| 9d4b638fd1-vubias (config/vubias.toml) | no sa, sb or sd | 7 of 8 | 5.22% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out |
+| 8c687ee2df-vubias (config/vubias.toml) | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
 
-The `tool:` row of the full run is gone: signoff's leakage item of nand3_2 in state !A&!B&!C, now taken at the configured gmin, reads 0.01956 pW in ngspice against 0.0194 pW written. A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. In run 9d4b638fd1-vubias:
+A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. buf_1, left out before at 10.13%, now meets it at 6.82% and is written in both runs. The forms stage simulates the same extraction without sa, sb and sd and with the kit CDL's uniform values (0.265, 0.265 and 0.28 um), at the kit's grid points, and reference.md sets the three forms side by side. The layout's form is the project's model. The four cells of the CI sample give the same figures in both runs.
 
-| cell | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
+| kit median error, run 8c687ee2df-vubias | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
 |---|---|---|---|---|---|---|---|---|
-| kit median error | 6.11% | 5.23% | 6.20% | 5.78% | 1.79% | 8.72% | 8.95% | 10.13% |
-| written | yes | yes | yes | yes | yes | yes | yes | no |
+| no sa, sb or sd | 6.11% | 5.23% | 6.20% | 5.78% | 1.79% | 8.72% | 8.95% | 10.13% |
+| the CDL's uniform values | 5.79% | 2.79% | 5.42% | 3.78% | 7.51% | 11.69% | 6.80% | 4.30% |
+| the layout's values | 2.74% | 2.82% | 2.71% | 3.34% | 2.77% | 8.54% | 9.48% | 6.82% |
 
-buf_1 misses by 0.13 points and stands in signoff/pending with that figure. Its tables agreed with signoff's fresh ngspice runs while it was written, so the miss lies between this kit's device models and the kit's shipped tables (its rise transition reads about 16% slower than the kit's).
+Per-state leakage moves most in states whose leakage is an nfet's channel current, since the layout's stress raises the nfet threshold. The largest change of each cell from no geometry to the layout's values, in run 8c687ee2df-vubias:
 
-The gmin change moved these table points most, compared at every point that the grids of run 0c50ec96a8-vubias (the tree before the change, run on this machine with config/vubias.toml) and run 9d4b638fd1-vubias share. Every largest change lies at the slowest input slew of 1.5 ns and the smallest load of 0.5 fF, where an edge starts from a node that only subthreshold currents set.
+| cell | state | no sa, sb or sd | layout's values | change | CDL's values |
+|---|---|---|---|---|---|
+| a21oi_1 | A1&!A2&!B1 | 0.3607 pW | 0.2146 pW | -40.5% | 0.1414 pW |
+| nand3_2 | A&B&!C | 0.3048 pW | 0.1724 pW | -43.4% | 0.1209 pW |
+| mux2i_1 | !A0&!A1&!S | 0.4271 pW | 0.1995 pW | -53.3% | 0.1690 pW |
+| o221ai_1 | A1&!A2&B1&B2&!C1 | 0.2051 pW | 0.0787 pW | -61.7% | 0.0809 pW |
+| xnor2_1 | !A&!B | 0.3250 pW | 0.1850 pW | -43.1% | 0.1281 pW |
+| clkinv_8 | !A | 0.4377 pW | 0.4347 pW | -0.7% | 0.2053 pW |
+| nand2_1 | A&!B | 0.1570 pW | 0.0839 pW | -46.6% | 0.0618 pW |
+| buf_1 | !A | 2.7503 pW | 2.7377 pW | -0.5% | 2.7815 pW |
 
-| cell | largest change | table point |
-|---|---|---|
-| a21oi_1 | +3.84 ps (+0.97%) | A1 to Y cell_rise with A2&!B1, 396.14 to 399.98 ps; the largest share is +3.9% on B1 to Y cell_fall with A1&!A2, -9.21 to -8.85 ps |
-| nand3_2 | +4.88 ps (+6.76%) | C to Y cell_fall with A&B, 72.30 to 77.18 ps |
-| mux2i_1 | +7.81 ps (+2.27%) | A1 to Y rise_transition with !A0&S, 343.71 to 351.52 ps; the largest share is +3.84% at 53 ps, 101.42 to 105.31 ps |
-| o221ai_1 | +7.56 ps (+5.60%) | A2 to Y cell_fall with !A1&!B1&B2&C1, 135.03 to 142.59 ps |
-| xnor2_1 | +2.55 ps (+5.39%) | B to Y cell_fall with !A, 47.36 to 49.91 ps |
-| clkinv_8 | none | every point equal |
-| nand2_1 | +0.75 ps (+2.06%) | B to Y cell_fall with A, 36.04 to 36.79 ps |
-| buf_1 | none | every point equal |
+The kit audit of reference.md looks for pairs of states whose kit values match ours better exchanged than as written, both ratios coming nearer 1 by more than a factor of 3. It finds one pair in the eight cells, a21oi_1's A1&A2&!B1 (kit 2.71 pW, ours 0.30 pW) and A1&A2&B1 (kit 0.29 pW, ours 2.70 pW). Leakage per state is compared with the kit in the reports and is not gated. signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35.
 
-Leakage, whose decks already ran at 1e-18 S, moved by at most 0.064% in every state but one. o221ai_1 A1&A2&!B1&!B2&!C1, a state of 17 fA, moved by 0.80%, because its operating point now starts with gmin stepping, and the same deck reads from 17.31 to 17.45 fA under other convergence settings.
+The BSIM4 threshold shift of one finger was checked against the model card (test `the_threshold_shift_of_sa_and_sb_agrees_with_the_bsim4_formula`, tt, Vgs 0.6 V, Vds 1.8 V). For a21oi_1's A2 nfet (W 0.65 um, bin nshort_model.40, saref 1.75 um and sbref 1.74 um) at the layout's sa 1.14 um and sb 0.265 um, the formula gives +19.974 mV and ngspice +19.970 mV, and its Ivt falls by 35.8%. At the CDL's 0.265 um on both sides they are +35.848 and +35.842 mV, and for a W 0.42 um nfet +27.751 and +27.746 mV. ngspice reads 0.02% low because the drain current through the model's source resistance lifts the source by tens of microvolts.
 
-Tables are refined until no midpoint departs from the interpolated table by more than 2% of its value or 0.8 ps (2% of the specification's 5% or 2 ps), up to 20 points per index. Every table of the full run finished under that cap (the largest index holds 14 points, clkinv_8's loads), and reference.md lists any midpoint left at the cap. At the former cap of 12 the slew index of four cells was full before the last slew interval was checked, and a threshold relative to the value alone kept adding points around the zero crossing of a21oi_1's B1 fall delay.
-
-Leakage per state is compared with the kit in the reports and is not gated. Several states differ from the kit by large factors in both directions (a21oi_1 A1&A2&B1 leaks 2.70 pW here and 0.29 pW in the kit, A1&A2&!B1 0.22 pW here and 2.71 pW in the kit), while signoff's own ngspice runs of the states it samples agree with the values written within its factor of 1.35.
+Tables are refined until no midpoint departs from the interpolated table by more than 2% of its value or 0.8 ps (2% of the specification's 5% or 2 ps), up to 20 points per index. Every table of both runs finished under that cap.
 
 ### Device tables and dominant devices
 
-reports/RUN/devices.md gives every device table and its fits, dominant.md the delay-dominant devices of every side state and the predicted beside the measured leakage-dominant devices of every state, and sensitivity.md the change of every state for one 2 nm step on each device alone. The device tables of both runs are equal, because the four cells of the CI sample hold the same five finger widths as the eight (nfet 0.42, 0.52 and 0.65 um, pfet 0.79 and 1.0 um). Every fit of R, ln Ivt and ln Ioff is kept but ln Ivt at nfet W 0.52 um (worst residual 1.09%) and ln Ioff at pfet W 1.0 um (2.51%). nfet_01v8 at W 0.65 um shows the reverse short-channel effect, Ivt rising by 45.1% from 0.150 to 0.178 um while Ion falls by 7.2%, and its Ioff rises over the first two steps (113.4 to 114.8 fA) before it falls to 90.0 fA. At W 0.52 um Ioff rises over the whole legal range.
+reports/RUN/devices.md gives every device table and its fits, dominant.md the delay-dominant devices of every side state and the predicted beside the measured leakage-dominant devices of every state, and sensitivity.md the change of every state for one 2 nm step on each device alone. The tables are keyed by finger geometry: type, width, drawn length, sa and sb (a finger and its mirror image are one geometry), and the drain and source junction areas and perimeters, so that every finger is measured on its own diffusion and a cell's tables never depend on the other configured cells. The eight cells hold 74 distinct (type, W, sa, sb) geometries, 57 with mirrored pairs merged, and 69 keys with the junction. The CI sample holds 34, 22 and 31. The stack table holds the 14 pairs of geometries that the leak paths of the eight cells stack. At every legal length a finger's sa, sb, areas and perimeters move with its length, as the one bias function moves them.
 
-| run 9d4b638fd1-vubias | a21oi_1 | nand3_2 | mux2i_1 | o221ai_1 | xnor2_1 | clkinv_8 | nand2_1 | buf_1 |
-|---|---|---|---|---|---|---|---|---|
-| states | 8 | 8 | 8 | 32 | 4 | 2 | 4 | 2 |
-| predicted and measured dominant sets differ | 3 | 3 | 7 | 15 | 3 | 0 | 0 | 0 |
-| device-level estimate, median error | 0.03% | 19.29% | 1.05% | 32.70% | 15.78% | 0.02% | 3.80% | 0.03% |
-| device-level estimate, worst error | 2382% | 90.0% | 85.1% | 174.7% | 85.1% | 0.03% | 30.0% | 0.03% |
+| devices stage, 8 workers, empty cache | decks | ngspice core-minutes | wall |
+|---|---|---|---|
+| by width, CI run bbb7043df4-ci | 27 | 1.1 | 12 s |
+| by geometry, CI run @CI@ | @CIDEVDECKS@ | @CIDEVCORE@ | @CIDEVWALL@ |
+| by width, full run 9d4b638fd1-vubias | 27 | 1.2 | 13 s |
+| by geometry, full run 8c687ee2df-vubias | 359 | 5.8 | 46 s |
 
-The predicted set holds every device of a state's switch-level structure, and the measured set the devices whose own length sweep moves the state by more than 1%. In 30 of the 31 states that differ the prediction holds a device of a stack or of a minor parallel path that moves the state by less than 1%. In o221ai_1 !A1&!A2&!B1&!B2&!C1 the measured set holds MMPC0 (1.20%), which the prediction leaves out. In A1&A2&!B1&!B2&!C1, a state of 17 fA (31 fW), MMPC0 and MMPA1 moved it by 1.16% and 1.14% in run 0c50ec96a8-vubias and by 0.54% and 0.51% now. That is the size of the round-off in so small a state, so measured sets there are not firm. The device-level estimate is the paper's model from the Ioff and stack tables at Vds = VDD. It is reported and not gated, and it reads high in every state with a weak internal node, most of all a21oi_1 A1&A2&!B1, where the tables put the full supply across the off A pfets that see 0.40 V.
-
-The devices stage took 1.1 ngspice core-minutes and the response tables 1.7 in CI run bbb7043df4-ci (8 workers, empty cache), and 1.2 and 24.0 in full run 9d4b638fd1-vubias (8 workers, empty cache), of which o221ai_1 took 15.4 for 4,512 copies. `.ci/run` on a clean clone of bbb7043df4 with an empty HOME took 587 s for the whole of `tests/run`, 210 s of it in `vubias run` and 35 s in signoff, and `cargo test` ran 290 unit tests, of which the gmin tests and the nand3_2 between-point test simulate.
+The device-level estimate is the paper's model from the Ioff and stack tables at Vds = VDD. It is reported and not gated, and it reads high in every state with a weak internal node, most of all a21oi_1 A1&A2&!B1, where the tables put the full supply across the off A pfets that see 0.40 V.
 
 ### Cost of the base stage
 
@@ -100,4 +97,4 @@ The base stage's cost was measured before and after the arc decks were split by 
 | after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
 | target of the deck change | 15 core-minutes | 125 core-minutes |
 
-reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took @CIBASE@ in CI run @CI@ and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
