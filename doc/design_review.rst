@@ -780,7 +780,7 @@ plan. The ids below are that section's.
        stress test ``the_threshold_shift_of_sa_and_sb_agrees_with_the_bsim4_formula``
        (a21oi_1's A2 nfet, +19.974 mV from the formula against +19.970 mV
        in ngspice). The three forms of every cell stand in reference.md of
-       runs @CIRUN@ and @FULLRUN@.
+       runs 696b30ab3a-ci and 8c687ee2df-vubias.
    * - S2
      - With the active area and the gate centre fixed, a 28 nm bias shortens
        the diffusion between clkinv_8 fingers from 0.28 to 0.252 um. Keeping
@@ -811,5 +811,9 @@ plan. The ids below are that section's.
        table by the pairs of geometries that the cells' leak paths stack.
        A finger is measured on its own key, so a cell's tables do not
        depend on the other configured cells.
-     - devices tests @DEVTESTS@. devices.md of runs @CIRUN@ and @FULLRUN@
+     - devices tests ``a_mirrored_finger_finds_the_same_table_and_one_of_another_junction_fails``,
+       ``an_unmeasured_geometry_or_length_fails_naming_it``,
+       ``the_stack_pairs_of_a21oi_1_are_the_pairs_its_leak_paths_stack``,
+       ``the_decks_of_a_cell_do_not_depend_on_the_other_configured_cells``
+       and ``the_ci_sample_holds_31_keys_and_the_eight_cells_69``. devices.md of runs 696b30ab3a-ci and 8c687ee2df-vubias
        lists every key with the cells and fingers that hold it.

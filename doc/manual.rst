@@ -1505,8 +1505,7 @@ the CI sample's base results, whose round trip must stop with
 "sky130_fd_sc_hd__a21oi_1: state A1&A2&!B1 reads back".
 
 A row of ``signoff/pending`` is a key and its reason. The rows of this
-release name the cells left out of a library, the plan's budget for the full
-run, the later stages and reports, the variant classes, the three fault
+release name the plan's budget for the full run, the later stages and reports, the variant classes, the three fault
 cases of the plan that need later stages, state-dependent timing groups, and
 the findings and second-review cases of *Design review* whose tests belong
 to a later stage.
@@ -1535,22 +1534,79 @@ against the span of the side states for a slew.
      - 6.75%
      - 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points
      - SIGNOFF OPEN, buf_1 left out
+   * - 696b30ab3a-ci
+     - 4 of 4
+     - 5.99%
+     - 1.86% (1.89 ps), nand2_1 A to Y rise slew between grid points
+     - SIGNOFF PASS
    * - 9d4b638fd1-vubias
      - 7 of 8
      - 5.22%
      - 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay
      - SIGNOFF OPEN, buf_1 left out
+   * - 8c687ee2df-vubias
+     - 8 of 8
+     - 3.71%
+     - 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay
+     - SIGNOFF PASS
 
-Both runs have every deck at gmin 1e-18 S. The runs before that change,
-bd336d94f1-ci and 63f1108e22-vubias, gave 6.74% and 5.29% kit median error
-and 1.33% and 2.22% worst arcs error. In run 9d4b638fd1-vubias the kit
-median error of each cell at the kit's grid points is 6.11% (a21oi_1),
-5.23% (nand3_2), 6.20% (mux2i_1), 5.78% (o221ai_1), 1.79% (xnor2_1), 8.72%
-(clkinv_8), 8.95% (nand2_1) and 10.13% (buf_1), so buf_1 is left out.
+Every run has every deck at gmin 1e-18 S. The runs bbb7043df4-ci and
+9d4b638fd1-vubias had no ``sa``, ``sb`` or ``sd`` on any finger, and the
+two later runs have the layout's. The kit median error of each cell at the
+kit's grid points is given below for the three netlist forms of run
+8c687ee2df-vubias, whose none form equals the netlists of run
+9d4b638fd1-vubias. The four cells of the CI sample give the same figures in
+run 696b30ab3a-ci.
 
-The base stage of the full run took 198.0 ngspice core-minutes and 1,879 s
-on 8 workers from an empty cache (run 9d4b638fd1-vubias), o221ai_1 118.3 of
-them. The arc decks by load band had brought it from 398.5 core-minutes and
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Form
+     - a21oi_1
+     - nand3_2
+     - mux2i_1
+     - o221ai_1
+     - xnor2_1
+     - clkinv_8
+     - nand2_1
+     - buf_1
+   * - none
+     - 6.11%
+     - 5.23%
+     - 6.20%
+     - 5.78%
+     - 1.79%
+     - 8.72%
+     - 8.95%
+     - 10.13%
+   * - cdl
+     - 5.79%
+     - 2.79%
+     - 5.42%
+     - 3.78%
+     - 7.51%
+     - 11.69%
+     - 6.80%
+     - 4.30%
+   * - layout
+     - 2.74%
+     - 2.82%
+     - 2.71%
+     - 3.34%
+     - 2.77%
+     - 8.54%
+     - 9.48%
+     - 6.82%
+
+The layout's form is the model, so every cell is written, buf_1 for the
+first time. The kit audit names one pair of states, a21oi_1's A1&A2&!B1
+and A1&A2&B1, whose kit values match ours better exchanged.
+
+The base stage of the full run took 174.7 ngspice core-minutes and 1,683 s
+on 8 workers from an empty cache (run 8c687ee2df-vubias), o221ai_1 116.2 of
+them, and 198.0 and 1,879 s without the stress geometry (run
+9d4b638fd1-vubias). The arc decks by load band had brought it from 398.5 core-minutes and
 3,744 s to 117.0 and 1,158 s (runs e037623e35 and 362641620a-vubias, one
 sitting), with the former refinement threshold and cap. Against the
 decks of one slew, the largest difference at a common

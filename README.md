@@ -43,7 +43,7 @@ Every finger of the committed netlists now carries the sa, sb and sd of its own 
 | run | netlists | cells written | kit median error | worst arcs error | signoff verdict |
 |---|---|---|---|---|---|
 | bbb7043df4-ci (config/ci.toml), `.ci/run` on a clean clone | no sa, sb or sd | 3 of 4 | 6.75% | 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
-| @CI@, `.ci/run` on a clean clone | the layout's sa, sb and sd | 4 of 4 | @CIMEDIAN@ | @CIWORST@ | @CIVERDICT@ |
+| 696b30ab3a-ci, `.ci/run` on a clean clone | the layout's sa, sb and sd | 4 of 4 | 5.99% | 1.86% (1.89 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF PASS |
 | 9d4b638fd1-vubias (config/vubias.toml) | no sa, sb or sd | 7 of 8 | 5.22% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out |
 | 8c687ee2df-vubias (config/vubias.toml) | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
 
@@ -81,7 +81,7 @@ reports/RUN/devices.md gives every device table and its fits, dominant.md the de
 | devices stage, 8 workers, empty cache | decks | ngspice core-minutes | wall |
 |---|---|---|---|
 | by width, CI run bbb7043df4-ci | 27 | 1.1 | 12 s |
-| by geometry, CI run @CI@ | @CIDEVDECKS@ | @CIDEVCORE@ | @CIDEVWALL@ |
+| by geometry, CI run 696b30ab3a-ci | 158 | 3.5 | 37 s |
 | by width, full run 9d4b638fd1-vubias | 27 | 1.2 | 13 s |
 | by geometry, full run 8c687ee2df-vubias | 359 | 5.8 | 46 s |
 
@@ -97,4 +97,4 @@ The base stage's cost was measured before and after the arc decks were split by 
 | after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
 | target of the deck change | 15 core-minutes | 125 core-minutes |
 
-reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took @CIBASE@ in CI run @CI@ and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took 37.7 core-minutes and 388 s (a21oi_1's decks, the same in both runs, took 19.9 core-minutes there and 11.2 in the full run, with 8 workers busy in both; the cause was not found) in CI run 696b30ab3a-ci and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.

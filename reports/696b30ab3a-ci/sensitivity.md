@@ -1,6 +1,6 @@
 # Leakage sensitivity of the unbiased cells
 
-Run 62aff2a990-ci: configuration ci. Each entry is the change of a state's leakage when one device alone is one grid step (2 nm) longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at 1.8 V in fA (the change of power over VDD).
+Run 696b30ab3a-ci: configuration ci. Each entry is the change of a state's leakage when one device alone is one grid step (2 nm) longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at 1.8 V in fA (the change of power over VDD).
 
 ## a21oi_1
 

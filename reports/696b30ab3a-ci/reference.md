@@ -1,12 +1,12 @@
 # Base tables against the kit
 
-Run 62aff2a990-ci: configuration ci, corner tt, 1.8 V, 25 C. Errors are relative to the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.
+Run 696b30ab3a-ci: configuration ci, corner tt, 1.8 V, 25 C. Errors are relative to the kit Liberty sky130_fd_sc_hd__tt_025C_1v80.lib, for the slowest side state written to the library and the kit's timing group of the same pin and sense. A cell is judged at the kit's own grid points, and the library figure is also given as the sign-off takes it, at every written point against the kit's table interpolated there. Leakage is compared, not gated.
 
 Median error of every delay and slew point of the configured cells: 6.45% at the kit's grid points (worst 620.49%), 5.99% at every written point.
 
 ## Sign-off
 
-signoff read build/signoff/vubias/report.json: verdict FAIL, kit median error 5.99%, 77 arcs items, worst 1.86% (1.89 ps) at sky130_fd_sc_hd__nand2_1/tt/slew/A-Y/rise/between.
+signoff read build/signoff/vubias/report.json: verdict PASS, kit median error 5.99%, 77 arcs items, worst 1.86% (1.89 ps) at sky130_fd_sc_hd__nand2_1/tt/slew/A-Y/rise/between.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # Device tables
 
-Run 62aff2a990-ci: build/devices.json of configuration ci. A geometry is a device type, width, drawn length, the pair sa and sb, and the drain and source junction areas and perimeters of a finger, where a finger and its mirror image with the same junction are one geometry. Each geometry of the configured netlists is measured on its own diffusion at every legal length (2 nm grid), with VDD = 1.8 V, its sa, sb, junction areas and perimeters moved with the length as a bias moves them. R is the time to pull a 20 fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. S is the channel current of two off fingers in series over that of the upper one alone, for every pair of geometries next to each other in a channel leak path of a configured cell. Every deck runs at gmin = 1e-18 S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under 1% gives way to the table.
+Run 696b30ab3a-ci: build/devices.json of configuration ci. A geometry is a device type, width, drawn length, the pair sa and sb, and the drain and source junction areas and perimeters of a finger, where a finger and its mirror image with the same junction are one geometry. Each geometry of the configured netlists is measured on its own diffusion at every legal length (2 nm grid), with VDD = 1.8 V, its sa, sb, junction areas and perimeters moved with the length as a bias moves them. R is the time to pull a 20 fF load from the rail to half supply over C ln 2, Ivt and Ion the drain current at Vgs = 0.6 V and VDD with Vds = VDD, Cg the gate charge over a full swing over VDD, and Ioff the drain current at Vgs = 0 and Vds = VDD, split into its channel and body parts. S is the channel current of two off fingers in series over that of the upper one alone, for every pair of geometries next to each other in a channel leak path of a configured cell. Every deck runs at gmin = 1e-18 S. ln Ioff, ln Ivt and R are fitted as quadratics in L (um); a fit whose worst residual is not under 1% gives way to the table.
 
 ## Geometries
 

@@ -1,6 +1,6 @@
 # Dominant devices
 
-Run 62aff2a990-ci: configuration ci. Delay-dominant devices are found by switch level in logic, for every side state and output edge: the devices of the network that conducts after the edge and of the network it cuts off, stage by stage. Leakage-dominant devices are predicted by switch level in logic and measured in calibrate, where a device is dominant when its length sweep moves the state by more than 1%. The device-level estimate is the paper's model over the predicted paths, from the Ioff and stack tables at Vds = VDD = 1.8 V; it is reported, not gated, and it reads high where an internal node sits at a weak level.
+Run 696b30ab3a-ci: configuration ci. Delay-dominant devices are found by switch level in logic, for every side state and output edge: the devices of the network that conducts after the edge and of the network it cuts off, stage by stage. Leakage-dominant devices are predicted by switch level in logic and measured in calibrate, where a device is dominant when its length sweep moves the state by more than 1%. The device-level estimate is the paper's model over the predicted paths, from the Ioff and stack tables at Vds = VDD = 1.8 V; it is reported, not gated, and it reads high where an internal node sits at a weak level.
 
 | cell | states | predicted and measured sets differ | estimate median error | estimate worst error |
 |---|---|---|---|---|
