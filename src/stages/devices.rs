@@ -2063,37 +2063,15 @@ pub(crate) mod tests {
 
         /// a number of a .model statement, given plainly or as {NUMBER/sw_func_tox_lv_ratio}
         fn model_parameter(statement: &str, key: &str) -> f64 {
-            let spaced = statement.replace('=', " = ");
-            let words: Vec<&str> = spaced.split_whitespace().collect();
-            let position = words.windows(2).position(|pair| pair[0] == key && pair[1] == "=").unwrap();
-            let text = words[position + 2].trim_start_matches('{');
-            let text = text.split('/').next().unwrap();
-            text.parse().unwrap()
+            let text = kit::model_value(statement, key).unwrap();
+            text.trim_start_matches('{').split('/').next().unwrap().parse().unwrap()
         }
 
-        /// the .model statement of a device type's bin in the kit's model file, continuation lines joined;
-        /// the bins are named by the model of the M line in the type's subcircuit
-        fn model_statement(kit: &Kit, model: &str, index: u32) -> String {
-            let path = kit.pdk_root.join("sky130A/libs.tech/combined/continuous/models_fet.spice");
-            let text = std::fs::read_to_string(path).unwrap();
-            let subcircuit = format!("{MODEL_PREFIX}{model}");
-            let mut lines = text.lines().skip_while(|line| {
-                let words: Vec<&str> = line.split_whitespace().take(2).collect();
-                words != [".subckt", subcircuit.as_str()]
-            });
-            let instance = lines.find(|line| line.starts_with('M')).unwrap();
-            let name = format!("{}.{index}", instance.split_whitespace().nth(5).unwrap());
-            let mut lines = text.lines().skip_while(|line| line.split_whitespace().nth(1) != Some(name.as_str()));
-            let mut statement = lines.next().unwrap().to_string();
-            for line in
-                lines.take_while(|line| line.starts_with('+') || line.trim().is_empty() || line.starts_with('*'))
-            {
-                if let Some(more) = line.strip_prefix('+') {
-                    statement.push(' ');
-                    statement.push_str(more);
-                }
-            }
-            statement
+        /// the .model statement of a device type's bin in the kit's model file
+        fn model_statement(project: &Project, model: &str, bin: &kit::Bin) -> String {
+            let [_, models, _] = kit::kit_files(project);
+            let cards = kit::model_cards(&std::fs::read_to_string(models).unwrap(), model).unwrap();
+            cards.into_iter().find(|(found, _)| found == bin).unwrap().1
         }
 
         // the swing from the off level starts in depletion, where the gate capacitance is below Cox, and
@@ -2107,7 +2085,7 @@ pub(crate) mod tests {
                 let job = bench.cg_job(&finger, &lengths).unwrap();
                 let cg = bench.cg_read(&finger, &job.name, lengths.len(), &fixture.run(&job)).unwrap();
                 let bin = kit::bin_of(&fixture.kit.bins, model, lengths[0], w).unwrap();
-                let statement = model_statement(&fixture.kit, model, bin.index);
+                let statement = model_statement(&fixture.project, model, bin);
 
                 // sw_func_tox_lv_ratio divides cgso and cgdo, and it is 1 at tt, where sw_tox_lv_corner
                 // equals sw_tox_lv_nom (4.148e-9 m)
