@@ -7,6 +7,7 @@ use crate::spice::deck;
 use crate::spice::netlist::{number, parse_number, Device, Netlist, Stress, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::{Job, Measures};
+use crate::stages::devices::Copies;
 use crate::stages::kit::{self, Kit};
 
 const NFET: &str = "nfet_01v8";
@@ -119,35 +120,21 @@ fn statement(project: &Project, kit: &Kit, device: &Device) -> String {
     cards.into_iter().find(|(found, _)| found == bin).unwrap().1
 }
 
-/// the copies of one Ivt deck, each finger on its own drain and gate with source and body at ground, its vth
-/// and drain current printed
-#[derive(Default)]
-struct Copies {
-    lines: Vec<String>,
-    measures: Vec<String>,
-    names: Vec<String>,
-}
+/// one finger on its own drain and gate with source and body at ground, its vth and drain current
+/// printed, and its sa and sb as ngspice holds them where it has them
+fn add(copies: &mut Copies, copy: &str, device: &Device, stress: Option<Stress>, (gate, drain): (f64, f64)) {
+    let finger = Device { stress, ..device.clone() };
+    let [drain_node, gate_node] = [format!("d_{copy}"), format!("g_{copy}")];
+    copies.lines.push(finger.line(&format!("X{copy}"), [drain_node.as_str(), &gate_node, "0", "0"]));
+    copies.source(&drain_node, number(drain));
+    copies.source(&gate_node, number(gate));
 
-impl Copies {
-    fn add(&mut self, copy: &str, device: &Device, stress: Option<Stress>, (gate, drain): (f64, f64)) {
-        let finger = Device { stress, ..device.clone() };
-        let [drain_node, gate_node] = [format!("d_{copy}"), format!("g_{copy}")];
-        self.lines.push(finger.line(&format!("X{copy}"), [drain_node.as_str(), &gate_node, "0", "0"]));
-        self.lines.push(format!("Vd_{copy} {drain_node} 0 {}", number(drain)));
-        self.lines.push(format!("Vg_{copy} {gate_node} 0 {}", number(gate)));
-
-        let model = format!("@m.x{copy}.m{}", finger.full_model());
-        let mut read =
-            vec![(format!("vth_{copy}"), format!("{model}[vth]")), (format!("id_{copy}"), format!("-i(vd_{copy})"))];
-        if stress.is_some() {
-            read.push((format!("sa_{copy}"), format!("{model}[sa]")));
-            read.push((format!("sb_{copy}"), format!("{model}[sb]")));
-        }
-        for (name, value) in read {
-            self.measures.push(format!("let {name} = {value}"));
-            self.measures.push(format!("print {name}"));
-            self.names.push(name);
-        }
+    let model = format!("@m.x{copy}.m{}", finger.full_model());
+    copies.print(&format!("vth_{copy}"), &format!("{model}[vth]"));
+    copies.current(&format!("id_{copy}"), &drain_node);
+    if stress.is_some() {
+        copies.print(&format!("sa_{copy}"), &format!("{model}[sa]"));
+        copies.print(&format!("sb_{copy}"), &format!("{model}[sb]"));
     }
 }
 
@@ -239,11 +226,11 @@ fn the_threshold_shift_of_sa_and_sb_agrees_with_the_bsim4_formula() {
     }
 
     let mut copies = Copies::default();
-    copies.add("a2_none", &a2, None, bias);
-    copies.add("a2_layout", &a2, Some(LAYOUT), bias);
-    copies.add("a2_cdl", &a2, Some(CDL), bias);
-    copies.add("narrow_none", &narrow, None, bias);
-    copies.add("narrow_cdl", &narrow, Some(CDL), bias);
+    add(&mut copies, "a2_none", &a2, None, bias);
+    add(&mut copies, "a2_layout", &a2, Some(LAYOUT), bias);
+    add(&mut copies, "a2_cdl", &a2, Some(CDL), bias);
+    add(&mut copies, "narrow_none", &narrow, None, bias);
+    add(&mut copies, "narrow_cdl", &narrow, Some(CDL), bias);
     let gmin = project.config.spice.gmin;
     let values = [
         ("device", format!("{NFET} threshold against sa and sb")),

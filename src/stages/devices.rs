@@ -758,20 +758,25 @@ struct Bench<'a> {
 
 /// one deck's lines before rendering
 #[derive(Default)]
-struct Copies {
-    lines: Vec<String>,
-    measures: Vec<String>,
-    names: Vec<String>,
+pub(crate) struct Copies {
+    pub(crate) lines: Vec<String>,
+    pub(crate) measures: Vec<String>,
+    pub(crate) names: Vec<String>,
 }
 
 impl Copies {
-    fn source(&mut self, node: &str, value: impl std::fmt::Display) {
+    pub(crate) fn source(&mut self, node: &str, value: impl std::fmt::Display) {
         self.lines.push(format!("V{node} {node} 0 {value}"));
     }
 
     /// an operating point current into the device through the source of `node`, printed as `name`
-    fn current(&mut self, name: &str, node: &str) {
-        self.measures.push(format!("let {name} = -i(v{node})"));
+    pub(crate) fn current(&mut self, name: &str, node: &str) {
+        self.print(name, &format!("-i(v{node})"));
+    }
+
+    /// an operating point quantity, printed as `name`
+    pub(crate) fn print(&mut self, name: &str, value: &str) {
+        self.measures.push(format!("let {name} = {value}"));
         self.measures.push(format!("print {name}"));
         self.names.push(name.to_string());
     }
