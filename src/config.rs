@@ -16,6 +16,7 @@ pub struct Config {
     pub base: BaseConfig,
     pub devices: DevicesConfig,
     pub calibrate: CalibrateConfig,
+    pub verify: VerifyConfig,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -77,6 +78,15 @@ pub struct CalibrateConfig {
     pub dominant_pct: f64,
 }
 
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct VerifyConfig {
+    /// seed of the validation set, which is drawn for each cell from this and the cell's name alone
+    pub seed: u64,
+    /// bias vectors in each cell's validation set
+    pub vectors: usize,
+}
+
 /// accepted span of one numeric key, both ends included
 struct Range {
     key: &'static str,
@@ -123,6 +133,7 @@ const RANGES: &[Range] = &[
         unit: "%",
         value: |config| config.calibrate.dominant_pct,
     },
+    Range { key: "verify.vectors", low: 24.0, high: 400.0, unit: "", value: |config| config.verify.vectors as f64 },
 ];
 
 impl Range {

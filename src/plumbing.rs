@@ -152,6 +152,10 @@ impl Project {
         self.build().join("surrogate").join(format!("{cell}.json"))
     }
 
+    pub fn verify_path(&self, cell: &str) -> PathBuf {
+        self.build().join("verify").join(format!("{cell}.json"))
+    }
+
     pub fn library_path(&self, library: &str) -> PathBuf {
         self.build().join("lib").join(&self.config.kit.corner).join(format!("{library}.lib"))
     }

@@ -1,11 +1,10 @@
 use std::collections::BTreeMap;
 
 use anyhow::{bail, Context, Result};
-use serde::{Deserialize, Serialize};
 
 use crate::cost::{self, Clock};
-use crate::decks::leakage::{LeakageCopy, LeakageDeck};
-use crate::plumbing::{exactly_one, Input, Project};
+use crate::decks::leakage::{LeakageCopy, LeakageDeck, LeakageState};
+use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{number, Netlist, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::Job;
@@ -14,176 +13,8 @@ use crate::stages::devices::{self, Devices};
 use crate::stages::estimate::{self, StateEstimate};
 use crate::stages::kit::{self, Kit};
 use crate::stages::logic::{Logic, LogicalDevice};
-
-/// leakage of every state with one logical device at each of its legal lengths and the others drawn
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Response {
-    pub device: String,
-    pub model: String,
-    /// um, the drawn length first
-    pub lengths: Vec<f64>,
-    /// nW, by length and state
-    pub power: Vec<Vec<f64>>,
-    /// A delivered into the cell by each source, by length and state
-    pub currents: Vec<Vec<BTreeMap<String, f64>>>,
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct StateMoves {
-    pub state: usize,
-    pub when: String,
-    /// nW with every device drawn, from the first device's response deck
-    pub drawn: f64,
-    /// nW, from the base stage
-    pub base: f64,
-    /// percent of `drawn` between the least and greatest power over the device's legal lengths
-    pub moves: BTreeMap<String, f64>,
-    /// nW change with the device one grid step above its drawn length
-    pub one_step: BTreeMap<String, f64>,
-    pub dominant: Vec<String>,
-}
-
-impl StateMoves {
-    /// the response decks' all-drawn power against the base stage's, relative to the base
-    pub fn base_difference(&self) -> f64 {
-        (self.drawn - self.base) / self.base
-    }
-}
-
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Surrogate {
-    pub cell: String,
-    pub step_nm: f64,
-    /// share of a state's leakage over which a device's move makes it dominant, in percent
-    pub dominant_pct: f64,
-    /// supply of the response decks and of the estimate in V
-    pub vdd: f64,
-    pub responses: Vec<Response>,
-    pub states: Vec<StateMoves>,
-    /// the device-level estimate of every state beside the base stage's ngspice leakage
-    pub estimates: Vec<StateEstimate>,
-}
-
-impl Surrogate {
-    /// a response of every logical device and the moves and estimate of every state, each exactly once
-    pub fn check(&self, logic: &Logic) -> Result<()> {
-        let cell = &logic.cell;
-        if self.cell != *cell {
-            bail!("the response tables of {} were given for {cell}", self.cell);
-        }
-        if logic.devices.is_empty() {
-            bail!("{cell} has no logical device");
-        }
-        let of = format!("in the response tables of {cell}");
-        let count = logic.state_count();
-
-        // responses
-        let mut stepped = Vec::new();
-        for device in &logic.devices {
-            let name = format!("the response of {} {of}", device.name);
-            let response = exactly_one(&self.responses, |response| response.device == device.name, || name.clone())?;
-            if response.lengths.first() != Some(&device.l) {
-                bail!("{name} does not start at the drawn length {} um", device.l);
-            }
-            let lengths = response.lengths.len();
-            if response.power.len() != lengths || response.currents.len() != lengths {
-                bail!(
-                    "{name} holds {} power and {} current rows for {lengths} lengths",
-                    response.power.len(),
-                    response.currents.len()
-                );
-            }
-            for ((length, power), currents) in response.lengths.iter().zip(&response.power).zip(&response.currents) {
-                if power.len() != count || currents.len() != count {
-                    bail!("{name} at {length} um holds {} of the {count} states", power.len().min(currents.len()));
-                }
-                if let Some((state, value)) =
-                    power.iter().enumerate().find(|(_, value)| !(value.is_finite() && **value > 0.0))
-                {
-                    bail!("{name} at {length} um gives {value} nW in state {}", logic.when(state));
-                }
-            }
-            if lengths > 1 {
-                stepped.push(device.name.as_str());
-            }
-        }
-        let devices: Vec<&str> = logic.devices.iter().map(|device| device.name.as_str()).collect();
-        if let Some(extra) = self.responses.iter().find(|response| !devices.contains(&response.device.as_str())) {
-            bail!("the response tables of {cell} hold {}, which is not a logical device", extra.device);
-        }
-
-        // moves and estimates
-        for state in 0..count {
-            let when = logic.when(state);
-            let moves = exactly_one(
-                &self.states,
-                |moves| moves.state == state,
-                || format!("the moves row of state {when} {of}"),
-            )?;
-            if moves.when != when {
-                bail!("state {state} of {cell} is {when}, where its response tables give {}", moves.when);
-            }
-            if !(moves.drawn.is_finite() && moves.drawn > 0.0 && moves.base.is_finite() && moves.base > 0.0) {
-                bail!("state {when} {of} draws {} nW all drawn and {} nW in base", moves.drawn, moves.base);
-            }
-            for device in &devices {
-                match moves.moves.get(*device) {
-                    Some(value) if value.is_finite() => {}
-                    Some(value) => bail!("the move of {device} in state {when} {of} is {value}%"),
-                    None => bail!("the move of {device} in state {when} {of} is missing"),
-                }
-                match (moves.one_step.get(*device), stepped.contains(device)) {
-                    (Some(change), true) if change.is_finite() => {}
-                    (None, false) => {}
-                    (Some(change), true) => {
-                        bail!("the one-step change of {device} in state {when} {of} is {change} nW")
-                    }
-                    (None, true) => bail!("the one-step change of {device} in state {when} {of} is missing"),
-                    (Some(_), false) => {
-                        bail!("state {when} {of} gives a one-step change of {device}, which has one legal length")
-                    }
-                }
-            }
-            let named = moves.moves.keys().chain(moves.one_step.keys()).chain(&moves.dominant);
-            if let Some(extra) = named.into_iter().find(|name| !devices.contains(&name.as_str())) {
-                bail!("state {when} {of} names {extra}, which is not a logical device");
-            }
-
-            let estimate = exactly_one(
-                &self.estimates,
-                |estimate| estimate.state == state,
-                || format!("the estimate of state {when} {of}"),
-            )?;
-            if estimate.when != when {
-                bail!("state {state} of {cell} is {when}, where its estimate gives {}", estimate.when);
-            }
-            let figures = [estimate.estimate, estimate.ngspice, estimate.error_pct];
-            if !(figures.iter().all(|value| value.is_finite()) && estimate.ngspice > 0.0) {
-                bail!(
-                    "the estimate of state {when} {of} is {} nW against {} nW by ngspice, an error of {}%",
-                    estimate.estimate,
-                    estimate.ngspice,
-                    estimate.error_pct
-                );
-            }
-        }
-        if let Some(extra) = self.states.iter().find(|moves| moves.state >= count) {
-            bail!(
-                "the moves row of state {} ({}) {of} is past the {count} states of its logic",
-                extra.state,
-                extra.when
-            );
-        }
-        if let Some(extra) = self.estimates.iter().find(|estimate| estimate.state >= count) {
-            bail!(
-                "the estimate of state {} ({}) {of} is past the {count} states of its logic",
-                extra.state,
-                extra.when
-            );
-        }
-        Ok(())
-    }
-}
+use crate::stages::surrogate::{self, Bias, GateCharge, Interaction, LeakageModel};
+pub use crate::stages::surrogate::{Response, StateMoves, Surrogate};
 
 fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
@@ -309,6 +140,73 @@ fn at_length(netlist: &Netlist, device: &LogicalDevice, l: f64) -> Result<Netlis
     netlist.biased(&biases)
 }
 
+/// the netlist with every finger of each biased logical device moved by its bias (nm)
+pub fn biased(logic: &Logic, netlist: &Netlist, bias: &Bias) -> Result<Netlist> {
+    let mut biases = Vec::new();
+    for (name, nm) in bias {
+        let device = logic
+            .devices
+            .iter()
+            .find(|device| device.name == *name)
+            .with_context(|| format!("{name} is not a logical device of {}", logic.cell))?;
+        biases.extend(device.fingers.iter().map(|finger| (finger.clone(), nm * 1e-3)));
+    }
+    netlist.biased(&biases).with_context(|| format!("{} under the bias vector {}", logic.cell, shown(bias)))
+}
+
+/// `MMNA0+28 MMPB0+14` (nm), or `unbiased`
+pub fn shown(bias: &Bias) -> String {
+    if bias.is_empty() {
+        return "unbiased".to_string();
+    }
+    let parts: Vec<String> = bias.iter().map(|(device, nm)| format!("{device}+{}", number(*nm))).collect();
+    parts.join(" ")
+}
+
+/// every state of every named bias vector, the vectors spread over decks of up to about
+/// `DECK_TRANSISTORS` instances; results by vector and then by state
+pub fn vectors(
+    deck: &LeakageDeck,
+    logic: &Logic,
+    netlist: &Netlist,
+    vectors: &[(String, Bias)],
+    what: &str,
+    runner: &Runner,
+    tally: &Tally,
+) -> Result<Vec<Vec<LeakageState>>> {
+    let count = logic.state_count();
+    let per_deck = (DECK_TRANSISTORS / (count * netlist.devices.len()).max(1)).max(1);
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for (group, chunk) in vectors.chunks(per_deck).enumerate() {
+        let mut subcircuits = String::new();
+        let mut copies = Vec::new();
+        for (offset, (_, bias)) in chunk.iter().enumerate() {
+            let index = group * per_deck + offset;
+            let subcircuit = format!("{}__{what}{index}", logic.cell);
+            subcircuits.push_str(&biased(logic, netlist, bias)?.to_spice(&subcircuit));
+            for state in 0..count {
+                copies.push(LeakageCopy { subcircuit: subcircuit.clone(), state, key: format!("{state}v{index}") });
+            }
+        }
+        let names: Vec<&str> = chunk.iter().map(|(name, _)| name.as_str()).collect();
+        let title = format!("{}, {what} vectors {}", logic.cell, names.join(", "));
+        let job = deck.job(&title, format!("{}_{what}_{group}", logic.cell), &subcircuits, &copies)?;
+        jobs.push(job);
+        plans.push(copies);
+    }
+    let measured = runner.run(&jobs, &format!("{} {what} vectors", logic.cell), tally)?;
+    if measured.len() != jobs.len() {
+        bail!("the runner returned {} results for {} {what} decks of {}", measured.len(), jobs.len(), logic.cell);
+    }
+    let mut results = Vec::new();
+    for ((job, measures), copies) in jobs.iter().zip(&measured).zip(&plans) {
+        let states = deck.read(job, measures, copies)?;
+        results.extend(states.chunks(count).map(<[LeakageState]>::to_vec));
+    }
+    Ok(results)
+}
+
 /// the response table of every logical device
 pub fn responses(
     project: &Project,
@@ -409,6 +307,95 @@ fn states(logic: &Logic, base: &Base, responses: &[Response], threshold_pct: f64
     Ok(states)
 }
 
+/// Cg of every logical device at each of its legal lengths, summed over its fingers
+fn gate_charges(
+    logic: &Logic,
+    netlist: &Netlist,
+    devices: &Devices,
+    responses: &[Response],
+) -> Result<Vec<GateCharge>> {
+    let mut gates = Vec::new();
+    for (device, response) in logic.devices.iter().zip(responses) {
+        let fingers = devices::fingers_of(logic, netlist, &device.name)?;
+        let mut cg = Vec::new();
+        for length in &response.lengths {
+            let mut sum = 0.0;
+            for finger in &fingers {
+                sum +=
+                    devices.cg(finger, *length).with_context(|| format!("Cg of {} of {}", device.name, logic.cell))?;
+            }
+            cg.push(sum);
+        }
+        gates.push(GateCharge { device: device.name.clone(), gate: device.gate.clone(), cg });
+    }
+    Ok(gates)
+}
+
+/// pairwise runs of each device that sets a weak node with every device of the group it feeds, both at
+/// their last legal lengths, and the term each adds to the states whose structure holds the pair
+fn interactions(
+    surrogate: &mut Surrogate,
+    deck: &LeakageDeck,
+    logic: &Logic,
+    netlist: &Netlist,
+    runner: &Runner,
+    tally: &Tally,
+) -> Result<()> {
+    let mut pairs: Vec<(String, String)> = Vec::new();
+    let mut by_state = Vec::new();
+    for leakage in &logic.leakage {
+        let found = surrogate::interaction_pairs(leakage);
+        for pair in &found {
+            if !pairs.contains(pair) {
+                pairs.push(pair.clone());
+            }
+        }
+        by_state.push((leakage.state, found));
+    }
+    if pairs.is_empty() {
+        return Ok(());
+    }
+    let mut named = Vec::new();
+    for (feeder, fed) in &pairs {
+        let bias =
+            Bias::from([(feeder.clone(), surrogate.last_bias(feeder)?), (fed.clone(), surrogate.last_bias(fed)?)]);
+        named.push((format!("{feeder}_{fed}"), bias));
+    }
+    let measured = vectors(deck, logic, netlist, &named, "pair", runner, tally)?;
+
+    let mut terms = Vec::new();
+    for (state, found) in &by_state {
+        let base =
+            surrogate.states.iter().find(|moves| moves.state == *state).with_context(|| {
+                format!("the response tables of {} have no state {}", logic.cell, logic.when(*state))
+            })?;
+        let mut interactions = Vec::new();
+        for pair in found {
+            let index = pairs.iter().position(|known| known == pair).expect("every pair of a state is run");
+            let power = measured[index][*state].power;
+            let steps = surrogate.steps(&named[index].1)?;
+            let combined = surrogate.combined(*state, &steps)?;
+            interactions.push(Interaction {
+                feeder: pair.0.clone(),
+                fed: pair.1.clone(),
+                measured: power,
+                term: power / base.base - 1.0 - combined,
+            });
+        }
+        terms.push((*state, interactions));
+    }
+    for (state, interactions) in terms {
+        let model = surrogate
+            .model
+            .states
+            .iter_mut()
+            .find(|model| model.state == state)
+            .with_context(|| format!("the leakage model of {} has no state {}", logic.cell, logic.when(state)))?;
+        model.interactions = interactions;
+    }
+    Ok(())
+}
+
 /// the largest relative difference of any device's all-drawn power from the first device's, over every state
 pub fn drawn_spread(responses: &[Response]) -> Result<f64> {
     let first = responses.first().context("no response table to compare")?;
@@ -439,7 +426,8 @@ pub fn run(
     let states = states(logic, base, &responses, project.config.calibrate.dominant_pct)?;
     let spread = drawn_spread(&responses)?;
     let estimates = estimates(logic, netlist, base, devices, kit.header.nom_voltage)?;
-    let surrogate = Surrogate {
+    let gates = gate_charges(logic, netlist, devices, &responses)?;
+    let mut surrogate = Surrogate {
         cell: cell.clone(),
         step_nm: project.config.devices.step_nm,
         dominant_pct: project.config.calibrate.dominant_pct,
@@ -447,7 +435,10 @@ pub fn run(
         responses,
         states,
         estimates,
+        model: LeakageModel { states: surrogate::states(logic)?, gates },
     };
+    let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
+    interactions(&mut surrogate, &deck, logic, netlist, runner, &tally)?;
     surrogate.check(logic)?;
     project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
     cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
@@ -546,7 +537,27 @@ pub mod testing {
                 }
             })
             .collect();
-        Surrogate { cell: logic.cell.clone(), step_nm: 2.0, dominant_pct: 1.0, vdd: 1.8, responses, states, estimates }
+        let gates = logic
+            .devices
+            .iter()
+            .zip(&responses)
+            .map(|(device, response)| GateCharge {
+                device: device.name.clone(),
+                gate: device.gate.clone(),
+                cg: (0..response.lengths.len()).map(|step| 1e-15 * (1.0 + 0.01 * step as f64)).collect(),
+            })
+            .collect();
+        let model = LeakageModel { states: surrogate::states(logic).unwrap(), gates };
+        Surrogate {
+            cell: logic.cell.clone(),
+            step_nm: 2.0,
+            dominant_pct: 1.0,
+            vdd: 1.8,
+            responses,
+            states,
+            estimates,
+            model,
+        }
     }
 
     /// writes the tables under the stamp of the present inputs, as the calibrate stage does; the base
@@ -588,6 +599,7 @@ mod tests {
             responses: Vec::new(),
             states: Vec::new(),
             estimates: Vec::new(),
+            model: LeakageModel { states: Vec::new(), gates: Vec::new() },
         };
         let value = serde_json::to_value(&surrogate).unwrap();
         assert_eq!(serde_json::from_value::<Surrogate>(value.clone()).unwrap(), surrogate);

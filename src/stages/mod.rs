@@ -10,9 +10,11 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod report;
+pub mod surrogate;
 pub mod switch;
 #[cfg(test)]
 pub mod testing;
+pub mod verify;
 
 #[cfg(test)]
 mod probes {

@@ -399,6 +399,7 @@ mod tests {
             responses: Vec::new(),
             states: vec![state],
             estimates: Vec::new(),
+            model: crate::stages::surrogate::LeakageModel { states: Vec::new(), gates: Vec::new() },
         };
         let text = sensitivity_text("run", "ci", &[&surrogate]).unwrap();
         assert!(text.contains("| A&B |"), "{text}");

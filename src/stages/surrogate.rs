@@ -1,0 +1,475 @@
+use std::collections::{BTreeMap, BTreeSet};
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::plumbing::exactly_one;
+use crate::stages::dominant::{Group, StateLeakage};
+use crate::stages::estimate::StateEstimate;
+use crate::stages::logic::Logic;
+
+/// bias in nm above the drawn length, by logical device; a device left out stays at its drawn length
+pub type Bias = BTreeMap<String, f64>;
+
+/// leakage of every state with one logical device at each of its legal lengths and the others drawn
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Response {
+    pub device: String,
+    pub model: String,
+    /// um, the drawn length first
+    pub lengths: Vec<f64>,
+    /// nW, by length and state
+    pub power: Vec<Vec<f64>>,
+    /// A delivered into the cell by each source, by length and state
+    pub currents: Vec<Vec<BTreeMap<String, f64>>>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StateMoves {
+    pub state: usize,
+    pub when: String,
+    /// nW with every device drawn, from the first device's response deck
+    pub drawn: f64,
+    /// nW, from the base stage
+    pub base: f64,
+    /// percent of `drawn` between the least and greatest power over the device's legal lengths
+    pub moves: BTreeMap<String, f64>,
+    /// nW change with the device one grid step above its drawn length
+    pub one_step: BTreeMap<String, f64>,
+    pub dominant: Vec<String>,
+}
+
+impl StateMoves {
+    /// the response decks' all-drawn power against the base stage's, relative to the base
+    pub fn base_difference(&self) -> f64 {
+        (self.drawn - self.base) / self.base
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Surrogate {
+    pub cell: String,
+    pub step_nm: f64,
+    /// share of a state's leakage over which a device's move makes it dominant, in percent
+    pub dominant_pct: f64,
+    /// supply of the response decks and of the estimate in V
+    pub vdd: f64,
+    pub responses: Vec<Response>,
+    pub states: Vec<StateMoves>,
+    /// the device-level estimate of every state beside the base stage's ngspice leakage
+    pub estimates: Vec<StateEstimate>,
+    pub model: LeakageModel,
+}
+
+impl Surrogate {
+    /// a response of every logical device and the moves and estimate of every state, each exactly once
+    pub fn check(&self, logic: &Logic) -> Result<()> {
+        let cell = &logic.cell;
+        if self.cell != *cell {
+            bail!("the response tables of {} were given for {cell}", self.cell);
+        }
+        if logic.devices.is_empty() {
+            bail!("{cell} has no logical device");
+        }
+        let of = format!("in the response tables of {cell}");
+        let count = logic.state_count();
+
+        // responses
+        let mut stepped = Vec::new();
+        for device in &logic.devices {
+            let name = format!("the response of {} {of}", device.name);
+            let response = exactly_one(&self.responses, |response| response.device == device.name, || name.clone())?;
+            if response.lengths.first() != Some(&device.l) {
+                bail!("{name} does not start at the drawn length {} um", device.l);
+            }
+            let lengths = response.lengths.len();
+            if response.power.len() != lengths || response.currents.len() != lengths {
+                bail!(
+                    "{name} holds {} power and {} current rows for {lengths} lengths",
+                    response.power.len(),
+                    response.currents.len()
+                );
+            }
+            for ((length, power), currents) in response.lengths.iter().zip(&response.power).zip(&response.currents) {
+                if power.len() != count || currents.len() != count {
+                    bail!("{name} at {length} um holds {} of the {count} states", power.len().min(currents.len()));
+                }
+                if let Some((state, value)) =
+                    power.iter().enumerate().find(|(_, value)| !(value.is_finite() && **value > 0.0))
+                {
+                    bail!("{name} at {length} um gives {value} nW in state {}", logic.when(state));
+                }
+            }
+            if lengths > 1 {
+                stepped.push(device.name.as_str());
+            }
+        }
+        let devices: Vec<&str> = logic.devices.iter().map(|device| device.name.as_str()).collect();
+        if let Some(extra) = self.responses.iter().find(|response| !devices.contains(&response.device.as_str())) {
+            bail!("the response tables of {cell} hold {}, which is not a logical device", extra.device);
+        }
+
+        // moves and estimates
+        for state in 0..count {
+            let when = logic.when(state);
+            let moves = exactly_one(
+                &self.states,
+                |moves| moves.state == state,
+                || format!("the moves row of state {when} {of}"),
+            )?;
+            if moves.when != when {
+                bail!("state {state} of {cell} is {when}, where its response tables give {}", moves.when);
+            }
+            if !(moves.drawn.is_finite() && moves.drawn > 0.0 && moves.base.is_finite() && moves.base > 0.0) {
+                bail!("state {when} {of} draws {} nW all drawn and {} nW in base", moves.drawn, moves.base);
+            }
+            for device in &devices {
+                match moves.moves.get(*device) {
+                    Some(value) if value.is_finite() => {}
+                    Some(value) => bail!("the move of {device} in state {when} {of} is {value}%"),
+                    None => bail!("the move of {device} in state {when} {of} is missing"),
+                }
+                match (moves.one_step.get(*device), stepped.contains(device)) {
+                    (Some(change), true) if change.is_finite() => {}
+                    (None, false) => {}
+                    (Some(change), true) => {
+                        bail!("the one-step change of {device} in state {when} {of} is {change} nW")
+                    }
+                    (None, true) => bail!("the one-step change of {device} in state {when} {of} is missing"),
+                    (Some(_), false) => {
+                        bail!("state {when} {of} gives a one-step change of {device}, which has one legal length")
+                    }
+                }
+            }
+            let named = moves.moves.keys().chain(moves.one_step.keys()).chain(&moves.dominant);
+            if let Some(extra) = named.into_iter().find(|name| !devices.contains(&name.as_str())) {
+                bail!("state {when} {of} names {extra}, which is not a logical device");
+            }
+
+            let estimate = exactly_one(
+                &self.estimates,
+                |estimate| estimate.state == state,
+                || format!("the estimate of state {when} {of}"),
+            )?;
+            if estimate.when != when {
+                bail!("state {state} of {cell} is {when}, where its estimate gives {}", estimate.when);
+            }
+            let figures = [estimate.estimate, estimate.ngspice, estimate.error_pct];
+            if !(figures.iter().all(|value| value.is_finite()) && estimate.ngspice > 0.0) {
+                bail!(
+                    "the estimate of state {when} {of} is {} nW against {} nW by ngspice, an error of {}%",
+                    estimate.estimate,
+                    estimate.ngspice,
+                    estimate.error_pct
+                );
+            }
+        }
+        if let Some(extra) = self.states.iter().find(|moves| moves.state >= count) {
+            bail!(
+                "the moves row of state {} ({}) {of} is past the {count} states of its logic",
+                extra.state,
+                extra.when
+            );
+        }
+        if let Some(extra) = self.estimates.iter().find(|estimate| estimate.state >= count) {
+            bail!(
+                "the estimate of state {} ({}) {of} is past the {count} states of its logic",
+                extra.state,
+                extra.when
+            );
+        }
+        self.check_model(logic, &devices)
+    }
+
+    /// the leakage model of every state exactly once over the logic's devices, and Cg of every device
+    fn check_model(&self, logic: &Logic, devices: &[&str]) -> Result<()> {
+        let cell = &logic.cell;
+        let of = format!("in the leakage model of {cell}");
+        for state in 0..logic.state_count() {
+            let when = logic.when(state);
+            let model = exactly_one(&self.model.states, |model| model.state == state, || format!("state {when} {of}"))?;
+            if model.when != when {
+                bail!("state {state} of {cell} is {when}, where its leakage model gives {}", model.when);
+            }
+            let mut named = model.structure.devices();
+            named.extend(model.outside.iter().cloned());
+            let mut sorted = named.clone();
+            sorted.sort();
+            sorted.dedup();
+            let mut expected: Vec<String> = devices.iter().map(|device| device.to_string()).collect();
+            expected.sort();
+            if sorted != expected || named.len() != expected.len() {
+                bail!("state {when} {of} holds the devices {named:?}, where the logic has {expected:?} once each");
+            }
+            for pair in &model.interactions {
+                for device in [&pair.feeder, &pair.fed] {
+                    if !devices.contains(&device.as_str()) {
+                        bail!("an interaction of state {when} {of} names {device}, which is not a logical device");
+                    }
+                }
+                if !(pair.measured.is_finite() && pair.measured > 0.0 && pair.term.is_finite()) {
+                    bail!(
+                        "the interaction of {} and {} in state {when} {of} measures {} nW with a term of {}",
+                        pair.feeder,
+                        pair.fed,
+                        pair.measured,
+                        pair.term
+                    );
+                }
+            }
+        }
+        let count = logic.state_count();
+        if let Some(extra) = self.model.states.iter().find(|model| model.state >= count) {
+            bail!("state {} ({}) {of} is past the {count} states of its logic", extra.state, extra.when);
+        }
+        for device in &logic.devices {
+            let name = &device.name;
+            let gate = exactly_one(&self.model.gates, |gate| gate.device == *name, || format!("Cg of {name} {of}"))?;
+            let lengths =
+                self.responses.iter().find(|response| response.device == *name).map_or(0, |r| r.lengths.len());
+            if gate.gate != device.gate || gate.cg.len() != lengths {
+                bail!(
+                    "Cg of {name} {of} is given at {} lengths on gate {}, where the logic has {lengths} lengths on {}",
+                    gate.cg.len(),
+                    gate.gate,
+                    device.gate
+                );
+            }
+            if let Some(value) = gate.cg.iter().find(|value| !(value.is_finite() && **value > 0.0)) {
+                bail!("Cg of {name} {of} holds {value} F");
+            }
+        }
+        if let Some(extra) = self.model.gates.iter().find(|gate| !devices.contains(&gate.device.as_str())) {
+            bail!("{} is given a Cg {of}, but it is not a logical device", extra.device);
+        }
+        Ok(())
+    }
+}
+
+/// the pair of a conducting device that sets a node at a weak level and one device of the group it feeds,
+/// both at their last legal lengths
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Interaction {
+    pub feeder: String,
+    pub fed: String,
+    /// nW in this state with both devices at their last legal lengths, by ngspice
+    pub measured: f64,
+    /// the measured change less the combined single-device changes, relative to the unbiased state
+    pub term: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StateModel {
+    pub state: usize,
+    pub when: String,
+    /// the switch-level finder's series-parallel structure of the state
+    pub structure: Group,
+    /// logical devices outside the structure, whose changes add
+    pub outside: Vec<String>,
+    pub interactions: Vec<Interaction>,
+}
+
+/// Cg of a logical device summed over its fingers, in F at each legal length, and the net at its gate
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct GateCharge {
+    pub device: String,
+    pub gate: String,
+    pub cg: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct LeakageModel {
+    pub states: Vec<StateModel>,
+    pub gates: Vec<GateCharge>,
+}
+
+/// pairs of a conducting device that feeds a weak node and each device of the group it feeds, feeder first,
+/// from the finder's leak paths of one state
+pub fn interaction_pairs(leakage: &StateLeakage) -> Vec<(String, String)> {
+    let mut pairs = BTreeSet::new();
+    for path in &leakage.paths {
+        for feeder in &path.fed_by {
+            for fed in path.series.iter().flatten() {
+                if !path.fed_by.contains(fed) {
+                    pairs.insert((feeder.clone(), fed.clone()));
+                }
+            }
+        }
+    }
+    pairs.into_iter().collect()
+}
+
+/// the model of every state without interaction terms, which need the pair runs
+pub fn states(logic: &Logic) -> Result<Vec<StateModel>> {
+    let names: Vec<&str> = logic.devices.iter().map(|device| device.name.as_str()).collect();
+    let mut states = Vec::new();
+    for state in 0..logic.state_count() {
+        let when = logic.when(state);
+        let leakage = logic
+            .leakage
+            .iter()
+            .find(|leakage| leakage.state == state)
+            .with_context(|| format!("the logic of {} gives no leakage structure for state {when}", logic.cell))?;
+        let inside = leakage.structure.devices();
+        if let Some(unknown) = inside.iter().find(|name| !names.contains(&name.as_str())) {
+            bail!("the structure of {} in state {when} holds {unknown}, which is not a logical device", logic.cell);
+        }
+        let outside =
+            names.iter().filter(|name| !inside.iter().any(|inner| inner == *name)).map(|name| name.to_string());
+        states.push(StateModel {
+            state,
+            when,
+            structure: leakage.structure.clone(),
+            outside: outside.collect(),
+            interactions: Vec::new(),
+        });
+    }
+    Ok(states)
+}
+
+/// combined change of a group: side by side add, in series multiply as 1 + d
+pub fn combine(group: &Group, change: &dyn Fn(&str) -> Result<f64>) -> Result<f64> {
+    match group {
+        Group::Device(name) => change(name),
+        Group::Parallel(members) => members.iter().map(|member| combine(member, change)).sum(),
+        Group::Series(members) => {
+            let mut product = 1.0;
+            for member in members {
+                product *= 1.0 + combine(member, change)?;
+            }
+            Ok(product - 1.0)
+        }
+    }
+}
+
+impl Surrogate {
+    fn response(&self, device: &str) -> Result<&Response> {
+        self.responses
+            .iter()
+            .find(|response| response.device == device)
+            .with_context(|| format!("{} has no response table of {device}", self.cell))
+    }
+
+    /// the legal length index of every device the vector biases; a bias off the grid or past the last
+    /// legal length of the device's bin is refused
+    pub fn steps(&self, bias: &Bias) -> Result<BTreeMap<String, usize>> {
+        let mut steps = BTreeMap::new();
+        for (device, &nm) in bias {
+            let response = self.response(device)?;
+            let last = response.lengths.len() - 1;
+            let grid = nm / self.step_nm;
+            if !grid.is_finite() || (grid - grid.round()).abs() > 1e-6 {
+                bail!("{device} of {} biased by {nm} nm is off the {} nm grid", self.cell, self.step_nm);
+            }
+            let step = grid.round();
+            if step < 0.0 || step as usize > last {
+                bail!(
+                    "{device} of {} biased by {nm} nm is outside its bin, whose legal lengths run from {} to {} um",
+                    self.cell,
+                    response.lengths[0],
+                    response.lengths[last]
+                );
+            }
+            steps.insert(device.clone(), step as usize);
+        }
+        Ok(steps)
+    }
+
+    /// bias in nm of the last legal length of a device
+    pub fn last_bias(&self, device: &str) -> Result<f64> {
+        Ok((self.response(device)?.lengths.len() - 1) as f64 * self.step_nm)
+    }
+
+    /// d of one device at a length index in one state, relative to its own all-drawn copy
+    fn change(&self, device: &str, step: usize, state: usize) -> Result<f64> {
+        let response = self.response(device)?;
+        let row = response.power.get(step).with_context(|| format!("{device} has no length index {step}"))?;
+        let (value, drawn) = (row.get(state), response.power[0].get(state));
+        match (value, drawn) {
+            (Some(value), Some(drawn)) if *drawn > 0.0 => Ok(value / drawn - 1.0),
+            _ => bail!("the response table of {device} of {} has no power of state {state}", self.cell),
+        }
+    }
+
+    fn model_of(&self, state: usize) -> Result<&StateModel> {
+        self.model
+            .states
+            .iter()
+            .find(|model| model.state == state)
+            .with_context(|| format!("the leakage model of {} has no state {state}", self.cell))
+    }
+
+    /// the change of one state without its interaction terms
+    pub fn combined(&self, state: usize, steps: &BTreeMap<String, usize>) -> Result<f64> {
+        let model = self.model_of(state)?;
+        let change = |device: &str| self.change(device, steps.get(device).copied().unwrap_or(0), state);
+        let mut total = combine(&model.structure, &change)?;
+        for device in &model.outside {
+            total += change(device)?;
+        }
+        Ok(total)
+    }
+
+    /// D of one state for a vector of length indices: the combined single-device changes and the
+    /// interaction terms, each scaled by the two devices' changes against those at their last lengths
+    pub fn state_change(&self, state: usize, steps: &BTreeMap<String, usize>) -> Result<f64> {
+        let model = self.model_of(state)?;
+        let mut total = self.combined(state, steps)?;
+        for pair in &model.interactions {
+            let mut scale = 1.0;
+            for device in [&pair.feeder, &pair.fed] {
+                let last = self.response(device)?.lengths.len() - 1;
+                let at_last = self.change(device, last, state)?;
+                if at_last == 0.0 {
+                    bail!("{device} of {} does not move state {} at its last legal length", self.cell, model.when);
+                }
+                scale *= self.change(device, steps.get(device.as_str()).copied().unwrap_or(0), state)? / at_last;
+            }
+            total += pair.term * scale;
+        }
+        Ok(total)
+    }
+
+    /// nW of every state under a bias vector, anchored on the base stage's unbiased leakage
+    pub fn leakage(&self, bias: &Bias) -> Result<Vec<f64>> {
+        let steps = self.steps(bias)?;
+        let mut power = Vec::new();
+        for moves in &self.states {
+            power.push(moves.base * (1.0 + self.state_change(moves.state, &steps)?));
+        }
+        Ok(power)
+    }
+
+    /// pF added to each net by the Cg change of the devices it drives, for every gate net
+    pub fn gate_capacitance_change(&self, bias: &Bias) -> Result<BTreeMap<String, f64>> {
+        let steps = self.steps(bias)?;
+        let mut change: BTreeMap<String, f64> = BTreeMap::new();
+        for gate in &self.model.gates {
+            let step = steps.get(&gate.device).copied().unwrap_or(0);
+            let at = gate.cg.get(step).with_context(|| format!("{} has no Cg at length index {step}", gate.device))?;
+            *change.entry(gate.gate.clone()).or_default() += (at - gate.cg[0]) * 1e12;
+        }
+        Ok(change)
+    }
+
+    /// every single-device vector of the response tables and every pair vector of the interaction runs
+    pub fn calibration_vectors(&self) -> Result<Vec<Bias>> {
+        let mut vectors = Vec::new();
+        for response in &self.responses {
+            for step in 1..response.lengths.len() {
+                vectors.push(Bias::from([(response.device.clone(), step as f64 * self.step_nm)]));
+            }
+        }
+        let mut pairs = BTreeSet::new();
+        for model in &self.model.states {
+            for pair in &model.interactions {
+                pairs.insert((pair.feeder.clone(), pair.fed.clone()));
+            }
+        }
+        for (feeder, fed) in pairs {
+            vectors
+                .push(Bias::from([(feeder.clone(), self.last_bias(&feeder)?), (fed.clone(), self.last_bias(&fed)?)]));
+        }
+        Ok(vectors)
+    }
+}
