@@ -1,5 +1,10 @@
+use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::plumbing::{exactly_one, Input, Project};
+use crate::stages::calibrate;
+use crate::stages::kit::Kit;
+use crate::stages::logic::Logic;
 use crate::stages::surrogate::Bias;
 
 /// the specification's held-out leakage bound in percent
@@ -75,4 +80,78 @@ pub struct Verify {
     /// the state of the validation set whose error stands furthest past its bound
     pub worst: Worst,
     pub passed: bool,
+}
+
+impl Checked {
+    /// every state of the logic exactly once, each with a positive ngspice and a finite surrogate figure
+    fn check(&self, logic: &Logic) -> Result<()> {
+        let of = format!("vector {} of {}", self.name, logic.cell);
+        for state in 0..logic.state_count() {
+            let when = logic.when(state);
+            let checked =
+                exactly_one(&self.states, |checked| checked.state == state, || format!("state {when} of {of}"))?;
+            if checked.when != when {
+                bail!("state {state} of {} is {when}, where {of} gives {}", logic.cell, checked.when);
+            }
+            if !(checked.ngspice.is_finite() && checked.ngspice > 0.0 && checked.surrogate.is_finite()) {
+                bail!(
+                    "state {when} of {of} gives {} nW by ngspice and {} nW by the surrogate",
+                    checked.ngspice,
+                    checked.surrogate
+                );
+            }
+        }
+        if self.states.len() != logic.state_count() {
+            bail!("{of} holds {} states, where the logic has {}", self.states.len(), logic.state_count());
+        }
+        Ok(())
+    }
+}
+
+impl Verify {
+    /// every vector whole, and the figures that the result states match its validation set
+    pub fn check(&self, logic: &Logic) -> Result<()> {
+        if self.cell != logic.cell {
+            bail!("the verify result of {} was given for {}", self.cell, logic.cell);
+        }
+        if self.validation.is_empty() {
+            bail!("the verify result of {} holds no validation vector", self.cell);
+        }
+        for checked in &self.validation {
+            checked.check(logic)?;
+        }
+        for steps in &self.sensitivity {
+            steps.together.check(logic)?;
+            for (_, checked) in &steps.alone {
+                checked.check(logic)?;
+            }
+        }
+        Ok(())
+    }
+}
+
+pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
+    vec![
+        Input::File(project.kit_path()),
+        Input::File(project.netlist_path(cell)),
+        Input::File(project.logic_path(cell)),
+        Input::File(project.base_path(cell)),
+        Input::File(project.surrogate_path(cell)),
+        Input::Config("spice"),
+        Input::Config("verify"),
+        Input::Ngspice,
+    ]
+}
+
+/// build/verify/CELL.json, after the response tables it was made from have been checked
+pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Verify> {
+    calibrate::load(project, kit, cell)?;
+    let (logic, _) = crate::stages::logic::load(project, kit, cell)?;
+    let path = project.verify_path(cell);
+    let rerun = format!("vubias verify {cell}");
+    let verify: Verify = project.read_result(&path, &inputs(project, cell), &rerun)?;
+    verify.check(&logic).map_err(|error| {
+        error.context(format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))
+    })?;
+    Ok(verify)
 }
