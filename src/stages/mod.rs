@@ -14,6 +14,7 @@ pub mod surrogate;
 pub mod switch;
 #[cfg(test)]
 pub mod testing;
+pub mod validation;
 pub mod verify;
 
 #[cfg(test)]

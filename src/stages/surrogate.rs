@@ -473,3 +473,204 @@ impl Surrogate {
         Ok(vectors)
     }
 }
+
+#[cfg(test)]
+pub mod testing {
+    use super::*;
+
+    /// a surrogate of `devices`, each with `lengths` legal lengths from 0.15 um, whose state q has the
+    /// structure `structures[q]`, the other devices outside it; `change(device, step, state)` gives d, and
+    /// every state draws 1 nW unbiased
+    pub fn made(
+        devices: &[&str],
+        lengths: usize,
+        structures: Vec<Group>,
+        change: impl Fn(usize, usize, usize) -> f64,
+    ) -> Surrogate {
+        let count = structures.len();
+        let responses: Vec<Response> = devices
+            .iter()
+            .enumerate()
+            .map(|(index, device)| {
+                let power: Vec<Vec<f64>> = (0..lengths)
+                    .map(|step| {
+                        (0..count).map(|state| if step == 0 { 1.0 } else { 1.0 + change(index, step, state) }).collect()
+                    })
+                    .collect();
+                Response {
+                    device: device.to_string(),
+                    model: "sky130_fd_pr__nfet_01v8".into(),
+                    lengths: (0..lengths).map(|step| ((0.15 + 0.002 * step as f64) * 1e6).round() / 1e6).collect(),
+                    currents: power.iter().map(|row| row.iter().map(|_| BTreeMap::new()).collect()).collect(),
+                    power,
+                }
+            })
+            .collect();
+        let when = |state: usize| format!("s{state}");
+        let states = (0..count)
+            .map(|state| StateMoves {
+                state,
+                when: when(state),
+                drawn: 1.0,
+                base: 1.0,
+                moves: BTreeMap::new(),
+                one_step: BTreeMap::new(),
+                dominant: Vec::new(),
+            })
+            .collect();
+        let models = structures
+            .into_iter()
+            .enumerate()
+            .map(|(state, structure)| {
+                let inside = structure.devices();
+                let outside = devices.iter().filter(|device| !inside.contains(&device.to_string()));
+                StateModel {
+                    state,
+                    when: when(state),
+                    outside: outside.map(|device| device.to_string()).collect(),
+                    structure,
+                    interactions: Vec::new(),
+                }
+            })
+            .collect();
+        let gates = devices
+            .iter()
+            .map(|device| GateCharge {
+                device: device.to_string(),
+                gate: "A".into(),
+                cg: (0..lengths).map(|step| 1e-15 + 1e-17 * step as f64).collect(),
+            })
+            .collect();
+        Surrogate {
+            cell: "sky130_fd_sc_hd__a21oi_1".into(),
+            step_nm: 2.0,
+            dominant_pct: 1.0,
+            vdd: 1.8,
+            responses,
+            states,
+            estimates: Vec::new(),
+            model: LeakageModel { states: models, gates },
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::testing::made;
+    use super::*;
+
+    fn device(name: &str) -> Group {
+        Group::Device(name.into())
+    }
+
+    fn bias(pairs: &[(&str, f64)]) -> Bias {
+        pairs.iter().map(|(device, nm)| (device.to_string(), *nm)).collect()
+    }
+
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() < 1e-12
+    }
+
+    /// F sets the node of A and B, which sit side by side; C lies outside the structure
+    fn fed_pair(a: f64, b: f64) -> Surrogate {
+        let structure = Group::Series(vec![device("F"), Group::Parallel(vec![device("A"), device("B")])]);
+        made(&["F", "A", "B", "C"], 3, vec![structure], move |index, step, _| {
+            let at_last = [-0.2, a, b, 0.01][index];
+            at_last * step as f64 / 2.0
+        })
+    }
+
+    #[test]
+    fn groups_in_series_multiply_and_side_by_side_add() {
+        // (1 - 0.2) (1 - 0.1 - 0.3) - 1 + 0.01; adding the series changes would give -0.59
+        let surrogate = fed_pair(-0.1, -0.3);
+        let all = bias(&[("F", 4.0), ("A", 4.0), ("B", 4.0), ("C", 4.0)]);
+        assert!(close(surrogate.leakage(&all).unwrap()[0], 0.8 * 0.6 + 0.01), "{:?}", surrogate.leakage(&all));
+
+        // unequal changes of A and B in the other order
+        let swapped = fed_pair(-0.3, -0.1);
+        assert!(close(swapped.leakage(&all).unwrap()[0], 0.8 * 0.6 + 0.01));
+
+        // one step on F and the last on B: (1 - 0.1) (1 - 0.3) - 1
+        let some = bias(&[("F", 2.0), ("B", 4.0)]);
+        assert!(close(surrogate.leakage(&some).unwrap()[0], 0.9 * 0.7));
+        assert!(close(surrogate.leakage(&Bias::new()).unwrap()[0], 1.0));
+    }
+
+    #[test]
+    fn an_interaction_term_holds_at_its_pair_and_scales_with_both_changes() {
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        surrogate.model.states[0].interactions.push(Interaction {
+            feeder: "F".into(),
+            fed: "A".into(),
+            measured: 0.6,
+            term: 0.6 - 1.0 - (0.8 * 0.9 - 1.0),
+        });
+        let pair = bias(&[("F", 4.0), ("A", 4.0)]);
+        assert!(close(surrogate.leakage(&pair).unwrap()[0], 0.6));
+
+        // half of each change at one step: a quarter of the term
+        let half = bias(&[("F", 2.0), ("A", 2.0)]);
+        assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 * 0.95 - 0.12 / 4.0));
+
+        // a device that does not move the state at its last length cannot scale a term
+        surrogate.model.states[0].interactions[0].fed = "D".into();
+        surrogate.responses.push(Response { device: "D".into(), ..surrogate.responses[3].clone() });
+        for row in &mut surrogate.responses[4].power {
+            row[0] = 1.0;
+        }
+        let error = surrogate.leakage(&pair).unwrap_err().to_string();
+        assert!(error.contains("D of sky130_fd_sc_hd__a21oi_1 does not move state s0"), "{error}");
+    }
+
+    #[test]
+    fn a_bias_off_the_grid_or_outside_the_bin_is_refused() {
+        let surrogate = fed_pair(-0.1, -0.3);
+        let cases = [
+            (bias(&[("F", 1.0)]), "F of sky130_fd_sc_hd__a21oi_1 biased by 1 nm is off the 2 nm grid"),
+            (bias(&[("F", 2.000_1)]), "off the 2 nm grid"),
+            (bias(&[("A", 6.0)]), "A of sky130_fd_sc_hd__a21oi_1 biased by 6 nm is outside its bin, whose legal lengths run from 0.15 to 0.154 um"),
+            (bias(&[("A", -2.0)]), "outside its bin"),
+            (bias(&[("A", f64::NAN)]), "off the 2 nm grid"),
+            (bias(&[("G", 2.0)]), "sky130_fd_sc_hd__a21oi_1 has no response table of G"),
+        ];
+        for (vector, expected) in cases {
+            let error = surrogate.leakage(&vector).unwrap_err().to_string();
+            assert!(error.contains(expected), "{expected}: {error}");
+            assert!(surrogate.gate_capacitance_change(&vector).is_err());
+        }
+        assert!(surrogate.leakage(&bias(&[("A", 4.0)])).is_ok());
+    }
+
+    #[test]
+    fn a_pin_gains_the_cg_change_of_every_device_it_drives() {
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        surrogate.model.gates[3].gate = "B1".into();
+        let change = surrogate.gate_capacitance_change(&bias(&[("F", 4.0), ("A", 2.0), ("C", 2.0)])).unwrap();
+        assert!(close(change["A"], 3e-5) && close(change["B1"], 1e-5), "{change:?}");
+    }
+
+    #[test]
+    fn a_missing_response_table_or_state_model_is_named() {
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        surrogate.responses.remove(2);
+        let error = surrogate.leakage(&bias(&[("F", 2.0)])).unwrap_err().to_string();
+        assert!(error.contains("has no response table of B"), "{error}");
+
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        surrogate.model.states.clear();
+        let error = surrogate.leakage(&Bias::new()).unwrap_err().to_string();
+        assert!(error.contains("the leakage model of sky130_fd_sc_hd__a21oi_1 has no state 0"), "{error}");
+    }
+
+    #[test]
+    fn calibration_vectors_are_every_single_step_and_every_pair_at_its_last_lengths() {
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        let interaction = Interaction { feeder: "F".into(), fed: "B".into(), measured: 0.5, term: 0.0 };
+        surrogate.model.states[0].interactions.push(interaction);
+        let vectors = surrogate.calibration_vectors().unwrap();
+        assert_eq!(vectors.len(), 4 * 2 + 1);
+        assert_eq!(vectors[1], bias(&[("F", 4.0)]));
+        assert_eq!(vectors[8], bias(&[("F", 4.0), ("B", 4.0)]));
+    }
+}
