@@ -341,7 +341,7 @@ fn interactions(
     runner: &Runner,
     tally: &Tally,
 ) -> Result<()> {
-    let mut pairs: Vec<(String, String)> = Vec::new();
+    let mut pairs: Vec<[String; 2]> = Vec::new();
     let mut by_state = Vec::new();
     for leakage in &logic.leakage {
         let found = surrogate::interaction_pairs(leakage);
@@ -356,10 +356,12 @@ fn interactions(
         return Ok(());
     }
     let mut named = Vec::new();
-    for (feeder, fed) in &pairs {
-        let bias =
-            Bias::from([(feeder.clone(), surrogate.last_bias(feeder)?), (fed.clone(), surrogate.last_bias(fed)?)]);
-        named.push((format!("{feeder}_{fed}"), bias));
+    for pair in &pairs {
+        let mut bias = Bias::new();
+        for device in pair {
+            bias.insert(device.clone(), surrogate.last_bias(device)?);
+        }
+        named.push((pair.join("_"), bias));
     }
     let measured = vectors(deck, logic, netlist, &named, "pair", runner, tally)?;
 
@@ -376,8 +378,7 @@ fn interactions(
             let steps = surrogate.steps(&named[index].1)?;
             let combined = surrogate.combined(*state, &steps)?;
             interactions.push(Interaction {
-                feeder: pair.0.clone(),
-                fed: pair.1.clone(),
+                devices: pair.clone(),
                 measured: power,
                 term: power / base.base - 1.0 - combined,
             });

@@ -202,7 +202,7 @@ impl Surrogate {
                 bail!("state {when} {of} holds the devices {named:?}, where the logic has {expected:?} once each");
             }
             for pair in &model.interactions {
-                for device in [&pair.feeder, &pair.fed] {
+                for device in &pair.devices {
                     if !devices.contains(&device.as_str()) {
                         bail!("an interaction of state {when} {of} names {device}, which is not a logical device");
                     }
@@ -210,8 +210,8 @@ impl Surrogate {
                 if !(pair.measured.is_finite() && pair.measured > 0.0 && pair.term.is_finite()) {
                     bail!(
                         "the interaction of {} and {} in state {when} {of} measures {} nW with a term of {}",
-                        pair.feeder,
-                        pair.fed,
+                        pair.devices[0],
+                        pair.devices[1],
                         pair.measured,
                         pair.term
                     );
@@ -246,15 +246,15 @@ impl Surrogate {
     }
 }
 
-/// the pair of a conducting device that sets a node at a weak level and one device of the group it feeds,
-/// both at their last legal lengths
+/// two devices that meet at a node held at a weak level: the conducting device that sets it and a device of
+/// the group it feeds, or two devices of that group, both at their last legal lengths
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Interaction {
-    pub feeder: String,
-    pub fed: String,
+    pub devices: [String; 2],
     /// nW in this state with both devices at their last legal lengths, by ngspice
     pub measured: f64,
-    /// the measured change less the combined single-device changes, relative to the unbiased state
+    /// the measured change less the combined single-device changes, relative to the unbiased state; it is
+    /// added to the smallest group of the structure that holds both devices
     pub term: f64,
 }
 
@@ -283,16 +283,17 @@ pub struct LeakageModel {
     pub gates: Vec<GateCharge>,
 }
 
-/// pairs of a conducting device that feeds a weak node and each device of the group it feeds, feeder first,
-/// from the finder's leak paths of one state
-pub fn interaction_pairs(leakage: &StateLeakage) -> Vec<(String, String)> {
+/// every pair among a conducting device that feeds a weak node and the devices of the group it feeds, from
+/// the finder's leak paths of one state, in name order within a pair
+pub fn interaction_pairs(leakage: &StateLeakage) -> Vec<[String; 2]> {
     let mut pairs = BTreeSet::new();
-    for path in &leakage.paths {
-        for feeder in &path.fed_by {
-            for fed in path.series.iter().flatten() {
-                if !path.fed_by.contains(fed) {
-                    pairs.insert((feeder.clone(), fed.clone()));
-                }
+    for path in leakage.paths.iter().filter(|path| !path.fed_by.is_empty()) {
+        let mut meeting: Vec<&String> = path.fed_by.iter().chain(path.series.iter().flatten()).collect();
+        meeting.sort();
+        meeting.dedup();
+        for (index, first) in meeting.iter().enumerate() {
+            for second in &meeting[index + 1..] {
+                pairs.insert([first.to_string(), second.to_string()]);
             }
         }
     }
@@ -327,19 +328,36 @@ pub fn states(logic: &Logic) -> Result<Vec<StateModel>> {
     Ok(states)
 }
 
-/// combined change of a group: side by side add, in series multiply as 1 + d
-pub fn combine(group: &Group, change: &dyn Fn(&str) -> Result<f64>) -> Result<f64> {
-    match group {
-        Group::Device(name) => change(name),
-        Group::Parallel(members) => members.iter().map(|member| combine(member, change)).sum(),
+/// combined change of a group: side by side add, in series multiply as 1 + d; each interaction term is
+/// added to the smallest group that holds both of its devices
+pub fn combine(group: &Group, change: &dyn Fn(&str) -> Result<f64>, terms: &[(&[String; 2], f64)]) -> Result<f64> {
+    let (members, mut total) = match group {
+        Group::Device(name) => return change(name),
+        Group::Parallel(members) => {
+            let mut sum = 0.0;
+            for member in members {
+                sum += combine(member, change, terms)?;
+            }
+            (members, sum)
+        }
         Group::Series(members) => {
             let mut product = 1.0;
             for member in members {
-                product *= 1.0 + combine(member, change)?;
+                product *= 1.0 + combine(member, change, terms)?;
             }
-            Ok(product - 1.0)
+            (members, product - 1.0)
+        }
+    };
+    let holds = |group: &Group, pair: &[String; 2]| {
+        let devices = group.devices();
+        pair.iter().all(|device| devices.contains(device))
+    };
+    for (pair, term) in terms {
+        if holds(group, pair) && !members.iter().any(|member| holds(member, pair)) {
+            total += term;
         }
     }
+    Ok(total)
 }
 
 impl Surrogate {
@@ -399,35 +417,39 @@ impl Surrogate {
             .with_context(|| format!("the leakage model of {} has no state {state}", self.cell))
     }
 
+    /// the structure with the devices outside it side by side
+    fn whole(model: &StateModel) -> Group {
+        let mut members = vec![model.structure.clone()];
+        members.extend(model.outside.iter().map(|device| Group::Device(device.clone())));
+        Group::Parallel(members)
+    }
+
     /// the change of one state without its interaction terms
     pub fn combined(&self, state: usize, steps: &BTreeMap<String, usize>) -> Result<f64> {
         let model = self.model_of(state)?;
         let change = |device: &str| self.change(device, steps.get(device).copied().unwrap_or(0), state);
-        let mut total = combine(&model.structure, &change)?;
-        for device in &model.outside {
-            total += change(device)?;
-        }
-        Ok(total)
+        combine(&Self::whole(model), &change, &[])
     }
 
-    /// D of one state for a vector of length indices: the combined single-device changes and the
-    /// interaction terms, each scaled by the two devices' changes against those at their last lengths
+    /// D of one state for a vector of length indices: the combined single-device changes with the
+    /// interaction terms, each scaled by its two devices' changes against those at their last lengths
     pub fn state_change(&self, state: usize, steps: &BTreeMap<String, usize>) -> Result<f64> {
         let model = self.model_of(state)?;
-        let mut total = self.combined(state, steps)?;
+        let change = |device: &str| self.change(device, steps.get(device).copied().unwrap_or(0), state);
+        let mut terms = Vec::new();
         for pair in &model.interactions {
             let mut scale = 1.0;
-            for device in [&pair.feeder, &pair.fed] {
+            for device in &pair.devices {
                 let last = self.response(device)?.lengths.len() - 1;
                 let at_last = self.change(device, last, state)?;
                 if at_last == 0.0 {
                     bail!("{device} of {} does not move state {} at its last legal length", self.cell, model.when);
                 }
-                scale *= self.change(device, steps.get(device.as_str()).copied().unwrap_or(0), state)? / at_last;
+                scale *= change(device)? / at_last;
             }
-            total += pair.term * scale;
+            terms.push((&pair.devices, pair.term * scale));
         }
-        Ok(total)
+        combine(&Self::whole(model), &change, &terms)
     }
 
     /// nW of every state under a bias vector, anchored on the base stage's unbiased leakage
@@ -463,12 +485,16 @@ impl Surrogate {
         let mut pairs = BTreeSet::new();
         for model in &self.model.states {
             for pair in &model.interactions {
-                pairs.insert((pair.feeder.clone(), pair.fed.clone()));
+                pairs.insert(pair.devices.clone());
             }
         }
-        for (feeder, fed) in pairs {
-            vectors
-                .push(Bias::from([(feeder.clone(), self.last_bias(&feeder)?), (fed.clone(), self.last_bias(&fed)?)]));
+        for pair in pairs {
+            let mut vector = Bias::new();
+            for device in pair {
+                let bias = self.last_bias(&device)?;
+                vector.insert(device, bias);
+            }
+            vectors.push(vector);
         }
         Ok(vectors)
     }
@@ -597,15 +623,14 @@ mod tests {
         assert!(close(surrogate.leakage(&Bias::new()).unwrap()[0], 1.0));
     }
 
+    fn interaction(first: &str, second: &str, measured: f64, term: f64) -> Interaction {
+        Interaction { devices: [first.into(), second.into()], measured, term }
+    }
+
     #[test]
     fn an_interaction_term_holds_at_its_pair_and_scales_with_both_changes() {
         let mut surrogate = fed_pair(-0.1, -0.3);
-        surrogate.model.states[0].interactions.push(Interaction {
-            feeder: "F".into(),
-            fed: "A".into(),
-            measured: 0.6,
-            term: 0.6 - 1.0 - (0.8 * 0.9 - 1.0),
-        });
+        surrogate.model.states[0].interactions.push(interaction("A", "F", 0.6, 0.6 - 1.0 - (0.8 * 0.9 - 1.0)));
         let pair = bias(&[("F", 4.0), ("A", 4.0)]);
         assert!(close(surrogate.leakage(&pair).unwrap()[0], 0.6));
 
@@ -614,13 +639,24 @@ mod tests {
         assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 * 0.95 - 0.12 / 4.0));
 
         // a device that does not move the state at its last length cannot scale a term
-        surrogate.model.states[0].interactions[0].fed = "D".into();
+        surrogate.model.states[0].interactions[0].devices[0] = "D".into();
         surrogate.responses.push(Response { device: "D".into(), ..surrogate.responses[3].clone() });
         for row in &mut surrogate.responses[4].power {
             row[0] = 1.0;
         }
         let error = surrogate.leakage(&pair).unwrap_err().to_string();
         assert!(error.contains("D of sky130_fd_sc_hd__a21oi_1 does not move state s0"), "{error}");
+    }
+
+    #[test]
+    fn a_term_of_two_devices_side_by_side_is_multiplied_by_the_device_in_series_with_them() {
+        let mut surrogate = fed_pair(-0.1, -0.3);
+        surrogate.model.states[0].interactions.push(interaction("A", "B", 0.55, -0.05));
+        let all = bias(&[("F", 4.0), ("A", 4.0), ("B", 4.0), ("C", 4.0)]);
+        // (1 - 0.2) (1 - 0.1 - 0.3 - 0.05) + 0.01, where a term added to the whole state would give 0.44
+        assert!(close(surrogate.leakage(&all).unwrap()[0], 0.8 * 0.55 + 0.01), "{:?}", surrogate.leakage(&all));
+        let pair = bias(&[("A", 4.0), ("B", 4.0)]);
+        assert!(close(surrogate.leakage(&pair).unwrap()[0], 0.55));
     }
 
     #[test]
@@ -666,11 +702,10 @@ mod tests {
     #[test]
     fn calibration_vectors_are_every_single_step_and_every_pair_at_its_last_lengths() {
         let mut surrogate = fed_pair(-0.1, -0.3);
-        let interaction = Interaction { feeder: "F".into(), fed: "B".into(), measured: 0.5, term: 0.0 };
-        surrogate.model.states[0].interactions.push(interaction);
+        surrogate.model.states[0].interactions.push(interaction("B", "F", 0.5, 0.0));
         let vectors = surrogate.calibration_vectors().unwrap();
         assert_eq!(vectors.len(), 4 * 2 + 1);
         assert_eq!(vectors[1], bias(&[("F", 4.0)]));
-        assert_eq!(vectors[8], bias(&[("F", 4.0), ("B", 4.0)]));
+        assert_eq!(vectors[8], bias(&[("B", 4.0), ("F", 4.0)]));
     }
 }

@@ -86,8 +86,8 @@ mod tests {
         let structure = Group::Parallel(DEVICES.iter().map(|device| Group::Device(device.to_string())).collect());
         let mut surrogate =
             made(&DEVICES, 15, vec![structure.clone(), structure], |index, step, _| -0.01 * (index + step) as f64);
-        for (feeder, fed) in [("MMPB0", "MMPA0"), ("MMPB0", "MMPA1"), ("MMNA0", "MMNA1")] {
-            let interaction = Interaction { feeder: feeder.into(), fed: fed.into(), measured: 0.5, term: 0.01 };
+        for pair in [["MMPA0", "MMPB0"], ["MMPA1", "MMPB0"], ["MMPA0", "MMPA1"], ["MMNA0", "MMNA1"]] {
+            let interaction = Interaction { devices: pair.map(String::from), measured: 0.5, term: 0.01 };
             surrogate.model.states[1].interactions.push(interaction);
         }
         surrogate
@@ -104,7 +104,7 @@ mod tests {
 
         let calibration: Vec<_> =
             surrogate.calibration_vectors().unwrap().iter().map(|bias| key(&surrogate, bias).unwrap()).collect();
-        assert_eq!(calibration.len(), 6 * 14 + 3);
+        assert_eq!(calibration.len(), 6 * 14 + 4);
         let mut seen = BTreeSet::new();
         for (name, bias) in &set {
             let steps = key(&surrogate, bias).unwrap();
