@@ -70,6 +70,12 @@ Stages and files
        ``build/base/CELL.json``, ``build/devices.json``,
        ``tests/cases/CELL.spice``
      - ``build/surrogate/CELL.json``
+   * - verify
+     - ``vubias verify CELL``
+     - ``build/kit.json``, ``build/logic/CELL.json``,
+       ``build/base/CELL.json``, ``build/surrogate/CELL.json``,
+       ``tests/cases/CELL.spice``
+     - ``build/verify/CELL.json``
    * - liberty
      - ``vubias liberty``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
@@ -80,11 +86,12 @@ Stages and files
      - ``vubias report [--signoff FILE]``
      - ``build/kit.json``, ``build/logic/*.json``, ``build/base/*.json``,
        ``build/devices.json``, ``build/surrogate/*.json``,
-       ``build/forms/*.json``, ``tests/cases/*.spice``,
-       ``build/cost/*.json``, and the sign-off
+       ``build/verify/*.json``, ``build/forms/*.json``,
+       ``tests/cases/*.spice``, ``build/cost/*.json``, and the sign-off
        report ``FILE`` when given
-     - ``reference.md``, ``cost.md``, ``devices.md``, ``dominant.md`` and
-       ``sensitivity.md`` in ``reports/RUN/``
+     - ``reference.md``, ``cost.md``, ``devices.md``, ``dominant.md``,
+       ``sensitivity.md`` and ``errors.md`` in ``reports/RUN/``, and the
+       error histograms as pictures in ``build/reports/RUN/``
    * - run
      - ``vubias run``
      - all of the above
@@ -111,12 +118,16 @@ The extract, logic and base stages refuse a cell that the configuration does
 not name. ``vubias run`` reads the kit, then for each cell extracts it when
 ``tests/cases/CELL.spice`` is missing, or else runs the re-extraction check,
 and writes its logic. The devices stage runs next. Then every cell runs its
-base stage and, once that ends, its calibrate stage, all cells at once on
-one ngspice runner with one pool of workers. A cell whose base or calibrate
-stage fails does not keep the others from writing their results, but the
-run stops before the liberty stage with every failure listed. The run ends
-with the liberty and report stages, and it prints the wall time of the base
-and calibrate stages and the ngspice core-minutes each used. Within ``vubias run`` every
+base stage and, once that ends, its calibrate and verify stages, all cells
+at once on one ngspice runner with one pool of workers. A cell whose base,
+calibrate or verify stage fails does not keep the others from writing their
+results, but the run stops before the liberty stage with every failure
+listed. The run ends with the liberty and report stages, and it prints the
+wall time of the base, calibrate and verify stages and the ngspice
+core-minutes each used. A cell whose leakage surrogate misses its held-out
+bound must stand in ``signoff/pending`` as described in `Verify stage`_,
+and the run fails after its reports are written when the list and the
+results disagree. Within ``vubias run`` every
 result is handed to the next stage in memory and is also written to
 ``build/``. ``vubias liberty`` and ``vubias report`` run alone read the
 results back from ``build/`` with the checks of `Stage results`_.
@@ -223,6 +234,14 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
        sweep moves by more than this (%)
      - 0.01 to 50
      - 1.0
+   * - ``verify.seed``
+     - Seed of the validation sets
+     - any unsigned 64-bit integer
+     - 16180
+   * - ``verify.vectors``
+     - Bias vectors in each cell's validation set
+     - 24 to 400
+     - 24
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
@@ -1171,6 +1190,42 @@ Vds = VDD, so a state with a weak internal node is expected to read high,
 and the report marks those states. The estimate ranks the devices by the
 power of the paths through them and is compared with the base stage's
 leakage. It is reported and not gated.
+
+Leakage surrogate
+~~~~~~~~~~~~~~~~~
+
+The surrogate predicts the leakage of every state under a bias vector b,
+which gives each logical device a bias in nm above its drawn length, from
+the response tables and the base stage's unbiased leakage P_0::
+
+    P_b(q) = P_0(q) (1 + D_q(b))
+    d_qi(b) = P(q; device i alone at L_i + b_i) / P(q; every device drawn) - 1
+
+Both powers of d_qi come from device i's own response table. D_q combines the
+d_qi over the series-parallel structure that the logic stage gives for the
+state (see `Predicted leakage paths`_). Members side by side add their
+changes, and members in series multiply as (1 + d). Devices outside the
+structure are placed side by side with it, so each device is counted once.
+No path's share of the state is used.
+
+A conducting device that sets a node at a weak level stands in series with
+the group it feeds, and every device of that group shares the node's
+voltage. For every state with such a node, calibrate runs each pair among
+the feeding device and the devices of the fed group with both at their last
+legal lengths. The pair's term is its measured change less the combined
+single-device changes, and it is added to the smallest group of the
+structure that holds both devices. At another vector the term is scaled by
+d_qi(b_i) / d_qi(last) of each of the two devices. The pairs are chosen
+from the structure alone. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets share
+the node that the on B1 pfet holds at 0.40 V. Their pair term is -3.9% of
+the state, which the parallel group takes before it is multiplied by the B1
+pfet's change.
+
+A bias must be a whole number of ``devices.step_nm`` steps at or above zero
+and at or below the device's last legal length. Any other bias is refused
+with an error that names the device, and no bias is clamped. The change of
+an input pin's capacitance is the change of Cg of every device whose gate
+it drives, summed over their fingers from the device tables.
 
 Liberty
 -------

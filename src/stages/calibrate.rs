@@ -773,6 +773,42 @@ mod tests {
         }
 
         #[test]
+        fn a_leakage_model_with_a_state_or_device_missing_is_refused() {
+            let fixture = fixture_of(CELL);
+            let logic = &fixture.logic;
+            let whole = whole(&fixture);
+            let of = format!("in the leakage model of {CELL}");
+
+            let mut surrogate = whole.clone();
+            surrogate.model.states.retain(|model| model.when != "A&B");
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("state A&B {of} is missing")), "{error}");
+
+            let mut surrogate = whole.clone();
+            let dropped = surrogate.model.states[0].outside.pop().unwrap();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("once each"), "{error}");
+            surrogate.model.states[0].outside.push(dropped.clone());
+            surrogate.model.states[0].outside.push(dropped);
+            assert!(refusal(&surrogate, logic).contains("once each"));
+
+            let mut surrogate = whole.clone();
+            let pair = [logic.devices[0].name.clone(), "MMX9".to_string()];
+            surrogate.model.states[1].interactions.push(Interaction { devices: pair, measured: 1e-4, term: 0.01 });
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains("names MMX9, which is not a logical device"), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.model.gates[2].cg.pop();
+            let error = refusal(&surrogate, logic);
+            assert!(error.contains(&format!("Cg of {} {of} is given at 2 lengths", logic.devices[2].name)), "{error}");
+
+            let mut surrogate = whole.clone();
+            surrogate.model.gates[1].cg[0] = f64::NAN;
+            assert!(refusal(&surrogate, logic).contains("holds NaN F"));
+        }
+
+        #[test]
         fn a_state_that_does_not_name_every_device_is_refused() {
             let fixture = fixture_of(CELL);
             let logic = &fixture.logic;

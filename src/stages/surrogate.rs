@@ -660,6 +660,24 @@ mod tests {
     }
 
     #[test]
+    fn a21oi_pairs_meet_at_its_weak_nodes_only() {
+        let fixture = crate::stages::testing::cell("sky130_fd_sc_hd__a21oi_1");
+        let mut found = Vec::new();
+        for leakage in &fixture.logic.leakage {
+            for pair in interaction_pairs(leakage) {
+                found.push(format!("{} {}", leakage.when, pair.join("-")));
+            }
+        }
+        assert_eq!(
+            found,
+            ["A1&!A2&!B1 MMNA0-MMNA1", "A1&A2&!B1 MMPA0-MMPA1", "A1&A2&!B1 MMPA0-MMPB0", "A1&A2&!B1 MMPA1-MMPB0"]
+        );
+        let models = states(&fixture.logic).unwrap();
+        assert_eq!(models[3].structure.to_string(), "(MMPB0 - (MMPA0 | MMPA1))");
+        assert_eq!(models[3].outside, ["MMNA0", "MMNA1", "MMNB0"]);
+    }
+
+    #[test]
     fn a_bias_off_the_grid_or_outside_the_bin_is_refused() {
         let surrogate = fed_pair(-0.1, -0.3);
         let cases = [
