@@ -81,5 +81,10 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
 
     liberty::run(project, &kit, &characterised)?;
     let (logics, bases): (Vec<_>, Vec<_>) = characterised.into_iter().map(|cell| (cell.logic, cell.base)).unzip();
-    report::run(project, &kit, &report::Results { bases, logics, surrogates, forms, devices }, None)
+    report::run(
+        project,
+        &kit,
+        &report::Results { bases, logics, surrogates, forms, devices, verifies: Vec::new() },
+        None,
+    )
 }

@@ -146,7 +146,7 @@ pub fn devices_text(run: &str, configuration: &str, devices: &Devices) -> Result
 
 /// A setting that every cell's response tables were made with. Cells made with different settings
 /// cannot share one report, so they fail naming both.
-fn shared(surrogates: &[&Surrogate], name: &str, value: impl Fn(&Surrogate) -> f64) -> Result<f64> {
+pub(super) fn shared(surrogates: &[&Surrogate], name: &str, value: impl Fn(&Surrogate) -> f64) -> Result<f64> {
     let first = surrogates.first().context("no response tables to report")?;
     for surrogate in surrogates {
         if value(surrogate) != value(first) {
@@ -306,62 +306,8 @@ pub fn dominant_text(
     Ok((text, summaries))
 }
 
-/// reports/RUN/sensitivity.md: the device-by-state matrix of the change for one grid step on each device alone
-pub fn sensitivity_text(run: &str, configuration: &str, surrogates: &[&Surrogate]) -> Result<String> {
-    let step_nm = shared(surrogates, "devices.step_nm", |surrogate| surrogate.step_nm)?;
-    let vdd = shared(surrogates, "VDD", |surrogate| surrogate.vdd)?;
-    if !(vdd.is_finite() && vdd > 0.0) {
-        bail!("a supply of {vdd} V gives no supply current");
-    }
-    let mut text = String::new();
-    writeln!(text, "# Leakage sensitivity of the unbiased cells\n")?;
-    writeln!(
-        text,
-        "Run {run}: configuration {configuration}. Each entry is the change of a state's leakage when one device alone is one grid step ({} nm) longer than drawn, by ngspice (the response tables of calibrate), in percent of the state and as the equal supply current at {} V in fA (the change of power over VDD).\n",
-        show(step_nm),
-        show(vdd)
-    )?;
-    for surrogate in surrogates {
-        if surrogate.states.is_empty() {
-            bail!("the response tables of {} hold no state", surrogate.cell);
-        }
-        writeln!(text, "## {}\n", short(&surrogate.cell))?;
-        let devices: Vec<&str> = surrogate.responses.iter().map(|response| response.device.as_str()).collect();
-        writeln!(text, "| state | {} |", devices.join(" | "))?;
-        writeln!(text, "|---|{}", "---|".repeat(devices.len()))?;
-        for state in &surrogate.states {
-            if !(state.drawn.is_finite() && state.drawn > 0.0) {
-                bail!("state {} of {} draws {} nW all drawn", state.when, surrogate.cell, state.drawn);
-            }
-            let mut row = Vec::new();
-            for device in &devices {
-                match state.one_step.get(*device) {
-                    Some(change) if !change.is_finite() => {
-                        bail!(
-                            "the one-step change of {device} in state {} of {} is {change} nW",
-                            state.when,
-                            surrogate.cell
-                        )
-                    }
-                    Some(change) => row.push(format!(
-                        "{:+.2}% ({:+.2} fA)",
-                        100.0 * change / state.drawn,
-                        change * 1e-9 / vdd * 1e15
-                    )),
-                    None => row.push("not measured".to_string()),
-                }
-            }
-            writeln!(text, "| {} | {} |", state.when, row.join(" | "))?;
-        }
-        writeln!(text)?;
-    }
-    Ok(text)
-}
-
 #[cfg(test)]
 mod tests {
-    use std::collections::BTreeMap;
-
     use super::*;
 
     fn names(list: &[&str]) -> Vec<String> {
@@ -376,45 +322,6 @@ mod tests {
         assert!(!same_set(&one, &shorter) && !same_set(&shorter, &one));
         let other_device = names(&["MMPB0", "MMPA1", "MMNA0"]);
         assert!(!same_set(&one, &other_device) && !same_set(&other_device, &one));
-    }
-
-    // one grid step lowers a 0.18 pW state by 1.8 fW: -1.00% of the state, and -1.00 fA at 1.8 V
-    #[test]
-    fn a_one_step_change_reads_in_percent_and_in_supply_current() {
-        use crate::stages::calibrate::StateMoves;
-        let state = StateMoves {
-            state: 3,
-            when: "A&B".into(),
-            drawn: 1.8e-4,
-            base: 1.8e-4,
-            moves: BTreeMap::new(),
-            one_step: BTreeMap::from([("MMP0".to_string(), -1.8e-6), ("MMN0".to_string(), 3.6e-6)]),
-            dominant: Vec::new(),
-        };
-        let surrogate = Surrogate {
-            cell: "sky130_fd_sc_hd__nand2_1".into(),
-            step_nm: 2.0,
-            dominant_pct: 1.0,
-            vdd: 1.8,
-            responses: Vec::new(),
-            states: vec![state],
-            estimates: Vec::new(),
-            model: crate::stages::surrogate::LeakageModel { states: Vec::new(), gates: Vec::new() },
-        };
-        let text = sensitivity_text("run", "ci", &[&surrogate]).unwrap();
-        assert!(text.contains("| A&B |"), "{text}");
-        let mut with_devices = surrogate.clone();
-        for device in ["MMN0", "MMP0"] {
-            with_devices.responses.push(crate::stages::calibrate::Response {
-                device: device.into(),
-                model: String::new(),
-                lengths: Vec::new(),
-                power: Vec::new(),
-                currents: Vec::new(),
-            });
-        }
-        let text = sensitivity_text("run", "ci", &[&with_devices]).unwrap();
-        assert!(text.contains("| A&B | +2.00% (+2.00 fA) | -1.00% (-1.00 fA) |"), "{text}");
     }
 
     #[test]
@@ -446,7 +353,7 @@ mod tests {
     }
 
     #[test]
-    fn dominance_and_sensitivity_state_the_settings_of_their_response_tables() {
+    fn dominance_states_the_settings_of_its_response_tables() {
         use crate::stages::testing::cell;
         let (first, second) = (cell("sky130_fd_sc_hd__nand2_1"), cell("sky130_fd_sc_hd__a21oi_1"));
         let (nand2, a21oi) = (&first.logic, &second.logic);
@@ -455,9 +362,6 @@ mod tests {
         let (text, _) = dominant_text("run", "ci", &[(nand2, &one), (a21oi, &other)]).unwrap();
         assert!(text.contains("by more than 2.5%.") && text.contains("Vds = VDD = 1.2 V"), "{text}");
         assert!(!text.contains("VDD = 1.8") && !text.contains("configured share"), "{text}");
-        let text = sensitivity_text("run", "ci", &[&one, &other]).unwrap();
-        assert!(text.contains("one grid step (5 nm) longer") && text.contains("at 1.2 V in fA"), "{text}");
-        assert!(!text.contains("at 1.8 V") && !text.contains("(2 nm)"), "{text}");
 
         // tables made with other settings share no report, in either order
         let mut threshold = other.clone();
@@ -467,28 +371,21 @@ mod tests {
             assert!(message.contains("calibrate.dominant_pct = "), "{message}");
             assert!(message.contains("nand2_1") && message.contains("a21oi_1"), "{message}");
         }
-        let mut step = other.clone();
-        step.step_nm = 2.0;
-        for surrogates in [[&one, &step], [&step, &one]] {
-            let message = format!("{:#}", sensitivity_text("run", "ci", &surrogates).unwrap_err());
-            assert!(message.contains("devices.step_nm = ") && message.contains("nand2_1"), "{message}");
-        }
         let mut supply = other.clone();
         supply.vdd = 1.8;
-        let message = format!("{:#}", sensitivity_text("run", "ci", &[&one, &supply]).unwrap_err());
+        let message =
+            format!("{:#}", dominant_text("run", "ci", &[(nand2, &one), (a21oi, &supply)]).map(|_| ()).unwrap_err());
         assert!(message.contains("VDD = 1.2") && message.contains("a21oi_1 with 1.8"), "{message}");
     }
 
     #[test]
-    fn a_cell_without_estimates_or_states_prints_no_nan() {
+    fn a_cell_without_estimates_prints_no_nan() {
         use crate::stages::{base, calibrate, testing};
         let fixture = testing::cell("sky130_fd_sc_hd__nand2_1");
         let base = base::testing::whole(&fixture.kit, &fixture.logic);
         let whole = calibrate::testing::whole(&fixture.logic, &base);
         let (text, _) = dominant_text("run", "ci", &[(&fixture.logic, &whole)]).unwrap();
         assert!(text.contains("| nand2_1 | 4 | "), "{text}");
-        let text = sensitivity_text("run", "ci", &[&whole]).unwrap();
-        assert!(!text.contains("NaN") && !text.contains("inf"), "{text}");
 
         let mut without_estimates = whole.clone();
         without_estimates.estimates.clear();
@@ -497,26 +394,6 @@ mod tests {
         };
         let error = format!("{error:#}");
         assert!(error.contains("the device-level estimates of sky130_fd_sc_hd__nand2_1"), "{error}");
-
-        let mut without_states = whole.clone();
-        without_states.states.clear();
-        let error = sensitivity_text("run", "ci", &[&without_states]).unwrap_err().to_string();
-        assert!(error.contains("the response tables of sky130_fd_sc_hd__nand2_1 hold no state"), "{error}");
-
-        let mut drawn_zero = whole.clone();
-        drawn_zero.states[2].drawn = 0.0;
-        let error = sensitivity_text("run", "ci", &[&drawn_zero]).unwrap_err().to_string();
-        assert!(error.contains("state !A&B of sky130_fd_sc_hd__nand2_1 draws 0 nW"), "{error}");
-
-        let mut step_not_finite = whole.clone();
-        let device = step_not_finite.responses[1].device.clone();
-        step_not_finite.states[0].one_step.insert(device.clone(), f64::NAN);
-        let error = sensitivity_text("run", "ci", &[&step_not_finite]).unwrap_err().to_string();
-        assert!(error.contains(&format!("the one-step change of {device} in state !A&!B")), "{error}");
-
-        let mut no_supply = whole.clone();
-        no_supply.vdd = 0.0;
-        assert!(sensitivity_text("run", "ci", &[&no_supply]).is_err());
     }
 
     #[test]

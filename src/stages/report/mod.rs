@@ -12,8 +12,10 @@ use crate::stages::forms::{self, Form, Forms};
 use crate::stages::kit::{self, Kit, KitCell};
 use crate::stages::liberty::{cell_errors, kit_median_pct, median, Points};
 use crate::stages::logic::Logic;
+use crate::stages::verify::{self, Verify};
 
 mod devices;
+mod leakage;
 
 use devices::short;
 
@@ -24,6 +26,7 @@ pub struct Results {
     pub surrogates: Vec<Surrogate>,
     pub forms: Vec<Forms>,
     pub devices: Devices,
+    pub verifies: Vec<Verify>,
 }
 
 /// `vubias report`: the results of every configured cell, each checked against its inputs
@@ -42,12 +45,46 @@ pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
     for cell in &project.config.cells {
         cell_forms.push(forms::load(project, &kit, cell)?);
     }
-    run(project, &kit, &Results { bases, logics, surrogates, forms: cell_forms, devices }, signoff)
+    let mut verifies = Vec::new();
+    for cell in &project.config.cells {
+        verifies.push(verify::load(project, &kit, cell)?);
+    }
+    run(project, &kit, &Results { bases, logics, surrogates, forms: cell_forms, devices, verifies }, signoff)
+}
+
+/// each cell's logic, response tables and verify result, which must be of the same cell and whole
+fn cells(results: &Results) -> Result<Vec<(&Logic, &Surrogate, &Verify)>> {
+    let (logics, surrogates, verifies) = (&results.logics, &results.surrogates, &results.verifies);
+    if surrogates.len() != logics.len() || verifies.len() != logics.len() {
+        bail!(
+            "the report was handed {} logic results, {} response tables and {} verify results",
+            logics.len(),
+            surrogates.len(),
+            verifies.len()
+        );
+    }
+    let mut cells = Vec::new();
+    for ((logic, surrogate), verify) in logics.iter().zip(surrogates).zip(verifies) {
+        if logic.cell != surrogate.cell {
+            bail!("the report was handed the logic of {} beside the response tables of {}", logic.cell, surrogate.cell);
+        }
+        if logic.cell != verify.cell {
+            bail!("the report was handed the logic of {} beside the verify result of {}", logic.cell, verify.cell);
+        }
+        verify.check(logic)?;
+        cells.push((logic, surrogate, verify));
+    }
+    Ok(cells)
 }
 
 pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Path>) -> Result<()> {
     let config = &project.config;
+    let cells = cells(results)?;
     let run = project.run_name();
+    let stepped: Vec<(&Surrogate, &Verify)> = cells.iter().map(|&(_, surrogate, verify)| (surrogate, verify)).collect();
+    let sensitivity = leakage::sensitivity_text(&run, &config.name, &stepped)?;
+    let verifies: Vec<&Verify> = cells.iter().map(|&(_, _, verify)| verify).collect();
+    let errors = leakage::errors_text(&run, &config.name, &verifies)?;
     let bases = &results.bases;
     let mut text = String::new();
     writeln!(text, "# Base tables against the kit\n")?;
@@ -153,13 +190,8 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     project.write_text(&path, &devices::devices_text(&run, &config.name, &results.devices)?)?;
     eprintln!("report: {}", project.shown(&path));
 
-    let cells: Vec<(&Logic, &Surrogate)> = results.logics.iter().zip(&results.surrogates).collect();
-    for (logic, surrogate) in &cells {
-        if logic.cell != surrogate.cell {
-            bail!("the report was handed the logic of {} beside the response tables of {}", logic.cell, surrogate.cell);
-        }
-    }
-    let (text, summaries) = devices::dominant_text(&run, &config.name, &cells)?;
+    let dominant: Vec<(&Logic, &Surrogate)> = cells.iter().map(|&(logic, surrogate, _)| (logic, surrogate)).collect();
+    let (text, summaries) = devices::dominant_text(&run, &config.name, &dominant)?;
     let path = project.report_dir(&run).join("dominant.md");
     project.write_text(&path, &text)?;
     eprintln!("report: {}", project.shown(&path));
@@ -170,10 +202,16 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
         );
     }
 
-    let surrogates: Vec<&Surrogate> = results.surrogates.iter().collect();
     let path = project.report_dir(&run).join("sensitivity.md");
-    project.write_text(&path, &devices::sensitivity_text(&run, &config.name, &surrogates)?)?;
+    project.write_text(&path, &sensitivity)?;
     eprintln!("report: {}", project.shown(&path));
+
+    let path = project.report_dir(&run).join("errors.md");
+    project.write_text(&path, &errors)?;
+    eprintln!("report: {}", project.shown(&path));
+    for path in leakage::pictures(project, &leakage::pictures_dir(project, &run), &verifies)? {
+        eprintln!("report: {}", project.shown(&path));
+    }
     Ok(())
 }
 
@@ -725,19 +763,72 @@ mod tests {
         }
     }
 
+    /// whole results of one cell
+    fn results(fixture: &crate::stages::testing::Cell) -> Results {
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        let surrogate = calibrate::testing::whole(&fixture.logic, &base);
+        Results {
+            forms: vec![forms::testing::whole(&base)],
+            bases: vec![base],
+            logics: vec![fixture.logic.clone()],
+            verifies: vec![leakage::testing::whole(&fixture.logic, &surrogate)],
+            surrogates: vec![surrogate],
+            devices: device_tables::tests::made_devices(),
+        }
+    }
+
+    #[test]
+    fn a_report_writes_the_leakage_files_and_their_pictures() {
+        let fixture = crate::stages::testing::cell("sky130_fd_sc_hd__nand2_1");
+        let project = &fixture.project;
+        run(project, &fixture.kit, &results(&fixture), None).unwrap();
+        let run_name = project.run_name();
+        let folder = project.report_dir(&run_name);
+        let sensitivity = std::fs::read_to_string(folder.join("sensitivity.md")).unwrap();
+        assert!(sensitivity.contains(&format!("Run {run_name}: configuration ci.")), "{sensitivity}");
+        assert!(sensitivity.contains("### unbiased\n") && sensitivity.contains("### v0 ("), "{sensitivity}");
+        let errors = std::fs::read_to_string(folder.join("errors.md")).unwrap();
+        assert!(errors.contains("| nand2_1 | 8 | ") && errors.contains("| 5% or 0.01 pA | PASS |"), "{errors}");
+        let pictures = leakage::pictures_dir(project, &run_name);
+        for name in ["errors_sky130_fd_sc_hd__nand2_1.svg", "errors_library.svg"] {
+            let svg = std::fs::read_to_string(pictures.join(name)).unwrap();
+            assert!(svg.contains("<rect"), "{name}: {svg}");
+        }
+    }
+
+    #[test]
+    fn a_verify_result_of_another_cell_stops_the_report() {
+        let fixture = crate::stages::testing::cell("sky130_fd_sc_hd__nand2_1");
+        let project = &fixture.project;
+        let mut other = results(&fixture);
+        other.verifies[0].cell = "sky130_fd_sc_hd__nand2_2".into();
+        let error = run(project, &fixture.kit, &other, None).unwrap_err().to_string();
+        assert!(
+            error.contains(
+                "the report was handed the logic of sky130_fd_sc_hd__nand2_1 beside the verify result of sky130_fd_sc_hd__nand2_2"
+            ),
+            "{error}"
+        );
+        let mut none = results(&fixture);
+        none.verifies.clear();
+        let error = run(project, &fixture.kit, &none, None).unwrap_err().to_string();
+        assert!(error.contains("1 logic results, 1 response tables and 0 verify results"), "{error}");
+        let mut garbled = results(&fixture);
+        garbled.verifies[0].validation[0].states[1].ngspice = f64::NAN;
+        assert!(run(project, &fixture.kit, &garbled, None).is_err());
+        let mut unstepped = results(&fixture);
+        unstepped.verifies[0].sensitivity[0].alone.clear();
+        let error = run(project, &fixture.kit, &unstepped, None).unwrap_err().to_string();
+        assert!(error.contains("in the steps from unbiased of sky130_fd_sc_hd__nand2_1 is missing"), "{error}");
+        assert!(!project.report_dir(&project.run_name()).exists());
+        assert!(!leakage::pictures_dir(project, &project.run_name()).exists());
+    }
+
     #[test]
     fn a_kit_leakage_of_zero_has_no_ratio() {
         let cell = "sky130_fd_sc_hd__nand2_1";
         let fixture = crate::stages::testing::cell(cell);
-        let base = base::testing::whole(&fixture.kit, &fixture.logic);
-        let surrogate = calibrate::testing::whole(&fixture.logic, &base);
-        let results = Results {
-            forms: vec![forms::testing::whole(&base)],
-            bases: vec![base],
-            logics: vec![fixture.logic.clone()],
-            surrogates: vec![surrogate],
-            devices: device_tables::tests::made_devices(),
-        };
+        let results = results(&fixture);
         let mut kit = fixture.kit.clone();
         let leakage = &mut kit.cells.get_mut(cell).unwrap().leakage;
         let state = leakage[1].0.clone();
