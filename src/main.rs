@@ -14,7 +14,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 
 use crate::plumbing::Project;
-use crate::stages::{base, calibrate, devices, extract, forms, kit, liberty as library, logic, report};
+use crate::stages::{base, calibrate, devices, extract, forms, kit, liberty as library, logic, report, verify};
 
 #[derive(Parser)]
 #[command(name = "vubias", about = "characterisation of gate-length-biased sky130_fd_sc_hd cells")]
@@ -48,6 +48,8 @@ enum Stage {
     Forms { cell: String },
     /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
     Calibrate { cell: String },
+    /// surrogate leakage of a cell's validation vectors and grid steps against ngspice, and the held-out gate
+    Verify { cell: String },
     /// ngspice tables of every finger geometry and stacked pair of the configured cells
     Devices,
     /// write the Liberty files and netlists
@@ -79,6 +81,7 @@ fn main() -> Result<()> {
         Stage::Base { cell } => base::command(&project, &cell, jobs),
         Stage::Forms { cell } => forms::command(&project, &cell, jobs),
         Stage::Calibrate { cell } => calibrate::command(&project, &cell, jobs),
+        Stage::Verify { cell } => verify::command(&project, &cell, jobs),
         Stage::Devices => devices::command(&project, jobs),
         Stage::Liberty => library::command(&project),
         Stage::Report { signoff } => report::command(&project, signoff.as_deref()),

@@ -1,8 +1,9 @@
 use anyhow::{bail, Context, Result};
 
 use crate::cost::{self, Run};
-use crate::plumbing::Project;
+use crate::plumbing::{self, Project};
 use crate::spice::runner::Runner;
+use crate::stages::verify::{self, Verify};
 use crate::stages::{base, calibrate, devices, extract, forms, kit, liberty, logic, report};
 
 /// every stage for every configured cell, each result handed to the next stage in memory
@@ -23,8 +24,10 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let runner = Runner::new(&project.build(), jobs)?;
     let devices = devices::run(project, &kit, &cells, &runner)?;
 
-    // base tables and then response tables beside the netlist forms, every cell at once on one pool
-    let results: Vec<Result<(base::Base, forms::Forms, calibrate::Surrogate)>> = std::thread::scope(|scope| {
+    // base tables, response tables and the held-out leakage beside the netlist forms, every cell at once on
+    // one pool
+    type Finished = (base::Base, forms::Forms, calibrate::Surrogate, Verify);
+    let results: Vec<Result<Finished>> = std::thread::scope(|scope| {
         let handles: Vec<_> = cells
             .iter()
             .map(|(logic, netlist)| {
@@ -39,8 +42,10 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
                             .with_context(|| format!("base of {}", logic.cell))?;
                         let surrogate = calibrate::run(project, kit, logic, netlist, &base, devices, runner)
                             .with_context(|| format!("calibrate of {}", logic.cell))?;
+                        let verify = verify::run(project, kit, logic, netlist, &base, &surrogate, runner)
+                            .with_context(|| format!("verify of {}", logic.cell))?;
                         let forms = forms.join().expect("forms thread")?;
-                        Ok((base, forms, surrogate))
+                        Ok((base, forms, surrogate, verify))
                     })
                 })
             })
@@ -48,7 +53,7 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         handles.into_iter().map(|handle| handle.join().expect("cell thread")).collect()
     });
     let records = cost::read_all(project)?;
-    for stage in ["base", "forms", "calibrate"] {
+    for stage in ["base", "forms", "calibrate", "verify"] {
         let this_run: Vec<_> =
             records.iter().filter(|record| record.stage == stage && record.run == Run::this()).collect();
         let summary = cost::Summary::of(&this_run);
@@ -64,11 +69,13 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let mut characterised = Vec::new();
     let mut surrogates = Vec::new();
     let mut forms = Vec::new();
+    let mut verifies = Vec::new();
     let mut failed = Vec::new();
     for ((logic, netlist), result) in cells.into_iter().zip(results) {
         match result {
-            Ok((base, cell_forms, surrogate)) => {
+            Ok((base, cell_forms, surrogate, cell_verify)) => {
                 surrogates.push(surrogate);
+                verifies.push(cell_verify);
                 forms.push(cell_forms);
                 characterised.push(liberty::Cell { kit: kit.cell(&logic.cell)?.clone(), logic, netlist, base });
             }
@@ -76,10 +83,25 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         }
     }
     if !failed.is_empty() {
-        bail!("base, forms or calibrate stage failed:\n{}", failed.join("\n"));
+        bail!("base, forms, calibrate or verify stage failed:\n{}", failed.join("\n"));
     }
+
+    // held-out leakage against signoff/pending, which fails the run only once the reports are written
+    for cell_verify in &verifies {
+        eprintln!("{}", cell_verify.summary());
+    }
+    let rows = plumbing::read_pending(&project.pending_path());
+    if let Ok(rows) = &rows {
+        let held_out: Vec<_> = rows.iter().filter(|(key, _)| key.starts_with(verify::PENDING_PREFIX)).collect();
+        eprintln!("signoff/pending holds {} held-out leakage rows", held_out.len());
+        for (key, reason) in held_out {
+            eprintln!("    {key}  {reason}");
+        }
+    }
+    let pending = rows.and_then(|rows| verify::compare_pending(&verifies, &rows));
 
     liberty::run(project, &kit, &characterised)?;
     let (logics, bases): (Vec<_>, Vec<_>) = characterised.into_iter().map(|cell| (cell.logic, cell.base)).unzip();
-    report::run(project, &kit, &report::Results { bases, logics, surrogates, forms, devices }, None)
+    report::run(project, &kit, &report::Results { bases, logics, surrogates, forms, devices }, None)?;
+    pending
 }

@@ -16,6 +16,9 @@ use crate::spice::include::{digest, Walker};
 /// the specification's locked part, copied from the lock
 pub const LIMITS_FILE: &str = "signoff/vubias.limits.toml";
 
+/// the open items of the sign-off, a key and its reason a row
+pub const PENDING_FILE: &str = "signoff/pending";
+
 /// the file in build/ whose lock a vubias process holds, with its process id and command line
 const LOCK_FILE: &str = "vubias.lock";
 
@@ -154,6 +157,10 @@ impl Project {
 
     pub fn verify_path(&self, cell: &str) -> PathBuf {
         self.build().join("verify").join(format!("{cell}.json"))
+    }
+
+    pub fn pending_path(&self) -> PathBuf {
+        self.root.join(PENDING_FILE)
     }
 
     pub fn library_path(&self, library: &str) -> PathBuf {
@@ -357,6 +364,34 @@ pub fn exactly_one<T>(items: &[T], matches: impl Fn(&T) -> bool, what: impl Fn()
     }
 }
 
+/// rows of signoff/pending as key and reason; blank lines and lines that start with # are skipped, and a
+/// row without a reason or a key given twice is refused
+pub fn pending_rows(text: &str) -> Result<Vec<(String, String)>> {
+    let mut rows: Vec<(String, String)> = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+        let reason = reason.trim();
+        if reason.is_empty() {
+            bail!("line {} holds the key {key} without a reason", index + 1);
+        }
+        if rows.iter().any(|(known, _)| known == key) {
+            bail!("line {} gives the key {key} a second time", index + 1);
+        }
+        rows.push((key.to_string(), reason.to_string()));
+    }
+    Ok(rows)
+}
+
+/// the rows of a pending file; a missing file is an error, never an empty list
+pub fn read_pending(path: &Path) -> Result<Vec<(String, String)>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    pending_rows(&text).with_context(|| format!("reading {}", path.display()))
+}
+
 /// how a recorded input differs from the present one, for a message
 fn difference(input: &Input, name: &str, then: &str, now: &str) -> String {
     match input {
@@ -460,6 +495,37 @@ mod tests {
         assert!(Limits::parse("[limits]\nreference_extracted_pct = -1\narc_error_pct = 5\narc_error_ps = 2\n").is_err());
         let missing = format!("{:#}", Limits::read(Path::new("/nonexistent/limits.toml")).unwrap_err());
         assert!(missing.contains("/nonexistent/limits.toml"), "{missing}");
+    }
+
+    #[test]
+    fn pending_rows_are_read_past_comments_and_a_garbled_or_missing_file_fails() {
+        let text = "# held-out gates\nheldout:leakage:sky130_fd_sc_hd__a21oi_1  worst +11.30% in v01 state A1&A2&!B1\n\n  # indented comment\nplan:stage:paths  not built\n";
+        let rows = pending_rows(text).unwrap();
+        assert_eq!(
+            rows,
+            [
+                (
+                    "heldout:leakage:sky130_fd_sc_hd__a21oi_1".to_string(),
+                    "worst +11.30% in v01 state A1&A2&!B1".to_string()
+                ),
+                ("plan:stage:paths".to_string(), "not built".to_string()),
+            ]
+        );
+        assert!(pending_rows("").unwrap().is_empty());
+
+        let bare = format!("{:#}", pending_rows("# rows\nplan:stage:paths\n").unwrap_err());
+        assert_eq!(bare, "line 2 holds the key plan:stage:paths without a reason");
+        let twice = format!("{:#}", pending_rows("plan:a  one\nplan:a  two\n").unwrap_err());
+        assert_eq!(twice, "line 2 gives the key plan:a a second time");
+
+        let missing = format!("{:#}", read_pending(Path::new("/nonexistent/signoff/pending")).unwrap_err());
+        assert!(missing.starts_with("reading /nonexistent/signoff/pending"), "{missing}");
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("pending");
+        std::fs::write(&path, "plan:a\n").unwrap();
+        let garbled = format!("{:#}", read_pending(&path).unwrap_err());
+        assert!(garbled.contains(&path.display().to_string()) && garbled.contains("without a reason"), "{garbled}");
+        assert!(!read_pending(Path::new(PENDING_FILE)).unwrap().is_empty());
     }
 
     #[test]

@@ -23,7 +23,7 @@ mod probes {
 
     use crate::plumbing::testing::project;
     use crate::plumbing::Project;
-    use crate::stages::{base, calibrate, forms, kit, liberty, logic, report};
+    use crate::stages::{base, calibrate, forms, kit, liberty, logic, report, verify};
 
     const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -34,6 +34,7 @@ mod probes {
             ("base", base::command(project, CELL, 1)),
             ("forms", forms::command(project, CELL, 1)),
             ("calibrate", calibrate::command(project, CELL, 1)),
+            ("verify", verify::command(project, CELL, 1)),
             ("liberty", liberty::command(project)),
             ("report", report::command(project, None)),
         ]

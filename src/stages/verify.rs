@@ -1,11 +1,17 @@
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::cost::{self, Clock};
+use crate::decks::leakage::{LeakageDeck, LeakageState};
 use crate::plumbing::{exactly_one, Input, Project};
+use crate::spice::netlist::Netlist;
+use crate::spice::runner::{Runner, Tally};
+use crate::stages::base::{self, Base};
 use crate::stages::calibrate;
-use crate::stages::kit::Kit;
+use crate::stages::kit::{self, Kit};
 use crate::stages::logic::Logic;
-use crate::stages::surrogate::Bias;
+use crate::stages::surrogate::{Bias, Surrogate};
+use crate::stages::validation;
 
 /// the specification's held-out leakage bound in percent
 pub const ERROR_PCT: f64 = 5.0;
@@ -13,6 +19,12 @@ pub const ERROR_PCT: f64 = 5.0;
 /// the project's floor in pA, tighter than the specification's 10 pA because every state of these cells
 /// lies below 10 pA and that floor would pass a prediction of zero
 pub const FLOOR_PA: f64 = 0.01;
+
+/// validation vectors after the first that are sensitivity bases beside the unbiased cell
+const SENSITIVITY_BASES: usize = 4;
+
+/// name of the sensitivity base without bias
+const UNBIASED: &str = "unbiased";
 
 /// one state of one bias vector, nW by ngspice and by the surrogate
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -108,8 +120,56 @@ impl Checked {
     }
 }
 
+/// nW of error allowed on a state that draws `ngspice` nW: `error_pct` of it, or `floor_pa` at `vdd` where
+/// that is larger
+pub fn allowed(ngspice: f64, vdd: f64, error_pct: f64, floor_pa: f64) -> f64 {
+    (ngspice * error_pct / 100.0).max(floor_pa * vdd * 1e-3)
+}
+
+/// the validation state that stands furthest past its bound, the first in vector and state order on a tie,
+/// and whether every validation state is within its bound
+pub fn judge(validation: &[Checked], vdd: f64, error_pct: f64, floor_pa: f64) -> Result<(Worst, bool)> {
+    if ![vdd, error_pct, floor_pa].iter().all(|value| value.is_finite() && *value > 0.0) {
+        bail!("a leakage gate of {error_pct}% or {floor_pa} pA at {vdd} V cannot judge a state");
+    }
+    let mut worst: Option<(f64, Worst)> = None;
+    let mut passed = true;
+    for checked in validation {
+        let mut states: Vec<&CheckedState> = checked.states.iter().collect();
+        states.sort_by_key(|state| state.state);
+        for state in states {
+            let error = (state.surrogate - state.ngspice).abs();
+            let bound = allowed(state.ngspice, vdd, error_pct, floor_pa);
+            let ratio = error / bound;
+            if !ratio.is_finite() {
+                bail!(
+                    "state {} of vector {} gives {} nW by ngspice and {} nW by the surrogate",
+                    state.when,
+                    checked.name,
+                    state.ngspice,
+                    state.surrogate
+                );
+            }
+            passed &= error <= bound;
+            if worst.as_ref().map_or(true, |(most, _)| ratio > *most) {
+                let found = Worst {
+                    vector: checked.name.clone(),
+                    state: state.state,
+                    when: state.when.clone(),
+                    error_pct: state.error_pct(),
+                    error_pa: state.error_pa(vdd),
+                };
+                worst = Some((ratio, found));
+            }
+        }
+    }
+    let (_, worst) = worst.context("no validation state to judge")?;
+    Ok((worst, passed))
+}
+
 impl Verify {
-    /// every vector whole, and the figures that the result states match its validation set
+    /// every vector whole, the gate this vubias applies, and the worst state and verdict that the
+    /// validation states give
     pub fn check(&self, logic: &Logic) -> Result<()> {
         if self.cell != logic.cell {
             bail!("the verify result of {} was given for {}", self.cell, logic.cell);
@@ -117,17 +177,121 @@ impl Verify {
         if self.validation.is_empty() {
             bail!("the verify result of {} holds no validation vector", self.cell);
         }
-        for checked in &self.validation {
+        if self.error_pct != ERROR_PCT || self.floor_pa != FLOOR_PA {
+            bail!(
+                "the verify result of {} was judged at {}% or {} pA, where the gate is {ERROR_PCT}% or {FLOOR_PA} pA",
+                self.cell,
+                self.error_pct,
+                self.floor_pa
+            );
+        }
+        for (index, checked) in self.validation.iter().enumerate() {
+            if self.validation[..index].iter().any(|other| other.name == checked.name) {
+                bail!("validation vector {} of {} is given twice", checked.name, self.cell);
+            }
             checked.check(logic)?;
+        }
+        let simulated = self.validation.iter().chain(self.sensitivity.iter().map(|steps| &steps.together));
+        let single = self.sensitivity.iter().filter(|steps| steps.from != UNBIASED).flat_map(|steps| &steps.alone);
+        if let Some(checked) = simulated.chain(single.map(|(_, checked)| checked)).find(|checked| checked.calibration) {
+            bail!(
+                "vector {} of {} is marked as calibration data, which only the single steps from {UNBIASED} are",
+                checked.name,
+                self.cell
+            );
         }
         for steps in &self.sensitivity {
             steps.together.check(logic)?;
-            for (_, checked) in &steps.alone {
+            for (device, checked) in &steps.alone {
+                if !logic.devices.iter().any(|logical| logical.name == *device) {
+                    bail!(
+                        "the steps from {} of {} name {device}, which is not a logical device",
+                        steps.from,
+                        self.cell
+                    );
+                }
                 checked.check(logic)?;
             }
         }
+
+        let (worst, passed) = judge(&self.validation, self.vdd, self.error_pct, self.floor_pa)?;
+        if worst != self.worst || passed != self.passed {
+            bail!(
+                "the verify result of {} gives its worst state as {} of {} ({}) and {}, where its validation states give {} of {} ({}) and {}",
+                self.cell,
+                self.worst.when,
+                self.worst.vector,
+                percent(self.worst.error_pct),
+                verdict(self.passed),
+                worst.when,
+                worst.vector,
+                percent(worst.error_pct),
+                verdict(passed)
+            );
+        }
         Ok(())
     }
+
+    /// the worst error with its vector and state, and PASS or MISS
+    pub fn summary(&self) -> String {
+        format!(
+            "verify {}: worst leakage error {} ({:+.4} pA) in {} state {}, {}",
+            self.cell,
+            percent(self.worst.error_pct),
+            self.worst.error_pa,
+            self.worst.vector,
+            self.worst.when,
+            verdict(self.passed)
+        )
+    }
+}
+
+fn percent(value: f64) -> String {
+    format!("{value:+.2}%")
+}
+
+fn verdict(passed: bool) -> &'static str {
+    if passed {
+        "PASS"
+    } else {
+        "MISS"
+    }
+}
+
+/// the start of the key of every signoff/pending row on the held-out leakage gate
+pub const PENDING_PREFIX: &str = "heldout:leakage:";
+
+/// the key of the signoff/pending row that a cell missing the held-out leakage gate stands under
+pub fn pending_key(cell: &str) -> String {
+    format!("{PENDING_PREFIX}{cell}")
+}
+
+/// every cell that missed the gate must stand in the pending rows under its key, and no cell that passed;
+/// rows of cells outside `verifies` are left alone
+pub fn compare_pending(verifies: &[Verify], rows: &[(String, String)]) -> Result<()> {
+    let mut mismatches = Vec::new();
+    for verify in verifies {
+        let key = pending_key(&verify.cell);
+        let row = rows.iter().find(|(row_key, _)| *row_key == key);
+        match (verify.passed, row) {
+            (false, None) => mismatches.push(format!(
+                "{} misses the held-out leakage gate ({} in {} state {}), but signoff/pending has no row {key}",
+                verify.cell,
+                percent(verify.worst.error_pct),
+                verify.worst.vector,
+                verify.worst.when
+            )),
+            (true, Some((_, reason))) => mismatches.push(format!(
+                "{} passes the held-out leakage gate, but signoff/pending still holds the row {key}  {reason}",
+                verify.cell
+            )),
+            _ => {}
+        }
+    }
+    if !mismatches.is_empty() {
+        bail!("{}", mismatches.join("\n"));
+    }
+    Ok(())
 }
 
 pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
@@ -154,4 +318,553 @@ pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Verify> {
         error.context(format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))
     })?;
     Ok(verify)
+}
+
+/// a vector to check, simulated or taken from the response tables
+struct Planned {
+    name: String,
+    bias: Bias,
+    calibration: bool,
+}
+
+/// the steps of one base: each device below its last legal length one grid step up alone, in logic order,
+/// and every such device stepped together
+fn steps_from(
+    surrogate: &Surrogate,
+    logic: &Logic,
+    from: &str,
+    base: &Bias,
+) -> Result<(Vec<(String, Planned)>, Planned)> {
+    let steps = surrogate.steps(base)?;
+    let mut alone = Vec::new();
+    let mut together = base.clone();
+    for device in &logic.devices {
+        let step = steps.get(&device.name).copied().unwrap_or(0);
+        let last = (surrogate.last_bias(&device.name)? / surrogate.step_nm).round() as usize;
+        if step >= last {
+            continue;
+        }
+        let next = (step + 1) as f64 * surrogate.step_nm;
+        let mut bias = base.clone();
+        bias.insert(device.name.clone(), next);
+        together.insert(device.name.clone(), next);
+        let name = format!("{from}+{}", device.name);
+        alone.push((device.name.clone(), Planned { name, bias, calibration: from == UNBIASED }));
+    }
+    Ok((alone, Planned { name: format!("{from}+all"), bias: together, calibration: false }))
+}
+
+/// nW of every state by the response tables, with one device a grid step above its drawn length
+fn one_step(surrogate: &Surrogate, device: &str, count: usize) -> Result<Vec<f64>> {
+    let response = surrogate
+        .responses
+        .iter()
+        .find(|response| response.device == device)
+        .with_context(|| format!("{} has no response table of {device}", surrogate.cell))?;
+    let row = response.power.get(1).filter(|row| row.len() == count).with_context(|| {
+        format!("the response table of {device} of {} has no row one step above drawn", surrogate.cell)
+    })?;
+    Ok(row.clone())
+}
+
+/// every state of one vector, ngspice given by state, the surrogate's prediction beside it
+fn checked(logic: &Logic, surrogate: &Surrogate, planned: &Planned, ngspice: &[f64]) -> Result<Checked> {
+    let predicted = surrogate
+        .leakage(&planned.bias)
+        .with_context(|| format!("the surrogate of {} at vector {}", logic.cell, planned.name))?;
+    let mut states = Vec::new();
+    for (state, &measured) in ngspice.iter().enumerate() {
+        let position = surrogate.states.iter().position(|moves| moves.state == state);
+        let surrogate = position.and_then(|position| predicted.get(position)).with_context(|| {
+            format!("the surrogate of {} gives no state {} at vector {}", logic.cell, logic.when(state), planned.name)
+        })?;
+        states.push(CheckedState { state, when: logic.when(state), ngspice: measured, surrogate: *surrogate });
+    }
+    Ok(Checked { name: planned.name.clone(), bias: planned.bias.clone(), calibration: planned.calibration, states })
+}
+
+/// nW of every state of one simulated vector, in state order
+fn powers(logic: &Logic, name: &str, measured: &[LeakageState]) -> Result<Vec<f64>> {
+    if measured.len() != logic.state_count() || measured.iter().enumerate().any(|(state, found)| found.state != state) {
+        bail!("the verify decks of {} gave vector {name} out of state order", logic.cell);
+    }
+    Ok(measured.iter().map(|found| found.power).collect())
+}
+
+/// the response tables must be anchored on this base result
+fn check_anchor(surrogate: &Surrogate, base: &Base) -> Result<()> {
+    let cell = &surrogate.cell;
+    if base.cell != *cell {
+        bail!("the base result of {} was given for {cell}", base.cell);
+    }
+    for moves in &surrogate.states {
+        let anchor = base.leakage.iter().find(|leakage| leakage.state == moves.state);
+        let power = anchor.with_context(|| format!("the base result of {cell} has no state {}", moves.when))?.power;
+        if power != moves.base {
+            bail!(
+                "the response tables of {cell} are anchored on {} nW in state {}, where the base result gives {power} nW; run `vubias calibrate {cell}`",
+                moves.base,
+                moves.when
+            );
+        }
+    }
+    Ok(())
+}
+
+/// the held-out leakage of one cell, written to build/verify
+pub fn run(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    base: &Base,
+    surrogate: &Surrogate,
+    runner: &Runner,
+) -> Result<Verify> {
+    let clock = Clock::start();
+    let cell = &logic.cell;
+    let stamp = project.stamp(&inputs(project, cell))?;
+    let tally = Tally::default();
+    if surrogate.cell != *cell {
+        bail!("the response tables of {} were given for {cell}", surrogate.cell);
+    }
+    check_anchor(surrogate, base)?;
+    let config = &project.config.verify;
+    let set = validation::set(surrogate, config.seed, config.vectors)
+        .with_context(|| format!("the validation set of {cell}"))?;
+
+    // sensitivity bases
+    let count = logic.state_count();
+    let mut bases = vec![(UNBIASED.to_string(), Bias::new())];
+    bases.extend(set.iter().skip(1).take(SENSITIVITY_BASES).cloned());
+    let mut plans = Vec::new();
+    for (from, bias) in &bases {
+        let (alone, together) = steps_from(surrogate, logic, from, bias)?;
+        plans.push((from.clone(), bias.clone(), alone, together));
+    }
+
+    // one simulation of every vector that is not calibration data
+    let mut simulated: Vec<(String, Bias)> = set.clone();
+    for (_, _, alone, together) in &plans {
+        let vectors = alone.iter().map(|(_, planned)| planned).chain([together]);
+        let vectors = vectors.filter(|planned| !planned.calibration);
+        simulated.extend(vectors.map(|planned| (planned.name.clone(), planned.bias.clone())));
+    }
+    let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
+    let measured = calibrate::vectors(&deck, logic, netlist, &simulated, "verify", runner, &tally)?;
+    if measured.len() != simulated.len() {
+        bail!("the verify decks of {cell} gave {} of its {} vectors", measured.len(), simulated.len());
+    }
+    let mut measured = simulated.iter().zip(&measured);
+    let mut next = |planned: &Planned| -> Result<Vec<f64>> {
+        let ((name, _), states) = measured.next().context("the verify decks gave fewer vectors than were run")?;
+        if *name != planned.name {
+            bail!("the verify decks of {cell} gave vector {name} in place of {}", planned.name);
+        }
+        powers(logic, name, states)
+    };
+
+    let mut validation = Vec::new();
+    for (name, bias) in &set {
+        let planned = Planned { name: name.clone(), bias: bias.clone(), calibration: false };
+        validation.push(checked(logic, surrogate, &planned, &next(&planned)?)?);
+    }
+    let mut sensitivity = Vec::new();
+    for (from, bias, alone, together) in plans {
+        let mut steps = Vec::new();
+        for (device, planned) in alone {
+            let ngspice = if planned.calibration { one_step(surrogate, &device, count)? } else { next(&planned)? };
+            steps.push((device, checked(logic, surrogate, &planned, &ngspice)?));
+        }
+        let together = checked(logic, surrogate, &together, &next(&together)?)?;
+        sensitivity.push(Steps { from, bias, alone: steps, together });
+    }
+
+    let vdd = kit.header.nom_voltage;
+    let (worst, passed) = judge(&validation, vdd, ERROR_PCT, FLOOR_PA)?;
+    let verify = Verify {
+        cell: cell.clone(),
+        seed: config.seed,
+        vdd,
+        error_pct: ERROR_PCT,
+        floor_pa: FLOOR_PA,
+        validation,
+        sensitivity,
+        worst,
+        passed,
+    };
+    verify.check(logic)?;
+    project.write_result(&project.verify_path(cell), stamp, &verify)?;
+    cost::record(project, "verify", Some(cell), clock, runner.workers(), tally.cost())?;
+    Ok(verify)
+}
+
+/// `vubias verify CELL`
+pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
+    project.check_cell(cell)?;
+    let kit = kit::load(project)?;
+    let (logic, netlist, base) = base::load(project, &kit, cell)?;
+    let surrogate = calibrate::load(project, &kit, cell)?;
+    let runner = Runner::new(&project.build(), jobs)?;
+    let verify = run(project, &kit, &logic, &netlist, &base, &surrogate, &runner)?;
+    eprintln!("{}", verify.summary());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
+
+    const VDD: f64 = 1.8;
+
+    /// nW of a supply current in pA at `VDD`
+    fn nw(pa: f64) -> f64 {
+        pa * VDD * 1e-3
+    }
+
+    fn state(state: usize, ngspice: f64, surrogate: f64) -> CheckedState {
+        CheckedState { state, when: format!("s{state}"), ngspice, surrogate }
+    }
+
+    fn vector(name: &str, states: Vec<CheckedState>) -> Checked {
+        Checked { name: name.into(), bias: Bias::new(), calibration: false, states }
+    }
+
+    fn gate(validation: &[Checked]) -> (Worst, bool) {
+        judge(validation, VDD, ERROR_PCT, FLOOR_PA).unwrap()
+    }
+
+    #[test]
+    fn an_error_just_past_five_percent_fails_and_one_just_under_passes() {
+        let ngspice = nw(10.0);
+        for sign in [1.0, -1.0] {
+            let under = vector("v01", vec![state(0, ngspice, ngspice * (1.0 + sign * 0.0499))]);
+            let past = vector("v01", vec![state(0, ngspice, ngspice * (1.0 + sign * 0.0501))]);
+            assert!(gate(&[under]).1, "{sign}");
+            assert!(!gate(&[past]).1, "{sign}");
+        }
+    }
+
+    // at 0.1 pA, 5% is 0.005 pA, so the floor of 0.01 pA is the bound
+    #[test]
+    fn a_state_at_a_tenth_of_a_picoamp_passes_within_the_floor_and_fails_past_it() {
+        let ngspice = nw(0.1);
+        for sign in [1.0, -1.0] {
+            let within = vector("v01", vec![state(0, ngspice, ngspice + sign * nw(0.009))]);
+            let past = vector("v01", vec![state(0, ngspice, ngspice + sign * nw(0.011))]);
+            let (worst, passed) = gate(&[within]);
+            assert!(passed && (worst.error_pa - sign * 0.009).abs() < 1e-9, "{worst:?}");
+            let (worst, passed) = gate(&[past]);
+            assert!(!passed && (worst.error_pa - sign * 0.011).abs() < 1e-9, "{worst:?}");
+            assert!((worst.error_pct - sign * 11.0).abs() < 1e-6, "{worst:?}");
+        }
+    }
+
+    #[test]
+    fn the_worst_state_is_the_furthest_past_its_bound_in_either_order() {
+        // 3% of a large state against 0.02 pA on a small one, whose bound is the floor
+        let large = state(0, nw(10.0), nw(10.3));
+        let small = state(1, nw(0.1), nw(0.12));
+        for states in [vec![large.clone(), small.clone()], vec![small.clone(), large.clone()]] {
+            let (worst, passed) = gate(&[vector("v01", states)]);
+            assert_eq!((worst.vector.as_str(), worst.state, passed), ("v01", 1, false));
+        }
+
+        // unequal vectors in both orders
+        let mild = vector("v01", vec![state(0, nw(10.0), nw(10.1)), state(1, nw(5.0), nw(5.05))]);
+        let strong = vector("v02", vec![state(0, nw(10.0), nw(10.2)), state(1, nw(5.0), nw(4.8))]);
+        for validation in [[mild.clone(), strong.clone()], [strong.clone(), mild.clone()]] {
+            let (worst, passed) = gate(&validation);
+            assert_eq!((worst.vector.as_str(), worst.state, passed), ("v02", 1, true));
+            assert!((worst.error_pct + 4.0).abs() < 1e-9, "{worst:?}");
+        }
+
+        // a tie goes to the first vector, and within it to the first state
+        let tied = |name: &str| vector(name, vec![state(1, nw(5.0), nw(5.1)), state(0, nw(5.0), nw(4.9))]);
+        let (worst, _) = gate(&[tied("v03"), tied("v04")]);
+        assert_eq!((worst.vector.as_str(), worst.state), ("v03", 0));
+    }
+
+    #[test]
+    fn a_gate_without_a_state_or_a_supply_cannot_judge() {
+        assert!(judge(&[], VDD, ERROR_PCT, FLOOR_PA).is_err());
+        assert!(judge(&[vector("v01", Vec::new())], VDD, ERROR_PCT, FLOOR_PA).is_err());
+        let one = [vector("v01", vec![state(0, nw(1.0), nw(1.0))])];
+        for (vdd, pct, floor) in [(0.0, ERROR_PCT, FLOOR_PA), (VDD, f64::NAN, FLOOR_PA), (VDD, ERROR_PCT, -1.0)] {
+            assert!(judge(&one, vdd, pct, floor).is_err(), "{vdd} {pct} {floor}");
+        }
+        let broken = [vector("v01", vec![state(0, nw(1.0), f64::INFINITY)])];
+        let error = judge(&broken, VDD, ERROR_PCT, FLOOR_PA).unwrap_err().to_string();
+        assert!(error.contains("state s0 of vector v01"), "{error}");
+    }
+
+    /// a result of one cell that passed or missed, its worst state in v01
+    fn judged(cell: &str, passed: bool) -> Verify {
+        let surrogate = if passed { nw(1.01) } else { nw(1.2) };
+        let validation = vec![vector("v01", vec![state(0, nw(1.0), surrogate)])];
+        let (worst, outcome) = gate(&validation);
+        assert_eq!(outcome, passed);
+        Verify {
+            cell: cell.into(),
+            seed: 1,
+            vdd: VDD,
+            error_pct: ERROR_PCT,
+            floor_pa: FLOOR_PA,
+            validation,
+            sensitivity: Vec::new(),
+            worst,
+            passed,
+        }
+    }
+
+    fn row(cell: &str) -> (String, String) {
+        (pending_key(cell), "worst +20.00% in v01 state s0".into())
+    }
+
+    #[test]
+    fn a_missed_cell_must_stand_in_pending_and_a_passing_cell_must_not() {
+        let (missed, passing) = ("sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__nand2_1");
+        let verifies = [judged(missed, false), judged(passing, true)];
+        compare_pending(&verifies, &[row(missed), ("plan:stage:paths".into(), "not built".into())]).unwrap();
+
+        // a row of a cell outside the run is left alone
+        compare_pending(&verifies, &[row(missed), row("sky130_fd_sc_hd__o221ai_1")]).unwrap();
+
+        let error = compare_pending(&verifies, &[]).unwrap_err().to_string();
+        assert_eq!(
+            error,
+            format!(
+                "{missed} misses the held-out leakage gate (+20.00% in v01 state s0), but signoff/pending has no row heldout:leakage:{missed}"
+            )
+        );
+
+        let error = compare_pending(&verifies, &[row(missed), row(passing)]).unwrap_err().to_string();
+        assert_eq!(
+            error,
+            format!(
+                "{passing} passes the held-out leakage gate, but signoff/pending still holds the row heldout:leakage:{passing}  worst +20.00% in v01 state s0"
+            )
+        );
+
+        // both mismatches, in the order of the cells
+        for (first, second) in [(missed, passing), (passing, missed)] {
+            let verifies: Vec<Verify> = [first, second].iter().map(|cell| judged(cell, *cell == passing)).collect();
+            let error = compare_pending(&verifies, &[row(passing)]).unwrap_err().to_string();
+            let lines: Vec<&str> = error.lines().collect();
+            assert_eq!(lines.len(), 2, "{error}");
+            assert!(lines[0].starts_with(first) && lines[1].starts_with(second), "{error}");
+        }
+    }
+
+    mod results {
+        use super::super::*;
+        use super::{judged, nw};
+        use crate::stages::testing::cell as fixture_of;
+
+        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
+
+        /// a whole result of the logic: two validation vectors and the steps of the unbiased cell, every state
+        /// off by a different share
+        fn whole(logic: &Logic) -> Verify {
+            let states = |offset: f64| -> Vec<CheckedState> {
+                (0..logic.state_count())
+                    .map(|state| {
+                        let ngspice = nw(0.5 * (state + 1) as f64);
+                        let surrogate = ngspice * (1.0 + offset * (state + 1) as f64);
+                        CheckedState { state, when: logic.when(state), ngspice, surrogate }
+                    })
+                    .collect()
+            };
+            let checked = |name: &str, offset: f64| Checked {
+                name: name.into(),
+                bias: Bias::from([(logic.devices[1].name.clone(), 4.0), (logic.devices[2].name.clone(), 2.0)]),
+                calibration: false,
+                states: states(offset),
+            };
+            let device = logic.devices[1].name.clone();
+            let alone = Checked {
+                bias: Bias::from([(device.clone(), 2.0)]),
+                calibration: true,
+                ..checked("unbiased+x", 0.001)
+            };
+            let sensitivity = vec![Steps {
+                from: UNBIASED.into(),
+                bias: Bias::new(),
+                alone: vec![(device, alone)],
+                together: checked("unbiased+all", 0.002),
+            }];
+            let validation = vec![checked("v01", 0.003), checked("v02", -0.004)];
+            let (worst, passed) = judge(&validation, 1.8, ERROR_PCT, FLOOR_PA).unwrap();
+            Verify { sensitivity, validation, worst, passed, ..judged(CELL, true) }
+        }
+
+        fn write(project: &Project, verify: &Verify) {
+            let stamp = project.stamp(&inputs(project, &verify.cell)).unwrap();
+            project.write_result(&project.verify_path(&verify.cell), stamp, verify).unwrap();
+        }
+
+        #[test]
+        fn a_garbled_or_inconsistent_verify_result_is_refused_on_loading_naming_the_file() {
+            let fixture = fixture_of(CELL);
+            let (project, kit, logic) = (&fixture.project, &fixture.kit, &fixture.logic);
+            let base = base::testing::whole(kit, logic);
+            base::testing::write(project, &base);
+            crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
+            calibrate::testing::write(project, &calibrate::testing::whole(logic, &base));
+
+            let path = format!("build/verify/{CELL}.json");
+            let rerun = format!("run `vubias verify {CELL}`");
+            let refusal = || format!("{:#}", load(project, kit, CELL).unwrap_err());
+            assert_eq!(refusal(), format!("{path} is missing; {rerun}"));
+
+            let verify = whole(logic);
+            assert_eq!((verify.worst.vector.as_str(), verify.worst.when.as_str(), verify.passed), ("v02", "A&B", true));
+            write(project, &verify);
+            assert_eq!(load(project, kit, CELL).unwrap(), verify);
+
+            // truncated text
+            let text = std::fs::read_to_string(project.verify_path(CELL)).unwrap();
+            std::fs::write(project.verify_path(CELL), &text[..text.len() / 2]).unwrap();
+            let error = refusal();
+            assert!(
+                error.starts_with(&format!("{path} cannot be read as a result of this vubias; {rerun}: ")),
+                "{error}"
+            );
+
+            // response tables of another base result stop the stage before any deck, and the old result stays
+            write(project, &verify);
+            let written = std::fs::read(project.verify_path(CELL)).unwrap();
+            let mut other = base.clone();
+            other.leakage[2].power = 0.006;
+            let runner = fixture.runner();
+            let surrogate = calibrate::testing::whole(logic, &base);
+            let error =
+                format!("{:#}", run(project, kit, logic, &fixture.netlist, &other, &surrogate, &runner).unwrap_err());
+            assert!(
+                error.contains("anchored on 0.0054 nW in state !A&B, where the base result gives 0.006 nW"),
+                "{error}"
+            );
+            assert_eq!(std::fs::read(project.verify_path(CELL)).unwrap(), written);
+
+            let refused = |verify: &Verify, expected: &str| {
+                write(project, verify);
+                let error = refusal();
+                let head = format!("{path} does not match the logic of {CELL}; {rerun}: ");
+                assert!(error.starts_with(&head) && error.contains(expected), "{expected}: {error}");
+            };
+
+            let mut missing = verify.clone();
+            missing.validation[1].states.remove(2);
+            refused(&missing, &format!("state !A&B of vector v02 of {CELL} is missing"));
+
+            let mut missing = verify.clone();
+            missing.sensitivity[0].together.states.remove(0);
+            refused(&missing, &format!("state !A&!B of vector unbiased+all of {CELL} is missing"));
+
+            let mut moved = verify.clone();
+            moved.worst.vector = "v01".into();
+            refused(&moved, "gives its worst state as A&B of v01 (-1.60%) and PASS, where its validation states give A&B of v02 (-1.60%) and PASS");
+
+            let mut flipped = verify.clone();
+            flipped.passed = false;
+            refused(&flipped, "and MISS, where its validation states give A&B of v02 (-1.60%) and PASS");
+
+            let mut pulled = verify.clone();
+            pulled.validation[1].states[3].surrogate = pulled.validation[1].states[3].ngspice * 1.2;
+            refused(&pulled, "where its validation states give A&B of v02 (+20.00%) and MISS");
+
+            let mut loose = verify.clone();
+            loose.error_pct = 10.0;
+            refused(&loose, "was judged at 10% or 0.01 pA, where the gate is 5% or 0.01 pA");
+
+            let mut twice = verify.clone();
+            twice.validation[1].name = "v01".into();
+            refused(&twice, "validation vector v01 of sky130_fd_sc_hd__nand2_1 is given twice");
+
+            let mut taken = verify.clone();
+            taken.validation[0].calibration = true;
+            refused(&taken, "vector v01 of sky130_fd_sc_hd__nand2_1 is marked as calibration data");
+
+            let mut stranger = verify.clone();
+            stranger.sensitivity[0].alone[0].0 = "MMX9".into();
+            refused(&stranger, "the steps from unbiased of sky130_fd_sc_hd__nand2_1 name MMX9");
+        }
+    }
+
+    /// response tables on every legal length of each device, drawn plus 2 nm steps to 28 nm, beside the
+    /// made base result; the figures are made up, the lengths are the kit's
+    fn at_legal_lengths(fixture: &Fixture) -> (Base, Surrogate) {
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        let mut surrogate = calibrate::testing::whole(&fixture.logic, &base);
+        let lengths = 15;
+        for (response, gate) in surrogate.responses.iter_mut().zip(&mut surrogate.model.gates) {
+            let drawn = response.lengths[0];
+            let first = response.power[0].clone();
+            response.lengths = (0..lengths).map(|step| drawn + 0.002 * step as f64).collect();
+            response.power = (0..lengths)
+                .map(|step| first.iter().map(|power| power * (1.0 - 0.005 * step as f64)).collect())
+                .collect();
+            response.currents = vec![response.currents[0].clone(); lengths];
+            gate.cg = (0..lengths).map(|step| 1e-15 * (1.0 + 0.01 * step as f64)).collect();
+            for moves in &mut surrogate.states {
+                let state = moves.state;
+                moves.one_step.insert(response.device.clone(), response.power[1][state] - response.power[0][state]);
+            }
+        }
+        surrogate.step_nm = 2.0;
+        (base, surrogate)
+    }
+
+    // the verify decks hold several subcircuits in every state; one state of the all-last vector is run
+    // again as the only copy of its deck
+    #[test]
+    fn the_steps_of_every_base_are_checked_and_a_validation_state_equals_its_single_copy_deck() {
+        let fixture = fixture_of("sky130_fd_sc_hd__a21oi_1");
+        let (project, logic) = (&fixture.project, &fixture.logic);
+        let (base, surrogate) = at_legal_lengths(&fixture);
+        base::testing::write(project, &base);
+        crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
+        calibrate::testing::write(project, &surrogate);
+        let runner = fixture.runner();
+        let verify = run(project, &fixture.kit, logic, &fixture.netlist, &base, &surrogate, &runner).unwrap();
+        assert_eq!(load(project, &fixture.kit, &logic.cell).unwrap(), verify);
+
+        let first = &verify.validation[0];
+        assert_eq!(first.name, "v01");
+        assert_eq!(first.bias.len(), logic.devices.len());
+        assert!(first.bias.values().all(|&nm| nm == 28.0), "{:?}", first.bias);
+        let state = (0..logic.state_count()).find(|&state| logic.when(state) == "A1&A2&!B1").unwrap();
+
+        // the steps of the unbiased cell: one per device from the response tables, and all together by ngspice
+        let unbiased = &verify.sensitivity[0];
+        assert_eq!((unbiased.from.as_str(), unbiased.alone.len()), (UNBIASED, logic.devices.len()));
+        for (device, checked) in &unbiased.alone {
+            let response = surrogate.responses.iter().find(|response| response.device == *device).unwrap();
+            assert!(checked.calibration && checked.bias == Bias::from([(device.clone(), 2.0)]));
+            assert!(checked.states.iter().all(|state| state.ngspice == response.power[1][state.state]));
+        }
+        assert!(!unbiased.together.calibration && unbiased.together.bias.len() == logic.devices.len());
+        assert_eq!(verify.sensitivity.len(), 1 + SENSITIVITY_BASES);
+        for (steps, checked) in verify.sensitivity[1..].iter().zip(&verify.validation[1..]) {
+            assert_eq!((&steps.from, &steps.bias), (&checked.name, &checked.bias));
+            for (device, checked) in &steps.alone {
+                let next = steps.bias.get(device).copied().unwrap_or(0.0) + 2.0;
+                assert!(!checked.calibration && next <= 28.0, "{device} of {}", steps.from);
+                assert_eq!((checked.bias[device], steps.together.bias[device]), (next, next));
+            }
+        }
+        assert_eq!(verify.validation.len(), project.config.verify.vectors);
+
+        let deck = LeakageDeck::new(&fixture.kit, logic, &fixture.netlist, project.config.spice.gmin).unwrap();
+        let name = format!("{}__single", logic.cell);
+        let text = calibrate::biased(logic, &fixture.netlist, &first.bias).unwrap().to_spice(&name);
+        let copies = [crate::decks::leakage::LeakageCopy { subcircuit: name, state, key: state.to_string() }];
+        let job =
+            deck.job(&format!("{}, one copy", logic.cell), format!("{}_single", logic.cell), &text, &copies).unwrap();
+        let measured = runner.run(std::slice::from_ref(&job), "single copy", &Tally::default()).unwrap();
+        let single = deck.read(&job, &measured[0], &copies).unwrap()[0].power;
+        let shared = first.states[state].ngspice;
+        assert!((shared - single).abs() <= 1e-6 * single, "{shared} nW in the verify deck against {single} nW alone");
+    }
 }
