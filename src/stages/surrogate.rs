@@ -452,12 +452,17 @@ impl Surrogate {
         combine(&Self::whole(model), &change, &terms)
     }
 
-    /// nW of every state under a bias vector, anchored on the base stage's unbiased leakage
+    /// nW of every state by state index under a bias vector, anchored on the base stage's unbiased leakage
     pub fn leakage(&self, bias: &Bias) -> Result<Vec<f64>> {
         let steps = self.steps(bias)?;
         let mut power = Vec::new();
-        for moves in &self.states {
-            power.push(moves.base * (1.0 + self.state_change(moves.state, &steps)?));
+        for state in 0..self.states.len() {
+            let moves = self
+                .states
+                .iter()
+                .find(|moves| moves.state == state)
+                .with_context(|| format!("the response tables of {} have no state {state}", self.cell))?;
+            power.push(moves.base * (1.0 + self.state_change(state, &steps)?));
         }
         Ok(power)
     }
