@@ -1227,6 +1227,41 @@ with an error that names the device, and no bias is clamped. The change of
 an input pin's capacitance is the change of Cg of every device whose gate
 it drives, summed over their fingers from the device tables.
 
+Verify stage
+------------
+
+``vubias verify CELL`` draws the cell's validation set, simulates every
+state of every vector in leakage decks of the base stage's kind (one
+subcircuit per vector, every source of every copy on its own), and compares
+each state with the surrogate. The set is drawn by ChaCha8 from a seed made
+of ``verify.seed`` and the cell's name, so a cell has the same set in every
+configuration that holds it. It has ``verify.vectors`` bias vectors, named
+v01 onwards. v01 biases every device that has more than one legal length to
+its last legal length, and each further vector biases two or more such
+devices, each by a whole number of grid steps. No vector repeats, and none
+equals a calibration vector (a single device at any legal length, or an
+interaction pair at its last lengths).
+
+A state passes when the surrogate is within 5% of ngspice, or within
+0.01 pA as a supply current (the power error over VDD) where that is
+larger. The 5% is the specification's held-out leakage bound. The floor is
+the project's, tighter than the specification's 10 pA, because every state
+of these cells lies below 10 pA and that floor would pass a prediction of
+zero. A cell passes when every state of every vector of its set passes.
+The result gives the worst state, the one furthest past its bound as a
+share of it, with its error in percent and in pA.
+
+The verify stage also steps each device one grid step up, alone and all
+together, from the unbiased cell and from four validation vectors (v02 to
+v05), for ``sensitivity.md``. At the unbiased cell a single device's step
+is a row of its response table, which is calibration data. These vectors
+are reported and not gated.
+
+A cell that misses stands in ``signoff/pending`` under the key
+``heldout:leakage:CELL`` with its worst error, state and vector, and no
+variant of it may be written. ``vubias run`` fails when a cell misses
+without that row or passes with it.
+
 Liberty
 -------
 
@@ -1400,15 +1435,15 @@ results, so a rerun from the cache changes no input of a later stage.
 newest run of the configuration, the one that started last, and names that
 run and its start in UTC. Records of earlier runs are counted but never
 summed. It has one row per stage, in the order kit, extract, logic, devices,
-base, calibrate, liberty, with the decks, copies, cache hits and ngspice
+base, forms, calibrate, verify, liberty, with the decks, copies, cache hits and ngspice
 core-minutes summed over the configured cells, the wall seconds from the
 first start to the last end of the stage's records, the most workers, and
-the cells that have no record in the run. Two more tables give the base and
-calibrate stages by cell. A record that does not parse, or that lacks a
+the cells that have no record in the run. Three more tables give the base,
+calibrate and verify stages by cell. A record that does not parse, or that lacks a
 field such as the run of an older vubias, stops the report with its path.
 
 When stderr is not a terminal, as in CI, every stage that runs a deck
-prints one line as it ends (one per cell for base and calibrate), with the
+prints one line as it ends (one per cell for base, calibrate and verify), with the
 decks run, the cache hits, the ngspice core-seconds and the wall seconds,
 and ``vubias run`` prints the whole base and calibrate stages after the
 last cell.
@@ -1435,9 +1470,18 @@ Device and dominance reports
        predicted and measured sets, the estimate beside ngspice and the
        weak nodes
    * - ``sensitivity.md``
-     - Per cell, the device-by-state matrix of the leakage change for one
-       grid step on each device alone, by ngspice, in percent and as the
-       supply current at VDD in fA
+     - Per cell and base (the unbiased cell and four validation vectors),
+       the change of every state for one grid step up on each device alone
+       and on every device together, as ngspice / surrogate / difference in
+       percent and points, calibration data marked c, and a summary of the
+       largest difference per cell
+   * - ``errors.md``
+     - Per cell, the number of validated states, the worst state with its
+       error in percent and pA, its vector, the bound and the result, then
+       text histograms of the signed leakage error of every validated state
+       for the library and each cell, in 0.5-point bins from -5% to +5%.
+       The same histograms are drawn as SVG pictures in
+       ``build/reports/RUN/``, which are not committed
 
 Sets are compared as sets, in any order.
 

@@ -243,6 +243,20 @@ pub fn sensitivity_text(run: &str, configuration: &str, cells: &[(&Surrogate, &V
             writeln!(body)?;
         }
 
+        // gate capacitance
+        let unbiased = verify.sensitivity.iter().find(|steps| steps.from == UNBIASED).expect("checked above");
+        let change = surrogate
+            .gate_capacitance_change(&unbiased.together.bias)
+            .with_context(|| format!("the gate capacitance change of {cell}"))?;
+        writeln!(
+            body,
+            "Gate capacitance change for one grid step on every device, by the surrogate from the device tables' Cg:\n\n| net | change (fF) |\n|---|---|"
+        )?;
+        for (net, picofarads) in &change {
+            writeln!(body, "| {net} | {:+.4} |", picofarads * 1e3)?;
+        }
+        writeln!(body)?;
+
         // largest differences
         let (calibration, predictions): (Vec<Located>, Vec<Located>) =
             found.into_iter().partition(|located| located.change.calibration);
@@ -433,6 +447,7 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
         "| cell | states | worst error | worst error (pA) | vector | state | bound | result |\n|---|---|---|---|---|---|---|---|"
     )?;
     let mut library = Vec::new();
+    let mut first = String::new();
     for verify in verifies {
         let cell = &verify.cell;
         for (name, value) in
@@ -459,12 +474,32 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
         )?;
         writeln!(body, "## {}\n\n{}", short(cell), Histogram::of(&errors)?.text())?;
         library.extend(errors);
+
+        // the first vector biases every device to its last legal length
+        let vector = verify.validation.first().with_context(|| format!("{cell} has no validation vector"))?;
+        for state in &vector.states {
+            writeln!(
+                first,
+                "| {} | {} | {} | {:.5} | {:.5} | {:+.3}% | {:+.5} |",
+                short(cell),
+                vector.name,
+                state.when,
+                state.ngspice * 1e3,
+                state.surrogate * 1e3,
+                state.error_pct(),
+                state.error_pa(verify.vdd)
+            )?;
+        }
     }
     writeln!(
         text,
         "\n## Library\n\nEvery cell together, {} states.\n\n{}",
         library.len(),
         Histogram::of(&library)?.text()
+    )?;
+    writeln!(
+        text,
+        "## Every device at its last legal length\n\nThe first validation vector of every cell biases each device to its last legal length, the furthest any vector reaches.\n\n| cell | vector | state | ngspice (pW) | surrogate (pW) | error | error (pA) |\n|---|---|---|---|---|---|---|\n{first}"
     )?;
     text.push_str(&body);
     Ok(text)
@@ -630,7 +665,7 @@ mod tests {
 
     use super::*;
     use crate::stages::calibrate::{Response, StateMoves};
-    use crate::stages::surrogate::LeakageModel;
+    use crate::stages::surrogate::{GateCharge, LeakageModel};
     use crate::stages::verify::Worst;
 
     fn located(column: &str, ngspice: f64, surrogate: f64) -> Located {
@@ -702,7 +737,13 @@ mod tests {
             responses: vec![response("MMN0", 3), response("MMP0", 1)],
             states: vec![moves(0, "!A", 0.001), moves(1, "A", 0.002)],
             estimates: Vec::new(),
-            model: LeakageModel { states: Vec::new(), gates: Vec::new() },
+            model: LeakageModel {
+                states: Vec::new(),
+                gates: vec![
+                    GateCharge { device: "MMN0".into(), gate: "A".into(), cg: vec![1.0e-15, 1.02e-15, 1.04e-15] },
+                    GateCharge { device: "MMP0".into(), gate: "A".into(), cg: vec![2.0e-15] },
+                ],
+            },
         };
         let first = vector("v0", &[("MMN0", 2.0)], false, [(0.0008, 0.00085), (0.0016, 0.0015)]);
         let unbiased = Steps {
@@ -764,6 +805,9 @@ mod tests {
 
         // the prediction with the largest difference is MMN0 from v0 in A, the calibration data's is !A
         assert!(text.contains("| inv_1 | +3.000 | v0 | A | MMN0 | -1.000 |"), "{text}");
+
+        // A drives MMN0, whose Cg grows by 0.02 fF a step, and MMP0, which cannot step
+        assert!(text.contains("| net | change (fF) |\n|---|---|\n| A | +0.0200 |\n"), "{text}");
     }
 
     #[test]
@@ -925,6 +969,7 @@ mod tests {
         // v0: !A at +6.25%, A at -6.25%, 0.1 fW low at 1.8 V
         assert!(text.contains("| inv_1 | 2 | -6.250% | -0.05556 | v0 | A | 5% or 0.01 pA | MISS |"), "{text}");
         assert!(text.contains("## Library\n\nEvery cell together, 2 states."), "{text}");
+        assert!(text.contains("\n| inv_1 | v0 | A | 1.60000 | 1.50000 | -6.250% | -0.05556 |\n"), "{text}");
         assert!(
             text.contains("\nbelow -5.0          1  #\n") && text.contains("\n5.0 and above       1  #\n"),
             "{text}"

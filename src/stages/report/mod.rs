@@ -251,8 +251,8 @@ pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64, limits: &
     Ok(text)
 }
 
-/// stages in the order they run; extract, logic, base, forms and calibrate are recorded per cell
-const STAGES: [(&str, bool); 8] = [
+/// stages in the order they run; extract, logic, base, forms, calibrate and verify are recorded per cell
+const STAGES: [(&str, bool); 9] = [
     ("kit", false),
     ("extract", true),
     ("logic", true),
@@ -260,6 +260,7 @@ const STAGES: [(&str, bool); 8] = [
     ("base", true),
     ("forms", true),
     ("calibrate", true),
+    ("verify", true),
     ("liberty", false),
 ];
 
@@ -326,7 +327,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
         )?;
     }
 
-    for (stage, title) in [("base", "Base"), ("calibrate", "Calibrate")] {
+    for (stage, title) in [("base", "Base"), ("calibrate", "Calibrate"), ("verify", "Verify")] {
         writeln!(text, "\n## {title} stage by cell\n")?;
         writeln!(
             text,
@@ -618,7 +619,7 @@ mod tests {
             record("base", Some(&cells[1]), 1040.0, 90.0, 300.0),
             record("base", Some(&cells[0]), 1010.0, 100.0, 600.0),
         ];
-        for stage in ["extract", "logic", "calibrate"] {
+        for stage in ["extract", "logic", "calibrate", "verify"] {
             for cell in &cells {
                 records.push(record(stage, Some(cell), 1002.0, 1.0, 0.0));
             }
@@ -685,11 +686,11 @@ mod tests {
         }
 
         let records = cost::read_all(&project).unwrap();
-        assert_eq!(records.len(), second.len() + 3);
+        assert_eq!(records.len(), second.len() + 6);
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
         assert!(
             text.contains(
-                "records in build/cost of vubias run 5000000000000-4343, the newest run of configuration ci, which started 1970-01-01 01:23:20.000 UTC. The 3 records of earlier runs there are left out."
+                "records in build/cost of vubias run 5000000000000-4343, the newest run of configuration ci, which started 1970-01-01 01:23:20.000 UTC. The 6 records of earlier runs there are left out."
             ),
             "{text}"
         );
@@ -701,6 +702,7 @@ mod tests {
         assert!(text.contains("| forms | 30 | 420 | 6 | 3.5 | 90 | 8 |  |"), "{text}");
         assert!(text.contains("| calibrate | 10 | 140 | 2 | 1.0 | 9 | 8 | nand2_1, buf_1 |"), "{text}");
         assert!(text.contains("| liberty | | | | | | | the stage |"), "{text}");
+        assert!(text.contains("| verify | | | | | | | every cell |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 1.0 | 9 |\n| nand2_1 | no record in this run |"), "{text}");
         for figure in ["999", "129.6", "259", "4242"] {
             assert!(!text.contains(figure), "{figure} of run 1 in\n{text}");
