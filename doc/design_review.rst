@@ -38,8 +38,12 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        at every legal length. Calibrate tests
        ``the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1`` and
        ``a_response_entry_equals_its_single_copy_deck_and_the_base_deck``.
-     - The leakage surrogate and the leakage validation gate of verify,
-       pending ``plan:review:O1``.
+       The leakage surrogate combines the response tables, and verify judges
+       every state of 24 seeded vectors per cell at 5% or 0.01 pA (verify
+       tests ``an_error_just_past_five_percent_fails_and_one_just_under_passes``
+       and ``the_steps_of_every_base_are_checked_and_a_validation_state_equals_its_single_copy_deck``).
+       Runs CIRUN and FULLRUN, reports ``errors.md``.
+     - None.
    * - L3
      - Same fault as O1, seen as missing body current. In A1&A2&!B1 the on B1
        pfet passes a weak zero (0.40 V), and 28 nm on it alone lowers the
@@ -47,8 +51,10 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - medium
      - As O1.
      - As O1. The weak zero and the body paths are in the predicted
-       structure, logic test ``leakage_of_a21oi_with_a1_and_a2_high``.
-     - As O1, pending ``plan:review:L3``.
+       structure, logic test ``leakage_of_a21oi_with_a1_and_a2_high``, and
+       the structure places the B1 pfet in series with the A pfets it feeds
+       (surrogate test ``a21oi_pairs_meet_at_its_weak_nodes_only``).
+     - None.
    * - B3
      - Same fault as O1, seen in the figures. The plan's path model misses
        a21oi_1 states by 13 to 34 points (every pfet at 28 nm moves A1&A2&!B1
@@ -57,8 +63,11 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - high
      - As O1, with the bound tightened from the specification's 5% or 10 pA
        to 5% or 0.01 pA.
+     - Verify tests ``an_error_just_past_five_percent_fails_and_one_just_under_passes``
+       and ``a_state_at_a_tenth_of_a_picoamp_passes_within_the_floor_and_fails_past_it``.
+       errors.md of runs CIRUN and FULLRUN gives both figures of every
+       cell's worst state.
      - None.
-     - The leakage validation gate of verify, pending ``plan:review:B3``.
    * - O2
      - Comparator path from a[3] through xnor2_1, nand2_1, o221ai_1 (B1) and
        a21oi_1 (B1) to lt. Every sensitising vector holds the fast side
@@ -146,9 +155,12 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - medium
      - The validation points are fixed and equal in CI and the full run. CI
        runs fewer cells, never fewer points, and fails past 60 minutes.
-     - None. ``config/ci.toml`` differs from ``config/vubias.toml`` in its
-       name and cell list only.
-     - The seeded validation set of calibrate and verify, pending
+     - ``config/ci.toml`` differs from ``config/vubias.toml`` in its name and
+       cell list only. Validation test
+       ``the_set_is_the_same_in_ci_and_the_full_run_and_moves_with_the_seed``
+       draws a21oi_1's leakage set from each configuration, and the four
+       CI cells report the same worst states in runs CIRUN and FULLRUN.
+     - The delay validation points come with the delay surrogate, pending
        ``plan:review:L4``.
    * - L5
      - Rounding away from the drawn length leaves every bias on the grid and
@@ -247,8 +259,11 @@ pending list.
        ngspice), the sum of changes -21.39% (-0.02%).
      - calibrate adds the changes of parallel leakage paths and multiplies
        them only within one series stack, with the grouping taken from the
-       switch-level finder.
-     - ``review2:case3``
+       switch-level finder. Surrogate test
+       ``groups_in_series_multiply_and_side_by_side_add`` checks a
+       constructed state by hand, and verify checks every state of every
+       validation vector in runs CIRUN and FULLRUN.
+     - None
    * - Case 4. The dominant variant's claim over CLB rests on the surrogate
        alone.
      - Not simulated, the part is not built.
@@ -711,9 +726,12 @@ the built base stages above.
        ``leakage_of_a21oi_with_a1_and_a2_high`` give the structures
        ``(MMNB0 | (MMNA0 - MMNA1))`` and ``(MMPB0 - (MMPA0 | MMPA1))``. The
        calibrate test ``the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1``
-       measures a set. The combination of the changes, the pairwise runs and
-       the leakage gate come with the leakage surrogate, pending
-       ``plan:review:R1``.
+       measures a set. Surrogate tests
+       ``groups_in_series_multiply_and_side_by_side_add``,
+       ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``
+       and ``a_term_of_two_devices_side_by_side_is_multiplied_by_the_device_in_series_with_them``
+       check the combination and the pair terms, and runs CIRUN and FULLRUN
+       give the held-out error of A1&A2&!B1 with all six devices at 28 nm.
    * - R2
      - a21oi_1 B1 rise to Y fall conducts through the B1 nfet alone in every
        side state, but the pfets it cuts off differ (A2 in 10, A1 in 01,
@@ -817,3 +835,85 @@ plan. The ids below are that section's.
        ``the_decks_of_a_cell_do_not_depend_on_the_other_configured_cells``
        and ``the_ci_sample_holds_31_keys_and_the_eight_cells_69``. devices.md of runs 696b30ab3a-ci and 8c687ee2df-vubias
        lists every key with the cells and fingers that hold it.
+
+Review of the leakage surrogate's interaction terms
+---------------------------------------------------
+
+The leakage surrogate departs from the plan's section *Surrogate* in four
+points. Every pair among the device that sets a weak node and the devices
+of the group it feeds is run, not only the feeding device with each fed
+device. Each pair's term is added to the smallest group of the structure
+that holds both devices, not to the whole state. A term is scaled at other
+vectors by each device's change over its change at the last legal length.
+Devices outside the structure stand side by side with it. The change was
+reviewed by reading against the requirements of *Leakage surrogate against
+ngspice, with per-state sensitivity side by side* and the plan alone, and
+gave the six findings below, with severities as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, pending key
+   * - W1
+     - The share d(b) / d(last) divides by a change that can be near zero,
+       or of the other sign at b than at the last length, so a term can be
+       multiplied by any factor. nand3_2's C nfet in A&!B&!C moves the state
+       by -0.18% at its last length and is positive at 13 of its 14 biases.
+     - high
+     - Where the last length moves the state by less than
+       ``calibrate.dominant_pct`` or the signs differ, the share is the bias
+       over the last legal bias. A device with one legal length in a pair
+       is an error.
+     - surrogate test
+       ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``
+       (just under and just over 1%, and a change of sign). The validation
+       sets of run 3d806ee2a7-vubias, made before this fix, had been read,
+       so they are not unseen for it.
+   * - W2
+     - A weak node fed through two conducting devices in series (nand3_2
+       with two nfets on over an off one) leaves the outer device without a
+       pair if only the nearest feeding device is taken.
+     - high
+     - The finder's feeding group is the whole chain of conducting devices
+       from the strong net to the weak node, and every device of it is
+       paired.
+     - Pairs MMN0-MMN1, MMN0-MMN2 and MMN1-MMN2 of nand3_2 A&!B&!C in
+       FULLRUN. surrogate test ``a21oi_pairs_meet_at_its_weak_nodes_only``.
+   * - W3
+     - A device placed in two groups, or a structure that is not
+       series-parallel, leaves the smallest common group undefined and a
+       device counted twice.
+     - medium
+     - The finder places each device once and stops on a network that does
+       not reduce. calibrate refuses a model whose structure and outside
+       list do not name every logical device exactly once.
+     - calibrate test
+       ``a_leakage_model_with_a_state_or_device_missing_is_refused``.
+   * - W4
+     - The added pairs are two-device vectors at the last lengths, which a
+       validation draw could repeat.
+     - medium
+     - Every pair vector is a calibration vector, and the draw refuses every
+       calibration vector.
+     - validation tests
+       ``the_set_holds_two_or_more_biased_devices_and_no_calibration_vector``
+       and ``the_set_is_the_same_in_ci_and_the_full_run_and_moves_with_the_seed``.
+   * - W5
+     - The text gives only the A1 and A2 pair of a21oi_1, and the pair count
+       grows from k to k(k + 1) / 2 per weak node.
+     - low
+     - The manual gives every a21oi_1 term. The pair decks are counted in
+       the calibrate stage's cost.
+     - cost.md of CIRUN and FULLRUN.
+   * - W6
+     - A pair whose smallest common group is the whole structure.
+     - low
+     - None needed. The term is added at the root, which stands side by
+       side with the outside devices, so it is added to the state.
+     - surrogate test
+       ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``.

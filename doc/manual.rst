@@ -1214,12 +1214,20 @@ voltage. For every state with such a node, calibrate runs each pair among
 the feeding device and the devices of the fed group with both at their last
 legal lengths. The pair's term is its measured change less the combined
 single-device changes, and it is added to the smallest group of the
-structure that holds both devices. At another vector the term is scaled by
-d_qi(b_i) / d_qi(last) of each of the two devices. The pairs are chosen
-from the structure alone. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets share
-the node that the on B1 pfet holds at 0.40 V. Their pair term is -3.9% of
-the state, which the parallel group takes before it is multiplied by the B1
-pfet's change.
+structure that holds both devices. The pairs are chosen from the structure
+alone. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets share the node that the on
+B1 pfet holds at 0.40 V. Their pair term is -3.9% of the state, which the
+parallel group takes before it is multiplied by the B1 pfet's change, and
+the B1 pfet's terms with the A1 and A2 pfets are +0.4% and -0.2%.
+
+At another vector each term is multiplied by a share of each of its two
+devices, d_qi(b_i) / d_qi(last). Where the device's change at its last
+legal length is under ``calibrate.dominant_pct`` of the state, or has the
+other sign than its change at b_i, the share is b_i over the last legal
+bias instead, because a ratio of two small changes, or one across a change
+of sign, can take any size. nand3_2's C nfet in A&!B&!C is such a device,
+whose change is -0.18% at its last length and positive at 13 of its 14
+legal biases.
 
 A bias must be a whole number of ``devices.step_nm`` steps at or above zero
 and at or below the device's last legal length. Any other bias is refused

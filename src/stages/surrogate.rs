@@ -432,7 +432,7 @@ impl Surrogate {
     }
 
     /// D of one state for a vector of length indices: the combined single-device changes with the
-    /// interaction terms, each scaled by its two devices' changes against those at their last lengths
+    /// interaction terms, each scaled by a share of each of its two devices (see `share`)
     pub fn state_change(&self, state: usize, steps: &BTreeMap<String, usize>) -> Result<f64> {
         let model = self.model_of(state)?;
         let change = |device: &str| self.change(device, steps.get(device).copied().unwrap_or(0), state);
@@ -440,16 +440,27 @@ impl Surrogate {
         for pair in &model.interactions {
             let mut scale = 1.0;
             for device in &pair.devices {
-                let last = self.response(device)?.lengths.len() - 1;
-                let at_last = self.change(device, last, state)?;
-                if at_last == 0.0 {
-                    bail!("{device} of {} does not move state {} at its last legal length", self.cell, model.when);
-                }
-                scale *= change(device)? / at_last;
+                scale *= self.share(device, steps.get(device.as_str()).copied().unwrap_or(0), state)?;
             }
             terms.push((&pair.devices, pair.term * scale));
         }
         combine(&Self::whole(model), &change, &terms)
+    }
+
+    /// d at `step` over d at the last legal length, or the step over the last step where the last length
+    /// moves the state by less than `dominant_pct` or the two changes differ in sign; a ratio of changes
+    /// near the noise of the response decks, or across a change of sign, could reach any size
+    fn share(&self, device: &str, step: usize, state: usize) -> Result<f64> {
+        let last = self.response(device)?.lengths.len() - 1;
+        if last == 0 {
+            bail!("{device} of {} has one legal length and cannot stand in an interaction", self.cell);
+        }
+        let (here, at_last) = (self.change(device, step, state)?, self.change(device, last, state)?);
+        if at_last.abs() * 100.0 >= self.dominant_pct && here * at_last >= 0.0 {
+            Ok(here / at_last)
+        } else {
+            Ok(step as f64 / last as f64)
+        }
     }
 
     /// nW of every state by state index under a bias vector, anchored on the base stage's unbiased leakage
@@ -643,14 +654,28 @@ mod tests {
         let half = bias(&[("F", 2.0), ("A", 2.0)]);
         assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 * 0.95 - 0.12 / 4.0));
 
-        // a device that does not move the state at its last length cannot scale a term
-        surrogate.model.states[0].interactions[0].devices[0] = "D".into();
-        surrogate.responses.push(Response { device: "D".into(), ..surrogate.responses[3].clone() });
-        for row in &mut surrogate.responses[4].power {
-            row[0] = 1.0;
+        // a device that moves the state by less than 1% at its last length is scaled by its bias
+        surrogate.model.states[0].interactions[0].devices[0] = "C".into();
+        surrogate.model.states[0].interactions[0].term = 0.04;
+        surrogate.responses[3].power[1][0] = 1.003;
+        surrogate.responses[3].power[2][0] = 1.004;
+        let half = bias(&[("C", 2.0), ("F", 2.0)]);
+        assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 + 0.003 + 0.04 / 4.0));
+        surrogate.responses[3].power[2][0] = 1.0099;
+        assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 + 0.003 + 0.04 / 4.0));
+        surrogate.responses[3].power[2][0] = 1.0101;
+        let expected = 0.9 + 0.003 + 0.04 * (0.003 / 0.0101) / 2.0;
+        assert!((surrogate.leakage(&half).unwrap()[0] - expected).abs() < 1e-9);
+
+        // and so is one whose change at this bias has the other sign than at its last length
+        for row in &mut surrogate.responses[3].power[1..2] {
+            row[0] = 1.02;
         }
-        let error = surrogate.leakage(&pair).unwrap_err().to_string();
-        assert!(error.contains("D of sky130_fd_sc_hd__a21oi_1 does not move state s0"), "{error}");
+        surrogate.responses[3].power[2][0] = 0.9;
+        let half = bias(&[("C", 2.0), ("F", 2.0)]);
+        assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 + 0.02 + 0.04 / 4.0));
+        let error = surrogate.leakage(&bias(&[("C", 6.0)])).unwrap_err().to_string();
+        assert!(error.contains("outside its bin"), "{error}");
     }
 
     #[test]
