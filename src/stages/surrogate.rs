@@ -676,6 +676,13 @@ mod tests {
         assert!(close(surrogate.leakage(&half).unwrap()[0], 0.9 + 0.02 + 0.04 / 4.0));
         let error = surrogate.leakage(&bias(&[("C", 6.0)])).unwrap_err().to_string();
         assert!(error.contains("outside its bin"), "{error}");
+
+        // a device with one legal length cannot be scaled
+        surrogate.responses[3].lengths.truncate(1);
+        surrogate.responses[3].power.truncate(1);
+        surrogate.responses[3].currents.truncate(1);
+        let error = surrogate.leakage(&bias(&[("F", 2.0)])).unwrap_err().to_string();
+        assert!(error.contains("C of sky130_fd_sc_hd__a21oi_1 has one legal length and cannot stand"), "{error}");
     }
 
     #[test]
