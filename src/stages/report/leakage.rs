@@ -182,7 +182,7 @@ pub fn sensitivity_text(run: &str, configuration: &str, cells: &[(&Surrogate, &V
     )?;
     writeln!(
         text,
-        "An entry marked c is calibration data, since its ngspice figure is a response table that the surrogate was built from. Every other entry is a prediction. A device already at its last legal length cannot step and reads at last length.\n"
+        "An entry marked c is calibration data, since its ngspice change is that of a response table the surrogate was built from. Every other entry is a prediction. A device already at its last legal length cannot step and reads at last length.\n"
     )?;
     writeln!(
         text,

@@ -1,6 +1,6 @@
 # vubias
 
-vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables and the leakage response tables with the dominant devices they measure. The surrogate's combination of the tables, the delay sensitivity maps, the variant generator and the path checks are listed in signoff/pending until they are built.
+vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables, the leakage response tables with the dominant devices they measure, and the leakage half of the surrogate with its held-out check against ngspice. The delay sensitivity maps, the variant generator and the path checks are listed in signoff/pending until they are built.
 
 ## Commands
 
@@ -25,12 +25,13 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | devices | `vubias devices` | build/devices.json: R, Ivt, Ion, Cg, Cj and Ioff by terminal of every finger geometry (type, W, drawn L, sa and sb, and the junction ad, as, pd and ps) at its legal lengths, with quadratic fits in L, and stack factors of every pair of geometries that a leak path stacks |
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
 | forms | `vubias forms CELL` | build/forms/CELL.json: the kit-grid tables in every side state and the leakage of every state, of the netlist without sa, sb and sd and of the netlist with the kit CDL's |
-| calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
+| calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the pairwise runs of every state with a weak node, the leakage model of every state, Cg of every device by length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
+| verify | `vubias verify CELL` | build/verify/CELL.json: every state of each seeded validation vector by ngspice and by the surrogate, the worst state and the held-out leakage verdict, and the one-step vectors of sensitivity.md |
 | liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
-| report | `vubias report` | reports/RUN/: reference.md with the refined grids and the three netlist forms against the kit, cost.md from the newest run's records in build/cost, devices.md, dominant.md and sensitivity.md |
+| report | `vubias report` | reports/RUN/: reference.md with the refined grids and the three netlist forms against the kit, cost.md from the newest run's records in build/cost, devices.md, dominant.md, sensitivity.md and errors.md; SVG histograms in build/reports/RUN/ |
 | run | `vubias run` | all of the above for every configured cell |
 
-Every stage checks the results it reads against the inputs they were made from, and the base, forms and calibrate results also against the logic of their cell. On a difference it stops and names the stage to rerun. One vubias process runs per build folder, and a second is refused with the process id and command line of the one that holds it. Every deck runs at the gmin of `[spice] gmin` in the configuration, and the sign-off's `[spice] options` carry the same value.
+Every stage checks the results it reads against the inputs they were made from, and the base, forms, calibrate and verify results also against the logic of their cell. On a difference it stops and names the stage to rerun. One vubias process runs per build folder, and a second is refused with the process id and command line of the one that holds it. Every deck runs at the gmin of `[spice] gmin` in the configuration, and the sign-off's `[spice] options` carry the same value.
 
 `--config FILE` selects a configuration (config/ci.toml is the CI sample), and `--jobs N` the number of ngspice workers. The reference manual is in doc/.
 
@@ -46,6 +47,7 @@ Every finger of the committed netlists now carries the sa, sb and sd of its own 
 | 696b30ab3a-ci, `.ci/run` on a clean clone | the layout's sa, sb and sd | 4 of 4 | 5.99% | 1.86% (1.89 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF PASS |
 | 9d4b638fd1-vubias (config/vubias.toml) | no sa, sb or sd | 7 of 8 | 5.22% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out |
 | 8c687ee2df-vubias (config/vubias.toml) | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
+| 9b2ba3ce7f-vubias (config/vubias.toml), with the leakage surrogate | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
 
 A cell is written only when its own kit median error, taken at the kit's own grid points, meets the specification's 10%. buf_1, left out before at 10.13%, now meets it at 6.82% and is written in both runs. The forms stage simulates the same extraction without sa, sb and sd and with the kit CDL's uniform values (0.265, 0.265 and 0.28 um), at the kit's grid points, and reference.md sets the three forms side by side. The layout's form is the project's model. The four cells of the CI sample give the same figures in both runs.
 
@@ -74,9 +76,28 @@ The BSIM4 threshold shift of one finger was checked against the model card (test
 
 Tables are refined until no midpoint departs from the interpolated table by more than 2% of its value or 0.8 ps (2% of the specification's 5% or 2 ps), up to 20 points per index. Every table of both runs finished under that cap.
 
+### Leakage surrogate
+
+The surrogate predicts every state's leakage for any legal bias vector from the response tables, combined over the state's series-parallel structure, with pairwise terms where a conducting device sets a node at a weak level. verify checks it against ngspice at 24 bias vectors per cell, drawn from the configured seed and the cell's name, each with two or more devices biased and none a calibration vector. The first vector biases every device to its last legal length. A state passes within 5% of ngspice or 0.01 pA of supply current, whichever is larger. reports/RUN/errors.md gives the histograms and every state of the first vector, and sensitivity.md the one-step changes of every state by ngspice and the surrogate, at the unbiased cell and at four validation vectors.
+
+| cell | states checked | worst state, run 9b2ba3ce7f-vubias | vector | error | error (pA) | result |
+|---|---|---|---|---|---|---|
+| a21oi_1 | 192 | A1&A2&!B1 | v16 | -1.16% | -0.0009 | pass |
+| nand3_2 | 192 | !A&!B&!C | v01 | -3.48% | -0.0003 | pass |
+| mux2i_1 | 192 | !A0&!A1&!S | v05 | -0.69% | -0.0007 | pass |
+| o221ai_1 | 768 | A1&A2&!B1&!B2&!C1 | v17 | +5.27% | +0.0006 | pass by the 0.01 pA floor |
+| xnor2_1 | 96 | !A&!B | v07 | -0.34% | -0.0003 | pass |
+| clkinv_8 | 48 | !A | v20 | -0.09% | -0.0001 | pass |
+| nand2_1 | 96 | !A&B | v14 | -0.26% | -0.0002 | pass |
+| buf_1 | 48 | !A | v01 | -0.01% | -0.0001 | pass |
+
+The worst state is the one furthest past its bound as a share of it. o221ai_1's A1&A2&!B1&!B2&!C1 leaks 0.011 pA, so 5.27% is 0.0006 pA and within the floor. a21oi_1's A1&A2&!B1 with all six devices at 28 nm, which the project's second review measured at -76.23% and whose plain grouped form missed by 11.3%, falls from 0.3031 to 0.0721 pW in ngspice (-76.2%), and the surrogate is 0.167% low there.
+
+The pair terms of a state are added to the smallest group that holds both devices. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets, side by side under the B1 pfet's weak zero, take a term of -3.9% of the state. Without it the all-last vector read 11.2% high, in a trial on the response tables of run 8c687ee2df-vubias. The verify stage took 10.1 ngspice core-minutes and 96 s on 8 workers for the eight cells. The pair decks added 1.3 core-minutes to calibrate, whose response decks (32.7 core-minutes in run 8c687ee2df-vubias) came from the cache in this run. The base, forms and devices decks of run 9b2ba3ce7f-vubias are those of run 8c687ee2df-vubias and were served from its cache, so its library figures (kit median 3.71%, worst arcs error 2.57%, SIGNOFF PASS) are the same.
+
 ### Device tables and dominant devices
 
-reports/RUN/devices.md gives every device table and its fits, dominant.md the delay-dominant devices of every side state and the predicted beside the measured leakage-dominant devices of every state, and sensitivity.md the change of every state for one 2 nm step on each device alone. The tables are keyed by finger geometry: type, width, drawn length, sa and sb (a finger and its mirror image are one geometry), and the drain and source junction areas and perimeters, so that every finger is measured on its own diffusion and a cell's tables never depend on the other configured cells. The eight cells hold 74 distinct (type, W, sa, sb) geometries, 57 with mirrored pairs merged, and 69 keys with the junction. The CI sample holds 34, 22 and 31. The stack table holds the 14 pairs of geometries that the leak paths of the eight cells stack. At every legal length a finger's sa, sb, areas and perimeters move with its length, as the one bias function moves them.
+reports/RUN/devices.md gives every device table and its fits, and dominant.md the delay-dominant devices of every side state and the predicted beside the measured leakage-dominant devices of every state. The tables are keyed by finger geometry: type, width, drawn length, sa and sb (a finger and its mirror image are one geometry), and the drain and source junction areas and perimeters, so that every finger is measured on its own diffusion and a cell's tables never depend on the other configured cells. The eight cells hold 74 distinct (type, W, sa, sb) geometries, 57 with mirrored pairs merged, and 69 keys with the junction. The CI sample holds 34, 22 and 31. The stack table holds the 14 pairs of geometries that the leak paths of the eight cells stack. At every legal length a finger's sa, sb, areas and perimeters move with its length, as the one bias function moves them.
 
 | devices stage, 8 workers, empty cache | decks | ngspice core-minutes | wall |
 |---|---|---|---|
