@@ -731,7 +731,7 @@ the built base stages above.
        ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``
        and ``a_term_of_two_devices_side_by_side_is_multiplied_by_the_device_in_series_with_them``
        check the combination and the pair terms, and runs CIRUN and FULLRUN
-       give the held-out error of A1&A2&!B1 with all six devices at 28 nm.
+       give the validation error of A1&A2&!B1 with all six devices at 28 nm.
    * - R2
      - a21oi_1 B1 rise to Y fall conducts through the B1 nfet alone in every
        side state, but the pfets it cuts off differ (A2 in 10, A1 in 01,

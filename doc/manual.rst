@@ -124,7 +124,7 @@ calibrate or verify stage fails does not keep the others from writing their
 results, but the run stops before the liberty stage with every failure
 listed. The run ends with the liberty and report stages, and it prints the
 wall time of the base, calibrate and verify stages and the ngspice
-core-minutes each used. A cell whose leakage surrogate misses its held-out
+core-minutes each used. A cell whose leakage surrogate misses its validation
 bound must stand in ``signoff/pending`` as described in `Verify stage`_,
 and the run fails after its reports are written when the list and the
 results disagree. Within ``vubias run`` every
@@ -1252,12 +1252,18 @@ interaction pair at its last lengths).
 
 A state passes when the surrogate is within 5% of ngspice, or within
 0.01 pA as a supply current (the power error over VDD) where that is
-larger. The 5% is the specification's held-out leakage bound. The floor is
+larger. The 5% is the specification's leakage bound for the surrogate. The floor is
 the project's, tighter than the specification's 10 pA, because every state
 of these cells lies below 10 pA and that floor would pass a prediction of
 zero. A cell passes when every state of every vector of its set passes.
 The result gives the worst state, the one furthest past its bound as a
 share of it, with its error in percent and in pA.
+
+The configured sets were read while two rules of the surrogate were
+settled, the pairs among the devices of a fed group and the share by bias
+(see `Leakage surrogate`_), so they are not unseen for those rules. A run
+with another ``verify.seed`` draws sets that no rule was chosen on, and its
+result is a score.
 
 The verify stage also steps each device one grid step up, alone and all
 together, from the unbiased cell and from four validation vectors (v02 to
@@ -1266,7 +1272,7 @@ is a row of its response table, which is calibration data. These vectors
 are reported and not gated.
 
 A cell that misses stands in ``signoff/pending`` under the key
-``heldout:leakage:CELL`` with its worst error, state and vector, and no
+``validation:leakage:CELL`` with its worst error, state and vector, and no
 variant of it may be written. ``vubias run`` fails when a cell misses
 without that row or passes with it.
 

@@ -48,7 +48,7 @@ enum Stage {
     Forms { cell: String },
     /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
     Calibrate { cell: String },
-    /// surrogate leakage of a cell's validation vectors and grid steps against ngspice, and the held-out gate
+    /// surrogate leakage of a cell's validation vectors and grid steps against ngspice, and the leakage validation gate
     Verify { cell: String },
     /// ngspice tables of every finger geometry and stacked pair of the configured cells
     Devices,

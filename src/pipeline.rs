@@ -24,7 +24,7 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
     let runner = Runner::new(&project.build(), jobs)?;
     let devices = devices::run(project, &kit, &cells, &runner)?;
 
-    // base tables, response tables and the held-out leakage beside the netlist forms, every cell at once on
+    // base tables, response tables and the leakage validation beside the netlist forms, every cell at once on
     // one pool
     type Finished = (base::Base, forms::Forms, calibrate::Surrogate, Verify);
     let results: Vec<Result<Finished>> = std::thread::scope(|scope| {
@@ -86,15 +86,15 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         bail!("base, forms, calibrate or verify stage failed:\n{}", failed.join("\n"));
     }
 
-    // held-out leakage against signoff/pending, which fails the run only once the reports are written
+    // leakage validation against signoff/pending, which fails the run only once the reports are written
     for cell_verify in &verifies {
         eprintln!("{}", cell_verify.summary());
     }
     let rows = plumbing::read_pending(&project.pending_path());
     if let Ok(rows) = &rows {
-        let held_out: Vec<_> = rows.iter().filter(|(key, _)| key.starts_with(verify::PENDING_PREFIX)).collect();
-        eprintln!("signoff/pending holds {} held-out leakage rows", held_out.len());
-        for (key, reason) in held_out {
+        let listed: Vec<_> = rows.iter().filter(|(key, _)| key.starts_with(verify::PENDING_PREFIX)).collect();
+        eprintln!("signoff/pending holds {} leakage validation rows", listed.len());
+        for (key, reason) in listed {
             eprintln!("    {key}  {reason}");
         }
     }

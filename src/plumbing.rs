@@ -499,13 +499,13 @@ mod tests {
 
     #[test]
     fn pending_rows_are_read_past_comments_and_a_garbled_or_missing_file_fails() {
-        let text = "# held-out gates\nheldout:leakage:sky130_fd_sc_hd__a21oi_1  worst +11.30% in v01 state A1&A2&!B1\n\n  # indented comment\nplan:stage:paths  not built\n";
+        let text = "# validation gates\nvalidation:leakage:sky130_fd_sc_hd__a21oi_1  worst +11.30% in v01 state A1&A2&!B1\n\n  # indented comment\nplan:stage:paths  not built\n";
         let rows = pending_rows(text).unwrap();
         assert_eq!(
             rows,
             [
                 (
-                    "heldout:leakage:sky130_fd_sc_hd__a21oi_1".to_string(),
+                    "validation:leakage:sky130_fd_sc_hd__a21oi_1".to_string(),
                     "worst +11.30% in v01 state A1&A2&!B1".to_string()
                 ),
                 ("plan:stage:paths".to_string(), "not built".to_string()),

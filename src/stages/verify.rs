@@ -13,7 +13,7 @@ use crate::stages::logic::Logic;
 use crate::stages::surrogate::{Bias, Surrogate};
 use crate::stages::validation;
 
-/// the specification's held-out leakage bound in percent
+/// the specification's leakage bound for a surrogate against ngspice, in percent
 pub const ERROR_PCT: f64 = 5.0;
 
 /// the project's floor in pA, tighter than the specification's 10 pA because every state of these cells
@@ -258,10 +258,10 @@ fn verdict(passed: bool) -> &'static str {
     }
 }
 
-/// the start of the key of every signoff/pending row on the held-out leakage gate
-pub const PENDING_PREFIX: &str = "heldout:leakage:";
+/// the start of the key of every signoff/pending row on the leakage validation gate
+pub const PENDING_PREFIX: &str = "validation:leakage:";
 
-/// the key of the signoff/pending row that a cell missing the held-out leakage gate stands under
+/// the key of the signoff/pending row that a cell missing the leakage validation gate stands under
 pub fn pending_key(cell: &str) -> String {
     format!("{PENDING_PREFIX}{cell}")
 }
@@ -275,14 +275,14 @@ pub fn compare_pending(verifies: &[Verify], rows: &[(String, String)]) -> Result
         let row = rows.iter().find(|(row_key, _)| *row_key == key);
         match (verify.passed, row) {
             (false, None) => mismatches.push(format!(
-                "{} misses the held-out leakage gate ({} in {} state {}), but signoff/pending has no row {key}",
+                "{} misses the leakage validation gate ({} in {} state {}), but signoff/pending has no row {key}",
                 verify.cell,
                 percent(verify.worst.error_pct),
                 verify.worst.vector,
                 verify.worst.when
             )),
             (true, Some((_, reason))) => mismatches.push(format!(
-                "{} passes the held-out leakage gate, but signoff/pending still holds the row {key}  {reason}",
+                "{} passes the leakage validation gate, but signoff/pending still holds the row {key}  {reason}",
                 verify.cell
             )),
             _ => {}
@@ -421,7 +421,7 @@ fn check_anchor(surrogate: &Surrogate, base: &Base) -> Result<()> {
     Ok(())
 }
 
-/// the held-out leakage of one cell, written to build/verify
+/// the leakage validation of one cell, written to build/verify
 pub fn run(
     project: &Project,
     kit: &Kit,
@@ -645,7 +645,7 @@ mod tests {
         assert_eq!(
             error,
             format!(
-                "{missed} misses the held-out leakage gate (+20.00% in v01 state s0), but signoff/pending has no row heldout:leakage:{missed}"
+                "{missed} misses the leakage validation gate (+20.00% in v01 state s0), but signoff/pending has no row validation:leakage:{missed}"
             )
         );
 
@@ -653,7 +653,7 @@ mod tests {
         assert_eq!(
             error,
             format!(
-                "{passing} passes the held-out leakage gate, but signoff/pending still holds the row heldout:leakage:{passing}  worst +20.00% in v01 state s0"
+                "{passing} passes the leakage validation gate, but signoff/pending still holds the row validation:leakage:{passing}  worst +20.00% in v01 state s0"
             )
         );
 

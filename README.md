@@ -1,6 +1,6 @@
 # vubias
 
-vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables, the leakage response tables with the dominant devices they measure, and the leakage half of the surrogate with its held-out check against ngspice. The delay sensitivity maps, the variant generator and the path checks are listed in signoff/pending until they are built.
+vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables, the leakage response tables with the dominant devices they measure, and the leakage half of the surrogate with its check against ngspice at seeded validation vectors. The delay sensitivity maps, the variant generator and the path checks are listed in signoff/pending until they are built.
 
 ## Commands
 
@@ -26,7 +26,7 @@ Each stage is a subcommand and reads only the files of the stages above it.
 | base | `vubias base CELL` | build/base/CELL.json: delay and slew per side state, leakage per state and supply, pin capacitance |
 | forms | `vubias forms CELL` | build/forms/CELL.json: the kit-grid tables in every side state and the leakage of every state, of the netlist without sa, sb and sd and of the netlist with the kit CDL's |
 | calibrate | `vubias calibrate CELL` | build/surrogate/CELL.json: leakage of every state with each device alone at each legal length, the pairwise runs of every state with a weak node, the leakage model of every state, Cg of every device by length, the measured leakage-dominant devices, the device-level estimate beside ngspice |
-| verify | `vubias verify CELL` | build/verify/CELL.json: every state of each seeded validation vector by ngspice and by the surrogate, the worst state and the held-out leakage verdict, and the one-step vectors of sensitivity.md |
+| verify | `vubias verify CELL` | build/verify/CELL.json: every state of each seeded validation vector by ngspice and by the surrogate, the worst state and the leakage validation verdict, and the one-step vectors of sensitivity.md |
 | liberty | `vubias liberty` | build/lib/tt/vubias_base.lib, build/netlists/CELL.spice and build/liberty.json: library path, written cells, left-out cells with their reasons |
 | report | `vubias report` | reports/RUN/: reference.md with the refined grids and the three netlist forms against the kit, cost.md from the newest run's records in build/cost, devices.md, dominant.md, sensitivity.md and errors.md; SVG histograms in build/reports/RUN/ |
 | run | `vubias run` | all of the above for every configured cell |
@@ -91,7 +91,7 @@ The surrogate predicts every state's leakage for any legal bias vector from the 
 | nand2_1 | 96 | !A&B | v14 | -0.26% | -0.0002 | pass |
 | buf_1 | 48 | !A | v01 | -0.01% | -0.0001 | pass |
 
-The worst state is the one furthest past its bound as a share of it. o221ai_1's A1&A2&!B1&!B2&!C1 leaks 0.011 pA, so 5.27% is 0.0006 pA and within the floor. a21oi_1's A1&A2&!B1 with all six devices at 28 nm, which the project's second review measured at -76.23% and whose plain grouped form missed by 11.3%, falls from 0.3031 to 0.0721 pW in ngspice (-76.2%), and the surrogate is 0.167% low there.
+The configured validation sets were read while two rules were settled, the pairs among the devices of a fed group and the share by bias where a device barely moves a state, so they are not unseen for those rules. The worst state is the one furthest past its bound as a share of it. o221ai_1's A1&A2&!B1&!B2&!C1 leaks 0.011 pA, so 5.27% is 0.0006 pA and within the floor. a21oi_1's A1&A2&!B1 with all six devices at 28 nm, which the project's second review measured at -76.23% and whose plain grouped form missed by 11.3%, falls from 0.3031 to 0.0721 pW in ngspice (-76.2%), and the surrogate is 0.167% low there.
 
 The pair terms of a state are added to the smallest group that holds both devices. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets, side by side under the B1 pfet's weak zero, take a term of -3.9% of the state. Without it the all-last vector read 11.2% high, in a trial on the response tables of run 8c687ee2df-vubias. The verify stage took 10.1 ngspice core-minutes and 96 s on 8 workers for the eight cells. The pair decks added 1.3 core-minutes to calibrate, whose response decks (32.7 core-minutes in run 8c687ee2df-vubias) came from the cache in this run. The base, forms and devices decks of run 9b2ba3ce7f-vubias are those of run 8c687ee2df-vubias and were served from its cache, so its library figures (kit median 3.71%, worst arcs error 2.57%, SIGNOFF PASS) are the same.
 
