@@ -42,7 +42,7 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        every state of 24 seeded vectors per cell at 5% or 0.01 pA (verify
        tests ``an_error_just_past_five_percent_fails_and_one_just_under_passes``
        and ``the_steps_of_every_base_are_checked_and_a_validation_state_equals_its_single_copy_deck``).
-       Runs CIRUN and FULLRUN, reports ``errors.md``.
+       Runs 3499d65cb7-ci and 9b2ba3ce7f-vubias, reports ``errors.md``.
      - None.
    * - L3
      - Same fault as O1, seen as missing body current. In A1&A2&!B1 the on B1
@@ -65,7 +65,7 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        to 5% or 0.01 pA.
      - Verify tests ``an_error_just_past_five_percent_fails_and_one_just_under_passes``
        and ``a_state_at_a_tenth_of_a_picoamp_passes_within_the_floor_and_fails_past_it``.
-       errors.md of runs CIRUN and FULLRUN gives both figures of every
+       errors.md of runs 3499d65cb7-ci and 9b2ba3ce7f-vubias gives both figures of every
        cell's worst state.
      - None.
    * - O2
@@ -159,7 +159,7 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        cell list only. Validation test
        ``the_set_is_the_same_in_ci_and_the_full_run_and_moves_with_the_seed``
        draws a21oi_1's leakage set from each configuration, and the four
-       CI cells report the same worst states in runs CIRUN and FULLRUN.
+       CI cells report the same worst states in runs 3499d65cb7-ci and 9b2ba3ce7f-vubias.
      - The delay validation points come with the delay surrogate, pending
        ``plan:review:L4``.
    * - L5
@@ -262,7 +262,7 @@ pending list.
        switch-level finder. Surrogate test
        ``groups_in_series_multiply_and_side_by_side_add`` checks a
        constructed state by hand, and verify checks every state of every
-       validation vector in runs CIRUN and FULLRUN.
+       validation vector in runs 3499d65cb7-ci and 9b2ba3ce7f-vubias.
      - None
    * - Case 4. The dominant variant's claim over CLB rests on the surrogate
        alone.
@@ -730,7 +730,7 @@ the built base stages above.
        ``groups_in_series_multiply_and_side_by_side_add``,
        ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``
        and ``a_term_of_two_devices_side_by_side_is_multiplied_by_the_device_in_series_with_them``
-       check the combination and the pair terms, and runs CIRUN and FULLRUN
+       check the combination and the pair terms, and runs 3499d65cb7-ci and 9b2ba3ce7f-vubias
        give the validation error of A1&A2&!B1 with all six devices at 28 nm.
    * - R2
      - a21oi_1 B1 rise to Y fall conducts through the B1 nfet alone in every
@@ -883,7 +883,7 @@ gave the six findings below, with severities as given.
        from the strong net to the weak node, and every device of it is
        paired.
      - Pairs MMN0-MMN1, MMN0-MMN2 and MMN1-MMN2 of nand3_2 A&!B&!C in
-       FULLRUN. surrogate test ``a21oi_pairs_meet_at_its_weak_nodes_only``.
+       9b2ba3ce7f-vubias. surrogate test ``a21oi_pairs_meet_at_its_weak_nodes_only``.
    * - W3
      - A device placed in two groups, or a structure that is not
        series-parallel, leaves the smallest common group undefined and a
@@ -909,7 +909,7 @@ gave the six findings below, with severities as given.
      - low
      - The manual gives every a21oi_1 term. The pair decks are counted in
        the calibrate stage's cost.
-     - cost.md of CIRUN and FULLRUN.
+     - cost.md of 3499d65cb7-ci and 9b2ba3ce7f-vubias.
    * - W6
      - A pair whose smallest common group is the whole structure.
      - low

@@ -45,6 +45,7 @@ Every finger of the committed netlists now carries the sa, sb and sd of its own 
 |---|---|---|---|---|---|
 | bbb7043df4-ci (config/ci.toml), `.ci/run` on a clean clone | no sa, sb or sd | 3 of 4 | 6.75% | 1.43% (1.38 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF OPEN, buf_1 left out |
 | 696b30ab3a-ci, `.ci/run` on a clean clone | the layout's sa, sb and sd | 4 of 4 | 5.99% | 1.86% (1.89 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF PASS |
+| 3499d65cb7-ci, `.ci/run` on a clean clone, with the leakage surrogate | the layout's sa, sb and sd | 4 of 4 | 5.99% | 1.86% (1.89 ps), nand2_1 A to Y rise slew between grid points | SIGNOFF PASS |
 | 9d4b638fd1-vubias (config/vubias.toml) | no sa, sb or sd | 7 of 8 | 5.22% | 2.22% (14.30 ps), o221ai_1 C1 to Y fall delay | SIGNOFF OPEN, buf_1 left out |
 | 8c687ee2df-vubias (config/vubias.toml) | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
 | 9b2ba3ce7f-vubias (config/vubias.toml), with the leakage surrogate | the layout's sa, sb and sd | 8 of 8 | 3.71% | 2.57% (17.43 ps), o221ai_1 C1 to Y fall delay | SIGNOFF PASS |
@@ -91,9 +92,9 @@ The surrogate predicts every state's leakage for any legal bias vector from the 
 | nand2_1 | 96 | !A&B | v14 | -0.26% | -0.0002 | pass |
 | buf_1 | 48 | !A | v01 | -0.01% | -0.0001 | pass |
 
-The configured validation sets were read while two rules were settled, the pairs among the devices of a fed group and the share by bias where a device barely moves a state, so they are not unseen for those rules. The worst state is the one furthest past its bound as a share of it. o221ai_1's A1&A2&!B1&!B2&!C1 leaks 0.011 pA, so 5.27% is 0.0006 pA and within the floor. a21oi_1's A1&A2&!B1 with all six devices at 28 nm, which the project's second review measured at -76.23% and whose plain grouped form missed by 11.3%, falls from 0.3031 to 0.0721 pW in ngspice (-76.2%), and the surrogate is 0.167% low there.
+The configured validation sets were read while two rules were settled, the pairs among the devices of a fed group and the share by bias where a device barely moves a state, so they are not unseen for those rules. The four cells of the CI sample give the same worst states and errors in CI run 3499d65cb7-ci, whose sets are drawn from the same seed. The worst state is the one furthest past its bound as a share of it. o221ai_1's A1&A2&!B1&!B2&!C1 leaks 0.011 pA, so 5.27% is 0.0006 pA and within the floor. a21oi_1's A1&A2&!B1 with all six devices at 28 nm, which the project's second review measured at -76.23% and whose plain grouped form missed by 11.3%, falls from 0.3031 to 0.0721 pW in ngspice (-76.2%), and the surrogate is 0.167% low there.
 
-The pair terms of a state are added to the smallest group that holds both devices. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets, side by side under the B1 pfet's weak zero, take a term of -3.9% of the state. Without it the all-last vector read 11.2% high, in a trial on the response tables of run 8c687ee2df-vubias. The verify stage took 10.1 ngspice core-minutes and 96 s on 8 workers for the eight cells. The pair decks added 1.3 core-minutes to calibrate, whose response decks (32.7 core-minutes in run 8c687ee2df-vubias) came from the cache in this run. The base, forms and devices decks of run 9b2ba3ce7f-vubias are those of run 8c687ee2df-vubias and were served from its cache, so its library figures (kit median 3.71%, worst arcs error 2.57%, SIGNOFF PASS) are the same.
+The pair terms of a state are added to the smallest group that holds both devices. In a21oi_1 A1&A2&!B1 the A1 and A2 pfets, side by side under the B1 pfet's weak zero, take a term of -3.9% of the state. Without it the all-last vector read 11.2% high, in a trial on the response tables of run 8c687ee2df-vubias. The verify stage took 10.1 ngspice core-minutes and 96 s on 8 workers for the eight cells, and 0.9 core-minutes for the four CI cells in run 3499d65cb7-ci, where calibrate took 1.5 with its response decks and base 18.3. The pair decks added 1.3 core-minutes to calibrate, whose response decks (32.7 core-minutes in run 8c687ee2df-vubias) came from the cache in this run. The base, forms and devices decks of run 9b2ba3ce7f-vubias are those of run 8c687ee2df-vubias and were served from its cache, so its library figures (kit median 3.71%, worst arcs error 2.57%, SIGNOFF PASS) are the same.
 
 ### Device tables and dominant devices
 
@@ -118,4 +119,4 @@ The base stage's cost was measured before and after the arc decks were split by 
 | after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
 | target of the deck change | 15 core-minutes | 125 core-minutes |
 
-reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took 37.7 core-minutes and 388 s (a21oi_1's decks, the same in both runs, took 19.9 core-minutes there and 11.2 in the full run, with 8 workers busy in both; the cause was not found) in CI run 696b30ab3a-ci and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took 37.7 core-minutes and 388 s (a21oi_1's decks, the same in both runs, took 19.9 core-minutes there and 11.2 in the full run) in CI run 696b30ab3a-ci and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. CI run 3499d65cb7-ci, with the same base decks and no other work on the machine, took 18.3 core-minutes and 194 s for the base stage, a21oi_1's decks 9.3. The CI runs of 696b30ab3a and 4424b43 shared the machine with the unit tests and ngspice runs of other work, and a core-minute counts the wall time of an ngspice process, so they read high. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
