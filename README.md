@@ -119,4 +119,4 @@ The base stage's cost was measured before and after the arc decks were split by 
 | after, decks by load band | 10.1 core-minutes, 88 s wall, run a28060e395-ci | 117.0 core-minutes, 1,158 s wall, run 362641620a-vubias, whose arc decks equal those of a28060e395 |
 | target of the deck change | 15 core-minutes | 125 core-minutes |
 
-reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took 37.7 core-minutes and 388 s (a21oi_1's decks, the same in both runs, took 19.9 core-minutes there and 11.2 in the full run) in CI run 696b30ab3a-ci and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. CI run 3499d65cb7-ci, with the same base decks and no other work on the machine, took 18.3 core-minutes and 194 s for the base stage, a21oi_1's decks 9.3. The CI runs of 696b30ab3a and 4424b43 shared the machine with the unit tests and ngspice runs of other work, and a core-minute counts the wall time of an ngspice process, so they read high. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
+reports/a28060e395-ci/cost.md and reports/362641620a-vubias/cost.md give every stage and the base stage by cell. The old binary took 250.7 core-minutes for the full run on another day (run a25c2e8a26), so only figures taken in one sitting compare. With every deck at gmin 1e-18, the refinement threshold of 2% or 0.8 ps and every midpoint of the final grids checked, the base stage took 22.4 core-minutes and 182 s in CI run bbb7043df4-ci and 198.0 core-minutes and 1,879 s in full run 9d4b638fd1-vubias, of which o221ai_1 took 118.3. With the layout's stress geometry it took 37.7 core-minutes and 388 s (a21oi_1's decks, the same in both runs, took 19.9 core-minutes there and 11.2 in the full run) in CI run 696b30ab3a-ci and 174.7 core-minutes and 1,683 s in full run 8c687ee2df-vubias, of which o221ai_1 took 116.2. The forms stage added 56.9 core-minutes in the full run. In that run it simulated its two forms one after the other behind base, so its 2,502 s of wall time end with o221ai_1 alone on one worker, and the last 20 minutes of the run shared the machine with a CI run. Both forms now run side by side and beside the cell's base and calibrate stages. CI run 3499d65cb7-ci, with the same base decks and no other run on the machine, took 18.3 core-minutes and 194 s for the base stage, a21oi_1's decks 9.3, against 37.7 and 31.1 in the two CI runs before it. A core-minute counts the wall time of an ngspice process, so it grows when other processes share the cores, and the cause of that spread was not measured. The plan's budget of 58 for the whole base stage of the full run stands in signoff/pending.
