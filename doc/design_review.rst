@@ -261,7 +261,8 @@ pending list.
        them only within one series stack, with the grouping taken from the
        switch-level finder. Surrogate test
        ``groups_in_series_multiply_and_side_by_side_add`` checks a
-       constructed state by hand, and verify checks every state of every
+       constructed state against the products and sums written out in the
+       test, and verify checks every state of every
        validation vector in runs 3499d65cb7-ci and 9b2ba3ce7f-vubias.
      - None
    * - Case 4. The dominant variant's claim over CLB rests on the surrogate
