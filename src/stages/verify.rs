@@ -384,8 +384,7 @@ fn checked(logic: &Logic, surrogate: &Surrogate, planned: &Planned, ngspice: &[f
         .with_context(|| format!("the surrogate of {} at vector {}", logic.cell, planned.name))?;
     let mut states = Vec::new();
     for (state, &measured) in ngspice.iter().enumerate() {
-        let position = surrogate.states.iter().position(|moves| moves.state == state);
-        let surrogate = position.and_then(|position| predicted.get(position)).with_context(|| {
+        let surrogate = predicted.get(state).with_context(|| {
             format!("the surrogate of {} gives no state {} at vector {}", logic.cell, logic.when(state), planned.name)
         })?;
         states.push(CheckedState { state, when: logic.when(state), ngspice: measured, surrogate: *surrogate });
