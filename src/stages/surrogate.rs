@@ -399,7 +399,7 @@ impl Surrogate {
     }
 
     /// d of one device at a length index in one state, relative to its own all-drawn copy
-    fn change(&self, device: &str, step: usize, state: usize) -> Result<f64> {
+    pub fn change(&self, device: &str, step: usize, state: usize) -> Result<f64> {
         let response = self.response(device)?;
         let row = response.power.get(step).with_context(|| format!("{device} has no length index {step}"))?;
         let (value, drawn) = (row.get(state), response.power[0].get(state));

@@ -168,6 +168,28 @@ pub fn judge(validation: &[Checked], vdd: f64, error_pct: f64, floor_pa: f64) ->
 }
 
 impl Verify {
+    /// a result judged at this vubias's gate, its worst state and verdict taken from the validation states
+    pub fn judged(
+        cell: &str,
+        seed: u64,
+        vdd: f64,
+        validation: Vec<Checked>,
+        sensitivity: Vec<Steps>,
+    ) -> Result<Verify> {
+        let (worst, passed) = judge(&validation, vdd, ERROR_PCT, FLOOR_PA)?;
+        Ok(Verify {
+            cell: cell.to_string(),
+            seed,
+            vdd,
+            error_pct: ERROR_PCT,
+            floor_pa: FLOOR_PA,
+            validation,
+            sensitivity,
+            worst,
+            passed,
+        })
+    }
+
     /// every vector whole, the gate this vubias applies, and the worst state and verdict that the
     /// validation states give
     pub fn check(&self, logic: &Logic) -> Result<()> {
@@ -356,23 +378,14 @@ fn steps_from(
 
 /// nW of every state by the response tables, with one device a grid step above its drawn length
 fn one_step(surrogate: &Surrogate, device: &str, count: usize) -> Result<Vec<f64>> {
-    let response = surrogate
-        .responses
-        .iter()
-        .find(|response| response.device == device)
-        .with_context(|| format!("{} has no response table of {device}", surrogate.cell))?;
-    let row = response.power.get(1).filter(|row| row.len() == count).with_context(|| {
-        format!("the response table of {device} of {} has no row one step above drawn", surrogate.cell)
-    })?;
-
     // the response deck's own change, on the base stage's leakage that the surrogate is anchored on
     let mut stepped = Vec::new();
-    for (state, value) in row.iter().enumerate() {
+    for state in 0..count {
         let moves = surrogate.states.iter().find(|moves| moves.state == state);
         let base = moves.map(|moves| moves.base).with_context(|| {
             format!("the response tables of {} have no base leakage of state {state}", surrogate.cell)
         })?;
-        stepped.push(base * value / response.power[0][state]);
+        stepped.push(base * (1.0 + surrogate.change(device, 1, state)?));
     }
     Ok(stepped)
 }
@@ -489,19 +502,7 @@ pub fn run(
         sensitivity.push(Steps { from, bias, alone: steps, together });
     }
 
-    let vdd = kit.header.nom_voltage;
-    let (worst, passed) = judge(&validation, vdd, ERROR_PCT, FLOOR_PA)?;
-    let verify = Verify {
-        cell: cell.clone(),
-        seed: config.seed,
-        vdd,
-        error_pct: ERROR_PCT,
-        floor_pa: FLOOR_PA,
-        validation,
-        sensitivity,
-        worst,
-        passed,
-    };
+    let verify = Verify::judged(cell, config.seed, kit.header.nom_voltage, validation, sensitivity)?;
     verify.check(logic)?;
     project.write_result(&project.verify_path(cell), stamp, &verify)?;
     cost::record(project, "verify", Some(cell), clock, runner.workers(), tally.cost())?;

@@ -578,7 +578,6 @@ pub fn pictures(project: &Project, folder: &Path, verifies: &[&Verify]) -> Resul
 pub mod testing {
     use super::*;
     use crate::stages::logic::Logic;
-    use crate::stages::verify::{Worst, ERROR_PCT, FLOOR_PA};
 
     /// every state of a vector, the surrogate's figure its own prediction and ngspice's apart from it by a
     /// share that differs by state and by vector
@@ -630,30 +629,7 @@ pub mod testing {
         let validation =
             vec![checked(surrogate, "v0", first.clone(), false, 0.004), checked(surrogate, "v1", last, false, -0.003)];
         let sensitivity = vec![steps(surrogate, UNBIASED, &Bias::new(), 0.001), steps(surrogate, "v0", &first, 0.002)];
-        let vdd = surrogate.vdd;
-        let (vector, state) = validation
-            .iter()
-            .flat_map(|vector| vector.states.iter().map(move |state| (vector, state)))
-            .max_by(|one, other| one.1.error_pct().abs().total_cmp(&other.1.error_pct().abs()))
-            .unwrap();
-        let worst = Worst {
-            vector: vector.name.clone(),
-            state: state.state,
-            when: state.when.clone(),
-            error_pct: state.error_pct(),
-            error_pa: state.error_pa(vdd),
-        };
-        let verify = Verify {
-            cell: logic.cell.clone(),
-            seed: 1,
-            vdd,
-            error_pct: ERROR_PCT,
-            floor_pa: FLOOR_PA,
-            validation,
-            sensitivity,
-            worst,
-            passed: true,
-        };
+        let verify = Verify::judged(&logic.cell, 1, surrogate.vdd, validation, sensitivity).unwrap();
         verify.check(logic).unwrap();
         verify
     }
