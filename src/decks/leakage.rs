@@ -44,6 +44,10 @@ impl<'a> LeakageDeck<'a> {
         Ok(LeakageDeck { kit, logic, netlist, gmin, supplies })
     }
 
+    pub fn kit(&self) -> &'a Kit {
+        self.kit
+    }
+
     /// the current drawn from the sources that deliver into the cell, by the copy that measure `name` is of
     #[cfg(test)]
     pub fn drawn(&self, copies: &[LeakageCopy], name: &str, measures: &Measures) -> f64 {

@@ -75,13 +75,11 @@ impl Device {
         self.w * self.multiplier as f64
     }
 
-    /// The finger longer by a bias dL (um). The active area and the gate centre stay where they are
-    /// drawn, so sa and sb each lose dL/2, and the diffusion on either side loses W dL/2 of area and dL
-    /// of perimeter, taken from the terminal that the extraction gave it.
-    pub fn biased(&self, bias: f64) -> Result<Device> {
-        if !(bias.is_finite() && bias >= 0.0) {
-            bail!("bias {bias} um must be a length of zero or more");
-        }
+    /// The finger longer by a bias dL (um), which must be a legal step of `legal`. The active area and the
+    /// gate centre stay where they are drawn, so sa and sb each lose dL/2, and the diffusion on either side
+    /// loses W dL/2 of area and dL of perimeter, taken from the terminal that the extraction gave it.
+    pub fn biased(&self, bias: f64, legal: &Legal) -> Result<Device> {
+        legal.check(&self.name, self.l, bias)?;
         let mut device = self.clone();
         let half = bias / 2.0;
         device.l += bias;
@@ -128,6 +126,43 @@ impl Device {
             write!(text, " m={}", self.multiplier).unwrap();
         }
         text
+    }
+}
+
+/// the legal biases of a finger: whole grid steps from its drawn length up to the last length below the
+/// upper edge of the drawn length's model bin
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Legal {
+    pub step_nm: f64,
+    /// grid steps from the drawn length to the last legal length
+    pub steps: u32,
+}
+
+impl Legal {
+    /// bias in nm of the last legal length
+    pub fn last_nm(&self) -> f64 {
+        f64::from(self.steps) * self.step_nm
+    }
+
+    /// a bias (um) of `name` drawn at `l` (um) on the grid, at zero or more and at most the last legal length
+    pub fn check(&self, name: &str, l: f64, bias: f64) -> Result<()> {
+        if !(self.step_nm.is_finite() && self.step_nm > 0.0) {
+            bail!("{name} has a bias grid of {} nm, which must be a positive length", self.step_nm);
+        }
+        let nm = bias * 1e3;
+        let grid = nm / self.step_nm;
+        let on_grid = grid.is_finite() && (grid - grid.round()).abs() <= 1e-6;
+        if !on_grid || grid.round() < 0.0 || grid.round() > f64::from(self.steps) {
+            bail!(
+                "{name} biased by {} nm is outside its legal range of 0 to {} nm in {} nm steps (l = {} to {} um)",
+                number(nm),
+                number(self.last_nm()),
+                number(self.step_nm),
+                number(l),
+                number(l + self.last_nm() * 1e-3)
+            );
+        }
+        Ok(())
     }
 }
 
@@ -211,8 +246,9 @@ impl Netlist {
         text
     }
 
-    /// the netlist with each named finger longer by its bias dL (um), as `Device::biased` moves it
-    pub fn biased(&self, biases: &[(String, f64)]) -> Result<Netlist> {
+    /// the netlist with each named finger longer by its bias dL (um), as `Device::biased` moves it, each
+    /// within the range that `legal` gives the finger
+    pub fn biased(&self, biases: &[(String, f64)], legal: &dyn Fn(&Device) -> Result<Legal>) -> Result<Netlist> {
         let mut changed = self.clone();
         for (finger, bias) in biases {
             let device = changed
@@ -220,7 +256,8 @@ impl Netlist {
                 .iter_mut()
                 .find(|device| device.name == *finger)
                 .with_context(|| format!("finger {finger} is not a device of {}", self.name))?;
-            *device = device.biased(*bias).with_context(|| format!("{finger} of {}", self.name))?;
+            let range = legal(device).with_context(|| format!("the legal lengths of {finger} of {}", self.name))?;
+            *device = device.biased(*bias, &range).with_context(|| format!("{finger} of {}", self.name))?;
         }
         Ok(changed)
     }
@@ -552,7 +589,7 @@ mod tests {
     #[test]
     fn a_bias_keeps_the_gate_centre_and_the_active_area() {
         let netlist = Netlist::parse(STRESSED).unwrap();
-        let biased = netlist.biased(&[("X0".to_string(), 0.028)]).unwrap();
+        let biased = netlist.biased(&[("X0".to_string(), 0.028)], &bin).unwrap();
         let (before, after) = (&netlist.devices[0], &biased.devices[0]);
         let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
         assert!(close(after.l, 0.178));
@@ -573,26 +610,50 @@ mod tests {
         assert!(line.ends_with("w=0.42 l=0.178 sa=0.251 sb=0.526 sd=0.28"), "{line}");
 
         // a netlist without geometry moves its areas only
-        let plain = Netlist::parse(EXTRACTED).unwrap().biased(&[("X1".to_string(), 0.002)]).unwrap();
+        let plain = Netlist::parse(EXTRACTED).unwrap().biased(&[("X1".to_string(), 0.002)], &bin).unwrap();
         assert!(plain.devices[1].stress.is_none() && close(plain.devices[1].ad, 0.135 - 0.001));
+    }
+
+    /// the 2 nm grid of the 0.15 to 0.18 um bin, legal to 28 nm
+    fn bin(_: &Device) -> Result<Legal> {
+        Ok(Legal { step_nm: 2.0, steps: 14 })
     }
 
     #[test]
     fn a_bias_past_the_geometry_or_of_no_finger_fails() {
         let netlist = Netlist::parse(STRESSED).unwrap();
 
-        // sa 0.265 um of X0 goes at a bias of 0.53 um, the 0.135 um^2 drain of X1 at 0.27 um
-        let error = format!("{:#}", netlist.biased(&[("X0".to_string(), 0.53)]).unwrap_err());
+        // sa 0.265 um of X0 goes at a bias of 0.53 um, the 0.135 um^2 drain of X1 at 0.27 um, on a grid
+        // reaching far enough to tell
+        let far = |_: &Device| Ok(Legal { step_nm: 2.0, steps: 1000 });
+        let error = format!("{:#}", netlist.biased(&[("X0".to_string(), 0.53)], &far).unwrap_err());
         assert!(error.contains("X0") && error.contains("sa = 0"), "{error}");
-        let error = format!("{:#}", netlist.biased(&[("X1".to_string(), 0.3)]).unwrap_err());
+        let error = format!("{:#}", netlist.biased(&[("X1".to_string(), 0.3)], &far).unwrap_err());
         assert!(error.contains("X1") && error.contains("ad = -0.015"), "{error}");
-        assert!(netlist.biased(&[("X1".to_string(), 0.268)]).is_ok());
+        assert!(netlist.biased(&[("X1".to_string(), 0.268)], &far).is_ok());
 
-        let error = netlist.biased(&[("X7".to_string(), 0.002)]).unwrap_err();
+        let error = netlist.biased(&[("X7".to_string(), 0.002)], &bin).unwrap_err();
         assert_eq!(error.to_string(), "finger X7 is not a device of cell");
-        for bias in [-0.002, f64::NAN] {
-            assert!(netlist.biased(&[("X0".to_string(), bias)]).is_err(), "{bias}");
+        let refused = |_: &Device| -> Result<Legal> { bail!("no model bin holds it") };
+        let error = format!("{:#}", netlist.biased(&[("X0".to_string(), 0.002)], &refused).unwrap_err());
+        assert_eq!(error, "the legal lengths of X0 of cell: no model bin holds it");
+    }
+
+    #[test]
+    fn a_bias_off_the_grid_below_zero_or_past_the_bin_fails_naming_the_finger_and_its_range() {
+        let device = &Netlist::parse(STRESSED).unwrap().devices[0];
+        let legal = bin(device).unwrap();
+        for nm in [28.0, 2.0, 0.0] {
+            let biased = device.biased(nm * 1e-3, &legal).unwrap();
+            assert!((biased.l - 0.15 - nm * 1e-3).abs() < 1e-12, "{nm}");
         }
+        let range = "outside its legal range of 0 to 28 nm in 2 nm steps (l = 0.15 to 0.178 um)";
+        for nm in [30.0, 3.0, 1.1, -2.0, 28.002, f64::NAN, f64::INFINITY] {
+            let error = device.biased(nm * 1e-3, &legal).unwrap_err().to_string();
+            assert!(error.starts_with("X0 biased by ") && error.ends_with(range), "{nm}: {error}");
+        }
+        let error = device.biased(0.002, &Legal { step_nm: 0.0, steps: 14 }).unwrap_err().to_string();
+        assert!(error.contains("a bias grid of 0 nm"), "{error}");
     }
 
     #[test]

@@ -13,7 +13,7 @@ use crate::stages::devices::{self, Devices};
 use crate::stages::estimate::{self, StateEstimate};
 use crate::stages::kit::{self, Kit};
 use crate::stages::logic::{Logic, LogicalDevice};
-use crate::stages::surrogate::{self, Bias, GateCharge, Interaction, LeakageModel};
+use crate::stages::surrogate::{self, Bias, GateCharge, Interaction, LeakageModel, Settings};
 pub use crate::stages::surrogate::{Response, StateMoves, Surrogate};
 
 fn inputs(project: &Project, cell: &str) -> Vec<Input> {
@@ -118,7 +118,7 @@ fn sweeps(
         for (offset, &length) in chunk.iter().enumerate() {
             let index = group * per_deck + offset;
             let name = subcircuit(&logic.cell, &device.name, length);
-            let biased = at_length(netlist, device, length)
+            let biased = at_length(kit, project.config.devices.step_nm, netlist, device, length)
                 .with_context(|| format!("logical device {} of {}", device.name, logic.cell))?;
             subcircuits.push_str(&biased.to_spice(&name));
             for &state in &states {
@@ -135,13 +135,14 @@ fn sweeps(
 }
 
 /// the netlist with every finger of a logical device at length `l` (um)
-fn at_length(netlist: &Netlist, device: &LogicalDevice, l: f64) -> Result<Netlist> {
+fn at_length(kit: &Kit, step_nm: f64, netlist: &Netlist, device: &LogicalDevice, l: f64) -> Result<Netlist> {
     let biases: Vec<(String, f64)> = device.fingers.iter().map(|finger| (finger.clone(), l - device.l)).collect();
-    netlist.biased(&biases)
+    netlist.biased(&biases, &|finger| kit.legal(finger, step_nm))
 }
 
-/// the netlist with every finger of each biased logical device moved by its bias (nm)
-pub fn biased(logic: &Logic, netlist: &Netlist, bias: &Bias) -> Result<Netlist> {
+/// the netlist with every finger of each biased logical device moved by its bias (nm), which must be a
+/// legal bias on the grid of `step_nm` in the model bin of the device's drawn length
+pub fn biased(kit: &Kit, step_nm: f64, logic: &Logic, netlist: &Netlist, bias: &Bias) -> Result<Netlist> {
     let mut biases = Vec::new();
     for (name, nm) in bias {
         let device = logic
@@ -149,9 +150,18 @@ pub fn biased(logic: &Logic, netlist: &Netlist, bias: &Bias) -> Result<Netlist> 
             .iter()
             .find(|device| device.name == *name)
             .with_context(|| format!("{name} is not a logical device of {}", logic.cell))?;
-        biases.extend(device.fingers.iter().map(|finger| (finger.clone(), nm * 1e-3)));
+        for finger in &device.fingers {
+            let extracted = netlist.devices.iter().find(|extracted| extracted.name == *finger).with_context(|| {
+                format!("finger {finger} of logical device {name} is not in the netlist of {}", logic.cell)
+            })?;
+            let legal = kit.legal(extracted, step_nm).with_context(|| format!("{name} of {}", logic.cell))?;
+            legal.check(&format!("{name} of {}", logic.cell), extracted.l, nm * 1e-3)?;
+            biases.push((finger.clone(), nm * 1e-3));
+        }
     }
-    netlist.biased(&biases).with_context(|| format!("{} under the bias vector {}", logic.cell, shown(bias)))
+    netlist
+        .biased(&biases, &|finger| kit.legal(finger, step_nm))
+        .with_context(|| format!("{} under the bias vector {}", logic.cell, shown(bias)))
 }
 
 /// `MMNA0+28 MMPB0+14` (nm), or `unbiased`
@@ -167,6 +177,7 @@ pub fn shown(bias: &Bias) -> String {
 /// `DECK_TRANSISTORS` instances; results by vector and then by state
 pub fn vectors(
     deck: &LeakageDeck,
+    step_nm: f64,
     logic: &Logic,
     netlist: &Netlist,
     vectors: &[(String, Bias)],
@@ -184,7 +195,7 @@ pub fn vectors(
         for (offset, (_, bias)) in chunk.iter().enumerate() {
             let index = group * per_deck + offset;
             let subcircuit = format!("{}__{what}{index}", logic.cell);
-            subcircuits.push_str(&biased(logic, netlist, bias)?.to_spice(&subcircuit));
+            subcircuits.push_str(&biased(deck.kit(), step_nm, logic, netlist, bias)?.to_spice(&subcircuit));
             for state in 0..count {
                 copies.push(LeakageCopy { subcircuit: subcircuit.clone(), state, key: format!("{state}v{index}") });
             }
@@ -363,25 +374,17 @@ fn interactions(
         }
         named.push((pair.join("_"), bias));
     }
-    let measured = vectors(deck, logic, netlist, &named, "pair", runner, tally)?;
+    let measured = vectors(deck, surrogate.step_nm, logic, netlist, &named, "pair", runner, tally)?;
 
     let mut terms = Vec::new();
     for (state, found) in &by_state {
-        let base =
-            surrogate.states.iter().find(|moves| moves.state == *state).with_context(|| {
-                format!("the response tables of {} have no state {}", logic.cell, logic.when(*state))
-            })?;
         let mut interactions = Vec::new();
         for pair in found {
             let index = pairs.iter().position(|known| known == pair).expect("every pair of a state is run");
-            let power = measured[index][*state].power;
-            let steps = surrogate.steps(&named[index].1)?;
-            let combined = surrogate.combined(*state, &steps)?;
-            interactions.push(Interaction {
-                devices: pair.clone(),
-                measured: power,
-                term: power / base.base - 1.0 - combined,
-            });
+            let mut interaction =
+                Interaction { devices: pair.clone(), measured: measured[index][*state].power, term: 0.0 };
+            interaction.term = surrogate.term(*state, &interaction)?;
+            interactions.push(interaction);
         }
         terms.push((*state, interactions));
     }
@@ -395,6 +398,20 @@ fn interactions(
         model.interactions = interactions;
     }
     Ok(())
+}
+
+/// the configured grid and dominance share and the legal lengths of every logical device, which the
+/// response tables must have been taken at
+pub fn settings(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist) -> Result<Settings> {
+    let mut lengths_of = BTreeMap::new();
+    for device in &logic.devices {
+        lengths_of.insert(device.name.clone(), lengths(project, kit, logic, netlist, device)?);
+    }
+    Ok(Settings {
+        step_nm: project.config.devices.step_nm,
+        dominant_pct: project.config.calibrate.dominant_pct,
+        lengths: lengths_of,
+    })
 }
 
 /// the largest relative difference of any device's all-drawn power from the first device's, over every state
@@ -440,7 +457,7 @@ pub fn run(
     };
     let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
     interactions(&mut surrogate, &deck, logic, netlist, runner, &tally)?;
-    surrogate.check(logic)?;
+    surrogate.check(logic, &settings(project, kit, logic, netlist)?)?;
     project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
     cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
 
@@ -471,14 +488,30 @@ fn estimates(logic: &Logic, netlist: &Netlist, base: &Base, devices: &Devices, v
 /// build/surrogate/CELL.json, after the base result it was made from has been checked, and checked against
 /// the cell's logic
 pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Surrogate> {
-    let (logic, _, _) = base::load(project, kit, cell)?;
+    let (logic, netlist, base) = base::load(project, kit, cell)?;
     let path = project.surrogate_path(cell);
     let rerun = format!("vubias calibrate {cell}");
     let surrogate: Surrogate = project.read_result(&path, &inputs(project, cell), &rerun)?;
-    surrogate
-        .check(&logic)
-        .with_context(|| format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))?;
+    let mismatch = || format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path));
+    surrogate.check(&logic, &settings(project, kit, &logic, &netlist)?).with_context(mismatch)?;
+    check_states(&surrogate, &logic, &base).with_context(mismatch)?;
     Ok(surrogate)
+}
+
+/// every state's moves, one-step changes and dominant devices as the response tables and the base
+/// result give them
+fn check_states(surrogate: &Surrogate, logic: &Logic, base: &Base) -> Result<()> {
+    let rebuilt = states(logic, base, &surrogate.responses, surrogate.dominant_pct)?;
+    for expected in &rebuilt {
+        if surrogate.states.iter().find(|stored| stored.state == expected.state) != Some(expected) {
+            bail!(
+                "the moves row of state {} in the response tables of {} differs from the one its responses and the base result give",
+                expected.when,
+                logic.cell
+            );
+        }
+    }
+    Ok(())
 }
 
 /// `vubias calibrate CELL`
@@ -496,8 +529,11 @@ pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
 pub mod testing {
     use super::*;
 
-    /// whole response tables beside a base result: the first logical device has one legal length and the
-    /// others three, and every power differs by device, length and state
+    /// legal lengths of a device drawn at 0.15 um in the kit's 0.15 to 0.18 um bin on a 2 nm grid
+    pub const LENGTHS: usize = 15;
+
+    /// whole response tables beside a base result, every device at its 15 legal lengths, and every power
+    /// differing by device, length and state
     pub fn whole(logic: &Logic, base: &Base) -> Surrogate {
         let count = logic.state_count();
         let measured = |state: usize| base.leakage.iter().find(|leakage| leakage.state == state).unwrap().power;
@@ -506,12 +542,14 @@ pub mod testing {
             .iter()
             .enumerate()
             .map(|(index, device)| {
-                let steps = if index == 0 { 1 } else { 3 };
-                let lengths: Vec<f64> = (0..steps).map(|step| device.l + 0.002 * step as f64).collect();
+                let steps = LENGTHS;
+                let lengths: Vec<f64> =
+                    (0..steps).map(|step| ((device.l + 0.002 * step as f64) * 1e6).round() / 1e6).collect();
                 let power: Vec<Vec<f64>> = (0..steps)
                     .map(|step| {
-                        let scale = 1.0 - 0.01 * (step * (index + 1)) as f64;
-                        (0..count).map(|state| measured(state) * scale).collect()
+                        let scale =
+                            |state: usize| 1.0 - 0.001 * (step * (index + 1)) as f64 * (1.0 + 0.1 * state as f64);
+                        (0..count).map(|state| measured(state) * scale(state)).collect()
                     })
                     .collect();
                 let currents = power
@@ -549,7 +587,7 @@ pub mod testing {
             })
             .collect();
         let model = LeakageModel { states: surrogate::states(logic).unwrap(), gates };
-        Surrogate {
+        let mut surrogate = Surrogate {
             cell: logic.cell.clone(),
             step_nm: 2.0,
             dominant_pct: 1.0,
@@ -558,7 +596,27 @@ pub mod testing {
             states,
             estimates,
             model,
+        };
+
+        // every pair of the logic's weak states, 2% under the combined single-device changes
+        let mut interactions = Vec::new();
+        for leakage in &logic.leakage {
+            let mut found = Vec::new();
+            for devices in surrogate::interaction_pairs(leakage) {
+                let bias: Bias =
+                    devices.iter().map(|device| (device.clone(), surrogate.last_bias(device).unwrap())).collect();
+                let combined = surrogate.combined(leakage.state, &surrogate.steps(&bias).unwrap()).unwrap();
+                let measured = measured(leakage.state) * (1.0 + combined - 0.02);
+                let mut pair = Interaction { devices, measured, term: 0.0 };
+                pair.term = surrogate.term(leakage.state, &pair).unwrap();
+                found.push(pair);
+            }
+            interactions.push((leakage.state, found));
         }
+        for (state, found) in interactions {
+            surrogate.model.states[state].interactions = found;
+        }
+        surrogate
     }
 
     /// writes the tables under the stamp of the present inputs, as the calibrate stage does; the base
@@ -704,8 +762,35 @@ mod tests {
             testing::whole(&fixture.logic, &base::testing::whole(&fixture.kit, &fixture.logic))
         }
 
-        fn refusal(surrogate: &Surrogate, logic: &Logic) -> String {
-            format!("{:#}", surrogate.check(logic).expect_err("damaged response tables pass their check"))
+        fn settings_of(fixture: &Fixture) -> Settings {
+            settings(&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist).unwrap()
+        }
+
+        fn refused(surrogate: &Surrogate, logic: &Logic, settings: &Settings) -> String {
+            format!("{:#}", surrogate.check(logic, settings).expect_err("damaged response tables pass their check"))
+        }
+
+        fn refusal(surrogate: &Surrogate, fixture: &Fixture) -> String {
+            refused(surrogate, &fixture.logic, &settings_of(fixture))
+        }
+
+        /// the tables and settings of a kit in which the first device has one legal length
+        fn with_one_length(fixture: &Fixture) -> (Surrogate, Settings) {
+            let mut surrogate = whole(fixture);
+            let mut settings = settings_of(fixture);
+            let single = fixture.logic.devices[0].name.clone();
+            let response = &mut surrogate.responses[0];
+            response.lengths.truncate(1);
+            response.power.truncate(1);
+            response.currents.truncate(1);
+            surrogate.model.gates[0].cg.truncate(1);
+            for moves in &mut surrogate.states {
+                moves.one_step.remove(&single);
+                moves.moves.insert(single.clone(), 0.0);
+                moves.dominant.retain(|device| *device != single);
+            }
+            settings.lengths.get_mut(&single).unwrap().truncate(1);
+            (surrogate, settings)
         }
 
         #[test]
@@ -713,9 +798,13 @@ mod tests {
             let fixture = fixture_of(CELL);
             let surrogate = whole(&fixture);
             assert_eq!((surrogate.responses.len(), surrogate.states.len(), surrogate.estimates.len()), (4, 4, 4));
-            assert_eq!(surrogate.responses[0].lengths.len(), 1);
-            assert!(surrogate.states.iter().all(|state| state.one_step.len() == 3 && state.moves.len() == 4));
-            surrogate.check(&fixture.logic).unwrap();
+            assert!(surrogate.responses.iter().all(|response| response.lengths.len() == testing::LENGTHS));
+            assert!(surrogate.states.iter().all(|state| state.one_step.len() == 4 && state.moves.len() == 4));
+            surrogate.check(&fixture.logic, &settings_of(&fixture)).unwrap();
+
+            let (single, settings) = with_one_length(&fixture);
+            assert!(single.states.iter().all(|state| state.one_step.len() == 3));
+            single.check(&fixture.logic, &settings).unwrap();
         }
 
         #[test]
@@ -728,47 +817,47 @@ mod tests {
 
             let mut surrogate = whole.clone();
             surrogate.estimates.retain(|estimate| estimate.when != "A&!B");
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains(&format!("the estimate of state A&!B {of} is missing")), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.states.clear();
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains(&format!("the moves row of state !A&!B {of} is missing")), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.states.push(whole.states[2].clone());
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains(&format!("the moves row of state !A&B {of} is given 2 times")), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses.retain(|response| response.device != *last);
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains(&format!("the response of {last} {of} is missing")), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses[1].power[2].pop();
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("holds 3 of the 4 states"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses[2].currents.pop();
-            let error = refusal(&surrogate, logic);
-            assert!(error.contains("holds 3 power and 2 current rows for 3 lengths"), "{error}");
+            let error = refusal(&surrogate, &fixture);
+            assert!(error.contains("holds 15 power and 14 current rows for 15 lengths"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses[2].power[1][3] = f64::NAN;
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("gives NaN nW in state A&B"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses[3].lengths[0] += 0.002;
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("does not start at the drawn length"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.responses.push(Response { device: "MMX9".into(), ..whole.responses[1].clone() });
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("hold MMX9, which is not a logical device"), "{error}");
         }
 
@@ -781,38 +870,39 @@ mod tests {
 
             let mut surrogate = whole.clone();
             surrogate.model.states.retain(|model| model.when != "A&B");
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains(&format!("state A&B {of} is missing")), "{error}");
 
             let mut surrogate = whole.clone();
             let dropped = surrogate.model.states[0].outside.pop().unwrap();
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("once each"), "{error}");
             surrogate.model.states[0].outside.push(dropped.clone());
             surrogate.model.states[0].outside.push(dropped);
-            assert!(refusal(&surrogate, logic).contains("once each"));
+            assert!(refusal(&surrogate, &fixture).contains("once each"));
 
             let mut surrogate = whole.clone();
             let pair = [logic.devices[0].name.clone(), "MMX9".to_string()];
             surrogate.model.states[1].interactions.push(Interaction { devices: pair, measured: 1e-4, term: 0.01 });
-            let error = refusal(&surrogate, logic);
+            let error = refusal(&surrogate, &fixture);
             assert!(error.contains("names MMX9, which is not a logical device"), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.model.gates[2].cg.pop();
-            let error = refusal(&surrogate, logic);
-            assert!(error.contains(&format!("Cg of {} {of} is given at 2 lengths", logic.devices[2].name)), "{error}");
+            let error = refusal(&surrogate, &fixture);
+            assert!(error.contains(&format!("Cg of {} {of} is given at 14 lengths", logic.devices[2].name)), "{error}");
 
             let mut surrogate = whole.clone();
             surrogate.model.gates[1].cg[0] = f64::NAN;
-            assert!(refusal(&surrogate, logic).contains("holds NaN F"));
+            assert!(refusal(&surrogate, &fixture).contains("holds NaN F"));
         }
 
         #[test]
         fn a_state_that_does_not_name_every_device_is_refused() {
             let fixture = fixture_of(CELL);
             let logic = &fixture.logic;
-            let whole = whole(&fixture);
+            let (whole, settings) = with_one_length(&fixture);
+            let refusal = |surrogate: &Surrogate, logic: &Logic| refused(surrogate, logic, &settings);
             let of = format!("in the response tables of {CELL}");
             let (single, stepped) = (logic.devices[0].name.clone(), logic.devices[1].name.clone());
 
@@ -896,6 +986,99 @@ mod tests {
         logic.devices.iter().find(|device| device.polarity == Polarity::P && device.gate == "B1").unwrap()
     }
 
+    #[test]
+    fn the_bias_function_refuses_a_length_off_the_grid_or_past_the_bin_naming_the_device_and_its_range() {
+        let fixture = fixture();
+        let (kit, logic, netlist) = (&fixture.kit, &fixture.logic, &fixture.netlist);
+        let step_nm = fixture.project.config.devices.step_nm;
+        let device = b1_pfet(logic);
+        for nm in [28.0, 2.0] {
+            let biased = biased(kit, step_nm, logic, netlist, &Bias::from([(device.name.clone(), nm)])).unwrap();
+            for finger in &device.fingers {
+                let moved = biased.devices.iter().find(|extracted| extracted.name == *finger).unwrap();
+                assert!((moved.l - 0.15 - nm * 1e-3).abs() < 1e-12, "{finger} at {nm} nm: l = {}", moved.l);
+            }
+        }
+        for nm in [30.0, 3.0] {
+            let bias = Bias::from([(device.name.clone(), nm)]);
+            let error = format!("{:#}", biased(kit, step_nm, logic, netlist, &bias).unwrap_err());
+            let expected = format!(
+                "{} of {CELL} biased by {nm} nm is outside its legal range of 0 to 28 nm in 2 nm steps (l = 0.15 to 0.178 um)",
+                device.name
+            );
+            assert!(error.contains(&expected), "{error}");
+        }
+    }
+
+    #[test]
+    fn a21oi_tables_with_a_length_dropped_another_step_or_a_weak_state_cleared_are_refused() {
+        let fixture = fixture();
+        let (project, kit, logic) = (&fixture.project, &fixture.kit, &fixture.logic);
+        let base = base::testing::whole(kit, logic);
+        base::testing::write(project, &base);
+        crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
+        let whole = testing::whole(logic, &base);
+        testing::write(project, &whole);
+        assert_eq!(load(project, kit, CELL).unwrap(), whole);
+        let refusal = |surrogate: &Surrogate| {
+            testing::write(project, surrogate);
+            let error = format!("{:#}", load(project, kit, CELL).unwrap_err());
+            let head = format!(
+                "build/surrogate/{CELL}.json does not match the logic of {CELL}; run `vubias calibrate {CELL}`: "
+            );
+            assert!(error.starts_with(&head), "{error}");
+            error
+        };
+        let of = format!("in the response tables of {CELL}");
+
+        // the last length of the B1 pfet dropped from every row
+        let pfet = &b1_pfet(logic).name;
+        let mut short = whole.clone();
+        let response = short.responses.iter_mut().find(|response| response.device == *pfet).unwrap();
+        response.lengths.pop();
+        response.power.pop();
+        response.currents.pop();
+        short.model.gates.iter_mut().find(|gate| gate.device == *pfet).unwrap().cg.pop();
+        let error = refusal(&short);
+        let expected = format!(
+            "the response of {pfet} {of} is taken at 14 lengths from 0.15 to 0.176 um, where its model bin and the 2 nm grid give 15 lengths from 0.15 to 0.178 um"
+        );
+        assert!(error.ends_with(&expected), "{error}");
+
+        // a grid of 4 nm, which would put the last lengths past the bin
+        let coarse = Surrogate { step_nm: 4.0, ..whole.clone() };
+        let error = refusal(&coarse);
+        assert!(error.ends_with(&format!("were taken on a 4 nm grid, where the configuration gives 2 nm")), "{error}");
+
+        // the pairs of the weak state A1&A2&!B1 cleared, or one term moved
+        let weak = (0..logic.state_count()).find(|&state| logic.when(state) == "A1&A2&!B1").unwrap();
+        let mut cleared = whole.clone();
+        cleared.model.states[weak].interactions.clear();
+        let error = refusal(&cleared);
+        let expected = "state A1&A2&!B1 in the leakage model of sky130_fd_sc_hd__a21oi_1 holds the interaction pairs none, where the logic gives MMPA0-MMPA1, MMPA0-MMPB0, MMPA1-MMPB0";
+        assert!(error.ends_with(expected), "{error}");
+        let mut moved = whole.clone();
+        moved.model.states[weak].interactions[1].term += 0.1;
+        let error = refusal(&moved);
+        assert!(
+            error.contains("the interaction of MMPA0 and MMPB0 in state A1&A2&!B1") && error.contains("has a term of"),
+            "{error}"
+        );
+
+        // another dominance share, and a moves row that its responses do not give
+        let loose = Surrogate { dominant_pct: 2.0, ..whole.clone() };
+        assert!(refusal(&loose).ends_with("name dominant devices over 2%, where the configuration gives 1%"));
+        let mut stepped = whole.clone();
+        *stepped.states[weak].one_step.get_mut(pfet).unwrap() *= 2.0;
+        let error = refusal(&stepped);
+        assert!(
+            error.ends_with(&format!(
+                "the moves row of state A1&A2&!B1 {of} differs from the one its responses and the base result give"
+            )),
+            "{error}"
+        );
+    }
+
     // in A1&A2&B1 the off B1 pfet leaks from its drain into VPB
     #[test]
     fn the_off_b1_pfet_is_measured_dominant_in_a1_a2_b1() {
@@ -926,7 +1109,10 @@ mod tests {
 
         // one copy of that subcircuit in that state
         let name = subcircuit(CELL, &device.name, response.lengths[index]);
-        let text = at_length(&fixture.netlist, device, response.lengths[index]).unwrap().to_spice(&name);
+        let step_nm = fixture.project.config.devices.step_nm;
+        let text = at_length(&fixture.kit, step_nm, &fixture.netlist, device, response.lengths[index])
+            .unwrap()
+            .to_spice(&name);
         let copies = [LeakageCopy { subcircuit: name, state, key: state.to_string() }];
         let job = deck.job(&format!("{CELL}, one copy"), format!("{CELL}_single"), &text, &copies).unwrap();
         let measured = runner.run(std::slice::from_ref(&job), "single copy", &Tally::default()).unwrap();

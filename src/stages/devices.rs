@@ -833,7 +833,8 @@ impl<'a> Bench<'a> {
     fn instance(&self, name: &str, finger: &Finger, nodes: [&str; 4], l: f64) -> Result<String> {
         // rounded to the picometre, as the legal lengths are, so the drawn length is a bias of exactly 0
         let bias = ((l - finger.device.l) * 1e6).round() / 1e6;
-        let biased = finger.device.biased(bias).with_context(|| format!("{} at L {l} um", finger.geometry))?;
+        let legal = self.kit.legal(&finger.device, self.settings.step_nm)?;
+        let biased = finger.device.biased(bias, &legal).with_context(|| format!("{} at L {l} um", finger.geometry))?;
         Ok(biased.line(&format!("X{name}"), nodes))
     }
 
@@ -2114,9 +2115,10 @@ pub(crate) mod tests {
         }
 
         /// the instance line of a geometry's finger at length l, as the bias function writes it
-        fn at_length(finger: &Finger, name: &str, nodes: [&str; 4], l: f64) -> String {
+        fn at_length(fixture: &Fixture, finger: &Finger, name: &str, nodes: [&str; 4], l: f64) -> String {
             let bias = ((l - finger.device.l) * 1e6).round() / 1e6;
-            finger.device.biased(bias).unwrap().line(name, nodes)
+            let legal = fixture.kit.legal(&finger.device, fixture.project.config.devices.step_nm).unwrap();
+            finger.device.biased(bias, &legal).unwrap().line(name, nodes)
         }
 
         /// a hand deck of one device biased off, each terminal's current printed
@@ -2132,7 +2134,7 @@ pub(crate) mod tests {
                  .control\nop\nprint -i(vd) -i(vg) -i(vs) -i(vb)\nlet id = -i(vd)\nlet ig = -i(vg)\n\
                  let is = -i(vs)\nlet ib = -i(vb)\nprint id ig is ib\necho \"vubias_gmin = $gmin\"\necho vubias-done\n.endc\n.end\n",
                 fixture.kit.spice_lines.join("\n"),
-                at_length(finger, "X1", ["d", "g", "s", "b"], l)
+                at_length(fixture, finger, "X1", ["d", "g", "s", "b"], l)
             );
             let measures = ["id", "ig", "is", "ib"].map(String::from).to_vec();
             Job {
@@ -2250,7 +2252,8 @@ pub(crate) mod tests {
 
                 // the two devices on their own, read at the same source, and the upper one alone
                 let (l_upper, l_lower) = (uppers[upper], lowers[lower]);
-                let device = |finger: &Finger, name: &str, nodes: [&str; 4], l: f64| at_length(finger, name, nodes, l);
+                let device =
+                    |finger: &Finger, name: &str, nodes: [&str; 4], l: f64| at_length(&fixture, finger, name, nodes, l);
                 // ground at the body's rail, gates and bodies on it
                 let (lines, high, low, stack_read, alone_read) = match upper_finger.device.polarity {
                     Polarity::N => (

@@ -8,6 +8,7 @@ use crate::cost::{self, Clock};
 use crate::liberty::table::{DelayTables, Table, TableKind};
 use crate::liberty::{parser, Group, Item, Value};
 use crate::plumbing::{Input, Project};
+use crate::spice::netlist::{Device, Legal, MODEL_PREFIX};
 use crate::spice::runner::Cost;
 
 /// one model bin of a device type; lengths and widths in um
@@ -174,6 +175,16 @@ pub struct Kit {
 impl Kit {
     pub fn cell(&self, cell: &str) -> Result<&KitCell> {
         self.cells.get(cell).with_context(|| format!("{cell} is not in build/kit.json; run `vubias kit`"))
+    }
+
+    /// the legal biases of a finger on a grid of `step_nm`, from the model bin of its drawn length and width
+    pub fn legal(&self, device: &Device, step_nm: f64) -> Result<Legal> {
+        let model = device.model.strip_prefix(MODEL_PREFIX).unwrap_or(&device.model);
+        let lengths = legal_lengths(&self.bins, model, device.l, device.w, step_nm)?;
+        if lengths.is_empty() {
+            bail!("the model bin of {model} at l = {} um, w = {} um holds no length on the grid", device.l, device.w);
+        }
+        Ok(Legal { step_nm, steps: (lengths.len() - 1) as u32 })
     }
 }
 

@@ -61,9 +61,34 @@ pub struct Surrogate {
     pub model: LeakageModel,
 }
 
+/// what a surrogate must agree with beside its cell's logic: the configured grid step and dominance share,
+/// and the legal lengths of every logical device in the kit's model bins
+#[derive(Clone, Debug, PartialEq)]
+pub struct Settings {
+    pub step_nm: f64,
+    pub dominant_pct: f64,
+    /// um, the drawn length first, by logical device
+    pub lengths: BTreeMap<String, Vec<f64>>,
+}
+
+/// lengths in um that differ by less than this are one length
+const LENGTH_EPSILON: f64 = 1e-9;
+
+/// an interaction term may differ from the one its own figures give by this much
+const TERM_EPSILON: f64 = 1e-9;
+
+fn span(lengths: &[f64]) -> String {
+    match lengths {
+        [] => "no length".to_string(),
+        [only] => format!("1 length, {only} um"),
+        [first, .., last] => format!("{} lengths from {first} to {last} um", lengths.len()),
+    }
+}
+
 impl Surrogate {
-    /// a response of every logical device and the moves and estimate of every state, each exactly once
-    pub fn check(&self, logic: &Logic) -> Result<()> {
+    /// a response of every logical device at exactly its legal lengths, the moves and estimate of every
+    /// state, each exactly once, and the leakage model that the logic gives
+    pub fn check(&self, logic: &Logic, settings: &Settings) -> Result<()> {
         let cell = &logic.cell;
         if self.cell != *cell {
             bail!("the response tables of {} were given for {cell}", self.cell);
@@ -73,6 +98,20 @@ impl Surrogate {
         }
         let of = format!("in the response tables of {cell}");
         let count = logic.state_count();
+        if self.step_nm != settings.step_nm {
+            bail!(
+                "the response tables of {cell} were taken on a {} nm grid, where the configuration gives {} nm",
+                self.step_nm,
+                settings.step_nm
+            );
+        }
+        if self.dominant_pct != settings.dominant_pct {
+            bail!(
+                "the response tables of {cell} name dominant devices over {}%, where the configuration gives {}%",
+                self.dominant_pct,
+                settings.dominant_pct
+            );
+        }
 
         // responses
         let mut stepped = Vec::new();
@@ -81,6 +120,21 @@ impl Surrogate {
             let response = exactly_one(&self.responses, |response| response.device == device.name, || name.clone())?;
             if response.lengths.first() != Some(&device.l) {
                 bail!("{name} does not start at the drawn length {} um", device.l);
+            }
+            let legal = settings
+                .lengths
+                .get(&device.name)
+                .with_context(|| format!("no legal lengths of {} of {cell} are given", device.name))?;
+            let same = |one: &[f64], other: &[f64]| {
+                one.len() == other.len() && one.iter().zip(other).all(|(a, b)| (a - b).abs() <= LENGTH_EPSILON)
+            };
+            if !same(&response.lengths, legal) {
+                bail!(
+                    "{name} is taken at {}, where its model bin and the {} nm grid give {}",
+                    span(&response.lengths),
+                    settings.step_nm,
+                    span(legal)
+                );
             }
             let lengths = response.lengths.len();
             if response.power.len() != lengths || response.currents.len() != lengths {
@@ -181,10 +235,12 @@ impl Surrogate {
         self.check_model(logic, &devices)
     }
 
-    /// the leakage model of every state exactly once over the logic's devices, and Cg of every device
+    /// the leakage model of every state exactly once over the logic's devices, with the structure and the
+    /// interaction pairs that the logic gives and the terms that their own runs give, and Cg of every device
     fn check_model(&self, logic: &Logic, devices: &[&str]) -> Result<()> {
         let cell = &logic.cell;
         let of = format!("in the leakage model of {cell}");
+        let rebuilt = states(logic)?;
         for state in 0..logic.state_count() {
             let when = logic.when(state);
             let model = exactly_one(&self.model.states, |model| model.state == state, || format!("state {when} {of}"))?;
@@ -200,6 +256,16 @@ impl Surrogate {
             expected.sort();
             if sorted != expected || named.len() != expected.len() {
                 bail!("state {when} {of} holds the devices {named:?}, where the logic has {expected:?} once each");
+            }
+            let expected = &rebuilt[state];
+            if model.structure != expected.structure || model.outside != expected.outside {
+                bail!(
+                    "state {when} {of} has the structure {} with {:?} outside it, where the logic gives {} with {:?}",
+                    model.structure,
+                    model.outside,
+                    expected.structure,
+                    expected.outside
+                );
             }
             for pair in &model.interactions {
                 for device in &pair.devices {
@@ -217,10 +283,43 @@ impl Surrogate {
                     );
                 }
             }
+            let leakage = logic.leakage.iter().find(|leakage| leakage.state == state);
+            let pairs = leakage.map(interaction_pairs).unwrap_or_default();
+            let found: Vec<[String; 2]> = model.interactions.iter().map(|pair| pair.devices.clone()).collect();
+            if found != pairs {
+                let shown = |pairs: &[[String; 2]]| {
+                    let names: Vec<String> = pairs.iter().map(|pair| pair.join("-")).collect();
+                    if names.is_empty() {
+                        "none".to_string()
+                    } else {
+                        names.join(", ")
+                    }
+                };
+                bail!(
+                    "state {when} {of} holds the interaction pairs {}, where the logic gives {}",
+                    shown(&found),
+                    shown(&pairs)
+                );
+            }
         }
         let count = logic.state_count();
         if let Some(extra) = self.model.states.iter().find(|model| model.state >= count) {
             bail!("state {} ({}) {of} is past the {count} states of its logic", extra.state, extra.when);
+        }
+        for model in &self.model.states {
+            for pair in &model.interactions {
+                let term = self.term(model.state, pair)?;
+                if (term - pair.term).abs() > TERM_EPSILON {
+                    bail!(
+                        "the interaction of {} and {} in state {} {of} has a term of {}, where its run of {} nW gives {term}",
+                        pair.devices[0],
+                        pair.devices[1],
+                        model.when,
+                        pair.term,
+                        pair.measured
+                    );
+                }
+            }
         }
         for device in &logic.devices {
             let name = &device.name;
@@ -429,6 +528,23 @@ impl Surrogate {
         let model = self.model_of(state)?;
         let change = |device: &str| self.change(device, steps.get(device).copied().unwrap_or(0), state);
         combine(&Self::whole(model), &change, &[])
+    }
+
+    /// the interaction term of a pair run in one state: its measured change against the base leakage less
+    /// the combined single-device changes, both devices at their last legal lengths
+    pub fn term(&self, state: usize, pair: &Interaction) -> Result<f64> {
+        let base = self
+            .states
+            .iter()
+            .find(|moves| moves.state == state)
+            .with_context(|| format!("the response tables of {} have no state {state}", self.cell))?
+            .base;
+        let mut bias = Bias::new();
+        for device in &pair.devices {
+            bias.insert(device.clone(), self.last_bias(device)?);
+        }
+        let combined = self.combined(state, &self.steps(&bias)?)?;
+        Ok(pair.measured / base - 1.0 - combined)
     }
 
     /// D of one state for a vector of length indices: the combined single-device changes with the

@@ -1,6 +1,7 @@
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::config::VerifyConfig;
 use crate::cost::{self, Clock};
 use crate::decks::leakage::{LeakageDeck, LeakageState};
 use crate::plumbing::{exactly_one, Input, Project};
@@ -19,6 +20,9 @@ pub const ERROR_PCT: f64 = 5.0;
 /// the project's floor in pA, tighter than the specification's 10 pA because every state of these cells
 /// lies below 10 pA and that floor would pass a prediction of zero
 pub const FLOOR_PA: f64 = 0.01;
+
+/// a stored figure that the surrogate or its response tables give again may differ by this share
+const FIGURE_EPSILON: f64 = 1e-12;
 
 /// validation vectors after the first that are sensitivity bases beside the unbiased cell
 const SENSITIVITY_BASES: usize = 4;
@@ -190,11 +194,20 @@ impl Verify {
         })
     }
 
-    /// every vector whole, the gate this vubias applies, and the worst state and verdict that the
-    /// validation states give
-    pub fn check(&self, logic: &Logic) -> Result<()> {
+    /// every vector whole, the vectors and steps that the configured set gives in its order, the surrogate's
+    /// figures at each, the gate this vubias applies, and the worst state and verdict that the validation
+    /// states give
+    pub fn check(&self, logic: &Logic, surrogate: &Surrogate, config: &VerifyConfig) -> Result<()> {
         if self.cell != logic.cell {
             bail!("the verify result of {} was given for {}", self.cell, logic.cell);
+        }
+        if self.seed != config.seed {
+            bail!(
+                "the verify result of {} was drawn from seed {}, where the configuration gives {}",
+                self.cell,
+                self.seed,
+                config.seed
+            );
         }
         if self.validation.is_empty() {
             bail!("the verify result of {} holds no validation vector", self.cell);
@@ -235,6 +248,7 @@ impl Verify {
                 checked.check(logic)?;
             }
         }
+        self.check_plan(logic, surrogate, config)?;
 
         let (worst, passed) = judge(&self.validation, self.vdd, self.error_pct, self.floor_pa)?;
         if worst != self.worst || passed != self.passed {
@@ -250,6 +264,106 @@ impl Verify {
                 percent(worst.error_pct),
                 verdict(passed)
             );
+        }
+        Ok(())
+    }
+
+    /// the validation vectors of the configured set in its order, the steps of the unbiased cell and of the
+    /// sensitivity bases, and the surrogate's own prediction at every vector
+    fn check_plan(&self, logic: &Logic, surrogate: &Surrogate, config: &VerifyConfig) -> Result<()> {
+        let cell = &self.cell;
+        let set = validation::set(surrogate, config.seed, config.vectors)
+            .with_context(|| format!("the validation set of {cell}"))?;
+        if self.validation.len() != set.len() {
+            bail!(
+                "the verify result of {cell} holds {} validation vectors, where the configured set has {}",
+                self.validation.len(),
+                set.len()
+            );
+        }
+        for (index, (checked, (name, bias))) in self.validation.iter().zip(&set).enumerate() {
+            if checked.name != *name || checked.bias != *bias {
+                bail!(
+                    "validation vector {} of {cell} is {} ({}), where the configured set gives {name} ({})",
+                    index + 1,
+                    checked.name,
+                    calibrate::shown(&checked.bias),
+                    calibrate::shown(bias)
+                );
+            }
+        }
+
+        let plans = plans(surrogate, logic, &set)?;
+        if self.sensitivity.len() != plans.len() {
+            bail!(
+                "the verify result of {cell} holds steps from {} vectors, where the configured set gives {}",
+                self.sensitivity.len(),
+                plans.len()
+            );
+        }
+        for (steps, plan) in self.sensitivity.iter().zip(&plans) {
+            let alone: Vec<(&str, &str, &Bias)> = steps
+                .alone
+                .iter()
+                .map(|(device, checked)| (device.as_str(), checked.name.as_str(), &checked.bias))
+                .collect();
+            let planned: Vec<(&str, &str, &Bias)> = plan
+                .alone
+                .iter()
+                .map(|(device, planned)| (device.as_str(), planned.name.as_str(), &planned.bias))
+                .collect();
+            let together = (&steps.together.name, &steps.together.bias);
+            if steps.from != plan.from
+                || steps.bias != plan.bias
+                || alone != planned
+                || together != (&plan.together.name, &plan.together.bias)
+            {
+                bail!(
+                    "the steps from {} of {cell} are not those that the configured set and the response tables give from {}",
+                    steps.from,
+                    plan.from
+                );
+            }
+            for ((device, checked), (_, planned)) in steps.alone.iter().zip(&plan.alone) {
+                if checked.calibration != planned.calibration {
+                    bail!("the step of {device} from {} of {cell} is marked as calibration data wrongly", steps.from);
+                }
+            }
+        }
+
+        let count = logic.state_count();
+        let simulated = self.validation.iter().chain(self.sensitivity.iter().map(|steps| &steps.together));
+        let alone = self.sensitivity.iter().flat_map(|steps| steps.alone.iter());
+        for checked in simulated.chain(alone.map(|(_, checked)| checked)) {
+            let predicted = surrogate
+                .leakage(&checked.bias)
+                .with_context(|| format!("the surrogate of {cell} at vector {}", checked.name))?;
+            for state in &checked.states {
+                let expected = predicted.get(state.state).copied().unwrap_or(f64::NAN);
+                if !((state.surrogate - expected).abs() <= FIGURE_EPSILON * expected.abs()) {
+                    bail!(
+                        "vector {} of {cell} gives {} nW by the surrogate in state {}, where the surrogate predicts {expected} nW",
+                        checked.name,
+                        state.surrogate,
+                        state.when
+                    );
+                }
+            }
+        }
+        for steps in self.sensitivity.iter().filter(|steps| steps.from == UNBIASED) {
+            for (device, checked) in &steps.alone {
+                let stepped = one_step(surrogate, device, count)?;
+                for state in &checked.states {
+                    let expected = stepped[state.state];
+                    if !((state.ngspice - expected).abs() <= FIGURE_EPSILON * expected.abs()) {
+                        bail!(
+                            "the step of {device} from {UNBIASED} of {cell} gives {} nW in state {}, where the response tables give {expected} nW",
+                            state.ngspice,
+                            state.when
+                        );
+                    }
+                }
+            }
         }
         Ok(())
     }
@@ -329,14 +443,15 @@ pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     ]
 }
 
-/// build/verify/CELL.json, after the response tables it was made from have been checked
+/// build/verify/CELL.json, after the response tables it was made from have been checked, checked against
+/// the validation set that they and the configuration give
 pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Verify> {
-    calibrate::load(project, kit, cell)?;
+    let surrogate = calibrate::load(project, kit, cell)?;
     let (logic, _) = crate::stages::logic::load(project, kit, cell)?;
     let path = project.verify_path(cell);
     let rerun = format!("vubias verify {cell}");
     let verify: Verify = project.read_result(&path, &inputs(project, cell), &rerun)?;
-    verify.check(&logic).map_err(|error| {
+    verify.check(&logic, &surrogate, &project.config.verify).map_err(|error| {
         error.context(format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))
     })?;
     Ok(verify)
@@ -347,6 +462,26 @@ struct Planned {
     name: String,
     bias: Bias,
     calibration: bool,
+}
+
+/// the steps from one sensitivity base
+struct Plan {
+    from: String,
+    bias: Bias,
+    alone: Vec<(String, Planned)>,
+    together: Planned,
+}
+
+/// the steps of the unbiased cell and of the sensitivity bases of the set, in order
+fn plans(surrogate: &Surrogate, logic: &Logic, set: &[(String, Bias)]) -> Result<Vec<Plan>> {
+    let mut bases = vec![(UNBIASED.to_string(), Bias::new())];
+    bases.extend(set.iter().skip(1).take(SENSITIVITY_BASES).cloned());
+    let mut plans = Vec::new();
+    for (from, bias) in bases {
+        let (alone, together) = steps_from(surrogate, logic, &from, &bias)?;
+        plans.push(Plan { from, bias, alone, together });
+    }
+    Ok(plans)
 }
 
 /// the steps of one base: each device below its last legal length one grid step up alone, in logic order,
@@ -457,23 +592,17 @@ pub fn run(
 
     // sensitivity bases
     let count = logic.state_count();
-    let mut bases = vec![(UNBIASED.to_string(), Bias::new())];
-    bases.extend(set.iter().skip(1).take(SENSITIVITY_BASES).cloned());
-    let mut plans = Vec::new();
-    for (from, bias) in &bases {
-        let (alone, together) = steps_from(surrogate, logic, from, bias)?;
-        plans.push((from.clone(), bias.clone(), alone, together));
-    }
+    let plans = plans(surrogate, logic, &set)?;
 
     // one simulation of every vector that is not calibration data
     let mut simulated: Vec<(String, Bias)> = set.clone();
-    for (_, _, alone, together) in &plans {
+    for Plan { alone, together, .. } in &plans {
         let vectors = alone.iter().map(|(_, planned)| planned).chain([together]);
         let vectors = vectors.filter(|planned| !planned.calibration);
         simulated.extend(vectors.map(|planned| (planned.name.clone(), planned.bias.clone())));
     }
     let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
-    let measured = calibrate::vectors(&deck, logic, netlist, &simulated, "verify", runner, &tally)?;
+    let measured = calibrate::vectors(&deck, surrogate.step_nm, logic, netlist, &simulated, "verify", runner, &tally)?;
     if measured.len() != simulated.len() {
         bail!("the verify decks of {cell} gave {} of its {} vectors", measured.len(), simulated.len());
     }
@@ -492,7 +621,7 @@ pub fn run(
         validation.push(checked(logic, surrogate, &planned, &next(&planned)?)?);
     }
     let mut sensitivity = Vec::new();
-    for (from, bias, alone, together) in plans {
+    for Plan { from, bias, alone, together } in plans {
         let mut steps = Vec::new();
         for (device, planned) in alone {
             let ngspice = if planned.calibration { one_step(surrogate, &device, count)? } else { next(&planned)? };
@@ -503,7 +632,7 @@ pub fn run(
     }
 
     let verify = Verify::judged(cell, config.seed, kit.header.nom_voltage, validation, sensitivity)?;
-    verify.check(logic)?;
+    verify.check(logic, surrogate, config)?;
     project.write_result(&project.verify_path(cell), stamp, &verify)?;
     cost::record(project, "verify", Some(cell), clock, runner.workers(), tally.cost())?;
     Ok(verify)
@@ -522,9 +651,63 @@ pub fn command(project: &Project, cell: &str, jobs: usize) -> Result<()> {
 }
 
 #[cfg(test)]
+pub mod testing {
+    use super::*;
+
+    /// every state of a vector, the surrogate's figure its own prediction and ngspice's apart from it by a
+    /// share that differs by state
+    fn checked(surrogate: &Surrogate, planned: &Planned, ngspice: Option<Vec<f64>>, share: f64) -> Checked {
+        let predicted = surrogate.leakage(&planned.bias).unwrap();
+        let ngspice = ngspice.unwrap_or_else(|| {
+            predicted.iter().enumerate().map(|(state, power)| power * (1.0 - share * (state + 1) as f64)).collect()
+        });
+        let states = surrogate
+            .states
+            .iter()
+            .map(|moves| CheckedState {
+                state: moves.state,
+                when: moves.when.clone(),
+                ngspice: ngspice[moves.state],
+                surrogate: predicted[moves.state],
+            })
+            .collect();
+        Checked { name: planned.name.clone(), bias: planned.bias.clone(), calibration: planned.calibration, states }
+    }
+
+    /// a whole result of the configured set and its steps, ngspice apart from the surrogate by `share` times
+    /// the state's index plus one, and by a share that differs by vector
+    pub fn whole(logic: &Logic, surrogate: &Surrogate, config: &VerifyConfig, share: f64) -> Verify {
+        let set = validation::set(surrogate, config.seed, config.vectors).unwrap();
+        let count = logic.state_count();
+        let mut validation = Vec::new();
+        for (index, (name, bias)) in set.iter().enumerate() {
+            let planned = Planned { name: name.clone(), bias: bias.clone(), calibration: false };
+            let share = if index % 2 == 0 { share } else { -share / 2.0 };
+            validation.push(checked(surrogate, &planned, None, share));
+        }
+        let mut sensitivity = Vec::new();
+        for Plan { from, bias, alone, together } in plans(surrogate, logic, &set).unwrap() {
+            let alone = alone
+                .into_iter()
+                .map(|(device, planned)| {
+                    let ngspice = planned.calibration.then(|| one_step(surrogate, &device, count).unwrap());
+                    let checked = checked(surrogate, &planned, ngspice, share / 4.0);
+                    (device, checked)
+                })
+                .collect();
+            let together = checked(surrogate, &together, None, share / 3.0);
+            sensitivity.push(Steps { from, bias, alone, together });
+        }
+        let verify = Verify::judged(&logic.cell, config.seed, surrogate.vdd, validation, sensitivity).unwrap();
+        verify.check(logic, surrogate, config).unwrap();
+        verify
+    }
+}
+
+#[cfg(test)]
 mod tests {
     use super::*;
-    use crate::stages::testing::{cell as fixture_of, Cell as Fixture};
+    use crate::stages::testing::cell as fixture_of;
 
     const VDD: f64 = 1.8;
 
@@ -669,45 +852,9 @@ mod tests {
 
     mod results {
         use super::super::*;
-        use super::{judged, nw};
         use crate::stages::testing::cell as fixture_of;
 
-        const CELL: &str = "sky130_fd_sc_hd__nand2_1";
-
-        /// a whole result of the logic: two validation vectors and the steps of the unbiased cell, every state
-        /// off by a different share
-        fn whole(logic: &Logic) -> Verify {
-            let states = |offset: f64| -> Vec<CheckedState> {
-                (0..logic.state_count())
-                    .map(|state| {
-                        let ngspice = nw(0.5 * (state + 1) as f64);
-                        let surrogate = ngspice * (1.0 + offset * (state + 1) as f64);
-                        CheckedState { state, when: logic.when(state), ngspice, surrogate }
-                    })
-                    .collect()
-            };
-            let checked = |name: &str, offset: f64| Checked {
-                name: name.into(),
-                bias: Bias::from([(logic.devices[1].name.clone(), 4.0), (logic.devices[2].name.clone(), 2.0)]),
-                calibration: false,
-                states: states(offset),
-            };
-            let device = logic.devices[1].name.clone();
-            let alone = Checked {
-                bias: Bias::from([(device.clone(), 2.0)]),
-                calibration: true,
-                ..checked("unbiased+x", 0.001)
-            };
-            let sensitivity = vec![Steps {
-                from: UNBIASED.into(),
-                bias: Bias::new(),
-                alone: vec![(device, alone)],
-                together: checked("unbiased+all", 0.002),
-            }];
-            let validation = vec![checked("v01", 0.003), checked("v02", -0.004)];
-            let (worst, passed) = judge(&validation, 1.8, ERROR_PCT, FLOOR_PA).unwrap();
-            Verify { sensitivity, validation, worst, passed, ..judged(CELL, true) }
-        }
+        const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
 
         fn write(project: &Project, verify: &Verify) {
             let stamp = project.stamp(&inputs(project, &verify.cell)).unwrap();
@@ -721,15 +868,17 @@ mod tests {
             let base = base::testing::whole(kit, logic);
             base::testing::write(project, &base);
             crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
-            calibrate::testing::write(project, &calibrate::testing::whole(logic, &base));
+            let surrogate = calibrate::testing::whole(logic, &base);
+            calibrate::testing::write(project, &surrogate);
 
             let path = format!("build/verify/{CELL}.json");
             let rerun = format!("run `vubias verify {CELL}`");
             let refusal = || format!("{:#}", load(project, kit, CELL).unwrap_err());
             assert_eq!(refusal(), format!("{path} is missing; {rerun}"));
 
-            let verify = whole(logic);
-            assert_eq!((verify.worst.vector.as_str(), verify.worst.when.as_str(), verify.passed), ("v02", "A&B", true));
+            let config = &project.config.verify;
+            let verify = testing::whole(logic, &surrogate, config, 0.003);
+            assert_eq!((verify.validation.len(), verify.passed), (config.vectors, true));
             write(project, &verify);
             assert_eq!(load(project, kit, CELL).unwrap(), verify);
 
@@ -746,15 +895,14 @@ mod tests {
             write(project, &verify);
             let written = std::fs::read(project.verify_path(CELL)).unwrap();
             let mut other = base.clone();
+            let anchor = other.leakage[2].power;
             other.leakage[2].power = 0.006;
             let runner = fixture.runner();
-            let surrogate = calibrate::testing::whole(logic, &base);
             let error =
                 format!("{:#}", run(project, kit, logic, &fixture.netlist, &other, &surrogate, &runner).unwrap_err());
-            assert!(
-                error.contains("anchored on 0.0054 nW in state !A&B, where the base result gives 0.006 nW"),
-                "{error}"
-            );
+            let expected =
+                format!("anchored on {anchor} nW in state {}, where the base result gives 0.006 nW", logic.when(2));
+            assert!(error.contains(&expected), "{error}");
             assert_eq!(std::fs::read(project.verify_path(CELL)).unwrap(), written);
 
             let refused = |verify: &Verify, expected: &str| {
@@ -763,26 +911,92 @@ mod tests {
                 let head = format!("{path} does not match the logic of {CELL}; {rerun}: ");
                 assert!(error.starts_with(&head) && error.contains(expected), "{expected}: {error}");
             };
+            let when = |state: usize| logic.when(state);
+
+            // the last vector dropped, and v01 and v07 exchanged
+            let mut short = verify.clone();
+            short.validation.pop();
+            (short.worst, short.passed) = judge(&short.validation, short.vdd, ERROR_PCT, FLOOR_PA).unwrap();
+            refused(
+                &short,
+                &format!("the verify result of {CELL} holds 23 validation vectors, where the configured set has 24"),
+            );
+
+            let mut exchanged = verify.clone();
+            exchanged.validation.swap(0, 6);
+            (exchanged.worst, exchanged.passed) =
+                judge(&exchanged.validation, exchanged.vdd, ERROR_PCT, FLOOR_PA).unwrap();
+            let v01 = calibrate::shown(&verify.validation[0].bias);
+            let v07 = calibrate::shown(&verify.validation[6].bias);
+            refused(
+                &exchanged,
+                &format!("validation vector 1 of {CELL} is v07 ({v07}), where the configured set gives v01 ({v01})"),
+            );
+
+            // a vector renamed, rebiased, or drawn from another seed
+            let mut renamed = verify.clone();
+            renamed.validation[3].name = "v99".into();
+            refused(&renamed, &format!("validation vector 4 of {CELL} is v99"));
+
+            let mut rebiased = verify.clone();
+            let device = rebiased.validation[3].bias.keys().next().unwrap().clone();
+            *rebiased.validation[3].bias.get_mut(&device).unwrap() += 2.0;
+            refused(&rebiased, &format!("validation vector 4 of {CELL} is v04 ("));
+
+            let mut reseeded = verify.clone();
+            reseeded.seed += 1;
+            refused(
+                &reseeded,
+                &format!("was drawn from seed {}, where the configuration gives {}", config.seed + 1, config.seed),
+            );
+
+            // a surrogate figure that is not the surrogate's prediction, and a step that is not the response table's
+            let mut predicted = verify.clone();
+            predicted.validation[2].states[1].surrogate *= 1.001;
+            refused(&predicted, &format!("vector v03 of {CELL} gives"));
+            let mut stepped = verify.clone();
+            stepped.sensitivity[0].alone[1].1.states[0].ngspice *= 1.001;
+            let device = &stepped.sensitivity[0].alone[1].0;
+            refused(&stepped, &format!("the step of {device} from unbiased of {CELL} gives"));
+
+            // a step dropped, or the steps of another base
+            let mut dropped = verify.clone();
+            dropped.sensitivity[1].alone.pop();
+            refused(&dropped, &format!("the steps from v02 of {CELL} are not those that the configured set"));
+            let mut based = verify.clone();
+            based.sensitivity.pop();
+            refused(&based, &format!("holds steps from 4 vectors, where the configured set gives 5"));
 
             let mut missing = verify.clone();
             missing.validation[1].states.remove(2);
-            refused(&missing, &format!("state !A&B of vector v02 of {CELL} is missing"));
+            refused(&missing, &format!("state {} of vector v02 of {CELL} is missing", when(2)));
 
             let mut missing = verify.clone();
             missing.sensitivity[0].together.states.remove(0);
-            refused(&missing, &format!("state !A&!B of vector unbiased+all of {CELL} is missing"));
+            refused(&missing, &format!("state {} of vector unbiased+all of {CELL} is missing", when(0)));
 
+            let (worst, shown) = (&verify.worst, percent(verify.worst.error_pct));
             let mut moved = verify.clone();
-            moved.worst.vector = "v01".into();
-            refused(&moved, "gives its worst state as A&B of v01 (-1.60%) and PASS, where its validation states give A&B of v02 (-1.60%) and PASS");
+            moved.worst.vector = if worst.vector == "v01" { "v02".into() } else { "v01".into() };
+            refused(
+                &moved,
+                &format!("where its validation states give {} of {} ({shown}) and PASS", worst.when, worst.vector),
+            );
 
             let mut flipped = verify.clone();
             flipped.passed = false;
-            refused(&flipped, "and MISS, where its validation states give A&B of v02 (-1.60%) and PASS");
+            refused(
+                &flipped,
+                &format!(
+                    "and MISS, where its validation states give {} of {} ({shown}) and PASS",
+                    worst.when, worst.vector
+                ),
+            );
 
             let mut pulled = verify.clone();
-            pulled.validation[1].states[3].surrogate = pulled.validation[1].states[3].ngspice * 1.2;
-            refused(&pulled, "where its validation states give A&B of v02 (+20.00%) and MISS");
+            let state = &mut pulled.validation[1].states[3];
+            state.ngspice = state.surrogate / 1.2;
+            refused(&pulled, &format!("where its validation states give {} of v02 (+20.00%) and MISS", when(3)));
 
             let mut loose = verify.clone();
             loose.error_pct = 10.0;
@@ -790,40 +1004,16 @@ mod tests {
 
             let mut twice = verify.clone();
             twice.validation[1].name = "v01".into();
-            refused(&twice, "validation vector v01 of sky130_fd_sc_hd__nand2_1 is given twice");
+            refused(&twice, &format!("validation vector v01 of {CELL} is given twice"));
 
             let mut taken = verify.clone();
             taken.validation[0].calibration = true;
-            refused(&taken, "vector v01 of sky130_fd_sc_hd__nand2_1 is marked as calibration data");
+            refused(&taken, &format!("vector v01 of {CELL} is marked as calibration data"));
 
             let mut stranger = verify.clone();
             stranger.sensitivity[0].alone[0].0 = "MMX9".into();
-            refused(&stranger, "the steps from unbiased of sky130_fd_sc_hd__nand2_1 name MMX9");
+            refused(&stranger, &format!("the steps from unbiased of {CELL} name MMX9"));
         }
-    }
-
-    /// response tables on every legal length of each device, drawn plus 2 nm steps to 28 nm, beside the
-    /// made base result; the figures are made up, the lengths are the kit's
-    fn at_legal_lengths(fixture: &Fixture) -> (Base, Surrogate) {
-        let base = base::testing::whole(&fixture.kit, &fixture.logic);
-        let mut surrogate = calibrate::testing::whole(&fixture.logic, &base);
-        let lengths = 15;
-        for (response, gate) in surrogate.responses.iter_mut().zip(&mut surrogate.model.gates) {
-            let drawn = response.lengths[0];
-            let first = response.power[0].clone();
-            response.lengths = (0..lengths).map(|step| drawn + 0.002 * step as f64).collect();
-            response.power = (0..lengths)
-                .map(|step| first.iter().map(|power| power * (1.0 - 0.005 * step as f64)).collect())
-                .collect();
-            response.currents = vec![response.currents[0].clone(); lengths];
-            gate.cg = (0..lengths).map(|step| 1e-15 * (1.0 + 0.01 * step as f64)).collect();
-            for moves in &mut surrogate.states {
-                let state = moves.state;
-                moves.one_step.insert(response.device.clone(), response.power[1][state] - response.power[0][state]);
-            }
-        }
-        surrogate.step_nm = 2.0;
-        (base, surrogate)
     }
 
     // the verify decks hold several subcircuits in every state; one state of the all-last vector is run
@@ -832,7 +1022,8 @@ mod tests {
     fn the_steps_of_every_base_are_checked_and_a_validation_state_equals_its_single_copy_deck() {
         let fixture = fixture_of("sky130_fd_sc_hd__a21oi_1");
         let (project, logic) = (&fixture.project, &fixture.logic);
-        let (base, surrogate) = at_legal_lengths(&fixture);
+        let base = base::testing::whole(&fixture.kit, logic);
+        let surrogate = calibrate::testing::whole(logic, &base);
         base::testing::write(project, &base);
         crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
         calibrate::testing::write(project, &surrogate);
@@ -872,7 +1063,9 @@ mod tests {
 
         let deck = LeakageDeck::new(&fixture.kit, logic, &fixture.netlist, project.config.spice.gmin).unwrap();
         let name = format!("{}__single", logic.cell);
-        let text = calibrate::biased(logic, &fixture.netlist, &first.bias).unwrap().to_spice(&name);
+        let step_nm = project.config.devices.step_nm;
+        let text =
+            calibrate::biased(&fixture.kit, step_nm, logic, &fixture.netlist, &first.bias).unwrap().to_spice(&name);
         let copies = [crate::decks::leakage::LeakageCopy { subcircuit: name, state, key: state.to_string() }];
         let job =
             deck.job(&format!("{}, one copy", logic.cell), format!("{}_single", logic.cell), &text, &copies).unwrap();

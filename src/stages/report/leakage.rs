@@ -575,67 +575,6 @@ pub fn pictures(project: &Project, folder: &Path, verifies: &[&Verify]) -> Resul
 }
 
 #[cfg(test)]
-pub mod testing {
-    use super::*;
-    use crate::stages::logic::Logic;
-
-    /// every state of a vector, the surrogate's figure its own prediction and ngspice's apart from it by a
-    /// share that differs by state and by vector
-    pub fn checked(surrogate: &Surrogate, name: &str, bias: Bias, calibration: bool, share: f64) -> Checked {
-        let predicted = surrogate.leakage(&bias).unwrap();
-        let states = surrogate
-            .states
-            .iter()
-            .zip(predicted)
-            .map(|(moves, power)| CheckedState {
-                state: moves.state,
-                when: moves.when.clone(),
-                ngspice: power * (1.0 - share * (moves.state + 1) as f64),
-                surrogate: power,
-            })
-            .collect();
-        Checked { name: name.into(), bias, calibration, states }
-    }
-
-    /// one grid step up from a vector on each device that can step, and on all of them together
-    pub fn steps(surrogate: &Surrogate, from: &str, bias: &Bias, share: f64) -> Steps {
-        let at = surrogate.steps(bias).unwrap();
-        let calibration = from == UNBIASED;
-        let mut alone = Vec::new();
-        let mut together = bias.clone();
-        for response in &surrogate.responses {
-            let index = at.get(&response.device).copied().unwrap_or(0);
-            if index + 1 < response.lengths.len() {
-                let mut stepped = bias.clone();
-                *stepped.entry(response.device.clone()).or_default() += surrogate.step_nm;
-                *together.entry(response.device.clone()).or_default() += surrogate.step_nm;
-                let name = format!("{from} {}+", response.device);
-                alone.push((response.device.clone(), checked(surrogate, &name, stepped, calibration, share)));
-            }
-        }
-        let together = checked(surrogate, &format!("{from} all+"), together, false, 2.0 * share);
-        Steps { from: from.into(), bias: bias.clone(), alone, together }
-    }
-
-    /// a whole verify result: two validation vectors, one with every device that can move one step up and one
-    /// with each at its last length, and the steps from the unbiased cell and from the first vector
-    pub fn whole(logic: &Logic, surrogate: &Surrogate) -> Verify {
-        let mut first = Bias::new();
-        let mut last = Bias::new();
-        for response in surrogate.responses.iter().filter(|response| response.lengths.len() > 1) {
-            first.insert(response.device.clone(), surrogate.step_nm);
-            last.insert(response.device.clone(), surrogate.last_bias(&response.device).unwrap());
-        }
-        let validation =
-            vec![checked(surrogate, "v0", first.clone(), false, 0.004), checked(surrogate, "v1", last, false, -0.003)];
-        let sensitivity = vec![steps(surrogate, UNBIASED, &Bias::new(), 0.001), steps(surrogate, "v0", &first, 0.002)];
-        let verify = Verify::judged(&logic.cell, 1, surrogate.vdd, validation, sensitivity).unwrap();
-        verify.check(logic).unwrap();
-        verify
-    }
-}
-
-#[cfg(test)]
 mod tests {
     use std::collections::BTreeMap;
 
@@ -858,14 +797,23 @@ mod tests {
             let fixture = cell(name);
             let base = base::testing::whole(&fixture.kit, &fixture.logic);
             let surrogate = Surrogate { step_nm, ..calibrate::testing::whole(&fixture.logic, &base) };
-            let verify = testing::whole(&fixture.logic, &surrogate);
+            let verify = crate::stages::verify::testing::whole(
+                &fixture.logic,
+                &surrogate,
+                &fixture.project.config.verify,
+                0.004,
+            );
             (surrogate, verify)
         };
         let (nand2, nand2_verify) = made("sky130_fd_sc_hd__nand2_1", 5.0);
         let (a21oi, a21oi_verify) = made("sky130_fd_sc_hd__a21oi_1", 5.0);
         let text = sensitivity_text("run", "ci", &[(&nand2, &nand2_verify), (&a21oi, &a21oi_verify)]).unwrap();
         assert!(text.contains("one grid step (5 nm) longer") && !text.contains("(2 nm)"), "{text}");
-        assert!(text.contains("### v0 (MMN0+5 MMN1+5 MMP1+5)"), "{text}");
+        let heading = format!("### v02 ({})", calibrate::shown(&nand2_verify.validation[1].bias));
+        assert!(
+            text.contains(&heading) && nand2_verify.validation[1].bias.values().all(|nm| nm % 5.0 == 0.0),
+            "{text}"
+        );
         assert!(!text.contains("NaN") && !text.contains("inf"), "{text}");
 
         // tables made with another step share no report, in either order

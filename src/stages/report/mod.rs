@@ -53,7 +53,7 @@ pub fn command(project: &Project, signoff: Option<&Path>) -> Result<()> {
 }
 
 /// each cell's logic, response tables and verify result, which must be of the same cell and whole
-fn cells(results: &Results) -> Result<Vec<(&Logic, &Surrogate, &Verify)>> {
+fn cells<'a>(project: &Project, results: &'a Results) -> Result<Vec<(&'a Logic, &'a Surrogate, &'a Verify)>> {
     let (logics, surrogates, verifies) = (&results.logics, &results.surrogates, &results.verifies);
     if surrogates.len() != logics.len() || verifies.len() != logics.len() {
         bail!(
@@ -71,7 +71,7 @@ fn cells(results: &Results) -> Result<Vec<(&Logic, &Surrogate, &Verify)>> {
         if logic.cell != verify.cell {
             bail!("the report was handed the logic of {} beside the verify result of {}", logic.cell, verify.cell);
         }
-        verify.check(logic)?;
+        verify.check(logic, surrogate, &project.config.verify)?;
         cells.push((logic, surrogate, verify));
     }
     Ok(cells)
@@ -79,7 +79,7 @@ fn cells(results: &Results) -> Result<Vec<(&Logic, &Surrogate, &Verify)>> {
 
 pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Path>) -> Result<()> {
     let config = &project.config;
-    let cells = cells(results)?;
+    let cells = cells(project, results)?;
     let run = project.run_name();
     let stepped: Vec<(&Surrogate, &Verify)> = cells.iter().map(|&(_, surrogate, verify)| (surrogate, verify)).collect();
     let sensitivity = leakage::sensitivity_text(&run, &config.name, &stepped)?;
@@ -773,7 +773,7 @@ mod tests {
             forms: vec![forms::testing::whole(&base)],
             bases: vec![base],
             logics: vec![fixture.logic.clone()],
-            verifies: vec![leakage::testing::whole(&fixture.logic, &surrogate)],
+            verifies: vec![verify::testing::whole(&fixture.logic, &surrogate, &fixture.project.config.verify, 0.004)],
             surrogates: vec![surrogate],
             devices: device_tables::tests::made_devices(),
         }
@@ -788,9 +788,9 @@ mod tests {
         let folder = project.report_dir(&run_name);
         let sensitivity = std::fs::read_to_string(folder.join("sensitivity.md")).unwrap();
         assert!(sensitivity.contains(&format!("Run {run_name}: configuration ci.")), "{sensitivity}");
-        assert!(sensitivity.contains("### unbiased\n") && sensitivity.contains("### v0 ("), "{sensitivity}");
+        assert!(sensitivity.contains("### unbiased\n") && sensitivity.contains("### v02 ("), "{sensitivity}");
         let errors = std::fs::read_to_string(folder.join("errors.md")).unwrap();
-        assert!(errors.contains("| nand2_1 | 8 | ") && errors.contains("| 5% or 0.01 pA | PASS |"), "{errors}");
+        assert!(errors.contains("| nand2_1 | 96 | ") && errors.contains("| 5% or 0.01 pA | PASS |"), "{errors}");
         let pictures = leakage::pictures_dir(project, &run_name);
         for name in ["errors_sky130_fd_sc_hd__nand2_1.svg", "errors_library.svg"] {
             let svg = std::fs::read_to_string(pictures.join(name)).unwrap();
@@ -821,7 +821,10 @@ mod tests {
         let mut unstepped = results(&fixture);
         unstepped.verifies[0].sensitivity[0].alone.clear();
         let error = run(project, &fixture.kit, &unstepped, None).unwrap_err().to_string();
-        assert!(error.contains("in the steps from unbiased of sky130_fd_sc_hd__nand2_1 is missing"), "{error}");
+        assert!(
+            error.contains("the steps from unbiased of sky130_fd_sc_hd__nand2_1 are not those that the configured set"),
+            "{error}"
+        );
         assert!(!project.report_dir(&project.run_name()).exists());
         assert!(!leakage::pictures_dir(project, &project.run_name()).exists());
     }
