@@ -7,7 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::cost::{self, Clock};
 use crate::liberty::function::Expression;
 use crate::plumbing::{Input, Project};
-use crate::spice::netlist::{Device, Netlist, Polarity, MODEL_PREFIX};
+use crate::spice::netlist::{number, Device, Netlist, Polarity, Stress, MODEL_PREFIX};
 use crate::spice::runner::Cost;
 use crate::stages::dominant::{DelayDominant, Finder, StateLeakage};
 use crate::stages::extract;
@@ -84,12 +84,68 @@ fn inputs(project: &Project, kit: &Kit, cell: &str) -> Vec<Input> {
     vec![Input::File(project.kit_path()), Input::File(project.netlist_path(cell)), Input::File(cdl_path(project, kit))]
 }
 
-pub fn read_netlist(project: &Project, cell: &str) -> Result<Netlist> {
+/// the committed netlist of a cell, whose every finger must carry the layout's geometry
+pub fn read_netlist(project: &Project, kit: &Kit, cell: &str) -> Result<Netlist> {
     let path = project.netlist_path(cell);
     let shown = project.shown(&path);
     let text =
         std::fs::read_to_string(&path).with_context(|| format!("reading {shown} (run `vubias extract {cell}`)"))?;
-    Netlist::parse(&text).with_context(|| format!("parsing {shown}"))
+    let netlist = Netlist::parse(&text).with_context(|| format!("parsing {shown}"))?;
+    let width = cell_width(project, kit, cell)?;
+    check_geometry(&netlist, width)
+        .with_context(|| format!("{shown} does not hold the layout's geometry; run `vubias extract {cell}`"))?;
+    Ok(netlist)
+}
+
+/// row height of a library in um, the height of its placement site
+fn row_height(library: &str) -> Result<f64> {
+    match library {
+        "sky130_fd_sc_hd" => Ok(2.72),
+        other => bail!("the row height of library {other} is not known, so its cells have no width"),
+    }
+}
+
+/// the width of a cell in um, its kit Liberty area over the row height
+fn cell_width(project: &Project, kit: &Kit, cell: &str) -> Result<f64> {
+    let area = kit.cell(cell)?.area;
+    if !(area.is_finite() && area > 0.0) {
+        bail!("{cell} has an area of {area} um^2 in the kit Liberty");
+    }
+    Ok(area / row_height(&project.config.kit.library)?)
+}
+
+/// Every finger must give sa and sb, and its active area along the length, sa + l + sb, must fit in the
+/// cell's width (um). sd is left optional because the extraction gives it only where the active area holds
+/// a next gate.
+fn check_geometry(netlist: &Netlist, width: f64) -> Result<()> {
+    for device in &netlist.devices {
+        let Some(Stress { sa, sb, .. }) = device.stress else {
+            bail!("finger {} gives no sa and sb", device.name);
+        };
+        if !(sa > 0.0 && sb > 0.0) {
+            bail!(
+                "finger {} gives sa = {} um and sb = {} um, which must be positive",
+                device.name,
+                number(sa),
+                number(sb)
+            );
+        }
+
+        // a relative margin of 1e-6 absorbs the rounding of the area over the row height
+        let span = sa + device.l + sb;
+        if span > width * (1.0 + 1e-6) {
+            bail!(
+                "finger {} spans sa + l + sb = {} + {} + {} = {} um, longer than the cell is wide ({} um)",
+                device.name,
+                number(sa),
+                number(device.l),
+                number(sb),
+                number(span),
+                number(width)
+            );
+        }
+    }
+    Ok(())
 }
 
 /// the cell's subcircuit of the kit CDL
@@ -104,7 +160,7 @@ pub fn run(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)>
     let clock = Clock::start();
     project.check_cell(cell)?;
     let stamp = project.stamp(&inputs(project, kit, cell))?;
-    let netlist = read_netlist(project, cell)?;
+    let netlist = read_netlist(project, kit, cell)?;
     let cdl = read_cdl(project, kit, cell)?;
     let kit_cell = kit.cell(cell)?;
     let function = kit_cell
@@ -130,7 +186,7 @@ pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<(Logic, Netlist)
     project.check_cell(cell)?;
     let rerun = format!("vubias logic {cell}");
     let logic: Logic = project.read_result(&project.logic_path(cell), &inputs(project, kit, cell), &rerun)?;
-    Ok((logic, read_netlist(project, cell)?))
+    Ok((logic, read_netlist(project, kit, cell)?))
 }
 
 /// switch-level function, arcs and logical devices of an extracted cell, checked against its kit CDL and kit Liberty function
@@ -1194,6 +1250,91 @@ mod tests {
         );
         let logic = analyse(&ladder, &ladder, "!A", &pg_pins()).unwrap();
         assert_eq!(logic.leakage[0].structure.to_string(), "((MNA - MND) | (MNB - MNE))");
+    }
+
+    #[test]
+    fn every_committed_finger_carries_its_geometry_within_the_cell() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let mut cells: Vec<String> = std::fs::read_dir(folder)
+            .unwrap()
+            .filter_map(|entry| entry.unwrap().file_name().to_str()?.strip_suffix(".spice").map(String::from))
+            .collect();
+        cells.sort();
+        assert_eq!(cells.len(), 8, "{cells:?}");
+        let names: Vec<&str> = cells.iter().map(String::as_str).collect();
+        let (_folder, project) = crate::plumbing::testing::project(&names);
+        let kit = crate::stages::kit::run(&project).unwrap();
+        for cell in &cells {
+            let netlist = read_netlist(&project, &kit, cell).unwrap();
+            let width = cell_width(&project, &kit, cell).unwrap();
+            let (finger, span) = netlist
+                .devices
+                .iter()
+                .map(|device| {
+                    let stress = device.stress.unwrap();
+                    (device.name.as_str(), stress.sa + device.l + stress.sb)
+                })
+                .max_by(|a, b| a.1.total_cmp(&b.1))
+                .unwrap();
+            eprintln!("{cell}: width {width:.3} um, longest finger {finger} at {span:.3} um");
+        }
+    }
+
+    #[test]
+    fn a_finger_without_sa_and_sb_or_longer_than_its_cell_is_refused_by_every_stage() {
+        use crate::stages::{base, calibrate, devices, forms, kit, liberty, report, verify};
+
+        let cell = "sky130_fd_sc_hd__a21oi_1";
+        let (_folder, project) = crate::plumbing::testing::project(&[cell]);
+        let kit = kit::run(&project).unwrap();
+        let (logic, _) = run(&project, &kit, cell).unwrap();
+        let path = project.netlist_path(cell);
+        let committed = std::fs::read_to_string(&path).unwrap();
+        let written = std::fs::read(project.logic_path(cell)).unwrap();
+
+        let file = format!("tests/cases/{cell}.spice does not hold the layout's geometry");
+        for (from, to, expected) in [
+            (" sa=0.695 sb=0.71 sd=0.28", "", "finger X0 gives no sa and sb"),
+            (
+                " sa=0.695",
+                " sa=114",
+                "finger X0 spans sa + l + sb = 114 + 0.15 + 0.71 = 114.86 um, longer than the cell is wide (1.84 um)",
+            ),
+        ] {
+            std::fs::write(&path, committed.replacen(from, to, 1)).unwrap();
+            let error = format!("{:#}", run(&project, &kit, cell).unwrap_err());
+            assert!(error.contains(&file) && error.contains(expected), "{error}");
+            assert_eq!(std::fs::read(project.logic_path(cell)).unwrap(), written);
+
+            // a logic result that was made from this netlist without the check
+            project
+                .write_result(&project.logic_path(cell), project.stamp(&inputs(&project, &kit, cell)).unwrap(), &logic)
+                .unwrap();
+            let later = [
+                ("logic", load(&project, &kit, cell).map(|_| ())),
+                ("devices", devices::command(&project, 1)),
+                ("base", base::command(&project, cell, 1)),
+                ("forms", forms::command(&project, cell, 1)),
+                ("calibrate", calibrate::command(&project, cell, 1)),
+                ("verify", verify::command(&project, cell, 1)),
+                ("liberty", liberty::command(&project)),
+                ("report", report::command(&project, None)),
+            ];
+            for (stage, outcome) in later {
+                let error = format!("{:#}", outcome.expect_err(&format!("{stage} accepts {expected}")));
+                assert!(error.contains(&file) && error.contains(expected), "{stage} says {error}");
+            }
+            std::fs::write(project.logic_path(cell), &written).unwrap();
+        }
+    }
+
+    #[test]
+    fn a_finger_of_no_positive_sa_fails_the_check() {
+        let mut netlist = committed("sky130_fd_sc_hd__nand2_1");
+        check_geometry(&netlist, 1.38).unwrap();
+        netlist.devices[1].stress.as_mut().unwrap().sa = 0.0;
+        let error = check_geometry(&netlist, 1.38).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("finger {} gives sa = 0 um", netlist.devices[1].name)), "{error}");
     }
 
     #[test]
