@@ -236,7 +236,7 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
      - 1.0
    * - ``verify.seed``
      - Seed of the validation sets
-     - any unsigned 64-bit integer
+     - 0 to 9223372036854775807
      - 16180
    * - ``verify.vectors``
      - Bias vectors in each cell's validation set

@@ -1,7 +1,7 @@
 use std::collections::HashSet;
 use std::path::Path;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 pub const DEFAULT: &str = include_str!("../config/vubias.toml");
@@ -165,6 +165,27 @@ pub fn show(value: f64) -> String {
     }
 }
 
+/// TOML integers are signed 64-bit, so the parser stops at a seed past i64::MAX before serde sees the key.
+/// An error on the value of verify.seed is given as the seed's range instead of the parser's text.
+fn seed_refusal(text: &str, error: &toml::de::Error) -> Option<String> {
+    let start = error.span()?.start;
+    let line_start = text[..start].rfind('\n').map_or(0, |index| index + 1);
+    let (key, value) = text[line_start..].lines().next()?.split_once('=')?;
+    let section = text[..line_start]
+        .lines()
+        .rev()
+        .map(|line| line.split('#').next().unwrap_or("").trim())
+        .find(|line| line.starts_with('['))?;
+    if key.trim() != "seed" || section != "[verify]" {
+        return None;
+    }
+    let value = value.split('#').next().unwrap_or("").trim();
+    if value.replace('_', "").parse::<i64>().is_ok_and(|seed| seed >= 0) {
+        return None;
+    }
+    Some(format!("verify.seed = {value} is not an integer in its range 0 to {}", i64::MAX))
+}
+
 /// the first entry that occurs more than once
 fn repeated(names: &[String]) -> Option<&str> {
     let mut seen = HashSet::new();
@@ -183,7 +204,10 @@ impl Config {
     }
 
     pub fn parse(text: &str) -> Result<Config> {
-        let config: Config = toml::from_str(text)?;
+        let config: Config = toml::from_str(text).map_err(|error| match seed_refusal(text, &error) {
+            Some(message) => anyhow!(message),
+            None => error.into(),
+        })?;
         config.check()?;
         Ok(config)
     }
@@ -466,6 +490,24 @@ mod tests {
         for name in ["ci-2", "Ci_b", "7"] {
             ci_with(&[("name", &format!("\"{name}\""))]).unwrap();
         }
+    }
+
+    #[test]
+    fn seeds_span_the_integers_that_toml_holds() {
+        for value in ["0", "9223372036854775807"] {
+            assert_eq!(ci_with(&[("seed", value)]).unwrap().verify.seed.to_string(), value);
+        }
+        for value in ["18446744073709551615", "9223372036854775808", "-1", "1.5", "\"7\""] {
+            let message = refusal(ci_with(&[("seed", value)]));
+            assert_eq!(
+                message,
+                format!("verify.seed = {value} is not an integer in its range 0 to 9223372036854775807")
+            );
+        }
+
+        // an error on another key of the section keeps the parser's own text
+        let message = refusal(ci_with(&[("vectors", "-1")]));
+        assert!(message.contains("vectors = -1") && !message.contains("verify.seed"), "{message}");
     }
 
     #[test]
