@@ -80,7 +80,7 @@ pub fn cdl_path(project: &Project, kit: &Kit) -> PathBuf {
     extract::cdl_path(&kit.pdk_root, &config.pdk, &config.library)
 }
 
-fn inputs(project: &Project, kit: &Kit, cell: &str) -> Vec<Input> {
+pub(crate) fn inputs(project: &Project, kit: &Kit, cell: &str) -> Vec<Input> {
     vec![Input::File(project.kit_path()), Input::File(project.netlist_path(cell)), Input::File(cdl_path(project, kit))]
 }
 
@@ -1277,54 +1277,6 @@ mod tests {
                 .max_by(|a, b| a.1.total_cmp(&b.1))
                 .unwrap();
             eprintln!("{cell}: width {width:.3} um, longest finger {finger} at {span:.3} um");
-        }
-    }
-
-    #[test]
-    fn a_finger_without_sa_and_sb_or_longer_than_its_cell_is_refused_by_every_stage() {
-        use crate::stages::{base, calibrate, devices, forms, kit, liberty, report, verify};
-
-        let cell = "sky130_fd_sc_hd__a21oi_1";
-        let (_folder, project) = crate::plumbing::testing::project(&[cell]);
-        let kit = kit::run(&project).unwrap();
-        let (logic, _) = run(&project, &kit, cell).unwrap();
-        let path = project.netlist_path(cell);
-        let committed = std::fs::read_to_string(&path).unwrap();
-        let written = std::fs::read(project.logic_path(cell)).unwrap();
-
-        let file = format!("tests/cases/{cell}.spice does not hold the layout's geometry");
-        for (from, to, expected) in [
-            (" sa=0.695 sb=0.71 sd=0.28", "", "finger X0 gives no sa and sb"),
-            (
-                " sa=0.695",
-                " sa=114",
-                "finger X0 spans sa + l + sb = 114 + 0.15 + 0.71 = 114.86 um, longer than the cell is wide (1.84 um)",
-            ),
-        ] {
-            std::fs::write(&path, committed.replacen(from, to, 1)).unwrap();
-            let error = format!("{:#}", run(&project, &kit, cell).unwrap_err());
-            assert!(error.contains(&file) && error.contains(expected), "{error}");
-            assert_eq!(std::fs::read(project.logic_path(cell)).unwrap(), written);
-
-            // a logic result that was made from this netlist without the check
-            project
-                .write_result(&project.logic_path(cell), project.stamp(&inputs(&project, &kit, cell)).unwrap(), &logic)
-                .unwrap();
-            let later = [
-                ("logic", load(&project, &kit, cell).map(|_| ())),
-                ("devices", devices::command(&project, 1)),
-                ("base", base::command(&project, cell, 1)),
-                ("forms", forms::command(&project, cell, 1)),
-                ("calibrate", calibrate::command(&project, cell, 1)),
-                ("verify", verify::command(&project, cell, 1)),
-                ("liberty", liberty::command(&project)),
-                ("report", report::command(&project, None)),
-            ];
-            for (stage, outcome) in later {
-                let error = format!("{:#}", outcome.expect_err(&format!("{stage} accepts {expected}")));
-                assert!(error.contains(&file) && error.contains(expected), "{stage} says {error}");
-            }
-            std::fs::write(project.logic_path(cell), &written).unwrap();
         }
     }
 

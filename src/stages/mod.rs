@@ -23,7 +23,7 @@ mod probes {
 
     use crate::plumbing::testing::project;
     use crate::plumbing::Project;
-    use crate::stages::{base, calibrate, forms, kit, liberty, logic, report, verify};
+    use crate::stages::{base, calibrate, devices, forms, kit, liberty, logic, report, verify};
 
     const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 
@@ -94,5 +94,44 @@ mod probes {
             assert!(error.contains(&rerun), "{stage} says {error}");
         }
         assert!(!project.base_path(CELL).exists());
+    }
+
+    #[test]
+    fn a_finger_without_sa_and_sb_or_longer_than_the_cell_stops_every_stage() {
+        let (_folder, project) = project(&[CELL]);
+        let kit = kit::run(&project).unwrap();
+        let (logic, _) = logic::run(&project, &kit, CELL).unwrap();
+        let written = std::fs::read(project.logic_path(CELL)).unwrap();
+        let path = project.netlist_path(CELL);
+        let committed = std::fs::read_to_string(&path).unwrap();
+
+        let file = format!("tests/cases/{CELL}.spice does not hold the layout's geometry");
+        for (from, to, expected) in [
+            (" sa=0.68 sb=0.26 sd=0.27", "", "finger X0 gives no sa and sb"),
+            (
+                " sa=0.68",
+                " sa=114",
+                "finger X0 spans sa + l + sb = 114 + 0.15 + 0.26 = 114.41 um, longer than the cell is wide (1.38 um)",
+            ),
+        ] {
+            std::fs::write(&path, committed.replacen(from, to, 1)).unwrap();
+
+            // a logic result made from this netlist by a logic stage without the check
+            let stamp = project.stamp(&logic::inputs(&project, &kit, CELL)).unwrap();
+            project.write_result(&project.logic_path(CELL), stamp, &logic).unwrap();
+            let unchecked = std::fs::read(project.logic_path(CELL)).unwrap();
+
+            let mut outcomes = later_stages(&project);
+            outcomes.push(("devices", devices::command(&project, 1)));
+            for (stage, outcome) in outcomes {
+                let error = format!("{:#}", outcome.expect_err(&format!("{stage} accepts {expected}")));
+                assert!(error.contains(&file) && error.contains(expected), "{stage} says {error}");
+            }
+            assert_eq!(std::fs::read(project.logic_path(CELL)).unwrap(), unchecked, "logic replaced its result");
+        }
+        std::fs::write(&path, committed).unwrap();
+        std::fs::write(project.logic_path(CELL), written).unwrap();
+        logic::load(&project, &kit, CELL).unwrap();
+        assert!(!project.base_path(CELL).exists() && !project.devices_path().exists());
     }
 }
