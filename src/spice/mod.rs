@@ -4,8 +4,6 @@ pub mod include;
 pub mod log;
 pub mod netlist;
 pub mod runner;
-#[cfg(test)]
-mod stress;
 
 use std::collections::BTreeMap;
 

@@ -10,6 +10,8 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod report;
+#[cfg(test)]
+mod stress;
 pub mod surrogate;
 pub mod switch;
 #[cfg(test)]
