@@ -297,6 +297,12 @@ tt).
        ``build/devices.json``, configuration sections ``spice``, ``base``,
        ``devices`` and ``calibrate``, ngspice
      - ``vubias calibrate CELL``
+   * - ``build/verify/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``,
+       ``build/logic/CELL.json``, ``build/base/CELL.json``,
+       ``build/surrogate/CELL.json``, configuration sections ``spice`` and
+       ``verify``, ngspice
+     - ``vubias verify CELL``
    * - ``build/liberty.json``
      - ``build/kit.json``, configuration ``cells``, limit
        ``reference_extracted_pct``, and for each configured cell
@@ -312,17 +318,21 @@ logic result, then the base result), so the message names the earliest
 stale stage. ``build/liberty.json`` records what the liberty stage wrote,
 and no stage reads it.
 
-The base, forms and calibrate results are also checked against the logic
-of their cell, because a result with a damaged body still carries a good
-record. A base result must hold every state, arc, side state and input of
-the logic exactly once, every table on the result's own grid with finite
+The base, forms, calibrate and verify results are also checked against the
+logic of their cell, because a result with a damaged body still carries a
+good record. A base result must hold every state, arc, side state and input
+of the logic exactly once, every table on the result's own grid with finite
 values, and a positive leakage for every state. A forms result must hold
 the none and cdl forms once each, and each of them every state, arc and
 side state as a base result does. A calibrate result must hold a response
 table for every logical device, and the moves and the device-level estimate
-of every state. Each of these stages checks its own result before writing
-it, every stage that reads one from ``build/`` checks it again, and the
-liberty stage also checks the cells that ``vubias run`` hands it.
+of every state. A verify result must hold every state of the logic exactly
+once in each vector, with a positive ngspice and a finite surrogate
+figure, the gate of `Verify stage`_, and the worst state and verdict that
+its validation vectors give. Each of these stages checks its own result
+before writing it, every stage that reads one from ``build/`` checks it
+again, and the liberty stage also checks the cells that ``vubias run``
+hands it.
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +366,8 @@ liberty stage also checks the cells that ``vubias run`` hands it.
        `COMMAND```
    * - Configured cell not in the kit reading
      - ``CELL is not in build/kit.json; run `vubias kit```
-   * - Base, forms or calibrate result without an item of the logic, or
-       with one twice
+   * - Base, forms, calibrate or verify result without an item of the
+       logic, or with one twice
      - ``RESULT does not match the logic of CELL; run `COMMAND```, with the
        item below it, for example ``the leakage of state A&B in the base
        result of CELL is missing``
