@@ -582,17 +582,17 @@ subcircuit name and ports, and then every element in its written form, and
 the first difference is reported. ``vubias run`` applies this check to every
 committed netlist, and ``vubias extract CELL`` overwrites the committed file.
 
-Every stage that reads a committed netlist checks the geometry of its
-fingers first, so that a hand-edited file is caught without Magic. Each
-finger must give ``sa`` and ``sb``, both positive, and its active area along
-the length, ``sa + l + sb``, must not be longer than the cell is wide. The
-width is the cell's kit Liberty ``area`` over the row height of
-sky130_fd_sc_hd (2.72 um), and another library is refused because its row
-height is not known. ``sd`` may be absent, because the extraction gives it
-only where the active area holds a next gate. A netlist that fails stops the
-stage with an error that names the file and the finger. The none form of
-`Netlist forms`_, which has no such geometry, is made from the checked
-netlist within the forms stage.
+The logic stage and every later stage that reads a committed netlist check
+the geometry of its fingers first, so that a hand-edited file is caught
+without Magic. Each finger must give ``sa`` and ``sb``, both positive, and
+its active area along the length, ``sa + l + sb``, must not be longer than
+the cell is wide. The width is the cell's kit Liberty ``area`` over the row
+height of sky130_fd_sc_hd (2.72 um), and another library is refused because
+its row height is not known. ``sd`` may be absent, because the extraction
+gives it only where the active area holds a next gate. A netlist that fails
+stops the stage with an error that names the file and the finger. The none
+form of `Netlist forms`_, which has no such geometry, is made from the
+checked netlist within the forms stage.
 
 Logic
 -----
