@@ -236,7 +236,7 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
      - 1.0
    * - ``verify.seed``
      - Seed of the validation sets
-     - any unsigned 64-bit integer
+     - 0 to 9223372036854775807
      - 16180
    * - ``verify.vectors``
      - Bias vectors in each cell's validation set
@@ -297,6 +297,12 @@ tt).
        ``build/devices.json``, configuration sections ``spice``, ``base``,
        ``devices`` and ``calibrate``, ngspice
      - ``vubias calibrate CELL``
+   * - ``build/verify/CELL.json``
+     - ``build/kit.json``, ``tests/cases/CELL.spice``,
+       ``build/logic/CELL.json``, ``build/base/CELL.json``,
+       ``build/surrogate/CELL.json``, configuration sections ``spice`` and
+       ``verify``, ngspice
+     - ``vubias verify CELL``
    * - ``build/liberty.json``
      - ``build/kit.json``, configuration ``cells``, limit
        ``reference_extracted_pct``, and for each configured cell
@@ -312,17 +318,21 @@ logic result, then the base result), so the message names the earliest
 stale stage. ``build/liberty.json`` records what the liberty stage wrote,
 and no stage reads it.
 
-The base, forms and calibrate results are also checked against the logic
-of their cell, because a result with a damaged body still carries a good
-record. A base result must hold every state, arc, side state and input of
-the logic exactly once, every table on the result's own grid with finite
+The base, forms, calibrate and verify results are also checked against the
+logic of their cell, because a result with a damaged body still carries a
+good record. A base result must hold every state, arc, side state and input
+of the logic exactly once, every table on the result's own grid with finite
 values, and a positive leakage for every state. A forms result must hold
 the none and cdl forms once each, and each of them every state, arc and
 side state as a base result does. A calibrate result must hold a response
 table for every logical device, and the moves and the device-level estimate
-of every state. Each of these stages checks its own result before writing
-it, every stage that reads one from ``build/`` checks it again, and the
-liberty stage also checks the cells that ``vubias run`` hands it.
+of every state. A verify result must hold every state of the logic exactly
+once in each vector, with a positive ngspice and a finite surrogate
+figure, the gate of `Verify stage`_, and the worst state and verdict that
+its validation vectors give. Each of these stages checks its own result
+before writing it, every stage that reads one from ``build/`` checks it
+again, and the liberty stage also checks the cells that ``vubias run``
+hands it.
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +366,8 @@ liberty stage also checks the cells that ``vubias run`` hands it.
        `COMMAND```
    * - Configured cell not in the kit reading
      - ``CELL is not in build/kit.json; run `vubias kit```
-   * - Base, forms or calibrate result without an item of the logic, or
-       with one twice
+   * - Base, forms, calibrate or verify result without an item of the
+       logic, or with one twice
      - ``RESULT does not match the logic of CELL; run `COMMAND```, with the
        item below it, for example ``the leakage of state A&B in the base
        result of CELL is missing``
@@ -571,6 +581,18 @@ first, so a different Magic version fails the check. Then come the
 subcircuit name and ports, and then every element in its written form, and
 the first difference is reported. ``vubias run`` applies this check to every
 committed netlist, and ``vubias extract CELL`` overwrites the committed file.
+
+The logic stage and every later stage that reads a committed netlist check
+the geometry of its fingers first, so that a hand-edited file is caught
+without Magic. Each finger must give ``sa`` and ``sb``, both positive, and
+its active area along the length, ``sa + l + sb``, must not be longer than
+the cell is wide. The width is the cell's kit Liberty ``area`` over the row
+height of sky130_fd_sc_hd (2.72 um), and another library is refused because
+its row height is not known. ``sd`` may be absent, because the extraction
+gives it only where the active area holds a next gate. A netlist that fails
+stops the stage with an error that names the file and the finger. The none
+form of `Netlist forms`_, which has no such geometry, is made from the
+checked netlist within the forms stage.
 
 Logic
 -----
