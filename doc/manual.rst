@@ -325,11 +325,21 @@ of the logic exactly once, every table on the result's own grid with finite
 values, and a positive leakage for every state. A forms result must hold
 the none and cdl forms once each, and each of them every state, arc and
 side state as a base result does. A calibrate result must hold a response
-table for every logical device, and the moves and the device-level estimate
-of every state. A verify result must hold every state of the logic exactly
-once in each vector, with a positive ngspice and a finite surrogate
-figure, the gate of `Verify stage`_, and the worst state and verdict that
-its validation vectors give. Each of these stages checks its own result
+table for every logical device, taken at exactly the legal lengths that the
+kit's model bin and ``devices.step_nm`` give it, the configured
+``devices.step_nm`` and ``calibrate.dominant_pct``, and the moves and the
+device-level estimate of every state. Its moves, one-step changes and
+dominant devices must be those that its responses and the base result give,
+and its leakage model must hold each state's structure and interaction pairs
+as the logic gives them, each term equal to the one its own pair run gives.
+A verify result must hold every state of the logic exactly once in each
+vector, with a positive ngspice and a finite surrogate figure, the gate of
+`Verify stage`_, and the worst state and verdict that its validation
+vectors give. Its validation vectors must be the configured set, drawn again
+from ``verify.seed`` and the response tables, in its order, and its steps
+those that the set gives. Every surrogate figure must be the surrogate's own
+prediction at its vector, and every calibration step the response table's.
+Each of these stages checks its own result
 before writing it, every stage that reads one from ``build/`` checks it
 again, and the liberty stage also checks the cells that ``vubias run``
 hands it.
@@ -1253,7 +1263,11 @@ legal biases.
 
 A bias must be a whole number of ``devices.step_nm`` steps at or above zero
 and at or below the device's last legal length. Any other bias is refused
-with an error that names the device, and no bias is clamped. The change of
+with an error that names the device, and no bias is clamped. The one bias
+function, which writes every biased netlist, applies the same rule to every
+finger from the kit's model bin of its drawn length, so a bias of 30 nm or
+3 nm on a finger drawn at 0.150 um is refused with its legal range (0 to
+28 nm in 2 nm steps, l = 0.15 to 0.178 um). The change of
 an input pin's capacitance is the change of Cg of every device whose gate
 it drives, summed over their fingers from the device tables.
 
