@@ -1547,8 +1547,7 @@ Source layout
 -------------
 
 The stages come in the order kit, extract, logic, devices, base, forms,
-calibrate, liberty, report. A
-stage module uses the result types of the stages above it and never calls a
+calibrate, verify, liberty, report. A stage module uses the result types of the stages above it and never calls a
 stage below it, and no module depends on itself through others.
 
 .. list-table::
@@ -1571,11 +1570,16 @@ stage below it, and no module depends on itself through others.
      - Cost records of the stages
    * - ``src/stages/``
      - One module per stage: ``kit``, ``extract``, ``logic``, ``devices``,
-       ``base``, ``forms``, ``calibrate``, ``liberty``, ``report`` (with
-       ``report/devices`` for the device and dominance reports), and the
-       modules they share: ``switch`` (switch-level types), ``dominant``
-       (the dominant-device finder of logic) and ``estimate`` (the
-       device-level estimate of calibrate)
+       ``base``, ``forms``, ``calibrate``, ``verify``, ``liberty``,
+       ``report`` (with ``report/devices`` for the device and dominance
+       reports and ``report/leakage`` for the sensitivity and error
+       reports), and the modules they share: ``switch`` (switch-level
+       types), ``dominant`` (the dominant-device finder of logic),
+       ``estimate`` (the device-level estimate of calibrate), ``geometry``
+       (the stress geometry of extract), ``surrogate`` (the surrogate's
+       model and prediction) and ``validation`` (the validation set). The
+       test modules ``testing`` (a cell's fixture) and ``stress`` (the
+       hand calculation of the stress threshold shift) sit beside them
    * - ``src/decks/``
      - The benches that more than one stage builds: the arc and pin
        capacitance decks with their load bands and time steps (``arc``)
@@ -1584,7 +1588,8 @@ stage below it, and no module depends on itself through others.
      - Least-squares quadratics and the search of a place on a grid
    * - ``src/spice/``
      - Deck templates (``deck``), runner, log parser (``log``), cache, the
-       files a deck reads (``include``), netlists (``netlist``)
+       files a deck reads (``include``), netlists and the one bias function
+       with each finger's legal range (``netlist``)
    * - ``src/liberty/``
      - Liberty values and groups (``mod``), ``parser``, ``writer``,
        function expressions (``function``), lookup tables and the four
