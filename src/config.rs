@@ -76,6 +76,9 @@ pub struct DevicesConfig {
 pub struct CalibrateConfig {
     /// a device is leakage-dominant in a state when its length sweep moves the state by more than this
     pub dominant_pct: f64,
+    /// the delay maps are calibrated on a sub-grid of the base grid from which every unbiased table reads
+    /// within this many arc tolerances
+    pub grid_tolerances: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -85,6 +88,8 @@ pub struct VerifyConfig {
     pub seed: u64,
     /// bias vectors in each cell's validation set
     pub vectors: usize,
+    /// the first vectors of the set that the delay validation simulates at every validation point
+    pub delay_vectors: usize,
 }
 
 /// accepted span of one numeric key, both ends included
@@ -133,7 +138,21 @@ const RANGES: &[Range] = &[
         unit: "%",
         value: |config| config.calibrate.dominant_pct,
     },
+    Range {
+        key: "calibrate.grid_tolerances",
+        low: 0.5,
+        high: 50.0,
+        unit: "",
+        value: |config| config.calibrate.grid_tolerances,
+    },
     Range { key: "verify.vectors", low: 24.0, high: 400.0, unit: "", value: |config| config.verify.vectors as f64 },
+    Range {
+        key: "verify.delay_vectors",
+        low: 8.0,
+        high: 400.0,
+        unit: "",
+        value: |config| config.verify.delay_vectors as f64,
+    },
 ];
 
 impl Range {
@@ -260,6 +279,13 @@ impl Config {
         // numbers
         for range in RANGES {
             range.check(self)?;
+        }
+        if self.verify.delay_vectors > self.verify.vectors {
+            bail!(
+                "verify.delay_vectors ({}) must be at most verify.vectors ({}), since they are the first vectors of the set",
+                self.verify.delay_vectors,
+                self.verify.vectors
+            );
         }
         if self.base.max_step_ps < self.base.min_step_ps {
             bail!(

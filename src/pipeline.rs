@@ -53,7 +53,7 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         handles.into_iter().map(|handle| handle.join().expect("cell thread")).collect()
     });
     let records = cost::read_all(project)?;
-    for stage in ["base", "forms", "calibrate", "verify"] {
+    for stage in ["base", "forms", "calibrate", calibrate::DELAY_STAGE, "verify", verify::DELAY_STAGE] {
         let this_run: Vec<_> =
             records.iter().filter(|record| record.stage == stage && record.run == Run::this()).collect();
         let summary = cost::Summary::of(&this_run);
@@ -86,14 +86,17 @@ pub fn run(project: &Project, jobs: usize) -> Result<()> {
         bail!("base, forms, calibrate or verify stage failed:\n{}", failed.join("\n"));
     }
 
-    // leakage validation against signoff/pending, which fails the run only once the reports are written
+    // leakage and delay validation against signoff/pending, which fails the run only once the reports are
+    // written
     for cell_verify in &verifies {
         eprintln!("{}", cell_verify.summary());
     }
     let rows = plumbing::read_pending(&project.pending_path());
     if let Ok(rows) = &rows {
-        let listed: Vec<_> = rows.iter().filter(|(key, _)| key.starts_with(verify::PENDING_PREFIX)).collect();
-        eprintln!("signoff/pending holds {} leakage validation rows", listed.len());
+        let prefixes = [verify::PENDING_PREFIX, verify::DELAY_PENDING_PREFIX];
+        let listed: Vec<_> =
+            rows.iter().filter(|(key, _)| prefixes.iter().any(|prefix| key.starts_with(prefix))).collect();
+        eprintln!("signoff/pending holds {} validation rows", listed.len());
         for (key, reason) in listed {
             eprintln!("    {key}  {reason}");
         }

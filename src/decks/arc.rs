@@ -75,12 +75,20 @@ pub type Point = [f64; 4];
 /// measured points by (slew, load) bits
 pub type Store = BTreeMap<(u64, u64), Vec<Point>>;
 
-/// one arc deck: the loads of one band at one slew, and its time step ceiling in s
+/// one arc deck: the loads of one band at one slew, one group of variants, and its time step ceiling in s
 #[derive(Clone, Debug)]
 struct Plan {
     slew: f64,
     loads: Vec<f64>,
     step: f64,
+    group: usize,
+}
+
+/// one netlist of the cell under its own subcircuit name, such as the cell under a bias vector
+#[derive(Clone, Debug)]
+pub struct Variant {
+    pub subcircuit: String,
+    pub netlist: Netlist,
 }
 
 /// a deck's step may exceed the one its own transitions call for by this factor before it is run again
@@ -120,6 +128,13 @@ pub struct ArcBench<'a> {
     supplies: Vec<PgPin>,
     probes: Vec<Probe>,
     last_load: f64,
+    /// the cell's netlists, the extracted one alone unless `with_variants` gives others
+    variants: Vec<Variant>,
+    /// the variants of each deck, by index into `variants`; a stored point holds the copies of every group
+    /// in turn, each variant's probes in probe order
+    groups: Vec<Vec<usize>>,
+    /// deck names carry it where the bench is not the base stage's
+    tag: Option<String>,
 }
 
 impl<'a> ArcBench<'a> {
@@ -159,13 +174,70 @@ impl<'a> ArcBench<'a> {
             supplies: supplies(kit_cell),
             probes,
             last_load: *kit_cell.index_2.last().context("empty index_2")?,
+            variants: vec![Variant { subcircuit: logic.cell.clone(), netlist: netlist.clone() }],
+            groups: vec![vec![0]],
+            tag: None,
         })
     }
+
+    /// the bench with other netlists of the cell, simulated in decks of the given groups of variants and
+    /// named with `tag`
+    pub fn with_variants(mut self, tag: &str, variants: Vec<Variant>, groups: Vec<Vec<usize>>) -> Result<Self> {
+        if variants.is_empty() || groups.is_empty() || groups.iter().any(Vec::is_empty) {
+            bail!("the {tag} decks of {} have no variant to simulate", self.logic.cell);
+        }
+        if let Some(index) = groups.iter().flatten().find(|&&index| index >= variants.len()) {
+            bail!("a {tag} deck of {} names variant {index} of {}", self.logic.cell, variants.len());
+        }
+        for (index, variant) in variants.iter().enumerate() {
+            if variants[..index].iter().any(|other| other.subcircuit == variant.subcircuit) {
+                bail!("the {tag} decks of {} name subcircuit {} twice", self.logic.cell, variant.subcircuit);
+            }
+            if variant.netlist.ports != self.netlist.ports {
+                bail!("variant {} of {} has other ports than the cell", variant.subcircuit, self.logic.cell);
+            }
+        }
+        self.variants = variants;
+        self.groups = groups;
+        self.tag = Some(tag.to_string());
+        Ok(self)
+    }
+
+    /// the place in a stored entry of the copy of `probe` of the variant at `position` in group `group`
+    pub fn place(&self, group: usize, position: usize, probe: usize) -> usize {
+        let before: usize = self.groups[..group].iter().map(Vec::len).sum();
+        (before + position) * self.probes.len() + probe
+    }
+}
+
+/// the points of every side state of every arc of a set of tables, as a store that guides the time step
+/// of further decks
+pub fn store_of(arcs: &[ArcTables]) -> Result<Store> {
+    let mut store = Store::new();
+    for arc in arcs {
+        for side in &arc.side_states {
+            let first = side.tables.get(TableKind::CellRise);
+            for (row, slew) in first.index_1.iter().enumerate() {
+                for (column, load) in first.index_2.iter().enumerate() {
+                    let mut point = [0.0; 4];
+                    for kind in TableKind::ALL {
+                        let table = side.tables.get(kind);
+                        point[kind.index()] = *table
+                            .values
+                            .get(row)
+                            .and_then(|values| values.get(column))
+                            .with_context(|| format!("{} of arc {} is not on its grid", kind.name(), arc.pin))?;
+                    }
+                    store.entry((key(*slew), key(*load))).or_default().push(point);
+                }
+            }
+        }
+    }
+    Ok(store)
 }
 
 impl ArcBench<'_> {
     /// one copy for each side state of each arc, in the order of the decks and the tables
-    #[cfg(test)]
     pub fn probes(&self) -> &[Probe] {
         &self.probes
     }
@@ -222,6 +294,16 @@ impl ArcBench<'_> {
 
     /// ports of one copy: the switching pin on its own source, other inputs on the rails
     fn instance(&self, name: &str, inputs: &BTreeMap<String, String>, output: &str) -> Result<String> {
+        self.instance_of(&self.logic.cell, name, inputs, output)
+    }
+
+    fn instance_of(
+        &self,
+        subcircuit: &str,
+        name: &str,
+        inputs: &BTreeMap<String, String>,
+        output: &str,
+    ) -> Result<String> {
         let mut nodes = Vec::new();
         for port in &self.netlist.ports {
             let supply = self.supplies.iter().find(|supply| supply.name == *port);
@@ -235,7 +317,7 @@ impl ArcBench<'_> {
                     .with_context(|| format!("port {port} of {} has no source", self.logic.cell))?,
             });
         }
-        Ok(format!("X{name} {} {}", nodes.join(" "), self.logic.cell))
+        Ok(format!("X{name} {} {subcircuit}", nodes.join(" ")))
     }
 
     fn side_inputs(&self, probe: Probe, switching: &str) -> BTreeMap<String, String> {
@@ -249,7 +331,14 @@ impl ArcBench<'_> {
         inputs
     }
 
+    #[cfg(test)]
     pub fn arc_deck(&self, slew: f64, loads: &[f64], step: f64) -> Result<Job> {
+        self.group_deck(slew, loads, step, 0)
+    }
+
+    /// the arc deck of one group of variants
+    fn group_deck(&self, slew: f64, loads: &[f64], step: f64, group: usize) -> Result<Job> {
+        let members = &self.groups[group];
         let largest = loads.iter().cloned().fold(0.0, f64::max);
         let Timeline { start, end, stop } = self.timeline(slew, largest);
         let thresholds = &self.header().thresholds;
@@ -267,60 +356,83 @@ impl ArcBench<'_> {
         let mut measures = Vec::new();
         let mut names = Vec::new();
         let mut copy = 0;
-        for &probe in &self.probes {
-            let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
-            for load in loads {
-                for input_rises in [true, false] {
-                    let output_rises = input_rises == positive;
-                    let input = format!("i{copy}");
-                    let output = format!("o{copy}");
-                    copies.push(self.instance(&format!("c{copy}"), &self.side_inputs(probe, &input), &output)?);
-                    copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
-                    copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
-                    let (first, second) = slew_levels(output_rises);
-                    let (into, out) = (edge(input_rises), edge(output_rises));
-                    measures.push(format!(
-                        "meas tran a{copy} trig v({input}) val={} {into}=1 targ v({output}) val={} {out}=1",
-                        input_level(input_rises),
-                        output_level(output_rises)
-                    ));
-                    measures.push(format!(
+        for &member in members {
+            let subcircuit = &self.variants[member].subcircuit;
+            for &probe in &self.probes {
+                let positive = self.logic.arcs[probe.arc].sense == Sense::PositiveUnate;
+                for load in loads {
+                    for input_rises in [true, false] {
+                        let output_rises = input_rises == positive;
+                        let input = format!("i{copy}");
+                        let output = format!("o{copy}");
+                        let inputs = self.side_inputs(probe, &input);
+                        copies.push(self.instance_of(subcircuit, &format!("c{copy}"), &inputs, &output)?);
+                        copies.push(format!("Vi{copy} {input} 0 {}", self.pwl(slew, start, input_rises)));
+                        copies.push(format!("Cl{copy} {output} 0 {load:e}p"));
+                        let (first, second) = slew_levels(output_rises);
+                        let (into, out) = (edge(input_rises), edge(output_rises));
+                        measures.push(format!(
+                            "meas tran a{copy} trig v({input}) val={} {into}=1 targ v({output}) val={} {out}=1",
+                            input_level(input_rises),
+                            output_level(output_rises)
+                        ));
+                        measures.push(format!(
                         "meas tran b{copy} trig v({output}) val={first} {out}=1 targ v({output}) val={second} {out}=1"
                     ));
-                    measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
-                    measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
-                    names.extend(["a", "b", "e", "f"].iter().map(|name| format!("{name}{copy}")));
-                    copy += 1;
+                        measures.push(format!("meas tran e{copy} find v({output}) at={}", seconds(start)));
+                        measures.push(format!("meas tran f{copy} find v({output}) at={}", seconds(end)));
+                        names.extend(["a", "b", "e", "f"].iter().map(|name| format!("{name}{copy}")));
+                        copy += 1;
+                    }
                 }
             }
         }
 
         let loads_text: Vec<String> = loads.iter().map(|load| format!("{load}")).collect();
-        let name = format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_"));
-        self.transient_job("arc deck", name, slew, (stop, step), &copies, &measures, names)
+        let name = match &self.tag {
+            None => format!("{}_arc_{slew}_{}", self.logic.cell, loads_text.join("_")),
+            Some(tag) => format!("{}_{tag}{group}_arc_{slew}_{}", self.logic.cell, loads_text.join("_")),
+        };
+        let netlists: String = members
+            .iter()
+            .map(|&member| self.variants[member].netlist.to_spice(&self.variants[member].subcircuit))
+            .collect();
+        let title = match &self.tag {
+            None => "arc deck".to_string(),
+            Some(tag) => format!("{tag} arc deck"),
+        };
+        self.transient_job(&title, name, slew, (stop, step), &netlists, &copies, &measures, names)
     }
 
     /// reads one arc deck back into points by probe, in ns; a copy that has not settled fails
+    #[cfg(test)]
     pub fn arc_points(&self, job: &Job, measures: &Measures, loads: &[f64]) -> Result<Vec<Vec<Point>>> {
+        self.group_points(job, measures, loads, 0)
+    }
+
+    /// points of one group's deck by variant and probe, in ns
+    fn group_points(&self, job: &Job, measures: &Measures, loads: &[f64], group: usize) -> Result<Vec<Vec<Point>>> {
         let derate = self.header().slew_derate_from_library;
         let mut points = Vec::new();
         let mut copy = 0;
-        for &probe in &self.probes {
-            let sense = self.logic.arcs[probe.arc].sense;
-            let mut row = Vec::new();
-            for _ in loads {
-                let mut point = [0.0; 4];
-                for input_rises in [true, false] {
-                    let get = |name: &str| measures[&format!("{name}{copy}")];
-                    let (delay, transition) = kinds(sense, input_rises);
-                    self.settled(&job.name, copy, delay.output_rises(), get("e"), get("f"))?;
-                    point[delay.index()] = get("a") * 1e9;
-                    point[transition.index()] = get("b") * 1e9 / derate;
-                    copy += 1;
+        for _ in &self.groups[group] {
+            for &probe in &self.probes {
+                let sense = self.logic.arcs[probe.arc].sense;
+                let mut row = Vec::new();
+                for _ in loads {
+                    let mut point = [0.0; 4];
+                    for input_rises in [true, false] {
+                        let get = |name: &str| measures[&format!("{name}{copy}")];
+                        let (delay, transition) = kinds(sense, input_rises);
+                        self.settled(&job.name, copy, delay.output_rises(), get("e"), get("f"))?;
+                        point[delay.index()] = get("a") * 1e9;
+                        point[transition.index()] = get("b") * 1e9 / derate;
+                        copy += 1;
+                    }
+                    row.push(point);
                 }
-                row.push(point);
+                points.push(row);
             }
-            points.push(row);
         }
         Ok(points)
     }
@@ -341,6 +453,7 @@ impl ArcBench<'_> {
         name: String,
         slew: f64,
         (stop, step): (f64, f64),
+        netlists: &str,
         copies: &[String],
         measures: &[String],
         names: Vec<String>,
@@ -356,7 +469,7 @@ impl ArcBench<'_> {
                     ("kit", kit_lines(self.kit)),
                     ("temp", format!("{}", self.header().nom_temperature)),
                     ("options", deck::options(self.gmin)),
-                    ("netlist", self.netlist.to_spice(&self.logic.cell)),
+                    ("netlist", netlists.to_string()),
                     ("vdd", format!("{}", self.vdd)),
                     ("copies", copies.join("\n")),
                     ("step", seconds(step)),
@@ -384,14 +497,28 @@ impl ArcBench<'_> {
     /// simulates every (slew, loads) row not yet in the store, each row split into decks by load band,
     /// each deck at the step its nearest measured neighbour calls for
     pub fn simulate(&self, rows: &[(f64, Vec<f64>)], store: &mut Store, decks: &mut usize) -> Result<()> {
+        self.simulate_guided(rows, store, None, decks)
+    }
+
+    /// as `simulate`, each deck at the step that the nearest point of `guide` calls for where it is given,
+    /// such as the base stage's points for decks of biased variants
+    pub fn simulate_guided(
+        &self,
+        rows: &[(f64, Vec<f64>)],
+        store: &mut Store,
+        guide: Option<&Store>,
+        decks: &mut usize,
+    ) -> Result<()> {
         let mut plans = Vec::new();
         for (slew, loads) in rows {
             let missing: Vec<f64> =
                 loads.iter().cloned().filter(|load| !store.contains_key(&(key(*slew), key(*load)))).collect();
             for band in bands(&missing, self.last_load, self.settings.load_bands) {
                 let smallest = band.iter().cloned().fold(f64::INFINITY, f64::min);
-                let step = self.max_step(transition_below(store, *slew, smallest));
-                plans.push(Plan { slew: *slew, loads: band, step });
+                let step = self.max_step(transition_below(guide.unwrap_or(store), *slew, smallest));
+                for group in 0..self.groups.len() {
+                    plans.push(Plan { slew: *slew, loads: band.clone(), step, group });
+                }
             }
         }
         if plans.is_empty() {
@@ -425,10 +552,15 @@ impl ArcBench<'_> {
             }
         }
 
+        // every group's copies of a point in turn
         for (plan, points) in plans.iter().zip(results) {
             for (column, load) in plan.loads.iter().enumerate() {
-                let at: Vec<Point> = points.iter().map(|row| row[column]).collect();
-                store.insert((key(plan.slew), key(*load)), at);
+                let at = points.iter().map(|row| row[column]);
+                let entry = store.entry((key(plan.slew), key(*load))).or_default();
+                if plan.group == 0 {
+                    entry.clear();
+                }
+                entry.extend(at);
             }
         }
         Ok(())
@@ -436,14 +568,20 @@ impl ArcBench<'_> {
 
     /// points of every planned deck, by probe and load
     fn arc_decks(&self, plans: &[Plan], decks: &mut usize) -> Result<Vec<Vec<Vec<Point>>>> {
-        let jobs: Vec<Job> =
-            plans.iter().map(|plan| self.arc_deck(plan.slew, &plan.loads, plan.step)).collect::<Result<_>>()?;
-        let results = self.runner.run(&jobs, &format!("{} arcs", self.logic.cell), self.tally)?;
+        let jobs: Vec<Job> = plans
+            .iter()
+            .map(|plan| self.group_deck(plan.slew, &plan.loads, plan.step, plan.group))
+            .collect::<Result<_>>()?;
+        let label = match &self.tag {
+            None => format!("{} arcs", self.logic.cell),
+            Some(tag) => format!("{} {tag} arcs", self.logic.cell),
+        };
+        let results = self.runner.run(&jobs, &label, self.tally)?;
         *decks += jobs.len();
         jobs.iter()
             .zip(&results)
             .zip(plans)
-            .map(|((job, measures), plan)| self.arc_points(job, measures, &plan.loads))
+            .map(|((job, measures), plan)| self.group_points(job, measures, &plan.loads, plan.group))
             .collect()
     }
 
@@ -551,6 +689,7 @@ impl ArcBench<'_> {
             format!("{}_capacitance", self.logic.cell),
             slew,
             (stop, step),
+            &self.netlist.to_spice(&self.logic.cell),
             &copies,
             &measures,
             names,

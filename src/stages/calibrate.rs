@@ -3,18 +3,24 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 
 use crate::cost::{self, Clock};
+use crate::decks::arc::{self, ArcBench, Store, Variant};
 use crate::decks::leakage::{LeakageCopy, LeakageDeck, LeakageState};
+use crate::liberty::table::TableKind;
 use crate::plumbing::{Input, Project};
 use crate::spice::netlist::{number, Netlist, MODEL_PREFIX};
 use crate::spice::runner::{Runner, Tally};
 use crate::spice::Job;
 use crate::stages::base::{self, Base};
+use crate::stages::delay::{self, Basis, DelayModel, DeviceMap, GridTolerance, TableMaps};
 use crate::stages::devices::{self, Devices};
 use crate::stages::estimate::{self, StateEstimate};
 use crate::stages::kit::{self, Kit};
 use crate::stages::logic::{Logic, LogicalDevice};
 use crate::stages::surrogate::{self, Bias, GateCharge, Interaction, LeakageModel, Settings};
 pub use crate::stages::surrogate::{Response, StateMoves, Surrogate};
+
+/// the cost record of the delay calibration, beside the calibrate stage's own
+pub const DELAY_STAGE: &str = "delay calibration";
 
 fn inputs(project: &Project, cell: &str) -> Vec<Input> {
     vec![
@@ -27,6 +33,8 @@ fn inputs(project: &Project, cell: &str) -> Vec<Input> {
         Input::Config("base"),
         Input::Config("devices"),
         Input::Config("calibrate"),
+        Input::Limit("arc_error_pct"),
+        Input::Limit("arc_error_ps"),
         Input::Ngspice,
     ]
 }
@@ -414,6 +422,176 @@ pub fn settings(project: &Project, kit: &Kit, logic: &Logic, netlist: &Netlist) 
     })
 }
 
+/// r and v of every logical device at each of its legal lengths, from the R and Ivt tables of its fingers
+/// in parallel
+fn bases(logic: &Logic, netlist: &Netlist, devices: &Devices, settings: &Settings) -> Result<Vec<Basis>> {
+    let mut bases = Vec::new();
+    for device in &logic.devices {
+        let fingers = devices::fingers_of(logic, netlist, &device.name)?;
+        let lengths =
+            settings.lengths.get(&device.name).with_context(|| format!("no legal lengths of {}", device.name))?;
+        let mut conductance = Vec::new();
+        let mut current = Vec::new();
+        for length in lengths {
+            let (mut siemens, mut amperes) = (0.0, 0.0);
+            for finger in &fingers {
+                siemens += 1.0
+                    / devices.r(finger, *length).with_context(|| format!("R of {} of {}", device.name, logic.cell))?;
+                amperes += devices
+                    .ivt(finger, *length)
+                    .with_context(|| format!("Ivt of {} of {}", device.name, logic.cell))?;
+            }
+            conductance.push(siemens);
+            current.push(amperes);
+        }
+        let r: Vec<f64> = conductance.iter().map(|siemens| conductance[0] / siemens - 1.0).collect();
+        let v: Vec<f64> = current.iter().map(|amperes| amperes / current[0] - 1.0).collect();
+        if r.iter().chain(&v).any(|value| !value.is_finite()) {
+            bail!("the R or Ivt tables of {} of {} give a change that is not finite", device.name, logic.cell);
+        }
+        bases.push(Basis { device: device.name.clone(), r, v });
+    }
+    Ok(bases)
+}
+
+/// biased variants in a calibration or validation deck beside the copies of each of their side states, so
+/// that a deck holds about as many copies as a base stage deck of one load
+const DECK_PROBES: usize = 24;
+
+/// variants of one deck, at least four
+pub fn variants_per_deck(probes: usize) -> usize {
+    (DECK_PROBES / probes.max(1)).max(4)
+}
+
+/// The delay maps of every table. Each device with a legal bias is run alone at its two calibration biases
+/// at the calibration points, in decks of the base stage's kind that each hold an unbiased copy, so that
+/// every change is taken between copies that share their time steps.
+#[allow(clippy::too_many_arguments)]
+fn delay_model(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    base: &Base,
+    devices: &Devices,
+    settings: &Settings,
+    runner: &Runner,
+    tally: &Tally,
+) -> Result<DelayModel> {
+    let cell = &logic.cell;
+    let bases = bases(logic, netlist, devices, settings)?;
+    let tolerance = GridTolerance {
+        error_pct: project.limits.arc_error_pct,
+        floor_ps: project.limits.arc_error_ps,
+        share: project.config.calibrate.grid_tolerances,
+    };
+    let (rows, columns) = delay::calibration_grid(&delay::base_tables(base), tolerance.into())
+        .with_context(|| format!("the calibration points of {cell}"))?;
+    let slews: Vec<f64> = rows.iter().map(|&row| base.index_1[row]).collect();
+    let loads: Vec<f64> = columns.iter().map(|&column| base.index_2[column]).collect();
+
+    // the unbiased cell first, then each device at both of its biases
+    let mut variants = vec![Variant { subcircuit: format!("{cell}__drawn"), netlist: netlist.clone() }];
+    let mut steps = BTreeMap::new();
+    let mut biased = Vec::new();
+    for device in &logic.devices {
+        let lengths = &settings.lengths[&device.name];
+        if lengths.len() < 2 {
+            continue;
+        }
+        let pair = delay::calibration_steps(&device.name, lengths.len() - 1)?;
+        steps.insert(device.name.clone(), pair);
+        for step in pair {
+            let netlist = at_length(kit, settings.step_nm, netlist, device, lengths[step])
+                .with_context(|| format!("logical device {} of {cell}", device.name))?;
+            biased.push(variants.len());
+            variants.push(Variant { subcircuit: subcircuit(cell, &device.name, lengths[step]), netlist });
+        }
+    }
+    let config = &project.config;
+    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
+    let per_deck = variants_per_deck(bench.probes().len());
+    let groups: Vec<Vec<usize>> =
+        biased.chunks(per_deck).map(|chunk| std::iter::once(0).chain(chunk.iter().cloned()).collect()).collect();
+    let bench = bench.with_variants("calibrate", variants, groups.clone())?;
+    let probes = bench.probes().to_vec();
+
+    let guide = arc::store_of(&base.arcs)?;
+    let mut store = Store::new();
+    let planned: Vec<(f64, Vec<f64>)> = slews.iter().map(|slew| (*slew, loads.clone())).collect();
+    let mut decks = 0;
+    if !groups.is_empty() {
+        bench.simulate_guided(&planned, &mut store, Some(&guide), &mut decks)?;
+    }
+
+    // the place of each biased variant and of the unbiased copy of its deck
+    let mut places = BTreeMap::new();
+    for (group, members) in groups.iter().enumerate() {
+        for (position, member) in members.iter().enumerate().skip(1) {
+            places.insert(*member, (group, position));
+        }
+    }
+
+    let mut tables = Vec::new();
+    let mut spread: f64 = 0.0;
+    for (probe_index, probe) in probes.iter().enumerate() {
+        let arc = &logic.arcs[probe.arc];
+        let side = &arc.side_states[probe.side];
+        let found = base
+            .arcs
+            .iter()
+            .find(|tables| tables.pin == arc.pin && tables.sense == arc.sense)
+            .and_then(|tables| tables.side_states.iter().find(|found| found.when == side.when))
+            .with_context(|| format!("the base result of {cell} has no side state {} of arc {}", side.when, arc.pin))?;
+        for kind in TableKind::ALL {
+            let unbiased = found.tables.get(kind);
+            let mut maps = Vec::new();
+            let mut variant = 1;
+            for device in &logic.devices {
+                let Some(pair) = steps.get(&device.name) else { continue };
+                let basis = bases.iter().find(|basis| basis.device == device.name).expect("a basis of every device");
+                let empty = vec![vec![0.0; columns.len()]; rows.len()];
+                let mut changes = [empty.clone(), empty.clone()];
+                let mut a = empty.clone();
+                let mut g = empty;
+                for (si, (&row, slew)) in rows.iter().zip(&slews).enumerate() {
+                    for (ci, (&column, load)) in columns.iter().zip(&loads).enumerate() {
+                        let entry = store
+                            .get(&(arc::key(*slew), arc::key(*load)))
+                            .with_context(|| format!("no calibration deck of {cell} at {slew} ns and {load} pF"))?;
+                        let mut change = [0.0; 2];
+                        for bias in 0..2 {
+                            let (group, position) = places[&(variant + bias)];
+                            let here = entry[bench.place(group, position, probe_index)][kind.index()];
+                            let drawn = entry[bench.place(group, 0, probe_index)][kind.index()];
+                            spread = spread.max((drawn - unbiased.values[row][column]).abs());
+                            changes[bias][si][ci] = here - drawn;
+                            change[bias] = here - drawn;
+                        }
+                        let r = [basis.r[pair[0]], basis.r[pair[1]]];
+                        let v = [basis.v[pair[0]], basis.v[pair[1]]];
+                        let [found_a, found_g] = delay::solve(r, v, change).with_context(|| {
+                            format!(
+                                "{} of {cell} in {} of arc {} side state {} at {slew} ns and {load} pF",
+                                device.name,
+                                kind.name(),
+                                arc.pin,
+                                side.when
+                            )
+                        })?;
+                        a[si][ci] = found_a;
+                        g[si][ci] = found_g;
+                    }
+                }
+                maps.push(DeviceMap { device: device.name.clone(), changes, a, g });
+                variant += 2;
+            }
+            tables.push(TableMaps { pin: arc.pin.clone(), sense: arc.sense, when: side.when.clone(), kind, maps });
+        }
+    }
+    Ok(DelayModel { tolerance, slews, loads, steps, bases, tables, anchor_spread: spread })
+}
+
 /// the largest relative difference of any device's all-drawn power from the first device's, over every state
 pub fn drawn_spread(responses: &[Response]) -> Result<f64> {
     let first = responses.first().context("no response table to compare")?;
@@ -454,12 +632,21 @@ pub fn run(
         states,
         estimates,
         model: LeakageModel { states: surrogate::states(logic)?, gates },
+        delay: DelayModel::default(),
     };
     let deck = LeakageDeck::new(kit, logic, netlist, project.config.spice.gmin)?;
     interactions(&mut surrogate, &deck, logic, netlist, runner, &tally)?;
-    surrogate.check(logic, &settings(project, kit, logic, netlist)?)?;
+    let leakage_cost = tally.cost();
+
+    let delay_clock = Clock::start();
+    let delay_tally = Tally::default();
+    let settings = settings(project, kit, logic, netlist)?;
+    surrogate.delay = delay_model(project, kit, logic, netlist, base, devices, &settings, runner, &delay_tally)?;
+    surrogate.check(logic, &settings)?;
+    surrogate.delay.check_solved(base)?;
     project.write_result(&project.surrogate_path(cell), stamp, &surrogate)?;
-    cost::record(project, "calibrate", Some(cell), clock, runner.workers(), tally.cost())?;
+    cost::record(project, "calibrate", Some(cell), clock, runner.workers(), leakage_cost)?;
+    cost::record(project, DELAY_STAGE, Some(cell), delay_clock, runner.workers(), delay_tally.cost())?;
 
     let from_base = surrogate.states.iter().map(|state| state.base_difference().abs()).fold(0.0, f64::max);
     eprintln!(
@@ -495,6 +682,19 @@ pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Surrogate> {
     let mismatch = || format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path));
     surrogate.check(&logic, &settings(project, kit, &logic, &netlist)?).with_context(mismatch)?;
     check_states(&surrogate, &logic, &base).with_context(mismatch)?;
+    let tolerance = GridTolerance {
+        error_pct: project.limits.arc_error_pct,
+        floor_ps: project.limits.arc_error_ps,
+        share: project.config.calibrate.grid_tolerances,
+    };
+    if surrogate.delay.tolerance != tolerance {
+        let mismatch = mismatch();
+        bail!(
+            "{mismatch}: the delay maps were calibrated on points chosen at {:?}, where the configuration and the specification give {tolerance:?}",
+            surrogate.delay.tolerance
+        );
+    }
+    surrogate.delay.check_solved(&base).with_context(mismatch)?;
     Ok(surrogate)
 }
 
@@ -596,6 +796,7 @@ pub mod testing {
             states,
             estimates,
             model,
+            delay: delay::testing::made(logic, base, LENGTHS),
         };
 
         // every pair of the logic's weak states, 2% under the combined single-device changes
@@ -659,6 +860,7 @@ mod tests {
             states: Vec::new(),
             estimates: Vec::new(),
             model: LeakageModel { states: Vec::new(), gates: Vec::new() },
+            delay: DelayModel::default(),
         };
         let value = serde_json::to_value(&surrogate).unwrap();
         assert_eq!(serde_json::from_value::<Surrogate>(value.clone()).unwrap(), surrogate);
@@ -790,6 +992,13 @@ mod tests {
                 moves.dominant.retain(|device| *device != single);
             }
             settings.lengths.get_mut(&single).unwrap().truncate(1);
+            let delay = &mut surrogate.delay;
+            delay.steps.remove(&single);
+            delay.bases[0].r.truncate(1);
+            delay.bases[0].v.truncate(1);
+            for maps in &mut delay.tables {
+                maps.maps.retain(|map| map.device != single);
+            }
             (surrogate, settings)
         }
 

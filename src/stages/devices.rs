@@ -355,6 +355,20 @@ impl Devices {
         Ok(fit::blend(&tables.cg, place))
     }
 
+    /// R in ohm of a drawn finger at one of its geometry's lengths (um)
+    pub fn r(&self, finger: &Device, l: f64) -> Result<f64> {
+        let tables = self.tables(finger)?;
+        let place = fit::locate(&tables.lengths, l).with_context(|| outside(&tables.lengths, l, &tables.geometry))?;
+        Ok(fit::blend(&tables.r, place))
+    }
+
+    /// Ivt in A of a drawn finger at one of its geometry's lengths (um)
+    pub fn ivt(&self, finger: &Device, l: f64) -> Result<f64> {
+        let tables = self.tables(finger)?;
+        let place = fit::locate(&tables.lengths, l).with_context(|| outside(&tables.lengths, l, &tables.geometry))?;
+        Ok(fit::blend(&tables.ivt, place))
+    }
+
     /// S of the upper drawn finger's geometry stacked over the lower's, bilinear in their lengths (um)
     pub fn stack(&self, upper: &Device, lower: &Device, l_upper: f64, l_lower: f64) -> Result<f64> {
         let (over, under) = (Geometry::of(upper), Geometry::of(lower));

@@ -1,5 +1,6 @@
 pub mod base;
 pub mod calibrate;
+pub mod delay;
 pub mod devices;
 pub mod dominant;
 pub mod estimate;

@@ -3,7 +3,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::decks::arc::{ArcTables, PinCapacitance};
 use crate::plumbing::exactly_one;
+use crate::stages::base::Base;
+use crate::stages::delay::DelayModel;
 use crate::stages::dominant::{Group, StateLeakage};
 use crate::stages::estimate::StateEstimate;
 use crate::stages::logic::Logic;
@@ -59,6 +62,7 @@ pub struct Surrogate {
     /// the device-level estimate of every state beside the base stage's ngspice leakage
     pub estimates: Vec<StateEstimate>,
     pub model: LeakageModel,
+    pub delay: DelayModel,
 }
 
 /// what a surrogate must agree with beside its cell's logic: the configured grid step and dominance share,
@@ -232,7 +236,9 @@ impl Surrogate {
                 extra.when
             );
         }
-        self.check_model(logic, &devices)
+        self.check_model(logic, &devices)?;
+        let counts = settings.lengths.iter().map(|(device, lengths)| (device.clone(), lengths.len())).collect();
+        self.delay.check(logic, &counts)
     }
 
     /// the leakage model of every state exactly once over the logic's devices, with the structure and the
@@ -594,6 +600,29 @@ impl Surrogate {
         Ok(power)
     }
 
+    /// delay and slew tables of every arc and side state under a bias vector, on the base result's grid
+    pub fn delay_tables(&self, base: &Base, bias: &Bias) -> Result<Vec<ArcTables>> {
+        let steps = self.steps(bias)?;
+        self.delay.predict(base, &steps)
+    }
+
+    /// pin capacitance of every input under a bias vector: the base stage's figures with the Cg change of
+    /// the devices each input drives
+    pub fn pin_capacitance(&self, base: &Base, bias: &Bias) -> Result<Vec<PinCapacitance>> {
+        let change = self.gate_capacitance_change(bias)?;
+        let mut pins = Vec::new();
+        for pin in &base.pins {
+            let added = change.get(&pin.pin).copied().unwrap_or(0.0);
+            pins.push(PinCapacitance {
+                pin: pin.pin.clone(),
+                rise: pin.rise + added,
+                fall: pin.fall + added,
+                capacitance: pin.capacitance + added,
+            });
+        }
+        Ok(pins)
+    }
+
     /// pF added to each net by the Cg change of the devices it drives, for every gate net
     pub fn gate_capacitance_change(&self, bias: &Bias) -> Result<BTreeMap<String, f64>> {
         let steps = self.steps(bias)?;
@@ -708,6 +737,7 @@ pub mod testing {
             states,
             estimates: Vec::new(),
             model: LeakageModel { states: models, gates },
+            delay: DelayModel::default(),
         }
     }
 }

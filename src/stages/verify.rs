@@ -3,16 +3,23 @@ use serde::{Deserialize, Serialize};
 
 use crate::config::VerifyConfig;
 use crate::cost::{self, Clock};
+use crate::decks::arc::{self, ArcBench, Store, Variant};
 use crate::decks::leakage::{LeakageDeck, LeakageState};
+use crate::liberty::table::TableKind;
+use crate::plumbing::Limits;
 use crate::plumbing::{exactly_one, Input, Project};
 use crate::spice::netlist::Netlist;
 use crate::spice::runner::{Runner, Tally};
 use crate::stages::base::{self, Base};
 use crate::stages::calibrate;
+use crate::stages::delay::{self, CheckedPoint, DelayVerify};
 use crate::stages::kit::{self, Kit};
 use crate::stages::logic::Logic;
 use crate::stages::surrogate::{Bias, Surrogate};
 use crate::stages::validation;
+
+/// the cost record of the delay validation, beside the verify stage's own
+pub const DELAY_STAGE: &str = "delay validation";
 
 /// the specification's leakage bound for a surrogate against ngspice, in percent
 pub const ERROR_PCT: f64 = 5.0;
@@ -96,6 +103,7 @@ pub struct Verify {
     /// the state of the validation set whose error stands furthest past its bound
     pub worst: Worst,
     pub passed: bool,
+    pub delay: DelayVerify,
 }
 
 impl Checked {
@@ -179,6 +187,7 @@ impl Verify {
         vdd: f64,
         validation: Vec<Checked>,
         sensitivity: Vec<Steps>,
+        delay: DelayVerify,
     ) -> Result<Verify> {
         let (worst, passed) = judge(&validation, vdd, ERROR_PCT, FLOOR_PA)?;
         Ok(Verify {
@@ -191,13 +200,15 @@ impl Verify {
             sensitivity,
             worst,
             passed,
+            delay,
         })
     }
 
     /// every vector whole, the vectors and steps that the configured set gives in its order, the surrogate's
     /// figures at each, the gate this vubias applies, and the worst state and verdict that the validation
     /// states give
-    pub fn check(&self, logic: &Logic, surrogate: &Surrogate, config: &VerifyConfig) -> Result<()> {
+    pub fn check(&self, against: &Against) -> Result<()> {
+        let Against { logic, surrogate, config, .. } = *against;
         if self.cell != logic.cell {
             bail!("the verify result of {} was given for {}", self.cell, logic.cell);
         }
@@ -249,6 +260,7 @@ impl Verify {
             }
         }
         self.check_plan(logic, surrogate, config)?;
+        self.check_delay(against)?;
 
         let (worst, passed) = judge(&self.validation, self.vdd, self.error_pct, self.floor_pa)?;
         if worst != self.worst || passed != self.passed {
@@ -368,16 +380,29 @@ impl Verify {
         Ok(())
     }
 
-    /// the worst error with its vector and state, and PASS or MISS
+    /// the delay validation at the configured vectors and the places of the base grid, against the
+    /// specification's arc tolerance
+    fn check_delay(&self, against: &Against) -> Result<()> {
+        let Against { logic, surrogate, base, config, limits } = *against;
+        let vectors = delay_vectors(surrogate, config)?;
+        let places = delay::places(&base.index_1, &base.index_2, config.seed, &logic.cell)?;
+        let written = |bias: &Bias| delay::written(&surrogate.delay_tables(base, bias)?);
+        let pins = |bias: &Bias| surrogate.pin_capacitance(base, bias);
+        let gate = (limits.arc_error_pct, limits.arc_error_ps);
+        self.delay.check(logic, gate, &places, &vectors, &written, &pins)
+    }
+
+    /// the worst error of each gate with its vector and state or point, and PASS or MISS
     pub fn summary(&self) -> String {
         format!(
-            "verify {}: worst leakage error {} ({:+.4} pA) in {} state {}, {}",
+            "verify {}: worst leakage error {} ({:+.4} pA) in {} state {}, {}; {}",
             self.cell,
             percent(self.worst.error_pct),
             self.worst.error_pa,
             self.worst.vector,
             self.worst.when,
-            verdict(self.passed)
+            verdict(self.passed),
+            self.delay.summary()
         )
     }
 }
@@ -402,26 +427,48 @@ pub fn pending_key(cell: &str) -> String {
     format!("{PENDING_PREFIX}{cell}")
 }
 
-/// every cell that missed the gate must stand in the pending rows under its key, and no cell that passed;
-/// rows of cells outside `verifies` are left alone
+/// the start of the key of every signoff/pending row on the delay validation gate
+pub const DELAY_PENDING_PREFIX: &str = "validation:delay:";
+
+/// the key of the signoff/pending row that a cell missing the delay validation gate stands under
+pub fn delay_pending_key(cell: &str) -> String {
+    format!("{DELAY_PENDING_PREFIX}{cell}")
+}
+
+/// every cell that missed a gate must stand in the pending rows under that gate's key, and no cell that
+/// passed; rows of cells outside `verifies` are left alone
 pub fn compare_pending(verifies: &[Verify], rows: &[(String, String)]) -> Result<()> {
     let mut mismatches = Vec::new();
     for verify in verifies {
-        let key = pending_key(&verify.cell);
-        let row = rows.iter().find(|(row_key, _)| *row_key == key);
-        match (verify.passed, row) {
-            (false, None) => mismatches.push(format!(
-                "{} misses the leakage validation gate ({} in {} state {}), but signoff/pending has no row {key}",
-                verify.cell,
-                percent(verify.worst.error_pct),
-                verify.worst.vector,
-                verify.worst.when
-            )),
-            (true, Some((_, reason))) => mismatches.push(format!(
-                "{} passes the leakage validation gate, but signoff/pending still holds the row {key}  {reason}",
-                verify.cell
-            )),
-            _ => {}
+        let worst = &verify.worst;
+        let leakage = format!("{} in {} state {}", percent(worst.error_pct), worst.vector, worst.when);
+        let worst = &verify.delay.worst;
+        let delay = format!(
+            "{} ({:+.2} ps) in {} at {} ns and {} pF of {}",
+            percent(worst.error_pct),
+            worst.error_ps,
+            worst.table,
+            worst.slew,
+            worst.load,
+            worst.vector
+        );
+        let gates = [
+            ("leakage", pending_key(&verify.cell), verify.passed, leakage),
+            ("delay", delay_pending_key(&verify.cell), verify.delay.passed, delay),
+        ];
+        for (gate, key, passed, figure) in gates {
+            let row = rows.iter().find(|(row_key, _)| *row_key == key);
+            match (passed, row) {
+                (false, None) => mismatches.push(format!(
+                    "{} misses the {gate} validation gate ({figure}), but signoff/pending has no row {key}",
+                    verify.cell
+                )),
+                (true, Some((_, reason))) => mismatches.push(format!(
+                    "{} passes the {gate} validation gate, but signoff/pending still holds the row {key}  {reason}",
+                    verify.cell
+                )),
+                _ => {}
+            }
         }
     }
     if !mismatches.is_empty() {
@@ -438,20 +485,125 @@ pub(crate) fn inputs(project: &Project, cell: &str) -> Vec<Input> {
         Input::File(project.base_path(cell)),
         Input::File(project.surrogate_path(cell)),
         Input::Config("spice"),
+        Input::Config("base"),
         Input::Config("verify"),
+        Input::Limit("arc_error_pct"),
+        Input::Limit("arc_error_ps"),
         Input::Ngspice,
     ]
+}
+
+/// what a verify result is checked against
+#[derive(Clone, Copy)]
+pub struct Against<'a> {
+    pub logic: &'a Logic,
+    pub surrogate: &'a Surrogate,
+    pub base: &'a Base,
+    pub config: &'a VerifyConfig,
+    pub limits: &'a Limits,
+}
+
+/// the first vectors of the leakage validation set, which the delay validation simulates
+fn delay_vectors(surrogate: &Surrogate, config: &VerifyConfig) -> Result<Vec<(String, Bias)>> {
+    let set = validation::set(surrogate, config.seed, config.vectors)
+        .with_context(|| format!("the validation set of {}", surrogate.cell))?;
+    if config.delay_vectors > set.len() {
+        bail!("the delay validation takes {} vectors of a set of {}", config.delay_vectors, set.len());
+    }
+    Ok(set[..config.delay_vectors].to_vec())
+}
+
+/// every delay validation vector simulated at every place in arc decks of the base kind, each table of the
+/// surrogate's written form read at the place against ngspice in its slowest side state
+#[allow(clippy::too_many_arguments)]
+fn delay_validation(
+    project: &Project,
+    kit: &Kit,
+    logic: &Logic,
+    netlist: &Netlist,
+    base: &Base,
+    surrogate: &Surrogate,
+    runner: &Runner,
+    tally: &Tally,
+) -> Result<DelayVerify> {
+    let cell = &logic.cell;
+    let config = &project.config;
+    let vectors = delay_vectors(surrogate, &config.verify)?;
+    let places = delay::places(&base.index_1, &base.index_2, config.verify.seed, cell)?;
+
+    let mut variants = Vec::new();
+    for (name, bias) in &vectors {
+        let biased = calibrate::biased(kit, surrogate.step_nm, logic, netlist, bias)?;
+        variants.push(Variant { subcircuit: format!("{cell}__{name}"), netlist: biased });
+    }
+    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
+    let probes = bench.probes().to_vec();
+    let per_deck = calibrate::variants_per_deck(probes.len());
+    let indices: Vec<usize> = (0..variants.len()).collect();
+    let groups: Vec<Vec<usize>> = indices.chunks(per_deck).map(<[usize]>::to_vec).collect();
+    let bench = bench.with_variants("verify", variants, groups)?;
+    let guide = arc::store_of(&base.arcs)?;
+    let rows: Vec<(f64, Vec<f64>)> = places.iter().map(|place| (place.slew, vec![place.load])).collect();
+    let mut store = Store::new();
+    let mut decks = 0;
+    bench.simulate_guided(&rows, &mut store, Some(&guide), &mut decks)?;
+
+    let mut points = Vec::new();
+    for (index, (name, bias)) in vectors.iter().enumerate() {
+        let written = delay::written(&surrogate.delay_tables(base, bias)?)
+            .with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
+        let (group, position) = (index / per_deck, index % per_deck);
+        for place in &places {
+            let entry = store
+                .get(&(arc::key(place.slew), arc::key(place.load)))
+                .with_context(|| format!("no verify deck of {cell} at {} ns and {} pF", place.slew, place.load))?;
+            for (arc_index, (pin, sense, tables)) in written.iter().enumerate() {
+                for kind in TableKind::ALL {
+                    let mut slowest: Option<(f64, String)> = None;
+                    for (probe_index, probe) in probes.iter().enumerate().filter(|(_, probe)| probe.arc == arc_index) {
+                        let value = entry[bench.place(group, position, probe_index)][kind.index()];
+                        if slowest.as_ref().map_or(true, |(most, _)| value > *most) {
+                            let when = logic.arcs[probe.arc].side_states[probe.side].when.clone();
+                            slowest = Some((value, when));
+                        }
+                    }
+                    let (ngspice, when) = slowest
+                        .with_context(|| format!("arc {pin} of {cell} has no side state in the verify decks"))?;
+                    points.push(CheckedPoint {
+                        vector: name.clone(),
+                        pin: pin.clone(),
+                        sense: *sense,
+                        kind,
+                        slew: place.slew,
+                        load: place.load,
+                        surrogate: tables.get(kind).at(place.slew, place.load),
+                        ngspice,
+                        when,
+                    });
+                }
+            }
+        }
+    }
+    let pins = vectors.iter().map(|(_, bias)| surrogate.pin_capacitance(base, bias)).collect::<Result<_>>()?;
+    DelayVerify::judged((project.limits.arc_error_pct, project.limits.arc_error_ps), places, vectors, points, pins)
 }
 
 /// build/verify/CELL.json, after the response tables it was made from have been checked, checked against
 /// the validation set that they and the configuration give
 pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Verify> {
     let surrogate = calibrate::load(project, kit, cell)?;
-    let (logic, _) = crate::stages::logic::load(project, kit, cell)?;
+    let (logic, _, base) = base::load(project, kit, cell)?;
     let path = project.verify_path(cell);
     let rerun = format!("vubias verify {cell}");
     let verify: Verify = project.read_result(&path, &inputs(project, cell), &rerun)?;
-    verify.check(&logic, &surrogate, &project.config.verify).map_err(|error| {
+    let against = Against {
+        logic: &logic,
+        surrogate: &surrogate,
+        base: &base,
+        config: &project.config.verify,
+        limits: &project.limits,
+    };
+    verify.check(&against).map_err(|error| {
         error.context(format!("{} does not match the logic of {cell}; run `{rerun}`", project.shown(&path)))
     })?;
     Ok(verify)
@@ -631,10 +783,18 @@ pub fn run(
         sensitivity.push(Steps { from, bias, alone: steps, together });
     }
 
-    let verify = Verify::judged(cell, config.seed, kit.header.nom_voltage, validation, sensitivity)?;
-    verify.check(logic, surrogate, config)?;
+    let leakage_cost = tally.cost();
+
+    let delay_clock = Clock::start();
+    let delay_tally = Tally::default();
+    let delay = delay_validation(project, kit, logic, netlist, base, surrogate, runner, &delay_tally)?;
+
+    let verify = Verify::judged(cell, config.seed, kit.header.nom_voltage, validation, sensitivity, delay)?;
+    let against = Against { logic, surrogate, base, config, limits: &project.limits };
+    verify.check(&against)?;
     project.write_result(&project.verify_path(cell), stamp, &verify)?;
-    cost::record(project, "verify", Some(cell), clock, runner.workers(), tally.cost())?;
+    cost::record(project, "verify", Some(cell), clock, runner.workers(), leakage_cost)?;
+    cost::record(project, DELAY_STAGE, Some(cell), delay_clock, runner.workers(), delay_tally.cost())?;
     Ok(verify)
 }
 
@@ -674,9 +834,54 @@ pub mod testing {
         Checked { name: planned.name.clone(), bias: planned.bias.clone(), calibration: planned.calibration, states }
     }
 
+    /// a delay validation at the configured vectors and places, ngspice apart from the surrogate by a share
+    /// that differs by point
+    pub fn delay_of(
+        logic: &Logic,
+        surrogate: &Surrogate,
+        base: &Base,
+        config: &VerifyConfig,
+        limits: &Limits,
+    ) -> DelayVerify {
+        let vectors = delay_vectors(surrogate, config).unwrap();
+        let places = delay::places(&base.index_1, &base.index_2, config.seed, &logic.cell).unwrap();
+        let mut points = Vec::new();
+        let mut pins = Vec::new();
+        for (name, bias) in &vectors {
+            let written = delay::written(&surrogate.delay_tables(base, bias).unwrap()).unwrap();
+            pins.push(surrogate.pin_capacitance(base, bias).unwrap());
+            for place in &places {
+                for (pin, sense, tables) in &written {
+                    for kind in TableKind::ALL {
+                        let value = tables.get(kind).at(place.slew, place.load);
+                        let share = 0.001 * (points.len() % 7) as f64;
+                        points.push(CheckedPoint {
+                            vector: name.clone(),
+                            pin: pin.clone(),
+                            sense: *sense,
+                            kind,
+                            slew: place.slew,
+                            load: place.load,
+                            surrogate: value,
+                            ngspice: value * (1.0 - share),
+                            when: String::new(),
+                        });
+                    }
+                }
+            }
+        }
+        DelayVerify::judged((limits.arc_error_pct, limits.arc_error_ps), places, vectors, points, pins).unwrap()
+    }
+
     /// a whole result of the configured set and its steps, ngspice apart from the surrogate by `share` times
     /// the state's index plus one, and by a share that differs by vector
-    pub fn whole(logic: &Logic, surrogate: &Surrogate, config: &VerifyConfig, share: f64) -> Verify {
+    pub fn whole(
+        logic: &Logic,
+        surrogate: &Surrogate,
+        base: &Base,
+        (config, limits): (&VerifyConfig, &Limits),
+        share: f64,
+    ) -> Verify {
         let set = validation::set(surrogate, config.seed, config.vectors).unwrap();
         let count = logic.state_count();
         let mut validation = Vec::new();
@@ -698,8 +903,9 @@ pub mod testing {
             let together = checked(surrogate, &together, None, share / 3.0);
             sensitivity.push(Steps { from, bias, alone, together });
         }
-        let verify = Verify::judged(&logic.cell, config.seed, surrogate.vdd, validation, sensitivity).unwrap();
-        verify.check(logic, surrogate, config).unwrap();
+        let delay = delay_of(logic, surrogate, base, config, limits);
+        let verify = Verify::judged(&logic.cell, config.seed, surrogate.vdd, validation, sensitivity, delay).unwrap();
+        verify.check(&Against { logic, surrogate, base, config, limits }).unwrap();
         verify
     }
 }
@@ -808,6 +1014,7 @@ mod tests {
             sensitivity: Vec::new(),
             worst,
             passed,
+            delay: delay::testing::single(true),
         }
     }
 
@@ -877,7 +1084,7 @@ mod tests {
             assert_eq!(refusal(), format!("{path} is missing; {rerun}"));
 
             let config = &project.config.verify;
-            let verify = testing::whole(logic, &surrogate, config, 0.003);
+            let verify = testing::whole(logic, &surrogate, &base, (config, &project.limits), 0.003);
             assert_eq!((verify.validation.len(), verify.passed), (config.vectors, true));
             write(project, &verify);
             assert_eq!(load(project, kit, CELL).unwrap(), verify);

@@ -659,6 +659,7 @@ mod tests {
                     GateCharge { device: "MMP0".into(), gate: "A".into(), cg: vec![2.0e-15] },
                 ],
             },
+            delay: crate::stages::delay::DelayModel::default(),
         };
         let first = vector("v0", &[("MMN0", 2.0)], false, [(0.0008, 0.00085), (0.0016, 0.0015)]);
         let unbiased = Steps {
@@ -695,6 +696,7 @@ mod tests {
             validation: vec![first],
             sensitivity: vec![unbiased, from_first],
             passed: false,
+            delay: crate::stages::delay::testing::single(true),
         };
         (surrogate, verify)
     }
@@ -797,10 +799,12 @@ mod tests {
             let fixture = cell(name);
             let base = base::testing::whole(&fixture.kit, &fixture.logic);
             let surrogate = Surrogate { step_nm, ..calibrate::testing::whole(&fixture.logic, &base) };
+            let project = &fixture.project;
             let verify = crate::stages::verify::testing::whole(
                 &fixture.logic,
                 &surrogate,
-                &fixture.project.config.verify,
+                &base,
+                (&project.config.verify, &project.limits),
                 0.004,
             );
             (surrogate, verify)

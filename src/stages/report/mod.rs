@@ -63,15 +63,23 @@ fn cells<'a>(project: &Project, results: &'a Results) -> Result<Vec<(&'a Logic, 
             verifies.len()
         );
     }
+    if results.bases.len() != logics.len() {
+        bail!("the report was handed {} logic results and {} base results", logics.len(), results.bases.len());
+    }
     let mut cells = Vec::new();
-    for ((logic, surrogate), verify) in logics.iter().zip(surrogates).zip(verifies) {
+    for (((logic, surrogate), verify), base) in logics.iter().zip(surrogates).zip(verifies).zip(&results.bases) {
+        if logic.cell != base.cell {
+            bail!("the report was handed the logic of {} beside the base result of {}", logic.cell, base.cell);
+        }
         if logic.cell != surrogate.cell {
             bail!("the report was handed the logic of {} beside the response tables of {}", logic.cell, surrogate.cell);
         }
         if logic.cell != verify.cell {
             bail!("the report was handed the logic of {} beside the verify result of {}", logic.cell, verify.cell);
         }
-        verify.check(logic, surrogate, &project.config.verify)?;
+        let against =
+            verify::Against { logic, surrogate, base, config: &project.config.verify, limits: &project.limits };
+        verify.check(&against)?;
         cells.push((logic, surrogate, verify));
     }
     Ok(cells)
@@ -252,7 +260,7 @@ pub fn refinement_text(bases: &[Base], cap: usize, threshold_pct: f64, limits: &
 }
 
 /// stages in the order they run; extract, logic, base, forms, calibrate and verify are recorded per cell
-const STAGES: [(&str, bool); 9] = [
+const STAGES: [(&str, bool); 11] = [
     ("kit", false),
     ("extract", true),
     ("logic", true),
@@ -260,7 +268,9 @@ const STAGES: [(&str, bool); 9] = [
     ("base", true),
     ("forms", true),
     ("calibrate", true),
+    (calibrate::DELAY_STAGE, true),
     ("verify", true),
+    (verify::DELAY_STAGE, true),
     ("liberty", false),
 ];
 
@@ -300,6 +310,7 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
         text,
         "| stage | decks | copies | cache hits | ngspice core-minutes | wall seconds | workers | no record in this run |\n|---|---|---|---|---|---|---|---|"
     )?;
+    let mut every = Vec::new();
     for (stage, per_cell) in STAGES {
         let wanted: Vec<Option<&str>> =
             if per_cell { cells.iter().map(|cell| Some(cell.as_str())).collect() } else { vec![None] };
@@ -325,10 +336,28 @@ pub fn cost_text(run: &str, configuration: &str, cells: &[String], records: &[St
             ngspice.core_seconds / 60.0,
             missing.join(", ")
         )?;
+        every.extend(found);
+    }
+    if !every.is_empty() {
+        let Summary { ngspice, wall_seconds, workers } = Summary::of(&every);
+        writeln!(
+            text,
+            "| every stage | {} | {} | {} | {:.1} | {wall_seconds:.0} | {workers} | |",
+            ngspice.decks,
+            ngspice.copies,
+            ngspice.cache_hits,
+            ngspice.core_seconds / 60.0
+        )?;
     }
 
-    for (stage, title) in [("base", "Base"), ("calibrate", "Calibrate"), ("verify", "Verify")] {
-        writeln!(text, "\n## {title} stage by cell\n")?;
+    for (stage, title) in [
+        ("base", "Base stage"),
+        ("calibrate", "Calibrate stage"),
+        (calibrate::DELAY_STAGE, "Delay calibration"),
+        ("verify", "Verify stage"),
+        (verify::DELAY_STAGE, "Delay validation"),
+    ] {
+        writeln!(text, "\n## {title} by cell\n")?;
         writeln!(
             text,
             "| cell | decks | copies | cache hits | ngspice core-minutes | wall seconds |\n|---|---|---|---|---|---|"
@@ -619,7 +648,7 @@ mod tests {
             record("base", Some(&cells[1]), 1040.0, 90.0, 300.0),
             record("base", Some(&cells[0]), 1010.0, 100.0, 600.0),
         ];
-        for stage in ["extract", "logic", "calibrate", "verify"] {
+        for stage in ["extract", "logic", "calibrate", "delay calibration", "verify", "delay validation"] {
             for cell in &cells {
                 records.push(record(stage, Some(cell), 1002.0, 1.0, 0.0));
             }
@@ -627,6 +656,12 @@ mod tests {
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
         // 600 and 300 core-seconds make 15 core-minutes
         assert!(text.contains("| base | 20 | 280 | 4 | 15.0 | 120 | 8 |  |"), "{text}");
+        // every record: 930 core-seconds from 1000 s to the end of liberty at 1301 s
+        assert!(text.contains("| every stage | 170 | 2380 | 34 | 15.5 | 301 | 8 | |"), "{text}");
+        assert!(
+            text.contains("## Delay calibration by cell\n") && text.contains("## Delay validation by cell\n"),
+            "{text}"
+        );
         assert!(text.contains("| kit | 10 | 140 | 2 | 0.0 | 2 | 8 |  |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 10.0 | 100 |"), "{text}");
         assert!(text.contains("## Calibrate stage by cell\n"), "{text}");
@@ -686,11 +721,11 @@ mod tests {
         }
 
         let records = cost::read_all(&project).unwrap();
-        assert_eq!(records.len(), second.len() + 6);
+        assert_eq!(records.len(), second.len() + 12);
         let text = cost_text("abc-ci", "ci", &cells, &records).unwrap();
         assert!(
             text.contains(
-                "records in build/cost of vubias run 5000000000000-4343, the newest run of configuration ci, which started 1970-01-01 01:23:20.000 UTC. The 6 records of earlier runs there are left out."
+                "records in build/cost of vubias run 5000000000000-4343, the newest run of configuration ci, which started 1970-01-01 01:23:20.000 UTC. The 12 records of earlier runs there are left out."
             ),
             "{text}"
         );
@@ -703,6 +738,7 @@ mod tests {
         assert!(text.contains("| calibrate | 10 | 140 | 2 | 1.0 | 9 | 8 | nand2_1, buf_1 |"), "{text}");
         assert!(text.contains("| liberty | | | | | | | the stage |"), "{text}");
         assert!(text.contains("| verify | | | | | | | every cell |"), "{text}");
+        assert!(text.contains("| delay calibration | | | | | | | every cell |"), "{text}");
         assert!(text.contains("| a21oi_1 | 10 | 140 | 2 | 1.0 | 9 |\n| nand2_1 | no record in this run |"), "{text}");
         for figure in ["999", "129.6", "259", "4242"] {
             assert!(!text.contains(figure), "{figure} of run 1 in\n{text}");
@@ -769,11 +805,18 @@ mod tests {
     fn results(fixture: &crate::stages::testing::Cell) -> Results {
         let base = base::testing::whole(&fixture.kit, &fixture.logic);
         let surrogate = calibrate::testing::whole(&fixture.logic, &base);
+        let verify = verify::testing::whole(
+            &fixture.logic,
+            &surrogate,
+            &base,
+            (&fixture.project.config.verify, &fixture.project.limits),
+            0.004,
+        );
         Results {
             forms: vec![forms::testing::whole(&base)],
             bases: vec![base],
             logics: vec![fixture.logic.clone()],
-            verifies: vec![verify::testing::whole(&fixture.logic, &surrogate, &fixture.project.config.verify, 0.004)],
+            verifies: vec![verify],
             surrogates: vec![surrogate],
             devices: device_tables::tests::made_devices(),
         }
