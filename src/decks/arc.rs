@@ -203,6 +203,14 @@ impl<'a> ArcBench<'a> {
         Ok(self)
     }
 
+    pub fn logic(&self) -> &'a Logic {
+        self.logic
+    }
+
+    pub fn netlist(&self) -> &'a Netlist {
+        self.netlist
+    }
+
     /// the place in a stored entry of the copy of `probe` of the variant at `position` in group `group`
     pub fn place(&self, group: usize, position: usize, probe: usize) -> usize {
         let before: usize = self.groups[..group].iter().map(Vec::len).sum();

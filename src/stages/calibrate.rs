@@ -463,9 +463,7 @@ pub fn variants_per_deck(probes: usize) -> usize {
     (DECK_PROBES / probes.max(1)).max(4)
 }
 
-/// The delay maps of every table. Each device with a legal bias is run alone at its two calibration biases
-/// at the calibration points, in decks of the base stage's kind that each hold an unbiased copy, so that
-/// every change is taken between copies that share their time steps.
+/// the delay maps of every table of the cell for every device with a legal bias
 #[allow(clippy::too_many_arguments)]
 fn delay_model(
     project: &Project,
@@ -478,13 +476,36 @@ fn delay_model(
     runner: &Runner,
     tally: &Tally,
 ) -> Result<DelayModel> {
-    let cell = &logic.cell;
-    let bases = bases(logic, netlist, devices, settings)?;
+    let config = &project.config;
+    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
+    let calibrated: Vec<&LogicalDevice> = logic
+        .devices
+        .iter()
+        .filter(|device| settings.lengths.get(&device.name).is_some_and(|lengths| lengths.len() > 1))
+        .collect();
     let tolerance = GridTolerance {
         error_pct: project.limits.arc_error_pct,
         floor_ps: project.limits.arc_error_ps,
-        share: project.config.calibrate.grid_tolerances,
+        share: config.calibrate.grid_tolerances,
     };
+    let bases = bases(logic, netlist, devices, settings)?;
+    delay_maps(bench, kit, base, settings, &calibrated, bases, tolerance)
+}
+
+/// The delay maps of the tables of every probe of `bench` for the devices `calibrated`. Each device is run
+/// alone at its two calibration biases at the calibration points, in decks of the base stage's kind that
+/// each hold an unbiased copy, so that every change is taken between copies that share their time steps.
+fn delay_maps(
+    bench: ArcBench,
+    kit: &Kit,
+    base: &Base,
+    settings: &Settings,
+    calibrated: &[&LogicalDevice],
+    bases: Vec<Basis>,
+    tolerance: GridTolerance,
+) -> Result<DelayModel> {
+    let (logic, netlist) = (bench.logic(), bench.netlist());
+    let cell = &logic.cell;
     let (rows, columns) = delay::calibration_grid(&delay::base_tables(base), tolerance.into())
         .with_context(|| format!("the calibration points of {cell}"))?;
     let slews: Vec<f64> = rows.iter().map(|&row| base.index_1[row]).collect();
@@ -494,11 +515,8 @@ fn delay_model(
     let mut variants = vec![Variant { subcircuit: format!("{cell}__drawn"), netlist: netlist.clone() }];
     let mut steps = BTreeMap::new();
     let mut biased = Vec::new();
-    for device in &logic.devices {
+    for device in calibrated {
         let lengths = &settings.lengths[&device.name];
-        if lengths.len() < 2 {
-            continue;
-        }
         let pair = delay::calibration_steps(&device.name, lengths.len() - 1)?;
         steps.insert(device.name.clone(), pair);
         for step in pair {
@@ -508,8 +526,6 @@ fn delay_model(
             variants.push(Variant { subcircuit: subcircuit(cell, &device.name, lengths[step]), netlist });
         }
     }
-    let config = &project.config;
-    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
     let per_deck = variants_per_deck(bench.probes().len());
     let groups: Vec<Vec<usize>> =
         biased.chunks(per_deck).map(|chunk| std::iter::once(0).chain(chunk.iter().cloned()).collect()).collect();
@@ -831,6 +847,7 @@ pub mod testing {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::decks::arc;
     use crate::spice::netlist::Polarity;
 
     const CELL: &str = "sky130_fd_sc_hd__a21oi_1";
@@ -1195,6 +1212,115 @@ mod tests {
         logic.devices.iter().find(|device| device.polarity == Polarity::P && device.gate == "B1").unwrap()
     }
 
+    /// A made basis of a device: r rises linearly and v bends over the legal lengths. At a calibration bias
+    /// the maps give back the calibration change whatever the basis, as long as its two biases can be told
+    /// apart.
+    fn made_basis(device: &str) -> Basis {
+        let r = (0..15).map(|step| 0.0025 * step as f64).collect();
+        let v = (0..15).map(|step| 0.02 * step as f64 - 0.0005 * (step * step) as f64).collect();
+        Basis { device: device.into(), r, v }
+    }
+
+    /// the change of one table of B1 in side state !A1&A2 at a point, by the maps with one device at its
+    /// last legal length and by ngspice against the unbiased copy of the same deck, in ps
+    struct Moved {
+        predicted: f64,
+        ngspice: f64,
+    }
+
+    /// The A1 pfet and the B1 nfet calibrated on the tables of B1 in side state !A1&A2 alone, on the kit's
+    /// grid and tables as the base result, and both at 28 nm run again at `points`. The kit's tables stand
+    /// in for the base stage's to keep the run short, and only the changes are compared.
+    fn b1_moves(points: &[(f64, f64)]) -> (Fixture, Vec<BTreeMap<(&'static str, TableKind), Moved>>) {
+        let fixture = fixture();
+        let (project, kit, logic, netlist) = (&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist);
+        let config = &project.config;
+        let base = base::testing::whole(kit, logic);
+        let settings = settings(project, kit, logic, netlist).unwrap();
+        let runner = Runner::new(&project.build(), 4).unwrap();
+        let tally = Tally::default();
+        let bench = || ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, &runner, &tally).unwrap();
+        let probe = arc::testing::probe_of(logic, &bench(), "B1", Some("!A1&A2"));
+        let a1_pfet =
+            logic.devices.iter().find(|device| device.polarity == Polarity::P && device.gate == "A1").unwrap();
+        let b1_nfet =
+            logic.devices.iter().find(|device| device.polarity == Polarity::N && device.gate == "B1").unwrap();
+        let devices = [("A1 pfet", a1_pfet), ("B1 nfet", b1_nfet)];
+        let bases = devices.iter().map(|(_, device)| made_basis(&device.name)).collect();
+        let tolerance = GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: config.calibrate.grid_tolerances };
+        let calibrated: Vec<&LogicalDevice> = devices.iter().map(|(_, device)| *device).collect();
+        let model =
+            delay_maps(bench().keeping(&[probe]), kit, &base, &settings, &calibrated, bases, tolerance).unwrap();
+
+        // the unbiased cell and each device at its last length, at every point
+        let last = |device: &LogicalDevice| *settings.lengths[&device.name].last().unwrap();
+        let mut variants = vec![Variant { subcircuit: "drawn".into(), netlist: netlist.clone() }];
+        for (name, device) in &devices {
+            let netlist = at_length(kit, settings.step_nm, netlist, device, last(device)).unwrap();
+            variants.push(Variant { subcircuit: name.replace(' ', "_"), netlist });
+        }
+        let checked = bench().keeping(&[probe]).with_variants("moves", variants, vec![vec![0, 1, 2]]).unwrap();
+        let rows: Vec<(f64, Vec<f64>)> = points.iter().map(|(slew, load)| (*slew, vec![*load])).collect();
+        let mut store = Store::new();
+        checked.simulate_guided(&rows, &mut store, Some(&arc::store_of(&base.arcs).unwrap()), &mut 0).unwrap();
+
+        let arc = logic.arcs.iter().find(|arc| arc.pin == "B1").unwrap();
+        let side = base.arcs.iter().find(|tables| tables.pin == "B1").unwrap();
+        let side = side.side_states.iter().find(|side| side.when == "!A1&A2").unwrap();
+        let mut moved = Vec::new();
+        for (slew, load) in points {
+            let entry = &store[&(arc::key(*slew), arc::key(*load))];
+            let mut at = BTreeMap::new();
+            for (position, (name, device)) in devices.iter().enumerate() {
+                for kind in TableKind::ALL {
+                    let unbiased = side.tables.get(kind);
+                    let maps = model.maps("B1", arc.sense, "!A1&A2", kind).unwrap();
+                    let steps = BTreeMap::from([(device.name.clone(), 14)]);
+                    let table = model.table(maps, unbiased, &steps).unwrap();
+                    let predicted = (table.at(*slew, *load) - unbiased.at(*slew, *load)) * 1e3;
+                    let here = entry[checked.place(0, position + 1, 0)][kind.index()];
+                    let drawn = entry[checked.place(0, 0, 0)][kind.index()];
+                    eprintln!(
+                        "{name} {} at {slew} ns and {load} pF: {predicted:+.3} ps by the maps, {:+.3} ps by ngspice",
+                        kind.name(),
+                        (here - drawn) * 1e3
+                    );
+                    at.insert((*name, kind), Moved { predicted, ngspice: (here - drawn) * 1e3 });
+                }
+            }
+            moved.push(at);
+        }
+        (fixture, moved)
+    }
+
+    // review case 1 and second round R2: the A1 pfet conducts only in side state !A1&A2 of the B1 fall (Y
+    // rise), and in the B1 rise (Y fall) it sits in the network that B1 cuts off; the review measured +3.00
+    // ps for the first at 0.1 ns and 5 fF; L1: the B1 nfet's near-threshold current rises with its length,
+    // so at the slowest slews and smallest loads its bias makes the fall faster
+    #[test]
+    fn a21oi_b1_maps_follow_ngspice_in_side_state_a1_low_a2_high_and_at_slow_edges() {
+        let kit_grid = base::testing::whole(&fixture().kit, &fixture().logic);
+        let place = delay::places(&kit_grid.index_1, &kit_grid.index_2, 16180, CELL).unwrap()[0].clone();
+        assert_eq!(place.intervals, [kit_grid.index_1.len() - 2, 0]);
+        let (_fixture, moved) = b1_moves(&[(0.1, 0.005), (place.slew, place.load)]);
+
+        let rise = &moved[0][&("A1 pfet", TableKind::CellRise)];
+        assert!(rise.ngspice > 1.0 && rise.predicted > 1.0, "{:+.3} {:+.3}", rise.ngspice, rise.predicted);
+        assert!((rise.predicted - rise.ngspice).abs() <= 1.0, "{:+.3} {:+.3}", rise.ngspice, rise.predicted);
+        // a few hundredths of a picosecond, which the maps follow in sign and within 0.01 ps
+        let fall = &moved[0][&("A1 pfet", TableKind::CellFall)];
+        assert!(
+            fall.ngspice.abs() > 0.02 && fall.predicted * fall.ngspice > 0.0,
+            "{:+.3} {:+.3}",
+            fall.ngspice,
+            fall.predicted
+        );
+        assert!((fall.predicted - fall.ngspice).abs() <= 0.01, "{:+.3} {:+.3}", fall.ngspice, fall.predicted);
+
+        let slow = &moved[1][&("B1 nfet", TableKind::CellFall)];
+        assert!(slow.ngspice < 0.0 && slow.predicted < 0.0, "{:+.3} {:+.3}", slow.ngspice, slow.predicted);
+    }
+
     #[test]
     fn the_bias_function_refuses_a_length_off_the_grid_or_past_the_bin_naming_the_device_and_its_range() {
         let fixture = fixture();
@@ -1286,6 +1412,91 @@ mod tests {
             )),
             "{error}"
         );
+    }
+
+    #[test]
+    fn a21oi_delay_maps_that_are_garbled_or_not_their_own_solution_are_refused() {
+        let fixture = fixture();
+        let (project, kit, logic) = (&fixture.project, &fixture.kit, &fixture.logic);
+        let base = base::testing::whole(kit, logic);
+        base::testing::write(project, &base);
+        crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
+        let whole = testing::whole(logic, &base);
+        testing::write(project, &whole);
+        let path = format!("build/surrogate/{CELL}.json");
+        let refusal = |surrogate: &Surrogate| {
+            testing::write(project, surrogate);
+            format!("{:#}", load(project, kit, CELL).unwrap_err())
+        };
+
+        // truncated text
+        let text = std::fs::read_to_string(project.surrogate_path(CELL)).unwrap();
+        std::fs::write(project.surrogate_path(CELL), &text[..text.len() * 3 / 4]).unwrap();
+        let error = format!("{:#}", load(project, kit, CELL).unwrap_err());
+        assert!(error.starts_with(&format!("{path} cannot be read as a result of this vubias")), "{error}");
+
+        // a map that its own changes do not give, a calibration point moved, another grid tolerance
+        let mut pulled = whole.clone();
+        pulled.delay.tables[3].maps[2].a[1][1] *= 1.01;
+        let error = refusal(&pulled);
+        assert!(error.contains(&format!("the map of {}", whole.delay.tables[3].maps[2].device)), "{error}");
+        assert!(error.contains("where its changes give"), "{error}");
+
+        let mut moved = whole.clone();
+        moved.delay.slews[1] = base.index_1[1];
+        let error = refusal(&moved);
+        assert!(
+            error.contains("the calibration points of the delay maps of")
+                && error.contains("where the base tables give"),
+            "{error}"
+        );
+
+        let mut looser = whole.clone();
+        looser.delay.tolerance.share = 8.0;
+        assert!(refusal(&looser).contains("the delay maps were calibrated on points chosen at"));
+
+        // a device's map missing from one table, and the table missing
+        let mut without = whole.clone();
+        without.delay.tables[0].maps.remove(1);
+        let error = refusal(&without);
+        assert!(error.contains("where the calibrated devices are"), "{error}");
+        let mut without = whole.clone();
+        let gone = without.delay.tables.remove(5);
+        let error = refusal(&without);
+        assert!(error.contains(&format!("no delay map of {} of arc {}", gone.kind.name(), gone.pin)), "{error}");
+        let bias = Bias::from([(logic.devices[0].name.clone(), 28.0)]);
+        assert!(without.delay_tables(&base, &bias).unwrap_err().to_string().contains("no delay map of"));
+
+        // a bias off the grid or past the bin stops the prediction, naming the device
+        for (nm, expected) in [(3.0, "off the 2 nm grid"), (30.0, "outside its bin")] {
+            let bias = Bias::from([(logic.devices[2].name.clone(), nm)]);
+            let error = whole.delay_tables(&base, &bias).unwrap_err().to_string();
+            assert!(error.contains(&logic.devices[2].name) && error.contains(expected), "{error}");
+            assert!(whole.pin_capacitance(&base, &bias).is_err());
+        }
+    }
+
+    // the pin capacitance of a bias vector is the base stage's with the Cg change of every device the pin
+    // drives; testing::whole gives every device 1 fF drawn and 1% more per grid step
+    #[test]
+    fn a_biased_pin_adds_the_cg_change_of_each_device_it_drives() {
+        let fixture = fixture();
+        let (kit, logic) = (&fixture.kit, &fixture.logic);
+        let base = base::testing::whole(kit, logic);
+        let whole = testing::whole(logic, &base);
+        let on_a1: Vec<&str> =
+            logic.devices.iter().filter(|device| device.gate == "A1").map(|device| device.name.as_str()).collect();
+        assert_eq!(on_a1.len(), 2);
+        let bias = Bias::from([(on_a1[0].to_string(), 28.0), (on_a1[1].to_string(), 4.0)]);
+        let pins = whole.pin_capacitance(&base, &bias).unwrap();
+        let a1 = pins.iter().find(|pin| pin.pin == "A1").unwrap();
+        let drawn = base.pins.iter().find(|pin| pin.pin == "A1").unwrap();
+        // 14 steps and 2 steps of 0.01 fF each, in pF
+        let hand = (0.14 + 0.02) * 1e-3;
+        assert!((a1.capacitance - drawn.capacitance - hand).abs() < 1e-12, "{a1:?} against {drawn:?}");
+        assert!((a1.rise - drawn.rise - hand).abs() < 1e-12 && (a1.fall - drawn.fall - hand).abs() < 1e-12);
+        let b1 = pins.iter().find(|pin| pin.pin == "B1").unwrap();
+        assert_eq!(b1, base.pins.iter().find(|pin| pin.pin == "B1").unwrap());
     }
 
     // in A1&A2&B1 the off B1 pfet leaks from its drain into VPB

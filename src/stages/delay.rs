@@ -228,7 +228,7 @@ impl DelayModel {
         self.bases.iter().find(|basis| basis.device == device).with_context(|| format!("no basis of {device}"))
     }
 
-    fn maps(&self, pin: &str, sense: Sense, when: &str, kind: TableKind) -> Result<&TableMaps> {
+    pub fn maps(&self, pin: &str, sense: Sense, when: &str, kind: TableKind) -> Result<&TableMaps> {
         self.tables
             .iter()
             .find(|maps| maps.pin == pin && maps.sense == sense && maps.when == when && maps.kind == kind)

@@ -513,6 +513,30 @@ fn delay_vectors(surrogate: &Surrogate, config: &VerifyConfig) -> Result<Vec<(St
     Ok(set[..config.delay_vectors].to_vec())
 }
 
+/// the arc decks of every delay validation vector, groups of vectors in turn, and the vectors in a group
+fn delay_bench<'a>(
+    project: &'a Project,
+    kit: &'a Kit,
+    logic: &'a Logic,
+    netlist: &'a Netlist,
+    surrogate: &Surrogate,
+    vectors: &[(String, Bias)],
+    (runner, tally): (&'a Runner, &'a Tally),
+) -> Result<(ArcBench<'a>, usize)> {
+    let cell = &logic.cell;
+    let config = &project.config;
+    let mut variants = Vec::new();
+    for (name, bias) in vectors {
+        let biased = calibrate::biased(kit, surrogate.step_nm, logic, netlist, bias)?;
+        variants.push(Variant { subcircuit: format!("{cell}__{name}"), netlist: biased });
+    }
+    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
+    let per_deck = calibrate::variants_per_deck(bench.probes().len());
+    let indices: Vec<usize> = (0..variants.len()).collect();
+    let groups: Vec<Vec<usize>> = indices.chunks(per_deck).map(<[usize]>::to_vec).collect();
+    Ok((bench.with_variants("verify", variants, groups)?, per_deck))
+}
+
 /// every delay validation vector simulated at every place in arc decks of the base kind, each table of the
 /// surrogate's written form read at the place against ngspice in its slowest side state
 #[allow(clippy::too_many_arguments)]
@@ -531,17 +555,8 @@ fn delay_validation(
     let vectors = delay_vectors(surrogate, &config.verify)?;
     let places = delay::places(&base.index_1, &base.index_2, config.verify.seed, cell)?;
 
-    let mut variants = Vec::new();
-    for (name, bias) in &vectors {
-        let biased = calibrate::biased(kit, surrogate.step_nm, logic, netlist, bias)?;
-        variants.push(Variant { subcircuit: format!("{cell}__{name}"), netlist: biased });
-    }
-    let bench = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, runner, tally)?;
+    let (bench, per_deck) = delay_bench(project, kit, logic, netlist, surrogate, &vectors, (runner, tally))?;
     let probes = bench.probes().to_vec();
-    let per_deck = calibrate::variants_per_deck(probes.len());
-    let indices: Vec<usize> = (0..variants.len()).collect();
-    let groups: Vec<Vec<usize>> = indices.chunks(per_deck).map(<[usize]>::to_vec).collect();
-    let bench = bench.with_variants("verify", variants, groups)?;
     let guide = arc::store_of(&base.arcs)?;
     let rows: Vec<(f64, Vec<f64>)> = places.iter().map(|place| (place.slew, vec![place.load])).collect();
     let mut store = Store::new();
@@ -1220,6 +1235,86 @@ mod tests {
             let mut stranger = verify.clone();
             stranger.sensitivity[0].alone[0].0 = "MMX9".into();
             refused(&stranger, &format!("the steps from unbiased of {CELL} name MMX9"));
+
+            // the delay validation: a point dropped or out of order, a surrogate figure moved, other places,
+            // vectors, gate, worst point or pin capacitances
+            let delay = &verify.delay;
+            let count = delay.points.len();
+            assert_eq!(count, 8 * 5 * logic.arcs.len() * 4);
+            let mut short = verify.clone();
+            short.delay.points.pop();
+            refused(&short, &format!("holds {} points, where 8 vectors at 5 places give {count}", count - 1));
+            let mut swapped = verify.clone();
+            swapped.delay.points.swap(0, 1);
+            refused(&swapped, "is out of order");
+            let mut pulled = verify.clone();
+            pulled.delay.points[7].surrogate += 0.001;
+            refused(&pulled, "by the surrogate, where its written table gives");
+            let mut placed = verify.clone();
+            placed.delay.places[4].load *= 1.1;
+            refused(&placed, "holds other places than its seed and grid give");
+            let mut fewer = verify.clone();
+            fewer.delay.vectors.pop();
+            refused(&fewer, "where the configured set gives");
+            let mut loose = verify.clone();
+            loose.delay.floor_ps = 3.0;
+            refused(&loose, "was judged at 5% or 3 ps, where the specification's arc tolerance is 5% or 2 ps");
+            let mut flipped = verify.clone();
+            flipped.delay.passed = false;
+            refused(&flipped, "gives its worst point as");
+            let mut missed = verify.clone();
+            let point = &mut missed.delay.points[11];
+            point.ngspice = point.surrogate * 1.2;
+            refused(&missed, "and MISS");
+            let mut pins = verify.clone();
+            pins.delay.pins[2][0].rise += 1e-4;
+            refused(&pins, &format!("the pin capacitances of v03 of {CELL} are not those that the surrogate gives"));
+        }
+    }
+
+    // a delay validation deck holds the copies of four vectors in every side state; one copy is run again
+    // alone at a quarter of the smallest step
+    #[test]
+    fn a_delay_validation_point_equals_its_single_copy_deck_at_a_smaller_step() {
+        let fixture = fixture_of("sky130_fd_sc_hd__a21oi_1");
+        let (project, kit, logic, netlist) = (&fixture.project, &fixture.kit, &fixture.logic, &fixture.netlist);
+        let base = base::testing::whole(kit, logic);
+        let surrogate = calibrate::testing::whole(logic, &base);
+        let vectors = delay_vectors(&surrogate, &project.config.verify).unwrap();
+        let place =
+            delay::places(&base.index_1, &base.index_2, project.config.verify.seed, &logic.cell).unwrap()[0].clone();
+        let runner = fixture.runner();
+        let tally = Tally::default();
+        let (bench, _) = delay_bench(project, kit, logic, netlist, &surrogate, &vectors, (&runner, &tally)).unwrap();
+        let probe_index = bench.probes().iter().position(|probe| {
+            let arc = &logic.arcs[probe.arc];
+            arc.pin == "B1" && arc.side_states[probe.side].when == "A1&!A2"
+        });
+        let probe_index = probe_index.unwrap();
+        let mut store = Store::new();
+        let rows = [(place.slew, vec![place.load])];
+        bench.simulate_guided(&rows, &mut store, Some(&arc::store_of(&base.arcs).unwrap()), &mut 0).unwrap();
+        let shared = store[&(arc::key(place.slew), arc::key(place.load))][bench.place(0, 0, probe_index)];
+
+        let config = &project.config;
+        let single = ArcBench::new(&config.base, config.spice.gmin, kit, logic, netlist, &runner, &tally)
+            .unwrap()
+            .keeping(&[bench.probes()[probe_index]]);
+        let biased = calibrate::biased(kit, 2.0, logic, netlist, &vectors[0].1).unwrap();
+        let single = single
+            .with_variants("single", vec![Variant { subcircuit: "v01".into(), netlist: biased }], vec![vec![0]])
+            .unwrap();
+        let step = config.base.min_step_ps * 1e-12 / 4.0;
+        let alone = arc::testing::points(&single, place.slew, &[place.load], step)[0][0];
+        for kind in TableKind::ALL {
+            let (shared, alone) = (shared[kind.index()], alone[kind.index()]);
+            eprintln!(
+                "{} at {} ns and {} pF: {shared} ns in the deck, {alone} ns alone",
+                kind.name(),
+                place.slew,
+                place.load
+            );
+            assert!((shared - alone).abs() <= (0.01 * alone.abs()).max(0.0005), "{} {shared} {alone}", kind.name());
         }
     }
 
