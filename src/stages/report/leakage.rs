@@ -279,14 +279,14 @@ pub fn sensitivity_text(run: &str, configuration: &str, cells: &[(&Surrogate, &V
     Ok(text)
 }
 
-/// bins of the leakage error inside the range, each `BIN_WIDTH` points wide from `BIN_LOW`
+/// bins of an error in percent inside the range, each `BIN_WIDTH` points wide from `BIN_LOW`
 pub const BINS: usize = 20;
 pub const BIN_LOW: f64 = -5.0;
 pub const BIN_WIDTH: f64 = 0.5;
 /// the widest bar of a histogram in text
 const BAR: usize = 50;
 
-/// counts of the leakage error, the bin below the range first and the bin from its top up last
+/// counts of an error in percent, the bin below the range first and the bin from its top up last
 #[derive(Clone, Debug, PartialEq)]
 pub struct Histogram {
     pub counts: Vec<usize>,
@@ -336,19 +336,20 @@ impl Histogram {
         }
     }
 
-    /// states per '#', so that the widest bar is at most `BAR` long
+    /// values per '#', so that the widest bar is at most `BAR` long
     fn per_mark(&self) -> usize {
         let top = self.counts.iter().copied().max().unwrap_or(0);
         top.div_ceil(BAR).max(1)
     }
 
-    /// a line per bin with its count and a bar, in a text block, after a sentence on the bar's scale
-    pub fn text(&self) -> String {
+    /// a line per bin with its count and a bar, in a text block, after a sentence on the bar's scale in
+    /// `unit`, the singular of what is counted
+    pub fn text(&self, unit: &str) -> String {
         let per = self.per_mark();
         let mut text = if per == 1 {
-            "Each # is one state.\n\n".to_string()
+            format!("Each # is one {unit}.\n\n")
         } else {
-            format!("Each # stands for {per} states or part of that number.\n\n")
+            format!("Each # stands for {per} {unit}s or part of that number.\n\n")
         };
         text.push_str("```text\n");
         for (index, count) in self.counts.iter().enumerate() {
@@ -472,7 +473,7 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
             show(verify.floor_pa),
             if verify.passed { "PASS" } else { "MISS" }
         )?;
-        writeln!(body, "## {}\n\n{}", short(cell), Histogram::of(&errors)?.text())?;
+        writeln!(body, "## {}\n\n{}", short(cell), Histogram::of(&errors)?.text("state"))?;
         library.extend(errors);
 
         // the first vector biases every device to its last legal length
@@ -495,7 +496,7 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
         text,
         "\n## Library\n\nEvery cell together, {} states.\n\n{}",
         library.len(),
-        Histogram::of(&library)?.text()
+        Histogram::of(&library)?.text("state")
     )?;
     writeln!(
         text,
@@ -505,8 +506,9 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
     Ok(text)
 }
 
-/// the histogram as an SVG picture, with its text as SVG text so that no font is read
-pub fn picture(histogram: &Histogram, title: &str) -> Result<String> {
+/// The histogram as an SVG picture, with its text as SVG text so that no font is read. The x axis is the
+/// error of `quantity` and the y axis counts `unit`, a singular.
+pub fn picture(histogram: &Histogram, title: &str, quantity: &str, unit: &str) -> Result<String> {
     let failed = |error: &dyn std::fmt::Display| anyhow!("drawing the histogram {title}: {error}");
     let mut svg = String::new();
     {
@@ -527,8 +529,8 @@ pub fn picture(histogram: &Histogram, title: &str) -> Result<String> {
             .disable_x_mesh()
             .x_labels(BINS / 2 + 1)
             .x_label_formatter(&|value| format!("{value:.0}"))
-            .x_desc(format!("leakage error (%), the outer bars below {BIN_LOW} and from {} up", Histogram::high()))
-            .y_desc("states")
+            .x_desc(format!("{quantity} error (%), the outer bars below {BIN_LOW} and from {} up", Histogram::high()))
+            .y_desc(format!("{unit}s"))
             .draw()
             .map_err(|error| failed(&error))?;
         let outer = RGBColor(200, 60, 40);
@@ -561,11 +563,12 @@ pub fn pictures(project: &Project, folder: &Path, verifies: &[&Verify]) -> Resul
     for verify in verifies {
         let errors = errors(verify)?;
         let title = format!("leakage error of {}", short(&verify.cell));
-        drawn.push((folder.join(format!("errors_{}.svg", verify.cell)), picture(&Histogram::of(&errors)?, &title)?));
+        let svg = picture(&Histogram::of(&errors)?, &title, "leakage", "state")?;
+        drawn.push((folder.join(format!("errors_{}.svg", verify.cell)), svg));
         library.extend(errors);
     }
     let title = "leakage error of the library".to_string();
-    drawn.push((folder.join("errors_library.svg"), picture(&Histogram::of(&library)?, &title)?));
+    drawn.push((folder.join("errors_library.svg"), picture(&Histogram::of(&library)?, &title, "leakage", "state")?));
     let mut written = Vec::new();
     for (path, svg) in drawn {
         project.write_text(&path, &svg)?;
@@ -874,7 +877,7 @@ mod tests {
             expected[bin] = count;
         }
         assert_eq!(one.counts, expected);
-        let text = one.text();
+        let text = one.text("state");
         assert!(text.starts_with("Each # is one state.\n\n```text\nbelow -5.0          1  #\n"), "{text}");
         assert!(text.contains("\n0.0 to 0.5          2  ##\n0.5 to 1.0          0\n"), "{text}");
     }
@@ -883,7 +886,7 @@ mod tests {
     fn a_bar_past_its_width_is_scaled_and_a_count_of_one_still_shows() {
         let mut values = vec![0.1; 120];
         values.push(-4.9);
-        let text = Histogram::of(&values).unwrap().text();
+        let text = Histogram::of(&values).unwrap().text("state");
         assert!(text.starts_with("Each # stands for 3 states or part of that number."), "{text}");
         assert!(text.contains(&format!("\n0.0 to 0.5        120  {}\n", "#".repeat(40))), "{text}");
         assert!(text.contains("\n-5.0 to -4.5        1  #\n"), "{text}");
