@@ -440,7 +440,7 @@ pub fn errors_text(run: &str, configuration: &str, verifies: &[&Verify]) -> Resu
     writeln!(text, "# Leakage error of the surrogate\n")?;
     writeln!(
         text,
-        "Run {run}: configuration {configuration}. Every state of every validation vector of the verify stage is counted once, with its error as the surrogate's leakage less that of ngspice, in percent of ngspice. The bins are {BIN_WIDTH} points wide from {BIN_LOW}% to {}%, and a value on an edge is counted in the bin above it. The worst state of a cell is the one whose error stands furthest past the bound, which is a relative error or a supply current, whichever is larger. The file holds leakage only.\n",
+        "Run {run}: configuration {configuration}. Every state of every validation vector of the verify stage is counted once, with its error as the surrogate's leakage less that of ngspice, in percent of ngspice. The bins are {BIN_WIDTH} points wide from {BIN_LOW}% to {}%, and a value on an edge is counted in the bin above it. The worst state of a cell is the one whose error stands furthest past the bound, which is a relative error or a supply current, whichever is larger. The delay and slew errors of the delay validation are given after the leakage figures.\n",
         Histogram::high()
     )?;
     writeln!(
@@ -896,7 +896,10 @@ mod tests {
     fn the_error_file_gives_each_cells_worst_state_and_verdict() {
         let (_, verify) = made();
         let text = errors_text("abc-ci", "ci", &[&verify]).unwrap();
-        assert!(text.contains("Run abc-ci: configuration ci.") && text.contains("leakage only"), "{text}");
+        assert!(
+            text.contains("Run abc-ci: configuration ci.") && text.contains("after the leakage figures."),
+            "{text}"
+        );
         // v0: !A at +6.25%, A at -6.25%, 0.1 fW low at 1.8 V
         assert!(text.contains("| inv_1 | 2 | -6.250% | -0.05556 | v0 | A | 5% or 0.01 pA | MISS |"), "{text}");
         assert!(text.contains("## Library\n\nEvery cell together, 2 states."), "{text}");

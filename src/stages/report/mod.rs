@@ -14,6 +14,7 @@ use crate::stages::liberty::{cell_errors, kit_median_pct, median, Points};
 use crate::stages::logic::Logic;
 use crate::stages::verify::{self, Verify};
 
+mod delay;
 mod devices;
 mod leakage;
 
@@ -92,7 +93,8 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     let stepped: Vec<(&Surrogate, &Verify)> = cells.iter().map(|&(_, surrogate, verify)| (surrogate, verify)).collect();
     let sensitivity = leakage::sensitivity_text(&run, &config.name, &stepped)?;
     let verifies: Vec<&Verify> = cells.iter().map(|&(_, _, verify)| verify).collect();
-    let errors = leakage::errors_text(&run, &config.name, &verifies)?;
+    let mut errors = leakage::errors_text(&run, &config.name, &verifies)?;
+    errors.push_str(&delay::errors_text(&verifies)?);
     let bases = &results.bases;
     let mut text = String::new();
     writeln!(text, "# Base tables against the kit\n")?;
@@ -217,7 +219,11 @@ pub fn run(project: &Project, kit: &Kit, results: &Results, signoff: Option<&Pat
     let path = project.report_dir(&run).join("errors.md");
     project.write_text(&path, &errors)?;
     eprintln!("report: {}", project.shown(&path));
-    for path in leakage::pictures(project, &leakage::pictures_dir(project, &run), &verifies)? {
+    let pictures = leakage::pictures_dir(project, &run);
+    for path in leakage::pictures(project, &pictures, &verifies)? {
+        eprintln!("report: {}", project.shown(&path));
+    }
+    for path in delay::pictures(project, &pictures, &verifies)? {
         eprintln!("report: {}", project.shown(&path));
     }
     Ok(())
@@ -834,8 +840,20 @@ mod tests {
         assert!(sensitivity.contains("### unbiased\n") && sensitivity.contains("### v02 ("), "{sensitivity}");
         let errors = std::fs::read_to_string(folder.join("errors.md")).unwrap();
         assert!(errors.contains("| nand2_1 | 96 | ") && errors.contains("| 5% or 0.01 pA | PASS |"), "{errors}");
+        let delay = errors.split_once("\n# Delay and slew error of the surrogate\n").map(|(_, delay)| delay).unwrap();
+        let row = delay.lines().find(|line| line.starts_with("| nand2_1 | ")).unwrap();
+        assert!(row.starts_with("| nand2_1 | 320 | ") && row.ends_with("| PASS |"), "{row}");
+        assert!(delay.contains("Every cell together, 160 delay points and 160 slew points."), "{delay}");
         let pictures = leakage::pictures_dir(project, &run_name);
-        for name in ["errors_sky130_fd_sc_hd__nand2_1.svg", "errors_library.svg"] {
+        let drawn = [
+            "errors_sky130_fd_sc_hd__nand2_1.svg",
+            "errors_library.svg",
+            "delay_errors_sky130_fd_sc_hd__nand2_1.svg",
+            "slew_errors_sky130_fd_sc_hd__nand2_1.svg",
+            "delay_errors_library.svg",
+            "slew_errors_library.svg",
+        ];
+        for name in drawn {
             let svg = std::fs::read_to_string(pictures.join(name)).unwrap();
             assert!(svg.contains("<rect"), "{name}: {svg}");
         }
