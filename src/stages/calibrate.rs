@@ -1300,7 +1300,8 @@ mod tests {
     #[test]
     fn a21oi_b1_maps_follow_ngspice_in_side_state_a1_low_a2_high_and_at_slow_edges() {
         let kit_grid = base::testing::whole(&fixture().kit, &fixture().logic);
-        let place = delay::places(&kit_grid.index_1, &kit_grid.index_2, 16180, CELL).unwrap()[0].clone();
+        let grid = (kit_grid.index_1.as_slice(), kit_grid.index_2.as_slice());
+        let place = delay::places(grid, grid, 16180, CELL).unwrap()[0].clone();
         assert_eq!(place.intervals, [kit_grid.index_1.len() - 2, 0]);
         let (_fixture, moved) = b1_moves(&[(0.1, 0.005), (place.slew, place.load)]);
 

@@ -463,13 +463,16 @@ fn inside(random: &mut ChaCha8Rng, index: &[f64], interval: usize) -> f64 {
     index[interval] + share * (index[interval + 1] - index[interval])
 }
 
-/// interval pairs of the validation drawn at random beside the fixed ones
-const DRAWN_PLACES: usize = 2;
-
 /// The validation points of a cell, where every validation vector is simulated: the last slew interval
-/// at the first and at the second load interval, the first interval of both axes, and two more interval
-/// pairs drawn from the seed and the cell's name. Every place inside its intervals is drawn likewise.
-pub fn places(index_1: &[f64], index_2: &[f64], seed: u64, cell: &str) -> Result<Vec<Place>> {
+/// at the first and at the second load interval, the first interval of both axes, and one place in every
+/// cell of the calibration sub-grid, in the grid intervals that hold the cell's centre, where a bilinear map
+/// strays most. Every place inside its intervals is drawn from the seed and the cell's name.
+pub fn places(
+    (index_1, index_2): (&[f64], &[f64]),
+    (slews, loads): (&[f64], &[f64]),
+    seed: u64,
+    cell: &str,
+) -> Result<Vec<Place>> {
     if index_1.len() < 3 || index_2.len() < 3 {
         bail!(
             "a grid of {} slews by {} loads has too few intervals for the validation points",
@@ -477,20 +480,25 @@ pub fn places(index_1: &[f64], index_2: &[f64], seed: u64, cell: &str) -> Result
             index_2.len()
         );
     }
-    let (slews, loads) = (index_1.len() - 1, index_2.len() - 1);
-    let mut intervals = vec![[slews - 1, 0], [slews - 1, 1], [0, 0]];
-    let mut random = generator(seed, cell);
-    let mut attempts = 0;
-    while intervals.len() < 3 + DRAWN_PLACES {
-        attempts += 1;
-        if attempts > 10_000 {
-            bail!("a grid of {slews} by {loads} intervals has no room for {DRAWN_PLACES} more validation points");
-        }
-        let pair = [random.gen_range(0..slews), random.gen_range(0..loads)];
-        if !intervals.contains(&pair) {
-            intervals.push(pair);
+    if slews.len() < 2 || loads.len() < 2 {
+        bail!("a calibration grid of {} slews by {} loads has no cell", slews.len(), loads.len());
+    }
+    let holding = |index: &[f64], value: f64| -> Result<usize> {
+        index
+            .windows(2)
+            .position(|pair| pair[0] <= value && value < pair[1])
+            .with_context(|| format!("{value} lies outside the grid {index:?}"))
+    };
+    let mut intervals = vec![[index_1.len() - 2, 0], [index_1.len() - 2, 1], [0, 0]];
+    for slew in slews.windows(2) {
+        for load in loads.windows(2) {
+            let centre = [holding(index_1, (slew[0] + slew[1]) / 2.0)?, holding(index_2, (load[0] + load[1]) / 2.0)?];
+            if !intervals.contains(&centre) {
+                intervals.push(centre);
+            }
         }
     }
+    let mut random = generator(seed, cell);
     Ok(intervals
         .into_iter()
         .map(|pair| {
@@ -602,6 +610,10 @@ pub struct DelayVerify {
     pub points: Vec<CheckedPoint>,
     /// the surrogate's pin capacitance of every input at each vector, in the order of the vectors
     pub pins: Vec<Vec<PinCapacitance>>,
+    /// the base tables read at every place against the unbiased cell in the same decks, by place, arc and
+    /// table kind; the read error of the written grid itself, which the gate charges to the surrogate and
+    /// which is reported, not judged
+    pub unbiased: Vec<CheckedPoint>,
     pub worst: DelayWorst,
     pub passed: bool,
 }
@@ -614,16 +626,19 @@ pub fn written(arcs: &[ArcTables]) -> Result<Vec<(String, Sense, DelayTables<Tab
 /// a figure that the surrogate gives again may differ by this share
 const FIGURE_EPSILON: f64 = 1e-12;
 
+/// the vector name of the unbiased cell in the delay validation
+pub const UNBIASED: &str = "unbiased";
+
 impl DelayVerify {
     pub fn judged(
         (error_pct, floor_ps): (f64, f64),
         places: Vec<Place>,
         vectors: Vec<(String, BTreeMap<String, f64>)>,
         points: Vec<CheckedPoint>,
-        pins: Vec<Vec<PinCapacitance>>,
+        (pins, unbiased): (Vec<Vec<PinCapacitance>>, Vec<CheckedPoint>),
     ) -> Result<DelayVerify> {
         let (worst, passed) = judge(&points, error_pct, floor_ps)?;
-        Ok(DelayVerify { error_pct, floor_ps, places, vectors, points, pins, worst, passed })
+        Ok(DelayVerify { error_pct, floor_ps, places, vectors, points, pins, unbiased, worst, passed })
     }
 
     /// the gate, places and vectors that are expected, one point of every vector, place, arc and table,
@@ -678,8 +693,17 @@ impl DelayVerify {
                 bail!("the pin capacitances of {name} of {cell} are not those that the surrogate gives");
             }
         }
-        let mut points = self.points.iter();
-        for (name, bias) in vectors {
+        let unbiased = (UNBIASED.to_string(), BTreeMap::new());
+        let expected_unbiased = places.len() * logic.arcs.len() * TableKind::ALL.len();
+        if self.unbiased.len() != expected_unbiased {
+            bail!(
+                "the delay validation of {cell} reads the base tables at {} points, where {} places give {expected_unbiased}",
+                self.unbiased.len(),
+                places.len()
+            );
+        }
+        let mut points = self.points.iter().chain(&self.unbiased);
+        for (name, bias) in vectors.iter().chain([&unbiased]) {
             let tables = written(bias).with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
             for place in places {
                 for (pin, sense, arc_tables) in &tables {
@@ -773,8 +797,8 @@ pub mod testing {
             (5.0, 2.0),
             vec![place],
             vec![("v01".into(), BTreeMap::new())],
-            vec![point],
-            vec![Vec::new()],
+            vec![point.clone()],
+            (vec![Vec::new()], vec![CheckedPoint { vector: UNBIASED.into(), surrogate: 0.1, ..point }]),
         )
         .unwrap()
     }
@@ -1112,26 +1136,34 @@ mod tests {
     }
 
     #[test]
-    fn the_validation_points_hold_the_fixed_intervals_and_move_with_the_seed() {
-        let index_1 = vec![0.01, 0.023, 0.0531, 0.1223, 0.2823, 0.6514, 1.5];
-        let index_2 = vec![0.0005, 0.0012, 0.0030, 0.0074, 0.0182, 0.0449, 0.1104];
-        let drawn = places(&index_1, &index_2, 16180, "sky130_fd_sc_hd__a21oi_1").unwrap();
+    fn the_validation_points_hold_the_fixed_intervals_and_every_calibration_cell() {
+        let index_1 = [0.01, 0.023, 0.0531, 0.1223, 0.2823, 0.6514, 1.5];
+        let index_2 = [0.0005, 0.0012, 0.0030, 0.0074, 0.0182, 0.0449, 0.1104];
+        let grid = (&index_1[..], &index_2[..]);
+        // calibration on slews 0, 3 and 6 and loads 0, 4 and 6: four cells, whose centres lie at 0.0662
+        // and 0.811 ns and at 0.0093 and 0.0643 pF
+        let calibration = (&[0.01, 0.1223, 1.5][..], &[0.0005, 0.0182, 0.1104][..]);
+        let drawn = places(grid, calibration, 16180, "sky130_fd_sc_hd__a21oi_1").unwrap();
         let intervals: Vec<[usize; 2]> = drawn.iter().map(|place| place.intervals).collect();
-        assert_eq!(intervals.len(), 5);
-        assert_eq!(&intervals[..3], &[[5, 0], [5, 1], [0, 0]]);
-        assert!(!intervals[..3].contains(&intervals[3]) && !intervals[..4].contains(&intervals[4]), "{intervals:?}");
+        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [2, 3], [2, 5], [5, 3], [5, 5]]);
         for place in &drawn {
             let [row, column] = place.intervals;
             assert!(index_1[row] < place.slew && place.slew < index_1[row + 1], "{place:?}");
             assert!(index_2[column] < place.load && place.load < index_2[column + 1], "{place:?}");
         }
-        assert_eq!(drawn, places(&index_1, &index_2, 16180, "sky130_fd_sc_hd__a21oi_1").unwrap());
-        assert_ne!(drawn, places(&index_1, &index_2, 16181, "sky130_fd_sc_hd__a21oi_1").unwrap());
-        assert_ne!(drawn, places(&index_1, &index_2, 16180, "sky130_fd_sc_hd__nand2_1").unwrap());
-        assert!(places(&index_1[..2], &index_2, 1, "x").is_err());
+        assert_eq!(drawn, places(grid, calibration, 16180, "sky130_fd_sc_hd__a21oi_1").unwrap());
+        assert_ne!(drawn, places(grid, calibration, 16181, "sky130_fd_sc_hd__a21oi_1").unwrap());
+        assert_ne!(drawn, places(grid, calibration, 16180, "sky130_fd_sc_hd__nand2_1").unwrap());
 
-        // a 2 by 2 grid of intervals holds three fixed places and one more at most
-        let error = places(&index_1[..3], &index_2[..3], 1, "x").unwrap_err().to_string();
-        assert!(error.contains("has no room for 2 more validation points"), "{error}");
+        // a cell whose centre falls in a fixed place's intervals adds no place of its own
+        let corner = (&[0.01, 0.023, 1.5][..], &[0.0005, 0.0012, 0.1104][..]);
+        let intervals: Vec<[usize; 2]> =
+            places(grid, corner, 1, "x").unwrap().iter().map(|place| place.intervals).collect();
+        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [0, 5], [5, 5]]);
+
+        assert!(places((&index_1[..2], &index_2[..]), calibration, 1, "x").is_err());
+        assert!(places(grid, (&[0.01][..], &index_2[..]), 1, "x").is_err());
+        let error = places(grid, (&[0.01, 3.0][..], &index_2[..]), 1, "x").unwrap_err().to_string();
+        assert!(error.contains("lies outside the grid"), "{error}");
     }
 }

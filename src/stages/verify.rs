@@ -12,7 +12,7 @@ use crate::spice::netlist::Netlist;
 use crate::spice::runner::{Runner, Tally};
 use crate::stages::base::{self, Base};
 use crate::stages::calibrate;
-use crate::stages::delay::{self, CheckedPoint, DelayVerify};
+use crate::stages::delay::{self, CheckedPoint, DelayVerify, Place};
 use crate::stages::kit::{self, Kit};
 use crate::stages::logic::Logic;
 use crate::stages::surrogate::{Bias, Surrogate};
@@ -385,7 +385,7 @@ impl Verify {
     fn check_delay(&self, against: &Against) -> Result<()> {
         let Against { logic, surrogate, base, config, limits } = *against;
         let vectors = delay_vectors(surrogate, config)?;
-        let places = delay::places(&base.index_1, &base.index_2, config.seed, &logic.cell)?;
+        let places = delay_places(base, surrogate, config.seed)?;
         let written = |bias: &Bias| delay::written(&surrogate.delay_tables(base, bias)?);
         let pins = |bias: &Bias| surrogate.pin_capacitance(base, bias);
         let gate = (limits.arc_error_pct, limits.arc_error_ps);
@@ -503,6 +503,12 @@ pub struct Against<'a> {
     pub limits: &'a Limits,
 }
 
+/// the places of the delay validation on the base grid and the calibration sub-grid of the surrogate
+fn delay_places(base: &Base, surrogate: &Surrogate, seed: u64) -> Result<Vec<Place>> {
+    let calibration = (surrogate.delay.slews.as_slice(), surrogate.delay.loads.as_slice());
+    delay::places((&base.index_1, &base.index_2), calibration, seed, &base.cell)
+}
+
 /// the first vectors of the leakage validation set, which the delay validation simulates
 fn delay_vectors(surrogate: &Surrogate, config: &VerifyConfig) -> Result<Vec<(String, Bias)>> {
     let set = validation::set(surrogate, config.seed, config.vectors)
@@ -513,7 +519,8 @@ fn delay_vectors(surrogate: &Surrogate, config: &VerifyConfig) -> Result<Vec<(St
     Ok(set[..config.delay_vectors].to_vec())
 }
 
-/// the arc decks of every delay validation vector, groups of vectors in turn, and the vectors in a group
+/// the arc decks of every delay validation vector and of the unbiased cell after them, groups of vectors
+/// in turn, and the vectors in a group
 fn delay_bench<'a>(
     project: &'a Project,
     kit: &'a Kit,
@@ -526,7 +533,7 @@ fn delay_bench<'a>(
     let cell = &logic.cell;
     let config = &project.config;
     let mut variants = Vec::new();
-    for (name, bias) in vectors {
+    for (name, bias) in vectors.iter().chain([&(delay::UNBIASED.to_string(), Bias::new())]) {
         let biased = calibrate::biased(kit, surrogate.step_nm, logic, netlist, bias)?;
         variants.push(Variant { subcircuit: format!("{cell}__{name}"), netlist: biased });
     }
@@ -553,7 +560,7 @@ fn delay_validation(
     let cell = &logic.cell;
     let config = &project.config;
     let vectors = delay_vectors(surrogate, &config.verify)?;
-    let places = delay::places(&base.index_1, &base.index_2, config.verify.seed, cell)?;
+    let places = delay_places(base, surrogate, config.verify.seed)?;
 
     let (bench, per_deck) = delay_bench(project, kit, logic, netlist, surrogate, &vectors, (runner, tally))?;
     let probes = bench.probes().to_vec();
@@ -564,9 +571,12 @@ fn delay_validation(
     bench.simulate_guided(&rows, &mut store, Some(&guide), &mut decks)?;
 
     let mut points = Vec::new();
-    for (index, (name, bias)) in vectors.iter().enumerate() {
+    let mut unbiased = Vec::new();
+    let drawn = (delay::UNBIASED.to_string(), Bias::new());
+    for (index, (name, bias)) in vectors.iter().chain([&drawn]).enumerate() {
         let written = delay::written(&surrogate.delay_tables(base, bias)?)
             .with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
+        let points = if index < vectors.len() { &mut points } else { &mut unbiased };
         let (group, position) = (index / per_deck, index % per_deck);
         for place in &places {
             let entry = store
@@ -600,7 +610,8 @@ fn delay_validation(
         }
     }
     let pins = vectors.iter().map(|(_, bias)| surrogate.pin_capacitance(base, bias)).collect::<Result<_>>()?;
-    DelayVerify::judged((project.limits.arc_error_pct, project.limits.arc_error_ps), places, vectors, points, pins)
+    let gate = (project.limits.arc_error_pct, project.limits.arc_error_ps);
+    DelayVerify::judged(gate, places, vectors, points, (pins, unbiased))
 }
 
 /// build/verify/CELL.json, after the response tables it was made from have been checked, checked against
@@ -851,20 +862,19 @@ pub mod testing {
 
     /// a delay validation at the configured vectors and places, ngspice apart from the surrogate by a share
     /// that differs by point
-    pub fn delay_of(
-        logic: &Logic,
-        surrogate: &Surrogate,
-        base: &Base,
-        config: &VerifyConfig,
-        limits: &Limits,
-    ) -> DelayVerify {
+    pub fn delay_of(surrogate: &Surrogate, base: &Base, config: &VerifyConfig, limits: &Limits) -> DelayVerify {
         let vectors = delay_vectors(surrogate, config).unwrap();
-        let places = delay::places(&base.index_1, &base.index_2, config.seed, &logic.cell).unwrap();
+        let places = delay_places(base, surrogate, config.seed).unwrap();
         let mut points = Vec::new();
+        let mut unbiased = Vec::new();
         let mut pins = Vec::new();
-        for (name, bias) in &vectors {
+        let drawn = (delay::UNBIASED.to_string(), Bias::new());
+        for (index, (name, bias)) in vectors.iter().chain([&drawn]).enumerate() {
             let written = delay::written(&surrogate.delay_tables(base, bias).unwrap()).unwrap();
-            pins.push(surrogate.pin_capacitance(base, bias).unwrap());
+            if index < vectors.len() {
+                pins.push(surrogate.pin_capacitance(base, bias).unwrap());
+            }
+            let points = if index < vectors.len() { &mut points } else { &mut unbiased };
             for place in &places {
                 for (pin, sense, tables) in &written {
                     for kind in TableKind::ALL {
@@ -885,7 +895,8 @@ pub mod testing {
                 }
             }
         }
-        DelayVerify::judged((limits.arc_error_pct, limits.arc_error_ps), places, vectors, points, pins).unwrap()
+        DelayVerify::judged((limits.arc_error_pct, limits.arc_error_ps), places, vectors, points, (pins, unbiased))
+            .unwrap()
     }
 
     /// a whole result of the configured set and its steps, ngspice apart from the surrogate by `share` times
@@ -918,7 +929,7 @@ pub mod testing {
             let together = checked(surrogate, &together, None, share / 3.0);
             sensitivity.push(Steps { from, bias, alone, together });
         }
-        let delay = delay_of(logic, surrogate, base, config, limits);
+        let delay = delay_of(surrogate, base, config, limits);
         let verify = Verify::judged(&logic.cell, config.seed, surrogate.vdd, validation, sensitivity, delay).unwrap();
         verify.check(&Against { logic, surrogate, base, config, limits }).unwrap();
         verify
@@ -1240,10 +1251,18 @@ mod tests {
             // vectors, gate, worst point or pin capacitances
             let delay = &verify.delay;
             let count = delay.points.len();
-            assert_eq!(count, 8 * 5 * logic.arcs.len() * 4);
+            let places = delay.places.len();
+            assert!(places >= 5, "{places}");
+            assert_eq!(count, 8 * places * logic.arcs.len() * 4);
             let mut short = verify.clone();
             short.delay.points.pop();
-            refused(&short, &format!("holds {} points, where 8 vectors at 5 places give {count}", count - 1));
+            refused(&short, &format!("holds {} points, where 8 vectors at {places} places give {count}", count - 1));
+            let mut unread = verify.clone();
+            unread.delay.unbiased.pop();
+            refused(&unread, "reads the base tables at");
+            let mut misread = verify.clone();
+            misread.delay.unbiased[3].surrogate += 0.001;
+            refused(&misread, "of unbiased of");
             let mut swapped = verify.clone();
             swapped.delay.points.swap(0, 1);
             refused(&swapped, "is out of order");
@@ -1281,8 +1300,7 @@ mod tests {
         let base = base::testing::whole(kit, logic);
         let surrogate = calibrate::testing::whole(logic, &base);
         let vectors = delay_vectors(&surrogate, &project.config.verify).unwrap();
-        let place =
-            delay::places(&base.index_1, &base.index_2, project.config.verify.seed, &logic.cell).unwrap()[0].clone();
+        let place = delay_places(&base, &surrogate, project.config.verify.seed).unwrap()[0].clone();
         let runner = fixture.runner();
         let tally = Tally::default();
         let (bench, _) = delay_bench(project, kit, logic, netlist, &surrogate, &vectors, (&runner, &tally)).unwrap();

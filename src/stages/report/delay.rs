@@ -50,6 +50,19 @@ pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
     found.map(|(point, _)| point)
 }
 
+/// the read of the base tables at the validation places whose error against the unbiased cell stands
+/// furthest past the gate's bound as a share of it, the first of equals
+pub fn largest_read(delay: &DelayVerify) -> Option<&CheckedPoint> {
+    let mut found: Option<(&CheckedPoint, f64)> = None;
+    for point in &delay.unbiased {
+        let share = point.error_ps().abs() / allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps);
+        if found.is_none_or(|(_, most)| share > most) {
+            found = Some((point, share));
+        }
+    }
+    found.map(|(point, _)| point)
+}
+
 /// the signed error in percent of every point of one measure, of which there must be one at least
 pub fn errors(cell: &str, delay: &DelayVerify, measure: Measure) -> Result<Vec<f64>> {
     if delay.points.is_empty() {
@@ -113,6 +126,7 @@ fn located(point: &CheckedPoint) -> String {
 pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
     let first = verifies.first().context("no verify result to report the delay validation of")?;
     let mut rows = String::new();
+    let mut reads = String::new();
     let mut body = String::new();
     let mut library = [Vec::new(), Vec::new()];
     for verify in verifies {
@@ -146,6 +160,24 @@ pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
             located(found[1]),
             verdict(delay.passed)
         )?;
+        let read =
+            largest_read(delay).with_context(|| format!("the delay validation of {cell} reads no base table"))?;
+        if !read.error_pct().is_finite() {
+            bail!("the base table read of {} of {cell} has an error of {}%", read.table(), read.error_pct());
+        }
+        let share = read.error_ps().abs() / allowed_ps(read.ngspice, delay.error_pct, delay.floor_ps);
+        writeln!(
+            reads,
+            "| {} | {} | {:+.3}% | {:+.3} | {:.2} | {} | {:.5} | {:.6} |",
+            short(cell),
+            delay.unbiased.len(),
+            read.error_pct(),
+            read.error_ps(),
+            share,
+            read.table(),
+            read.slew,
+            read.load
+        )?;
     }
 
     let mut text = String::new();
@@ -163,6 +195,14 @@ pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
     writeln!(
         text,
         "| cell | points | worst delay error | delay error (ps) | table | input slew (ns) | load (pF) | vector | worst slew error | slew error (ps) | table | input slew (ns) | load (pF) | vector | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n{rows}"
+    )?;
+    writeln!(
+        text,
+        "The unbiased cell is simulated at the same places in the same decks, and the base tables are read there as the surrogate's are. That read error belongs to the written grid, and the gate counts it against the surrogate. It is reported here and not gated, with its share of the gate's bound.\n"
+    )?;
+    writeln!(
+        text,
+        "| cell | reads | largest read error | read error (ps) | share of the bound | table | input slew (ns) | load (pF) |\n|---|---|---|---|---|---|---|---|\n{reads}"
     )?;
     writeln!(
         text,
@@ -231,8 +271,37 @@ mod tests {
     }
 
     /// judged at 5% or 2 ps
+    /// a validation of these points, the base tables read 1% high at each of their places
     fn judged(points: Vec<CheckedPoint>) -> DelayVerify {
-        DelayVerify::judged((5.0, 2.0), Vec::new(), Vec::new(), points, Vec::new()).unwrap()
+        let reads = points
+            .iter()
+            .map(|point| CheckedPoint { vector: "unbiased".into(), surrogate: point.ngspice * 1.01, ..point.clone() })
+            .collect();
+        DelayVerify::judged((5.0, 2.0), Vec::new(), Vec::new(), points, (Vec::new(), reads)).unwrap()
+    }
+
+    #[test]
+    fn the_largest_read_error_of_the_base_tables_is_found_in_either_order_and_reported() {
+        // 1 ps on 100 ps is half its bound, 1.2 ps on 30 ps is 0.6 of the floor
+        let large = CheckedPoint { vector: "unbiased".into(), ..point("v01", TableKind::CellRise, 0.1, 0.101) };
+        let small = CheckedPoint { vector: "unbiased".into(), ..point("v01", TableKind::CellFall, 0.03, 0.0312) };
+        for reads in [vec![large.clone(), small.clone()], vec![small.clone(), large.clone()]] {
+            let mut delay = judged(vec![
+                point("v01", TableKind::CellRise, 0.1, 0.1),
+                point("v01", TableKind::RiseTransition, 0.1, 0.1),
+            ]);
+            delay.unbiased = reads;
+            assert_eq!(largest_read(&delay).unwrap().kind, TableKind::CellFall);
+            let text = errors_text(&[&verify(delay)]).unwrap();
+            assert!(text.contains("| inv_1 | 2 | +4.000% | +1.200 | 0.60 | cell_fall of A negative_unate |"), "{text}");
+        }
+        let mut none = judged(vec![
+            point("v01", TableKind::CellRise, 0.1, 0.1),
+            point("v01", TableKind::RiseTransition, 0.1, 0.1),
+        ]);
+        none.unbiased.clear();
+        let error = format!("{:#}", errors_text(&[&verify(none)]).unwrap_err());
+        assert!(error.contains("the delay validation of sky130_fd_sc_hd__inv_1 reads no base table"), "{error}");
     }
 
     /// a verify result of inv_1 whose leakage part is left empty
