@@ -9,8 +9,11 @@ capacitance come from the project's own ngspice runs on the extracted
 netlist, and no table value is taken from a shipped library. The kit Liberty
 supplies the header, the thresholds, the driver waveform and the starting
 index grids, and it is the reference the results are compared with. This
-release writes the unbiased base library. The gate-length-biased variants
-and their stages are listed in ``signoff/pending`` until they are built.
+release writes the unbiased base library and builds both halves of the
+surrogate that will predict the gate-length-biased variants, each checked
+against ngspice at bias vectors and points that calibration never ran. The
+variants and their stages are listed in ``signoff/pending`` until they are
+built.
 
 Every stage is a subcommand of ``vubias`` and passes its results to the
 next through files under ``build/``. Each result records the inputs it was
@@ -68,13 +71,13 @@ Stages and files
      - ``vubias calibrate CELL``
      - ``build/kit.json``, ``build/logic/CELL.json``,
        ``build/base/CELL.json``, ``build/devices.json``,
-       ``tests/cases/CELL.spice``
+       ``tests/cases/CELL.spice``, ``signoff/vubias.limits.toml``
      - ``build/surrogate/CELL.json``
    * - verify
      - ``vubias verify CELL``
      - ``build/kit.json``, ``build/logic/CELL.json``,
        ``build/base/CELL.json``, ``build/surrogate/CELL.json``,
-       ``tests/cases/CELL.spice``
+       ``tests/cases/CELL.spice``, ``signoff/vubias.limits.toml``
      - ``build/verify/CELL.json``
    * - liberty
      - ``vubias liberty``
@@ -123,11 +126,12 @@ at once on one ngspice runner with one pool of workers. A cell whose base,
 calibrate or verify stage fails does not keep the others from writing their
 results, but the run stops before the liberty stage with every failure
 listed. The run ends with the liberty and report stages, and it prints the
-wall time of the base, calibrate and verify stages and the ngspice
-core-minutes each used. A cell whose leakage surrogate misses its validation
-bound must stand in ``signoff/pending`` as described in `Verify stage`_,
-and the run fails after its reports are written when the list and the
-results disagree. Within ``vubias run`` every
+wall time of the base, forms, calibrate and verify stages, of the delay
+calibration and of the delay validation, and the ngspice core-minutes each
+used. A cell whose leakage or delay surrogate misses its validation bound
+must stand in ``signoff/pending`` as described in `Verify stage`_, and the
+run fails after its reports are written when the list and the results
+disagree. Within ``vubias run`` every
 result is handed to the next stage in memory and is also written to
 ``build/``. ``vubias liberty`` and ``vubias report`` run alone read the
 results back from ``build/`` with the checks of `Stage results`_.
@@ -238,10 +242,24 @@ range. ``PDK_ROOT`` must be set and must hold the kit named by ``kit.pdk``.
      - Seed of the validation sets
      - 0 to 9223372036854775807
      - 16180
+   * - ``calibrate.grid_tolerances``
+     - The delay maps are calibrated on a sub-grid of the base grid from
+       which every unbiased table reads within this many arc tolerances
+     - 0.5 to 50
+     - 4.0
+   * - ``calibrate.grid_points``
+     - The most calibration points of a cell's delay maps
+     - 9 to 400
+     - 30
    * - ``verify.vectors``
      - Bias vectors in each cell's validation set
      - 24 to 400
      - 24
+   * - ``verify.delay_vectors``
+     - The first vectors of the set that the delay validation simulates, at
+       most ``verify.vectors``
+     - 8 to 400
+     - 8
 
 The full configuration holds a21oi_1, nand3_2, mux2i_1, o221ai_1, xnor2_1,
 clkinv_8, nand2_1 and buf_1, and the CI sample holds a21oi_1, clkinv_8,
@@ -295,13 +313,15 @@ tt).
      - ``build/kit.json``, ``tests/cases/CELL.spice``,
        ``build/logic/CELL.json``, ``build/base/CELL.json``,
        ``build/devices.json``, configuration sections ``spice``, ``base``,
-       ``devices`` and ``calibrate``, ngspice
+       ``devices`` and ``calibrate``, limits ``arc_error_pct`` and
+       ``arc_error_ps``, ngspice
      - ``vubias calibrate CELL``
    * - ``build/verify/CELL.json``
      - ``build/kit.json``, ``tests/cases/CELL.spice``,
        ``build/logic/CELL.json``, ``build/base/CELL.json``,
-       ``build/surrogate/CELL.json``, configuration sections ``spice`` and
-       ``verify``, ngspice
+       ``build/surrogate/CELL.json``, configuration sections ``spice``,
+       ``base`` and ``verify``, limits ``arc_error_pct`` and
+       ``arc_error_ps``, ngspice
      - ``vubias verify CELL``
    * - ``build/liberty.json``
      - ``build/kit.json``, configuration ``cells``, limit
@@ -332,6 +352,10 @@ device-level estimate of every state. Its moves, one-step changes and
 dominant devices must be those that its responses and the base result give,
 and its leakage model must hold each state's structure and interaction pairs
 as the logic gives them, each term equal to the one its own pair run gives.
+Its delay maps must cover every table of the logic and every device with a
+legal bias, on the calibration points that the base tables and the
+configured tolerance give, each a and g equal to the solution of its own
+changes.
 A verify result must hold every state of the logic exactly once in each
 vector, with a positive ngspice and a finite surrogate figure, the gate of
 `Verify stage`_, and the worst state and verdict that its validation
@@ -339,6 +363,11 @@ vectors give. Its validation vectors must be the configured set, drawn again
 from ``verify.seed`` and the response tables, in its order, and its steps
 those that the set gives. Every surrogate figure must be the surrogate's own
 prediction at its vector, and every calibration step the response table's.
+Its delay validation must hold the configured vectors and the places that
+the seed and the calibration points give, one point of every vector, place,
+arc and table in order, each surrogate figure equal to the written table of
+its vector read there, the specification's arc tolerance as its gate, and
+the worst point and verdict that the points give.
 Each of these stages checks its own result
 before writing it, every stage that reads one from ``build/`` checks it
 again, and the liberty stage also checks the cells that ``vubias run``
@@ -1271,6 +1300,80 @@ finger from the kit's model bin of its drawn length, so a bias of 30 nm or
 an input pin's capacitance is the change of Cg of every device whose gate
 it drives, summed over their fingers from the device tables.
 
+Delay surrogate
+~~~~~~~~~~~~~~~
+
+The delay half predicts every delay and slew table of the cell under a bias
+vector b from the base stage's tables D_0, on the base grid, as the Liberty
+would carry them::
+
+    D_b(s, c) = D_0(s, c) + sum over devices i of ( a_Ti(s, c) r_i(b_i) + g_Ti(s, c) v_i(b_i) )
+    r_i(b) = R_i(L_i + b) / R_i(L_i) - 1
+    v_i(b) = Ivt_i(L_i + b) / Ivt_i(L_i) - 1
+
+A table T is one arc, output edge and side state, delay or slew, so every
+side state has maps of its own. R_i and Ivt_i are those of the device's
+fingers in parallel, from the device tables (conductances and currents
+added). r carries the drive in strong inversion and v the switching point
+under slow edges, where the nfet's reverse short-channel effect makes a
+longer device faster. The sum runs over every device with a legal bias.
+
+calibrate runs each such device alone at two biases, about half its last
+legal length and the last (14 and 28 nm on this kit), at every calibration
+point, in arc decks of the base stage's kind. Each deck holds an unbiased
+copy beside the biased ones, so every change is taken between copies that
+share their time steps. At each point the two changes give a and g by
+solving the two equations, and a pair of biases whose r and v are nearly
+proportional stops the stage as a singular system. a and g are kept in ns
+and read between calibration points bilinearly in slew and load. A bias
+moves a delay through the drive, by a change of R times the load, and
+through the switching point, by a change of its share of the input ramp, so
+both terms are near linear in their own axis. The maps are not divided by
+the table's own delay, which near the slow edges grows with load and slew
+in ways the change does not follow (see *Design review*, review of the delay
+maps).
+
+The calibration points are a sub-grid of the base grid. It starts from the
+first, middle (index n / 2, rounded down, counted from 0) and last index of
+each axis. While some unbiased table of the cell, read bilinearly from the
+sub-grid points alone, misses its own value at a grid point by more than
+``calibrate.grid_tolerances`` times the specification's arc tolerance (5% or
+2 ps), the index of the worst point's slew or load is added, whichever
+leaves the smaller worst miss, the slew on a tie. A cell that would need
+more than ``calibrate.grid_points`` points stops the stage, naming the table
+and point. The factor 4 is measured, not derived. It is the largest value
+at which the maps of the CI sample followed ngspice at every grid point and
+interval centre of the project's second review of the delay maps, with
+about 12% to spare, and a sub-grid that follows a table within it does not
+follow the table's changes by construction. With the default of 4 the
+sub-grids are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Cell
+     - Slews (ns)
+     - Loads (fF)
+   * - a21oi_1
+     - 0.01, 0.2024, 0.8631, 1.5
+     - 0.5, 2.65, 10.05, 74.17
+   * - clkinv_8
+     - 0.01, 0.2024, 0.6507, 1.5
+     - 0.5, 7.02, 98.45, 368.81, 1381.54
+   * - nand2_1
+     - 0.01, 0.2024, 0.6507, 1.5
+     - 0.5, 3.47, 16.58, 166.64
+   * - buf_1
+     - 0.01, 0.2823, 1.5
+     - 0.5, 8.06, 130.01
+
+The maps, the calibration points, the biases and the basis r and v of every
+device at every legal length are written into ``build/surrogate/CELL.json``
+beside the leakage model, with every change the maps were solved from. Pin
+capacitance under a bias is the base stage's figure with the Cg change of
+every device the pin drives.
+
 Verify stage
 ------------
 
@@ -1307,10 +1410,58 @@ v05), for ``sensitivity.md``. At the unbiased cell a single device's step
 is a row of its response table, which is calibration data. These vectors
 are reported and not gated.
 
-A cell that misses stands in ``signoff/pending`` under the key
-``validation:leakage:CELL`` with its worst error, state and vector, and no
-variant of it may be written. ``vubias run`` fails when a cell misses
-without that row or passes with it.
+The delay validation takes the first ``verify.delay_vectors`` vectors of
+the set (v01 to v08), so it shares the leakage set's seed and its rule that
+every vector biases two or more devices and none is a calibration vector.
+Every vector is simulated at every validation place in every side state, in
+arc decks of the base stage's kind that also hold the unbiased cell. The
+places lie off the grid in both axes, each a quarter to three quarters of
+the way through its slew and load interval, drawn from ``verify.seed`` and
+the cell's name:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Place
+     - Intervals
+   * - Slow edge, smallest load
+     - the last slew interval and the first load interval
+   * - Slow edge, second load
+     - the last slew interval and the second load interval
+   * - Fast edge, smallest load
+     - the first interval of both axes
+   * - Fast-edge knee
+     - the first load interval of every slew interval inside the first
+       calibration cell in slew, where slew tables bend most
+   * - Calibration cells
+     - for every cell of the calibration sub-grid, the grid intervals that
+       hold the cell's centre, or both intervals beside it where the centre
+       is a grid point
+
+A place that an earlier row already holds is not taken twice. At each
+place the surrogate's tables of the vector are taken as the Liberty carries
+them today (the slowest side state at every grid point) and read
+bilinearly, as OpenSTA reads a table, and compared with ngspice in the
+slowest side state there. Every side state's own predicted table is also
+read there and compared with ngspice in that side state, since the Liberty
+will carry one timing group per side state. This costs no simulation,
+because every side state is simulated at every place. A point passes when
+the error is within the specification's arc tolerance, 5% of the ngspice
+figure or 2 ps, whichever is larger, and a cell passes when every point of
+every table, written and per side state, passes. The worst point is the one furthest past its bound as a share of
+it. The base tables are read at the same places against the unbiased copy.
+That read error belongs to the written grid, which is refined to 2% or
+0.8 ps at midpoints of one index only, and the gate counts it against the
+surrogate. It is reported beside the surrogate's error and not gated. The
+verify result also gives the surrogate's pin capacitance of every input at
+each vector.
+
+A cell that misses the leakage gate stands in ``signoff/pending`` under the
+key ``validation:leakage:CELL`` with its worst error, state and vector, and
+one that misses the delay gate under ``validation:delay:CELL`` with its worst
+error, table, point and vector. No variant of such a cell may be written.
+``vubias run`` fails when a cell misses without its row or passes with it.
 
 Liberty
 -------
@@ -1473,7 +1624,8 @@ the decks served from the cache, and the seconds that ngspice processes
 ran, one core each. A deck served from the cache adds no time. Every stage
 writes what it took to ``build/cost/STAGE.json``, or to
 ``build/cost/STAGE-CELL.json`` for the stages run per cell (extract, logic,
-base and calibrate). A record holds those counts, the configuration name, the
+base, forms, calibrate, the delay calibration, verify and the delay
+validation). A record holds those counts, the configuration name, the
 run, the start as Unix time, the wall seconds and the number of workers. The
 run is the vubias process that wrote the record, given by the nanosecond it
 started and its pid, so ``vubias run`` makes one run and each stage command
@@ -1485,18 +1637,22 @@ results, so a rerun from the cache changes no input of a later stage.
 newest run of the configuration, the one that started last, and names that
 run and its start in UTC. Records of earlier runs are counted but never
 summed. It has one row per stage, in the order kit, extract, logic, devices,
-base, forms, calibrate, verify, liberty, with the decks, copies, cache hits and ngspice
-core-minutes summed over the configured cells, the wall seconds from the
-first start to the last end of the stage's records, the most workers, and
-the cells that have no record in the run. Three more tables give the base,
-calibrate and verify stages by cell. A record that does not parse, or that lacks a
+base, forms, calibrate, delay calibration, verify, delay validation, liberty,
+with the decks, copies, cache hits and ngspice core-minutes summed over the
+configured cells, the wall seconds from the first start to the last end of
+the stage's records, the most workers, and the cells that have no record in
+the run, and a last row sums every stage. The delay calibration is the part
+of calibrate that runs the delay maps' decks, and the delay validation the
+part of verify that runs the delay validation's decks, each with a record of
+its own. Five more tables give the base stage, the calibrate stage, the delay
+calibration, the verify stage and the delay validation by cell. A record that does not parse, or that lacks a
 field such as the run of an older vubias, stops the report with its path.
 
 When stderr is not a terminal, as in CI, every stage that runs a deck
-prints one line as it ends (one per cell for base, calibrate and verify), with the
-decks run, the cache hits, the ngspice core-seconds and the wall seconds,
-and ``vubias run`` prints the whole base and calibrate stages after the
-last cell.
+prints one line as it ends (one per cell for base, forms, calibrate, the
+delay calibration, verify and the delay validation), with the decks run, the
+cache hits, the ngspice core-seconds and the wall seconds, and ``vubias
+run`` prints each of those stages whole after the last cell.
 
 Device and dominance reports
 ----------------------------
@@ -1530,8 +1686,13 @@ Device and dominance reports
        error in percent and pA, its vector, the bound and the result, then
        text histograms of the signed leakage error of every validated state
        for the library and each cell, in 0.5-point bins from -5% to +5%.
-       The same histograms are drawn as SVG pictures in
-       ``build/reports/RUN/``, which are not committed
+       Then per cell the delay validation's points, its worst delay point
+       and worst slew point with their error in percent and ps, table,
+       place and vector, and its result, the largest read error of the
+       base tables at the same places, and histograms of the delay and the
+       slew error for the library and each cell in the same bins. The same
+       histograms are drawn as SVG pictures in ``build/reports/RUN/``, which
+       are not committed
 
 Sets are compared as sets, in any order.
 

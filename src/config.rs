@@ -79,6 +79,8 @@ pub struct CalibrateConfig {
     /// the delay maps are calibrated on a sub-grid of the base grid from which every unbiased table reads
     /// within this many arc tolerances
     pub grid_tolerances: f64,
+    /// the most calibration points of a cell's delay maps; a cell that needs more stops the stage
+    pub grid_points: usize,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -144,6 +146,13 @@ const RANGES: &[Range] = &[
         high: 50.0,
         unit: "",
         value: |config| config.calibrate.grid_tolerances,
+    },
+    Range {
+        key: "calibrate.grid_points",
+        low: 9.0,
+        high: 400.0,
+        unit: "",
+        value: |config| config.calibrate.grid_points as f64,
     },
     Range { key: "verify.vectors", low: 24.0, high: 400.0, unit: "", value: |config| config.verify.vectors as f64 },
     Range {

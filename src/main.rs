@@ -46,9 +46,9 @@ enum Stage {
     Base { cell: String },
     /// kit-grid tables and leakage of a cell's netlist without stress geometry and with the kit CDL's
     Forms { cell: String },
-    /// leakage response tables, measured leakage-dominant devices and the device-level estimate of a cell
+    /// leakage response tables, delay maps, measured leakage-dominant devices and the device-level estimate of a cell
     Calibrate { cell: String },
-    /// surrogate leakage of a cell's validation vectors and grid steps against ngspice, and the leakage validation gate
+    /// the surrogate's leakage and delay at a cell's validation vectors against ngspice, and both validation gates
     Verify { cell: String },
     /// ngspice tables of every finger geometry and stacked pair of the configured cells
     Devices,

@@ -487,6 +487,7 @@ fn delay_model(
         error_pct: project.limits.arc_error_pct,
         floor_ps: project.limits.arc_error_ps,
         share: config.calibrate.grid_tolerances,
+        most_points: config.calibrate.grid_points,
     };
     let bases = bases(logic, netlist, devices, settings)?;
     delay_maps(bench, kit, base, settings, &calibrated, bases, tolerance)
@@ -702,6 +703,7 @@ pub fn load(project: &Project, kit: &Kit, cell: &str) -> Result<Surrogate> {
         error_pct: project.limits.arc_error_pct,
         floor_ps: project.limits.arc_error_ps,
         share: project.config.calibrate.grid_tolerances,
+        most_points: project.config.calibrate.grid_points,
     };
     if surrogate.delay.tolerance != tolerance {
         let mismatch = mismatch();
@@ -1247,7 +1249,12 @@ mod tests {
             logic.devices.iter().find(|device| device.polarity == Polarity::N && device.gate == "B1").unwrap();
         let devices = [("A1 pfet", a1_pfet), ("B1 nfet", b1_nfet)];
         let bases = devices.iter().map(|(_, device)| made_basis(&device.name)).collect();
-        let tolerance = GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: config.calibrate.grid_tolerances };
+        let tolerance = GridTolerance {
+            error_pct: 5.0,
+            floor_ps: 2.0,
+            share: config.calibrate.grid_tolerances,
+            most_points: config.calibrate.grid_points,
+        };
         let calibrated: Vec<&LogicalDevice> = devices.iter().map(|(_, device)| *device).collect();
         let model =
             delay_maps(bench().keeping(&[probe]), kit, &base, &settings, &calibrated, bases, tolerance).unwrap();

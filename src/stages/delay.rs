@@ -45,12 +45,14 @@ pub struct TableMaps {
 }
 
 /// what the calibration points were chosen to follow: `share` times the arc tolerance of `error_pct` or
-/// `floor_ps`
+/// `floor_ps`, with at most `most_points` points
 #[derive(Clone, Copy, Debug, Default, PartialEq, Serialize, Deserialize)]
 pub struct GridTolerance {
     pub error_pct: f64,
     pub floor_ps: f64,
     pub share: f64,
+    /// the most calibration points of a cell
+    pub most_points: usize,
 }
 
 /// the delay half of the surrogate
@@ -82,12 +84,15 @@ pub fn calibration_steps(device: &str, last: usize) -> Result<[usize; 2]> {
 /// from the calibration points alone would miss a table by most, until every table of the cell lies within
 /// `share` times the arc tolerance (`error_pct` of the value or `floor_ps`, whichever is larger) at every
 /// grid point. Of the worst point's slew and load, the index that leaves the smaller worst is taken, the slew
-/// on a tie. A bias moves a table far less than the table spans, so a grid that follows the table's own
-/// bends follows those of its changes too.
+/// on a tie. A sub-grid of more than `most` points is an error that names the table and point it misses.
+/// The share is a value measured on the configured cells, where it keeps the changes of a bias within the
+/// tolerance, not a bound derived from the tables.
 pub fn calibration_grid(
-    tables: &[&Table],
-    (error_pct, floor_ps, share): (f64, f64, f64),
+    labelled: &[(String, &Table)],
+    (error_pct, floor_ps, share, most): (f64, f64, f64, usize),
 ) -> Result<(Vec<usize>, Vec<usize>)> {
+    let tables: Vec<&Table> = labelled.iter().map(|(_, table)| *table).collect();
+    let tables = tables.as_slice();
     let first = tables.first().context("no table to choose the calibration points on")?;
     let (index_1, index_2) = (&first.index_1, &first.index_2);
     if index_1.len() < 3 || index_2.len() < 3 {
@@ -111,9 +116,10 @@ pub fn calibration_grid(
     let mut columns = vec![0, index_2.len() / 2, index_2.len() - 1];
     loop {
         let (worst, at) = sub_grid_miss(tables, &rows, &columns, (error_pct, floor_ps, share));
-        let Some((row, column)) = at.filter(|_| worst > 1.0) else {
+        let Some((table, row, column)) = at.filter(|_| worst > 1.0) else {
             return Ok((rows, columns));
         };
+
         let with = |mut indices: Vec<usize>, index: usize| {
             indices.push(index);
             indices.sort();
@@ -133,21 +139,32 @@ pub fn calibration_grid(
             options.push((sub_grid_miss(tables, &rows, &more, (error_pct, floor_ps, share)).0, rows.clone(), more));
         }
         let best = options.into_iter().reduce(|kept, next| if next.0 < kept.0 { next } else { kept });
-        (rows, columns) =
+        let (more_rows, more_columns) =
             best.map(|(_, rows, columns)| (rows, columns)).expect("a point off the sub-grid has an index to add");
+        if more_rows.len() * more_columns.len() > most {
+            bail!(
+                "the calibration points would pass the most of {most} with {} slews by {} loads, where {} misses by {worst:.2} of {share} arc tolerances at {} ns and {} pF",
+                more_rows.len(),
+                more_columns.len(),
+                labelled[table].0,
+                index_1[row],
+                index_2[column]
+            );
+        }
+        (rows, columns) = (more_rows, more_columns);
     }
 }
 
 /// the largest miss of the tables read bilinearly from a sub-grid, as a share of `share` arc tolerances,
-/// and the first grid point where it happens
+/// and the first table and grid point where it happens
 fn sub_grid_miss(
     tables: &[&Table],
     rows: &[usize],
     columns: &[usize],
     (error_pct, floor_ps, share): (f64, f64, f64),
-) -> (f64, Option<(usize, usize)>) {
+) -> (f64, Option<(usize, usize, usize)>) {
     let mut worst = (0.0, None);
-    for table in tables {
+    for (index, table) in tables.iter().enumerate() {
         let slews: Vec<f64> = rows.iter().map(|&row| table.index_1[row]).collect();
         let loads: Vec<f64> = columns.iter().map(|&column| table.index_2[column]).collect();
         let values: Vec<Vec<f64>> =
@@ -159,7 +176,7 @@ fn sub_grid_miss(
                 let miss = (read - value).abs() * 1e3 / (allowed_ps(value, error_pct, floor_ps) * share);
                 let miss = if miss.is_nan() { f64::INFINITY } else { miss };
                 if miss > worst.0 {
-                    worst = (miss, Some((row, column)));
+                    worst = (miss, Some((index, row, column)));
                 }
             }
         }
@@ -429,15 +446,24 @@ impl DelayModel {
     }
 }
 
-/// every table of every side state of every arc of a base result
-pub fn base_tables(base: &Base) -> Vec<&Table> {
-    let sides = base.arcs.iter().flat_map(|arc| arc.side_states.iter());
-    sides.flat_map(|side| TableKind::ALL.map(|kind| side.tables.get(kind))).collect()
+/// every table of every side state of every arc of a base result, by its name
+pub fn base_tables(base: &Base) -> Vec<(String, &Table)> {
+    let mut tables = Vec::new();
+    for arc in &base.arcs {
+        for side in &arc.side_states {
+            for kind in TableKind::ALL {
+                let name =
+                    format!("{} of {} {} in side state {}", kind.name(), arc.pin, arc.sense.liberty(), side.when);
+                tables.push((name, side.tables.get(kind)));
+            }
+        }
+    }
+    tables
 }
 
-impl From<GridTolerance> for (f64, f64, f64) {
-    fn from(tolerance: GridTolerance) -> (f64, f64, f64) {
-        (tolerance.error_pct, tolerance.floor_ps, tolerance.share)
+impl From<GridTolerance> for (f64, f64, f64, usize) {
+    fn from(tolerance: GridTolerance) -> (f64, f64, f64, usize) {
+        (tolerance.error_pct, tolerance.floor_ps, tolerance.share, tolerance.most_points)
     }
 }
 
@@ -463,10 +489,12 @@ fn inside(random: &mut ChaCha8Rng, index: &[f64], interval: usize) -> f64 {
     index[interval] + share * (index[interval + 1] - index[interval])
 }
 
-/// The validation points of a cell, where every validation vector is simulated: the last slew interval
-/// at the first and at the second load interval, the first interval of both axes, and one place in every
-/// cell of the calibration sub-grid, in the grid intervals that hold the cell's centre, where a bilinear map
-/// strays most. Every place inside its intervals is drawn from the seed and the cell's name.
+/// The validation points of a cell, where every validation vector is simulated. They are the last slew
+/// interval at the first and at the second load interval, the first interval of both axes, the smallest load
+/// interval of every slew interval of the first calibration cell in slew (the fast-edge knee, where slew
+/// tables bend most), and one place in every cell of the calibration sub-grid, in the grid intervals that
+/// hold the cell's centre. A centre that falls on a grid point takes the intervals on both sides of it. Every
+/// place inside its intervals is drawn from the seed and the cell's name.
 pub fn places(
     (index_1, index_2): (&[f64], &[f64]),
     (slews, loads): (&[f64], &[f64]),
@@ -483,18 +511,32 @@ pub fn places(
     if slews.len() < 2 || loads.len() < 2 {
         bail!("a calibration grid of {} slews by {} loads has no cell", slews.len(), loads.len());
     }
-    let holding = |index: &[f64], value: f64| -> Result<usize> {
-        index
-            .windows(2)
-            .position(|pair| pair[0] <= value && value < pair[1])
-            .with_context(|| format!("{value} lies outside the grid {index:?}"))
+    let holding = |index: &[f64], value: f64| -> Result<Vec<usize>> {
+        if let Some(point) = index.iter().position(|point| (point - value).abs() <= 1e-12 * value.abs()) {
+            if point > 0 && point + 1 < index.len() {
+                return Ok(vec![point - 1, point]);
+            }
+        }
+        let interval = index.windows(2).position(|pair| pair[0] <= value && value < pair[1]);
+        Ok(vec![interval.with_context(|| format!("{value} lies outside the grid {index:?}"))?])
     };
     let mut intervals = vec![[index_1.len() - 2, 0], [index_1.len() - 2, 1], [0, 0]];
+    let mut take = |pair: [usize; 2]| {
+        if !intervals.contains(&pair) {
+            intervals.push(pair);
+        }
+    };
+    for (interval, pair) in index_1.windows(2).enumerate() {
+        if pair[0] >= slews[0] && pair[1] <= slews[1] {
+            take([interval, 0]);
+        }
+    }
     for slew in slews.windows(2) {
         for load in loads.windows(2) {
-            let centre = [holding(index_1, (slew[0] + slew[1]) / 2.0)?, holding(index_2, (load[0] + load[1]) / 2.0)?];
-            if !intervals.contains(&centre) {
-                intervals.push(centre);
+            for row in holding(index_1, (slew[0] + slew[1]) / 2.0)? {
+                for column in holding(index_2, (load[0] + load[1]) / 2.0)? {
+                    take([row, column]);
+                }
             }
         }
     }
@@ -523,6 +565,9 @@ pub struct CheckedPoint {
     pub ngspice: f64,
     /// the side state of the slowest ngspice figure
     pub when: String,
+    /// the side state whose own table the point reads, or none for the written table of the slowest side
+    /// state at every grid point
+    pub side_state: Option<String>,
 }
 
 impl CheckedPoint {
@@ -535,9 +580,14 @@ impl CheckedPoint {
         (self.surrogate - self.ngspice) / self.ngspice.abs() * 100.0
     }
 
-    /// `cell_rise of B1 negative_unate`
+    /// `cell_rise of B1 negative_unate`, with ` in side state A1&!A2` where the point reads a side state's
+    /// own table
     pub fn table(&self) -> String {
-        format!("{} of {} {}", self.kind.name(), self.pin, self.sense.liberty())
+        let table = format!("{} of {} {}", self.kind.name(), self.pin, self.sense.liberty());
+        match &self.side_state {
+            Some(when) => format!("{table} in side state {when}"),
+            None => table,
+        }
     }
 }
 
@@ -558,7 +608,11 @@ pub fn allowed_ps(ngspice: f64, error_pct: f64, floor_ps: f64) -> f64 {
 }
 
 /// the point furthest past its bound, the first in order on a tie, and whether every point is within it
-pub fn judge(points: &[CheckedPoint], error_pct: f64, floor_ps: f64) -> Result<(DelayWorst, bool)> {
+pub fn judge<'a>(
+    points: impl IntoIterator<Item = &'a CheckedPoint>,
+    error_pct: f64,
+    floor_ps: f64,
+) -> Result<(DelayWorst, bool)> {
     if ![error_pct, floor_ps].iter().all(|value| value.is_finite() && *value > 0.0) {
         bail!("a delay gate of {error_pct}% or {floor_ps} ps cannot judge a point");
     }
@@ -606,8 +660,11 @@ pub struct DelayVerify {
     pub places: Vec<Place>,
     /// the first vectors of the leakage validation set, by name
     pub vectors: Vec<(String, BTreeMap<String, f64>)>,
-    /// by vector, place, arc and table kind
+    /// the written tables, by vector, place, arc and table kind
     pub points: Vec<CheckedPoint>,
+    /// every side state's own table against ngspice in that side state, by vector, place, arc, side state
+    /// and table kind
+    pub sides: Vec<CheckedPoint>,
     /// the surrogate's pin capacitance of every input at each vector, in the order of the vectors
     pub pins: Vec<Vec<PinCapacitance>>,
     /// the base tables read at every place against the unbiased cell in the same decks, by place, arc and
@@ -616,11 +673,6 @@ pub struct DelayVerify {
     pub unbiased: Vec<CheckedPoint>,
     pub worst: DelayWorst,
     pub passed: bool,
-}
-
-/// the tables of every arc as the Liberty would carry them, the slowest side state at every point
-pub fn written(arcs: &[ArcTables]) -> Result<Vec<(String, Sense, DelayTables<Table>)>> {
-    arcs.iter().map(|arc| Ok((arc.pin.clone(), arc.sense, arc.slowest()?))).collect()
 }
 
 /// a figure that the surrogate gives again may differ by this share
@@ -634,23 +686,28 @@ impl DelayVerify {
         (error_pct, floor_ps): (f64, f64),
         places: Vec<Place>,
         vectors: Vec<(String, BTreeMap<String, f64>)>,
-        points: Vec<CheckedPoint>,
+        (points, sides): (Vec<CheckedPoint>, Vec<CheckedPoint>),
         (pins, unbiased): (Vec<Vec<PinCapacitance>>, Vec<CheckedPoint>),
     ) -> Result<DelayVerify> {
-        let (worst, passed) = judge(&points, error_pct, floor_ps)?;
-        Ok(DelayVerify { error_pct, floor_ps, places, vectors, points, pins, unbiased, worst, passed })
+        let (worst, passed) = judge(points.iter().chain(&sides), error_pct, floor_ps)?;
+        Ok(DelayVerify { error_pct, floor_ps, places, vectors, points, sides, pins, unbiased, worst, passed })
     }
 
-    /// the gate, places and vectors that are expected, one point of every vector, place, arc and table,
-    /// each with the surrogate figure that the written tables of its vector give there and a finite
-    /// ngspice figure, and the worst point and verdict that the points give
+    /// every point the gate judges: the written tables' and every side state's
+    pub fn judged_points(&self) -> impl Iterator<Item = &CheckedPoint> {
+        self.points.iter().chain(&self.sides)
+    }
+
+    /// the gate, places and vectors that are expected, one point of every vector, place, arc and table and
+    /// one of every side state's table besides, each with the surrogate figure that its table gives there
+    /// and a finite ngspice figure, and the worst point and verdict that the points give
     pub fn check(
         &self,
         logic: &Logic,
         (error_pct, floor_ps): (f64, f64),
         places: &[Place],
         vectors: &[(String, BTreeMap<String, f64>)],
-        written: &dyn Fn(&BTreeMap<String, f64>) -> Result<Vec<(String, Sense, DelayTables<Table>)>>,
+        predicted: &dyn Fn(&BTreeMap<String, f64>) -> Result<Vec<ArcTables>>,
         pins: &dyn Fn(&BTreeMap<String, f64>) -> Result<Vec<PinCapacitance>>,
     ) -> Result<()> {
         let cell = &logic.cell;
@@ -672,14 +729,21 @@ impl DelayVerify {
             );
         }
         let per_vector = places.len() * logic.arcs.len() * TableKind::ALL.len();
-        if self.points.len() != vectors.len() * per_vector {
-            bail!(
-                "the delay validation of {cell} holds {} points, where {} vectors at {} places give {}",
-                self.points.len(),
-                vectors.len(),
-                places.len(),
-                vectors.len() * per_vector
-            );
+        let sides: usize = logic.arcs.iter().map(|arc| arc.side_states.len()).sum();
+        let per_vector_sides = places.len() * sides * TableKind::ALL.len();
+        let counts = [
+            ("points", self.points.len(), vectors.len() * per_vector),
+            ("side state points", self.sides.len(), vectors.len() * per_vector_sides),
+            ("reads of the base tables", self.unbiased.len(), per_vector),
+        ];
+        for (what, found, expected) in counts {
+            if found != expected {
+                bail!(
+                    "the delay validation of {cell} holds {found} {what}, where {} vectors at {} places give {expected}",
+                    vectors.len(),
+                    places.len()
+                );
+            }
         }
         if self.pins.len() != vectors.len() {
             bail!(
@@ -693,56 +757,73 @@ impl DelayVerify {
                 bail!("the pin capacitances of {name} of {cell} are not those that the surrogate gives");
             }
         }
+
+        // every point where it is due, with the figure that its table gives there
+        let due = |point: &CheckedPoint,
+                   name: &str,
+                   place: &Place,
+                   arc: &ArcTables,
+                   side: Option<&str>,
+                   kind: TableKind,
+                   table: &Table|
+         -> Result<()> {
+            let expected = table.at(place.slew, place.load);
+            let same = point.vector == name
+                && point.pin == arc.pin
+                && point.sense == arc.sense
+                && point.kind == kind
+                && point.side_state.as_deref() == side
+                && point.slew == place.slew
+                && point.load == place.load;
+            if !same {
+                bail!(
+                    "point {} of {name} of the delay validation of {cell} is out of order, where {} of {} {} at {} ns and {} pF is due",
+                    point.table(),
+                    kind.name(),
+                    arc.pin,
+                    arc.sense.liberty(),
+                    place.slew,
+                    place.load
+                );
+            }
+            if !((point.surrogate - expected).abs() <= FIGURE_EPSILON * expected.abs().max(1e-3)) {
+                bail!(
+                    "{} of {name} of {cell} at {} ns and {} pF gives {} ns by the surrogate, where its table gives {expected} ns",
+                    point.table(),
+                    place.slew,
+                    place.load,
+                    point.surrogate
+                );
+            }
+            if !point.ngspice.is_finite() {
+                bail!("{} of {name} of {cell} gives {} ns by ngspice", point.table(), point.ngspice);
+            }
+            Ok(())
+        };
         let unbiased = (UNBIASED.to_string(), BTreeMap::new());
-        let expected_unbiased = places.len() * logic.arcs.len() * TableKind::ALL.len();
-        if self.unbiased.len() != expected_unbiased {
-            bail!(
-                "the delay validation of {cell} reads the base tables at {} points, where {} places give {expected_unbiased}",
-                self.unbiased.len(),
-                places.len()
-            );
-        }
         let mut points = self.points.iter().chain(&self.unbiased);
-        for (name, bias) in vectors.iter().chain([&unbiased]) {
-            let tables = written(bias).with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
+        let mut sides = self.sides.iter();
+        for (index, (name, bias)) in vectors.iter().chain([&unbiased]).enumerate() {
+            let arcs = predicted(bias).with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
+            let tables: Vec<DelayTables<Table>> = arcs.iter().map(ArcTables::slowest).collect::<Result<_>>()?;
             for place in places {
-                for (pin, sense, arc_tables) in &tables {
+                for (arc, slowest) in arcs.iter().zip(&tables) {
                     for kind in TableKind::ALL {
-                        let point = points.next().expect("counted above");
-                        let expected = arc_tables.get(kind).at(place.slew, place.load);
-                        let same = point.vector == *name
-                            && point.pin == *pin
-                            && point.sense == *sense
-                            && point.kind == kind
-                            && point.slew == place.slew
-                            && point.load == place.load;
-                        if !same {
-                            bail!(
-                                "point {} of {name} of the delay validation of {cell} is out of order, where {} of {pin} {} at {} ns and {} pF is due",
-                                point.table(),
-                                kind.name(),
-                                sense.liberty(),
-                                place.slew,
-                                place.load
-                            );
-                        }
-                        if !((point.surrogate - expected).abs() <= FIGURE_EPSILON * expected.abs().max(1e-3)) {
-                            bail!(
-                                "{} of {name} of {cell} at {} ns and {} pF gives {} ns by the surrogate, where its written table gives {expected} ns",
-                                point.table(),
-                                place.slew,
-                                place.load,
-                                point.surrogate
-                            );
-                        }
-                        if !point.ngspice.is_finite() {
-                            bail!("{} of {name} of {cell} gives {} ns by ngspice", point.table(), point.ngspice);
+                        due(points.next().expect("counted above"), name, place, arc, None, kind, slowest.get(kind))?;
+                    }
+                    if index == vectors.len() {
+                        continue;
+                    }
+                    for side in &arc.side_states {
+                        for kind in TableKind::ALL {
+                            let point = sides.next().expect("counted above");
+                            due(point, name, place, arc, Some(&side.when), kind, side.tables.get(kind))?;
                         }
                     }
                 }
             }
         }
-        let (worst, passed) = judge(&self.points, self.error_pct, self.floor_ps)?;
+        let (worst, passed) = judge(self.judged_points(), self.error_pct, self.floor_ps)?;
         if worst != self.worst || passed != self.passed {
             bail!(
                 "the delay validation of {cell} gives its worst point as {} of {} ({:+.2}%) and {}, where its points give {} of {} ({:+.2}%) and {}",
@@ -791,13 +872,14 @@ pub mod testing {
             surrogate,
             ngspice: 0.1,
             when: String::new(),
+            side_state: None,
         };
         let place = Place { slew: 0.2, load: 0.002, intervals: [1, 1] };
         DelayVerify::judged(
             (5.0, 2.0),
             vec![place],
             vec![("v01".into(), BTreeMap::new())],
-            vec![point.clone()],
+            (vec![point.clone()], vec![CheckedPoint { side_state: Some(String::new()), ..point.clone() }]),
             (vec![Vec::new()], vec![CheckedPoint { vector: UNBIASED.into(), surrogate: 0.1, ..point }]),
         )
         .unwrap()
@@ -807,7 +889,7 @@ pub mod testing {
     /// device k is r = 0.0025 (k + 1) s and v = 0.02 s - 0.0005 (k + 1) s^2 at step s, and every a and g
     /// differs by device, table and point; the changes are those that a and g give.
     pub fn made(logic: &Logic, base: &Base, lengths: usize) -> DelayModel {
-        let tolerance = GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: 4.0 };
+        let tolerance = GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: 4.0, most_points: 30 };
         let (rows, columns) = calibration_grid(&base_tables(base), tolerance.into()).unwrap();
         let (slews, loads) = (rows.len(), columns.len());
         let mut steps = BTreeMap::new();
@@ -955,9 +1037,10 @@ mod tests {
         }
     }
 
-    /// A table whose delay is below zero at the slowest slew and smallest load, as a21oi_1's B1 fall read
-    /// in the plan's design review (-49 ps at 1.5 ns and 0.5 fF). The maps are in ns and never divided by
-    /// a delay, so a speed-up there gives a finite map and moves the table by the change itself.
+    /// A constructed table whose delay is below zero at the slowest slew and smallest load. The plan's
+    /// design review gives -49 ps for a21oi_1's B1 fall there, but the built base stage reads +18.9 to
+    /// +23.4 ps, so no measured table has one. The maps are in ns and never divided by a delay, so a
+    /// speed-up there gives a finite map and moves the table by the change itself.
     #[test]
     fn a_negative_delay_at_the_slowest_slew_gives_a_finite_map() {
         let table = Table {
@@ -984,7 +1067,7 @@ mod tests {
             }],
         };
         let model = DelayModel {
-            tolerance: GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: 4.0 },
+            tolerance: GridTolerance { error_pct: 5.0, floor_ps: 2.0, share: 4.0, most_points: 30 },
             slews: table.index_1.clone(),
             loads: table.index_2.clone(),
             steps: BTreeMap::from([("MMNB0".to_string(), [7, 14])]),
@@ -1041,44 +1124,61 @@ mod tests {
 
     #[test]
     fn the_calibration_grid_takes_the_indices_of_a_bend_and_no_other() {
-        let tolerance = (5.0, 2.0, 4.0);
+        let tolerance = (5.0, 2.0, 4.0, 25);
+        let named = |tables: &[&Table]| -> Vec<(String, Table)> {
+            tables.iter().enumerate().map(|(index, table)| (format!("t{index}"), (*table).clone())).collect()
+        };
+        let grid = |tables: &[&Table], tolerance| {
+            let named = named(tables);
+            let labelled: Vec<(String, &Table)> = named.iter().map(|(name, table)| (name.clone(), table)).collect();
+            calibration_grid(&labelled, tolerance)
+        };
         let flat = bumped(1, 1, 0.0);
-        assert_eq!(calibration_grid(&[&flat], tolerance).unwrap(), (vec![0, 2, 4], vec![0, 2, 4]));
+        assert_eq!(grid(&[&flat], tolerance).unwrap(), (vec![0, 2, 4], vec![0, 2, 4]));
 
         // at (0.1 ns, 2 fF) the table is 36 ps and the bump, whose 5% times 4 is the bound there: a bump of
         // 9.1 ps stands past it and one of 8.9 ps within it
         let under = bumped(1, 1, 0.0089);
-        assert_eq!(calibration_grid(&[&under], tolerance).unwrap(), (vec![0, 2, 4], vec![0, 2, 4]));
+        assert_eq!(grid(&[&under], tolerance).unwrap(), (vec![0, 2, 4], vec![0, 2, 4]));
         let past = bumped(1, 1, 0.0091);
         // a bump at one point off the sub-grid in both axes needs both of its indices
-        assert_eq!(calibration_grid(&[&past], tolerance).unwrap(), (vec![0, 1, 2, 4], vec![0, 1, 2, 4]));
+        assert_eq!(grid(&[&past], tolerance).unwrap(), (vec![0, 1, 2, 4], vec![0, 1, 2, 4]));
 
         // a bump on a calibration load takes its slew alone, one on a calibration slew its load alone, in
         // tables given in either order
         let slow = bumped(3, 2, 0.05);
         let wide = bumped(2, 3, 0.05);
         for tables in [[&slow, &wide], [&wide, &slow]] {
-            assert_eq!(calibration_grid(&tables, tolerance).unwrap(), (vec![0, 2, 3, 4], vec![0, 2, 3, 4]));
+            assert_eq!(grid(&tables, tolerance).unwrap(), (vec![0, 2, 3, 4], vec![0, 2, 3, 4]));
         }
+
+        // 16 points are needed for the bump at (1, 1): a most of 16 holds them and 15 stops, naming the table
+        assert!(grid(&[&past], (5.0, 2.0, 4.0, 16)).is_ok());
+        let error = grid(&[&flat, &past], (5.0, 2.0, 4.0, 15)).unwrap_err().to_string();
+        assert!(error.contains("would pass the most of 15 with 4 slews by 4 loads, where t1 misses by"), "{error}");
     }
 
     #[test]
     fn a_calibration_grid_of_bad_tables_or_tolerance_fails() {
+        let grid = |tables: &[&Table], tolerance| {
+            let labelled: Vec<(String, &Table)> = tables.iter().map(|table| ("t".to_string(), *table)).collect();
+            calibration_grid(&labelled, tolerance)
+        };
         let table = bumped(1, 1, 0.0);
         let mut short = table.clone();
         short.index_1.truncate(2);
         short.values.truncate(2);
-        assert!(calibration_grid(&[&short], (5.0, 2.0, 4.0)).unwrap_err().to_string().contains("no middle point"));
+        assert!(grid(&[&short], (5.0, 2.0, 4.0, 30)).unwrap_err().to_string().contains("no middle point"));
         let mut other = table.clone();
         other.index_2[1] = 0.003;
-        let error = calibration_grid(&[&table, &other], (5.0, 2.0, 4.0)).unwrap_err().to_string();
+        let error = grid(&[&table, &other], (5.0, 2.0, 4.0, 30)).unwrap_err().to_string();
         assert!(error.contains("lie on other grids"), "{error}");
-        assert!(calibration_grid(&[&table], (5.0, 2.0, 0.0)).is_err());
-        assert!(calibration_grid(&[], (5.0, 2.0, 4.0)).is_err());
+        assert!(grid(&[&table], (5.0, 2.0, 0.0, 30)).is_err());
+        assert!(grid(&[], (5.0, 2.0, 4.0, 30)).is_err());
 
         let mut broken = table.clone();
         broken.values[3][3] = f64::NAN;
-        let error = calibration_grid(&[&broken], (5.0, 2.0, 4.0)).unwrap_err().to_string();
+        let error = grid(&[&broken], (5.0, 2.0, 4.0, 30)).unwrap_err().to_string();
         assert!(error.contains("holds the value NaN"), "{error}");
     }
 
@@ -1093,6 +1193,7 @@ mod tests {
             surrogate,
             ngspice,
             when: String::new(),
+            side_state: None,
         }
     }
 
@@ -1136,16 +1237,16 @@ mod tests {
     }
 
     #[test]
-    fn the_validation_points_hold_the_fixed_intervals_and_every_calibration_cell() {
+    fn the_validation_points_hold_the_fixed_intervals_the_knee_and_every_calibration_cell() {
         let index_1 = [0.01, 0.023, 0.0531, 0.1223, 0.2823, 0.6514, 1.5];
         let index_2 = [0.0005, 0.0012, 0.0030, 0.0074, 0.0182, 0.0449, 0.1104];
         let grid = (&index_1[..], &index_2[..]);
-        // calibration on slews 0, 3 and 6 and loads 0, 4 and 6: four cells, whose centres lie at 0.0662
-        // and 0.811 ns and at 0.0093 and 0.0643 pF
+        // calibration on slews 0, 3 and 6 and loads 0, 4 and 6: the knee is slew intervals 0 to 2 at the
+        // smallest load, and the four cells' centres lie at 0.0662 and 0.811 ns and at 0.0093 and 0.0643 pF
         let calibration = (&[0.01, 0.1223, 1.5][..], &[0.0005, 0.0182, 0.1104][..]);
         let drawn = places(grid, calibration, 16180, "sky130_fd_sc_hd__a21oi_1").unwrap();
         let intervals: Vec<[usize; 2]> = drawn.iter().map(|place| place.intervals).collect();
-        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [2, 3], [2, 5], [5, 3], [5, 5]]);
+        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [1, 0], [2, 0], [2, 3], [2, 5], [5, 3], [5, 5]]);
         for place in &drawn {
             let [row, column] = place.intervals;
             assert!(index_1[row] < place.slew && place.slew < index_1[row + 1], "{place:?}");
@@ -1155,15 +1256,39 @@ mod tests {
         assert_ne!(drawn, places(grid, calibration, 16181, "sky130_fd_sc_hd__a21oi_1").unwrap());
         assert_ne!(drawn, places(grid, calibration, 16180, "sky130_fd_sc_hd__nand2_1").unwrap());
 
-        // a cell whose centre falls in a fixed place's intervals adds no place of its own
-        let corner = (&[0.01, 0.023, 1.5][..], &[0.0005, 0.0012, 0.1104][..]);
+        // a centre on a grid point takes the intervals on both sides of it, and one in a fixed place's
+        // intervals adds nothing: the slew cell 0.0531 to 1.5 ns has its centre 0.77655 ns off the grid, the
+        // load cell 0.0012 to 0.0074 pF its centre 0.0043 pF, and the cell 0.0074 to 0.1104 pF its centre
+        // 0.0589 pF; the first slew cell's centre 0.03155 ns lies in interval 1
+        let calibration = (&[0.01, 0.0531, 1.5][..], &[0.0005, 0.0012, 0.0074, 0.1104][..]);
         let intervals: Vec<[usize; 2]> =
-            places(grid, corner, 1, "x").unwrap().iter().map(|place| place.intervals).collect();
-        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [0, 5], [5, 5]]);
+            places(grid, calibration, 1, "x").unwrap().iter().map(|place| place.intervals).collect();
+        assert_eq!(intervals, [[5, 0], [5, 1], [0, 0], [1, 0], [1, 2], [1, 5], [5, 2], [5, 5]]);
+        let on_point = (&[0.01, 0.0531, 0.1223, 0.2823][..], &[0.0005, 0.0074, 0.1104][..]);
+        let intervals: Vec<[usize; 2]> =
+            places(grid, on_point, 1, "x").unwrap().iter().map(|place| place.intervals).collect();
+        // the cell 0.0531 to 0.1223 ns centres at 0.0877 ns, the cell 0.1223 to 0.2823 at 0.2023 ns, and the
+        // load cell 0.0005 to 0.0074 pF at 0.00395 pF, each off the grid
+        assert!(intervals.contains(&[2, 2]) && intervals.contains(&[3, 2]), "{intervals:?}");
 
         assert!(places((&index_1[..2], &index_2[..]), calibration, 1, "x").is_err());
         assert!(places(grid, (&[0.01][..], &index_2[..]), 1, "x").is_err());
         let error = places(grid, (&[0.01, 3.0][..], &index_2[..]), 1, "x").unwrap_err().to_string();
         assert!(error.contains("lies outside the grid"), "{error}");
+    }
+
+    #[test]
+    fn a_centre_on_a_grid_point_takes_both_intervals_beside_it() {
+        let index_1 = [0.01, 0.1, 0.2, 0.3, 1.0];
+        let index_2 = [0.001, 0.002, 0.003, 0.004];
+        // the slew cell 0.1 to 0.3 ns centres on the grid point 0.2 ns, the load cell 0.001 to 0.003 pF on
+        // 0.002 pF
+        let intervals: Vec<[usize; 2]> = places((&index_1, &index_2), (&[0.1, 0.3][..], &[0.001, 0.003][..]), 1, "x")
+            .unwrap()
+            .iter()
+            .map(|place| place.intervals)
+            .collect();
+        // the knee places of the slew cell come first, then the cell's four interval pairs less those held
+        assert_eq!(intervals, [[3, 0], [3, 1], [0, 0], [1, 0], [2, 0], [1, 1], [2, 1]]);
     }
 }

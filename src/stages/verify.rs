@@ -3,8 +3,9 @@ use serde::{Deserialize, Serialize};
 
 use crate::config::VerifyConfig;
 use crate::cost::{self, Clock};
-use crate::decks::arc::{self, ArcBench, Store, Variant};
+use crate::decks::arc::{self, ArcBench, ArcTables, Point, Store, Variant};
 use crate::decks::leakage::{LeakageDeck, LeakageState};
+use crate::liberty::table::Table;
 use crate::liberty::table::TableKind;
 use crate::plumbing::Limits;
 use crate::plumbing::{exactly_one, Input, Project};
@@ -386,10 +387,10 @@ impl Verify {
         let Against { logic, surrogate, base, config, limits } = *against;
         let vectors = delay_vectors(surrogate, config)?;
         let places = delay_places(base, surrogate, config.seed)?;
-        let written = |bias: &Bias| delay::written(&surrogate.delay_tables(base, bias)?);
+        let predicted = |bias: &Bias| surrogate.delay_tables(base, bias);
         let pins = |bias: &Bias| surrogate.pin_capacitance(base, bias);
         let gate = (limits.arc_error_pct, limits.arc_error_ps);
-        self.delay.check(logic, gate, &places, &vectors, &written, &pins)
+        self.delay.check(logic, gate, &places, &vectors, &predicted, &pins)
     }
 
     /// the worst error of each gate with its vector and state or point, and PASS or MISS
@@ -572,46 +573,75 @@ fn delay_validation(
 
     let mut points = Vec::new();
     let mut unbiased = Vec::new();
+    let mut sides = Vec::new();
     let drawn = (delay::UNBIASED.to_string(), Bias::new());
     for (index, (name, bias)) in vectors.iter().chain([&drawn]).enumerate() {
-        let written = delay::written(&surrogate.delay_tables(base, bias)?)
+        let predicted = surrogate
+            .delay_tables(base, bias)
             .with_context(|| format!("the delay surrogate of {cell} at vector {name}"))?;
-        let points = if index < vectors.len() { &mut points } else { &mut unbiased };
         let (group, position) = (index / per_deck, index % per_deck);
         for place in &places {
             let entry = store
                 .get(&(arc::key(place.slew), arc::key(place.load)))
                 .with_context(|| format!("no verify deck of {cell} at {} ns and {} pF", place.slew, place.load))?;
-            for (arc_index, (pin, sense, tables)) in written.iter().enumerate() {
+            let point =
+                |arc: &ArcTables, kind: TableKind, table: &Table, ngspice: f64, when: &str, side: bool| CheckedPoint {
+                    vector: name.clone(),
+                    pin: arc.pin.clone(),
+                    sense: arc.sense,
+                    kind,
+                    slew: place.slew,
+                    load: place.load,
+                    surrogate: table.at(place.slew, place.load),
+                    ngspice,
+                    when: when.to_string(),
+                    side_state: side.then(|| when.to_string()),
+                };
+            for (arc_index, arc) in predicted.iter().enumerate() {
+                let slowest = arc.slowest()?;
+                let simulated: Vec<(&str, &Point)> = probes
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, probe)| probe.arc == arc_index)
+                    .map(|(probe_index, probe)| {
+                        let when = logic.arcs[probe.arc].side_states[probe.side].when.as_str();
+                        (when, &entry[bench.place(group, position, probe_index)])
+                    })
+                    .collect();
                 for kind in TableKind::ALL {
-                    let mut slowest: Option<(f64, String)> = None;
-                    for (probe_index, probe) in probes.iter().enumerate().filter(|(_, probe)| probe.arc == arc_index) {
-                        let value = entry[bench.place(group, position, probe_index)][kind.index()];
-                        if slowest.as_ref().map_or(true, |(most, _)| value > *most) {
-                            let when = logic.arcs[probe.arc].side_states[probe.side].when.clone();
-                            slowest = Some((value, when));
+                    let mut found: Option<(f64, &str)> = None;
+                    for (when, figures) in &simulated {
+                        let value = figures[kind.index()];
+                        if found.is_none_or(|(most, _)| value > most) {
+                            found = Some((value, when));
                         }
                     }
-                    let (ngspice, when) = slowest
-                        .with_context(|| format!("arc {pin} of {cell} has no side state in the verify decks"))?;
-                    points.push(CheckedPoint {
-                        vector: name.clone(),
-                        pin: pin.clone(),
-                        sense: *sense,
-                        kind,
-                        slew: place.slew,
-                        load: place.load,
-                        surrogate: tables.get(kind).at(place.slew, place.load),
-                        ngspice,
-                        when,
-                    });
+                    let (ngspice, when) = found
+                        .with_context(|| format!("arc {} of {cell} has no side state in the verify decks", arc.pin))?;
+                    let written = point(arc, kind, slowest.get(kind), ngspice, when, false);
+                    if index < vectors.len() {
+                        points.push(written);
+                    } else {
+                        unbiased.push(written);
+                    }
+                }
+                if index == vectors.len() {
+                    continue;
+                }
+                for side in &arc.side_states {
+                    let (when, figures) = simulated.iter().find(|(when, _)| *when == side.when).with_context(|| {
+                        format!("side state {} of arc {} of {cell} is not in the verify decks", side.when, arc.pin)
+                    })?;
+                    for kind in TableKind::ALL {
+                        sides.push(point(arc, kind, side.tables.get(kind), figures[kind.index()], when, true));
+                    }
                 }
             }
         }
     }
     let pins = vectors.iter().map(|(_, bias)| surrogate.pin_capacitance(base, bias)).collect::<Result<_>>()?;
     let gate = (project.limits.arc_error_pct, project.limits.arc_error_ps);
-    DelayVerify::judged(gate, places, vectors, points, (pins, unbiased))
+    DelayVerify::judged(gate, places, vectors, (points, sides), (pins, unbiased))
 }
 
 /// build/verify/CELL.json, after the response tables it was made from have been checked, checked against
@@ -865,38 +895,48 @@ pub mod testing {
     pub fn delay_of(surrogate: &Surrogate, base: &Base, config: &VerifyConfig, limits: &Limits) -> DelayVerify {
         let vectors = delay_vectors(surrogate, config).unwrap();
         let places = delay_places(base, surrogate, config.seed).unwrap();
-        let mut points = Vec::new();
-        let mut unbiased = Vec::new();
-        let mut pins = Vec::new();
+        let (mut points, mut sides, mut unbiased, mut pins) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
         let drawn = (delay::UNBIASED.to_string(), Bias::new());
         for (index, (name, bias)) in vectors.iter().chain([&drawn]).enumerate() {
-            let written = delay::written(&surrogate.delay_tables(base, bias).unwrap()).unwrap();
+            let predicted = surrogate.delay_tables(base, bias).unwrap();
             if index < vectors.len() {
                 pins.push(surrogate.pin_capacitance(base, bias).unwrap());
             }
-            let points = if index < vectors.len() { &mut points } else { &mut unbiased };
             for place in &places {
-                for (pin, sense, tables) in &written {
+                let point = |arc: &ArcTables, kind: TableKind, table: &Table, side: Option<&str>, count: usize| {
+                    let value = table.at(place.slew, place.load);
+                    CheckedPoint {
+                        vector: name.clone(),
+                        pin: arc.pin.clone(),
+                        sense: arc.sense,
+                        kind,
+                        slew: place.slew,
+                        load: place.load,
+                        surrogate: value,
+                        ngspice: value * (1.0 - 0.001 * (count % 7) as f64),
+                        when: side.unwrap_or_default().to_string(),
+                        side_state: side.map(str::to_string),
+                    }
+                };
+                for arc in &predicted {
+                    let slowest = arc.slowest().unwrap();
                     for kind in TableKind::ALL {
-                        let value = tables.get(kind).at(place.slew, place.load);
-                        let share = 0.001 * (points.len() % 7) as f64;
-                        points.push(CheckedPoint {
-                            vector: name.clone(),
-                            pin: pin.clone(),
-                            sense: *sense,
-                            kind,
-                            slew: place.slew,
-                            load: place.load,
-                            surrogate: value,
-                            ngspice: value * (1.0 - share),
-                            when: String::new(),
-                        });
+                        let written = if index < vectors.len() { &mut points } else { &mut unbiased };
+                        written.push(point(arc, kind, slowest.get(kind), None, written.len()));
+                    }
+                    if index == vectors.len() {
+                        continue;
+                    }
+                    for side in &arc.side_states {
+                        for kind in TableKind::ALL {
+                            sides.push(point(arc, kind, side.tables.get(kind), Some(&side.when), sides.len() + 3));
+                        }
                     }
                 }
             }
         }
-        DelayVerify::judged((limits.arc_error_pct, limits.arc_error_ps), places, vectors, points, (pins, unbiased))
-            .unwrap()
+        let gate = (limits.arc_error_pct, limits.arc_error_ps);
+        DelayVerify::judged(gate, places, vectors, (points, sides), (pins, unbiased)).unwrap()
     }
 
     /// a whole result of the configured set and its steps, ngspice apart from the surrogate by `share` times
@@ -1259,7 +1299,19 @@ mod tests {
             refused(&short, &format!("holds {} points, where 8 vectors at {places} places give {count}", count - 1));
             let mut unread = verify.clone();
             unread.delay.unbiased.pop();
-            refused(&unread, "reads the base tables at");
+            refused(&unread, "reads of the base tables, where 8 vectors at");
+            let sides = delay.sides.len();
+            assert_eq!(sides, 8 * places * 5 * 4);
+            let mut fewer = verify.clone();
+            fewer.delay.sides.remove(17);
+            refused(&fewer, &format!("holds {} side state points", sides - 1));
+            let mut moved = verify.clone();
+            moved.delay.sides[40].surrogate *= 1.01;
+            refused(&moved, "in side state");
+            let mut missed = verify.clone();
+            let side = &mut missed.delay.sides[9];
+            side.ngspice = side.surrogate * 1.3;
+            refused(&missed, "in side state");
             let mut misread = verify.clone();
             misread.delay.unbiased[3].surrogate += 0.001;
             refused(&misread, "of unbiased of");
@@ -1268,7 +1320,7 @@ mod tests {
             refused(&swapped, "is out of order");
             let mut pulled = verify.clone();
             pulled.delay.points[7].surrogate += 0.001;
-            refused(&pulled, "by the surrogate, where its written table gives");
+            refused(&pulled, "by the surrogate, where its table gives");
             let mut placed = verify.clone();
             placed.delay.places[4].load *= 1.1;
             refused(&placed, "holds other places than its seed and grid give");

@@ -41,7 +41,7 @@ fn verdict(passed: bool) -> &'static str {
 /// of equals
 pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
     let mut found: Option<(&CheckedPoint, f64)> = None;
-    for point in delay.points.iter().filter(|point| point.kind.measure() == measure) {
+    for point in delay.judged_points().filter(|point| point.kind.measure() == measure) {
         let share = point.error_ps().abs() / allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps);
         if found.is_none_or(|(_, most)| share > most) {
             found = Some((point, share));
@@ -65,11 +65,11 @@ pub fn largest_read(delay: &DelayVerify) -> Option<&CheckedPoint> {
 
 /// the signed error in percent of every point of one measure, of which there must be one at least
 pub fn errors(cell: &str, delay: &DelayVerify, measure: Measure) -> Result<Vec<f64>> {
-    if delay.points.is_empty() {
+    if delay.judged_points().next().is_none() {
         bail!("the delay validation of {cell} holds no point");
     }
     let mut errors = Vec::new();
-    for point in delay.points.iter().filter(|point| point.kind.measure() == measure) {
+    for point in delay.judged_points().filter(|point| point.kind.measure() == measure) {
         let error = point.error_pct();
         if !error.is_finite() {
             bail!(
@@ -96,8 +96,7 @@ fn check(cell: &str, delay: &DelayVerify) -> Result<()> {
         bail!("the delay validation of {cell} gives its gate as {}% or {} ps", delay.error_pct, delay.floor_ps);
     }
     let passed = delay
-        .points
-        .iter()
+        .judged_points()
         .all(|point| point.error_ps().abs() <= allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps));
     if passed != delay.passed {
         bail!(
@@ -155,7 +154,7 @@ pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
             rows,
             "| {} | {} | {} | {} | {} |",
             short(cell),
-            delay.points.len(),
+            delay.judged_points().count(),
             located(found[0]),
             located(found[1]),
             verdict(delay.passed)
@@ -267,17 +266,17 @@ mod tests {
             surrogate,
             ngspice,
             when: String::new(),
+            side_state: None,
         }
     }
 
-    /// judged at 5% or 2 ps
-    /// a validation of these points, the base tables read 1% high at each of their places
+    /// judged at 5% or 2 ps; a validation of these points, the base tables read 1% high at each of their places
     fn judged(points: Vec<CheckedPoint>) -> DelayVerify {
         let reads = points
             .iter()
             .map(|point| CheckedPoint { vector: "unbiased".into(), surrogate: point.ngspice * 1.01, ..point.clone() })
             .collect();
-        DelayVerify::judged((5.0, 2.0), Vec::new(), Vec::new(), points, (Vec::new(), reads)).unwrap()
+        DelayVerify::judged((5.0, 2.0), Vec::new(), Vec::new(), (points, Vec::new()), (Vec::new(), reads)).unwrap()
     }
 
     #[test]
@@ -409,6 +408,7 @@ mod tests {
         let fails = |delay: DelayVerify| format!("{:#}", errors_text(&[&verify(delay)]).unwrap_err());
         let mut empty = crate::stages::delay::testing::single(true);
         empty.points.clear();
+        empty.sides.clear();
         assert!(fails(empty).contains("the delay validation of sky130_fd_sc_hd__inv_1 holds no point"));
         let only_delay = crate::stages::delay::testing::single(true);
         assert!(fails(only_delay).contains("the delay validation of sky130_fd_sc_hd__inv_1 holds no slew point"));

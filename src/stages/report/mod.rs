@@ -842,9 +842,9 @@ mod tests {
         assert!(errors.contains("| nand2_1 | 96 | ") && errors.contains("| 5% or 0.01 pA | PASS |"), "{errors}");
         let delay = errors.split_once("\n# Delay and slew error of the surrogate\n").map(|(_, delay)| delay).unwrap();
         let row = delay.lines().find(|line| line.starts_with("| nand2_1 | ")).unwrap();
-        // 8 vectors at 12 places, 2 arcs and 4 tables
-        assert!(row.starts_with("| nand2_1 | 768 | ") && row.ends_with("| PASS |"), "{row}");
-        assert!(delay.contains("Every cell together, 384 delay points and 384 slew points."), "{delay}");
+        // 8 vectors at 14 places and 4 tables of the written form of 2 arcs and of their 2 side states
+        assert!(row.starts_with("| nand2_1 | 1792 | ") && row.ends_with("| PASS |"), "{row}");
+        assert!(delay.contains("Every cell together, 896 delay points and 896 slew points."), "{delay}");
         let pictures = leakage::pictures_dir(project, &run_name);
         let drawn = [
             "errors_sky130_fd_sc_hd__nand2_1.svg",
