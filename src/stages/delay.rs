@@ -575,6 +575,11 @@ impl CheckedPoint {
         (self.surrogate - self.ngspice) * 1e3
     }
 
+    /// the error's magnitude as a share of the gate's bound at this point
+    pub fn share(&self, error_pct: f64, floor_ps: f64) -> f64 {
+        self.error_ps().abs() / allowed_ps(self.ngspice, error_pct, floor_ps)
+    }
+
     /// signed, relative to the magnitude of ngspice
     pub fn error_pct(&self) -> f64 {
         (self.surrogate - self.ngspice) / self.ngspice.abs() * 100.0
@@ -619,9 +624,7 @@ pub fn judge<'a>(
     let mut worst: Option<(f64, DelayWorst)> = None;
     let mut passed = true;
     for point in points {
-        let error = point.error_ps().abs();
-        let bound = allowed_ps(point.ngspice, error_pct, floor_ps);
-        let ratio = error / bound;
+        let ratio = point.share(error_pct, floor_ps);
         if !ratio.is_finite() {
             bail!(
                 "{} of vector {} at {} ns and {} pF gives {} ns by ngspice and {} ns by the surrogate",
@@ -633,7 +636,7 @@ pub fn judge<'a>(
                 point.surrogate
             );
         }
-        passed &= error <= bound;
+        passed &= ratio <= 1.0;
         if worst.as_ref().map_or(true, |(most, _)| ratio > *most) {
             let found = DelayWorst {
                 vector: point.vector.clone(),

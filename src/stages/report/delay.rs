@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use crate::config::show;
 use crate::liberty::table::Measure;
 use crate::plumbing::Project;
-use crate::stages::delay::{allowed_ps, CheckedPoint, DelayVerify};
+use crate::stages::delay::{CheckedPoint, DelayVerify};
 use crate::stages::verify::Verify;
 
 use super::devices::short;
@@ -42,7 +42,7 @@ fn verdict(passed: bool) -> &'static str {
 pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
     let mut found: Option<(&CheckedPoint, f64)> = None;
     for point in delay.judged_points().filter(|point| point.kind.measure() == measure) {
-        let share = point.error_ps().abs() / allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps);
+        let share = point.share(delay.error_pct, delay.floor_ps);
         if found.is_none_or(|(_, most)| share > most) {
             found = Some((point, share));
         }
@@ -55,7 +55,7 @@ pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
 pub fn largest_read(delay: &DelayVerify) -> Option<&CheckedPoint> {
     let mut found: Option<(&CheckedPoint, f64)> = None;
     for point in &delay.unbiased {
-        let share = point.error_ps().abs() / allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps);
+        let share = point.share(delay.error_pct, delay.floor_ps);
         if found.is_none_or(|(_, most)| share > most) {
             found = Some((point, share));
         }
@@ -97,7 +97,7 @@ fn check(cell: &str, delay: &DelayVerify) -> Result<()> {
     }
     let passed = delay
         .judged_points()
-        .all(|point| point.error_ps().abs() <= allowed_ps(point.ngspice, delay.error_pct, delay.floor_ps));
+        .all(|point| point.share(delay.error_pct, delay.floor_ps) <= 1.0);
     if passed != delay.passed {
         bail!(
             "the delay validation of {cell} is marked {}, where its points give {}",
@@ -164,7 +164,7 @@ pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
         if !read.error_pct().is_finite() {
             bail!("the base table read of {} of {cell} has an error of {}%", read.table(), read.error_pct());
         }
-        let share = read.error_ps().abs() / allowed_ps(read.ngspice, delay.error_pct, delay.floor_ps);
+        let share = read.share(delay.error_pct, delay.floor_ps);
         writeln!(
             reads,
             "| {} | {} | {:+.3}% | {:+.3} | {:.2} | {} | {:.5} | {:.6} |",
