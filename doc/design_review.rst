@@ -114,9 +114,16 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        interval. The Ivt and Ion tables of devices, devices test
        ``nfet_ivt_shows_the_reverse_short_channel_effect``: at W 0.65 um
        from 0.150 to 0.178 um Ivt rises by 45.1% and Ion falls by 7.2%, and
-       the same check fails on the table with these signs swapped.
-     - The delay surrogate's Ivt basis and the delay validation gate of
-       verify at those points, pending ``plan:review:L1``.
+       the same check fails on the table with these signs swapped. The
+       delay maps carry v, from Ivt, beside r. calibrate test
+       ``a21oi_b1_maps_follow_ngspice_in_side_state_a1_low_a2_high_and_at_slow_edges``
+       takes the B1 nfet to 28 nm at the validation place in the last slew
+       interval and the first load interval (1.053 ns and 0.94 fF on the
+       kit grid), where its B1 to Y fall gets faster by 1.99 ps in the maps
+       and by 1.85 ps in ngspice. The delay validation of runs ba8f2fb443-ci and
+       ba8f2fb443-vubias holds that place and its neighbour at the second load in every
+       cell.
+     - None.
    * - O5
      - Ioff of nfet_01v8 at W 0.65 um rises from 123.2 fA to 124.5 fA over
        the first two steps and reaches 99.8 fA only at 28 nm. One-step
@@ -160,8 +167,12 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
        ``the_set_is_the_same_in_ci_and_the_full_run_and_moves_with_the_seed``
        draws a21oi_1's leakage set from each configuration, and the four
        CI cells report the same worst states in runs 3499d65cb7-ci and 9b2ba3ce7f-vubias.
-     - The delay validation points come with the delay surrogate, pending
-       ``plan:review:L4``.
+       The delay validation takes the first eight vectors of that set, and
+       its places follow from the same seed, the base grid and the
+       calibration points, which the two configurations give alike. The
+       four CI cells give the same worst delay points in runs ba8f2fb443-ci and
+       ba8f2fb443-vubias.
+     - None.
    * - L5
      - Rounding away from the drawn length leaves every bias on the grid and
        in its bin (28.6 nm becomes 30 nm, clamped to 28 nm), so legality
@@ -179,19 +190,26 @@ short, at tt and 25 C, with leakage at gmin 1e-18.
      - high
      - Sensitivity maps per table from one-device runs at two biases on a 3
        by 3 sub-grid, two unknowns per point, summed over every device and
-       interpolated in ln s and ln c.
+       interpolated in ln s and ln c. As built (see the review of the delay
+       maps below), the maps are in ns, bilinear in s and c, on a sub-grid
+       chosen from the base tables.
+     - The delay validation gate of verify, on the first eight validation
+       vectors, each biasing two or more devices, at every validation place
+       of every written and every side state's table, in runs ba8f2fb443-ci and
+       ba8f2fb443-vubias. Delay tests ``a_constructed_point_is_solved_back_to_its_a_and_g``
+       and ``a_map_is_bilinear_off_the_grid_and_in_the_last_interval``.
      - None.
-     - The delay validation gate of verify, on vectors that bias two or more
-       devices, pending ``plan:review:B1``.
    * - B4
      - The response is not linear in bias (the fall at 1.5 ns and 0.5 fF
        changes -7.8% at 10 nm and -5.1% at 28 nm), and devices outside the
        dominant set move delays by 2% to 4%.
      - medium
      - Two calibration biases per device, and the sum runs over every device.
+     - As B1. The biases are 14 and 28 nm (delay test
+       ``the_calibration_biases_are_about_half_the_last_length_and_the_last``),
+       and a pair whose basis changes are proportional stops the stage
+       (``biases_whose_basis_changes_are_proportional_fail_clearly``).
      - None.
-     - As B1, pending ``plan:review:B4``. Case 1 below adds a side-state rule
-       to the same part.
    * - B2
      - The eight cells have 86 tables and 4,214 base points. Midpoint checks,
        calibration, validation and overhead re-measures need about 122
@@ -239,8 +257,13 @@ pending list.
        under 5%.
      - calibrate runs every side state of an arc whose set of conducting
        devices differs, each with its own maps. For a21oi_1 B1 rise that is
-       all three side states.
-     - ``review2:case1``
+       all three side states. Built: every side state of every arc has its
+       own maps, and calibrate test
+       ``a21oi_b1_maps_follow_ngspice_in_side_state_a1_low_a2_high_and_at_slow_edges``
+       biases the A1 pfet in side state A1=0, A2=1 at 0.1 ns and 5 fF on
+       the kit grid, where the B1 fall (Y rise) moves by +2.87 ps in the
+       maps and +2.81 ps in ngspice, not by zero.
+     - None
    * - Case 2. Leakage written for a variant is never compared with ngspice
        at that variant's own bias vector.
      - Not simulated, the part is not built.
@@ -743,9 +766,13 @@ the built base stages above.
        off. Each side state gets its own maps in calibrate.
      - logic test ``delay_dominant_of_a21oi_b1_rising`` gives the B1 nfet
        conducting in all three side states and the cut-off pfets MMPA1 and
-       MMPB0, MMPA0 and MMPB0, and all three. The maps per side state come
-       with the delay surrogate,
-       pending ``plan:review:R2``.
+       MMPB0, MMPA0 and MMPB0, and all three. calibrate runs every side state
+       with its own maps, and test
+       ``a21oi_b1_maps_follow_ngspice_in_side_state_a1_low_a2_high_and_at_slow_edges``
+       biases the A1 pfet, which the B1 rise cuts off in side state A1=0,
+       A2=1: the Y fall moves by +0.035 ps in the maps and +0.036 ps in
+       ngspice at 0.1 ns and 5 fF. The delay validation judges every side
+       state's own table in runs ba8f2fb443-ci and ba8f2fb443-vubias.
    * - R3
      - The re-measure loop lowered x in verify, below generate, so
        build/variants kept the old x and a rerun of generate restored it.
@@ -765,8 +792,9 @@ the built base stages above.
      - The budget rows are priced from cost records. The devices stage and
        the response tables are measured in the CI and full runs.
      - ``cost.md`` of the CI and full runs gives rows for devices and
-       calibrate. The calibration of delay maps and the validation are not
-       priced yet, pending ``plan:review:R4``.
+       calibrate, and since runs ba8f2fb443-ci and ba8f2fb443-vubias for the delay calibration
+       and the delay validation. The overhead re-measure of generate is not
+       priced, pending ``plan:review:R4``.
 
 Third round of the plan's review
 --------------------------------
@@ -918,3 +946,151 @@ gave the six findings below, with severities as given.
        side with the outside devices, so it is added to the state.
      - surrogate test
        ``an_interaction_term_holds_at_its_pair_and_scales_with_both_changes``.
+
+Review of the delay maps
+------------------------
+
+The delay surrogate departs from the plan's section *Surrogate* in three
+points. Its maps are kept in ns and read bilinearly in slew and load, where
+the plan keeps them relative to max(D_0, D_0 at the smallest slew and the
+same load) and reads them in ln s and ln c. Its calibration points are a
+sub-grid chosen from the base tables, where the plan takes the first, middle
+and last index of each axis. Its validation places follow the sub-grid, and
+its gate also judges every side state's own table. On a21oi_1 the plan's
+form missed the gate at 12 of 480 validation points, worst -22.15%
+(-8.31 ps) in cell_fall of B1 at 1.316 ns and 0.95 fF with every device at
+28 nm, because the change there stays near -12 ps while D_0 grows from 23
+to 232 ps with load. Two design reviews read the change against the
+requirements of *Delay surrogate against ngspice at unseen points and bias
+vectors* and the plan alone, each with ngspice runs of its own on the
+committed netlists: the first of the absolute maps on the 3 by 3 sub-grid
+(D1 to D6), the second of the chosen sub-grid and the places (E1 to E7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, pending key
+   * - D1
+     - Three slews cannot follow a change with a maximum inside a cell.
+       clkinv_8 A fall with both devices at 28 nm read 4.08 ps off at
+       1.075 ns and 7.02 fF (1.09 of the bound), and 1.56 of it off the grid
+       at 0.85 ns and 4 fF. The project's own run missed at -7.42%
+       (-3.86 ps) at 1.222 ns and 3.66 fF.
+     - high
+     - The calibration points are chosen from the base tables (manual,
+       *Delay surrogate*): clkinv_8 takes 4 slews by 5 loads, 7.02 fF among
+       them, a21oi_1 and nand2_1 4 by 4, buf_1 3 by 3.
+     - The second review reads clkinv_8 at that point 0.72 ps off (0.19).
+       The CI cells pass in runs ba8f2fb443-ci and ba8f2fb443-vubias. Delay test
+       ``the_calibration_grid_takes_the_indices_of_a_bend_and_no_other``.
+   * - D2
+     - The transition tables keep under 20% of the gate at the knee where an
+       edge turns from drive-limited to input-limited, and a21oi_1 B1 fall
+       read 1.02 of the bound at 1.3 ns and 1.9 fF, a place no seed drew.
+     - medium
+     - The sub-grid of D1, and validation places in every calibration cell.
+     - The second review reads the a21oi_1 place at 0.64. Delay test
+       ``the_validation_points_hold_the_fixed_intervals_the_knee_and_every_calibration_cell``.
+   * - D3
+     - The gate charges the base grid's own read error to the surrogate, up
+       to 2.7% of D_0 (clkinv_8 fall at 0.85 ns and 12 fF, a21oi_1 B1 fall
+       at 1.3 ns and 1.9 fF), above the refinement tolerance, which is
+       checked at midpoints of one index only.
+     - medium
+     - The unbiased cell is run in every validation deck, and errors.md gives
+       the base tables' largest read error at the places beside the
+       surrogate's worst. The refinement of cell centres would change every
+       base grid and is not built.
+     - Report test
+       ``the_largest_read_error_of_the_base_tables_is_found_in_either_order_and_reported``;
+       errors.md of runs ba8f2fb443-ci and ba8f2fb443-vubias. The refinement stands under
+       ``review:delay:D3``.
+   * - D4
+     - The middle of an even index is undefined, and the calibration points
+       move whenever refinement changes the grid.
+     - low
+     - The middle is index n / 2 rounded down, and the chosen points are
+       recorded in the surrogate result and checked again on loading.
+     - calibrate test
+       ``a21oi_delay_maps_that_are_garbled_or_not_their_own_solution_are_refused``.
+   * - D5
+     - With maps in ns nothing divides by the reference, and the -49 ps of
+       the plan's O4 no longer occurs. The built base reads +18.9 to
+       +23.4 ps there.
+     - low
+     - The reference stays in the overhead of generate, whose test (O4)
+       uses a constructed negative table. The delay test builds one too.
+     - Delay test ``a_negative_delay_at_the_slowest_slew_gives_a_finite_map``,
+       and the generate test under ``plan:review:O4``.
+   * - D6
+     - The maps change unit and the file does not say which form it holds.
+     - low
+     - None taken. No landed version wrote relative maps, and a result without
+       the delay model's fields does not read.
+     - None.
+   * - E1
+     - A sub-grid that follows the unbiased tables within 4 tolerances need
+       not follow their changes. One clkinv_8 sub-grid that meets the rule
+       misses A fall by 1.24 of the bound at 0.85 ns and 4 fF. Factor 4 is
+       the largest that passes the CI cells, and 6 fails at 1.34.
+     - medium
+     - The manual states 4 as measured, not derived. A check of the maps
+       against a run of every device at its first calibration bias at the
+       calibration cells' centres is not built.
+     - The check stands under ``review:delay:E1``.
+   * - E2
+     - The places at the calibration cells' centres miss where the errors
+       peak: the fast-edge knee at small loads (clkinv_8 rise_transition at
+       0.105 ns and 21.5 fF) and the interval 0.6507 to 1.0754 ns, skipped
+       because a centre fell on a grid point.
+     - medium
+     - Places at the first load interval of every slew interval of the first
+       calibration cell, and on both sides of a centre on a grid point.
+     - Delay tests
+       ``the_validation_points_hold_the_fixed_intervals_the_knee_and_every_calibration_cell``
+       and ``a_centre_on_a_grid_point_takes_both_intervals_beside_it``.
+   * - E3
+     - The gate judged only the slowest side state, while the plan's Liberty
+       carries a group per side state. a21oi_1's largest map error, 0.82 of
+       the bound in B1 rise_transition of side state !A1&!A2 at 0.1225 ns
+       and 0.5 fF, was never compared.
+     - medium
+     - Every side state's own table is judged at every place as well, from
+       the copies the decks already run.
+     - verify test
+       ``a_garbled_or_inconsistent_verify_result_is_refused_on_loading_naming_the_file``
+       (side state points), and runs ba8f2fb443-ci and ba8f2fb443-vubias.
+   * - E4
+     - The CI budget was not shown to close: delay calibration doubled to 15
+       core-minutes and the sub-grid had no cap.
+     - medium
+     - ``calibrate.grid_points`` caps the sub-grid at 30 points and stops
+       the stage beyond it, naming the table and point. cost.md gives every
+       stage and their sum.
+     - Delay test ``the_calibration_grid_takes_the_indices_of_a_bend_and_no_other``
+       (a cap of 16 and of 15). The CI time on two cores is in the README,
+       run ba8f2fb443-ci.
+   * - E5
+     - The plan's full-run calibration row of 130 to 200 core-minutes no
+       longer holds (about 275 estimated).
+     - low
+     - Repriced from the full run's cost.md.
+     - cost.md of run ba8f2fb443-vubias.
+   * - E6
+     - The base grid's own read error takes up to half the bound.
+     - low
+     - As D3.
+     - ``review:delay:D3``.
+   * - E7
+     - Stale text: the plan's *Surrogate* section still gives 3 by 3
+       relative maps in logarithms and quotes -49 ps.
+     - low
+     - The manual gives the built form, and this table records where it
+       departs from the plan. The delay test's negative table is described
+       as constructed.
+     - None.

@@ -183,7 +183,7 @@ pub fn errors_text(verifies: &[&Verify]) -> Result<String> {
     writeln!(text, "# Delay and slew error of the surrogate\n")?;
     writeln!(
         text,
-        "The delay validation of the verify stage reads the surrogate's written tables bilinearly, as OpenSTA reads them, at off-grid places of input slew and load for each of its validation vectors, and compares them with ngspice in the slowest side state. A point is one table of one arc at one place of one vector. The delay points are those of cell_rise and cell_fall and the slew points those of rise_transition and fall_transition. A point passes where its error is within {}% of the ngspice figure or {} ps, whichever is larger, and a cell passes where every point does.\n",
+        "The delay validation of the verify stage reads the surrogate's written tables bilinearly, as OpenSTA reads them, at off-grid places of input slew and load for each of its validation vectors, and compares them with ngspice in the slowest side state. It also reads every side state's own predicted table there against ngspice in that side state, and such a point names its side state. A point is one table of one arc, or of one side state of an arc, at one place of one vector. The delay points are those of cell_rise and cell_fall and the slew points those of rise_transition and fall_transition. A point passes where its error is within {}% of the ngspice figure or {} ps, whichever is larger, and a cell passes where every point does.\n",
         show(first.delay.error_pct),
         show(first.delay.floor_ps)
     )?;
