@@ -564,9 +564,12 @@ fn delay_maps(
             let unbiased = found.tables.get(kind);
             let mut maps = Vec::new();
             let mut variant = 1;
-            for device in &logic.devices {
-                let Some(pair) = steps.get(&device.name) else { continue };
-                let basis = bases.iter().find(|basis| basis.device == device.name).expect("a basis of every device");
+            for device in calibrated {
+                let pair = &steps[&device.name];
+                let basis = bases
+                    .iter()
+                    .find(|basis| basis.device == device.name)
+                    .with_context(|| format!("no basis of {} of {cell}", device.name))?;
                 let empty = vec![vec![0.0; columns.len()]; rows.len()];
                 let mut changes = [empty.clone(), empty.clone()];
                 let mut a = empty.clone();
