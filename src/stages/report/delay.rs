@@ -95,9 +95,7 @@ fn check(cell: &str, delay: &DelayVerify) -> Result<()> {
     if ![delay.error_pct, delay.floor_ps].iter().all(|value| value.is_finite() && *value > 0.0) {
         bail!("the delay validation of {cell} gives its gate as {}% or {} ps", delay.error_pct, delay.floor_ps);
     }
-    let passed = delay
-        .judged_points()
-        .all(|point| point.share(delay.error_pct, delay.floor_ps) <= 1.0);
+    let passed = delay.judged_points().all(|point| point.share(delay.error_pct, delay.floor_ps) <= 1.0);
     if passed != delay.passed {
         bail!(
             "the delay validation of {cell} is marked {}, where its points give {}",
