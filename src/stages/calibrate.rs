@@ -841,6 +841,17 @@ pub mod testing {
         surrogate
     }
 
+    /// the made base result, device tables and whole response tables of a fixture, each written under
+    /// the stamp of the present inputs
+    pub fn written(fixture: &crate::stages::testing::Cell) -> (Base, Surrogate) {
+        let base = base::testing::whole(&fixture.kit, &fixture.logic);
+        base::testing::write(&fixture.project, &base);
+        crate::stages::devices::tests::write(&fixture.project, &crate::stages::devices::tests::made_devices());
+        let surrogate = whole(&fixture.logic, &base);
+        write(&fixture.project, &surrogate);
+        (base, surrogate)
+    }
+
     /// writes the tables under the stamp of the present inputs, as the calibrate stage does; the base
     /// result and the device tables must be written first
     pub fn write(project: &Project, surrogate: &Surrogate) {
@@ -1360,11 +1371,7 @@ mod tests {
     fn a21oi_tables_with_a_length_dropped_another_step_or_a_weak_state_cleared_are_refused() {
         let fixture = fixture();
         let (project, kit, logic) = (&fixture.project, &fixture.kit, &fixture.logic);
-        let base = base::testing::whole(kit, logic);
-        base::testing::write(project, &base);
-        crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
-        let whole = testing::whole(logic, &base);
-        testing::write(project, &whole);
+        let (_, whole) = testing::written(&fixture);
         assert_eq!(load(project, kit, CELL).unwrap(), whole);
         let refusal = |surrogate: &Surrogate| {
             testing::write(project, surrogate);
@@ -1429,11 +1436,7 @@ mod tests {
     fn a21oi_delay_maps_that_are_garbled_or_not_their_own_solution_are_refused() {
         let fixture = fixture();
         let (project, kit, logic) = (&fixture.project, &fixture.kit, &fixture.logic);
-        let base = base::testing::whole(kit, logic);
-        base::testing::write(project, &base);
-        crate::stages::devices::tests::write(project, &crate::stages::devices::tests::made_devices());
-        let whole = testing::whole(logic, &base);
-        testing::write(project, &whole);
+        let (base, whole) = testing::written(&fixture);
         let path = format!("build/surrogate/{CELL}.json");
         let refusal = |surrogate: &Surrogate| {
             testing::write(project, surrogate);

@@ -37,11 +37,10 @@ fn verdict(passed: bool) -> &'static str {
     }
 }
 
-/// the point of one measure whose error stands furthest past its bound as a share of the bound, the first
-/// of equals
-pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
+/// the point whose error stands furthest past the gate's bound as a share of it, the first of equals
+fn furthest<'a>(delay: &DelayVerify, points: impl Iterator<Item = &'a CheckedPoint>) -> Option<&'a CheckedPoint> {
     let mut found: Option<(&CheckedPoint, f64)> = None;
-    for point in delay.judged_points().filter(|point| point.kind.measure() == measure) {
+    for point in points {
         let share = point.share(delay.error_pct, delay.floor_ps);
         if found.is_none_or(|(_, most)| share > most) {
             found = Some((point, share));
@@ -50,17 +49,15 @@ pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
     found.map(|(point, _)| point)
 }
 
-/// the read of the base tables at the validation places whose error against the unbiased cell stands
-/// furthest past the gate's bound as a share of it, the first of equals
+/// the judged point of one measure furthest past its bound
+pub fn worst(delay: &DelayVerify, measure: Measure) -> Option<&CheckedPoint> {
+    furthest(delay, delay.judged_points().filter(|point| point.kind.measure() == measure))
+}
+
+/// the read of the base tables at the validation places furthest past the gate's bound against the
+/// unbiased cell
 pub fn largest_read(delay: &DelayVerify) -> Option<&CheckedPoint> {
-    let mut found: Option<(&CheckedPoint, f64)> = None;
-    for point in &delay.unbiased {
-        let share = point.share(delay.error_pct, delay.floor_ps);
-        if found.is_none_or(|(_, most)| share > most) {
-            found = Some((point, share));
-        }
-    }
-    found.map(|(point, _)| point)
+    furthest(delay, delay.unbiased.iter())
 }
 
 /// the signed error in percent of every point of one measure, of which there must be one at least
@@ -236,12 +233,7 @@ pub fn pictures(project: &Project, folder: &Path, verifies: &[&Verify]) -> Resul
         let svg = picture(&Histogram::of(errors)?, &title, name(measure), "point")?;
         drawn.push((folder.join(format!("{}_errors_library.svg", name(measure))), svg));
     }
-    let mut written = Vec::new();
-    for (path, svg) in drawn {
-        project.write_text(&path, &svg)?;
-        written.push(path);
-    }
-    Ok(written)
+    super::leakage::write_pictures(project, drawn)
 }
 
 #[cfg(test)]

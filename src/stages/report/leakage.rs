@@ -569,6 +569,11 @@ pub fn pictures(project: &Project, folder: &Path, verifies: &[&Verify]) -> Resul
     }
     let title = "leakage error of the library".to_string();
     drawn.push((folder.join("errors_library.svg"), picture(&Histogram::of(&library)?, &title, "leakage", "state")?));
+    write_pictures(project, drawn)
+}
+
+/// writes every picture to its path, and gives the paths written
+pub fn write_pictures(project: &Project, drawn: Vec<(PathBuf, String)>) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     for (path, svg) in drawn {
         project.write_text(&path, &svg)?;
