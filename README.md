@@ -1,6 +1,6 @@
 # vubias
 
-vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables, the leakage response tables with the dominant devices they measure, and both halves of the surrogate, leakage per state and every delay and slew table, each checked against ngspice at seeded validation vectors and, for delay, at table points that calibration never ran. The variant generator, the variant libraries and the path checks are listed in signoff/pending until they are built.
+vubias characterises transistor-level gate-length-biased variants of sky130_fd_sc_hd cells at tt, 1.8 V, 25 C. Each cell is extracted from the kit layout with Magic, checked against the kit CDL with netgen, and simulated with ngspice. The results are Liberty files that OpenSTA and Yosys read, with delay, slew and per-state leakage tables taken from the project's own ngspice runs and never from a shipped library. This release builds the unbiased base library, the device tables, the leakage response tables with the dominant devices they measure, and both halves of the surrogate, leakage per state and every delay and slew table, each checked against ngspice at seeded validation vectors and, for delay, at table points that calibration never ran. The variant generator, the variant libraries and the path checks are listed in signoff/pending until they are built, and a path whose nets carry real cell inputs near max_capacitance already fails the path bound on the base library.
 
 ## Commands
 
